@@ -1,0 +1,1 @@
+"""elvquad benches, measurements and model support."""

@@ -1,0 +1,86 @@
+"""Running ngspice in batch mode and reading what it wrote."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+FATAL = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|undefined parameter|"
+                   r"unable to open input file|too (few|many) parameters for subcircuit|singular matrix")
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(folder):
+    """signoff's own start-up file where it set one, else ours in the run folder."""
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        Path(folder, ".spiceinit").write_text("\n".join(kit.spiceinit_lines()) + "\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def run(deck, folder, name, outputs=()):
+    """Write NAME.sp into folder, run it, and return the log. Any error, or a missing output file, raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout)
+    problems = [line.strip() for line in done.stdout.splitlines() if FATAL.search(line)]
+    failed = [first or second for first, second in FAILED_MEASURE.findall(done.stdout)]
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if done.returncode or problems or failed or missing:
+        reason = (problems[:2] or [f"measure {name} failed" for name in failed[:2]]
+                  or [f"no {name}" for name in missing[:2]] or [f"exit {done.returncode}"])
+        raise SimulationError(f"{path}: {'; '.join(reason)}")
+    return done.stdout
+
+
+def measures(log):
+    """The 'name = value' lines of a log, as floats."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\b", log):
+        found[name.lower()] = float(value)
+    return found
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file. ngspice writes a time column before every vector, so keep the first and every second."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if table.shape[1] != 2 * len(names) or table.shape[0] < 2:
+        raise SimulationError(f"{path}: {table.shape[1]} columns for {len(names)} vectors")
+    data = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        data[name] = table[:, 2 * index + 1]
+    return data
+
+
+def bench_context():
+    """Header, netlist and run folder that signoff hands a command bench. Missing ones are an error."""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return header, netlist, Path(os.environ["SIGNOFF_DIR"])
