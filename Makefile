@@ -1,0 +1,48 @@
+# elvquad build, tests and sign-off
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+VA := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
+
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+build: $(OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+test: setup build
+	$(PYTHON) -m pytest -q tests
+
+# the test command: unit tests, then the whole sign-off of every configuration
+check: test
+	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+	cat signoff/pending
+
+# the main job: sign-off, then the results table and plots from its figures
+signoff: setup build
+	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+datasheet: signoff
+	$(PYTHON) tools/results_table.py build/signoff/elvquad/spec/table.md README.md
+	$(PYTHON) tools/plots.py
+
+# behavioural loop at typical, from the searched preset and 2 mV off it
+model-loop: build
+	$(PYTHON) -m model.run_loop --folder build/model/loop
+
+model-loop-preset-off: build
+	$(PYTHON) -m model.run_loop --folder build/model/loop-preset-off --preset-offset-mv 2
+
+# the transistor loop with its preset 2 mV off (a design-review run, outside CI)
+loop-preset-off:
+	ELVQUAD_PRESET_OFFSET_MV=2 signoff sim signoff/elvquad.toml loop --corner tt --out build/signoff/loop-preset-off
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py

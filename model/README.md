@@ -1,0 +1,74 @@
+# Behavioural loop
+
+The model is the elvquad loop in ngspice, with the oscillator and the dividers in Verilog-A and the detector in XSPICE. It starts near lock with a phase step, as the transistor loop bench does, and prints the same lock figures. Its parameters are first-cut values for now, and fits from the block benches will replace them.
+
+## Blocks
+
+OpenVAF gets cross, timer, transition and absdelay wrong, so nothing in model/elvquad.va is event-driven. Every oscillator and divider is a phase node whose voltage is its phase in cycles, integrated by ddt from its frequency. The node holds the phase less fnom·t, where fnom is that signal's nominal rate (16·f_ref for the ring), so it stays within a few cycles and the simulator's tolerances keep it to well under a picosecond.
+
+| Instance | Module or element | Model |
+|---|---|---|
+| Nreg | regulator | unity gain, one pole at 300 MHz, output held below VDD less 60 mV |
+| Nring | ring | f = freq(band) + kvco(band)·(vreg − VDD/2), band read from b0 to b2 |
+| Nilfd | adler_divider | Adler's equation for divide-by-4: free-running frequency and half locking range at the input, injection gated by inj_en |
+| Nfbdiv, Npre | phase_divider | ratio 4 on the divider's phase, ratio 16 on the ring's, each a sine from 0 to VDD |
+| Aup, Adn, Areset | d_dff, d_and | tri-state detector, 5 ps clock-to-output and a reset path of 30 ps |
+| Bpump | current source | 28 µA on up and dn, with mismatch, leakage and a 30 mV knee at each rail |
+| Rz, Cz, Cp | R and C | 1 kΩ, 200 pF, 5 pF |
+
+XSPICE gates default to 1 ns, so every digital delay in the deck is set explicitly. The maximum time step is 1 ps, because adc_bridge only notices a crossing at a time point.
+
+Out of its locking range the divider's phase slips against the ring's. Its mean frequency then moves against the ring's, so the loop's sign reverses and vctrl runs away while fb stays slow. The prescaler's count gains on fb's with each slip, which is what the logic watches.
+
+## Parameters
+
+first_cut.toml holds every value, and `--parameters` takes a fitted file of the same form.
+
+| Group | Values |
+|---|---|
+| ring | freq_hz and kvco_hz_per_v for band codes 0 to 7, at VDD/2 (7.0 GHz down to 5.25 GHz in 250 MHz steps, 25 GHz/V) |
+| regulator | gain, pole_hz, dropout_v |
+| divider | ratio 4, free_hz 1.5125 GHz, half_range_hz 0.75 GHz at the input (5.3 to 6.8 GHz) |
+| pump | current_a, mismatch (up over down, less one), leakage_a (into vctrl), knee_v |
+| detector | reset_delay_s |
+| filter | r_ohm, cz_f, cp_f |
+
+The band table assumes that a higher code switches in more capacitance and runs slower. The run picks the band whose lock voltage is nearest VDD/2 (band 2 at 400 MHz) unless `--band` is given.
+
+## Running
+
+```
+make build
+python3 -m model.run_loop --folder build/model/loop
+python3 -m model.run_loop --folder build/model/loop-preset-off --preset-offset-mv 2
+```
+
+vctrl, the Cz node and vreg start at the lock voltage, found from the tuning curve, plus `--preset-offset-mv`. The divider starts at its locked phase, and fb starts `--step-ps` (150 ps) behind ref. The run lasts 300 ns at a 400 MHz reference unless told otherwise, and takes 8 to 10 s of CPU.
+
+| Figure | Meaning |
+|---|---|
+| step_ps | \|fb − ref\| at the first ref edge |
+| phase_error_ps | largest \|fb − ref\| over the last ten ref edges |
+| drift_ps | \|mean of the last five errors less the mean of the five before\| |
+| freq_error_ppm | fb's frequency over its first ten cycles against f_ref |
+| fb_mhz, pre_mhz | fb's and pre's frequency over the last ten ref cycles |
+| slips | pre edges less fb edges over the run |
+| vctrl_shift_mv | mean vctrl over the last ten ref cycles less its start |
+
+When fb has no edge near one of the last ten ref edges, the lock figures are not printed and the run exits with 1.
+
+## Results at typical
+
+First-cut parameters, 400 MHz, 300 ns unless noted.
+
+| Run | step_ps | phase_error_ps | drift_ps | freq_error_ppm | Other |
+|---|---|---|---|---|---|
+| preset at the lock voltage | 150.0 | 5.6 | 0.38 | 4183 | |
+| preset 2 mV high | 146.9 | 54.2 | 3.6 | 9734 | |
+| preset 2 mV low | 153.2 | 42.9 | 2.9 | −1326 | |
+| preset 2 mV high, 250 ns | 146.9 | 72.2 | 4.7 | 9734 | |
+| preset 2 mV low, 250 ns | 153.2 | 57.4 | 3.9 | −1326 | |
+| 350 MHz reference, preset at lock | 150.0 | 5.8 | 0.46 | 4095 | |
+| divider free at 1.3 GHz, 2 µs, 5 ps maximum step | | | | | fb 334.7 MHz, pre 442.9 MHz, vctrl up 29 mV, 170 slips |
+
+With the preset exact, the loop pulls the 150 ps step in within about 45 ns, overshoots to −14.5 ps near 90 ns, and then creeps back with the zero's time constant of about 200 ns. A preset 2 mV high adds a frequency step of 50 MHz at the ring that the integrating path has still not removed at 300 ns, so the error row (50 ps) fails while the drift row (5 ps) is still met. Stopped at 250 ns, both signs of the offset fail the error row and come close to the drift limit. The same offset downwards ends at 42.9 ps, because there the overshoot of the phase step and the frequency error's tail partly cancel. An averaged linear loop with the detector's half-period delay gives the same errors to within 2 ps, which tests/test_model.py checks at 30 ns.
