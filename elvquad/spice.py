@@ -11,7 +11,8 @@ from . import kit
 
 FATAL = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|"
                    r"no such command|is not a valid .* line, ignored|undefined parameter|"
-                   r"unable to open input file|too (few|many) parameters for subcircuit|singular matrix")
+                   r"unable to open input file|too (few|many) parameters for subcircuit|"
+                   r"doanalyses|iteration limit reached")
 FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
 
 

@@ -1,0 +1,40 @@
+import pytest
+
+from elvquad import spice
+
+DIVIDER = """resistive divider
+v1 top 0 1
+r1 top mid 1k
+r2 mid 0 3k
+.op
+.control
+run
+let mid = v(mid)
+print mid
+.endc
+.end
+"""
+
+
+def test_run_reads_a_known_operating_point(tmp_path):
+    log = spice.run(DIVIDER, tmp_path, "divider")
+    assert spice.measures(log)["mid"] == pytest.approx(0.75)
+
+
+def test_a_deck_error_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(DIVIDER.replace("r2 mid 0 3k", "r2 mid 0 {missing}"), tmp_path, "broken")
+
+
+def test_a_missing_output_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(DIVIDER, tmp_path, "divider", outputs=["never.dat"])
+
+
+def test_read_wrdata_keeps_time_once(tmp_path):
+    path = tmp_path / "two.dat"
+    path.write_text("0 1 0 2\n1 3 1 4\n")
+    data = spice.read_wrdata(path, ["a", "b"])
+    assert list(data["time"]) == [0, 1] and list(data["a"]) == [1, 3] and list(data["b"]) == [2, 4]
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(path, ["a"])
