@@ -157,3 +157,55 @@ def drift(errors, count=5):
     errors = np.asarray(errors, dtype=float)
     _enough(errors, 2 * count, "drift")
     return float(np.mean(errors[-count:]) - np.mean(errors[-2 * count:-count]))
+
+
+def mean_value(time, signal, start, stop):
+    """Time average of a sampled signal from start to stop, over every sample inside (a pump's mean current)."""
+    time, signal = _trace(time, signal)
+    if start is None or stop is None or not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"averaging window {start} to {stop} is not inside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def settled_frequency(edges, start=None):
+    """Frequency that a train of rising edges settles to, from a fit of its periods to T + A exp(-t / tau).
+
+    tau is searched up to four times the span. A train that still drifts at that end, or that would
+    settle more than 5 % away from its last period, raises.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("settled frequency: edges must be a finite list of times")
+    if start is not None:
+        edges = edges[edges >= start]
+    _enough(edges, 9, "settled frequency")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasureError("settled frequency: edges must rise in time")
+    moments = 0.5 * (edges[:-1] + edges[1:]) - edges[0]
+
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(moments), np.exp(-moments / tau)])
+        coefficients = np.linalg.lstsq(basis, periods, rcond=None)[0]
+        return np.sum((basis @ coefficients - periods) ** 2), coefficients
+
+    # coarse grid in log tau, then golden-section search between the best point's neighbours
+    logs = np.linspace(np.log(moments[-1] / 100), np.log(4 * moments[-1]), 81)
+    index = int(np.argmin([fit(np.exp(value))[0] for value in logs]))
+    low, high = logs[max(index - 1, 0)], logs[min(index + 1, len(logs) - 1)]
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(np.exp(left))[0] < fit(np.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    final, amplitude = fit(np.exp(0.5 * (low + high)))[1]
+    if index == len(logs) - 1 and abs(amplitude) > 1e-3 * final:
+        raise MeasureError(f"settled frequency: the periods still drift after {moments[-1]:.3g} s")
+    if not abs(final - periods[-1]) <= 0.05 * periods[-1]:
+        raise MeasureError("settled frequency: the fit settles more than 5 % away from the last period")
+    return float(1.0 / final)

@@ -106,3 +106,48 @@ def test_garbled_inputs_fail():
         measure.mean_power(time, np.zeros(time.shape), np.zeros(time.shape), 0, 2 * time[-1])
     with pytest.raises(measure.MeasureError):
         measure.quadrature(time, [square(time, PERIOD)] * 3, 0.35)
+
+
+def test_mean_value_of_pump_pulses():
+    time = grid(4, 0.5e-12)
+    pulses = 28e-6 * (np.mod(time, PERIOD) < 0.25 * PERIOD)
+    window = (PERIOD, 3 * PERIOD)
+    assert measure.mean_value(time, pulses, *window) == pytest.approx(7e-6, rel=2e-3)
+    assert measure.mean_value(time, -pulses, *window) == pytest.approx(-7e-6, rel=2e-3)
+    ramp = np.linspace(0.0, 1.0, 11)
+    assert measure.mean_value(ramp, ramp, 0.25, 0.75) == pytest.approx(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_value(time, pulses, 0.0, 2 * time[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.mean_value(time, pulses, *window[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.mean_value(time, np.full(time.shape, np.nan), *window)
+
+
+def test_settled_frequency_of_exponential_tail():
+    def train(amplitude, base=200e-12, tau=5e-9, count=40):
+        edges = [0.0]
+        for _ in range(count):
+            period = base
+            for _ in range(20):
+                period = base + amplitude * np.exp(-(edges[-1] + period / 2) / tau)
+            edges.append(edges[-1] + period)
+        return np.array(edges)
+
+    # settles to 5 GHz from above and from below, though the last periods are 1 % off
+    for amplitude in (10e-12, -10e-12):
+        edges = train(amplitude)
+        assert 1 / np.diff(edges)[-1] == pytest.approx(5e9, rel=0.02)
+        assert abs(1 / np.diff(edges)[-1] / 5e9 - 1) > 5e-3
+        assert measure.settled_frequency(edges) == pytest.approx(5e9, rel=1e-6)
+    assert measure.settled_frequency(train(0.0), start=1e-9) == pytest.approx(5e9, rel=1e-9)
+
+    # a steady drift, too few edges, edges out of order or not finite
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(np.cumsum(200e-12 + 1e-12 * np.arange(40)))
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(train(10e-12)[:8])
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(train(10e-12)[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(np.append(train(10e-12), np.nan))
