@@ -1,0 +1,167 @@
+"""Testbench for the detector, charge pump and loop filter."""
+
+import os
+
+import numpy as np
+
+from elvquad import measure, spice
+
+PERIOD = 2.5e-9
+EDGE = 20e-12
+STEP = 1e-12
+MARGIN = 0.15
+
+# Detector inputs start high, because the detector's operating point with both low has
+# several solutions and ngspice often fails to find one
+ARM = 0.1e-9
+RISE = 0.4e-9
+
+# Window sweep: one pump per vctrl point and direction, so that each starts from its own
+# operating point, and the mean current after up or dn has settled
+WINDOW_POINTS = 9
+WINDOW_START = 1.2e-9
+WINDOW_STOP = 1.6e-9
+
+# Static error: fb delay against ref at 400 MHz, mean pump current over a whole cycle once
+# the detector has seen one pair of edges (later cycles repeat it to 0.1 nA)
+OFFSETS = (-20e-12, 0.0, 20e-12)
+FIRST_EDGE = PERIOD / 2 + 0.2e-9
+SETTLE_CYCLES = 1
+AVERAGE_CYCLES = 1
+
+# Preset: filter and its capacitors start at 0 V, pump disabled
+PRESET_STOP = 5e-6
+PRESET_STEP = 1e-9
+
+
+def driver(name, source):
+    """A kit inverter driving name from the source on name_in, so name is the inverse of the source."""
+    return [f"v{name}_in {name}_in 0 {source}",
+            f"x{name}_drv 0 vdd {name}_in {name} INVx2_ASAP7_75t_R"]
+
+
+def pump(tag, ref, fb, vctrl, preset=None):
+    """Bias, detector and pump, and the filter where a preset is given, with vctrl held by the source v<tag>."""
+    lines = [f"i{tag} vdd iref_{tag} 10u",
+             f"xbias_{tag} iref_{tag} icp_{tag} vdd vdd vdd 0 bias",
+             f"xpfd_{tag} {ref} {fb} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vdd 0 pfd",
+             f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vctrl_{tag} en icp_{tag} vdd 0 cp",
+             f"v{tag} vctrl_{tag} 0 {vctrl}"]
+    if preset:
+        lines.append(f"xlpf_{tag} vctrl_{tag} {preset} vdd 0 lpf")
+    return lines
+
+
+def deck(name, header, netlist, body, stop, step, vectors):
+    # The detector's dynamic nodes leave the first Newton step singular, which spice.run takes as an
+    # error, so we skip it and give every node a teraohm to ground.
+    lines = [f"* pfdcp {name}", header, netlist, ".option rshunt=1e12 noopiter", "vsup vdd 0 {vdd}"] + body
+    lines += [f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+              ".control", "run", f"wrdata {name}.dat {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window(header, netlist, folder, vdd):
+    """Up and down currents over the control window, from pumps whose detectors are held in one state."""
+    levels = np.linspace(MARGIN, vdd - MARGIN, WINDOW_POINTS)
+
+    # ref makes one rising edge in the up pumps, fb in the down pumps, and the other input stays high
+    once = f"pwl(0 0 {ARM:.4e} 0 {ARM + EDGE:.4e} {{vdd}} {RISE:.4e} {{vdd}} {RISE + EDGE:.4e} 0)"
+    body = driver("en", "0") + driver("edge", once) + driver("still", "0")
+    tags = []
+    for index, level in enumerate(levels):
+        for direction, ref, fb in (("up", "edge", "still"), ("dn", "still", "edge")):
+            tag = f"{direction}{index}"
+            tags.append(tag)
+            body += pump(tag, ref, fb, f"{level:.4f}")
+    spice.run(deck("window", header, netlist, body, WINDOW_STOP, STEP, [f"i(v{tag})" for tag in tags]),
+              folder, "window", ["window.dat"])
+    data = spice.read_wrdata(folder / "window.dat", tags)
+
+    def mean(tag):
+        return measure.mean_value(data["time"], data[tag], WINDOW_START, WINDOW_STOP)
+
+    iup = np.array([mean(f"up{index}") for index in range(WINDOW_POINTS)])
+    idn = np.array([-mean(f"dn{index}") for index in range(WINDOW_POINTS)])
+    if np.any(iup <= 0) or np.any(idn <= 0):
+        raise measure.MeasureError(f"pump current of the wrong sign: up {iup}, down {idn}")
+    mismatch = 100 * np.abs(iup - idn) / (0.5 * (iup + idn))
+    with open(folder / "window.txt", "w") as table:
+        table.write("vctrl_v iup_ua idn_ua mismatch_pct\n")
+        for row in zip(levels, iup * 1e6, idn * 1e6, mismatch):
+            table.write(" ".join(f"{value:.4f}" for value in row) + "\n")
+    centre = WINDOW_POINTS // 2
+    return float(mismatch.max()), iup[centre], idn[centre]
+
+
+def static_error(header, netlist, folder, vdd):
+    """fb offset at which the mean pump current is zero, at the window's edges and centre."""
+    levels = {"low": MARGIN, "mid": vdd / 2, "high": vdd - MARGIN}
+    clock = f"pulse(0 {{vdd}} {{delay}} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
+
+    body = driver("en", "0") + driver("preset", "{vdd}")
+    tags = []
+    for level, voltage in levels.items():
+        for index, offset in enumerate(OFFSETS):
+            tag = f"{level}{index}"
+            tags.append((level, offset, tag))
+            body += driver(f"ref_{tag}", clock.replace("{delay}", f"{FIRST_EDGE - PERIOD / 2:.4e}"))
+            body += driver(f"fb_{tag}", clock.replace("{delay}", f"{FIRST_EDGE - PERIOD / 2 + offset:.4e}"))
+            body += pump(tag, f"ref_{tag}", f"fb_{tag}", f"{voltage:.4f}", "preset")
+    stop = FIRST_EDGE + (SETTLE_CYCLES + AVERAGE_CYCLES + 0.5) * PERIOD
+    vectors = [f"i(v{tag})" for _, _, tag in tags]
+    spice.run(deck("static", header, netlist, body, stop, STEP, vectors), folder, "static", ["static.dat"])
+    data = spice.read_wrdata(folder / "static.dat", [tag for _, _, tag in tags])
+
+    begin = FIRST_EDGE + (SETTLE_CYCLES - 0.5) * PERIOD
+    end = begin + AVERAGE_CYCLES * PERIOD
+    errors = {}
+    with open(folder / "static.txt", "w") as table:
+        table.write("level offset_ps current_ua\n")
+        for level in levels:
+            chosen = [(offset, tag) for name, offset, tag in tags if name == level]
+            shifts = np.array([offset for offset, _ in chosen])
+            currents = np.array([measure.mean_value(data["time"], data[tag], begin, end) for _, tag in chosen])
+            for shift, current in zip(shifts, currents):
+                table.write(f"{level} {shift * 1e12:.1f} {current * 1e6:.4f}\n")
+
+            # Up current grows as fb lags, so the balance is a rising crossing of zero
+            zeros = measure.crossings(shifts, currents, 0.0, rising=True)
+            if len(zeros) != 1:
+                raise measure.MeasureError(f"{level}: {len(zeros)} balance points in {currents}")
+            errors[level] = float(zeros[0])
+    return errors
+
+
+def preset(header, netlist, folder, vdd):
+    """vctrl after the preset has pulled the filter up from 0 V, with the pump disabled."""
+    body = driver("en", "{vdd}") + driver("preset", "0")
+    body += ["ipreset vdd iref_preset 10u",
+             "xbias_preset iref_preset icp_preset vdd vdd vdd 0 bias",
+             "xcp_preset 0 vdd 0 vdd vctrl en icp_preset vdd 0 cp",
+             "xlpf vctrl preset vdd 0 lpf",
+             ".ic v(vctrl)=0 v(xlpf.nz)=0"]
+    spice.run(deck("preset", header, netlist, body, PRESET_STOP, PRESET_STEP, ["v(vctrl)"]),
+              folder, "preset", ["preset.dat"])
+    data = spice.read_wrdata(folder / "preset.dat", ["vctrl"])
+    return abs(data["vctrl"][-1] - vdd / 2)
+
+
+def main():
+    header, netlist, folder = spice.bench_context()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    worst, iup, idn = window(header, netlist, folder, vdd)
+    print(f"window_mismatch_pct = {worst:.3f}")
+    print(f"iup_ua = {iup * 1e6:.3f}")
+    print(f"idn_ua = {idn * 1e6:.3f}")
+
+    errors = static_error(header, netlist, folder, vdd)
+    print(f"static_error_ps = {max(abs(value) for value in errors.values()) * 1e12:.3f}")
+    print(f"static_error_signed_ps = {errors['mid'] * 1e12:.3f}")
+
+    print(f"preset_error_mv = {preset(header, netlist, folder, vdd) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

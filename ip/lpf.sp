@@ -1,0 +1,26 @@
+* second-order loop filter with preset to VDD/2
+.subckt lpf vctrl preset vdd vss
+
+* filter
+R1 vctrl nz {1k*rscale}
+Cz nz vss {200p*cscale}
+Cp vctrl vss {5p*cscale}
+
+* Preset divider, 1 kOhm seen from vctrl. It draws current only while preset is
+* high. The switch fins are set for equal drops so that vctrl lands within 1.5 mV
+* of VDD/2 at every corner. The switches are rvt because lvt ones leak 0.1 uA
+* into vctrl at ss and 105 C, which the pump must cancel with 10 ps of phase error.
+Mpinv presetb preset vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
+Mninv presetb preset vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
+Mptop top presetb vdd vdd pmos_rvt l=20n nfin=64 $ 64 fins: 21 mV at 170 uA, gmid_rvt_l20.csv row pmos 0.700 0.35
+Mnbot bot preset vss vss nmos_rvt l=20n nfin=48 $ 48 fins: matches the drop of Mptop, gmid_rvt_l20.csv row nmos 0.700 0.35
+Rtop top vctrl {2k*rscale}
+Rbot vctrl bot {2k*rscale}
+
+* wire loads
+Cw_nz nz vss {cwire}
+Cw_presetb presetb vss {cwire}
+Cw_top top vss {cwire}
+Cw_bot bot vss {cwire}
+Cw_vctrl vctrl vss {cwire}
+.ends lpf
