@@ -1,0 +1,168 @@
+"""Closed loop at 400 MHz on the whole transistor deck."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from benches import vco
+from elvquad import measure, spice, trim
+
+REF_HZ = 400e6
+DIVIDE = 16
+RUN_NS = 300
+REF_START_NS = 15.0
+REF_DRIVER_DELAY = 12e-12
+STEP_PS = 150.0
+LOCK_TOLERANCE_V = 0.1e-3
+STEP_PS_MAX = 3
+TOP = Path(__file__).resolve().parent.parent / "ip" / "elvquad.sp"
+
+
+def band_search(header, netlist, folder, vdd):
+    """Successive approximation over the three band bits at VDD/2, as the logic does on the prescaler."""
+    target = DIVIDE * REF_HZ
+    code, tried = 0, {}
+    for bit in (4, 2, 1):
+        trial = code | bit
+        tried[trial] = vco.ring_frequency(header, netlist, folder, trial, vdd / 2, f"band{trial}")
+        if (tried[trial] > target) == vco.FASTER_WITH_CODE:
+            continue
+        code = trial
+    # The search ends on the fast side of the target; the next slower band may be nearer
+    neighbour = code - 1 if vco.FASTER_WITH_CODE else code + 1
+    for candidate in (code, neighbour):
+        if 0 <= candidate <= 7 and candidate not in tried:
+            tried[candidate] = vco.ring_frequency(header, netlist, folder, candidate, vdd / 2, f"band{candidate}")
+    return min(tried, key=lambda candidate: abs(tried[candidate] - target)), tried
+
+
+def lock_voltage(header, netlist, folder, band, vdd):
+    """vctrl at which the regulated ring makes 16 times the reference, by secant steps with the pump off."""
+    target = DIVIDE * REF_HZ
+    points = []
+    for vctrl in (vdd / 2 - 0.01, vdd / 2 + 0.01):
+        points.append((vctrl, vco.ring_frequency(header, netlist, folder, band, vctrl, f"lock{len(points)}")))
+    for step in range(8):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if f1 == f0:
+            raise spice.SimulationError("the ring does not tune with vctrl")
+        vnext = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        points.append((vnext, vco.ring_frequency(header, netlist, folder, band, vnext, f"lock{len(points)}")))
+        if abs(points[-1][0] - points[-2][0]) < LOCK_TOLERANCE_V:
+            kvco = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+            return points[-1][0], kvco, points
+    raise spice.SimulationError(f"no lock voltage within {LOCK_TOLERANCE_V * 1e3} mV after {len(points)} runs")
+
+
+def bits(value, width, prefix):
+    return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
+
+
+def stimulus(vdd, band, code, ref_start, pump_on):
+    """Bench sources: every control input and ref through a kit inverter from a 20 ps edge.
+
+    ref idles low until ref_start and the pump stays off until pump_on; None keeps either idle for the whole run.
+    """
+    period = 1 / REF_HZ
+    levels = {"preset": 0, "reg_en": 1, "inj_en": 1, "pre_en": 1}
+    levels |= bits(band, 3, "b") | bits(code, 5, "t")
+    lines = ["vsupply vdd 0 {vdd}", "vinputs vddin 0 {vdd}", "iiref vddin iref 10u"]
+    for name, level in levels.items():
+        # The inverter turns the source's complement into the level
+        lines.append(f"v{name} {name}_b 0 {0 if level else vdd}")
+        lines.append(f"xin_{name} 0 vddin {name}_b {name} INVx2_ASAP7_75t_R")
+    if pump_on is None:
+        lines.append(f"vcp_en cp_en_b 0 {vdd}")
+    else:
+        lines.append(f"vcp_en cp_en_b 0 pulse({vdd} 0 {pump_on} 20p 20p 1 2)")
+    lines.append("xin_cp_en 0 vddin cp_en_b cp_en INVx2_ASAP7_75t_R")
+    if ref_start is None:
+        lines.append(f"vref ref_b 0 {vdd}")
+    else:
+        lines.append(f"vref ref_b 0 pulse({vdd} 0 {ref_start} 20p 20p {period / 2 - 20e-12} {period})")
+    lines.append("xin_ref 0 vddin ref_b ref INVx2_ASAP7_75t_R")
+    for phase in ("clk0", "clk90", "clk180", "clk270"):
+        lines.append(f"xload_{phase} 0 vdd {phase} spine_{phase} INVx8_ASAP7_75t_R")
+        lines.append(f"cload_{phase} {phase} 0 20f")
+        lines.append(f"cspine_{phase} spine_{phase} 0 1f")
+    lines.append("xdut ref iref fb pre clk0 clk90 clk180 clk270 b0 b1 b2 t0 t1 t2 t3 t4 "
+                 "preset cp_en reg_en inj_en pre_en vdd 0 elvquad")
+    lines.append("cpre pre 0 1f")
+    return lines
+
+
+def deck(header, netlist, vdd, band, code, vlock, ref_start, pump_on, stop_ns, kick):
+    lines = ["elvquad closed loop", header, netlist, TOP.read_text()]
+    lines += stimulus(vdd, band, code, ref_start, pump_on)
+    # The TSPC dividers leave the operating point without a solution at ff, so the run starts
+    # from these nodes with every other node at 0 V, at every corner alike
+    lines.append(f".ic v(xdut.vctrl)={vlock} v(xdut.xlpf.nz)={vlock} v(xdut.vreg)={vlock} {kick}")
+    # 3 ps is 52 steps a cycle at 6.4 GHz; 1 ps moved the ring by 550 ppm and took 2.5 times as long
+    lines.append(f".tran {STEP_PS_MAX}p {stop_ns}n 0 {STEP_PS_MAX}p uic")
+    lines.append(".control")
+    lines.append("run")
+    lines.append("wrdata loop.dat v(ref) v(fb) v(xdut.vctrl) i(vsupply) v(xdut.inj)")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+NAMES = ["ref", "fb", "vctrl", "isupply", "inj"]
+
+
+def main():
+    header, netlist, folder = spice.bench_context()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period = 1 / REF_HZ
+    sub = folder / "subdeck"
+
+    # band and trim from the bench's own short fits
+    band, tried = band_search(header, netlist, sub, vdd)
+    code = trim.trim(header, netlist, folder / "trim", DIVIDE * REF_HZ)
+
+    # lock voltage with the pump off on regulator, ring and buffer
+    vlock, kvco, points = lock_voltage(header, netlist, sub, band, vdd)
+    offset = float(os.environ.get("ELVQUAD_PRESET_OFFSET_MV", "0")) * 1e-3
+    vpreset = vlock + offset
+
+    # The divider settles into one of four lock states at start-up, so the probe must match the
+    # main run exactly until ref starts: ref idles and the pump stays off in both.
+    kick = vco.START_KICK
+    probe_ns = REF_START_NS + 2 * period * 1e9
+    spice.run(deck(header, netlist, vdd, band, code, vpreset, None, None, probe_ns, kick), folder, "probe", ["loop.dat"])
+    data = spice.read_wrdata(folder / "loop.dat", NAMES)
+    fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, True, start=REF_START_NS * 1e-9 + STEP_PS * 1e-12)
+    ref_start = fb_edges[0] - STEP_PS * 1e-12 - REF_DRIVER_DELAY
+
+    # The pump starts after ref's second edge, once the detector has cleared the state that the idle ref left
+    pump_on = ref_start + 1.2 * period
+    spice.run(deck(header, netlist, vdd, band, code, vpreset, ref_start, pump_on, RUN_NS, kick), folder, "loop", ["loop.dat"])
+    data = spice.read_wrdata(folder / "loop.dat", NAMES)
+    time = data["time"]
+    ref_edges = measure.crossings(time, data["ref"], vdd / 2, True, start=pump_on)
+    fb_edges = measure.crossings(time, data["fb"], vdd / 2, True, start=pump_on - period / 2)
+    moments, errors = measure.phase_errors(ref_edges, fb_edges)
+    if len(errors) < len(ref_edges) - 1:
+        raise measure.MeasureError(f"fb has no edge near {len(ref_edges) - len(errors)} ref edges: the loop slipped")
+    last = errors[-10:]
+    power = measure.mean_power(time, np.full(time.shape, vdd), data["isupply"], ref_edges[-10], time[-1])
+    first = fb_edges[(fb_edges >= ref_edges[0] - period / 2)][:11]
+    fb_rate = measure.frequency(first)
+
+    np.savetxt(folder / "lock.csv", np.column_stack([moments, errors, np.interp(moments, time, data["vctrl"])]),
+               delimiter=",", header="time_s,phase_error_s,vctrl_v", comments="")
+    print(f"step_ps = {abs(errors[0]) * 1e12:.3f}")
+    print(f"phase_error_ps = {np.max(np.abs(last)) * 1e12:.3f}")
+    print(f"drift_ps = {abs(measure.drift(errors)) * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"freq_error_ppm = {(fb_rate / REF_HZ - 1) * 1e6:.1f}")
+    print(f"band = {band}")
+    print(f"trim = {code}")
+    print(f"vlock_mv = {vlock * 1e3:.3f}")
+    print(f"preset_mv = {vpreset * 1e3:.3f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    main()

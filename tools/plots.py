@@ -1,0 +1,60 @@
+"""Tuning curves and lock transient at typical, from the sign-off run's bench outputs."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+RUNS = Path("build/signoff/elvquad/spec")
+OUT = Path("doc/plots")
+
+
+def tuning(source, target):
+    """bands.csv holds each band at VDD/2 - 25 mV, VDD/2 and VDD/2 + 25 mV; the run's header gives VDD."""
+    header = (source.parent / "header.spice").read_text()
+    vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", header).group(1))
+    table = np.genfromtxt(source, delimiter=",", names=True)
+    window = np.array([vdd / 2 - 0.025, vdd / 2, vdd / 2 + 0.025]) * 1e3
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for row in table:
+        axes.plot(window, [row["low_ghz"], row["centre_ghz"], row["high_ghz"]], marker="o", label=f"band {int(row['band'])}")
+    axes.axhspan(5.6, 6.4, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (mV)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title("Oscillator bands on the calibration window, tt (schematic)", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def lock(source, target):
+    table = np.genfromtxt(source, delimiter=",", names=True)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)
+    top.plot(table["time_s"] * 1e9, table["vctrl_v"] * 1e3)
+    top.set_ylabel("vctrl (mV)")
+    bottom.plot(table["time_s"] * 1e9, table["phase_error_s"] * 1e12, marker=".")
+    bottom.axhline(0, color="0.6", linewidth=0.5)
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title("Closed loop at 400 MHz, tt, whole transistor deck", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def main(runs=RUNS):
+    OUT.mkdir(parents=True, exist_ok=True)
+    sources = {"tuning": runs / "vco" / "tt" / "bands.csv", "lock": runs / "loop" / "tt" / "lock.csv"}
+    missing = [str(path) for path in sources.values() if not path.is_file()]
+    if missing:
+        raise SystemExit(f"no bench output to plot: {', '.join(missing)}")
+    tuning(sources["tuning"], OUT / "tuning_tt.png")
+    lock(sources["lock"], OUT / "lock_tt.png")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS)
