@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import vco
-from elvquad import measure, spice, trim
+from elvquad import kit, measure, spice, trim
 
 REF_HZ = 400e6
 DIVIDE = 16
@@ -68,10 +68,7 @@ def stimulus(vdd, band, code, ref_start, pump_on):
     levels = {"preset": 0, "reg_en": 1, "inj_en": 1, "pre_en": 1}
     levels |= bits(band, 3, "b") | bits(code, 5, "t")
     lines = ["vsupply vdd 0 {vdd}", "vinputs vddin 0 {vdd}", "iiref vddin iref 10u"]
-    for name, level in levels.items():
-        # The inverter turns the source's complement into the level
-        lines.append(f"v{name} {name}_b 0 {0 if level else vdd}")
-        lines.append(f"xin_{name} 0 vddin {name}_b {name} INVx2_ASAP7_75t_R")
+    lines += kit.driven_levels(levels, vdd, supply="vddin")
     if pump_on is None:
         lines.append(f"vcp_en cp_en_b 0 {vdd}")
     else:

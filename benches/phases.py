@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from elvquad import measure, spice, trim
+from elvquad import kit, measure, spice, trim
 
 RING_HZ = 6.4e9
 SETTLE_NS = 5.0
@@ -29,9 +29,7 @@ def deck(header, netlist, vdd, code, stop_ns):
 
     # control levels through kit inverters, each source at the complement
     levels = {"inj_en": 1} | {f"t{bit}": (code >> bit) & 1 for bit in range(5)}
-    for name, level in levels.items():
-        lines.append(f"v{name} {name}_b 0 {0 if level else vdd}")
-        lines.append(f"xin_{name} 0 vdd {name}_b {name} INVx2_ASAP7_75t_R")
+    lines += kit.driven_levels(levels, vdd)
 
     # divider chain and converters
     lines += ["xinjbuf ring inj inj_en vdd 0 injbuf",

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elvquad import measure, spice
+from elvquad import kit, measure, spice
 
 BANDS = range(8)
 HALF_WINDOW_V = 0.025
@@ -36,9 +36,7 @@ def deck(header, netlist, vdd, band, vctrl, stop_ns, output):
 
     # control levels through kit inverters, from sources that hold the complement
     levels = {"reg_en": 1, "inj_en": 1} | {f"b{bit}": (band >> bit) & 1 for bit in range(3)}
-    for name, level in levels.items():
-        lines.append(f"v{name} {name}_b 0 {0 if level else vdd}")
-        lines.append(f"xin_{name} 0 vdd {name}_b {name} INVx2_ASAP7_75t_R")
+    lines += kit.driven_levels(levels, vdd)
 
     # regulator, ring and buffer. The bias outputs unused here sink from vdd, as their blocks would.
     lines += ["xbias iref vdd ireg vdd vdd 0 bias",

@@ -47,3 +47,12 @@ def cell_netlist(names):
 def spiceinit_lines():
     return ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
             f"osdi {pdk_root() / 'asap7' / 'models' / 'osdi' / 'bsimcmg.osdi'}"]
+
+
+def driven_levels(levels, vdd, supply="vdd"):
+    """Deck lines that bring each named control level through a kit inverter from a source at its complement."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v{name} {name}_b 0 {0 if level else vdd}")
+        lines.append(f"xin_{name} 0 {supply} {name}_b {name} INVx2_ASAP7_75t_R")
+    return lines
