@@ -69,30 +69,34 @@ control logic would make at 6.05 GHz, with the injection through the ring's buff
      - Parked to switched
      - Trim code
    * - tt
-     - 5.05 to 7.98
-     - 45.1
-     - 102.9
-     - 1.41
-     - 8
+     - 5.43 to 7.98
+     - 37.9
+     - 84.7
+     - 1.64
+     - 13
    * - ss
-     - 5.20 to 6.56
-     - 23.2
-     - 64.6
-     - 1.48
-     - 5
+     - 5.50 to 6.68
+     - 19.4
+     - 51.9
+     - 1.77
+     - 9
    * - ff
-     - 5.01 to 8.37
-     - 50.3
-     - 94.9
-     - 1.37
-     - 10
+     - 5.58 to 8.58
+     - 42.5
+     - 81.0
+     - 1.55
+     - 16
 
-At ss the range falls short of the 6.8 GHz edge. The parked divider runs 37 to 48 % faster than the
+The lower edge misses 5.3 GHz at every corner, because the logic's middle-code trim lands the lock
+centre 6 to 11 % above 6.05 GHz, and at ss the range falls short of the 6.8 GHz edge too. Both rows
+are open (see the design failures).
+
+The parked divider runs 55 to 77 % faster than the
 switched one, because the tail conducts all the time when parked, so the coarse trim alone would
 leave the divider far from lock. The fine trim with the injection switched is what centres it.
 
 Held at its trim and moved to the far end of the temperature range, the divider keeps lock only over
-about 6.0 to 6.1 GHz at tt and ff (to 105 °C), and 4.16 to 6.31 GHz at ss (to 0 °C). A one-time trim
+about 5.95 to 6.15 GHz at tt and ff (to 105 °C), and 4.21 to 6.34 GHz at ss (to 0 °C). A one-time trim
 therefore does not survive a large temperature change, and the logic's AUTO_RECAL is needed.
 
 Bench run time
@@ -117,7 +121,7 @@ BENCH --corner ss`` run, one ngspice thread each. The figures are user CPU time.
      - 6.2 min
      - the trim search (7 runs), then 20 output cycles at 1 ps
    * - ilfd
-     - 11.4 min
+     - 12.2 min
      - coarse and fine trim at 6.05 GHz, then the staged chirps
    * - loop
      - 25.1 min

@@ -38,10 +38,12 @@ run. Figures name the run that made them and come from the schematic unless they
        parked-to-switched ratio.
      - A logic case and a model cold start with TRIM_TARGET 10 % off; the ilfd rows.
      - The ilfd bench trims at 6.05 GHz by the logic's rules (coarse parked, fine switched, middle
-       of the window) and prints the parked-to-switched ratio: 1.41 at tt, 1.48 at ss and 1.37 at ff
+       of the window) and prints the parked-to-switched ratio: 1.64 at tt, 1.77 at ss and 1.55 at ff
        (``signoff sim signoff/elvquad.toml ilfd --corner <c>``, schematic). After trim the divider
-       locks from 5.05 to 7.98 GHz at tt, 5.20 to 6.56 GHz at ss and 5.01 to 8.37 GHz at ff, so
-       ilfd_high misses at ss and stays pending. The logic case and the model cold start are not
+       locks from 5.43 to 7.98 GHz at tt, 5.50 to 6.68 GHz at ss and 5.58 to 8.58 GHz at ff. The
+       middle-code rule lands the lock centre high because the upper edge is about three times as
+       sensitive to code as the lower, so ilfd_low misses at every corner and ilfd_high at ss; both
+       stay pending. The logic case and the model cold start are not
        yet run.
    * - DR-3 The bandwidth fell below 6 MHz at the plan's worst case
      - R and C 15 % low with Kvco 30 % low gave 5.6 MHz and 2.0 dB.

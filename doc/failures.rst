@@ -154,21 +154,24 @@ Lock edge past the chirp
   near 5.75 GHz. The chirp now restarts from its last frequency (up to three stages), and the tail's
   source has 300 Ohm of degeneration.
 
-Middle-code trim lands high
-  The upper lock edge moved about 0.48 GHz per code and the lower about 0.16 GHz, so the middle of the
-  fine window put the lock centre 6 to 11 % above 6.05 GHz and lock_min missed 5.3 GHz (5.43 GHz at
+Middle-code trim lands high (open)
+  The upper lock edge moves about 0.48 GHz per code and the lower about 0.16 GHz, so the middle of the
+  fine window puts the lock centre 6 to 11 % above 6.05 GHz and lock_min misses 5.3 GHz (5.43 GHz at
   tt). A waveform near the lower slip showed the cause: while inj is high the tail is off, and the low
   output floats from 0.19 to 0.35 V in one off half, so the divider runs ahead whatever the tail
-  current. More degeneration (600 Ohm with a matched replica resistor) did not help (5.85 GHz). A
-  4-fin device from the shared node to vss with its gate on vb (``Mhold``) now keeps a quarter of the
-  tail on while inj is high, and the lower edge follows the code again: lock_min is 5.05, 5.20 and
-  5.01 GHz at tt, ss and ff.
+  current. More degeneration (600 Ohm with a matched replica resistor) did not help (5.85 GHz).
 
-Narrow trim window at ss (open)
-  At ss the fine window at 6.05 GHz is only two codes wide (5 to 6), because one 1 uA step is about
-  13 % of the DAC current there, and the middle-code rule takes the lower code. The divider then
-  locks from 5.20 to 6.56 GHz and misses ilfd_high. A finer step (for example 0.5 uA on a larger
-  floor) is the next thing to try.
+Hold device locks in a three-cycle mode (withdrawn)
+  A 4-fin device from the shared node to vss with its gate on vb kept a quarter of the tail on while
+  inj is high, and the lower edge followed the code again: the ilfd bench gave lock_min 5.05, 5.20 and
+  5.01 GHz at tt, ss and ff. In the phases bench at ff, though, the divider settled into a pattern of
+  three output periods (594.5, 601.3 and 679.1 ps) that averages exactly 1.6 GHz but is no clean
+  divide-by-4, and the bench failed its lock check. The hold device was taken out again, so the
+  divider is back to the 16-fin tail, and ilfd_low stays open. The three-cycle mode has to be
+  understood before the hold device can return.
+
+Narrow range at ss (open)
+  At ss the divider locks over 19 % only (5.50 to 6.68 GHz), which misses ilfd_high.
 
 The attempts on the divider's lock rows so far, each one ilfd bench run at the corner named
 (``signoff sim signoff/elvquad.toml ilfd --corner <c>``, schematic):
@@ -194,7 +197,7 @@ The attempts on the divider's lock rows so far, each one ilfd bench run at the c
      - 7.98
      - 30.7
      - 10 (7..13)
-   * - 12-fin tail with the 4-fin hold device
+   * - 12-fin tail with the 4-fin hold device (withdrawn)
      - tt / ss / ff
      - 5.05 / 5.20 / 5.01
      - 7.98 / 6.56 / 8.37

@@ -2,13 +2,10 @@
 .subckt ilfd inj vb ip in qp qn vdd vss
 
 * common-gate tail, injection at the source
-Mtail common vb tail_source vss nmos_lvt l=20n nfin=12 $ 12 fins: with Mhold four times the DAC replica, 2.5 uA/fin at code 8 (the tt trim), gm/ID 20, gmid_lvt_l20.csv row vgs 0.3; 8 fins fell out of saturation at high codes
+Mtail common vb tail_source vss nmos_lvt l=20n nfin=16 $ 16 fins: four times the DAC replica, 3 uA/fin at code 13, gm/ID 19, gmid_lvt_l20.csv row vgs 0.3; 8 fins fell out of saturation at high codes
 * Degenerate the tail from the buffer's edge on purpose. With the source tied straight to inj,
 * the low lock edge stayed near 5.75 GHz whatever the code, and 300 ohm brings it to 4.6 GHz.
 Rdegeneration tail_source inj {300*rscale} $ 300 ohm: 1 kohm starved the tail and lost lock at 6.05 GHz
-* Keep a quarter of the tail on while inj is high. Without it the common node and the low output
-* float up during the off half, so the divider ran ahead and the low lock edge stopped following the code.
-Mhold common vb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same width and current as the DAC replica, gmid_lvt_l20.csv row vgs 0.3
 
 * I cell, inverting from the Q outputs
 Mi_left ip qp common vss nmos_lvt l=20n nfin=4 $ 4 fins: 2 uA/fin at the crossing, gm/ID 21, gmid_lvt_l20.csv rows vgs 0.275 to 0.3
