@@ -50,6 +50,51 @@ A trimmed tail bias in place of a fixed one
   current, and the control logic trims the code (coarse with the injection parked, fine with it
   switched, taking the middle of the codes that hold lock).
 
+Closed loop
+-----------
+
+The loop bench runs the whole transistor deck (ip/elvquad.sp with every block, control inputs
+through kit inverters, each clock loading an INVx8_ASAP7_75t_R and 20 fF) at 400 MHz. It picks the
+band and the trim code with its own short fits, finds the lock voltage on a subdeck of regulator, ring
+and buffer with the pump off, presets vctrl and the Cz node to it, and starts ref about 150 ps ahead
+of fb. The figures below are from the sign-off run of commit 690e90f (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (ps)
+     - Error, last ten cycles (ps)
+     - Drift (ps)
+     - Power (mW)
+     - Band, trim
+     - Kvco near lock (GHz/V)
+   * - tt
+     - 145.2
+     - 1.44
+     - 0.017
+     - 1.85
+     - 2, 14
+     - 42.6
+   * - ss
+     - 147.9
+     - 4.10
+     - 0.049
+     - 1.58
+     - 1, 11
+     - 32.7
+   * - ff
+     - 143.4
+     - 0.20
+     - 0.009
+     - 2.42
+     - 6, 15
+     - 41.9
+
+Note that Kvco near lock is 33 to 43 GHz/V, not the planned 25 GHz/V, so the first-cut loop is wider
+and peaks more than the plan's linear model (the error overshoots to about -300 ps after the 145 ps
+step at tt, ``doc/plots/lock_tt.png``). The bandwidth and peaking rows wait for the fitted model.
+
 Divider
 -------
 
@@ -130,7 +175,7 @@ BENCH --corner ss`` run, one ngspice thread each. The figures are user CPU time.
 The loop bench was timed on the deck that started from the operating point with ref at 8 ns. The
 current deck starts from initial conditions with ref at 15 ns, which adds about 2 % to the run. The
 loop bench is given 45 minutes. With five to seven other simulations on the machine, the ff loop run took 29.5
-minutes of wall time.
+minutes of wall time. The whole of CI (commit 690e90f) took 37.8 minutes on eight cores.
 
 Plots
 -----

@@ -70,8 +70,10 @@ run. Figures name the run that made them and come from the schematic unless they
        ``make loop-preset-off``, schematic). Searched preset: 1.16 ps of error and 0.04 ps of drift,
        from a 145.6 ps step. Preset 2 mV high: 53.4 ps of error (fails 50) and 3.13 ps of drift. The
        model gives 5.6 ps and 0.38 ps, and 54.2 ps and 3.62 ps (``make model-loop``,
-       ``make model-loop-preset-off``, model). The lock voltage is searched to 0.1 mV. The loop rows
-       at every corner run in CI.
+       ``make model-loop-preset-off``, model). The lock voltage is searched to 0.1 mV. On the current
+       deck, which starts from initial conditions with ref at 15 ns, the sign-off run of commit
+       690e90f gives 1.44, 4.10 and 0.20 ps of error and 0.017, 0.049 and 0.009 ps of drift at tt,
+       ss and ff, from steps of 145 to 148 ps (schematic).
    * - DR-5 The oscillator rows could not fail, and the ring was budgeted at the window's edge
      - Over 0.15 to 0.55 V every band spans about 1 to 10 GHz, so the planted band fault opens no gap;
        a ring built for 6.4 GHz at 0.5 V makes only 4.0 to 4.5 GHz at 0.3325 V at ss.
@@ -95,8 +97,8 @@ run. Figures name the run that made them and come from the schematic unless they
        45 minutes.
      - One timed run of each bench at ss, kept as a CPU table, and CI's wall time.
      - One timed run of each bench at ss is kept as a CPU table in the datasheet. The loop
-       bench takes 25 CPU-minutes at ss with a 3 ps step. CI's wall time is in the closing note of
-       the run that landed this.
+       bench takes 25 CPU-minutes at ss with a 3 ps step. The whole of CI (commit 690e90f, eight
+       cores) took 37.8 minutes of wall time and 173 CPU-minutes, against an aim of 30 minutes.
    * - DR-7 The jitter budget's regulator and resistor terms were about twice too small
      - 7 nV/rtHz on vreg at 25 GHz/V through the loop's error function gives 2.7 to 2.9 ps at 5.6 GHz.
      - Eats most of the jitter row's margin
