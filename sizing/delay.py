@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from elvquad import kit, measure, spice  # noqa: E402
 
 TABLES = Path(__file__).resolve().parent / "tables"
-FOLDER = Path("/tmp/elvquad-sizing/delay")
+FOLDER = kit.ROOT / "build" / "sizing" / "delay"
 FLAVOURS = ("slvt", "lvt", "rvt")
 LENGTHS_NM = (20, 40)
 PMOS_FINS = (1, 2)

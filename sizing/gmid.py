@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from elvquad import kit, spice  # noqa: E402
 
 TABLES = Path(__file__).resolve().parent / "tables"
-FOLDER = Path("/tmp/elvquad-sizing/gmid")
+FOLDER = kit.ROOT / "build" / "sizing" / "gmid"
 FLAVOURS = ("slvt", "lvt", "rvt")
 LENGTHS_NM = (20, 40)
 VGS_STEP = 0.025
