@@ -50,8 +50,9 @@ def lock_voltage(header, netlist, folder, band, vdd):
         vnext = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
         points.append((vnext, vco.ring_frequency(header, netlist, folder, band, vnext, f"lock{len(points)}")))
         if abs(points[-1][0] - points[-2][0]) < LOCK_TOLERANCE_V:
-            kvco = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-            return points[-1][0], kvco, points
+            # An exact secant step repeats its point, so take the gain from the last two that differ
+            (va, fa), (vb, fb) = [pair for pair in zip(points, points[1:]) if pair[0][0] != pair[1][0]][-1]
+            return points[-1][0], (fb - fa) / (vb - va), points
     raise spice.SimulationError(f"no lock voltage within {LOCK_TOLERANCE_V * 1e3} mV after {len(points)} runs")
 
 
