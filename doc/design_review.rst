@@ -106,7 +106,8 @@ run. Figures name the run that made them and come from the schematic unless they
        amplifier at 4 nV/rtHz or less from 1 to 100 MHz.
      - The noise bench at every corner; a known-answer test of the jitter calculation.
      - The regulator gives at most 2.72 nV/rtHz at tt, 3.77 at ss and 2.30 at ff from 1 to 100 MHz
-       (standalone .noise decks of the regulator and bias, schematic). The noise bench is not yet run.
+       (standalone .noise decks of the regulator and bias run while designing, schematic; those decks
+       are not kept in the repository). The noise bench is not yet run.
    * - DR-8 The divider's centre drifts with temperature after its one-time trim
      - A voltage-biased tail moves the free-running frequency by about a third from 0 to 105 C, so a
        divider trimmed cold slips after 35 to 40 K of warming.

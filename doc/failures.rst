@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while designing the first cut, with its cause and the fix that went in.
-All were seen in ngspice on the schematic at tt unless the entry names another corner.
+All were seen in ngspice on the schematic at tt unless the entry names another corner. Figures come
+from the block's bench where it has one, and otherwise from standalone decks run while designing,
+which are not kept in the repository.
 
 Oscillator (vco)
 ----------------
@@ -209,13 +211,47 @@ Quadrature buffers (qbuf)
 
 Converter offset
   The first cut (PMOS diode and cross-coupled loads, 32-fin pair) had 1.7 ps of edge skew sigma at
-  5 mV/ps in a standalone mismatch run. Resistor loads, a 48-fin pair and doubled first inverters gave
+  5 mV/ps in a standalone 20-seed mismatch run, not kept in the repository. Resistor loads, a 48-fin pair and doubled first inverters gave
   0.52 ps at 9 mV/ps.
 
 Duty at ss
   Duty was 49.4 % at ss because the first inverter switched below the inputs' crossing and the driver
   rose slower than it fell. The first inverter's PMOS is twice its NMOS and the driver's PMOS is 17
   fins (49.9 to 50.1 % on ideal inputs).
+
+Sizing tables (sizing/)
+-----------------------
+
+Ring start in the delay deck
+  Holding one ring node with ``.ic`` gave a singular-matrix warning at the first operating-point
+  iteration. All three ring nodes are now held at a consistent 0, vdd, 0.
+
+Chain operating point at low supply
+  At 0.5 V the same warning appeared at a chain node, because the solver's first guess was all zeros.
+  The chain nodes get a ``.nodeset`` at their logic levels.
+
+Behavioural loop (model/)
+-------------------------
+
+Phase-node current below abstol
+  A first unit capacitance of 1e-21 F made the phase nodes' currents smaller than abstol. The unit is
+  1 pF per cycle, so 1 pA is 1 Hz.
+
+Linear check off by 4 ps
+  The averaged linear check had no detector delay and sat 4 ps off the event-driven loop. With a
+  half-period detector delay they agree within 0.3 ps.
+
+vctrl shift swamped by ripple
+  Taking vctrl's last sample read -4 mV in a run where it was rising, because the pump ripple through R
+  is about 3 mV. The model takes the mean over the last ten reference cycles.
+
+Runner (elvquad/spice.py)
+-------------------------
+
+Recovered warnings taken as failures
+  The runner failed every run whose log held "singular matrix", although ngspice recovers from it by
+  gmin stepping, so benches failed at random. The runner now fails on errors, aborted analyses,
+  iteration limits, failed measures and missing outputs, not on that warning.
 
 Closed loop (elvquad)
 ---------------------
@@ -233,3 +269,13 @@ Step lost to the divider's lock state
 
 Regulator still settling when ref starts
   Starting from initial conditions, vreg was still 2 mV low at 8 ns. ref now starts at 15 ns.
+
+No operating point at ff
+  The whole deck at ff had no DC solution (the TSPC dividers, as above). The loop deck starts from
+  initial conditions on vctrl, the Cz node, vreg and the ring at every corner. This works round the
+  dividers' missing DC state in the bench, and the dividers themselves still lack it.
+
+Kvco from coincident points
+  A unit test with an exactly linear ring showed the lock-voltage search dividing by zero: an exact
+  secant step repeats its point, and the gain was taken from the last two points. It is now taken
+  from the last two points that differ. The sign-off runs never had coincident points.
