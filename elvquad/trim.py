@@ -7,12 +7,22 @@ import numpy as np
 from . import measure, spice
 
 BITS = 5
-TRIM_TARGET = 1.65
 RATIO = 4
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 20
+COUNT_CYCLES = 64
 PARKED_SETTLE_CYCLES = 3
-COUNT_CYCLES = 20
+PARKED_CYCLES = 20
 RING_RESISTANCE = 300
+
+# Divider design constants, set by the divider's designer
+TRIM_TARGET = 1.65
+PLACE_SIXTEENTHS = 4
+
+# Spare input cycles after the count window, so that a slightly slow divider still ends it
+SPARE_CYCLES = 3
+
+# Coarsest step at which the count stays exact (see doc/failures.rst, divider bench)
+MAX_STEP = 2e-12
 
 
 class TrimError(RuntimeError):
@@ -51,29 +61,99 @@ def lowest_true(predicate, bits=BITS):
     return below + 1 if below + 1 < 1 << bits else None
 
 
-def count_difference(input_edges, output_edges, start, stop, ratio=RATIO):
-    """Output edges less input edges over ratio in the window, in output cycles. Negative when the divider is slow."""
-    inputs = np.count_nonzero((np.asarray(input_edges) >= start) & (np.asarray(input_edges) < stop))
-    outputs = np.count_nonzero((np.asarray(output_edges) >= start) & (np.asarray(output_edges) < stop))
-    if inputs < 2 * ratio:
-        raise measure.MeasureError(f"count: {inputs} input edges in the window")
-    return outputs - inputs / ratio
+def input_count(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES, ratio=RATIO):
+    """Input edges from output edge settle up to output edge settle + count, less ratio * count.
+
+    Zero means locked, negative that the divider runs ahead, positive that it falls behind. The window
+    ends are moved back together to halfway between input edges, so edges that nearly coincide
+    cannot flip the count.
+    When the run ended before the last output edge, the count up to the last input edge is returned if
+    it already exceeds ratio * count, and anything else is an error.
+    """
+    inputs = np.sort(np.asarray(input_edges, dtype=float))
+    outputs = np.sort(np.asarray(output_edges, dtype=float))
+    if len(outputs) < settle + 2:
+        raise measure.MeasureError(f"count: {len(outputs)} output edges, the window starts at edge {settle}")
+    if len(inputs) < ratio * count // 2:
+        raise measure.MeasureError(f"count: {len(inputs)} input edges")
+    if inputs[0] >= outputs[settle]:
+        raise measure.MeasureError("count: the input starts after the window")
+
+    # Both window ends move back to halfway between input edges, so that an input edge which
+    # coincides with an output edge cannot land on either side of the window end
+    after = int(np.searchsorted(inputs, outputs[settle]))
+    if after >= len(inputs):
+        raise measure.MeasureError("count: the input stops before the window")
+    shift = 0.5 * (inputs[after - 1] + inputs[after]) - outputs[settle]
+    start = outputs[settle] + shift
+    if len(outputs) > settle + count:
+        stop = outputs[settle + count] + shift
+        if inputs[-1] < stop:
+            raise measure.MeasureError("count: the input stops inside the window")
+        counted = np.count_nonzero((inputs >= start) & (inputs < stop))
+        return int(counted) - ratio * count
+    counted = int(np.count_nonzero(inputs >= start))
+    if counted > ratio * count:
+        return counted - ratio * count
+    raise measure.MeasureError(f"count: the run ended {settle + count + 1 - len(outputs)} output edges early")
 
 
-def direction(difference):
-    """-1 for a divider that falls behind, +1 for one that runs ahead, 0 within one count."""
-    if abs(difference) <= 1:
+def direction_of(difference):
+    """-1 for a divider that falls behind (more input edges), +1 for one that runs ahead, 0 when locked."""
+    if difference == 0:
         return 0
-    return 1 if difference > 0 else -1
+    return -1 if difference > 0 else 1
 
 
 def lock_window(direction_at, bits=BITS):
-    """Lowest and highest codes at which the divider holds its count, or TrimError when none does."""
+    """Lowest and highest locked codes: the lowest whose direction is >= 0 and the highest whose is <= 0.
+
+    No locked code, or a window that reaches code 0 or the top code, is a TrimError.
+    """
+    top = (1 << bits) - 1
     low = lowest_true(lambda code: direction_at(code) >= 0, bits)
     high = highest_true(lambda code: direction_at(code) <= 0, bits)
-    if low is None or high is None or low > high:
+    if low is None or high is None or low > high or direction_at(low) != 0 or direction_at(high) != 0:
         raise TrimError(f"no trim code locks (lowest {low}, highest {high})")
+    if low == 0 or high == top:
+        raise TrimError(f"lock window {low} to {high} reaches the end of the code range")
     return low, high
+
+
+def window_near(direction_at, low, high, bits=BITS):
+    """The same window as lock_window, searched outward or inward from a guessed window's ends."""
+    top = (1 << bits) - 1
+    if not 0 <= low <= high <= top:
+        raise TrimError(f"guessed window {low} to {high} is out of range")
+
+    # Lower end: step down while locked, else up until locked
+    if direction_at(low) >= 0:
+        while low > 0 and direction_at(low - 1) >= 0:
+            low -= 1
+    else:
+        while low < top and direction_at(low) < 0:
+            low += 1
+
+    # Upper end: step up while locked, else down until locked
+    if direction_at(high) <= 0:
+        while high < top and direction_at(high + 1) <= 0:
+            high += 1
+    else:
+        while high > 0 and direction_at(high) > 0:
+            high -= 1
+
+    if low > high or direction_at(low) != 0 or direction_at(high) != 0:
+        raise TrimError(f"no trim code locks near the guess (lowest {low}, highest {high})")
+    if low == 0 or high == top:
+        raise TrimError(f"lock window {low} to {high} reaches the end of the code range")
+    return low, high
+
+
+def place(low, high, sixteenths=PLACE_SIXTEENTHS):
+    """Trim code placed sixteenths of the way up the lock window, rounded as the logic does."""
+    if not 0 <= low <= high < 1 << BITS or not 0 <= sixteenths < 16:
+        raise TrimError(f"cannot place in window {low} to {high} at {sixteenths}/16")
+    return low + (((high - low) * sixteenths + 8) >> 4)
 
 
 def chirp_phase(time, f_start, rate, hold):
@@ -81,27 +161,6 @@ def chirp_phase(time, f_start, rate, hold):
     time = np.asarray(time, dtype=float)
     ramp = np.maximum(time - hold, 0.0)
     return f_start * time + 0.5 * rate * ramp * ramp
-
-
-def lock_edge(output_edges, f_start, rate, hold, slack=0.5, step=0.05, ratio=RATIO):
-    """Input frequency where the output first leaves f_in/ratio during a chirp, or None if it never does.
-
-    The output phase is read against the input's, in input cycles, at every output edge after the hold.
-    A move of more than slack from its value at the hold is a slip. The edge is then traced back to the
-    last output cycle that still advanced by ratio input cycles within step, where the slip began.
-    """
-    edges = np.asarray(output_edges, dtype=float)
-    edges = edges[edges >= hold]
-    if len(edges) < 4:
-        raise measure.MeasureError(f"lock edge: {len(edges)} output edges after the hold")
-    offset = chirp_phase(edges, f_start, rate, hold) - ratio * np.arange(len(edges))
-    slipped = np.abs(offset - offset[0]) > slack
-    if not np.any(slipped):
-        return None
-    last = int(np.argmax(slipped))
-    while last > 0 and abs(offset[last] - offset[last - 1]) > step:
-        last -= 1
-    return f_start + rate * max(edges[last] - hold, 0.0)
 
 
 # Testbench
@@ -112,8 +171,12 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(BITS)]
 
 
-def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0, temperature=None):
-    """Ring source through injbuf into ilfd with its DAC and qbuf loads. Writes ip, in, inj, vdiv and its current."""
+def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0, temperature=None, converters=True,
+         step=MAX_STEP):
+    """Ring source through injbuf into ilfd with its DAC, and the qbuf loads unless converters is False.
+
+    Writes ip, in, inj, vdiv and the divider's supply current.
+    """
     bits = code_bits(code)
     title = f"* ilfd testbench, code {code}, {'switched' if switched else 'parked'}"
     lines = [title, header.rstrip()]
@@ -140,16 +203,17 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
     lines += ["",
               "* divider and DAC on their own supply",
               "Xtrimdac t0 t1 t2 t3 t4 vb idac vdiv 0 trimdac",
-              "Xilfd inj vb ip in qp qn vdiv 0 ilfd", "",
-              "* quadrature buffers and clock-spine loads",
-              "Xqbufi ip in clk0 clk180 vdd 0 qbuf",
-              "Xqbufq qp qn clk90 clk270 vdd 0 qbuf"]
-    for index, phase in enumerate(("clk0", "clk90", "clk180", "clk270")):
-        lines += [f"Xload{index} 0 vdd {phase} spine{index} INVx8_ASAP7_75t_R",
-                  f"Cload{index} {phase} 0 20f"]
+              "Xilfd inj vb ip in qp qn vdiv 0 ilfd"]
+    if converters:
+        lines += ["", "* quadrature buffers and clock-spine loads",
+                  "Xqbufi ip in clk0 clk180 vdd 0 qbuf",
+                  "Xqbufq qp qn clk90 clk270 vdd 0 qbuf"]
+        for index, phase in enumerate(("clk0", "clk90", "clk180", "clk270")):
+            lines += [f"Xload{index} 0 vdd {phase} spine{index} INVx8_ASAP7_75t_R",
+                      f"Cload{index} {phase} 0 20f"]
     # Start the ring from one side, so that runs do not wait on the balanced operating point
     lines += ["", ".ic v(ip)={vdd} v(in)=0.2 v(qp)={vdd} v(qn)=0.2",
-              f".tran 1p {stop:.4g}",
+              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               ".control", "run",
               f"wrdata {output} v(ip) v(in) v(inj) v(vdiv) i(Vdivider)",
               ".endc", ".end", ""]
@@ -182,39 +246,42 @@ def _note(folder, text):
 class Divider:
     """Runs of one divider at one corner and input frequency, each code simulated once."""
 
-    def __init__(self, header, netlist, folder, f_in, temperature=None):
+    def __init__(self, header, netlist, folder, f_in, temperature=None, converters=True):
         self.header, self.netlist, self.folder, self.f_in = header, netlist, Path(folder), f_in
-        self.temperature = temperature
-        self.parked, self.switched = {}, {}
+        self.temperature, self.converters = temperature, converters
+        self.parked, self.switched, self.power = {}, {}, {}
+        self.tag = f"{f_in / 1e6:.0f}" + ("" if temperature is None else f"_t{temperature:g}")
+
+    def _simulate(self, name, code, switched, stop):
+        return simulate(self.header, self.netlist, self.folder, f"{name}_{self.tag}_{code}", self.f_in, code, switched,
+                        stop, temperature=self.temperature, converters=self.converters)
 
     def free_running(self, code):
         """Parked output frequency at code."""
         if code not in self.parked:
             expected = TRIM_TARGET * self.f_in / RATIO
             settle = PARKED_SETTLE_CYCLES / expected
-            stop = settle + 1.2 * COUNT_CYCLES / expected
-            waves = simulate(self.header, self.netlist, self.folder, f"parked_{code}", self.f_in, code, False, stop,
-                             temperature=self.temperature)
+            stop = settle + 1.2 * PARKED_CYCLES / expected
+            waves = self._simulate("parked", code, False, stop)
             edges = output_edges(waves, settle)
-            if len(edges) < COUNT_CYCLES // 2:
-                frequency = 0.0
-            else:
-                frequency = measure.frequency(edges[:COUNT_CYCLES + 1])
-            self.parked[code] = frequency
-            _note(self.folder, f"parked code {code}: {frequency / 1e9:.4f} GHz")
+            if len(edges) < PARKED_CYCLES // 2:
+                raise measure.MeasureError(f"parked code {code}: {len(edges)} output edges")
+            self.parked[code] = measure.frequency(edges[:PARKED_CYCLES + 1])
+            _note(self.folder, f"parked {self.tag} code {code}: {self.parked[code] / 1e9:.4f} GHz")
         return self.parked[code]
 
     def direction(self, code):
-        """Count direction with the injection switched at f_in: -1 slow, 0 locked, +1 fast."""
+        """The lock test with the injection switched at f_in: -1 behind, 0 locked, +1 ahead."""
         if code not in self.switched:
-            period = RATIO / self.f_in
-            settle = SETTLE_CYCLES * period
-            stop = settle + (COUNT_CYCLES + 0.5) * period
-            waves = simulate(self.header, self.netlist, self.folder, f"switched_{code}", self.f_in, code, True, stop,
-                             temperature=self.temperature)
-            difference = count_difference(input_edges(waves), output_edges(waves), settle, settle + COUNT_CYCLES * period)
-            self.switched[code] = direction(difference)
-            _note(self.folder, f"switched code {code}: {difference:+.2f} output counts")
+            stop = (SETTLE_CYCLES + COUNT_CYCLES + SPARE_CYCLES) * RATIO / self.f_in
+            waves = self._simulate("switched", code, True, stop)
+            difference = input_count(input_edges(waves), output_edges(waves))
+            self.switched[code] = direction_of(difference)
+            if difference == 0:
+                edges = output_edges(waves)
+                self.power[code] = measure.mean_power(waves["time"], waves["vdiv"], waves["idiv"],
+                                                      edges[SETTLE_CYCLES], edges[SETTLE_CYCLES + COUNT_CYCLES])
+            _note(self.folder, f"switched {self.tag} code {code}: {difference:+d} input edges")
         return self.switched[code]
 
     def coarse(self):
@@ -223,18 +290,15 @@ class Divider:
     def window(self):
         return lock_window(self.direction)
 
-
-def coarse_trim(header, netlist, folder, f_in):
-    """Code whose parked free-running output is nearest TRIM_TARGET times f_in/4."""
-    return Divider(header, netlist, folder, f_in).coarse()
+    def window_near(self, low, high):
+        return window_near(self.direction, low, high)
 
 
-def fine_window(header, netlist, folder, f_in):
-    """Lowest and highest codes at which the switched divider holds f_in/4."""
-    return Divider(header, netlist, folder, f_in).window()
-
-
-def trim(header, netlist, folder, f_in):
-    """The logic's final trim code at f_in: the middle of the fine window."""
-    low, high = fine_window(header, netlist, folder, f_in)
-    return (low + high) // 2
+def trim(header, netlist, folder, f_in, **options):
+    """The logic's trim code at f_in: coarse trim (logged), fine window by binary search, placement."""
+    divider = Divider(header, netlist, folder, f_in, **options)
+    coarse = divider.coarse()
+    low, high = divider.window()
+    code = place(low, high)
+    _note(folder, f"coarse {coarse}, lock window {low} to {high}, placed {code}")
+    return code
