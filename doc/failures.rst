@@ -279,3 +279,19 @@ Kvco from coincident points
   A unit test with an exactly linear ring showed the lock-voltage search dividing by zero: an exact
   secant step repeats its point, and the gain was taken from the last two points. It is now taken
   from the last two points that differ. The sign-off runs never had coincident points.
+
+Divider bench (ilfd)
+--------------------
+
+Lock test accepting a slipping code (fixed)
+  The old test took a difference of one count over 20 cycles as locked. A code is now locked only
+  when exactly 256 input edges fall between output edges 20 and 84, and the window ends are moved
+  back to halfway between input edges so that coinciding edges cannot flip the count
+  (``trim.input_count``, unit tests in ``tests/test_trim.py``).
+
+Cost of the exact lock test (open)
+  At a 2 ps step one switched run of 87 input cycles took about 70 s of CPU at tt, and a parked run
+  about 13 s (``signoff sim signoff/elvquad.toml ilfd --corner tt``, schematic, core of commit
+  4dcb7d9). Ten switched runs for the window and about 28 for four bisected edges put the bench
+  near 45 CPU-minutes a corner, far over its 10. The coarsest step that keeps the count exact has
+  not been measured yet.
