@@ -18,8 +18,9 @@ RING_RESISTANCE = 300
 TRIM_TARGET = 1.65
 PLACE_SIXTEENTHS = 4
 
-# Spare input cycles after the count window, so that a slightly slow divider still ends it
-SPARE_CYCLES = 3
+# Spare output cycles: the first output edge comes about six input cycles late, and a slightly
+# slow divider must still end its window
+SPARE_CYCLES = 6
 
 # Coarsest step at which the count stays exact (see doc/failures.rst, divider bench)
 MAX_STEP = 2e-12
