@@ -22,8 +22,13 @@ PLACE_SIXTEENTHS = 4
 # slow divider must still end its window
 SPARE_CYCLES = 6
 
-# Coarsest step at which the count stays exact (see doc/failures.rst, divider bench)
+# Output cycles a chirp holds f_in beyond the settle cycles, for the late first output edge
+HOLD_SPARE_CYCLES = 4
+
+# Largest time step. At 3 and 4 ps the lock test stops within about 2 ns with a time step too small
+# at iref, and at 2 ps it did so once at 56 ns (code 12, tt), so such a run is made again at 1.5 ps.
 MAX_STEP = 2e-12
+RETRY_STEP = 1.5e-12
 
 
 class TrimError(RuntimeError):
@@ -68,35 +73,40 @@ def input_count(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYC
     Zero means locked, negative that the divider runs ahead, positive that it falls behind. The window
     ends are moved back together to halfway between input edges, so edges that nearly coincide
     cannot flip the count.
-    When the run ended before the last output edge, the count up to the last input edge is returned if
-    it already exceeds ratio * count, and anything else is an error.
+    A divider whose last window edge never comes before the input ends is judged from the output
+    cycles it did make, counted from output edge settle or the last one before it. More than ratio
+    input edges beyond ratio per cycle made is behind; a locked divider leaves at most ratio, and
+    then the run was too short to judge.
     """
     inputs = np.sort(np.asarray(input_edges, dtype=float))
     outputs = np.sort(np.asarray(output_edges, dtype=float))
-    if len(outputs) < settle + 2:
-        raise measure.MeasureError(f"count: {len(outputs)} output edges, the window starts at edge {settle}")
     if len(inputs) < ratio * count // 2:
         raise measure.MeasureError(f"count: {len(inputs)} input edges")
-    if inputs[0] >= outputs[settle]:
+    if len(outputs) < 1:
+        raise measure.MeasureError("count: no output edge")
+    first = min(settle, len(outputs) - 1)
+    if inputs[0] >= outputs[first]:
         raise measure.MeasureError("count: the input starts after the window")
 
     # Both window ends move back to halfway between input edges, so that an input edge which
     # coincides with an output edge cannot land on either side of the window end
-    after = int(np.searchsorted(inputs, outputs[settle]))
+    after = int(np.searchsorted(inputs, outputs[first]))
     if after >= len(inputs):
         raise measure.MeasureError("count: the input stops before the window")
-    shift = 0.5 * (inputs[after - 1] + inputs[after]) - outputs[settle]
-    start = outputs[settle] + shift
-    if len(outputs) > settle + count:
+    shift = 0.5 * (inputs[after - 1] + inputs[after]) - outputs[first]
+    start = outputs[first] + shift
+    if first == settle and len(outputs) > settle + count and outputs[settle + count] + shift <= inputs[-1]:
         stop = outputs[settle + count] + shift
-        if inputs[-1] < stop:
-            raise measure.MeasureError("count: the input stops inside the window")
         counted = np.count_nonzero((inputs >= start) & (inputs < stop))
         return int(counted) - ratio * count
-    counted = int(np.count_nonzero(inputs >= start))
-    if counted > ratio * count:
-        return counted - ratio * count
-    raise measure.MeasureError(f"count: the run ended {settle + count + 1 - len(outputs)} output edges early")
+
+    # Too few output cycles: compare with the cycles made up to the last input edge
+    made = int(np.count_nonzero(outputs[first + 1:] + shift <= inputs[-1]))
+    deficit = int(np.count_nonzero(inputs >= start)) - ratio * made
+    if deficit > ratio:
+        return deficit
+    raise measure.MeasureError(f"count: the run ended {settle + count + 1 - len(outputs)} output edges early "
+                               "and is too short to judge")
 
 
 def direction_of(difference):
@@ -164,6 +174,76 @@ def chirp_phase(time, f_start, rate, hold):
     return f_start * time + 0.5 * rate * ramp * ramp
 
 
+def chirp_slip(input_edges, output_edges, f_start, rate, hold, settle=SETTLE_CYCLES, ratio=RATIO,
+               threshold=0.5, still=0.05):
+    """Input frequency at which a divider on a chirp left lock, or None when it never did.
+
+    The output's phase in input cycles is taken against its value at output edge settle. The slip
+    is the first output edge after the hold that is more than threshold input cycles away, traced
+    back to the last edge that moved less than still from the one before. The chirp's lag puts the
+    result beyond the true edge, by 0.5 to 1.5 % at 100 MHz/ns on an ideal Adler divider.
+    """
+    inputs = np.sort(np.asarray(input_edges, dtype=float))
+    outputs = np.sort(np.asarray(output_edges, dtype=float))
+    if len(outputs) < settle + 2 or len(inputs) < ratio * (settle + 2):
+        raise measure.MeasureError(f"chirp: {len(inputs)} input and {len(outputs)} output edges")
+    outputs = outputs[(outputs >= inputs[0]) & (outputs <= inputs[-1])]
+    if len(outputs) < settle + 2:
+        raise measure.MeasureError("chirp: the output edges fall outside the input")
+    lag = np.interp(outputs, inputs, np.arange(len(inputs))) - ratio * np.arange(len(outputs))
+    lag -= lag[settle]
+    begin = max(int(np.searchsorted(outputs, hold)), settle + 1)
+    away = np.flatnonzero(np.abs(lag[begin:]) > threshold)
+    if len(away) == 0:
+        return None
+    index = begin + int(away[0])
+    while index > begin and abs(lag[index] - lag[index - 1]) > still:
+        index -= 1
+    return f_start + rate * max(outputs[index] - hold, 0.0)
+
+
+def edge_between(locked, anchor, inside, outside, resolution, limit):
+    """The lock edge beyond anchor, a held frequency known to lock, by bisection on held frequencies.
+
+    inside and outside are guesses between anchor and limit, tested only when the bisection needs
+    them. A wrong guess moves by a step that doubles each time, inward no further than anchor and
+    outward no further than limit, where an unlocked test is still missing and TrimError is raised.
+    Returns the outermost locked and the innermost unlocked frequency, no more than resolution apart.
+    """
+    upward = limit > anchor
+    sign = 1 if upward else -1
+    if resolution <= 0 or not sign * (outside - inside) > 0 or not sign * (inside - anchor) >= 0 \
+            or not sign * (limit - outside) >= 0:
+        raise TrimError(f"edge search from {anchor} by {inside} and {outside} to {limit}")
+    known = {anchor: True}
+    step = max(abs(outside - inside), resolution)
+
+    def test(frequency):
+        if frequency not in known:
+            known[frequency] = bool(locked(frequency))
+        return known[frequency]
+
+    while True:
+        while abs(outside - inside) > resolution:
+            middle = 0.5 * (inside + outside)
+            if test(middle):
+                inside = middle
+            else:
+                outside = middle
+
+        # Confirm the ends that the bisection never moved, and move a wrong guess out of the way
+        if not test(inside):
+            step *= 2
+            inside, outside = (max(inside - step, anchor) if upward else min(inside + step, anchor)), inside
+        elif test(outside):
+            if outside == limit:
+                raise TrimError(f"still locked at {limit / 1e9:.4f} GHz")
+            step *= 2
+            inside, outside = outside, (min(outside + step, limit) if upward else max(outside - step, limit))
+        else:
+            return inside, outside
+
+
 # Testbench
 
 def code_bits(code):
@@ -173,9 +253,11 @@ def code_bits(code):
 
 
 def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0, temperature=None, converters=True,
-         step=MAX_STEP):
-    """Ring source through injbuf into ilfd with its DAC, and the qbuf loads unless converters is False.
+         spine=False, step=MAX_STEP):
+    """Ring source through injbuf into ilfd with its DAC, and the qbufs that load it unless converters is False.
 
+    The clock-spine loads behind the qbufs are left out unless spine is set. They sit three inverters
+    past the qbuf input pair, so the divider does not see them, and they cost 44 % of a lock test.
     Writes ip, in, inj, vdiv and the divider's supply current.
     """
     bits = code_bits(code)
@@ -206,12 +288,13 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
               "Xtrimdac t0 t1 t2 t3 t4 vb idac vdiv 0 trimdac",
               "Xilfd inj vb ip in qp qn vdiv 0 ilfd"]
     if converters:
-        lines += ["", "* quadrature buffers and clock-spine loads",
+        lines += ["", "* quadrature buffers",
                   "Xqbufi ip in clk0 clk180 vdd 0 qbuf",
                   "Xqbufq qp qn clk90 clk270 vdd 0 qbuf"]
-        for index, phase in enumerate(("clk0", "clk90", "clk180", "clk270")):
-            lines += [f"Xload{index} 0 vdd {phase} spine{index} INVx8_ASAP7_75t_R",
-                      f"Cload{index} {phase} 0 20f"]
+        if spine:
+            for index, phase in enumerate(("clk0", "clk90", "clk180", "clk270")):
+                lines += [f"Xload{index} 0 vdd {phase} spine{index} INVx8_ASAP7_75t_R",
+                          f"Cload{index} {phase} 0 20f"]
     # Start the ring from one side, so that runs do not wait on the balanced operating point
     lines += ["", ".ic v(ip)={vdd} v(in)=0.2 v(qp)={vdd} v(qn)=0.2",
               f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -224,10 +307,22 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
 WAVES = ["ip", "in", "inj", "vdiv", "idiv"]
 
 
+def run_stepped(make_deck, folder, name, output):
+    """Run make_deck(MAX_STEP), and once more at RETRY_STEP if ngspice stops with a time step too small."""
+    try:
+        spice.run(make_deck(MAX_STEP), folder, name, [output])
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        _note(folder, f"{name}: time step too small at {MAX_STEP * 1e12:g} ps, run again at {RETRY_STEP * 1e12:g} ps")
+        spice.run(make_deck(RETRY_STEP), folder, name, [output])
+    return spice.read_wrdata(Path(folder) / output, WAVES)
+
+
 def simulate(header, netlist, folder, name, f_in, code, switched, stop, **options):
     output = f"{name}.txt"
-    spice.run(deck(header, netlist, f_in, code, switched, stop, output, **options), folder, name, [output])
-    return spice.read_wrdata(Path(folder) / output, WAVES)
+    return run_stepped(lambda step: deck(header, netlist, f_in, code, switched, stop, output, step=step, **options),
+                       folder, name, output)
 
 
 def output_edges(waves, start=None, stop=None):
@@ -284,6 +379,18 @@ class Divider:
                                                       edges[SETTLE_CYCLES], edges[SETTLE_CYCLES + COUNT_CYCLES])
             _note(self.folder, f"switched {self.tag} code {code}: {difference:+d} input edges")
         return self.switched[code]
+
+    def chirp(self, code, rate, reach):
+        """Input frequency at which code leaves lock on a chirp from f_in at rate (Hz/s), or None within reach."""
+        hold = (SETTLE_CYCLES + HOLD_SPARE_CYCLES) * RATIO / self.f_in
+        stop = hold + reach / abs(rate) + 2 * RATIO / self.f_in
+        name = f"chirp_{'up' if rate > 0 else 'down'}_{self.tag}_{code}"
+        waves = simulate(self.header, self.netlist, self.folder, name, self.f_in, code, True, stop, rate=rate,
+                         hold=hold, temperature=self.temperature, converters=self.converters)
+        slip = chirp_slip(input_edges(waves), output_edges(waves), self.f_in, rate, hold)
+        _note(self.folder, f"chirp {self.tag} code {code} at {rate / 1e18:+g} GHz/ns: "
+                           + ("no slip" if slip is None else f"slip at {slip / 1e9:.4f} GHz"))
+        return slip
 
     def coarse(self):
         return nearest_code(self.free_running, TRIM_TARGET * self.f_in / RATIO)

@@ -50,6 +50,21 @@ def test_slow_divider_whose_run_ends_early():
     assert trim.input_count(inputs, outputs) > 0
 
 
+def test_half_rate_divider_is_behind():
+    # Output edge 84 never comes: 90 output cycles of input, the divider at half rate
+    inputs = np.arange(trim.RATIO * 90) * PERIOD
+    outputs = 0.3 * PERIOD + np.arange(45) * 2 * trim.RATIO * PERIOD
+    difference = trim.input_count(inputs, outputs)
+    assert difference > trim.RATIO * 20
+    assert trim.direction_of(difference) == -1
+
+
+def test_divider_that_stops_is_behind():
+    inputs = np.arange(400) * PERIOD
+    assert trim.input_count(inputs, np.arange(10) * 4 * PERIOD) > 0
+    assert trim.input_count(inputs, [3 * PERIOD]) > 0
+
+
 def test_run_too_short_for_a_locked_divider_fails():
     inputs, outputs = trains(trim.RATIO * PERIOD, cycles=60)
     inputs = inputs[inputs < outputs[-1] + PERIOD]
@@ -59,7 +74,6 @@ def test_run_too_short_for_a_locked_divider_fails():
 
 @pytest.mark.parametrize("inputs, outputs", [
     ([], np.arange(100) * 4 * PERIOD),
-    (np.arange(400) * PERIOD, np.arange(10) * 4 * PERIOD),
     (np.arange(400) * PERIOD, []),
     (np.arange(100, 400) * PERIOD, np.arange(100) * 4 * PERIOD),
     (np.arange(200) * PERIOD, np.arange(100) * 4 * PERIOD),
@@ -179,3 +193,121 @@ def test_deck_leaves_converters_out_on_request():
     without = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt", converters=False)
     assert "Xqbufi" in with_converters and "Xqbufi" not in without
     assert "Xilfd" in without
+
+
+# Ideal divide-by-4 by Adler's equation, with four lock states a cycle, so a slip is one input edge
+
+def adler(f_free, half_range, f_start, rate=0.0, hold=0.0, cycles=90, offset=0.1, steps=16):
+    """Input and output edge times of an ideal divider whose input-referred lock edges are 4 (f_free -+ half_range)."""
+    f_end = f_start + rate * max(cycles * 4 / f_start - hold, 0.0)
+    dt = 1 / (max(f_start, f_end) * steps)
+    count = int(cycles * 4 / min(f_start, f_end) / dt)
+    time = np.arange(count + 1) * dt
+    phase_in = trim.chirp_phase(time, f_start, rate, hold)
+    f_in = f_start + rate * np.maximum(time - hold, 0.0)
+    lag = np.empty(count + 1)
+    lag[0] = offset
+    value = offset
+    for index in range(count):
+        now, half, after = (f_free - f_in[index] / 4, f_free - (f_in[index] + f_in[index + 1]) / 8,
+                            f_free - f_in[index + 1] / 4)
+        k1 = now - half_range * np.sin(8 * np.pi * value)
+        k2 = half - half_range * np.sin(8 * np.pi * (value + 0.5 * dt * k1))
+        k3 = half - half_range * np.sin(8 * np.pi * (value + 0.5 * dt * k2))
+        k4 = after - half_range * np.sin(8 * np.pi * (value + dt * k3))
+        value += dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        lag[index + 1] = value
+
+    def edges(phase):
+        whole = np.floor(phase)
+        index = np.flatnonzero(whole[1:] > whole[:-1])
+        share = (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index])
+        return time[index] + share * dt
+
+    return edges(phase_in), edges(lag + phase_in / 4)
+
+
+def adler_locks(f_free, half_range):
+    def locked(frequency):
+        return trim.input_count(*adler(f_free, half_range, frequency)) == 0
+    return locked
+
+
+def test_adler_counts_around_its_edges():
+    # Edges at 5.4 and 7.0 GHz
+    locked = adler_locks(1.55e9, 0.2e9)
+    assert locked(6.05e9) and locked(6.98e9) and locked(5.42e9)
+    assert trim.input_count(*adler(1.55e9, 0.2e9, 7.05e9)) > 0
+    assert trim.input_count(*adler(1.55e9, 0.2e9, 5.35e9)) < 0
+
+
+@pytest.mark.parametrize("f_free, half_range", [(1.55e9, 0.2e9), (1.5e9, 0.15e9)])
+@pytest.mark.parametrize("upward", [True, False])
+def test_edge_between_finds_known_adler_edges(f_free, half_range, upward):
+    edge = 4 * (f_free + half_range) if upward else 4 * (f_free - half_range)
+    limit = 6.05e9 + (3e9 if upward else -2e9)
+    inside, outside = trim.edge_between(adler_locks(f_free, half_range), 6.05e9, 6.05e9, limit, 10e6, limit)
+    assert abs(outside - inside) <= 10e6
+    assert (inside < outside) == upward
+    # The 64-cycle test may still call a frequency just past the edge locked, never one well inside
+    assert abs(inside - edge) / edge < 0.002
+
+
+@pytest.mark.parametrize("inside, outside", [(6.9e9, 6.95e9), (7.1e9, 7.2e9), (6.2e9, 8.5e9), (6.05e9, 6.06e9)])
+def test_edge_between_recovers_from_wrong_guesses(inside, outside):
+    asked = []
+
+    def locked(frequency):
+        asked.append(frequency)
+        return frequency <= 7.0e9
+
+    found = trim.edge_between(locked, 6.05e9, inside, outside, 10e6, 9e9)
+    assert found[0] <= 7.0e9 < found[1] and found[1] - found[0] <= 10e6
+    assert 6.05e9 not in asked
+
+
+def test_edge_between_downward_and_few_tests():
+    asked = []
+
+    def locked(frequency):
+        asked.append(frequency)
+        return frequency >= 5.237e9
+
+    found = trim.edge_between(locked, 6.05e9, 5.35e9, 5.23e9, 10e6, 4e9)
+    assert found[1] < 5.237e9 <= found[0] and found[0] - found[1] <= 10e6
+    assert len(asked) <= 6
+
+
+def test_edge_between_failures():
+    with pytest.raises(trim.TrimError):
+        trim.edge_between(lambda frequency: True, 6.05e9, 6.5e9, 7e9, 10e6, 8e9)
+    with pytest.raises(trim.TrimError):
+        trim.edge_between(lambda frequency: True, 6.05e9, 7e9, 6.5e9, 10e6, 8e9)
+    with pytest.raises(trim.TrimError):
+        trim.edge_between(lambda frequency: True, 6.05e9, 6.5e9, 7e9, 0, 8e9)
+
+
+@pytest.mark.parametrize("f_free, half_range", [(1.55e9, 0.2e9), (1.5e9, 0.15e9), (1.6e9, 0.3e9)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_chirp_slip_lands_just_past_a_known_edge(f_free, half_range, sign):
+    rate, hold = sign * 1e17, 24 * 4 / 6.05e9
+    edge = 4 * (f_free + sign * half_range)
+    cycles = int((hold + (abs(edge - 6.05e9) + 0.4e9) / 1e17) * 6.05e9 / 4) + 5
+    slip = trim.chirp_slip(*adler(f_free, half_range, 6.05e9, rate, hold, cycles), 6.05e9, rate, hold)
+    # Past the edge on the chirp's side, by less than the bench's margin of 2 %
+    assert 0 < sign * (slip - edge) / edge < 0.02
+
+
+def test_chirp_slip_none_when_it_stays_locked():
+    # 10 MHz/ns for 50 ns ends at 6.55 GHz, inside the 7.0 GHz edge
+    rate, hold = 1e16, 24 * 4 / 6.05e9
+    inputs, outputs = adler(1.55e9, 0.2e9, 6.05e9, rate, hold, 100)
+    assert trim.chirp_slip(inputs, outputs, 6.05e9, rate, hold) is None
+
+
+def test_chirp_slip_garbled_input_fails():
+    inputs, outputs = adler(1.55e9, 0.2e9, 6.05e9, 1e17, 1e-8, 60)
+    with pytest.raises(measure.MeasureError):
+        trim.chirp_slip(inputs[:40], outputs, 6.05e9, 1e17, 1e-8)
+    with pytest.raises(measure.MeasureError):
+        trim.chirp_slip(inputs, outputs[:10], 6.05e9, 1e17, 1e-8)

@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from benches import ilfd, ilfd_ring
+from elvquad import measure, spice, trim
+from test_trim import adler
+
+F_FREE = {True: 1.55e9, False: 1.50e9}
+HALF_RANGE = 0.2e9
+
+
+class AdlerDivider:
+    """Stand-in for trim.Divider: an ideal Adler divider whose centre moves with temperature."""
+
+    runs = []
+
+    def __init__(self, header, netlist, folder, f_in, temperature=None):
+        self.f_in, self.f_free = f_in, F_FREE[temperature is None]
+        self.switched = {}
+
+    def direction(self, code):
+        if code not in self.switched:
+            AdlerDivider.runs.append(("held", self.f_in))
+            self.switched[code] = trim.direction_of(trim.input_count(*adler(self.f_free, HALF_RANGE, self.f_in)))
+        return self.switched[code]
+
+    def chirp(self, code, rate, reach):
+        AdlerDivider.runs.append(("chirp", rate))
+        hold = (trim.SETTLE_CYCLES + trim.HOLD_SPARE_CYCLES) * trim.RATIO / self.f_in
+        cycles = int((hold + reach / abs(rate)) * self.f_in / trim.RATIO)
+        return trim.chirp_slip(*adler(self.f_free, HALF_RANGE, self.f_in, rate, hold, cycles), self.f_in, rate, hold)
+
+
+@pytest.mark.parametrize("upward", [True, False])
+@pytest.mark.parametrize("temperature", [None, 105.0])
+def test_edges_find_known_adler_edges_in_few_runs(monkeypatch, upward, temperature):
+    monkeypatch.setattr(trim, "Divider", AdlerDivider)
+    AdlerDivider.runs = []
+    f_free = F_FREE[temperature is None]
+    known = 4 * (f_free + HALF_RANGE) if upward else 4 * (f_free - HALF_RANGE)
+    edges = ilfd.Edges("* header", "* netlist", "folder", 11, temperature)
+    found = edges.edge(upward)
+    assert abs(found / known - 1) < 0.002
+    # Inside the edge on the locked side: a 64-cycle test passes a little way past it at most
+    assert (found < known + 0.002 * known) if upward else (found > known - 0.002 * known)
+    assert len(AdlerDivider.runs) <= 8
+
+
+def test_edges_fail_when_the_code_does_not_lock_at_the_start(monkeypatch):
+    monkeypatch.setattr(trim, "Divider", AdlerDivider)
+    monkeypatch.setattr(ilfd, "F_IN", 7.5e9)
+    with pytest.raises(measure.MeasureError):
+        ilfd.Edges("* header", "* netlist", "folder", 11).edge(True)
+
+
+def test_far_temperature_from_the_header():
+    assert ilfd.far_temperature("* tt\n.temp 25\n") == 105.0
+    assert ilfd.far_temperature(".TEMP 105\n") == 0.0
+
+
+def test_window_frequency_of_a_known_train():
+    inputs = np.arange(400) / 6.1e9
+    outputs = 0.2 / 6.1e9 + np.arange(95) * 4 / 6.1e9
+    assert ilfd_ring.window_frequency(inputs, outputs) == pytest.approx(6.1e9, rel=1e-9)
+    # A slow divider still gives the input's own frequency
+    assert ilfd_ring.window_frequency(inputs, outputs[:60] * 1.3) == pytest.approx(6.1e9, rel=1e-9)
+
+
+def test_window_frequency_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        ilfd_ring.window_frequency(np.arange(400) / 6.1e9, np.arange(10) * 4 / 6.1e9)
+    with pytest.raises(measure.MeasureError):
+        ilfd_ring.window_frequency([1e-9], np.arange(95) * 4 / 6.1e9)
+
+
+def ring_with_curve(curve):
+    ring = ilfd_ring.Ring("* tt\n.param vdd=0.7\n", "* netlist", "folder", 11)
+    ring.free_running = lambda band, vctrl: curve(band, vctrl)
+    return ring
+
+
+def test_vctrl_for_on_a_known_tuning_curve():
+    # 40 GHz/V about 6 GHz at 0.35 V, bands 0.4 GHz apart, lower bands faster
+    ring = ring_with_curve(lambda band, vctrl: 6.0e9 + 0.4e9 * (4 - band) + 40e9 * (vctrl - 0.35))
+    assert ring.band_for(7.1e9) == 1
+    assert ring.band_for(5.3e9) == 6
+    assert ring.vctrl_for(4, 6.2e9) == pytest.approx(0.355, abs=1e-5)
+    assert ring.vctrl_for(4, 5.8e9) == pytest.approx(0.345, abs=1e-5)
+
+
+def test_vctrl_for_fails_on_a_band_that_does_not_tune():
+    ring = ring_with_curve(lambda band, vctrl: 6.0e9)
+    with pytest.raises(measure.MeasureError):
+        ring.vctrl_for(4, 6.5e9)
+    ring = ring_with_curve(lambda band, vctrl: 6.0e9 + 1e9 * vctrl)
+    with pytest.raises(measure.MeasureError):
+        ring.vctrl_for(4, 9e9)
+
+
+def test_run_stepped_retries_only_a_step_failure(monkeypatch, tmp_path):
+    steps = []
+
+    def fake_run(deck, folder, name, outputs):
+        steps.append(deck)
+        if deck == trim.MAX_STEP:
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 5.6e-08")
+        (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5\n" for t in (0, 1e-12)))
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    waves = trim.run_stepped(lambda step: step, tmp_path, "case", "case.txt")
+    assert steps == [trim.MAX_STEP, trim.RETRY_STEP]
+    assert list(waves["idiv"]) == [5, 5]
+
+    def broken(deck, folder, name, outputs):
+        raise spice.SimulationError("undefined parameter")
+
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(spice.SimulationError):
+        trim.run_stepped(lambda step: step, tmp_path, "case", "case.txt")
