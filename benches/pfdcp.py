@@ -33,6 +33,15 @@ AVERAGE_CYCLES = 1
 PRESET_STOP = 5e-6
 PRESET_STEP = 1e-9
 
+# Enable and hold: detector idle, filter preset to VDD/2, pump enabled, disabled for the fine trim's
+# search and enabled again. Each step is the largest move of vctrl within STEP_WINDOW of its edge,
+# and the droop is taken over HOLD once the disable step has settled.
+ENABLE_AT = 20e-9
+ENABLED_FOR = 100e-9
+STEP_WINDOW = 50e-9
+HOLD = 2.4e-6
+HOLD_STEP = 100e-12
+
 
 def driver(name, source):
     """A kit inverter driving name from the source on name_in, so name is the inverse of the source."""
@@ -41,12 +50,14 @@ def driver(name, source):
 
 
 def pump(tag, ref, fb, vctrl, preset=None):
-    """Bias, detector and pump, and the filter where a preset is given, with vctrl held by the source v<tag>."""
+    """Bias, detector and pump, and the filter where a preset is given, with vctrl held by the source v<tag>
+    unless vctrl is None."""
     lines = [f"i{tag} vdd iref_{tag} 10u",
              f"xbias_{tag} iref_{tag} icp_{tag} vdd vdd vdd 0 bias",
              f"xpfd_{tag} {ref} {fb} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vdd 0 pfd",
-             f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vctrl_{tag} en icp_{tag} vdd 0 cp",
-             f"v{tag} vctrl_{tag} 0 {vctrl}"]
+             f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vctrl_{tag} en icp_{tag} vdd 0 cp"]
+    if vctrl is not None:
+        lines.append(f"v{tag} vctrl_{tag} 0 {vctrl}")
     if preset:
         lines.append(f"xlpf_{tag} vctrl_{tag} {preset} vdd 0 lpf")
     return lines
@@ -147,6 +158,55 @@ def preset(header, netlist, folder, vdd):
     return abs(data["vctrl"][-1] - vdd / 2)
 
 
+def largest_move(time, signal, moment, window, lead=1e-9):
+    """Largest move of the signal within window after moment, with its sign, from its value lead before moment."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or not np.all(np.isfinite(signal)) or not np.all(np.isfinite(time)):
+        raise measure.MeasureError("step: time and signal must be finite and of one length")
+    if not (time[0] <= moment - lead and moment + window <= time[-1]):
+        raise measure.MeasureError(f"step: {moment} to {moment + window} is not inside the run")
+    start = np.interp(moment - lead, time, signal)
+    inside = signal[(time > moment - lead) & (time <= moment + window)] - start
+    if inside.size == 0:
+        raise measure.MeasureError("step: no sample after the edge")
+    return float(inside[np.argmax(np.abs(inside))])
+
+
+def enable_events(time, vctrl, enable, disable, reenable, window, hold):
+    """Enable step, disable step, droop over hold and re-enable step of vctrl, signed, in volts."""
+    enabled = largest_move(time, vctrl, enable, window)
+    disabled = largest_move(time, vctrl, disable, window)
+    settled = disable + window
+    if reenable < settled + hold:
+        raise measure.MeasureError("droop: the hold ends before the re-enable")
+    droop = float(np.interp(settled + hold, time, vctrl) - np.interp(settled, time, vctrl))
+    again = largest_move(time, vctrl, reenable, window)
+    return enabled, disabled, droop, again
+
+
+def enable(header, netlist, folder, vdd):
+    """vctrl through an enable, a disable held over the fine trim and a re-enable, with the detector idle."""
+    disable = ENABLE_AT + ENABLED_FOR
+    reenable = disable + STEP_WINDOW + HOLD
+    stop = reenable + STEP_WINDOW + 1e-9
+    # en is the inverse of its source, which starts high
+    points, level = ["0 {vdd}"], "{vdd}"
+    for moment in (ENABLE_AT, disable, reenable):
+        other = "0" if level == "{vdd}" else "{vdd}"
+        points += [f"{moment:.4e} {level}", f"{moment + EDGE:.4e} {other}"]
+        level = other
+    body = driver("en", f"pwl({' '.join(points)})") + driver("preset", "{vdd}") + driver("still", "0")
+    body += pump("hold", "still", "still", None, "preset")
+    body.append(f".ic v(vctrl_hold)={vdd / 2:.4f} v(xlpf_hold.nz)={vdd / 2:.4f}")
+    vectors = ["v(vctrl_hold)", "v(xlpf_hold.nz)", "v(up_hold)", "v(dn_hold)"]
+    spice.run(deck("enable", header, netlist, body, stop, HOLD_STEP, vectors), folder, "enable", ["enable.dat"])
+    data = spice.read_wrdata(folder / "enable.dat", ["vctrl", "nz", "up", "dn"])
+    if max(np.max(data["up"]), np.max(data["dn"])) > 0.1 * vdd:
+        raise measure.MeasureError("enable: the detector did not stay idle")
+    return enable_events(data["time"], data["vctrl"], ENABLE_AT, disable, reenable, STEP_WINDOW, HOLD)
+
+
 def main():
     header, netlist, folder = spice.bench_context()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -161,6 +221,15 @@ def main():
     print(f"static_error_signed_ps = {errors['mid'] * 1e12:.3f}")
 
     print(f"preset_error_mv = {preset(header, netlist, folder, vdd) * 1e3:.3f}")
+
+    enabled, disabled, droop, again = enable(header, netlist, folder, vdd)
+    print(f"enable_step_mv = {max(abs(enabled), abs(again)) * 1e3:.4f}")
+    print(f"disable_step_mv = {abs(disabled) * 1e3:.4f}")
+    print(f"droop_mv = {abs(droop) * 1e3:.4f}")
+    print(f"enable_step_signed_mv = {enabled * 1e3:.4f}")
+    print(f"reenable_step_signed_mv = {again * 1e3:.4f}")
+    print(f"disable_step_signed_mv = {disabled * 1e3:.4f}")
+    print(f"droop_signed_mv = {droop * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -10,12 +10,11 @@ Mpd1 ibias ibias pd1 vdd pmos_lvt l=40n nfin=25 $ 25 fins: 0.4 uA/fin at vsg 0.3
 Mpd2 pd1 ibias pd2 vdd pmos_lvt l=40n nfin=25 $ 25 fins: middle of the diode stack
 Mpd3 pd2 ibias vdd vdd pmos_lvt l=40n nfin=25 $ 25 fins: bottom of the diode stack
 
-* enable
-Mpoff ibias en vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: takes the 10 uA bias at a few mV, gmid_lvt_l20.csv row pmos 0.700 0.35
+* Enable. The bias, replica loop and dump follower run whether or not the pump is
+* enabled, so an enable moves no bias node. Disabled, the pump's currents go to the
+* dump and a series switch on each side holds vctrl off the detector's switches.
 Mnenb enb en vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
 Mpenb enb en vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
-Mnoff nbias enb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: takes the 10 uA tail bias at a few mV, gmid_lvt_l20.csv row nmos 0.700 0.35
-Mngoff ng enb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: overrides the replica amplifier, gmid_lvt_l20.csv row nmos 0.700 0.35
 
 * tail bias, 10 uA
 Mpm1 nbias ibias pm1 vdd pmos_lvt l=40n nfin=25 $ 25 fins: same stack as the diode, 10 uA
@@ -34,17 +33,25 @@ Mns2 ns1 ng ns2 vss nmos_lvt l=40n nfin=40 $ 40 fins: middle of the sink stack
 Mns3 ns2 ng vss vss nmos_lvt l=40n nfin=40 $ 40 fins: bottom of the sink stack
 
 * steering switches
-Mup vctrl upb sp vdd pmos_slvt l=20n nfin=10 $ 10 fins: 36 mV drop at 28 uA, gmid_slvt_l20.csv row pmos 0.350 0.35
+Mup uo upb sp vdd pmos_slvt l=20n nfin=10 $ 10 fins: 36 mV drop at 28 uA, gmid_slvt_l20.csv row pmos 0.350 0.35
 Mupd dump up sp vdd pmos_slvt l=20n nfin=10 $ 10 fins: same as Mup, so sp does not move when steering
-Mdn vctrl dn sn vss nmos_slvt l=20n nfin=10 $ 10 fins: 24 mV drop at 28 uA, gmid_slvt_l20.csv row nmos 0.350 0.35
+Mdn do dn sn vss nmos_slvt l=20n nfin=10 $ 10 fins: 24 mV drop at 28 uA, gmid_slvt_l20.csv row nmos 0.350 0.35
 Mdnd dump dnb sn vss nmos_slvt l=20n nfin=10 $ 10 fins: same as Mdn
+
+* output switches and the dump path while disabled
+Mpen vctrl enb uo vdd pmos_slvt l=20n nfin=10 $ 10 fins: same as Mup; it is weak only at the window's bottom, where the source has 0.4 V to spare
+Mnen vctrl en do vss nmos_slvt l=20n nfin=10 $ 10 fins: same as Mdn; weak only at the window's top, where the sink has room
+Mpdis dump en sp vdd pmos_slvt l=20n nfin=10 $ 10 fins: same as Mupd, takes the source current while disabled
+Mndis dump enb sn vss nmos_slvt l=20n nfin=10 $ 10 fins: same as Mdnd
 
 * replica branch, one fifth of the pump
 Mrs1 rp ibias rs1 vdd pmos_lvt l=40n nfin=14 $ 14 fins: a fifth of the source, 5.6 uA
 Mrs2 rs1 ibias rs2 vdd pmos_lvt l=40n nfin=14 $ 14 fins: middle of the stack
 Mrs3 rs2 ibias vdd vdd pmos_lvt l=40n nfin=14 $ 14 fins: bottom of the stack
-Mrup vrep vss rp vdd pmos_slvt l=20n nfin=2 $ 2 fins: a fifth of Mup, always on
-Mrdn vrep vdd rn vss nmos_slvt l=20n nfin=2 $ 2 fins: a fifth of Mdn, always on
+Mrup ru vss rp vdd pmos_slvt l=20n nfin=2 $ 2 fins: a fifth of Mup, always on
+Mrpen vrep vss ru vdd pmos_slvt l=20n nfin=2 $ 2 fins: a fifth of Mpen, always on
+Mrdn rd vdd rn vss nmos_slvt l=20n nfin=2 $ 2 fins: a fifth of Mdn, always on
+Mrnen vrep vdd rd vss nmos_slvt l=20n nfin=2 $ 2 fins: a fifth of Mnen, always on
 Mrn1 rn ng rn1 vss nmos_lvt l=40n nfin=8 $ 8 fins: a fifth of the sink
 Mrn2 rn1 ng rn2 vss nmos_lvt l=40n nfin=8 $ 8 fins: middle of the stack
 Mrn3 rn2 ng vss vss nmos_lvt l=40n nfin=8 $ 8 fins: bottom of the stack
@@ -111,6 +118,8 @@ Cw_rp rp vss {cwire}
 Cw_rs1 rs1 vss {cwire}
 Cw_rs2 rs2 vss {cwire}
 Cw_vrep vrep vss {cwire}
+Cw_ru ru vss {cwire}
+Cw_rd rd vss {cwire}
 Cw_rn rn vss {cwire}
 Cw_rn1 rn1 vss {cwire}
 Cw_rn2 rn2 vss {cwire}
@@ -123,6 +132,8 @@ Cw_qpa qpa vss {cwire}
 Cw_qpb qpb vss {cwire}
 Cw_qpm qpm vss {cwire}
 Cw_dump dump vss {cwire}
+Cw_uo uo vss {cwire}
+Cw_do do vss {cwire}
 Cw_tn tn vss {cwire}
 Cw_na na vss {cwire}
 Cw_tp tp vss {cwire}

@@ -1,0 +1,63 @@
+import numpy as np
+import pytest
+
+from benches import pfdcp
+from elvquad.measure import MeasureError
+
+ENABLE, DISABLE, REENABLE = 20e-9, 120e-9, 2.57e-6
+WINDOW, HOLD = 50e-9, 2.4e-6
+
+
+def held(enable_kick=0.0, disable_kick=0.0, droop_rate=0.0, reenable_kick=0.0):
+    """vctrl at 350 mV with a decaying kick after each edge and a linear droop while disabled."""
+    time = np.arange(0, REENABLE + 60e-9, 0.1e-9)
+    vctrl = np.full(time.shape, 0.35)
+    for moment, kick in ((ENABLE, enable_kick), (DISABLE, disable_kick), (REENABLE, reenable_kick)):
+        after = time > moment
+        vctrl[after] += kick * np.exp(-(time[after] - moment) / 5e-9)
+    holding = (time > DISABLE) & (time < REENABLE)
+    vctrl[holding] += droop_rate * (time[holding] - DISABLE)
+    vctrl[time >= REENABLE] += droop_rate * (REENABLE - DISABLE)
+    return time, vctrl
+
+
+def events(time, vctrl):
+    return pfdcp.enable_events(time, vctrl, ENABLE, DISABLE, REENABLE, WINDOW, HOLD)
+
+
+def test_known_kicks_and_droop():
+    # 3 mV enable kick, -0.5 mV disable kick, 20 uV/us droop, 0.2 mV re-enable kick
+    enabled, disabled, droop, again = events(*held(3e-3, -0.5e-3, 20.0, 0.2e-3))
+    assert enabled == pytest.approx(3e-3, rel=0.03)
+    assert disabled == pytest.approx(-0.5e-3, abs=0.01e-3)
+    assert droop == pytest.approx(20.0 * HOLD, rel=0.01)
+    assert again == pytest.approx(0.2e-3, rel=0.03)
+
+
+def test_signs_are_kept_in_both_directions():
+    enabled, disabled, droop, again = events(*held(-0.08e-3, 0.03e-3, -10.0, -0.05e-3))
+    assert enabled == pytest.approx(-0.08e-3, rel=0.03)
+    assert disabled == pytest.approx(0.03e-3, abs=0.002e-3)
+    assert droop == pytest.approx(-10.0 * HOLD, rel=0.01)
+    assert again == pytest.approx(-0.05e-3, rel=0.03)
+
+
+def test_largest_move_picks_the_bigger_excursion_of_either_sign():
+    time = np.linspace(0, 10, 11)
+    up_first = np.array([0, 0, 0, 2, -3, 0, 0, 0, 0, 0, 0], dtype=float)
+    assert pfdcp.largest_move(time, up_first, 2.0, 5.0, lead=1.0) == -3
+    assert pfdcp.largest_move(time, -up_first, 2.0, 5.0, lead=1.0) == 3
+
+
+def test_bad_input_fails():
+    time, vctrl = held()
+    with pytest.raises(MeasureError):
+        pfdcp.enable_events(time[: len(time) // 2], vctrl[: len(time) // 2], ENABLE, DISABLE, REENABLE, WINDOW, HOLD)
+    garbled = vctrl.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        events(time, garbled)
+    with pytest.raises(MeasureError):
+        pfdcp.enable_events(time, vctrl, ENABLE, DISABLE, DISABLE + HOLD, WINDOW, HOLD)
+    with pytest.raises(MeasureError):
+        pfdcp.largest_move(time, vctrl[:-1], ENABLE, WINDOW)
