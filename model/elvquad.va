@@ -104,3 +104,44 @@ module phase_divider(in, out);
     V(out) <+ 0.5*vhigh*(1 + sin(`M_TWO_PI*(fnom*$abstime + V(in))/ratio));
   end
 endmodule
+
+// Divider with its tail trim, for the control logic's bench. Parked (inj_en low), it runs free at
+// parked_ratio times a quarter of the switched centre. Switched, its lock edges at the input move
+// linearly with the code, and Adler's equation holds between them. All frequencies move together
+// by drift, ramped in from drift_start over drift_ramp.
+module trimmed_divider(inj, en, t0, t1, t2, t3, t4, phase);
+  inout inj, en, t0, t1, t2, t3, t4, phase;
+  electrical inj, en, t0, t1, t2, t3, t4, phase;
+  parameter real fnom = 6.4e9 from (0:inf);
+  parameter integer ratio = 4 from [1:inf);
+  parameter real low0 = 3.33e9;
+  parameter real low_step = 0.16e9;
+  parameter real high0 = 1.73e9;
+  parameter real high_step = 0.48e9;
+  parameter real parked_ratio = 1.65 from (0:inf);
+  parameter real drift = 0.0;
+  parameter real drift_start = 1.0;
+  parameter real drift_ramp = 1e-6 from (0:inf);
+  parameter real vlogic = 0.35;
+  parameter real cunit = 1e-12 from (0:inf);
+  integer code;
+  real scale, low, high, centre, pull, free;
+
+  analog begin
+    code = (V(t0) > vlogic) + 2*(V(t1) > vlogic) + 4*(V(t2) > vlogic) + 8*(V(t3) > vlogic)
+           + 16*(V(t4) > vlogic);
+    scale = 1 + drift*min(max(($abstime - drift_start)/drift_ramp, 0.0), 1.0);
+    low = scale*(low0 + low_step*code);
+    high = scale*(high0 + high_step*code);
+    centre = 0.5*(low + high)/ratio;
+    if (V(en) > vlogic) begin
+      free = centre;
+      pull = 0.5*(high - low)/ratio;
+    end else begin
+      free = parked_ratio*centre;
+      pull = 0.0;
+    end
+    I(phase) <+ cunit*ddt(V(phase));
+    I(phase) <+ -cunit*(free - fnom/ratio + pull*sin(`M_TWO_PI*(V(inj) - ratio*V(phase))));
+  end
+endmodule

@@ -1,0 +1,337 @@
+"""logic bench: elvquad_ctrl through d_cosim around the behavioural loop, the slip test on held clocks,
+the Icarus reset test and a Yosys synthesis.
+
+ELVQUAD_LOGIC_CASE=name runs that one case only, for debugging.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from elvquad import spice, trim
+from model import plant as model
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / name for name in ("elvquad_ctrl.sv", "elvquad_gray_counter.sv", "elvquad_slip_test.sv")]
+BENCH = ROOT / "rtl" / "bench"
+VERILOG_A = ROOT / "model" / "elvquad.va"
+IVERILOG = "/usr/local/bin/iverilog"
+VVP = "/usr/local/bin/vvp"
+PROCESSES = 2
+
+# Sequencer states, in the order of elvquad_ctrl's state_t
+STATES = ["coarse", "coarse_zero", "band", "band_zero", "acquire", "settle", "fine_low", "fine_low_zero",
+          "fine_high", "place", "lock", "locked", "hold", "fail"]
+
+LOCK_TIME_LIMIT = 10e-6
+RESET_OUTPUTS = {"band": 4, "trim": 16, "preset": 1, "cp_en": 0, "inj_en": 0, "lock": 0, "cal_fail": 0}
+
+# Held clocks for the slip test: the ring 4 MHz above 16 times a 400 MHz reference
+HELD_RING = 16 * 400e6 + 4e6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    name: str
+    about: str
+    plant: model.Plant = None
+    stop: float = 10e-6
+    checks: tuple = ()
+    # slip-test cases: pre over fb frequency, pre's phase ahead of fb in cycles, expected outcome
+    pre_ratio: float = 1.0
+    pre_phase: float = 0.0
+    expect_locked: bool = None
+    expect_behind: bool = None
+    failures: list = field(default_factory=list)
+
+
+# Plants
+
+def slow_ring(fraction, fref=400e6):
+    """Bands whose band 4 runs fraction below 16 f_ref, 14.4 % apart, like the ring at ss."""
+    band4 = (1 - fraction) * 16 * fref
+    return tuple(band4 * 1.144 ** (4 - band) for band in range(8))
+
+
+def equal_slopes():
+    """Edges 1.5 GHz apart at every code and 0.3 GHz a code, like the divider at ss."""
+    return dict(low0=1.65e9, low_step=0.3e9, high0=3.15e9, high_step=0.3e9)
+
+
+TT_400 = model.Plant(fref=400e6)
+TT_350 = model.Plant(fref=350e6)
+SS_BANDS = tuple(0.95 * frequency for frequency in model.BAND_FREQUENCIES)
+
+
+def cases():
+    return [
+        Case("cold_350", "cold start at 350 MHz", TT_350, 8.8e-6,
+             ("lock", "lock_time", "band", "window", "no_slip")),
+        Case("cold_400", "cold start at 400 MHz", TT_400, 7.8e-6,
+             ("lock", "lock_time", "band", "window", "no_slip")),
+        Case("ring_25_divider_3", "ring 25 % slow at band 4, divider 3 % high after coarse trim",
+             model.Plant(fref=400e6, bands=slow_ring(0.25), parked_ratio=1.65 / 1.03), 7.8e-6,
+             ("lock", "band", "window", "flag_late")),
+        Case("ring_30_divider_4", "ring 30 % slow at band 4, divider 4 % high after coarse trim",
+             model.Plant(fref=400e6, bands=slow_ring(0.30), parked_ratio=1.65 / 1.04), 9.5e-6,
+             ("lock", "band", "window", "flag_late")),
+        Case("trim_target_10", "parked divider 10 % off TRIM_TARGET",
+             model.Plant(fref=350e6, parked_ratio=1.65 * 1.10), 9.0e-6,
+             ("lock", "band", "window")),
+        Case("no_locking_code", "a divider that locks at no code",
+             model.Plant(fref=400e6, low0=7.0e9, low_step=0.01e9, high0=7.3e9, high_step=0.01e9), 6.5e-6,
+             ("failed",)),
+        Case("drift_recal", "divider 25 % fast after lock, AUTO_RECAL",
+             model.Plant(fref=400e6, drift=0.25, drift_start=7.5e-6, drift_ramp=0.5e-6), 16e-6,
+             ("lock", "relocked", "window_late")),
+        Case("reset_mid", "reset in the middle of the fine trim",
+             model.Plant(fref=400e6, resets=((4.5e-6, 4.52e-6),)), 12.3e-6,
+             ("lock", "reset_values", "band", "window")),
+        Case("equal_slopes", "placed code with equal edge slopes",
+             model.Plant(fref=400e6, **equal_slopes()), 7.9e-6,
+             ("lock", "window", "no_slip")),
+        Case("fine_ss_350", "fine trim at ss and 350 MHz, 0.1 mV held step",
+             model.Plant(fref=350e6, vdd=0.665, bands=SS_BANDS, held_step=0.1e-3, current=28e-6 * 0.95,
+                         r=1.15e3, cz=230e-12, cp=5.75e-12, **equal_slopes()), 8.8e-6,
+             ("lock", "window", "no_slip")),
+        Case("held_quarter_locked", "4 MHz held, pre a quarter period from fb, locked code",
+             pre_ratio=1.0, pre_phase=0.25, expect_locked=True),
+        Case("held_quarter_behind", "4 MHz held, pre a quarter period from fb, one count slow in 64",
+             pre_ratio=65 / 64, pre_phase=0.25, expect_locked=False, expect_behind=True),
+        Case("held_quarter_ahead", "4 MHz held, pre a quarter period from fb, one count fast in 64",
+             pre_ratio=63 / 64, pre_phase=0.25, expect_locked=False, expect_behind=False),
+        Case("held_coincident_locked", "4 MHz held, pre edges on fb edges, locked code",
+             pre_ratio=1.0, pre_phase=0.0, expect_locked=True),
+        Case("held_coincident_behind", "4 MHz held, pre edges on fb edges, one count slow in 64",
+             pre_ratio=65 / 64, pre_phase=0.0, expect_locked=False, expect_behind=True),
+        Case("held_coincident_ahead", "4 MHz held, pre edges on fb edges, one count fast in 64",
+             pre_ratio=63 / 64, pre_phase=0.0, expect_locked=False, expect_behind=False),
+    ]
+
+
+# Tools
+
+def run(command, folder, name, check=True):
+    """Run a command in folder with its output in NAME.log and NAME.err; a non-zero exit raises."""
+    environment = spice.environment(folder)
+    done = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    Path(folder, f"{name}.log").write_text(done.stdout)
+    Path(folder, f"{name}.err").write_text(done.stderr)
+    if check and done.returncode:
+        raise BenchError(f"{name}: {command[0]} exited {done.returncode}: {done.stderr.strip()[-300:]}")
+    return done.stdout
+
+
+def build(folder):
+    """The OSDI model and the three Icarus images; any error raises."""
+    run(["openvaf", str(VERILOG_A), "-o", "elvquad.osdi"], folder, "openvaf")
+    sources = [str(path) for path in RTL]
+    for image, top in (("ctrl", "elvquad_ctrl_cosim"), ("slip", "elvquad_slip_cosim"), ("reset", "elvquad_ctrl_reset_test")):
+        run([IVERILOG, "-g2012", "-s", top, "-o", f"{image}.vvp", *sources, str(BENCH / f"{top}.sv")], folder,
+            f"iverilog_{image}")
+
+
+def synthesise(folder):
+    """Yosys reads the RTL with read_slang and maps it with synth; returns the cell count."""
+    script = (f"read_slang {' '.join(str(path) for path in RTL)} --top elvquad_ctrl; "
+              "synth -top elvquad_ctrl; check -assert; stat")
+    log = run(["yosys", "-p", script], folder, "yosys")
+    found = re.findall(r"(?m)^\s+(\d+)\s+cells\s*$", log)
+    if not found:
+        raise BenchError("yosys: no cell count in its statistics")
+    return int(found[-1])
+
+
+def reset_unknowns(folder):
+    log = run([VVP, "-n", "reset.vvp"], folder, "reset")
+    found = re.search(r"(?m)^reset_unknowns = (\d+)$", log)
+    samples = re.search(r"(?m)^reset_samples = (\d+)$", log)
+    if not found or not samples or int(samples[1]) < 100:
+        raise BenchError("reset test: no count of unknown outputs")
+    return int(found[1])
+
+
+# Logs and waves
+
+EVENT = re.compile(r"^event (\d+) (.*)$")
+
+
+def parse_events(text):
+    """Event lines of the cosim log as dicts of integers (None for x), times in seconds."""
+    events = []
+    for line in text.splitlines():
+        found = EVENT.match(line.strip())
+        if not found:
+            continue
+        entry = {"time": int(found[1]) * 1e-12}
+        for key, value in re.findall(r"(\w+)=(\S+)", found[2]):
+            entry[key] = int(value) if value.isdigit() else None
+        events.append(entry)
+    if not events:
+        raise BenchError("no events in the cosim log")
+    return events
+
+
+def read_waves(path):
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 6 or table.shape[0] < 100:
+        raise BenchError(f"{path}: {table.shape} is not three sampled vectors")
+    return {"time": table[:, 0], "vctrl": table[:, 1], "slip": table[:, 3], "lock": table[:, 5]}
+
+
+def value_at(waves, name, time):
+    return float(np.interp(time, waves["time"], waves[name]))
+
+
+# Checks on one loop case
+
+def state_of(event):
+    return STATES[event["state"]] if event.get("state") is not None else None
+
+
+def check_loop(case, events, waves, stop):
+    failures = []
+    final = events[-1]
+    locks = [event["time"] for event in events if event.get("lock") == 1]
+    target_window = case.plant.window(stop)
+
+    def fail(text):
+        failures.append(text)
+
+    if "lock" in case.checks:
+        if final.get("lock") != 1 or final.get("cal_fail") != 0:
+            fail(f"no lock at the end (state {state_of(final)}, lock {final.get('lock')}, "
+                 f"cal_fail {final.get('cal_fail')}, cause {final.get('cause')})")
+    if "lock_time" in case.checks and (not locks or locks[0] > LOCK_TIME_LIMIT):
+        fail(f"lock flag at {locks[0] * 1e6:.2f} us" if locks else "no lock flag")
+    if "band" in case.checks and final.get("band") != case.plant.nearest_band():
+        fail(f"band {final.get('band')}, expected {case.plant.nearest_band()}")
+    if "window" in case.checks or "window_late" in case.checks:
+        found = (final.get("low"), final.get("high"))
+        if target_window is None or found != target_window:
+            fail(f"window {found}, the model's {target_window}")
+        elif final.get("trim") != trim.place(*target_window):
+            fail(f"placed code {final.get('trim')}, the rule's {trim.place(*target_window)}")
+    if "flag_late" in case.checks:
+        early = [event for event in events if event.get("lock") == 1 and state_of(event) not in ("lock", "locked")]
+        if early:
+            fail(f"lock flag in state {state_of(early[0])}")
+    if "no_slip" in case.checks or "relocked" in case.checks:
+        enables = [event["time"] for previous, event in zip(events, events[1:])
+                   if previous.get("cp_en") == 0 and event.get("cp_en") == 1 and state_of(event) == "lock"]
+        if not enables:
+            fail("the pump was never enabled again after the fine trim")
+        elif "no_slip" in case.checks:
+            moved = value_at(waves, "slip", stop) - value_at(waves, "slip", enables[-1])
+            if abs(moved) > 0.5:
+                fail(f"the divider slipped {moved:+.1f} ring cycles after the fine trim")
+    if "failed" in case.checks:
+        if final.get("cal_fail") != 1 or locks:
+            fail(f"cal_fail {final.get('cal_fail')}, lock flag {'seen' if locks else 'never'}")
+    if "relocked" in case.checks:
+        restarts = [event for previous, event in zip(events, events[1:])
+                    if state_of(previous) == "locked" and state_of(event) == "coarse"]
+        if final.get("lost") != 1 or not restarts:
+            fail(f"no loss of lock and recalibration (lost {final.get('lost')}, {len(restarts)} restarts)")
+    if "reset_values" in case.checks:
+        for start, end in case.plant.resets:
+            inside = [event for event in events if start < event["time"] <= end + 1e-12 and event.get("rst_n") == 0]
+            if not inside:
+                fail(f"no event inside the reset at {start * 1e6:.2f} us")
+                continue
+            wrong = {key: inside[-1].get(key) for key, value in RESET_OUTPUTS.items() if inside[-1].get(key) != value}
+            if wrong:
+                fail(f"outputs in reset {wrong}")
+    return failures
+
+
+# Runs
+
+def run_loop(case, folder, osdi, vvp):
+    name = case.name
+    deck = model.deck(case.plant, osdi, vvp, case.stop, output=f"{name}.txt")
+    Path(folder, f"{name}.sp").write_text(deck)
+    Path(folder, f"{name}.txt").unlink(missing_ok=True)
+    log = run(["ngspice", "-b", f"{name}.sp"], folder, name)
+    errors = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
+    if errors or not Path(folder, f"{name}.txt").is_file():
+        raise BenchError(f"{name}: {errors[:2] or 'no waves'}")
+    events = parse_events(log)
+    waves = read_waves(Path(folder, f"{name}.txt"))
+    if waves["time"][-1] < 0.99 * case.stop:
+        raise BenchError(f"{name}: the run stopped at {waves['time'][-1] * 1e6:.3f} us")
+    return check_loop(case, events, waves, case.stop)
+
+
+def run_slip(case, folder, vvp):
+    name = case.name
+    f_fb = HELD_RING / 16
+    deck = model.slip_deck(vvp, f_fb, case.pre_ratio, case.pre_phase, 120 / f_fb)
+    Path(folder, f"{name}.sp").write_text(deck)
+    log = run(["ngspice", "-b", f"{name}.sp"], folder, name)
+    found = re.findall(r"(?m)^result (\d+) locked=(\d) behind=(\d)", log)
+    if len(found) != 1:
+        raise BenchError(f"{name}: {len(found)} slip-test results")
+    locked, behind = found[0][1] == "1", found[0][2] == "1"
+    if locked != case.expect_locked:
+        return [f"read {'locked' if locked else 'slipping'}, expected {'locked' if case.expect_locked else 'slipping'}"]
+    if not locked and behind != case.expect_behind:
+        return [f"read {'behind' if behind else 'ahead'}, expected {'behind' if case.expect_behind else 'ahead'}"]
+    return []
+
+
+def run_case(case, folder):
+    osdi, ctrl, slip = folder / "elvquad.osdi", folder / "ctrl.vvp", folder / "slip.vvp"
+    if case.plant is None:
+        case.failures = run_slip(case, folder, slip)
+    else:
+        case.failures = run_loop(case, folder, osdi, ctrl)
+    return case
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "bench").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    chosen = os.environ.get("ELVQUAD_LOGIC_CASE")
+    selected = [case for case in cases() if not chosen or case.name == chosen]
+    if not selected:
+        raise BenchError(f"no case named {chosen}")
+
+    build(folder)
+    cells = synthesise(folder)
+    unknowns = reset_unknowns(folder)
+
+    # Longest cases first, two at a time
+    selected.sort(key=lambda case: -(case.stop if case.plant else 0))
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        done = list(pool.map(lambda case: run_case(case, folder), selected))
+
+    lines = []
+    for case in sorted(done, key=lambda case: case.name):
+        verdict = "miss" if case.failures else "pass"
+        lines.append(f"{verdict} {case.name}: {case.about}" + "".join(f"\n    {text}" for text in case.failures))
+    Path(folder, "cases.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"synth_cells = {cells}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cases = {len(done)}")
+    print(f"failures = {sum(1 for case in done if case.failures)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,170 @@
+"""Behavioural loop around the control logic: decks for the logic bench, run through d_cosim."""
+
+from dataclasses import dataclass, field
+
+BAND_FREQUENCIES = (7.00e9, 6.75e9, 6.50e9, 6.25e9, 6.00e9, 5.75e9, 5.50e9, 5.25e9)
+RATIO = 4
+FEEDBACK = 4
+PRESCALE = 16
+PRESET_RESISTANCE = 1.5e3
+
+# digital cells; d_dff adds its rise_delay and fall_delay (1 ns unless set) to clk_delay
+FLOP_DELAY = 4e-12
+BRIDGE_DELAY = 1e-12
+BRIDGE_EDGE = 10e-12
+REF_EDGE = 20e-12
+
+CONTROLS = ["b2", "b1", "b0", "t4", "t3", "t2", "t1", "t0", "preset", "cpen", "regen", "injen", "preen",
+            "lock", "lost", "calfail"]
+
+
+@dataclass(frozen=True)
+class Plant:
+    """One behavioural loop: ring bands, divider edges and drift, pump, filter and reference."""
+    fref: float = 400e6
+    vdd: float = 0.7
+    bands: tuple = BAND_FREQUENCIES
+    kvco: float = 25e9
+    # divider's lock edges at the input, linear in the trim code: edge = edge0 + step * code
+    low0: float = 3.33e9
+    low_step: float = 0.16e9
+    high0: float = 1.73e9
+    high_step: float = 0.48e9
+    parked_ratio: float = 1.65
+    drift: float = 0.0
+    drift_start: float = 1.0
+    drift_ramp: float = 1e-6
+    # pump, filter, and the vctrl step left when the pump is disabled
+    current: float = 28e-6
+    held_step: float = 0.0
+    r: float = 1e3
+    cz: float = 200e-12
+    cp: float = 5e-12
+    # reset low until reset_end, and again over any (start, stop) pairs
+    reset_end: float = 20e-9
+    resets: tuple = field(default_factory=tuple)
+
+    def lock_edges(self, code, time=None):
+        """Lowest and highest locked input frequency at code, drift included at time (or in full)."""
+        scale = 1.0
+        if self.drift and (time is None or time > self.drift_start):
+            done = 1.0 if time is None else min((time - self.drift_start) / self.drift_ramp, 1.0)
+            scale += self.drift * done
+        return scale * (self.low0 + self.low_step * code), scale * (self.high0 + self.high_step * code)
+
+    def window(self, time=None):
+        """Codes locked at the ring's held frequency, 16 f_ref plus the held step: (low, high), or None."""
+        target = RATIO * FEEDBACK * self.fref + self.kvco * self.held_step
+        locked = [code for code in range(32) if self.lock_edges(code, time)[0] <= target <= self.lock_edges(code, time)[1]]
+        return (min(locked), max(locked)) if locked else None
+
+    def nearest_band(self):
+        """The band the logic must pick: the slowest at or above target, or the next slower if nearer."""
+        target = RATIO * FEEDBACK * self.fref
+        fast = [band for band in range(8) if self.bands[band] >= target]
+        if not fast or max(fast) == 7:
+            return None
+        band = max(fast)
+        return band + 1 if target - self.bands[band + 1] < self.bands[band] - target else band
+
+
+def reset_source(plant, stop):
+    """PWL of rst_n: low until reset_end, then high but for the listed intervals."""
+    points = [(0.0, 0.0), (plant.reset_end, 0.0), (plant.reset_end + BRIDGE_EDGE, plant.vdd)]
+    for start, end in plant.resets:
+        points += [(start, plant.vdd), (start + BRIDGE_EDGE, 0.0), (end, 0.0), (end + BRIDGE_EDGE, plant.vdd)]
+    points.append((stop, plant.vdd))
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def deck(plant, osdi, vvp, stop, max_step=50e-12, sample=1e-9, output="plant.txt"):
+    """The closed loop with elvquad_ctrl through d_cosim. Writes vctrl, the divider's slip count and lock."""
+    vdd, half = plant.vdd, plant.vdd / 2
+    fnom = RATIO * FEEDBACK * plant.fref
+    period = 1 / plant.fref
+    ring_values = " ".join(f"freq{band}={plant.bands[band]:.6g} kvco{band}={plant.kvco:.6g}" for band in range(8))
+    reset_gate = 30e-12 - FLOP_DELAY
+    up = f"v(upa)/{vdd}*(1-exp(-({vdd}-v(vctrl))/0.03))"
+    down = f"v(dna)/{vdd}*(1-exp(-v(vctrl)/0.03))"
+    held = f"{plant.held_step:.6g}*(1-v(cpen)/{vdd})"
+    digital = " ".join(f"d_{name}" for name in CONTROLS)
+    analog = " ".join(CONTROLS)
+
+    return f"""elvquad control logic around the behavioural loop
+* reference and reset
+Vref ref 0 PULSE(0 {vdd} {period / 2:.6g} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE:.6g} {period:.6g})
+Vrst rst 0 PWL({reset_source(plant, stop)})
+
+* control logic
+Ain [rst ref fb pre] [d_rst d_ref d_fb d_pre] edges
+Actrl [d_rst d_ref d_fb d_pre] [{digital}] ctrl
+Aout [{digital}] [{analog}] levels
+.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={BRIDGE_DELAY}
+
+* detector
+Aedges [ref fb] [refd fbd] edges
+Ahigh high tiehigh
+Aup high refd NULL reset up NULL flop
+Adn high fbd NULL reset dn NULL flop
+Areset [up dn] reset resetgate
+Apump [up dn] [upa dna] levels
+.model edges adc_bridge(in_low={half} in_high={half} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})
+.model tiehigh d_pullup
+.model flop d_dff(clk_delay={FLOP_DELAY} set_delay={FLOP_DELAY} reset_delay={FLOP_DELAY} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY} ic=0)
+.model resetgate d_and(rise_delay={reset_gate:.6g} fall_delay={reset_gate:.6g})
+.model levels dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})
+
+* pump, enabled by cp_en, with a knee at each rail, and the preset switch to VDD/2
+Bpump 0 vctrl I={plant.current:.6g}*v(cpen)/{vdd}*({up}-{down})
+Bpreset vctrl 0 I=v(preset)/{vdd}*(v(vctrl)-{half})/{PRESET_RESISTANCE}
+
+* filter
+Rz vctrl cz {plant.r:.6g}
+Cz cz 0 {plant.cz:.6g}
+Cp vctrl 0 {plant.cp:.6g}
+
+* regulator, ring and dividers; vhold adds the step that the pump leaves while disabled
+Bhold vhold 0 V=v(vctrl)+{held}
+Nreg vhold vreg regulator_model
+Nring vreg b0 b1 b2 ring ring_model
+Nilfd ring injen t0 t1 t2 t3 t4 div ilfd_model
+Nfbdiv div fb fbdiv_model
+Npre ring pre prescaler_model
+Bslip slip 0 V=v(ring)-{RATIO}*v(div)
+.model regulator_model regulator gain=1 pole=300e6 vmax={vdd - 0.06:.6g}
+.model ring_model ring fnom={fnom:.6g} vcenter={half} vlogic={half} {ring_values}
+.model ilfd_model trimmed_divider fnom={fnom:.6g} ratio={RATIO} low0={plant.low0:.6g} low_step={plant.low_step:.6g} high0={plant.high0:.6g} high_step={plant.high_step:.6g} parked_ratio={plant.parked_ratio:.6g} drift={plant.drift:.6g} drift_start={plant.drift_start:.6g} drift_ramp={plant.drift_ramp:.6g} vlogic={half}
+.model fbdiv_model phase_divider fnom={fnom / RATIO:.6g} ratio={FEEDBACK} vhigh={vdd}
+.model prescaler_model phase_divider fnom={fnom:.6g} ratio={PRESCALE} vhigh={vdd}
+
+.ic v(vctrl)={half} v(cz)={half} v(vreg)={half} v(ring)=0 v(div)=0
+.tran {sample:.6g} {stop:.6g} 0 {max_step:.6g}
+
+.control
+pre_osdi {osdi}
+run
+linearize v(vctrl) v(slip) v(lock)
+wrdata {output} v(vctrl) v(slip) v(lock)
+.endc
+.end
+"""
+
+
+def slip_deck(vvp, f_fb, pre_ratio, pre_phase, stop, vdd=0.7, max_step=5e-12, reset_end=2e-9):
+    """fb and pre as sines, pre at pre_ratio times fb's frequency and pre_phase cycles ahead, into the slip test."""
+    half = vdd / 2
+    return f"""elvquad slip test on held clocks
+Vfb fb 0 SIN({half} {half} {f_fb:.9g} 0 0 0)
+Vpre pre 0 SIN({half} {half} {f_fb * pre_ratio:.9g} 0 0 {360 * pre_phase:.6g})
+Vrst rst 0 PWL(0 0 {reset_end:.6g} 0 {reset_end + BRIDGE_EDGE:.6g} {vdd})
+Ain [rst fb pre] [d_rst d_fb d_pre] edges
+Aslip [d_rst d_fb d_pre] [d_done d_locked d_behind] slip
+.model edges adc_bridge(in_low={half} in_high={half} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})
+.model slip d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={BRIDGE_DELAY}
+.tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}
+.control
+run
+.endc
+.end
+"""
+

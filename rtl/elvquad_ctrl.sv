@@ -1,0 +1,699 @@
+// elvquad control logic on the reference clock.
+//
+// After reset the sequencer trims the parked divider to TRIM_TARGET, picks the ring's band by counting
+// the prescaler, closes the loop and lets it settle. With the pump then held off it finds the window of
+// trim codes at which the divider does not slip, and places the code in it. The lock flag needs fb to
+// agree with ref and pre with fb, and a later miss drops it and reruns calibration under AUTO_RECAL.
+
+`timescale 1ps/1ps
+
+module elvquad_ctrl (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        fb,
+  input  logic        pre,
+
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+
+  output logic [2:0]  band,
+  output logic [4:0]  trim,
+  output logic        preset,
+  output logic        cp_en,
+  output logic        reg_en,
+  output logic        inj_en,
+  output logic        pre_en,
+  output logic        lock,
+  output logic        lost,
+  output logic        cal_fail
+);
+
+  localparam int BITS = 10;
+  localparam int LOCK_WINDOW = 64;
+  localparam int LOCK_WINDOWS = 4;
+  localparam int LOCK_TRIES = 16;
+  localparam int ACQUIRE_TRIES = 16;
+  localparam int ACQUIRE_WINDOWS = 2;
+  localparam int STEP_SETTLE = 8;
+  localparam int SLIP_TIMEOUT = 1023;
+  localparam int RAMP_CYCLES = 256;
+
+  localparam logic [2:0] RESET_BAND = 3'd4;
+  localparam logic [4:0] RESET_TRIM = 5'd16;
+
+  // Register addresses
+  localparam logic [2:0] ADDR_CTRL = 3'd0;
+  localparam logic [2:0] ADDR_OVERRIDE = 3'd1;
+  localparam logic [2:0] ADDR_STATUS = 3'd2;
+  localparam logic [2:0] ADDR_RESULT = 3'd3;
+  localparam logic [2:0] ADDR_WINDOW = 3'd4;
+  localparam logic [2:0] ADDR_COUNT = 3'd5;
+  localparam logic [2:0] ADDR_SETTLE = 3'd6;
+  localparam logic [2:0] ADDR_TRIM = 3'd7;
+
+  // Calibration failure causes
+  localparam logic [2:0] CAUSE_NONE = 3'd0;
+  localparam logic [2:0] CAUSE_BAND = 3'd1;
+  localparam logic [2:0] CAUSE_ACQUIRE = 3'd2;
+  localparam logic [2:0] CAUSE_NO_CODE = 3'd3;
+  localparam logic [2:0] CAUSE_CODE_END = 3'd4;
+  localparam logic [2:0] CAUSE_LOCK = 3'd5;
+
+  typedef enum logic [3:0] {
+    S_COARSE,
+    S_COARSE_ZERO,
+    S_BAND,
+    S_BAND_ZERO,
+    S_ACQUIRE,
+    S_SETTLE,
+    S_FINE_LOW,
+    S_FINE_LOW_ZERO,
+    S_FINE_HIGH,
+    S_PLACE,
+    S_LOCK,
+    S_LOCKED,
+    S_HOLD,
+    S_FAIL
+  } state_t;
+
+  // Reset synchronisers, one for each clock
+  logic [1:0] ref_reset_sync, fb_reset_sync, pre_reset_sync;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ref_reset_sync <= '0;
+    else ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) fb_reset_sync <= '0;
+    else fb_reset_sync <= {fb_reset_sync[0], 1'b1};
+
+  always_ff @(posedge pre or negedge rst_n)
+    if (!rst_n) pre_reset_sync <= '0;
+    else pre_reset_sync <= {pre_reset_sync[0], 1'b1};
+
+  wire ref_rst_n = ref_reset_sync[1];
+  wire fb_rst_n = fb_reset_sync[1];
+  wire pre_rst_n = pre_reset_sync[1];
+
+  // Edge counters in Gray code, each on its own clock
+  logic [BITS-1:0] fb_gray, pre_gray;
+
+  elvquad_gray_counter #(.BITS(BITS)) fb_counter (.clk(fb), .rst_n(fb_rst_n), .gray(fb_gray));
+  elvquad_gray_counter #(.BITS(BITS)) pre_counter (.clk(pre), .rst_n(pre_rst_n), .gray(pre_gray));
+
+  // Both counts are captured on the falling edge of ref, because in lock fb's edges sit on the
+  // rising edge and a capture there could read either side of them
+  logic [BITS-1:0] fb_capture, pre_capture, fb_sync, pre_sync, fb_count, pre_count;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      fb_capture <= '0;
+      pre_capture <= '0;
+    end else begin
+      fb_capture <= fb_gray;
+      pre_capture <= pre_gray;
+    end
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      fb_sync <= '0;
+      pre_sync <= '0;
+      fb_count <= '0;
+      pre_count <= '0;
+    end else begin
+      fb_sync <= fb_capture;
+      pre_sync <= pre_capture;
+      fb_count <= gray_to_binary(fb_sync);
+      pre_count <= gray_to_binary(pre_sync);
+    end
+
+  // Slip test on fb's clock, with a Gray-coded request and its echo
+  logic [1:0] slip_request, slip_echo, slip_echo_meta, slip_echo_sync;
+  logic slip_locked, slip_behind;
+
+  elvquad_slip_test #(.BITS(BITS)) slip_test (
+    .fb(fb), .rst_n(fb_rst_n), .pre_gray(pre_gray), .request(slip_request),
+    .done(slip_echo), .locked(slip_locked), .behind(slip_behind));
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      slip_echo_meta <= '0;
+      slip_echo_sync <= '0;
+    end else begin
+      slip_echo_meta <= slip_echo;
+      slip_echo_sync <= slip_echo_meta;
+    end
+
+  // Registers
+  logic auto_recal, band_override, trim_override, recal, clear_lost;
+  logic [2:0] override_band;
+  logic [4:0] override_trim;
+  logic [9:0] count_window, trim_target;
+  logic [11:0] settle_wait;
+  logic [3:0] place_sixteenths;
+  state_t state;
+  logic [2:0] cause;
+  logic [4:0] window_low, window_high;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      auto_recal <= 1'b1;
+      band_override <= 1'b0;
+      trim_override <= 1'b0;
+      recal <= 1'b0;
+      clear_lost <= 1'b0;
+      override_band <= RESET_BAND;
+      override_trim <= RESET_TRIM;
+      count_window <= 10'd128;
+      settle_wait <= 12'd352;
+      trim_target <= 10'd211;
+      place_sixteenths <= 4'd4;
+    end else begin
+      recal <= 1'b0;
+      clear_lost <= 1'b0;
+      if (reg_we)
+        case (reg_addr)
+          ADDR_CTRL: begin
+            auto_recal <= reg_wdata[0];
+            band_override <= reg_wdata[1];
+            trim_override <= reg_wdata[2];
+            recal <= reg_wdata[3];
+          end
+          ADDR_OVERRIDE: begin
+            override_band <= reg_wdata[2:0];
+            override_trim <= reg_wdata[12:8];
+          end
+          ADDR_STATUS: clear_lost <= reg_wdata[1];
+          ADDR_COUNT: count_window <= reg_wdata[9:0];
+          ADDR_SETTLE: settle_wait <= reg_wdata[11:0];
+          ADDR_TRIM: begin
+            trim_target <= reg_wdata[9:0];
+            place_sixteenths <= reg_wdata[15:12];
+          end
+          default: ;
+        endcase
+    end
+
+  always_comb
+    case (reg_addr)
+      ADDR_CTRL: reg_rdata = {13'd0, trim_override, band_override, auto_recal};
+      ADDR_OVERRIDE: reg_rdata = {3'd0, override_trim, 5'd0, override_band};
+      ADDR_STATUS: reg_rdata = {4'd0, state, 1'b0, cause, 1'b0, cal_fail, lost, lock};
+      ADDR_RESULT: reg_rdata = {3'd0, trim, 5'd0, band};
+      ADDR_WINDOW: reg_rdata = {3'd0, window_high, 3'd0, window_low};
+      ADDR_COUNT: reg_rdata = {6'd0, count_window};
+      ADDR_SETTLE: reg_rdata = {4'd0, settle_wait};
+      default: reg_rdata = {place_sixteenths, 2'd0, trim_target};
+    endcase
+
+  // Count window: a short settle, then fb and pre edges over length ref cycles
+  logic measure_start, measure_busy, measure_done, measure_counting;
+  logic [9:0] measure_timer, measure_length;
+  logic [BITS-1:0] fb_start, pre_start, fb_edges, pre_edges;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      measure_busy <= 1'b0;
+      measure_done <= 1'b0;
+      measure_counting <= 1'b0;
+      measure_timer <= '0;
+      fb_start <= '0;
+      pre_start <= '0;
+      fb_edges <= '0;
+      pre_edges <= '0;
+    end else begin
+      measure_done <= 1'b0;
+      if (measure_start) begin
+        measure_busy <= 1'b1;
+        measure_counting <= 1'b0;
+        measure_timer <= 10'(STEP_SETTLE - 1);
+      end else if (measure_busy) begin
+        if (measure_timer != 0)
+          measure_timer <= measure_timer - 1'b1;
+        else if (!measure_counting) begin
+          measure_counting <= 1'b1;
+          measure_timer <= measure_length - 1'b1;
+          fb_start <= fb_count;
+          pre_start <= pre_count;
+        end else begin
+          measure_busy <= 1'b0;
+          measure_done <= 1'b1;
+          fb_edges <= fb_count - fb_start;
+          pre_edges <= pre_count - pre_start;
+        end
+      end
+    end
+
+  // Search state
+  logic [2:0] bit_index;
+  logic [4:0] code;
+  logic passed_any, end_locked;
+  logic [BITS-1:0] pass_count, fail_count;
+  logic [11:0] timer;
+  logic [4:0] tries;
+  logic [2:0] good_windows;
+  logic slip_waiting, window_bad;
+  logic [BITS-1:0] baseline;
+  logic [8:0] ramp;
+
+  wire slip_done = slip_waiting && slip_echo_sync == slip_request;
+  wire slip_ready = slip_waiting && (slip_done || timer == 0);
+  wire slip_ok = slip_done && slip_locked;
+  wire slip_late = !slip_done || (slip_behind && !slip_locked);
+  wire slip_ahead = slip_done && !slip_locked && !slip_behind;
+  wire [1:0] next_request = {slip_request[0], ~slip_request[1]};
+
+  wire [4:0] trial = code | (5'd1 << bit_index);
+  wire [4:0] next_bit = 5'd1 << (bit_index - 1'b1);
+
+  wire coarse_pass = fb_edges <= trim_target;
+  wire band_pass = pre_edges >= count_window;
+  wire [4:0] coarse_code = coarse_pass ? trial : code;
+  wire [4:0] band_code = band_pass ? trial : code;
+  wire [4:0] low_code = slip_late ? trial : code;
+  wire [4:0] high_code = slip_ahead ? code : trial;
+
+  // Distances from the target of the last passing and last failing counts
+  wire [BITS-1:0] coarse_pass_count = coarse_pass ? fb_edges : pass_count;
+  wire [BITS-1:0] coarse_fail_count = coarse_pass ? fail_count : fb_edges;
+  wire [BITS-1:0] band_pass_count = band_pass ? pre_edges : pass_count;
+  wire [BITS-1:0] band_fail_count = band_pass ? fail_count : pre_edges;
+
+  // Lock test
+  wire [BITS-1:0] running = pre_count - fb_count;
+  wire [BITS-1:0] drift = running - baseline;
+  wire drift_small = drift == '0 || drift == 1 || drift == '1;
+  wire [BITS-1:0] fb_error = fb_edges - BITS'(LOCK_WINDOW);
+  wire fb_agrees = fb_error == '0 || fb_error == 1 || fb_error == '1;
+  wire window_good = fb_agrees && drift_small && !window_bad;
+
+  // Placement: low + (((high - low) * sixteenths + 8) >> 4)
+  wire [4:0] width = window_high - window_low;
+  wire [9:0] scaled = width * place_sixteenths + 10'd8;
+  wire [4:0] placed = window_low + scaled[8:4];
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      state <= S_COARSE;
+      band <= RESET_BAND;
+      trim <= RESET_TRIM;
+      preset <= 1'b1;
+      cp_en <= 1'b0;
+      reg_en <= 1'b0;
+      inj_en <= 1'b0;
+      pre_en <= 1'b1;
+      lock <= 1'b0;
+      lost <= 1'b0;
+      cal_fail <= 1'b0;
+      cause <= CAUSE_NONE;
+      code <= '0;
+      bit_index <= 3'd4;
+      passed_any <= 1'b0;
+      end_locked <= 1'b0;
+      pass_count <= '0;
+      fail_count <= '0;
+      timer <= '0;
+      tries <= '0;
+      good_windows <= '0;
+      slip_request <= '0;
+      slip_waiting <= 1'b0;
+      window_bad <= 1'b0;
+      baseline <= '0;
+      ramp <= '0;
+      window_low <= '0;
+      window_high <= '0;
+      measure_start <= 1'b1;
+      measure_length <= 10'd128;
+    end else begin
+      measure_start <= 1'b0;
+      reg_en <= 1'b1;
+      if (clear_lost) lost <= 1'b0;
+      if (slip_waiting && timer != 0) timer <= timer - 1'b1;
+      if (slip_ready) slip_waiting <= 1'b0;
+
+      if (recal) begin
+        // Calibration from the coarse trim, with the loop parked again
+        state <= S_COARSE;
+        band <= RESET_BAND;
+        trim <= trim_override ? override_trim : RESET_TRIM;
+        preset <= 1'b1;
+        cp_en <= 1'b0;
+        inj_en <= 1'b0;
+        pre_en <= 1'b1;
+        lock <= 1'b0;
+        cal_fail <= 1'b0;
+        cause <= CAUSE_NONE;
+        code <= '0;
+        bit_index <= 3'd4;
+        passed_any <= 1'b0;
+        measure_start <= 1'b1;
+        measure_length <= count_window;
+      end else
+        case (state)
+          // Coarse trim: the highest code whose parked fb count stays at or below the target, then
+          // the nearer of it and the next code up, which is always the last code that failed
+          S_COARSE:
+            if (trim_override) begin
+              if (!measure_busy && !measure_start) begin
+                trim <= override_trim;
+                state <= S_BAND;
+              end
+            end else if (measure_done) begin
+              if (coarse_pass) begin
+                code <= trial;
+                pass_count <= fb_edges;
+                passed_any <= 1'b1;
+              end else
+                fail_count <= fb_edges;
+              if (bit_index != 0) begin
+                bit_index <= bit_index - 1'b1;
+                trim <= coarse_code | next_bit;
+                measure_start <= 1'b1;
+              end else if (coarse_code == 0) begin
+                state <= S_COARSE_ZERO;
+                trim <= '0;
+                measure_start <= 1'b1;
+              end else begin
+                if (coarse_code != 5'd31 && distance(coarse_fail_count, trim_target) < distance(coarse_pass_count, trim_target))
+                  trim <= coarse_code + 1'b1;
+                else
+                  trim <= coarse_code;
+                state <= S_BAND;
+              end
+            end
+
+          S_COARSE_ZERO:
+            if (measure_done) begin
+              if (fb_edges <= trim_target && distance(fail_count, trim_target) < distance(fb_edges, trim_target))
+                trim <= 5'd1;
+              else
+                trim <= 5'd0;
+              state <= S_BAND;
+            end
+
+          // Band: the slowest band whose prescaler count still reaches the window, then the nearer
+          // of it and the next slower one. No band on either side of the target is a failure.
+          S_BAND:
+            if (!inj_en) begin
+              inj_en <= 1'b1;
+              code <= '0;
+              bit_index <= 3'd2;
+              passed_any <= 1'b0;
+              if (band_override) begin
+                band <= override_band;
+                state <= S_ACQUIRE;
+              end else begin
+                band <= 3'd4;
+                measure_start <= 1'b1;
+                measure_length <= count_window;
+              end
+            end else if (measure_done) begin
+              if (band_pass) begin
+                code <= trial;
+                pass_count <= pre_edges;
+                passed_any <= 1'b1;
+              end else
+                fail_count <= pre_edges;
+              if (bit_index != 0) begin
+                bit_index <= bit_index - 1'b1;
+                band <= band_code[2:0] | next_bit[2:0];
+                measure_start <= 1'b1;
+              end else if (band_code == 0) begin
+                state <= S_BAND_ZERO;
+                band <= '0;
+                measure_start <= 1'b1;
+              end else if (band_code == 5'd7)
+                fail(CAUSE_BAND);
+              else begin
+                if (count_window - band_fail_count < band_pass_count - count_window)
+                  band <= band_code[2:0] + 1'b1;
+                else
+                  band <= band_code[2:0];
+                state <= S_ACQUIRE;
+              end
+            end
+
+          S_BAND_ZERO:
+            if (measure_done) begin
+              if (!band_pass)
+                fail(CAUSE_BAND);
+              else begin
+                band <= count_window - fail_count < pre_edges - count_window ? 3'd1 : 3'd0;
+                state <= S_ACQUIRE;
+              end
+            end
+
+          // Acquire: the loop runs until two windows in a row in which fb agrees with ref and the running
+          // difference of pre and fb moves by at most one. A divider that slips meanwhile is moved one
+          // trim code the way that slows the slip, because the coarse trim can land just outside the
+          // lock window when TRIM_TARGET is off.
+          S_ACQUIRE:
+            if (!cp_en) begin
+              preset <= 1'b0;
+              cp_en <= 1'b1;
+              tries <= '0;
+              good_windows <= '0;
+              baseline <= running;
+              window_bad <= 1'b0;
+              measure_start <= 1'b1;
+              measure_length <= 10'(LOCK_WINDOW);
+            end else begin
+              if (!drift_small) window_bad <= 1'b1;
+              if (measure_done) begin
+                window_bad <= 1'b0;
+                if (window_good && good_windows == 3'(ACQUIRE_WINDOWS - 1)) begin
+                  state <= S_SETTLE;
+                  timer <= settle_wait;
+                end else if (window_good) begin
+                  good_windows <= good_windows + 1'b1;
+                  measure_start <= 1'b1;
+                end else if (tries == 5'(ACQUIRE_TRIES - 1))
+                  fail(CAUSE_ACQUIRE);
+                else begin
+                  tries <= tries + 1'b1;
+                  good_windows <= '0;
+                  baseline <= running;
+                  measure_start <= 1'b1;
+                  step_trim();
+                end
+              end
+            end
+
+          // A fixed wait lets the filter's zero settle before the pump is held off. A slip here
+          // sends the sequencer back to acquire.
+          S_SETTLE:
+            if (!drift_small) begin
+              state <= S_ACQUIRE;
+              good_windows <= '0;
+              baseline <= running;
+              window_bad <= 1'b0;
+              measure_start <= 1'b1;
+              step_trim();
+            end else if (timer != 0)
+              timer <= timer - 1'b1;
+            else if (trim_override)
+              state <= S_PLACE;
+            else begin
+              state <= S_FINE_LOW;
+              cp_en <= 1'b0;
+              code <= '0;
+              bit_index <= 3'd4;
+              passed_any <= 1'b0;
+              slip(5'd16);
+            end
+
+          // Fine trim, lower end: the highest code that falls behind, plus one. That code is the
+          // last one that did not fall behind, and it must be locked.
+          S_FINE_LOW:
+            if (slip_ready) begin
+              if (slip_late) begin
+                code <= trial;
+                passed_any <= 1'b1;
+              end else
+                end_locked <= slip_ok;
+              if (bit_index != 0) begin
+                bit_index <= bit_index - 1'b1;
+                slip(low_code | next_bit);
+              end else if (low_code == 0) begin
+                state <= S_FINE_LOW_ZERO;
+                slip(5'd0);
+              end else if (low_code == 5'd31)
+                fail(CAUSE_NO_CODE);
+              else if (slip_late ? !end_locked : !slip_ok)
+                fail(CAUSE_NO_CODE);
+              else begin
+                window_low <= low_code + 1'b1;
+                state <= S_FINE_HIGH;
+                code <= '0;
+                bit_index <= 3'd4;
+                passed_any <= 1'b0;
+                end_locked <= 1'b0;
+                slip(5'd16);
+              end
+            end
+
+          S_FINE_LOW_ZERO:
+            if (slip_ready) begin
+              if (!slip_late)
+                fail(slip_ok ? CAUSE_CODE_END : CAUSE_NO_CODE);
+              else if (!end_locked)
+                fail(CAUSE_NO_CODE);
+              else begin
+                window_low <= 5'd1;
+                state <= S_FINE_HIGH;
+                code <= '0;
+                bit_index <= 3'd4;
+                passed_any <= 1'b0;
+                end_locked <= 1'b0;
+                slip(5'd16);
+              end
+            end
+
+          // Fine trim, upper end: the highest code that does not run ahead, which must be locked
+          S_FINE_HIGH:
+            if (slip_ready) begin
+              if (!slip_ahead) begin
+                code <= trial;
+                end_locked <= slip_ok;
+                passed_any <= 1'b1;
+              end
+              if (bit_index != 0) begin
+                bit_index <= bit_index - 1'b1;
+                slip(high_code | next_bit);
+              end else if (high_code == 0) begin
+                // code 1 runs ahead, and the lower end is at least 1
+                window_high <= '0;
+                fail(CAUSE_NO_CODE);
+              end else begin
+                window_high <= high_code;
+                if (!(slip_ahead ? end_locked : slip_ok)) fail(CAUSE_NO_CODE);
+                else state <= S_PLACE;
+              end
+            end
+
+          // Placement by frequency in the window, then the pump back on
+          S_PLACE:
+            if (trim_override)
+              start_lock();
+            else if (window_low > window_high)
+              fail(CAUSE_NO_CODE);
+            else if (window_low == 0 || window_high == 5'd31)
+              fail(CAUSE_CODE_END);
+            else begin
+              trim <= placed;
+              start_lock();
+            end
+
+          // Lock: four windows in a row in which fb agrees with ref and the running difference of
+          // pre and fb has moved by at most one
+          S_LOCK: begin
+            if (ramp != 0) begin
+              ramp <= ramp - 1'b1;
+              cp_en <= ramp[2:0] == 3'd1;
+            end
+            if (!drift_small) window_bad <= 1'b1;
+            if (measure_done) begin
+              measure_start <= 1'b1;
+              window_bad <= 1'b0;
+              if (window_good) begin
+                if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
+                  state <= S_LOCKED;
+                  lock <= 1'b1;
+                end else
+                  good_windows <= good_windows + 1'b1;
+              end else if (tries == 5'(LOCK_TRIES - 1))
+                fail(CAUSE_LOCK);
+              else begin
+                tries <= tries + 1'b1;
+                good_windows <= '0;
+                baseline <= running;
+              end
+            end
+          end
+
+          // Locked: the same test on every window. A miss drops the flag and sets the sticky status.
+          S_LOCKED: begin
+            if (!drift_small) window_bad <= 1'b1;
+            if (measure_done) begin
+              window_bad <= 1'b0;
+              if (window_good)
+                measure_start <= 1'b1;
+              else begin
+                lock <= 1'b0;
+                lost <= 1'b1;
+                if (auto_recal) begin
+                  state <= S_COARSE;
+                  band <= RESET_BAND;
+                  trim <= trim_override ? override_trim : RESET_TRIM;
+                  preset <= 1'b1;
+                  cp_en <= 1'b0;
+                  inj_en <= 1'b0;
+                  code <= '0;
+                  bit_index <= 3'd4;
+                  passed_any <= 1'b0;
+                  measure_start <= 1'b1;
+                  measure_length <= count_window;
+                end else
+                  state <= S_HOLD;
+              end
+            end
+          end
+
+          default: ;
+        endcase
+    end
+
+  task automatic fail(input logic [2:0] reason);
+    state <= S_FAIL;
+    cause <= reason;
+    cal_fail <= 1'b1;
+    lock <= 1'b0;
+    preset <= 1'b1;
+    cp_en <= 1'b0;
+  endtask
+
+  // One code against a slip seen during acquire: pre gaining on fb means the divider falls behind
+  task automatic step_trim();
+    if (!trim_override && !drift_small) begin
+      if (!drift[BITS-1] && trim != 5'd31) trim <= trim + 1'b1;
+      else if (drift[BITS-1] && trim != 5'd0) trim <= trim - 1'b1;
+    end
+  endtask
+
+  task automatic slip(input logic [4:0] value);
+    trim <= value;
+    slip_request <= next_request;
+    slip_waiting <= 1'b1;
+    timer <= 12'(SLIP_TIMEOUT);
+  endtask
+
+  // The pump comes back for one cycle in eight at first. fb's phase to ref is arbitrary after the
+  // fine trim, and at full rate the detector's pulses pile up on Cp and kick the ring past the
+  // divider's lock edge.
+  task automatic start_lock();
+    state <= S_LOCK;
+    cp_en <= 1'b1;
+    ramp <= 9'(RAMP_CYCLES - 1);
+    tries <= '0;
+    good_windows <= '0;
+    baseline <= running;
+    window_bad <= 1'b0;
+    measure_start <= 1'b1;
+    measure_length <= 10'(LOCK_WINDOW);
+  endtask
+
+  function automatic logic [BITS-1:0] distance(input logic [BITS-1:0] value, input logic [BITS-1:0] target);
+    return value > target ? value - target : target - value;
+  endfunction
+
+  function automatic logic [BITS-1:0] gray_to_binary(input logic [BITS-1:0] gray);
+    logic [BITS-1:0] value;
+    value[BITS-1] = gray[BITS-1];
+    for (int index = BITS - 2; index >= 0; index--)
+      value[index] = value[index + 1] ^ gray[index];
+    return value;
+  endfunction
+
+endmodule

@@ -1,0 +1,25 @@
+// Edge counter with a registered Gray output, safe to sample from another clock
+
+`timescale 1ps/1ps
+
+module elvquad_gray_counter #(
+  parameter int BITS = 10
+) (
+  input  logic            clk,
+  input  logic            rst_n,
+  output logic [BITS-1:0] gray
+);
+
+  logic [BITS-1:0] count;
+  wire [BITS-1:0] next = count + 1'b1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      count <= '0;
+      gray <= '0;
+    end else begin
+      count <= next;
+      gray <= next ^ (next >> 1);
+    end
+
+endmodule

@@ -1,0 +1,132 @@
+// Divider slip test on fb's own clock.
+//
+// On each new request it waits SETTLE fb cycles and then watches COUNT more. pre's Gray count is
+// captured on both edges of fb, and the divider is locked when, seen from at least one of the two
+// edges, every one of the COUNT cycles held exactly one pre edge. A pre edge that coincides with one
+// fb edge cannot sit near the other as well, so a locked divider always passes on one side, while a
+// slip of one count shows on both.
+
+`timescale 1ps/1ps
+
+module elvquad_slip_test #(
+  parameter int BITS = 10,
+  parameter int SETTLE = 20,
+  parameter int COUNT = 64
+) (
+  input  logic            fb,
+  input  logic            rst_n,
+  input  logic [BITS-1:0] pre_gray,
+  input  logic [1:0]      request,
+  output logic [1:0]      done,
+  output logic            locked,
+  output logic            behind
+);
+
+  // Captures of pre's count, one on each edge of fb
+  logic [BITS-1:0] rise_capture, rise_sync, fall_capture, fall_sync;
+
+  always_ff @(negedge fb or negedge rst_n)
+    if (!rst_n) fall_capture <= '0;
+    else fall_capture <= pre_gray;
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      rise_capture <= '0;
+      rise_sync <= '0;
+      fall_sync <= '0;
+    end else begin
+      rise_capture <= pre_gray;
+      rise_sync <= rise_capture;
+      fall_sync <= fall_capture;
+    end
+
+  wire [BITS-1:0] rise_value = gray_to_binary(rise_sync);
+  wire [BITS-1:0] fall_value = gray_to_binary(fall_sync);
+
+  // Request from the reference clock
+  logic [1:0] request_meta, request_sync;
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      request_meta <= '0;
+      request_sync <= '0;
+    end else begin
+      request_meta <= request;
+      request_sync <= request_meta;
+    end
+
+  // Settle, then count
+  logic busy, counting;
+  logic [6:0] cycle;
+  logic [BITS-1:0] rise_last, fall_last, rise_start;
+  logic rise_clean, fall_clean, anomaly_seen, anomaly_behind;
+
+  wire [BITS-1:0] rise_step = rise_value - rise_last;
+  wire [BITS-1:0] fall_step = fall_value - fall_last;
+  wire [BITS-1:0] total = rise_value - rise_start;
+  wire rise_clean_now = rise_clean && rise_step == 1;
+  wire fall_clean_now = fall_clean && fall_step == 1;
+  wire first_behind = anomaly_seen ? anomaly_behind : rise_step != 0;
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      busy <= 1'b0;
+      counting <= 1'b0;
+      cycle <= '0;
+      rise_last <= '0;
+      fall_last <= '0;
+      rise_start <= '0;
+      rise_clean <= 1'b0;
+      fall_clean <= 1'b0;
+      anomaly_seen <= 1'b0;
+      anomaly_behind <= 1'b0;
+      done <= '0;
+      locked <= 1'b0;
+      behind <= 1'b0;
+    end else begin
+      rise_last <= rise_value;
+      fall_last <= fall_value;
+
+      if (!busy) begin
+        if (request_sync != done) begin
+          busy <= 1'b1;
+          counting <= 1'b0;
+          cycle <= '0;
+        end
+      end else if (!counting) begin
+        if (cycle == 7'(SETTLE - 1)) begin
+          counting <= 1'b1;
+          cycle <= '0;
+          rise_start <= rise_value;
+          rise_clean <= 1'b1;
+          fall_clean <= 1'b1;
+          anomaly_seen <= 1'b0;
+        end else
+          cycle <= cycle + 1'b1;
+      end else begin
+        rise_clean <= rise_clean_now;
+        fall_clean <= fall_clean_now;
+        if (!anomaly_seen && rise_step != 1) begin
+          anomaly_seen <= 1'b1;
+          anomaly_behind <= rise_step != 0;
+        end
+
+        if (cycle == 7'(COUNT - 1)) begin
+          busy <= 1'b0;
+          done <= request_sync;
+          locked <= rise_clean_now || fall_clean_now;
+          behind <= !(rise_clean_now || fall_clean_now) && (total > BITS'(COUNT) || (total == BITS'(COUNT) && first_behind));
+        end else
+          cycle <= cycle + 1'b1;
+      end
+    end
+
+  function automatic logic [BITS-1:0] gray_to_binary(input logic [BITS-1:0] gray);
+    logic [BITS-1:0] value;
+    value[BITS-1] = gray[BITS-1];
+    for (int index = BITS - 2; index >= 0; index--)
+      value[index] = value[index + 1] ^ gray[index];
+    return value;
+  endfunction
+
+endmodule

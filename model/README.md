@@ -72,3 +72,21 @@ First-cut parameters, 400 MHz, 300 ns unless noted.
 | divider free at 1.3 GHz, 2 µs, 5 ps maximum step | | | | | fb 334.7 MHz, pre 442.9 MHz, vctrl up 29 mV, 170 slips |
 
 With the preset exact, the loop pulls the 150 ps step in within about 45 ns, overshoots to −14.5 ps near 90 ns, and then creeps back with the zero's time constant of about 200 ns. A preset 2 mV high adds a frequency step of 50 MHz at the ring that the integrating path has still not removed at 300 ns, so the error row (50 ps) fails while the drift row (5 ps) is still met. Stopped at 250 ns, both signs of the offset fail the error row and come close to the drift limit. The same offset downwards ends at 42.9 ps, because there the overshoot of the phase step and the frequency error's tail partly cancel. An averaged linear loop with the detector's half-period delay gives the same errors to within 2 ps, which tests/test_model.py checks at 30 ns.
+
+## Plant for the control logic
+
+model/plant.py writes the loop that the logic bench closes around elvquad_ctrl. It uses the same regulator, ring and phase dividers, with two changes. The divider is `trimmed_divider`, whose lock edges at the input move linearly with the 5-bit trim code and whose parked frequency is `parked_ratio` times a quarter of the switched centre. The controls (band, trim, preset, cp_en, inj_en) come from the SystemVerilog through d_cosim and dac_bridge, and ref, fb and pre go back through adc_bridge.
+
+| Group | Default | Meaning |
+|---|---|---|
+| bands | 7.00 to 5.25 GHz in 250 MHz steps | ring frequency at VDD/2 for each band code |
+| low0, low_step | 3.33 GHz, 0.16 GHz | lower lock edge at the input, low0 + low_step · code |
+| high0, high_step | 1.73 GHz, 0.48 GHz | upper lock edge at the input, high0 + high_step · code |
+| parked_ratio | 1.65 | parked frequency over the switched centre, TRIM_TARGET when exact |
+| drift, drift_start, drift_ramp | 0, 1 s, 1 µs | fractional move of every divider frequency, ramped in |
+| held_step | 0 | vctrl step while the pump is disabled |
+| current, r, cz, cp | 28 µA, 1 kΩ, 200 pF, 5 pF | pump and filter |
+
+The default edges put the trim window at codes 10 to 19 at 6.4 GHz and 9 to 14 at 5.6 GHz, with the lower edge moving a third as far per code as the upper, as the first divider did. The preset pulls vctrl to VDD/2 through 1.5 kΩ. The run's maximum step is 50 ps, which is fine for the logic because the phases are integrated exactly and only edge timing is quantised.
+
+Note that XSPICE's d_dff adds its rise_delay and fall_delay, 1 ns unless set, to clk_delay. The plant sets them to 1 ps. The detector in run_loop.py still has the 1 ns default.
