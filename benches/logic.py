@@ -52,6 +52,7 @@ class Case:
     pre_phase: float = 0.0
     expect_locked: bool = None
     expect_behind: bool = None
+    expect_flicker: bool = False
     failures: list = field(default_factory=list)
 
 
@@ -116,6 +117,10 @@ def cases():
              pre_ratio=65 / 64, pre_phase=0.0, expect_locked=False, expect_behind=True),
         Case("held_coincident_ahead", "4 MHz held, pre edges on fb edges, one count fast in 64",
              pre_ratio=63 / 64, pre_phase=0.0, expect_locked=False, expect_behind=False),
+        Case("held_near_locked", "4 MHz held, pre edges 1.25 ps ahead of fb edges, locked code",
+             pre_ratio=1.0, pre_phase=0.0005, expect_locked=True, expect_flicker=True),
+        Case("held_near_behind", "4 MHz held, pre edges 1.25 ps ahead of fb edges, one count slow in 64",
+             pre_ratio=65 / 64, pre_phase=0.0005, expect_locked=False, expect_behind=True),
     ]
 
 
@@ -280,15 +285,22 @@ def run_slip(case, folder, vvp):
     deck = model.slip_deck(vvp, f_fb, case.pre_ratio, case.pre_phase, 120 / f_fb)
     Path(folder, f"{name}.sp").write_text(deck)
     log = run(["ngspice", "-b", f"{name}.sp"], folder, name)
-    found = re.findall(r"(?m)^result (\d+) locked=(\d) behind=(\d)", log)
-    if len(found) != 1:
-        raise BenchError(f"{name}: {len(found)} slip-test results")
-    locked, behind = found[0][1] == "1", found[0][2] == "1"
+    locked, behind, rise_clean, fall_clean = slip_result(log)
+    if case.expect_flicker and rise_clean:
+        return ["the rising-edge count never moved, so the near edges were not exercised"]
     if locked != case.expect_locked:
         return [f"read {'locked' if locked else 'slipping'}, expected {'locked' if case.expect_locked else 'slipping'}"]
     if not locked and behind != case.expect_behind:
         return [f"read {'behind' if behind else 'ahead'}, expected {'behind' if case.expect_behind else 'ahead'}"]
     return []
+
+
+def slip_result(log):
+    """Locked and behind flags of the one slip-test result in a log; none or several raise."""
+    found = re.findall(r"(?m)^result \d+ locked=([01]) behind=([01]) rise_clean=([01]) fall_clean=([01])$", log)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} slip-test results")
+    return tuple(flag == "1" for flag in found[0])
 
 
 def run_case(case, folder):

@@ -139,3 +139,18 @@ def test_reset_values():
     assert logic.check_loop(case(("reset_values",), model), events, waves(), 9e-6) == []
     events[4]["trim"] = 9
     assert logic.check_loop(case(("reset_values",), model), events, waves(), 9e-6)
+
+
+# Slip-test results
+
+def test_slip_result():
+    log = "noise\nresult 217369 locked=1 behind=0 rise_clean=0 fall_clean=1\n"
+    assert logic.slip_result(log) == (True, False, False, True)
+    assert logic.slip_result(log.replace("locked=1 behind=0", "locked=0 behind=1")) == (False, True, False, True)
+
+
+def test_slip_result_missing_or_twice():
+    line = "result 1 locked=1 behind=0 rise_clean=1 fall_clean=1\n"
+    for log in ("", line * 2, line.replace("locked=1", "locked=x")):
+        with pytest.raises(logic.BenchError):
+            logic.slip_result(log)

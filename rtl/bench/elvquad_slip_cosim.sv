@@ -19,7 +19,10 @@ module elvquad_slip_cosim (
 
   assign dout = {done[0], locked, behind};
 
+  // Which of fb's edges saw one pre edge in every cycle, read once the result has settled
   always @(done)
-    if (done == 2'b01) $display("result %0t locked=%0d behind=%0d", $time, locked, behind);
+    if (done == 2'b01)
+      #1 $display("result %0t locked=%0d behind=%0d rise_clean=%0d fall_clean=%0d", $time, locked, behind,
+                  slip_test.rise_clean, slip_test.fall_clean);
 
 endmodule
