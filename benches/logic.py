@@ -21,8 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in ("elvquad_ctrl.sv", "elvquad_gray_counter.sv", "elvquad_slip_test.sv")]
 BENCH = ROOT / "rtl" / "bench"
 VERILOG_A = ROOT / "model" / "elvquad.va"
-IVERILOG = "/usr/local/bin/iverilog"
-VVP = "/usr/local/bin/vvp"
+IVERILOG = "iverilog"
+VVP = "vvp"
 PROCESSES = 2
 
 # Sequencer states, in the order of elvquad_ctrl's state_t
@@ -140,6 +140,10 @@ def run(command, folder, name, check=True):
 
 def build(folder):
     """The OSDI model and the three Icarus images; any error raises."""
+    # d_cosim runs the images in its own libvvp, which comes with Icarus 12 or later
+    version = re.search(r"version (\d+)", run([IVERILOG, "-V"], folder, "iverilog_version", check=False))
+    if not version or int(version[1]) < 12:
+        raise BenchError(f"{IVERILOG} on the path is not Icarus 12 or later")
     run(["openvaf", str(VERILOG_A), "-o", "elvquad.osdi"], folder, "openvaf")
     sources = [str(path) for path in RTL]
     for image, top in (("ctrl", "elvquad_ctrl_cosim"), ("slip", "elvquad_slip_cosim"), ("reset", "elvquad_ctrl_reset_test")):

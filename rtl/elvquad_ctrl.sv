@@ -635,8 +635,10 @@ module elvquad_ctrl (
                   passed_any <= 1'b0;
                   measure_start <= 1'b1;
                   measure_length <= count_window;
-                end else
+                end else begin
                   state <= S_HOLD;
+                  pre_en <= 1'b0;
+                end
               end
             end
           end
@@ -652,6 +654,7 @@ module elvquad_ctrl (
     lock <= 1'b0;
     preset <= 1'b1;
     cp_en <= 1'b0;
+    pre_en <= 1'b0;
   endtask
 
   // One code against a slip seen during acquire: pre gaining on fb means the divider falls behind
