@@ -1,0 +1,318 @@
+"""mismatch bench: the divider, its DAC and buffer and both converters at 1.6 GHz over fixed seeds."""
+
+import csv
+import json
+import os
+import re
+import resource
+import zlib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from elvquad import kit, measure, spice, trim
+
+RING_HZ = 6.4e9
+SEEDS = 30
+DEBUG_SEEDS = 4
+SIGMA_MV = 20.0
+CORE_CELLS = ("bias", "injbuf", "trimdac", "ilfd")
+CONVERTERS = {"xqbufi": "qbuf_i", "xqbufq": "qbuf_q"}
+SETTLE_NS = 4.0
+CYCLES = 8
+LOCK_TOLERANCE = 1e-3
+SETTLED_DEG = 0.3
+SETTLED_PCT = 0.3
+PHASES = ["clk0", "clk90", "clk180", "clk270"]
+DEVICE = re.compile(r"(?i)^(n?m\S*)\s.*\bnfin\s*=\s*(\d+)")
+FIGURES = ("quad_error_deg", "duty_min_pct", "duty_max_pct")
+
+
+# Offsets
+
+def subcircuit(netlist, name):
+    """Lines of one .subckt ... .ends block, and where it starts and ends in the netlist's lines."""
+    lines = netlist.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"(?i)\s*\.subckt\s+{re.escape(name)}\s", line)), None)
+    if start is None:
+        raise spice.SimulationError(f"the netlist has no subcircuit {name}")
+    stop = next((index for index in range(start + 1, len(lines))
+                 if re.match(r"(?i)\s*\.(ends|subckt)\b", lines[index])), None)
+    if stop is None or not re.match(r"(?i)\s*\.ends\b", lines[stop]):
+        raise spice.SimulationError(f"subcircuit {name} has no .ends")
+    return lines, start, stop
+
+
+def devices(netlist, name):
+    """Transistor names and fin counts of one subcircuit, in netlist order."""
+    lines, start, stop = subcircuit(netlist, name)
+    found = []
+    for line in lines[start + 1:stop]:
+        if not re.match(r"(?i)\s*n?m", line) or line.lstrip().startswith("*"):
+            continue
+        match = DEVICE.match(line.strip())
+        if not match or int(match[2]) < 1:
+            raise spice.SimulationError(f"{name}: no fin count in '{line.strip()}'")
+        found.append((match[1], int(match[2])))
+    if not found:
+        raise spice.SimulationError(f"subcircuit {name} holds no transistor")
+    return found
+
+
+def draw(seed, instance, device, fins, sigma_mv=SIGMA_MV):
+    """Threshold offset in volts of one device in one seed.
+
+    Every device draws from its own generator, keyed by seed, instance and device name, so that
+    resizing one device leaves every other draw, and its own normalised draw, unchanged.
+    """
+    if fins < 1:
+        raise ValueError(f"{instance}.{device}: {fins} fins")
+    key = zlib.crc32(f"{instance}.{device}".lower().encode())
+    normal = np.random.default_rng([seed, key]).standard_normal()
+    return float(normal * sigma_mv * 1e-3 / np.sqrt(fins))
+
+
+def offset_subcircuit(netlist, name, new_name, offsets):
+    """The netlist with subcircuit name given delvtrand per device, renamed to new_name (a copy) or kept.
+
+    offsets maps each device name to volts. A device left out, or a name that is not a device, is an
+    error. A copy is added after the netlist, and the original stays for other instances.
+    """
+    lines, start, stop = subcircuit(netlist, name)
+    wanted = {device.lower(): value for device, value in offsets.items()}
+    block = []
+    for line in lines[start:stop + 1]:
+        match = DEVICE.match(line.strip())
+        if match and not line.lstrip().startswith("*"):
+            device = match[1].lower()
+            if device not in wanted:
+                raise spice.SimulationError(f"{name}: no offset for {match[1]}")
+            body, comment = re.match(r"(.*?)(\s+[$;].*)?$", line.rstrip()).groups()
+            line = f"{body} delvtrand={wanted.pop(device):.6e}{comment or ''}"
+        block.append(line)
+    if wanted:
+        raise spice.SimulationError(f"{name}: offsets for missing devices {sorted(wanted)}")
+    if new_name == name:
+        return "\n".join(lines[:start] + block + lines[stop + 1:]) + "\n"
+    block[0] = re.sub(rf"(?i)(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{new_name}", block[0])
+    block[-1] = f".ends {new_name}"
+    return "\n".join(lines + [""] + block) + "\n"
+
+
+def seed_offsets(netlist, seed, cells):
+    """Offsets of every device in the named places, as {(cell, instance): {device: volts}}.
+
+    The core cells have one instance each. Each converter instance gets its own copy of qbuf.
+    """
+    places = [(cell, cell) for cell in cells if cell in CORE_CELLS]
+    if "qbuf" in cells:
+        places += [("qbuf", copy) for copy in CONVERTERS.values()]
+    unknown = set(cells) - set(CORE_CELLS) - {"qbuf"}
+    if unknown:
+        raise ValueError(f"no offsets defined for {sorted(unknown)}")
+    return {(cell, instance): {device: draw(seed, instance, device, fins)
+                               for device, fins in devices(netlist, cell)}
+            for cell, instance in places}
+
+
+def offset_netlist(netlist, offsets):
+    """Netlist with the seed's offsets. The converter copies exist whether or not they carry offsets."""
+    for (cell, instance), values in offsets.items():
+        netlist = offset_subcircuit(netlist, cell, instance, values)
+    for copy in CONVERTERS.values():
+        if ("qbuf", copy) not in offsets:
+            zeros = {device: 0.0 for device, _ in devices(netlist, "qbuf")}
+            netlist = offset_subcircuit(netlist, "qbuf", copy, zeros)
+    return netlist
+
+
+# Phases deck
+
+def deck(header, netlist, vdd, code, stop_ns):
+    """The phases bench's chain and loads, with a copy of qbuf for each converter."""
+    lines = ["elvquad divider and quadrature buffers with mismatch", header.rstrip(), netlist.rstrip()]
+
+    # supplies and bias
+    lines += ["vsupply vdd 0 {vdd}", "vbuffer vbuf 0 {vdd}", "iiref vdd iref 10u",
+              "xbias iref vdd vdd idac vdd 0 bias"]
+
+    # ring waveform through the ring's output resistance
+    lines.append(f"vring ring_source 0 sin({vdd / 4} {vdd / 4} {RING_HZ})")
+    lines.append(f"rring ring_source ring {trim.RING_RESISTANCE}")
+
+    # control levels
+    levels = {"inj_en": 1} | {f"t{bit}": (code >> bit) & 1 for bit in range(trim.BITS)}
+    lines += kit.driven_levels(levels, vdd)
+
+    # divider chain and converters
+    lines += ["xinjbuf ring inj inj_en vdd 0 injbuf",
+              "xtrimdac t0 t1 t2 t3 t4 vb idac vdd 0 trimdac",
+              "xilfd inj vb ip in qp qn vdd 0 ilfd",
+              f"xqbufi ip in clk0 clk180 vbuf 0 {CONVERTERS['xqbufi']}",
+              f"xqbufq qp qn clk90 clk270 vbuf 0 {CONVERTERS['xqbufq']}"]
+
+    # clock spine stand-in and a feedback divider on every phase
+    for phase in PHASES:
+        lines += [f"xspine_{phase} 0 vbuf {phase} spine_{phase} INVx8_ASAP7_75t_R",
+                  f"cspine_{phase} {phase} 0 20f",
+                  f"cspine_out_{phase} spine_{phase} 0 1f",
+                  f"xfbdiv_{phase} {phase} fb_{phase} vdd 0 fbdiv"]
+
+    # uic for the TSPC dividers' missing operating point at ff, as in the phases bench
+    lines += [".ic v(ip)={vdd} v(in)=0.2 v(qp)={vdd} v(qn)=0.2",
+              f".tran 1p {stop_ns:.3f}n 0 1p uic",
+              ".control", "run",
+              "wrdata phases.dat " + " ".join(f"v({name})" for name in PHASES),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def phase_figures(data, vdd):
+    """Quadrature error and duty extremes of one locked, settled run."""
+    time = data["time"]
+    start = SETTLE_NS * 1e-9
+    phases = [data[name] for name in PHASES]
+
+    edges = measure.crossings(time, data["clk0"], vdd / 2, True, start)
+    rate = measure.frequency(edges)
+    if abs(rate * trim.RATIO / RING_HZ - 1) > LOCK_TOLERANCE:
+        raise measure.MeasureError(f"clk0 runs at {rate / 1e9:.4f} GHz, not a quarter of {RING_HZ / 1e9} GHz")
+
+    quadrature, period = measure.quadrature(time, phases, vdd / 2, start)
+    duty_min, duty_max = measure.duty_extremes(time, phases, vdd / 2, start)
+
+    # Both halves of the window must agree, or the run has not settled
+    middle = start + CYCLES / 2 * period
+    halves = [[measure.quadrature(time, phases, vdd / 2, first, last)[0],
+               *measure.duty_extremes(time, phases, vdd / 2, first, last)]
+              for first, last in ((start, middle), (middle, None))]
+    moved = np.abs(np.subtract(*halves))
+    if moved[0] > SETTLED_DEG or max(moved[1:]) > SETTLED_PCT:
+        raise measure.MeasureError(f"not settled after {SETTLE_NS} ns: halves differ by {moved}")
+    return {"quad_error_deg": quadrature, "duty_min_pct": duty_min, "duty_max_pct": duty_max}
+
+
+# Seeds
+
+def worst(results):
+    """Worst figures over the seeds: largest quadrature error, lowest and highest duty, and their seeds."""
+    if not results:
+        raise measure.MeasureError("no seed gave figures")
+    for result in results:
+        missing = [name for name in ("seed", *FIGURES) if not np.isfinite(result.get(name, np.nan))]
+        if missing:
+            raise measure.MeasureError(f"seed {result.get('seed')}: no {', '.join(missing)}")
+    quad = max(results, key=lambda result: result["quad_error_deg"])
+    low = min(results, key=lambda result: result["duty_min_pct"])
+    high = max(results, key=lambda result: result["duty_max_pct"])
+    return {"quad_error_deg": quad["quad_error_deg"], "duty_min_pct": low["duty_min_pct"],
+            "duty_max_pct": high["duty_max_pct"], "quad_seed": quad["seed"], "duty_min_seed": low["seed"],
+            "duty_max_seed": high["seed"]}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_seed(header, netlist, folder, vdd, seed, cells, window):
+    """Offsets, trim near the nominal window unless the core is nominal, and the phases run of one seed."""
+    folder = Path(folder) / f"seed{seed:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    spent = cpu_seconds()
+    offsets = seed_offsets(netlist, seed, cells)
+    with open(folder / "offsets.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["instance", "device", "delvtrand_mv"])
+        for (_, instance), values in offsets.items():
+            writer.writerows([instance, device, f"{value * 1e3:.4f}"] for device, value in values.items())
+    varied = offset_netlist(netlist, offsets)
+
+    # A chip trims with its own offsets, by a short search out from the nominal window's ends. The
+    # converters stay in the trim deck, because without their input load the divider runs so much
+    # faster that the window moves to the bottom of the code range.
+    low, high = window
+    if any(cell in CORE_CELLS for cell in cells):
+        divider = trim.Divider(header, varied, folder / "trim", RING_HZ)
+        low, high = divider.window_near(low, high)
+    code = trim.place(low, high)
+
+    stop_ns = SETTLE_NS + (CYCLES + 1) * trim.RATIO / RING_HZ * 1e9
+    spice.run(deck(header, varied, vdd, code, stop_ns), folder, "phases", ["phases.dat"])
+    data = spice.read_wrdata(folder / "phases.dat", PHASES)
+    result = {"seed": seed, "window_low": low, "window_high": high, "code": code,
+              **phase_figures(data, vdd), "cpu_s": cpu_seconds() - spent}
+    (folder / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def attempt(*arguments):
+    """One seed's figures, or the reason it gave none."""
+    try:
+        return run_seed(*arguments)
+    except (spice.SimulationError, measure.MeasureError, trim.TrimError) as error:
+        return {"seed": arguments[4], "error": str(error)}
+
+
+def jobs():
+    """Parallel seeds: ELVQUAD_JOBS where set, else every core this process may use."""
+    value = os.environ.get("ELVQUAD_JOBS")
+    count = int(value) if value else len(os.sched_getaffinity(0))
+    if count < 1:
+        raise ValueError(f"ELVQUAD_JOBS={value}")
+    return count
+
+
+def write_table(folder, results):
+    columns = ["seed", "window_low", "window_high", "code", *FIGURES, "cpu_s", "error"]
+    with open(Path(folder) / "seeds.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, columns, extrasaction="ignore")
+        writer.writeheader()
+        for result in sorted(results, key=lambda result: result["seed"]):
+            writer.writerow({name: (f"{value:.4f}" if isinstance(value, float) else value)
+                             for name, value in result.items()})
+
+
+def main():
+    header, netlist, folder = spice.bench_context()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # ELVQUAD_DEBUG runs a few seeds for a designer, and the samples row then fails
+    count = DEBUG_SEEDS if os.environ.get("ELVQUAD_DEBUG") else SEEDS
+    # ELVQUAD_CONVERTERS_ONLY puts offsets on the quadrature buffers alone, with the core nominal
+    cells = ("qbuf",) if os.environ.get("ELVQUAD_CONVERTERS_ONLY") else (*CORE_CELLS, "qbuf")
+
+    # Nominal window by the fine trim's binary search
+    spent = cpu_seconds()
+    window = trim.Divider(header, netlist, folder / "nominal", RING_HZ).window()
+    nominal_cpu = cpu_seconds() - spent
+
+    with ProcessPoolExecutor(max_workers=min(jobs(), count)) as pool:
+        futures = [pool.submit(attempt, header, netlist, folder, vdd, seed, cells, window)
+                   for seed in range(1, count + 1)]
+        results = [future.result() for future in futures]
+    write_table(folder, results)
+
+    failed = [result for result in results if "error" in result]
+    if failed:
+        for result in failed:
+            print(f"seed {result['seed']}: {result['error']}")
+        raise SystemExit(f"{len(failed)} of {count} seeds gave no figures (seeds.csv)")
+
+    figures = worst(results)
+    print(f"samples = {count}")
+    print(f"sigma_mv = {SIGMA_MV:.1f}")
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"quad_seed = {figures['quad_seed']}")
+    print(f"duty_min_seed = {figures['duty_min_seed']}")
+    print(f"duty_max_seed = {figures['duty_max_seed']}")
+    print(f"nominal_window_low = {window[0]}")
+    print(f"nominal_window_high = {window[1]}")
+    print(f"cpu_min = {(nominal_cpu + sum(result['cpu_s'] for result in results)) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()
