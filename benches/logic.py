@@ -300,7 +300,7 @@ def run_slip(case, folder, vvp):
 
 
 def slip_result(log):
-    """Locked and behind flags of the one slip-test result in a log; none or several raise."""
+    """Locked, behind, rise_clean and fall_clean of the one slip-test result in a log; none or several raise."""
     found = re.findall(r"(?m)^result \d+ locked=([01]) behind=([01]) rise_clean=([01]) fall_clean=([01])$", log)
     if len(found) != 1:
         raise BenchError(f"{len(found)} slip-test results")
