@@ -1,22 +1,36 @@
 """Closed loop at 400 MHz on the whole transistor deck."""
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
 
 from benches import vco
-from elvquad import kit, measure, spice, trim
+from elvquad import kit, linear, measure, spice, trim
 
 REF_HZ = 400e6
 DIVIDE = 16
-RUN_NS = 300
-REF_START_NS = 15.0
+RUN_NS = 130
+DEBUG_RUN_NS = 70
+REF_START_NS = 20.0
 REF_DRIVER_DELAY = 12e-12
-STEP_PS = 150.0
 LOCK_TOLERANCE_V = 0.1e-3
 STEP_PS_MAX = 3
 TOP = Path(__file__).resolve().parent.parent / "ip" / "elvquad.sp"
+
+# fb starts this far ahead of ref, so the loop first slows the ring, away from the divider's upper
+# lock edge, which is the nearer one at ss. The undershoot is then about 8 % of the step.
+STEP_PS = 300.0
+
+# The ring's frequency over the probe's last few ns gives its error at the preset in the whole deck
+PROBE_MEASURE_NS = 5.0
+
+# Pump and filter as designed, scaled by the corner's rscale and cscale
+ICP = 28e-6
+RESISTANCE = 1e3
+ZERO_CAP = 200e-12
+POLE_CAP = 5e-12
 
 
 def band_search(header, netlist, folder, vdd):
@@ -90,17 +104,33 @@ def stimulus(vdd, band, code, ref_start, pump_on):
     return lines
 
 
-def deck(header, netlist, vdd, band, code, vlock, ref_start, pump_on, stop_ns, kick):
+def pump_start(header, netlist, folder, vctrl):
+    """The disabled pump's operating point at vctrl, as .ic terms for its nodes in the whole deck."""
+    lines = ["pump operating point", header, netlist, "vsupply vdd 0 {vdd}", "iiref vdd iref 10u",
+             "xbias iref icp vdd vdd vdd 0 bias", "xcp 0 vdd 0 vdd vctrl 0 icp vdd 0 cp", f"vvctrl vctrl 0 {vctrl:.6f}",
+             ".control", "op", "print all", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, "pump_start")
+    found = dict(re.findall(r"(?m)^xcp\.(\w+) = ([-+0-9.eE]+)\s*$", log))
+    if not {"ng", "vrep", "dump"} <= found.keys():
+        raise spice.SimulationError("pump operating point: the sink gate, vrep or dump is missing from the log")
+    return [f"v(xdut.xcp.{name})={float(value):.6f}" for name, value in sorted(found.items())]
+
+
+def deck(header, netlist, vdd, band, code, vlock, ref_start, pump_on, stop_ns, kick, pump, output="loop.dat"):
     lines = ["elvquad closed loop", header, netlist, TOP.read_text()]
     lines += stimulus(vdd, band, code, ref_start, pump_on)
     # The TSPC dividers leave the operating point without a solution at ff, so the run starts
     # from these nodes with every other node at 0 V, at every corner alike
     lines.append(f".ic v(xdut.vctrl)={vlock} v(xdut.xlpf.nz)={vlock} v(xdut.vreg)={vlock} {kick}")
+
+    # From 0 V the pump's replica loop sits on a rail for about 15 ns, and Rd meanwhile puts about
+    # 3 uA into vctrl, so the pump starts from its own operating point
+    lines += [".ic " + " ".join(pump[index:index + 8]) for index in range(0, len(pump), 8)]
     # 3 ps is 52 steps a cycle at 6.4 GHz; 1 ps moved the ring by 550 ppm and took 2.5 times as long
     lines.append(f".tran {STEP_PS_MAX}p {stop_ns}n 0 {STEP_PS_MAX}p uic")
     lines.append(".control")
     lines.append("run")
-    lines.append("wrdata loop.dat v(ref) v(fb) v(xdut.vctrl) i(vsupply) v(xdut.inj)")
+    lines.append(f"wrdata {output} v(ref) v(fb) v(xdut.vctrl) i(vsupply) v(xdut.inj)")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -109,11 +139,41 @@ def deck(header, netlist, vdd, band, code, vlock, ref_start, pump_on, stop_ns, k
 NAMES = ["ref", "fb", "vctrl", "isupply", "inj"]
 
 
+def corner_scale(header, name):
+    found = re.search(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", header)
+    if not found:
+        raise spice.SimulationError(f"the header sets no {name}")
+    return float(found.group(1))
+
+
+def step_response(moments, errors, kvco, rscale, cscale):
+    """Measured and linear phase-step responses from the first counted ref edge, and their figures.
+
+    The linear loop starts from the measured first error. Returns (linear errors, figures), with
+    times in seconds and errors in seconds of fb lag.
+    """
+    moments = np.asarray(moments, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if len(moments) != len(errors) or len(errors) < 3:
+        raise measure.MeasureError("step response: too few cycles")
+    if not np.allclose(np.diff(moments), 1 / REF_HZ, rtol=1e-3, atol=0):
+        raise measure.MeasureError("step response: the counted ref edges are not consecutive")
+    expected = linear.phase_step(errors[0], kvco, ICP, RESISTANCE * rscale, ZERO_CAP * cscale, POLE_CAP * cscale,
+                                 DIVIDE, REF_HZ, len(errors))
+    times = moments - moments[0]
+    figures = {"undershoot": linear.undershoot(errors), "linear_undershoot": linear.undershoot(expected),
+               "first_zero": linear.first_zero(times, errors), "linear_first_zero": linear.first_zero(times, expected)}
+    figures["undershoot_gap"] = linear.gap_percent(figures["undershoot"], figures["linear_undershoot"])
+    figures["first_zero_gap"] = linear.gap_percent(figures["first_zero"], figures["linear_first_zero"])
+    return expected, figures
+
+
 def main():
     header, netlist, folder = spice.bench_context()
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1 / REF_HZ
     sub = folder / "subdeck"
+    run_ns = DEBUG_RUN_NS if os.environ.get("ELVQUAD_LOOP_DEBUG") else RUN_NS
 
     # band and trim from the bench's own short fits
     band, tried = band_search(header, netlist, sub, vdd)
@@ -127,15 +187,30 @@ def main():
     # The divider settles into one of four lock states at start-up, so the probe must match the
     # main run exactly until ref starts: ref idles and the pump stays off in both.
     kick = vco.START_KICK
+    pump = pump_start(header, netlist, sub, vpreset)
     probe_ns = REF_START_NS + 2 * period * 1e9
-    spice.run(deck(header, netlist, vdd, band, code, vpreset, None, None, probe_ns, kick), folder, "probe", ["loop.dat"])
-    data = spice.read_wrdata(folder / "loop.dat", NAMES)
-    fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, True, start=REF_START_NS * 1e-9 + STEP_PS * 1e-12)
-    ref_start = fb_edges[0] - STEP_PS * 1e-12 - REF_DRIVER_DELAY
+    spice.run(deck(header, netlist, vdd, band, code, vpreset, None, None, probe_ns, kick, pump, "probe.dat"), folder,
+              "probe", ["probe.dat"])
+    data = spice.read_wrdata(folder / "probe.dat", NAMES)
+    ring_edges = measure.crossings(data["time"], data["inj"], vdd / 2, True, start=(probe_ns - PROBE_MEASURE_NS) * 1e-9)
+    ring_error = measure.frequency(ring_edges) / (DIVIDE * REF_HZ) - 1
+
+    # The whole deck at its coarser step runs 600 to 750 ppm slow at the subdeck's lock voltage, and the
+    # loop would take that as a frequency step on top of the phase step, so the preset moves by that
+    # error. The divider's lock state moves with the preset too (by two ring periods at tt), so a
+    # second probe at the moved preset gives fb's edge.
+    vstart = vpreset - ring_error * DIVIDE * REF_HZ / kvco
+    moved_ns = REF_START_NS + 1.1 * period * 1e9
+    spice.run(deck(header, netlist, vdd, band, code, vstart, None, None, moved_ns, kick, pump, "probe.dat"), folder,
+              "probe_moved", ["probe.dat"])
+    data = spice.read_wrdata(folder / "probe.dat", NAMES)
+    fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, True, start=REF_START_NS * 1e-9)
+    ref_start = fb_edges[0] + STEP_PS * 1e-12 - REF_DRIVER_DELAY
 
     # The pump starts after ref's second edge, once the detector has cleared the state that the idle ref left
     pump_on = ref_start + 1.2 * period
-    spice.run(deck(header, netlist, vdd, band, code, vpreset, ref_start, pump_on, RUN_NS, kick), folder, "loop", ["loop.dat"])
+    spice.run(deck(header, netlist, vdd, band, code, vstart, ref_start, pump_on, run_ns, kick, pump), folder, "loop",
+              ["loop.dat"])
     data = spice.read_wrdata(folder / "loop.dat", NAMES)
     time = data["time"]
     ref_edges = measure.crossings(time, data["ref"], vdd / 2, True, start=pump_on)
@@ -148,17 +223,25 @@ def main():
     first = fb_edges[(fb_edges >= ref_edges[0] - period / 2)][:11]
     fb_rate = measure.frequency(first)
 
-    np.savetxt(folder / "lock.csv", np.column_stack([moments, errors, np.interp(moments, time, data["vctrl"])]),
-               delimiter=",", header="time_s,phase_error_s,vctrl_v", comments="")
+    expected, figures = step_response(moments, errors, kvco, corner_scale(header, "rscale"), corner_scale(header, "cscale"))
+    np.savetxt(folder / "lock.csv", np.column_stack([moments, errors, np.interp(moments, time, data["vctrl"]), expected]),
+               delimiter=",", header="time_s,phase_error_s,vctrl_v,linear_error_s", comments="")
     print(f"step_ps = {abs(errors[0]) * 1e12:.3f}")
     print(f"phase_error_ps = {np.max(np.abs(last)) * 1e12:.3f}")
     print(f"drift_ps = {abs(measure.drift(errors)) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"freq_error_ppm = {(fb_rate / REF_HZ - 1) * 1e6:.1f}")
+    print(f"undershoot_ps = {figures['undershoot'] * 1e12:.3f}")
+    print(f"linear_undershoot_ps = {figures['linear_undershoot'] * 1e12:.3f}")
+    print(f"undershoot_gap_pct = {figures['undershoot_gap']:.2f}")
+    print(f"first_zero_ns = {figures['first_zero'] * 1e9:.3f}")
+    print(f"linear_first_zero_ns = {figures['linear_first_zero'] * 1e9:.3f}")
+    print(f"first_zero_gap_pct = {figures['first_zero_gap']:.2f}")
     print(f"band = {band}")
     print(f"trim = {code}")
     print(f"vlock_mv = {vlock * 1e3:.3f}")
-    print(f"preset_mv = {vpreset * 1e3:.3f}")
+    print(f"preset_mv = {vstart * 1e3:.3f}")
+    print(f"probe_error_ppm = {ring_error * 1e6:.1f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.2f}")
 
 

@@ -33,28 +33,36 @@ def tuning(source, target):
 
 
 def lock(source, target):
+    """lock.csv holds each counted ref edge with fb's lag, vctrl and the linear loop's lag from the same step."""
     table = np.genfromtxt(source, delimiter=",", names=True)
+    time = (table["time_s"] - table["time_s"][0]) * 1e9
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)
-    top.plot(table["time_s"] * 1e9, table["vctrl_v"] * 1e3)
+    top.plot(time, table["vctrl_v"] * 1e3)
     top.set_ylabel("vctrl (mV)")
-    bottom.plot(table["time_s"] * 1e9, table["phase_error_s"] * 1e12, marker=".")
+    bottom.plot(time, table["phase_error_s"] * 1e12, marker=".", label="transistors")
+    bottom.plot(time, table["linear_error_s"] * 1e12, color="0.3", linestyle="--", label="linear loop, measured Kvco")
     bottom.axhline(0, color="0.6", linewidth=0.5)
     bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_xlabel("time (ns)")
-    top.set_title("Closed loop at 400 MHz, tt, whole transistor deck", fontsize=9)
+    bottom.set_xlabel("time from the first pumped ref edge (ns)")
+    bottom.legend(fontsize=7)
+    top.set_title("Phase step at 400 MHz, tt, whole transistor deck (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
 
-def main(runs=RUNS):
+def main(runs=RUNS, only=None):
     OUT.mkdir(parents=True, exist_ok=True)
     sources = {"tuning": runs / "vco" / "tt" / "bands.csv", "lock": runs / "loop" / "tt" / "lock.csv"}
+    if only:
+        sources = {only: sources[only]}
     missing = [str(path) for path in sources.values() if not path.is_file()]
     if missing:
         raise SystemExit(f"no bench output to plot: {', '.join(missing)}")
-    tuning(sources["tuning"], OUT / "tuning_tt.png")
-    lock(sources["lock"], OUT / "lock_tt.png")
+    if "tuning" in sources:
+        tuning(sources["tuning"], OUT / "tuning_tt.png")
+    if "lock" in sources:
+        lock(sources["lock"], OUT / "lock_tt.png")
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS)
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS, sys.argv[2] if len(sys.argv) > 2 else None)
