@@ -2,22 +2,30 @@
 .subckt ilfd inj vb ip in qp qn vdd vss
 
 * common-gate tail, injection at the source
-Mtail common vb tail_source vss nmos_lvt l=20n nfin=16 $ 16 fins: four times the DAC replica, 3 uA/fin at code 13, gm/ID 19, gmid_lvt_l20.csv row vgs 0.3; 8 fins fell out of saturation at high codes
-* Degenerate the tail from the buffer's edge on purpose. With the source tied straight to inj,
-* the low lock edge stayed near 5.75 GHz whatever the code, and 300 ohm brings it to 4.6 GHz.
-Rdegeneration tail_source inj {300*rscale} $ 300 ohm: 1 kohm starved the tail and lost lock at 6.05 GHz
+Mtail common vb tail_source vss nmos_lvt l=20n nfin=64 $ 64 fins: sixteen times the DAC replica, 5 uA/fin at code 8, gm/ID 15.5, gmid_lvt_l20.csv row vgs 0.325
+* Degenerate the tail from the buffer's edge on purpose. With the source tied straight to inj the
+* low lock edge stopped following the code.
+Rdegeneration tail_source inj {25*rscale} $ 25 ohm: 8 mV at 320 uA, the same drop over the tail's on-resistance as 300 ohm gave the 16-fin tail
 
 * I cell, inverting from the Q outputs
-Mi_left ip qp common vss nmos_lvt l=20n nfin=4 $ 4 fins: 2 uA/fin at the crossing, gm/ID 21, gmid_lvt_l20.csv rows vgs 0.275 to 0.3
-Mi_right in qn common vss nmos_lvt l=20n nfin=4 $ 4 fins: matches Mi_left
-Mi_load_left ip in vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: 2.7 uA/fin at the crossing, gm/ID 15.5, so G'm/Gm is 0.75, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
-Mi_load_right in ip vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: matches Mi_load_left
+Mi_left ip qp common vss nmos_lvt l=20n nfin=16 $ 16 fins: 5 mV offset sigma; 5 uA/fin at the crossing, gm/ID 14, gmid_lvt_l20.csv rows vgs 0.325 to 0.35
+Mi_right in qn common vss nmos_lvt l=20n nfin=16 $ 16 fins: matches Mi_left
+Mi_load_left ip in vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: 6.7 uA/fin at the crossing, gm/ID 10, so G'm/Gm is 0.72, gmid_lvt_l20.csv rows vgs 0.375 to 0.4
+Mi_load_right in ip vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: matches Mi_load_left
 
 * Q cell
-Mq_left qn ip common vss nmos_lvt l=20n nfin=4 $ 4 fins: same cell as Mi_left
-Mq_right qp in common vss nmos_lvt l=20n nfin=4 $ 4 fins: same cell as Mi_right
-Mq_load_left qp qn vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: same load as Mi_load_left
-Mq_load_right qn qp vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: same load as Mi_load_right
+Mq_left qn ip common vss nmos_lvt l=20n nfin=16 $ 16 fins: same cell as Mi_left
+Mq_right qp in common vss nmos_lvt l=20n nfin=16 $ 16 fins: same cell as Mi_right
+Mq_load_left qp qn vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: same load as Mi_load_left
+Mq_load_right qn qp vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: same load as Mi_load_right
+
+* Output capacitors hold the divider's frequency at six times the first cut's current. That current
+* lowers gm/ID on pairs and loads, and with the slower edges the tail rather than the latch sets each
+* crossing, so a load's offset moves the phases far less.
+Cout_ip ip vss {10f*cscale} $ 10 fF: puts the lock window at 6.4 GHz on codes 6 to 10 at tt
+Cout_in in vss {10f*cscale} $ 10 fF: matches Cout_ip
+Cout_qp qp vss {10f*cscale} $ 10 fF: matches Cout_ip
+Cout_qn qn vss {10f*cscale} $ 10 fF: matches Cout_ip
 
 Cw_common common vss {cwire}
 Cw_tail_source tail_source vss {cwire}
