@@ -11,23 +11,36 @@ from elvquad import measure, spice, trim
 
 F_IN = 6.05e9
 RESOLUTION = 10e6
+DRIFT_RESOLUTION = 40e6
 DEBUG_RESOLUTION = 50e6
 REACH_UP = 3.0e9
 REACH_DOWN = 2.0e9
 
-# The chirp only seeds the bisection. On an ideal Adler divider its slip lands 0.4 to 1.5 % past
-# the edge at this rate, so the first inside guess sits MARGIN short of the slip.
+# The chirp only seeds the bisection, whose first guesses are these fractions of the chirp's slip.
+# On an ideal Adler divider the slip lands up to 1.5 % past the edge. On the divider at tt the chirp
+# held lock about 2 % past the held upper edge, but slipped about 2 % short of the held lower edge.
 CHIRP_RATE = 100e6 / 1e-9
-MARGIN = 0.02
+GUESSES = {True: (0.95, 1.01), False: (1.02, 0.96)}
 
-# Two searches run side by side, one ngspice process each
-WORKERS = 2
+# Searches that run side by side, one ngspice process each (ELVQUAD_WORKERS sets another count)
+WORKERS = int(os.environ.get("ELVQUAD_WORKERS", "2"))
 
 
 def far_temperature(header):
     found = re.search(r"(?im)^\.temp\s+(\S+)", header)
     temperature = float(found[1]) if found else float(os.environ["SIGNOFF_TEMP"])
     return 0.0 if temperature > 50 else 105.0
+
+
+def slopes(lock_min, lock_max, code, low, high):
+    """Lower and upper lock edges' rise per code, from the edges at code and the window at F_IN.
+
+    Both edges rise with code, so the upper edge meets F_IN at the window's low end and the lower
+    edge at its high end, each somewhere within a code, taken as half a code.
+    """
+    if not low <= code <= high or not lock_min < F_IN < lock_max:
+        raise measure.MeasureError(f"no slopes from {lock_min} to {lock_max} at code {code} in {low} to {high}")
+    return (F_IN - lock_min) / (high - code + 0.5), (lock_max - F_IN) / (code - low + 0.5)
 
 
 class Edges:
@@ -38,6 +51,7 @@ class Edges:
         self.code, self.temperature, self.resolution = code, temperature, resolution
         self.start = trim.Divider(header, netlist, folder, F_IN, temperature)
         self.start_lock = threading.Lock()
+        self.slips = {}
 
     def locked(self, frequency):
         divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature)
@@ -55,12 +69,14 @@ class Edges:
 
         # Chirp for a first bracket, then bisection
         slip = self.start.chirp(self.code, sign * CHIRP_RATE, reach)
+        self.slips[upward] = slip
         if slip is None:
             inside, outside = F_IN + sign * reach / 2, limit
         else:
-            outside = slip if sign * (slip - F_IN) >= self.resolution else F_IN + sign * self.resolution
-            inside = outside - sign * MARGIN * outside
-            if sign * (inside - F_IN) < 0:
+            inside, outside = (slip * fraction for fraction in GUESSES[upward])
+            inside = F_IN + sign * max(sign * (inside - F_IN), 0.0)
+            outside = F_IN + sign * min(max(sign * (outside - F_IN), 2 * self.resolution), reach)
+            if sign * (outside - inside) <= 0:
                 inside = F_IN
         inside, outside = trim.edge_between(self.locked, F_IN, inside, outside, self.resolution, limit)
         return inside
@@ -93,7 +109,7 @@ def main():
     nominal.start.switched[code] = 0
     searches = [(nominal, True), (nominal, False)]
     if not debug:
-        far = Edges(header, netlist, folder, code, far_temperature(header), resolution)
+        far = Edges(header, netlist, folder, code, far_temperature(header), DRIFT_RESOLUTION)
         searches += [(far, True), (far, False)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(lambda search: search[0].edge(search[1]), searches))
@@ -102,9 +118,7 @@ def main():
     centre = 0.5 * (lock_max + lock_min)
     parked_ratio = divider.free_running(code) / (centre / trim.RATIO)
 
-    # Slopes per code. At the window's ends F_IN lies within one code of the edge, taken as half a code.
-    lower_slope = (F_IN - lock_min) / (code - low + 0.5)
-    upper_slope = (lock_max - F_IN) / (high - code + 0.5)
+    lower_slope, upper_slope = slopes(lock_min, lock_max, code, low, high)
 
     print(f"lock_min_ghz = {lock_min / 1e9:.4f}")
     print(f"lock_max_ghz = {lock_max / 1e9:.4f}")
@@ -117,6 +131,10 @@ def main():
     print(f"lower_slope_ghz = {lower_slope / 1e9:.4f}")
     print(f"upper_slope_ghz = {upper_slope / 1e9:.4f}")
     print(f"slope_ratio = {lower_slope / upper_slope:.4f}")
+    print(f"centring_fraction = {lower_slope / (lower_slope + upper_slope):.4f}")
+    for name, slip in (("chirp_slip_min_ghz", nominal.slips[False]), ("chirp_slip_max_ghz", nominal.slips[True])):
+        if slip is not None:
+            print(f"{name} = {slip / 1e9:.4f}")
     if debug:
         print("debug run: drift edges left out, edges to 50 MHz", file=sys.stderr)
     else:

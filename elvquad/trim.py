@@ -26,9 +26,11 @@ SPARE_CYCLES = 6
 HOLD_SPARE_CYCLES = 4
 
 # Largest time step. At 3 and 4 ps the lock test stops within about 2 ns with a time step too small
-# at iref, and at 2 ps it did so once at 56 ns (code 12, tt), so such a run is made again at 1.5 ps.
+# at iref. At 2 ps it does so in about one run in ten at tt and in most runs at ff, and once at ff
+# at 1.5 ps too, so such a run is made again at 1.5 ps and then with gear integration.
 MAX_STEP = 2e-12
 RETRY_STEP = 1.5e-12
+RETRIES = [(MAX_STEP, "trap"), (RETRY_STEP, "trap"), (RETRY_STEP, "gear")]
 
 
 class TrimError(RuntimeError):
@@ -308,14 +310,20 @@ WAVES = ["ip", "in", "inj", "vdiv", "idiv"]
 
 
 def run_stepped(make_deck, folder, name, output):
-    """Run make_deck(MAX_STEP), and once more at RETRY_STEP if ngspice stops with a time step too small."""
-    try:
-        spice.run(make_deck(MAX_STEP), folder, name, [output])
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        _note(folder, f"{name}: time step too small at {MAX_STEP * 1e12:g} ps, run again at {RETRY_STEP * 1e12:g} ps")
-        spice.run(make_deck(RETRY_STEP), folder, name, [output])
+    """Run make_deck(step) at MAX_STEP, and again down the RETRIES while ngspice stops with a time step too small."""
+    for attempt, (step, method) in enumerate(RETRIES):
+        deck_text = make_deck(step)
+        if method != "trap":
+            deck_text = deck_text.replace("\n.tran ", f"\n.option method={method}\n.tran ", 1)
+        try:
+            spice.run(deck_text, folder, name, [output])
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt + 1 == len(RETRIES):
+                raise
+            following = RETRIES[attempt + 1]
+            _note(folder, f"{name}: time step too small at {step * 1e12:g} ps ({method}), "
+                          f"run again at {following[0] * 1e12:g} ps ({following[1]})")
     return spice.read_wrdata(Path(folder) / output, WAVES)
 
 

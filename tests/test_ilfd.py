@@ -98,22 +98,48 @@ def test_vctrl_for_fails_on_a_band_that_does_not_tune():
 
 
 def test_run_stepped_retries_only_a_step_failure(monkeypatch, tmp_path):
-    steps = []
+    decks = []
 
     def fake_run(deck, folder, name, outputs):
-        steps.append(deck)
-        if deck == trim.MAX_STEP:
+        decks.append(deck)
+        if len(decks) < 3:
             raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 5.6e-08")
         (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5\n" for t in (0, 1e-12)))
 
     monkeypatch.setattr(spice, "run", fake_run)
-    waves = trim.run_stepped(lambda step: step, tmp_path, "case", "case.txt")
-    assert steps == [trim.MAX_STEP, trim.RETRY_STEP]
+    waves = trim.run_stepped(lambda step: f"* deck\n.tran {step}\n", tmp_path, "case", "case.txt")
+    assert decks == [f"* deck\n.tran {trim.MAX_STEP}\n", f"* deck\n.tran {trim.RETRY_STEP}\n",
+                     f"* deck\n.option method=gear\n.tran {trim.RETRY_STEP}\n"]
     assert list(waves["idiv"]) == [5, 5]
+
+    def always(deck, folder, name, outputs):
+        raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 5.6e-08")
+
+    monkeypatch.setattr(spice, "run", always)
+    with pytest.raises(spice.SimulationError):
+        trim.run_stepped(lambda step: f"* deck\n.tran {step}\n", tmp_path, "case", "case.txt")
 
     def broken(deck, folder, name, outputs):
         raise spice.SimulationError("undefined parameter")
 
     monkeypatch.setattr(spice, "run", broken)
     with pytest.raises(spice.SimulationError):
-        trim.run_stepped(lambda step: step, tmp_path, "case", "case.txt")
+        trim.run_stepped(lambda step: f"* deck\n.tran {step}\n", tmp_path, "case", "case.txt")
+
+
+def test_slopes_pair_each_edge_with_its_window_end():
+    # Window 9 to 17 at 6.05 GHz, code 11 locking from 5.11 to 7.02 GHz
+    lower, upper = ilfd.slopes(5.11e9, 7.02e9, 11, 9, 17)
+    assert lower == pytest.approx(0.94e9 / 6.5)
+    assert upper == pytest.approx(0.97e9 / 2.5)
+    # The same edges at code 15 swap the code distances
+    lower, upper = ilfd.slopes(5.11e9, 7.02e9, 15, 9, 17)
+    assert lower == pytest.approx(0.94e9 / 2.5)
+    assert upper == pytest.approx(0.97e9 / 6.5)
+
+
+def test_slopes_reject_edges_that_miss_f_in():
+    with pytest.raises(measure.MeasureError):
+        ilfd.slopes(6.1e9, 7.0e9, 11, 9, 17)
+    with pytest.raises(measure.MeasureError):
+        ilfd.slopes(5.1e9, 7.0e9, 18, 9, 17)
