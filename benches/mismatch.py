@@ -19,6 +19,7 @@ DEBUG_SEEDS = 4
 SIGMA_MV = 20.0
 CORE_CELLS = ("bias", "injbuf", "trimdac", "ilfd")
 CONVERTERS = {"xqbufi": "qbuf_i", "xqbufq": "qbuf_q"}
+# The core settles within about 4 ns, and phase_figures checks it on every seed
 SETTLE_NS = 4.0
 CYCLES = 8
 LOCK_TOLERANCE = 1e-3

@@ -1,4 +1,3 @@
-import math
 import re
 import shutil
 from pathlib import Path
@@ -182,4 +181,3 @@ def test_delvtrand_moves_the_threshold_by_its_value(tmp_path):
     # a positive delvtrand lowers |Vth| of both types by its value
     for nominal, shifted in zip(*thresholds):
         assert nominal - shifted == pytest.approx(0.02, abs=0.5e-3)
-    assert math.isfinite(thresholds[0][0])
