@@ -2,10 +2,10 @@
 .subckt ilfd inj vb ip in qp qn vdd vss
 
 * common-gate tail, injection at the source
-Mtail common vb tail_source vss nmos_lvt l=20n nfin=64 $ 64 fins: sixteen times the DAC replica, 5 uA/fin at code 8, gm/ID 15.5, gmid_lvt_l20.csv row vgs 0.325
+Mtail common vb tail_source vss nmos_lvt l=20n nfin=64 $ 64 fins: sixteen times the DAC replica, 5 uA/fin at code 8, gm/ID 14, gmid_lvt_l20.csv rows vgs 0.325 to 0.35
 * Degenerate the tail from the buffer's edge on purpose. With the source tied straight to inj the
 * low lock edge stopped following the code.
-Rdegeneration tail_source inj {25*rscale} $ 25 ohm: 8 mV at 320 uA, the same drop over the tail's on-resistance as 300 ohm gave the 16-fin tail
+Rdegeneration tail_source inj {25*rscale} $ 25 ohm: 8 mV at 320 uA; the ilfd bench's ss lock edges were taken with it
 
 * I cell, inverting from the Q outputs
 Mi_left ip qp common vss nmos_lvt l=20n nfin=16 $ 16 fins: 5 mV offset sigma; 5 uA/fin at the crossing, gm/ID 14, gmid_lvt_l20.csv rows vgs 0.325 to 0.35

@@ -17,7 +17,7 @@ M2p second first vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins: fanout 6 into the enab
 * enable gate
 M3na gated second mid vss nmos_slvt l=20n nfin=48 $ 48 fins in series: four times the first cut, whose fall speed was trimmed for 50 % duty at inj
 M3nb mid inj_en vss vss nmos_slvt l=20n nfin=48 $ 48 fins in series with M3na
-M3pa gated second vdd vdd pmos_slvt l=20n nfin=32 $ 32 fins: fanout 7 into the driver, delay.csv slvt 20 1 0.70 0.3
+M3pa gated second vdd vdd pmos_slvt l=20n nfin=32 $ 32 fins: fanout 6 into the driver, delay.csv slvt 20 1 0.70 0.3
 M3pb gated inj_en vdd vdd pmos_slvt l=20n nfin=32 $ 32 fins: holds the driver input high when parked
 
 * driver

@@ -20,7 +20,7 @@ Mswitch3 drain3 t3 vb vss nmos_slvt l=20n nfin=6 $ 6 fins: 16 uA, same row
 Mswitch4 drain4 t4 vb vss nmos_slvt l=20n nfin=12 $ 12 fins: 32 uA, same row
 
 * tail replica
-Mreplica vb vb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: a sixteenth of the 64-fin tail, 5 uA/fin at code 8, gmid_lvt_l20.csv row vgs 0.325
+Mreplica vb vb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: a sixteenth of the 64-fin tail, 5 uA/fin at code 8, gmid_lvt_l20.csv rows vgs 0.325 to 0.35
 
 Cw_vb vb vss {cwire}
 Cw_drain0 drain0 vss {cwire}
