@@ -16,6 +16,10 @@ BANDS = range(8)
 BRACKET = 0.02
 RESOLUTION = ilfd.RESOLUTION
 TUNE_STEP_V = 0.02
+
+# Output cycles beyond the lock test's own spare, because the ring starts slow while vreg settles
+# and a test near the edge ran two output edges short
+RING_SPARE_CYCLES = 10
 TUNE_TOLERANCE = 0.002
 VCTRL_LIMITS = (0.15, 0.55)
 
@@ -107,7 +111,7 @@ class Ring:
         key = (band, round(vctrl, 7))
         if key not in self.tests:
             f_guess = self.free_running(band, vctrl)
-            stop = (trim.SETTLE_CYCLES + trim.COUNT_CYCLES + trim.SPARE_CYCLES) * trim.RATIO / f_guess
+            stop = (trim.SETTLE_CYCLES + trim.COUNT_CYCLES + trim.SPARE_CYCLES + RING_SPARE_CYCLES) * trim.RATIO / f_guess
             name = f"ring_lock_b{band}_{vctrl * 1e6:.0f}"
             output = f"{name}.txt"
             waves = trim.run_stepped(lambda step: deck(self.header, self.netlist, self.vdd, band, self.code, vctrl,
@@ -152,12 +156,16 @@ def main():
     if divider.direction(code) != 0:
         raise measure.MeasureError(f"code {code} does not lock at {ilfd.F_IN / 1e9:.3f} GHz")
 
-    # Both edges on the sine stand-in, then on the ring at held control voltages
-    sine = ilfd.Edges(header, netlist, folder, code)
-    sine.start.switched[code] = 0
+    # Both edges on the sine stand-in, then on the ring at held control voltages. A designer who
+    # already has the sine edges of this code can pass them as ELVQUAD_RING_SINE="min,max" in Hz.
     ring = Ring(header, netlist, folder, code)
-    with ThreadPoolExecutor(max_workers=ilfd.WORKERS) as pool:
-        sine_max, sine_min = pool.map(sine.edge, (True, False))
+    if os.environ.get("ELVQUAD_RING_SINE"):
+        sine_min, sine_max = sorted(float(value) for value in os.environ["ELVQUAD_RING_SINE"].split(","))
+    else:
+        sine = ilfd.Edges(header, netlist, folder, code)
+        sine.start.switched[code] = 0
+        with ThreadPoolExecutor(max_workers=ilfd.WORKERS) as pool:
+            sine_max, sine_min = pool.map(sine.edge, (True, False))
     for band in BANDS:
         ring.free_running(band, ring.vdd / 2)
     with ThreadPoolExecutor(max_workers=ilfd.WORKERS) as pool:
