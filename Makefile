@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -42,6 +42,22 @@ model-loop-preset-off: build
 # the transistor loop with its preset 2 mV off (a design-review run, outside CI)
 loop-preset-off:
 	ELVQUAD_PRESET_OFFSET_MV=2 signoff sim signoff/elvquad.toml loop --corner tt --out build/signoff/loop-preset-off
+
+# a short transistor loop (70 ns) for debugging, outside CI
+loop-debug:
+	ELVQUAD_LOOP_DEBUG=1 signoff sim signoff/elvquad.toml loop --corner tt --out build/signoff/loop-debug
+
+# the divider on the regulated ring near both lock edges, against the sine stand-in (outside CI)
+ilfd-real-ring:
+	ELVQUAD_REAL_RING=1 signoff sim signoff/elvquad.toml ilfd --corner tt --out build/signoff/ilfd-real-ring
+
+# thirty mismatch seeds at typical, each trimmed as the logic would (outside CI)
+mismatch:
+	signoff sim sweeps/mismatch.toml mismatch --corner tt --out build/signoff/mismatch
+
+# the same seeds with offsets on the quadrature buffers only (outside CI)
+mismatch-converters:
+	ELVQUAD_CONVERTERS_ONLY=1 signoff sim sweeps/mismatch.toml mismatch --corner tt --out build/signoff/mismatch-converters
 
 sizing:
 	$(PYTHON) sizing/gmid.py

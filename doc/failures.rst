@@ -289,9 +289,360 @@ Lock test accepting a slipping code (fixed)
   back to halfway between input edges so that coinciding edges cannot flip the count
   (``trim.input_count``, unit tests in ``tests/test_trim.py``).
 
+A slow code stopped the trim (fixed)
+  At tt code 4 ran at about half rate, so output edge 84 never came and the count raised an error,
+  which ended the trim's binary search. A divider whose window does not end before its input does
+  is now judged from the output cycles it made, and more than four input edges over four a cycle
+  is behind (code 4 at 6.05 GHz gave +81 on the core of commit 690e90f).
+
+Time step too small at iref (worked round)
+  At a maximum step of 3 or 4 ps the lock test stopped within about 2 ns with "timestep too small"
+  at iref, and nothing tried on the deck moved it (10 and 200 fF on iref, gear, gmin, abstol,
+  reltol, rshunt). At 2 ps about one run in ten stops the same way at tt, at any time in the run,
+  and at ff with the core of commit 62390d1 most runs did, and one did again at 1.5 ps.
+  Such a run is made again at 1.5 ps and then at 1.5 ps with gear integration, which passed that
+  case (code 16 at ff, ahead by 96 counts either way it was fixed), and ``trim.log`` says so.
+
 Cost of the exact lock test (open)
-  At a 2 ps step one switched run of 87 input cycles took about 70 s of CPU at tt, and a parked run
-  about 13 s (``signoff sim signoff/elvquad.toml ilfd --corner tt``, schematic, core of commit
-  4dcb7d9). Ten switched runs for the window and about 28 for four bisected edges put the bench
-  near 45 CPU-minutes a corner, far over its 10. The coarsest step that keeps the count exact has
-  not been measured yet.
+  A lock test at 2 ps took 72 s of CPU at tt with the converters and their clock-spine loads, 40 s
+  without the spine loads and 27 s without the converters. Without the converters the divider runs
+  unloaded (code 11 was ahead by 175 counts at 6.05 GHz), so they stay in the trim deck. The spine
+  loads sit three inverters behind the converter's input pair, and the parked divider at code 16
+  ran at 3.13084 GHz with them and 3.13088 GHz without, so the trim deck leaves them out. These
+  were decks written by ``trim.deck`` and run by hand at tt on the core of commit 690e90f, not kept.
+  The trim still takes about ten lock tests and each edge about eight, so the bench took 25 to 27
+  CPU-minutes a corner against its 10 (table below), and one ``trim.trim`` call about 7 against
+  its 4.
+
+Chirp and held edges disagree
+  A chirp of 100 MHz/ns seeds the bisection of each edge. On an ideal Adler divider it slips 0.4 to
+  1.5 % past the edge (``tests/test_trim.py``), but the divider behaves differently. Locked on the
+  chirp at tt it held lock up to 6.917 GHz, while a held test from a cold start locks only up to
+  6.760 GHz, and downward it slipped at 4.714 GHz while held tests lock down to 4.596 GHz (code 6).
+  The edges are the held ones, and the bisection's first bracket runs from 5 % inside to 1 %
+  outside the slip above and from 2 % inside to 4 % outside it below.
+
+A slipping code inside the window at ff (open)
+  At ff code 9 runs behind at 6.05 GHz (+33 counts, +31 with gear integration) while codes 5 to 8
+  lock and code 10 runs ahead, so the binary search ends its upper side on code 9 and the trim
+  raises "no trim code locks". The logic's search would fail the same way. This is the core of
+  commit 62390d1 (64-fin tail, 16-fin pairs, 12-fin loads).
+
+The divider bench's runs with held edges (``signoff sim signoff/elvquad.toml ilfd --corner <c>``,
+schematic, the core of commit 62390d1, placement at 4/16):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window (code)
+     - lock_min_ghz
+     - lock_max_ghz
+     - Slopes, lower and upper (GHz a code)
+     - Centring fraction
+     - Drift edges (GHz)
+     - CPU-minutes
+   * - tt
+     - 5 to 9 (6)
+     - 4.596
+     - 6.760
+     - 0.415, 0.473
+     - 0.468
+     - 5.300, 6.722
+     - 27.0
+   * - ss
+     - 7 to 11 (8)
+     - 5.262
+     - 6.521
+     - 0.225, 0.314
+     - 0.418
+     - 4.587, 6.795
+     - 25.2
+   * - ff
+     - trim failed (above)
+     -
+     -
+     -
+     -
+     -
+     - about 12
+
+The centring fraction is the lower slope over the sum of both, the share of the window at which
+the range sits centred on 6.05 GHz. At tt and ss it is 0.47 and 0.42, well above the 0.25 that
+4/16 gives, so both ranges sit low and ilfd_high is missed at both. At 7/16 the slopes put tt at
+code 7 (about 5.01 to 7.23 GHz) and ss at code 9 (about 5.49 to 6.84 GHz). The range at ss is
+1.26 GHz against the 1.5 GHz that 5.3 to 6.8 GHz needs, so no code meets both ss rows.
+
+Divider on the real ring
+  ``make ilfd-real-ring`` drives the divider from the regulated ring, held by vctrl, near both lock
+  edges of the code that the sine stand-in places at tt, and bisects on vctrl. Its first run
+  stopped on its last test, two output edges short of the window, because the ring starts slow
+  while vreg settles, so the ring's test now runs ten more output cycles. The second run was given
+  the code and the sine edges of the first (``ELVQUAD_RING_CODE=6``,
+  ``ELVQUAD_RING_SINE=4.5959e9,6.7595e9``) and took 25.3 CPU-minutes (schematic, tt, the core
+  of commit 62390d1):
+
+  ==========  ==============  ==================  ==================
+  Edge        Sine, locked    Ring, locked        Ring, not locked
+  ==========  ==============  ==================  ==================
+  lower       4.5959 GHz      4.5875 GHz          4.5814 GHz
+  upper       6.7595 GHz      6.8338 GHz          6.8423 GHz
+  ==========  ==============  ==================  ==================
+
+  The ring reaches 0.18 % lower and 1.1 % higher than the sine. Held tests this close to an edge
+  are not repeatable to better than about 0.3 %, though. Within 1 uV of the same vctrl the ring
+  at 4.587 and 6.834 GHz did not lock in the first run and locked in the second, whose tests only
+  ran longer.
+
+Control logic and its bench (elvquad_ctrl, logic)
+-------------------------------------------------
+
+These were seen in the logic bench (``python3 -m benches.logic``, RTL through d_cosim around the
+behavioural plant of ``model/plant.py``), not on transistors.
+
+Detector flops with 1 ns of delay (fixed in the plant)
+  With the ring 30 % slow at band 4 and band 1 picked, the loop never pulled in from 4.8 % off and
+  vctrl cycled between 339 and 353 mV, so acquire timed out. XSPICE's d_dff adds its rise_delay and
+  fall_delay, 1 ns unless set, to clk_delay, which gave the model's detector a 1 ns clock-to-output
+  and up and dn both high for about 1 ns a cycle. The plant now sets both to 1 ps. The same model
+  line is still in ``model/run_loop.py``.
+
+Acquire passing a slipping divider (fixed)
+  With the parked divider 10 % off TRIM_TARGET at 350 MHz the coarse trim put code 8 one code below
+  the lock window. The divider slipped about one prescaler count in every 64-cycle window, which the
+  single window with a tolerance of one let through. The fine trim then ran with the ring held 46 MHz
+  low and found codes 8 to 13 in place of 9 to 14. Acquire now needs two windows in a row in which the
+  running difference of pre and fb moves by at most one, watches it through the settle wait as well,
+  and steps the trim one code against a slip it sees.
+
+Pump kick at the end of the fine trim (fixed)
+  With equal edge slopes at 400 MHz the placed code 12 has only 0.35 GHz of margin above 6.4 GHz. The
+  codes tried during the fine trim slip the divider, so fb comes back at an arbitrary phase to ref.
+  Re-enabled at full rate, the pump raised vctrl by 21 mV within 50 ns and the divider slipped 33 ring
+  cycles before the loop relocked. For its first 256 cycles the pump now runs one cycle in eight, and
+  the same case peaks at 6 mV without a slip.
+
+Slip test bound to the wrong module
+  The Icarus image for the slip test also held elvquad_ctrl, uninstantiated, and d_cosim bound the
+  first top-level module it found (24 inputs against the deck's 3), so the test never ran. Each
+  image is now compiled with its top named (``iverilog -s``).
+
+ngspice threads
+  Without ``set num_threads=1`` in the run folder's start-up file a 9 us case took 61 s of CPU in
+  38 s of wall time, against 17 s with it. The bench now runs ngspice with the project's start-up
+  file (``spice.environment``).
+
+Pump enable and the loop's phase step (cp, pfdcp, loop)
+-------------------------------------------------------
+
+Enable kick (fixed)
+  The first pump switched its bias off and clamped the sink gate ng to 0 V while disabled. At an
+  enable the gate slewed back on its 2 pF for about 25 ns, the replica sink stayed off, vrep ran up to
+  0.65 V and Rd pushed about 3 uA into vctrl. With the detector idle, vctrl moved 2.97 mV at tt
+  (the pfdcp bench's enable deck, run on the old cell). In the loop bench this start current, not
+  the phase step, made the undershoot of about -300 ps. The bias, replica loop and dump follower now
+  run whether or not the pump is enabled. A disabled pump sends both currents to the dump through
+  Mpdis and Mndis, while Mpen and Mnen hold vctrl off the steering switches. The enable step is now
+  0.025 mV at tt, 0.017 mV at ss and 0.035 mV at ff, and the static error grew by about 2.5 ps at tt
+  and ff, to 10.0 and 12.6 ps.
+
+Droop over the fine trim (open)
+  With the pump disabled for 2.4 us, vctrl moves by 0.051 mV at tt, 0.162 mV at ss and 0.143 mV
+  at ff (pfdcp bench). At tt and ff most of it is the replica amplifier's offset: vrep sits 0.5 to
+  0.9 mV below vctrl, so Rd takes 5 to 10 nA out of vctrl. At ss the preset switches leak about
+  19 nA in at 105 C, less 3 nA through Rd. These currents were read from copies of the enable deck
+  with more nodes saved, which are not kept. Taken with the disable step and the loop bench's Kvco,
+  the droop walks fb by about 0.3 reference cycles at tt, 0.4 at ss and 0.5 at ff over the hold,
+  against the 0.1 that the fine trim aims for, so fb still has to be realigned to ref at the
+  re-enable.
+
+Cost of the enable deck
+  At a 20 ps step the 2.6 us deck took 137 s of CPU at tt. At 100 ps it takes about 30 s and gives
+  the same enable step to 0.1 uV, but the re-enable step moves by up to 0.02 mV with the step size.
+
+Pump start in the loop deck (fixed)
+  The loop deck starts from initial conditions with most nodes at 0 V. Once the pump's bias ran all
+  the time, its replica loop sat on a rail for about 15 ns after that start and pushed vctrl 2.9 mV
+  high before ref started. fb then ran 2 % fast, and the 150 ps step came out at 49 ps (loop bench at
+  tt). The deck now starts the pump's nodes from the disabled pump's own operating point at the
+  preset (``loop.pump_start``).
+
+Whole deck off the subdeck's lock voltage (fixed)
+  At the loop deck's 3 ps step the ring runs 650 to 750 ppm slow at the lock voltage that the
+  subdeck finds at 1 ps. The loop takes that as a frequency step on top of the phase step. In the
+  sampled linear loop at tt, 100 ppm of it moves the error by 1.3 ps, which is 12 % of the undershoot
+  after a 150 ps step. The bench now measures the ring over the last 5 ns of a probe run and moves
+  the preset by the error, and the step is 300 ps with fb ahead of ref.
+
+Divider lock state follows the preset (fixed)
+  Moving the preset by 0.11 mV after the probe put the divider in another of its lock states, two
+  ring periods away, so the step came out at 618 ps instead of 300 ps (tt). A second, shorter probe
+  at the moved preset now gives fb's edge.
+
+Loop at ff stopped in the trim (open)
+  Both loop bench runs at ff stopped inside the divider's trim, before the loop deck ran. With the
+  trim as committed, the switched run at code 8 stopped with a time step too small at iref even at
+  1.5 ps. With gear integration added as a last retry, every trim run at ff needed a retry and the
+  lock test at code 5 ended three output edges early. Run by hand with the trim held at code 7 (codes
+  6 and 8 had locked), the loop at ff met its rows: 304 ps step, 29.8 ps error and 1.4 ps drift over
+  the last ten cycles, an undershoot of 30.1 ps against 28.6 ps from the linear loop and a first zero
+  at 34.0 ns against 38.0 ns. That run took 11 CPU-minutes without the trim.
+
+Divider against the mismatch bench (ilfd, trimdac, injbuf, mismatch)
+--------------------------------------------------------------------
+
+The figures below are from ngspice on the schematic at tt unless an entry names another corner. The
+single-device runs, the coarse trims and the ss lock-range screen were made by standalone scripts
+that drive the mismatch bench's deck and the trim rule (``trim.Divider``) outside signoff, and are
+not kept in the repository. In a single-device run one core device gets +1 sigma (20 mV over the
+root of its fins), every other device is nominal, the trim code is held, and the figure is the
+largest move of a phase spacing from 90 degrees.
+
+Offsets after an inline comment
+  The first screening seed gave 0.01 degrees, the same as without mismatch. The cells fed to it still
+  held their ``$`` comments, and ``delvtrand`` was appended after them, where ngspice ignores it.
+  The offset now goes in ahead of any inline comment, and a unit test holds it there.
+
+Trim deck without the converters
+  Without the quadrature buffers' input pairs on its outputs, the first cut's parked divider ran at
+  1.6 to 14.7 GHz over the code range, against 2.0 to 3.1 GHz with them. Its coarse code at 6.4 GHz
+  was 1, and the window search ran into code 0. The converters stay in every trim deck of the bench,
+  and only the clock-spine loads behind them are left out.
+
+Sizing attempts
+  Each row is one candidate. The load and pair columns are single-device runs at the code named.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Candidate
+       - Code
+       - Load +1 sigma
+       - Pair +1 sigma
+       - Result
+     * - First cut: 4-fin pairs, 3-fin loads, 16-fin tail, 300 Ohm, 1 uA DAC step
+       - 11
+       - 3.91 deg, duty 48.6 to 51.1 %
+       - 1.76 deg
+       - superposed over the core's eight devices, about 17 degrees for the worst of 30 seeds (an
+         estimate, not a seed run)
+     * - Four times the fins, same DAC, no output capacitor
+       - coarse 2
+       -
+       -
+       - the converters' input load dominates the outputs, so the current at the target frequency
+         hardly rises and the current per fin falls to about a quarter, which raises gm/ID; dropped
+         after the coarse trim
+     * - Four times the fins, 40 fF on each output, 3 uA DAC step
+       - 16 to 31
+       -
+       -
+       - the parked divider stayed between 1.46 and 1.50 GHz, short of its 2.64 GHz target; dropped
+     * - Four times the fins, 10 fF, 3 uA DAC step into a 64-fin tail
+       - 3
+       - 0.24 deg
+       - 0.59 deg
+       - coarse code 3 sits at the bottom of the range
+     * - Eight times the fins, 25 fF, 128-fin tail, 3 uA step
+       - 3
+       -
+       -
+       - outputs stuck at vdd in the phases deck; dropped
+     * - Six times the fins, 15 fF, 96-fin tail, 1 uA step
+       - 11, 12
+       -
+       -
+       - both codes fall behind at 6.4 GHz, and code 12 runs in an irregular mode with periods of 1.3
+         to 4.7 ns, which the lock test cannot judge; dropped
+     * - Four times the fins, 10 fF, 2 uA step, 8 times the buffer driver (committed)
+       - 6 / 7 / 8 / 9 / 10
+       - 0.53 / 0.96 / 1.26 / 2.02 / 4.50 deg
+       - 0.52 deg at code 8
+       - see below
+
+Committed core misses 3 degrees (open)
+  The committed core is four times the first cut's fins (16-fin pairs, 12-fin loads, 64-fin tail) with
+  10 fF on each output and the DAC's step doubled, so the tail carries about 320 uA at code 8. The
+  injection buffer's gain stage, enable gate and driver grew with it (driver 192 and 256 fins), and its
+  first stage is unchanged. At 6.4 GHz the nominal window is codes 6 to 10.
+
+  The mismatch bench (``signoff sim signoff/elvquad.toml mismatch --corner tt``, schematic) was
+  stopped after its first four seeds, because each seed took 5 to 8 CPU-minutes:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Seed
+       - Window
+       - Code
+       - quad_error_deg
+       - duty_min_pct
+       - duty_max_pct
+       - CPU s
+     * - 1
+       - 8 to 14
+       - 10
+       - 4.46
+       - 48.60
+       - 51.09
+       - 498
+     * - 2
+       - 4 to 9
+       - 5
+       - 3.94
+       - 48.80
+       - 50.94
+       - 389
+     * - 3
+       - 5 to 11
+       - 7
+       - 2.03
+       - 49.19
+       - 50.53
+       - 372
+     * - 4
+       - 7 to 11
+       - 8
+       - 2.96
+       - 48.64
+       - 51.05
+       - 288
+
+  The worst of 30 seeds can be no better than 4.46 degrees, so quad_error is missed, and duty already
+  comes within 0.6 % of both limits. With offsets on the converters alone (``make
+  mismatch-converters``, 30 seeds, schematic, 23.6 CPU-minutes) the worst seed gave 0.89 degrees and a
+  duty of 49.60 to 50.17 %, inside the converters' share of 1 degree and 1 %, so the miss is the
+  core's. The single-device runs show where it comes from. A load's phase
+  error per sigma grows from 0.53 degrees at the low end of the nominal window (code 6, where 6.4 GHz
+  is the divider's upper lock edge) to 4.5 degrees at its top (code 10, where 6.4 GHz is the lower
+  edge). The placement rule, four sixteenths up the window, puts the nominal divider at code 7 (0.96
+  degrees), but a seed whose window the offsets widen or shift lands two or three codes above its low
+  end, as seed 1 did. The candidate with a 3 uA step gave 0.24 degrees at 240 uA, near the low end of
+  its window. Where the input sits in the lock range, which the tail current against the output
+  capacitance sets, is therefore the lever to take up next, ahead of more fins. The output capacitors
+  did not slow the edge that the converters slice. The phases bench at tt on this core
+  (``signoff sim signoff/elvquad.toml phases --corner tt``, schematic) gave 11.6 mV/ps at the
+  converter input, 0.004 degrees and a duty of 49.88 %, with the window 6 to 10 and code 7.
+
+Lock range at ss on the committed core (open)
+  The ilfd bench at ss (``signoff sim signoff/elvquad.toml ilfd --corner ss``, schematic) placed code
+  8 in the window 7 to 11 and gave 5.26 to 6.52 GHz, 1.26 GHz or 21.4 %, against the first cut's 1.18
+  GHz. ilfd_low is met at ss and ilfd_high is missed by 0.28 GHz. The edges' slope ratio is 0.72
+  (0.23 GHz a code on the lower edge, 0.31 on the upper), the divider takes about 65 uW, and with the
+  trim held at 0 C the divider locks from 4.59 to 6.80 GHz. Four times the fins at six times the
+  current moved the ss range by only 0.08 GHz, as scaling predicts, and no lever of its own has been
+  tried on this core yet.
+
+Lock range at tt on the committed core (open)
+  The ilfd bench at tt (``signoff sim signoff/elvquad.toml ilfd --corner tt``, schematic) placed code
+  6 in the window 5 to 9 and gave 4.60 to 6.76 GHz, 38.1 %, so ilfd_low is met and ilfd_high is missed
+  by 0.04 GHz. The edges now move almost alike, 0.42 GHz a code on the lower edge and 0.47 on the
+  upper (ratio 0.88), where the first cut's moved 0.16 and 0.48, so four sixteenths up the window
+  places the range low. The bench's centring fraction is 0.47. One code higher would give about 5.0
+  to 7.2 GHz at tt, but it also moves the phases toward the top of the window, where the single-device
+  runs show them most sensitive to mismatch. The ff corner was not run on this core.
+
+Cost of a seed (open)
+  A seed costs four to ten lock tests of about 45 s each, because the offsets move its window by up
+  to four codes from the nominal one, and one phases run of about 35 s. Thirty seeds then need 150 to
+  200 CPU-minutes, against the bench's 30.

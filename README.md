@@ -19,8 +19,11 @@ straight out of the divider, so no flip-flop at the top rate adds power or misma
 
 Every analog block is a hand-written SPICE subcircuit in `ip/`, sized from the gm/ID and delay tables
 in `sizing/tables/`, and `ip/elvquad.sp` is the top level. The loop closes on transistors at the
-typical corner. The control logic, the fitted model and the other corners' loop rows are later work,
-and every row that is not met yet is listed in `signoff/pending`.
+typical and slow corners, and at the fast corner only with its trim code held, because the divider's
+trim finds no window there on the current core. The control logic, `rtl/elvquad_ctrl.sv`, calibrates the band and the
+divider's trim and watches lock, and its bench runs it in Icarus around the behavioural model in
+ngspice. The fitted model, the noise budget and the layout report are later work, and every row that
+is not met yet is listed in `signoff/pending`.
 
 ## Results
 
@@ -80,13 +83,26 @@ and the model's OSDI files from `model/*.va`):
 | `make datasheet` | the main job: the whole sign-off, then the results table above and the plots in `doc/plots/` |
 | `make check` | the tests: the unit tests, then `signoff run` of every configuration in `signoff/` (this is what CI runs) |
 
-Other targets: `make model-loop` runs the behavioural loop at typical, `make model-loop-preset-off` the
-same with its preset 2 mV off, `make loop-preset-off` the transistor loop with its preset 2 mV off, and
-`make sizing` rebuilds the sizing tables. One bench at one corner runs with
-`signoff sim signoff/elvquad.toml loop --corner tt`.
+Other targets run outside CI, and their results are recorded in `doc/`:
+
+| Command | What it does |
+|---|---|
+| `make mismatch` | the mismatch bench, 30 fixed seeds at typical, each trimmed as the logic would (`sweeps/mismatch.toml`) |
+| `make mismatch-converters` | the same seeds with offsets on the quadrature converters only |
+| `make ilfd-real-ring` | the divider driven by the regulated ring near both lock edges, against the sine stand-in |
+| `make loop-debug` | a short transistor loop (70 ns) for debugging, which misses the drift row |
+| `make model-loop`, `make model-loop-preset-off` | the behavioural loop at typical, from its preset and 2 mV off it |
+| `make loop-preset-off` | the transistor loop with its preset 2 mV off |
+| `make sizing` | rebuilds the sizing tables |
+
+One bench at one corner runs with `signoff sim signoff/elvquad.toml loop --corner tt`. The long
+benches have a short mode for debugging, which CI never uses: `ELVQUAD_DEBUG=1` for ilfd (coarser
+edges, no drift edges) and mismatch (4 seeds), `ELVQUAD_LOOP_DEBUG=1` for loop, and
+`ELVQUAD_LOGIC_CASE=<name>` for one case of the logic bench.
 
 The project needs the `signoff` command (see `signoff help`), ngspice 45 with the ASAP7 models under
-`$PDK_ROOT`, and OpenVAF. signoff's last line is its verdict, and only SIGNOFF PASS is signed off.
+`$PDK_ROOT` and its d_cosim code model with the Icarus shim (ivlng), Icarus Verilog 13, Yosys with
+`read_slang`, and OpenVAF. signoff's last line is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
 
 ## Layout
@@ -94,11 +110,13 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which CI 
 | Folder | Contents |
 |---|---|
 | `ip/` | one subcircuit per block, and the top level `elvquad.sp` |
-| `benches/` | the command benches that signoff runs: `vco`, `ilfd`, `phases`, `pfdcp`, `loop` |
+| `rtl/` | the control logic in SystemVerilog, and in `rtl/bench/` its d_cosim wrappers and reset test |
+| `benches/` | the command benches: `vco`, `ilfd`, `phases`, `pfdcp`, `loop` and `logic` that signoff runs in CI, and `mismatch` |
 | `elvquad/` | the ngspice runner, the measurements and the divider's trim search |
 | `model/` | the behavioural loop in Verilog-A and its driver |
 | `sizing/` | the gm/ID and inverter delay table generators, and the tables they wrote |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list and the planted faults in `faults/` |
+| `sweeps/` | the configuration of the benches that run outside CI |
 | `tests/` | unit tests; `tests/cases/` holds inputs that we wrote, `tests/fixtures/` files from elsewhere |
 | `tools/` | the results table and plot generators |
 | `doc/` | datasheet, design review, design failures and plots |
