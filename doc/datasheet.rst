@@ -55,9 +55,15 @@ Closed loop
 
 The loop bench runs the whole transistor deck (ip/elvquad.sp with every block, control inputs
 through kit inverters, each clock loading an INVx8_ASAP7_75t_R and 20 fF) at 400 MHz. It picks the
-band and the trim code with its own short fits, finds the lock voltage on a subdeck of regulator, ring
-and buffer with the pump off, presets vctrl and the Cz node to it, and starts ref about 150 ps ahead
-of fb. The figures below are from the sign-off run of commit 690e90f (schematic).
+band and the trim code with its own short fits and finds the lock voltage on a subdeck of regulator,
+ring and buffer with the pump off. It then starts the pump from its own operating point, and vctrl and
+the Cz node from the lock voltage moved by the ring's frequency error in the whole deck, which a 25 ns
+probe run measures. fb starts 300 ps ahead of ref and the run lasts 130 ns, so the transient is the
+loop's response to a phase step. The bench compares its undershoot and first zero crossing with the
+sampled linear loop (elvquad/linear.py) at the Kvco it measured. The figures below are from
+``signoff sim signoff/elvquad.toml loop --corner <c>`` runs on the divider core of commit 62390d1
+(schematic). At ff the bench stops inside the divider's trim, so the ff line is a hand run of the same
+deck with the trim code held at 7, outside the bench.
 
 .. list-table::
    :header-rows: 1
@@ -66,43 +72,69 @@ of fb. The figures below are from the sign-off run of commit 690e90f (schematic)
      - Step (ps)
      - Error, last ten cycles (ps)
      - Drift (ps)
+     - Undershoot, measured and linear (ps)
+     - First zero, measured and linear (ns)
      - Power (mW)
      - Band, trim
      - Kvco near lock (GHz/V)
    * - tt
-     - 145.2
-     - 1.44
-     - 0.017
-     - 1.85
-     - 2, 14
-     - 42.6
+     - 303.8
+     - 21.4
+     - 1.17
+     - 25.7, 22.5
+     - 27.5, 26.2
+     - 2.13
+     - 2, 7
+     - 45.5
    * - ss
-     - 147.9
-     - 4.10
-     - 0.049
-     - 1.58
-     - 1, 11
-     - 32.7
-   * - ff
-     - 143.4
-     - 0.20
-     - 0.009
-     - 2.42
-     - 6, 15
-     - 41.9
+     - 304.8
+     - 19.7
+     - 1.64
+     - 24.8, 26.0
+     - 33.2, 28.8
+     - 1.83
+     - 1, 9
+     - 36.1
+   * - ff (trim held)
+     - 303.7
+     - 29.8
+     - 1.36
+     - 30.1, 28.6
+     - 34.0, 38.0
+     - 2.77
+     - 6, 7
+     - 37.5
 
-Note that Kvco near lock is 33 to 43 GHz/V, not the planned 25 GHz/V, so the first-cut loop is wider
-and peaks more than the plan's linear model (the error overshoots to about -300 ps after the 145 ps
-step at tt, ``doc/plots/lock_tt.png``). The bandwidth and peaking rows wait for the fitted model.
+Kvco near lock is 36 to 46 GHz/V, not the planned 25 GHz/V. With it the loop is overdamped (zeta
+about 1.4 to 2.2), so after a phase step fb crosses zero once and undershoots by about 8 % of the step
+before it settles slowly. At tt fb started 304 ps ahead, crossed zero at 27.5 ns and undershot by
+25.7 ps, against 26.2 ns and 22.5 ps from the linear loop (``doc/plots/lock_tt.png``). The 20 to
+30 ps left in the last ten cycles is the tail of that undershoot. The -300 ps undershoot of the first
+loop was not peaking. It came from the first pump's enable, which pushed about 3 uA into vctrl for
+about 20 ns, and the linear loop undershoots by only about 11 ps after a 150 ps step.
+
+The pump now keeps its bias, replica loop and dump running while it is disabled and steers both
+currents to the dump, so an enable with the detector idle moves vctrl by 0.025 mV at tt, 0.017 mV at
+ss and 0.035 mV at ff, where the first pump moved it by 2.97 mV (``signoff sim signoff/elvquad.toml
+pfdcp --corner <c>``, schematic). Over the fine trim's 2.4 us with the pump off, vctrl droops by
+0.051, 0.162 and 0.143 mV, which walks fb by about 0.3 to 0.5 reference cycles, more than the
+0.1 cycle aimed for. The replica amplifier's offset drives 5 to 10 nA through Rd at tt and ff, and the
+preset switches leak about 19 nA at ss. The logic therefore brings the pump back at one cycle in eight
+for 256 cycles after the fine trim.
 
 Divider
 -------
 
 The divider's locking range is reported, as in the paper, as a percentage of its centre input
 frequency, and its figure of merit is that range in GHz over the divider's own power in mW (divider
-and trim DAC, locked at 6.05 GHz). The figures come from the ilfd bench
-(``signoff sim signoff/elvquad.toml ilfd --corner <c>``, schematic), after the trim that the
-control logic would make at 6.05 GHz, with the injection through the ring's buffer.
+and trim DAC, locked at 6.05 GHz). The core now has four times the fins of the first cut (16-fin
+pairs, 12-fin loads, a 64-fin tail), 10 fF on each output and a 2 uA DAC step, and the injection
+buffer's later stages grew with it while its first stage, which loads the ring, stayed. The figures
+come from ``signoff sim signoff/elvquad.toml ilfd --corner <c>`` runs on the core of commit 62390d1
+(schematic). The bench trims at 6.05 GHz by the logic's rule (coarse trim parked, the window of codes
+that lock with zero count difference over 64 output cycles, and the code placed at the window's low
+end plus 4/16 of its width), then finds each lock edge by bisection on held frequencies, seeded by a
+chirp.
 
 .. list-table::
    :header-rows: 1
@@ -111,71 +143,314 @@ control logic would make at 6.05 GHz, with the injection through the ring's buff
      - Lock (GHz)
      - Range (%)
      - FoM (GHz/mW)
+     - Window, code
+     - Edge slopes, low and high (GHz a code)
      - Parked to switched
-     - Trim code
    * - tt
-     - 5.43 to 7.98
-     - 37.9
-     - 84.7
-     - 1.64
-     - 13
+     - 4.596 to 6.760
+     - 38.1
+     - 38.4
+     - 5 to 9, 6
+     - 0.415, 0.473
+     - 2.08
    * - ss
-     - 5.50 to 6.68
-     - 19.4
-     - 51.9
-     - 1.77
-     - 9
+     - 5.262 to 6.521
+     - 21.4
+     - 19.3
+     - 7 to 11, 8
+     - 0.225, 0.314
+     - 1.90
    * - ff
-     - 5.58 to 8.58
-     - 42.5
-     - 81.0
-     - 1.55
-     - 16
+     - not measured
+     -
+     -
+     -
+     -
+     -
 
-The lower edge misses 5.3 GHz at every corner, because the logic's middle-code trim lands the lock
-centre 6 to 11 % above 6.05 GHz, and at ss the range falls short of the 6.8 GHz edge too. Both rows
-are open (see the design failures).
+The lower edge now meets 5.3 GHz at tt and ss, and the upper edge misses 6.8 GHz at both. The two
+edges move almost alike with the code (slope ratio 0.88 at tt and 0.72 at ss), so the centring
+fraction is 0.47 at tt and 0.42 at ss, and a placement of 4/16 lands the range low. At ss the range is
+1.26 GHz, short of the 1.5 GHz that 5.3 to 6.8 GHz needs at any code. At ff the trim fails: codes 5
+to 8 lock and code 10 runs ahead, but code 9 runs 33 input edges behind, so the window search, like
+the logic's, finds no locked upper end. Both ilfd rows stay open (see the design failures).
 
-The parked divider runs 55 to 77 % faster than the
-switched one, because the tail conducts all the time when parked, so the coarse trim alone would
-leave the divider far from lock. The fine trim with the injection switched is what centres it.
+Held at its trim and moved to the far end of the temperature range, the divider keeps lock from
+5.30 to 6.72 GHz at tt (to 105 °C) and from 4.59 to 6.80 GHz at ss (to 0 °C), edges found to 40 MHz.
 
-Held at its trim and moved to the far end of the temperature range, the divider keeps lock only over
-about 5.95 to 6.15 GHz at tt and ff (to 105 °C), and 4.21 to 6.34 GHz at ss (to 0 °C). A one-time trim
-therefore does not survive a large temperature change, and the logic's AUTO_RECAL is needed.
+Driven from the regulated ring itself near both edges (``make ilfd-real-ring``, tt, code 6), the
+divider locks down to 4.588 GHz and up to 6.834 GHz, 0.18 % below and 1.10 % above the edges with the
+sine stand-in.
+
+Mismatch
+--------
+
+The mismatch bench runs the divider with its DAC and buffer, both converters and the phases bench's
+loads at 1.6 GHz over 30 fixed seeds. Every device of those blocks gets a threshold offset through
+delvtrand, drawn from a Gaussian of 20 mV over the square root of its fin count. Each seed is trimmed
+as a chip would trim itself, by a search outward from the nominal window's ends, and its phases are
+not trimmed. Thirty seeds cost 163 CPU-minutes, so the bench runs outside CI (``make mismatch``).
+Its first run at tt on commit f28cddc (schematic) gave figures for 28 seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst of 28 seeds
+     - Limit
+   * - Quadrature error
+     - 7.32 degrees (seed 28), 9 seeds above 3
+     - 3 degrees
+   * - Lowest duty
+     - 48.12 % (seed 26)
+     - 48 %
+   * - Highest duty
+     - 51.61 % (seed 28)
+     - 52 %
+
+Seeds 16 and 18 stopped on a lock test that ended one output edge short, which the test does not
+judge, so the run counts as failed and the rows stay open. The phase error from one load's offset
+grows with the trim code across the window, so seeds whose offsets push the window up are the worst.
+With offsets on the converters only (``make mismatch-converters``), the 30 seeds give 0.89 degree and
+a duty of 49.60 to 50.17 %.
+
+Control logic
+-------------
+
+elvquad_ctrl (rtl/elvquad_ctrl.sv) runs on the reference clock and sees the analog core only through
+two counted clocks: fb, the loop's divide-by-4 of clk0, and pre, the prescaler's divide-by-16 of the
+ring. After reset it trims the parked divider so that its free-running output sits at TRIM_TARGET
+(211/128) times f_ref, picks the ring's band by counting pre with vctrl held at VDD/2 (a higher band
+code gives a slower ring), closes the loop, and waits SETTLE_WAIT reference cycles for the loop to
+settle. It then holds the pump off and finds the window of trim codes at which the divider does not
+slip, and places the code at the window's low end plus PLACE_SIXTEENTHS/16 of its width, the rule
+that elvquad/trim.py applies in the benches. The pump comes back at one cycle in eight for 256
+cycles, so that the walk of fb while it was off does not kick the ring past the divider's lock range.
+
+A code counts as locked only when each of 64 fb cycles, after 20 settle cycles, holds exactly one pre
+edge. The test is timed by fb, not by ref, so a locked divider reads equal counts whatever frequency
+error the open loop holds, and pre's count is taken on both edges of fb so that pre edges that
+coincide with fb's rising edge are still judged. The lock flag needs fb to agree with ref and pre
+with fb over four windows in a row. A later miss drops it, sets LOST and, with AUTO_RECAL set, reruns
+the calibration. A calibration that finds no band, no locked code, or a window that reaches code 0
+or 31 sets CAL_FAIL with its cause and never raises the lock flag.
+
+Every output is a register on ref_clk, and fb and pre cross into that domain through Gray counters and
+two-flop synchronisers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Meaning
+   * - ref_clk
+     - in
+     - ref
+     - reference clock, 350 to 400 MHz
+   * - rst_n
+     - in
+     - asynchronous
+     - active-low reset, released through two flops in each clock domain
+   * - fb
+     - in
+     - fb
+     - loop divider output, clocks its Gray counter and the slip test
+   * - pre
+     - in
+     - pre
+     - prescaler output (ring/16), clocks its Gray counter
+   * - reg_addr[2:0], reg_wdata[15:0], reg_we
+     - in
+     - ref
+     - register write port
+   * - reg_rdata[15:0]
+     - out
+     - ref
+     - read data, combinational from reg_addr
+   * - band[2:0]
+     - out
+     - ref
+     - ring band, a higher code is slower (reset 4)
+   * - trim[4:0]
+     - out
+     - ref
+     - divider tail trim (reset 16)
+   * - preset
+     - out
+     - ref
+     - holds vctrl at VDD/2 (reset 1)
+   * - cp_en
+     - out
+     - ref
+     - pump enable (reset 0)
+   * - reg_en
+     - out
+     - ref
+     - regulator enable (0 in reset)
+   * - inj_en
+     - out
+     - ref
+     - injection enable, low parks the divider (reset 0)
+   * - pre_en
+     - out
+     - ref
+     - prescaler enable (reset 1), low after a failure, or after a loss of lock without AUTO_RECAL
+   * - lock
+     - out
+     - ref
+     - lock flag
+   * - lost
+     - out
+     - ref
+     - sticky loss of lock
+   * - cal_fail
+     - out
+     - ref
+     - calibration failure, held until reset or RECAL
+
+The registers are 16 bits wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Field
+     - Bits
+     - Reset
+     - Meaning
+   * - 0 CTRL
+     - AUTO_RECAL
+     - 0
+     - 1
+     - rerun calibration after a loss of lock
+   * - 0 CTRL
+     - BAND_OVERRIDE
+     - 1
+     - 0
+     - skip the band search and use OVERRIDE.band
+   * - 0 CTRL
+     - TRIM_OVERRIDE
+     - 2
+     - 0
+     - skip the coarse and fine trim and use OVERRIDE.trim
+   * - 0 CTRL
+     - RECAL
+     - 3
+     - 0
+     - write 1 to restart calibration, reads 0
+   * - 1 OVERRIDE
+     - band, trim
+     - 2:0, 12:8
+     - 4, 16
+     - codes used under the overrides
+   * - 2 STATUS
+     - LOCK, LOST, CAL_FAIL
+     - 0, 1, 2
+     - 0
+     - LOST is cleared by writing 1 to bit 1
+   * - 2 STATUS
+     - CAUSE
+     - 6:4
+     - 0
+     - 1 no band brackets the target, 2 no agreement in acquire, 3 no locked code, 4 window at a
+       code end, 5 no lock after the fine trim
+   * - 2 STATUS
+     - STATE
+     - 11:8
+     - 0
+     - sequencer state
+   * - 3 RESULT
+     - band, trim
+     - 2:0, 12:8
+     - 4, 16
+     - codes in use
+   * - 4 WINDOW
+     - low, high
+     - 4:0, 12:8
+     - 0
+     - the fine trim's lock window
+   * - 5 COUNT_WINDOW
+     - length
+     - 9:0
+     - 128
+     - reference cycles in each coarse-trim and band window
+   * - 6 SETTLE_WAIT
+     - length
+     - 11:0
+     - 352
+     - reference cycles of wait before the fine trim
+   * - 7 TRIM
+     - TRIM_TARGET
+     - 9:0
+     - 211
+     - fb edges in a COUNT_WINDOW (211/128)
+   * - 7 TRIM
+     - PLACE_SIXTEENTHS
+     - 15:12
+     - 4
+     - placement fraction in sixteenths of the window
+
+The logic bench (``signoff sim signoff/elvquad.toml logic``) closes the loop around the behavioural
+plant (model/plant.py with the trimmed_divider module of model/elvquad.va) in ngspice, with the
+SystemVerilog in Icarus through d_cosim, and checks the calibration in 18 cases: cold starts at 350 and
+400 MHz, the ring 25 and 30 % slow with the divider 3 and 4 % high, TRIM_TARGET 10 % off, a divider
+that locks at no code, a divider that drifts after lock and relocks through AUTO_RECAL, a reset in the
+middle of the fine trim, a model whose two lock edges have equal slopes, the fine trim at ss and
+350 MHz, and eight slip-test cases with 4 MHz of held error and pre a quarter period from fb, on fb's
+edges and 1.25 ps ahead of them. Every loop case checks the found window and the placed code against
+the model's true window. A separate Icarus run reads every output and register after reset and counts
+unknown bits. The registers have no write and read-back case yet. The whole calibration takes about
+2,750 reference cycles, from 7.0 us (400 MHz) to 7.9 us (350 MHz) to the lock flag in the model.
 
 Bench run time
 --------------
 
-Each bench was timed once at ss, the slowest corner, in its own ``signoff sim signoff/elvquad.toml
-BENCH --corner ss`` run, one ngspice thread each. The figures are user CPU time.
+Each bench is priced before it is written, so that the whole of CI stays under 200 CPU-minutes and
+lands within CI's 120 minutes on a two-core machine. The measured figures are user CPU time from one
+``signoff sim signoff/elvquad.toml BENCH --corner <c>`` run of each bench, one ngspice thread a run,
+on the divider core of commit 62390d1 (schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU at ss
+     - Price (CPU-min)
+     - Measured (CPU-min)
      - What dominates
    * - vco
-     - 4.2 min
+     - 13 in all
+     - 4.2 at ss (first loop's run)
      - 24 short runs, eight bands at three points of the window
    * - pfdcp
-     - 3.7 min
-     - the window's 18 pumps and the static-error sweep
-   * - phases
-     - 6.2 min
-     - the trim search (7 runs), then 20 output cycles at 1 ps
+     - 5 a corner
+     - 3.6 tt, 3.3 ss, 3.1 ff
+     - the window's 18 pumps, the static-error sweep and the 2.4 us enable deck
    * - ilfd
-     - 12.2 min
-     - coarse and fine trim at 6.05 GHz, then the staged chirps
+     - 10 a corner
+     - 27.0 tt, 25.2 ss, 11.8 ff (until the trim fails)
+     - the trim's lock tests (40 to 70 s each) and about eight held lock tests an edge
+   * - phases
+     - 6 a corner
+     - 8.4 tt
+     - the trim, then a short settled run
    * - loop
-     - 25.1 min
-     - the 300 ns run of the whole deck (about 470 devices) at a 3 ps step
+     - 20 a corner
+     - 17.2 tt, 16.8 ss
+     - the trim (about 7.5), the probes (2.3) and the 130 ns run (7)
+   * - logic
+     - 6 in all
+     - 2.5, and about as much again for the planted fault
+     - Icarus through d_cosim, 18 cases on two processes
+   * - mismatch (outside CI)
+     - 30
+     - 163 for 30 seeds
+     - four to ten lock tests a seed, because the offsets move its window by up to four codes
 
-The loop bench was timed on the deck that started from the operating point with ref at 8 ns. The
-current deck starts from initial conditions with ref at 15 ns, which adds about 2 % to the run. The
-loop bench is given 45 minutes. With five to seven other simulations on the machine, the ff loop run took 29.5
-minutes of wall time. The whole of CI (commit 690e90f) took 37.8 minutes on eight cores.
+The ilfd, phases and mismatch benches cost more than their prices, so the mismatch bench runs outside
+CI (``make mismatch``) and the others wait for a cheaper lock test. The whole of CI was last timed on
+commit 690e90f, before the new benches, at 37.8 minutes on eight cores and 173 CPU-minutes.
 
 Plots
 -----

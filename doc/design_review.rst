@@ -7,6 +7,10 @@ its failing case, its severity, the fix that went into the plan, and the test or
 The last column says what has been run so far. A run that belongs to later work is named as not yet
 run. Figures name the run that made them and come from the schematic unless they say model.
 
+The first loop was then reviewed from its netlists and waveforms, which found DR-10 to DR-14, and
+the revised plan was reviewed by working cases through it, which found DR-15 to DR-19. Their rows
+follow the first nine.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 24 10 24 18 18
@@ -131,3 +135,128 @@ run. Figures name the run that made them and come from the schematic unless they
        a differential slope of 9.57, 9.31 and 9.17 mV/ps at tt, ss and ff (schematic), so 10 mV of
        offset is 1.04 to 1.09 ps and the pair's own sigma 0.43 ps (0.25 degree at tt). The mismatch
        bench and the converter-only mismatch run are not yet run.
+   * - DR-10 Enabling the pump kicks vctrl by 3 mV
+     - bias, cp and lpf at tt with the detector idle, vctrl and the Cz node preset to 345 mV and the
+       pump enabled at 20 ns. The sink gate, clamped to 0 V while the pump is off, slews back on its
+       2 pF while the replica runs to 0.65 V, and Rd pushes about 3 uA into vctrl, a 2.99 mV step.
+     - Misleads the loop figures, and every pump enable in calibration is a 130 MHz step at the ring
+     - Keep the pump's bias and replica loop running while it is disabled, with the currents steered
+       to a dump, so that an enable moves no charge.
+     - The pfdcp bench's enable step (at most 0.1 mV at every corner), disable step and droop; the
+       loop bench's transient against the linear phase-step response.
+     - Fixed. The pump keeps its bias, replica loop and dump running while disabled. The enable step
+       is 0.025, 0.017 and 0.035 mV at tt, ss and ff, against 2.97 mV before (``signoff sim
+       signoff/elvquad.toml pfdcp --corner <c>``, schematic). The loop bench's phase step at tt
+       undershoots by 25.7 ps and first crosses zero at 27.5 ns, against 22.5 ps and 26.2 ns from the
+       linear loop (14 and 5 %), and at ss by 24.8 ps and 33.2 ns against 26.0 ps and 28.8 ns (5 and
+       15 %) (``signoff sim signoff/elvquad.toml loop --corner <c>``, schematic). At ff the loop bench
+       stops in the divider's trim, and a hand run with the code held at 7 gives 30.1 ps and 34.0 ns
+       against 28.6 ps and 38.0 ns.
+   * - DR-11 The divider's phases move 12 ps for one sigma of one load device
+     - tt, the phases bench's drive and loads, code 14, 1.6 GHz. 11.5 mV on one 3-fin load moves a
+       phase spacing by 12.0 ps (6.9 degrees) and the duty by up to 1.8 %, because with G'm/Gm at 0.75
+       a load's current error is multiplied about three times.
+     - Misses quad_error and the duty rows several times over
+     - Build the mismatch bench first, then size the core against it with fin count and a lower gm/ID
+       on pairs and loads, keeping the shared source node, the common-gate tail and G'm/Gm below 1.
+     - The mismatch rows from 30 fixed seeds at tt, with the lock rows at every corner.
+     - Open. The mismatch bench is built and runs 30 seeds outside CI (``make mismatch``). The
+       core has four times the fins and about six times the current, and in the first run of the mismatch bench at tt (commit f28cddc, schematic) 28 of 30 seeds gave figures: the worst quadrature error is 7.32 degrees (seed 28), 9 seeds exceed 3 degrees, and the duty spans 48.12 to 51.61 %. Seeds 16 and 18 stopped on a lock test that ended one output edge short, which the test does not judge. The phase
+       error from one sigma on one load grows with the code across the window, from 0.53 degree at
+       its low end to 4.5 degrees at its top, so the placement of the code drives the worst seed.
+   * - DR-12 The middle-code trim places the lock range too high, and the range at ss is short
+     - At tt the upper lock edge moves about 0.48 GHz a code and the lower about 0.16 GHz, so the
+       middle of the window 9 to 17 (code 13) gives 5.43 to 7.98 GHz where code 11 gives about 5.11 to
+       7.02 GHz. At ss the range is 1.18 GHz at any code, against the 1.5 GHz that 5.3 to 6.8 GHz needs.
+     - Misses ilfd_low at every corner and ilfd_high at ss
+     - Place the code by frequency, at the window's low end plus a fixed fraction of its width, and
+       bring the ss range to 1.5 GHz with margin in the divider's redesign.
+     - The ilfd rows at every corner, and a logic case that checks the placed code.
+     - Partly fixed. The trim places the code at the window's low end plus 4/16 of its width. On the
+       new core the divider locks from 4.60 to 6.76 GHz at tt and 5.26 to 6.52 GHz at ss (ilfd bench,
+       schematic), so ilfd_low is met there and ilfd_high is missed at both. The ss range is 1.26 GHz.
+       The logic bench checks the placed code in every loop case (model).
+   * - DR-13 The divider bench accepted a slipping code and read its edges with a fast chirp
+     - A difference of one count in 20 cycles was taken as locked, and a 200 MHz/ns chirp on an ideal
+       Adler divider with the measured edges reads them 1.4 to 2.6 % off, the size of the misses.
+     - Misleads the ilfd figures and the trim
+     - A code is locked only at zero count difference over 64 output cycles after 20 settle cycles,
+       and lock edges come from bisection on held frequencies or from a chirp whose error a
+       known-answer Adler test shows below 0.2 %.
+     - Unit tests of the lock test and the edge finder on an Adler divider with known edges.
+     - Fixed in the benches. The lock test needs zero count difference over 64 output cycles after 20
+       settle cycles, timed by the divider's own output, and a divider that makes too few output edges
+       is judged behind. Lock edges come from bisection on held frequencies, seeded by a chirp. Unit
+       tests run both on an ideal Adler divider with known edges (tests/test_trim.py,
+       tests/test_ilfd.py). At tt the chirp held lock to 6.92 GHz where held runs lock only to
+       6.76 GHz, so the chirp only seeds the search.
+   * - DR-14 CI would not fit a two-core machine
+     - CI took 173 CPU-minutes on eight cores (37.8 minutes), about 87 minutes on two, before the
+       mismatch, model, noise, startup, logic and flow benches were added.
+     - A run past CI's 120 minutes does not land
+     - Keep the whole of CI under 200 CPU-minutes, settle the loop in a shorter run, measure trims and
+       edges with the fewest runs the lock test allows, and move long sweeps to make targets.
+     - CI's wall and CPU time at each landing.
+     - The mismatch bench runs outside CI because 30 trimmed seeds cost 163 CPU-minutes, and the
+       other benches are priced in the datasheet's CPU table. CI's time on the new benches is
+       recorded there.
+   * - DR-15 Fine trim held the ring at the wrong frequency and swung it at re-enable
+     - 350 MHz with the ring 100 MHz slow at the preset: fb and pre agree 183 ns after the enable while
+       Cz still holds 39 % of the error, the ring is held 39 MHz slow for the 1.83 us search, fb walks
+       4.5 reference cycles, and the re-enable pushes the ring by up to 0.74 GHz, past the divider's
+       margin at ss.
+     - Stops lock at ss, and at tt at 350 MHz for some detector phases
+     - Start fine trim only after a fixed wait that settles the loop, and keep the pump's disable step
+       plus its droop over the search small enough that fb walks about 0.1 cycle.
+     - Logic cases at ss and at 350 MHz that end fine trim without a slip; the pfdcp figures.
+     - Partly fixed. The logic waits SETTLE_WAIT (352 reference cycles) before the fine trim and brings
+       the pump back at one cycle in eight for 256 cycles, and the logic bench's fine trim at ss and
+       350 MHz and its equal-slope case end without a slip (model). The pfdcp bench prints the disable
+       step (0.018, 0.015 and 0.023 mV) and the droop over 2.4 us (0.051, 0.162 and 0.143 mV) at tt, ss
+       and ff (schematic), which walk fb by about 0.3 to 0.5 reference cycles against the 0.1 aimed
+       for, so the droop stays open.
+   * - DR-16 Count windows timed by ref call a locked divider slipping while the loop is open
+     - With the pump off the ring runs at 16 f_ref (1 + e), so a 64-cycle window timed by ref holds 64
+       or 65 of each of fb and pre, and a locked code reads a difference in about 2 x 64 x e of windows
+       (2.3 % at 1 MHz of held error, 74 % at 39 MHz).
+     - Misplaces the trim, or fails calibration
+     - Compare pre with fb over a window timed by fb itself, robust to edges that nearly coincide.
+     - Logic cases with 4 MHz of held error, fb a quarter period from pre and with coinciding edges.
+     - Fixed in the logic. The slip test counts pre over 64 cycles of fb and reads pre on both edges
+       of fb. The logic bench's eight held-error cases (4 MHz, pre a quarter period from fb, on fb's
+       edges and 1.25 ps ahead of them) reject no locked code and catch a code that slips one count in
+       64 cycles either way (model).
+   * - DR-17 One placement fraction cannot serve tt and ss
+     - Centring the range needs the fraction a/(a + b) of the two edges' slopes a code: 0.25 at tt, and
+       0.5 at ss, where the range is the same at every code.
+     - Misses ilfd_high at ss or ilfd_low at tt
+     - Hold the ratio of the two edges' slopes at every corner, print it on the ilfd bench, and size
+       the ss range for the worst ratio that the placement rule meets.
+     - The ilfd rows at every corner, and a logic case whose model has equal slopes.
+     - Open. The ilfd bench prints the slope ratio: 0.88 at tt and 0.72 at ss (schematic), which call for
+       a placement near 7/16 rather than 4/16. ff is not measured because its trim fails. The logic
+       bench's equal-slope case places the code as the rule says (model).
+   * - DR-18 The trimmed benches cost more than the CI budget
+     - A trim code costs 84 cycles, so 30 mismatch seeds trimmed from scratch cost about 126
+       CPU-minutes, the ilfd bench with bisected edges about 45 and the loop at three corners about 48.
+     - CI runs past its limit
+     - Trim each mismatch seed by a short search outward from the nominal window's ends, leave the
+       converters out of the trim deck, run seeds side by side, and price each bench before writing it.
+     - CI's wall and CPU time, with the CPU table in the datasheet.
+     - Partly done. Mismatch seeds are trimmed by a search outward from the nominal window's ends and
+       run side by side, but the converters must stay in the trim deck (without them the divider runs
+       unloaded and its window moves), and a seed still needs four to ten lock tests. Thirty seeds
+       cost 163 CPU-minutes, so the mismatch bench runs outside CI. The ilfd bench costs 25 to
+       27 CPU-minutes a corner, the phases bench 8.4 and one trim about 7.
+   * - DR-19 A core sized for matching loads the injection buffer and leaves the ss range short
+     - All of the core's current flows through the tail into the buffer's pull-down, and scaling every
+       device and current together leaves node voltages and time constants, and so the ss range, where
+       they were.
+     - Misses the ilfd rows at ss, and spends power margin
+     - Size the buffer and the DAC's replica with the core, keep the buffer's first stage so that the
+       ring's load and bands stay, give the ss range its own lever, and run the ilfd bench at ss
+       beside the mismatch bench for every candidate.
+     - The ilfd rows at ss and the power row, run with each candidate.
+     - Open. The buffer's later stages grew with the core and its first stage is unchanged. The ss
+       range moved only from 1.18 to 1.26 GHz, as this finding predicted, and no lever of its own for
+       the ss range has been tried yet.
