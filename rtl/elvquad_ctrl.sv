@@ -334,22 +334,11 @@ module elvquad_ctrl (
       if (slip_ready) slip_waiting <= 1'b0;
 
       if (recal) begin
-        // Calibration from the coarse trim, with the loop parked again
-        state <= S_COARSE;
-        band <= RESET_BAND;
-        trim <= trim_override ? override_trim : RESET_TRIM;
-        preset <= 1'b1;
-        cp_en <= 1'b0;
-        inj_en <= 1'b0;
+        restart();
         pre_en <= 1'b1;
         lock <= 1'b0;
         cal_fail <= 1'b0;
         cause <= CAUSE_NONE;
-        code <= '0;
-        bit_index <= 3'd4;
-        passed_any <= 1'b0;
-        measure_start <= 1'b1;
-        measure_length <= count_window;
       end else
         case (state)
           // Coarse trim: the highest code whose parked fb count stays at or below the target, then
@@ -623,19 +612,9 @@ module elvquad_ctrl (
               else begin
                 lock <= 1'b0;
                 lost <= 1'b1;
-                if (auto_recal) begin
-                  state <= S_COARSE;
-                  band <= RESET_BAND;
-                  trim <= trim_override ? override_trim : RESET_TRIM;
-                  preset <= 1'b1;
-                  cp_en <= 1'b0;
-                  inj_en <= 1'b0;
-                  code <= '0;
-                  bit_index <= 3'd4;
-                  passed_any <= 1'b0;
-                  measure_start <= 1'b1;
-                  measure_length <= count_window;
-                end else begin
+                if (auto_recal)
+                  restart();
+                else begin
                   state <= S_HOLD;
                   pre_en <= 1'b0;
                 end
@@ -646,6 +625,21 @@ module elvquad_ctrl (
           default: ;
         endcase
     end
+
+  // Calibration from the coarse trim, with the loop parked again
+  task automatic restart();
+    state <= S_COARSE;
+    band <= RESET_BAND;
+    trim <= trim_override ? override_trim : RESET_TRIM;
+    preset <= 1'b1;
+    cp_en <= 1'b0;
+    inj_en <= 1'b0;
+    code <= '0;
+    bit_index <= 3'd4;
+    passed_any <= 1'b0;
+    measure_start <= 1'b1;
+    measure_length <= count_window;
+  endtask
 
   task automatic fail(input logic [2:0] reason);
     state <= S_FAIL;
