@@ -48,7 +48,7 @@ A trimmed tail bias in place of a fixed one
   range, to move with process and temperature by far more than the locking range allows. The 5-bit
   DAC sets the tail's gate through a diode-connected replica of the tail, so the tail is set by
   current, and the control logic trims the code (coarse with the injection parked, fine with it
-  switched, taking the middle of the codes that hold lock).
+  switched, placing the code at a fixed fraction of the window of codes that hold lock).
 
 Closed loop
 -----------
@@ -62,8 +62,9 @@ probe run measures. fb starts 300 ps ahead of ref and the run lasts 130 ns, so t
 loop's response to a phase step. The bench compares its undershoot and first zero crossing with the
 sampled linear loop (elvquad/linear.py) at the Kvco it measured. The figures below are from
 ``signoff sim signoff/elvquad.toml loop --corner <c>`` runs on the divider core of commit 62390d1
-(schematic). At ff the bench stops inside the divider's trim, so the ff line is a hand run of the same
-deck with the trim code held at 7, outside the bench.
+(schematic), and the sign-off run of commit c1791b5 gave the same tt and ss figures. At ff the bench
+stops inside the divider's trim, so the ff line is a hand run of the same deck with the trim code held
+at 7, outside the bench.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +132,7 @@ and trim DAC, locked at 6.05 GHz). The core now has four times the fins of the f
 pairs, 12-fin loads, a 64-fin tail), 10 fF on each output and a 2 uA DAC step, and the injection
 buffer's later stages grew with it while its first stage, which loads the ring, stayed. The figures
 come from ``signoff sim signoff/elvquad.toml ilfd --corner <c>`` runs on the core of commit 62390d1
-(schematic). The bench trims at 6.05 GHz by the logic's rule (coarse trim parked, the window of codes
+(schematic), and the sign-off run of commit c1791b5 gave the same edges and codes. The bench trims at 6.05 GHz by the logic's rule (coarse trim parked, the window of codes
 that lock with zero count difference over 64 output cycles, and the code placed at the window's low
 end plus 4/16 of its width), then finds each lock edge by bisection on held frequencies, seeded by a
 chirp.
@@ -449,8 +450,11 @@ on the divider core of commit 62390d1 (schematic).
      - four to ten lock tests a seed, because the offsets move its window by up to four codes
 
 The ilfd, phases and mismatch benches cost more than their prices, so the mismatch bench runs outside
-CI (``make mismatch``) and the others wait for a cheaper lock test. The whole of CI was last timed on
-commit 690e90f, before the new benches, at 37.8 minutes on eight cores and 173 CPU-minutes.
+CI (``make mismatch``) and the others wait for a cheaper lock test. The whole of CI
+(``.ci/run`` in a fresh clone of commit c1791b5 with an empty HOME, eight cores) took 27.1 minutes of
+wall time and 146.9 CPU-minutes (143.7 user and 3.2 system), so on two cores it needs about
+74 minutes. It was 37.8 minutes and 173 CPU-minutes on commit 690e90f, before the loop was shortened
+and before the ilfd, phases and loop benches at ff began to stop in the divider's trim.
 
 Plots
 -----

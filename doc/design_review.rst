@@ -32,7 +32,9 @@ follow the first nine.
        at every corner; an ilfd run at 4.7 GHz that counts fb.
      - The prescaler is built and runs in the loop bench (pre is wired to the top). The model shows
        the sign reversal (divider free-running at 1.3 GHz, ``model/run_loop.py --free-ghz 1.3``, model).
-       Logic bench, startup bench and the 4.7 GHz ilfd run are not yet run.
+       The logic bench's cases with the ring 25 and 30 % slow and the divider 3 and 4 % high
+       calibrate and lock without an early flag (``signoff sim signoff/elvquad.toml logic``, model).
+       The startup bench and the 4.7 GHz ilfd run are not yet run.
    * - DR-2 One fixed TRIM_TARGET centres the parked divider, but lock is centred on the switched one
      - With TRIM_TARGET 1.3 the model divider centres at 2.08 GHz while VCO/4 is 1.6 GHz, so every
        band reads fast and calibration fails.
@@ -47,8 +49,9 @@ follow the first nine.
        locks from 5.43 to 7.98 GHz at tt, 5.50 to 6.68 GHz at ss and 5.58 to 8.58 GHz at ff. The
        middle-code rule lands the lock centre high because the upper edge is about three times as
        sensitive to code as the lower, so ilfd_low misses at every corner and ilfd_high at ss; both
-       stay pending. The logic case and the model cold start are not
-       yet run.
+       stay pending. The logic bench's case with TRIM_TARGET 10 % off
+       calibrates and locks (model). The model cold start is not yet run. The middle-code rule has
+       since given way to placement by frequency (DR-12).
    * - DR-3 The bandwidth fell below 6 MHz at the plan's worst case
      - R and C 15 % low with Kvco 30 % low gave 5.6 MHz and 2.0 dB.
      - Misses the bandwidth row
@@ -123,7 +126,9 @@ follow the first nine.
        figures (trim held, temperature moved to the far end): 5.95 to 6.15 GHz at tt (to 105 C),
        4.21 to 6.34 GHz at ss (to 0 C) and 5.95 to 6.15 GHz at ff (to 105 C). These stretch rows miss
        except drift_lock_min_ghz at ss, so the divider still needs AUTO_RECAL after a large
-       temperature change. The logic and model cases are not yet run.
+       temperature change. On the new core the drift edges are 5.30 to 6.72 GHz at tt and 4.59 to
+       6.80 GHz at ss (ilfd bench, schematic), and ff is not measured. The logic bench's drift case
+       raises loss of lock and relocks through AUTO_RECAL (model). The model case is not yet run.
    * - DR-9 The quadrature converters' offset was not budgeted
      - An 8-fin pair has 10 mV of offset sigma, 0.8 to 2 ps at 5 to 12.8 mV/ps, and the worst of 30
        seeds is 1.7 to 4.5 degrees.
@@ -133,8 +138,9 @@ follow the first nine.
      - The mismatch rows, and a mismatch run with offsets on the converters only.
      - The converter pairs are 48 fins a device (offset sigma 4.1 mV). The phases bench prints
        a differential slope of 9.57, 9.31 and 9.17 mV/ps at tt, ss and ff (schematic), so 10 mV of
-       offset is 1.04 to 1.09 ps and the pair's own sigma 0.43 ps (0.25 degree at tt). The mismatch
-       bench and the converter-only mismatch run are not yet run.
+       offset is 1.04 to 1.09 ps and the pair's own sigma 0.43 ps (0.25 degree at tt). With offsets on
+       the converters only, 30 seeds give 0.89 degree and a duty of 49.60 to 50.17 %
+       (``make mismatch-converters``, schematic).
    * - DR-10 Enabling the pump kicks vctrl by 3 mV
      - bias, cp and lpf at tt with the detector idle, vctrl and the Cz node preset to 345 mV and the
        pump enabled at 20 ns. The sink gate, clamped to 0 V while the pump is off, slews back on its
@@ -198,8 +204,10 @@ follow the first nine.
        edges with the fewest runs the lock test allows, and move long sweeps to make targets.
      - CI's wall and CPU time at each landing.
      - The mismatch bench runs outside CI because 30 trimmed seeds cost 163 CPU-minutes, and the
-       other benches are priced in the datasheet's CPU table. CI's time on the new benches is
-       recorded there.
+       other benches are priced in the datasheet's CPU table. The whole of CI on commit
+       c1791b5 (fresh clone, empty HOME, eight cores) took 27.1 minutes and 146.9 CPU-minutes, about
+       74 minutes on two cores. The ilfd bench (25 to 27 CPU-minutes a corner) and the phases bench
+       still cost more than their prices.
    * - DR-15 Fine trim held the ring at the wrong frequency and swung it at re-enable
      - 350 MHz with the ring 100 MHz slow at the preset: fb and pre agree 183 ns after the enable while
        Cz still holds 39 % of the error, the ring is held 39 MHz slow for the 1.83 us search, fb walks
