@@ -566,7 +566,7 @@ Committed core misses 3 degrees (open)
   injection buffer's gain stage, enable gate and driver grew with it (driver 192 and 256 fins), and its
   first stage is unchanged. At 6.4 GHz the nominal window is codes 6 to 10.
 
-  The mismatch bench (``signoff sim signoff/elvquad.toml mismatch --corner tt``, schematic) was
+  The mismatch bench (then ``signoff sim signoff/elvquad.toml mismatch --corner tt``, schematic) was
   stopped after its first four seeds, because each seed took 5 to 8 CPU-minutes:
 
   .. list-table::
@@ -623,6 +623,13 @@ Committed core misses 3 degrees (open)
   did not slow the edge that the converters slice. The phases bench at tt on this core
   (``signoff sim signoff/elvquad.toml phases --corner tt``, schematic) gave 11.6 mV/ps at the
   converter input, 0.004 degrees and a duty of 49.88 %, with the window 6 to 10 and code 7.
+
+  The whole 30-seed run on this core (the same bench, four seeds side by side, on commit f28cddc,
+  schematic) took 163 CPU-minutes and gave figures for 28 seeds. The worst quadrature error is
+  7.32 degrees (seed 28), 9 of the 28 seeds exceed 3 degrees, and the duty spans 48.12 to 51.61 %.
+  Seeds 16 and 18 stopped on a lock test that ended one output edge short, which the test does not
+  judge, so the bench failed. Because 30 seeds cost more than five times the bench's price, it now
+  runs outside CI from ``sweeps/mismatch.toml`` (``make mismatch``).
 
 Lock range at ss on the committed core (open)
   The ilfd bench at ss (``signoff sim signoff/elvquad.toml ilfd --corner ss``, schematic) placed code
