@@ -512,15 +512,8 @@ module elvquad_ctrl (
                 fail(CAUSE_NO_CODE);
               else if (slip_late ? !end_locked : !slip_ok)
                 fail(CAUSE_NO_CODE);
-              else begin
-                window_low <= low_code + 1'b1;
-                state <= S_FINE_HIGH;
-                code <= '0;
-                bit_index <= 3'd4;
-                passed_any <= 1'b0;
-                end_locked <= 1'b0;
-                slip(5'd16);
-              end
+              else
+                start_fine_high(low_code + 1'b1);
             end
 
           S_FINE_LOW_ZERO:
@@ -529,15 +522,8 @@ module elvquad_ctrl (
                 fail(slip_ok ? CAUSE_CODE_END : CAUSE_NO_CODE);
               else if (!end_locked)
                 fail(CAUSE_NO_CODE);
-              else begin
-                window_low <= 5'd1;
-                state <= S_FINE_HIGH;
-                code <= '0;
-                bit_index <= 3'd4;
-                passed_any <= 1'b0;
-                end_locked <= 1'b0;
-                slip(5'd16);
-              end
+              else
+                start_fine_high(5'd1);
             end
 
           // Fine trim, upper end: the highest code that does not run ahead, which must be locked
@@ -649,6 +635,17 @@ module elvquad_ctrl (
     preset <= 1'b1;
     cp_en <= 1'b0;
     pre_en <= 1'b0;
+  endtask
+
+  // Upper end of the window, searched from the middle code once the lower end is known
+  task automatic start_fine_high(input logic [4:0] low);
+    window_low <= low;
+    state <= S_FINE_HIGH;
+    code <= '0;
+    bit_index <= 3'd4;
+    passed_any <= 1'b0;
+    end_locked <= 1'b0;
+    slip(5'd16);
   endtask
 
   // One code against a slip seen during acquire: pre gaining on fb means the divider falls behind
