@@ -33,8 +33,21 @@ RETRY_STEP = 1.5e-12
 RETRIES = [(MAX_STEP, "trap"), (RETRY_STEP, "trap"), (RETRY_STEP, "gear")]
 
 
+# A lock test that ends too early to judge runs again this much longer, at most twice
+LONGER_RUN = 1.25
+LONGER_RUNS = 2
+
+
 class TrimError(RuntimeError):
     pass
+
+
+class ShortRun(measure.MeasureError):
+    """A lock test whose window did not end, from a divider that may still be locked."""
+
+    def __init__(self, missing):
+        super().__init__(f"count: the run ended {missing} output edges early and is too short to judge")
+        self.missing = missing
 
 
 # Decision rules
@@ -107,8 +120,7 @@ def input_count(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYC
     deficit = int(np.count_nonzero(inputs >= start)) - ratio * made
     if deficit > ratio:
         return deficit
-    raise measure.MeasureError(f"count: the run ended {settle + count + 1 - len(outputs)} output edges early "
-                               "and is too short to judge")
+    raise ShortRun(settle + count + 1 - len(outputs))
 
 
 def direction_of(difference):
@@ -378,8 +390,17 @@ class Divider:
         """The lock test with the injection switched at f_in: -1 behind, 0 locked, +1 ahead."""
         if code not in self.switched:
             stop = (SETTLE_CYCLES + COUNT_CYCLES + SPARE_CYCLES) * RATIO / self.f_in
-            waves = self._simulate("switched", code, True, stop)
-            difference = input_count(input_edges(waves), output_edges(waves))
+            for longer in range(LONGER_RUNS + 1):
+                name = "switched" if longer == 0 else f"switched_longer{longer}"
+                waves = self._simulate(name, code, True, stop)
+                try:
+                    difference = input_count(input_edges(waves), output_edges(waves))
+                    break
+                except ShortRun as error:
+                    if longer == LONGER_RUNS:
+                        raise
+                    _note(self.folder, f"switched {self.tag} code {code}: {error}, run again {LONGER_RUN:g} times longer")
+                    stop *= LONGER_RUN
             self.switched[code] = direction_of(difference)
             if difference == 0:
                 edges = output_edges(waves)

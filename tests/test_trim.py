@@ -68,8 +68,43 @@ def test_divider_that_stops_is_behind():
 def test_run_too_short_for_a_locked_divider_fails():
     inputs, outputs = trains(trim.RATIO * PERIOD, cycles=60)
     inputs = inputs[inputs < outputs[-1] + PERIOD]
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(trim.ShortRun) as caught:
         trim.input_count(inputs, outputs)
+    assert caught.value.missing == trim.SETTLE_CYCLES + trim.COUNT_CYCLES + 1 - 60
+
+
+def _late_divider(monkeypatch, tmp_path, delay):
+    """A Divider whose locked output starts delay output cycles late, recording each run's stop."""
+    stops = []
+
+    def fake(header, netlist, folder, name, f_in, code, switched, stop, **options):
+        stops.append(stop)
+        time = np.arange(0, stop, PERIOD / 16)
+        outputs = (delay * trim.RATIO + 0.3) * PERIOD + np.arange(400) * trim.RATIO * PERIOD
+        phase = np.interp(time, outputs, np.arange(len(outputs)), left=-0.5)
+        ip = np.where(phase % 1 < 0.5, 0.7, 0.0)
+        inj = np.where((time / PERIOD) % 1 < 0.5, 0.7, 0.0)
+        return {"time": time, "ip": ip, "in": 0.7 - ip, "inj": inj,
+                "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4)}
+
+    monkeypatch.setattr(trim, "simulate", fake)
+    return trim.Divider("", "", tmp_path, F_IN), stops
+
+
+def test_short_lock_test_runs_again_longer(monkeypatch, tmp_path):
+    # The first output edge comes ten output cycles late, past the spare cycles
+    divider, stops = _late_divider(monkeypatch, tmp_path, delay=10)
+    assert divider.direction(7) == 0
+    assert len(stops) == 2
+    assert stops[1] == pytest.approx(trim.LONGER_RUN * stops[0])
+    assert "run again" in (tmp_path / "trim.log").read_text()
+
+
+def test_short_lock_test_fails_after_its_longer_runs(monkeypatch, tmp_path):
+    divider, stops = _late_divider(monkeypatch, tmp_path, delay=60)
+    with pytest.raises(trim.ShortRun):
+        divider.direction(7)
+    assert len(stops) == trim.LONGER_RUNS + 1
 
 
 @pytest.mark.parametrize("inputs, outputs", [
