@@ -1,7 +1,8 @@
 """logic bench: elvquad_ctrl through d_cosim around the behavioural loop, the slip test on held clocks,
-the Icarus reset test and a Yosys synthesis.
+the Icarus reset and register tests and a Yosys synthesis.
 
-ELVQUAD_LOGIC_CASE=name runs that one case only, for debugging.
+ELVQUAD_LOGIC_CASE=name runs that one case only, for debugging, and ELVQUAD_LOGIC_PROCESSES sets how many
+ngspice runs go side by side (2 unless set).
 """
 
 import os
@@ -23,13 +24,15 @@ BENCH = ROOT / "rtl" / "bench"
 VERILOG_A = ROOT / "model" / "elvquad.va"
 IVERILOG = "iverilog"
 VVP = "vvp"
-PROCESSES = 2
+PROCESSES = int(os.environ.get("ELVQUAD_LOGIC_PROCESSES") or 2)
 
 # Sequencer states, in the order of elvquad_ctrl's state_t
 STATES = ["coarse", "coarse_zero", "band", "band_zero", "acquire", "settle", "fine_low", "fine_low_zero",
           "fine_high", "place", "lock", "locked", "hold", "fail"]
 
 LOCK_TIME_LIMIT = 10e-6
+# The register test makes 763 checks; fewer means it stopped early
+REGISTER_CHECKS = 700
 RESET_OUTPUTS = {"band": 4, "trim": 16, "preset": 1, "cp_en": 0, "inj_en": 0, "lock": 0, "cal_fail": 0}
 
 # Held clocks for the slip test: the ring 4 MHz above 16 times a 400 MHz reference
@@ -53,6 +56,7 @@ class Case:
     expect_locked: bool = None
     expect_behind: bool = None
     expect_flicker: bool = False
+    registers: bool = False
     failures: list = field(default_factory=list)
 
 
@@ -121,6 +125,8 @@ def cases():
              pre_ratio=1.0, pre_phase=0.0005, expect_locked=True, expect_flicker=True),
         Case("held_near_behind", "4 MHz held, pre edges 1.25 ps ahead of fb edges, one count slow in 64",
              pre_ratio=65 / 64, pre_phase=0.0005, expect_locked=False, expect_behind=True),
+        Case("registers", "reset values, write and read-back of every field, read-only fields, RECAL, LOST and "
+             "AUTO_RECAL, in Icarus", registers=True),
     ]
 
 
@@ -146,7 +152,8 @@ def build(folder):
         raise BenchError(f"{IVERILOG} on the path is not Icarus 12 or later")
     run(["openvaf", str(VERILOG_A), "-o", "elvquad.osdi"], folder, "openvaf")
     sources = [str(path) for path in RTL]
-    for image, top in (("ctrl", "elvquad_ctrl_cosim"), ("slip", "elvquad_slip_cosim"), ("reset", "elvquad_ctrl_reset_test")):
+    for image, top in (("ctrl", "elvquad_ctrl_cosim"), ("slip", "elvquad_slip_cosim"), ("reset", "elvquad_ctrl_reset_test"),
+                       ("registers", "elvquad_ctrl_register_test")):
         run([IVERILOG, "-g2012", "-s", top, "-o", f"{image}.vvp", *sources, str(BENCH / f"{top}.sv")], folder,
             f"iverilog_{image}")
 
@@ -169,6 +176,20 @@ def reset_unknowns(folder):
     if not found or not samples or int(samples[1]) < 100:
         raise BenchError("reset test: no count of unknown outputs")
     return int(found[1])
+
+
+def register_misses(log):
+    """The register test's misses as text lines; a missing or inconsistent summary raises."""
+    checks = re.findall(r"(?m)^register_checks = (\d+)$", log)
+    misses = re.findall(r"(?m)^register_misses = (\d+)$", log)
+    lines = re.findall(r"(?m)^register_miss (.+)$", log)
+    if len(checks) != 1 or len(misses) != 1:
+        raise BenchError("register test: no single count of checks and misses")
+    if int(checks[0]) < REGISTER_CHECKS:
+        raise BenchError(f"register test: {checks[0]} checks, fewer than {REGISTER_CHECKS}")
+    if int(misses[0]) != len(lines):
+        raise BenchError(f"register test: {misses[0]} misses counted, {len(lines)} listed")
+    return lines
 
 
 # Logs and waves
@@ -309,7 +330,9 @@ def slip_result(log):
 
 def run_case(case, folder):
     osdi, ctrl, slip = folder / "elvquad.osdi", folder / "ctrl.vvp", folder / "slip.vvp"
-    if case.plant is None:
+    if case.registers:
+        case.failures = register_misses(run([VVP, "-n", "registers.vvp"], folder, "registers"))
+    elif case.plant is None:
         case.failures = run_slip(case, folder, slip)
     else:
         case.failures = run_loop(case, folder, osdi, ctrl)

@@ -105,7 +105,7 @@ module elvquad_ctrl (
 
   // Both counts are captured on the falling edge of ref, because in lock fb's edges sit on the
   // rising edge and a capture there could read either side of them
-  logic [BITS-1:0] fb_capture, pre_capture, fb_sync, pre_sync, fb_count, pre_count;
+  logic [BITS-1:0] fb_capture, pre_capture, fb_sync, pre_sync, fb_sync_binary, pre_sync_binary, fb_count, pre_count;
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -125,9 +125,12 @@ module elvquad_ctrl (
     end else begin
       fb_sync <= fb_capture;
       pre_sync <= pre_capture;
-      fb_count <= gray_to_binary(fb_sync);
-      pre_count <= gray_to_binary(pre_sync);
+      fb_count <= fb_sync_binary;
+      pre_count <= pre_sync_binary;
     end
+
+  elvquad_gray_decoder #(.BITS(BITS)) fb_decoder (.gray(fb_sync), .binary(fb_sync_binary));
+  elvquad_gray_decoder #(.BITS(BITS)) pre_decoder (.gray(pre_sync), .binary(pre_sync_binary));
 
   // Slip test on fb's clock, with a Gray-coded request and its echo
   logic [1:0] slip_request, slip_echo, slip_echo_meta, slip_echo_sync;
@@ -680,14 +683,6 @@ module elvquad_ctrl (
 
   function automatic logic [BITS-1:0] distance(input logic [BITS-1:0] value, input logic [BITS-1:0] target);
     return value > target ? value - target : target - value;
-  endfunction
-
-  function automatic logic [BITS-1:0] gray_to_binary(input logic [BITS-1:0] gray);
-    logic [BITS-1:0] value;
-    value[BITS-1] = gray[BITS-1];
-    for (int index = BITS - 2; index >= 0; index--)
-      value[index] = value[index + 1] ^ gray[index];
-    return value;
   endfunction
 
 endmodule

@@ -1,4 +1,4 @@
-// Edge counter with a registered Gray output, safe to sample from another clock
+// Edge counter with a registered Gray output, safe to sample from another clock, and its decoder
 
 `timescale 1ps/1ps
 
@@ -21,5 +21,18 @@ module elvquad_gray_counter #(
       count <= next;
       gray <= next ^ (next >> 1);
     end
+
+endmodule
+
+module elvquad_gray_decoder #(
+  parameter int BITS = 10
+) (
+  input  logic [BITS-1:0] gray,
+  output logic [BITS-1:0] binary
+);
+
+  for (genvar index = 0; index < BITS; index++) begin : bits
+    assign binary[index] = ^gray[BITS-1:index];
+  end
 
 endmodule

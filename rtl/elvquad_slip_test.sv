@@ -40,8 +40,10 @@ module elvquad_slip_test #(
       fall_sync <= fall_capture;
     end
 
-  wire [BITS-1:0] rise_value = gray_to_binary(rise_sync);
-  wire [BITS-1:0] fall_value = gray_to_binary(fall_sync);
+  logic [BITS-1:0] rise_value, fall_value;
+
+  elvquad_gray_decoder #(.BITS(BITS)) rise_decoder (.gray(rise_sync), .binary(rise_value));
+  elvquad_gray_decoder #(.BITS(BITS)) fall_decoder (.gray(fall_sync), .binary(fall_value));
 
   // Request from the reference clock
   logic [1:0] request_meta, request_sync;
@@ -120,13 +122,5 @@ module elvquad_slip_test #(
           cycle <= cycle + 1'b1;
       end
     end
-
-  function automatic logic [BITS-1:0] gray_to_binary(input logic [BITS-1:0] gray);
-    logic [BITS-1:0] value;
-    value[BITS-1] = gray[BITS-1];
-    for (int index = BITS - 2; index >= 0; index--)
-      value[index] = value[index + 1] ^ gray[index];
-    return value;
-  endfunction
 
 endmodule

@@ -154,3 +154,26 @@ def test_slip_result_missing_or_twice():
     for log in ("", line * 2, line.replace("locked=1", "locked=x")):
         with pytest.raises(logic.BenchError):
             logic.slip_result(log)
+
+
+# Register test log
+
+def register_log(checks=763, misses=()):
+    lines = ["VCD info: nothing", *(f"register_miss {text}" for text in misses),
+             f"register_checks = {checks}", f"register_misses = {len(misses)}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_register_misses():
+    assert logic.register_misses(register_log()) == []
+    text = "RECAL reads 0: address 0 read 0x0009, expected 0x0001 under mask 0xffff"
+    assert logic.register_misses(register_log(misses=(text,))) == [text]
+
+
+def test_register_misses_garbled():
+    line = "register_miss reset value in reset: address 7 read 0x40d4, expected 0x40d3 under mask 0xffff\n"
+    for log in ("", register_log().replace("register_checks = 763\n", ""), register_log() * 2,
+                register_log(checks=120), register_log() + line,
+                register_log().replace("register_misses = 0", "register_misses = x")):
+        with pytest.raises(logic.BenchError):
+            logic.register_misses(log)
