@@ -432,6 +432,20 @@ ngspice threads
   38 s of wall time, against 17 s with it. The bench now runs ngspice with the project's start-up
   file (``spice.environment``).
 
+Register test without a reset edge (fixed)
+  The first register test (``rtl/bench/elvquad_ctrl_register_test.sv`` in Icarus) held rst_n low from
+  time zero. Icarus then sees no falling edge on the asynchronous reset, and the reset flops of fb's
+  and pre's domains, whose clocks the test keeps stopped at first, stayed unknown. The counts read
+  unknown, and calibration ended in acquire (cause 2) where a stopped pre must fail the band search
+  (cause 1). rst_n now starts unknown and falls after 10 ps, as in the reset test. A real flop's
+  asynchronous clear acts on the level, so the logic itself is not affected.
+
+RECAL read back too late (fixed)
+  RECAL is a one-cycle pulse inside the logic, and the test first read CTRL two cycles after the
+  write, when the pulse had already gone. A hand-made copy of ``elvquad_ctrl.sv`` that returns RECAL
+  in CTRL's read data (not kept) passed the test. Every write is now also read on the falling edge
+  that ends it, and the same copy then fails on "RECAL reads 0".
+
 Pump enable and the loop's phase step (cp, pfdcp, loop)
 -------------------------------------------------------
 

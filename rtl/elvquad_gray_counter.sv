@@ -31,8 +31,10 @@ module elvquad_gray_decoder #(
   output logic [BITS-1:0] binary
 );
 
-  for (genvar index = 0; index < BITS; index++) begin : bits
-    assign binary[index] = ^gray[BITS-1:index];
+  assign binary[BITS-1] = gray[BITS-1];
+
+  for (genvar index = 0; index < BITS - 1; index++) begin : bits
+    assign binary[index] = binary[index + 1] ^ gray[index];
   end
 
 endmodule
