@@ -113,7 +113,7 @@ module elvquad_ctrl_register_test;
     compare(label, address, value, mask, want);
   endtask
 
-  // Reads on the falling edge that ends a write, one ref cycle after the write took effect
+  // Reads on the falling edge that ends a write, while a one-cycle pulse such as RECAL is still high
   task automatic check_written(input string label, input logic [15:0] want);
     logic [15:0] value;
     #1 value = reg_rdata;
@@ -190,7 +190,7 @@ module elvquad_ctrl_register_test;
     check_all("reset value after release");
 
     // With fb and pre stopped, calibration ends with no band, and every read-only field then holds
-    wait_status("no band with fb and pre stopped", 16'h0f77, status(FAIL, 3'd1, 1'b1, 1'b0, 1'b0));
+    wait_status("no band with fb and pre stopped", 16'hffff, status(FAIL, 3'd1, 1'b1, 1'b0, 1'b0));
     read(STATUS, expected[STATUS]);
     read(RESULT, expected[RESULT]);
     read(WINDOW, expected[WINDOW]);
@@ -222,24 +222,24 @@ module elvquad_ctrl_register_test;
     repeat (2) @(negedge ref_clk);
     check_status("RECAL during the band search", status(COARSE, 3'd0, 1'b0, 1'b0, 1'b0));
     check("RECAL during the band search", RESULT, 16'hffff, codes(3'd4, 5'd16));
-    wait_status("no band after the second RECAL", 16'h0f77, status(FAIL, 3'd1, 1'b1, 1'b0, 1'b0));
+    wait_status("no band after the second RECAL", 16'hffff, status(FAIL, 3'd1, 1'b1, 1'b0, 1'b0));
 
     // Both overrides: RECAL loads OVERRIDE.trim, the band search is skipped, and acquire fails with fb stopped
     write(OVERRIDE, codes(3'd5, 5'd9));
     write(CTRL, 16'h0007 | RECAL);
     repeat (2) @(negedge ref_clk);
     check("RECAL under TRIM_OVERRIDE", RESULT, 16'hffff, codes(3'd4, 5'd9));
-    wait_status("no agreement in acquire under both overrides", 16'h0f77, status(FAIL, 3'd2, 1'b1, 1'b0, 1'b0));
+    wait_status("no agreement in acquire under both overrides", 16'hffff, status(FAIL, 3'd2, 1'b1, 1'b0, 1'b0));
     check("codes under both overrides", RESULT, 16'hffff, codes(3'd5, 5'd9));
 
     // Lock with fb and pre at ref's rate, then pre stopped: LOST is set, and AUTO_RECAL clear holds the sequencer
     fb_running = 1'b1;
     pre_running = 1'b1;
     write(CTRL, 16'h0006 | RECAL);
-    wait_status("lock under both overrides", 16'h0f77, status(LOCKED, 3'd0, 1'b0, 1'b0, 1'b1));
+    wait_status("lock under both overrides", 16'hffff, status(LOCKED, 3'd0, 1'b0, 1'b0, 1'b1));
     check("codes in lock", RESULT, 16'hffff, codes(3'd5, 5'd9));
     pre_running = 1'b0;
-    wait_status("loss of lock without AUTO_RECAL", 16'h0f77, status(HOLD, 3'd0, 1'b0, 1'b1, 1'b0));
+    wait_status("loss of lock without AUTO_RECAL", 16'hffff, status(HOLD, 3'd0, 1'b0, 1'b1, 1'b0));
 
     // LOST ignores a write of 0 to its bit, and the other STATUS bits ignore writes of 1
     write(STATUS, ~LOST);
@@ -250,7 +250,7 @@ module elvquad_ctrl_register_test;
     // With AUTO_RECAL set, a loss of lock restarts calibration and LOST stays set through it
     pre_running = 1'b1;
     write(CTRL, 16'h0007 | RECAL);
-    wait_status("lock again", 16'h0f77, status(LOCKED, 3'd0, 1'b0, 1'b0, 1'b1));
+    wait_status("lock again", 16'hffff, status(LOCKED, 3'd0, 1'b0, 1'b0, 1'b1));
     pre_running = 1'b0;
     wait_status("loss of lock with AUTO_RECAL", 16'h0f03, status(COARSE, 3'd0, 1'b0, 1'b1, 1'b0));
     repeat (100) @(negedge ref_clk);
