@@ -393,16 +393,27 @@ The registers are 16 bits wide.
      - 4
      - placement fraction in sixteenths of the window
 
+Every one of the eight addresses is a register, and bits that the table does not list read 0. Writes
+are ignored in reset and for two reference cycles after its release. A write to COUNT_WINDOW,
+SETTLE_WAIT, TRIM or the overrides takes effect at the next step that reads the field, so these are
+written while the sequencer is in FAIL or HOLD, or just before RECAL. STATE reads 0 coarse, 1 coarse
+zero, 2 band, 3 band zero, 4 acquire, 5 settle, 6 fine low, 7 fine low zero, 8 fine high, 9 place,
+10 lock, 11 locked, 12 hold and 13 fail.
+
 The logic bench (``signoff sim signoff/elvquad.toml logic``) closes the loop around the behavioural
 plant (model/plant.py with the trimmed_divider module of model/elvquad.va) in ngspice, with the
-SystemVerilog in Icarus through d_cosim, and checks the calibration in 18 cases: cold starts at 350 and
+SystemVerilog in Icarus through d_cosim, and checks the calibration in 19 cases: cold starts at 350 and
 400 MHz, the ring 25 and 30 % slow with the divider 3 and 4 % high, TRIM_TARGET 10 % off, a divider
 that locks at no code, a divider that drifts after lock and relocks through AUTO_RECAL, a reset in the
 middle of the fine trim, a model whose two lock edges have equal slopes, the fine trim at ss and
 350 MHz, and eight slip-test cases with 4 MHz of held error and pre a quarter period from fb, on fb's
 edges and 1.25 ps ahead of them. Every loop case checks the found window and the placed code against
-the model's true window. A separate Icarus run reads every output and register after reset and counts
-unknown bits. The registers have no write and read-back case yet. The whole calibration takes about
+the model's true window. The register case (rtl/bench/elvquad_ctrl_register_test.sv in Icarus) reads
+every register's reset value, writes ten patterns to every address and reads each back at every
+address, checks that STATUS, RESULT and WINDOW ignore writes, and checks RECAL, the overrides, LOST and
+AUTO_RECAL around a lock with ideal clocks. Its 763 checks pass (``signoff sim signoff/elvquad.toml
+logic --corner tt`` on commit fe9ed5f, RTL). A separate Icarus run reads every output and register
+after reset and counts unknown bits. The whole calibration takes about
 2,750 reference cycles, from 7.0 us (400 MHz) to 7.9 us (350 MHz) to the lock flag in the model.
 
 Bench run time
@@ -442,8 +453,8 @@ on the divider core of commit 62390d1 (schematic).
      - the trim (about 7.5), the probes (2.3) and the 130 ns run (7)
    * - logic
      - 6 in all
-     - 2.5, and about as much again for the planted fault
-     - Icarus through d_cosim, 18 cases on two processes
+     - 3.0 (commit fe9ed5f), and about as much again for the planted fault
+     - Icarus through d_cosim, 19 cases on two processes
    * - mismatch (outside CI)
      - 30
      - 163 for 30 seeds
