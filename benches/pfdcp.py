@@ -42,6 +42,12 @@ STEP_WINDOW = 50e-9
 HOLD = 2.4e-6
 HOLD_STEP = 100e-12
 
+# fb's walk over the hold is vctrl's move from its value before the disable, integrated over the
+# hold and scaled by the ring's gain and the division. The gain is the top of the loop bench's Kvco
+# near lock at the three corners (36 to 46 GHz/V).
+KVCO_NEAR_LOCK = 46e9
+DIVIDE = 16
+
 
 def driver(name, source):
     """A kit inverter driving name from the source on name_in, so name is the inverse of the source."""
@@ -185,6 +191,26 @@ def enable_events(time, vctrl, enable, disable, reenable, window, hold):
     return enabled, disabled, droop, again
 
 
+def hold_walk(time, vctrl, disable, hold, kvco=KVCO_NEAR_LOCK, divide=DIVIDE, lead=1e-9):
+    """fb's walk in reference cycles over hold after disable, signed, positive for a faster ring."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if time.shape != vctrl.shape or not np.all(np.isfinite(vctrl)) or not np.all(np.isfinite(time)):
+        raise measure.MeasureError("walk: time and vctrl must be finite and of one length")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("walk: time must rise")
+    if not (kvco > 0 and divide > 0 and hold > 0):
+        raise measure.MeasureError("walk: gain, division and hold must be positive")
+    if not (time[0] <= disable - lead and disable + hold <= time[-1]):
+        raise measure.MeasureError(f"walk: {disable - lead} to {disable + hold} is not inside the run")
+    start = np.interp(disable - lead, time, vctrl)
+    inside = (time > disable) & (time < disable + hold)
+    moments = np.concatenate(([disable], time[inside], [disable + hold]))
+    moves = np.interp(moments, time, vctrl) - start
+    area = float(np.sum(0.5 * (moves[1:] + moves[:-1]) * np.diff(moments)))
+    return kvco / divide * area
+
+
 def enable(header, netlist, folder, vdd):
     """vctrl through an enable, a disable held over the fine trim and a re-enable, with the detector idle."""
     disable = ENABLE_AT + ENABLED_FOR
@@ -204,7 +230,8 @@ def enable(header, netlist, folder, vdd):
     data = spice.read_wrdata(folder / "enable.dat", ["vctrl", "nz", "up", "dn"])
     if max(np.max(data["up"]), np.max(data["dn"])) > 0.1 * vdd:
         raise measure.MeasureError("enable: the detector did not stay idle")
-    return enable_events(data["time"], data["vctrl"], ENABLE_AT, disable, reenable, STEP_WINDOW, HOLD)
+    events = enable_events(data["time"], data["vctrl"], ENABLE_AT, disable, reenable, STEP_WINDOW, HOLD)
+    return events + (hold_walk(data["time"], data["vctrl"], disable, HOLD),)
 
 
 def main():
@@ -222,14 +249,16 @@ def main():
 
     print(f"preset_error_mv = {preset(header, netlist, folder, vdd) * 1e3:.3f}")
 
-    enabled, disabled, droop, again = enable(header, netlist, folder, vdd)
+    enabled, disabled, droop, again, walk = enable(header, netlist, folder, vdd)
     print(f"enable_step_mv = {max(abs(enabled), abs(again)) * 1e3:.4f}")
     print(f"disable_step_mv = {abs(disabled) * 1e3:.4f}")
     print(f"droop_mv = {abs(droop) * 1e3:.4f}")
+    print(f"hold_walk_cycles = {abs(walk):.4f}")
     print(f"enable_step_signed_mv = {enabled * 1e3:.4f}")
     print(f"reenable_step_signed_mv = {again * 1e3:.4f}")
     print(f"disable_step_signed_mv = {disabled * 1e3:.4f}")
     print(f"droop_signed_mv = {droop * 1e3:.4f}")
+    print(f"hold_walk_signed_cycles = {walk:.4f}")
 
 
 if __name__ == "__main__":

@@ -80,9 +80,18 @@ Mqpm1 qpm qpm vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins: diode at 0.6 uA/fin, gmid_
 Mqpm2 ng qpm vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins: mirrors Mqpb into ng
 
 * ng is the dominant pole. Rd lowers the impedance at vrep so the second pole
-* sits above the loop's crossover; it carries no current once vrep equals vctrl.
+* sits above the loop's crossover.
 Cc ng vss {2p*cscale}
-Rd vrep vctrl {100k*rscale}
+Rd vrep rdm {100k*rscale}
+
+* The amplifier's offset leaves vrep 0.4 to 0.9 mV off vctrl, and the 4 to 9 nA
+* through Rd would droop vctrl while the pump is off. A disabled pump therefore
+* moves Rd to the dump, which follows vctrl and keeps the damping, so only off
+* switches with under 1 mV across them touch vctrl.
+Mdampn rdm en vctrl vss nmos_lvt l=20n nfin=1 $ 1 fin: 6 uA at vgs 0.35, a few kOhm beside Rd, gmid_lvt_l20.csv row nmos 0.350 0.35
+Mdampp rdm enb vctrl vdd pmos_lvt l=20n nfin=1 $ 1 fin: 4.3 uA at vgs 0.35, carries the top of the window, gmid_lvt_l20.csv row pmos 0.350 0.35
+Mparkn rdm enb dump vss nmos_lvt l=20n nfin=1 $ 1 fin: as Mdampn
+Mparkp rdm en dump vdd pmos_lvt l=20n nfin=1 $ 1 fin: as Mdampp
 
 * dump follower, nmos half
 Mnt tn nbias vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 15 uA tail, gmid_lvt_l40.csv row nmos 0.300 0.35
@@ -118,6 +127,7 @@ Cw_rp rp vss {cwire}
 Cw_rs1 rs1 vss {cwire}
 Cw_rs2 rs2 vss {cwire}
 Cw_vrep vrep vss {cwire}
+Cw_rdm rdm vss {cwire}
 Cw_ru ru vss {cwire}
 Cw_rd rd vss {cwire}
 Cw_rn rn vss {cwire}

@@ -61,3 +61,50 @@ def test_bad_input_fails():
         pfdcp.enable_events(time, vctrl, ENABLE, DISABLE, DISABLE + HOLD, WINDOW, HOLD)
     with pytest.raises(MeasureError):
         pfdcp.largest_move(time, vctrl[:-1], ENABLE, WINDOW)
+
+
+def test_walk_of_a_held_step_and_a_linear_droop():
+    # 10 uV held over 2.4 us at 40 GHz/V over 16 is 0.06 cycles, and a droop to 10 uV half of that
+    time, vctrl = held(disable_kick=0.0)
+    stepped = vctrl + np.where(time > DISABLE, 10e-6, 0.0)
+    assert pfdcp.hold_walk(time, stepped, DISABLE, HOLD, kvco=40e9) == pytest.approx(0.06, rel=0.01)
+    drooping = held(droop_rate=10e-6 / HOLD)[1]
+    assert pfdcp.hold_walk(time, drooping, DISABLE, HOLD, kvco=40e9) == pytest.approx(0.03, rel=0.01)
+
+
+def test_walk_keeps_its_sign_and_scales_with_gain_and_division():
+    time, vctrl = held(droop_rate=-20.0)
+    walk = pfdcp.hold_walk(time, vctrl, DISABLE, HOLD, kvco=40e9)
+    assert walk == pytest.approx(-40e9 / 16 * 20.0 * HOLD ** 2 / 2, rel=0.01)
+    assert pfdcp.hold_walk(time, vctrl, DISABLE, HOLD, kvco=80e9) == pytest.approx(2 * walk, rel=1e-6)
+    assert pfdcp.hold_walk(time, vctrl, DISABLE, HOLD, kvco=40e9, divide=8) == pytest.approx(2 * walk, rel=1e-6)
+
+
+def test_walk_counts_what_stays_after_a_short_spike():
+    # A 20 ps spike of -20 uV holds no charge, while a 2 uV offset left after it does
+    time = np.arange(0, REENABLE + 60e-9, 1e-12 * 10)
+    vctrl = np.full(time.shape, 0.35)
+    vctrl[(time > DISABLE) & (time < DISABLE + 20e-12)] -= 20e-6
+    spike = pfdcp.hold_walk(time, vctrl, DISABLE, HOLD, kvco=40e9)
+    vctrl[time >= DISABLE + 20e-12] += 2e-6
+    offset = pfdcp.hold_walk(time, vctrl, DISABLE, HOLD, kvco=40e9)
+    assert abs(spike) < 1e-4
+    assert offset == pytest.approx(40e9 / 16 * 2e-6 * HOLD, rel=0.01)
+
+
+def test_walk_fails_on_bad_input():
+    time, vctrl = held(droop_rate=10.0)
+    with pytest.raises(MeasureError):
+        pfdcp.hold_walk(time[: len(time) // 2], vctrl[: len(time) // 2], DISABLE, HOLD)
+    with pytest.raises(MeasureError):
+        pfdcp.hold_walk(time, vctrl[:-1], DISABLE, HOLD)
+    garbled = vctrl.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(MeasureError):
+        pfdcp.hold_walk(time, garbled, DISABLE, HOLD)
+    with pytest.raises(MeasureError):
+        pfdcp.hold_walk(time[::-1], vctrl, DISABLE, HOLD)
+    with pytest.raises(MeasureError):
+        pfdcp.hold_walk(time, vctrl, DISABLE, HOLD, kvco=0.0)
+    with pytest.raises(MeasureError):
+        pfdcp.hold_walk(time, vctrl, 0.5e-9, HOLD)
