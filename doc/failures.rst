@@ -446,15 +446,83 @@ Enable kick (fixed)
   0.025 mV at tt, 0.017 mV at ss and 0.035 mV at ff, and the static error grew by about 2.5 ps at tt
   and ff, to 10.0 and 12.6 ps.
 
-Droop over the fine trim (open)
-  With the pump disabled for 2.4 us, vctrl moves by 0.051 mV at tt, 0.162 mV at ss and 0.143 mV
-  at ff (pfdcp bench). At tt and ff most of it is the replica amplifier's offset: vrep sits 0.5 to
-  0.9 mV below vctrl, so Rd takes 5 to 10 nA out of vctrl. At ss the preset switches leak about
-  19 nA in at 105 C, less 3 nA through Rd. These currents were read from copies of the enable deck
-  with more nodes saved, which are not kept. Taken with the disable step and the loop bench's Kvco,
-  the droop walks fb by about 0.3 reference cycles at tt, 0.4 at ss and 0.5 at ff over the hold,
-  against the 0.1 that the fine trim aims for, so fb still has to be realigned to ref at the
-  re-enable.
+Droop over the fine trim (fixed)
+  With the pump disabled for 2.4 us, vctrl moved by 0.051 mV at tt, 0.162 mV at ss and 0.143 mV
+  at ff (pfdcp bench). At tt and ff most of it was the replica amplifier's offset. vrep sat 0.4 to
+  0.9 mV below vctrl, so Rd took 4.7 nA (tt) and 8.8 nA (ff) out of vctrl. At ss the preset
+  switches leaked 29 nA in through Rtop and 7 nA out through Rbot at 105 C, less 3.6 nA through Rd.
+  These currents were read from copies of the enable deck with vrep, top and bot saved, which are
+  not kept. Taken with the disable step and the loop bench's Kvco, the droop walked fb by about 0.3
+  reference cycles at tt, 0.4 at ss and 0.5 at ff over the hold, against the 0.1 that the fine trim
+  aims for.
+
+  Two changes went in together. A disabled pump now moves Rd's far end from vctrl to the dump through
+  a pair of one-fin pass gates (Mdampn and Mdampp, Mparkn and Mparkp). The dump follows vctrl, so
+  the replica loop keeps its damping, and the pass gate left on vctrl has under 1 mV across it. Each
+  preset switch is now two rvt devices in series at twice the fins, and while the preset is off a
+  two-fin clamp pulls their middle node to the far rail (Mpclamp, Mnclamp in the filter). The device
+  next to vctrl then sits at about 0.3 V of reverse vgs, and the outer device leaks into the clamp.
+  In the same saved-node copies, the current through Rtop fell to 0.00 nA and through Rbot to 0.05
+  to 0.08 nA. The preset still lands within 1.7 mV of VDD/2 (1.612 mV at ss against 1.608 mV
+  before).
+
+  The bench now prints ``hold_walk_cycles``, the move of vctrl from its value 1 ns before the
+  disable, integrated over the 2.4 us and scaled by 46 GHz/V over 16. That Kvco is the top of the
+  loop bench's range at the three corners. With the changes the pfdcp bench gives the following
+  (``signoff sim signoff/elvquad.toml pfdcp --corner <c>``, schematic).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Enable step (mV)
+       - Disable step (mV)
+       - Droop (mV)
+       - Walk (cycles)
+       - Window mismatch (%)
+       - Static error (ps)
+     * - tt
+       - 0.0267
+       - 0.0205
+       - 0.0007
+       - 0.026
+       - 1.72
+       - 9.87
+     * - ss
+       - 0.0180
+       - 0.0168
+       - 0.0005
+       - 0.020
+       - 1.17
+       - 8.85
+     * - ff
+       - 0.0366
+       - 0.0253
+       - 0.0014
+       - 0.048
+       - 1.86
+       - 12.32
+
+  Most of the walk that is left is not droop. While the pump is enabled with the detector idle, Rd's
+  offset current flows through R1, and when it stops at the disable vctrl rises by that drop (about
+  4 uV at tt and 8 uV at ff) within 20 ns. In a locked loop the detector's mean current cancels Rd's,
+  so the real walk should be smaller still. The loop bench at tt with the new pump and filter gave a
+  303.5 ps step, 22.5 ps of error and 1.45 ps of drift over the last ten cycles, against 303.8, 21.4
+  and 1.17 ps before (``signoff sim signoff/elvquad.toml loop --corner tt``, schematic).
+
+Spike at the disable (open)
+  The disable step that the bench prints is the peak of a spike that lasts about 30 ps. The nmos
+  switches' gates fall one inverter delay before the pmos switches' gates rise, and the overlap
+  charge of the first edge shows on Cp alone until the second edge cancels it. At tt vctrl reads
+  -20.5 uV 20 ps after the edge and -3.5 uV at 50 ps. The spike holds almost no charge, so it adds
+  nothing to the integrated walk. Counted as a step held over the whole 2.4 us, as the first estimate
+  of the walk did, it alone gives 0.14 cycles at tt, 0.09 at ss and 0.15 at ff with each corner's own
+  Kvco. Moving Rd's switch onto vctrl raised the spike from 17.6 to 20.5 uV at tt, and a 6-fin
+  inverter for enb lowered it only to 15.3 uV. Retiming the switch gates brought it to about 8 uV of
+  either sign at tt, through a pass gate in the nmos gates' path, an inverter and a pass gate from a
+  common first inverter, or 40 kOhm in both gate paths. In 9 of 20 such runs of the enable deck,
+  however, ngspice stopped on a time step too small at the internal node of the kit inverter that
+  drives en, at one of the enable edges, so none of them was kept.
 
 Cost of the enable deck
   At a 20 ps step the 2.6 us deck took 137 s of CPU at tt. At 100 ps it takes about 30 s and gives
