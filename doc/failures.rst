@@ -520,10 +520,11 @@ Spike at the disable (open)
   Kvco. Moving Rd's switch onto vctrl raised the spike from 17.6 to 20.5 uV at tt, and a 6-fin
   inverter for enb lowered it only to 15.3 uV. Retiming the switch gates brought it to about 8 uV of
   either sign at tt, through a pass gate in the nmos gates' path, an inverter and a pass gate from a
-  common first inverter, or 40 kOhm in both gate paths. In 10 of 23 such runs of the enable deck,
+  common first inverter, or 40 kOhm in both gate paths. In 12 of 25 such runs of the enable deck,
   however, ngspice stopped on a time step too small at the internal node of the kit inverter that
   drives en, at one of the enable edges. With 40 kOhm the deck ran at tt and ss at a 20 ps step (a
-  spike of 6.9 and 4.5 uV) but still stopped at ff, so none of these was kept.
+  spike of 6.9 and 4.5 uV) but still stopped at ff. Gear integration stopped at the same node, and
+  did so on the committed cell at tt as well, so none of these was kept.
 
 Cost of the enable deck
   At a 20 ps step the 2.6 us deck took 137 s of CPU at tt. At 100 ps it takes about 30 s and gives
