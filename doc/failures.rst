@@ -448,7 +448,7 @@ Enable kick (fixed)
 
 Droop over the fine trim (fixed)
   With the pump disabled for 2.4 us, vctrl moved by 0.051 mV at tt, 0.162 mV at ss and 0.143 mV
-  at ff (pfdcp bench). At tt and ff most of it was the replica amplifier's offset. vrep sat 0.4 to
+  at ff (pfdcp bench). At tt and ff most of it was the replica amplifier's offset. vrep sat 0.35 to
   0.9 mV below vctrl, so Rd took 4.7 nA (tt) and 8.8 nA (ff) out of vctrl. At ss the preset
   switches leaked 29 nA in through Rtop and 7 nA out through Rbot at 105 C, less 3.6 nA through Rd.
   These currents were read from copies of the enable deck with vrep, top and bot saved, which are

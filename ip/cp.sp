@@ -84,10 +84,10 @@ Mqpm2 ng qpm vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins: mirrors Mqpb into ng
 Cc ng vss {2p*cscale}
 Rd vrep rdm {100k*rscale}
 
-* The amplifier's offset leaves vrep 0.4 to 0.9 mV off vctrl, and the 4 to 9 nA
+* The amplifier's offset leaves vrep 0.35 to 0.9 mV off vctrl, and the 3.6 to 9 nA
 * through Rd would droop vctrl while the pump is off. A disabled pump therefore
-* moves Rd to the dump, which follows vctrl and keeps the damping, so only off
-* switches with under 1 mV across them touch vctrl.
+* moves Rd to the dump, which follows vctrl and keeps the damping, and the pass
+* gate left on vctrl has under 1 mV across it.
 Mdampn rdm en vctrl vss nmos_lvt l=20n nfin=1 $ 1 fin: 6 uA at vgs 0.35, a few kOhm beside Rd, gmid_lvt_l20.csv row nmos 0.350 0.35
 Mdampp rdm enb vctrl vdd pmos_lvt l=20n nfin=1 $ 1 fin: 4.3 uA at vgs 0.35, carries the top of the window, gmid_lvt_l20.csv row pmos 0.350 0.35
 Mparkn rdm enb dump vss nmos_lvt l=20n nfin=1 $ 1 fin: as Mdampn
