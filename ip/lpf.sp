@@ -7,7 +7,7 @@ Cz nz vss {200p*cscale}
 Cp vctrl vss {5p*cscale}
 
 * Preset divider, 1 kOhm seen from vctrl. It draws current only while preset is
-* high. The switch fins are set for equal drops so that vctrl lands within 1.5 mV
+* high. The switch fins are set for equal drops so that vctrl lands within 1.7 mV
 * of VDD/2 at every corner. The switches are rvt because lvt ones leak 0.1 uA
 * into vctrl at ss and 105 C, which the pump must cancel with 10 ps of phase error.
 Mpinv presetb preset vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
