@@ -114,14 +114,17 @@ before it settles slowly. At tt fb started 304 ps ahead, crossed zero at 27.5 ns
 loop was not peaking. It came from the first pump's enable, which pushed about 3 uA into vctrl for
 about 20 ns, and the linear loop undershoots by only about 11 ps after a 150 ps step.
 
-The pump now keeps its bias, replica loop and dump running while it is disabled and steers both
-currents to the dump, so an enable with the detector idle moves vctrl by 0.025 mV at tt, 0.017 mV at
-ss and 0.035 mV at ff, where the first pump moved it by 2.97 mV (``signoff sim signoff/elvquad.toml
-pfdcp --corner <c>``, schematic). Over the fine trim's 2.4 us with the pump off, vctrl droops by
-0.051, 0.162 and 0.143 mV, which walks fb by about 0.3 to 0.5 reference cycles, more than the
-0.1 cycle aimed for. The replica amplifier's offset drives 5 to 10 nA through Rd at tt and ff, and the
-preset switches leak about 19 nA at ss. The logic therefore brings the pump back at one cycle in eight
-for 256 cycles after the fine trim.
+The pump keeps its bias, replica loop and dump running while it is disabled and steers both currents
+to the dump. While it is off, Rd is switched from vctrl to the dump, and each preset switch is a stack
+of two devices whose middle node is clamped to the far rail. An enable with the detector idle moves
+vctrl by 0.027 mV at tt, 0.018 mV at ss and 0.037 mV at ff, where the first pump moved it by 2.97 mV.
+Over the fine trim's 2.4 us with the pump off, vctrl droops by 0.0007, 0.0005 and 0.0014 mV, and
+vctrl's move integrated over the hold at 46 GHz/V walks fb by 0.026, 0.020 and 0.048 reference cycles
+(``hold_walk_cycles``), against the 0.1 cycle aimed for. The disable step that the bench prints (0.021,
+0.017 and 0.025 mV) is the peak of a spike of about 30 ps from the enable switches' gates, which holds
+almost no charge (``signoff sim signoff/elvquad.toml pfdcp --corner <c>`` on commit c6af8b4, schematic).
+The logic still brings the pump back at one cycle in eight for 256 cycles after the fine trim, which
+the logic bench's cases were run with.
 
 Divider
 -------
@@ -437,7 +440,7 @@ on the divider core of commit 62390d1 (schematic).
      - 24 short runs, eight bands at three points of the window
    * - pfdcp
      - 5 a corner
-     - 3.6 tt, 3.3 ss, 3.1 ff
+     - 3.8 tt, 3.6 ss, 4.1 ff (commit c6af8b4)
      - the window's 18 pumps, the static-error sweep and the 2.4 us enable deck
    * - ilfd
      - 10 a corner

@@ -219,10 +219,12 @@ follow the first nine.
      - Logic cases at ss and at 350 MHz that end fine trim without a slip; the pfdcp figures.
      - Partly fixed. The logic waits SETTLE_WAIT (352 reference cycles) before the fine trim and brings
        the pump back at one cycle in eight for 256 cycles, and the logic bench's fine trim at ss and
-       350 MHz and its equal-slope case end without a slip (model). The pfdcp bench prints the disable
-       step (0.018, 0.015 and 0.023 mV) and the droop over 2.4 us (0.051, 0.162 and 0.143 mV) at tt, ss
-       and ff (schematic), which walk fb by about 0.3 to 0.5 reference cycles against the 0.1 aimed
-       for, so the droop stays open.
+       350 MHz and its equal-slope case end without a slip (model). Rd is now switched to the dump and
+       the preset switches are clamped stacks, so the droop over 2.4 us is 0.0007, 0.0005 and 0.0014 mV
+       and the walk that vctrl's move gives over the hold is 0.026, 0.020 and 0.048 reference cycles at
+       tt, ss and ff (pfdcp bench, schematic, commit c6af8b4), and the loop at tt still meets its rows.
+       The disable step is a spike of about 30 ps from the enable switches' gates (0.021, 0.017 and
+       0.025 mV at its peak), which holds almost no charge.
    * - DR-16 Count windows timed by ref call a locked divider slipping while the loop is open
      - With the pump off the ring runs at 16 f_ref (1 + e), so a 64-cycle window timed by ref holds 64
        or 65 of each of fb and pre, and a locked code reads a difference in about 2 x 64 x e of windows
