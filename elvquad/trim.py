@@ -25,12 +25,20 @@ SPARE_CYCLES = 6
 # Output cycles a chirp holds f_in beyond the settle cycles, for the late first output edge
 HOLD_SPARE_CYCLES = 4
 
-# Largest time step. At 3 and 4 ps the lock test stops within about 2 ns with a time step too small
-# at iref. At 2 ps it does so in about one run in ten at tt and in most runs at ff, and once at ff
-# at 1.5 ps too, so such a run is made again at 1.5 ps and then with gear integration.
+# Time steps of a deck with bare converter outputs (the real-ring deck), which now and then stops
+# with a time step too small at 2 ps, so such a run is made again at 1.5 ps and then with gear
 MAX_STEP = 2e-12
 RETRY_STEP = 1.5e-12
 RETRIES = [(MAX_STEP, "trap"), (RETRY_STEP, "trap"), (RETRY_STEP, "gear")]
+
+# Largest time step of the lock-test deck, whose converter outputs carry the spine's capacitors. It
+# gave the same lock decisions as 2 ps at tt and ss. A run that still stops on its step goes on down
+# the ladder above.
+LOCK_STEP = 4e-12
+LOCK_RETRIES = [(LOCK_STEP, "trap"), *RETRIES]
+
+# Clock-spine capacitance on each converter output
+SPINE_LOAD = 20e-15
 
 
 # A lock test that ends too early to judge runs again this much longer, at most twice
@@ -267,11 +275,12 @@ def code_bits(code):
 
 
 def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0, temperature=None, converters=True,
-         spine=False, step=MAX_STEP):
+         spine=False, step=LOCK_STEP):
     """Ring source through injbuf into ilfd with its DAC, and the qbufs that load it unless converters is False.
 
-    The clock-spine loads behind the qbufs are left out unless spine is set. They sit three inverters
-    past the qbuf input pair, so the divider does not see them, and they cost 44 % of a lock test.
+    The clock-spine inverters behind the qbufs are left out unless spine is set. They sit three
+    inverters past the qbuf input pair, so the divider does not see them, and they cost 44 % of a
+    lock test. Their capacitors stay on the qbuf outputs either way.
     Writes ip, in, inj, vdiv and the divider's supply current.
     """
     bits = code_bits(code)
@@ -291,12 +300,12 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
               f"Bring ring_source 0 V = {{vdd/4}} + {{vdd/4}}*sin(2*pi*({f_in}*time + {rate / 2}*max(time-{hold},0)*max(time-{hold},0)))",
               f"Rring ring_source ring {RING_RESISTANCE}",
               "Xinjbuf ring inj inj_en vdd 0 injbuf", "",
-              "* controls through kit inverters",
+              "* injection enable through a kit inverter",
               f"Venable enable_b 0 {'0' if switched else '{vdd}'}",
-              "Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R"]
-    for index, bit in enumerate(bits):
-        lines += [f"Vt{index} t{index}_b 0 {'0' if bit else '{vdd}'}",
-                  f"Xt{index} 0 vdd t{index}_b t{index} INVx2_ASAP7_75t_R"]
+              "Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R", "",
+              "* trim bits as ideal levels"]
+    # The trim bits are static for a whole run, and their five kit inverters took a fifth of its time
+    lines += [f"Vt{index} t{index} 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits)]
     lines += ["",
               "* divider and DAC on their own supply",
               "Xtrimdac t0 t1 t2 t3 t4 vb idac vdiv 0 trimdac",
@@ -305,10 +314,13 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
         lines += ["", "* quadrature buffers",
                   "Xqbufi ip in clk0 clk180 vdd 0 qbuf",
                   "Xqbufq qp qn clk90 clk270 vdd 0 qbuf"]
-        if spine:
-            for index, phase in enumerate(("clk0", "clk90", "clk180", "clk270")):
-                lines += [f"Xload{index} 0 vdd {phase} spine{index} INVx8_ASAP7_75t_R",
-                          f"Cload{index} {phase} 0 20f"]
+        # A bare qbuf output holds only its drains and 0.15 fF of wire. Above a 2 ps step, and now and
+        # then at 2 ps, ngspice then lost Newton convergence and stopped with a time step too small,
+        # naming iref only because it is the deck's first node that no source holds.
+        for index, phase in enumerate(("clk0", "clk90", "clk180", "clk270")):
+            if spine:
+                lines.append(f"Xload{index} 0 vdd {phase} spine{index} INVx8_ASAP7_75t_R")
+            lines.append(f"Cload{index} {phase} 0 {SPINE_LOAD * 1e15:g}f")
     # Start the ring from one side, so that runs do not wait on the balanced operating point
     lines += ["", ".ic v(ip)={vdd} v(in)=0.2 v(qp)={vdd} v(qn)=0.2",
               f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -321,9 +333,9 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
 WAVES = ["ip", "in", "inj", "vdiv", "idiv"]
 
 
-def run_stepped(make_deck, folder, name, output):
-    """Run make_deck(step) at MAX_STEP, and again down the RETRIES while ngspice stops with a time step too small."""
-    for attempt, (step, method) in enumerate(RETRIES):
+def run_stepped(make_deck, folder, name, output, retries=RETRIES):
+    """Run make_deck(step) at the first step of retries, and down the list while ngspice stops with a time step too small."""
+    for attempt, (step, method) in enumerate(retries):
         deck_text = make_deck(step)
         if method != "trap":
             deck_text = deck_text.replace("\n.tran ", f"\n.option method={method}\n.tran ", 1)
@@ -331,9 +343,9 @@ def run_stepped(make_deck, folder, name, output):
             spice.run(deck_text, folder, name, [output])
             break
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt + 1 == len(RETRIES):
+            if "timestep too small" not in str(error).lower() or attempt + 1 == len(retries):
                 raise
-            following = RETRIES[attempt + 1]
+            following = retries[attempt + 1]
             _note(folder, f"{name}: time step too small at {step * 1e12:g} ps ({method}), "
                           f"run again at {following[0] * 1e12:g} ps ({following[1]})")
     return spice.read_wrdata(Path(folder) / output, WAVES)
@@ -342,7 +354,7 @@ def run_stepped(make_deck, folder, name, output):
 def simulate(header, netlist, folder, name, f_in, code, switched, stop, **options):
     output = f"{name}.txt"
     return run_stepped(lambda step: deck(header, netlist, f_in, code, switched, stop, output, step=step, **options),
-                       folder, name, output)
+                       folder, name, output, LOCK_RETRIES)
 
 
 def output_edges(waves, start=None, stop=None):

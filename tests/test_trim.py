@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from elvquad import measure, trim
+from elvquad import measure, spice, trim
 
 F_IN = 6.05e9
 PERIOD = 1 / F_IN
@@ -228,6 +228,49 @@ def test_deck_leaves_converters_out_on_request():
     without = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt", converters=False)
     assert "Xqbufi" in with_converters and "Xqbufi" not in without
     assert "Xilfd" in without
+
+
+def _lines(text, prefix):
+    return [line for line in text.splitlines() if line.startswith(prefix)]
+
+
+def test_deck_loads_every_converter_output():
+    bare = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt")
+    spine = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt", spine=True)
+    without = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt", converters=False)
+    expected = [f"Cload{index} {phase} 0 20f" for index, phase in enumerate(("clk0", "clk90", "clk180", "clk270"))]
+    assert _lines(bare, "Cload") == expected and _lines(spine, "Cload") == expected
+    assert not _lines(bare, "Xload") and len(_lines(spine, "Xload")) == 4
+    assert not _lines(without, "Cload")
+
+
+def test_deck_trim_bits_and_enable():
+    # Code 19 is 10011: t0, t1 and t4 high
+    text = trim.deck("* header", "* netlist", F_IN, 19, True, 1e-8, "out.txt")
+    assert _lines(text, "Vt") == ["Vt0 t0 0 {vdd}", "Vt1 t1 0 {vdd}", "Vt2 t2 0 0", "Vt3 t3 0 0", "Vt4 t4 0 {vdd}"]
+    assert _lines(text, "Xtrimdac") == ["Xtrimdac t0 t1 t2 t3 t4 vb idac vdiv 0 trimdac"]
+    # The enable still comes through a kit inverter, from its complement
+    assert _lines(text, "Venable") == ["Venable enable_b 0 0"]
+    assert _lines(text, "Xenable") == ["Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R"]
+    parked = trim.deck("* header", "* netlist", F_IN, 19, False, 1e-8, "out.txt")
+    assert _lines(parked, "Venable") == ["Venable enable_b 0 {vdd}"]
+
+
+def test_lock_tests_start_at_the_lock_step_and_fall_back(monkeypatch, tmp_path):
+    steps = []
+
+    def fake_run(deck, folder, name, outputs):
+        tran = _lines(deck, ".tran")[0].split()
+        steps.append((float(tran[1]), ".option method=gear" in deck))
+        if len(steps) < 3:
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1.4e-09")
+        (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5\n" for t in (0, 1e-12)))
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    trim.simulate("* header", "* netlist", tmp_path, "case", F_IN, 8, True, 1e-8)
+    assert steps == [(4e-12, False), (2e-12, False), (1.5e-12, False)]
+    assert trim.LOCK_RETRIES[-1] == (1.5e-12, "gear")
+    assert "run again at 2 ps" in (tmp_path / "trim.log").read_text()
 
 
 # Ideal divide-by-4 by Adler's equation, with four lock states a cycle, so a slip is one input edge
