@@ -22,6 +22,10 @@ REACH_DOWN = 2.0e9
 CHIRP_RATE = 100e6 / 1e-9
 GUESSES = {True: (0.95, 1.01), False: (1.02, 0.96)}
 
+# Held edge tests and chirps stay at 2 ps. At the trim's 4 ps the upper edge came 10 to 20 MHz lower
+# at tt and ss, more than the edge's resolution.
+EDGE_STEP = 2e-12
+
 # Searches that run side by side, one ngspice process each (ELVQUAD_WORKERS sets another count)
 WORKERS = int(os.environ.get("ELVQUAD_WORKERS", "2"))
 
@@ -49,12 +53,12 @@ class Edges:
     def __init__(self, header, netlist, folder, code, temperature=None, resolution=RESOLUTION):
         self.header, self.netlist, self.folder = header, netlist, folder
         self.code, self.temperature, self.resolution = code, temperature, resolution
-        self.start = trim.Divider(header, netlist, folder, F_IN, temperature)
+        self.start = trim.Divider(header, netlist, folder, F_IN, temperature, step=EDGE_STEP)
         self.start_lock = threading.Lock()
         self.slips = {}
 
     def locked(self, frequency):
-        divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature)
+        divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature, step=EDGE_STEP)
         return divider.direction(self.code) == 0
 
     def edge(self, upward):

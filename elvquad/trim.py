@@ -31,11 +31,10 @@ MAX_STEP = 2e-12
 RETRY_STEP = 1.5e-12
 RETRIES = [(MAX_STEP, "trap"), (RETRY_STEP, "trap"), (RETRY_STEP, "gear")]
 
-# Largest time step of the lock-test deck, whose converter outputs carry the spine's capacitors. It
-# gave the same lock decisions as 2 ps at tt and ss. A run that still stops on its step goes on down
-# the ladder above.
+# Largest time step of the trim's lock tests, whose deck loads the converter outputs. At the trim
+# frequency it gave the same decisions as 2 ps on both sides of each window end at tt and ss. A run
+# that still stops on its step goes on down the ladder above.
 LOCK_STEP = 4e-12
-LOCK_RETRIES = [(LOCK_STEP, "trap"), *RETRIES]
 
 # Clock-spine capacitance on each converter output
 SPINE_LOAD = 20e-15
@@ -351,10 +350,16 @@ def run_stepped(make_deck, folder, name, output, retries=RETRIES):
     return spice.read_wrdata(Path(folder) / output, WAVES)
 
 
-def simulate(header, netlist, folder, name, f_in, code, switched, stop, **options):
+def ladder(step):
+    """Steps and methods of a run that starts at step: step itself, then the smaller RETRIES."""
+    return [(step, "trap")] + [(smaller, method) for smaller, method in RETRIES
+                               if smaller < step or (smaller == step and method != "trap")]
+
+
+def simulate(header, netlist, folder, name, f_in, code, switched, stop, step=LOCK_STEP, **options):
     output = f"{name}.txt"
-    return run_stepped(lambda step: deck(header, netlist, f_in, code, switched, stop, output, step=step, **options),
-                       folder, name, output, LOCK_RETRIES)
+    return run_stepped(lambda size: deck(header, netlist, f_in, code, switched, stop, output, step=size, **options),
+                       folder, name, output, ladder(step))
 
 
 def output_edges(waves, start=None, stop=None):
@@ -374,15 +379,15 @@ def _note(folder, text):
 class Divider:
     """Runs of one divider at one corner and input frequency, each code simulated once."""
 
-    def __init__(self, header, netlist, folder, f_in, temperature=None, converters=True):
+    def __init__(self, header, netlist, folder, f_in, temperature=None, converters=True, step=LOCK_STEP):
         self.header, self.netlist, self.folder, self.f_in = header, netlist, Path(folder), f_in
-        self.temperature, self.converters = temperature, converters
+        self.temperature, self.converters, self.step = temperature, converters, step
         self.parked, self.switched, self.power = {}, {}, {}
         self.tag = f"{f_in / 1e6:.0f}" + ("" if temperature is None else f"_t{temperature:g}")
 
     def _simulate(self, name, code, switched, stop):
         return simulate(self.header, self.netlist, self.folder, f"{name}_{self.tag}_{code}", self.f_in, code, switched,
-                        stop, temperature=self.temperature, converters=self.converters)
+                        stop, step=self.step, temperature=self.temperature, converters=self.converters)
 
     def free_running(self, code):
         """Parked output frequency at code."""
@@ -426,8 +431,8 @@ class Divider:
         hold = (SETTLE_CYCLES + HOLD_SPARE_CYCLES) * RATIO / self.f_in
         stop = hold + reach / abs(rate) + 2 * RATIO / self.f_in
         name = f"chirp_{'up' if rate > 0 else 'down'}_{self.tag}_{code}"
-        waves = simulate(self.header, self.netlist, self.folder, name, self.f_in, code, True, stop, rate=rate,
-                         hold=hold, temperature=self.temperature, converters=self.converters)
+        waves = simulate(self.header, self.netlist, self.folder, name, self.f_in, code, True, stop, step=self.step,
+                         rate=rate, hold=hold, temperature=self.temperature, converters=self.converters)
         slip = chirp_slip(input_edges(waves), output_edges(waves), self.f_in, rate, hold)
         _note(self.folder, f"chirp {self.tag} code {code} at {rate / 1e18:+g} GHz/ns: "
                            + ("no slip" if slip is None else f"slip at {slip / 1e9:.4f} GHz"))

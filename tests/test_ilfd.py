@@ -13,9 +13,11 @@ class AdlerDivider:
     """Stand-in for trim.Divider: an ideal Adler divider whose centre moves with temperature."""
 
     runs = []
+    steps = set()
 
-    def __init__(self, header, netlist, folder, f_in, temperature=None):
+    def __init__(self, header, netlist, folder, f_in, temperature=None, step=trim.LOCK_STEP):
         self.f_in, self.f_free = f_in, F_FREE[temperature is None]
+        AdlerDivider.steps.add(step)
         self.switched = {}
 
     def direction(self, code):
@@ -44,6 +46,13 @@ def test_edges_find_known_adler_edges_in_few_runs(monkeypatch, upward, temperatu
     # Inside the edge on the locked side: a 64-cycle test passes a little way past it at most
     assert (found < known + 0.002 * known) if upward else (found > known - 0.002 * known)
     assert len(AdlerDivider.runs) <= 8
+
+
+def test_edges_run_at_the_edge_step(monkeypatch):
+    monkeypatch.setattr(trim, "Divider", AdlerDivider)
+    AdlerDivider.steps = set()
+    ilfd.Edges("* header", "* netlist", "folder", 11).edge(True)
+    assert AdlerDivider.steps == {ilfd.EDGE_STEP} and ilfd.EDGE_STEP == 2e-12
 
 
 def test_edges_fail_when_the_code_does_not_lock_at_the_start(monkeypatch):

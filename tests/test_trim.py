@@ -269,8 +269,34 @@ def test_lock_tests_start_at_the_lock_step_and_fall_back(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", fake_run)
     trim.simulate("* header", "* netlist", tmp_path, "case", F_IN, 8, True, 1e-8)
     assert steps == [(4e-12, False), (2e-12, False), (1.5e-12, False)]
-    assert trim.LOCK_RETRIES[-1] == (1.5e-12, "gear")
     assert "run again at 2 ps" in (tmp_path / "trim.log").read_text()
+
+    # A run that starts at 2 ps has the old ladder
+    steps.clear()
+    trim.simulate("* header", "* netlist", tmp_path, "case", F_IN, 8, True, 1e-8, step=2e-12)
+    assert steps == [(2e-12, False), (1.5e-12, False), (1.5e-12, True)]
+
+
+def test_ladder():
+    assert trim.ladder(4e-12) == [(4e-12, "trap"), (2e-12, "trap"), (1.5e-12, "trap"), (1.5e-12, "gear")]
+    assert trim.ladder(2e-12) == trim.RETRIES
+    assert trim.ladder(1.5e-12) == [(1.5e-12, "trap"), (1.5e-12, "gear")]
+
+
+def test_divider_runs_at_its_own_step(monkeypatch, tmp_path):
+    steps = []
+
+    def fake(header, netlist, folder, name, f_in, code, switched, stop, step=None, **options):
+        steps.append(step)
+        raise measure.MeasureError("stop here")
+
+    monkeypatch.setattr(trim, "simulate", fake)
+    for divider in (trim.Divider("", "", tmp_path, F_IN), trim.Divider("", "", tmp_path, F_IN, step=2e-12)):
+        with pytest.raises(measure.MeasureError):
+            divider.direction(8)
+        with pytest.raises(measure.MeasureError):
+            divider.chirp(8, 1e17, 1e9)
+    assert steps == [trim.LOCK_STEP, trim.LOCK_STEP, 2e-12, 2e-12]
 
 
 # Ideal divide-by-4 by Adler's equation, with four lock states a cycle, so a slip is one input edge
