@@ -17,10 +17,11 @@ REACH_UP = 3.0e9
 REACH_DOWN = 2.0e9
 
 # The chirp only seeds the bisection, whose first guesses are these fractions of the chirp's slip.
-# On an ideal Adler divider the slip lands up to 1.5 % past the edge. On the divider at tt the chirp
-# held lock about 2 % past the held upper edge, but slipped about 2 % short of the held lower edge.
+# On an ideal Adler divider the slip lands up to 1.5 % past the edge. On the divider at tt the held
+# upper edge was 0.977 of the slip at 25 C and 0.980 at 105 C, and the lower edge 0.975 and 1.005.
+# The upper bracket spans 4.5 % of the slip, so that it halves to 10 MHz in five tests.
 CHIRP_RATE = 100e6 / 1e-9
-GUESSES = {True: (0.95, 1.01), False: (1.02, 0.96)}
+GUESSES = {True: (0.955, 1.0), False: (1.02, 0.96)}
 
 # Held edge tests and chirps stay at 2 ps. At the trim's 4 ps the upper edge came 10 to 20 MHz lower
 # at tt and ss, more than the edge's resolution.
