@@ -23,9 +23,11 @@ REACH_DOWN = 2.0e9
 CHIRP_RATE = 100e6 / 1e-9
 GUESSES = {True: (0.955, 1.0), False: (1.02, 0.96)}
 
-# Held edge tests and chirps stay at 2 ps. At the trim's 4 ps the upper edge came 10 to 20 MHz lower
-# at tt and ss, more than the edge's resolution.
+# The edges' held tests and chirps stay at 2 ps. At the trim's 4 ps the upper edge came 10 to 20 MHz
+# lower at tt and ss, more than its resolution. The drift edges, found to 40 MHz and more than
+# 300 MHz inside their limits at tt and ss, take the 4 ps step.
 EDGE_STEP = 2e-12
+DRIFT_STEP = trim.LOCK_STEP
 
 # Searches that run side by side, one ngspice process each (ELVQUAD_WORKERS sets another count)
 WORKERS = int(os.environ.get("ELVQUAD_WORKERS", "2"))
@@ -51,15 +53,15 @@ def slopes(lock_min, lock_max, code, low, high):
 class Edges:
     """Lock edges of one trim code at one temperature, from held frequencies."""
 
-    def __init__(self, header, netlist, folder, code, temperature=None, resolution=RESOLUTION):
+    def __init__(self, header, netlist, folder, code, temperature=None, resolution=RESOLUTION, step=EDGE_STEP):
         self.header, self.netlist, self.folder = header, netlist, folder
-        self.code, self.temperature, self.resolution = code, temperature, resolution
-        self.start = trim.Divider(header, netlist, folder, F_IN, temperature, step=EDGE_STEP)
+        self.code, self.temperature, self.resolution, self.step = code, temperature, resolution, step
+        self.start = trim.Divider(header, netlist, folder, F_IN, temperature, step=step)
         self.start_lock = threading.Lock()
         self.slips = {}
 
     def locked(self, frequency):
-        divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature, step=EDGE_STEP)
+        divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature, step=self.step)
         return divider.direction(self.code) == 0
 
     def edge(self, upward):
@@ -114,7 +116,7 @@ def main():
     nominal.start.switched[code] = 0
     searches = [(nominal, True), (nominal, False)]
     if not debug:
-        far = Edges(header, netlist, folder, code, far_temperature(header), DRIFT_RESOLUTION)
+        far = Edges(header, netlist, folder, code, far_temperature(header), DRIFT_RESOLUTION, DRIFT_STEP)
         searches += [(far, True), (far, False)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(lambda search: search[0].edge(search[1]), searches))

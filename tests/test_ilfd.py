@@ -53,6 +53,9 @@ def test_edges_run_at_the_edge_step(monkeypatch):
     AdlerDivider.steps = set()
     ilfd.Edges("* header", "* netlist", "folder", 11).edge(True)
     assert AdlerDivider.steps == {ilfd.EDGE_STEP} and ilfd.EDGE_STEP == 2e-12
+    AdlerDivider.steps = set()
+    ilfd.Edges("* header", "* netlist", "folder", 11, 105.0, ilfd.DRIFT_RESOLUTION, ilfd.DRIFT_STEP).edge(False)
+    assert AdlerDivider.steps == {trim.LOCK_STEP}
 
 
 def test_edges_fail_when_the_code_does_not_lock_at_the_start(monkeypatch):
