@@ -23,9 +23,9 @@ REACH_DOWN = 2.0e9
 CHIRP_RATE = 100e6 / 1e-9
 GUESSES = {True: (0.955, 1.0), False: (1.02, 0.96)}
 
-# The edges' held tests and chirps stay at 2 ps. At the trim's 4 ps the upper edge came 10 to 20 MHz
-# lower at tt and ss, more than its resolution. The drift edges, found to 40 MHz and more than
-# 300 MHz inside their limits at tt and ss, take the 4 ps step.
+# The nominal edges' held tests and chirps stay at 2 ps, because at the trim's 4 ps the upper edge
+# came 10 to 20 MHz lower at tt and ss, more than its resolution. The drift edges are found to 40 MHz
+# and lay more than 300 MHz inside their limits at tt and ss, so they take the 4 ps step.
 EDGE_STEP = 2e-12
 DRIFT_STEP = trim.LOCK_STEP
 

@@ -295,32 +295,195 @@ A slow code stopped the trim (fixed)
   is now judged from the output cycles it made, and more than four input edges over four a cycle
   is behind (code 4 at 6.05 GHz gave +81 on the core of commit 690e90f).
 
-Time step too small at iref (worked round)
+Time step too small at iref (fixed)
   At a maximum step of 3 or 4 ps the lock test stopped within about 2 ns with "timestep too small"
-  at iref, and nothing tried on the deck moved it (10 and 200 fF on iref, gear, gmin, abstol,
-  reltol, rshunt). At 2 ps about one run in ten stops the same way at tt, at any time in the run,
-  and at ff with the core of commit 62390d1 most runs did, and one did again at 1.5 ps.
-  Such a run is made again at 1.5 ps and then at 1.5 ps with gear integration, which passed that
-  case (code 16 at ff, ahead by 96 counts either way it was fixed), and ``trim.log`` says so.
+  at iref, at 2 ps about one run in ten did so at tt and most runs did at ff, and nothing tried on
+  the deck moved it (10 and 200 fF on iref, gear, gmin, abstol, reltol, rshunt, and later itl4 up
+  to 1000, xmu, vntol, chgtol and trtol). iref was never the cause. ngspice names the first node in
+  its order that fails to converge, and iref is the deck's first node that no source holds. With
+  iref held by a source at its own voltage the same run stopped on idac, and with the injection
+  path placed ahead of the bias in the deck it stopped on ring. Newton failed at every step down to
+  ngspice's smallest, even with reltol at 1e-2.
+
+  The trouble was the quadrature buffers' outputs. Once the clock-spine loads left the trim deck,
+  each output held only its own drains and 0.15 fF of wire. Without the buffers the deck of code 6
+  at 6.05 GHz (tt) ran through at 3 ps, and with the spine's 20 fF capacitors back on the four
+  outputs, but not its inverters, it ran through at 3, 4 and 5 ps. ``trim.deck`` now always puts
+  those capacitors on the buffer outputs. At 2 ps they leave the parked divider unchanged to
+  10 kHz (codes 6 and 16 at tt), and none of the runs since (the divider bench three times at tt and
+  twice at ss, the phases bench at tt and ss) needed a retry at a smaller step.
+
+Trim bits as ideal levels
+  The five kit inverters that drove the trim bits held static levels for the whole run, yet they
+  were a fifth of the deck's transistors and about a third of its CPU time (about 26 s against 18 s
+  a lock test at 4 ps, on the same tt decks). The bits are now ideal sources. The injection enable
+  still comes through a kit inverter, because the gated stage of the injection buffer couples into
+  it every cycle. At 4 ps the parked divider moved by 0.005 % with the
+  change (2.95433 to 2.95447 GHz at code 6, tt), and the lock tests near the ss edges at 2 ps kept
+  their decisions (table below).
+
+Lock tests at 4 ps
+  With the buffer outputs loaded, the trim's lock tests run at 4 ps and cost 16 to 25 s of CPU
+  against 40 to 60 s at 2 ps. The divider bench's nominal edges stay at 2 ps, where the new deck
+  costs 28 to 48 s a test, and its drift edges take 4 ps. We compared the old deck (bare outputs, kit
+  inverters, 2 ps) with the new one at 4 ps on the trim codes next to each window end and the
+  placed code at 6.05 GHz, and on held frequencies next to each edge of the placed code. The tt
+  runs reuse the decks of the divider bench's run before the change, and the ss runs are decks
+  written by ``trim.deck`` for this comparison (schematic, core of commit 62390d1, not kept).
+  A count is the input edges over the 64 counted output cycles less 256, so a positive count
+  falls behind and zero is locked.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Test
+       - Old deck, 2 ps
+       - New deck, 4 ps
+       - New deck, 2 ps
+     * - tt
+       - codes 4, 5, 6, 9, 10 at 6.05 GHz (window 5 to 9, placed 6)
+       - +78, 0, 0, 0, -12
+       - +73, 0, 0, 0, -4
+       -
+     * - tt
+       - codes 8, 12, 16 at 6.05 GHz
+       - 0, -63, -79
+       - 0, -62, -78
+       -
+     * - ss
+       - codes 6, 7, 8, 11, 12 at 6.05 GHz (window 7 to 11, placed 8)
+       - +51, 0, 0, 0, -29
+       - +45, 0, 0, 0, -20
+       -
+     * - tt
+       - code 6 at 6.759 and 6.766 GHz (upper edge)
+       - 0, +11
+       - +17, +37
+       -
+     * - tt
+       - code 6 at 4.596 and 4.587 GHz (lower edge)
+       - 0, -1
+       - -5, 0
+       -
+     * - tt, 105 C
+       - code 6 at 6.722 and 6.747 GHz
+       - 0, +17
+       - 0, +22
+       -
+     * - tt, 105 C
+       - code 6 at 5.300 and 5.260 GHz
+       - 0, -15
+       - 0, 0
+       -
+     * - ss
+       - code 8 at 6.521 and 6.531 GHz (upper edge)
+       - 0, 0
+       - +2, +6
+       - 0
+     * - ss
+       - code 8 at 5.262 and 5.252 GHz (lower edge)
+       - 0, -14
+       - 0, 0
+       - -17
+
+  Every trim decision is the same. The counts of the codes that slip are not a stable figure: the
+  20 fF capacitors alone, at 2 ps with the kit inverters, moved code 4 from +78 to +87 and code 10
+  from -12 to -11. Near the edges the 4 ps step is not the same. Every upper edge test that slipped
+  at 2 ps slipped more at 4 ps, and two that locked at 2 ps slipped. The divider bench at tt with
+  every test at 4 ps gave 4.6048 to 6.7473 GHz against
+  4.5959 to 6.7595 GHz and a lower drift edge of 5.2601 against 5.2998 GHz
+  (``signoff sim signoff/elvquad.toml ilfd --corner tt`` on commit 4e6f8e6, schematic,
+  10.4 CPU-minutes). The step also raised the parked divider by 0.02 to 0.06 % (codes 4, 6 and 16
+  at tt), about 2.4 times the shift at 3 ps, as an error that grows with the square of the step
+  would. So the nominal edges stay at 2 ps. The drift edges are found to 40 MHz and lie more than
+  300 MHz inside their limits at tt and ss, so they take 4 ps, which moved the lower one at tt by
+  one 40 MHz step. Note that code 10 at tt came from -12 to -4 counts. From the edges' shift we
+  expect that a code whose edge lies within about 15 MHz of the trim frequency can lock at 4 ps
+  where it would slip at 2 ps, so the window would end one code further out. The phases bench's
+  trim at 6.4 GHz (tt) kept its window, 6 to 10, and its placed code 7 at 4 ps, with code 11 at -10
+  counts against -23.
 
 Cost of the exact lock test (open)
   A lock test at 2 ps took 72 s of CPU at tt with the converters and their clock-spine loads, 40 s
   without the spine loads and 27 s without the converters. Without the converters the divider runs
   unloaded (code 11 was ahead by 175 counts at 6.05 GHz), so they stay in the trim deck. The spine
-  loads sit three inverters behind the converter's input pair, and the parked divider at code 16
+  inverters sit three inverters behind the converter's input pair, and the parked divider at code 16
   ran at 3.13084 GHz with them and 3.13088 GHz without, so the trim deck leaves them out. These
   were decks written by ``trim.deck`` and run by hand at tt on the core of commit 690e90f, not kept.
-  The trim still takes about ten lock tests and each edge about eight, so the bench took 25 to 27
-  CPU-minutes a corner against its 10 (table below), and one ``trim.trim`` call about 7 against
-  its 4.
+
+  With the loaded outputs, the 4 ps trim, the ideal trim bits and the narrower upper bracket, the
+  trim takes eight lock tests and five parked runs as before, and each nominal edge five held tests.
+  The figures below are user CPU of ``signoff sim signoff/elvquad.toml BENCH --corner <c>`` on the
+  schematic and the core of commit 62390d1 (the benches print cpu_min, and the phases run before
+  the change was timed from outside). One trim is the phases bench's own at 6.4 GHz, and its
+  figure before the change is the bench's time less the 1.0 CPU-minutes of its phases run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Commit
+       - ilfd (CPU-min)
+       - phases (CPU-min)
+       - One trim (CPU-min)
+     * - tt, before
+       - 7f5d047
+       - 25.6
+       - 8.6
+       - about 7.5
+     * - tt, every lock test at 4 ps
+       - 4e6f8e6
+       - 10.4
+       - 3.7
+       - 2.7
+     * - tt, edges at 2 ps
+       - 16200bb
+       - 16.8
+       -
+       -
+     * - tt
+       - fea3b33
+       - 12.3
+       - 3.7
+       - 2.7
+     * - ss, drift edges at 2 ps
+       - 3b9cfe3
+       - 14.6
+       - 4.1
+       - 2.8
+     * - ss
+       - fea3b33
+       - SSFINAL
+       -
+       -
+
+  The phases bench and one trim are now within their prices of 6 and 4 CPU-minutes. The divider
+  bench is not, because its nominal edges stay at 2 ps. Of its 12.3 minutes at tt they took 6.8,
+  the trim 2.9 and the drift edges 2.6 (wall time between the run's output files, one ngspice run
+  at a time). Against the run before the change, the bench at tt gave lock_min
+  4.5871 against 4.5959 GHz, lock_max 6.7520 against 6.7595 GHz and the drift edges 5.2601 and
+  6.7047 against 5.2998 and 6.7218 GHz. Each moved by no more than its resolution (10 MHz, and
+  40 MHz for the drift edges). The lower edge moved because 4.587 GHz came out -1 count before and
+  locked after, and the upper one because the narrower bracket tested 6.762 GHz (+7 counts) instead
+  of 6.759 GHz. The window, the placed code and the phases bench's figures at tt did not change.
 
 Chirp and held edges disagree
   A chirp of 100 MHz/ns seeds the bisection of each edge. On an ideal Adler divider it slips 0.4 to
   1.5 % past the edge (``tests/test_trim.py``), but the divider behaves differently. Locked on the
   chirp at tt it held lock up to 6.917 GHz, while a held test from a cold start locks only up to
   6.760 GHz, and downward it slipped at 4.714 GHz while held tests lock down to 4.596 GHz (code 6).
-  The edges are the held ones, and the bisection's first bracket runs from 5 % inside to 1 %
-  outside the slip above and from 2 % inside to 4 % outside it below.
+  The edges are the held ones, and the bisection's first bracket runs from 4.5 % inside to the
+  slip above and from 2 % inside to 4 % outside it below.
+
+  With the trim held at 105 C (the bench at tt before the 4 ps change) the chirp slipped at 6.859
+  and 5.274 GHz and the held edges were 6.722 and 5.300 GHz. So the held edge is 0.977 and 0.980 of
+  the slip above, but 0.975 and 1.005 of it below. Seeding the drift edges' bracket from the
+  nominal edge's ratio to its slip, 1 % either way, was written and then checked against these
+  figures. Below, the 3 % change at 105 C would have put the bracket wholly on the wrong side of
+  the edge and cost more tests than the plain bracket, so it was dropped without a run. The upper
+  bracket was narrowed from 6 % to 4.5 % of the slip instead, which saves one test at each upper
+  edge.
 
 A slipping code inside the window at ff (open)
   At ff code 9 runs behind at 6.05 GHz (+33 counts, +31 with gear integration) while codes 5 to 8

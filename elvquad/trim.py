@@ -303,7 +303,7 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
               f"Venable enable_b 0 {'0' if switched else '{vdd}'}",
               "Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R", "",
               "* trim bits as ideal levels"]
-    # The trim bits are static for a whole run, and their five kit inverters took a fifth of its time
+    # The trim bits are static for a whole run, and their five kit inverters took a third of its CPU time
     lines += [f"Vt{index} t{index} 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits)]
     lines += ["",
               "* divider and DAC on their own supply",
