@@ -309,18 +309,18 @@ Time step too small at iref (fixed)
   each output held only its own drains and 0.15 fF of wire. Without the buffers the deck of code 6
   at 6.05 GHz (tt) ran through at 3 ps, and with the spine's 20 fF capacitors back on the four
   outputs, but not its inverters, it ran through at 3, 4 and 5 ps. ``trim.deck`` now always puts
-  those capacitors on the buffer outputs. At 2 ps they leave the parked divider unchanged to
-  10 kHz (codes 6 and 16 at tt), and none of the runs since (the divider bench three times at tt and
-  twice at ss, the phases bench at tt and ss) needed a retry at a smaller step.
+  those capacitors on the buffer outputs. At 2 ps they leave the parked divider unchanged to 10 kHz
+  (codes 6 and 16 at tt), and none of the runs since (the divider bench three times at tt and twice
+  at ss, the phases bench at tt and ss) needed a retry at a smaller step.
 
 Trim bits as ideal levels
   The five kit inverters that drove the trim bits held static levels for the whole run, yet they
   were a fifth of the deck's transistors and about a third of its CPU time (about 26 s against 18 s
   a lock test at 4 ps, on the same tt decks). The bits are now ideal sources. The injection enable
   still comes through a kit inverter, because the gated stage of the injection buffer couples into
-  it every cycle. At 4 ps the parked divider moved by 0.005 % with the
-  change (2.95433 to 2.95447 GHz at code 6, tt), and the lock tests near the ss edges at 2 ps kept
-  their decisions (table below).
+  it every cycle. At 4 ps the parked divider moved by 0.005 % with the change (2.95433 to 2.95447
+  GHz at code 6, tt), and the lock tests near the ss edges at 2 ps kept their decisions (table
+  below).
 
 Lock tests at 4 ps
   With the buffer outputs loaded, the trim's lock tests run at 4 ps and cost 16 to 25 s of CPU
@@ -417,7 +417,9 @@ Cost of the exact lock test (open)
   The figures below are user CPU of ``signoff sim signoff/elvquad.toml BENCH --corner <c>`` on the
   schematic and the core of commit 62390d1 (the benches print cpu_min, and the phases run before
   the change was timed from outside). One trim is the phases bench's own at 6.4 GHz, and its
-  figure before the change is the bench's time less the 1.0 CPU-minutes of its phases run.
+  figure before the change is the bench's time less the 1.0 CPU-minutes of its phases run. The
+  phases runs after the change were made on commit 16200bb or later, whose trim is that of
+  fea3b33.
 
   .. list-table::
      :header-rows: 1
@@ -435,8 +437,8 @@ Cost of the exact lock test (open)
      * - tt, every lock test at 4 ps
        - 4e6f8e6
        - 10.4
-       - 3.7
-       - 2.7
+       -
+       -
      * - tt, edges at 2 ps
        - 16200bb
        - 16.8
@@ -450,23 +452,29 @@ Cost of the exact lock test (open)
      * - ss, drift edges at 2 ps
        - 3b9cfe3
        - 14.6
-       - 4.1
-       - 2.8
+       -
+       -
      * - ss
        - fea3b33
-       - SSFINAL
-       -
-       -
+       - 12.1
+       - 4.1
+       - 2.8
 
   The phases bench and one trim are now within their prices of 6 and 4 CPU-minutes. The divider
-  bench is not, because its nominal edges stay at 2 ps. Of its 12.3 minutes at tt they took 6.8,
-  the trim 2.9 and the drift edges 2.6 (wall time between the run's output files, one ngspice run
-  at a time). Against the run before the change, the bench at tt gave lock_min
-  4.5871 against 4.5959 GHz, lock_max 6.7520 against 6.7595 GHz and the drift edges 5.2601 and
-  6.7047 against 5.2998 and 6.7218 GHz. Each moved by no more than its resolution (10 MHz, and
-  40 MHz for the drift edges). The lower edge moved because 4.587 GHz came out -1 count before and
-  locked after, and the upper one because the narrower bracket tested 6.762 GHz (+7 counts) instead
-  of 6.759 GHz. The window, the placed code and the phases bench's figures at tt did not change.
+  bench is not, because its nominal edges stay at 2 ps. Of its 12.3 minutes at tt they took 6.8, the
+  trim 2.9 and the drift edges 2.6 (wall time between the run's output files, one ngspice run at a
+  time). Against the run before the change, the bench at tt gave lock_min 4.5871 against 4.5959 GHz,
+  lock_max 6.7520 against 6.7595 GHz and the drift edges 5.2601 and 6.7047 against 5.2998 and 6.7218
+  GHz. Each moved by no more than its resolution (10 MHz, and 40 MHz for the drift edges). The lower
+  edge moved because 4.587 GHz came out -1 count before and locked after, and the upper one because
+  the narrower bracket tested 6.762 GHz (+7 counts) instead of 6.759 GHz. The window, the placed
+  code and the phases bench's figures at tt did not change. At ss the bench kept its window (7 to
+  11) and code 8 and gave 5.2617 to 6.5172 GHz against 5.262 to 6.521 GHz in the table below, and
+  the drift edges 4.4838 and 6.8041 against 4.587 and 6.795 GHz. The drift edges at 2 ps (commit
+  3b9cfe3) were 4.4842 and 6.8041 GHz, so the lower one's move of 0.10 GHz is not the step's. The
+  old deck at 2 ps also locks at 4.518 and 4.567 GHz (ss, 0 C), so 4.587 GHz was not the old deck's
+  lowest locked frequency either. That run's log is not kept, and we did not find which of its tests
+  ended the search there.
 
 Chirp and held edges disagree
   A chirp of 100 MHz/ns seeds the bisection of each edge. On an ideal Adler divider it slips 0.4 to
@@ -478,10 +486,11 @@ Chirp and held edges disagree
 
   With the trim held at 105 C (the bench at tt before the 4 ps change) the chirp slipped at 6.859
   and 5.274 GHz and the held edges were 6.722 and 5.300 GHz. So the held edge is 0.977 and 0.980 of
-  the slip above, but 0.975 and 1.005 of it below. Seeding the drift edges' bracket from the
-  nominal edge's ratio to its slip, 1 % either way, was written and then checked against these
-  figures. Below, the 3 % change at 105 C would have put the bracket wholly on the wrong side of
-  the edge and cost more tests than the plain bracket, so it was dropped without a run. The upper
+  the slip above, but 0.975 and 1.005 of it below. At ss (commit fea3b33) the upper ratios were
+  0.978 at 105 C and at 0 C, and the lower ones 1.009 and 0.983. Seeding the drift edges' bracket
+  from the nominal edge's ratio to its slip, 1 % either way, was written and then checked against
+  these figures. Below, the 3 % change at 105 C would have put the bracket wholly on the wrong side
+  of the edge and cost more tests than the plain bracket, so it was dropped without a run. The upper
   bracket was narrowed from 6 % to 4.5 % of the slip instead, which saves one test at each upper
   edge.
 
