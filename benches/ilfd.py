@@ -17,10 +17,17 @@ REACH_UP = 3.0e9
 REACH_DOWN = 2.0e9
 
 # The chirp only seeds the bisection, whose first guesses are these fractions of the chirp's slip.
-# On an ideal Adler divider the slip lands up to 1.5 % past the edge. On the divider at tt the chirp
-# held lock about 2 % past the held upper edge, but slipped about 2 % short of the held lower edge.
+# On an ideal Adler divider the slip lands up to 1.5 % past the edge. On the divider at tt the held
+# upper edge was 0.977 of the slip at 25 C and 0.980 at 105 C, and the lower edge 0.975 and 1.005.
+# The upper bracket spans 4.5 % of the slip, so that it halves to 10 MHz in five tests.
 CHIRP_RATE = 100e6 / 1e-9
-GUESSES = {True: (0.95, 1.01), False: (1.02, 0.96)}
+GUESSES = {True: (0.955, 1.0), False: (1.02, 0.96)}
+
+# The nominal edges' held tests and chirps stay at 2 ps, because at the trim's 4 ps the upper edge
+# came 10 to 20 MHz lower at tt and ss, more than its resolution. The drift edges are found to 40 MHz
+# and lay more than 300 MHz inside their limits at tt and ss, so they take the 4 ps step.
+EDGE_STEP = 2e-12
+DRIFT_STEP = trim.LOCK_STEP
 
 # Searches that run side by side, one ngspice process each (ELVQUAD_WORKERS sets another count)
 WORKERS = int(os.environ.get("ELVQUAD_WORKERS", "2"))
@@ -46,15 +53,15 @@ def slopes(lock_min, lock_max, code, low, high):
 class Edges:
     """Lock edges of one trim code at one temperature, from held frequencies."""
 
-    def __init__(self, header, netlist, folder, code, temperature=None, resolution=RESOLUTION):
+    def __init__(self, header, netlist, folder, code, temperature=None, resolution=RESOLUTION, step=EDGE_STEP):
         self.header, self.netlist, self.folder = header, netlist, folder
-        self.code, self.temperature, self.resolution = code, temperature, resolution
-        self.start = trim.Divider(header, netlist, folder, F_IN, temperature)
+        self.code, self.temperature, self.resolution, self.step = code, temperature, resolution, step
+        self.start = trim.Divider(header, netlist, folder, F_IN, temperature, step=step)
         self.start_lock = threading.Lock()
         self.slips = {}
 
     def locked(self, frequency):
-        divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature)
+        divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature, step=self.step)
         return divider.direction(self.code) == 0
 
     def edge(self, upward):
@@ -109,7 +116,7 @@ def main():
     nominal.start.switched[code] = 0
     searches = [(nominal, True), (nominal, False)]
     if not debug:
-        far = Edges(header, netlist, folder, code, far_temperature(header), DRIFT_RESOLUTION)
+        far = Edges(header, netlist, folder, code, far_temperature(header), DRIFT_RESOLUTION, DRIFT_STEP)
         searches += [(far, True), (far, False)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(lambda search: search[0].edge(search[1]), searches))
