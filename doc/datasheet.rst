@@ -444,12 +444,13 @@ on the divider core of commit 62390d1 (schematic).
      - the window's 18 pumps, the static-error sweep and the 2.4 us enable deck
    * - ilfd
      - 10 a corner
-     - 27.0 tt, 25.2 ss, 11.8 ff (until the trim fails)
-     - the trim's lock tests (40 to 70 s each) and about eight held lock tests an edge
+     - 12.3 tt, 12.1 ss (commit fea3b33)
+     - the nominal edges' held lock tests at 2 ps (28 to 48 s each, 6.8 of the 12.3 at tt), then the
+       trim's lock tests at 4 ps (16 to 25 s each)
    * - phases
      - 6 a corner
-     - 8.4 tt
-     - the trim, then a short settled run
+     - 3.7 tt, 4.1 ss (commit fea3b33)
+     - the trim (2.7 at tt), then a short settled run (1.0)
    * - loop
      - 20 a corner
      - 17.2 tt, 16.8 ss

@@ -206,8 +206,11 @@ follow the first nine.
      - The mismatch bench runs outside CI because 30 trimmed seeds cost 163 CPU-minutes, and the
        other benches are priced in the datasheet's CPU table. The whole of CI on commit
        c1791b5 (fresh clone, empty HOME, eight cores) took 27.1 minutes and 146.9 CPU-minutes, about
-       74 minutes on two cores. The ilfd bench (25 to 27 CPU-minutes a corner) and the phases bench
-       still cost more than their prices.
+       74 minutes on two cores. The lock test's step failures came from the converters' bare outputs in
+       the trim deck, not from iref, and 20 fF on those outputs cures them, so the trim's lock tests run
+       at 4 ps with the same decisions at tt and ss as at 2 ps. One trim now costs 2.7 CPU-minutes and
+       the phases bench 3.7 at tt, and the ilfd bench 12.3 against its 10, because its nominal edges
+       stay at 2 ps (commit fea3b33, schematic).
    * - DR-15 Fine trim held the ring at the wrong frequency and swung it at re-enable
      - 350 MHz with the ring 100 MHz slow at the preset: fb and pre agree 183 ns after the enable while
        Cz still holds 39 % of the error, the ring is held 39 MHz slow for the 1.83 us search, fb walks
