@@ -206,6 +206,74 @@ The attempts on the divider's lock rows so far, each one ilfd bench run at the c
      - 45.1 / 23.2 / 50.3
      - 8 (6..10) / 5 (5..6) / 10 (8..13)
 
+Tail bias kicked by the injection (fixed)
+  On the core of commit 62390d1 at ff, code 9 at 6.05 GHz ran in no steady pattern at all: output
+  periods wandered between three and seven input cycles, and the count came out behind (+33) or
+  ahead by chance. Its waveform showed vb, the tail's gate, kicked up by about 0.13 V at each rising
+  edge of inj and down to 0.2 V at each falling edge, through the 64-fin tail's gate capacitance.
+  The diode replica took about 40 ps to pull vb back, so the tail started every pulse starved, and
+  how starved depended on the code. With vb bypassed (1 pF in a run of codes 9 and 10 by a
+  standalone script) both codes ran a clean pattern of three output periods in eight input cycles
+  and counted ahead (-86, -85), as a code above the window should. The DAC now holds 500 fF on vb.
+
+  The bypass makes the divider faster at every code, so the output capacitors and the DAC were moved
+  with it. Each row is one candidate, its lock windows at 6.05 GHz found by ``trim.Divider.window``
+  in standalone runs at the corner named (schematic, tt and ss decks built from the corner's
+  parameters):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Candidate
+       - ff
+       - tt
+       - ss
+     * - 62390d1 core, vb not bypassed (10 fF, 2 uA step)
+       - none (code 9 chaotic)
+       - 5 to 9
+       - 7 to 11
+     * - 12-fin loads made 14 fins, not bypassed
+       - codes 9 and 10 chaotic, behind
+       -
+       -
+     * - 12-fin loads made 10 fins, not bypassed
+       - none (code 8 behind by 1, code 9 chaotic and ahead)
+       - 5 to between 8 and 11 (stopped)
+       -
+     * - 1 pF bypass, 10 fF, 2 uA step
+       -
+       - 2 to between 4 and 7 (stopped)
+       -
+     * - 1 pF bypass, 20 fF, 2 uA step
+       - 4 to 11
+       - 8 to 24
+       - codes 16 to 30 behind (stopped)
+     * - 1 pF bypass, 14 fF, 2 uA step
+       -
+       - 4 to 9
+       - 8 to 31, reaches the top code
+     * - 1 pF bypass, 24-fin pairs, 18-fin loads, 14 fF, 2 uA step
+       - none (codes 8 to 10 chaotic)
+       -
+       - 5 to 9
+     * - The same with 20 fF
+       - codes 4 and 8 lock (stopped)
+       -
+       - no upper end (codes 11 to 30 lock)
+     * - The same as 14 fF with a 4-fin hold device from the shared node
+       - code 8 in a five-period pattern (behind), code 9 in a three-period pattern
+       -
+       -
+     * - 500 fF bypass, 10 fF, 1 uA step and 2 uA floor (committed)
+       - 4 to 16
+       - 6 to 14
+       - 9 to 15
+
+  At ss the top codes stop running ahead once the output capacitors grow. A probe of code 24 with
+  14 fF showed the tail in triode (vb 0.43 V, shared node 0.05 V), so the pair alone sets the current. The low output stays near 0.22 V there, so the
+  pair device that it drives stays off through the pulse between two crossings, and the cell cannot
+  flip a pulse early. The 1 uA step puts all three windows well inside the code range.
+
 Quadrature buffers (qbuf)
 -------------------------
 
@@ -322,11 +390,12 @@ Chirp and held edges disagree
   The edges are the held ones, and the bisection's first bracket runs from 5 % inside to 1 %
   outside the slip above and from 2 % inside to 4 % outside it below.
 
-A slipping code inside the window at ff (open)
-  At ff code 9 runs behind at 6.05 GHz (+33 counts, +31 with gear integration) while codes 5 to 8
-  lock and code 10 runs ahead, so the binary search ends its upper side on code 9 and the trim
-  raises "no trim code locks". The logic's search would fail the same way. This is the core of
-  commit 62390d1 (64-fin tail, 16-fin pairs, 12-fin loads).
+A slipping code inside the window at ff (fixed)
+  At ff code 9 ran behind at 6.05 GHz (+33 counts, +31 with gear integration) while codes 5 to 8
+  locked and code 10 ran ahead, so the binary search ended its upper side on code 9 and the trim
+  raised "no trim code locks". The logic's search would have failed the same way. This was the core
+  of commit 62390d1. Code 9 ran no steady pattern, because each inj edge kicked the tail's bias,
+  and vb is now bypassed (divider and trim DAC, above).
 
 The divider bench's runs with held edges (``signoff sim signoff/elvquad.toml ilfd --corner <c>``,
 schematic, the core of commit 62390d1, placement at 4/16):
