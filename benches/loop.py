@@ -1,6 +1,7 @@
 """Closed loop at 400 MHz on the whole transistor deck."""
 
 import os
+import sys
 import re
 from pathlib import Path
 
@@ -177,7 +178,13 @@ def main():
 
     # band and trim from the bench's own short fits
     band, tried = band_search(header, netlist, sub, vdd)
-    code = trim.trim(header, netlist, folder / "trim", DIVIDE * REF_HZ)
+    # ELVQUAD_TRIM_CODE holds the divider's code for a designer's run and skips the trim (never in CI)
+    held = os.environ.get("ELVQUAD_TRIM_CODE")
+    if held:
+        code = int(held)
+        print(f"trim held at code {code}, not trimmed", file=sys.stderr)
+    else:
+        code = trim.trim(header, netlist, folder / "trim", DIVIDE * REF_HZ)
 
     # lock voltage with the pump off on regulator, ring and buffer
     vlock, kvco, points = lock_voltage(header, netlist, sub, band, vdd)

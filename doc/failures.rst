@@ -805,13 +805,19 @@ Divider lock state follows the preset (fixed)
   at the moved preset now gives fb's edge.
 
 Loop at ff stopped in the trim (open)
-  Both loop bench runs at ff stopped inside the divider's trim, before the loop deck ran. With the
-  trim as committed, the switched run at code 8 stopped with a time step too small at iref even at
-  1.5 ps. With gear integration added as a last retry, every trim run at ff needed a retry and the
-  lock test at code 5 ended three output edges early. Run by hand with the trim held at code 7 (codes
-  6 and 8 had locked), the loop at ff met its rows: 304 ps step, 29.8 ps error and 1.4 ps drift over
-  the last ten cycles, an undershoot of 30.1 ps against 28.6 ps from the linear loop and a first zero
-  at 34.0 ns against 38.0 ns. That run took 11 CPU-minutes without the trim.
+  On the core of commit 62390d1 both loop bench runs at ff stopped inside the divider's trim, on time
+  step failures and on a lock test that ended early. On the core of commit 37f5e4e, with the trim at
+  4 ps, the loop bench at ff (``signoff sim signoff/elvquad.toml loop --corner ff``, schematic) stopped
+  again in its trim at 6.4 GHz with "no trim code locks (lowest 17, highest 16)". Lock tests of single
+  codes on that run's deck show why. At 6.4 GHz codes 4 to 11 lock, code 3 runs behind (+11), codes
+  12 to 15 run behind (+92 at code 12, +21 at code 15), code 16 settles into a three-period pattern
+  that counts +1, and code 17 runs ahead (-20). At 6.05 GHz codes 12 and 14 run behind too (+72 and
+  +20), inside the window 4 to 16 that the ilfd bench's binary search reports, because that search
+  never tests them. So at ff the divider still has a hole of four codes, now above the codes that
+  lock, and the binary search of the trim and of the logic lands in it at 6.4 GHz. With the code held
+  at 9 (``ELVQUAD_TRIM_CODE=9``, same bench at ff, 9.9 CPU-minutes), the loop at ff meets its rows:
+  302.6 ps step, 32.0 ps error and 2.0 ps drift over the last ten cycles, an undershoot of 32.9 ps
+  against 28.5 ps from the linear loop and a first zero at 32.8 ns against 38.0 ns, 2.76 mW.
 
 Divider against the mismatch bench (ilfd, trimdac, injbuf, mismatch)
 --------------------------------------------------------------------

@@ -98,7 +98,8 @@ Other targets run outside CI, and their results are recorded in `doc/`:
 One bench at one corner runs with `signoff sim signoff/elvquad.toml loop --corner tt`. The long
 benches have a short mode for debugging, which CI never uses: `ELVQUAD_DEBUG=1` for ilfd (coarser
 edges, no drift edges) and mismatch (4 seeds), `ELVQUAD_LOOP_DEBUG=1` for loop, and
-`ELVQUAD_LOGIC_CASE=<name>` for one case of the logic bench.
+`ELVQUAD_LOGIC_CASE=<name>` for one case of the logic bench. `ELVQUAD_TRIM_CODE=<code>` holds the
+divider's code in the loop bench and skips its trim, for a run where the trim fails.
 
 The project needs the `signoff` command (see `signoff help`), ngspice 45 with the ASAP7 models under
 `$PDK_ROOT` and its d_cosim code model with the Icarus shim (ivlng), Icarus Verilog 13, Yosys with
