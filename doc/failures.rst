@@ -814,7 +814,11 @@ Loop at ff stopped in the trim (open)
   that counts +1, and code 17 runs ahead (-20). At 6.05 GHz codes 12 and 14 run behind too (+72 and
   +20), inside the window 4 to 16 that the ilfd bench's binary search reports, because that search
   never tests them. So at ff the divider still has a hole of four codes, now above the codes that
-  lock, and the binary search of the trim and of the logic lands in it at 6.4 GHz. With the code held
+  lock, and the binary search of the trim and of the logic lands in it at 6.4 GHz. The output edges of
+  those tests show no slow divide-by-4. Code 12 repeats three periods of 821, 1398 and 906 ps, three
+  output cycles in 20 input cycles, code 15 runs irregularly between 0.46 and 0.90 ns, and code 9 runs
+  at exactly 625 ps. More tail current at ff pulls the divider into other lock ratios, and the divider
+  has to be mended there before the trim can work at ff. With the code held
   at 9 (``ELVQUAD_TRIM_CODE=9``, same bench at ff, 9.9 CPU-minutes), the loop at ff meets its rows:
   302.6 ps step, 32.0 ps error and 2.0 ps drift over the last ten cycles, an undershoot of 32.9 ps
   against 28.5 ps from the linear loop and a first zero at 32.8 ns against 38.0 ns, 2.76 mW.
