@@ -397,6 +397,20 @@ A slipping code inside the window at ff (fixed)
   of commit 62390d1. Code 9 ran no steady pattern, because each inj edge kicked the tail's bias,
   and vb is now bypassed (divider and trim DAC, above).
 
+Modulated patterns above the window (open)
+  With vb bypassed, the codes just above the window no longer run chaotically but in a short
+  repeating pattern of output periods whose input count averages exactly four a period, so the
+  lock test counts +1 or -1 depending on where its 64 cycles start. At ff and 6.4 GHz (the phases
+  bench's trim, ``signoff sim signoff/elvquad.toml phases --corner ff``, schematic, stopped in its
+  trim) code 16 repeated 594, 505 and 774 ps and counted +1, behind, while codes 18, 20 and 24 ran
+  ahead. The binary search then looks for the lower end above code 16, so the phases bench at ff
+  still finds no window. At tt and 6.4 GHz code 16 repeated five periods (642, 493, 729, 557 and
+  704 ps) and counted -1, which the search takes as ahead. At 6.05 GHz the ilfd bench's trim at ff
+  passed on commit 37f5e4e (window 4 to 16, code 7, chirp slips at 4.842 and 8.309 GHz), and the run
+  was stopped before its held edges.
+  A pattern like this needs to become a clean step from lock to running ahead before the ff
+  window is sound at every frequency.
+
 The divider bench's runs with held edges (``signoff sim signoff/elvquad.toml ilfd --corner <c>``,
 schematic, the core of commit 62390d1, placement at 4/16):
 
@@ -623,14 +637,14 @@ Sizing attempts
        -
        - both codes fall behind at 6.4 GHz, and code 12 runs in an irregular mode with periods of 1.3
          to 4.7 ns, which the lock test cannot judge; dropped
-     * - Four times the fins, 10 fF, 2 uA step, 8 times the buffer driver (committed)
+     * - Four times the fins, 10 fF, 2 uA step, 8 times the buffer driver (commit 62390d1)
        - 6 / 7 / 8 / 9 / 10
        - 0.53 / 0.96 / 1.26 / 2.02 / 4.50 deg
        - 0.52 deg at code 8
        - see below
 
-Committed core misses 3 degrees (open)
-  The committed core is four times the first cut's fins (16-fin pairs, 12-fin loads, 64-fin tail) with
+Core of commit 62390d1 misses 3 degrees
+  That core is four times the first cut's fins (16-fin pairs, 12-fin loads, 64-fin tail) with
   10 fF on each output and the DAC's step doubled, so the tail carries about 320 uA at code 8. The
   injection buffer's gain stage, enable gate and driver grew with it (driver 192 and 256 fins), and its
   first stage is unchanged. At 6.4 GHz the nominal window is codes 6 to 10.
@@ -700,7 +714,7 @@ Committed core misses 3 degrees (open)
   judge, so the bench failed. Because 30 seeds cost more than five times the bench's price, it now
   runs outside CI from ``sweeps/mismatch.toml`` (``make mismatch``).
 
-Lock range at ss on the committed core (open)
+Lock range at ss on the core of commit 62390d1
   The ilfd bench at ss (``signoff sim signoff/elvquad.toml ilfd --corner ss``, schematic) placed code
   8 in the window 7 to 11 and gave 5.26 to 6.52 GHz, 1.26 GHz or 21.4 %, against the first cut's 1.18
   GHz. ilfd_low is met at ss and ilfd_high is missed by 0.28 GHz. The edges' slope ratio is 0.72
@@ -709,7 +723,7 @@ Lock range at ss on the committed core (open)
   current moved the ss range by only 0.08 GHz, as scaling predicts, and no lever of its own has been
   tried on this core yet.
 
-Lock range at tt on the committed core (open)
+Lock range at tt on the core of commit 62390d1
   The ilfd bench at tt (``signoff sim signoff/elvquad.toml ilfd --corner tt``, schematic) placed code
   6 in the window 5 to 9 and gave 4.60 to 6.76 GHz, 38.1 %, so ilfd_low is met and ilfd_high is missed
   by 0.04 GHz. The edges now move almost alike, 0.42 GHz a code on the lower edge and 0.47 on the
@@ -722,3 +736,22 @@ Cost of a seed (open)
   A seed costs four to ten lock tests of about 45 s each, because the offsets move its window by up
   to four codes from the nominal one, and one phases run of about 35 s. Thirty seeds then need 150 to
   200 CPU-minutes, against the bench's 30.
+
+Bypassed tail bias and a 1 uA DAC step (commit 37f5e4e)
+  This core keeps the devices of commit 62390d1 (64-fin tail, 16-fin pairs, 12-fin loads, 10 fF on
+  each output) and adds 500 fF on vb, with the DAC's step halved to 1 uA over a 2 uA floor (divider
+  and trim DAC, above). At tt and 6.05 GHz its window is 6 to 14, and the divider and DAC take
+  58 uW at code 8 (``trim.Divider`` in a standalone run, schematic).
+
+  The ilfd bench at ss (``signoff sim signoff/elvquad.toml ilfd --corner ss``, schematic) placed
+  code 11 in the window 9 to 15. Code 11 held lock from 5.135 to 6.688 GHz, while 5.126 and
+  6.695 GHz did not lock, so the range is 1.553 GHz or 26.3 %, against 1.26 GHz on the core of
+  commit 62390d1. ilfd_low is met at ss and ilfd_high is missed by 0.11 GHz. The lower edge moves
+  0.203 GHz a code and the upper 0.255 (ratio 0.80, centring fraction 0.44). At 7/16 the rule
+  would place code 12, which these slopes put at about 5.34 to 6.94 GHz, inside both ss rows with
+  0.04 and 0.14 GHz to spare. The run was stopped during its 0 C edges to free the cores for the
+  mismatch run, so it printed no figures and its drift edges and CPU time are missing. The ilfd
+  bench was not run at tt on this core, and at ff it was stopped after its trim.
+
+  No mismatch screen was run on this core ahead of the 30-seed run, because the ff window took the
+  time.
