@@ -131,7 +131,25 @@ def offset_netlist(netlist, offsets):
 
 # Phases deck
 
-def deck(header, netlist, vdd, code, stop_ns):
+def bias_deck(header, netlist, vdd, code):
+    """Operating point of the reference and the DAC alone at code, for vb's start in the phases deck."""
+    lines = ["elvquad trim DAC operating point", header.rstrip(), netlist.rstrip(),
+             "vsupply vdd 0 {vdd}", "iiref vdd iref 10u", "xbias iref vdd vdd idac vdd 0 bias"]
+    lines += kit.driven_levels({f"t{bit}": (code >> bit) & 1 for bit in range(trim.BITS)}, vdd)
+    lines += ["xtrimdac t0 t1 t2 t3 t4 vb idac vdd 0 trimdac",
+              ".control", "op", "print v(vb)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_voltage(log):
+    """vb from the operating-point log of bias_deck."""
+    match = re.search(r"(?im)^\s*v\(vb\)\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise measure.MeasureError("no v(vb) in the DAC's operating point")
+    return float(match[1])
+
+
+def deck(header, netlist, vdd, code, stop_ns, vb):
     """The phases bench's chain and loads, with a copy of qbuf for each converter."""
     lines = ["elvquad divider and quadrature buffers with mismatch", header.rstrip(), netlist.rstrip()]
 
@@ -161,8 +179,10 @@ def deck(header, netlist, vdd, code, stop_ns):
                   f"cspine_out_{phase} spine_{phase} 0 1f",
                   f"xfbdiv_{phase} {phase} fb_{phase} vdd 0 fbdiv"]
 
-    # uic for the TSPC dividers' missing operating point at ff, as in the phases bench
-    lines += [".ic v(ip)={vdd} v(in)=0.2 v(qp)={vdd} v(qn)=0.2",
+    # uic for the TSPC dividers' missing operating point at ff, as in the phases bench. vb starts at
+    # the DAC's own operating point, because its bypass capacitor would take about 12 ns to charge
+    # from 0 V on the DAC current and the divider would not run in the settle time.
+    lines += [f".ic v(vb)={vb:.6f} v(ip)={{vdd}} v(in)=0.2 v(qp)={{vdd}} v(qn)=0.2",
               f".tran 1p {stop_ns:.3f}n 0 1p uic",
               ".control", "run",
               "wrdata phases.dat " + " ".join(f"v({name})" for name in PHASES),
@@ -240,8 +260,9 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window):
         low, high = divider.window_near(low, high)
     code = trim.place(low, high)
 
+    vb = bias_voltage(spice.run(bias_deck(header, varied, vdd, code), folder, "bias"))
     stop_ns = SETTLE_NS + (CYCLES + 1) * trim.RATIO / RING_HZ * 1e9
-    spice.run(deck(header, varied, vdd, code, stop_ns), folder, "phases", ["phases.dat"])
+    spice.run(deck(header, varied, vdd, code, stop_ns, vb), folder, "phases", ["phases.dat"])
     data = spice.read_wrdata(folder / "phases.dat", PHASES)
     result = {"seed": seed, "window_low": low, "window_high": high, "code": code,
               **phase_figures(data, vdd), "cpu_s": cpu_seconds() - spent}

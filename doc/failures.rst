@@ -755,3 +755,101 @@ Bypassed tail bias and a 1 uA DAC step (commit 37f5e4e)
 
   No mismatch screen was run on this core ahead of the 30-seed run, because the ff window took the
   time.
+
+Bypass capacitor uncharged in the phases deck (fixed in the mismatch bench)
+  The 30-seed run on this core (``make mismatch``, four seeds side by side) trimmed its first twelve
+  seeds, and every phases run that followed gave no clk0 edge. The phases deck starts with ``uic``,
+  so vb started at 0 V, and the 500 fF bypass takes about 12 ns to charge on the DAC current, far
+  beyond the deck's 9.6 ns. The run was stopped. The bench now finds vb from an operating point of
+  the reference and the DAC alone at the seed's code and starts vb there. Dropping ``uic`` instead
+  was tried on seed 2, whose operating point then failed. The phases bench and the loop bench start
+  with ``uic`` too and need the same start for vb.
+
+  The seeds whose trim had finished were then run again with the fixed deck (the stopped run's lock
+  tests reused by a standalone script, schematic, tt, code at 4/16):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Seed
+       - Window
+       - Code
+       - quad_error_deg
+       - duty_min_pct
+       - duty_max_pct
+       - Core of 62390d1, quad_error_deg
+     * - 1
+       - 8 to 18
+       - 11
+       - 4.73
+       - 48.07
+       - 51.59
+       - 4.46
+     * - 2
+       - 4 to 11
+       - 6
+       - 4.99
+       - 48.62
+       - 51.09
+       - 3.94
+     * - 3
+       - 5 to 15
+       - 8
+       - 1.12
+       - 49.64
+       - 50.09
+       - 2.03
+     * - 4
+       - 7 to 17
+       - 10
+       - 4.61
+       - 48.09
+       - 51.56
+       - 2.96
+     * - 5
+       - 6 to 13
+       - 8
+       - 1.78
+       - 49.09
+       - 50.69
+       - 2.31
+     * - 6
+       - 9 to 23
+       - 13
+       - 0.46
+       - 49.72
+       - 49.98
+       - 0.33
+     * - 7
+       - 5 to 12
+       - 7
+       - 1.43
+       - 49.44
+       - 50.31
+       - 1.23
+     * - 9
+       - 7 to 17
+       - 10
+       - 4.19
+       - 48.58
+       - 51.15
+       - 2.40
+     * - 11
+       - 7 to 14
+       - 9
+       - 1.77
+       - 49.04
+       - 50.64
+       - 1.20
+     * - 12
+       - 6 to 16
+       - 9
+       - 7.37
+       - 47.90
+       - 51.84
+       - 3.69
+
+  On these ten seeds the bypassed core is worse than the core of commit 62390d1: five exceed
+  3 degrees and seed 12 misses duty_low (47.90 %). The nominal window at 6.4 GHz is 7 to 15, and
+  the seeds' windows spread from 4 to 11 up to 9 to 23, mostly at their upper ends. No 30-seed run
+  has been made on this core, so quad_error and the duty rows have no 30-seed figures on it.

@@ -181,3 +181,23 @@ def test_delvtrand_moves_the_threshold_by_its_value(tmp_path):
     # a positive delvtrand lowers |Vth| of both types by its value
     for nominal, shifted in zip(*thresholds):
         assert nominal - shifted == pytest.approx(0.02, abs=0.5e-3)
+
+
+# vb's start in the phases deck
+
+def test_bias_voltage_from_the_operating_point_log():
+    log = "Note: No compatibility mode selected!\nv(vb) = 3.016200e-01\n"
+    assert mismatch.bias_voltage(log) == pytest.approx(0.30162)
+
+
+@pytest.mark.parametrize("log", ["", "v(vbx) = 0.3\n", "v(vb) = nan\n"])
+def test_missing_or_garbled_bias_voltage_fails(log):
+    with pytest.raises(measure.MeasureError):
+        mismatch.bias_voltage(log)
+
+
+def test_phases_deck_starts_vb_at_the_given_voltage():
+    text = mismatch.deck("* header", CELLS, 0.7, 9, 10.0, 0.3016)
+    start = next(line for line in text.splitlines() if line.startswith(".ic"))
+    assert "v(vb)=0.301600" in start
+    assert re.search(r"(?m)^\.tran .* uic$", text)
