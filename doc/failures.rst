@@ -750,7 +750,7 @@ Bypassed tail bias and a 1 uA DAC step (commit 37f5e4e)
   0.203 GHz a code and the upper 0.255 (ratio 0.80, centring fraction 0.44). At 7/16 the rule
   would place code 12, which these slopes put at about 5.34 to 6.94 GHz, inside both ss rows with
   0.04 and 0.14 GHz to spare. The run was stopped during its 0 C edges to free the cores for the
-  mismatch run, so it printed no figures and its drift edges and CPU time are missing. The ilfd
+  mismatch run after 17.1 CPU-minutes, so it printed no figures and its drift edges are missing. The ilfd
   bench was not run at tt on this core, and at ff it was stopped after its trim.
 
   No mismatch screen was run on this core ahead of the 30-seed run, because the ff window took the
@@ -760,7 +760,7 @@ Bypass capacitor uncharged in the phases deck (fixed in the mismatch bench)
   The 30-seed run on this core (``make mismatch``, four seeds side by side) trimmed its first twelve
   seeds, and every phases run that followed gave no clk0 edge. The phases deck starts with ``uic``,
   so vb started at 0 V, and the 500 fF bypass takes about 12 ns to charge on the DAC current, far
-  beyond the deck's 9.6 ns. The run was stopped. The bench now finds vb from an operating point of
+  beyond the deck's 9.6 ns. The run was stopped after 88 CPU-minutes. The bench now finds vb from an operating point of
   the reference and the DAC alone at the seed's code and starts vb there. Dropping ``uic`` instead
   was tried on seed 2, whose operating point then failed. The phases bench and the loop bench start
   with ``uic`` too and need the same start for vb.
