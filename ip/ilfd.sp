@@ -5,7 +5,7 @@
 Mtail common vb tail_source vss nmos_lvt l=20n nfin=64 $ 64 fins: sixteen times the DAC replica, 3 uA/fin at code 10, gm/ID 18, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
 * Degenerate the tail from the buffer's edge on purpose. With the source tied straight to inj the
 * low lock edge stopped following the code.
-Rdegeneration tail_source inj {25*rscale} $ 25 ohm: 8 mV at 320 uA; the ilfd bench's ss lock edges were taken with it
+Rdegeneration tail_source inj {25*rscale} $ 25 ohm: 5 mV at 192 uA (code 10); the ilfd bench's ss lock edges were taken with it
 
 * I cell, inverting from the Q outputs
 Mi_left ip qp common vss nmos_lvt l=20n nfin=16 $ 16 fins: 5 mV offset sigma; 3 uA/fin at the crossing at code 10, gm/ID 18, gmid_lvt_l20.csv rows vgs 0.3 to 0.325

@@ -20,7 +20,7 @@ Mswitch3 drain3 t3 vb vss nmos_slvt l=20n nfin=6 $ 6 fins: 8 uA, same row
 Mswitch4 drain4 t4 vb vss nmos_slvt l=20n nfin=12 $ 12 fins: 16 uA, same row
 
 * tail replica
-Mreplica vb vb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: a sixteenth of the 64-fin tail, 3 uA/fin at code 10, gmid_lvt_l20.csv rows vgs 0.325 to 0.35
+Mreplica vb vb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: a sixteenth of the 64-fin tail, 3 uA/fin at code 10, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
 
 * Bypass vb hard. Each inj edge kicked it by about 0.13 V through the tail's gate, so the tail
 * started every pulse starved and the ff window had a chaotic code inside it.
