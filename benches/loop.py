@@ -195,6 +195,10 @@ def main():
     # main run exactly until ref starts: ref idles and the pump stays off in both.
     kick = vco.START_KICK
     pump = pump_start(header, netlist, sub, vpreset)
+
+    # vb's bypass would take about 12 ns to charge from 0 V, so vb starts at the DAC's operating point
+    vb = trim.dac_voltage(spice.run(trim.dac_deck(header, netlist, vdd, code), sub, "dac"))
+    pump.append(f"v(xdut.vb)={vb:.6f}")
     probe_ns = REF_START_NS + 2 * period * 1e9
     spice.run(deck(header, netlist, vdd, band, code, vpreset, None, None, probe_ns, kick, pump, "probe.dat"), folder,
               "probe", ["probe.dat"])

@@ -131,24 +131,6 @@ def offset_netlist(netlist, offsets):
 
 # Phases deck
 
-def bias_deck(header, netlist, vdd, code):
-    """Operating point of the reference and the DAC alone at code, for vb's start in the phases deck."""
-    lines = ["elvquad trim DAC operating point", header.rstrip(), netlist.rstrip(),
-             "vsupply vdd 0 {vdd}", "iiref vdd iref 10u", "xbias iref vdd vdd idac vdd 0 bias"]
-    lines += kit.driven_levels({f"t{bit}": (code >> bit) & 1 for bit in range(trim.BITS)}, vdd)
-    lines += ["xtrimdac t0 t1 t2 t3 t4 vb idac vdd 0 trimdac",
-              ".control", "op", "print v(vb)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def bias_voltage(log):
-    """vb from the operating-point log of bias_deck."""
-    match = re.search(r"(?im)^\s*v\(vb\)\s*=\s*([-+0-9.eE]+)", log)
-    if not match:
-        raise measure.MeasureError("no v(vb) in the DAC's operating point")
-    return float(match[1])
-
-
 def deck(header, netlist, vdd, code, stop_ns, vb):
     """The phases bench's chain and loads, with a copy of qbuf for each converter."""
     lines = ["elvquad divider and quadrature buffers with mismatch", header.rstrip(), netlist.rstrip()]
@@ -260,7 +242,7 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window):
         low, high = divider.window_near(low, high)
     code = trim.place(low, high)
 
-    vb = bias_voltage(spice.run(bias_deck(header, varied, vdd, code), folder, "bias"))
+    vb = trim.dac_voltage(spice.run(trim.dac_deck(header, varied, vdd, code), folder, "bias"))
     stop_ns = SETTLE_NS + (CYCLES + 1) * trim.RATIO / RING_HZ * 1e9
     spice.run(deck(header, varied, vdd, code, stop_ns, vb), folder, "phases", ["phases.dat"])
     data = spice.read_wrdata(folder / "phases.dat", PHASES)

@@ -17,7 +17,7 @@ PHASES = ["clk0", "clk90", "clk180", "clk270"]
 NAMES = PHASES + ["ip", "in", "qp", "qn", "ibuffer"]
 
 
-def deck(header, netlist, vdd, code, stop_ns):
+def deck(header, netlist, vdd, code, stop_ns, vb):
     lines = ["elvquad divider and quadrature buffers", header, netlist]
 
     # supplies and bias, with a source of their own for the buffers and their loads
@@ -47,8 +47,9 @@ def deck(header, netlist, vdd, code, stop_ns):
                   f"xfbdiv_{phase} {phase} fb_{phase} vdd 0 fbdiv"]
 
     # Start the divider from one side, as the trim runs do. The operating point is skipped (uic)
-    # because ngspice finds none for the four TSPC dividers at ff, and the bias settles in the first ns.
-    lines += [".ic v(ip)={vdd} v(in)=0.2 v(qp)={vdd} v(qn)=0.2",
+    # because ngspice finds none for the four TSPC dividers at ff. vb starts at the DAC's own operating
+    # point, because its bypass would take about 12 ns to charge from 0 V.
+    lines += [f".ic v(vb)={vb:.6f} v(ip)={{vdd}} v(in)=0.2 v(qp)={{vdd}} v(qn)=0.2",
               f".tran 1p {stop_ns:.3f}n 0 1p uic",
               ".control", "run",
               "wrdata phases.dat " + " ".join(f"v({name})" for name in NAMES[:-1]) + " i(vbuffer)",
@@ -104,7 +105,8 @@ def main():
     code = trim.trim(header, netlist, folder / "trim", RING_HZ)
     trim_cpu = cpu_minutes()
 
-    spice.run(deck(header, netlist, vdd, code, stop_ns), folder, "phases", ["phases.dat"])
+    vb = trim.dac_voltage(spice.run(trim.dac_deck(header, netlist, vdd, code), folder, "dac"))
+    spice.run(deck(header, netlist, vdd, code, stop_ns, vb), folder, "phases", ["phases.dat"])
     data = spice.read_wrdata(folder / "phases.dat", NAMES)
     for name, value in figures(data, vdd, folder).items():
         print(f"{name} = {value:.4f}")

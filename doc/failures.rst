@@ -272,7 +272,10 @@ Tail bias kicked by the injection (fixed)
   At ss the top codes stop running ahead once the output capacitors grow. A probe of code 24 with
   14 fF showed the tail in triode (vb 0.43 V, shared node 0.05 V), so the pair alone sets the current. The low output stays near 0.22 V there, so the
   pair device that it drives stays off through the pulse between two crossings, and the cell cannot
-  flip a pulse early. The 1 uA step puts all three windows well inside the code range.
+  flip a pulse early. The 1 uA step puts all three windows well inside the code range. The ff window
+  of 4 to 16 is the binary search's, though, which tests only a few codes. Codes 12 and 14 run behind
+  at 6.05 GHz on this core, and at 6.4 GHz codes 12 to 15 run in other lock ratios (entry "Loop at ff
+  stopped in the trim" under the closed loop), so the ff window still has a hole.
 
 Quadrature buffers (qbuf)
 -------------------------

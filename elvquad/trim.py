@@ -1,10 +1,11 @@
 """Tail-bias trim of the divide-by-4, by the control logic's rules on short transistor runs."""
 
+import re
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import kit, measure, spice
 
 BITS = 5
 RATIO = 4
@@ -266,6 +267,24 @@ def edge_between(locked, anchor, inside, outside, resolution, limit):
 
 
 # Testbench
+
+def dac_deck(header, netlist, vdd, code):
+    """Operating point of the reference and the DAC alone at code, for vb's start in decks that skip the operating point."""
+    lines = ["elvquad trim DAC operating point", header.rstrip(), netlist.rstrip(),
+             "vsupply vdd 0 {vdd}", "iiref vdd iref 10u", "xbias iref vdd vdd idac vdd 0 bias"]
+    lines += kit.driven_levels({f"t{bit}": (code >> bit) & 1 for bit in range(BITS)}, vdd)
+    lines += ["xtrimdac t0 t1 t2 t3 t4 vb idac vdd 0 trimdac",
+              ".control", "op", "print v(vb)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_voltage(log):
+    """vb from the operating-point log of dac_deck."""
+    match = re.search(r"(?im)^\s*v\(vb\)\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise measure.MeasureError("no v(vb) in the DAC's operating point")
+    return float(match[1])
+
 
 def code_bits(code):
     if not 0 <= code < 1 << BITS:

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches import mismatch
-from elvquad import kit, measure, spice
+from elvquad import kit, measure, spice, trim
 
 CELLS = (Path(__file__).parent / "cases" / "mismatch_cells.sp").read_text()
 
@@ -187,13 +187,13 @@ def test_delvtrand_moves_the_threshold_by_its_value(tmp_path):
 
 def test_bias_voltage_from_the_operating_point_log():
     log = "Note: No compatibility mode selected!\nv(vb) = 3.016200e-01\n"
-    assert mismatch.bias_voltage(log) == pytest.approx(0.30162)
+    assert trim.dac_voltage(log) == pytest.approx(0.30162)
 
 
 @pytest.mark.parametrize("log", ["", "v(vbx) = 0.3\n", "v(vb) = nan\n"])
 def test_missing_or_garbled_bias_voltage_fails(log):
     with pytest.raises(measure.MeasureError):
-        mismatch.bias_voltage(log)
+        trim.dac_voltage(log)
 
 
 def test_phases_deck_starts_vb_at_the_given_voltage():
