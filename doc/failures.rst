@@ -1122,3 +1122,19 @@ Bypass capacitor uncharged in the phases deck (fixed in the mismatch bench)
   3 degrees and seed 12 misses duty_low (47.90 %). The nominal window at 6.4 GHz is 7 to 15, and
   the seeds' windows spread from 4 to 11 up to 9 to 23, mostly at their upper ends. No 30-seed run
   has been made on this core, so quad_error and the duty rows have no 30-seed figures on it.
+
+Thirty seeds on the bypassed core (open)
+  The whole bench on commit b3adced (``signoff sim sweeps/mismatch.toml mismatch --corner tt``, six
+  seeds side by side, trim lock tests at 4 ps, schematic) took 85.7 CPU-minutes and gave figures for
+  26 of the 30 seeds, so the bench failed. The worst quadrature error is 6.41 degrees (seed 12), 17
+  of the 26 exceed 3 degrees, and the duty spans 47.04 to 52.60 % (seed 26 misses both duty rows).
+  Seeds 3, 6 and 28 stopped in the window search with "no trim code locks near the guess", and seed
+  17's placed code ran clk0 at 1.057 GHz. The trim log of seed 3 shows why: codes 5 to 7 lock, and
+  at the guessed upper end code 15 counts +1 while code 16 runs ahead (-48), so the search takes
+  code 15 for a code that falls behind. The codes just above a window run a pattern of a few unequal
+  periods that averages close to a quarter of the input, as code 16 does at ff, and the sign of
+  its count says nothing about the side of the window it lies on. Seeds 6 and 12 also found other
+  windows than in the ten-seed rerun above (9 to 23 there, a failed search here, and 6 to 16 against
+  6 to 15), because that rerun reused lock tests at 2 ps. The bypass moved the ss range but not the
+  phases, and a divider that runs cleanly ahead above its window is needed before its trim can be
+  trusted under mismatch.
