@@ -61,10 +61,9 @@ the Cz node from the lock voltage moved by the ring's frequency error in the who
 probe run measures. fb starts 300 ps ahead of ref and the run lasts 130 ns, so the transient is the
 loop's response to a phase step. The bench compares its undershoot and first zero crossing with the
 sampled linear loop (elvquad/linear.py) at the Kvco it measured. The figures below are from
-``signoff sim signoff/elvquad.toml loop --corner <c>`` runs on the divider core of commit 62390d1
-(schematic), and the sign-off run of commit c1791b5 gave the same tt and ss figures. At ff the bench
-stops inside the divider's trim, so the ff line is a hand run of the same deck with the trim code held
-at 7, outside the bench.
+sign-off run of commit afd816d (schematic, the divider with its bypassed tail bias). At ff the bench
+stops inside the divider's trim, so the ff line is a run of the same bench with the trim code held at
+9 (``ELVQUAD_TRIM_CODE=9 signoff sim signoff/elvquad.toml loop --corner ff`` on commit 570c511).
 
 .. list-table::
    :header-rows: 1
@@ -79,37 +78,37 @@ at 7, outside the bench.
      - Band, trim
      - Kvco near lock (GHz/V)
    * - tt
-     - 303.8
-     - 21.4
-     - 1.17
-     - 25.7, 22.5
-     - 27.5, 26.2
-     - 2.13
-     - 2, 7
+     - 303.4
+     - 22.0
+     - 1.35
+     - 26.6, 22.5
+     - 27.3, 26.2
+     - 2.12
+     - 2, 9
      - 45.5
    * - ss
      - 304.8
-     - 19.7
-     - 1.64
-     - 24.8, 26.0
-     - 33.2, 28.8
-     - 1.83
-     - 1, 9
+     - 21.2
+     - 1.70
+     - 25.8, 26.0
+     - 32.9, 28.8
+     - 1.82
+     - 1, 12
      - 36.1
    * - ff (trim held)
-     - 303.7
-     - 29.8
-     - 1.36
-     - 30.1, 28.6
-     - 34.0, 38.0
-     - 2.77
-     - 6, 7
+     - 302.6
+     - 32.0
+     - 2.01
+     - 32.9, 28.5
+     - 32.8, 38.0
+     - 2.76
+     - 6, 9
      - 37.5
 
 Kvco near lock is 36 to 46 GHz/V, not the planned 25 GHz/V. With it the loop is overdamped (zeta
 about 1.4 to 2.2), so after a phase step fb crosses zero once and undershoots by about 8 % of the step
-before it settles slowly. At tt fb started 304 ps ahead, crossed zero at 27.5 ns and undershot by
-25.7 ps, against 26.2 ns and 22.5 ps from the linear loop (``doc/plots/lock_tt.png``). The 20 to
+before it settles slowly. At tt fb started 303 ps ahead, crossed zero at 27.3 ns and undershot by
+26.6 ps, against 26.2 ns and 22.5 ps from the linear loop (``doc/plots/lock_tt.png``). The 20 to
 30 ps left in the last ten cycles is the tail of that undershoot. The -300 ps undershoot of the first
 loop was not peaking. It came from the first pump's enable, which pushed about 3 uA into vctrl for
 about 20 ns, and the linear loop undershoots by only about 11 ps after a 150 ps step.
@@ -131,14 +130,15 @@ Divider
 
 The divider's locking range is reported, as in the paper, as a percentage of its centre input
 frequency, and its figure of merit is that range in GHz over the divider's own power in mW (divider
-and trim DAC, locked at 6.05 GHz). The core now has four times the fins of the first cut (16-fin
-pairs, 12-fin loads, a 64-fin tail), 10 fF on each output and a 2 uA DAC step, and the injection
-buffer's later stages grew with it while its first stage, which loads the ring, stayed. The figures
-come from ``signoff sim signoff/elvquad.toml ilfd --corner <c>`` runs on the core of commit 62390d1
-(schematic), and the sign-off run of commit c1791b5 gave the same edges and codes. The bench trims at 6.05 GHz by the logic's rule (coarse trim parked, the window of codes
-that lock with zero count difference over 64 output cycles, and the code placed at the window's low
-end plus 4/16 of its width), then finds each lock edge by bisection on held frequencies, seeded by a
-chirp.
+and trim DAC, locked at 6.05 GHz). The core has four times the fins of the first cut (16-fin pairs,
+12-fin loads, a 64-fin tail) and 10 fF on each output, and the injection buffer's later stages grew
+with it while its first stage, which loads the ring, stayed. The DAC holds 500 fF on vb, because each
+injection edge kicked the tail's gate by about 0.13 V through its gate capacitance and left the ff
+divider without a steady pattern at some codes, and with that bypass the DAC step is 1 uA over a
+2 uA floor. The figures come from the sign-off run of commit afd816d (schematic). The bench trims at
+6.05 GHz by the logic's rule (coarse trim parked, the window of codes that lock with zero count
+difference over 64 output cycles, and the code placed at the window's low end plus 4/16 of its
+width), then finds each lock edge by bisection on held frequencies, seeded by a chirp.
 
 .. list-table::
    :header-rows: 1
@@ -148,22 +148,22 @@ chirp.
      - Range (%)
      - FoM (GHz/mW)
      - Window, code
-     - Edge slopes, low and high (GHz a code)
+     - Slope ratio, centring fraction
      - Parked to switched
    * - tt
-     - 4.596 to 6.760
-     - 38.1
-     - 38.4
-     - 5 to 9, 6
-     - 0.415, 0.473
-     - 2.08
+     - 4.594 to 7.210
+     - 44.3
+     - 44.7
+     - 6 to 15, 8
+     - 0.42, 0.29
+     - 1.40
    * - ss
-     - 5.262 to 6.521
-     - 21.4
-     - 19.3
-     - 7 to 11, 8
-     - 0.225, 0.314
-     - 1.90
+     - 5.135 to 6.691
+     - 26.3
+     - 24.3
+     - 9 to 15, 11
+     - 0.79, 0.44
+     - 1.62
    * - ff
      - not measured
      -
@@ -172,19 +172,21 @@ chirp.
      -
      -
 
-The lower edge now meets 5.3 GHz at tt and ss, and the upper edge misses 6.8 GHz at both. The two
-edges move almost alike with the code (slope ratio 0.88 at tt and 0.72 at ss), so the centring
-fraction is 0.47 at tt and 0.42 at ss, and a placement of 4/16 lands the range low. At ss the range is
-1.26 GHz, short of the 1.5 GHz that 5.3 to 6.8 GHz needs at any code. At ff the trim fails: codes 5
-to 8 lock and code 10 runs ahead, but code 9 runs 33 input edges behind, so the window search, like
-the logic's, finds no locked upper end. Both ilfd rows stay open (see the design failures).
+Both rows are met at tt. At ss the range of 1.56 GHz is wider than the 1.5 GHz that both rows need,
+but a code moves the edges by 0.20 and 0.26 GHz, so code 11 misses 6.8 GHz by 0.11 GHz and code 12
+would give about 5.34 to 6.95 GHz, missing 5.3 GHz. The phases also grow more sensitive to mismatch
+toward the window's top. At ff codes 12 to 15
+run in other lock ratios (code 12 makes three output cycles in 20 input cycles), so the window search,
+like the logic's, lands among them and the trim fails. Both ilfd rows stay open (see the design
+failures).
 
 Held at its trim and moved to the far end of the temperature range, the divider keeps lock from
-5.30 to 6.72 GHz at tt (to 105 °C) and from 4.59 to 6.80 GHz at ss (to 0 °C), edges found to 40 MHz.
+5.07 to 7.17 GHz at tt (to 105 °C) and from 4.40 to 6.92 GHz at ss (to 0 °C), edges found to 40 MHz.
 
-Driven from the regulated ring itself near both edges (``make ilfd-real-ring``, tt, code 6), the
-divider locks down to 4.588 GHz and up to 6.834 GHz, 0.18 % below and 1.10 % above the edges with the
-sine stand-in.
+Driven from the regulated ring itself near both edges (``make ilfd-real-ring``, tt, code 6, on the
+core of commit 62390d1 before the bypass), the divider locked down to 4.588 GHz and up to 6.834 GHz,
+0.18 % below and 1.10 % above the edges with the sine stand-in. That run was not repeated on the
+bypassed core.
 
 Mismatch
 --------
@@ -193,30 +195,36 @@ The mismatch bench runs the divider with its DAC and buffer, both converters and
 loads at 1.6 GHz over 30 fixed seeds. Every device of those blocks gets a threshold offset through
 delvtrand, drawn from a Gaussian of 20 mV over the square root of its fin count. Each seed is trimmed
 as a chip would trim itself, by a search outward from the nominal window's ends, and its phases are
-not trimmed. Thirty seeds cost 163 CPU-minutes, so the bench runs outside CI (``make mismatch``).
-Its first run at tt on commit f28cddc (schematic) gave figures for 28 seeds:
+not trimmed. Thirty seeds cost 85.7 CPU-minutes, so the bench runs outside CI (``make mismatch``).
+Its run at tt on commit b3adced (schematic, the divider with its bypassed tail bias) gave figures for
+26 seeds:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Worst of 28 seeds
+     - Worst of 26 seeds
      - Limit
    * - Quadrature error
-     - 7.32 degrees (seed 28), 9 seeds above 3
+     - 6.41 degrees (seed 12), 17 seeds above 3
      - 3 degrees
    * - Lowest duty
-     - 48.12 % (seed 26)
+     - 47.04 % (seed 26)
      - 48 %
    * - Highest duty
-     - 51.61 % (seed 28)
+     - 52.60 % (seed 26)
      - 52 %
 
-Seeds 16 and 18 stopped on a lock test that ended one output edge short, which the test does not
-judge, so the run counts as failed and the rows stay open. The phase error from one load's offset
-grows with the trim code across the window, so seeds whose offsets push the window up are the worst.
-With offsets on the converters only (``make mismatch-converters``), the 30 seeds give 0.89 degree and
-a duty of 49.60 to 50.17 %.
+Seeds 3, 6 and 28 found no window near the nominal one, and seed 17's placed code locked in another
+ratio, so the run counts as failed and the rows stay open. The codes just above a window run a
+pattern of a few unequal periods whose count has no reliable sign, which misleads the window search.
+The phase error from one load's offset grows with the trim code across the window, so seeds whose
+offsets push the window up are the worst. The core of commit 62390d1, without the bypass, gave
+7.32 degrees and 48.12 to 51.61 % over 28 seeds on commit f28cddc.
+
+With offsets on the converters only (``make mismatch-converters`` on commit f28cddc), the 30 seeds
+give 0.89 degree and a duty of 49.60 to 50.17 %. That run was not repeated on the bypassed core,
+whose converters did not change.
 
 Control logic
 -------------
@@ -424,8 +432,8 @@ Bench run time
 
 Each bench is priced before it is written, so that the whole of CI stays under 200 CPU-minutes and
 lands within CI's 120 minutes on a two-core machine. The measured figures are user CPU time from one
-``signoff sim signoff/elvquad.toml BENCH --corner <c>`` run of each bench, one ngspice thread a run,
-on the divider core of commit 62390d1 (schematic).
+``signoff sim signoff/elvquad.toml BENCH --corner <c>`` run of each bench or from the sign-off run
+named, one ngspice thread a run (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -444,36 +452,37 @@ on the divider core of commit 62390d1 (schematic).
      - the window's 18 pumps, the static-error sweep and the 2.4 us enable deck
    * - ilfd
      - 10 a corner
-     - 12.3 tt, 12.1 ss (commit fea3b33)
+     - 15.8 tt, 13.0 ss (sign-off run of commit afd816d); ff stops in its trim
      - the nominal edges' held lock tests at 2 ps (28 to 48 s each, 6.8 of the 12.3 at tt), then the
        trim's lock tests at 4 ps (16 to 25 s each)
    * - phases
      - 6 a corner
-     - 3.7 tt, 4.1 ss (commit fea3b33)
+     - 4.1 tt, 4.3 ss (sign-off run of commit afd816d); ff stops in its trim
      - the trim (2.7 at tt), then a short settled run (1.0)
    * - loop
      - 20 a corner
-     - 17.2 tt, 16.8 ss
-     - the trim (about 7.5), the probes (2.3) and the 130 ns run (7)
+     - 12.7 ss (commit 9937678), 9.9 ff with the trim held (commit 570c511)
+     - the trim (about 3), the probes (2.3) and the 130 ns run (7)
    * - logic
      - 6 in all
      - 3.0 (commit fe9ed5f), and about as much again for the planted fault
      - Icarus through d_cosim, 19 cases on two processes
    * - mismatch (outside CI)
      - 30
-     - 163 for 30 seeds
+     - 85.7 for 30 seeds (commit b3adced)
      - four to ten lock tests a seed, because the offsets move its window by up to four codes
 
-The ilfd, phases and mismatch benches cost more than their prices, so the mismatch bench runs outside
-CI (``make mismatch``) and the others wait for a cheaper lock test. The whole of CI
-(``.ci/run`` in a fresh clone of commit c1791b5 with an empty HOME, eight cores) took 27.1 minutes of
-wall time and 146.9 CPU-minutes (143.7 user and 3.2 system), so on two cores it needs about
-74 minutes. It was 37.8 minutes and 173 CPU-minutes on commit 690e90f, before the loop was shortened
-and before the ilfd, phases and loop benches at ff began to stop in the divider's trim.
+The ilfd bench still costs more than its price, and the mismatch bench runs outside CI (``make
+mismatch``). The whole of CI (``.ci/run`` in a fresh clone of commit afd816d with an empty HOME,
+eight cores) took 20.5 minutes of wall time and 101.4 CPU-minutes (98.5 user and 2.9 system), so on
+two cores it needs about 51 minutes. The ilfd, phases and loop benches at ff stop early in the
+divider's trim, and once they run through they will add roughly 35 CPU-minutes. It was 27.1 minutes
+and 146.9 CPU-minutes on commit c1791b5, before the trim's lock tests moved to 4 ps.
 
 Plots
 -----
 
 ``doc/plots/tuning_tt.png`` shows the oscillator's bands on the calibration window and
 ``doc/plots/lock_tt.png`` the lock transient, both at tt from the schematic. They are written by
-``tools/plots.py`` from the sign-off run's bench outputs (``make datasheet``).
+``tools/plots.py`` from the sign-off run's bench outputs (``make datasheet``), here from the run of
+commit afd816d.

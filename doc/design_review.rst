@@ -167,9 +167,16 @@ follow the first nine.
        on pairs and loads, keeping the shared source node, the common-gate tail and G'm/Gm below 1.
      - The mismatch rows from 30 fixed seeds at tt, with the lock rows at every corner.
      - Open. The mismatch bench is built and runs 30 seeds outside CI (``make mismatch``). The
-       core has four times the fins and about six times the current, and in the first run of the mismatch bench at tt (commit f28cddc, schematic) 28 of 30 seeds gave figures: the worst quadrature error is 7.32 degrees (seed 28), 9 seeds exceed 3 degrees, and the duty spans 48.12 to 51.61 %. Seeds 16 and 18 stopped on a lock test that ended one output edge short, which the test does not judge. The phase
-       error from one sigma on one load grows with the code across the window, from 0.53 degree at
-       its low end to 4.5 degrees at its top, so the placement of the code drives the worst seed.
+       core has four times the fins and about six times the current, and in the first run of the
+       mismatch bench at tt (commit f28cddc, schematic) 28 of 30 seeds gave figures: the worst
+       quadrature error is 7.32 degrees (seed 28), 9 seeds exceed 3 degrees, and the duty spans 48.12
+       to 51.61 %. A lock test that ends too early is now run again longer. With the tail's bias
+       bypassed (commit b3adced, same bench) 26 seeds gave figures, the worst is 6.41 degrees (seed
+       12) with 17 above 3 degrees, and the duty spans 47.04 to 52.60 %. Three seeds found no window
+       and one locked in another ratio, because the codes above a window run modulated patterns whose
+       count has no reliable sign. The phase error from one sigma on one load grows with the code
+       across the window, from 0.53 degree at its low end to 4.5 degrees at its top (core of commit
+       62390d1), so the placement of the code drives the worst seed.
    * - DR-12 The middle-code trim places the lock range too high, and the range at ss is short
      - At tt the upper lock edge moves about 0.48 GHz a code and the lower about 0.16 GHz, so the
        middle of the window 9 to 17 (code 13) gives 5.43 to 7.98 GHz where code 11 gives about 5.11 to
@@ -178,10 +185,12 @@ follow the first nine.
      - Place the code by frequency, at the window's low end plus a fixed fraction of its width, and
        bring the ss range to 1.5 GHz with margin in the divider's redesign.
      - The ilfd rows at every corner, and a logic case that checks the placed code.
-     - Partly fixed. The trim places the code at the window's low end plus 4/16 of its width. On the
-       new core the divider locks from 4.60 to 6.76 GHz at tt and 5.26 to 6.52 GHz at ss (ilfd bench,
-       schematic), so ilfd_low is met there and ilfd_high is missed at both. The ss range is 1.26 GHz.
-       The logic bench checks the placed code in every loop case (model).
+     - Partly fixed. The trim places the code at the window's low end plus 4/16 of its width. With the
+       tail's bias bypassed the divider locks from 4.59 to 7.21 GHz at tt and 5.14 to 6.69 GHz at ss
+       (sign-off run of commit afd816d, schematic), so both rows are met at tt and ilfd_high is missed
+       at ss, where a code moves the edges by 0.20 and 0.26 GHz and no code meets both rows. At ff the
+       trim lands among codes that run in other lock ratios and fails. The logic bench checks the
+       placed code in every loop case (model).
    * - DR-13 The divider bench accepted a slipping code and read its edges with a fast chirp
      - A difference of one count in 20 cycles was taken as locked, and a 200 MHz/ns chirp on an ideal
        Adler divider with the measured edges reads them 1.4 to 2.6 % off, the size of the misses.
@@ -203,14 +212,16 @@ follow the first nine.
      - Keep the whole of CI under 200 CPU-minutes, settle the loop in a shorter run, measure trims and
        edges with the fewest runs the lock test allows, and move long sweeps to make targets.
      - CI's wall and CPU time at each landing.
-     - The mismatch bench runs outside CI because 30 trimmed seeds cost 163 CPU-minutes, and the
+     - The mismatch bench runs outside CI because 30 trimmed seeds cost 85.7 CPU-minutes, and the
        other benches are priced in the datasheet's CPU table. The whole of CI on commit
        c1791b5 (fresh clone, empty HOME, eight cores) took 27.1 minutes and 146.9 CPU-minutes, about
        74 minutes on two cores. The lock test's step failures came from the converters' bare outputs in
        the trim deck, not from iref, and 20 fF on those outputs cures them, so the trim's lock tests run
        at 4 ps with the same decisions at tt and ss as at 2 ps. One trim now costs 2.7 CPU-minutes and
        the phases bench 3.7 at tt, and the ilfd bench 12.3 against its 10, because its nominal edges
-       stay at 2 ps (commit fea3b33, schematic).
+       stay at 2 ps (commit fea3b33, schematic). The whole of CI on commit afd816d (same set-up) took
+       20.5 minutes and 101.4 CPU-minutes, about 51 minutes on two cores, with the ilfd, phases and loop
+       benches at ff stopping early in the divider's trim.
    * - DR-15 Fine trim held the ring at the wrong frequency and swung it at re-enable
      - 350 MHz with the ring 100 MHz slow at the preset: fb and pre agree 183 ns after the enable while
        Cz still holds 39 % of the error, the ring is held 39 MHz slow for the 1.83 us search, fb walks
@@ -271,5 +282,7 @@ follow the first nine.
        beside the mismatch bench for every candidate.
      - The ilfd rows at ss and the power row, run with each candidate.
      - Open. The buffer's later stages grew with the core and its first stage is unchanged. The ss
-       range moved only from 1.18 to 1.26 GHz, as this finding predicted, and no lever of its own for
-       the ss range has been tried yet.
+       range moved only from 1.18 to 1.26 GHz, as this finding predicted. A 500 fF bypass on the tail's
+       bias, which stops the injection kicking the tail's gate, then took it to 1.56 GHz (sign-off run
+       of commit afd816d), but the 1 uA code step still leaves ilfd_high missed at ss, and at ff codes
+       above the window run in other lock ratios.
