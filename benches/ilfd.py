@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -147,8 +146,7 @@ def main():
     else:
         print(f"drift_lock_min_ghz = {found[3] / 1e9:.4f}")
         print(f"drift_lock_max_ghz = {found[2] / 1e9:.4f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    print(f"cpu_min = {used / 60:.2f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

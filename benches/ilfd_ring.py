@@ -1,7 +1,6 @@
 """The divider on the regulated ring near both lock edges, against the sine stand-in of the ilfd bench."""
 
 import os
-import resource
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
@@ -181,5 +180,4 @@ def main():
     print(f"ring_unlock_max_ghz = {ring_max_out / 1e9:.4f}")
     print(f"min_gap_pct = {100 * (ring_min / sine_min - 1):.3f}")
     print(f"max_gap_pct = {100 * (ring_max / sine_max - 1):.3f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    print(f"cpu_min = {used / 60:.2f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")

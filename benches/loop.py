@@ -1,8 +1,8 @@
 """Closed loop at 400 MHz on the whole transistor deck."""
 
 import os
-import sys
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -196,9 +196,7 @@ def main():
     kick = vco.START_KICK
     pump = pump_start(header, netlist, sub, vpreset)
 
-    # vb's bypass would take about 12 ns to charge from 0 V, so vb starts at the DAC's operating point
-    vb = trim.dac_voltage(spice.run(trim.dac_deck(header, netlist, vdd, code), sub, "dac"))
-    pump.append(f"v(xdut.vb)={vb:.6f}")
+    pump.append(f"v(xdut.vb)={trim.dac_start(header, netlist, vdd, code, sub):.6f}")
     probe_ns = REF_START_NS + 2 * period * 1e9
     spice.run(deck(header, netlist, vdd, band, code, vpreset, None, None, probe_ns, kick, pump, "probe.dat"), folder,
               "probe", ["probe.dat"])

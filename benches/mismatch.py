@@ -242,7 +242,7 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window):
         low, high = divider.window_near(low, high)
     code = trim.place(low, high)
 
-    vb = trim.dac_voltage(spice.run(trim.dac_deck(header, varied, vdd, code), folder, "bias"))
+    vb = trim.dac_start(header, varied, vdd, code, folder, "bias")
     stop_ns = SETTLE_NS + (CYCLES + 1) * trim.RATIO / RING_HZ * 1e9
     spice.run(deck(header, varied, vdd, code, stop_ns, vb), folder, "phases", ["phases.dat"])
     data = spice.read_wrdata(folder / "phases.dat", PHASES)

@@ -1,7 +1,6 @@
 """Divider and quadrature buffers at 1.6 GHz, every phase loaded as in the PHY."""
 
 import os
-import resource
 
 import numpy as np
 
@@ -93,26 +92,21 @@ def figures(data, vdd, folder):
             "buffer_power_mw": buffer_power * 1e3}
 
 
-def cpu_minutes():
-    """User CPU of this bench and the ngspice runs it waited for."""
-    return (resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime) / 60
-
-
 def main():
     header, netlist, folder = spice.bench_context()
     vdd = float(os.environ["SIGNOFF_VDD"])
     stop_ns = SETTLE_NS + (CYCLES + 1) * 4 / RING_HZ * 1e9
     code = trim.trim(header, netlist, folder / "trim", RING_HZ)
-    trim_cpu = cpu_minutes()
+    trim_cpu = spice.cpu_minutes()
 
-    vb = trim.dac_voltage(spice.run(trim.dac_deck(header, netlist, vdd, code), folder, "dac"))
+    vb = trim.dac_start(header, netlist, vdd, code, folder)
     spice.run(deck(header, netlist, vdd, code, stop_ns, vb), folder, "phases", ["phases.dat"])
     data = spice.read_wrdata(folder / "phases.dat", NAMES)
     for name, value in figures(data, vdd, folder).items():
         print(f"{name} = {value:.4f}")
     print(f"trim = {code}")
     print(f"trim_cpu_min = {trim_cpu:.2f}")
-    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

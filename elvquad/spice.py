@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -85,3 +86,8 @@ def bench_context():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     return header, netlist, Path(os.environ["SIGNOFF_DIR"])
+
+
+def cpu_minutes():
+    """User CPU of this process and of the ngspice runs it waited for, in minutes."""
+    return (resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime) / 60

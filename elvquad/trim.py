@@ -286,6 +286,12 @@ def dac_voltage(log):
     return float(match[1])
 
 
+def dac_start(header, netlist, vdd, code, folder, name="dac"):
+    """vb at code, for the .ic of a deck that skips the operating point: vb's bypass would take about
+    12 ns to charge from 0 V on the DAC current."""
+    return dac_voltage(spice.run(dac_deck(header, netlist, vdd, code), folder, name))
+
+
 def code_bits(code):
     if not 0 <= code < 1 << BITS:
         raise TrimError(f"trim code {code} is out of range")

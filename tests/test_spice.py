@@ -38,3 +38,14 @@ def test_read_wrdata_keeps_time_once(tmp_path):
     assert list(data["time"]) == [0, 1] and list(data["a"]) == [1, 3] and list(data["b"]) == [2, 4]
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(path, ["a"])
+
+
+def test_cpu_minutes_counts_this_process():
+    import time
+    before, start = spice.cpu_minutes(), time.process_time()
+    total = 0
+    for index in range(3_000_000):
+        total += index * index
+    spent, reference = spice.cpu_minutes() - before, (time.process_time() - start) / 60
+    assert total > 0
+    assert 0.6 * reference < spent < 1.4 * reference
