@@ -45,13 +45,14 @@ follow the first nine.
      - A logic case and a model cold start with TRIM_TARGET 10 % off; the ilfd rows.
      - The ilfd bench trims at 6.05 GHz by the logic's rules (coarse parked, fine switched, middle
        of the window) and prints the parked-to-switched ratio: 1.64 at tt, 1.77 at ss and 1.55 at ff
-       (``signoff sim signoff/elvquad.toml ilfd --corner <c>``, schematic). After trim the divider
-       locks from 5.43 to 7.98 GHz at tt, 5.50 to 6.68 GHz at ss and 5.58 to 8.58 GHz at ff. The
+       (``signoff sim signoff/elvquad.toml ilfd --corner <c>`` on the first cut, schematic). After trim the
+       divider locks from 5.43 to 7.98 GHz at tt, 5.50 to 6.68 GHz at ss and 5.58 to 8.58 GHz at ff. The
        middle-code rule lands the lock centre high because the upper edge is about three times as
        sensitive to code as the lower, so ilfd_low misses at every corner and ilfd_high at ss; both
        stay pending. The logic bench's case with TRIM_TARGET 10 % off
        calibrates and locks (model). The model cold start is not yet run. The middle-code rule has
-       since given way to placement by frequency (DR-12).
+       since given way to placement by frequency (DR-12). With the tail's bias bypassed the ratio is
+       1.40 at tt and 1.62 at ss (sign-off run of commit afd816d, schematic).
    * - DR-3 The bandwidth fell below 6 MHz at the plan's worst case
      - R and C 15 % low with Kvco 30 % low gave 5.6 MHz and 2.0 dB.
      - Misses the bandwidth row
@@ -126,8 +127,8 @@ follow the first nine.
        figures (trim held, temperature moved to the far end): 5.95 to 6.15 GHz at tt (to 105 C),
        4.21 to 6.34 GHz at ss (to 0 C) and 5.95 to 6.15 GHz at ff (to 105 C). These stretch rows miss
        except drift_lock_min_ghz at ss, so the divider still needs AUTO_RECAL after a large
-       temperature change. On the new core the drift edges are 5.30 to 6.72 GHz at tt and 4.59 to
-       6.80 GHz at ss (ilfd bench, schematic), and ff is not measured. The logic bench's drift case
+       temperature change. With the tail's bias bypassed the drift edges are 5.07 to 7.17 GHz at tt and 4.40 to 6.92 GHz
+       at ss (sign-off run of commit afd816d, schematic), and ff is not measured because its trim fails. The logic bench's drift case
        raises loss of lock and relocks through AUTO_RECAL (model). The model case is not yet run.
    * - DR-9 The quadrature converters' offset was not budgeted
      - An 8-fin pair has 10 mV of offset sigma, 0.8 to 2 ps at 5 to 12.8 mV/ps, and the worst of 30
@@ -140,7 +141,7 @@ follow the first nine.
        a differential slope of 9.57, 9.31 and 9.17 mV/ps at tt, ss and ff (schematic), so 10 mV of
        offset is 1.04 to 1.09 ps and the pair's own sigma 0.43 ps (0.25 degree at tt). With offsets on
        the converters only, 30 seeds give 0.89 degree and a duty of 49.60 to 50.17 %
-       (``make mismatch-converters``, schematic).
+       (``make mismatch-converters`` on commit f28cddc, schematic).
    * - DR-10 Enabling the pump kicks vctrl by 3 mV
      - bias, cp and lpf at tt with the detector idle, vctrl and the Cz node preset to 345 mV and the
        pump enabled at 20 ns. The sink gate, clamped to 0 V while the pump is off, slews back on its
@@ -151,13 +152,13 @@ follow the first nine.
      - The pfdcp bench's enable step (at most 0.1 mV at every corner), disable step and droop; the
        loop bench's transient against the linear phase-step response.
      - Fixed. The pump keeps its bias, replica loop and dump running while disabled. The enable step
-       is 0.025, 0.017 and 0.035 mV at tt, ss and ff, against 2.97 mV before (``signoff sim
-       signoff/elvquad.toml pfdcp --corner <c>``, schematic). The loop bench's phase step at tt
-       undershoots by 25.7 ps and first crosses zero at 27.5 ns, against 22.5 ps and 26.2 ns from the
-       linear loop (14 and 5 %), and at ss by 24.8 ps and 33.2 ns against 26.0 ps and 28.8 ns (5 and
-       15 %) (``signoff sim signoff/elvquad.toml loop --corner <c>``, schematic). At ff the loop bench
-       stops in the divider's trim, and a hand run with the code held at 7 gives 30.1 ps and 34.0 ns
-       against 28.6 ps and 38.0 ns.
+       is 0.027, 0.018 and 0.037 mV at tt, ss and ff, against 2.97 mV before (``signoff sim
+       signoff/elvquad.toml pfdcp --corner <c>`` on commit c6af8b4, schematic). In the sign-off run of
+       commit afd816d (schematic) the loop bench's phase step at tt undershoots by 26.6 ps and first
+       crosses zero at 27.3 ns, against 22.5 ps and 26.2 ns from the linear loop (18 and 4 %), and at
+       ss by 25.8 ps and 32.9 ns against 26.0 ps and 28.8 ns (1 and 14 %). At ff the loop bench stops
+       in the divider's trim, and the same bench with the code held at 9 (``ELVQUAD_TRIM_CODE=9`` on
+       commit 570c511) gives 32.9 ps and 32.8 ns against 28.5 ps and 38.0 ns (15 and 14 %).
    * - DR-11 The divider's phases move 12 ps for one sigma of one load device
      - tt, the phases bench's drive and loads, code 14, 1.6 GHz. 11.5 mV on one 3-fin load moves a
        phase spacing by 12.0 ps (6.9 degrees) and the duty by up to 1.8 %, because with G'm/Gm at 0.75
@@ -201,10 +202,11 @@ follow the first nine.
      - Unit tests of the lock test and the edge finder on an Adler divider with known edges.
      - Fixed in the benches. The lock test needs zero count difference over 64 output cycles after 20
        settle cycles, timed by the divider's own output, and a divider that makes too few output edges
-       is judged behind. Lock edges come from bisection on held frequencies, seeded by a chirp. Unit
+       is judged behind. A run that ends too early to judge is made again 1.25 times longer, twice at
+       most. Lock edges come from bisection on held frequencies, seeded by a chirp. Unit
        tests run both on an ideal Adler divider with known edges (tests/test_trim.py,
-       tests/test_ilfd.py). At tt the chirp held lock to 6.92 GHz where held runs lock only to
-       6.76 GHz, so the chirp only seeds the search.
+       tests/test_ilfd.py). At tt the chirp held lock to 6.92 GHz where held runs lock only to 6.76 GHz (ilfd bench, core of
+       commit 62390d1, schematic), so the chirp only seeds the search.
    * - DR-14 CI would not fit a two-core machine
      - CI took 173 CPU-minutes on eight cores (37.8 minutes), about 87 minutes on two, before the
        mismatch, model, noise, startup, logic and flow benches were added.
@@ -257,8 +259,10 @@ follow the first nine.
      - Hold the ratio of the two edges' slopes at every corner, print it on the ilfd bench, and size
        the ss range for the worst ratio that the placement rule meets.
      - The ilfd rows at every corner, and a logic case whose model has equal slopes.
-     - Open. The ilfd bench prints the slope ratio: 0.88 at tt and 0.72 at ss (schematic), which call for
-       a placement near 7/16 rather than 4/16. ff is not measured because its trim fails. The logic
+     - Open. The ilfd bench prints the slope ratio. On the core of commit 62390d1 it was 0.88 at tt and
+       0.72 at ss, and with the tail's bias bypassed it is 0.42 at tt and 0.79 at ss (centring fractions
+       0.29 and 0.44, sign-off run of commit afd816d, schematic), so 4/16 now centres tt and places the
+       ss range low. ff is not measured because its trim fails. The logic
        bench's equal-slope case places the code as the rule says (model).
    * - DR-18 The trimmed benches cost more than the CI budget
      - A trim code costs 84 cycles, so 30 mismatch seeds trimmed from scratch cost about 126
@@ -269,9 +273,9 @@ follow the first nine.
      - CI's wall and CPU time, with the CPU table in the datasheet.
      - Partly done. Mismatch seeds are trimmed by a search outward from the nominal window's ends and
        run side by side, but the converters must stay in the trim deck (without them the divider runs
-       unloaded and its window moves), and a seed still needs four to ten lock tests. Thirty seeds
-       cost 163 CPU-minutes, so the mismatch bench runs outside CI. The ilfd bench costs 25 to
-       27 CPU-minutes a corner, the phases bench 8.4 and one trim about 7.
+       unloaded and its window moves), and a seed still needs four to ten lock tests. Thirty seeds cost 85.7 CPU-minutes (commit b3adced), so the mismatch bench runs outside CI. With
+       the trim's lock tests at 4 ps, the ilfd bench costs 15.8 and 13.0 CPU-minutes at tt and ss, the
+       phases bench 4.1 and 4.3 and one trim 2.7 and 3.1 (sign-off run of commit afd816d, schematic).
    * - DR-19 A core sized for matching loads the injection buffer and leaves the ss range short
      - All of the core's current flows through the tail into the buffer's pull-down, and scaling every
        device and current together leaves node voltages and time constants, and so the ss range, where

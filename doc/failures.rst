@@ -366,6 +366,15 @@ A slow code stopped the trim (fixed)
   is now judged from the output cycles it made, and more than four input edges over four a cycle
   is behind (code 4 at 6.05 GHz gave +81 on the core of commit 690e90f).
 
+A locked divider's run too short to judge (fixed)
+  The lock test's run ends six output cycles after its window, but a divider whose first output edge
+  comes late, or that runs a little slow while still locked, can end the run a few edges short. The
+  count then cannot tell locked from slow, and it raised. That stopped the phases bench and the loop
+  bench at ff (three edges short) and mismatch seeds 16 and 18 (one edge short) on the core of commit
+  62390d1. Such a run is now made again 1.25 times longer, twice at most (``trim.ShortRun``, unit
+  tests in ``tests/test_trim.py``). In the 30-seed run on commit b3adced no seed stopped this way,
+  and code 4 at 6.4 GHz at ff, twelve edges short at first, locked on its longer run.
+
 Time step too small at iref (fixed)
   At a maximum step of 3 or 4 ps the lock test stopped within about 2 ns with "timestep too small"
   at iref, at 2 ps about one run in ten did so at tt and most runs did at ff, and nothing tried on
@@ -1025,14 +1034,14 @@ Bypassed tail bias and a 1 uA DAC step (commit 37f5e4e)
   No mismatch screen was run on this core ahead of the 30-seed run, because the ff window took the
   time.
 
-Bypass capacitor uncharged in the phases deck (fixed in the mismatch bench)
+Bypass capacitor uncharged in the phases deck (fixed)
   The 30-seed run on this core (``make mismatch``, four seeds side by side) trimmed its first twelve
   seeds, and every phases run that followed gave no clk0 edge. The phases deck starts with ``uic``,
   so vb started at 0 V, and the 500 fF bypass takes about 12 ns to charge on the DAC current, far
   beyond the deck's 9.6 ns. The run was stopped after 88 CPU-minutes. The bench now finds vb from an operating point of
   the reference and the DAC alone at the seed's code and starts vb there. Dropping ``uic`` instead
   was tried on seed 2, whose operating point then failed. The phases bench and the loop bench start
-  with ``uic`` too and need the same start for vb.
+  with ``uic`` too, and all three now take vb's start from ``trim.dac_start``.
 
   The seeds whose trim had finished were then run again with the fixed deck (the stopped run's lock
   tests reused by a standalone script, schematic, tt, code at 4/16):
