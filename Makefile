@@ -51,13 +51,13 @@ loop-debug:
 ilfd-real-ring:
 	ELVQUAD_REAL_RING=1 signoff sim signoff/elvquad.toml ilfd --corner tt --out build/signoff/ilfd-real-ring
 
-# thirty mismatch seeds at typical, each trimmed as the logic would (outside CI)
+# the sign-off's thirty mismatch seeds alone, for a designer's rerun
 mismatch:
-	signoff sim sweeps/mismatch.toml mismatch --corner tt --out build/signoff/mismatch
+	signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/mismatch
 
 # the same seeds with offsets on the quadrature buffers only (outside CI)
 mismatch-converters:
-	ELVQUAD_CONVERTERS_ONLY=1 signoff sim sweeps/mismatch.toml mismatch --corner tt --out build/signoff/mismatch-converters
+	ELVQUAD_CONVERTERS_ONLY=1 signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/mismatch-converters
 
 sizing:
 	$(PYTHON) sizing/gmid.py

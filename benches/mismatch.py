@@ -197,6 +197,43 @@ def phase_figures(data, vdd):
     return {"quad_error_deg": quadrature, "duty_min_pct": duty_min, "duty_max_pct": duty_max}
 
 
+# DAC steps
+
+def dac_deck(header, netlist, vdd, vb):
+    """One reference and DAC at every code, each DAC's output held at vb, so each source's current shows in its holder."""
+    lines = ["elvquad trim DAC at every code", header.rstrip(), netlist.rstrip(), "vsupply vdd 0 {vdd}"]
+    for code in range(1 << trim.BITS):
+        lines += [f"iiref{code} vdd iref{code} 10u",
+                  f"xbias{code} iref{code} vdd vdd idac{code} vdd 0 bias",
+                  f"xtrimdac{code} " + " ".join(f"t{code}_{bit}" for bit in range(trim.BITS))
+                  + f" vb{code} idac{code} vdd 0 trimdac",
+                  f"vhold{code} vb{code} 0 {vb:.6f}"]
+        lines += [f"vt{code}_{bit} t{code}_{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}" for bit in range(trim.BITS)]
+    lines += [".control", "op"]
+    lines += [f"print i(vhold{code})" for code in range(1 << trim.BITS)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_currents(log):
+    """Current into each DAC's holder by code, from the log of dac_deck; a missing or garbled code raises."""
+    found = {int(code): float(value) for code, value in
+             re.findall(r"(?im)^\s*i\(vhold(\d+)\)\s*=\s*([-+0-9.eE]+)\s*$", log)}
+    codes = range(1 << trim.BITS)
+    if sorted(found) != list(codes) or not all(np.isfinite(value) for value in found.values()):
+        raise measure.MeasureError(f"DAC currents for codes {sorted(found)}")
+    return np.array([found[code] for code in codes])
+
+
+def smallest_step(currents):
+    """The smallest rise of the DAC current from one code to the next, and the lower code of that step."""
+    steps = np.diff(np.asarray(currents, dtype=float))
+    if len(steps) < 1:
+        raise measure.MeasureError("no DAC step")
+    code = int(np.argmin(steps))
+    return float(steps[code]), code
+
+
 # Seeds
 
 def worst(results):
@@ -243,11 +280,13 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window):
     code = trim.place(low, high)
 
     vb = trim.dac_start(header, varied, vdd, code, folder, "bias")
+    step, step_code = smallest_step(dac_currents(spice.run(dac_deck(header, varied, vdd, vb), folder, "dac_steps")))
     stop_ns = SETTLE_NS + (CYCLES + 1) * trim.RATIO / RING_HZ * 1e9
     spice.run(deck(header, varied, vdd, code, stop_ns, vb), folder, "phases", ["phases.dat"])
     data = spice.read_wrdata(folder / "phases.dat", PHASES)
     result = {"seed": seed, "window_low": low, "window_high": high, "code": code,
-              **phase_figures(data, vdd), "cpu_s": cpu_seconds() - spent}
+              **phase_figures(data, vdd), "dac_step_ua": step * 1e6, "dac_step_code": step_code,
+              "cpu_s": cpu_seconds() - spent}
     (folder / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -270,7 +309,7 @@ def jobs():
 
 
 def write_table(folder, results):
-    columns = ["seed", "window_low", "window_high", "code", *FIGURES, "cpu_s", "error"]
+    columns = ["seed", "window_low", "window_high", "code", *FIGURES, "dac_step_ua", "dac_step_code", "cpu_s", "error"]
     with open(Path(folder) / "seeds.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, columns, extrasaction="ignore")
         writer.writeheader()
@@ -288,10 +327,8 @@ def main():
     # ELVQUAD_CONVERTERS_ONLY puts offsets on the quadrature buffers alone, with the core nominal
     cells = ("qbuf",) if os.environ.get("ELVQUAD_CONVERTERS_ONLY") else (*CORE_CELLS, "qbuf")
 
-    # Nominal window by the fine trim's binary search
-    spent = cpu_seconds()
+    # Nominal window by the anchored trim
     window = trim.Divider(header, netlist, folder / "nominal", RING_HZ).window()
-    nominal_cpu = cpu_seconds() - spent
 
     with ProcessPoolExecutor(max_workers=min(jobs(), count)) as pool:
         futures = [pool.submit(attempt, header, netlist, folder, vdd, seed, cells, window)
@@ -299,23 +336,29 @@ def main():
         results = [future.result() for future in futures]
     write_table(folder, results)
 
+    # A seed without figures is named with its reason, and the samples figure counts only the others
     failed = [result for result in results if "error" in result]
-    if failed:
-        for result in failed:
-            print(f"seed {result['seed']}: {result['error']}")
-        raise SystemExit(f"{len(failed)} of {count} seeds gave no figures (seeds.csv)")
+    for result in failed:
+        print(f"seed {result['seed']} gave no figures: {result['error']}")
+    good = [result for result in results if "error" not in result]
+    figures = worst(good)
+    step = min(good, key=lambda result: result["dac_step_ua"])
 
-    figures = worst(results)
-    print(f"samples = {count}")
+    print(f"samples = {len(good)}")
+    print(f"seeds_failed = {len(failed)}")
     print(f"sigma_mv = {SIGMA_MV:.1f}")
     for name in FIGURES:
         print(f"{name} = {figures[name]:.4f}")
     print(f"quad_seed = {figures['quad_seed']}")
     print(f"duty_min_seed = {figures['duty_min_seed']}")
     print(f"duty_max_seed = {figures['duty_max_seed']}")
+    print(f"dac_min_step_ua = {step['dac_step_ua']:.4f}")
+    print(f"dac_step_seed = {step['seed']}")
+    print(f"dac_step_code = {step['dac_step_code']}")
     print(f"nominal_window_low = {window[0]}")
     print(f"nominal_window_high = {window[1]}")
-    print(f"cpu_min = {(nominal_cpu + sum(result['cpu_s'] for result in results)) / 60:.2f}")
+    # The pool's workers have ended, so their ngspice runs count among this process's children
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

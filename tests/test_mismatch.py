@@ -201,3 +201,53 @@ def test_phases_deck_starts_vb_at_the_given_voltage():
     start = next(line for line in text.splitlines() if line.startswith(".ic"))
     assert "v(vb)=0.301600" in start
     assert re.search(r"(?m)^\.tran .* uic$", text)
+
+
+# DAC steps
+
+def holder_log(currents):
+    return "".join(f"i(vhold{code}) = {value:.6e}\n" for code, value in enumerate(currents))
+
+
+def test_dac_currents_by_code():
+    currents = [1e-6 * code for code in range(32)]
+    assert mismatch.dac_currents(holder_log(currents)) == pytest.approx(currents)
+
+
+@pytest.mark.parametrize("log", ["", holder_log(range(31)), holder_log(range(32)).replace("i(vhold7) = 7", "i(vhold7) = x"),
+                                 holder_log(range(32)) + "i(vhold32) = 1\n"])
+def test_missing_or_garbled_dac_currents_fail(log):
+    with pytest.raises(measure.MeasureError):
+        mismatch.dac_currents(log)
+
+
+def test_smallest_step_in_both_orders():
+    # a backward step of 0.5 at code 15 against a small one of 0.2 at code 3, and the other way round
+    currents = np.arange(32, dtype=float)
+    backward = currents.copy()
+    backward[16:] -= 1.5
+    backward[4:] -= 0.8
+    assert mismatch.smallest_step(backward) == pytest.approx((-0.5, 15))
+    other = currents.copy()
+    other[4:] -= 1.5
+    other[16:] -= 0.8
+    assert mismatch.smallest_step(other) == pytest.approx((-0.5, 3))
+
+
+def test_dac_steps_on_the_nominal_cells(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    netlist = kit.cell_netlist(["bias", "trimdac"])
+    currents = mismatch.dac_currents(spice.run(mismatch.dac_deck(kit.header("tt"), netlist, 0.7, 0.30), tmp_path, "dac"))
+    step, _ = mismatch.smallest_step(currents)
+    # 1 uA a code, one fin of the DAC's 1 uA/fin sources
+    assert np.diff(currents) == pytest.approx(1e-6, rel=0.1)
+    assert step == pytest.approx(1e-6, rel=0.1)
+
+    # An MSB source 60 mV weak turns the step from 15 to 16 backward
+    weak = mismatch.offset_subcircuit(netlist, "trimdac", "trimdac",
+                                      {device: (-0.06 if device == "NMsource4" else 0.0)
+                                       for device, _ in mismatch.devices(netlist, "trimdac")})
+    currents = mismatch.dac_currents(spice.run(mismatch.dac_deck(kit.header("tt"), weak, 0.7, 0.30), tmp_path, "weak"))
+    step, code = mismatch.smallest_step(currents)
+    assert code == 15 and step < 0
