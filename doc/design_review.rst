@@ -8,8 +8,10 @@ The last column says what has been run so far. A run that belongs to later work 
 run. Figures name the run that made them and come from the schematic unless they say model.
 
 The first loop was then reviewed from its netlists and waveforms, which found DR-10 to DR-14, and
-the revised plan was reviewed by working cases through it, which found DR-15 to DR-19. Their rows
-follow the first nine.
+the revised plan was reviewed by working cases through it, which found DR-15 to DR-19. The logic and
+divider work was then read from its netlists, its design failures and a sign-off run, which found
+DR-20 to DR-23, and a second reading of the revised plan found DR-24 and DR-25. Their rows follow
+the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, which comes next.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +292,62 @@ follow the first nine.
        bias, which stops the injection kicking the tail's gate, then took it to 1.56 GHz (sign-off run
        of commit afd816d), but the 1 uA code step still leaves ilfd_high missed at ss, and at ff codes
        above the window run in other lock ratios.
+   * - DR-20 The window search read a slipping code's sign as its side of the window
+     - ff, 6.4 GHz, bypassed core: codes 4 to 11 lock, 12 to 15 lock in other ratios and count
+       behind (+92 at code 12), 16 runs a three-period pattern counting +1, 17 runs ahead. The
+       binary search ends on "lowest 17, highest 16", and 4 of 30 mismatch seeds find no window or
+       place a code in another ratio. The logic's fine trim and acquire step by the same sign.
+     - Calibration fails at ff and on some chips, or places a code that divides by another ratio
+     - Anchor the search at a code that locks (the coarse code, then its neighbours on alternate
+       sides), find each end by stepping outward until a code fails, and never let a slip's sign
+       choose a side. A slip during acquire holds the pump off and repeats the anchor search once.
+     - The ilfd, phases and loop benches at ff through their own trims; logic-bench cases with codes
+       above the window in other ratios, the coarse code among them, and anchors at either window
+       end; unit tests of the search on the recorded ff counts.
+     - STATUS-DR20
+   * - DR-21 The core's phase error per sigma moves eightfold with the placed code
+     - tt, 6.4 GHz, core of commit 62390d1: one load at +1 sigma moves a phase 0.53 degrees at code 6
+       (6.4 GHz on the code's upper lock edge) and 4.50 at code 10 (lower edge); 6.41 degrees worst
+       over 26 seeds on the bypassed core.
+     - Misses both mismatch rows
+     - A contribution table of every device at +1 sigma at the placed code and two codes either
+       side, its root sum of squares held to 1.1 degrees and 0.7 % of duty, and the core sized from
+       it (operating point in the lock range, current and fins together, up to 0.5 mW).
+     - The contribution table as a make target; the mismatch rows over 30 seeds in the sign-off.
+     - Not yet run: the next piece of work on the divider core.
+   * - DR-22 The trim step is coarser than the range's spare at ss
+     - ss, 6.05 GHz, bypassed core: window 9 to 15, edges moving 0.20 and 0.26 GHz a code, range
+       1.555 GHz against the 1.5 GHz needed, so 55 MHz spare against half a code's move.
+     - Misses ilfd_low or ilfd_high at ss
+     - Half a code's move of either edge plus 20 MHz must fit inside the spare at every corner, so the
+       ss range widens to about 1.8 GHz (or 1.67 GHz with a sixth bit). Edges bisected at 4 ps are
+       widened by 25 MHz and finished at 2 ps.
+     - The ilfd rows at every corner, with the spare at each end printed.
+     - STATUS-DR22
+   * - DR-23 The mismatch rows were judged outside the sign-off
+     - 30 trimmed seeds cost 85.7 CPU-minutes, so the bench ran outside CI and five binding rows could
+       never be signed off.
+     - Five binding rows that cannot pass
+     - The mismatch bench back in the sign-off, each seed's scan started at the nominal window's ends,
+       every bench priced and the savings taken where the time goes.
+     - The mismatch rows in CI's sign-off run; every bench's CPU and CI's wall and CPU time in the
+       datasheet.
+     - STATUS-DR23
+   * - DR-24 A pattern that averages a quarter of the input passes every count
+     - tt, 6.4 GHz: code 16 repeats 642, 493, 729, 557 and 704 ps (mean exactly 625 ps), so fb
+       wanders about 120 ps against pre while every fb cycle holds one pre edge.
+     - A lock flag with scrambled phases, and a window that spans a hole
+     - The benches' lock test judges each output edge's phase against the input (more than a quarter
+       input period from the mean is not locked), and the logic gets a detector or the codes next to
+       the window must slip visibly.
+     - A unit test of the edge-phase criterion on the recorded pattern; a logic-bench case with a
+       pattern next to the window and at the coarse code.
+     - STATUS-DR24
+   * - DR-25 The trim DAC can step backward under mismatch
+     - The step from code 15 to 16 swaps 15 uA of smaller sources for the 16-fin MSB, whose sigma is
+       about 2.1 uA, so it goes backward in about a third of seeds.
+     - Placements that move with the DAC's mismatch, and windows that a stepped search misreads
+     - Every step adds current: unary sources, or a segmented DAC whose carry steps stay positive
+       over the 30 seeds.
+     - The mismatch bench's smallest DAC step over its 30 seeds, above zero.
+     - STATUS-DR25

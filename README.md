@@ -88,7 +88,7 @@ Other targets run outside CI, and their results are recorded in `doc/`:
 
 | Command | What it does |
 |---|---|
-| `make mismatch` | the mismatch bench, 30 fixed seeds at typical, each trimmed as the logic would (`sweeps/mismatch.toml`) |
+| `make mismatch` | the sign-off's mismatch bench alone, 30 fixed seeds at typical, each trimmed as the logic would |
 | `make mismatch-converters` | the same seeds with offsets on the quadrature converters only |
 | `make ilfd-real-ring` | the divider driven by the regulated ring near both lock edges, against the sine stand-in |
 | `make loop-debug` | a short transistor loop (70 ns) for debugging, which misses the drift row |
@@ -113,12 +113,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which CI 
 |---|---|
 | `ip/` | one subcircuit per block, and the top level `elvquad.sp` |
 | `rtl/` | the control logic in SystemVerilog, and in `rtl/bench/` its d_cosim wrappers and reset test |
-| `benches/` | the command benches: `vco`, `ilfd`, `phases`, `pfdcp`, `loop` and `logic` that signoff runs in CI, and `mismatch` |
+| `benches/` | the command benches that signoff runs in CI: `vco`, `ilfd`, `phases`, `mismatch`, `pfdcp`, `loop` and `logic` |
 | `elvquad/` | the ngspice runner, the measurements and the divider's trim search |
 | `model/` | the behavioural loop in Verilog-A and its driver |
 | `sizing/` | the gm/ID and inverter delay table generators, and the tables they wrote |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list and the planted faults in `faults/` |
-| `sweeps/` | the configuration of the benches that run outside CI |
 | `tests/` | unit tests; `tests/cases/` holds inputs that we wrote, `tests/fixtures/` files from elsewhere |
 | `tools/` | the results table and plot generators |
 | `doc/` | datasheet, design review, design failures and plots |
