@@ -225,6 +225,20 @@ def dac_currents(log):
     return np.array([found[code] for code in codes])
 
 
+def guessed_window(currents, nominal_currents, window):
+    """The codes whose DAC current above code 0 comes nearest the nominal DAC's at each end of window.
+
+    The offsets of the DAC's own sources move a seed's window most, so its scan starts here and
+    takes fewer lock tests than from the nominal ends. Only the start of each scan depends on it.
+    """
+    rise = np.asarray(currents, dtype=float) - currents[0]
+    nominal = np.asarray(nominal_currents, dtype=float) - nominal_currents[0]
+    if rise.shape != nominal.shape or len(rise) != 1 << trim.BITS:
+        raise measure.MeasureError(f"DAC currents for {len(rise)} and {len(nominal)} codes")
+    low, high = (int(np.argmin(np.abs(rise - nominal[end]))) for end in window)
+    return min(low, high), max(low, high)
+
+
 def smallest_step(currents):
     """The smallest rise of the DAC current from one code to the next, and the lower code of that step."""
     steps = np.diff(np.asarray(currents, dtype=float))
@@ -257,8 +271,8 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_seed(header, netlist, folder, vdd, seed, cells, window):
-    """Offsets, trim near the nominal window unless the core is nominal, and the phases run of one seed."""
+def run_seed(header, netlist, folder, vdd, seed, cells, window, nominal_currents):
+    """Offsets, the DAC's steps, trim near the guessed window unless the core is nominal, and the phases run of one seed."""
     folder = Path(folder) / f"seed{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     spent = cpu_seconds()
@@ -270,22 +284,28 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window):
             writer.writerows([instance, device, f"{value * 1e3:.4f}"] for device, value in values.items())
     varied = offset_netlist(netlist, offsets)
 
-    # A chip trims with its own offsets, by a short search out from the nominal window's ends. The
-    # converters stay in the trim deck, because without their input load the divider runs so much
+    # DAC current at every code, its output held at vb of the nominal placed code
+    held = trim.dac_start(header, varied, vdd, trim.place(*window), folder, "held")
+    currents = dac_currents(spice.run(dac_deck(header, varied, vdd, held), folder, "dac_steps"))
+    step, step_code = smallest_step(currents)
+
+    # A chip trims with its own offsets. Each end's scan starts at the code that the seed's DAC puts
+    # nearest the nominal end's current, and steps outward while codes lock and inward until one does.
+    # The converters stay in the trim deck, because without their input load the divider runs so much
     # faster that the window moves to the bottom of the code range.
-    low, high = window
+    guess = low, high = window
     if any(cell in CORE_CELLS for cell in cells):
+        guess = guessed_window(currents, nominal_currents, window)
         divider = trim.Divider(header, varied, folder / "trim", RING_HZ)
-        low, high = divider.window_near(low, high)
+        low, high = divider.window_near(*guess)
     code = trim.place(low, high)
 
     vb = trim.dac_start(header, varied, vdd, code, folder, "bias")
-    step, step_code = smallest_step(dac_currents(spice.run(dac_deck(header, varied, vdd, vb), folder, "dac_steps")))
     stop_ns = SETTLE_NS + (CYCLES + 1) * trim.RATIO / RING_HZ * 1e9
     spice.run(deck(header, varied, vdd, code, stop_ns, vb), folder, "phases", ["phases.dat"])
     data = spice.read_wrdata(folder / "phases.dat", PHASES)
-    result = {"seed": seed, "window_low": low, "window_high": high, "code": code,
-              **phase_figures(data, vdd), "dac_step_ua": step * 1e6, "dac_step_code": step_code,
+    result = {"seed": seed, "guess_low": guess[0], "guess_high": guess[1], "window_low": low, "window_high": high,
+              "code": code, **phase_figures(data, vdd), "dac_step_ua": step * 1e6, "dac_step_code": step_code,
               "cpu_s": cpu_seconds() - spent}
     (folder / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
@@ -309,7 +329,8 @@ def jobs():
 
 
 def write_table(folder, results):
-    columns = ["seed", "window_low", "window_high", "code", *FIGURES, "dac_step_ua", "dac_step_code", "cpu_s", "error"]
+    columns = ["seed", "guess_low", "guess_high", "window_low", "window_high", "code", *FIGURES, "dac_step_ua",
+               "dac_step_code", "cpu_s", "error"]
     with open(Path(folder) / "seeds.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, columns, extrasaction="ignore")
         writer.writeheader()
@@ -329,9 +350,11 @@ def main():
 
     # Nominal window by the anchored trim
     window = trim.Divider(header, netlist, folder / "nominal", RING_HZ).window()
+    held = trim.dac_start(header, netlist, vdd, trim.place(*window), folder / "nominal", "held")
+    nominal_currents = dac_currents(spice.run(dac_deck(header, netlist, vdd, held), folder / "nominal", "dac_steps"))
 
     with ProcessPoolExecutor(max_workers=min(jobs(), count)) as pool:
-        futures = [pool.submit(attempt, header, netlist, folder, vdd, seed, cells, window)
+        futures = [pool.submit(attempt, header, netlist, folder, vdd, seed, cells, window, nominal_currents)
                    for seed in range(1, count + 1)]
         results = [future.result() for future in futures]
     write_table(folder, results)

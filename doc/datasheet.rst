@@ -180,6 +180,68 @@ run in other lock ratios (code 12 makes three output cycles in 20 input cycles),
 like the logic's, lands among them and the trim fails. Both ilfd rows stay open (see the design
 failures).
 
+The trim's lock tests run at a 4 ps step. On the codes next to each window end and on held
+frequencies next to each edge of the placed code, we compared the first trim deck (bare converter
+outputs, kit inverters on the trim bits, 2 ps) with today's at 4 ps (core of commit 62390d1,
+schematic, tt runs reusing the ilfd bench's decks and ss decks written by ``trim.deck``). A count is
+the input edges over the 64 counted output cycles less 256, so a positive count falls behind and zero
+is locked. Every trim decision is the same, but near the upper edge 4 ps slips where 2 ps locks, so
+the bench finishes its held edges at 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Test
+     - Old deck, 2 ps
+     - New deck, 4 ps
+     - New deck, 2 ps
+   * - tt
+     - codes 4, 5, 6, 9, 10 at 6.05 GHz (window 5 to 9, placed 6)
+     - +78, 0, 0, 0, -12
+     - +73, 0, 0, 0, -4
+     -
+   * - tt
+     - codes 8, 12, 16 at 6.05 GHz
+     - 0, -63, -79
+     - 0, -62, -78
+     -
+   * - ss
+     - codes 6, 7, 8, 11, 12 at 6.05 GHz (window 7 to 11, placed 8)
+     - +51, 0, 0, 0, -29
+     - +45, 0, 0, 0, -20
+     -
+   * - tt
+     - code 6 at 6.759 and 6.766 GHz (upper edge)
+     - 0, +11
+     - +17, +37
+     -
+   * - tt
+     - code 6 at 4.596 and 4.587 GHz (lower edge)
+     - 0, -1
+     - -5, 0
+     -
+   * - tt, 105 C
+     - code 6 at 6.722 and 6.747 GHz
+     - 0, +17
+     - 0, +22
+     -
+   * - tt, 105 C
+     - code 6 at 5.300 and 5.260 GHz
+     - 0, -15
+     - 0, 0
+     -
+   * - ss
+     - code 8 at 6.521 and 6.531 GHz (upper edge)
+     - 0, 0
+     - +2, +6
+     - 0
+   * - ss
+     - code 8 at 5.262 and 5.252 GHz (lower edge)
+     - 0, -14
+     - 0, 0
+     - -17
+
 Held at its trim and moved to the far end of the temperature range, the divider keeps lock from
 5.07 to 7.17 GHz at tt (to 105 °C) and from 4.40 to 6.92 GHz at ss (to 0 °C), edges found to 40 MHz.
 
