@@ -25,6 +25,135 @@ quarter of the ring frequency. Two differential-to-CMOS converters turn them int
 of which drives the PHY's clock spine (an INVx8_ASAP7_75t_R and 20 fF). A TSPC divide-by-4 on clk0
 closes the loop, and dummy copies on the other three phases keep the loads equal.
 
+Signal interface
+----------------
+
+The top level, ``ip/elvquad.sp``, is a subcircuit with the ports below. Every control input comes
+from the control logic on the reference clock, and every bench drives it through a kit inverter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Meaning
+   * - ref
+     - in
+     - ref
+     - reference clock, 350 to 400 MHz, from a kit inverter
+   * - iref
+     - in
+     - analog
+     - 10 uA reference current into the chip's bias
+   * - fb
+     - out
+     - fb
+     - loop divider output (clk0/4), to the detector and the logic
+   * - pre
+     - out
+     - pre
+     - prescaler output (ring/16), to the logic
+   * - clk0, clk90, clk180, clk270
+     - out
+     - clk
+     - quadrature clocks at 1.4 to 1.6 GHz, each into the PHY's clock spine
+   * - b0 to b2
+     - in
+     - ref
+     - ring band, a higher code is slower
+   * - t0 to t4
+     - in
+     - ref
+     - divider tail trim
+   * - preset
+     - in
+     - ref
+     - holds vctrl at VDD/2
+   * - cp_en
+     - in
+     - ref
+     - pump enable
+   * - reg_en
+     - in
+     - ref
+     - regulator enable
+   * - inj_en
+     - in
+     - ref
+     - injection enable, low parks the divider
+   * - pre_en
+     - in
+     - ref
+     - prescaler enable
+   * - ring_tap
+     - out
+     - ring
+     - the ring buffer's output through two kit inverters, which the logic samples on fb
+   * - vdd, vss
+     - supply
+     - 
+     - 0.7 V +-5 % and ground
+
+Each block is one subcircuit in ``ip/``. Every block but vco also has vdd and vss, and vco takes its
+supply from vreg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Domain
+     - Function
+   * - pfd
+     - ref, fb in; up, upb, dn, dnb out
+     - ref, fb
+     - TSPC detector with a delayed reset
+   * - cp
+     - up, upb, dn, dnb, en, ibias in; vctrl inout
+     - analog
+     - 28 uA steering pump with a replica amplifier on the dump
+   * - lpf
+     - vctrl inout; preset in
+     - analog
+     - 1 kOhm, 200 pF, 5 pF, and the preset switch to VDD/2
+   * - reg
+     - vctrl, en, ibias in; vreg out
+     - analog
+     - unity-gain regulator, the ring's supply
+   * - vco
+     - vreg, b0 to b2 in; out
+     - ring
+     - three-stage ring with its band capacitors
+   * - injbuf
+     - in, inj_en in; inj out
+     - ring
+     - AC-coupled buffer, full-swing edges into the divider's tail
+   * - prescaler
+     - in, en in; out
+     - ring, pre
+     - gated TSPC divide-by-16
+   * - trimdac
+     - t0 to t4, ibias in; vb out
+     - analog
+     - 5-bit tail current DAC into the tail's replica
+   * - ilfd
+     - inj, vb in; ip, in, qp, qn out
+     - clk
+     - injection-locked divide-by-4
+   * - qbuf
+     - inp, inn in; outp, outn out
+     - clk
+     - differential-to-CMOS converter and spine driver
+   * - fbdiv
+     - in in; out
+     - clk, fb
+     - TSPC divide-by-4 on clk0
+   * - bias
+     - iref in; icp, ireg, idac out
+     - analog
+     - 10 uA mirror for the pump, regulator and DAC
+
 What changed from the 1.2 V original
 ------------------------------------
 

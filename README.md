@@ -26,6 +26,25 @@ divider's trim and watches lock, and its bench runs it in Icarus around the beha
 ngspice. The fitted model, the noise budget and the layout report are later work, and every row that
 is not met yet is listed in `signoff/pending`.
 
+## Operating conditions
+
+Every row below is judged at three corners, and the benches hold these conditions unless a row says
+otherwise. The mismatch rows are at tt alone.
+
+| Corner | Process | Supply | Temperature | R and C | Wire load on every local net |
+|---|---|---|---|---|---|
+| tt | typical | 0.700 V | 25 °C | nominal | 0.15 fF |
+| ss | slow | 0.665 V | 105 °C | 15 % high | 0.15 fF |
+| ff | fast | 0.735 V | 0 °C | 15 % low | 0.15 fF |
+
+| Condition | Value |
+|---|---|
+| Reference | 350 to 400 MHz (the loop bench runs at 400 MHz), 20 ps edges through a kit inverter |
+| Reference current | 10 uA into iref |
+| Outputs | each clock into an INVx8_ASAP7_75t_R and 20 fF, the PHY's clock spine |
+| Ring and outputs | 5.6 to 6.4 GHz, clocks at 1.4 to 1.6 GHz (1.6 GHz in the phases and mismatch benches) |
+| Mismatch | threshold offset of 20 mV over the square root of the fins, 30 fixed seeds |
+
 ## Results
 
 <!-- results:begin -->
