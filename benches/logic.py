@@ -27,11 +27,12 @@ VVP = "vvp"
 PROCESSES = int(os.environ.get("ELVQUAD_LOGIC_PROCESSES") or 2)
 
 # Sequencer states, in the order of elvquad_ctrl's state_t
-STATES = ["coarse", "coarse_zero", "band", "band_zero", "acquire", "settle", "fine_low", "fine_low_zero",
-          "fine_high", "place", "lock", "locked", "hold", "fail"]
+STATES = ["coarse", "coarse_zero", "band", "band_zero", "anchor", "acquire", "settle", "fine_low", "fine_high",
+          "place", "lock", "locked", "hold", "fail"]
+CAUSE_ACQUIRE = 2
 
 LOCK_TIME_LIMIT = 10e-6
-# The register test makes 763 checks; fewer means it stopped early
+# The register test makes 767 checks; fewer means it stopped early
 REGISTER_CHECKS = 700
 RESET_OUTPUTS = {"band": 4, "trim": 16, "preset": 1, "cp_en": 0, "inj_en": 0, "lock": 0, "cal_fail": 0}
 
@@ -56,6 +57,9 @@ class Case:
     expect_locked: bool = None
     expect_behind: bool = None
     expect_flicker: bool = False
+    # slip-test cases: times of the ring tap's changes after reset, and whether it must read as wandering
+    ring_toggles: tuple = ()
+    expect_wander: bool = False
     registers: bool = False
     failures: list = field(default_factory=list)
 
@@ -76,6 +80,23 @@ def equal_slopes():
 TT_400 = model.Plant(fref=400e6)
 TT_350 = model.Plant(fref=350e6)
 SS_BANDS = tuple(0.95 * frequency for frequency in model.BAND_FREQUENCIES)
+
+# Like the divider at ff: codes 4 to 11 lock, 12 to 15 lock in another ratio and count behind, 16 runs a
+# pattern and 17 runs ahead. The parked ratio puts the coarse trim on code 12 or 13.
+FF_EDGES = dict(low0=3.76e9, low_step=0.16e9, high0=4.72e9, high_step=0.48e9, other_ratio=(12, 15), patterns=(16, 16))
+
+# Code 19's lower edge sits at 6.41 GHz, between 16 f_ref and the 6.5 GHz of the preset, so it anchors and
+# then slips as the loop pulls in. Code 18 locks at both.
+EDGE_BETWEEN = dict(low0=3.37e9, parked_ratio=1.17)
+
+# Lower edges 20 MHz apart from 6.41 GHz at code 20 up to 6.49 GHz at code 24, all between 16 f_ref and the
+# preset, so every anchor found above 6.41 GHz slips again
+EDGES_BETWEEN = dict(low0=6.01e9, low_step=0.02e9, parked_ratio=1.03)
+
+# Slip-test times on held clocks: the request reaches fb's domain about 5 ns after reset, the settle
+# cycles run to about 60 ns and the counted cycles to about 220 ns
+SETTLE_TIME = 30e-9
+COUNTED_TIME = 150e-9
 
 
 def cases():
@@ -109,6 +130,30 @@ def cases():
              model.Plant(fref=350e6, vdd=0.665, bands=SS_BANDS, held_step=0.1e-3, current=28e-6 * 0.95,
                          r=1.15e3, cz=230e-12, cp=5.75e-12, **equal_slopes()), 8.8e-6,
              ("lock", "window", "no_slip")),
+        Case("ff_other_ratio_12", "like ff: 12 to 15 in another ratio and behind, 16 a pattern, coarse trim on 12",
+             model.Plant(fref=400e6, parked_ratio=1.29, **FF_EDGES), 8.5e-6,
+             ("lock", "window", "clean", "no_slip")),
+        Case("ff_other_ratio_13", "like ff: 12 to 15 in another ratio and behind, 16 a pattern, coarse trim on 13",
+             model.Plant(fref=400e6, parked_ratio=1.27, **FF_EDGES), 8.5e-6,
+             ("lock", "window", "clean", "no_slip")),
+        Case("anchor_low", "coarse trim on code 9, below the window, anchor at the low end 10",
+             model.Plant(fref=400e6, parked_ratio=1.93), 8.5e-6,
+             ("lock", "window", "clean", "no_slip")),
+        Case("anchor_high", "coarse trim on code 20, above the window, anchor at the high end 19",
+             model.Plant(fref=400e6, parked_ratio=1.175), 8.5e-6,
+             ("lock", "window", "clean", "no_slip")),
+        Case("pattern_next", "code 20, next to the window, runs a pattern locked on the count",
+             model.Plant(fref=400e6, patterns=(20, 20)), 8.5e-6,
+             ("lock", "window", "clean", "no_slip")),
+        Case("pattern_coarse", "the coarse code 12 runs a pattern locked on the count",
+             model.Plant(fref=400e6, patterns=(12, 12)), 8.5e-6,
+             ("lock", "window", "clean", "no_slip")),
+        Case("acquire_slip_once", "anchor 19 slips as the loop pulls in, anchor again at 18 and lock",
+             model.Plant(fref=400e6, **EDGE_BETWEEN), 9.5e-6,
+             ("lock", "window", "clean", "reanchored", "no_slip")),
+        Case("acquire_slip_twice", "anchors 24 to 20 all slip as the loop pulls in, so acquire slips twice",
+             model.Plant(fref=400e6, **EDGES_BETWEEN), 7.5e-6,
+             ("failed", "acquire_failed", "clean")),
         Case("held_quarter_locked", "4 MHz held, pre a quarter period from fb, locked code",
              pre_ratio=1.0, pre_phase=0.25, expect_locked=True),
         Case("held_quarter_behind", "4 MHz held, pre a quarter period from fb, one count slow in 64",
@@ -125,6 +170,13 @@ def cases():
              pre_ratio=1.0, pre_phase=0.0005, expect_locked=True, expect_flicker=True),
         Case("held_near_behind", "4 MHz held, pre edges 1.25 ps ahead of fb edges, one count slow in 64",
              pre_ratio=65 / 64, pre_phase=0.0005, expect_locked=False, expect_behind=True),
+        Case("held_ring_settle", "4 MHz held, locked code, ring tap changes in the settle cycles only",
+             pre_ratio=1.0, pre_phase=0.25, ring_toggles=(SETTLE_TIME,), expect_locked=True),
+        Case("held_ring_counted", "4 MHz held, locked code, ring tap changes once in the counted cycles",
+             pre_ratio=1.0, pre_phase=0.25, ring_toggles=(COUNTED_TIME,), expect_locked=True, expect_wander=True),
+        Case("held_ring_moving", "4 MHz held, locked code, ring tap changing every 8.3 ns throughout",
+             pre_ratio=1.0, pre_phase=0.25, ring_toggles=tuple(8.3e-9 * (index + 1) for index in range(35)),
+             expect_locked=True, expect_wander=True),
         Case("registers", "reset values, write and read-back of every field, read-only fields, RECAL, LOST and "
              "AUTO_RECAL, in Icarus", registers=True),
     ]
@@ -230,11 +282,29 @@ def state_of(event):
     return STATES[event["state"]] if event.get("state") is not None else None
 
 
+def transitions(events, before, after):
+    """Events at which the sequencer's state moves from one of before to one of after."""
+    return [event for previous, event in zip(events, events[1:])
+            if state_of(previous) in before and state_of(event) in after]
+
+
+def expected_window(plant, events, stop):
+    """The plant's window for the last anchor search that followed a band search, or None."""
+    starts = transitions(events, ("band", "band_zero"), ("anchor",))
+    if not starts:
+        return None
+    start = starts[-1]
+    return plant.window(start["trim"], start["band"], stop, start["time"])
+
+
 def check_loop(case, events, waves, stop):
     failures = []
     final = events[-1]
     locks = [event["time"] for event in events if event.get("lock") == 1]
-    target_window = case.plant.window(stop)
+    target_window = expected_window(case.plant, events, stop)
+    anchors = [event["trim"] for event in transitions(events, ("anchor",), ("acquire",))]
+    placed = [event["trim"] for event in transitions(events, ("place",), ("lock",))]
+    slips = transitions(events, ("acquire", "settle"), ("anchor",))
 
     def fail(text):
         failures.append(text)
@@ -253,6 +323,18 @@ def check_loop(case, events, waves, stop):
             fail(f"window {found}, the model's {target_window}")
         elif final.get("trim") != trim.place(*target_window):
             fail(f"placed code {final.get('trim')}, the rule's {trim.place(*target_window)}")
+    if "clean" in case.checks:
+        if "failed" not in case.checks and not anchors:
+            fail("no anchor found")
+        for kind, codes in (("anchor", anchors), ("placed code", placed)):
+            unclean = [code for code in codes if code is None or not case.plant.clean(code)]
+            if unclean:
+                fail(f"{kind} {unclean[0]} locks in another ratio or runs a pattern")
+    if "reanchored" in case.checks and len(slips) != 1:
+        fail(f"{len(slips)} slips in acquire, expected one and a second anchor search")
+    if "acquire_failed" in case.checks and (final.get("cause") != CAUSE_ACQUIRE or len(slips) != 1):
+        fail(f"cause {final.get('cause')} after {len(slips)} anchor searches from acquire, expected cause "
+             f"{CAUSE_ACQUIRE} on the second slip")
     if "flag_late" in case.checks:
         early = [event for event in events if event.get("lock") == 1 and state_of(event) not in ("lock", "locked")]
         if early:
@@ -307,22 +389,25 @@ def run_loop(case, folder, osdi, vvp):
 def run_slip(case, folder, vvp):
     name = case.name
     f_fb = HELD_RING / 16
-    deck = model.slip_deck(vvp, f_fb, case.pre_ratio, case.pre_phase, 120 / f_fb)
+    deck = model.slip_deck(vvp, f_fb, case.pre_ratio, case.pre_phase, 120 / f_fb, case.ring_toggles)
     Path(folder, f"{name}.sp").write_text(deck)
     log = run(["ngspice", "-b", f"{name}.sp"], folder, name)
-    locked, behind, rise_clean, fall_clean = slip_result(log)
+    locked, behind, rise_clean, fall_clean, wander = slip_result(log)
     if case.expect_flicker and rise_clean:
         return ["the rising-edge count never moved, so the near edges were not exercised"]
     if locked != case.expect_locked:
         return [f"read {'locked' if locked else 'slipping'}, expected {'locked' if case.expect_locked else 'slipping'}"]
     if not locked and behind != case.expect_behind:
         return [f"read {'behind' if behind else 'ahead'}, expected {'behind' if case.expect_behind else 'ahead'}"]
+    if wander != case.expect_wander:
+        return [f"read {'wandering' if wander else 'still'}, expected {'wandering' if case.expect_wander else 'still'}"]
     return []
 
 
 def slip_result(log):
-    """Locked, behind, rise_clean and fall_clean of the one slip-test result in a log; none or several raise."""
-    found = re.findall(r"(?m)^result \d+ locked=([01]) behind=([01]) rise_clean=([01]) fall_clean=([01])$", log)
+    """Locked, behind, rise_clean, fall_clean and wander of the one slip-test result in a log; none or several raise."""
+    found = re.findall(r"(?m)^result \d+ locked=([01]) behind=([01]) rise_clean=([01]) fall_clean=([01]) wander=([01])$",
+                       log)
     if len(found) != 1:
         raise BenchError(f"{len(found)} slip-test results")
     return tuple(flag == "1" for flag in found[0])

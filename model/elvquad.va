@@ -109,9 +109,15 @@ endmodule
 // parked_ratio times a quarter of the switched centre. Switched, its lock edges at the input move
 // linearly with the code, and Adler's equation holds between them. All frequencies move together
 // by drift, ramped in from drift_start over drift_ramp.
-module trimmed_divider(inj, en, t0, t1, t2, t3, t4, phase);
-  inout inj, en, t0, t1, t2, t3, t4, phase;
-  electrical inj, en, t0, t1, t2, t3, t4, phase;
+//
+// Two sets of codes break that rule when switched. Codes other_first to other_last lock in another
+// ratio, which we model as a divider running free other_slow below a quarter of fnom, so they count
+// behind. Codes pattern_first to pattern_last stay locked on the count, but their output phase (out)
+// swings by pattern_depth ring cycles peak to peak at pattern_rate times the output frequency, the
+// way a pattern of unequal output periods moves fb's edges against the ring.
+module trimmed_divider(inj, en, t0, t1, t2, t3, t4, phase, out);
+  inout inj, en, t0, t1, t2, t3, t4, phase, out;
+  electrical inj, en, t0, t1, t2, t3, t4, phase, out;
   parameter real fnom = 6.4e9 from (0:inf);
   parameter integer ratio = 4 from [1:inf);
   parameter real low0 = 3.33e9;
@@ -122,26 +128,44 @@ module trimmed_divider(inj, en, t0, t1, t2, t3, t4, phase);
   parameter real drift = 0.0;
   parameter real drift_start = 1.0;
   parameter real drift_ramp = 1e-6 from (0:inf);
+  parameter integer other_first = -1;
+  parameter integer other_last = -1;
+  parameter real other_slow = 0.1 from (0:1);
+  parameter integer pattern_first = -1;
+  parameter integer pattern_last = -1;
+  parameter real pattern_depth = 0.84 from [0:inf);
+  parameter real pattern_rate = 0.2 from (0:inf);
   parameter real vlogic = 0.35;
   parameter real cunit = 1e-12 from (0:inf);
-  integer code;
-  real scale, low, high, centre, pull, free;
+  integer code, switched, other, pattern;
+  real scale, low, high, centre, pull, free, swing;
 
   analog begin
     code = (V(t0) > vlogic) + 2*(V(t1) > vlogic) + 4*(V(t2) > vlogic) + 8*(V(t3) > vlogic)
            + 16*(V(t4) > vlogic);
+    switched = V(en) > vlogic;
+    other = switched && code >= other_first && code <= other_last;
+    pattern = switched && code >= pattern_first && code <= pattern_last;
     scale = 1 + drift*min(max(($abstime - drift_start)/drift_ramp, 0.0), 1.0);
     low = scale*(low0 + low_step*code);
     high = scale*(high0 + high_step*code);
     centre = 0.5*(low + high)/ratio;
-    if (V(en) > vlogic) begin
-      free = centre;
-      pull = 0.5*(high - low)/ratio;
-    end else begin
+    pull = 0.5*(high - low)/ratio;
+    if (!switched) begin
       free = parked_ratio*centre;
       pull = 0.0;
-    end
+    end else if (other) begin
+      free = scale*(1 - other_slow)*fnom/ratio;
+      pull = 0.0;
+    end else if (pattern)
+      free = fnom/ratio;
+    else
+      free = centre;
     I(phase) <+ cunit*ddt(V(phase));
     I(phase) <+ -cunit*(free - fnom/ratio + pull*sin(`M_TWO_PI*(V(inj) - ratio*V(phase))));
+
+    // the swing in output cycles is a quarter of its size in ring cycles
+    swing = pattern ? 0.5*pattern_depth/ratio*sin(`M_TWO_PI*pattern_rate*fnom/ratio*$abstime) : 0.0;
+    V(out) <+ V(phase) + swing;
   end
 endmodule

@@ -1,5 +1,6 @@
 """Behavioural loop around the control logic: decks for the logic bench, run through d_cosim."""
 
+import math
 from dataclasses import dataclass, field
 
 BAND_FREQUENCIES = (7.00e9, 6.75e9, 6.50e9, 6.25e9, 6.00e9, 5.75e9, 5.50e9, 5.25e9)
@@ -13,6 +14,12 @@ FLOP_DELAY = 4e-12
 BRIDGE_DELAY = 1e-12
 BRIDGE_EDGE = 10e-12
 REF_EDGE = 20e-12
+
+# The ring's level at fb's rising edges is that of sin(2 pi (ring phase - 16 fb phase + RING_PHASE)).
+# A clean code holds the slip node within a quarter ring cycle of zero, so its level stays high.
+RING_PHASE = 0.25
+
+CODES = 32
 
 CONTROLS = ["b2", "b1", "b0", "t4", "t3", "t2", "t1", "t0", "preset", "cpen", "regen", "injen", "preen",
             "lock", "lost", "calfail"]
@@ -31,6 +38,9 @@ class Plant:
     high0: float = 1.73e9
     high_step: float = 0.48e9
     parked_ratio: float = 1.65
+    # codes that lock in another ratio and count behind, and codes that run a pattern: (first, last) or ()
+    other_ratio: tuple = ()
+    patterns: tuple = ()
     drift: float = 0.0
     drift_start: float = 1.0
     drift_ramp: float = 1e-6
@@ -52,11 +62,45 @@ class Plant:
             scale += self.drift * done
         return scale * (self.low0 + self.low_step * code), scale * (self.high0 + self.high_step * code)
 
-    def window(self, time=None):
-        """Codes locked at the ring's held frequency, 16 f_ref plus the held step: (low, high), or None."""
-        target = RATIO * FEEDBACK * self.fref + self.kvco * self.held_step
-        locked = [code for code in range(32) if self.lock_edges(code, time)[0] <= target <= self.lock_edges(code, time)[1]]
-        return (min(locked), max(locked)) if locked else None
+    def target(self):
+        """The ring's held frequency: 16 f_ref plus the step the pump leaves when disabled."""
+        return RATIO * FEEDBACK * self.fref + self.kvco * self.held_step
+
+    def clean(self, code):
+        """Whether a code neither locks in another ratio nor runs a pattern."""
+        return not any(codes and codes[0] <= code <= codes[1] for codes in (self.other_ratio, self.patterns))
+
+    def locks(self, code, frequency, time=None):
+        """Whether code locks cleanly, in the ratio and without a pattern, at the ring's frequency."""
+        low, high = self.lock_edges(code, time)
+        return 0 <= code < CODES and self.clean(code) and low <= frequency <= high
+
+    def anchor(self, first, frequency, time=None):
+        """The logic's anchor: first, then first + 1, first - 1, first + 2 and so on, up to one that locks."""
+        order = [first] + [first + sign * distance for distance in range(1, CODES) for sign in (1, -1)]
+        return next((code for code in order if self.locks(code, frequency, time)), None)
+
+    def window(self, coarse, band, time=None, anchor_time=None):
+        """The window the logic must find: (low, high) or None.
+
+        The first anchor is searched from the coarse code with the ring at its band's preset frequency, at
+        anchor_time. An anchor that does not lock at the held frequency slips in acquire, and a second
+        search starts from it there. The window is the run of clean codes locked at the held frequency
+        that holds the anchor, drift included at time.
+        """
+        first = self.anchor(coarse, self.bands[band], anchor_time)
+        if first is None:
+            return None
+        target = self.target()
+        anchor = first if self.locks(first, target, time) else self.anchor(first, target, time)
+        if anchor is None:
+            return None
+        low = high = anchor
+        while self.locks(low - 1, target, time):
+            low -= 1
+        while self.locks(high + 1, target, time):
+            high += 1
+        return low, high
 
     def nearest_band(self):
         """The band the logic must pick: the slowest at or above target, or the next slower if nearer."""
@@ -66,6 +110,17 @@ class Plant:
             return None
         band = max(fast)
         return band + 1 if target - self.bands[band + 1] < self.bands[band] - target else band
+
+
+def code_sets(plant):
+    """The divider's other-ratio and pattern codes as model parameters; -1 marks an empty set."""
+    parameters = []
+    for name, codes in (("other", plant.other_ratio), ("pattern", plant.patterns)):
+        if codes and not 0 <= codes[0] <= codes[1] < CODES:
+            raise ValueError(f"{name} codes {codes} are not a range of trim codes")
+        first, last = codes or (-1, -1)
+        parameters.append(f"{name}_first={first} {name}_last={last}")
+    return " ".join(parameters)
 
 
 def reset_source(plant, stop):
@@ -95,9 +150,9 @@ def deck(plant, osdi, vvp, stop, max_step=50e-12, sample=1e-9, output="plant.txt
 Vref ref 0 PULSE(0 {vdd} {period / 2:.6g} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE:.6g} {period:.6g})
 Vrst rst 0 PWL({reset_source(plant, stop)})
 
-* control logic
-Ain [rst ref fb pre] [d_rst d_ref d_fb d_pre] edges
-Actrl [d_rst d_ref d_fb d_pre] [{digital}] ctrl
+* control logic, with the ring's level at fb's edges as its tap
+Ain [ringtap rst ref fb pre] [d_ring d_rst d_ref d_fb d_pre] edges
+Actrl [d_ring d_rst d_ref d_fb d_pre] [{digital}] ctrl
 Aout [{digital}] [{analog}] levels
 .model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={BRIDGE_DELAY}
 
@@ -127,13 +182,14 @@ Cp vctrl 0 {plant.cp:.6g}
 Bhold vhold 0 V=v(vctrl)+{held}
 Nreg vhold vreg regulator_model
 Nring vreg b0 b1 b2 ring ring_model
-Nilfd ring injen t0 t1 t2 t3 t4 div ilfd_model
-Nfbdiv div fb fbdiv_model
+Nilfd ring injen t0 t1 t2 t3 t4 div divout ilfd_model
+Nfbdiv divout fb fbdiv_model
 Npre ring pre prescaler_model
-Bslip slip 0 V=v(ring)-{RATIO}*v(div)
+Bslip slip 0 V=v(ring)-{RATIO}*v(divout)
+Bringtap ringtap 0 V={half}*(1+sin({2 * math.pi:.10f}*(v(slip)+{RING_PHASE})))
 .model regulator_model regulator gain=1 pole=300e6 vmax={vdd - 0.06:.6g}
 .model ring_model ring fnom={fnom:.6g} vcenter={half} vlogic={half} {ring_values}
-.model ilfd_model trimmed_divider fnom={fnom:.6g} ratio={RATIO} low0={plant.low0:.6g} low_step={plant.low_step:.6g} high0={plant.high0:.6g} high_step={plant.high_step:.6g} parked_ratio={plant.parked_ratio:.6g} drift={plant.drift:.6g} drift_start={plant.drift_start:.6g} drift_ramp={plant.drift_ramp:.6g} vlogic={half}
+.model ilfd_model trimmed_divider fnom={fnom:.6g} ratio={RATIO} low0={plant.low0:.6g} low_step={plant.low_step:.6g} high0={plant.high0:.6g} high_step={plant.high_step:.6g} parked_ratio={plant.parked_ratio:.6g} drift={plant.drift:.6g} drift_start={plant.drift_start:.6g} drift_ramp={plant.drift_ramp:.6g} {code_sets(plant)} vlogic={half}
 .model fbdiv_model phase_divider fnom={fnom / RATIO:.6g} ratio={FEEDBACK} vhigh={vdd}
 .model prescaler_model phase_divider fnom={fnom:.6g} ratio={PRESCALE} vhigh={vdd}
 
@@ -150,15 +206,24 @@ wrdata {output} v(vctrl) v(slip) v(lock)
 """
 
 
-def slip_deck(vvp, f_fb, pre_ratio, pre_phase, stop, vdd=0.7, max_step=5e-12, reset_end=2e-9):
-    """fb and pre as sines, pre at pre_ratio times fb's frequency and pre_phase cycles ahead, into the slip test."""
+def slip_deck(vvp, f_fb, pre_ratio, pre_phase, stop, ring_toggles=(), vdd=0.7, max_step=5e-12, reset_end=2e-9):
+    """fb and pre as sines, pre at pre_ratio times fb's frequency and pre_phase cycles ahead, into the slip test.
+
+    The ring's tap starts low and changes level at each of ring_toggles (seconds).
+    """
     half = vdd / 2
+    points, level = [(0.0, 0.0)], 0.0
+    for time in sorted(ring_toggles):
+        points += [(time, level), (time + BRIDGE_EDGE, vdd - level)]
+        level = vdd - level
+    ring = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
     return f"""elvquad slip test on held clocks
 Vfb fb 0 SIN({half} {half} {f_fb:.9g} 0 0 0)
 Vpre pre 0 SIN({half} {half} {f_fb * pre_ratio:.9g} 0 0 {360 * pre_phase:.6g})
 Vrst rst 0 PWL(0 0 {reset_end:.6g} 0 {reset_end + BRIDGE_EDGE:.6g} {vdd})
-Ain [rst fb pre] [d_rst d_fb d_pre] edges
-Aslip [d_rst d_fb d_pre] [d_done d_locked d_behind] slip
+Vring ring 0 PWL({ring})
+Ain [ring rst fb pre] [d_ring d_rst d_fb d_pre] edges
+Aslip [d_ring d_rst d_fb d_pre] [d_done d_locked d_behind d_wander] slip
 .model edges adc_bridge(in_low={half} in_high={half} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})
 .model slip d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={BRIDGE_DELAY}
 .tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}
@@ -167,4 +232,3 @@ run
 .endc
 .end
 """
-

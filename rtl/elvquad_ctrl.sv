@@ -1,9 +1,11 @@
 // elvquad control logic on the reference clock.
 //
-// After reset the sequencer trims the parked divider to TRIM_TARGET, picks the ring's band by counting
-// the prescaler, closes the loop and lets it settle. With the pump then held off it finds the window of
-// trim codes at which the divider does not slip, and places the code in it. The lock flag needs fb to
-// agree with ref and pre with fb, and a later miss drops it and reruns calibration under AUTO_RECAL.
+// After reset the sequencer trims the parked divider to TRIM_TARGET and picks the ring's band by counting
+// the prescaler. With vctrl preset it anchors the trim at the nearest code that locks, closes the loop and
+// lets it settle, then with the pump held off steps outward from the anchor to the window's ends and places
+// the code in it. A slip's sign never picks a side, because codes above the window can lock in another
+// ratio and count behind. The lock flag needs fb to agree with ref and pre with fb, and a later miss drops
+// it and reruns calibration under AUTO_RECAL.
 
 `timescale 1ps/1ps
 
@@ -12,6 +14,7 @@ module elvquad_ctrl (
   input  logic        rst_n,
   input  logic        fb,
   input  logic        pre,
+  input  logic        ring,
 
   input  logic [2:0]  reg_addr,
   input  logic [15:0] reg_wdata,
@@ -37,6 +40,7 @@ module elvquad_ctrl (
   localparam int ACQUIRE_TRIES = 16;
   localparam int ACQUIRE_WINDOWS = 2;
   localparam int STEP_SETTLE = 8;
+  localparam int TOP_CODE = 31;
   localparam int SLIP_TIMEOUT = 1023;
   localparam int RAMP_CYCLES = 256;
 
@@ -66,10 +70,10 @@ module elvquad_ctrl (
     S_COARSE_ZERO,
     S_BAND,
     S_BAND_ZERO,
+    S_ANCHOR,
     S_ACQUIRE,
     S_SETTLE,
     S_FINE_LOW,
-    S_FINE_LOW_ZERO,
     S_FINE_HIGH,
     S_PLACE,
     S_LOCK,
@@ -134,11 +138,11 @@ module elvquad_ctrl (
 
   // Slip test on fb's clock, with a Gray-coded request and its echo
   logic [1:0] slip_request, slip_echo, slip_echo_meta, slip_echo_sync;
-  logic slip_locked, slip_behind;
+  logic slip_locked, slip_wander;
 
   elvquad_slip_test #(.BITS(BITS)) slip_test (
-    .fb(fb), .rst_n(fb_rst_n), .pre_gray(pre_gray), .request(slip_request),
-    .done(slip_echo), .locked(slip_locked), .behind(slip_behind));
+    .fb(fb), .rst_n(fb_rst_n), .ring(ring), .pre_gray(pre_gray), .request(slip_request),
+    .done(slip_echo), .locked(slip_locked), .behind(), .wander(slip_wander));
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -159,6 +163,7 @@ module elvquad_ctrl (
   state_t state;
   logic [2:0] cause;
   logic [4:0] window_low, window_high;
+  logic wander;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -203,7 +208,7 @@ module elvquad_ctrl (
     case (reg_addr)
       ADDR_CTRL: reg_rdata = {13'd0, trim_override, band_override, auto_recal};
       ADDR_OVERRIDE: reg_rdata = {3'd0, override_trim, 5'd0, override_band};
-      ADDR_STATUS: reg_rdata = {4'd0, state, 1'b0, cause, 1'b0, cal_fail, lost, lock};
+      ADDR_STATUS: reg_rdata = {4'd0, state, 1'b0, cause, wander, cal_fail, lost, lock};
       ADDR_RESULT: reg_rdata = {3'd0, trim, 5'd0, band};
       ADDR_WINDOW: reg_rdata = {3'd0, window_high, 3'd0, window_low};
       ADDR_COUNT: reg_rdata = {6'd0, count_window};
@@ -252,7 +257,6 @@ module elvquad_ctrl (
   // Search state
   logic [2:0] bit_index;
   logic [4:0] code;
-  logic passed_any, end_locked;
   logic [BITS-1:0] pass_count, fail_count;
   logic [11:0] timer;
   logic [4:0] tries;
@@ -260,12 +264,12 @@ module elvquad_ctrl (
   logic slip_waiting, window_bad;
   logic [BITS-1:0] baseline;
   logic [8:0] ramp;
+  logic [4:0] origin, anchor, anchor_distance;
+  logic anchor_above, acquire_slipped;
 
   wire slip_done = slip_waiting && slip_echo_sync == slip_request;
   wire slip_ready = slip_waiting && (slip_done || timer == 0);
-  wire slip_ok = slip_done && slip_locked;
-  wire slip_late = !slip_done || (slip_behind && !slip_locked);
-  wire slip_ahead = slip_done && !slip_locked && !slip_behind;
+  wire slip_ok = slip_done && slip_locked && !slip_wander;
   wire [1:0] next_request = {slip_request[0], ~slip_request[1]};
 
   wire [4:0] trial = code | (5'd1 << bit_index);
@@ -275,8 +279,16 @@ module elvquad_ctrl (
   wire band_pass = pre_edges >= count_window;
   wire [4:0] coarse_code = coarse_pass ? trial : code;
   wire [4:0] band_code = band_pass ? trial : code;
-  wire [4:0] low_code = slip_late ? trial : code;
-  wire [4:0] high_code = slip_ahead ? code : trial;
+
+  // Anchor order from the first code: +1, -1, +2, -2 and so on, skipping codes outside 0 to 31
+  wire [5:0] next_distance = {1'b0, anchor_distance} + 1'b1;
+  wire below_same = anchor_above && anchor_distance != 0 && anchor_distance <= origin;
+  wire above_next = {1'b0, origin} + next_distance <= 6'(TOP_CODE);
+  wire below_next = next_distance <= {1'b0, origin};
+  wire anchor_left = below_same || above_next || below_next;
+  wire [4:0] anchor_next_distance = below_same ? anchor_distance : next_distance[4:0];
+  wire anchor_next_above = !below_same && above_next;
+  wire [4:0] anchor_code = anchor_next_above ? origin + anchor_next_distance : origin - anchor_next_distance;
 
   // Distances from the target of the last passing and last failing counts
   wire [BITS-1:0] coarse_pass_count = coarse_pass ? fb_edges : pass_count;
@@ -313,8 +325,6 @@ module elvquad_ctrl (
       cause <= CAUSE_NONE;
       code <= '0;
       bit_index <= 3'd4;
-      passed_any <= 1'b0;
-      end_locked <= 1'b0;
       pass_count <= '0;
       fail_count <= '0;
       timer <= '0;
@@ -327,6 +337,12 @@ module elvquad_ctrl (
       ramp <= '0;
       window_low <= '0;
       window_high <= '0;
+      origin <= '0;
+      anchor <= '0;
+      anchor_distance <= '0;
+      anchor_above <= 1'b0;
+      acquire_slipped <= 1'b0;
+      wander <= 1'b0;
       measure_start <= 1'b1;
       measure_length <= 10'd128;
     end else begin
@@ -335,6 +351,7 @@ module elvquad_ctrl (
       if (clear_lost) lost <= 1'b0;
       if (slip_waiting && timer != 0) timer <= timer - 1'b1;
       if (slip_ready) slip_waiting <= 1'b0;
+      if (slip_done) wander <= slip_wander;
 
       if (recal) begin
         restart();
@@ -356,7 +373,6 @@ module elvquad_ctrl (
               if (coarse_pass) begin
                 code <= trial;
                 pass_count <= fb_edges;
-                passed_any <= 1'b1;
               end else
                 fail_count <= fb_edges;
               if (bit_index != 0) begin
@@ -392,10 +408,9 @@ module elvquad_ctrl (
               inj_en <= 1'b1;
               code <= '0;
               bit_index <= 3'd2;
-              passed_any <= 1'b0;
               if (band_override) begin
                 band <= override_band;
-                state <= S_ACQUIRE;
+                start_anchor(trim);
               end else begin
                 band <= 3'd4;
                 measure_start <= 1'b1;
@@ -405,7 +420,6 @@ module elvquad_ctrl (
               if (band_pass) begin
                 code <= trial;
                 pass_count <= pre_edges;
-                passed_any <= 1'b1;
               end else
                 fail_count <= pre_edges;
               if (bit_index != 0) begin
@@ -423,7 +437,7 @@ module elvquad_ctrl (
                   band <= band_code[2:0] + 1'b1;
                 else
                   band <= band_code[2:0];
-                state <= S_ACQUIRE;
+                start_anchor(trim);
               end
             end
 
@@ -433,14 +447,28 @@ module elvquad_ctrl (
                 fail(CAUSE_BAND);
               else begin
                 band <= count_window - fail_count < pre_edges - count_window ? 3'd1 : 3'd0;
+                start_anchor(trim);
+              end
+            end
+
+          // Anchor: the first code, then its neighbours on alternate sides, until one locks. The first
+          // search runs with vctrl preset, and one after a slip in acquire with vctrl held.
+          S_ANCHOR:
+            if (slip_ready) begin
+              if (slip_ok) begin
+                anchor <= trim;
                 state <= S_ACQUIRE;
+              end else if (!anchor_left)
+                fail(CAUSE_NO_CODE);
+              else begin
+                anchor_distance <= anchor_next_distance;
+                anchor_above <= anchor_next_above;
+                slip(anchor_code);
               end
             end
 
           // Acquire: the loop runs until two windows in a row in which fb agrees with ref and the running
-          // difference of pre and fb moves by at most one. A divider that slips meanwhile is moved one
-          // trim code the way that slows the slip, because the coarse trim can land just outside the
-          // lock window when TRIM_TARGET is off.
+          // difference of pre and fb moves by at most one. A slip holds the pump off and anchors again.
           S_ACQUIRE:
             if (!cp_en) begin
               preset <= 1'b0;
@@ -451,7 +479,9 @@ module elvquad_ctrl (
               window_bad <= 1'b0;
               measure_start <= 1'b1;
               measure_length <= 10'(LOCK_WINDOW);
-            end else begin
+            end else if (!drift_small && !trim_override)
+              acquire_slip();
+            else begin
               if (!drift_small) window_bad <= 1'b1;
               if (measure_done) begin
                 window_bad <= 1'b0;
@@ -468,101 +498,72 @@ module elvquad_ctrl (
                   good_windows <= '0;
                   baseline <= running;
                   measure_start <= 1'b1;
-                  step_trim();
                 end
               end
             end
 
-          // A fixed wait lets the filter's zero settle before the pump is held off. A slip here
-          // sends the sequencer back to acquire.
+          // A fixed wait lets the filter's zero settle before the pump is held off. A slip here counts
+          // as one in acquire.
           S_SETTLE:
-            if (!drift_small) begin
+            if (!drift_small && !trim_override)
+              acquire_slip();
+            else if (!drift_small) begin
               state <= S_ACQUIRE;
               good_windows <= '0;
               baseline <= running;
               window_bad <= 1'b0;
               measure_start <= 1'b1;
-              step_trim();
             end else if (timer != 0)
               timer <= timer - 1'b1;
             else if (trim_override)
               state <= S_PLACE;
             else begin
-              state <= S_FINE_LOW;
               cp_en <= 1'b0;
-              code <= '0;
-              bit_index <= 3'd4;
-              passed_any <= 1'b0;
-              slip(5'd16);
+              if (anchor == 0) begin
+                window_low <= '0;
+                fail(CAUSE_CODE_END);
+              end else begin
+                state <= S_FINE_LOW;
+                slip(anchor - 1'b1);
+              end
             end
 
-          // Fine trim, lower end: the highest code that falls behind, plus one. That code is the
-          // last one that did not fall behind, and it must be locked.
+          // Fine trim: each end one code at a time outward from the anchor, up to the first code that fails
           S_FINE_LOW:
             if (slip_ready) begin
-              if (slip_late) begin
-                code <= trial;
-                passed_any <= 1'b1;
+              if (!slip_ok) begin
+                window_low <= trim + 1'b1;
+                if (anchor == 5'(TOP_CODE)) begin
+                  window_high <= anchor;
+                  fail(CAUSE_CODE_END);
+                end else begin
+                  state <= S_FINE_HIGH;
+                  slip(anchor + 1'b1);
+                end
+              end else if (trim == 0) begin
+                window_low <= '0;
+                fail(CAUSE_CODE_END);
               end else
-                end_locked <= slip_ok;
-              if (bit_index != 0) begin
-                bit_index <= bit_index - 1'b1;
-                slip(low_code | next_bit);
-              end else if (low_code == 0) begin
-                state <= S_FINE_LOW_ZERO;
-                slip(5'd0);
-              end else if (low_code == 5'd31)
-                fail(CAUSE_NO_CODE);
-              else if (slip_late ? !end_locked : !slip_ok)
-                fail(CAUSE_NO_CODE);
-              else
-                start_fine_high(low_code + 1'b1);
+                slip(trim - 1'b1);
             end
 
-          S_FINE_LOW_ZERO:
-            if (slip_ready) begin
-              if (!slip_late)
-                fail(slip_ok ? CAUSE_CODE_END : CAUSE_NO_CODE);
-              else if (!end_locked)
-                fail(CAUSE_NO_CODE);
-              else
-                start_fine_high(5'd1);
-            end
-
-          // Fine trim, upper end: the highest code that does not run ahead, which must be locked
           S_FINE_HIGH:
             if (slip_ready) begin
-              if (!slip_ahead) begin
-                code <= trial;
-                end_locked <= slip_ok;
-                passed_any <= 1'b1;
-              end
-              if (bit_index != 0) begin
-                bit_index <= bit_index - 1'b1;
-                slip(high_code | next_bit);
-              end else if (high_code == 0) begin
-                // code 1 runs ahead, and the lower end is at least 1
-                window_high <= '0;
-                fail(CAUSE_NO_CODE);
-              end else begin
-                window_high <= high_code;
-                if (!(slip_ahead ? end_locked : slip_ok)) fail(CAUSE_NO_CODE);
-                else state <= S_PLACE;
-              end
+              if (!slip_ok) begin
+                window_high <= trim - 1'b1;
+                state <= S_PLACE;
+              end else if (trim == 5'(TOP_CODE)) begin
+                window_high <= trim;
+                fail(CAUSE_CODE_END);
+              end else
+                slip(trim + 1'b1);
             end
 
           // Placement by frequency in the window, then the pump back on
-          S_PLACE:
-            if (trim_override)
-              start_lock();
-            else if (window_low > window_high)
-              fail(CAUSE_NO_CODE);
-            else if (window_low == 0 || window_high == 5'd31)
-              fail(CAUSE_CODE_END);
-            else begin
-              trim <= placed;
-              start_lock();
-            end
+          S_PLACE: begin
+            if (!trim_override) trim <= placed;
+            start_lock();
+          end
 
           // Lock: four windows in a row in which fb agrees with ref and the running difference of
           // pre and fb has moved by at most one
@@ -625,7 +626,8 @@ module elvquad_ctrl (
     inj_en <= 1'b0;
     code <= '0;
     bit_index <= 3'd4;
-    passed_any <= 1'b0;
+    acquire_slipped <= 1'b0;
+    wander <= 1'b0;
     measure_start <= 1'b1;
     measure_length <= count_window;
   endtask
@@ -640,22 +642,27 @@ module elvquad_ctrl (
     pre_en <= 1'b0;
   endtask
 
-  // Upper end of the window, searched from the middle code once the lower end is known
-  task automatic start_fine_high(input logic [4:0] low);
-    window_low <= low;
-    state <= S_FINE_HIGH;
-    code <= '0;
-    bit_index <= 3'd4;
-    passed_any <= 1'b0;
-    end_locked <= 1'b0;
-    slip(5'd16);
+  // Anchor search from first, which a held trim skips
+  task automatic start_anchor(input logic [4:0] first);
+    if (trim_override)
+      state <= S_ACQUIRE;
+    else begin
+      state <= S_ANCHOR;
+      origin <= first;
+      anchor_distance <= '0;
+      anchor_above <= 1'b1;
+      slip(first);
+    end
   endtask
 
-  // One code against a slip seen during acquire: pre gaining on fb means the divider falls behind
-  task automatic step_trim();
-    if (!trim_override && !drift_small) begin
-      if (!drift[BITS-1] && trim != 5'd31) trim <= trim + 1'b1;
-      else if (drift[BITS-1] && trim != 5'd0) trim <= trim - 1'b1;
+  // A slip in acquire holds the pump off where vctrl is and anchors again from the code in use, once
+  task automatic acquire_slip();
+    cp_en <= 1'b0;
+    if (acquire_slipped)
+      fail(CAUSE_ACQUIRE);
+    else begin
+      acquire_slipped <= 1'b1;
+      start_anchor(trim);
     end
   endtask
 

@@ -5,6 +5,11 @@
 // edges, every one of the COUNT cycles held exactly one pre edge. A pre edge that coincides with one
 // fb edge cannot sit near the other as well, so a locked divider always passes on one side, while a
 // slip of one count shows on both.
+//
+// A count cannot see a divider that runs a pattern of unequal periods averaging a quarter of its input,
+// so the ring's tap is also sampled on fb's rising edge. In a clean divide-by-4 fb's edges sit at one
+// phase of the ring and the sample holds, while a pattern moves them by more than half a ring period
+// and the sample changes. A change in any counted cycle marks the code as wandering.
 
 `timescale 1ps/1ps
 
@@ -15,11 +20,13 @@ module elvquad_slip_test #(
 ) (
   input  logic            fb,
   input  logic            rst_n,
+  input  logic            ring,
   input  logic [BITS-1:0] pre_gray,
   input  logic [1:0]      request,
   output logic [1:0]      done,
   output logic            locked,
-  output logic            behind
+  output logic            behind,
+  output logic            wander
 );
 
   // Captures of pre's count, one on each edge of fb
@@ -45,6 +52,24 @@ module elvquad_slip_test #(
   elvquad_gray_decoder #(.BITS(BITS)) rise_decoder (.gray(rise_sync), .binary(rise_value));
   elvquad_gray_decoder #(.BITS(BITS)) fall_decoder (.gray(fall_sync), .binary(fall_value));
 
+  // Ring tap on fb's rising edge. A clean code whose fb edge sits within the first flop's aperture of
+  // a ring edge can still read as wandering on silicon. That rejects the code, which narrows the window
+  // and never accepts a pattern, so we leave it.
+  logic ring_meta, ring_sync, ring_last;
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      ring_meta <= 1'b0;
+      ring_sync <= 1'b0;
+      ring_last <= 1'b0;
+    end else begin
+      ring_meta <= ring;
+      ring_sync <= ring_meta;
+      ring_last <= ring_sync;
+    end
+
+  wire ring_moved = ring_sync != ring_last;
+
   // Request from the reference clock
   logic [1:0] request_meta, request_sync;
 
@@ -61,7 +86,7 @@ module elvquad_slip_test #(
   logic busy, counting;
   logic [6:0] cycle;
   logic [BITS-1:0] rise_last, fall_last, rise_start;
-  logic rise_clean, fall_clean, anomaly_seen, anomaly_behind;
+  logic rise_clean, fall_clean, anomaly_seen, anomaly_behind, moved_seen;
 
   wire [BITS-1:0] rise_step = rise_value - rise_last;
   wire [BITS-1:0] fall_step = fall_value - fall_last;
@@ -82,9 +107,11 @@ module elvquad_slip_test #(
       fall_clean <= 1'b0;
       anomaly_seen <= 1'b0;
       anomaly_behind <= 1'b0;
+      moved_seen <= 1'b0;
       done <= '0;
       locked <= 1'b0;
       behind <= 1'b0;
+      wander <= 1'b0;
     end else begin
       rise_last <= rise_value;
       fall_last <= fall_value;
@@ -103,11 +130,13 @@ module elvquad_slip_test #(
           rise_clean <= 1'b1;
           fall_clean <= 1'b1;
           anomaly_seen <= 1'b0;
+          moved_seen <= 1'b0;
         end else
           cycle <= cycle + 1'b1;
       end else begin
         rise_clean <= rise_clean_now;
         fall_clean <= fall_clean_now;
+        if (ring_moved) moved_seen <= 1'b1;
         if (!anomaly_seen && rise_step != 1) begin
           anomaly_seen <= 1'b1;
           anomaly_behind <= rise_step != 0;
@@ -118,6 +147,7 @@ module elvquad_slip_test #(
           done <= request_sync;
           locked <= rise_clean_now || fall_clean_now;
           behind <= !(rise_clean_now || fall_clean_now) && (total > BITS'(COUNT) || (total == BITS'(COUNT) && first_behind));
+          wander <= moved_seen || ring_moved;
         end else
           cycle <= cycle + 1'b1;
       end

@@ -13,15 +13,21 @@ def event(time, **values):
     return base
 
 
-def locking_run(model, low, high, placed, band):
+# Sequencer states by number
+BAND, ANCHOR, ACQUIRE, SETTLE, FINE_LOW, PLACE, LOCK, LOCKED, FAIL = 2, 4, 5, 6, 7, 9, 10, 11, 13
+
+
+def locking_run(model, low, high, placed, band, coarse=12, anchor=12):
     """Events of a calibration that ends locked with the given window, code and band."""
     return [
         event(0.0),
-        event(2e-6, state=2, inj_en=1),
-        event(3e-6, state=4, band=band, preset=0, cp_en=1, inj_en=1),
-        event(4e-6, state=6, band=band, preset=0, cp_en=0, inj_en=1),
-        event(6e-6, state=10, band=band, trim=placed, preset=0, cp_en=1, inj_en=1, low=low, high=high),
-        event(7e-6, state=11, band=band, trim=placed, preset=0, cp_en=1, inj_en=1, low=low, high=high, lock=1),
+        event(2e-6, state=BAND, inj_en=1, trim=coarse),
+        event(2.8e-6, state=ANCHOR, band=band, inj_en=1, trim=coarse),
+        event(3e-6, state=ACQUIRE, band=band, preset=0, cp_en=1, inj_en=1, trim=anchor),
+        event(4e-6, state=FINE_LOW, band=band, preset=0, cp_en=0, inj_en=1, trim=anchor - 1),
+        event(5.9e-6, state=PLACE, band=band, preset=0, cp_en=0, inj_en=1, trim=high + 1, low=low, high=high),
+        event(6e-6, state=LOCK, band=band, trim=placed, preset=0, cp_en=1, inj_en=1, low=low, high=high),
+        event(7e-6, state=LOCKED, band=band, trim=placed, preset=0, cp_en=1, inj_en=1, low=low, high=high, lock=1),
     ]
 
 
@@ -39,16 +45,66 @@ def case(checks, model=plant.Plant(fref=400e6)):
 
 def test_window_known_answer():
     # upper edge 1.73 + 0.48 c and lower edge 3.33 + 0.16 c GHz against 6.4 and 5.6 GHz
-    assert plant.Plant(fref=400e6).window() == (10, 19)
-    assert plant.Plant(fref=350e6).window() == (9, 14)
+    assert plant.Plant(fref=400e6).window(12, 2) == (10, 19)
+    assert plant.Plant(fref=350e6).window(12, 6) == (9, 14)
     assert trim.place(10, 19) == 12
 
 
 def test_window_with_drift_and_none():
     drifting = plant.Plant(fref=400e6, drift=0.25, drift_start=1e-6, drift_ramp=1e-6)
-    assert drifting.window(0.5e-6) == (10, 19)
-    assert drifting.window(5e-6) == (8, 11)
-    assert plant.Plant(low0=7e9, low_step=0.01e9, high0=7.3e9, high_step=0.01e9).window() is None
+    assert drifting.window(12, 2, 0.5e-6) == (10, 19)
+    # 12 anchors before the drift and no longer locks after it, so the second search from 12 ends on 11
+    assert drifting.window(12, 2, 5e-6, anchor_time=0.5e-6) == (8, 11)
+    assert plant.Plant(low0=7e9, low_step=0.01e9, high0=7.3e9, high_step=0.01e9).window(12, 2) is None
+
+
+def test_anchor_order():
+    model = plant.Plant(fref=400e6)
+    # 6.4 GHz locks 10 to 19: from 22 the order is 22, 23, 21, 24, 20, 25, 19
+    assert model.anchor(22, 6.4e9) == 19
+    assert model.anchor(5, 6.4e9) == 10
+    assert model.anchor(14, 6.4e9) == 14
+    # from the ends the codes outside 0 to 31 are skipped
+    assert model.anchor(31, 6.4e9) == 19
+    assert model.anchor(0, 6.4e9) == 10
+    # equally far on both sides: the code above comes first
+    narrow = plant.Plant(fref=400e6, patterns=(11, 17))
+    assert narrow.anchor(14, 6.4e9) == 18
+    assert narrow.anchor(13, 6.4e9) == 10
+    assert plant.Plant(low0=7e9, low_step=0.01e9, high0=7.3e9, high_step=0.01e9).anchor(12, 6.4e9) is None
+
+
+def test_window_like_ff():
+    model = plant.Plant(fref=400e6, **logic.FF_EDGES)
+    assert [model.clean(code) for code in (11, 12, 15, 16, 17)] == [True, False, False, False, True]
+    # codes 4 to 16 would lock but for 12 to 16, so 12 and 13 anchor at 11 and the window stops there
+    assert model.window(12, 2) == (4, 11)
+    assert model.window(13, 2) == (4, 11)
+    # from 17, which runs ahead, the order reaches 18, 16, 19 and 15 before 20, which does not lock either
+    assert model.anchor(17, 6.4e9) == 11
+
+
+def test_window_patterns_and_edges():
+    assert plant.Plant(fref=400e6, patterns=(20, 20)).window(12, 2) == (10, 19)
+    assert plant.Plant(fref=400e6, patterns=(12, 12)).window(12, 2) == (13, 19)
+    # 19 locks at the 6.5 GHz preset but not at 6.4 GHz, so the second search anchors at 18
+    assert plant.Plant(fref=400e6, **logic.EDGE_BETWEEN).window(20, 2) == (10, 18)
+    assert plant.Plant(fref=400e6, **logic.EDGES_BETWEEN).anchor(25, 6.5e9) == 24
+
+
+def test_code_sets():
+    assert plant.code_sets(plant.Plant()) == "other_first=-1 other_last=-1 pattern_first=-1 pattern_last=-1"
+    assert plant.code_sets(plant.Plant(other_ratio=(12, 15), patterns=(16, 16))) == \
+        "other_first=12 other_last=15 pattern_first=16 pattern_last=16"
+    for codes in ((15, 12), (30, 32), (-1, 3)):
+        with pytest.raises(ValueError):
+            plant.code_sets(plant.Plant(patterns=codes))
+
+
+def test_ring_tap_toggles():
+    deck = plant.slip_deck("slip.vvp", 400e6, 1.0, 0.25, 300e-9, (150e-9, 30e-9))
+    assert "Vring ring 0 PWL(0 0 3e-08 0 3.001e-08 0.7 1.5e-07 0.7 1.5001e-07 0)" in deck
+    assert "PWL(0 0)" in plant.slip_deck("slip.vvp", 400e6, 1.0, 0.25, 300e-9)
 
 
 def test_nearest_band():
@@ -90,7 +146,54 @@ def test_read_waves_garbled(tmp_path):
 def test_good_run_passes():
     model = plant.Plant(fref=400e6)
     events = locking_run(model, 10, 19, 12, 2)
-    assert logic.check_loop(case(("lock", "lock_time", "band", "window", "no_slip")), events, waves(), 9e-6) == []
+    checks = ("lock", "lock_time", "band", "window", "no_slip", "clean")
+    assert logic.check_loop(case(checks), events, waves(), 9e-6) == []
+
+
+def test_window_from_the_last_anchor_search():
+    model = plant.Plant(fref=400e6, patterns=(12, 12))
+    # the pattern at 12 moves the anchor to 13, so the window is 13 to 19, placed at 15
+    events = locking_run(model, 13, 19, 15, 2, anchor=13)
+    assert logic.check_loop(case(("window",), model), events, waves(), 9e-6) == []
+    assert logic.check_loop(case(("window",), model), locking_run(model, 10, 19, 12, 2), waves(), 9e-6)
+    # no anchor search at all
+    events = [entry for entry in events if entry["state"] != ANCHOR]
+    assert any("window" in text for text in logic.check_loop(case(("window",), model), events, waves(), 9e-6))
+
+
+def test_unclean_anchor_or_placed_code_fails():
+    model = plant.Plant(fref=400e6, other_ratio=(12, 15), patterns=(16, 16))
+    good = locking_run(model, 4, 11, 6, 2, coarse=12, anchor=11)
+    assert logic.check_loop(case(("clean",), model), good, waves(), 9e-6) == []
+    failures = logic.check_loop(case(("clean",), model), locking_run(model, 4, 16, 6, 2, anchor=16), waves(), 9e-6)
+    assert failures and "anchor 16" in failures[0]
+    failures = logic.check_loop(case(("clean",), model), locking_run(model, 4, 16, 13, 2, anchor=11), waves(), 9e-6)
+    assert failures and "placed code 13" in failures[0]
+
+
+def slipping_run(slips, cause):
+    """Events of an anchor at 19 that slips in acquire once or twice, ending locked or failed."""
+    events = [event(0.0), event(2e-6, state=BAND, inj_en=1, trim=20), event(2.8e-6, state=ANCHOR, band=2, trim=20),
+              event(3e-6, state=ACQUIRE, band=2, trim=19, preset=0, cp_en=1)]
+    for index in range(slips):
+        events += [event(3.1e-6 + index * 1e-6, state=ANCHOR, band=2, trim=19, preset=0),
+                   event(3.5e-6 + index * 1e-6, state=ACQUIRE, band=2, trim=18, preset=0, cp_en=1)]
+    if cause:
+        events.append(event(6e-6, state=FAIL, band=2, trim=18, cal_fail=1, cause=cause))
+    return events
+
+
+def test_reanchored():
+    assert logic.check_loop(case(("reanchored",)), slipping_run(1, 0), waves(), 9e-6) == []
+    for slips in (0, 2):
+        assert logic.check_loop(case(("reanchored",)), slipping_run(slips, 0), waves(), 9e-6)
+
+
+def test_acquire_failed():
+    assert logic.check_loop(case(("failed", "acquire_failed")), slipping_run(1, 2), waves(), 9e-6) == []
+    # no anchor found, or failed on the first slip
+    assert logic.check_loop(case(("acquire_failed",)), slipping_run(1, 3), waves(), 9e-6)
+    assert logic.check_loop(case(("acquire_failed",)), slipping_run(0, 2), waves(), 9e-6)
 
 
 def test_wrong_window_band_and_code_fail():
@@ -144,21 +247,22 @@ def test_reset_values():
 # Slip-test results
 
 def test_slip_result():
-    log = "noise\nresult 217369 locked=1 behind=0 rise_clean=0 fall_clean=1\n"
-    assert logic.slip_result(log) == (True, False, False, True)
-    assert logic.slip_result(log.replace("locked=1 behind=0", "locked=0 behind=1")) == (False, True, False, True)
+    log = "noise\nresult 217369 locked=1 behind=0 rise_clean=0 fall_clean=1 wander=0\n"
+    assert logic.slip_result(log) == (True, False, False, True, False)
+    assert logic.slip_result(log.replace("locked=1 behind=0", "locked=0 behind=1")) == (False, True, False, True, False)
+    assert logic.slip_result(log.replace("wander=0", "wander=1")) == (True, False, False, True, True)
 
 
 def test_slip_result_missing_or_twice():
-    line = "result 1 locked=1 behind=0 rise_clean=1 fall_clean=1\n"
-    for log in ("", line * 2, line.replace("locked=1", "locked=x")):
+    line = "result 1 locked=1 behind=0 rise_clean=1 fall_clean=1 wander=0\n"
+    for log in ("", line * 2, line.replace("locked=1", "locked=x"), line.replace(" wander=0", "")):
         with pytest.raises(logic.BenchError):
             logic.slip_result(log)
 
 
 # Register test log
 
-def register_log(checks=763, misses=()):
+def register_log(checks=767, misses=()):
     lines = ["VCD info: nothing", *(f"register_miss {text}" for text in misses),
              f"register_checks = {checks}", f"register_misses = {len(misses)}"]
     return "\n".join(lines) + "\n"
@@ -172,7 +276,7 @@ def test_register_misses():
 
 def test_register_misses_garbled():
     line = "register_miss reset value in reset: address 7 read 0x40d4, expected 0x40d3 under mask 0xffff\n"
-    for log in ("", register_log().replace("register_checks = 763\n", ""), register_log() * 2,
+    for log in ("", register_log().replace("register_checks = 767\n", ""), register_log() * 2,
                 register_log(checks=120), register_log() + line,
                 register_log().replace("register_misses = 0", "register_misses = x")):
         with pytest.raises(logic.BenchError):

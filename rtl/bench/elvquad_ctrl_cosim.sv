@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module elvquad_ctrl_cosim (
-  input  logic [3:0]  din,
+  input  logic [4:0]  din,
   output logic [15:0] dout
 );
 
@@ -13,7 +13,7 @@ module elvquad_ctrl_cosim (
   logic preset, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
 
   elvquad_ctrl dut (
-    .ref_clk(din[2]), .rst_n(din[3]), .fb(din[1]), .pre(din[0]),
+    .ref_clk(din[2]), .rst_n(din[3]), .fb(din[1]), .pre(din[0]), .ring(din[4]),
     .reg_addr(3'd4), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata(window),
     .band(band), .trim(trim), .preset(preset), .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en),
     .pre_en(pre_en), .lock(lock), .lost(lost), .cal_fail(cal_fail));
@@ -21,9 +21,9 @@ module elvquad_ctrl_cosim (
   assign dout = {band, trim, preset, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail};
 
   // One line whenever an output or the sequencer's state moves
-  always @(dout or dut.state or din[3])
-    $display("event %0t rst_n=%0d state=%0d band=%0d trim=%0d preset=%0d cp_en=%0d reg_en=%0d inj_en=%0d pre_en=%0d lock=%0d lost=%0d cal_fail=%0d cause=%0d low=%0d high=%0d",
+  always @(dout or dut.state or din[3] or dut.wander)
+    $display("event %0t rst_n=%0d state=%0d band=%0d trim=%0d preset=%0d cp_en=%0d reg_en=%0d inj_en=%0d pre_en=%0d lock=%0d lost=%0d cal_fail=%0d cause=%0d low=%0d high=%0d wander=%0d",
              $time, din[3], dut.state, band, trim, preset, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail,
-             dut.cause, window[4:0], window[12:8]);
+             dut.cause, window[4:0], window[12:8], dut.wander);
 
 endmodule

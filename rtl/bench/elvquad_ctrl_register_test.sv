@@ -4,12 +4,12 @@
 
 module elvquad_ctrl_register_test;
 
-  localparam int WAIT_CYCLES = 4000;
+  localparam int WAIT_CYCLES = 6000;
 
   // Addresses, reset values and writable bits of the datasheet's register table
   localparam logic [2:0] CTRL = 3'd0, OVERRIDE = 3'd1, STATUS = 3'd2, RESULT = 3'd3, WINDOW = 3'd4,
                          COUNT = 3'd5, SETTLE = 3'd6, TRIM = 3'd7;
-  localparam logic [15:0] RECAL = 16'h0008, LOST = 16'h0002;
+  localparam logic [15:0] RECAL = 16'h0008, LOST = 16'h0002, WANDER = 16'h0008;
 
   function automatic logic [15:0] reset_value(input logic [2:0] address);
     case (address)
@@ -36,6 +36,9 @@ module elvquad_ctrl_register_test;
   // Sequencer states as the STATUS register reports them
   localparam logic [3:0] COARSE = 4'd0, BAND = 4'd2, LOCKED = 4'd11, HOLD = 4'd12, FAIL = 4'd13;
 
+  // Calibration failure causes
+  localparam logic [2:0] NO_BAND = 3'd1, NO_AGREEMENT = 3'd2, NO_CODE = 3'd3, CODE_END = 3'd4;
+
   // Patterns by pairs of complements, which set every two bits unequal at least once
   function automatic logic [15:0] pattern(input int index);
     case (index)
@@ -52,8 +55,8 @@ module elvquad_ctrl_register_test;
     endcase
   endfunction
 
-  logic ref_clk = 1'b0, fb = 1'b0, pre = 1'b0, rst_n = 1'bx;
-  logic fb_running = 1'b0, pre_running = 1'b0;
+  logic ref_clk = 1'b0, fb = 1'b0, pre = 1'b0, ring = 1'b0, rst_n = 1'bx;
+  logic fb_running = 1'b0, pre_running = 1'b0, ring_moving = 1'b0;
   logic [2:0] reg_addr = '0;
   logic [15:0] reg_wdata = '0, reg_rdata;
   logic reg_we = 1'b0;
@@ -62,7 +65,7 @@ module elvquad_ctrl_register_test;
   logic preset, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
 
   elvquad_ctrl dut (
-    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .pre(pre),
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .pre(pre), .ring(ring),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .band(band), .trim(trim), .preset(preset), .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en),
     .pre_en(pre_en), .lock(lock), .lost(lost), .cal_fail(cal_fail));
@@ -86,6 +89,9 @@ module elvquad_ctrl_register_test;
       #1250;
     end
   end
+
+  // The ring's tap, which moves against fb when enabled
+  always #1907 if (ring_moving) ring = ~ring;
 
   // Register port, driven on ref's falling edge
   logic [15:0] expected [8];
@@ -190,7 +196,7 @@ module elvquad_ctrl_register_test;
     check_all("reset value after release");
 
     // With fb and pre stopped, calibration ends with no band, and every read-only field then holds
-    wait_status("no band with fb and pre stopped", 16'hffff, status(FAIL, 3'd1, 1'b1, 1'b0, 1'b0));
+    wait_status("no band with fb and pre stopped", 16'hffff, status(FAIL, NO_BAND, 1'b1, 1'b0, 1'b0));
     read(STATUS, expected[STATUS]);
     read(RESULT, expected[RESULT]);
     read(WINDOW, expected[WINDOW]);
@@ -222,14 +228,14 @@ module elvquad_ctrl_register_test;
     repeat (2) @(negedge ref_clk);
     check_status("RECAL during the band search", status(COARSE, 3'd0, 1'b0, 1'b0, 1'b0));
     check("RECAL during the band search", RESULT, 16'hffff, codes(3'd4, 5'd16));
-    wait_status("no band after the second RECAL", 16'hffff, status(FAIL, 3'd1, 1'b1, 1'b0, 1'b0));
+    wait_status("no band after the second RECAL", 16'hffff, status(FAIL, NO_BAND, 1'b1, 1'b0, 1'b0));
 
     // Both overrides: RECAL loads OVERRIDE.trim, the band search is skipped, and acquire fails with fb stopped
     write(OVERRIDE, codes(3'd5, 5'd9));
     write(CTRL, 16'h0007 | RECAL);
     repeat (2) @(negedge ref_clk);
     check("RECAL under TRIM_OVERRIDE", RESULT, 16'hffff, codes(3'd4, 5'd9));
-    wait_status("no agreement in acquire under both overrides", 16'hffff, status(FAIL, 3'd2, 1'b1, 1'b0, 1'b0));
+    wait_status("no agreement in acquire under both overrides", 16'hffff, status(FAIL, NO_AGREEMENT, 1'b1, 1'b0, 1'b0));
     check("codes under both overrides", RESULT, 16'hffff, codes(3'd5, 5'd9));
 
     // Lock with fb and pre at ref's rate, then pre stopped: LOST is set, and AUTO_RECAL clear holds the sequencer
@@ -255,6 +261,23 @@ module elvquad_ctrl_register_test;
     wait_status("loss of lock with AUTO_RECAL", 16'h0f03, status(COARSE, 3'd0, 1'b0, 1'b1, 1'b0));
     repeat (100) @(negedge ref_clk);
     check("LOST held through recalibration", STATUS, LOST, LOST);
+
+    // A moving ring tap fails every code of the anchor search and sets WANDER, which RECAL clears. The
+    // coarse trim ends at code 31, because fb at ref's rate passes every trial.
+    pre_running = 1'b1;
+    ring_moving = 1'b1;
+    write(CTRL, 16'h0003 | RECAL);
+    wait_status("no code with the ring tap moving", 16'hffff, status(FAIL, NO_CODE, 1'b1, 1'b1, 1'b0) | WANDER);
+    check("anchor search from code 31", RESULT, 16'hffff, codes(3'd5, 5'd0));
+    ring_moving = 1'b0;
+    write(CTRL, 16'h0003 | RECAL);
+    repeat (2) @(negedge ref_clk);
+    check_status("WANDER cleared by RECAL", status(COARSE, 3'd0, 1'b0, 1'b1, 1'b0));
+
+    // With the tap still, code 31 anchors, and every code below it locks down to code 0
+    wait_status("window down to code 0", 16'hffff, status(FAIL, CODE_END, 1'b1, 1'b1, 1'b0));
+    check("window down to code 0", WINDOW, 16'h001f, 16'h0000);
+    check("low end of the search from code 31", RESULT, 16'hffff, codes(3'd5, 5'd0));
 
     $display("register_checks = %0d", checks);
     $display("register_misses = %0d", misses);
