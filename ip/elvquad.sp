@@ -1,6 +1,6 @@
 * elvquad top level
 .subckt elvquad ref iref fb pre clk0 clk90 clk180 clk270 b0 b1 b2 t0 t1 t2 t3 t4
-+ preset cp_en reg_en inj_en pre_en vdd vss
++ preset cp_en reg_en inj_en pre_en ring_tap vdd vss
 
 * bias
 xbias iref icp ireg idac vdd vss bias
@@ -15,6 +15,10 @@ xreg vctrl vreg reg_en ireg vdd vss reg
 xvco vreg b0 b1 b2 ring vss vco
 xinjbuf ring inj inj_en vdd vss injbuf
 xpre inj pre_en pre vdd vss prescaler
+
+* ring tap for the logic's wander detector, sampled on fb
+xtapa vss vdd inj ring_tap_b INVx1_ASAP7_75t_R $ smallest kit inverter, to load inj least
+xtapb vss vdd ring_tap_b ring_tap INVx1_ASAP7_75t_R $ x1: drives only the logic's synchroniser input
 
 * divider with its trimmed tail
 xdac t0 t1 t2 t3 t4 vb idac vdd vss trimdac
