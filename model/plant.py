@@ -85,7 +85,7 @@ class Plant:
 
         The first anchor is searched from the coarse code with the ring at its band's preset frequency, at
         anchor_time. An anchor that does not lock at the held frequency slips in acquire, and a second
-        search starts from it there. The window is the run of clean codes locked at the held frequency
+        search around it runs there. The window is the run of clean codes locked at the held frequency
         that holds the anchor, drift included at time.
         """
         first = self.anchor(coarse, self.bands[band], anchor_time)

@@ -265,7 +265,7 @@ module elvquad_ctrl (
   logic [BITS-1:0] baseline;
   logic [8:0] ramp;
   logic [4:0] origin, anchor, anchor_distance;
-  logic anchor_above, acquire_slipped;
+  logic anchor_above, anchor_skip, acquire_slipped;
 
   wire slip_done = slip_waiting && slip_echo_sync == slip_request;
   wire slip_ready = slip_waiting && (slip_done || timer == 0);
@@ -341,6 +341,7 @@ module elvquad_ctrl (
       anchor <= '0;
       anchor_distance <= '0;
       anchor_above <= 1'b0;
+      anchor_skip <= 1'b0;
       acquire_slipped <= 1'b0;
       wander <= 1'b0;
       measure_start <= 1'b1;
@@ -410,7 +411,7 @@ module elvquad_ctrl (
               bit_index <= 3'd2;
               if (band_override) begin
                 band <= override_band;
-                start_anchor(trim);
+                start_anchor(trim, 1'b0);
               end else begin
                 band <= 3'd4;
                 measure_start <= 1'b1;
@@ -437,7 +438,7 @@ module elvquad_ctrl (
                   band <= band_code[2:0] + 1'b1;
                 else
                   band <= band_code[2:0];
-                start_anchor(trim);
+                start_anchor(trim, 1'b0);
               end
             end
 
@@ -447,14 +448,15 @@ module elvquad_ctrl (
                 fail(CAUSE_BAND);
               else begin
                 band <= count_window - fail_count < pre_edges - count_window ? 3'd1 : 3'd0;
-                start_anchor(trim);
+                start_anchor(trim, 1'b0);
               end
             end
 
           // Anchor: the first code, then its neighbours on alternate sides, until one locks. The first
           // search runs with vctrl preset, and one after a slip in acquire with vctrl held.
           S_ANCHOR:
-            if (slip_ready) begin
+            if (slip_ready || anchor_skip) begin
+              anchor_skip <= 1'b0;
               if (slip_ok) begin
                 anchor <= trim;
                 state <= S_ACQUIRE;
@@ -642,8 +644,9 @@ module elvquad_ctrl (
     pre_en <= 1'b0;
   endtask
 
-  // Anchor search from first, which a held trim skips
-  task automatic start_anchor(input logic [4:0] first);
+  // Anchor search from first, which a held trim skips. With slipped set, first is taken as failed
+  // without a test.
+  task automatic start_anchor(input logic [4:0] first, input logic slipped);
     if (trim_override)
       state <= S_ACQUIRE;
     else begin
@@ -651,18 +654,21 @@ module elvquad_ctrl (
       origin <= first;
       anchor_distance <= '0;
       anchor_above <= 1'b1;
-      slip(first);
+      anchor_skip <= slipped;
+      if (!slipped) slip(first);
     end
   endtask
 
-  // A slip in acquire holds the pump off where vctrl is and anchors again from the code in use, once
+  // A slip in acquire holds the pump off where vctrl is and anchors again around the code in use, once.
+  // That code is not tested again, because a code near its lock edge slips on the pump's first pulses
+  // while vctrl, held, stays near the preset, where the code would lock and be chosen again.
   task automatic acquire_slip();
     cp_en <= 1'b0;
     if (acquire_slipped)
       fail(CAUSE_ACQUIRE);
     else begin
       acquire_slipped <= 1'b1;
-      start_anchor(trim);
+      start_anchor(trim, 1'b1);
     end
   endtask
 
