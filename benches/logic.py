@@ -115,7 +115,7 @@ def cases():
              model.Plant(fref=350e6, parked_ratio=1.65 * 1.10), 9.0e-6,
              ("lock", "band", "window")),
         Case("no_locking_code", "a divider that locks at no code",
-             model.Plant(fref=400e6, low0=7.0e9, low_step=0.01e9, high0=7.3e9, high_step=0.01e9), 6.5e-6,
+             model.Plant(fref=400e6, low0=7.0e9, low_step=0.01e9, high0=7.3e9, high_step=0.01e9), 10.5e-6,
              ("failed",)),
         Case("drift_recal", "divider 25 % fast after lock, AUTO_RECAL",
              model.Plant(fref=400e6, drift=0.25, drift_start=7.5e-6, drift_ramp=0.5e-6), 16e-6,
