@@ -420,23 +420,41 @@ whose converters did not change.
 Control logic
 -------------
 
-elvquad_ctrl (rtl/elvquad_ctrl.sv) runs on the reference clock and sees the analog core only through
-two counted clocks: fb, the loop's divide-by-4 of clk0, and pre, the prescaler's divide-by-16 of the
-ring. After reset it trims the parked divider so that its free-running output sits at TRIM_TARGET
-(211/128) times f_ref, picks the ring's band by counting pre with vctrl held at VDD/2 (a higher band
-code gives a slower ring), closes the loop, and waits SETTLE_WAIT reference cycles for the loop to
-settle. It then holds the pump off and finds the window of trim codes at which the divider does not
-slip, and places the code at the window's low end plus PLACE_SIXTEENTHS/16 of its width, the rule
-that elvquad/trim.py applies in the benches. The pump comes back at one cycle in eight for 256
-cycles, so that the walk of fb while it was off does not kick the ring past the divider's lock range.
+elvquad_ctrl (rtl/elvquad_ctrl.sv) runs on the reference clock and sees the analog core through
+two counted clocks and one tap: fb, the loop's divide-by-4 of clk0, pre, the prescaler's divide-by-16
+of the ring, and ring, the ring buffer's output. After reset it trims the parked divider so that its
+free-running output sits at TRIM_TARGET (211/128) times f_ref, and picks the ring's band by counting
+pre with vctrl held at VDD/2 (a higher band code gives a slower ring). With the pump still off and
+vctrl still preset, it then looks for an anchor: it tests the coarse code, then the codes next to it
+on alternate sides (coarse + 1, coarse - 1, coarse + 2, ...) until one locks. Codes beyond the window
+can lock in other ratios and count behind, so the sign of a slip never steers this search, or any
+other.
+
+The loop is then closed on the anchor. A slip while it pulls in or during the SETTLE_WAIT that
+follows holds the pump off where vctrl then is and runs the anchor search once more, with the code
+that slipped taken as failed. We skip that code because an anchor near its lower lock edge locks
+again at the held vctrl and slips again under the pump's first pulses (the logic bench's cases
+anchor_high and acquire_slip_once). A second slip sets CAL_FAIL. After the wait the pump is held off
+and the window is found by stepping outward from the anchor one code at a time until a code fails on
+each side, so the window is the run of locked codes that holds the anchor. The code is placed at the
+window's low end plus PLACE_SIXTEENTHS/16 of its width, the rule that elvquad/trim.py applies in the
+benches. The pump comes back at one cycle in eight for 256 cycles, so that the walk of fb while it
+was off does not kick the ring past the divider's lock range.
 
 A code counts as locked only when each of 64 fb cycles, after 20 settle cycles, holds exactly one pre
-edge. The test is timed by fb, not by ref, so a locked divider reads equal counts whatever frequency
-error the open loop holds, and pre's count is taken on both edges of fb so that pre edges that
-coincide with fb's rising edge are still judged. The lock flag needs fb to agree with ref and pre
-with fb over four windows in a row. A later miss drops it, sets LOST and, with AUTO_RECAL set, reruns
-the calibration. A calibration that finds no band, no locked code, or a window that reaches code 0
-or 31 sets CAL_FAIL with its cause and never raises the lock flag.
+edge, and the ring tap sampled on fb's rising edge never changes in those 64 cycles. The count is timed
+by fb, not by ref, so a locked divider reads equal counts whatever frequency error the open loop
+holds, and pre's count is taken on both edges of fb so that pre edges that coincide with fb's rising
+edge are still judged. The tap catches a divider that runs a pattern of unequal output periods
+averaging exactly a quarter of the ring (642, 493, 729, 557 and 704 ps at tt next to the window),
+which passes every count. In a clean divide-by-4 fb's edges sit at one phase of the ring, while such
+a pattern moves them by more than half a ring period. A clean code whose fb edge falls within the
+first flop's aperture of a ring edge could read as wandering on silicon, which narrows the window by
+rejecting that code and never accepts a pattern. The lock flag needs fb to agree with ref and pre with
+fb over four windows in a row. A later miss drops it, sets LOST and, with AUTO_RECAL set, reruns the
+calibration. A calibration that finds no band, no locked code, or a window that reaches code 0 or 31
+sets CAL_FAIL with its cause and never raises the lock flag. Under TRIM_OVERRIDE the anchor search
+and the fine trim are skipped.
 
 Every output is a register on ref_clk, and fb and pre cross into that domain through Gray counters and
 two-flop synchronisers.
@@ -464,6 +482,10 @@ two-flop synchronisers.
      - in
      - pre
      - prescaler output (ring/16), clocks its Gray counter
+   * - ring
+     - in
+     - ring
+     - the ring buffer's output (ring_tap), sampled on fb's rising edge through two flops
    * - reg_addr[2:0], reg_wdata[15:0], reg_we
      - in
      - ref
@@ -554,11 +576,17 @@ The registers are 16 bits wide.
      - 0
      - LOST is cleared by writing 1 to bit 1
    * - 2 STATUS
+     - WANDER
+     - 3
+     - 0
+     - the last lock test saw the ring tap move, cleared by RECAL
+   * - 2 STATUS
      - CAUSE
      - 6:4
      - 0
-     - 1 no band brackets the target, 2 no agreement in acquire, 3 no locked code, 4 window at a
-       code end, 5 no lock after the fine trim
+     - 1 no band brackets the target, 2 no agreement in acquire or a second slip there, 3 no
+       locked code in the anchor search or at a window end, 4 window at a code end, 5 no lock after
+       the fine trim
    * - 2 STATUS
      - STATE
      - 11:8
@@ -599,24 +627,33 @@ Every one of the eight addresses is a register, and bits that the table does not
 are ignored in reset and for two reference cycles after its release. A write to COUNT_WINDOW,
 SETTLE_WAIT, TRIM or the overrides takes effect at the next step that reads the field, so these are
 written while the sequencer is in FAIL or HOLD, or just before RECAL. STATE reads 0 coarse, 1 coarse
-zero, 2 band, 3 band zero, 4 acquire, 5 settle, 6 fine low, 7 fine low zero, 8 fine high, 9 place,
-10 lock, 11 locked, 12 hold and 13 fail.
+zero, 2 band, 3 band zero, 4 anchor, 5 acquire, 6 settle, 7 fine low, 8 fine high, 9 place, 10 lock, 11 locked, 12 hold and 13 fail.
 
 The logic bench (``signoff sim signoff/elvquad.toml logic``) closes the loop around the behavioural
 plant (model/plant.py with the trimmed_divider module of model/elvquad.va) in ngspice, with the
-SystemVerilog in Icarus through d_cosim, and checks the calibration in 19 cases: cold starts at 350 and
-400 MHz, the ring 25 and 30 % slow with the divider 3 and 4 % high, TRIM_TARGET 10 % off, a divider
-that locks at no code, a divider that drifts after lock and relocks through AUTO_RECAL, a reset in the
-middle of the fine trim, a model whose two lock edges have equal slopes, the fine trim at ss and
-350 MHz, and eight slip-test cases with 4 MHz of held error and pre a quarter period from fb, on fb's
-edges and 1.25 ps ahead of them. Every loop case checks the found window and the placed code against
-the model's true window. The register case (rtl/bench/elvquad_ctrl_register_test.sv in Icarus) reads
-every register's reset value, writes ten patterns to every address and reads each back at every
-address, checks that STATUS, RESULT and WINDOW ignore writes, and checks RECAL, the overrides, LOST and
-AUTO_RECAL around a lock with ideal clocks. Its 763 checks pass (``signoff sim signoff/elvquad.toml
-logic --corner tt`` on commit fe9ed5f, RTL). A separate Icarus run reads every output and register
-after reset and counts unknown bits. The whole calibration takes about
-2,750 reference cycles, from 7.0 us (400 MHz) to 7.9 us (350 MHz) to the lock flag in the model.
+SystemVerilog in Icarus through d_cosim. The plant's divider can hold codes that lock in another ratio
+(they run free 10 % below a quarter of the injection and count behind) and codes that run a pattern
+(locked on the count, with the output's phase swinging 0.84 ring cycles at a fifth of the output
+rate), and it forms the ring tap from the phases, so no 6.4 GHz edge is simulated. The bench checks
+the calibration in 30 cases: cold starts at 350 and 400 MHz, the ring 25 and 30 % slow with the
+divider 3 and 4 % high, TRIM_TARGET 10 % off, a divider that locks at no code, a divider that drifts
+after lock and relocks through AUTO_RECAL, a reset in the middle of the fine trim, a model whose two
+lock edges have equal slopes, the fine trim at ss and 350 MHz, an ff-like divider (window 4 to 11,
+codes 12 to 15 in other ratios, 16 a pattern) with the coarse code on 12 and on 13, an anchor at
+each end of the window, a pattern next to the window and one at the coarse code, one and two slips in
+acquire, and eleven slip-test cases on held clocks (4 MHz of held error, pre a quarter period from fb,
+on fb's edges and 1.25 ps ahead of them, and a moving, still and coincident ring tap). Every loop case
+checks the found window, the anchor and the placed code against the rule applied to the plant's own
+lock edges, and no anchor or placed code may be a pattern or other-ratio code. The register case
+(rtl/bench/elvquad_ctrl_register_test.sv in Icarus) reads every register's reset value, writes ten
+patterns to every address and reads each back at every address, checks that STATUS, RESULT and
+WINDOW ignore writes, and checks RECAL, the overrides, LOST, WANDER and AUTO_RECAL around a lock with
+ideal clocks, 767 checks in all. A separate Icarus run reads every output and register after reset and
+counts unknown bits. All 30 cases pass, with no unknown output after reset, and Yosys maps the logic
+to 3,424 cells (``signoff sim signoff/elvquad.toml logic --corner tt`` on commit d1ce7e2, model and
+RTL). The lock flag rises 7.46 us after reset at 400 MHz and 7.70 us at 350 MHz, and 8.33 us in the
+slowest passing case (anchor_high). With the wander input forced to 0 in a copy of the RTL, the cases
+pattern_next and pattern_coarse fail, so the tap is what keeps a pattern out of the window.
 
 Bench run time
 --------------
