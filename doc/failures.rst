@@ -363,3 +363,10 @@ Register test without a reset edge, and RECAL read too late
   A reset held from time zero gave Icarus no falling edge, so the fb and pre domains stayed unknown,
   and RECAL, a one-cycle pulse, was read two cycles after its write. Fix: rst_n starts unknown and
   falls at 10 ps, and every write is read on the edge that ends it. Run: the register test in Icarus.
+
+Second anchor on the code that slipped
+  Run again after a slip in acquire, the anchor search found the same code, because an anchor near
+  its lower lock edge locks at the held vctrl and slips again under the pump's first pulses (vctrl
+  dipped 14 mV, about 0.35 GHz). Running the pump one cycle in eight during acquire did not help.
+  Fix: the second search takes the code that slipped as failed. Run: the cases anchor_high and
+  acquire_slip_once on commit 38e7e60, which lock on anchor 18 since commit 8716f97.
