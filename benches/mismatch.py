@@ -19,8 +19,10 @@ DEBUG_SEEDS = 4
 SIGMA_MV = 20.0
 CORE_CELLS = ("bias", "injbuf", "trimdac", "ilfd")
 CONVERTERS = {"xqbufi": "qbuf_i", "xqbufq": "qbuf_q"}
-# The core settles within about 4 ns, and phase_figures checks it on every seed
+# The core settles within about 4 ns, and phase_figures checks it on every seed. A seed whose divider
+# pulls in late from the deck's start (seed 17 took 7.4 ns) is run again with the longer settle.
 SETTLE_NS = 4.0
+LONGER_SETTLE_NS = 10.0
 CYCLES = 8
 LOCK_TOLERANCE = 1e-3
 SETTLED_DEG = 0.3
@@ -131,7 +133,7 @@ def offset_netlist(netlist, offsets):
 
 # Phases deck
 
-def deck(header, netlist, vdd, code, stop_ns, vb):
+def deck(header, netlist, vdd, code, stop_ns, vb, output="phases.dat"):
     """The phases bench's chain and loads, with a copy of qbuf for each converter."""
     lines = ["elvquad divider and quadrature buffers with mismatch", header.rstrip(), netlist.rstrip()]
 
@@ -167,15 +169,15 @@ def deck(header, netlist, vdd, code, stop_ns, vb):
     lines += [f".ic v(vb)={vb:.6f} v(ip)={{vdd}} v(in)=0.2 v(qp)={{vdd}} v(qn)=0.2",
               f".tran 1p {stop_ns:.3f}n 0 1p uic",
               ".control", "run",
-              "wrdata phases.dat " + " ".join(f"v({name})" for name in PHASES),
+              f"wrdata {output} " + " ".join(f"v({name})" for name in PHASES),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def phase_figures(data, vdd):
+def phase_figures(data, vdd, settle_ns=SETTLE_NS):
     """Quadrature error and duty extremes of one locked, settled run."""
     time = data["time"]
-    start = SETTLE_NS * 1e-9
+    start = settle_ns * 1e-9
     phases = [data[name] for name in PHASES]
 
     edges = measure.crossings(time, data["clk0"], vdd / 2, True, start)
@@ -193,7 +195,7 @@ def phase_figures(data, vdd):
               for first, last in ((start, middle), (middle, None))]
     moved = np.abs(np.subtract(*halves))
     if moved[0] > SETTLED_DEG or max(moved[1:]) > SETTLED_PCT:
-        raise measure.MeasureError(f"not settled after {SETTLE_NS} ns: halves differ by {moved}")
+        raise measure.MeasureError(f"not settled after {settle_ns} ns: halves differ by {moved}")
     return {"quad_error_deg": quadrature, "duty_min_pct": duty_min, "duty_max_pct": duty_max}
 
 
@@ -301,11 +303,20 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window, nominal_currents
     code = trim.place(low, high)
 
     vb = trim.dac_start(header, varied, vdd, code, folder, "bias")
-    stop_ns = SETTLE_NS + (CYCLES + 1) * trim.RATIO / RING_HZ * 1e9
-    spice.run(deck(header, varied, vdd, code, stop_ns, vb), folder, "phases", ["phases.dat"])
-    data = spice.read_wrdata(folder / "phases.dat", PHASES)
+    for settle_ns in (SETTLE_NS, LONGER_SETTLE_NS):
+        stop_ns = settle_ns + (CYCLES + 1) * trim.RATIO / RING_HZ * 1e9
+        name = "phases" if settle_ns == SETTLE_NS else "phases_longer"
+        spice.run(deck(header, varied, vdd, code, stop_ns, vb, f"{name}.dat"), folder, name, [f"{name}.dat"])
+        data = spice.read_wrdata(folder / f"{name}.dat", PHASES)
+        try:
+            figures = phase_figures(data, vdd, settle_ns)
+            break
+        except measure.MeasureError as error:
+            if settle_ns == LONGER_SETTLE_NS:
+                raise
+            (folder / "phases.note").write_text(f"{error}; run again with {LONGER_SETTLE_NS} ns to settle\n")
     result = {"seed": seed, "guess_low": guess[0], "guess_high": guess[1], "window_low": low, "window_high": high,
-              "code": code, **phase_figures(data, vdd), "dac_step_ua": step * 1e6, "dac_step_code": step_code,
+              "code": code, **figures, "settle_ns": settle_ns, "dac_step_ua": step * 1e6, "dac_step_code": step_code,
               "cpu_s": cpu_seconds() - spent}
     (folder / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
@@ -329,7 +340,7 @@ def jobs():
 
 
 def write_table(folder, results):
-    columns = ["seed", "guess_low", "guess_high", "window_low", "window_high", "code", *FIGURES, "dac_step_ua",
+    columns = ["seed", "guess_low", "guess_high", "window_low", "window_high", "code", *FIGURES, "settle_ns", "dac_step_ua",
                "dac_step_code", "cpu_s", "error"]
     with open(Path(folder) / "seeds.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, columns, extrasaction="ignore")
