@@ -23,6 +23,9 @@ CONVERTERS = {"xqbufi": "qbuf_i", "xqbufq": "qbuf_q"}
 # pulls in late from the deck's start (seed 17 took 7.4 ns) is run again with the longer settle.
 SETTLE_NS = 4.0
 LONGER_SETTLE_NS = 10.0
+# A 2 ps step gave quadrature errors 0.011 to 0.024 degrees larger and duties within 0.012 % of 1 ps
+# on seeds 1, 12 and 28, in about half the CPU time
+STEP_PS = 2
 CYCLES = 8
 LOCK_TOLERANCE = 1e-3
 SETTLED_DEG = 0.3
@@ -167,7 +170,7 @@ def deck(header, netlist, vdd, code, stop_ns, vb, output="phases.dat"):
     # the DAC's own operating point, because its bypass capacitor would take about 12 ns to charge
     # from 0 V on the DAC current and the divider would not run in the settle time.
     lines += [f".ic v(vb)={vb:.6f} v(ip)={{vdd}} v(in)=0.2 v(qp)={{vdd}} v(qn)=0.2",
-              f".tran 1p {stop_ns:.3f}n 0 1p uic",
+              f".tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p uic",
               ".control", "run",
               f"wrdata {output} " + " ".join(f"v({name})" for name in PHASES),
               ".endc", ".end"]
