@@ -4,7 +4,9 @@ import os
 import re
 import sys
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from elvquad import measure, spice, trim
 
@@ -18,15 +20,21 @@ REACH_DOWN = 2.0e9
 # The chirp only seeds the bisection, whose first guesses are these fractions of the chirp's slip.
 # On an ideal Adler divider the slip lands up to 1.5 % past the edge. On the divider at tt the held
 # upper edge was 0.977 of the slip at 25 C and 0.980 at 105 C, and the lower edge 0.975 and 1.005.
-# The upper bracket spans 4.5 % of the slip, so that it halves to 10 MHz in five tests.
+# The upper bracket spans 4.5 % of the slip, so that it halves to 20 MHz in four tests.
 CHIRP_RATE = 100e6 / 1e-9
 GUESSES = {True: (0.955, 1.0), False: (1.02, 0.96)}
 
-# The nominal edges' held tests and chirps stay at 2 ps, because at the trim's 4 ps the upper edge
-# came 10 to 20 MHz lower at tt and ss, more than its resolution. The drift edges are found to 40 MHz
-# and lay more than 300 MHz inside their limits at tt and ss, so they take the 4 ps step.
+# Held tests at the trim's 4 ps step read the upper edge 10 to 20 MHz low (6.531 GHz locked at 2 ps
+# and counted +6 at 4 ps, ss), so each nominal edge is bracketed at 4 ps to SEARCH_RESOLUTION, the
+# bracket widened by FINISH_MARGIN on each side, and the edge finished at 2 ps. The drift edges are
+# found to 40 MHz and lay more than 300 MHz inside their limits at tt and ss, so they stay at 4 ps.
+SEARCH_STEP = trim.LOCK_STEP
+SEARCH_RESOLUTION = 20e6
+FINISH_MARGIN = 25e6
 EDGE_STEP = 2e-12
 DRIFT_STEP = trim.LOCK_STEP
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "elvquad.limits.toml"
 
 # Searches that run side by side, one ngspice process each (ELVQUAD_WORKERS sets another count)
 WORKERS = int(os.environ.get("ELVQUAD_WORKERS", "2"))
@@ -49,29 +57,47 @@ def slopes(lock_min, lock_max, code, low, high):
     return (F_IN - lock_min) / (high - code + 0.5), (lock_max - F_IN) / (code - low + 0.5)
 
 
-class Edges:
-    """Lock edges of one trim code at one temperature, from held frequencies."""
+def row_limit(name, bound):
+    """A row's limit from the sign-off's limits file, in Hz."""
+    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == name]
+    if len(rows) != 1 or bound not in rows[0]:
+        raise measure.MeasureError(f"no {bound} limit for {name} in {LIMITS.name}")
+    return float(rows[0][bound]) * 1e9
 
-    def __init__(self, header, netlist, folder, code, temperature=None, resolution=RESOLUTION, step=EDGE_STEP):
+
+class Edges:
+    """Lock edges of one trim code at one temperature, from held frequencies.
+
+    The held tests run at step to resolution, and then, where finish_step is set, again at finish_step
+    from that bracket widened by FINISH_MARGIN on each side.
+    """
+
+    def __init__(self, header, netlist, folder, code, temperature=None, resolution=RESOLUTION, step=SEARCH_STEP,
+                 finish_step=EDGE_STEP, search_resolution=SEARCH_RESOLUTION):
         self.header, self.netlist, self.folder = header, netlist, folder
         self.code, self.temperature, self.resolution, self.step = code, temperature, resolution, step
+        self.finish_step, self.search_resolution = finish_step, search_resolution
         self.start = trim.Divider(header, netlist, folder, F_IN, temperature, step=step)
         self.start_lock = threading.Lock()
         self.slips = {}
 
-    def locked(self, frequency):
-        divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature, step=self.step)
-        return divider.direction(self.code) == 0
+    def locked(self, frequency, step=None):
+        divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature,
+                               step=step or self.step)
+        return divider.locked(self.code)
 
     def edge(self, upward):
         """Outermost held input frequency at which the code still locks."""
         with self.start_lock:
-            if self.start.direction(self.code) != 0:
+            if not self.start.locked(self.code):
                 raise measure.MeasureError(f"code {self.code} does not lock at {F_IN / 1e9:.3f} GHz"
                                            f" ({self.temperature if self.temperature is not None else 'corner'} C)")
         sign = 1 if upward else -1
         reach = REACH_UP if upward else REACH_DOWN
         limit = F_IN + sign * reach
+
+        def clamp(frequency):
+            return F_IN + sign * min(max(sign * (frequency - F_IN), 0.0), reach)
 
         # Chirp for a first bracket, then bisection
         slip = self.start.chirp(self.code, sign * CHIRP_RATE, reach)
@@ -80,12 +106,17 @@ class Edges:
             inside, outside = F_IN + sign * reach / 2, limit
         else:
             inside, outside = (slip * fraction for fraction in GUESSES[upward])
-            inside = F_IN + sign * max(sign * (inside - F_IN), 0.0)
+            inside = clamp(inside)
             outside = F_IN + sign * min(max(sign * (outside - F_IN), 2 * self.resolution), reach)
             if sign * (outside - inside) <= 0:
                 inside = F_IN
-        inside, outside = trim.edge_between(self.locked, F_IN, inside, outside, self.resolution, limit)
-        return inside
+        if self.finish_step is None:
+            return trim.edge_between(self.locked, F_IN, inside, outside, self.resolution, limit)[0]
+
+        inside, outside = trim.edge_between(self.locked, F_IN, inside, outside, self.search_resolution, limit)
+        inside, outside = clamp(inside - sign * FINISH_MARGIN), clamp(outside + sign * FINISH_MARGIN)
+        return trim.edge_between(lambda frequency: self.locked(frequency, self.finish_step), F_IN, inside, outside,
+                                 self.resolution, limit)[0]
 
 
 def main():
@@ -99,23 +130,27 @@ def main():
     debug = bool(os.environ.get("ELVQUAD_DEBUG"))
     resolution = DEBUG_RESOLUTION if debug else RESOLUTION
 
-    # Coarse and fine trim, then placement
+    # Coarse trim, anchor, window and placement
     divider = trim.Divider(header, netlist, folder, F_IN)
-    coarse = divider.coarse()
     low, high = divider.window()
     code = trim.place(low, high)
     with open(folder / "trim.log", "a") as log:
-        log.write(f"coarse {coarse}, lock window {low} to {high}, placed {code}\n")
-    if divider.direction(code) != 0:
+        log.write(f"coarse {divider.coarse_code}, anchor {divider.anchor_code}, lock window {low} to {high}, "
+                  f"placed {code}\n")
+    if not divider.locked(code):
         raise measure.MeasureError(f"placed code {code} does not lock at {F_IN / 1e9:.3f} GHz")
     power = divider.power[code]
 
-    # Lock edges at the placed code, and with the same code at the far temperature
-    nominal = Edges(header, netlist, folder, code, resolution=resolution)
-    nominal.start.switched[code] = 0
+    # The window search already tested the first failing code on each side
+    beyond = {"low": divider.pattern(low - 1), "high": divider.pattern(high + 1)}
+
+    # Lock edges at the placed code, and with the same code at the far temperature. The short
+    # debug run takes the nominal edges to 50 MHz at the trim's step alone.
+    nominal = Edges(header, netlist, folder, code, resolution=resolution, finish_step=None if debug else EDGE_STEP)
+    nominal.start = divider
     searches = [(nominal, True), (nominal, False)]
     if not debug:
-        far = Edges(header, netlist, folder, code, far_temperature(header), DRIFT_RESOLUTION, DRIFT_STEP)
+        far = Edges(header, netlist, folder, code, far_temperature(header), DRIFT_RESOLUTION, DRIFT_STEP, None)
         searches += [(far, True), (far, False)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(lambda search: search[0].edge(search[1]), searches))
@@ -131,6 +166,8 @@ def main():
     print(f"range_pct = {100 * span / centre:.2f}")
     print(f"fom_ghz_per_mw = {(span / 1e9) / (power * 1e3):.2f}")
     print(f"parked_ratio = {parked_ratio:.4f}")
+    print(f"spare_low_ghz = {(row_limit('ilfd_low', 'max') - lock_min) / 1e9:.4f}")
+    print(f"spare_high_ghz = {(lock_max - row_limit('ilfd_high', 'min')) / 1e9:.4f}")
     print(f"trim_code = {code}")
     print(f"window_low = {low}")
     print(f"window_high = {high}")
@@ -138,11 +175,14 @@ def main():
     print(f"upper_slope_ghz = {upper_slope / 1e9:.4f}")
     print(f"slope_ratio = {lower_slope / upper_slope:.4f}")
     print(f"centring_fraction = {lower_slope / (lower_slope + upper_slope):.4f}")
+    for side, end in (("low", low - 1), ("high", high + 1)):
+        print(f"beyond_{side}_pattern = {int(beyond[side])}")
+        print(f"beyond_{side}_count = {divider.counts[end]}")
     for name, slip in (("chirp_slip_min_ghz", nominal.slips[False]), ("chirp_slip_max_ghz", nominal.slips[True])):
         if slip is not None:
             print(f"{name} = {slip / 1e9:.4f}")
     if debug:
-        print("debug run: drift edges left out, edges to 50 MHz", file=sys.stderr)
+        print("debug run: drift edges left out, edges to 50 MHz at the trim's step", file=sys.stderr)
     else:
         print(f"drift_lock_min_ghz = {found[3] / 1e9:.4f}")
         print(f"drift_lock_max_ghz = {found[2] / 1e9:.4f}")

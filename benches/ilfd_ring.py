@@ -106,7 +106,7 @@ class Ring:
         raise measure.MeasureError(f"band {band} does not reach {frequency / 1e9:.3f} GHz on vctrl")
 
     def test(self, band, vctrl):
-        """Lock test at a held vctrl: the direction and the ring's mean frequency over the window."""
+        """Lock test at a held vctrl: whether the code locks, and the ring's mean frequency over the window."""
         key = (band, round(vctrl, 7))
         if key not in self.tests:
             f_guess = self.free_running(band, vctrl)
@@ -118,7 +118,8 @@ class Ring:
             inputs, outputs = trim.input_edges(waves), trim.output_edges(waves)
             difference = trim.input_count(inputs, outputs)
             frequency = window_frequency(inputs, outputs)
-            self.tests[key] = (trim.direction_of(difference), frequency)
+            locked = difference == 0 and trim.edge_wander(inputs, outputs) <= trim.WANDER_LIMIT
+            self.tests[key] = (locked, frequency)
             with open(self.folder / "ring.log", "a") as log:
                 log.write(f"band {band} vctrl {vctrl:.6f} V: ring {frequency / 1e9:.4f} GHz, {difference:+d}\n")
         return self.tests[key]
@@ -136,7 +137,7 @@ class Ring:
         outside = self.vctrl_for(band, sine_edge * (1 + sign * BRACKET))
         slope = (self.free_running(band, outside) - self.free_running(band, inside)) / (outside - inside)
         limit = VCTRL_LIMITS[1] if outside > inside else VCTRL_LIMITS[0]
-        found = trim.edge_between(lambda vctrl: self.test(band, vctrl)[0] == 0, anchor, inside, outside,
+        found = trim.edge_between(lambda vctrl: self.test(band, vctrl)[0], anchor, inside, outside,
                                   RESOLUTION / slope, limit)
         if found[0] == anchor:
             raise measure.MeasureError(f"the ring's edge near {sine_edge / 1e9:.3f} GHz lies past the inward end")
@@ -152,7 +153,7 @@ def main():
         code = int(os.environ["ELVQUAD_RING_CODE"])
     else:
         code = trim.place(*divider.window())
-    if divider.direction(code) != 0:
+    if not divider.locked(code):
         raise measure.MeasureError(f"code {code} does not lock at {ilfd.F_IN / 1e9:.3f} GHz")
 
     # Both edges on the sine stand-in, then on the ring at held control voltages. A designer who

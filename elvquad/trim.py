@@ -45,6 +45,13 @@ SPINE_LOAD = 20e-15
 LONGER_RUN = 1.25
 LONGER_RUNS = 2
 
+# A locked code's counted output edges stay within this many input periods of their mean phase
+WANDER_LIMIT = 0.25
+
+# A code beyond the window whose count is no further from zero than this slips in a pattern that
+# a counter alone takes for lock
+PATTERN_COUNT = 1
+
 
 class TrimError(RuntimeError):
     pass
@@ -71,23 +78,6 @@ def nearest_code(value, target, bits=BITS):
     if code + 1 < 1 << bits and abs(value(code + 1) - target) < abs(value(code) - target):
         return code + 1
     return code
-
-
-def highest_true(predicate, bits=BITS):
-    """Highest code at which predicate holds, for a predicate that holds below some code only, else None."""
-    code = 0
-    for bit in reversed(range(bits)):
-        if predicate(code | 1 << bit):
-            code |= 1 << bit
-    return code if predicate(code) else None
-
-
-def lowest_true(predicate, bits=BITS):
-    """Lowest code at which predicate holds, for a predicate that holds above some code only, else None."""
-    below = highest_true(lambda code: not predicate(code), bits)
-    if below is None:
-        return 0
-    return below + 1 if below + 1 < 1 << bits else None
 
 
 def input_count(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES, ratio=RATIO):
@@ -131,51 +121,86 @@ def input_count(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYC
     raise ShortRun(settle + count + 1 - len(outputs))
 
 
-def direction_of(difference):
-    """-1 for a divider that falls behind (more input edges), +1 for one that runs ahead, 0 when locked."""
-    if difference == 0:
-        return 0
-    return -1 if difference > 0 else 1
+def edge_wander(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES, ratio=RATIO):
+    """Largest move, in input periods, of a counted output edge's phase against the input from the mean phase.
+
+    The phase of output edge k is its position on the input edges, less ratio * k, over output edges
+    settle to settle + count. A clean divide-by-ratio holds it still. A pattern of unequal output
+    periods that averages ratio input periods counts zero and still moves it by a large part of a
+    period.
+    """
+    inputs = np.sort(np.asarray(input_edges, dtype=float))
+    outputs = np.sort(np.asarray(output_edges, dtype=float))
+    if len(outputs) < settle + count + 1:
+        raise measure.MeasureError(f"wander: {len(outputs)} output edges, the window ends at edge {settle + count}")
+    counted = outputs[settle:settle + count + 1]
+    if len(inputs) < 2 or inputs[0] > counted[0] or inputs[-1] < counted[-1]:
+        raise measure.MeasureError("wander: the input does not cover the counted output edges")
+    if np.any(np.diff(inputs) <= 0):
+        raise measure.MeasureError("wander: repeated input edges")
+    phase = np.interp(counted, inputs, np.arange(len(inputs))) - ratio * np.arange(len(counted))
+    return float(np.max(np.abs(phase - phase.mean())))
 
 
-def lock_window(direction_at, bits=BITS):
-    """Lowest and highest locked codes: the lowest whose direction is >= 0 and the highest whose is <= 0.
+def anchor(locked, start, bits=BITS):
+    """First locked code of start, start + 1, start - 1, start + 2, ..., within the code range."""
+    top = (1 << bits) - 1
+    if not 0 <= start <= top:
+        raise TrimError(f"anchor search from code {start}, outside 0 to {top}")
+    for distance in range(top + 1):
+        for code in (start + distance, start - distance) if distance else (start,):
+            if 0 <= code <= top and locked(code):
+                return code
+    raise TrimError(f"no trim code locks (anchor search from code {start})")
 
-    No locked code, or a window that reaches code 0 or the top code, is a TrimError.
+
+def window_from(locked, anchor_code, bits=BITS):
+    """The run of locked codes that holds anchor_code, found by stepping outward until a code fails.
+
+    A window that reaches code 0 or the top code is a TrimError.
     """
     top = (1 << bits) - 1
-    low = lowest_true(lambda code: direction_at(code) >= 0, bits)
-    high = highest_true(lambda code: direction_at(code) <= 0, bits)
-    if low is None or high is None or low > high or direction_at(low) != 0 or direction_at(high) != 0:
-        raise TrimError(f"no trim code locks (lowest {low}, highest {high})")
+    if not 0 <= anchor_code <= top or not locked(anchor_code):
+        raise TrimError(f"anchor {anchor_code} does not lock")
+    low = high = anchor_code
+    while low > 0 and locked(low - 1):
+        low -= 1
+    while high < top and locked(high + 1):
+        high += 1
     if low == 0 or high == top:
         raise TrimError(f"lock window {low} to {high} reaches the end of the code range")
     return low, high
 
 
-def window_near(direction_at, low, high, bits=BITS):
-    """The same window as lock_window, searched outward or inward from a guessed window's ends."""
+def window_near(locked, low, high, bits=BITS):
+    """The window searched from a guess at its ends, each scan starting at its own guessed end.
+
+    A guessed end that locks steps outward until a code fails, and one that does not steps inward
+    until a code locks. This is window_from's window whenever the codes between the ends all lock.
+    """
     top = (1 << bits) - 1
     if not 0 <= low <= high <= top:
         raise TrimError(f"guessed window {low} to {high} is out of range")
 
-    # Lower end: step down while locked, else up until locked
-    if direction_at(low) >= 0:
-        while low > 0 and direction_at(low - 1) >= 0:
+    # Lower end
+    if locked(low):
+        while low > 0 and locked(low - 1):
             low -= 1
     else:
-        while low < top and direction_at(low) < 0:
+        low += 1
+        while low <= top and not locked(low):
             low += 1
 
-    # Upper end: step up while locked, else down until locked
-    if direction_at(high) <= 0:
-        while high < top and direction_at(high + 1) <= 0:
+    # Upper end
+    if locked(high):
+        while high < top and locked(high + 1):
             high += 1
     else:
-        while high > 0 and direction_at(high) > 0:
+        high -= 1
+        while high >= 0 and not locked(high):
             high -= 1
 
-    if low > high or direction_at(low) != 0 or direction_at(high) != 0:
+    if low > top or high < 0 or low > high:
         raise TrimError(f"no trim code locks near the guess (lowest {low}, highest {high})")
     if low == 0 or high == top:
         raise TrimError(f"lock window {low} to {high} reaches the end of the code range")
@@ -408,7 +433,11 @@ class Divider:
         self.header, self.netlist, self.folder, self.f_in = header, netlist, Path(folder), f_in
         self.temperature, self.converters, self.step = temperature, converters, step
         self.parked, self.switched, self.power = {}, {}, {}
+        self.counts, self.wander = {}, {}
+        self.coarse_code = self.anchor_code = None
         self.tag = f"{f_in / 1e6:.0f}" + ("" if temperature is None else f"_t{temperature:g}")
+        if step != LOCK_STEP:
+            self.tag += f"_{step * 1e12:g}ps"
 
     def _simulate(self, name, code, switched, stop):
         return simulate(self.header, self.netlist, self.folder, f"{name}_{self.tag}_{code}", self.f_in, code, switched,
@@ -428,28 +457,39 @@ class Divider:
             _note(self.folder, f"parked {self.tag} code {code}: {self.parked[code] / 1e9:.4f} GHz")
         return self.parked[code]
 
-    def direction(self, code):
-        """The lock test with the injection switched at f_in: -1 behind, 0 locked, +1 ahead."""
+    def locked(self, code):
+        """The lock test with the injection switched at f_in: an exact count and edges that hold their phase."""
         if code not in self.switched:
             stop = (SETTLE_CYCLES + COUNT_CYCLES + SPARE_CYCLES) * RATIO / self.f_in
             for longer in range(LONGER_RUNS + 1):
                 name = "switched" if longer == 0 else f"switched_longer{longer}"
                 waves = self._simulate(name, code, True, stop)
+                inputs, outputs = input_edges(waves), output_edges(waves)
                 try:
-                    difference = input_count(input_edges(waves), output_edges(waves))
+                    difference = input_count(inputs, outputs)
                     break
                 except ShortRun as error:
                     if longer == LONGER_RUNS:
                         raise
                     _note(self.folder, f"switched {self.tag} code {code}: {error}, run again {LONGER_RUN:g} times longer")
                     stop *= LONGER_RUN
-            self.switched[code] = direction_of(difference)
+            self.counts[code] = difference
+            note = f"switched {self.tag} code {code}: {difference:+d} input edges"
             if difference == 0:
-                edges = output_edges(waves)
+                self.wander[code] = edge_wander(inputs, outputs)
+                note += f", edges within {self.wander[code]:.3f} input periods"
+            self.switched[code] = difference == 0 and self.wander[code] <= WANDER_LIMIT
+            if self.switched[code]:
                 self.power[code] = measure.mean_power(waves["time"], waves["vdiv"], waves["idiv"],
-                                                      edges[SETTLE_CYCLES], edges[SETTLE_CYCLES + COUNT_CYCLES])
-            _note(self.folder, f"switched {self.tag} code {code}: {difference:+d} input edges")
+                                                      outputs[SETTLE_CYCLES], outputs[SETTLE_CYCLES + COUNT_CYCLES])
+            _note(self.folder, note + ("" if self.switched[code] else ", not locked"))
         return self.switched[code]
+
+    def pattern(self, code):
+        """Whether a code that failed its lock test did so by a count that a counter takes for lock."""
+        if self.locked(code):
+            raise TrimError(f"code {code} locks")
+        return abs(self.counts[code]) <= PATTERN_COUNT
 
     def chirp(self, code, rate, reach):
         """Input frequency at which code leaves lock on a chirp from f_in at rate (Hz/s), or None within reach."""
@@ -464,20 +504,24 @@ class Divider:
         return slip
 
     def coarse(self):
-        return nearest_code(self.free_running, TRIM_TARGET * self.f_in / RATIO)
+        if self.coarse_code is None:
+            self.coarse_code = nearest_code(self.free_running, TRIM_TARGET * self.f_in / RATIO)
+        return self.coarse_code
 
     def window(self):
-        return lock_window(self.direction)
+        """Coarse code, the anchor nearest it, and the run of locked codes around the anchor."""
+        self.anchor_code = anchor(self.locked, self.coarse())
+        return window_from(self.locked, self.anchor_code)
 
     def window_near(self, low, high):
-        return window_near(self.direction, low, high)
+        return window_near(self.locked, low, high)
 
 
 def trim(header, netlist, folder, f_in, **options):
-    """The logic's trim code at f_in: coarse trim (logged), fine window by binary search, placement."""
+    """The logic's trim code at f_in: coarse trim, anchor, window and placement, each logged."""
     divider = Divider(header, netlist, folder, f_in, **options)
-    coarse = divider.coarse()
     low, high = divider.window()
     code = place(low, high)
-    _note(folder, f"coarse {coarse}, lock window {low} to {high}, placed {code}")
+    _note(folder, f"coarse {divider.coarse_code}, anchor {divider.anchor_code}, lock window {low} to {high}, "
+                  f"placed {code}")
     return code

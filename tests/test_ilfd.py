@@ -15,15 +15,21 @@ class AdlerDivider:
     runs = []
     steps = set()
 
+    # The trim's 4 ps step reads both edges this much low, as the divider does
+    STEP_SHIFT = {trim.LOCK_STEP: -15e6 / 4}
+
     def __init__(self, header, netlist, folder, f_in, temperature=None, step=trim.LOCK_STEP):
-        self.f_in, self.f_free = f_in, F_FREE[temperature is None]
+        self.f_in, self.step = f_in, step
+        self.f_free = F_FREE[temperature is None] + self.STEP_SHIFT.get(step, 0.0)
         AdlerDivider.steps.add(step)
         self.switched = {}
 
-    def direction(self, code):
+    def locked(self, code):
         if code not in self.switched:
-            AdlerDivider.runs.append(("held", self.f_in))
-            self.switched[code] = trim.direction_of(trim.input_count(*adler(self.f_free, HALF_RANGE, self.f_in)))
+            AdlerDivider.runs.append(("held", self.f_in, self.step))
+            inputs, outputs = adler(self.f_free, HALF_RANGE, self.f_in)
+            self.switched[code] = (trim.input_count(inputs, outputs) == 0
+                                   and trim.edge_wander(inputs, outputs) <= trim.WANDER_LIMIT)
         return self.switched[code]
 
     def chirp(self, code, rate, reach):
@@ -34,28 +40,46 @@ class AdlerDivider:
 
 
 @pytest.mark.parametrize("upward", [True, False])
-@pytest.mark.parametrize("temperature", [None, 105.0])
-def test_edges_find_known_adler_edges_in_few_runs(monkeypatch, upward, temperature):
+def test_nominal_edges_finish_at_the_edge_step(monkeypatch, upward):
     monkeypatch.setattr(trim, "Divider", AdlerDivider)
     AdlerDivider.runs = []
-    f_free = F_FREE[temperature is None]
-    known = 4 * (f_free + HALF_RANGE) if upward else 4 * (f_free - HALF_RANGE)
-    edges = ilfd.Edges("* header", "* netlist", "folder", 11, temperature)
-    found = edges.edge(upward)
+    # The edge at 2 ps, which the 4 ps tests read 15 MHz low
+    known = 4 * (F_FREE[True] + HALF_RANGE) if upward else 4 * (F_FREE[True] - HALF_RANGE)
+    found = ilfd.Edges("* header", "* netlist", "folder", 11).edge(upward)
     assert abs(found / known - 1) < 0.002
-    # Inside the edge on the locked side: a 64-cycle test passes a little way past it at most
     assert (found < known + 0.002 * known) if upward else (found > known - 0.002 * known)
+
+    # A bracket at 4 ps, then at most four held tests at 2 ps inside it widened by 25 MHz
+    held = [run for run in AdlerDivider.runs if run[0] == "held"]
+    coarse = [frequency for _, frequency, step in held if step == trim.LOCK_STEP]
+    fine = [frequency for _, frequency, step in held if step == ilfd.EDGE_STEP]
+    assert AdlerDivider.steps == {trim.LOCK_STEP, ilfd.EDGE_STEP} and ilfd.EDGE_STEP == 2e-12
+    assert 3 <= len(coarse) <= 6 and 1 <= len(fine) <= 4
+    shifted = known - 15e6
+    assert all(abs(frequency - shifted) < ilfd.SEARCH_RESOLUTION + ilfd.FINISH_MARGIN + 1e6 for frequency in fine)
+    assert [run[0] for run in AdlerDivider.runs].count("chirp") == 1
+
+
+@pytest.mark.parametrize("upward", [True, False])
+def test_drift_edges_stay_at_the_trim_step(monkeypatch, upward):
+    monkeypatch.setattr(trim, "Divider", AdlerDivider)
+    AdlerDivider.runs, AdlerDivider.steps = [], set()
+    known = 4 * (F_FREE[False] + HALF_RANGE) if upward else 4 * (F_FREE[False] - HALF_RANGE)
+    known += 4 * AdlerDivider.STEP_SHIFT[trim.LOCK_STEP]
+    edges = ilfd.Edges("* header", "* netlist", "folder", 11, 105.0, ilfd.DRIFT_RESOLUTION, ilfd.DRIFT_STEP, None)
+    found = edges.edge(upward)
+    assert AdlerDivider.steps == {trim.LOCK_STEP}
+    assert abs(found - known) < ilfd.DRIFT_RESOLUTION + 0.002 * known
     assert len(AdlerDivider.runs) <= 8
 
 
-def test_edges_run_at_the_edge_step(monkeypatch):
-    monkeypatch.setattr(trim, "Divider", AdlerDivider)
-    AdlerDivider.steps = set()
-    ilfd.Edges("* header", "* netlist", "folder", 11).edge(True)
-    assert AdlerDivider.steps == {ilfd.EDGE_STEP} and ilfd.EDGE_STEP == 2e-12
-    AdlerDivider.steps = set()
-    ilfd.Edges("* header", "* netlist", "folder", 11, 105.0, ilfd.DRIFT_RESOLUTION, ilfd.DRIFT_STEP).edge(False)
-    assert AdlerDivider.steps == {trim.LOCK_STEP}
+def test_row_limits_from_the_limits_file():
+    assert ilfd.row_limit("ilfd_low", "max") == pytest.approx(5.3e9)
+    assert ilfd.row_limit("ilfd_high", "min") == pytest.approx(6.8e9)
+    with pytest.raises(measure.MeasureError):
+        ilfd.row_limit("ilfd_low", "min")
+    with pytest.raises(measure.MeasureError):
+        ilfd.row_limit("no_such_row", "max")
 
 
 def test_edges_fail_when_the_code_does_not_lock_at_the_start(monkeypatch):

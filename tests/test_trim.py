@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -17,20 +20,17 @@ def trains(output_period, phase=0.3, cycles=100, spare=3):
 def test_locked_train_counts_exactly():
     inputs, outputs = trains(trim.RATIO * PERIOD)
     assert trim.input_count(inputs, outputs) == 0
-    assert trim.direction_of(0) == 0
 
 
 def test_one_count_slow_over_the_window():
     # 257 input periods over 64 output cycles
     inputs, outputs = trains(257 / 64 * PERIOD)
     assert trim.input_count(inputs, outputs) == 1
-    assert trim.direction_of(1) == -1
 
 
 def test_one_count_fast_over_the_window():
     inputs, outputs = trains(255 / 64 * PERIOD)
     assert trim.input_count(inputs, outputs) == -1
-    assert trim.direction_of(-1) == 1
 
 
 def test_coinciding_edges_count_once():
@@ -54,9 +54,7 @@ def test_half_rate_divider_is_behind():
     # Output edge 84 never comes: 90 output cycles of input, the divider at half rate
     inputs = np.arange(trim.RATIO * 90) * PERIOD
     outputs = 0.3 * PERIOD + np.arange(45) * 2 * trim.RATIO * PERIOD
-    difference = trim.input_count(inputs, outputs)
-    assert difference > trim.RATIO * 20
-    assert trim.direction_of(difference) == -1
+    assert trim.input_count(inputs, outputs) > trim.RATIO * 20
 
 
 def test_divider_that_stops_is_behind():
@@ -94,7 +92,7 @@ def _late_divider(monkeypatch, tmp_path, delay):
 def test_short_lock_test_runs_again_longer(monkeypatch, tmp_path):
     # The first output edge comes ten output cycles late, past the spare cycles
     divider, stops = _late_divider(monkeypatch, tmp_path, delay=10)
-    assert divider.direction(7) == 0
+    assert divider.locked(7)
     assert len(stops) == 2
     assert stops[1] == pytest.approx(trim.LONGER_RUN * stops[0])
     assert "run again" in (tmp_path / "trim.log").read_text()
@@ -103,7 +101,7 @@ def test_short_lock_test_runs_again_longer(monkeypatch, tmp_path):
 def test_short_lock_test_fails_after_its_longer_runs(monkeypatch, tmp_path):
     divider, stops = _late_divider(monkeypatch, tmp_path, delay=60)
     with pytest.raises(trim.ShortRun):
-        divider.direction(7)
+        divider.locked(7)
     assert len(stops) == trim.LONGER_RUNS + 1
 
 
@@ -137,50 +135,6 @@ def test_nearest_code_takes_few_runs():
 
     assert trim.nearest_code(value, 20.4) == 20
     assert len(set(asked)) <= 7
-
-
-def window_direction(low, high):
-    return lambda code: -1 if code < low else (1 if code > high else 0)
-
-
-@pytest.mark.parametrize("low, high", [(9, 20), (1, 30), (14, 14), (5, 6)])
-def test_lock_window_finds_both_ends(low, high):
-    asked = []
-    direction = window_direction(low, high)
-
-    def counted(code):
-        asked.append(code)
-        return direction(code)
-
-    assert trim.lock_window(counted) == (low, high)
-    assert len(set(asked)) <= 12
-
-
-@pytest.mark.parametrize("direction", [window_direction(0, 12), window_direction(20, 31), window_direction(0, 31)])
-def test_lock_window_reaching_a_code_range_end_fails(direction):
-    with pytest.raises(trim.TrimError):
-        trim.lock_window(direction)
-
-
-@pytest.mark.parametrize("direction", [lambda code: -1 if code < 12 else 1, lambda code: -1, lambda code: 1])
-def test_lock_window_fails_when_no_code_locks(direction):
-    with pytest.raises(trim.TrimError):
-        trim.lock_window(direction)
-
-
-@pytest.mark.parametrize("guess", [(9, 20), (11, 17), (7, 22), (3, 5), (24, 28), (15, 15)])
-def test_window_near_matches_the_binary_search(guess):
-    direction = window_direction(9, 20)
-    assert trim.window_near(direction, *guess) == trim.lock_window(direction) == (9, 20)
-
-
-def test_window_near_failures():
-    with pytest.raises(trim.TrimError):
-        trim.window_near(window_direction(0, 12), 3, 10)
-    with pytest.raises(trim.TrimError):
-        trim.window_near(lambda code: -1 if code < 12 else 1, 10, 14)
-    with pytest.raises(trim.TrimError):
-        trim.window_near(window_direction(9, 20), 12, 40)
 
 
 @pytest.mark.parametrize("low, high, sixteenths, code", [
@@ -293,7 +247,7 @@ def test_divider_runs_at_its_own_step(monkeypatch, tmp_path):
     monkeypatch.setattr(trim, "simulate", fake)
     for divider in (trim.Divider("", "", tmp_path, F_IN), trim.Divider("", "", tmp_path, F_IN, step=2e-12)):
         with pytest.raises(measure.MeasureError):
-            divider.direction(8)
+            divider.locked(8)
         with pytest.raises(measure.MeasureError):
             divider.chirp(8, 1e17, 1e9)
     assert steps == [trim.LOCK_STEP, trim.LOCK_STEP, 2e-12, 2e-12]
@@ -415,3 +369,335 @@ def test_chirp_slip_garbled_input_fails():
         trim.chirp_slip(inputs[:40], outputs, 6.05e9, 1e17, 1e-8)
     with pytest.raises(measure.MeasureError):
         trim.chirp_slip(inputs, outputs[:10], 6.05e9, 1e17, 1e-8)
+
+
+# Anchored window search
+
+def window_of(low, high, calls=None):
+    def locked(code):
+        if calls is not None:
+            calls.append(code)
+        return low <= code <= high
+    return locked
+
+
+@pytest.mark.parametrize("start, found", [(9, 9), (14, 14), (20, 20), (8, 9), (21, 20), (3, 9), (27, 20)])
+def test_anchor_is_the_nearest_locked_code(start, found):
+    assert trim.anchor(window_of(9, 20), start) == found
+
+
+def test_anchor_tries_the_upper_neighbour_first():
+    calls = []
+    assert trim.anchor(window_of(13, 13, calls), 12) == 13
+    assert calls == [12, 13]
+    calls.clear()
+    assert trim.anchor(window_of(11, 11, calls), 12) == 11
+    assert calls == [12, 13, 11]
+
+
+def test_anchor_skips_codes_outside_the_range():
+    calls = []
+    assert trim.anchor(window_of(4, 4, calls), 0) == 4
+    assert calls == [0, 1, 2, 3, 4]
+    calls.clear()
+    assert trim.anchor(window_of(29, 29, calls), 31) == 29
+    assert calls == [31, 30, 29]
+
+
+def test_anchor_fails_when_no_code_locks():
+    calls = []
+    with pytest.raises(trim.TrimError):
+        trim.anchor(lambda code: calls.append(code) or False, 12)
+    assert sorted(calls) == list(range(32))
+    with pytest.raises(trim.TrimError):
+        trim.anchor(window_of(9, 20), 32)
+
+
+@pytest.mark.parametrize("start", [9, 14, 20])
+def test_window_from_any_anchor_in_the_window(start):
+    calls = []
+    assert trim.window_from(window_of(9, 20, calls), start) == (9, 20)
+    # Each code once, and no code beyond the first failing one on either side
+    assert sorted(set(calls)) == list(range(8, 22))
+
+
+def test_window_from_stops_at_a_hole():
+    # Codes 4 to 11 and 16 to 18 lock, with a hole between
+    def locked(code):
+        return 4 <= code <= 11 or 16 <= code <= 18
+
+    assert trim.window_from(locked, 11) == (4, 11)
+    assert trim.window_from(locked, 4) == (4, 11)
+    assert trim.window_from(locked, 17) == (16, 18)
+
+
+@pytest.mark.parametrize("low, high, start", [(0, 12, 5), (20, 31, 25), (0, 31, 16), (0, 0, 0), (31, 31, 31)])
+def test_window_from_reaching_a_code_range_end_fails(low, high, start):
+    with pytest.raises(trim.TrimError):
+        trim.window_from(window_of(low, high), start)
+
+
+def test_window_from_an_anchor_that_does_not_lock_fails():
+    with pytest.raises(trim.TrimError):
+        trim.window_from(window_of(9, 20), 21)
+
+
+@pytest.mark.parametrize("guess", [(9, 20), (11, 17), (7, 22), (15, 15), (12, 25), (4, 10), (3, 12), (19, 28)])
+def test_window_near_finds_the_window_from_any_guess(guess):
+    assert trim.window_near(window_of(9, 20), *guess) == (9, 20)
+
+
+def test_window_near_scans_from_each_guessed_end():
+    calls = []
+    assert trim.window_near(window_of(9, 20, calls), 10, 19) == (9, 20)
+    assert calls == [10, 9, 8, 19, 20, 21]
+
+
+def test_window_near_failures():
+    with pytest.raises(trim.TrimError):
+        trim.window_near(window_of(0, 12), 3, 10)
+    with pytest.raises(trim.TrimError):
+        trim.window_near(window_of(20, 31), 22, 28)
+    with pytest.raises(trim.TrimError):
+        trim.window_near(lambda code: False, 10, 14)
+    with pytest.raises(trim.TrimError):
+        trim.window_near(window_of(9, 20), 12, 40)
+    with pytest.raises(trim.TrimError):
+        trim.window_near(window_of(9, 20), 14, 12)
+    # A guess wholly to one side finds no locked code from one of its ends
+    for guess in ((3, 5), (24, 28)):
+        with pytest.raises(trim.TrimError):
+            trim.window_near(window_of(9, 20), *guess)
+
+
+# Edge phase against the input
+
+PERIOD_6G4 = 1 / 6.4e9
+
+
+def pattern_trains(periods, offset=0.3, cycles=100, start=0):
+    """Input edges at 6.4 GHz and output edges that repeat periods (in seconds) from its entry start."""
+    repeated = np.resize(np.roll(np.asarray(periods, dtype=float), -start), cycles)
+    outputs = offset * PERIOD_6G4 + np.concatenate([[0.0], np.cumsum(repeated)])
+    inputs = np.arange(int(outputs[-1] / PERIOD_6G4) + trim.RATIO * 3) * PERIOD_6G4
+    return inputs, outputs
+
+
+FIVE_PERIODS = [642e-12, 493e-12, 729e-12, 557e-12, 704e-12]
+THREE_PERIODS = [594e-12, 505e-12, 774e-12]
+
+
+@pytest.mark.parametrize("start", range(5))
+def test_five_period_pattern_counts_zero_and_wanders(start):
+    inputs, outputs = pattern_trains(FIVE_PERIODS, start=start)
+    assert abs(trim.input_count(inputs, outputs)) <= 1
+    # Phases of 0, +0.11, -0.74, -0.07 and -0.51 input periods about a mean of -0.24
+    assert trim.edge_wander(inputs, outputs) == pytest.approx(0.50, abs=0.01)
+    assert trim.edge_wander(inputs, outputs) > trim.WANDER_LIMIT
+
+
+@pytest.mark.parametrize("start", range(3))
+def test_three_period_pattern_wanders(start):
+    inputs, outputs = pattern_trains(THREE_PERIODS, start=start)
+    assert trim.edge_wander(inputs, outputs) > trim.WANDER_LIMIT
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3, 0.97])
+def test_clean_train_holds_its_phase(offset):
+    inputs, outputs = pattern_trains([trim.RATIO * PERIOD_6G4], offset)
+    assert trim.input_count(inputs, outputs) == 0
+    assert trim.edge_wander(inputs, outputs) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_slowly_moving_phase_passes_with_its_own_size():
+    # The phase moves 0.2 input periods over the 64 counted cycles, so 0.1 either side of its mean
+    periods = np.full(100, trim.RATIO * PERIOD_6G4)
+    periods[trim.SETTLE_CYCLES:trim.SETTLE_CYCLES + trim.COUNT_CYCLES] += 0.2 * PERIOD_6G4 / trim.COUNT_CYCLES
+    outputs = 0.4 * PERIOD_6G4 + np.concatenate([[0.0], np.cumsum(periods)])
+    inputs = np.arange(int(outputs[-1] / PERIOD_6G4) + 12) * PERIOD_6G4
+    assert trim.input_count(inputs, outputs) == 0
+    assert trim.edge_wander(inputs, outputs) == pytest.approx(0.1, rel=0.02)
+
+
+@pytest.mark.parametrize("size, wander", [(0.6, 0.3), (-0.6, 0.3), (0.3, 0.15)])
+def test_phase_step_inside_the_window(size, wander):
+    # A step of the phase by size input periods halfway through the counted edges
+    periods = np.full(100, trim.RATIO * PERIOD_6G4)
+    periods[trim.SETTLE_CYCLES + trim.COUNT_CYCLES // 2] += size * PERIOD_6G4
+    outputs = 0.5 * PERIOD_6G4 + np.concatenate([[0.0], np.cumsum(periods)])
+    inputs = np.arange(int(outputs[-1] / PERIOD_6G4) + 12) * PERIOD_6G4
+    assert trim.edge_wander(inputs, outputs) == pytest.approx(wander, rel=0.05)
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([], np.arange(100) * 4 * PERIOD_6G4),
+    (np.arange(400) * PERIOD_6G4, []),
+    (np.arange(400) * PERIOD_6G4, np.arange(60) * 4 * PERIOD_6G4),
+    (np.arange(100, 400) * PERIOD_6G4, np.arange(100) * 4 * PERIOD_6G4),
+    (np.arange(200) * PERIOD_6G4, np.arange(100) * 4 * PERIOD_6G4),
+    (np.repeat(np.arange(400), 2) * PERIOD_6G4, np.arange(90) * 4 * PERIOD_6G4),
+])
+def test_wander_of_missing_or_garbled_trains_fails(inputs, outputs):
+    with pytest.raises(measure.MeasureError):
+        trim.edge_wander(inputs, outputs)
+
+
+def _divider_with_outputs(monkeypatch, tmp_path, outputs):
+    """A Divider whose every run gives these output edges against input edges at 6.4 GHz."""
+    def fake(header, netlist, folder, name, f_in, code, switched, stop, **options):
+        time = np.arange(0, stop, PERIOD_6G4 / 64)
+        phase = np.interp(time, outputs, np.arange(len(outputs)), left=-0.5)
+        ip = np.where(phase % 1 < 0.5, 0.7, 0.0)
+        inj = np.where((time / PERIOD_6G4) % 1 < 0.5, 0.7, 0.0)
+        return {"time": time, "ip": ip, "in": 0.7 - ip, "inj": inj,
+                "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4)}
+
+    monkeypatch.setattr(trim, "simulate", fake)
+    return trim.Divider("", "", tmp_path, 6.4e9)
+
+
+def test_divider_rejects_a_pattern_that_counts_zero(monkeypatch, tmp_path):
+    # Started where its 64 counted cycles hold 493 to 704 ps and the count comes out zero
+    outputs = pattern_trains(FIVE_PERIODS, cycles=120, start=1)[1]
+    divider = _divider_with_outputs(monkeypatch, tmp_path, outputs)
+    assert not divider.locked(16)
+    assert divider.counts[16] == 0 and divider.wander[16] > trim.WANDER_LIMIT
+    assert divider.pattern(16)
+    assert 16 not in divider.power
+    assert "not locked" in (tmp_path / "trim.log").read_text()
+
+
+def test_divider_locks_on_a_clean_train(monkeypatch, tmp_path):
+    outputs = pattern_trains([trim.RATIO * PERIOD_6G4], cycles=120)[1]
+    divider = _divider_with_outputs(monkeypatch, tmp_path, outputs)
+    assert divider.locked(9)
+    assert divider.wander[9] < 0.05
+    assert abs(divider.power[9]) == pytest.approx(0.7e-4)
+    with pytest.raises(trim.TrimError):
+        divider.pattern(9)
+
+
+def test_divider_calls_a_large_count_a_slip(monkeypatch, tmp_path):
+    outputs = pattern_trains([1.05 * trim.RATIO * PERIOD_6G4], cycles=120)[1]
+    divider = _divider_with_outputs(monkeypatch, tmp_path, outputs)
+    assert not divider.locked(13)
+    assert divider.counts[13] > trim.PATTERN_COUNT
+    assert not divider.pattern(13)
+
+
+def test_trim_logs_each_step(monkeypatch, tmp_path):
+    divider_class = trim.Divider
+
+    class Known(divider_class):
+        def free_running(self, code):
+            return 2.0e9 + 0.1e9 * code
+
+        def locked(self, code):
+            return 4 <= code <= 11
+
+    monkeypatch.setattr(trim, "Divider", Known)
+    # Target 1.65 * 1.6 GHz = 2.64 GHz, nearest code 6
+    assert trim.trim("", "", tmp_path, 6.4e9) == 4 + ((7 * trim.PLACE_SIXTEENTHS + 8) >> 4)
+    assert (tmp_path / "trim.log").read_text().splitlines()[-1] == \
+        f"coarse 6, anchor 6, lock window 4 to 11, placed {trim.place(4, 11)}"
+
+
+# Recorded ff codes
+
+CASES = Path(__file__).parent / "cases" / "ff_trim_codes.toml"
+
+
+def recorded_frequencies():
+    return tomllib.loads(CASES.read_text())
+
+
+def states(case):
+    found = {}
+    for state in ("locked", "behind", "pattern", "ahead"):
+        for code in case.get(state, []):
+            assert code not in found, f"code {code} recorded twice"
+            found[code] = state
+    return found
+
+
+def recorded_lock(case, calls=None):
+    """locked(code) from the record. An unrecorded code raises, so a search cannot lean on a guess."""
+    known = states(case)
+
+    def locked(code):
+        if calls is not None:
+            calls.append(code)
+        return known[code] == "locked"
+    return locked
+
+
+@pytest.mark.parametrize("name", sorted(recorded_frequencies()))
+def test_recorded_counts_agree_with_their_states(name):
+    case = recorded_frequencies()[name]
+    known = states(case)
+    for table in ("recorded", "sweep"):
+        for code, count in case.get(table, {}).items():
+            state = known[int(code)]
+            assert {"locked": count == 0, "behind": count > 0, "ahead": count < 0,
+                    "pattern": abs(count) <= trim.PATTERN_COUNT}[state], (table, code, count)
+    # The pattern counts within one, as a lock would, and its periods average about four input periods
+    for code, periods in case.get("periods_ps", {}).items():
+        assert known[int(code)] == "pattern"
+        assert np.mean(periods) * 1e-12 * case["frequency_ghz"] * 1e9 == pytest.approx(trim.RATIO, abs=0.02)
+
+
+@pytest.mark.parametrize("name", sorted(recorded_frequencies()))
+def test_recorded_window_from_every_coarse_code(name):
+    case = recorded_frequencies()[name]
+    window = tuple(case["window"])
+    for coarse in case["coarse"]:
+        found = trim.anchor(recorded_lock(case), coarse)
+        assert window[0] <= found <= window[1]
+        assert trim.window_from(recorded_lock(case), found) == window
+
+
+@pytest.mark.parametrize("name", sorted(recorded_frequencies()))
+def test_recorded_window_from_any_start(name):
+    # Every start in the code range finds the same window, whichever sign the codes around it count
+    case = recorded_frequencies()[name]
+    known = states(case)
+    for coarse in (code for code in range(32) if code in known):
+        calls = []
+        try:
+            low, high = trim.window_from(recorded_lock(case), trim.anchor(recorded_lock(case, calls), coarse))
+        except KeyError:
+            continue
+        assert (low, high) == tuple(case["window"])
+        assert all(known[code] == "locked" for code in range(low, high + 1))
+
+
+def test_recorded_ff_anchors_at_both_window_ends():
+    case = recorded_frequencies()["ghz_6_4"]
+    # Coarse 12 counts behind, 13 too, and the anchor is the window's top code
+    calls = []
+    assert trim.anchor(recorded_lock(case, calls), 12) == 11
+    assert calls == [12, 13, 11]
+    # Coarse 16 runs the pattern, and the search passes codes that count both ways before code 11
+    calls = []
+    assert trim.anchor(recorded_lock(case, calls), 16) == 11
+    assert calls == [16, 17, 15, 18, 14, 19, 13, 20, 12, 21, 11]
+    # From below, the anchor is the window's bottom code
+    assert trim.anchor(recorded_lock(case), 2) == 4
+    assert trim.window_from(recorded_lock(case), 4) == (4, 11)
+
+
+def test_recorded_ff_window_near_from_the_old_window():
+    # The binary search's ff window at 6.05 GHz, 4 to 16, as a mismatch seed's guess at 6.4 GHz
+    case = recorded_frequencies()["ghz_6_4"]
+    assert trim.window_near(recorded_lock(case), 4, 16) == (4, 11)
+    assert trim.window_near(recorded_lock(case), 6, 9) == (4, 11)
+
+
+def test_recorded_ff_hole_never_joins_the_window():
+    # Were code 16's pattern taken for lock, the window from code 11 still ends at 11, and from 16 it is
+    # 16 alone, so no window spans codes 12 to 15
+    case = dict(recorded_frequencies()["ghz_6_4"])
+    case["locked"] = case["locked"] + case["pattern"]
+    case["pattern"] = []
+    assert trim.window_from(recorded_lock(case), 11) == (4, 11)
+    assert trim.window_from(recorded_lock(case), 16) == (16, 16)
