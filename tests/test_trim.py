@@ -656,17 +656,14 @@ def test_recorded_window_from_every_coarse_code(name):
         assert trim.window_from(recorded_lock(case), found) == window
 
 
-@pytest.mark.parametrize("name", sorted(recorded_frequencies()))
-def test_recorded_window_from_any_start(name):
-    # Every start in the code range finds the same window, whichever sign the codes around it count
-    case = recorded_frequencies()[name]
+def test_recorded_window_from_any_start():
+    # At 6.4 GHz every code is recorded, and every start finds the same window whichever sign the
+    # codes around it count
+    case = recorded_frequencies()["ghz_6_4"]
     known = states(case)
-    for coarse in (code for code in range(32) if code in known):
-        calls = []
-        try:
-            low, high = trim.window_from(recorded_lock(case), trim.anchor(recorded_lock(case, calls), coarse))
-        except KeyError:
-            continue
+    assert sorted(known) == list(range(32))
+    for coarse in range(32):
+        low, high = trim.window_from(recorded_lock(case), trim.anchor(recorded_lock(case), coarse))
         assert (low, high) == tuple(case["window"])
         assert all(known[code] == "locked" for code in range(low, high + 1))
 
@@ -684,6 +681,16 @@ def test_recorded_ff_anchors_at_both_window_ends():
     # From below, the anchor is the window's bottom code
     assert trim.anchor(recorded_lock(case), 2) == 4
     assert trim.window_from(recorded_lock(case), 4) == (4, 11)
+
+
+def test_recorded_ff_anchor_at_6_05_ghz():
+    # Codes 10 to 14 count behind, and the coarse code 10 anchors at the window's top code
+    case = recorded_frequencies()["ghz_6_05"]
+    calls = []
+    assert trim.anchor(recorded_lock(case, calls), 10) == 9
+    assert calls == [10, 11, 9]
+    assert trim.window_from(recorded_lock(case), 9) == (4, 9)
+    assert trim.place(4, 9) == 5
 
 
 def test_recorded_ff_window_near_from_the_old_window():

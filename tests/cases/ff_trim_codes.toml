@@ -3,8 +3,9 @@
 #
 # "recorded" holds the counts of the loop bench's ff deck (doc/failures.rst, "Loop at ff stopped in
 # the trim") and of the phases bench's trim at ff for codes 18, 20 and 24 ("Modulated patterns above
-# the window"). "sweep" holds every code of the same deck at 4 ps, run one by one on commit 4924820
-# with trim.simulate, its runs 1.25 times the lock test's length. A count is the input edges over the
+# the window"). "sweep" holds the codes of the same deck at 4 ps, run one by one on commit 4924820
+# with trim.simulate, its runs 1.25 times the lock test's length. At 6.05 GHz the sweep stopped at
+# code 20, so codes 21 to 31 are not recorded there. A count is the input edges over the
 # 64 counted output cycles less 256, so a positive count falls behind. A pattern repeats unequal
 # output periods whose mean is close to four input periods, and "wander" is trim.edge_wander in input
 # periods for the codes whose run held all 85 counted edges.
@@ -69,3 +70,39 @@ periods_ps = { 16 = [594, 505, 774] }
 4 = 0.008
 11 = 0.011
 16 = 0.576
+
+[ghz_6_05]
+frequency_ghz = 6.05
+# code 10 parks at 2.538 GHz against the 2.496 GHz target, its neighbours as well
+coarse = [9, 10, 11, 12]
+window = [4, 9]
+locked = [4, 5, 6, 7, 8, 9]
+behind = [0, 1, 2, 3, 10, 11, 12, 13, 14]
+ahead = [15, 16, 17, 18, 19, 20]
+
+[ghz_6_05.recorded]
+12 = 72
+14 = 20
+
+[ghz_6_05.sweep]
+0 = 33
+1 = 13
+2 = 14
+3 = 33
+4 = 0
+5 = 0
+6 = 0
+7 = 0
+8 = 0
+9 = 0
+10 = 144
+11 = 127
+12 = 98
+13 = 67
+14 = 16
+15 = -3
+16 = -18
+17 = -52
+18 = -86
+19 = -86
+20 = -86
