@@ -142,6 +142,19 @@ def edge_wander(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYC
     return float(np.max(np.abs(phase - phase.mean())))
 
 
+def longer_run(missing, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
+    """Factor on a lock test's length after a run that ended missing output edges short of its window.
+
+    The run is taken to have made its edges at an even rate, so it grows by the share of the window
+    it missed and by LONGER_RUN on top. Near an upper lock edge the first output edge can come
+    40 % of the run late.
+    """
+    needed = settle + count + 1
+    if not 0 < missing < needed:
+        raise measure.MeasureError(f"longer run for {missing} missing output edges")
+    return LONGER_RUN * needed / (needed - missing)
+
+
 def anchor(locked, start, bits=BITS):
     """First locked code of start, start + 1, start - 1, start + 2, ..., within the code range."""
     top = (1 << bits) - 1
@@ -447,10 +460,15 @@ class Divider:
         """Parked output frequency at code."""
         if code not in self.parked:
             expected = TRIM_TARGET * self.f_in / RATIO
-            settle = PARKED_SETTLE_CYCLES / expected
-            stop = settle + 1.2 * PARKED_CYCLES / expected
-            waves = self._simulate("parked", code, False, stop)
-            edges = output_edges(waves, settle)
+            for name in ("parked", "parked_longer"):
+                settle = PARKED_SETTLE_CYCLES / expected
+                stop = settle + 1.2 * PARKED_CYCLES / expected
+                waves = self._simulate(name, code, False, stop)
+                edges = output_edges(waves, settle)
+                if len(edges) >= PARKED_CYCLES // 2 or len(edges) < 2:
+                    break
+                # A code far below the target parks too slowly for the run, so run again at its own rate
+                expected = measure.frequency(edges)
             if len(edges) < PARKED_CYCLES // 2:
                 raise measure.MeasureError(f"parked code {code}: {len(edges)} output edges")
             self.parked[code] = measure.frequency(edges[:PARKED_CYCLES + 1])
@@ -471,8 +489,9 @@ class Divider:
                 except ShortRun as error:
                     if longer == LONGER_RUNS:
                         raise
-                    _note(self.folder, f"switched {self.tag} code {code}: {error}, run again {LONGER_RUN:g} times longer")
-                    stop *= LONGER_RUN
+                    scale = longer_run(error.missing)
+                    _note(self.folder, f"switched {self.tag} code {code}: {error}, run again {scale:.3g} times longer")
+                    stop *= scale
             self.counts[code] = difference
             note = f"switched {self.tag} code {code}: {difference:+d} input edges"
             if difference == 0:

@@ -94,12 +94,55 @@ def test_short_lock_test_runs_again_longer(monkeypatch, tmp_path):
     divider, stops = _late_divider(monkeypatch, tmp_path, delay=10)
     assert divider.locked(7)
     assert len(stops) == 2
-    assert stops[1] == pytest.approx(trim.LONGER_RUN * stops[0])
+    missing = trim.SETTLE_CYCLES + trim.COUNT_CYCLES + 1 - round(stops[0] * F_IN / trim.RATIO - 10.3)
+    assert stops[1] == pytest.approx(trim.longer_run(missing) * stops[0])
+    assert stops[1] > trim.LONGER_RUN * stops[0]
     assert "run again" in (tmp_path / "trim.log").read_text()
 
 
+def test_longer_run_grows_with_the_missing_edges():
+    # 85 edges needed: one missing gives 1.25 * 85 / 84, 34 missing 1.25 * 85 / 51
+    assert trim.longer_run(1) == pytest.approx(1.25 * 85 / 84)
+    assert trim.longer_run(34) == pytest.approx(1.25 * 85 / 51)
+    for missing in (0, 85, -3):
+        with pytest.raises(measure.MeasureError):
+            trim.longer_run(missing)
+
+
+def _parked_divider(monkeypatch, tmp_path, frequency):
+    """A Divider whose parked output runs at frequency, recording each run's stop."""
+    stops = []
+
+    def fake(header, netlist, folder, name, f_in, code, switched, stop, **options):
+        stops.append(stop)
+        time = np.arange(0, stop, 1 / (64 * frequency))
+        ip = np.where((time * frequency + 0.3) % 1 < 0.5, 0.7, 0.0)
+        return {"time": time, "ip": ip, "in": 0.7 - ip, "inj": np.zeros_like(time),
+                "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4)}
+
+    monkeypatch.setattr(trim, "simulate", fake)
+    return trim.Divider("", "", tmp_path, F_IN), stops
+
+
+@pytest.mark.parametrize("ratio, runs", [(1.0, 1), (1.3, 1), (0.7, 1), (0.35, 2), (0.2, 2)])
+def test_parked_frequency_of_fast_and_slow_codes(monkeypatch, tmp_path, ratio, runs):
+    # ratio is the parked frequency over the coarse target
+    frequency = ratio * trim.TRIM_TARGET * F_IN / trim.RATIO
+    divider, stops = _parked_divider(monkeypatch, tmp_path, frequency)
+    assert divider.free_running(5) == pytest.approx(frequency, rel=1e-3)
+    assert len(stops) == runs
+
+
+def test_parked_code_that_barely_runs_fails(monkeypatch, tmp_path):
+    divider, stops = _parked_divider(monkeypatch, tmp_path, 0.02 * trim.TRIM_TARGET * F_IN / trim.RATIO)
+    with pytest.raises(measure.MeasureError):
+        divider.free_running(5)
+
+
 def test_short_lock_test_fails_after_its_longer_runs(monkeypatch, tmp_path):
+    # Runs that grow by 1 % never catch up with a start 60 output cycles late
     divider, stops = _late_divider(monkeypatch, tmp_path, delay=60)
+    monkeypatch.setattr(trim, "longer_run", lambda missing: 1.01)
     with pytest.raises(trim.ShortRun):
         divider.locked(7)
     assert len(stops) == trim.LONGER_RUNS + 1
