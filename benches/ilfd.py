@@ -11,8 +11,10 @@ from pathlib import Path
 from elvquad import measure, spice, trim
 
 F_IN = 6.05e9
-RESOLUTION = 10e6
-DRIFT_RESOLUTION = 40e6
+# An edge's own uncertainty is about 20 MHz, as the 2 ps and 4 ps tests near it disagree by 10 to 35 MHz
+RESOLUTION = 20e6
+# The drift edges lay 0.52 to 1.2 GHz inside their stretch limits at every corner (commit 2b6bcb6)
+DRIFT_RESOLUTION = 80e6
 DEBUG_RESOLUTION = 50e6
 REACH_UP = 3.0e9
 REACH_DOWN = 2.0e9
@@ -27,12 +29,17 @@ GUESSES = {True: (0.955, 1.0), False: (1.02, 0.96)}
 # Held tests at the trim's 4 ps step read the upper edge 10 to 20 MHz low (6.531 GHz locked at 2 ps
 # and counted +6 at 4 ps, ss), so each nominal edge is bracketed at 4 ps to SEARCH_RESOLUTION, the
 # bracket widened by FINISH_MARGIN on each side, and the edge finished at 2 ps. The drift edges are
-# found to 40 MHz and lay more than 300 MHz inside their limits at tt and ss, so they stay at 4 ps.
+# found to 80 MHz and lie far inside their limits, so they stay at 4 ps.
 SEARCH_STEP = trim.LOCK_STEP
 SEARCH_RESOLUTION = 20e6
 FINISH_MARGIN = 25e6
 EDGE_STEP = 2e-12
 DRIFT_STEP = trim.LOCK_STEP
+
+# Near an edge the divider pulls in slowly and its first output edge comes late, so a held test runs
+# this many output cycles past its window. With the trim's 6, 9 of the 52 tests at ff ended short and
+# ran again.
+EDGE_SPARE_CYCLES = 16
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "elvquad.limits.toml"
 
@@ -83,7 +90,7 @@ class Edges:
 
     def locked(self, frequency, step=None):
         divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature,
-                               step=step or self.step)
+                               step=step or self.step, spare=EDGE_SPARE_CYCLES)
         return divider.locked(self.code)
 
     def edge(self, upward):

@@ -18,8 +18,8 @@ class AdlerDivider:
     # The trim's 4 ps step reads both edges this much low, as the divider does
     STEP_SHIFT = {trim.LOCK_STEP: -15e6 / 4}
 
-    def __init__(self, header, netlist, folder, f_in, temperature=None, step=trim.LOCK_STEP):
-        self.f_in, self.step = f_in, step
+    def __init__(self, header, netlist, folder, f_in, temperature=None, step=trim.LOCK_STEP, spare=trim.SPARE_CYCLES):
+        self.f_in, self.step, self.spare = f_in, step, spare
         self.f_free = F_FREE[temperature is None] + self.STEP_SHIFT.get(step, 0.0)
         AdlerDivider.steps.add(step)
         self.switched = {}
@@ -46,8 +46,9 @@ def test_nominal_edges_finish_at_the_edge_step(monkeypatch, upward):
     # The edge at 2 ps, which the 4 ps tests read 15 MHz low
     known = 4 * (F_FREE[True] + HALF_RANGE) if upward else 4 * (F_FREE[True] - HALF_RANGE)
     found = ilfd.Edges("* header", "* netlist", "folder", 11).edge(upward)
-    assert abs(found / known - 1) < 0.002
-    assert (found < known + 0.002 * known) if upward else (found > known - 0.002 * known)
+    # The outermost locked test, within the resolution inside the edge
+    assert abs(found - known) <= ilfd.RESOLUTION
+    assert (found <= known) if upward else (found >= known)
 
     # A bracket at 4 ps, then at most four held tests at 2 ps inside it widened by 25 MHz
     held = [run for run in AdlerDivider.runs if run[0] == "held"]
