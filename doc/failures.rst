@@ -261,6 +261,36 @@ A pattern passing the count
   output edges wander more than a quarter input period from their mean is not locked. Run: the phases
   bench's trim at tt on commit 37f5e4e.
 
+Patterns at every corner
+  With the edge-phase test the benches reject codes that count zero: at tt code 15 at 6.4 GHz
+  (0.514 input periods) and code 14 at 6.05 GHz (0.561, inside the binary search's old window 6 to
+  14), and at ff and 105 C held tests at 4.875 and 4.949 GHz near the drift lower edge (0.47 and 0.45,
+  periods of 3.89, 3.37 and 4.73 input periods). Clean locked tests near the tt lower edge wander 0.16
+  to 0.19. Run: the ilfd and phases benches at tt, ss and ff on commit 2b6bcb6.
+
+Parked code too slow for its run
+  A parked code far below the target made 7 output edges in its run, which stopped the ilfd bench at
+  ff (23.8 CPU-minutes lost). Fix: such a code runs again at its own rate. Run: the ilfd bench at ff
+  on commit 03163df.
+
+Short held tests near the edges at ff
+  Near an edge the divider pulls in slowly, so 9 of the 52 tests of the ilfd bench at ff ended short
+  (one 34 of 85 edges short) and ran again. Fix: a short test runs again longer by the share it
+  missed, and held edge tests run 16 cycles past their window. Run: the ilfd bench at ff on commit
+  2b6bcb6.
+
+4 ps against 2 ps at ff
+  At ff the 4 ps tests read the upper edge about 35 MHz high, not low (7.051 GHz locks at 4 ps, 7.026
+  GHz counts +45 at 2 ps), so the 25 MHz widening missed and four more 2 ps tests recovered it, and
+  the chirp's lower slip (4.154 GHz against an edge near 4.49 GHz) cost about six more 4 ps tests.
+  Open: the ilfd bench costs more than its price at ff. Run: the ilfd bench at ff on commit 2b6bcb6.
+
+Lock tests at 5 ps
+  To save CPU the trim's lock tests were tried at 5 ps on the codes next to each window end at both
+  trim frequencies and every corner. At ff and 6.4 GHz code 4 locked at 4 ps and counted +86 at 5 ps,
+  and the 5 ps runs at ff fell back to smaller steps and cost more. Not taken. Run: trim decks of the
+  phases bench's corners run by a standalone script on commit 2b6bcb6.
+
 Divider against the mismatch bench (ilfd, trimdac, injbuf, mismatch)
 --------------------------------------------------------------------
 
@@ -292,6 +322,13 @@ Bypassed core misses 3 degrees (third design)
   15 to 16 can go backward, design-review DR-25). Seeds 3, 6, 28 found no window and 17 placed a code
   in another ratio (the sign-based search above). Run: the mismatch bench on commit b3adced (85.7
   CPU-minutes).
+
+Late pull-in in a seed's phases run
+  Seed 17's placed code 9 locked at once in its trim deck, but in the phases deck it ran 1.4 to
+  1.6 ns periods until 7.4 ns, so the 4 ns settle read clk0 at 1.057 GHz and the seed gave no
+  figures. Fix: a seed that fails its lock or settling check runs its phases again with 10 ns to
+  settle (2.55 degrees). Run: the mismatch bench at tt on the merge of commit 668d4fd with the
+  anchored trim.
 
 Bypass capacitor uncharged in the phases deck
   With ``uic`` the 500 fF bypass started at 0 V and took about 12 ns to charge, so no seed's phases
