@@ -160,8 +160,10 @@ Loop at ff stopped in the trim (fixed by the anchored trim)
   (lowest 17, highest 16)": codes 4 to 11 lock, 12 to 15 lock in other ratios and count behind, 16
   runs a three-period pattern counting +1 and 17 runs ahead, and the binary search took "behind" for
   "below the window". With the code held at 9 the ff loop met its rows (302.6 ps step, 32.0 ps error,
-  2.0 ps drift). Fix: the anchored trim (below). Run: the loop bench at ff on commit 37f5e4e, and
-  with ``ELVQUAD_TRIM_CODE=9`` on commit 570c511.
+  2.0 ps drift). Fix: the anchored trim (below), which at ff takes coarse code 11 as the anchor,
+  finds the window 4 to 11 and places code 6 (303.66 ps step, 31.9 ps error, 2.23 ps drift). Run: the
+  loop bench at ff on commit 37f5e4e, with ``ELVQUAD_TRIM_CODE=9`` on commit 570c511, and on commit
+  2b6bcb6.
 
 Divider and trim DAC (ilfd, trimdac)
 ------------------------------------
