@@ -12,9 +12,9 @@ from elvquad import kit, linear, measure, spice, trim
 
 REF_HZ = 400e6
 DIVIDE = 16
-# The last ten cycles before 110 ns met both lock rows with room at every corner in runs of 130 ns
-# (error 25.2, 25.5 and 32.6 ps, drift 1.98, 2.84 and 0.09 ps at tt, ss and ff)
-RUN_NS = 110
+# The last ten cycles before 100 ns met both lock rows with room at every corner in runs of 130 ns
+# (error 26.6, 25.8 and 32.6 ps, drift 2.06, 1.33 and 2.98 ps at tt, ss and ff)
+RUN_NS = 100
 DEBUG_RUN_NS = 70
 REF_START_NS = 20.0
 REF_DRIVER_DELAY = 12e-12
