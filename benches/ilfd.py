@@ -36,11 +36,6 @@ FINISH_MARGIN = 25e6
 EDGE_STEP = 2e-12
 DRIFT_STEP = trim.LOCK_STEP
 
-# Near an edge the divider pulls in slowly and its first output edge comes late, so a held test runs
-# this many output cycles past its window. With the trim's 6, 9 of the 52 tests at ff ended short and
-# ran again.
-EDGE_SPARE_CYCLES = 16
-
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "elvquad.limits.toml"
 
 # Searches that run side by side, one ngspice process each (ELVQUAD_WORKERS sets another count)
@@ -90,7 +85,7 @@ class Edges:
 
     def locked(self, frequency, step=None):
         divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature,
-                               step=step or self.step, spare=EDGE_SPARE_CYCLES)
+                               step=step or self.step)
         return divider.locked(self.code)
 
     def edge(self, upward):
