@@ -280,7 +280,7 @@ Short held tests near the edges at ff
   (one 34 of 85 edges short) and ran again. Fix: a short test runs again longer by the share it
   missed. Held edge tests that ran 16 cycles past their window, against 6, still ended short 8 times
   in 51 tests and raised the bench's cost at ff from 23.2 to 30.8 CPU-minutes, so they were dropped.
-  Runs: the ilfd bench at ff on commits 2b6bcb6 and e6949d2.
+  Runs: the ilfd bench at ff on commits 2b6bcb6 and d0e853c.
 
 4 ps against 2 ps at ff
   At ff the 4 ps tests read the upper edge about 35 MHz high, not low (7.051 GHz locks at 4 ps, 7.026
