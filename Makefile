@@ -1,11 +1,13 @@
 # elvquad build, tests and sign-off
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= $(shell nproc)
+# Half the cores, two at least: several benches run more than one ngspice, and more processes than
+# cores cost CPU time
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -62,3 +64,8 @@ mismatch-converters:
 sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
+
+# the divider's edges with the trim held and the temperature moved to the range's far end, at every
+# corner (the stretch rows ilfd_drift_low and ilfd_drift_high, outside CI)
+ilfd-drift:
+	for corner in tt ss ff; do ELVQUAD_DRIFT=1 signoff sim signoff/elvquad.toml ilfd --corner $$corner --out build/signoff/ilfd-drift-$$corner || exit 1; done

@@ -26,13 +26,14 @@ REACH_DOWN = 2.0e9
 CHIRP_RATE = 100e6 / 1e-9
 GUESSES = {True: (0.955, 1.0), False: (1.02, 0.96)}
 
-# Held tests at the trim's 4 ps step read the upper edge 10 to 20 MHz low (6.531 GHz locked at 2 ps
-# and counted +6 at 4 ps, ss), so each nominal edge is bracketed at 4 ps to SEARCH_RESOLUTION, the
-# bracket widened by FINISH_MARGIN on each side, and the edge finished at 2 ps. The drift edges are
+# Held tests at the trim's 4 ps step read the upper edge 10 to 20 MHz low at tt and ss (6.531 GHz
+# locked at 2 ps and counted +6 at 4 ps, ss) and 35 to 80 MHz off at ff, so each nominal edge is
+# bracketed at 4 ps to SEARCH_RESOLUTION, the bracket widened by FINISH_MARGIN on each side, and the
+# edge finished at 2 ps. The drift edges are
 # found to 80 MHz and lie far inside their limits, so they stay at 4 ps.
 SEARCH_STEP = trim.LOCK_STEP
 SEARCH_RESOLUTION = 20e6
-FINISH_MARGIN = 25e6
+FINISH_MARGIN = 50e6
 EDGE_STEP = 2e-12
 DRIFT_STEP = trim.LOCK_STEP
 
@@ -131,6 +132,9 @@ def main():
     header, netlist, folder = spice.bench_context()
     debug = bool(os.environ.get("ELVQUAD_DEBUG"))
     resolution = DEBUG_RESOLUTION if debug else RESOLUTION
+    # The drift edges feed stretch rows only and cost about a quarter of the bench, so the sign-off
+    # leaves them out and make ilfd-drift runs them (ELVQUAD_DRIFT)
+    drift = bool(os.environ.get("ELVQUAD_DRIFT")) and not debug
 
     # Coarse trim, anchor, window and placement
     divider = trim.Divider(header, netlist, folder, F_IN)
@@ -151,7 +155,7 @@ def main():
     nominal = Edges(header, netlist, folder, code, resolution=resolution, finish_step=None if debug else EDGE_STEP)
     nominal.start = divider
     searches = [(nominal, True), (nominal, False)]
-    if not debug:
+    if drift:
         far = Edges(header, netlist, folder, code, far_temperature(header), DRIFT_RESOLUTION, DRIFT_STEP, None)
         searches += [(far, True), (far, False)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -185,7 +189,7 @@ def main():
             print(f"{name} = {slip / 1e9:.4f}")
     if debug:
         print("debug run: drift edges left out, edges to 50 MHz at the trim's step", file=sys.stderr)
-    else:
+    if drift:
         print(f"drift_lock_min_ghz = {found[3] / 1e9:.4f}")
         print(f"drift_lock_max_ghz = {found[2] / 1e9:.4f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")

@@ -302,7 +302,9 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window, nominal_currents
     if any(cell in CORE_CELLS for cell in cells):
         guess = guessed_window(currents, nominal_currents, window)
         divider = trim.Divider(header, varied, folder / "trim", RING_HZ)
-        low, high = divider.window_near(*guess)
+        # The core's offsets move both ends together, so the upper scan starts as far from its guess
+        # as the lower end came from its own
+        low, high = divider.window_near(*guess, follow=True)
     code = trim.place(low, high)
 
     vb = trim.dac_start(header, varied, vdd, code, folder, "bias")
@@ -334,9 +336,12 @@ def attempt(*arguments):
 
 
 def jobs():
-    """Parallel seeds: ELVQUAD_JOBS where set, else every core this process may use."""
+    """Parallel seeds: ELVQUAD_JOBS where set, else half the cores this process may use.
+
+    The sign-off runs other benches beside this one, and more processes than cores cost CPU time.
+    """
     value = os.environ.get("ELVQUAD_JOBS")
-    count = int(value) if value else len(os.sched_getaffinity(0))
+    count = int(value) if value else max(1, len(os.sched_getaffinity(0)) // 2)
     if count < 1:
         raise ValueError(f"ELVQUAD_JOBS={value}")
     return count

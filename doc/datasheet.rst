@@ -184,15 +184,14 @@ Closed loop
 
 The loop bench runs the whole transistor deck (ip/elvquad.sp with every block, control inputs
 through kit inverters, each clock loading an INVx8_ASAP7_75t_R and 20 fF) at 400 MHz. It picks the
-band and the trim code with its own short fits and finds the lock voltage on a subdeck of regulator,
-ring and buffer with the pump off. It then starts the pump from its own operating point, and vctrl and
-the Cz node from the lock voltage moved by the ring's frequency error in the whole deck, which a 25 ns
-probe run measures. fb starts 300 ps ahead of ref and the run lasts 130 ns, so the transient is the
-loop's response to a phase step. The bench compares its undershoot and first zero crossing with the
-sampled linear loop (elvquad/linear.py) at the Kvco it measured. The figures below are from
-sign-off run of commit afd816d (schematic, the divider with its bypassed tail bias). At ff the bench
-stops inside the divider's trim, so the ff line is a run of the same bench with the trim code held at
-9 (``ELVQUAD_TRIM_CODE=9 signoff sim signoff/elvquad.toml loop --corner ff`` on commit 570c511).
+band with its own short fits and the trim code by the logic's anchored rule at 6.4 GHz, and finds the
+lock voltage on a subdeck of regulator, ring and buffer with the pump off. It then starts the pump
+from its own operating point, and vctrl and the Cz node from the lock voltage moved by the ring's
+frequency error in the whole deck, which a 25 ns probe run measures. fb starts 300 ps ahead of ref
+and the run lasts 100 ns, so the transient is the loop's response to a phase step. The bench compares
+its undershoot and first zero crossing with the sampled linear loop (elvquad/linear.py) at the Kvco
+it measured. The figures below are from the sign-off run of commit CICOMMIT (schematic, the divider
+with its bypassed tail bias), in which every corner ran through its own trim.
 
 .. list-table::
    :header-rows: 1

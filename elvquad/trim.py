@@ -185,15 +185,17 @@ def window_from(locked, anchor_code, bits=BITS):
     return low, high
 
 
-def window_near(locked, low, high, bits=BITS):
+def window_near(locked, low, high, bits=BITS, follow=False):
     """The window searched from a guess at its ends, each scan starting at its own guessed end.
 
     A guessed end that locks steps outward until a code fails, and one that does not steps inward
     until a code locks. This is window_from's window whenever the codes between the ends all lock.
+    With follow set, the upper guess first moves by as many codes as the lower end moved from its own.
     """
     top = (1 << bits) - 1
     if not 0 <= low <= high <= top:
         raise TrimError(f"guessed window {low} to {high} is out of range")
+    guessed_low = low
 
     # Lower end
     if locked(low):
@@ -205,6 +207,8 @@ def window_near(locked, low, high, bits=BITS):
             low += 1
 
     # Upper end
+    if follow and low <= top:
+        high = min(max(high + low - guessed_low, low), top)
     if locked(high):
         while high < top and locked(high + 1):
             high += 1
@@ -533,8 +537,8 @@ class Divider:
         self.anchor_code = anchor(self.locked, self.coarse())
         return window_from(self.locked, self.anchor_code)
 
-    def window_near(self, low, high):
-        return window_near(self.locked, low, high)
+    def window_near(self, low, high, follow=False):
+        return window_near(self.locked, low, high, follow=follow)
 
 
 def trim(header, netlist, folder, f_in, **options):

@@ -50,7 +50,7 @@ def test_nominal_edges_finish_at_the_edge_step(monkeypatch, upward):
     assert abs(found - known) <= ilfd.RESOLUTION
     assert (found <= known) if upward else (found >= known)
 
-    # A bracket at 4 ps, then at most four held tests at 2 ps inside it widened by 25 MHz
+    # A bracket at 4 ps, then at most four held tests at 2 ps inside it widened by FINISH_MARGIN
     held = [run for run in AdlerDivider.runs if run[0] == "held"]
     coarse = [frequency for _, frequency, step in held if step == trim.LOCK_STEP]
     fine = [frequency for _, frequency, step in held if step == ilfd.EDGE_STEP]

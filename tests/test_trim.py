@@ -751,3 +751,18 @@ def test_recorded_ff_hole_never_joins_the_window():
     case["pattern"] = []
     assert trim.window_from(recorded_lock(case), 11) == (4, 11)
     assert trim.window_from(recorded_lock(case), 16) == (16, 16)
+
+
+def test_window_near_following_the_lower_end():
+    # The window sits three codes above the guess at both ends: the upper scan starts at 23
+    calls = []
+    assert trim.window_near(window_of(12, 23, calls), 9, 20, follow=True) == (12, 23)
+    assert calls == [9, 10, 11, 12, 23, 24]
+    # and three codes below it
+    calls = []
+    assert trim.window_near(window_of(6, 17, calls), 9, 20, follow=True) == (6, 17)
+    assert calls == [9, 8, 7, 6, 5, 17, 18]
+    # without follow the upper scan starts at its own guess
+    calls = []
+    assert trim.window_near(window_of(12, 23, calls), 9, 20) == (12, 23)
+    assert calls[4:] == [20, 21, 22, 23, 24]
