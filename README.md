@@ -19,12 +19,13 @@ straight out of the divider, so no flip-flop at the top rate adds power or misma
 
 Every analog block is a hand-written SPICE subcircuit in `ip/`, sized from the gm/ID and delay tables
 in `sizing/tables/`, and `ip/elvquad.sp` is the top level. The loop closes on transistors at the
-typical and slow corners, and at the fast corner only with its trim code held, because at ff a few
-codes above the divider's lock window run in other lock ratios and the trim's search lands among
-them. The control logic, `rtl/elvquad_ctrl.sv`, calibrates the band and the
-divider's trim and watches lock, and its bench runs it in Icarus around the behavioural model in
-ngspice. The fitted model, the noise budget and the layout report are later work, and every row that
-is not met yet is listed in `signoff/pending`.
+typical, slow and fast corners, each bench trimming the divider by the control logic's own rule. The
+control logic, `rtl/elvquad_ctrl.sv`, calibrates the band and the divider's trim and watches lock.
+Its trim is anchored at a code that locks and steps outward from it, so codes beyond the window that
+lock in other ratios cannot mislead it, and it samples the ring's tap on fb to reject a divider that
+runs a pattern of unequal periods. Its bench runs it in Icarus around the behavioural model in
+ngspice. The divider's phases still miss the mismatch rows, the fitted model, the noise budget and
+the layout report are later work, and every row that is not met yet is listed in `signoff/pending`.
 
 ## Operating conditions
 
@@ -109,6 +110,7 @@ Other targets run outside CI, and their results are recorded in `doc/`:
 |---|---|
 | `make mismatch` | the sign-off's mismatch bench alone, 30 fixed seeds at typical, each trimmed as the logic would |
 | `make mismatch-converters` | the same seeds with offsets on the quadrature converters only |
+| `make ilfd-drift` | the divider's lock edges with the trim held at the far end of the temperature range, at every corner (the stretch rows ilfd_drift_low and ilfd_drift_high) |
 | `make ilfd-real-ring` | the divider driven by the regulated ring near both lock edges, against the sine stand-in |
 | `make loop-debug` | a short transistor loop (70 ns) for debugging, which misses the drift row |
 | `make model-loop`, `make model-loop-preset-off` | the behavioural loop at typical, from its preset and 2 mV off it |
@@ -117,7 +119,7 @@ Other targets run outside CI, and their results are recorded in `doc/`:
 
 One bench at one corner runs with `signoff sim signoff/elvquad.toml loop --corner tt`. The long
 benches have a short mode for debugging, which CI never uses: `ELVQUAD_DEBUG=1` for ilfd (coarser
-edges, no drift edges) and mismatch (4 seeds), `ELVQUAD_LOOP_DEBUG=1` for loop, and
+edges at the trim's step alone) and mismatch (4 seeds), `ELVQUAD_LOOP_DEBUG=1` for loop, and
 `ELVQUAD_LOGIC_CASE=<name>` for one case of the logic bench. `ELVQUAD_TRIM_CODE=<code>` holds the
 divider's code in the loop bench and skips its trim, for a run where the trim fails.
 
