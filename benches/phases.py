@@ -12,8 +12,6 @@ CYCLES = 20
 LOCK_TOLERANCE = 1e-3
 SETTLED_DEG = 0.3
 SETTLED_PCT = 0.3
-# A 2 ps step moved the mismatch bench's quadrature errors by at most 0.024 degrees against 1 ps
-STEP_PS = 2
 PHASES = ["clk0", "clk90", "clk180", "clk270"]
 NAMES = PHASES + ["ip", "in", "qp", "qn", "ibuffer"]
 
@@ -51,7 +49,7 @@ def deck(header, netlist, vdd, code, stop_ns, vb):
     # because ngspice finds none for the four TSPC dividers at ff. vb starts at the DAC's own operating
     # point, because its bypass would take about 12 ns to charge from 0 V.
     lines += [f".ic v(vb)={vb:.6f} v(ip)={{vdd}} v(in)=0.2 v(qp)={{vdd}} v(qn)=0.2",
-              f".tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p uic",
+              f".tran 1p {stop_ns:.3f}n 0 1p uic",
               ".control", "run",
               "wrdata phases.dat " + " ".join(f"v({name})" for name in NAMES[:-1]) + " i(vbuffer)",
               ".endc", ".end"]
