@@ -190,7 +190,7 @@ from its own operating point, and vctrl and the Cz node from the lock voltage mo
 frequency error in the whole deck, which a 25 ns probe run measures. fb starts 300 ps ahead of ref
 and the run lasts 100 ns, so the transient is the loop's response to a phase step. The bench compares
 its undershoot and first zero crossing with the sampled linear loop (elvquad/linear.py) at the Kvco
-it measured. The figures below are from the sign-off run of commit CICOMMIT (schematic, the divider
+it measured. The figures below are from the sign-off run of commit 8956b28 (schematic, the divider
 with its bypassed tail bias), in which every corner ran through its own trim.
 
 .. list-table::
@@ -207,30 +207,30 @@ with its bypassed tail bias), in which every corner ran through its own trim.
      - Kvco near lock (GHz/V)
    * - tt
      - 303.4
-     - 22.0
-     - 1.35
+     - 26.6
+     - 2.07
      - 26.6, 22.5
      - 27.3, 26.2
-     - 2.12
+     - 2.13
      - 2, 9
      - 45.5
    * - ss
-     - 304.8
-     - 21.2
-     - 1.70
+     - 304.6
+     - 25.8
+     - 2.04
      - 25.8, 26.0
      - 32.9, 28.8
-     - 1.82
+     - 1.83
      - 1, 12
      - 36.1
-   * - ff (trim held)
-     - 302.6
-     - 32.0
-     - 2.01
-     - 32.9, 28.5
-     - 32.8, 38.0
-     - 2.76
-     - 6, 9
+   * - ff
+     - 303.5
+     - 32.5
+     - 3.89
+     - 32.5, 28.3
+     - 33.0, 38.0
+     - 2.78
+     - 6, 6
      - 37.5
 
 Kvco near lock is 36 to 46 GHz/V, not the planned 25 GHz/V. With it the loop is overdamped (zeta
@@ -275,30 +275,42 @@ width), then finds each lock edge by bisection on held frequencies, seeded by a 
      - Lock (GHz)
      - Range (%)
      - FoM (GHz/mW)
-     - Window, code
+     - Coarse, anchor, window, code
+     - Spare below 5.3 and above 6.8 GHz (GHz)
      - Slope ratio, centring fraction
+     - Codes beyond the window, low and high (count)
      - Parked to switched
+     - CPU-min
    * - tt
-     - 4.594 to 7.210
-     - 44.3
-     - 44.7
-     - 6 to 15, 8
-     - 0.42, 0.29
+     - 4.606 to 7.200
+     - 43.9
+     - 44.4
+     - 11, 11, 6 to 13, 8
+     - +0.694, +0.401
+     - 0.57, 0.36
+     - slip (84), pattern (0)
      - 1.40
+     - 11.4
    * - ss
-     - 5.135 to 6.691
-     - 26.3
-     - 24.3
-     - 9 to 15, 11
-     - 0.79, 0.44
+     - 5.135 to 6.685
+     - 26.2
+     - 24.2
+     - 12, 12, 9 to 15, 11
+     - +0.165, -0.115
+     - 0.80, 0.44
+     - slip (34), slip (-6)
      - 1.62
+     - 10.7
    * - ff
-     - not measured
-     -
-     -
-     -
-     -
-     -
+     - 4.362 to 7.015
+     - 46.6
+     - 53.9
+     - 10, 9, 4 to 9, 5
+     - +0.938, +0.215
+     - 0.58, 0.37
+     - slip (37), slip (102)
+     - 1.13
+     - 25.3
 
 Both rows are met at tt. At ss the range of 1.56 GHz is wider than the 1.5 GHz that both rows need,
 but a code moves the edges by 0.20 and 0.26 GHz, so code 11 misses 6.8 GHz by 0.11 GHz and code 12

@@ -313,9 +313,9 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
        elvquad/trim.py follows the same rule, with unit tests on the recorded ff codes
        (tests/cases/ff_trim_codes.toml) from every coarse code. The logic bench's 30 cases pass,
        among them ff-like plants with the coarse code on 12 and 13, anchors at either window end and one
-       and two slips in acquire (commit d1ce7e2, model). In the sign-off run of commit SIGNOFFRUN the
+       and two slips in acquire (commit d1ce7e2, model). In the sign-off run of commit c5032b1 the
        phases and loop benches trim at ff to window 4 to 11, code 6 (coarse and anchor 11), and the loop
-       rows are met at every corner (ff: LOOPFF).
+       rows are met at every corner (ff: 303.5 ps step, 32.5 ps error, 3.89 ps drift).
    * - DR-21 The core's phase error per sigma moves eightfold with the placed code
      - tt, 6.4 GHz, core of commit 62390d1: one load at +1 sigma moves a phase 0.53 degrees at code 6
        (6.4 GHz on the code's upper lock edge) and 4.50 at code 10 (lower edge); 6.41 degrees worst
@@ -335,8 +335,8 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
        widened by 25 MHz and finished at 2 ps.
      - The ilfd rows at every corner, with the spare at each end printed.
      - Open, for the divider's redesign. The ilfd bench prints the spare at each end: at ss the placed
-       code 11 reaches 6.683 GHz, 0.117 GHz short of 6.8 GHz, with 0.165 GHz to spare at the low end
-       (sign-off run of commit 546b7f8). Its held edges are bracketed at 4 ps and finished at 2 ps from
+       code 11 reaches 6.685 GHz, 0.115 GHz short of 6.8 GHz, with 0.165 GHz to spare at the low end
+       (sign-off run of commit 8956b28). Its held edges are bracketed at 4 ps and finished at 2 ps from
        the bracket widened by 50 MHz, because at ff the 4 ps tests read the edges 35 to 80 MHz off, and
        edges are found to 20 MHz.
    * - DR-23 The mismatch rows were judged outside the sign-off
@@ -349,7 +349,7 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
        datasheet.
      - Done. The mismatch bench is in signoff/elvquad.toml. Each seed's scan starts at the codes that
        its DAC puts nearest the nominal window ends' currents, the upper scan moved by the lower end's
-       move. All 30 seeds gave figures in the sign-off runs of commits 546b7f8 and SIGNOFFRUN (a seed
+       move. All 30 seeds gave figures in the sign-off runs of commits 546b7f8 and c5032b1 (a seed
        that pulls in late runs its phases again with 10 ns to settle). Every bench's CPU and CI's time
        are in the datasheet: CI took CITIME.
    * - DR-24 A pattern that averages a quarter of the input passes every count
@@ -376,4 +376,4 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
        over the 30 seeds.
      - The mismatch bench's smallest DAC step over its 30 seeds, above zero.
      - Measured, for the divider's redesign. The mismatch bench prints the DAC's smallest step over the
-       30 seeds: DACSTEP, so the binary DAC steps backward (pending row dac-monotonic).
+       30 seeds: -3.29 uA (seed 5, code 15 to 16), with a backward step in 17 seeds (sign-off run of commit 546b7f8), so the binary DAC steps backward (pending row dac-monotonic).

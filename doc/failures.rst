@@ -333,6 +333,12 @@ Late pull-in in a seed's phases run
   settle (2.55 degrees). Run: the mismatch bench at tt on the merge of commit 668d4fd with the
   anchored trim.
 
+Phases bench at 2 ps
+  To save CPU the phases bench's run was moved to a 2 ps step, as the mismatch seeds' runs were (0.011
+  to 0.024 degrees more on seeds 1, 12 and 28). At ff its run then did not settle within 5 ns (the two
+  halves of the window 122 degrees apart), so the bench gave no figures. Fix: the phases bench stays
+  at 1 ps. Run: the sign-off run of commit 8956b28.
+
 Bypass capacitor uncharged in the phases deck
   With ``uic`` the 500 fF bypass started at 0 V and took about 12 ns to charge, so no seed's phases
   run gave a clk0 edge. Fix: vb starts at the DAC's own operating point (``trim.dac_start``), in the
