@@ -263,10 +263,14 @@ and trim DAC, locked at 6.05 GHz). The core has four times the fins of the first
 with it while its first stage, which loads the ring, stayed. The DAC holds 500 fF on vb, because each
 injection edge kicked the tail's gate by about 0.13 V through its gate capacitance and left the ff
 divider without a steady pattern at some codes, and with that bypass the DAC step is 1 uA over a
-2 uA floor. The figures come from the sign-off run of commit afd816d (schematic). The bench trims at
-6.05 GHz by the logic's rule (coarse trim parked, the window of codes that lock with zero count
-difference over 64 output cycles, and the code placed at the window's low end plus 4/16 of its
-width), then finds each lock edge by bisection on held frequencies, seeded by a chirp.
+2 uA floor. The bench trims at 6.05 GHz by the logic's anchored rule: the coarse code from parked
+runs, the nearest code that locks as the anchor, the window stepped outward from it, and the code
+placed at the window's low end plus 4/16 of its width. A code locks only with zero count difference
+over 64 output cycles after 20 settle cycles and with every counted output edge within a quarter
+input period of the edges' mean phase. Each lock edge is then bracketed at 4 ps from a chirp's slip
+and finished at 2 ps to 20 MHz. The table is from the sign-off run of commit c5032b1 (schematic).
+The codes beyond the window are the first failing code on each side, a visible slip or a pattern
+that counts zero.
 
 .. list-table::
    :header-rows: 1
@@ -312,13 +316,13 @@ width), then finds each lock edge by bisection on held frequencies, seeded by a 
      - 1.13
      - 25.3
 
-Both rows are met at tt. At ss the range of 1.56 GHz is wider than the 1.5 GHz that both rows need,
-but a code moves the edges by 0.20 and 0.26 GHz, so code 11 misses 6.8 GHz by 0.11 GHz and code 12
-would give about 5.34 to 6.95 GHz, missing 5.3 GHz. The phases also grow more sensitive to mismatch
-toward the window's top. At ff codes 12 to 15
-run in other lock ratios (code 12 makes three output cycles in 20 input cycles), so the window search,
-like the logic's, lands among them and the trim fails. Both ilfd rows stay open (see the design
-failures).
+Both rows are met at tt and ff. At ss the range of about 1.55 GHz is just wider than the 1.5 GHz
+that both rows need, but a code moves the edges by about 0.20 and 0.26 GHz, so the placed code 11
+misses 6.8 GHz and code 12 would miss 5.3 GHz. Half a code's move plus 20 MHz must fit inside the
+spare at both ends before the ss rows can be met, which needs a range of about 1.8 GHz (design review
+DR-22). At ff the codes above the window lock in other ratios and count behind (code 10 at 6.05 GHz),
+which the anchored search steps back from. At tt the code above the window runs a pattern that counts
+zero, which the edge-phase test rejects.
 
 The trim's lock tests run at a 4 ps step. On the codes next to each window end and on held
 frequencies next to each edge of the placed code, we compared the first trim deck (bare converter
@@ -383,7 +387,9 @@ the bench finishes its held edges at 2 ps.
      - -17
 
 Held at its trim and moved to the far end of the temperature range, the divider keeps lock from
-5.07 to 7.17 GHz at tt (to 105 °C) and from 4.40 to 6.92 GHz at ss (to 0 °C), edges found to 40 MHz.
+5.07 to 7.15 GHz at tt (to 105 °C), from 4.43 to 6.92 GHz at ss (to 0 °C) and from 5.02 to 7.02 GHz
+at ff (to 105 °C), edges found to 80 MHz (sign-off run of commit 546b7f8). These edges cost about a
+quarter of the bench and feed stretch rows only, so they now run outside CI (``make ilfd-drift``).
 
 Driven from the regulated ring itself near both edges (``make ilfd-real-ring``, tt, code 6, on the
 core of commit 62390d1 before the bypass), the divider locked down to 4.588 GHz and up to 6.834 GHz,
@@ -394,35 +400,42 @@ Mismatch
 --------
 
 The mismatch bench runs the divider with its DAC and buffer, both converters and the phases bench's
-loads at 1.6 GHz over 30 fixed seeds. Every device of those blocks gets a threshold offset through
-delvtrand, drawn from a Gaussian of 20 mV over the square root of its fin count. Each seed is trimmed
-as a chip would trim itself, by a search outward from the nominal window's ends, and its phases are
-not trimmed. Thirty seeds cost 85.7 CPU-minutes, so the bench runs outside CI (``make mismatch``).
-Its run at tt on commit b3adced (schematic, the divider with its bypassed tail bias) gave figures for
-26 seeds:
+loads at 1.6 GHz over 30 fixed seeds, in the sign-off. Every device of those blocks gets a threshold
+offset through delvtrand, drawn from a Gaussian of 20 mV over the square root of its fin count. Each
+seed is trimmed as a chip would trim itself, and its phases are not trimmed. Its window is found by
+the anchored rule's scans from guessed ends: the codes whose DAC current, measured on the seed with
+its output held, comes nearest the nominal window ends' currents, the upper guess moved by as far as
+the lower end came from its own. This gives the logic's window whenever the codes between are one
+run, in about six lock tests a seed. The bench also prints the DAC's smallest step from one code to
+the next over the seeds. The sign-off run of commit c5032b1 (schematic, the divider with its
+bypassed tail bias) gave figures for 30 seeds:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Worst of 26 seeds
+     - Worst of 30 seeds
      - Limit
    * - Quadrature error
-     - 6.41 degrees (seed 12), 17 seeds above 3
+     - 7.60 degrees (seed 28), 18 seeds above 3
      - 3 degrees
    * - Lowest duty
-     - 47.04 % (seed 26)
+     - 47.03 % (seed 26)
      - 48 %
    * - Highest duty
-     - 52.60 % (seed 26)
+     - 52.59 % (seed 26)
      - 52 %
+   * - Smallest DAC step
+     - -3.29 uA (seed 5, code 15 to 16), 17 seeds with a backward step
+     - above 0
 
-Seeds 3, 6 and 28 found no window near the nominal one, and seed 17's placed code locked in another
-ratio, so the run counts as failed and the rows stay open. The codes just above a window run a
-pattern of a few unequal periods whose count has no reliable sign, which misleads the window search.
-The phase error from one load's offset grows with the trim code across the window, so seeds whose
-offsets push the window up are the worst. The core of commit 62390d1, without the bypass, gave
-7.32 degrees and 48.12 to 51.61 % over 28 seeds on commit f28cddc.
+The nominal window at 6.4 GHz is 7 to 14, and the
+seeds' windows spread mostly at their upper ends. The phase error from one load's offset grows with
+the trim code across the window, so seeds whose offsets push the window up are the worst, and the
+binary DAC's backward steps move the windows further (design review DR-21 and DR-25). No seed
+needed the longer 10 ns settle in this run, which seed 17 had needed in an earlier one at 1 ps. The phases run at a 2 ps step, which
+moved the quadrature error by at most 0.024 degrees against 1 ps on three seeds. The core of commit
+62390d1, without the bypass, gave 7.32 degrees and 48.12 to 51.61 % over 28 seeds on commit f28cddc.
 
 With offsets on the converters only (``make mismatch-converters`` on commit f28cddc), the 30 seeds
 give 0.89 degree and a duty of 49.60 to 50.17 %. That run was not repeated on the bypassed core,
@@ -724,4 +737,4 @@ Plots
 ``doc/plots/tuning_tt.png`` shows the oscillator's bands on the calibration window and
 ``doc/plots/lock_tt.png`` the lock transient, both at tt from the schematic. They are written by
 ``tools/plots.py`` from the sign-off run's bench outputs (``make datasheet``), here from the run of
-commit afd816d.
+commit c5032b1.
