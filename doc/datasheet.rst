@@ -294,7 +294,7 @@ that counts zero.
      - 0.57, 0.36
      - slip (84), pattern (0)
      - 1.40
-     - 11.4
+     - 11.6
    * - ss
      - 5.135 to 6.685
      - 26.2
@@ -304,7 +304,7 @@ that counts zero.
      - 0.80, 0.44
      - slip (34), slip (-6)
      - 1.62
-     - 10.7
+     - 9.8
    * - ff
      - 4.362 to 7.015
      - 46.6
@@ -314,7 +314,7 @@ that counts zero.
      - 0.58, 0.37
      - slip (37), slip (102)
      - 1.13
-     - 25.3
+     - 24.2
 
 Both rows are met at tt and ff. At ss the range of about 1.55 GHz is just wider than the 1.5 GHz
 that both rows need, but a code moves the edges by about 0.20 and 0.26 GHz, so the placed code 11
@@ -683,9 +683,10 @@ Bench run time
 --------------
 
 Each bench is priced before it is written, so that the whole of CI stays under 200 CPU-minutes and
-lands within CI's 120 minutes on a two-core machine. The measured figures are user CPU time from one
-``signoff sim signoff/elvquad.toml BENCH --corner <c>`` run of each bench or from the sign-off run
-named, one ngspice thread a run (schematic).
+lands within CI's 120 minutes on a two-core machine. The measured figures are the CPU time that each
+bench prints (cpu_min) in the sign-off run of commit c5032b1 (``.ci/run`` in a fresh clone with an
+empty HOME, eight cores), one ngspice thread a run (schematic). The benches that print no figure of
+their own are given from the single runs named.
 
 .. list-table::
    :header-rows: 1
@@ -696,40 +697,64 @@ named, one ngspice thread a run (schematic).
      - What dominates
    * - vco
      - 13 in all
-     - 4.2 at ss (first loop's run)
+     - not printed (4.2 at ss, first loop's run)
      - 24 short runs, eight bands at three points of the window
    * - pfdcp
      - 5 a corner
-     - 3.8 tt, 3.6 ss, 4.1 ff (commit c6af8b4)
-     - the window's 18 pumps, the static-error sweep and the 2.4 us enable deck
+     - not printed (3.8 tt, 3.6 ss, 4.1 ff on commit c6af8b4)
+     - the window's pumps, the static-error sweep and the 2.4 us enable deck
    * - ilfd
      - 10 a corner
-     - 15.8 tt, 13.0 ss (sign-off run of commit afd816d); ff stops in its trim
-     - the nominal edges' held lock tests at 2 ps (28 to 48 s each, 6.8 of the 12.3 at tt), then the
-       trim's lock tests at 4 ps (16 to 25 s each)
+     - 11.6 tt, 9.8 ss, 24.2 ff
+     - the anchored trim (window plus two lock tests at 4 ps), the edges bracketed at 4 ps and finished at 2 ps; at ff the 4 ps tests read the edges 35 to 80 MHz off, so the 2 ps finish takes more tests
    * - phases
      - 6 a corner
-     - 4.1 tt, 4.3 ss (sign-off run of commit afd816d); ff stops in its trim
-     - the trim (2.7 at tt), then a short settled run (1.0)
+     - 4.6 tt, 5.0 ss, 5.9 ff
+     - the anchored trim at 6.4 GHz, then a settled run at 1 ps
    * - loop
-     - 20 a corner
-     - 12.7 ss (commit 9937678), 9.9 ff with the trim held (commit 570c511)
-     - the trim (about 3), the probes (2.3) and the 130 ns run (7)
+     - 15 a corner
+     - not printed (12.9 tt, 13.0 ss, 13.9 ff for a 130 ns run on commit 2b6bcb6)
+     - the trim, the probes and the 100 ns whole-deck run
+   * - mismatch
+     - 65
+     - 81.7
+     - the nominal trim, then about six lock tests and one phases run a seed, on half the cores
    * - logic
-     - 6 in all
-     - 3.0 (commit fe9ed5f), and about as much again for the planted fault
-     - Icarus through d_cosim, 19 cases on two processes
-   * - mismatch (outside CI)
-     - 30
-     - 85.7 for 30 seeds (commit b3adced)
-     - four to ten lock tests a seed, because the offsets move its window by up to four codes
+     - 6 with its fault
+     - about 5.6 user and system for the bench, and as much again for the planted fault (commit d1ce7e2)
+     - Icarus through d_cosim, 30 cases on two processes
+   * - model (not built)
+     - 3 a corner, and 9 for the filter fault's rerun
+     - 
+     - fits near lock and the linear loop
+   * - noise (not built)
+     - 5 a corner
+     - 
+     - .noise at the cycle's bias points and the impulse sensitivity run
+   * - startup (not built)
+     - 3 a corner
+     - 
+     - cold start with the logic through d_cosim on the fitted model
+   * - flow (not built)
+     - 5
+     - 
+     - the logic through the stock OpenROAD flow
+   * - band fault (not planted)
+     - 13
+     - 
+     - the vco bench again at every corner
 
-The ilfd bench still costs more than its price, and the mismatch bench runs outside CI (``make
-mismatch``). The whole of CI (``.ci/run`` in a fresh clone of commit afd816d with an empty HOME,
-eight cores) took 20.5 minutes of wall time and 101.4 CPU-minutes (98.5 user and 2.9 system), so on
-two cores it needs about 51 minutes. The ilfd, phases and loop benches at ff stop early in the
-divider's trim, and once they run through they will add roughly 35 CPU-minutes. It was 27.1 minutes
-and 146.9 CPU-minutes on commit c1791b5, before the trim's lock tests moved to 4 ps.
+The whole of CI took 43.1 minutes of wall time and 225.5 CPU-minutes (220.0 user and 5.6 system),
+over the 200 CPU-minutes it must stay under, so on two cores it would need about 113 minutes against
+CI's 120. The sign-off runs on half the cores (two at least), and the mismatch bench's seeds on half
+of them. Before the cuts below, a run with the sign-off and the seeds on all eight cores took 242.5
+CPU-minutes (commit 546b7f8). The loop's run was cut from 130 to 100 ns (its last ten cycles met both
+lock rows by then in the 130 ns runs), the divider bench's edges are found to 20 MHz with its 2 ps
+finish widened by 50 MHz, its drift edges moved to ``make ilfd-drift``, the mismatch seeds' phases run
+at 2 ps, and each seed's upper scan follows its lower end. That saved only 17 CPU-minutes, because the
+mismatch bench still costs about 80, close to six lock tests a seed. The benches still to come are
+priced at about 60 CPU-minutes more, so CI's cost must come down by about 85 CPU-minutes before they
+land (pending row bench-cost).
 
 Plots
 -----

@@ -347,11 +347,12 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
        every bench priced and the savings taken where the time goes.
      - The mismatch rows in CI's sign-off run; every bench's CPU and CI's wall and CPU time in the
        datasheet.
-     - Done. The mismatch bench is in signoff/elvquad.toml. Each seed's scan starts at the codes that
+     - Partly done. The mismatch bench is in signoff/elvquad.toml. Each seed's scan starts at the codes that
        its DAC puts nearest the nominal window ends' currents, the upper scan moved by the lower end's
        move. All 30 seeds gave figures in the sign-off runs of commits 546b7f8 and c5032b1 (a seed
        that pulls in late runs its phases again with 10 ns to settle). Every bench's CPU and CI's time
-       are in the datasheet: CI took CITIME.
+       are in the datasheet: CI took 43.1 minutes and 225.5 CPU-minutes (commit c5032b1), over
+       the 200 it must stay under, so the cost is still open (pending row bench-cost).
    * - DR-24 A pattern that averages a quarter of the input passes every count
      - tt, 6.4 GHz: code 16 repeats 642, 493, 729, 557 and 704 ps (mean exactly 625 ps), so fb
        wanders about 120 ps against pre while every fb cycle holds one pre edge.
