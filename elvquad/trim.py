@@ -446,10 +446,9 @@ def _note(folder, text):
 class Divider:
     """Runs of one divider at one corner and input frequency, each code simulated once."""
 
-    def __init__(self, header, netlist, folder, f_in, temperature=None, converters=True, step=LOCK_STEP,
-                 spare=SPARE_CYCLES):
+    def __init__(self, header, netlist, folder, f_in, temperature=None, converters=True, step=LOCK_STEP):
         self.header, self.netlist, self.folder, self.f_in = header, netlist, Path(folder), f_in
-        self.temperature, self.converters, self.step, self.spare = temperature, converters, step, spare
+        self.temperature, self.converters, self.step = temperature, converters, step
         self.parked, self.switched, self.power = {}, {}, {}
         self.counts, self.wander = {}, {}
         self.coarse_code = self.anchor_code = None
@@ -483,7 +482,7 @@ class Divider:
     def locked(self, code):
         """The lock test with the injection switched at f_in: an exact count and edges that hold their phase."""
         if code not in self.switched:
-            stop = (SETTLE_CYCLES + COUNT_CYCLES + self.spare) * RATIO / self.f_in
+            stop = (SETTLE_CYCLES + COUNT_CYCLES + SPARE_CYCLES) * RATIO / self.f_in
             for longer in range(LONGER_RUNS + 1):
                 name = "switched" if longer == 0 else f"switched_longer{longer}"
                 waves = self._simulate(name, code, True, stop)
