@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift ilfd-whole-converters
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -69,3 +69,8 @@ sizing:
 # corner (the stretch rows ilfd_drift_low and ilfd_drift_high, outside CI)
 ilfd-drift:
 	for corner in tt ss ff; do ELVQUAD_DRIFT=1 signoff sim signoff/elvquad.toml ilfd --corner $$corner --out build/signoff/ilfd-drift-$$corner || exit 1; done
+
+# the divider bench at typical with the whole converters in its lock tests, against the input stages
+# that every bench's lock tests load it with (outside CI)
+ilfd-whole-converters:
+	ELVQUAD_WHOLE_CONVERTERS=1 signoff sim signoff/elvquad.toml ilfd --corner tt --out build/signoff/ilfd-whole-converters

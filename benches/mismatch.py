@@ -296,8 +296,8 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window, nominal_currents
 
     # A chip trims with its own offsets. Each end's scan starts at the code that the seed's DAC puts
     # nearest the nominal end's current, and steps outward while codes lock and inward until one does.
-    # The converters stay in the trim deck, because without their input load the divider runs so much
-    # faster that the window moves to the bottom of the code range.
+    # The converters' input stages stay in the trim deck, because without their input load the divider
+    # runs so much faster that the window moves to the bottom of the code range.
     guess = low, high = window
     if any(cell in CORE_CELLS for cell in cells):
         guess = guessed_window(currents, nominal_currents, window)

@@ -1,5 +1,6 @@
 """Tail-bias trim of the divide-by-4, by the control logic's rules on short transistor runs."""
 
+import os
 import re
 from pathlib import Path
 
@@ -39,6 +40,19 @@ LOCK_STEP = 4e-12
 
 # Clock-spine capacitance on each converter output
 SPINE_LOAD = 20e-15
+
+# The lock tests load the divider with each converter's input stages alone: the devices within
+# LOAD_DEPTH gates of its inputs (the input pair with its load resistors, and the first inverters),
+# with each later gate on their outputs replaced by a capacitor of GATE_FF_PER_FIN a fin. That is
+# about twice cgg at mid-rail (0.041 fF a fin, gm / (2 pi ft) in sizing/tables/gmid_lvt_l20.csv row
+# vgs 0.350), for the Miller charge of a gate whose drain swings the other way. The stages behind
+# took about a third of a lock test's CPU time. With them or without them, and with 3.6 fF or the
+# duty keeper on the first inverters' outputs, a tt mismatch seed's codes on both sides of both window
+# ends gave the same counts and a mean output edge phase within 0.0007 input periods. The ilfd bench
+# with ELVQUAD_WHOLE_CONVERTERS set (make ilfd-whole-converters) runs the whole converters instead.
+LOAD_DEPTH = 2
+GATE_FF_PER_FIN = 0.09
+LOAD_CELL = "qbuf_load"
 
 
 # A lock test that ends too early to judge runs again this much longer, at most twice
@@ -340,22 +354,99 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(BITS)]
 
 
-def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0, temperature=None, converters=True,
-         spine=False, step=LOCK_STEP):
-    """Ring source through injbuf into ilfd with its DAC, and the qbufs that load it unless converters is False.
+def converter_load(netlist, name="qbuf", new_name=LOAD_CELL):
+    """A subcircuit new_name (inp inn vdd vss) of name's devices within LOAD_DEPTH gates of its two inputs.
 
-    The clock-spine inverters behind the qbufs are left out unless spine is set. They sit three
-    inverters past the qbuf input pair, so the divider does not see them, and they cost 44 % of a
-    lock test. Their capacitors stay on the qbuf outputs either way.
+    name's ports are two inputs, two outputs and the supplies. Resistors and capacitors stay where
+    every node they touch is kept. Each dropped transistor whose gate sits on a kept node leaves a
+    capacitor of its fins at GATE_FF_PER_FIN there. A stand-in that reaches an output port raises.
+    """
+    lines = netlist.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"(?i)\s*\.subckt\s+{re.escape(name)}\s", line)), None)
+    if start is None:
+        raise TrimError(f"the netlist has no subcircuit {name}")
+    stop = next((index for index in range(start + 1, len(lines)) if re.match(r"(?i)\s*\.ends\b", lines[index])), None)
+    if stop is None:
+        raise TrimError(f"subcircuit {name} has no .ends")
+    ports = lines[start].split()[2:]
+    if len(ports) != 6:
+        raise TrimError(f"{name}: {len(ports)} ports, not inputs, outputs and supplies")
+    inputs, outputs, supplies = ports[:2], ports[2:4], ports[4:]
+
+    transistors, passives = [], []
+    for line in lines[start + 1:stop]:
+        text = re.sub(r"\s[$;].*$", "", line).strip()
+        if not text or text.startswith("*"):
+            continue
+        words = text.split()
+        # A transistor is Mname, or Nname where the netlist gives it to an OSDI model
+        if re.match(r"(?i)n?m", words[0]):
+            fins = re.search(r"(?i)\bnfin\s*=\s*(\d+)", text)
+            if len(words) < 6 or not fins:
+                raise TrimError(f"{name}: no terminals or fin count in '{text}'")
+            transistors.append({"line": text, "drain": words[1], "gate": words[2], "source": words[3],
+                                "fins": int(fins[1])})
+        elif words[0][0].lower() in "rc" and len(words) >= 4:
+            passives.append((text, words[1:3]))
+        else:
+            raise TrimError(f"{name}: unknown line '{text}'")
+
+    driven, kept = set(inputs), []
+    for _ in range(LOAD_DEPTH):
+        stage = [device for device in transistors if device not in kept and device["gate"] in driven]
+        if not stage:
+            raise TrimError(f"{name}: no transistor gated at depth {LOAD_DEPTH}")
+        kept += stage
+        driven = {device["drain"] for device in stage}
+    nodes = set(inputs) | set(supplies) | {device[terminal] for device in kept for terminal in ("drain", "gate", "source")}
+    reached = sorted(nodes & set(outputs))
+    if reached:
+        raise TrimError(f"{name}: the load stand-in reaches the outputs {reached}")
+
+    gates = {}
+    for device in transistors:
+        if device not in kept and device["gate"] in nodes and device["gate"] not in supplies:
+            gates[device["gate"]] = gates.get(device["gate"], 0) + device["fins"]
+    block = [f".subckt {new_name} {' '.join(inputs)} {' '.join(supplies)}",
+             f"* generated by elvquad/trim.py from {name}: the devices within {LOAD_DEPTH} gates of its inputs"]
+    block += [device["line"] for device in kept]
+    block += [text for text, ends in passives if set(ends) <= nodes]
+    block += [f"Cgates_{node} {node} {supplies[1]} {fins * GATE_FF_PER_FIN:.4g}f $ {fins} fins of later gates"
+              for node, fins in sorted(gates.items())]
+    block.append(f".ends {new_name}")
+    return "\n".join(block)
+
+
+def load_kind(converters):
+    """The converters of a lock test: inputs (the stand-in), whole, or none; unset follows ELVQUAD_WHOLE_CONVERTERS."""
+    if converters is None:
+        converters = "whole" if os.environ.get("ELVQUAD_WHOLE_CONVERTERS") else "inputs"
+    if converters not in ("inputs", "whole", "none"):
+        raise TrimError(f"converters '{converters}'")
+    return converters
+
+
+def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0, temperature=None, converters="inputs",
+         spine=False, step=LOCK_STEP):
+    """Ring source through injbuf into ilfd with its DAC, loaded by the converters.
+
+    converters is "inputs" for the converters' input stages (converter_load), "whole" for the
+    whole qbufs with their outputs loaded, or "none". With the whole qbufs the clock-spine inverters
+    are left out unless spine is set; they sit three inverters past the qbuf input pair, and cost
+    44 % of a lock test. Their capacitors stay on the qbuf outputs either way.
     Writes ip, in, inj, vdiv and the divider's supply current.
     """
+    converters = load_kind(converters)
     bits = code_bits(code)
     title = f"* ilfd testbench, code {code}, {'switched' if switched else 'parked'}"
     lines = [title, header.rstrip()]
     if temperature is not None:
         lines.append(f".temp {temperature}")
-    lines += [netlist.rstrip(), "",
-              "* supplies and reference current",
+    lines += [netlist.rstrip(), ""]
+    if converters == "inputs":
+        lines += [converter_load(netlist), ""]
+    lines += ["* supplies and reference current",
               "Vdd vdd 0 {vdd}",
               "Vdivider vdiv 0 {vdd}",
               "Iref vdd iref 10u",
@@ -376,7 +467,11 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
               "* divider and DAC on their own supply",
               "Xtrimdac t0 t1 t2 t3 t4 vb idac vdiv 0 trimdac",
               "Xilfd inj vb ip in qp qn vdiv 0 ilfd"]
-    if converters:
+    if converters == "inputs":
+        lines += ["", "* the quadrature buffers' input stages",
+                  f"Xqbufi ip in vdd 0 {LOAD_CELL}",
+                  f"Xqbufq qp qn vdd 0 {LOAD_CELL}"]
+    elif converters == "whole":
         lines += ["", "* quadrature buffers",
                   "Xqbufi ip in clk0 clk180 vdd 0 qbuf",
                   "Xqbufq qp qn clk90 clk270 vdd 0 qbuf"]
@@ -446,9 +541,9 @@ def _note(folder, text):
 class Divider:
     """Runs of one divider at one corner and input frequency, each code simulated once."""
 
-    def __init__(self, header, netlist, folder, f_in, temperature=None, converters=True, step=LOCK_STEP):
+    def __init__(self, header, netlist, folder, f_in, temperature=None, converters=None, step=LOCK_STEP):
         self.header, self.netlist, self.folder, self.f_in = header, netlist, Path(folder), f_in
-        self.temperature, self.converters, self.step = temperature, converters, step
+        self.temperature, self.converters, self.step = temperature, load_kind(converters), step
         self.parked, self.switched, self.power = {}, {}, {}
         self.counts, self.wander = {}, {}
         self.coarse_code = self.anchor_code = None

@@ -220,36 +220,98 @@ def test_code_bits():
         trim.code_bits(32)
 
 
-def test_deck_leaves_converters_out_on_request():
-    with_converters = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt")
-    without = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt", converters=False)
-    assert "Xqbufi" in with_converters and "Xqbufi" not in without
-    assert "Xilfd" in without
+# A converter of the qbuf's shape: input pair, first inverters, keeper and driver
+QBUF = """.subckt qbuf inp inn outp outn vdd vss
+M1 a inp tail vss nmos_slvt l=20n nfin=48 $ input pair
+NM2 b inn tail vss nmos_slvt l=20n nfin=48
+Rt tail vss 900
+Rla a vdd 2.7k
+Rlb b vdd 2.7k
+M3 c a vss vss nmos_lvt l=20n nfin=8
+M4 c a vdd vdd pmos_lvt l=20n nfin=16
+M5 d b vss vss nmos_lvt l=20n nfin=8
+M6 d b vdd vdd pmos_lvt l=20n nfin=16
+M7 c d vss vss nmos_lvt l=20n nfin=6
+M8 d c vss vss nmos_lvt l=20n nfin=5
+M9 outp c vss vss nmos_lvt l=20n nfin=14
+M10 outn d vdd vdd pmos_lvt l=20n nfin=17
+Cw_c c vss 0.15f
+Cw_out outp vss 0.15f
+.ends qbuf
+"""
+
+
+def test_converter_load_keeps_two_gates_of_the_inputs():
+    text = trim.converter_load(QBUF)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt qbuf_load inp inn vdd vss" and lines[-1] == ".ends qbuf_load"
+    names = [line.split()[0] for line in lines[1:-1] if not line.startswith("*")]
+    assert names[:6] == ["M1", "NM2", "M3", "M4", "M5", "M6"]
+    assert {"Rt", "Rla", "Rlb", "Cw_c"} <= set(names)
+    assert not {"M7", "M8", "M9", "M10", "Cw_out"} & set(names)
+    # c carries the gates of M8 (5 fins) and M9 (14); d those of M7 (6) and M10 (17)
+    assert f"Cgates_c c vss {19 * trim.GATE_FF_PER_FIN:.4g}f $ 19 fins of later gates" in lines
+    assert f"Cgates_d d vss {23 * trim.GATE_FF_PER_FIN:.4g}f $ 23 fins of later gates" in lines
+
+
+def test_converter_load_refuses_a_missing_or_garbled_converter():
+    with pytest.raises(trim.TrimError, match="no subcircuit"):
+        trim.converter_load("* netlist")
+    with pytest.raises(trim.TrimError, match="no .ends"):
+        trim.converter_load(QBUF.replace(".ends qbuf", ""))
+    with pytest.raises(trim.TrimError, match="fin count"):
+        trim.converter_load(QBUF.replace("nfin=48 $ input pair", "$ input pair"))
+    with pytest.raises(trim.TrimError, match="ports"):
+        trim.converter_load(QBUF.replace("inp inn outp outn vdd vss", "inp inn outp vdd vss"))
+    with pytest.raises(trim.TrimError, match="unknown line"):
+        trim.converter_load(QBUF.replace("Rt tail vss 900", "Xt tail vss res"))
+    # A first stage that drives an output directly would put the outputs in the stand-in
+    with pytest.raises(trim.TrimError, match="outputs"):
+        trim.converter_load(QBUF.replace("M3 c a vss", "M3 outp a vss"))
+
+
+def test_deck_converters_inputs_whole_or_none():
+    inputs = trim.deck("* header", QBUF, F_IN, 11, True, 1e-8, "out.txt")
+    whole = trim.deck("* header", QBUF, F_IN, 11, True, 1e-8, "out.txt", converters="whole")
+    none = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt", converters="none")
+    assert _lines(inputs, "Xqbuf") == ["Xqbufi ip in vdd 0 qbuf_load", "Xqbufq qp qn vdd 0 qbuf_load"]
+    assert ".subckt qbuf_load inp inn vdd vss" in inputs and not _lines(inputs, "Cload")
+    assert _lines(whole, "Xqbuf") == ["Xqbufi ip in clk0 clk180 vdd 0 qbuf", "Xqbufq qp qn clk90 clk270 vdd 0 qbuf"]
+    assert "qbuf_load" not in whole
+    assert not _lines(none, "Xqbuf") and "Xilfd" in none
+    with pytest.raises(trim.TrimError):
+        trim.deck("* header", QBUF, F_IN, 11, True, 1e-8, "out.txt", converters="half")
+
+
+def test_divider_follows_the_whole_converters_switch(monkeypatch, tmp_path):
+    monkeypatch.delenv("ELVQUAD_WHOLE_CONVERTERS", raising=False)
+    assert trim.Divider("* header", QBUF, tmp_path, F_IN).converters == "inputs"
+    monkeypatch.setenv("ELVQUAD_WHOLE_CONVERTERS", "1")
+    assert trim.Divider("* header", QBUF, tmp_path, F_IN).converters == "whole"
+    assert trim.Divider("* header", QBUF, tmp_path, F_IN, converters="none").converters == "none"
 
 
 def _lines(text, prefix):
     return [line for line in text.splitlines() if line.startswith(prefix)]
 
 
-def test_deck_loads_every_converter_output():
-    bare = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt")
-    spine = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt", spine=True)
-    without = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt", converters=False)
+def test_deck_loads_every_whole_converter_output():
+    bare = trim.deck("* header", QBUF, F_IN, 11, True, 1e-8, "out.txt", converters="whole")
+    spine = trim.deck("* header", QBUF, F_IN, 11, True, 1e-8, "out.txt", converters="whole", spine=True)
     expected = [f"Cload{index} {phase} 0 20f" for index, phase in enumerate(("clk0", "clk90", "clk180", "clk270"))]
     assert _lines(bare, "Cload") == expected and _lines(spine, "Cload") == expected
     assert not _lines(bare, "Xload") and len(_lines(spine, "Xload")) == 4
-    assert not _lines(without, "Cload")
 
 
 def test_deck_trim_bits_and_enable():
     # Code 19 is 10011: t0, t1 and t4 high
-    text = trim.deck("* header", "* netlist", F_IN, 19, True, 1e-8, "out.txt")
+    text = trim.deck("* header", QBUF, F_IN, 19, True, 1e-8, "out.txt")
     assert _lines(text, "Vt") == ["Vt0 t0 0 {vdd}", "Vt1 t1 0 {vdd}", "Vt2 t2 0 0", "Vt3 t3 0 0", "Vt4 t4 0 {vdd}"]
     assert _lines(text, "Xtrimdac") == ["Xtrimdac t0 t1 t2 t3 t4 vb idac vdiv 0 trimdac"]
     # The enable still comes through a kit inverter, from its complement
     assert _lines(text, "Venable") == ["Venable enable_b 0 0"]
     assert _lines(text, "Xenable") == ["Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R"]
-    parked = trim.deck("* header", "* netlist", F_IN, 19, False, 1e-8, "out.txt")
+    parked = trim.deck("* header", QBUF, F_IN, 19, False, 1e-8, "out.txt")
     assert _lines(parked, "Venable") == ["Venable enable_b 0 {vdd}"]
 
 
@@ -264,13 +326,13 @@ def test_lock_tests_start_at_the_lock_step_and_fall_back(monkeypatch, tmp_path):
         (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5\n" for t in (0, 1e-12)))
 
     monkeypatch.setattr(spice, "run", fake_run)
-    trim.simulate("* header", "* netlist", tmp_path, "case", F_IN, 8, True, 1e-8)
+    trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8)
     assert steps == [(4e-12, False), (2e-12, False), (1.5e-12, False)]
     assert "run again at 2 ps" in (tmp_path / "trim.log").read_text()
 
     # A run that starts at 2 ps has the old ladder
     steps.clear()
-    trim.simulate("* header", "* netlist", tmp_path, "case", F_IN, 8, True, 1e-8, step=2e-12)
+    trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8, step=2e-12)
     assert steps == [(2e-12, False), (1.5e-12, False), (1.5e-12, True)]
 
 
