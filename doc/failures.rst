@@ -235,6 +235,16 @@ Trim bits as kit inverters
   Five kit inverters holding static trim levels took a third of a lock test's CPU. Fix: ideal levels
   (the parked divider moved 0.005 %). Run: standalone trim decks at tt.
 
+Converter stages behind the input pairs in the lock tests
+  The converters' keepers, second inverters and drivers took about a third of a lock test's CPU time,
+  though the divider sees only the input pairs and, through their drains, the first inverters. Fix:
+  the lock tests load the divider with those stages alone (``trim.converter_load``), with each later
+  gate as 0.09 fF a fin. On mismatch seed 5 at tt the codes on both sides of both window ends gave the
+  same counts as the whole converters and a mean output edge phase within 0.0007 input periods, and
+  the ilfd bench at tt gave the same edges, window and code in 8.1 rather than 11.6 CPU-minutes.
+  Runs: standalone lock tests of seed 5's deck on commit 6b0915b; the ilfd bench at tt on commit
+  d423e13 against the sign-off run of c5032b1.
+
 Lock tests at 4 ps
   At 4 ps every trim decision matched 2 ps on the window-end codes at tt and ss, but the upper edge
   read 10 to 20 MHz low (6.531 GHz locks at 2 ps and counts +6 at 4 ps). Fix: trim at 4 ps, held

@@ -132,7 +132,8 @@ def input_count(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYC
     deficit = int(np.count_nonzero(inputs >= start)) - ratio * made
     if deficit > ratio:
         return deficit
-    raise ShortRun(settle + count + 1 - len(outputs))
+    # Every window edge may have come with the last one just past the input's end, which is one edge short
+    raise ShortRun(max(1, settle + count + 1 - len(outputs)))
 
 
 def edge_wander(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES, ratio=RATIO):

@@ -71,6 +71,16 @@ def test_run_too_short_for_a_locked_divider_fails():
     assert caught.value.missing == trim.SETTLE_CYCLES + trim.COUNT_CYCLES + 1 - 60
 
 
+def test_run_whose_last_window_edge_passes_the_input_is_one_edge_short():
+    # All 85 output edges come, the last just after the last input edge (seen at ff on code 9)
+    inputs, outputs = trains(trim.RATIO * PERIOD, cycles=trim.SETTLE_CYCLES + trim.COUNT_CYCLES + 1)
+    inputs = inputs[inputs < outputs[-1] - 0.2 * PERIOD]
+    with pytest.raises(trim.ShortRun) as caught:
+        trim.input_count(inputs, outputs)
+    assert caught.value.missing == 1
+    assert trim.longer_run(caught.value.missing) > trim.LONGER_RUN
+
+
 def _late_divider(monkeypatch, tmp_path, delay):
     """A Divider whose locked output starts delay output cycles late, recording each run's stop."""
     stops = []
