@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift ilfd-whole-converters
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift ilfd-whole-converters contributions contributions-short
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -60,6 +60,24 @@ mismatch:
 # the same seeds with offsets on the quadrature buffers only (outside CI)
 mismatch-converters:
 	ELVQUAD_CONVERTERS_ONLY=1 signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/mismatch-converters
+
+# The contribution table at tt and 6.4 GHz: each device at +1 sigma alone with the trim code held,
+# its signed move of every phase spacing and duty from the nominal run at that code, and the root sum
+# of squares by group (core with buffer and DAC, converters) and in total. The table is also written
+# to contributions.csv in the run folder. ELVQUAD_JOBS sets the parallel runs (half the cores by
+# default), and ELVQUAD_CONTRIBUTIONS_DEVICES limits the devices (for example ilfd.NMtail,qbuf_i).
+# A device whose run fails is listed with its reason and fails the target at its end.
+# The long form covers ilfd, injbuf, trimdac and both converter copies (68 devices) at the placed code
+# and two codes either side: 345 phases runs of about 23 s, about 135 CPU-minutes with the trim.
+# The reference mirror (bias), which the mismatch bench also draws offsets for, is left out.
+contributions:
+	ELVQUAD_CONTRIBUTIONS=long signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/contributions
+
+# The designer's loop: ilfd and injbuf (19 devices) at the placed code only, 20 phases runs and the
+# trim, about 10 CPU-minutes. It leaves out the DAC, whose devices move the window more than the
+# phases at a held code, the converters, and the codes either side of the placed one.
+contributions-short:
+	ELVQUAD_CONTRIBUTIONS=short signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/contributions-short
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -5,6 +5,7 @@ import json
 import os
 import re
 import resource
+import sys
 import zlib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -77,7 +78,14 @@ def draw(seed, instance, device, fins, sigma_mv=SIGMA_MV):
         raise ValueError(f"{instance}.{device}: {fins} fins")
     key = zlib.crc32(f"{instance}.{device}".lower().encode())
     normal = np.random.default_rng([seed, key]).standard_normal()
-    return float(normal * sigma_mv * 1e-3 / np.sqrt(fins))
+    return float(normal * sigma(fins, sigma_mv))
+
+
+def sigma(fins, sigma_mv=SIGMA_MV):
+    """Threshold offset sigma in volts of a device with the given fins."""
+    if fins < 1:
+        raise ValueError(f"{fins} fins")
+    return sigma_mv * 1e-3 / np.sqrt(fins)
 
 
 def offset_subcircuit(netlist, name, new_name, offsets):
@@ -276,6 +284,25 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def settled_phases(header, netlist, folder, vdd, code, vb, figures=phase_figures):
+    """figures of the phases run at code, and the settle time it took.
+
+    A run that fails its lock or settling check runs again with the longer settle.
+    """
+    folder = Path(folder)
+    for settle_ns in (SETTLE_NS, LONGER_SETTLE_NS):
+        stop_ns = settle_ns + (CYCLES + 1) * trim.RATIO / RING_HZ * 1e9
+        name = "phases" if settle_ns == SETTLE_NS else "phases_longer"
+        spice.run(deck(header, netlist, vdd, code, stop_ns, vb, f"{name}.dat"), folder, name, [f"{name}.dat"])
+        data = spice.read_wrdata(folder / f"{name}.dat", PHASES)
+        try:
+            return figures(data, vdd, settle_ns), settle_ns
+        except measure.MeasureError as error:
+            if settle_ns == LONGER_SETTLE_NS:
+                raise
+            (folder / "phases.note").write_text(f"{error}; run again with {LONGER_SETTLE_NS} ns to settle\n")
+
+
 def run_seed(header, netlist, folder, vdd, seed, cells, window, nominal_currents):
     """Offsets, the DAC's steps, trim near the guessed window unless the core is nominal, and the phases run of one seed."""
     folder = Path(folder) / f"seed{seed:02d}"
@@ -308,18 +335,7 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window, nominal_currents
     code = trim.place(low, high)
 
     vb = trim.dac_start(header, varied, vdd, code, folder, "bias")
-    for settle_ns in (SETTLE_NS, LONGER_SETTLE_NS):
-        stop_ns = settle_ns + (CYCLES + 1) * trim.RATIO / RING_HZ * 1e9
-        name = "phases" if settle_ns == SETTLE_NS else "phases_longer"
-        spice.run(deck(header, varied, vdd, code, stop_ns, vb, f"{name}.dat"), folder, name, [f"{name}.dat"])
-        data = spice.read_wrdata(folder / f"{name}.dat", PHASES)
-        try:
-            figures = phase_figures(data, vdd, settle_ns)
-            break
-        except measure.MeasureError as error:
-            if settle_ns == LONGER_SETTLE_NS:
-                raise
-            (folder / "phases.note").write_text(f"{error}; run again with {LONGER_SETTLE_NS} ns to settle\n")
+    figures, settle_ns = settled_phases(header, varied, folder, vdd, code, vb)
     result = {"seed": seed, "guess_low": guess[0], "guess_high": guess[1], "window_low": low, "window_high": high,
               "code": code, **figures, "settle_ns": settle_ns, "dac_step_ua": step * 1e6, "dac_step_code": step_code,
               "cpu_s": cpu_seconds() - spent}
@@ -359,6 +375,11 @@ def write_table(folder, results):
 
 
 def main():
+    # ELVQUAD_CONTRIBUTIONS runs the contribution table in place of the seeds
+    if os.environ.get("ELVQUAD_CONTRIBUTIONS"):
+        from benches import contributions
+        return contributions.main()
+
     header, netlist, folder = spice.bench_context()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
@@ -401,7 +422,8 @@ def main():
     print(f"nominal_window_high = {window[1]}")
     # The pool's workers have ended, so their ngspice runs count among this process's children
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

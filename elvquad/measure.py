@@ -96,10 +96,11 @@ def phase_errors(reference, feedback):
     return reference[keep], errors[keep]
 
 
-def quadrature(time, phases, level, start=None, stop=None):
-    """Largest deviation in degrees of the spacing between successive phases from 90, and the mean period.
+def spacings(time, phases, level, start=None, stop=None):
+    """Mean spacing in degrees from each phase's rising edge to the next phase's, and the mean period.
 
-    phases is a list of four signals in order 0, 90, 180, 270. Each spacing is averaged over the window.
+    phases is a list of four signals in order 0, 90, 180, 270, and the spacings run 0 to 90, 90 to
+    180, 180 to 270 and 270 to 0. Each spacing is averaged over the window.
     """
     if len(phases) != 4:
         raise MeasureError(f"quadrature needs four phases, got {len(phases)}")
@@ -107,7 +108,7 @@ def quadrature(time, phases, level, start=None, stop=None):
     for edge in edges:
         _enough(edge, 3, "quadrature")
     period = np.mean([np.mean(np.diff(edge)) for edge in edges])
-    worst = 0.0
+    found = []
     for index in range(4):
         first, second = edges[index], edges[(index + 1) % 4]
         # Spacing of each first-phase edge to the next edge of the following phase
@@ -116,17 +117,27 @@ def quadrature(time, phases, level, start=None, stop=None):
         if not np.any(valid):
             raise MeasureError("quadrature: a phase has no edge after another")
         spacing = np.mean(second[after[valid]] - first[valid])
-        degrees = 360.0 * spacing / period
-        worst = max(worst, abs(degrees - 90.0))
-    return worst, period
+        found.append(360.0 * spacing / period)
+    return np.array(found), period
+
+
+def quadrature(time, phases, level, start=None, stop=None):
+    """Largest deviation in degrees of the spacing between successive phases from 90, and the mean period."""
+    found, period = spacings(time, phases, level, start, stop)
+    return float(np.max(np.abs(found - 90.0))), period
+
+
+def duties(time, phases, level, start=None, stop=None):
+    """Duty cycle in percent of each phase, in the order given."""
+    if not phases:
+        raise MeasureError("duty needs at least one phase")
+    return np.array([duty(time, signal, level, start, stop) for signal in phases])
 
 
 def duty_extremes(time, phases, level, start=None, stop=None):
     """Lowest and highest duty cycle in percent over the given phases."""
-    if not phases:
-        raise MeasureError("duty extremes need at least one phase")
-    values = [duty(time, signal, level, start, stop) for signal in phases]
-    return min(values), max(values)
+    values = duties(time, phases, level, start, stop)
+    return float(np.min(values)), float(np.max(values))
 
 
 def slope_at_crossings(time, signal, level=0.0, start=None, stop=None):
