@@ -34,6 +34,7 @@ SPACINGS = ("spacing_0_90_deg", "spacing_90_180_deg", "spacing_180_270_deg", "sp
 DUTIES = tuple(f"duty_{phase}_pct" for phase in mismatch.PHASES)
 COMPONENTS = SPACINGS + DUTIES
 NOMINAL = "nominal"
+RUN = ("settle_ns", "cpu_s")
 
 
 # Devices and codes
@@ -100,6 +101,7 @@ def run(header, netlist, folder, vdd, code, vb, device=None):
     name = NOMINAL if device is None else label(device)
     folder = Path(folder) / f"code{code:02d}" / name
     folder.mkdir(parents=True, exist_ok=True)
+    spent = mismatch.cpu_seconds()
     varied = mismatch.offset_netlist(netlist, offsets(netlist, device))
 
     # The DAC's own devices move vb, which the deck starts at its operating point
@@ -107,7 +109,7 @@ def run(header, netlist, folder, vdd, code, vb, device=None):
         vb = trim.dac_start(header, varied, vdd, code, folder, "bias")
 
     values, settle_ns = mismatch.settled_phases(header, varied, folder, vdd, code, vb, components)
-    result = {"code": code, "device": name, **values, "settle_ns": settle_ns}
+    result = {"code": code, "device": name, **values, "settle_ns": settle_ns, "cpu_s": mismatch.cpu_seconds() - spent}
     (folder / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -155,7 +157,7 @@ def table(devices, codes, results):
         nominal = found.get((code, NOMINAL), {"error": "no run"})
         rows.append({"code": code, "kind": NOMINAL, "device": NOMINAL,
                      **({"error": nominal["error"]} if "error" in nominal else
-                        {name: nominal.get(name) for name in COMPONENTS})})
+                        {name: nominal.get(name) for name in (*COMPONENTS, *RUN)})})
         moves = {group: [] for group in GROUPS}
         missing = {group: 0 for group in GROUPS}
         for device in devices:
@@ -173,7 +175,7 @@ def table(devices, codes, results):
                 missing[device.group] += 1
                 continue
             moves[device.group].append(moved)
-            rows.append(row | moved)
+            rows.append(row | moved | {name: result.get(name) for name in RUN})
 
         present = [group for group in GROUPS if any(device.group == group for device in devices)]
         for group in (*present, "total"):
@@ -194,7 +196,8 @@ def table(devices, codes, results):
 
 # Output
 
-COLUMNS = ["code", "kind", "group", "device", "fins", "delvtrand_mv", *COMPONENTS, "quad_deg", "duty_pct", "error"]
+COLUMNS = ["code", "kind", "group", "device", "fins", "delvtrand_mv", *COMPONENTS, "quad_deg", "duty_pct", "settle_ns",
+           "cpu_s", "error"]
 
 
 def write_csv(path, rows):
@@ -215,7 +218,7 @@ def text(rows, placed):
                           "each device's move from the nominal run", heading]
         name = row["device"] if row["kind"] != "rss" else f"rss {row['group']}"
         line = f"{name:<22}{row.get('fins', ''):>5}" + (f"{row['delvtrand_mv']:>7.2f}" if "delvtrand_mv" in row else " " * 7)
-        if all(name in row for name in COMPONENTS):
+        if all(isinstance(row.get(name), (int, float)) for name in COMPONENTS):
             sign = "+" if row["kind"] == "move" else ""
             line += "".join(f"{row[name]:>{sign}9.3f}" for name in COMPONENTS)
             if "quad_deg" in row:

@@ -196,3 +196,13 @@ def test_missing_or_garbled_phases_output_fails(tmp_path, monkeypatch, written):
     found = contributions.attempt("* header", CELLS, tmp_path, 0.7, 9, 0.3, device)
     assert found["device"] == "ilfd.NMtail" and found["error"]
     assert not any(name in found for name in contributions.COMPONENTS)
+
+
+def test_printed_table_names_the_failed_device():
+    devices = contributions.device_list(CELLS, contributions.form("short")[0])
+    results = [{"code": 9, "device": "nominal", **figures([90.0, 90.0, 90.0, None], [50.0] * 4)},
+               result(9, "ilfd.NMtail", [92.0, 88.0, 90.0, 90.0], [50.0] * 4)]
+    rows, _ = contributions.table(devices, [9], results)
+    printed = contributions.text(rows, 9)
+    assert "ilfd.NMtail" in printed and "no spacing_270_0_deg" in printed
+    assert "+2.000" not in printed
