@@ -66,18 +66,26 @@ mismatch-converters:
 # of squares by group (core with buffer and DAC, converters) and in total. The table is also written
 # to contributions.csv in the run folder. ELVQUAD_JOBS sets the parallel runs (half the cores by
 # default), and ELVQUAD_CONTRIBUTIONS_DEVICES limits the devices (for example ilfd.NMtail,qbuf_i).
-# A device whose run fails is listed with its reason and fails the target at its end.
+# A device whose run fails is listed with its reason and fails the target at its end. signoff sim
+# reports the mismatch bench's rows unmeasured in this mode and exits 1, so its own log goes beside
+# the run folder and the verdict comes from the table's status.
 # The long form covers ilfd, injbuf, trimdac and both converter copies (68 devices) at the placed code
-# and two codes either side: 345 phases runs of about 23 s, about 135 CPU-minutes with the trim.
+# and two codes either side: 345 phases runs of about 17.5 s, about 105 CPU-minutes with the trim.
 # The reference mirror (bias), which the mismatch bench also draws offsets for, is left out.
 contributions:
-	ELVQUAD_CONTRIBUTIONS=long signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/contributions
+	rm -rf build/signoff/contributions && mkdir -p build/signoff
+	ELVQUAD_CONTRIBUTIONS=long signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/contributions \
+		> build/signoff/contributions.log 2>&1 || true
+	$(PYTHON) -m benches.contributions build/signoff/contributions/spec/mismatch/tt
 
 # The designer's loop: ilfd and injbuf (19 devices) at the placed code only, 20 phases runs and the
-# trim, about 10 CPU-minutes. It leaves out the DAC, whose devices move the window more than the
+# trim, about 8 CPU-minutes. It leaves out the DAC, whose devices move the window more than the
 # phases at a held code, the converters, and the codes either side of the placed one.
 contributions-short:
-	ELVQUAD_CONTRIBUTIONS=short signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/contributions-short
+	rm -rf build/signoff/contributions-short && mkdir -p build/signoff
+	ELVQUAD_CONTRIBUTIONS=short signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/contributions-short \
+		> build/signoff/contributions-short.log 2>&1 || true
+	$(PYTHON) -m benches.contributions build/signoff/contributions-short/spec/mismatch/tt
 
 sizing:
 	$(PYTHON) sizing/gmid.py

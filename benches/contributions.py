@@ -10,6 +10,7 @@ the devices of a group, component by component, is that group's spread for one s
 import csv
 import json
 import os
+import sys
 from collections import namedtuple
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -34,6 +35,8 @@ SPACINGS = ("spacing_0_90_deg", "spacing_90_180_deg", "spacing_180_270_deg", "sp
 DUTIES = tuple(f"duty_{phase}_pct" for phase in mismatch.PHASES)
 COMPONENTS = SPACINGS + DUTIES
 NOMINAL = "nominal"
+TABLE = "contributions.txt"
+STATUS = "contributions.json"
 RUN = ("settle_ns", "cpu_s")
 
 
@@ -247,20 +250,14 @@ def main():
         results = [future.result() for future in futures]
     rows, sums = table(devices, codes, results)
     write_csv(folder / "contributions.csv", rows)
-    print(text(rows, placed))
-    print()
+    lines = [text(rows, placed), ""]
 
     # Every run without figures is named with its reason, and fails the bench at its end
     failed = [row for row in rows if row["kind"] != "rss" and row.get("error")]
-    for row in failed:
-        print(f"code {row['code']} {row['device']} gave no figures: {row['error']}")
-    print(f"window_low = {low}")
-    print(f"window_high = {high}")
-    print(f"placed_code = {placed}")
-    print(f"devices = {len(devices)}")
-    print(f"runs = {len(results)}")
-    print(f"runs_failed = {sum('error' in result for result in results)}")
-    print(f"moves_missing = {sum(row['kind'] == 'move' for row in failed)}")
+    lines += [f"code {row['code']} {row['device']} gave no figures: {row['error']}" for row in failed]
+    lines += [f"window_low = {low}", f"window_high = {high}", f"placed_code = {placed}", f"devices = {len(devices)}",
+              f"runs = {len(results)}", f"runs_failed = {sum('error' in result for result in results)}",
+              f"moves_missing = {sum(row['kind'] == 'move' for row in failed)}"]
 
     # A sum with a device missing is no figure
     for (code, group), entry in sums.items():
@@ -269,8 +266,37 @@ def main():
         quad, duty = figures(entry["sums"])
         where = "" if code == placed else f"_code{code}"
         prefix = "" if group == "total" else f"{group}_"
-        print(f"{prefix}quad_rss_deg{where} = {quad:.4f}")
-        print(f"{prefix}duty_rss_pct{where} = {duty:.4f}")
+        lines += [f"{prefix}quad_rss_deg{where} = {quad:.4f}", f"{prefix}duty_rss_pct{where} = {duty:.4f}"]
     # The pool's workers have ended, so their ngspice runs count among this process's children
-    print(f"cpu_min = {spice.cpu_minutes():.2f}")
+    lines.append(f"cpu_min = {spice.cpu_minutes():.2f}")
+    print("\n".join(lines))
+    (folder / TABLE).write_text("\n".join(lines) + "\n")
+    (folder / STATUS).write_text(json.dumps({"failed": len(failed), "placed_code": placed}) + "\n")
     return 1 if failed else 0
+
+
+def report(folder):
+    """Print the table that a finished run left in folder; 0 when every device gave its move.
+
+    signoff sim fails the mismatch bench's own rows in this mode, so make reads the verdict here. A
+    run that stopped before its end left no status, and that fails.
+    """
+    folder = Path(folder)
+    try:
+        failed = json.loads((folder / STATUS).read_text())["failed"]
+        printed = (folder / TABLE).read_text()
+        if not isinstance(failed, int) or failed < 0:
+            raise ValueError(f"failed = {failed}")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        print(f"no finished contribution table in {folder} ({error}), see command.log there", file=sys.stderr)
+        return 1
+    print(printed, end="")
+    if failed:
+        print(f"{failed} entries gave no figures", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 -m benches.contributions RUN_FOLDER")
+    sys.exit(report(sys.argv[1]))

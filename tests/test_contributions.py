@@ -206,3 +206,23 @@ def test_printed_table_names_the_failed_device():
     printed = contributions.text(rows, 9)
     assert "ilfd.NMtail" in printed and "no spacing_270_0_deg" in printed
     assert "+2.000" not in printed
+
+
+# The verdict that make reads
+
+def test_report_of_a_finished_run(tmp_path, capsys):
+    (tmp_path / contributions.TABLE).write_text("quad_rss_deg = 1.2\n")
+    (tmp_path / contributions.STATUS).write_text('{"failed": 0, "placed_code": 9}\n')
+    assert contributions.report(tmp_path) == 0
+    assert "quad_rss_deg = 1.2" in capsys.readouterr().out
+    (tmp_path / contributions.STATUS).write_text('{"failed": 2, "placed_code": 9}\n')
+    assert contributions.report(tmp_path) == 1
+
+
+@pytest.mark.parametrize("status", [None, "", "{}", '{"failed": "none"}', '{"failed": -1}', '{"failed": 0.0}'])
+def test_report_of_a_stopped_or_garbled_run_fails(tmp_path, status):
+    (tmp_path / contributions.TABLE).write_text("quad_rss_deg = 1.2\n")
+    if status is not None:
+        (tmp_path / contributions.STATUS).write_text(status)
+    assert contributions.report(tmp_path) == 1
+    assert contributions.report(tmp_path / "absent") == 1
