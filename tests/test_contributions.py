@@ -226,3 +226,9 @@ def test_report_of_a_stopped_or_garbled_run_fails(tmp_path, status):
         (tmp_path / contributions.STATUS).write_text(status)
     assert contributions.report(tmp_path) == 1
     assert contributions.report(tmp_path / "absent") == 1
+
+
+def test_the_mismatch_bench_hands_over_when_asked(monkeypatch):
+    monkeypatch.setattr(contributions, "main", lambda: 7)
+    monkeypatch.setenv("ELVQUAD_CONTRIBUTIONS", "short")
+    assert mismatch.main() == 7
