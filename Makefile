@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift ilfd-whole-converters
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift ilfd-whole-converters dac-steps
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -74,3 +74,8 @@ ilfd-drift:
 # that every bench's lock tests load it with (outside CI)
 ilfd-whole-converters:
 	ELVQUAD_WHOLE_CONVERTERS=1 signoff sim signoff/elvquad.toml ilfd --corner tt --out build/signoff/ilfd-whole-converters
+
+# the trim DAC's smallest step over the mismatch bench's seeds and its tail current per code against
+# the binary DAC of commit d423e13, from operating points at tt, ss and ff (outside CI)
+dac-steps:
+	$(PYTHON) sizing/dac_steps.py
