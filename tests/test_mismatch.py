@@ -240,13 +240,13 @@ def test_dac_steps_on_the_nominal_cells(tmp_path):
     netlist = kit.cell_netlist(["bias", "trimdac"])
     currents = mismatch.dac_currents(spice.run(mismatch.dac_deck(kit.header("tt"), netlist, 0.7, 0.30), tmp_path, "dac"))
     step, _ = mismatch.smallest_step(currents)
-    # 1 uA a code, one fin of the DAC's 1 uA/fin sources
-    assert np.diff(currents) == pytest.approx(1e-6, rel=0.1)
-    assert step == pytest.approx(1e-6, rel=0.1)
+    # 4 uA a code, the carries into the two high bits included
+    assert np.diff(currents) == pytest.approx(4e-6, rel=0.1)
+    assert step == pytest.approx(4e-6, rel=0.1)
 
-    # An MSB source 60 mV weak turns the step from 15 to 16 backward
+    # The second unit source 60 mV weak turns the step from 15 to 16 backward
     weak = mismatch.offset_subcircuit(netlist, "trimdac", "trimdac",
-                                      {device: (-0.06 if device == "NMsource4" else 0.0)
+                                      {device: (-0.06 if device == "NMunit2" else 0.0)
                                        for device, _ in mismatch.devices(netlist, "trimdac")})
     currents = mismatch.dac_currents(spice.run(mismatch.dac_deck(kit.header("tt"), weak, 0.7, 0.30), tmp_path, "weak"))
     step, code = mismatch.smallest_step(currents)
