@@ -26,6 +26,14 @@ REFERENCE = kit.ROOT / "sizing" / "tables" / "trimdac_binary.csv"
 FOLDER = kit.ROOT / "build" / "dac_steps"
 # The netlist needs qbuf because offset_netlist always makes the converters' copies
 CELLS = ("bias", "trimdac", "qbuf")
+# Now and then ngspice ends the operating point of a 32-DAC deck with one DAC's diode node stuck at a
+# wrong value (ibias at exactly 0.48974609375 V in one ss deck, 3 % off its neighbours), and says it
+# has converged. The binary DAC does it too (2 of 30 held decks at ff). So every deck is solved again
+# without the first plain Newton run, and a third time with KLU where the two differ, and two of the
+# three must agree within these.
+AGREE_A = 0.25e-6
+AGREE_V = 0.25e-3
+SOLVER_OPTIONS = ("", ".option noopiter", ".option klu")
 
 
 # Decks
@@ -67,6 +75,32 @@ def free_figures(log):
     if np.any(figures["tail_ua"] <= 0) or np.any(figures["dac_ua"] <= 0):
         raise measure.MeasureError("a tail or DAC current that is not positive")
     return figures
+
+
+def agreeing(values, tolerance):
+    """Index of the first array that a later one matches within tolerance, or None."""
+    for index, first in enumerate(values):
+        for second in values[index + 1:]:
+            if np.max(np.abs(np.asarray(first) - np.asarray(second))) <= tolerance:
+                return index
+    return None
+
+
+def solve(deck, folder, name, read, key, tolerance):
+    """read(log) of deck from operating points whose key(figures) agree; a third solver where two differ."""
+    results = []
+    for index, option in enumerate(SOLVER_OPTIONS):
+        text = deck.replace("\n.control\n", f"\n{option}\n.control\n", 1) if option else deck
+        results.append(read(spice.run(text, folder, f"{name}{index}")))
+        if len(results) >= 2:
+            found = agreeing([key(result) for result in results], tolerance)
+            if found is not None:
+                return results[found]
+    raise measure.MeasureError(f"{folder}/{name}: no two of {len(results)} operating points agree")
+
+
+def vb_of(figures):
+    return figures["vb_v"]
 
 
 # Figures
@@ -127,9 +161,9 @@ def run_seed(corner, netlist, seed):
     header, netlist, vdd = corner_context(corner, netlist)
     folder = FOLDER / corner / f"seed{seed:02d}"
     varied = mismatch.offset_netlist(netlist, mismatch.seed_offsets(netlist, seed, ("bias", "trimdac")))
-    free = free_figures(spice.run(free_deck(header, varied, vdd), folder, "free"))
-    held = mismatch.dac_currents(spice.run(mismatch.dac_deck(header, varied, vdd, free["vb_v"][HELD_CODE]),
-                                           folder, "held"))
+    free = solve(free_deck(header, varied, vdd), folder, "free", free_figures, vb_of, AGREE_V)
+    held = solve(mismatch.dac_deck(header, varied, vdd, free["vb_v"][HELD_CODE]), folder, "held",
+                 mismatch.dac_currents, np.asarray, AGREE_A)
     step, code = mismatch.smallest_step(held)
     vb_step, vb_code = mismatch.smallest_step(free["vb_v"])
     return {"seed": seed, "step": (step * 1e6, code), "vb_step": (vb_step * 1e3, vb_code)}
@@ -137,7 +171,7 @@ def run_seed(corner, netlist, seed):
 
 def run_nominal(corner, netlist):
     header, netlist, vdd = corner_context(corner, netlist)
-    return free_figures(spice.run(free_deck(header, netlist, vdd), FOLDER / corner / "nominal", "free"))
+    return solve(free_deck(header, netlist, vdd), FOLDER / corner / "nominal", "free", free_figures, vb_of, AGREE_V)
 
 
 def workers():

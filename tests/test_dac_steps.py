@@ -137,3 +137,42 @@ def test_free_deck_sets_each_code_bits_and_probe():
     assert levels == {0: "{vdd}", 1: "0", 2: "{vdd}", 3: "0", 4: "{vdd}"}
     assert "Nprobe21 probe21 vb21 0 0 nmos_lvt l=20n nfin=64" in text
     assert "eprobe21 probe_supply21 0 vb21 0 1" in text
+
+
+def test_agreeing_picks_the_matched_solution():
+    assert dac_steps.agreeing([np.array([1.0, 2.0]), np.array([1.0, 2.1])], 0.2) == 0
+    assert dac_steps.agreeing([np.array([1.0, 2.0]), np.array([1.0, 2.5]), np.array([1.0, 2.05])], 0.2) == 0
+    assert dac_steps.agreeing([np.array([1.0, 2.5]), np.array([1.0, 2.0]), np.array([1.0, 2.05])], 0.2) == 1
+    assert dac_steps.agreeing([np.array([1.0]), np.array([2.0]), np.array([3.0])], 0.2) is None
+
+
+def fake_runs(monkeypatch, logs):
+    decks = []
+
+    def run(deck, folder, name, outputs=()):
+        decks.append(deck)
+        return logs[len(decks) - 1]
+    monkeypatch.setattr(dac_steps.spice, "run", run)
+    return decks
+
+
+def read_value(log):
+    return np.array([float(log)])
+
+
+def test_solve_takes_two_agreeing_solutions(monkeypatch, tmp_path):
+    deck = "title\n.control\nop\n.endc\n"
+    decks = fake_runs(monkeypatch, ["1.0", "1.0"])
+    assert dac_steps.solve(deck, tmp_path, "free", read_value, np.asarray, 0.1) == pytest.approx([1.0])
+    assert len(decks) == 2 and ".option noopiter\n.control" in decks[1] and ".option" not in decks[0]
+
+    # a stuck first solution is outvoted by the other two
+    decks = fake_runs(monkeypatch, ["1.3", "1.0", "1.0"])
+    assert dac_steps.solve(deck, tmp_path, "free", read_value, np.asarray, 0.1) == pytest.approx([1.0])
+    assert len(decks) == 3 and ".option klu\n.control" in decks[2]
+
+
+def test_solve_without_two_agreeing_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ["1.0", "1.5", "2.0"])
+    with pytest.raises(measure.MeasureError):
+        dac_steps.solve("title\n.control\nop\n.endc\n", tmp_path, "free", read_value, np.asarray, 0.1)
