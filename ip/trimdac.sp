@@ -5,10 +5,11 @@
 Mreference ibias ibias vdd vdd pmos_rvt l=40n nfin=335 $ 335 fins: 0.03 uA a fin as in the sources, gm/ID 36, gmid_rvt_l40.csv pmos rows vgs 0.225 to 0.250; 5 % over 320 because the sources see a larger vsd than this diode
 
 * Start-up kick. The sources' gates put about 160 fF on ibias, nearly all of it to vdd, so a supply
-* step (the uic start of every bench deck) lifts ibias to about vdd. On the bias cell's 10 uA it then
-* took 3 ns to come back, and the divider at ff had not settled 6 ns into the phases deck. Mkick pulls
-* ibias down for the first 0.3 ns and is off afterwards, with its gate at vss.
-Mkick ibias kick vss vss nmos_lvt l=20n nfin=3 $ 3 fins: about 100 uA at the step, 36 uA/fin at vgs 0.675 (gmid_lvt_l20.csv nmos row vgs 0.675); kept vb within 31 mV at codes 0, 8 and 31 and every corner, where 2 fins left it 15 mV low at 2 ns (code 8) and 4 fins 25 mV high at 1 ns (code 31)
+* step (the uic start of every bench deck) lifts ibias to about vdd, and on the bias cell's 10 uA alone
+* it took 3 ns to come back. The starved tail delayed the divider's start, at ff until after the phases
+* bench's 5 ns settle. Mkick pulls ibias down for the first 0.3 ns and is off afterwards, with its gate
+* at vss. It overshoots vb at high codes, at code 31 by up to 77 mV (ff) and 18 mV 2 ns after the step (ss).
+Mkick ibias kick vss vss nmos_lvt l=20n nfin=5 $ 5 fins: about 180 uA at the step, 36 uA/fin at vgs 0.675 (gmid_lvt_l20.csv nmos row vgs 0.675); the ff phases deck at code 6 made its first edge at 2.4 ns, against 5.2 ns with 3 or 4 fins and 3.2 ns with the binary DAC
 Ckick vdd kick {10f*cscale} $ 10 fF: lifts kick to nearly vdd at the step, against Mkick's fraction of a femtofarad of gate
 Rkick kick vss {25k*rscale} $ 25 kohm: 0.25 ns with Ckick, so the kick has faded before ibias reaches its operating point
 
