@@ -238,6 +238,15 @@ def dac_currents(log):
     return np.array([found[code] for code in codes])
 
 
+# Two of three solvers must give every code's current within this
+AGREE_A = 0.25e-6
+
+
+def held_currents(header, netlist, vdd, vb, folder):
+    """Every code's DAC current with the output held at vb, from two agreeing operating points."""
+    return spice.solve(dac_deck(header, netlist, vdd, vb), folder, "dac_steps", dac_currents, np.asarray, AGREE_A)
+
+
 def guessed_window(currents, nominal_currents, window):
     """The codes whose DAC current above code 0 comes nearest the nominal DAC's at each end of window.
 
@@ -318,7 +327,7 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window, nominal_currents
 
     # DAC current at every code, its output held at vb of the nominal placed code
     held = trim.dac_start(header, varied, vdd, trim.place(*window), folder, "held")
-    currents = dac_currents(spice.run(dac_deck(header, varied, vdd, held), folder, "dac_steps"))
+    currents = held_currents(header, varied, vdd, held, folder)
     step, step_code = smallest_step(currents)
 
     # A chip trims with its own offsets. Each end's scan starts at the code that the seed's DAC puts
@@ -391,7 +400,7 @@ def main():
     # Nominal window by the anchored trim
     window = trim.Divider(header, netlist, folder / "nominal", RING_HZ).window()
     held = trim.dac_start(header, netlist, vdd, trim.place(*window), folder / "nominal", "held")
-    nominal_currents = dac_currents(spice.run(dac_deck(header, netlist, vdd, held), folder / "nominal", "dac_steps"))
+    nominal_currents = held_currents(header, netlist, vdd, held, folder / "nominal")
 
     with ProcessPoolExecutor(max_workers=min(jobs(), count)) as pool:
         futures = [pool.submit(attempt, header, netlist, folder, vdd, seed, cells, window, nominal_currents)

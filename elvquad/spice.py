@@ -91,3 +91,33 @@ def bench_context():
 def cpu_minutes():
     """User CPU of this process and of the ngspice runs it waited for, in minutes."""
     return (resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime) / 60
+
+
+# Now and then ngspice ends the operating point of a deck of many DACs with one DAC's diode node stuck at
+# a wrong value (ibias at exactly 0.48974609375 V in one ss deck, 3 % off its neighbours), and says it
+# has converged. The binary DAC did it too (2 of 30 held decks at ff). So such a deck is solved again
+# without the first plain Newton run, and a third time with KLU where the two differ, and two of the
+# three must agree.
+SOLVER_OPTIONS = ("", ".option noopiter", ".option klu")
+
+
+def agreeing(values, tolerance):
+    """Index of the first array that a later one matches within tolerance, or None."""
+    for index, first in enumerate(values):
+        for second in values[index + 1:]:
+            if np.max(np.abs(np.asarray(first) - np.asarray(second))) <= tolerance:
+                return index
+    return None
+
+
+def solve(deck, folder, name, read, key, tolerance):
+    """read(log) of deck from operating points whose key(figures) agree; a third solver where two differ."""
+    results = []
+    for index, option in enumerate(SOLVER_OPTIONS):
+        text = deck.replace("\n.control\n", f"\n{option}\n.control\n", 1) if option else deck
+        results.append(read(run(text, folder, f"{name}{index}")))
+        if len(results) >= 2:
+            found = agreeing([key(result) for result in results], tolerance)
+            if found is not None:
+                return results[found]
+    raise SimulationError(f"{folder}/{name}: no two of {len(results)} operating points agree")

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import mismatch  # noqa: E402
 from elvquad import kit, measure, spice, trim  # noqa: E402
+from elvquad.spice import agreeing, solve  # noqa: E402,F401
 
 CORNERS = ("tt", "ss", "ff")
 CODES = 1 << trim.BITS
@@ -26,14 +27,9 @@ REFERENCE = kit.ROOT / "sizing" / "tables" / "trimdac_binary.csv"
 FOLDER = kit.ROOT / "build" / "dac_steps"
 # The netlist needs qbuf because offset_netlist always makes the converters' copies
 CELLS = ("bias", "trimdac", "qbuf")
-# Now and then ngspice ends the operating point of a 32-DAC deck with one DAC's diode node stuck at a
-# wrong value (ibias at exactly 0.48974609375 V in one ss deck, 3 % off its neighbours), and says it
-# has converged. The binary DAC does it too (2 of 30 held decks at ff). So every deck is solved again
-# without the first plain Newton run, and a third time with KLU where the two differ, and two of the
-# three must agree within these.
+# Operating points of the 32-DAC decks are solved by spice.solve, two of three solvers agreeing within these
 AGREE_A = 0.25e-6
 AGREE_V = 0.25e-3
-SOLVER_OPTIONS = ("", ".option noopiter", ".option klu")
 
 
 # Decks
@@ -75,28 +71,6 @@ def free_figures(log):
     if np.any(figures["tail_ua"] <= 0) or np.any(figures["dac_ua"] <= 0):
         raise measure.MeasureError("a tail or DAC current that is not positive")
     return figures
-
-
-def agreeing(values, tolerance):
-    """Index of the first array that a later one matches within tolerance, or None."""
-    for index, first in enumerate(values):
-        for second in values[index + 1:]:
-            if np.max(np.abs(np.asarray(first) - np.asarray(second))) <= tolerance:
-                return index
-    return None
-
-
-def solve(deck, folder, name, read, key, tolerance):
-    """read(log) of deck from operating points whose key(figures) agree; a third solver where two differ."""
-    results = []
-    for index, option in enumerate(SOLVER_OPTIONS):
-        text = deck.replace("\n.control\n", f"\n{option}\n.control\n", 1) if option else deck
-        results.append(read(spice.run(text, folder, f"{name}{index}")))
-        if len(results) >= 2:
-            found = agreeing([key(result) for result in results], tolerance)
-            if found is not None:
-                return results[found]
-    raise measure.MeasureError(f"{folder}/{name}: no two of {len(results)} operating points agree")
 
 
 def vb_of(figures):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from elvquad import measure
+from elvquad import spice, measure
 from sizing import dac_steps
 
 CODES = dac_steps.CODES
@@ -174,5 +174,5 @@ def test_solve_takes_two_agreeing_solutions(monkeypatch, tmp_path):
 
 def test_solve_without_two_agreeing_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, ["1.0", "1.5", "2.0"])
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(spice.SimulationError):
         dac_steps.solve("title\n.control\nop\n.endc\n", tmp_path, "free", read_value, np.asarray, 0.1)

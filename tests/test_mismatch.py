@@ -267,3 +267,28 @@ def test_guessed_window_follows_the_seed_dac():
 def test_guessed_window_of_wrong_lengths_fails():
     with pytest.raises(measure.MeasureError):
         mismatch.guessed_window(np.arange(31), np.arange(32), (7, 15))
+
+
+def _dac_log(currents):
+    return "\n".join(f"i(vhold{code}) = {value:.6e}" for code, value in enumerate(currents))
+
+
+def test_held_currents_outvote_a_stuck_operating_point(monkeypatch, tmp_path):
+    good = np.arange(32) * 4e-6
+    stuck = good.copy()
+    stuck[21] *= 1.49
+    logs, decks = [_dac_log(stuck), _dac_log(good), _dac_log(good)], []
+
+    def run(deck, folder, name, outputs=()):
+        decks.append(deck)
+        return logs[len(decks) - 1]
+    monkeypatch.setattr(spice, "run", run)
+    currents = mismatch.held_currents("* header", "* netlist", 0.7, 0.3, tmp_path)
+    assert currents[21] == pytest.approx(good[21]) and len(decks) == 3
+
+
+def test_held_currents_without_agreement_fail(monkeypatch, tmp_path):
+    logs = [_dac_log(np.arange(32) * scale * 1e-6) for scale in (3, 4, 5)]
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, outputs=(): logs.pop(0))
+    with pytest.raises(spice.SimulationError):
+        mismatch.held_currents("* header", "* netlist", 0.7, 0.3, tmp_path)
