@@ -10,7 +10,7 @@ Rdegeneration tail_source inj {3.125*rscale} $ 3.125 ohm: an eighth of the old 2
 * I cell, inverting from the Q outputs
 Mi_left ip qp common vss nmos_lvt l=40n nfin=208 $ 208 fins at 40 nm: 1.4 mV offset sigma; a quarter of the tail is 1.4 uA/fin at code 10, gm/ID 21, gmid_lvt_l40.csv row vgs 0.3
 Mi_right in qn common vss nmos_lvt l=40n nfin=208 $ 208 fins: matches Mi_left
-Mi_load_left ip in vdd vdd pmos_lvt l=40n nfin=160 $ 160 fins at 40 nm: 1.8 uA/fin at the crossing, gm/ID 16, so G'm/Gm is 0.74, gmid_lvt_l40.csv row vgs 0.325
+Mi_load_left ip in vdd vdd pmos_lvt l=40n nfin=160 $ 160 fins at 40 nm: 1.8 uA/fin at the crossing, gm/ID 16, so G'm/Gm is 0.75, gmid_lvt_l40.csv row vgs 0.325
 Mi_load_right in ip vdd vdd pmos_lvt l=40n nfin=160 $ 160 fins: matches Mi_load_left
 
 * Q cell
@@ -20,9 +20,9 @@ Mq_load_left qp qn vdd vdd pmos_lvt l=40n nfin=160 $ 160 fins: same load as Mi_l
 Mq_load_right qn qp vdd vdd pmos_lvt l=40n nfin=160 $ 160 fins: same load as Mi_load_right
 
 * The output capacitors trade the ss range against matching. Fixed capacitance narrows the ss range
-* while the pairs' own gate capacitance does not, so the 40 nm pairs carry much of each node's load.
-* More fixed capacitance lowers a load's phase error per sigma, less widens the ss range.
-Cout_ip ip vss {56f*cscale} $ 56 fF: 7 fF for every 26 pair fins, where 10 fF left the ss range at 1.9 GHz and 7 fF gave 2.3 GHz
+* while the 40 nm pairs' own gate capacitance does not, so the pairs carry much of each node's load.
+* More fixed capacitance lowers a load's phase error per sigma, and less widens the ss range.
+Cout_ip ip vss {56f*cscale} $ 56 fF: 7 fF for every 26 pair fins; on a core of an eighth the size, 10 fF gave 1.9 GHz of range at ss and 7 fF gave 2.3 GHz
 Cout_in in vss {56f*cscale} $ 56 fF: matches Cout_ip
 Cout_qp qp vss {56f*cscale} $ 56 fF: matches Cout_ip
 Cout_qn qn vss {56f*cscale} $ 56 fF: matches Cout_ip
