@@ -262,8 +262,14 @@ and trim DAC, locked at 6.05 GHz). The core has four times the fins of the first
 12-fin loads, a 64-fin tail) and 10 fF on each output, and the injection buffer's later stages grew
 with it while its first stage, which loads the ring, stayed. The DAC holds 500 fF on vb, because each
 injection edge kicked the tail's gate by about 0.13 V through its gate capacitance and left the ff
-divider without a steady pattern at some codes, and with that bypass the DAC step is 1 uA over a
-2 uA floor. The bench trims at 6.05 GHz by the logic's anchored rule: the coarse code from parked
+divider without a steady pattern at some codes. Its three low bits switch binary sources of one, two
+and four steps, and its two high bits switch three equal units of eight steps, one more at each
+carry, so every step adds current under mismatch. The sources are rvt devices in weak inversion at
+128 fins a step, and a 4 uA step into a 16-fin replica (a quarter of the tail) gives the tail 16 uA
+a code over a 32 uA floor, within 1.3 % of the binary DAC that it replaced at every code and corner
+(``make dac-steps`` on commit 0cc9d60). The DAC draws 52 uA at code 8 and 143 uA at code 31 at tt. A
+5-fin device pulls ibias down for about 0.3 ns after a supply step, because the sources' 160 fF of
+gate would otherwise hold it near vdd for 3 ns and delay the divider's start. The bench trims at 6.05 GHz by the logic's anchored rule: the coarse code from parked
 runs, the nearest code that locks as the anchor, the window stepped outward from it, and the code
 placed at the window's low end plus 4/16 of its width. A code locks only with zero count difference
 over 64 output cycles after 20 settle cycles and with every counted output edge within a quarter
@@ -407,8 +413,8 @@ the anchored rule's scans from guessed ends: the codes whose DAC current, measur
 its output held, comes nearest the nominal window ends' currents, the upper guess moved by as far as
 the lower end came from its own. This gives the logic's window whenever the codes between are one
 run, in about six lock tests a seed. The bench also prints the DAC's smallest step from one code to
-the next over the seeds. The sign-off run of commit c5032b1 (schematic, the divider with its
-bypassed tail bias) gave figures for 30 seeds:
+the next over the seeds. The sign-off run of commit cd4a7ee (schematic, the bypassed core with the
+segmented DAC) gave figures for 30 seeds:
 
 .. list-table::
    :header-rows: 1
@@ -417,25 +423,65 @@ bypassed tail bias) gave figures for 30 seeds:
      - Worst of 30 seeds
      - Limit
    * - Quadrature error
-     - 7.60 degrees (seed 28), 18 seeds above 3
+     - 7.62 degrees (seed 16), 17 seeds above 3
      - 3 degrees
    * - Lowest duty
-     - 47.03 % (seed 26)
+     - 46.97 % (seed 26)
      - 48 %
    * - Highest duty
-     - 52.59 % (seed 26)
+     - 52.64 % (seed 26)
      - 52 %
    * - Smallest DAC step
-     - -3.29 uA (seed 5, code 15 to 16), 17 seeds with a backward step
+     - +1.81 uA (seed 8, code 23 to 24), 0 seeds with a backward step
      - above 0
 
-The nominal window at 6.4 GHz is 7 to 14, and the
-seeds' windows spread mostly at their upper ends. The phase error from one load's offset grows with
-the trim code across the window, so seeds whose offsets push the window up are the worst, and the
-binary DAC's backward steps move the windows further (design review DR-21 and DR-25). No seed
-needed the longer 10 ns settle in this run, which seed 17 had needed in an earlier one at 1 ps. The phases run at a 2 ps step, which
-moved the quadrature error by at most 0.024 degrees against 1 ps on three seeds. The core of commit
-62390d1, without the bypass, gave 7.32 degrees and 48.12 to 51.61 % over 28 seeds on commit f28cddc.
+The nominal window at 6.4 GHz is 7 to 14. The phase
+error from one load's offset grows with the trim code across the window, so seeds whose offsets push
+the window up are the worst (design review DR-21). With the binary DAC the sign-off run of commit
+c5032b1 gave 7.60 degrees and 47.03 to 52.59 %, with a smallest step of -3.29 uA and a backward step
+in 17 seeds, so the segmented DAC removed the backward steps and left the phases, which the core
+sets, about where they were. 0 seeds pulled in late and ran their phases again with 10 ns to settle. The phases
+run at a 2 ps step, which moved the quadrature error by at most 0.024 degrees against 1 ps on three
+seeds. Earlier cores gave 7.32 degrees over 28 seeds (commit f28cddc, without the bypass) and 6.41
+degrees over 26 (commit b3adced).
+
+The contribution table (``make contributions``, about 117 CPU-minutes) puts each device of the core,
+the DAC, the injection buffer and both converters at +1 sigma alone, with the code held at the
+nominal placed code 9 and two codes either side, at tt, and sums the moves as a root sum of squares.
+The run on commit cd4a7ee (schematic, 345 runs, none failed) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held code
+     - Core, buffer and DAC (degrees, % duty)
+     - Converters (degrees, % duty)
+     - Total (degrees, % duty)
+   * - 7
+     - 1.92, 0.72
+     - 0.43, 0.16
+     - 1.97, 0.74
+   * - 8
+     - 2.51, 0.96
+     - 0.41, 0.15
+     - 2.55, 0.97
+   * - 9 (placed)
+     - 2.89, 1.11
+     - 0.39, 0.14
+     - 2.92, 1.12
+   * - 10
+     - 3.10, 1.19
+     - 0.38, 0.14
+     - 3.12, 1.19
+   * - 11
+     - 3.32, 1.27
+     - 0.36, 0.13
+     - 3.34, 1.28
+
+The budget at the placed code is 1.1 degrees and 0.7 % (1.0 and 0.6 for the core, 0.4 and 0.3 for the
+converters). The converters meet theirs, and the core's cross-coupled loads give most of its share
+(about 1.7 degrees each), its pairs the rest. A candidate core eight times larger with 40 nm pairs
+and loads reached 1.10 degrees and 0.42 % but latched at ff (design failures).
 
 With offsets on the converters only (``make mismatch-converters`` on commit f28cddc), the 30 seeds
 give 0.89 degree and a duty of 49.60 to 50.17 %. That run was not repeated on the bypassed core,

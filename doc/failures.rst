@@ -245,6 +245,16 @@ Converter stages behind the input pairs in the lock tests
   Runs: standalone lock tests of seed 5's deck on commit 6b0915b; the ilfd bench at tt on commit
   d423e13 against the sign-off run of c5032b1.
 
+Last window edge just past the input
+  At ff with the converters' input stages code 9 made all 85 output edges, the last just after the
+  input's last edge, so the run was judged short by zero edges and the rerun's length raised. Fix: such
+  a run is one edge short. Run: the sign-off run of commit d423e13.
+
+Contribution table through the mismatch bench
+  The table runs as a mode of the mismatch bench, which then prints none of the mismatch rows, so
+  ``signoff sim`` exits 1 on every such run. Fix: the make targets read the table's own status file,
+  which a run that stopped early never writes. Run: ``make contributions-short`` on commit 5744247.
+
 Lock tests at 4 ps
   At 4 ps every trim decision matched 2 ps on the window-end codes at tt and ss, but the upper edge
   read 10 to 20 MHz low (6.531 GHz locks at 2 ps and counts +6 at 4 ps). Fix: trim at 4 ps, held
@@ -354,6 +364,57 @@ Bypass capacitor uncharged in the phases deck
   run gave a clk0 edge. Fix: vb starts at the DAC's own operating point (``trim.dac_start``), in the
   phases, loop and mismatch decks. Run: the mismatch bench on commit 37f5e4e, stopped after 88
   CPU-minutes.
+
+Core against the contribution table (baseline)
+  With each device of the bypassed core at +1 sigma alone at the placed code 9 (tt, 6.4 GHz), the
+  core's root sum of squares is 2.885 degrees and 1.10 % of duty, against 1.0 and 0.6. The four
+  cross-coupled loads give 2.63 degrees and 1.00 % (about 1.69 degrees each), the four pairs 1.19
+  and 0.46, the tail and the buffer almost nothing. A load's move rises from 1.18 degrees at code 7
+  to 1.95 at code 11. Open. Run: ``make contributions-short`` on commit da3353b.
+
+Core eight times larger with 40 nm pairs and loads (candidate, not taken)
+  Screened on the table's two largest terms at tt and chirped edges at ss: the placed code moved
+  the error 1.5 times (1.92 to 3.31 degrees over codes 7 to 11), G'm/Gm and degeneration hardly at
+  all, and 40 nm pairs and loads with fins and current scaled together about as one over the square
+  root of the scale. Fixed output capacitance against the core's own device capacitance widened the
+  ss range (7 fF a 26-fin pair gave 2.30 GHz where 10 fF gave 1.91). The candidate (208-fin pairs,
+  160-fin loads at 40 nm, 56 fF a node, 384-fin tail, the buffer's later stages three times larger)
+  gave a core root sum of squares of 1.095 degrees and 0.415 %, 2.14 degrees worst of four seeds,
+  an ss range of 4.707 to 7.103 GHz with 0.59 and 0.30 GHz to spare, and codes beyond the window that
+  slip visibly at tt and ss. It was not taken: at ff its latch holds at the low codes, so parked code
+  5 and the phases deck at code 5 never oscillate and switched runs hang 15 to 35 ns before they lock;
+  and its parked-to-switched ratio (1.06 at tt, 1.50 at ss) against TRIM_TARGET 1.65 puts the coarse
+  code 2 to 8 codes above the window, which doubled the ilfd bench's cost at tt (14.3 CPU-minutes).
+  Open: fewer load fins or a higher floor at ff, and TRIM_TARGET with the logic. Runs: the ilfd bench
+  at tt, ss and ff, the phases bench at tt, ss and ff, ``make contributions-short`` and the mismatch
+  bench's four debug seeds on commit 1c801ae.
+
+Binary DAC backward at its carries
+  The step from code 15 to 16 has a sigma of about 2.1 uA against a 1 uA step (design-review DR-25).
+  Fix: the three low bits switch binary sources of 1, 2 and 4 steps, and the two high bits three
+  equal 8-step units, one more at each carry, with weak-inversion rvt sources at 128 fins a step and
+  a 4 uA step into a 16-fin replica. The bench's offsets scale with one over the square root of the
+  fins, so weak inversion with many fins narrows a step's spread for the least current. Run:
+  ``make dac-steps`` on commit 0cc9d60, smallest step +1.65 uA over 30 seeds at ff.
+
+Weak-inversion sources above their current
+  The sources see 0.3 to 0.46 V where the reference diode sits at 0.17 to 0.23 V, so they gave 7 to
+  12 % too much. Fix: a 335-fin reference and a 250-fin floor, within 1.3 % of the binary DAC's tail
+  current at every code and corner. Run: ``make dac-steps`` on commit 0cc9d60.
+
+Slow start after the supply step
+  The new sources' gates put about 160 fF on ibias, which a ``uic`` supply step lifts to near vdd
+  and 10 uA brought back only in 3 ns, so at ff the phases deck's first divider edge came at 5.2 ns
+  and its run failed the lock check. Fix: a 5-fin pull-down on ibias for about 0.3 ns after the step
+  (first edge at 2.4 ns). A boosted reference through a mirror chain started as fast but left the
+  tail current 2.2 % off at ff. Runs: the phases bench at ff on commits 5a49a10 and 0cc9d60.
+
+DAC operating points that converge falsely
+  ngspice now and then ends the operating point of the deck of 32 DACs with one diode node stuck and
+  reports convergence (one code 49 % off at ff with the binary DAC too). Fix: each such deck is
+  solved again without the first Newton run and by KLU where the two differ, and two must agree
+  (``spice.solve``, in ``make dac-steps`` and the mismatch bench). Run: ``make dac-steps`` on
+  commit 1b10ca4, where 2 of 186 decks needed the third solve.
 
 Quadrature buffers (qbuf)
 -------------------------

@@ -110,7 +110,7 @@ Other targets run outside CI, and their results are recorded in `doc/`:
 |---|---|
 | `make mismatch` | the sign-off's mismatch bench alone, 30 fixed seeds at typical, each trimmed as the logic would |
 | `make mismatch-converters` | the same seeds with offsets on the quadrature converters only |
-| `make ilfd-drift` | the divider's lock edges with the trim held at the far end of the temperature range, at every corner (the stretch rows ilfd_drift_low and ilfd_drift_high) |
+| `make ilfd-drift`, `make contributions` (each divider, DAC, buffer and converter device at +1 sigma alone, about 117 CPU-minutes), `make contributions-short` (core and buffer at the placed code, about 8), `make dac-steps` (the DAC's smallest step over the 30 seeds at every corner), `make ilfd-whole-converters` | the divider's lock edges with the trim held at the far end of the temperature range, at every corner (the stretch rows ilfd_drift_low and ilfd_drift_high) |
 | `make ilfd-real-ring` | the divider driven by the regulated ring near both lock edges, against the sine stand-in |
 | `make loop-debug` | a short transistor loop (70 ns) for debugging, which misses the drift row |
 | `make model-loop`, `make model-loop-preset-off` | the behavioural loop at typical, from its preset and 2 mV off it |
