@@ -790,16 +790,16 @@ their own are given from the single runs named.
      - 
      - the vco bench again at every corner
 
-The whole of CI took 43.1 minutes of wall time and 225.5 CPU-minutes (220.0 user and 5.6 system),
-over the 200 CPU-minutes it must stay under, so on two cores it would need about 113 minutes against
-CI's 120. The sign-off runs on half the cores (two at least), and the mismatch bench's seeds on half
-of them. Before the cuts below, a run with the sign-off and the seeds on all eight cores took 242.5
-CPU-minutes (commit 546b7f8). The loop's run was cut from 130 to 100 ns (its last ten cycles met both
-lock rows by then in the 130 ns runs), the divider bench's edges are found to 20 MHz with its 2 ps
-finish widened by 50 MHz, its drift edges moved to ``make ilfd-drift``, the mismatch seeds' phases run
-at 2 ps, and each seed's upper scan follows its lower end. That saved only 17 CPU-minutes, because the
-mismatch bench still costs about 80, close to six lock tests a seed. The benches still to come are
-priced at about 60 CPU-minutes more, so CI's cost must come down by about 85 CPU-minutes before they
+The whole of CI took 34.3 minutes of wall time and 155.9 CPU-minutes (151.1 user and 4.8 system) in a
+fresh clone of commit cd4a7ee with an empty HOME, so on two cores it needs about 78 minutes. The
+measured column above is from the sign-off run of c5032b1 except where this paragraph gives newer
+figures. In the run of cd4a7ee the lock tests load the divider with the converters' input stages
+only, which cut each test by about 30 %: the mismatch bench took 47.5 CPU-minutes (81.7 before),
+the ilfd bench 9.8, 7.1 and 11.7 at tt, ss and ff (11.6, 9.8 and 24.2), and the phases bench 3.6,
+3.4 and 5.5. The sign-off runs on half the cores (two at least), and the mismatch bench's seeds on
+half of them, because more processes than cores cost CPU time (242.5 CPU-minutes on commit 546b7f8
+with everything on all eight). The benches still to come are priced at about 60 CPU-minutes more,
+which would take CI to about 216, so they must share their fits and more must be saved before they
 land (pending row bench-cost).
 
 Plots

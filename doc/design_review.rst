@@ -325,7 +325,12 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
        side, its root sum of squares held to 1.1 degrees and 0.7 % of duty, and the core sized from
        it (operating point in the lock range, current and fins together, up to 0.5 mW).
      - The contribution table as a make target; the mismatch rows over 30 seeds in the sign-off.
-     - Not yet run: the next piece of work on the divider core.
+     - Table built (``make contributions``, ``make contributions-short``). On the bypassed core it gives
+       2.89 degrees and 1.11 % for the core and 0.39 and 0.14 for the converters at the placed code 9,
+       rising from 1.92 degrees at code 7 to 3.32 at code 11 (commit cd4a7ee, schematic). The sign-off
+       run of cd4a7ee gave 7.63 degrees and 46.97 to 52.64 % over 30 seeds. A core eight times larger
+       with 40 nm pairs and loads reached 1.10 degrees and 0.42 % but latched at ff, so it was not taken
+       (doc/failures.rst). Open.
    * - DR-22 The trim step is coarser than the range's spare at ss
      - ss, 6.05 GHz, bypassed core: window 9 to 15, edges moving 0.20 and 0.26 GHz a code, range
        1.555 GHz against the 1.5 GHz needed, so 55 MHz spare against half a code's move.
@@ -334,9 +339,10 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
        ss range widens to about 1.8 GHz (or 1.67 GHz with a sixth bit). Edges bisected at 4 ps are
        widened by 25 MHz and finished at 2 ps.
      - The ilfd rows at every corner, with the spare at each end printed.
-     - Open, for the divider's redesign. The ilfd bench prints the spare at each end: at ss the placed
-       code 11 reaches 6.685 GHz, 0.115 GHz short of 6.8 GHz, with 0.165 GHz to spare at the low end
-       (sign-off run of commit 8956b28). Its held edges are bracketed at 4 ps and finished at 2 ps from
+     - Open. The ilfd bench prints the spare at each end: at ss the placed code 11 reaches 6.704 GHz,
+       0.096 GHz short of 6.8 GHz, with 0.145 GHz to spare at the low end (sign-off run of commit
+       cd4a7ee). The candidate core of the table's design reached 4.707 to 7.103 GHz at ss but latched
+       at ff. Its held edges are bracketed at 4 ps and finished at 2 ps from
        the bracket widened by 50 MHz, because at ff the 4 ps tests read the edges 35 to 80 MHz off, and
        edges are found to 20 MHz.
    * - DR-23 The mismatch rows were judged outside the sign-off
@@ -351,8 +357,9 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
        its DAC puts nearest the nominal window ends' currents, the upper scan moved by the lower end's
        move. All 30 seeds gave figures in the sign-off runs of commits 546b7f8 and c5032b1 (a seed
        that pulls in late runs its phases again with 10 ns to settle). Every bench's CPU and CI's time
-       are in the datasheet: CI took 43.1 minutes and 225.5 CPU-minutes (commit c5032b1), over
-       the 200 it must stay under, so the cost is still open (pending row bench-cost).
+       are in the datasheet: with the lock tests loaded by the converters' input stages CI took 34.3
+       minutes and 155.9 CPU-minutes (commit cd4a7ee), under 200. The benches still to come are priced
+       at about 60 more (pending row bench-cost).
    * - DR-24 A pattern that averages a quarter of the input passes every count
      - tt, 6.4 GHz: code 16 repeats 642, 493, 729, 557 and 704 ps (mean exactly 625 ps), so fb
        wanders about 120 ps against pre while every fb cycle holds one pre edge.
@@ -376,5 +383,7 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
      - Every step adds current: unary sources, or a segmented DAC whose carry steps stay positive
        over the 30 seeds.
      - The mismatch bench's smallest DAC step over its 30 seeds, above zero.
-     - Measured, for the divider's redesign. The mismatch bench prints the DAC's smallest step over the
-       30 seeds: -3.29 uA (seed 5, code 15 to 16), with a backward step in 17 seeds (sign-off run of commit 546b7f8), so the binary DAC steps backward (pending row dac-monotonic).
+     - Fixed. Binary low bits and three unary 8-step units for the high bits, weak-inversion sources at
+       128 fins a step. The smallest step over the 30 seeds is +1.81 uA (seed 8, code 23 to 24) in the
+       sign-off run of commit cd4a7ee, against -3.29 uA with the binary DAC, and +1.65 uA at ff
+       (``make dac-steps`` on commit 0cc9d60).
