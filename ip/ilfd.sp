@@ -2,31 +2,30 @@
 .subckt ilfd inj vb ip in qp qn vdd vss
 
 * common-gate tail, injection at the source
-Mtail common vb tail_source vss nmos_lvt l=20n nfin=64 $ 64 fins: sixteen times the DAC replica, 3 uA/fin at code 10, gm/ID 18, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
+Mtail common vb tail_source vss nmos_lvt l=20n nfin=384 $ 384 fins: 24 times the DAC's 16-fin replica, 3 uA/fin (1.15 mA) at code 10, gm/ID 18, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
 * Degenerate the tail from the buffer's edge on purpose. With the source tied straight to inj the
 * low lock edge stopped following the code.
-Rdegeneration tail_source inj {25*rscale} $ 25 ohm: 5 mV at 192 uA (code 10); the ilfd bench's ss lock edges were taken with it
+Rdegeneration tail_source inj {3.125*rscale} $ 3.125 ohm: an eighth of the old 25 ohm for eight times the current, 3.6 mV at 1.15 mA (code 10)
 
 * I cell, inverting from the Q outputs
-Mi_left ip qp common vss nmos_lvt l=20n nfin=16 $ 16 fins: 5 mV offset sigma; 3 uA/fin at the crossing at code 10, gm/ID 18, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
-Mi_right in qn common vss nmos_lvt l=20n nfin=16 $ 16 fins: matches Mi_left
-Mi_load_left ip in vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: 4 uA/fin at the crossing, gm/ID 13, so G'm/Gm is 0.72, gmid_lvt_l20.csv rows vgs 0.325 to 0.35
-Mi_load_right in ip vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: matches Mi_load_left
+Mi_left ip qp common vss nmos_lvt l=40n nfin=208 $ 208 fins at 40 nm: 1.4 mV offset sigma; a quarter of the tail is 1.4 uA/fin at code 10, gm/ID 21, gmid_lvt_l40.csv row vgs 0.3
+Mi_right in qn common vss nmos_lvt l=40n nfin=208 $ 208 fins: matches Mi_left
+Mi_load_left ip in vdd vdd pmos_lvt l=40n nfin=104 $ 104 fins at 40 nm: 2.8 uA/fin at the crossing at code 10, gm/ID 13, so G'm/Gm is 0.6, gmid_lvt_l40.csv pmos rows vgs 0.35 to 0.375; 160 fins (0.75) latched at ff below code 6
+Mi_load_right in ip vdd vdd pmos_lvt l=40n nfin=104 $ 104 fins: matches Mi_load_left
 
 * Q cell
-Mq_left qn ip common vss nmos_lvt l=20n nfin=16 $ 16 fins: same cell as Mi_left
-Mq_right qp in common vss nmos_lvt l=20n nfin=16 $ 16 fins: same cell as Mi_right
-Mq_load_left qp qn vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: same load as Mi_load_left
-Mq_load_right qn qp vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: same load as Mi_load_right
+Mq_left qn ip common vss nmos_lvt l=40n nfin=208 $ 208 fins: same cell as Mi_left
+Mq_right qp in common vss nmos_lvt l=40n nfin=208 $ 208 fins: same cell as Mi_right
+Mq_load_left qp qn vdd vdd pmos_lvt l=40n nfin=104 $ 104 fins: same load as Mi_load_left
+Mq_load_right qn qp vdd vdd pmos_lvt l=40n nfin=104 $ 104 fins: same load as Mi_load_right
 
-* Output capacitors hold the divider's frequency at about three times the first cut's current. That
-* current lowers gm/ID on pairs and loads, and with the slower edges the tail rather than the latch
-* sets each crossing, so a load's offset moves the phases less. With 14 fF or more and a 2 uA DAC
-* step the ss divider never ran ahead at the top codes, and the window search found no upper end.
-Cout_ip ip vss {10f*cscale} $ 10 fF: puts the window at 6.05 GHz on codes 9 to 15 at ss with the 1 uA DAC step
-Cout_in in vss {10f*cscale} $ 10 fF: matches Cout_ip
-Cout_qp qp vss {10f*cscale} $ 10 fF: matches Cout_ip
-Cout_qn qn vss {10f*cscale} $ 10 fF: matches Cout_ip
+* The output capacitors trade the ss range against matching. Fixed capacitance narrows the ss range
+* while the 40 nm pairs' own gate capacitance does not, so the pairs carry much of each node's load.
+* More fixed capacitance lowers a load's phase error per sigma, and less widens the ss range.
+Cout_ip ip vss {56f*cscale} $ 56 fF: 7 fF for every 26 pair fins; 72 fF left 0.09 GHz of spare at the ss high edge and with 88 fF the ss window ran past code 31, for 1.03 and 0.95 degrees of load mismatch against 1.08
+Cout_in in vss {56f*cscale} $ 56 fF: matches Cout_ip
+Cout_qp qp vss {56f*cscale} $ 56 fF: matches Cout_ip
+Cout_qn qn vss {56f*cscale} $ 56 fF: matches Cout_ip
 
 Cw_common common vss {cwire}
 Cw_tail_source tail_source vss {cwire}

@@ -37,7 +37,7 @@ Munit3_t3 unit3 t3 upper vss nmos_slvt l=20n nfin=24 $ 24 fins: 32 uA, in series
 Mupper_t4 upper t4 vb vss nmos_slvt l=20n nfin=48 $ 48 fins: 64 uA of units 2 and 3
 
 * tail replica
-Mreplica vb vb vss vss nmos_lvt l=20n nfin=16 $ 16 fins: a quarter of the 64-fin tail, 3 uA/fin at code 10, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
+Mreplica vb vb vss vss nmos_lvt l=20n nfin=16 $ 16 fins: a twenty-fourth of the 384-fin tail, 3 uA/fin at code 10, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
 
 * Bypass vb hard. Each inj edge kicked it by about 0.13 V through the tail's gate, so the tail
 * started every pulse starved and the ff window had a chaotic code inside it.
