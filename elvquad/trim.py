@@ -495,6 +495,28 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
 WAVES = ["ip", "in", "inj", "vdiv", "idiv"]
 
 
+# ngspice's message when gmin and source stepping both fail on a deck's first operating point
+OPERATING_POINT_FAILED = "operating point could not be simulated"
+
+
+def run_solving(deck_text, folder, name, output):
+    """Run deck_text, and again with the next solver of spice.SOLVER_OPTIONS while its operating point fails.
+
+    Seed 22 of the mismatch bench (commit e0aee84) failed its first operating point at code 13 at every
+    step, and solved with either option.
+    """
+    for index, option in enumerate(spice.SOLVER_OPTIONS):
+        text = deck_text.replace("\n.tran ", f"\n{option}\n.tran ", 1) if option else deck_text
+        try:
+            spice.run(text, folder, name, [output])
+            return
+        except spice.SimulationError as error:
+            if OPERATING_POINT_FAILED not in str(error).lower() or index + 1 == len(spice.SOLVER_OPTIONS):
+                raise
+            _note(folder, f"{name}: operating point failed ({option or 'plain'}), "
+                          f"run again with {spice.SOLVER_OPTIONS[index + 1]}")
+
+
 def run_stepped(make_deck, folder, name, output, retries=RETRIES):
     """Run make_deck(step) at the first step of retries, and down the list while ngspice stops with a time step too small."""
     for attempt, (step, method) in enumerate(retries):
@@ -502,7 +524,7 @@ def run_stepped(make_deck, folder, name, output, retries=RETRIES):
         if method != "trap":
             deck_text = deck_text.replace("\n.tran ", f"\n.option method={method}\n.tran ", 1)
         try:
-            spice.run(deck_text, folder, name, [output])
+            run_solving(deck_text, folder, name, output)
             break
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt + 1 == len(retries):

@@ -346,6 +346,43 @@ def test_lock_tests_start_at_the_lock_step_and_fall_back(monkeypatch, tmp_path):
     assert steps == [(2e-12, False), (1.5e-12, False), (1.5e-12, True)]
 
 
+def test_failed_operating_point_takes_the_next_solver(monkeypatch, tmp_path):
+    decks = []
+    failure = ("Error: Transient op failed, timestep too small; "
+               "Error: The operating point could not be simulated successfully.")
+
+    def fake_run(deck, folder, name, outputs):
+        decks.append(deck)
+        if len(decks) < 2:
+            raise spice.SimulationError(failure)
+        (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5\n" for t in (0, 1e-12)))
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8)
+    assert len(decks) == 2
+    assert ".option noopiter" not in decks[0]
+    assert "\n.option noopiter\n.tran 4e-12 " in decks[1]
+    assert "run again with .option noopiter" in (tmp_path / "trim.log").read_text()
+
+    # Every solver failing at every step is an error, and a run never skips a step's solvers
+    decks.clear()
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, outputs: (decks.append(deck), _raise(failure)))
+    with pytest.raises(spice.SimulationError, match="operating point"):
+        trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8)
+    assert len(decks) == len(spice.SOLVER_OPTIONS) * len(trim.ladder(trim.LOCK_STEP))
+
+    # Any other error is not retried with another solver
+    decks.clear()
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, outputs: (decks.append(deck), _raise("no such vector")))
+    with pytest.raises(spice.SimulationError, match="no such vector"):
+        trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8)
+    assert len(decks) == 1
+
+
+def _raise(message):
+    raise spice.SimulationError(message)
+
+
 def test_ladder():
     assert trim.ladder(4e-12) == [(4e-12, "trap"), (2e-12, "trap"), (1.5e-12, "trap"), (1.5e-12, "gear")]
     assert trim.ladder(2e-12) == trim.RETRIES
