@@ -258,15 +258,19 @@ Divider
 
 The divider's locking range is reported, as in the paper, as a percentage of its centre input
 frequency, and its figure of merit is that range in GHz over the divider's own power in mW (divider
-and trim DAC, locked at 6.05 GHz). The core has four times the fins of the first cut (16-fin pairs,
-12-fin loads, a 64-fin tail) and 10 fF on each output, and the injection buffer's later stages grew
-with it while its first stage, which loads the ring, stayed. The DAC holds 500 fF on vb, because each
+and trim DAC, locked at 6.05 GHz). The core has 208-fin pairs and 104-fin loads at 40 nm, a 384-fin
+tail and 56 fF on each output, and the injection buffer's later stages are three times the size they
+had with the earlier 16-fin core, while its first stage, which loads the ring, stayed. The core was
+sized from the contribution table below. The loads are smaller than the pairs would suggest, because
+160-fin loads held the parked latch at ff below code 6. With 104 fins the parked divider runs from
+code 3 at ff and holds still at codes 0 to 2, where the trim never parks it (its ff search visits
+codes 16, 8, 4, 6 and 7). The DAC holds 500 fF on vb, because each
 injection edge kicked the tail's gate by about 0.13 V through its gate capacitance and left the ff
 divider without a steady pattern at some codes. Its three low bits switch binary sources of one, two
 and four steps, and its two high bits switch three equal units of eight steps, one more at each
 carry, so every step adds current under mismatch. The sources are rvt devices in weak inversion at
-128 fins a step, and a 4 uA step into a 16-fin replica (a quarter of the tail) gives the tail 16 uA
-a code over a 32 uA floor, within 1.3 % of the binary DAC that it replaced at every code and corner
+128 fins a step, and a 4 uA step into a 16-fin replica (a twenty-fourth of the tail) gives the tail 96 uA
+a code over a 192 uA floor, within 1.3 % of the binary DAC that it replaced at every code and corner
 (``make dac-steps`` on commit 0cc9d60). The DAC draws 52 uA at code 8 and 143 uA at code 31 at tt. A
 5-fin device pulls ibias down for about 0.3 ns after a supply step, because the sources' 160 fF of
 gate would otherwise hold it near vdd for 3 ns and delay the divider's start. The bench trims at 6.05 GHz by the logic's anchored rule: the coarse code from parked
@@ -274,7 +278,8 @@ runs, the nearest code that locks as the anchor, the window stepped outward from
 placed at the window's low end plus 4/16 of its width. A code locks only with zero count difference
 over 64 output cycles after 20 settle cycles and with every counted output edge within a quarter
 input period of the edges' mean phase. Each lock edge is then bracketed at 4 ps from a chirp's slip
-and finished at 2 ps to 20 MHz. The table is from the sign-off run of commit c5032b1 (schematic).
+and finished at 2 ps to 20 MHz. The table is from ``signoff sim signoff/elvquad.toml ilfd --corner <c>``
+on commit e0aee84 (schematic).
 The codes beyond the window are the first failing code on each side, a visible slip or a pattern
 that counts zero.
 
@@ -292,43 +297,46 @@ that counts zero.
      - Parked to switched
      - CPU-min
    * - tt
-     - 4.606 to 7.200
-     - 43.9
-     - 44.4
-     - 11, 11, 6 to 13, 8
-     - +0.694, +0.401
-     - 0.57, 0.36
-     - slip (84), pattern (0)
-     - 1.40
-     - 11.6
+     - 4.427 to 7.451
+     - 50.9
+     - 12.8
+     - 9, 9, 4 to 11, 6
+     - +0.873, +0.651
+     - 0.53, 0.35
+     - slip (64), pattern (0)
+     - 1.35
+     - 12.4
    * - ss
-     - 5.135 to 6.685
-     - 26.2
-     - 24.2
-     - 12, 12, 9 to 15, 11
-     - +0.165, -0.115
-     - 0.80, 0.44
-     - slip (34), slip (-6)
-     - 1.62
-     - 9.8
+     - 4.743 to 7.193
+     - 41.0
+     - 9.3
+     - 9, 9, 6 to 12, 8
+     - +0.557, +0.393
+     - 0.64, 0.39
+     - slip (68), slip (-26)
+     - 1.59
+     - 6.9
    * - ff
-     - 4.362 to 7.015
-     - 46.6
-     - 53.9
-     - 10, 9, 4 to 9, 5
-     - +0.938, +0.215
-     - 0.58, 0.37
-     - slip (37), slip (102)
-     - 1.13
-     - 24.2
+     - 4.297 to 7.475
+     - 54.0
+     - 15.7
+     - 8, 7, 3 to 7, 4
+     - +1.003, +0.675
+     - 0.53, 0.35
+     - slip (15), slip (83)
+     - 1.16
+     - 12.6
 
-Both rows are met at tt and ff. At ss the range of about 1.55 GHz is just wider than the 1.5 GHz
-that both rows need, but a code moves the edges by about 0.20 and 0.26 GHz, so the placed code 11
-misses 6.8 GHz and code 12 would miss 5.3 GHz. Half a code's move plus 20 MHz must fit inside the
-spare at both ends before the ss rows can be met, which needs a range of about 1.8 GHz (design review
-DR-22). At ff the codes above the window lock in other ratios and count behind (code 10 at 6.05 GHz),
-which the anchored search steps back from. At tt the code above the window runs a pattern that counts
-zero, which the edge-phase test rejects.
+Both rows are met at every corner, and half a code's move of either edge plus 20 MHz fits inside
+the spare at each end (at ss 0.165 GHz against 0.557 GHz at the low end and 0.249 GHz against 0.393 GHz
+at the high end, design review DR-22). The wider ss range came from fixed output capacitance against
+the core's own device capacitance, at the price of power: the FoM fell from 44.4 to 12.8 GHz/mW at tt
+(sign-off run of commit c5032b1 on the 16-fin core), and the divider with its DAC now takes 0.24, 0.26
+and 0.20 mW at tt, ss and ff, within its 0.5 mW budget. The parked-to-switched ratio moves from 1.16 at
+ff to 1.59 at ss, and TRIM_TARGET 1.65 leaves the coarse code inside the window at tt and ss and one
+code above it at ff. At ff the codes above the window count behind, which the anchored search steps
+back from. At tt the code above the window (code 12) runs a pattern that counts zero, with 0.615
+input periods of wander, which the edge-phase test rejects.
 
 The trim's lock tests run at a 4 ps step. On the codes next to each window end and on held
 frequencies next to each edge of the placed code, we compared the first trim deck (bare converter
@@ -413,42 +421,44 @@ the anchored rule's scans from guessed ends: the codes whose DAC current, measur
 its output held, comes nearest the nominal window ends' currents, the upper guess moved by as far as
 the lower end came from its own. This gives the logic's window whenever the codes between are one
 run, in about six lock tests a seed. The bench also prints the DAC's smallest step from one code to
-the next over the seeds. The sign-off run of commit cd4a7ee (schematic, the bypassed core with the
-segmented DAC) gave figures for 30 seeds:
+the next over the seeds. ``make mismatch`` on commit e0aee84 (schematic, the 104-fin-load core)
+gave figures for 29 of the 30 seeds. Seed 22's lock test at code 13 failed its operating point,
+which lock tests now solve again with other solver options.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Worst of 30 seeds
+     - Worst of 29 seeds
      - Limit
    * - Quadrature error
-     - 7.62 degrees (seed 16), 17 seeds above 3
+     - 3.158 degrees (seed 27), the only seed above 3 (the next is 2.74)
      - 3 degrees
    * - Lowest duty
-     - 46.97 % (seed 26)
+     - 48.63 % (seed 28)
      - 48 %
    * - Highest duty
-     - 52.64 % (seed 26)
+     - 51.11 % (seed 28)
      - 52 %
    * - Smallest DAC step
-     - +1.81 uA (seed 8, code 23 to 24), 0 seeds with a backward step
+     - +1.82 uA (seed 8, code 23 to 24), 0 seeds with a backward step
      - above 0
 
-The nominal window at 6.4 GHz is 7 to 14. The phase
-error from one load's offset grows with the trim code across the window, so seeds whose offsets push
-the window up are the worst (design review DR-21). With the binary DAC the sign-off run of commit
-c5032b1 gave 7.60 degrees and 47.03 to 52.59 %, with a smallest step of -3.29 uA and a backward step
-in 17 seeds, so the segmented DAC removed the backward steps and left the phases, which the core
-sets, about where they were. 0 seeds pulled in late and ran their phases again with 10 ns to settle. The phases
-run at a 2 ps step, which moved the quadrature error by at most 0.024 degrees against 1 ps on three
-seeds. Earlier cores gave 7.32 degrees over 28 seeds (commit f28cddc, without the bypass) and 6.41
-degrees over 26 (commit b3adced).
+The nominal window at 6.4 GHz is 5 to 12 and the placed code 7. One seed pulled in late and ran its
+phases again with 10 ns to settle. The run took 45.1 CPU-minutes. The
+phase error from one load's offset grows with the trim code across the window, so seeds whose offsets
+push the window up are the worst (design review DR-21). The 16-fin core before it gave 7.63 degrees
+and 46.97 to 52.64 % over 30 seeds (sign-off run of commit cd4a7ee), with the binary DAC 7.60 degrees
+and a backward step in 17 seeds (commit c5032b1), and earlier cores 7.32 degrees over 28 seeds
+(commit f28cddc) and 6.41 degrees over 26 (commit b3adced). The phases run at a 2 ps step, which
+moved the quadrature error by at most 0.024 degrees against 1 ps on three seeds of an earlier core.
 
 The contribution table (``make contributions``, about 117 CPU-minutes) puts each device of the core,
 the DAC, the injection buffer and both converters at +1 sigma alone, with the code held at the
-nominal placed code 9 and two codes either side, at tt, and sums the moves as a root sum of squares.
-The run on commit cd4a7ee (schematic, 345 runs, none failed) gave:
+nominal placed code 7 and two codes either side, at tt, and sums the moves as a root sum of squares.
+The run on commit c93825f (schematic, 365 runs, 116.5 CPU-minutes) gave the figures below. One run
+gave none: with the DAC's replica at +1 sigma, code 5, the window's low end, no longer locks 6.4 GHz
+(clk0 at 1.423 GHz), so the target ends in an error and the code 5 row lacks that device.
 
 .. list-table::
    :header-rows: 1
@@ -457,31 +467,36 @@ The run on commit cd4a7ee (schematic, 345 runs, none failed) gave:
      - Core, buffer and DAC (degrees, % duty)
      - Converters (degrees, % duty)
      - Total (degrees, % duty)
-   * - 7
-     - 1.92, 0.72
-     - 0.43, 0.16
-     - 1.97, 0.74
+   * - 5
+     - 0.82, 0.31 (replica missing)
+     - 0.52, 0.19
+     - 0.97, 0.37
+   * - 6
+     - 1.09, 0.41
+     - 0.48, 0.18
+     - 1.19, 0.45
+   * - 7 (placed)
+     - 1.09, 0.41
+     - 0.45, 0.17
+     - 1.18, 0.44
    * - 8
-     - 2.51, 0.96
-     - 0.41, 0.15
-     - 2.55, 0.97
-   * - 9 (placed)
-     - 2.89, 1.11
-     - 0.39, 0.14
-     - 2.92, 1.12
-   * - 10
-     - 3.10, 1.19
-     - 0.38, 0.14
-     - 3.12, 1.19
-   * - 11
-     - 3.32, 1.27
-     - 0.36, 0.13
-     - 3.34, 1.28
+     - 0.99, 0.36
+     - 0.42, 0.16
+     - 1.08, 0.39
+   * - 9
+     - 0.98, 0.35
+     - 0.40, 0.15
+     - 1.06, 0.38
 
-The budget at the placed code is 1.1 degrees and 0.7 % (1.0 and 0.6 for the core, 0.4 and 0.3 for the
-converters). The converters meet theirs, and the core's cross-coupled loads give most of its share
-(about 1.7 degrees each), its pairs the rest. A candidate core eight times larger with 40 nm pairs
-and loads reached 1.10 degrees and 0.42 % but latched at ff (design failures).
+The duty budget (0.6 % for the core, 0.3 % for the converters, 0.7 % in all) is met at every code.
+The quadrature budget (1.0 degree for the core, 0.4 for the converters, 1.1 in all) is missed at the
+placed code by the core (1.09) and by the converters (0.45, against 0.39 with the 16-fin core), 1.18
+degrees in all. Nearly all of the
+core's share comes from the four cross-coupled loads, about 0.8 degrees each, and unlike the 16-fin
+core's, whose share rose from 1.92 degrees at code 7 to 3.32 at code 11 (the same target on commit
+cd4a7ee), this core's changes little across the window, so a lower placement would not help. More
+output capacitance lowers it (0.95 degrees with 88 fF a node) but costs the ss range and the ff lock
+of the placed code (design failures).
 
 With offsets on the converters only (``make mismatch-converters`` on commit f28cddc), the 30 seeds
 give 0.89 degree and a duty of 49.60 to 50.17 %. That run was not repeated on the bypassed core,

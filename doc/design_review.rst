@@ -11,7 +11,7 @@ The first loop was then reviewed from its netlists and waveforms, which found DR
 the revised plan was reviewed by working cases through it, which found DR-15 to DR-19. The logic and
 divider work was then read from its netlists, its design failures and a sign-off run, which found
 DR-20 to DR-23, and a second reading of the revised plan found DR-24 and DR-25. Their rows follow
-the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, which comes next.
+the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
 
 .. list-table::
    :header-rows: 1
@@ -325,12 +325,16 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
        side, its root sum of squares held to 1.1 degrees and 0.7 % of duty, and the core sized from
        it (operating point in the lock range, current and fins together, up to 0.5 mW).
      - The contribution table as a make target; the mismatch rows over 30 seeds in the sign-off.
-     - Table built (``make contributions``, ``make contributions-short``). On the bypassed core it gives
-       2.89 degrees and 1.11 % for the core and 0.39 and 0.14 for the converters at the placed code 9,
-       rising from 1.92 degrees at code 7 to 3.32 at code 11 (commit cd4a7ee, schematic). The sign-off
-       run of cd4a7ee gave 7.63 degrees and 46.97 to 52.64 % over 30 seeds. A core eight times larger
-       with 40 nm pairs and loads reached 1.10 degrees and 0.42 % but latched at ff, so it was not taken
-       (doc/failures.rst). Open.
+     - Table built (``make contributions``, ``make contributions-short``). On the bypassed core it gave
+       2.89 degrees and 1.11 % for the core at the placed code 9, rising from 1.92 degrees at code 7 to
+       3.32 at code 11 (commit cd4a7ee, schematic), and 7.63 degrees and 46.97 to 52.64 % over 30 seeds.
+       The core was resized from it: 208-fin pairs and 104-fin loads at 40 nm, 56 fF a node and a
+       384-fin tail. At the placed code 7 the core gives 1.09 degrees and 0.41 % and the converters
+       0.45 and 0.16, 1.18 and 0.44 in all, and from code 5 to 9 the core stays between 0.82 and 1.09
+       degrees (``make contributions`` on commit c93825f). Over 29 seeds it gave 3.158 degrees and
+       48.63 to 51.11 % (``make mismatch`` on commit e0aee84), so the duty rows are met and quad_error
+       misses by 0.16 degrees. The loads give nearly all of the core's share. More capacitance lowered
+       it but cost the ss range (doc/failures.rst). Open for quadrature.
    * - DR-22 The trim step is coarser than the range's spare at ss
      - ss, 6.05 GHz, bypassed core: window 9 to 15, edges moving 0.20 and 0.26 GHz a code, range
        1.555 GHz against the 1.5 GHz needed, so 55 MHz spare against half a code's move.
@@ -339,12 +343,13 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
        ss range widens to about 1.8 GHz (or 1.67 GHz with a sixth bit). Edges bisected at 4 ps are
        widened by 25 MHz and finished at 2 ps.
      - The ilfd rows at every corner, with the spare at each end printed.
-     - Open. The ilfd bench prints the spare at each end: at ss the placed code 11 reaches 6.704 GHz,
-       0.096 GHz short of 6.8 GHz, with 0.145 GHz to spare at the low end (sign-off run of commit
-       cd4a7ee). The candidate core of the table's design reached 4.707 to 7.103 GHz at ss but latched
-       at ff. Its held edges are bracketed at 4 ps and finished at 2 ps from
-       the bracket widened by 50 MHz, because at ff the 4 ps tests read the edges 35 to 80 MHz off, and
-       edges are found to 20 MHz.
+     - Fixed. The core with 104-fin loads reaches 4.743 to 7.193 GHz at ss with its edges moving 0.29
+       and 0.46 GHz a code, so half a code's move plus 20 MHz (0.165 and 0.249 GHz) fits inside the
+       spare of 0.557 GHz at the low end and 0.393 GHz at the high end. At tt the spare is 0.873 and
+       0.651 GHz and at ff 1.003 and 0.675 GHz, against 0.168 and 0.300 and 0.270 and 0.495 GHz
+       needed (``signoff sim signoff/elvquad.toml ilfd --corner <c>`` on commit e0aee84, schematic).
+       The held edges are bracketed at 4 ps and finished at 2 ps from the bracket widened by 50 MHz,
+       because at ff the 4 ps tests read the edges 35 to 80 MHz off, and edges are found to 20 MHz.
    * - DR-23 The mismatch rows were judged outside the sign-off
      - 30 trimmed seeds cost 85.7 CPU-minutes, so the bench ran outside CI and five binding rows could
        never be signed off.
@@ -386,4 +391,5 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign, wh
      - Fixed. Binary low bits and three unary 8-step units for the high bits, weak-inversion sources at
        128 fins a step. The smallest step over the 30 seeds is +1.81 uA (seed 8, code 23 to 24) in the
        sign-off run of commit cd4a7ee, against -3.29 uA with the binary DAC, and +1.65 uA at ff
-       (``make dac-steps`` on commit 0cc9d60).
+       (``make dac-steps`` on commit 0cc9d60). With the 104-fin-load core it is +1.82 uA over 29 seeds
+       (``make mismatch`` on commit e0aee84).

@@ -389,6 +389,30 @@ Core eight times larger with 40 nm pairs and loads (candidate, not taken)
   at tt, ss and ff, the phases bench at tt, ss and ff, ``make contributions-short`` and the mismatch
   bench's four debug seeds on commit 1c801ae.
 
+Core with 104-fin loads misses 3 degrees by 0.16 (the design taken)
+  The candidate above with its loads cut from 160 to 104 fins (G'm/Gm 0.6 at code 10): the parked
+  divider runs from code 3 at ff, the ilfd rows are met at every corner (4.743 to 7.193 GHz at ss,
+  0.557 and 0.393 GHz to spare) and the parked-to-switched ratio stays between 1.16 (ff) and 1.59
+  (ss), so TRIM_TARGET stays at 1.65. The core's root sum of squares is 1.078 degrees and 0.404 % at
+  the placed code 7 against 1.0 and 0.6, nearly all from the four loads (about 0.8 degrees each).
+  Over 29 seeds it gave 3.158 degrees worst (seed 27) and 48.63 to 51.11 %, so the duty rows are met
+  and quad_error misses. Open. Runs: the ilfd and phases benches at tt, ss and ff, ``make
+  contributions-short`` and ``make mismatch`` (45.1 CPU-minutes) on commit e0aee84.
+
+More output capacitance on the 104-fin core (candidates, not taken)
+  72 fF a node lowered the core's root sum of squares from 1.078 to 1.031 degrees but left 0.092 GHz
+  of spare at the ss high edge, where half a code's move plus 20 MHz needs 0.188. 88 fF gave 0.952
+  degrees, but at ss the window at 6.4 GHz ran up to code 31 and at ff the phases deck's placed code
+  did not hold lock (clk0 at 1.357 GHz). Runs: ``make contributions-short`` and the ilfd bench at ss
+  on working copies of commit e0aee84 with Cout changed, and the phases bench at tt, ss and ff on the
+  88 fF copy.
+
+Operating point of one lock test
+  Seed 22's lock test at code 13 failed its first operating point (gmin and source stepping both
+  failed) at every step of the ladder, so the seed gave no figures. The same deck solved without the
+  plain Newton run and with KLU. Fix: a lock test whose operating point fails is run again with those
+  two options before its step is cut. Run: ``make mismatch`` on commit e0aee84.
+
 Binary DAC backward at its carries
   The step from code 15 to 16 has a sigma of about 2.1 uA against a 1 uA step (design-review DR-25).
   Fix: the three low bits switch binary sources of 1, 2 and 4 steps, and the two high bits three
