@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -48,6 +48,10 @@ loop-preset-off:
 # a short transistor loop (70 ns) for debugging, outside CI
 loop-debug:
 	ELVQUAD_LOOP_DEBUG=1 signoff sim signoff/elvquad.toml loop --corner tt --out build/signoff/loop-debug
+
+# the model bench's fits and linear loop at the 400 MHz end alone, for debugging, outside CI
+model-debug:
+	ELVQUAD_MODEL_DEBUG=1 signoff sim signoff/elvquad.toml model --corner tt --out build/signoff/model-debug
 
 # the divider on the regulated ring near both lock edges, against the sine stand-in (outside CI)
 ilfd-real-ring:

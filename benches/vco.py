@@ -28,7 +28,8 @@ def supply(header):
     return float(found.group(1))
 
 
-def deck(header, netlist, vdd, band, vctrl, stop_ns, output):
+def deck(header, netlist, vdd, band, vctrl, stop_ns, output, meter=False):
+    """The regulated ring and its buffer. With meter, a 0 V source carries the ring's supply current."""
     lines = ["elvquad regulated ring", header, netlist]
 
     # supplies and bias
@@ -39,17 +40,20 @@ def deck(header, netlist, vdd, band, vctrl, stop_ns, output):
     lines += kit.driven_levels(levels, vdd)
 
     # regulator, ring and buffer. The bias outputs unused here sink from vdd, as their blocks would.
+    ring_supply = "vreg_ring" if meter else "vreg"
     lines += ["xbias iref vdd ireg vdd vdd 0 bias",
               "xreg vctrl vreg reg_en ireg vdd 0 reg",
-              "xvco vreg b0 b1 b2 ring 0 vco",
+              f"xvco {ring_supply} b0 b1 b2 ring 0 vco",
               "xinjbuf ring inj inj_en vdd 0 injbuf"]
+    if meter:
+        lines.append("vring vreg vreg_ring 0")
 
     # buffer load: the prescaler's first gate and the divider's tail source
     lines += ["xload 0 vdd inj prescaler_in INVx2_ASAP7_75t_R", "cload inj 0 5f"]
 
     lines += [f".ic {BENCH_KICK}",
               f".tran 1p {stop_ns:.3f}n 0 1p",
-              ".control", "run", f"wrdata {output} v(inj) v(vreg)", ".endc", ".end"]
+              ".control", "run", f"wrdata {output} v(inj) v(vreg){' i(vring)' if meter else ''}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -63,6 +67,20 @@ def ring_frequency(header, netlist, folder, band, vctrl, name):
 
     # vreg creeps for several ns after the ring starts, so take the end of the fitted tail, not a mean
     return measure.settled_frequency(edges)
+
+
+def ring_point(header, netlist, folder, band, vctrl, name):
+    """Frequency, mean vreg and mean ring current at one band and vctrl, the means over the run's last half."""
+    vdd = supply(header)
+    output = f"{name}.dat"
+    stop_ns = SETTLE_NS + MEASURE_NS
+    spice.run(deck(header, netlist, vdd, band, vctrl, stop_ns, output, meter=True), folder, name, [output])
+    data = spice.read_wrdata(Path(folder) / output, ["inj", "vreg", "iring"])
+    edges = measure.crossings(data["time"], data["inj"], vdd / 2, True, start=SETTLE_NS * 1e-9)
+    start, stop = (SETTLE_NS + MEASURE_NS / 2) * 1e-9, stop_ns * 1e-9 * (1 - 1e-9)
+    vreg = measure.mean_value(data["time"], data["vreg"], start, stop)
+    current = measure.mean_value(data["time"], data["iring"], start, stop)
+    return measure.settled_frequency(edges), vreg, current
 
 
 def overlap_percent(first, second):

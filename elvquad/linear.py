@@ -61,3 +61,67 @@ def gap_percent(measured, expected):
     if not np.isfinite(measured) or not np.isfinite(expected) or expected == 0:
         raise MeasureError(f"gap: cannot compare {measured} with {expected}")
     return float(100 * abs(measured - expected) / abs(expected))
+
+
+def _sampled_loop(kvco, icp, r, cz, cp, divide, f_ref, pole):
+    """State matrices of the loop sampled at the ref edges, from ref's phase to fb's, in seconds.
+
+    States are vctrl, the Cz node, vreg where the regulator has a pole, and fb's advance.
+    """
+    values = {"kvco": kvco, "icp": icp, "r": r, "cz": cz, "cp": cp, "divide": divide, "f_ref": f_ref}
+    if pole is not None:
+        values["pole"] = pole
+    bad = [name for name, value in values.items() if not np.isfinite(value) or value <= 0]
+    if bad:
+        raise MeasureError(f"linear loop: bad inputs {', '.join(bad)}")
+
+    gain = kvco / (divide * f_ref)
+    if pole is None:
+        a = np.array([[-1 / (r * cp), 1 / (r * cp), 0.0],
+                      [1 / (r * cz), -1 / (r * cz), 0.0],
+                      [gain, 0.0, 0.0]])
+    else:
+        corner = 2 * np.pi * pole
+        a = np.array([[-1 / (r * cp), 1 / (r * cp), 0.0, 0.0],
+                      [1 / (r * cz), -1 / (r * cz), 0.0, 0.0],
+                      [corner, 0.0, -corner, 0.0],
+                      [0.0, 0.0, gain, 0.0]])
+    size = len(a)
+    charge = np.zeros(size)
+    charge[0] = icp / cp
+    output = np.zeros(size)
+    output[-1] = 1.0
+
+    # each ref edge adds icp times the lag to Cp, then the loop runs freely for one period
+    period = expm(a / f_ref)
+    return period @ (np.eye(size) - np.outer(charge, output)), period @ charge, output
+
+
+def closed_loop(frequencies, kvco, icp, r, cz, cp, divide, f_ref, pole=None):
+    """|fb / ref| of the sampled loop at each frequency, below half the reference."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or np.any(frequencies <= 0) or np.any(frequencies >= f_ref / 2):
+        raise MeasureError("closed loop: frequencies must lie between 0 and half the reference")
+    state, drive, output = _sampled_loop(kvco, icp, r, cz, cp, divide, f_ref, pole)
+    eye = np.eye(len(state))
+    points = np.exp(2j * np.pi * frequencies / f_ref)
+    return np.array([abs(output @ np.linalg.solve(point * eye - state, drive)) for point in points])
+
+
+def bandwidth_and_peaking(kvco, icp, r, cz, cp, divide, f_ref, pole=None, points=3000):
+    """Closed loop's -3 dB frequency in Hz and its peaking in dB."""
+    frequencies = np.geomspace(1e4, 0.499 * f_ref, points)
+    response = 20 * np.log10(closed_loop(frequencies, kvco, icp, r, cz, cp, divide, f_ref, pole))
+    if not np.all(np.isfinite(response)):
+        raise MeasureError("closed loop: the response is not finite")
+    if abs(response[0]) > 0.01:
+        raise MeasureError(f"closed loop: {response[0]:.3f} dB at {frequencies[0]:.0f} Hz, not unity")
+    below = np.flatnonzero(response < -10 * np.log10(2))
+    if len(below) == 0:
+        raise MeasureError("closed loop: the response never falls 3 dB below half the reference")
+    index = below[0]
+    level = -10 * np.log10(2)
+    share = (response[index - 1] - level) / (response[index - 1] - response[index])
+    logs = np.log(frequencies[index - 1:index + 1])
+    bandwidth = float(np.exp(logs[0] + share * (logs[1] - logs[0])))
+    return bandwidth, float(max(0.0, response.max()))

@@ -34,17 +34,21 @@ def band_bits(band):
 
 
 def lock_voltage(parameters, band, fref):
-    """vctrl at which the ring runs at N*fref, the regulator being unity gain."""
+    """vctrl at which the ring runs at N*fref, vreg being the regulator's gain times vctrl."""
     ring = parameters["ring"]
     target = parameters["divider"]["ratio"] * parameters["feedback"]["ratio"] * fref
     center = parameters["supply"]["vdd"] / 2
-    return center + (target - ring["freq_hz"][band]) / ring["kvco_hz_per_v"][band] / parameters["regulator"]["gain"]
+    vreg = center + (target - ring["freq_hz"][band]) / ring["kvco_hz_per_v"][band]
+    return vreg / parameters["regulator"]["gain"]
 
 
 def nearest_band(parameters, fref):
-    """The band whose lock voltage is closest to VDD/2."""
+    """The band whose lock voltage is closest to VDD/2, among the bands that a fit measured (not nan)."""
     center = parameters["supply"]["vdd"] / 2
-    return min(range(8), key=lambda band: abs(lock_voltage(parameters, band, fref) - center))
+    fitted = [band for band in range(8) if math.isfinite(lock_voltage(parameters, band, fref))]
+    if not fitted:
+        raise ValueError("no band of the parameters has a finite frequency and gain")
+    return min(fitted, key=lambda band: abs(lock_voltage(parameters, band, fref) - center))
 
 
 def divider_lag(parameters, fref):

@@ -1,0 +1,89 @@
+"""Bandwidth and peaking of the fitted linear loop at both reference ends."""
+
+import math
+import os
+import sys
+import tomllib
+
+from elvquad import fits, kit, linear, measure, spice
+
+REFERENCES = fits.REFERENCES
+BANDWIDTH_FIGURE = "model.bw_mhz"
+
+def bandwidth_limits(path=kit.LIMITS):
+    """min and max of the bandwidth row, from the locked limits file."""
+    rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("figure") == BANDWIDTH_FIGURE]
+    if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
+        raise measure.MeasureError(f"the limits file has no single bandwidth row with min and max for {BANDWIDTH_FIGURE}")
+    return float(rows[0]["min"]), float(rows[0]["max"])
+
+def worst_bandwidth(values, low, high):
+    """The value nearest either limit, by ratio."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) and value > 0 for value in values) or not 0 < low < high:
+        raise measure.MeasureError(f"worst bandwidth: bad values {values} or limits {low}, {high}")
+    return min(values, key=lambda value: min(math.log(value / low), math.log(high / value)))
+
+def worst_peaking(values):
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"worst peaking: bad values {values}")
+    return max(values)
+
+def loop_figures(parameters, fref):
+    """Bandwidth in Hz, peaking in dB and the loop's gain on vctrl in Hz/V at one reference."""
+    lock = parameters.get("fit", {}).get("lock", {}).get(f"ref_{round(fref / 1e6)}")
+    if not lock or "band" not in lock:
+        raise fits.FitError(f"parameters: no lock band fitted at {fref / 1e6:.0f} MHz")
+    _, kvco = fits.fitted_band(parameters, int(lock["band"]))
+    gain = kvco * parameters["regulator"]["gain"]
+    pump, loop_filter = parameters["pump"], parameters["filter"]
+    divide = parameters["divider"]["ratio"] * parameters["feedback"]["ratio"]
+    bandwidth, peaking = linear.bandwidth_and_peaking(gain, pump["current_a"], loop_filter["r_ohm"],
+                                                      loop_filter["cz_f"], loop_filter["cp_f"], divide, fref,
+                                                      parameters["regulator"]["pole_hz"])
+    return bandwidth, peaking, gain
+
+def main():
+    header, netlist, folder = spice.bench_context()
+    # ELVQUAD_MODEL_DEBUG fits and judges the 400 MHz end alone (never in CI)
+    references = REFERENCES[-1:] if os.environ.get("ELVQUAD_MODEL_DEBUG") else REFERENCES
+    if len(references) < len(REFERENCES):
+        print("debug run: 400 MHz end only", file=sys.stderr)
+
+    fitted = fits.model(header, netlist, folder / "fits", references)
+    parameters = fits.write(fitted, folder / "fitted.toml", f"Fitted model parameters, corner {os.environ.get('SIGNOFF_CORNER', '')}")
+
+    bandwidths, peakings = [], []
+    for fref in references:
+        bandwidth, peaking, gain = loop_figures(parameters, fref)
+        lock = parameters["fit"]["lock"][f"ref_{round(fref / 1e6)}"]
+        bandwidths.append(bandwidth * 1e-6)
+        peakings.append(peaking)
+        end = round(fref / 1e6)
+        print(f"bw_{end}_mhz = {bandwidth * 1e-6:.3f}")
+        print(f"peaking_{end}_db = {peaking:.3f}")
+        print(f"band_{end} = {int(lock['band'])}")
+        print(f"kvco_{end}_ghz_per_v = {gain * 1e-9:.3f}")
+        print(f"ring_{end}_ghz = {lock['frequency_hz'] * 1e-9:.4f}")
+        print(f"reg_pole_{end}_mhz = {lock['regulator_pole_hz'] * 1e-6:.1f}")
+
+    low, high = bandwidth_limits()
+    print(f"bw_mhz = {worst_bandwidth(bandwidths, low, high):.3f}")
+    print(f"peaking_db = {worst_peaking(peakings):.3f}")
+
+    pump = parameters["pump"]
+    print(f"icp_ua = {pump['current_a'] * 1e6:.3f}")
+    print(f"pump_mismatch_pct = {pump['mismatch'] * 100:.3f}")
+    print(f"pump_window_mismatch_pct = {parameters['fit']['pump']['window_mismatch'] * 100:.3f}")
+    print(f"pump_leakage_na = {pump['leakage_a'] * 1e9:.3f}")
+    print(f"reg_gain = {parameters['regulator']['gain']:.4f}")
+    print(f"reset_delay_ps = {parameters['detector']['reset_delay_s'] * 1e12:.2f}")
+    loop_filter = parameters["filter"]
+    print(f"r_kohm = {loop_filter['r_ohm'] * 1e-3:.4f}")
+    print(f"cz_pf = {loop_filter['cz_f'] * 1e12:.3f}")
+    print(f"cp_pf = {loop_filter['cp_f'] * 1e12:.4f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
+
+if __name__ == "__main__":
+    main()

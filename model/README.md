@@ -35,6 +35,22 @@ first_cut.toml holds every value, and `--parameters` takes a fitted file of the 
 
 The band table assumes that a higher code switches in more capacitance and runs slower. The run picks the band whose lock voltage is nearest VDD/2 (band 2 at 400 MHz) unless `--band` is given.
 
+## Fits
+
+elvquad/fits.py measures the blocks at a bench's corner through the header and netlist that signoff hands it, and writes a file of the same form into that bench's own run folder. Each bench asks only for what its figures use. The model bench (benches/model.py) fits the following, and keeps the first-cut divider, dropout and pump knee.
+
+| Group | How it is fitted |
+|---|---|
+| ring | The vco bench's deck with a meter on the ring's supply. A band search at VDD/2 for 16 times each reference, as the logic does it, then the chosen bands at VDD/2 ± 25 mV. Bands not measured are nan. |
+| regulator | gain is vreg's slope on vctrl in those ring runs. pole_hz is the −3 dB point of an .ac of the regulator alone, loaded by the ring's measured current and its slope on vreg, at each lock band. The lower pole is kept. |
+| pump | Three enabled pumps with the switches held (up, down, idle), vctrl swept by .dc over the window. current_a is the mean of up and down at VDD/2, mismatch and leakage_a are taken there too. |
+| detector | reset_delay_s is the width of up and dn when ref and fb rise together. |
+| filter | R1, Cz and Cp of the lpf cell, read from the netlist and scaled by rscale and cscale. |
+
+The model's vreg is the regulator's gain times vctrl. With a gain below one, the ring's freq_hz is moved so that the model meets the measured frequency at vctrl = VDD/2, and gain times kvco_hz_per_v is the measured slope on vctrl. A `[fit]` table records the lock band at each reference with its ring current, regulator pole and measured slope, the pump's currents over the window, and the groups left at their first cut. `run_loop.nearest_band` only picks bands that were fitted.
+
+The divider's free-running frequency and lock range at its trim are left to the startup bench (`fits.divider`). The trim by the logic's rule and the two lock edges would cost about 10 CPU-minutes a corner, as in the ilfd bench.
+
 ## Running
 
 ```
