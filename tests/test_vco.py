@@ -18,3 +18,12 @@ def test_supply_from_header():
     assert vco.supply("* tt\n.param vdd=0.665\n") == pytest.approx(0.665)
     with pytest.raises(Exception):
         vco.supply("* no supply here\n")
+
+
+def test_meter_carries_the_ring_supply_only_when_asked():
+    plain = vco.deck("", "", 0.7, 2, 0.35, 8.0, "out.dat")
+    assert "xvco vreg b0 b1 b2 ring 0 vco" in plain and "vring" not in plain
+    metered = vco.deck("", "", 0.7, 2, 0.35, 8.0, "out.dat", meter=True)
+    assert "xvco vreg_ring b0 b1 b2 ring 0 vco" in metered
+    assert "vring vreg vreg_ring 0" in metered
+    assert "wrdata out.dat v(inj) v(vreg) i(vring)" in metered
