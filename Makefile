@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -52,6 +52,10 @@ loop-debug:
 # the model bench's fits and linear loop at the 400 MHz end alone, for debugging, outside CI
 model-debug:
 	ELVQUAD_MODEL_DEBUG=1 signoff sim signoff/elvquad.toml model --corner tt --out build/signoff/model-debug
+
+# the model bench at typical with the divider's fit added (trim and both edges to 50 MHz), outside CI
+model-divider:
+	ELVQUAD_FIT_DIVIDER=1 signoff sim signoff/elvquad.toml model --corner tt --out build/signoff/model-divider
 
 # the divider on the regulated ring near both lock edges, against the sine stand-in (outside CI)
 ilfd-real-ring:

@@ -178,6 +178,10 @@ def main():
     period = 1 / REF_HZ
     sub = folder / "subdeck"
     run_ns = DEBUG_RUN_NS if os.environ.get("ELVQUAD_LOOP_DEBUG") else RUN_NS
+    # ELVQUAD_LOOP_RUN_NS sets another length for a designer's run (never in CI)
+    if os.environ.get("ELVQUAD_LOOP_RUN_NS"):
+        run_ns = float(os.environ["ELVQUAD_LOOP_RUN_NS"])
+        print(f"run of {run_ns:g} ns, not {RUN_NS} ns", file=sys.stderr)
 
     # band and trim from the bench's own short fits
     band, tried = band_search(header, netlist, sub, vdd)

@@ -52,6 +52,19 @@ def main():
         print("debug run: 400 MHz end only", file=sys.stderr)
 
     fitted = fits.model(header, netlist, folder / "fits", references)
+
+    # ELVQUAD_FIT_DIVIDER adds the divider's fit, which the model's figures do not use (make model-divider)
+    if os.environ.get("ELVQUAD_FIT_DIVIDER"):
+        before = spice.cpu_minutes()
+        found = fits.divider(header, netlist, folder / "divider")
+        fitted["divider"].update(free_hz=found["free_hz"], half_range_hz=found["half_range_hz"])
+        fitted["fit"]["first_cut"].remove("divider")
+        fitted["fit"]["divider"] = found
+        print(f"divider_free_ghz = {found['free_hz'] * 1e-9:.4f}")
+        print(f"divider_half_range_ghz = {found['half_range_hz'] * 1e-9:.4f}")
+        print(f"divider_parked_ghz = {found['parked_hz'] * 1e-9:.4f}")
+        print(f"divider_trim = {found['trim_code']}")
+        print(f"divider_cpu_min = {spice.cpu_minutes() - before:.2f}")
     parameters = fits.write(fitted, folder / "fitted.toml", f"Fitted model parameters, corner {os.environ.get('SIGNOFF_CORNER', '')}")
 
     bandwidths, peakings = [], []

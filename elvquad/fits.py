@@ -9,12 +9,13 @@ from the netlist.
 import math
 import re
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from benches import pfdcp, vco
-from elvquad import kit, measure, spice
+from elvquad import kit, measure, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST_CUT = ROOT / "model" / "first_cut.toml"
@@ -31,6 +32,9 @@ WINDOW_POINTS = 9
 # detector: one pair of coincident edges after the inputs have been armed
 EDGE_AT = pfdcp.RISE
 EDGE_STOP = EDGE_AT + 0.3e-9
+
+# divider edges, as the ilfd bench's debug run takes them
+DIVIDER_RESOLUTION = 50e6
 
 # regulator sweep
 AC_START_HZ = 1e5
@@ -343,13 +347,29 @@ def detector(header, netlist, folder, vdd, name="detector"):
 
 # Divider
 
-def divider(header, netlist, folder, f_in):
-    """Free-running frequency and lock range of the divider at its trim, for the startup bench.
+def divider(header, netlist, folder, resolution=DIVIDER_RESOLUTION):
+    """The divider at the logic's trim for 6.05 GHz, for the startup bench: switched centre and half range,
+    parked frequency, code and window.
 
-    Not fitted yet. The trim by the logic's rule (elvquad/trim.trim) and the two edges bracketed as
-    the ilfd bench does cost about 10 CPU-minutes a corner at 6.05 GHz, most of it in the trim.
+    It is the ilfd bench's trim with its edges taken at the trim's 4 ps step to resolution, with no
+    2 ps finish. The two edges run side by side, one ngspice process each.
     """
-    raise NotImplementedError("the divider's fit is not written; the startup bench must add it")
+    from benches import ilfd
+
+    runs = trim.Divider(header, netlist, folder, ilfd.F_IN)
+    low, high = runs.window()
+    code = trim.place(low, high)
+    if not runs.locked(code):
+        raise FitError(f"placed code {code} does not lock at {ilfd.F_IN / 1e9:.3f} GHz")
+    edges = ilfd.Edges(header, netlist, folder, code, resolution=resolution, finish_step=None)
+    edges.start = runs
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lock_max, lock_min = pool.map(edges.edge, (True, False))
+    if not lock_min < ilfd.F_IN < lock_max:
+        raise FitError(f"divider edges {lock_min} and {lock_max} do not hold {ilfd.F_IN}")
+    return {"free_hz": 0.5 * (lock_min + lock_max) / trim.RATIO, "half_range_hz": 0.5 * (lock_max - lock_min),
+            "parked_hz": runs.free_running(code), "trim_code": code, "window": [low, high],
+            "lock_min_hz": lock_min, "lock_max_hz": lock_max}
 
 
 # Parameter file

@@ -255,3 +255,47 @@ def test_worst_bandwidth_and_peaking_in_both_orders():
 
 def test_bandwidth_limits_come_from_the_locked_file():
     assert model.bandwidth_limits() == (6.0, 18.0)
+
+
+class FakeDivider:
+    def __init__(self, header, netlist, folder, f_in):
+        self.f_in = f_in
+
+    def window(self):
+        return 6, 13
+
+    def locked(self, code):
+        return 6 <= code <= 13
+
+    def free_running(self, code):
+        return 2.4e9 + 0.05e9 * code
+
+
+def fake_edges(low, high):
+    class FakeEdges:
+        def __init__(self, header, netlist, folder, code, resolution, finish_step):
+            self.code = code
+
+        def edge(self, upward):
+            return high if upward else low
+
+    return FakeEdges
+
+
+def test_divider_fit_from_the_trim_and_edges(monkeypatch):
+    from benches import ilfd
+    monkeypatch.setattr(fits.trim, "Divider", FakeDivider)
+    monkeypatch.setattr(ilfd, "Edges", fake_edges(4.6e9, 7.2e9))
+    found = fits.divider("", "", None)
+    # placed at the window's low end plus 4/16 of its width
+    assert found["trim_code"] == fits.trim.place(6, 13)
+    assert found["free_hz"] == pytest.approx(5.9e9 / 4)
+    assert found["half_range_hz"] == pytest.approx(1.3e9)
+    assert found["parked_hz"] == pytest.approx(2.4e9 + 0.05e9 * found["trim_code"])
+    # edges swapped or not holding the trim frequency fail
+    monkeypatch.setattr(ilfd, "Edges", fake_edges(7.2e9, 4.6e9))
+    with pytest.raises(fits.FitError):
+        fits.divider("", "", None)
+    monkeypatch.setattr(ilfd, "Edges", fake_edges(6.1e9, 7.2e9))
+    with pytest.raises(fits.FitError):
+        fits.divider("", "", None)
