@@ -30,7 +30,7 @@ STEP_PS = 300.0
 PROBE_MEASURE_NS = 5.0
 
 # Pump and filter as designed, scaled by the corner's rscale and cscale
-ICP = 20e-6
+ICP = 28e-6
 RESISTANCE = 1e3
 ZERO_CAP = 200e-12
 POLE_CAP = 5e-12

@@ -49,13 +49,15 @@ elvquad/fits.py measures the blocks at a bench's corner through the header and n
 
 The model's vreg is the regulator's gain times vctrl. With a gain below one, the ring's freq_hz is moved so that the model meets the measured frequency at vctrl = VDD/2, and gain times kvco_hz_per_v is the measured slope on vctrl. A `[fit]` table records the lock band at each reference with its ring current, regulator pole and measured slope, the pump's currents over the window, and the groups left at their first cut. `run_loop.nearest_band` only picks bands that were fitted.
 
-The model bench runs these fits and the sampled linear loop of elvquad/linear.py, in which each ref edge puts the pump's charge for fb's lag on Cp, with the regulator's pole in the path. It prints each reference end's bandwidth and peaking, and the end nearest a limit as the row. With the first-cut values and an ideal regulator the loop gives 9.36 MHz and 0.77 dB, and 5.59 MHz and 1.44 dB with R and C at 0.85 and Kvco at 0.7. The design review's 9.4 and 5.6 MHz agree, its 1.1 and 2.0 dB of peaking do not, and tests/test_closed_loop.py keeps that case as an expected failure. The 20 µA pump gave these figures on commit ccfe6d5 (`signoff sim signoff/elvquad.toml model --corner <c>`), at about 1 CPU-minute a corner.
+The model bench runs these fits and the sampled linear loop of elvquad/linear.py, in which each ref edge puts the pump's charge for fb's lag on Cp, with the regulator's pole in the path. It prints each reference end's bandwidth and peaking, and the end nearest a limit as the row. With the first-cut values and an ideal regulator the loop gives 9.36 MHz and 0.77 dB, and 5.59 MHz and 1.44 dB with R and C at 0.85 and Kvco at 0.7. The design review's 9.4 and 5.6 MHz agree, its 1.1 and 2.0 dB of peaking do not, and tests/test_closed_loop.py keeps that case as an expected failure. The pump stays at 28 µA. With it the bench gave these figures on commit cb0c66d (`signoff sim signoff/elvquad.toml model --corner <c>`), at about 1 CPU-minute a corner, and the 400 MHz end misses the 18 MHz limit at tt and ss.
 
 | Corner | Band at 350 and 400 MHz | Kvco on vctrl (GHz/V) | Bandwidth (MHz) | Peaking (dB) | Icp (µA) | Regulator pole (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 3, 2 | 40.0, 45.0 | 11.05, 12.60 | 0.70, 0.64 | 20.18 | 960 |
-| ss | 1, 0 | 32.8, 38.7 | 10.71, 12.86 | 0.60, 0.53 | 20.04 | 332 |
-| ff | 7, 6 | 41.4, 44.5 | 9.53, 10.25 | 0.97, 0.92 | 20.39 | 2275 |
+| tt | 3, 2 | 40.0, 45.0 | 16.09, 18.26 | 0.55, 0.50 | 28.18 | 960 |
+| ss | 1, 0 | 32.8, 38.7 | 15.35, 18.09 | 0.48, 0.46 | 27.89 | 333 |
+| ff | 7, 6 | 41.4, 44.5 | 13.69, 14.77 | 0.75, 0.71 | 28.49 | 2276 |
+
+A 20 µA pump (commit ccfe6d5, reverted) centres the loop at 9.53 to 12.86 MHz with at most 0.97 dB, but it is not taken yet for two reasons. The transistor loop is then slower, and its undershoot after the loop bench's 300 ps step still rises over the last ten cycles before 100 ns, so the drift row fails (5.37, 5.38 and 12.65 ps at tt, ss and ff). Runs of 130 ns at tt and 140 ns at ff met it with 1.06 and 0.64 ps, and the sampled linear loop follows the measured drift within 1 ps. The pfdcp bench's enable deck also aborts at ss with a time step too small at the re-enable edge, with the 30-fin and with a 25-fin sink.
 
 The divider's switched centre, half range and parked frequency at its trim come from `fits.divider`, which the model bench leaves out because its figures do not use them. It trims at 6.05 GHz by the logic's rule and finds both lock edges to 50 MHz at the trim's 4 ps step, as the ilfd bench's debug run does. `make model-divider` runs it at tt, where it took 7.6 CPU-minutes on commit fbf3f2b (code 6, edges 4.45 and 7.45 GHz, parked 2.00 GHz).
 
