@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps noise-debug noise-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -105,3 +105,12 @@ ilfd-whole-converters:
 # the binary DAC of commit d423e13, from operating points at tt, ss and ff (outside CI)
 dac-steps:
 	$(PYTHON) sizing/dac_steps.py
+
+# the noise bench with 24 kicks and 8 bias points, for debugging (outside CI)
+noise-debug:
+	ELVQUAD_NOISE_DEBUG=1 signoff sim signoff/elvquad.toml noise --corner tt --out build/signoff/noise-debug
+
+# phase noise by source from a noise bench's run folder, drawn into that folder
+NOISE_RUN ?= build/signoff/noise-tt/spec/noise/tt
+noise-plot:
+	$(PYTHON) tools/noise_plot.py $(NOISE_RUN) $(NOISE_RUN)/phase_noise.png

@@ -1,0 +1,111 @@
+import re
+
+import numpy as np
+import pytest
+
+from benches import noise
+from elvquad import jitter, kit, spice
+from elvquad.measure import MeasureError
+from model import run_loop
+
+
+@pytest.fixture
+def netlist():
+    return kit.cell_netlist(["vco"])
+
+
+def test_ring_devices_are_the_six_inverter_transistors(netlist):
+    devices = noise.ring_devices(netlist)
+    assert sorted(name for name, *_ in devices) == sorted(
+        f"NM{kind}_{node}" for kind in "np" for node in ("out", "ring1", "ring2"))
+    drains = {name: drain for name, drain, *_ in devices}
+    assert drains["NMn_ring1"] == "ring1"
+    by_name = {name: (gate, source) for name, _, gate, source, *_ in devices}
+    assert by_name["NMp_out"] == ("ring2", "vreg")
+    assert by_name["NMn_ring2"] == ("ring1", "vss")
+
+
+def test_ring_devices_fail_when_one_is_missing(netlist):
+    cut = "\n".join(line for line in netlist.splitlines() if not line.startswith("NMp_ring1"))
+    with pytest.raises(spice.SimulationError):
+        noise.ring_devices(cut)
+    with pytest.raises(spice.SimulationError):
+        noise.ring_devices(kit.cell_netlist(["reg"]))
+
+
+def test_kicked_ring_brings_out_the_inner_nodes(netlist):
+    text = noise.kicked_ring(netlist)
+    header = text.splitlines()[0].split()
+    assert header[:2] == [".subckt", "vco_kicked"]
+    assert header[-2:] == ["ring1", "ring2"]
+    assert text.rstrip().endswith(".ends vco_kicked")
+    assert text.count("NMn_out") == 1
+
+
+def test_kick_schedule_spreads_each_node_over_the_cycle():
+    period = 1 / 5.6e9
+    times, nodes = noise.kick_schedule(period, 48)
+    assert len(times) == 48 and nodes[:4] == ["out", "ring1", "ring2", "out"]
+    assert np.all(np.diff(times) > (noise.KICK_SPACING - 1) * period)
+    cycles = (times - noise.SETTLE_NS * 1e-9) / period
+    for node in noise.RING_NODES:
+        phases = np.sort(cycles[[target == node for target in nodes]] % 1)
+        assert len(phases) == 16
+        assert np.max(np.diff(phases)) < 1.5 / 16
+
+
+def test_kick_source_carries_the_charge():
+    line = noise.kick_source("ring1", [1e-9, 2e-9], charge=1e-15, width=4e-12)
+    assert line.startswith("ikick_ring1 0 ring1 pwl(")
+    values = np.array([float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()])
+    times, currents = values[0::2], values[1::2]
+    assert np.trapezoid(currents, times) == pytest.approx(2e-15)
+    assert currents.max() == pytest.approx(0.5e-3)
+
+
+def test_noise_commands_read_each_analysis_from_its_own_plot():
+    lines = noise.noise_commands([("a", "vin", "a.dat"), ("b", "vin", "b.dat")])
+    assert lines[1] == "setplot noise1" and lines[4] == "setplot noise3"
+    assert lines[3].startswith("noise v(b) vin ")
+
+
+def test_read_spectrum_squares_the_density(tmp_path):
+    path = tmp_path / "spectrum.dat"
+    path.write_text("1e5 2e-9\n1e6 1e-9\n")
+    f, density = noise.read_spectrum(path)
+    assert np.allclose(f, [1e5, 1e6])
+    assert np.allclose(density, [4e-18, 1e-18])
+
+
+def test_read_spectrum_fails_on_missing_or_garbled_files(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        noise.read_spectrum(tmp_path / "none.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("1e5 2e-9\n1e6 oops\n")
+    with pytest.raises(spice.SimulationError):
+        noise.read_spectrum(garbled)
+
+
+def test_switched_pump_is_the_difference_of_the_two_states():
+    f = np.logspace(5, 9, 41)
+    idle, on = (f, np.full(f.shape, 1e-26)), (f, 1e-24 + 1e-18 / f)
+    found_f, difference = noise.pump_switched(idle, on)
+    assert np.allclose(difference, 1e-24 + 1e-18 / f - 1e-26)
+    with pytest.raises(MeasureError):
+        noise.pump_switched(on, idle)
+    with pytest.raises(MeasureError):
+        noise.pump_switched((f[:-1], idle[1][:-1]), on)
+
+
+def test_budget_puts_each_source_through_its_own_path():
+    loop = jitter.loop_from_parameters(run_loop.load_parameters(), 25e9, noise.REF_HZ)
+    f = np.logspace(5, 9, 41)
+    flat = (f, np.full(f.shape, 49e-18))
+    idle, on = (f, np.full(f.shape, 1e-30)), (f, np.full(f.shape, 1e-24))
+    grid = jitter.offsets()
+    spectra = noise.budget(loop, 5.6e9, 0.0, 0.0, flat, idle, on, 0.1, flat, grid)
+    assert jitter.rms(grid, spectra["regulator"]) * 1e12 == pytest.approx(2.7, abs=0.1)
+    assert jitter.rms(grid, spectra["filter"]) < jitter.rms(grid, spectra["regulator"])
+    expected = (0.1 * (1e-24 - 1e-30) + 1e-30) / (loop.icp * loop.fref) ** 2
+    assert spectra["pump"][0] == pytest.approx(expected * abs(loop.closed(grid[0])) ** 2, rel=1e-6)
+    assert np.all(spectra["ring"] == 0)
