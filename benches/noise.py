@@ -405,6 +405,8 @@ def main():
     print(f"ring_ghz = {found / 1e9:.4f}")
     print(f"vlock_mv = {vlock * 1e3:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    free = (ring_white + ring_flicker / 1e6) / (2 * np.pi * 1e6) ** 2
+    print(f"ring_free_dbc_1mhz = {jitter.phase_noise_dbc(1e6, free, found):.2f}")
     print(f"pump_on_ps = {on_time * 1e12:.2f}")
     print(f"ring_ma = {current * 1e3:.4f}")
     print(f"cpu_min = {spice.cpu_minutes():.3f}")
