@@ -113,4 +113,4 @@ noise-debug:
 # phase noise by source from a noise bench's run folder, drawn into that folder
 NOISE_RUN ?= build/signoff/noise-tt/spec/noise/tt
 noise-plot:
-	$(PYTHON) tools/noise_plot.py $(NOISE_RUN) $(NOISE_RUN)/phase_noise.png
+	$(PYTHON) -m tools.noise_plot $(NOISE_RUN) $(NOISE_RUN)/phase_noise.png
