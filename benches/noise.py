@@ -6,17 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import pfdcp, vco
-from elvquad import jitter, kit, measure, spice
-
-ROOT = Path(__file__).resolve().parent.parent
-FIRST_CUT = ROOT / "model" / "first_cut.toml"
+from benches import vco
+from elvquad import fits, jitter, kit, measure, spice
 
 # The low end of the reference range: a given supply noise gives the most timing jitter at the lowest
 # ring frequency, and the design review's known answer is stated there
 REF_HZ = 350e6
 DIVIDE = 16
-LOCK_TOLERANCE_V = 0.1e-3
 
 # Kicks: 1 fC moves an edge by well under a picosecond (node charge swing near 60 fC), in a 4 ps
 # triangle, one node after another, KICK_SPACING cycles apart
@@ -38,49 +34,6 @@ NOISE_SWEEP = "dec 10 1e5 1e9"
 
 # KLU breaks .noise, so every noise deck selects the sparse solver
 SPARSE = ".option sparse"
-
-# pfd inputs for the pump's on time: ref and fb edges together, as in lock
-PFD_CYCLES = 4
-
-
-def corner_value(header, name):
-    found = re.search(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", header)
-    if not found:
-        raise spice.SimulationError(f"the header sets no {name}")
-    return float(found.group(1))
-
-
-def band_search(header, netlist, folder, vdd, target):
-    """Successive approximation over the band bits at VDD/2, then the nearer of the two bands around target."""
-    code, tried = 0, {}
-    for bit in (4, 2, 1):
-        trial = code | bit
-        tried[trial] = vco.ring_frequency(header, netlist, folder, trial, vdd / 2, f"band{trial}")
-        if (tried[trial] > target) == vco.FASTER_WITH_CODE:
-            continue
-        code = trial
-    neighbour = code - 1 if vco.FASTER_WITH_CODE else code + 1
-    for candidate in (code, neighbour):
-        if 0 <= candidate <= 7 and candidate not in tried:
-            tried[candidate] = vco.ring_frequency(header, netlist, folder, candidate, vdd / 2, f"band{candidate}")
-    return min(tried, key=lambda candidate: abs(tried[candidate] - target)), tried
-
-
-def lock_voltage(header, netlist, folder, band, vdd, target):
-    """vctrl at which the regulated ring makes target, by secant steps, and the gain there in Hz/V."""
-    points = []
-    for vctrl in (vdd / 2 - 0.01, vdd / 2 + 0.01):
-        points.append((vctrl, vco.ring_frequency(header, netlist, folder, band, vctrl, f"lock{len(points)}")))
-    for _ in range(8):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if f1 == f0:
-            raise spice.SimulationError("the ring does not tune with vctrl")
-        following = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-        points.append((following, vco.ring_frequency(header, netlist, folder, band, following, f"lock{len(points)}")))
-        if abs(points[-1][0] - points[-2][0]) < LOCK_TOLERANCE_V:
-            (va, fa), (vb, fb) = [pair for pair in zip(points, points[1:]) if pair[0][0] != pair[1][0]][-1]
-            return points[-1][0], (fb - fa) / (vb - va), points[-1][1]
-    raise spice.SimulationError(f"no lock voltage within {LOCK_TOLERANCE_V * 1e3} mV after {len(points)} runs")
 
 
 def subcircuit(netlist, name):
@@ -247,12 +200,13 @@ def device_noise(header, netlist, folder, points, count):
     return devices, {name: (np.array(white), np.array(flicker)) for name, (white, flicker) in found.items()}
 
 
-def regulator_noise(header, netlist, folder, vdd, vctrl, load):
-    """vreg's density with vctrl held, loaded by a noiseless conductance that draws the ring's current."""
+def regulator_noise(header, netlist, folder, vdd, vctrl, current, conductance, vreg):
+    """vreg's density with vctrl held, the ring stood in for by a noiseless load of its current and slope."""
+    offset = current - conductance * vreg
     lines = ["regulator noise", header, netlist, SPARSE, "vsupply vdd 0 {vdd}", "iiref vdd iref 10u",
              f"vvctrl vctrl 0 {vctrl:.6f} ac 1", f"ven reg_en 0 {vdd}",
              "xbias iref vdd ireg vdd vdd 0 bias", "xreg vctrl vreg reg_en ireg vdd 0 reg",
-             f"gload vreg 0 vreg 0 {load:.6e}",
+             f"gload vreg 0 vreg 0 {conductance:.6e}", f"iload vreg 0 {offset:.6e}",
              ".control"] + noise_commands([("vreg", "vvctrl", "regulator.dat")]) + [".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, "regulator", ["regulator.dat"])
     return read_spectrum(Path(folder) / "regulator.dat")
@@ -281,31 +235,6 @@ def filter_noise(header, netlist, folder, vdd, vctrl):
     return read_spectrum(Path(folder) / "filter.dat")
 
 
-def pump_on_time(header, netlist, folder, vdd, vctrl):
-    """Mean width of the detector's up and dn pulses when ref and fb rise together."""
-    period = 1 / REF_HZ
-    # the sources start low, so ref and fb start high and rise again at one period
-    clock = f"pulse(0 {{vdd}} {period / 2:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})"
-    body = pfdcp.driver("en", "0") + pfdcp.driver("ref", clock) + pfdcp.driver("fb", clock)
-    body += pfdcp.pump("on", "ref", "fb", f"{vctrl:.6f}")
-    stop = (PFD_CYCLES + 0.5) * period
-    spice.run(pfdcp.deck("ontime", header, netlist, body, stop, 1e-12, ["v(up_on)", "v(dn_on)"]), folder, "ontime",
-              ["ontime.dat"])
-    data = spice.read_wrdata(Path(folder) / "ontime.dat", ["up", "dn"])
-    widths = []
-    for name in ("up", "dn"):
-        rises = measure.crossings(data["time"], data[name], vdd / 2, True, start=1.5 * period)
-        falls = measure.crossings(data["time"], data[name], vdd / 2, False, start=1.5 * period)
-        if len(rises) < 2 or len(falls) < 2:
-            raise measure.MeasureError(f"the detector gave {len(rises)} {name} pulses after its first cycle")
-        pairs = [fall - rise for rise in rises for fall in falls[falls > rise][:1]]
-        widths += pairs
-    widths = np.array(widths)
-    if np.any(widths <= 0) or np.any(widths > period / 4):
-        raise measure.MeasureError(f"detector pulses of {widths * 1e12} ps")
-    return float(np.mean(widths))
-
-
 def budget(loop, f0, ring_white, ring_flicker, regulator, pump_idle, pump_on, duty, filter_vctrl, grid):
     """Timing spectra by source on the grid, in s^2/Hz."""
     pump_white, pump_flicker = jitter.white_flicker(*pump_switched(pump_idle, pump_on))
@@ -321,23 +250,36 @@ def budget(loop, f0, ring_white, ring_flicker, regulator, pump_idle, pump_on, du
 
 
 def pump_switched(idle, on):
-    """The switched pump's own density: switches on less switches off, on the on sweep's frequencies."""
+    """The switched pump's own density up to the band's top: switches on less switches off.
+
+    The pump's inner nodes shape its density above about 100 MHz (down 30 % at 1 GHz at ss), which no
+    white and flicker pair fits, so we keep the flat part below.
+    """
     f_on, density_on = on
     f_idle, density_idle = idle
     if len(f_on) != len(f_idle) or not np.allclose(f_on, f_idle, rtol=1e-6):
         raise measure.MeasureError("pump: the two sweeps differ in frequency")
-    difference = density_on - density_idle
+    keep = f_on <= jitter.BAND[1] * (1 + 1e-9)
+    if np.count_nonzero(keep) < 5:
+        raise measure.MeasureError("pump: too few points below the band's top")
+    difference = density_on[keep] - density_idle[keep]
     if np.any(difference <= 0):
         raise measure.MeasureError("pump: switched on is no noisier than off")
-    return f_on, difference
+    return f_on[keep], difference
 
 
-def parameter_source():
-    """The loop's parameter table and whether its filter still needs the corner's scaling.
-
-    The first cut holds typical values, so its filter is scaled by rscale and cscale.
-    """
-    return FIRST_CUT, True
+def operating_point(parameters, vdd, target):
+    """Band, vctrl for target on that band's fitted line, Kvco on vctrl, and the ring's load on the regulator."""
+    try:
+        lock = parameters["fit"]["lock"][f"ref_{round(REF_HZ / 1e6)}"]
+        kvco = float(lock["kvco_vctrl_hz_per_v"])
+        frequency, band, conductance = float(lock["frequency_hz"]), int(lock["band"]), float(lock["ring_conductance_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise fits.FitError(f"no lock band fitted at {REF_HZ / 1e6:.0f} MHz: {error!r}") from None
+    if not kvco > 0:
+        raise fits.FitError(f"the fitted ring gains {kvco} Hz/V")
+    vctrl = vdd / 2 + (target - frequency) / kvco
+    return band, vctrl, kvco, conductance
 
 
 def main():
@@ -347,14 +289,16 @@ def main():
     kicks = DEBUG_KICKS if debug else KICKS
     count = DEBUG_BIAS_POINTS if debug else BIAS_POINTS
     target = DIVIDE * REF_HZ
-    sub = folder / "ring"
 
-    # band and lock voltage on the regulated ring
-    band, _ = band_search(header, netlist, sub, vdd, target)
-    vlock, kvco, found = lock_voltage(header, netlist, sub, band, vdd, target)
+    # lock band, regulator, pump, detector and filter fitted at this corner
+    fitted = fits.model(header, netlist, folder / "fits", (REF_HZ,))
+    parameters = fits.write(fitted, folder / "fitted.toml", f"Fitted model parameters, corner {os.environ.get('SIGNOFF_CORNER', '')}")
+    band, vlock, kvco, conductance = operating_point(parameters, vdd, target)
 
-    # impulse sensitivity and bias points
-    isf, cycle, data, supply, current, _ = ring_kicks(header, netlist, folder / "kicks", vdd, band, vlock, found, kicks)
+    # impulse sensitivity and bias points on the ring at the lock voltage
+    isf, cycle, data, supply, current, edges = ring_kicks(header, netlist, folder / "kicks", vdd, band, vlock, target,
+                                                           kicks)
+    found = measure.frequency(edges[edges <= cycle[1]][-6:])
     phases, points = bias_points(data, cycle, count)
     devices, device_densities = device_noise(header, netlist, folder / "devices", points, count)
     ring_white = ring_flicker = 0.0
@@ -365,17 +309,14 @@ def main():
 
     # pump, regulator and filter
     blocks = folder / "blocks"
-    regulator = regulator_noise(header, netlist, blocks, vdd, vlock, current / supply)
+    regulator = regulator_noise(header, netlist, blocks, vdd, vlock, current, conductance, supply)
     pump_idle = pump_noise(header, netlist, blocks, vdd, vlock, "off")
     pump_on = pump_noise(header, netlist, blocks, vdd, vlock, "on")
-    on_time = pump_on_time(header, netlist, blocks, vdd, vlock)
     filter_vctrl = filter_noise(header, netlist, blocks, vdd, vlock)
+    on_time = parameters["detector"]["reset_delay_s"]
 
-    # budget through the loop
-    path, first_cut = parameter_source()
-    parameters = jitter.load_parameters(path)
-    scales = (corner_value(header, "rscale"), corner_value(header, "cscale")) if first_cut else (1.0, 1.0)
-    loop = jitter.loop_from_parameters(parameters, kvco, REF_HZ, *scales)
+    # budget through the fitted loop
+    loop = jitter.loop_from_parameters(parameters, kvco, REF_HZ)
     grid = jitter.offsets()
     spectra = budget(loop, found, ring_white, ring_flicker, regulator, pump_idle, pump_on, on_time * REF_HZ,
                      filter_vctrl, grid)
@@ -392,8 +333,7 @@ def main():
                 table.write(f"{node},{phase:.5f},{value:.6e}\n")
     (folder / "ring_ghz.txt").write_text(f"{found / 1e9:.6f}\n")
 
-    print(f"loop from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}"
-          f"{' with its filter scaled to the corner' if first_cut else ''}, Kvco {kvco / 1e9:.2f} GHz/V measured on the ring")
+    print(f"loop fitted at this corner (fitted.toml in the run folder), Kvco {kvco / 1e9:.2f} GHz/V on vctrl in band {band}")
     print("note: ngspice's devices are silent in transient, so jitter_ps is an estimate from .noise spectra "
           "carried through the impulse sensitivity and the linear loop")
     print(f"jitter_ps = {total * 1e12:.4f}")
@@ -405,6 +345,7 @@ def main():
     print(f"ring_ghz = {found / 1e9:.4f}")
     print(f"vlock_mv = {vlock * 1e3:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"icp_ua = {loop.icp * 1e6:.3f}")
     free = (ring_white + ring_flicker / 1e6) / (2 * np.pi * 1e6) ** 2
     print(f"ring_free_dbc_1mhz = {jitter.phase_noise_dbc(1e6, free, found):.2f}")
     print(f"pump_on_ps = {on_time * 1e12:.2f}")

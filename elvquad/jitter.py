@@ -191,12 +191,14 @@ def white_flicker(f, psd):
         raise MeasureError("device noise: a zero density")
     rows = np.column_stack([1 / psd, 1 / (f * psd)])
     (white, flicker), *_ = np.linalg.lstsq(rows, np.ones_like(f), rcond=None)
-    if white < -1e-3 * np.max(psd) or flicker < 0:
+    # a part below a thousandth of the density is rounding, and counts as zero
+    if white < -1e-3 * np.min(psd) or flicker < -1e-3 * np.min(psd * f):
         raise MeasureError(f"device noise: no white and flicker fit ({white:.3g}, {flicker:.3g})")
+    white, flicker = max(float(white), 0.0), max(float(flicker), 0.0)
     worst = np.max(np.abs((white + flicker / f) / psd - 1))
     if worst > 0.5:
         raise MeasureError(f"device noise: white and flicker miss the spectrum by {100 * worst:.0f} %")
-    return max(float(white), 0.0), float(flicker)
+    return white, flicker
 
 
 def gated(white, flicker, duty):

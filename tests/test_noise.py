@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import noise
-from elvquad import jitter, kit, spice
+from elvquad import fits, jitter, kit, spice
 from elvquad.measure import MeasureError
 from model import run_loop
 
@@ -90,7 +90,8 @@ def test_switched_pump_is_the_difference_of_the_two_states():
     f = np.logspace(5, 9, 41)
     idle, on = (f, np.full(f.shape, 1e-26)), (f, 1e-24 + 1e-18 / f)
     found_f, difference = noise.pump_switched(idle, on)
-    assert np.allclose(difference, 1e-24 + 1e-18 / f - 1e-26)
+    assert found_f[-1] == pytest.approx(1e8) and len(found_f) == 31
+    assert np.allclose(difference, 1e-24 + 1e-18 / found_f - 1e-26)
     with pytest.raises(MeasureError):
         noise.pump_switched(on, idle)
     with pytest.raises(MeasureError):
@@ -109,3 +110,23 @@ def test_budget_puts_each_source_through_its_own_path():
     expected = (0.1 * (1e-24 - 1e-30) + 1e-30) / (loop.icp * loop.fref) ** 2
     assert spectra["pump"][0] == pytest.approx(expected * abs(loop.closed(grid[0])) ** 2, rel=1e-6)
     assert np.all(spectra["ring"] == 0)
+
+
+def fitted_lock(frequency=5.5e9, kvco=40e9):
+    return {"fit": {"lock": {"ref_350": {"band": 3, "frequency_hz": frequency, "kvco_vctrl_hz_per_v": kvco,
+                                         "ring_conductance_s": 4e-3}}}}
+
+
+def test_operating_point_on_the_fitted_line():
+    band, vctrl, kvco, conductance = noise.operating_point(fitted_lock(), 0.7, 5.6e9)
+    assert (band, kvco, conductance) == (3, 40e9, 4e-3)
+    assert vctrl == pytest.approx(0.35 + 0.1e9 / 40e9)
+    _, below, _, _ = noise.operating_point(fitted_lock(frequency=5.7e9), 0.7, 5.6e9)
+    assert below == pytest.approx(0.35 - 0.1e9 / 40e9)
+
+
+def test_operating_point_fails_without_a_fit():
+    with pytest.raises(fits.FitError):
+        noise.operating_point({"fit": {"lock": {"ref_400": {}}}}, 0.7, 5.6e9)
+    with pytest.raises(fits.FitError):
+        noise.operating_point(fitted_lock(kvco=-40e9), 0.7, 5.6e9)

@@ -2,14 +2,14 @@
 
 ngspice's devices make no noise in a transient, so we cannot simulate the locked loop and read its jitter. The noise bench (benches/noise.py) instead takes each block's noise from `.noise` and carries it to the ring's edges through the linear loop. The figure is therefore an estimate, and the bench says so when it prints it.
 
-The bench runs at the low end of the reference range, 350 MHz, where the ring runs at 5.6 GHz. A given supply noise gives the most timing jitter there. It searches the band and the lock voltage on the regulated ring as the loop bench does, and the secant step there gives Kvco.
+The bench runs at the low end of the reference range, 350 MHz, where the ring runs at 5.6 GHz. A given supply noise gives the most timing jitter there. It first fits the blocks at its corner with elvquad/fits.py (the lock band at 350 MHz, regulator, pump, detector and filter) and writes fitted.toml into its run folder. The ring then runs at the vctrl where that band's fitted line gives 5.6 GHz.
 
 ## Sources
 
 | Source | Simulation | Path to the ring's edges |
 |---|---|---|
 | ring | 48 charge kicks of 1 fC in one transient, then `.noise` of the six ring transistors at 16 bias points over the cycle | impulse sensitivity, then the error function 1/(1 + G) |
-| regulator | `.noise` of vreg with vctrl held, loaded by a noiseless conductance that draws the ring's current | Kvco, then 1/(1 + G) |
+| regulator | `.noise` of vreg with vctrl held, the ring replaced by a noiseless load with its current and fitted slope | Kvco, then 1/(1 + G) |
 | pump | `.noise` of the current into vctrl with both switches off, and with both on | divided by Icp·fref, then G/(1 + G) |
 | filter | `.noise` of vctrl with the preset off, open loop | Kvco through the regulator's pole, then 1/(1 + G) |
 
@@ -23,11 +23,11 @@ The bias points come from the last whole cycle before the first kick. At each on
 
 ### Pump
 
-The switches carry the source and sink currents to vctrl only for the detector's reset pulse. The bench measures that pulse with ref and fb rising together and takes the difference of the two `.noise` runs as the switched part. Its white part is scaled by the duty and its flicker part by the duty squared, and the off state's density is added whole.
+The switches carry the source and sink currents to vctrl only for the detector's reset pulse, whose width the fit measures with ref and fb rising together (reset_delay_s). The difference of the two `.noise` runs is the switched part. Its white part is scaled by the duty and its flicker part by the duty squared, and the off state's density is added whole.
 
 ## Loop
 
-The loop is the model's: pump current, filter and regulator from the parameter table, the measured Kvco, and half a reference period of delay at the detector. Until the fitted tables exist the bench reads model/first_cut.toml and scales its filter by the corner's rscale and cscale, and its output says so. The error function peaks above 1 between about 8 and 50 MHz, so the band is never cut at the bandwidth. A flat 7 nV/√Hz on vreg at 25 GHz/V gives 2.7 ps at 5.6 GHz this way, against 1.5 ps for a brick wall at the bandwidth, and tests/test_jitter.py checks both.
+The loop is the fitted model's: pump current, filter, regulator gain and pole, the lock band's Kvco on vctrl, and half a reference period of delay at the detector. The error function peaks above 1 between about 8 and 50 MHz, so the band is never cut at the bandwidth. A flat 7 nV/√Hz on vreg at 25 GHz/V gives 2.7 ps at 5.6 GHz this way, against 1.5 ps for a brick wall at the bandwidth, and tests/test_jitter.py checks both.
 
 ## Outputs
 
@@ -36,9 +36,10 @@ The loop is the model's: pump current, filter and regulator from the parameter t
 | jitter_ps | rms timing jitter of the ring's edges, 1 to 100 MHz, all sources |
 | jitter_ring_ps, jitter_regulator_ps, jitter_pump_ps, jitter_filter_ps | each source alone |
 | share_*_pct | each source's share of the variance |
-| band, ring_ghz, vlock_mv, kvco_ghz_per_v | the operating point |
+| band, ring_ghz, vlock_mv, kvco_ghz_per_v, icp_ua | the operating point and the fitted loop |
+| ring_free_dbc_1mhz | the free ring's phase noise at 1 MHz from its own devices |
 | pump_on_ps | the detector's reset pulse |
 | ring_ma | the ring's current from the regulator |
 | cpu_min | CPU time of the bench and its ngspice runs |
 
-The run folder holds noise.csv (each source's timing density on the offset grid), isf.csv and ring_ghz.txt. `make noise-plot NOISE_RUN=<run folder>` draws the phase noise by source into phase_noise.png there. `make noise-debug` runs 24 kicks and 8 bias points at tt.
+The run folder holds fitted.toml, noise.csv (each source's timing density on the offset grid), isf.csv and ring_ghz.txt. `make noise-plot NOISE_RUN=<run folder>` draws the phase noise by source into phase_noise.png there. `make noise-debug` runs 24 kicks and 8 bias points at tt.
