@@ -111,7 +111,7 @@ def ring_kicks(header, netlist, folder, vdd, band, vctrl, frequency, count):
     """Impulse sensitivity of each ring node (s/C against its phase after out's rising edge) and the bias points."""
     period = 1 / frequency
     times, nodes = kick_schedule(period, count)
-    stop = times[-1] + (KICK_SPACING + 2) * period
+    stop = times[-1] + (KICK_SPACING + 3) * period
     output = "kicks.dat"
     spice.run(ring_deck(header, netlist, vdd, band, vctrl, period, times, nodes, stop, output), folder, "kicks", [output])
     names = list(RING_NODES) + ["vring", "iring"]
@@ -127,11 +127,12 @@ def ring_kicks(header, netlist, folder, vdd, band, vctrl, frequency, count):
     isf = {node: (phases[[target == node for target in nodes]], shifts[[target == node for target in nodes]] / KICK_CHARGE)
            for node in RING_NODES}
 
-    # bias points over the last whole cycle before the first kick
-    before = edges[edges < times[0]]
-    if len(before) < 2:
-        raise measure.MeasureError("no whole cycle before the first kick")
-    start, end = before[-2], before[-1]
+    # The regulator settles for about 10 ns after the ring starts, so the bias points come from the last
+    # whole cycle of the run, where the ring has settled and the last kick has died away
+    after = edges[edges > times[-1] + (KICK_SPACING - 1) * period]
+    if len(after) < 2:
+        raise measure.MeasureError("no whole cycle after the last kick")
+    start, end = after[-2], after[-1]
     current = measure.mean_value(data["time"], data["iring"], start, end)
     if not current > 0:
         raise measure.MeasureError(f"the ring draws {current:.3g} A from the regulator")
@@ -298,7 +299,7 @@ def main():
     # impulse sensitivity and bias points on the ring at the lock voltage
     isf, cycle, data, supply, current, edges = ring_kicks(header, netlist, folder / "kicks", vdd, band, vlock, target,
                                                            kicks)
-    found = measure.frequency(edges[edges <= cycle[1]][-6:])
+    found = measure.frequency(edges[-4:])
     phases, points = bias_points(data, cycle, count)
     devices, device_densities = device_noise(header, netlist, folder / "devices", points, count)
     ring_white = ring_flicker = 0.0
