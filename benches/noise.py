@@ -14,8 +14,8 @@ from elvquad import fits, jitter, kit, measure, spice
 REF_HZ = 350e6
 DIVIDE = 16
 
-# Kicks: 1 fC moves an edge by well under a picosecond (node charge swing near 60 fC), in a 4 ps
-# triangle, one node after another, KICK_SPACING cycles apart
+# Kicks: 1 fC moves an edge by 1.7 ps at most (ss), under 1 % of the period, in a 4 ps triangle, one
+# node after another, KICK_SPACING cycles apart
 KICKS = 48
 DEBUG_KICKS = 24
 KICK_CHARGE = 1e-15
@@ -119,8 +119,8 @@ def ring_kicks(header, netlist, folder, vdd, band, vctrl, frequency, count):
 
     # threshold at half the ring's supply, over the cycles before the first kick
     clean = (data["time"] > times[0] - 3 * period) & (data["time"] < times[0] - 0.2 * period)
-    supply = float(np.mean(data["vring"][clean]))
-    edges = measure.crossings(data["time"], data["out"], supply / 2, True, start=SETTLE_NS * 1e-9 / 2)
+    threshold = float(np.mean(data["vring"][clean])) / 2
+    edges = measure.crossings(data["time"], data["out"], threshold, True, start=SETTLE_NS * 1e-9 / 2)
     shifts, phases = jitter.kick_shifts(edges, times)
     if np.max(np.abs(shifts)) > 0.05 * period:
         raise measure.MeasureError(f"a kick moved the ring by {np.max(np.abs(shifts)) * 1e12:.2f} ps, too far to be small")
@@ -134,6 +134,7 @@ def ring_kicks(header, netlist, folder, vdd, band, vctrl, frequency, count):
         raise measure.MeasureError("no whole cycle after the last kick")
     start, end = after[-2], after[-1]
     current = measure.mean_value(data["time"], data["iring"], start, end)
+    supply = measure.mean_value(data["time"], data["vring"], start, end)
     if not current > 0:
         raise measure.MeasureError(f"the ring draws {current:.3g} A from the regulator")
     return isf, (start, end), data, supply, current, edges

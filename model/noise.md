@@ -17,9 +17,9 @@ The divider, the ring's buffer and the quadrature buffers are left out, and so i
 
 ### Ring
 
-The kicks go into out, ring1 and ring2 in turn, six cycles apart, with the phases of each node spread over the cycle. For each kick a straight line through three rising edges of out before it and three after (two edges skipped) gives the edge delay, and the delay over the charge is the impulse sensitivity h in s/C. The kick is a 4 ps triangle, and we take the step at 200 points a cycle.
+The kicks go into out, ring1 and ring2 in turn, six cycles apart, with the phases of each node spread over the cycle. For each kick a straight line through three rising edges of out before it and three after (two edges skipped) gives the edge delay, and the delay over the charge is the impulse sensitivity h in s/C. The kick is a 4 ps triangle, and we take the step at 200 points a cycle. The same kicks on an LC tank give its known sensitivity, -cos(2πθ)/(C·A·2πf), within 5 % (tests/test_kicks.py).
 
-The bias points come from the last whole cycle before the first kick. At each one every ring transistor sits in its own deck with its terminals held at that point's voltages, and `.noise` gives its drain current density. We fit each density to W + F/f from 100 kHz to 1 GHz. The thermal part reaches the phase through every harmonic of h, so it enters as the cycle mean of h²W. Flicker noise is slow and only the mean of h·√F over the cycle turns it into phase, so it enters as that mean squared, over f. Both are summed over the six devices, and the free ring's timing density is their sum over (2πf)².
+The regulator settles for about 10 ns after the ring starts, so the bias points come from the run's last whole cycle, six cycles after the last kick. At each one every ring transistor sits in its own deck with its terminals held at that point's voltages, and `.noise` gives its drain current density. We fit each density to W + F/f from 100 kHz to 1 GHz. The thermal part reaches the phase through every harmonic of h, so it enters as the cycle mean of h²W. Flicker noise is slow and only the mean of h·√F over the cycle turns it into phase, so it enters as that mean squared, over f. Both are summed over the six devices, and the free ring's timing density is their sum over (2πf)².
 
 ### Pump
 
