@@ -43,3 +43,15 @@ The loop is the fitted model's: pump current, filter, regulator gain and pole, t
 | cpu_min | CPU time of the bench and its ngspice runs |
 
 The run folder holds fitted.toml, noise.csv (each source's timing density on the offset grid), isf.csv and ring_ghz.txt. `make noise-plot NOISE_RUN=<run folder>` draws the phase noise by source into phase_noise.png there. `make noise-debug` runs 24 kicks and 8 bias points at tt.
+
+## Results
+
+Commit 059f6eb, one run a corner, the 20 µA pump.
+
+| Corner | jitter_ps | ring | regulator | pump | filter | Kvco (GHz/V) | free ring at 1 MHz (dBc/Hz) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.84 | 1.20 | 1.42 | 0.52 | 2.09 | 40.0 | −84.5 | 1.75 |
+| ss | 3.17 | 1.58 | 1.63 | 0.57 | 2.13 | 32.8 | −82.6 | 1.72 |
+| ff | 2.65 | 1.01 | 1.30 | 0.48 | 2.02 | 41.4 | −86.2 | 1.77 |
+
+The filter's resistor is the largest source at every corner, 45 to 58 % of the variance. Its 4 nV/√Hz reaches the ring through a Kvco of 33 to 41 GHz/V, well above the plan's 25, and the pump at 20 µA leaves the loop at about 12 MHz, so the error function's peak sits inside the band. The debug run (`make noise-debug`) gives 2.83 ps at tt for 1.28 CPU-minutes.
