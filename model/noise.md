@@ -17,7 +17,7 @@ The divider, the ring's buffer and the quadrature buffers are left out, and so i
 
 ### Ring
 
-The kicks go into out, ring1 and ring2 in turn, six cycles apart, with the phases of each node spread over the cycle. For each kick a straight line through three rising edges of out before it and three after (two edges skipped) gives the edge delay, and the delay over the charge is the impulse sensitivity h in s/C. The kick is a 4 ps triangle, and we take the step at 200 points a cycle. The same kicks on an LC tank give its known sensitivity, -cos(2πθ)/(C·A·2πf), within 5 % (tests/test_kicks.py).
+The kicks go into out, ring1 and ring2 in turn, six cycles apart, with the phases of each node spread over the cycle. For each kick a straight line through three rising edges of out before it and three after (two edges skipped) gives the edge delay, and the delay over the charge is the impulse sensitivity h in s/C. The kick is a 4 ps triangle, and we take the step at 200 points a cycle. The same kicks on an LC tank give its known sensitivity, -cos(2πθ)/(C·A·2πf), within 5 % (tests/test_kicks.py). On the ring, kicks of 2 fC moved the ring's jitter by 0.4 % from those of 1 fC (tt, debug run), so the kicks are small enough.
 
 The regulator settles for about 10 ns after the ring starts, so the bias points come from the run's last whole cycle, six cycles after the last kick. At each one every ring transistor sits in its own deck with its terminals held at that point's voltages, and `.noise` gives its drain current density. We fit each density to W + F/f from 100 kHz to 1 GHz. The thermal part reaches the phase through every harmonic of h, so it enters as the cycle mean of h²W. Flicker noise is slow and only the mean of h·√F over the cycle turns it into phase, so it enters as that mean squared, over f. Both are summed over the six devices, and the free ring's timing density is their sum over (2πf)².
 
@@ -27,7 +27,7 @@ The switches carry the source and sink currents to vctrl only for the detector's
 
 ## Loop
 
-The loop is the fitted model's: pump current, filter, regulator gain and pole, the lock band's Kvco on vctrl, and half a reference period of delay at the detector. The error function peaks above 1 between about 8 and 50 MHz, so the band is never cut at the bandwidth. A flat 7 nV/√Hz on vreg at 25 GHz/V gives 2.7 ps at 5.6 GHz this way, against 1.5 ps for a brick wall at the bandwidth, and tests/test_jitter.py checks both.
+The loop is the fitted model's: pump current, filter, regulator gain and pole, the lock band's Kvco on vctrl, and half a reference period of delay at the detector. The model bench samples the same loop at the reference edges instead, and reads about 9 % less bandwidth (11.05 against 12.06 MHz at tt). Through the sampled loop the known answer below comes to 2.62 ps, so the continuous loop errs slightly high. The error function peaks above 1 between about 8 and 50 MHz, so the band is never cut at the bandwidth. A flat 7 nV/√Hz on vreg at 25 GHz/V gives 2.7 ps at 5.6 GHz this way, against 1.5 ps for a brick wall at the bandwidth, and tests/test_jitter.py checks both.
 
 ## Outputs
 
@@ -54,4 +54,4 @@ Commit 059f6eb, one run a corner, the 20 µA pump.
 | ss | 3.17 | 1.58 | 1.63 | 0.57 | 2.13 | 32.8 | −82.6 | 1.72 |
 | ff | 2.65 | 1.01 | 1.30 | 0.48 | 2.02 | 41.4 | −86.2 | 1.77 |
 
-The filter's resistor is the largest source at every corner, 45 to 58 % of the variance. Its 4 nV/√Hz reaches the ring through a Kvco of 33 to 41 GHz/V, well above the plan's 25, and the pump at 20 µA leaves the loop at about 12 MHz, so the error function's peak sits inside the band. The debug run (`make noise-debug`) gives 2.83 ps at tt for 1.28 CPU-minutes.
+The filter's resistor is the largest source at every corner, 45 to 58 % of the variance. Its 4 nV/√Hz reaches the ring through a Kvco of 33 to 41 GHz/V, well above the plan's 25. The debug run (`make noise-debug`) gives 2.83 ps at tt for 1.28 CPU-minutes.
