@@ -27,7 +27,9 @@ The switches carry the source and sink currents to vctrl only for the detector's
 
 ## Loop
 
-The loop is the fitted model's: pump current, filter, regulator gain and pole, the lock band's Kvco on vctrl, and half a reference period of delay at the detector. The model bench samples the same loop at the reference edges instead, and reads about 9 % less bandwidth (11.05 against 12.06 MHz at tt). Through the sampled loop the known answer below comes to 2.62 ps, so the continuous loop errs slightly high. The error function peaks above 1 between about 8 and 50 MHz, so the band is never cut at the bandwidth. A flat 7 nV/√Hz on vreg at 25 GHz/V gives 2.7 ps at 5.6 GHz this way, against 1.5 ps for a brick wall at the bandwidth, and tests/test_jitter.py checks both.
+The loop is the fitted model's: pump current, filter, regulator gain and pole, the lock band's Kvco on vctrl, and half a reference period of delay at the detector. The error function peaks above 1 between about 8 and 50 MHz, so the band is never cut at the bandwidth. A flat 7 nV/√Hz on vreg at 25 GHz/V gives 2.7 ps at 5.6 GHz this way, against 1.5 ps for a brick wall at the bandwidth, and tests/test_jitter.py checks both.
+
+The model bench samples the same loop at the reference edges instead, and reads about 9 % less bandwidth (11.05 against 12.06 MHz at tt). Through the sampled loop that known answer comes to 2.62 ps, so the continuous loop errs slightly high.
 
 ## Outputs
 
@@ -48,7 +50,7 @@ The run folder holds fitted.toml, noise.csv (each source's timing density on the
 
 Commit 059f6eb, one run a corner, the 20 µA pump.
 
-| Corner | jitter_ps | ring | regulator | pump | filter | Kvco (GHz/V) | free ring at 1 MHz (dBc/Hz) | CPU (min) |
+| Corner | jitter_ps | ring (ps) | regulator (ps) | pump (ps) | filter (ps) | Kvco (GHz/V) | free ring at 1 MHz (dBc/Hz) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 2.84 | 1.20 | 1.42 | 0.52 | 2.09 | 40.0 | −84.5 | 1.75 |
 | ss | 3.17 | 1.58 | 1.63 | 0.57 | 2.13 | 32.8 | −82.6 | 1.72 |
