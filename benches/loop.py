@@ -12,9 +12,10 @@ from elvquad import kit, linear, measure, spice, trim
 
 REF_HZ = 400e6
 DIVIDE = 16
-# The last ten cycles before 100 ns met both lock rows with room at every corner in runs of 130 ns
-# (error 26.6, 25.8 and 32.6 ps, drift 2.06, 1.33 and 2.98 ps at tt, ss and ff)
-RUN_NS = 100
+# At ss bands 0 and 1 sit almost equally far from 6.4 GHz at VDD/2, and with band 0 the undershoot
+# peaks early, so the last ten cycles before 100 ns fell on its decay and drifted 5.56 ps. Before 120 ns
+# they drifted 2.39 ps (a 120 ns run at ss through ELVQUAD_LOOP_RUN_NS).
+RUN_NS = 120
 DEBUG_RUN_NS = 70
 REF_START_NS = 20.0
 REF_DRIVER_DELAY = 12e-12

@@ -188,7 +188,7 @@ band with its own short fits and the trim code by the logic's anchored rule at 6
 lock voltage on a subdeck of regulator, ring and buffer with the pump off. It then starts the pump
 from its own operating point, and vctrl and the Cz node from the lock voltage moved by the ring's
 frequency error in the whole deck, which a 25 ns probe run measures. fb starts 300 ps ahead of ref
-and the run lasts 100 ns, so the transient is the loop's response to a phase step. The bench compares
+and the run lasts 120 ns, so the transient is the loop's response to a phase step. The bench compares
 its undershoot and first zero crossing with the sampled linear loop (elvquad/linear.py) at the Kvco
 it measured. The figures below are from the sign-off run of commit 8956b28 (schematic, the divider
 with its bypassed tail bias), in which every corner ran through its own trim.
@@ -775,7 +775,7 @@ their own are given from the single runs named.
    * - loop
      - 15 a corner
      - not printed (12.9 tt, 13.0 ss, 13.9 ff for a 130 ns run on commit 2b6bcb6)
-     - the trim, the probes and the 100 ns whole-deck run
+     - the trim, the probes and the 120 ns whole-deck run
    * - mismatch
      - 65
      - 81.7
