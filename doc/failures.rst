@@ -165,6 +165,23 @@ Loop at ff stopped in the trim (fixed by the anchored trim)
   loop bench at ff on commit 37f5e4e, with ``ELVQUAD_TRIM_CODE=9`` on commit 570c511, and on commit
   2b6bcb6.
 
+Drift at ss after band 0's early zero crossing
+  At ss bands 0 and 1 make 7.017 and 5.775 GHz at VDD/2, almost equally far from 6.4 GHz, and the
+  search took band 0, where the first zero crossing comes at 28.1 ns against 32.9 ns with band 1. The
+  last ten cycles before 100 ns then fell on the undershoot's decay, and the drift row missed with
+  5.556 ps (the sampled linear loop gave 5.5). Fix: a 120 ns run (2.388 ps). Runs: the loop bench at ss
+  on commit e0aee84, and with ``ELVQUAD_LOOP_RUN_NS=120`` on a merge of it with the model's fits.
+
+Pump at 20 uA (not taken)
+  With the 28 uA pump the model puts the bandwidth at 18.26 MHz at tt and 18.09 MHz at ss, both at
+  the 400 MHz end, against at most 18. A 20 uA pump (50-fin source and 30-fin sink stacks) centred it
+  at 9.53 to 12.86 MHz with at most 0.97 dB of peaking. The slower transistor loop then drifted 5.37,
+  5.38 and 12.65 ps over the last ten cycles before 100 ns at tt, ss and ff (130 and 140 ns runs met it
+  with 1.06 and 0.64 ps at tt and ff), and the pfdcp bench's enable deck stopped at ss with a time step
+  too small at the re-enable edge, also with a 25-fin sink. Open: the pump stays at 28 uA and the
+  bandwidth row pending. Runs: the model bench at tt, ss and ff on commits cb0c66d and ccfe6d5, the
+  loop bench at tt, ss and ff and the pfdcp bench at ss on commit ccfe6d5.
+
 Divider and trim DAC (ilfd, trimdac)
 ------------------------------------
 
@@ -194,11 +211,12 @@ Tail bias kicked by the injection
   DAC step halved to 1 uA (windows at 6.05 GHz: ff 4 to 16, tt 6 to 14, ss 9 to 15), after nine
   candidates screened by ``trim.Divider.window`` in standalone runs. Run: the ilfd bench at ff.
 
-Narrow range at ss (open)
+Narrow range at ss (fixed by the 104-fin-load core)
   The ss range has been 1.18 GHz (first cut), 1.26 GHz (commit 62390d1) and 1.553 GHz (bypassed core,
   window 9 to 15), against the 1.5 GHz that 5.3 to 6.8 GHz needs, and a code moves the edges by 0.20
-  and 0.26 GHz, so no placement meets both ss rows. Open: the ss range must widen to about 1.8 GHz
-  (design-review DR-22). Run: the ilfd bench at ss on commit afd816d.
+  and 0.26 GHz, so no placement meets both ss rows. Fix: fixed output capacitance against the core's
+  own device capacitance, 2.45 GHz on the core of commit e0aee84 (below). Run: the ilfd bench at ss on
+  commit afd816d.
 
 Codes above the window in other lock ratios (open)
   On the bypassed core at ff, codes 12 to 15 lock in other ratios at 6.05 and 6.4 GHz (code 12 makes
@@ -511,3 +529,23 @@ Second anchor on the code that slipped
   dipped 14 mV, about 0.35 GHz). Running the pump one cycle in eight during acquire did not help.
   Fix: the second search takes the code that slipped as failed. Run: the cases anchor_high and
   acquire_slip_once on commit 38e7e60, which lock on anchor 18 since commit 8716f97.
+
+Model and noise benches (elvquad/fits.py, model, noise)
+-------------------------------------------------------
+
+Peaking of the design review's loop
+  The sampled loop that gives the design review's bandwidths for the first-cut values (9.36 MHz, and
+  5.59 MHz with R and C at 0.85 and Kvco at 0.7) gives 0.77 and 1.44 dB of peaking, not its 1.1 and
+  2.0 dB, and no variant we tried gave both. Open: ``tests/test_closed_loop.py`` keeps the case as an
+  expected failure. Run: the unit tests on commit cb0c66d (model).
+
+Pump's noise fitted beyond its roll-off
+  At ss the bench stopped with white and flicker missing the pump's spectrum by 77 %, because the
+  pump's on-state noise falls by about 30 % from 100 MHz to 1 GHz and the fit ran to 1 GHz. Fix: the
+  pump is fitted up to 100 MHz. Run: the noise bench at ss on commit 6e0ab70.
+
+Ring's bias points while the regulator settles
+  The regulator settles for about 10 ns after the ring starts, and the cycle before the first kick ran
+  1.3 % fast at ss (5.67 against 5.60 GHz). Fix: the bias points, the ring's frequency and the
+  regulator's load are taken from the run's settled end. Run: the noise bench at ss on commits
+  dbfa8b4 and 4d9fb41.
