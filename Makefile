@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps startup-spur startup-debug
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -105,3 +105,12 @@ ilfd-whole-converters:
 # the binary DAC of commit d423e13, from operating points at tt, ss and ff (outside CI)
 dac-steps:
 	$(PYTHON) sizing/dac_steps.py
+
+# the startup bench at tt on the first cut with the pfdcp bench's worst pump mismatch, which gives the
+# locked loop a reference spur (outside CI)
+startup-spur:
+	ELVQUAD_PARAMETERS=tests/cases/startup_pump.toml signoff sim signoff/elvquad.toml startup --corner tt --out build/signoff/startup-spur
+
+# the 400 MHz cold start alone at tt (outside CI)
+startup-debug:
+	ELVQUAD_STARTUP_DEBUG=1 signoff sim signoff/elvquad.toml startup --corner tt --out build/signoff/startup-debug

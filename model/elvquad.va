@@ -108,7 +108,8 @@ endmodule
 // Divider with its tail trim, for the control logic's bench. Parked (inj_en low), it runs free at
 // parked_ratio times a quarter of the switched centre. Switched, its lock edges at the input move
 // linearly with the code, and Adler's equation holds between them. All frequencies move together
-// by drift, ramped in from drift_start over drift_ramp.
+// by drift, ramped in from drift_start over drift_ramp, and the lower and upper lock edges move by
+// drift_low and drift_high more, as a change of temperature with the code held moves them.
 //
 // Two sets of codes break that rule when switched. Codes other_first to other_last lock in another
 // ratio, which we model as a divider running free other_slow below a quarter of fnom, so they count
@@ -128,6 +129,8 @@ module trimmed_divider(inj, en, t0, t1, t2, t3, t4, phase, out);
   parameter real drift = 0.0;
   parameter real drift_start = 1.0;
   parameter real drift_ramp = 1e-6 from (0:inf);
+  parameter real drift_low = 0.0;
+  parameter real drift_high = 0.0;
   parameter integer other_first = -1;
   parameter integer other_last = -1;
   parameter real other_slow = 0.1 from (0:1);
@@ -138,7 +141,7 @@ module trimmed_divider(inj, en, t0, t1, t2, t3, t4, phase, out);
   parameter real vlogic = 0.35;
   parameter real cunit = 1e-12 from (0:inf);
   integer code, switched, other, pattern;
-  real scale, low, high, centre, pull, free, swing;
+  real done, scale, low, high, centre, pull, free, swing;
 
   analog begin
     code = (V(t0) > vlogic) + 2*(V(t1) > vlogic) + 4*(V(t2) > vlogic) + 8*(V(t3) > vlogic)
@@ -146,9 +149,10 @@ module trimmed_divider(inj, en, t0, t1, t2, t3, t4, phase, out);
     switched = V(en) > vlogic;
     other = switched && code >= other_first && code <= other_last;
     pattern = switched && code >= pattern_first && code <= pattern_last;
-    scale = 1 + drift*min(max(($abstime - drift_start)/drift_ramp, 0.0), 1.0);
-    low = scale*(low0 + low_step*code);
-    high = scale*(high0 + high_step*code);
+    done = min(max(($abstime - drift_start)/drift_ramp, 0.0), 1.0);
+    scale = 1 + drift*done;
+    low = (scale + drift_low*done)*(low0 + low_step*code);
+    high = (scale + drift_high*done)*(high0 + high_step*code);
     centre = 0.5*(low + high)/ratio;
     pull = 0.5*(high - low)/ratio;
     if (!switched) begin

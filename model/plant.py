@@ -32,6 +32,12 @@ class Plant:
     vdd: float = 0.7
     bands: tuple = BAND_FREQUENCIES
     kvco: float = 25e9
+    # Kvco for each band code, where it differs between bands
+    gains: tuple = ()
+    regulator_gain: float = 1.0
+    regulator_pole: float = 300e6
+    dropout: float = 0.06
+    reset_delay: float = 30e-12
     # divider's lock edges at the input, linear in the trim code: edge = edge0 + step * code
     low0: float = 3.33e9
     low_step: float = 0.16e9
@@ -44,8 +50,14 @@ class Plant:
     drift: float = 0.0
     drift_start: float = 1.0
     drift_ramp: float = 1e-6
+    # further moves of the lower and upper lock edges, ramped in with drift
+    drift_low: float = 0.0
+    drift_high: float = 0.0
     # pump, filter, and the vctrl step left when the pump is disabled
     current: float = 28e-6
+    mismatch: float = 0.0
+    leakage: float = 0.0
+    knee: float = 0.03
     held_step: float = 0.0
     r: float = 1e3
     cz: float = 200e-12
@@ -54,13 +66,18 @@ class Plant:
     reset_end: float = 20e-9
     resets: tuple = field(default_factory=tuple)
 
+    def gain(self, band):
+        """Kvco of one band code."""
+        return self.gains[band] if self.gains else self.kvco
+
     def lock_edges(self, code, time=None):
         """Lowest and highest locked input frequency at code, drift included at time (or in full)."""
-        scale = 1.0
-        if self.drift and (time is None or time > self.drift_start):
+        done = 0.0
+        if time is None or time > self.drift_start:
             done = 1.0 if time is None else min((time - self.drift_start) / self.drift_ramp, 1.0)
-            scale += self.drift * done
-        return scale * (self.low0 + self.low_step * code), scale * (self.high0 + self.high_step * code)
+        scale = 1.0 + self.drift * done
+        return ((scale + self.drift_low * done) * (self.low0 + self.low_step * code),
+                (scale + self.drift_high * done) * (self.high0 + self.high_step * code))
 
     def target(self):
         """The ring's held frequency: 16 f_ref plus the step the pump leaves when disabled."""
@@ -132,15 +149,19 @@ def reset_source(plant, stop):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def deck(plant, osdi, vvp, stop, max_step=50e-12, sample=1e-9, output="plant.txt"):
-    """The closed loop with elvquad_ctrl through d_cosim. Writes vctrl, the divider's slip count and lock."""
+def deck(plant, osdi, vvp, stop, max_step=50e-12, sample=1e-9, output="plant.txt", raw=(), raw_output="raw.txt"):
+    """The closed loop with elvquad_ctrl through d_cosim. Writes vctrl, the divider's slip count and lock.
+
+    The vectors named in raw (for example vreg) also go to raw_output at the simulator's own time points.
+    """
     vdd, half = plant.vdd, plant.vdd / 2
     fnom = RATIO * FEEDBACK * plant.fref
     period = 1 / plant.fref
-    ring_values = " ".join(f"freq{band}={plant.bands[band]:.6g} kvco{band}={plant.kvco:.6g}" for band in range(8))
-    reset_gate = 30e-12 - FLOP_DELAY
-    up = f"v(upa)/{vdd}*(1-exp(-({vdd}-v(vctrl))/0.03))"
-    down = f"v(dna)/{vdd}*(1-exp(-v(vctrl)/0.03))"
+    ring_values = " ".join(f"freq{band}={plant.bands[band]:.6g} kvco{band}={plant.gain(band):.6g}" for band in range(8))
+    reset_gate = plant.reset_delay - FLOP_DELAY
+    up = f"(1+{plant.mismatch:.6g}/2)*v(upa)/{vdd}*(1-exp(-({vdd}-v(vctrl))/{plant.knee:.6g}))"
+    down = f"(1-{plant.mismatch:.6g}/2)*v(dna)/{vdd}*(1-exp(-v(vctrl)/{plant.knee:.6g}))"
+    raw_lines = f"wrdata {raw_output} {' '.join(f'v({name})' for name in raw)}\n" if raw else ""
     held = f"{plant.held_step:.6g}*(1-v(cpen)/{vdd})"
     digital = " ".join(f"d_{name}" for name in CONTROLS)
     analog = " ".join(CONTROLS)
@@ -169,8 +190,8 @@ Apump [up dn] [upa dna] levels
 .model resetgate d_and(rise_delay={reset_gate:.6g} fall_delay={reset_gate:.6g})
 .model levels dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})
 
-* pump, enabled by cp_en, with a knee at each rail, and the preset switch to VDD/2
-Bpump 0 vctrl I={plant.current:.6g}*v(cpen)/{vdd}*({up}-{down})
+* pump, enabled by cp_en, with a knee at each rail and its leakage, and the preset switch to VDD/2
+Bpump 0 vctrl I={plant.current:.6g}*v(cpen)/{vdd}*({up}-{down})+{plant.leakage:.6g}
 Bpreset vctrl 0 I=v(preset)/{vdd}*(v(vctrl)-{half})/{PRESET_RESISTANCE}
 
 * filter
@@ -187,9 +208,9 @@ Nfbdiv divout fb fbdiv_model
 Npre ring pre prescaler_model
 Bslip slip 0 V=v(ring)-{RATIO}*v(divout)
 Bringtap ringtap 0 V={half}*(1+sin({2 * math.pi:.10f}*(v(slip)+{RING_PHASE})))
-.model regulator_model regulator gain=1 pole=300e6 vmax={vdd - 0.06:.6g}
+.model regulator_model regulator gain={plant.regulator_gain:.6g} pole={plant.regulator_pole:.6g} vmax={vdd - plant.dropout:.6g}
 .model ring_model ring fnom={fnom:.6g} vcenter={half} vlogic={half} {ring_values}
-.model ilfd_model trimmed_divider fnom={fnom:.6g} ratio={RATIO} low0={plant.low0:.6g} low_step={plant.low_step:.6g} high0={plant.high0:.6g} high_step={plant.high_step:.6g} parked_ratio={plant.parked_ratio:.6g} drift={plant.drift:.6g} drift_start={plant.drift_start:.6g} drift_ramp={plant.drift_ramp:.6g} {code_sets(plant)} vlogic={half}
+.model ilfd_model trimmed_divider fnom={fnom:.6g} ratio={RATIO} low0={plant.low0:.6g} low_step={plant.low_step:.6g} high0={plant.high0:.6g} high_step={plant.high_step:.6g} parked_ratio={plant.parked_ratio:.6g} drift={plant.drift:.6g} drift_start={plant.drift_start:.6g} drift_ramp={plant.drift_ramp:.6g} drift_low={plant.drift_low:.6g} drift_high={plant.drift_high:.6g} {code_sets(plant)} vlogic={half}
 .model fbdiv_model phase_divider fnom={fnom / RATIO:.6g} ratio={FEEDBACK} vhigh={vdd}
 .model prescaler_model phase_divider fnom={fnom:.6g} ratio={PRESCALE} vhigh={vdd}
 
@@ -199,7 +220,7 @@ Bringtap ringtap 0 V={half}*(1+sin({2 * math.pi:.10f}*(v(slip)+{RING_PHASE})))
 .control
 pre_osdi {osdi}
 run
-linearize v(vctrl) v(slip) v(lock)
+{raw_lines}linearize v(vctrl) v(slip) v(lock)
 wrdata {output} v(vctrl) v(slip) v(lock)
 .endc
 .end

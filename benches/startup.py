@@ -1,0 +1,308 @@
+"""startup bench: elvquad_ctrl through d_cosim from a cold start on the behavioural loop at 350 and 400 MHz,
+with the reference spur of the locked loop, a divider 3 % off at ss, and the divider's 0 to 105 C move
+while locked.
+
+ELVQUAD_STARTUP_DEBUG=1 runs the 400 MHz cold start alone. ELVQUAD_PARAMETERS names a parameter file in the
+form of model/first_cut.toml, taken as it is in place of the first cut at the corner.
+"""
+
+import math
+import os
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from benches import logic
+from elvquad import measure, spice
+from model import plant as model
+from model import run_loop
+
+ROOT = Path(__file__).resolve().parent.parent
+PROCESSES = 2
+
+REFERENCES = (350e6, 400e6)
+STOP = 10.5e-6
+
+# The spur is taken over the last microsecond, and the flag must have held for half a microsecond before it
+SPUR_WINDOW = 1e-6
+SPUR_SETTLE = 0.5e-6
+SPUR_POINTS = 64
+SPUR_PERIODS = 100
+
+# Divider trimmed 3 % high, the ss case of the design review
+DIVIDER_OFF = 0.03
+
+# The temperature move starts once the 400 MHz start has locked, and leaves room for a second calibration
+MOVE_START = 9e-6
+MOVE_RAMP = 2e-6
+MOVE_STOP = 20e-6
+
+
+LOG_ERROR = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class StartCase:
+    name: str
+    about: str
+    plant: model.Plant
+    stop: float = STOP
+    checks: tuple = ("lock", "band", "window", "no_slip")
+    spur: bool = False
+    move: bool = False
+    max_step: float = 50e-12
+    lock_time: float = None
+    spur_dbc: float = None
+    lost: int = None
+    failures: list = field(default_factory=list)
+
+
+# Parameters
+
+def header_value(header, name):
+    found = re.search(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", header)
+    if not found:
+        raise BenchError(f"the header sets no {name}")
+    return float(found.group(1))
+
+
+def first_cut_at_corner(parameters, vdd, rscale, cscale):
+    """The first cut with the corner's supply and passive spread; everything else stays as typed."""
+    scaled = {group: dict(values) for group, values in parameters.items()}
+    scaled["supply"]["vdd"] = vdd
+    scaled["filter"]["r_ohm"] *= rscale
+    scaled["filter"]["cz_f"] *= cscale
+    scaled["filter"]["cp_f"] *= cscale
+    return scaled
+
+
+def corner_parameters(header):
+    """The parameters for this corner and a line for the log that says where they came from."""
+    chosen = os.environ.get("ELVQUAD_PARAMETERS")
+    if chosen:
+        return run_loop.load_parameters(ROOT / chosen), f"parameters: {chosen}, as given"
+    vdd, rscale, cscale = (header_value(header, name) for name in ("vdd", "rscale", "cscale"))
+    parameters = first_cut_at_corner(run_loop.load_parameters(), vdd, rscale, cscale)
+    return parameters, (f"parameters: model/first_cut.toml, not fitted to the blocks; supply {vdd} V, "
+                        f"R scaled by {rscale} and C by {cscale} for the corner")
+
+
+def plant_from(parameters, fref, **changes):
+    """The logic bench's plant from a parameter file of the first cut's form; a missing value raises."""
+    try:
+        ring, regulator, pump = parameters["ring"], parameters["regulator"], parameters["pump"]
+        trim, loop_filter = parameters["trim"], parameters["filter"]
+        ratios = (parameters["divider"]["ratio"], parameters["feedback"]["ratio"], parameters["prescaler"]["ratio"])
+        if ratios != (model.RATIO, model.FEEDBACK, model.PRESCALE):
+            raise BenchError(f"divider, feedback and prescaler ratios {ratios}, the plant's are "
+                             f"{(model.RATIO, model.FEEDBACK, model.PRESCALE)}")
+        bands, gains = tuple(ring["freq_hz"]), tuple(ring["kvco_hz_per_v"])
+        if len(bands) != 8 or len(gains) != 8:
+            raise BenchError(f"{len(bands)} band frequencies and {len(gains)} gains, not 8")
+        values = dict(
+            fref=fref, vdd=parameters["supply"]["vdd"], bands=bands, kvco=float(np.mean(gains)), gains=gains,
+            regulator_gain=regulator["gain"], regulator_pole=regulator["pole_hz"], dropout=regulator["dropout_v"],
+            reset_delay=parameters["detector"]["reset_delay_s"],
+            low0=trim["low0_hz"], low_step=trim["low_step_hz"], high0=trim["high0_hz"],
+            high_step=trim["high_step_hz"], parked_ratio=trim["parked_ratio"],
+            current=pump["current_a"], mismatch=pump["mismatch"], leakage=pump["leakage_a"], knee=pump["knee_v"],
+            r=loop_filter["r_ohm"], cz=loop_filter["cz_f"], cp=loop_filter["cp_f"])
+    except KeyError as error:
+        raise BenchError(f"the parameters lack {error}") from None
+    return model.Plant(**(values | changes))
+
+
+def temperature_move(parameters):
+    try:
+        move = parameters["temperature"]
+        return move["low_shift"], move["high_shift"]
+    except KeyError as error:
+        raise BenchError(f"the parameters lack {error}") from None
+
+
+def has_spur(plant):
+    """Whether the model's pump can leave a ripple in lock: without mismatch or leakage it has none."""
+    return plant.mismatch != 0 or plant.leakage != 0
+
+
+def cases(parameters, corner):
+    moved_low, moved_high = temperature_move(parameters)
+    chosen = []
+    for fref in REFERENCES:
+        plant = plant_from(parameters, fref)
+        chosen.append(StartCase(f"cold_{fref / 1e6:.0f}", f"cold start at {fref / 1e6:.0f} MHz", plant,
+                                spur=has_spur(plant)))
+    if os.environ.get("ELVQUAD_STARTUP_DEBUG"):
+        return chosen[1:]
+
+    # A trim that lands 3 % high puts the switched divider 3 % high as well
+    if corner == "ss":
+        base = plant_from(parameters, 400e6)
+        chosen.append(StartCase("divider_3", "divider 3 % high after coarse trim, cold start at 400 MHz",
+                                replace(base, parked_ratio=base.parked_ratio / (1 + DIVIDER_OFF)),
+                                checks=("lock", "band", "window", "flag_late")))
+    chosen.append(StartCase("move_0_105", "divider's lock edges moved as from 0 to 105 C while locked, 400 MHz",
+                            plant_from(parameters, 400e6, drift_low=moved_low, drift_high=moved_high,
+                                       drift_start=MOVE_START, drift_ramp=MOVE_RAMP),
+                            stop=MOVE_STOP, checks=("lock",), move=True))
+    return chosen
+
+
+# Measurements
+
+def flag_rise(events, release):
+    """Time from release to the last rise of the lock flag, which must still be high at the last event."""
+    if not events:
+        raise measure.MeasureError("no events")
+    if events[-1].get("lock") != 1:
+        raise measure.MeasureError("the lock flag is low at the end")
+    rise, previous = None, 0
+    for event in events:
+        if event.get("lock") == 1 and previous != 1:
+            rise = event["time"]
+        previous = event.get("lock")
+    if rise < release:
+        raise measure.MeasureError(f"the lock flag rose at {rise * 1e6:.3f} us, before reset was released")
+    return rise - release
+
+
+def reference_spur(time, vreg, fref, kvco, stop, window=SPUR_WINDOW):
+    """Reference spur at the ring in dBc, from vreg's component at fref over whole periods ending at stop.
+
+    A linear fit is taken off first, so that a loop still creeping does not leak into the fref bin. The ring
+    is frequency-modulated by kvco times that component, and each first sideband is half the index.
+    """
+    time, vreg = np.asarray(time, dtype=float), np.asarray(vreg, dtype=float)
+    periods = int(math.floor(window * fref + 1e-9))
+    if periods < SPUR_PERIODS:
+        raise measure.MeasureError(f"{periods} reference periods, fewer than {SPUR_PERIODS}")
+    begin = stop - periods / fref
+    if time.size < 2 or not np.all(np.isfinite(vreg)) or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("vreg is not a finite trace in time order")
+    if time[0] > begin or time[-1] < stop - 1e-15:
+        raise measure.MeasureError(f"vreg covers {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us, not "
+                                   f"{begin * 1e6:.3f} to {stop * 1e6:.3f} us")
+    grid = begin + (np.arange(periods * SPUR_POINTS) + 0.5) / (SPUR_POINTS * fref)
+    values = np.interp(grid, time, vreg)
+    values = values - np.polyval(np.polyfit(grid - begin, values, 1), grid - begin)
+    amplitude = 2 * abs(np.mean(values * np.exp(-2j * np.pi * fref * (grid - begin))))
+    if amplitude <= 0:
+        raise measure.MeasureError("vreg has no component at fref")
+    return 20 * math.log10(kvco * amplitude / fref / 2)
+
+
+def worst(values):
+    """Name and value of the largest figure in a dict; an empty dict raises."""
+    if not values:
+        raise measure.MeasureError("no figures to choose from")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def read_raw(path):
+    """Time and vreg from the raw wrdata file."""
+    data = spice.read_wrdata(path, ["vreg"])
+    return data["time"], data["vreg"]
+
+
+# Runs
+
+def run_case(case, folder, osdi, vvp):
+    name = case.name
+    raw = f"{name}_raw.txt"
+    deck = model.deck(case.plant, osdi, vvp, case.stop, case.max_step, output=f"{name}.txt",
+                      raw=("vreg",) if case.spur else (), raw_output=raw)
+    Path(folder, f"{name}.sp").write_text(deck)
+    for output in (f"{name}.txt", raw):
+        Path(folder, output).unlink(missing_ok=True)
+    log = logic.run(["ngspice", "-b", f"{name}.sp"], folder, name)
+    errors = [line for line in log.splitlines() if LOG_ERROR.search(line)]
+    if errors or not Path(folder, f"{name}.txt").is_file():
+        raise BenchError(f"{name}: {errors[:2] or 'no waves'}")
+    events = logic.parse_events(log)
+    waves = logic.read_waves(Path(folder, f"{name}.txt"))
+    if waves["time"][-1] < 0.99 * case.stop:
+        raise BenchError(f"{name}: the run stopped at {waves['time'][-1] * 1e6:.3f} us")
+
+    case.failures = logic.check_loop(logic.Case(name, case.about, case.plant, case.stop, case.checks), events, waves,
+                                     case.stop)
+    # The move case's cold start ends where the divider starts to move
+    started = [event for event in events if event["time"] <= MOVE_START] if case.move else events
+    try:
+        case.lock_time = flag_rise(started, case.plant.reset_end)
+    except measure.MeasureError as error:
+        case.failures.append(f"no lock time{' before the move' if case.move else ''}: {error}")
+        return case
+    if case.move:
+        case.lost = events[-1].get("lost")
+    if case.spur:
+        settled = case.plant.reset_end + case.lock_time + SPUR_SETTLE
+        if settled > case.stop - SPUR_WINDOW:
+            case.failures.append(f"locked at {case.lock_time * 1e6:.2f} us, too late for the spur window")
+            return case
+        time, vreg = read_raw(Path(folder, raw))
+        band = events[-1].get("band")
+        if band is None:
+            raise BenchError(f"{name}: the band is unknown at the end")
+        case.spur_dbc = reference_spur(time, vreg, case.plant.fref, case.plant.gain(band), case.stop)
+    return case
+
+
+def main():
+    header, _, folder = spice.bench_context()
+    folder = folder.resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    parameters, source = corner_parameters(header)
+    print(source)
+    chosen = cases(parameters, corner)
+    if not any(case.spur for case in chosen):
+        print("the pump has neither mismatch nor leakage in these parameters, so the model leaves no reference "
+              "spur and spur_dbc is not given")
+
+    logic.build(folder)
+    osdi, vvp = folder / "elvquad.osdi", folder / "ctrl.vvp"
+    chosen.sort(key=lambda case: -case.stop)
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        done = list(pool.map(lambda case: run_case(case, folder, osdi, vvp), chosen))
+
+    for case in sorted(done, key=lambda case: case.name):
+        verdict = "miss" if case.failures else "pass"
+        print(f"{verdict} {case.name}: {case.about}" + "".join(f"\n    {text}" for text in case.failures))
+
+    # Every case is a cold start, so each one's flag counts for the lock time
+    times = {case.name: case.lock_time for case in done if case.lock_time is not None}
+    spurs = {case.name: case.spur_dbc for case in done if case.spur_dbc is not None}
+    for name, value in sorted(times.items()):
+        print(f"lock_time_{name}_us = {value * 1e6:.3f}")
+    for name, value in sorted(spurs.items()):
+        print(f"spur_{name}_dbc = {value:.2f}")
+    for case in done:
+        if case.move and case.lost is not None:
+            print(f"move_lost = {case.lost}")
+    print(f"case_misses = {sum(1 for case in done if case.failures)}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
+
+    unlocked = [case.name for case in done if case.lock_time is None]
+    unmeasured = [case.name for case in done if case.spur and case.spur_dbc is None]
+    if unlocked or unmeasured:
+        raise BenchError(f"no lock time from {unlocked or 'none'}, no spur from {unmeasured or 'none'}")
+    print(f"lock_time_us = {worst(times)[1] * 1e6:.3f}")
+    if spurs:
+        print(f"spur_dbc = {worst(spurs)[1]:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, logic.BenchError, spice.SimulationError, measure.MeasureError) as error:
+        print(f"startup bench: {error}", file=sys.stderr)
+        sys.exit(1)

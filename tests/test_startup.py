@@ -1,0 +1,183 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import startup
+from elvquad import measure
+from model import plant, run_loop
+
+FREF = 400e6
+KVCO = 25e9
+
+
+def ripple(amplitude, stop=10e-6, harmonic=0.0, ramp=0.0, seed=3, fref=FREF):
+    """vreg at 0.35 V with a sine at fref, an optional one at 2 fref and a ramp, on uneven time steps."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(10e-12, 50e-12, int(stop / 25e-12) + 2000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= stop + 100e-12]
+    time[-1] = max(time[-1], stop)
+    vreg = (0.35 + amplitude * np.sin(2 * np.pi * fref * time + 0.3)
+            + harmonic * np.sin(4 * np.pi * fref * time) + ramp * time / 1e-6)
+    return time, vreg
+
+
+# Reference spur
+
+def test_spur_known_answer():
+    # 1 uV at fref through 25 GHz/V: 25 kHz of deviation, an index of 6.25e-5, sidebands at -90.1 dBc
+    time, vreg = ripple(1e-6, harmonic=3e-6, ramp=0.1e-3)
+    assert startup.reference_spur(time, vreg, FREF, KVCO, 10e-6) == pytest.approx(-90.10, abs=0.1)
+
+
+def test_spur_scales_with_ripple_and_gain():
+    time, vreg = ripple(1e-6)
+    base = startup.reference_spur(time, vreg, FREF, KVCO, 10e-6)
+    doubled = startup.reference_spur(*ripple(2e-6), FREF, KVCO, 10e-6)
+    assert doubled - base == pytest.approx(6.02, abs=0.05)
+    assert startup.reference_spur(time, vreg, FREF, 2 * KVCO, 10e-6) - base == pytest.approx(6.02, abs=0.05)
+    # at 350 MHz the same deviation is a larger index, and a 400 MHz ripple is no 350 MHz spur
+    slower = startup.reference_spur(*ripple(1e-6, fref=350e6), 350e6, KVCO, 10e-6)
+    assert slower - base == pytest.approx(20 * math.log10(400 / 350), abs=0.05)
+    assert startup.reference_spur(time, vreg, 350e6, KVCO, 10e-6) < base - 60
+
+
+def test_spur_ignores_other_harmonics():
+    time, vreg = ripple(0.0, harmonic=1e-6)
+    vreg = vreg + 1e-9 * np.sin(2 * np.pi * FREF * time)
+    # 1 nV at fref beside 1 uV at 2 fref still reads as 1 nV
+    assert startup.reference_spur(time, vreg, FREF, KVCO, 10e-6) == pytest.approx(-150.1, abs=0.3)
+
+
+def test_spur_fails_on_missing_input():
+    time, vreg = ripple(1e-6)
+    with pytest.raises(measure.MeasureError):
+        startup.reference_spur(time, vreg, FREF, KVCO, 11e-6)
+    with pytest.raises(measure.MeasureError):
+        startup.reference_spur(time[time > 9.5e-6], vreg[time > 9.5e-6], FREF, KVCO, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        startup.reference_spur(time, vreg, FREF, KVCO, 10e-6, window=0.2e-6)
+    broken = vreg.copy()
+    broken[-100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        startup.reference_spur(time, broken, FREF, KVCO, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        startup.reference_spur([], [], FREF, KVCO, 10e-6)
+
+
+# Lock flag
+
+def event(time, lock, **values):
+    return {"time": time, "lock": lock, "band": 2, "lost": 0} | values
+
+
+def test_flag_rise_known_time():
+    events = [event(0.0, 0), event(3e-6, 0), event(6.2e-6, 1), event(8e-6, 1)]
+    assert startup.flag_rise(events, 20e-9) == pytest.approx(6.18e-6)
+
+
+def test_flag_rise_takes_the_last_rise():
+    events = [event(0.0, 0), event(4e-6, 1), event(4.5e-6, 0), event(7.1e-6, 1)]
+    assert startup.flag_rise(events, 20e-9) == pytest.approx(7.08e-6)
+
+
+def test_flag_rise_fails_without_a_flag():
+    with pytest.raises(measure.MeasureError):
+        startup.flag_rise([event(0.0, 0), event(4e-6, 1), event(5e-6, 0)], 20e-9)
+    with pytest.raises(measure.MeasureError):
+        startup.flag_rise([], 20e-9)
+    with pytest.raises(measure.MeasureError):
+        startup.flag_rise([event(0.0, None)], 20e-9)
+    with pytest.raises(measure.MeasureError):
+        startup.flag_rise([event(10e-9, 1)], 20e-9)
+
+
+def test_worst_in_both_orders():
+    assert startup.worst({"cold_350": 7.4, "cold_400": 6.1}) == ("cold_350", 7.4)
+    assert startup.worst({"cold_350": 6.1, "cold_400": 7.4}) == ("cold_400", 7.4)
+    assert startup.worst({"cold_350": -62.0, "cold_400": -48.5}) == ("cold_400", -48.5)
+    assert startup.worst({"cold_350": -48.5, "cold_400": -62.0}) == ("cold_350", -48.5)
+    with pytest.raises(measure.MeasureError):
+        startup.worst({})
+
+
+# Parameters and cases
+
+HEADER = ".param vdd=0.665\n.param rscale=1.15\n.param cscale=1.15\n.param cwire=0.15e-15\n"
+
+
+def test_first_cut_at_corner():
+    parameters = run_loop.load_parameters()
+    scaled = startup.first_cut_at_corner(parameters, 0.665, 1.15, 0.85)
+    assert scaled["supply"]["vdd"] == 0.665
+    assert scaled["filter"]["r_ohm"] == pytest.approx(1150)
+    assert scaled["filter"]["cz_f"] == pytest.approx(170e-12)
+    assert scaled["filter"]["cp_f"] == pytest.approx(4.25e-12)
+    assert parameters["filter"]["r_ohm"] == 1e3
+
+
+def test_header_value():
+    assert startup.header_value(HEADER, "rscale") == 1.15
+    with pytest.raises(startup.BenchError):
+        startup.header_value(HEADER, "tempscale")
+
+
+def test_plant_from_first_cut():
+    model = startup.plant_from(run_loop.load_parameters(), 350e6)
+    assert model.fref == 350e6
+    assert model.bands[0] == 7.0e9 and model.bands[7] == 5.25e9
+    assert model.gain(3) == 25e9
+    assert (model.low0, model.high_step, model.parked_ratio) == (3.33e9, 0.48e9, 1.65)
+    assert (model.current, model.mismatch, model.leakage) == (28e-6, 0.0, 0.0)
+    assert not startup.has_spur(model)
+
+
+def test_plant_from_garbled_parameters():
+    parameters = run_loop.load_parameters()
+    del parameters["trim"]["high_step_hz"]
+    with pytest.raises(startup.BenchError, match="high_step_hz"):
+        startup.plant_from(parameters, 400e6)
+    parameters = run_loop.load_parameters()
+    parameters["divider"]["ratio"] = 8
+    with pytest.raises(startup.BenchError):
+        startup.plant_from(parameters, 400e6)
+    parameters = run_loop.load_parameters()
+    parameters["ring"]["freq_hz"] = parameters["ring"]["freq_hz"][:7]
+    with pytest.raises(startup.BenchError):
+        startup.plant_from(parameters, 400e6)
+
+
+def test_pump_and_gains_reach_the_deck():
+    gains = tuple(20e9 + 1e9 * band for band in range(8))
+    model = plant.Plant(gains=gains, mismatch=0.04, leakage=2e-9, knee=0.05)
+    text = plant.deck(model, "elvquad.osdi", "ctrl.vvp", 1e-6, raw=("vreg",), raw_output="spur.txt")
+    assert "kvco0=2e+10" in text and "kvco7=2.7e+10" in text
+    assert "(1+0.04/2)*v(upa)" in text and "(1-0.04/2)*v(dna)" in text
+    assert "+2e-09\n" in text and "/0.05))" in text
+    assert "wrdata spur.txt v(vreg)\nlinearize" in text
+    assert "wrdata" not in plant.deck(plant.Plant(), "elvquad.osdi", "ctrl.vvp", 1e-6).split("linearize")[0]
+
+
+def test_edges_moved_by_temperature():
+    model = plant.Plant(drift_low=0.151, drift_high=0.001, drift_start=9e-6, drift_ramp=2e-6)
+    assert model.lock_edges(12, 8e-6) == pytest.approx((5.25e9, 7.49e9))
+    assert model.lock_edges(12, 10e-6) == pytest.approx((5.25e9 * 1.0755, 7.49e9 * 1.0005))
+    assert model.lock_edges(12) == pytest.approx((5.25e9 * 1.151, 7.49e9 * 1.001))
+    # the placed code 12 of the window 10 to 19 still holds 6.4 GHz after the move
+    assert model.locks(12, 6.4e9)
+
+
+def test_cases_by_corner():
+    parameters = run_loop.load_parameters()
+    names = [case.name for case in startup.cases(parameters, "tt")]
+    assert names == ["cold_350", "cold_400", "move_0_105"]
+    chosen = {case.name: case for case in startup.cases(parameters, "ss")}
+    assert chosen["divider_3"].plant.parked_ratio == pytest.approx(1.65 / 1.03)
+    assert "flag_late" in chosen["divider_3"].checks
+    moved = chosen["move_0_105"].plant
+    assert (moved.drift_low, moved.drift_high, moved.drift_start) == (0.151, 0.001, startup.MOVE_START)
+    assert chosen["move_0_105"].stop > startup.MOVE_START + startup.MOVE_RAMP
+    del parameters["temperature"]
+    with pytest.raises(startup.BenchError):
+        startup.cases(parameters, "tt")

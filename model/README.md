@@ -90,3 +90,15 @@ model/plant.py writes the loop that the logic bench closes around elvquad_ctrl. 
 The default edges put the trim window at codes 10 to 19 at 6.4 GHz and 9 to 14 at 5.6 GHz, with the lower edge moving a third as far per code as the upper, as the first divider did. The preset pulls vctrl to VDD/2 through 1.5 kΩ. The run's maximum step is 50 ps, which is fine for the logic because the phases are integrated exactly and only edge timing is quantised.
 
 Note that XSPICE's d_dff adds its rise_delay and fall_delay, 1 ns unless set, to clk_delay. The plant sets them to 1 ps. The detector in run_loop.py still has the 1 ns default.
+
+## Cold start
+
+The startup bench (benches/startup.py) closes the plant above around elvquad_ctrl at each corner and lets the logic calibrate from reset, at 350 and 400 MHz. It takes the plant from a parameter file of the first cut's form, whose [trim] group gives the divider's lock edges against the code and its parked ratio, and whose [temperature] group gives how far each edge moves from 0 to 105 °C with the code held. Until the fits replace it, the bench runs model/first_cut.toml with the corner's supply and its R and C spread, and its log says so. `ELVQUAD_PARAMETERS=FILE` runs another file as it is.
+
+| Case | Corners | What it shows |
+|---|---|---|
+| cold_350, cold_400 | every | lock time, and the reference spur over the last microsecond |
+| divider_3 | ss | the divider 3 % high after the coarse trim, and no lock flag before the lock state |
+| move_0_105 | every | the lock edges moved as from 0 to 105 °C, ramped in over 2 µs from 9 µs; the loop must end locked |
+
+lock_time_us is the worst time from the release of reset to the last rise of the lock flag, which must hold to the end of the run (of the move case, to the start of the move). The spur comes from vreg's component at f_ref, taken over whole reference periods after a linear fit is removed, as 20·log10(Kvco·A/(2·f_ref)) with the Kvco of the band that the logic chose. A pump with neither mismatch nor leakage leaves no ripple in the model, so with the first cut's pump the bench gives no spur_dbc. `make startup-spur` runs tt with the pfdcp bench's worst window mismatch in place of the fitted one.
