@@ -186,8 +186,12 @@ def reference_spur(time, vreg, fref, kvco, stop, window=SPUR_WINDOW):
     if periods < SPUR_PERIODS:
         raise measure.MeasureError(f"{periods} reference periods, fewer than {SPUR_PERIODS}")
     begin = stop - periods / fref
-    if time.size < 2 or not np.all(np.isfinite(vreg)) or np.any(np.diff(time) <= 0):
+    if time.size < 2 or not np.all(np.isfinite(vreg)) or np.any(np.diff(time) < 0):
         raise measure.MeasureError("vreg is not a finite trace in time order")
+
+    # ngspice writes some breakpoints twice; keep the later value
+    last = np.append(np.diff(time) > 0, True)
+    time, vreg = time[last], vreg[last]
     if time[0] > begin or time[-1] < stop - 1e-15:
         raise measure.MeasureError(f"vreg covers {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us, not "
                                    f"{begin * 1e6:.3f} to {stop * 1e6:.3f} us")

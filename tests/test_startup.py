@@ -31,6 +31,15 @@ def test_spur_known_answer():
     assert startup.reference_spur(time, vreg, FREF, KVCO, 10e-6) == pytest.approx(-90.10, abs=0.1)
 
 
+def test_spur_with_repeated_time_points():
+    time, vreg = ripple(1e-6)
+    repeated = np.sort(np.concatenate([time, time[::50]]))
+    values = np.interp(repeated, time, vreg)
+    assert startup.reference_spur(repeated, values, FREF, KVCO, 10e-6) == pytest.approx(-90.10, abs=0.1)
+    with pytest.raises(measure.MeasureError):
+        startup.reference_spur(time[::-1], vreg[::-1], FREF, KVCO, 10e-6)
+
+
 def test_spur_scales_with_ripple_and_gain():
     time, vreg = ripple(1e-6)
     base = startup.reference_spur(time, vreg, FREF, KVCO, 10e-6)
