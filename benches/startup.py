@@ -2,7 +2,8 @@
 with the reference spur of the locked loop, a divider 3 % off at ss, and the divider's 0 to 105 C move
 while locked.
 
-ELVQUAD_STARTUP_DEBUG=1 runs the 400 MHz cold start alone. ELVQUAD_PARAMETERS names a parameter file in the
+ELVQUAD_STARTUP_DEBUG=1 runs the 400 MHz cold start alone, and ELVQUAD_STARTUP_CASE=name that case alone at the
+corner. ELVQUAD_PARAMETERS names a parameter file in the
 form of model/first_cut.toml, taken as it is in place of the first cut at the corner.
 """
 
@@ -37,10 +38,12 @@ SPUR_PERIODS = 100
 # Divider trimmed 3 % high, the ss case of the design review
 DIVIDER_OFF = 0.03
 
-# The temperature move starts once the 400 MHz start has locked, and leaves room for a second calibration
-MOVE_START = 9e-6
+# The temperature move raises the lower lock edge most, so it runs at 350 MHz, where the ring sits nearest
+# that edge. It starts once the cold start has locked and leaves room for a second calibration.
+MOVE_REFERENCE = 350e6
+MOVE_START = 10e-6
 MOVE_RAMP = 2e-6
-MOVE_STOP = 20e-6
+MOVE_STOP = 24e-6
 
 
 LOG_ERROR = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small")
@@ -150,10 +153,16 @@ def cases(parameters, corner):
         chosen.append(StartCase("divider_3", "divider 3 % high after coarse trim, cold start at 400 MHz",
                                 replace(base, parked_ratio=base.parked_ratio / (1 + DIVIDER_OFF)),
                                 checks=("lock", "band", "window", "flag_late")))
-    chosen.append(StartCase("move_0_105", "divider's lock edges moved as from 0 to 105 C while locked, 400 MHz",
-                            plant_from(parameters, 400e6, drift_low=moved_low, drift_high=moved_high,
+    chosen.append(StartCase("move_0_105", "divider's lock edges moved as from 0 to 105 C while locked, 350 MHz",
+                            plant_from(parameters, MOVE_REFERENCE, drift_low=moved_low, drift_high=moved_high,
                                        drift_start=MOVE_START, drift_ramp=MOVE_RAMP),
                             stop=MOVE_STOP, checks=("lock",), move=True))
+
+    named = os.environ.get("ELVQUAD_STARTUP_CASE")
+    if named:
+        chosen = [case for case in chosen if case.name == named]
+        if not chosen:
+            raise BenchError(f"no case named {named} at {corner or 'this corner'}")
     return chosen
 
 

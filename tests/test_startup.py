@@ -173,8 +173,11 @@ def test_edges_moved_by_temperature():
     assert model.lock_edges(12, 8e-6) == pytest.approx((5.25e9, 7.49e9))
     assert model.lock_edges(12, 10e-6) == pytest.approx((5.25e9 * 1.0755, 7.49e9 * 1.0005))
     assert model.lock_edges(12) == pytest.approx((5.25e9 * 1.151, 7.49e9 * 1.001))
-    # the placed code 12 of the window 10 to 19 still holds 6.4 GHz after the move
+    # the placed code 12 of the window 10 to 19 still holds 6.4 GHz after the move, but at 350 MHz the
+    # placed code 10 of the window 9 to 14 loses 5.6 GHz, its lower edge rising from 4.93 to 5.67 GHz
     assert model.locks(12, 6.4e9)
+    assert plant.Plant().locks(10, 5.6e9) and not model.locks(10, 5.6e9)
+    assert plant.Plant(fref=350e6).window(12, 6) == (9, 14)
 
 
 def test_cases_by_corner():
@@ -185,6 +188,7 @@ def test_cases_by_corner():
     assert chosen["divider_3"].plant.parked_ratio == pytest.approx(1.65 / 1.03)
     assert "flag_late" in chosen["divider_3"].checks
     moved = chosen["move_0_105"].plant
+    assert moved.fref == 350e6
     assert (moved.drift_low, moved.drift_high, moved.drift_start) == (0.151, 0.001, startup.MOVE_START)
     assert chosen["move_0_105"].stop > startup.MOVE_START + startup.MOVE_RAMP
     del parameters["temperature"]

@@ -99,6 +99,6 @@ The startup bench (benches/startup.py) closes the plant above around elvquad_ctr
 |---|---|---|
 | cold_350, cold_400 | every | lock time, and the reference spur over the last microsecond |
 | divider_3 | ss | the divider 3 % high after the coarse trim, and no lock flag before the lock state |
-| move_0_105 | every | the lock edges moved as from 0 to 105 °C, ramped in over 2 µs from 9 µs; the loop must end locked |
+| move_0_105 | every | the lock edges moved as from 0 to 105 °C, ramped in over 2 µs from 10 µs at 350 MHz, where the ring sits nearest the lower edge; the loop must end locked |
 
 lock_time_us is the worst time from the release of reset to the last rise of the lock flag, which must hold to the end of the run (of the move case, to the start of the move). The spur comes from vreg's component at f_ref, taken over whole reference periods after a linear fit is removed, as 20·log10(Kvco·A/(2·f_ref)) with the Kvco of the band that the logic chose. A pump with neither mismatch nor leakage leaves no ripple in the model, so with the first cut's pump the bench gives no spur_dbc. `make startup-spur` runs tt with the pfdcp bench's worst window mismatch in place of the fitted one.
