@@ -3,8 +3,8 @@ with the reference spur of the locked loop, a divider 3 % off at ss, and the div
 while locked.
 
 ELVQUAD_STARTUP_DEBUG=1 runs the 400 MHz cold start alone, and ELVQUAD_STARTUP_CASE=name that case alone at the
-corner. ELVQUAD_PARAMETERS names a parameter file in the
-form of model/first_cut.toml, taken as it is in place of the first cut at the corner.
+corner. ELVQUAD_PARAMETERS names a parameter file in the form of model/first_cut.toml, taken as it is in place of
+the fits.
 """
 
 import math
@@ -19,7 +19,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import logic
-from elvquad import measure, spice
+from benches import vco
+from elvquad import fits, measure, spice
 from model import plant as model
 from model import run_loop
 
@@ -63,6 +64,8 @@ class StartCase:
     spur: bool = False
     move: bool = False
     max_step: float = 50e-12
+    # bands whose frequency was measured, or None where the file gives every band
+    measured: tuple = None
     lock_time: float = None
     spur_dbc: float = None
     lost: int = None
@@ -71,32 +74,87 @@ class StartCase:
 
 # Parameters
 
-def header_value(header, name):
-    found = re.search(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", header)
-    if not found:
-        raise BenchError(f"the header sets no {name}")
-    return float(found.group(1))
+def fill_bands(freq, kvco, gain, centre, centres):
+    """Every band of the model from the fitted ones, for a logic that may try any band.
+
+    freq and kvco hold the bands with a measured line (nan elsewhere), and centres the ring's frequency
+    at vctrl = centre for every band measured there. A band without a line takes the gain of the nearest
+    band with one. A band not measured at all takes the frequency of a period that is linear in the code
+    through the measured ones, since each code adds a fixed capacitance.
+    """
+    lined = [band for band in range(8) if math.isfinite(freq[band]) and math.isfinite(kvco[band])]
+    if not lined or len(centres) < 2:
+        raise BenchError(f"{len(lined)} bands with a line and {len(centres)} at the centre, too few to fill the rest")
+    codes = sorted(centres)
+    slope, offset = np.polyfit(codes, [1 / centres[band] for band in codes], 1)
+    freq, kvco = list(freq), list(kvco)
+    for band in range(8):
+        if band in lined:
+            continue
+        kvco[band] = kvco[min(lined, key=lambda other: (abs(other - band), other))]
+        at_centre = centres[band] if band in centres else 1 / (offset + slope * band)
+        freq[band] = at_centre - kvco[band] * (gain - 1) * centre
+    return freq, kvco
 
 
-def first_cut_at_corner(parameters, vdd, rscale, cscale):
-    """The first cut with the corner's supply and passive spread; everything else stays as typed."""
-    scaled = {group: dict(values) for group, values in parameters.items()}
-    scaled["supply"]["vdd"] = vdd
-    scaled["filter"]["r_ohm"] *= rscale
-    scaled["filter"]["cz_f"] *= cscale
-    scaled["filter"]["cp_f"] *= cscale
-    return scaled
+def fitted_ring(header, netlist, folder, vdd):
+    """The ring's band table and regulator gain as the logic sees them, and the bands measured at the centre.
+
+    The band search at each reference is the fits' own, and every band it tries is kept.
+    """
+    centre = vdd / 2
+    points = {}
+
+    def point(band, vctrl):
+        key = (band, round(vctrl, 6))
+        if key not in points:
+            points[key] = (vctrl,) + vco.ring_point(header, netlist, folder, band, vctrl, f"ring_b{band}_{len(points)}")
+        return points[key]
+
+    chosen = {fref: fits.search_band(model.RATIO * model.FEEDBACK * fref, lambda band: point(band, centre)[1])
+              for fref in REFERENCES}
+    lines = {band: fits.band_line([point(band, centre + sign * fits.RING_STEP_V) for sign in (-1, 0, 1)])
+             for band in sorted(set(chosen.values()))}
+    freq, kvco, gain = fits.model_ring(lines, centre)
+    centres = {band: value[1] for (band, vctrl), value in points.items() if vctrl == round(centre, 6)}
+    freq, kvco = fill_bands(freq, kvco, gain, centre, centres)
+    return freq, kvco, gain, lines, sorted(centres)
 
 
-def corner_parameters(header):
+def fitted_parameters(header, netlist, folder):
+    """Ring, regulator, pump, detector and filter fitted at this corner. The divider's trim and its
+    temperature move stay at their first cut."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = fits.header_parameters(header).get("vdd")
+    if vdd is None:
+        raise BenchError("the header sets no vdd")
+    parameters = run_loop.load_parameters()
+    parameters["supply"]["vdd"] = vdd
+
+    freq, kvco, gain, lines, measured = fitted_ring(header, netlist, folder, vdd)
+    parameters["ring"] = {"freq_hz": freq, "kvco_hz_per_v": kvco}
+    parameters["regulator"]["gain"] = gain
+    parameters["regulator"]["pole_hz"] = min(fits.regulator(header, netlist, folder, vdd, line, f"regulator_b{band}")[1]
+                                            for band, line in lines.items())
+    held = fits.pump(header, netlist, folder, vdd)
+    parameters["pump"].update({key: held[key] for key in ("current_a", "mismatch", "leakage_a")})
+    parameters["detector"]["reset_delay_s"] = fits.detector(header, netlist, folder, vdd)
+    parameters["filter"] = fits.loop_filter(netlist, header)
+    parameters["fit"] = {"first_cut": ["regulator.dropout_v", "divider", "pump.knee_v", "trim", "temperature"],
+                         "bands_measured": measured, "bands_lined": sorted(lines)}
+    return parameters
+
+
+def corner_parameters(header, netlist, folder):
     """The parameters for this corner and a line for the log that says where they came from."""
     chosen = os.environ.get("ELVQUAD_PARAMETERS")
     if chosen:
         return run_loop.load_parameters(ROOT / chosen), f"parameters: {chosen}, as given"
-    vdd, rscale, cscale = (header_value(header, name) for name in ("vdd", "rscale", "cscale"))
-    parameters = first_cut_at_corner(run_loop.load_parameters(), vdd, rscale, cscale)
-    return parameters, (f"parameters: model/first_cut.toml, not fitted to the blocks; supply {vdd} V, "
-                        f"R scaled by {rscale} and C by {cscale} for the corner")
+    parameters = fits.write(fitted_parameters(header, netlist, folder / "fits"), folder / "fitted.toml",
+                            f"Startup bench's fit, corner {os.environ.get('SIGNOFF_CORNER', '')}")
+    return parameters, ("parameters: fitted.toml, ring bands " + ", ".join(map(str, parameters["fit"]["bands_measured"]))
+                        + " measured at VDD/2, the regulator, pump, detector and filter fitted at the corner; the "
+                        "divider's trim and temperature move are model/first_cut.toml's, not fitted")
 
 
 def plant_from(parameters, fref, **changes):
@@ -139,6 +197,7 @@ def has_spur(plant):
 
 def cases(parameters, corner):
     moved_low, moved_high = temperature_move(parameters)
+    measured = parameters.get("fit", {}).get("bands_measured")
     chosen = []
     for fref in REFERENCES:
         plant = plant_from(parameters, fref)
@@ -157,6 +216,9 @@ def cases(parameters, corner):
                             plant_from(parameters, MOVE_REFERENCE, drift_low=moved_low, drift_high=moved_high,
                                        drift_start=MOVE_START, drift_ramp=MOVE_RAMP),
                             stop=MOVE_STOP, checks=("lock",), move=True))
+
+    for case in chosen:
+        case.measured = None if measured is None else tuple(measured)
 
     named = os.environ.get("ELVQUAD_STARTUP_CASE")
     if named:
@@ -213,6 +275,13 @@ def reference_spur(time, vreg, fref, kvco, stop, window=SPUR_WINDOW):
     return 20 * math.log10(kvco * amplitude / fref / 2)
 
 
+def unmeasured_bands(events, measured):
+    """Bands that the logic set at some event but whose frequency the fit did not measure."""
+    if measured is None:
+        return []
+    return sorted({event["band"] for event in events if event.get("band") is not None} - set(measured))
+
+
 def worst(values):
     """Name and value of the largest figure in a dict; an empty dict raises."""
     if not values:
@@ -248,6 +317,9 @@ def run_case(case, folder, osdi, vvp):
 
     case.failures = logic.check_loop(logic.Case(name, case.about, case.plant, case.stop, case.checks), events, waves,
                                      case.stop)
+    guessed = unmeasured_bands(events, case.measured)
+    if guessed:
+        case.failures.append(f"the logic tried bands {guessed}, whose frequencies were not measured")
     # The move case's cold start ends where the divider starts to move
     started = [event for event in events if event["time"] <= MOVE_START] if case.move else events
     try:
@@ -271,10 +343,11 @@ def run_case(case, folder, osdi, vvp):
 
 
 def main():
-    header, _, folder = spice.bench_context()
+    header, netlist, folder = spice.bench_context()
     folder = folder.resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    parameters, source = corner_parameters(header)
+    parameters, source = corner_parameters(header, netlist, folder)
+    fit_cpu = spice.cpu_minutes()
     print(source)
     chosen = cases(parameters, corner)
     if not any(case.spur for case in chosen):
@@ -302,6 +375,7 @@ def main():
         if case.move and case.lost is not None:
             print(f"move_lost = {case.lost}")
     print(f"case_misses = {sum(1 for case in done if case.failures)}")
+    print(f"fit_cpu_min = {fit_cpu:.2f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
     unlocked = [case.name for case in done if case.lock_time is None]
@@ -316,6 +390,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, logic.BenchError, spice.SimulationError, measure.MeasureError) as error:
+    except (BenchError, logic.BenchError, fits.FitError, spice.SimulationError, measure.MeasureError) as error:
         print(f"startup bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -70,6 +70,10 @@ class Plant:
         """Kvco of one band code."""
         return self.gains[band] if self.gains else self.kvco
 
+    def preset_frequency(self, band):
+        """The ring's frequency in one band with vctrl preset to VDD/2, where vreg is the regulator's gain times that."""
+        return self.bands[band] + self.gain(band) * (self.regulator_gain - 1) * self.vdd / 2
+
     def lock_edges(self, code, time=None):
         """Lowest and highest locked input frequency at code, drift included at time (or in full)."""
         done = 0.0
@@ -105,7 +109,7 @@ class Plant:
         search around it runs there. The window is the run of clean codes locked at the held frequency
         that holds the anchor, drift included at time.
         """
-        first = self.anchor(coarse, self.bands[band], anchor_time)
+        first = self.anchor(coarse, self.preset_frequency(band), anchor_time)
         if first is None:
             return None
         target = self.target()
@@ -122,11 +126,12 @@ class Plant:
     def nearest_band(self):
         """The band the logic must pick: the slowest at or above target, or the next slower if nearer."""
         target = RATIO * FEEDBACK * self.fref
-        fast = [band for band in range(8) if self.bands[band] >= target]
+        preset = [self.preset_frequency(band) for band in range(8)]
+        fast = [band for band in range(8) if preset[band] >= target]
         if not fast or max(fast) == 7:
             return None
         band = max(fast)
-        return band + 1 if target - self.bands[band + 1] < self.bands[band] - target else band
+        return band + 1 if target - preset[band + 1] < preset[band] - target else band
 
 
 def code_sets(plant):

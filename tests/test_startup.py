@@ -113,23 +113,38 @@ def test_worst_in_both_orders():
 
 # Parameters and cases
 
-HEADER = ".param vdd=0.665\n.param rscale=1.15\n.param cscale=1.15\n.param cwire=0.15e-15\n"
+def test_fill_bands_known_answer():
+    # period linear in the code: 1/f = (100 + 10 code) ps, measured at bands 2, 3 and 4, lines at 3 and 4
+    centres = {band: 1 / ((100 + 10 * band) * 1e-12) for band in (4, 3, 2)}
+    nan = math.nan
+    gain, centre = 0.9, 0.35
+    freq = [nan, nan, nan, centres[3] - 30e9 * (gain - 1) * centre, centres[4] - 40e9 * (gain - 1) * centre,
+            nan, nan, nan]
+    kvco = [nan, nan, nan, 30e9, 40e9, nan, nan, nan]
+    filled, gains = startup.fill_bands(freq, kvco, gain, centre, centres)
+    assert gains == [30e9, 30e9, 30e9, 30e9, 40e9, 40e9, 40e9, 40e9]
+    assert filled[3] == freq[3] and filled[4] == freq[4]
+    # band 2 from its own centre point, bands 0 and 7 from the line through the periods
+    assert filled[2] == pytest.approx(centres[2] + 30e9 * 0.1 * centre)
+    assert filled[0] == pytest.approx(1e10 + 30e9 * 0.1 * centre)
+    assert filled[7] == pytest.approx(1 / 170e-12 + 40e9 * 0.1 * centre)
+    # the model at vctrl = centre gives each band's frequency there
+    assert filled[2] + gains[2] * (gain - 1) * centre == pytest.approx(centres[2])
 
 
-def test_first_cut_at_corner():
-    parameters = run_loop.load_parameters()
-    scaled = startup.first_cut_at_corner(parameters, 0.665, 1.15, 0.85)
-    assert scaled["supply"]["vdd"] == 0.665
-    assert scaled["filter"]["r_ohm"] == pytest.approx(1150)
-    assert scaled["filter"]["cz_f"] == pytest.approx(170e-12)
-    assert scaled["filter"]["cp_f"] == pytest.approx(4.25e-12)
-    assert parameters["filter"]["r_ohm"] == 1e3
-
-
-def test_header_value():
-    assert startup.header_value(HEADER, "rscale") == 1.15
+def test_fill_bands_needs_two_centres_and_a_line():
+    nan = math.nan
     with pytest.raises(startup.BenchError):
-        startup.header_value(HEADER, "tempscale")
+        startup.fill_bands([nan] * 8, [nan] * 8, 1.0, 0.35, {3: 6e9, 4: 5.5e9})
+    with pytest.raises(startup.BenchError):
+        startup.fill_bands([nan] * 3 + [6e9] + [nan] * 4, [nan] * 3 + [30e9] + [nan] * 4, 1.0, 0.35, {3: 6e9})
+
+
+def test_unmeasured_bands():
+    events = [{"band": 4}, {"band": 6}, {"band": None}, {"band": 5}]
+    assert startup.unmeasured_bands(events, (4, 5, 6)) == []
+    assert startup.unmeasured_bands(events, (4, 5)) == [6]
+    assert startup.unmeasured_bands(events, None) == []
 
 
 def test_plant_from_first_cut():
@@ -194,3 +209,14 @@ def test_cases_by_corner():
     del parameters["temperature"]
     with pytest.raises(startup.BenchError):
         startup.cases(parameters, "tt")
+
+
+def test_preset_frequency_with_regulator_gain():
+    # tt fit: band 2 at 6.820 and band 3 at 5.984 GHz in the table, 45.6 and 40.5 GHz/V, gain 0.9875, so at
+    # the preset they run at 6.621 and 5.807 GHz and band 2 is the nearer to 6.4 GHz
+    bands = (9.45e9, 7.92e9, 6.820e9, 5.984e9, 5.334e9, 4.823e9, 4.402e9, 4.051e9)
+    gains = (45.6e9,) * 3 + (40.5e9,) * 5
+    model = plant.Plant(bands=bands, gains=gains, regulator_gain=0.9875)
+    assert model.preset_frequency(2) == pytest.approx(6.6205e9, rel=1e-4)
+    assert model.nearest_band() == 2
+    assert plant.Plant(bands=bands, gains=gains).nearest_band() == 3
