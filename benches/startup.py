@@ -36,6 +36,9 @@ SPUR_SETTLE = 0.5e-6
 SPUR_POINTS = 64
 SPUR_PERIODS = 100
 
+# The logic counts the prescaler over this many reference cycles when it picks a band
+BAND_WINDOW = 128
+
 # Divider trimmed 3 % high, the ss case of the design review
 DIVIDER_OFF = 0.03
 
@@ -60,7 +63,7 @@ class StartCase:
     about: str
     plant: model.Plant
     stop: float = STOP
-    checks: tuple = ("lock", "band", "window", "no_slip")
+    checks: tuple = ("lock", "window", "no_slip")
     spur: bool = False
     move: bool = False
     max_step: float = 50e-12
@@ -69,6 +72,7 @@ class StartCase:
     lock_time: float = None
     spur_dbc: float = None
     lost: int = None
+    locked: int = None
     failures: list = field(default_factory=list)
 
 
@@ -211,7 +215,7 @@ def cases(parameters, corner):
         base = plant_from(parameters, 400e6)
         chosen.append(StartCase("divider_3", "divider 3 % high after coarse trim, cold start at 400 MHz",
                                 replace(base, parked_ratio=base.parked_ratio / (1 + DIVIDER_OFF)),
-                                checks=("lock", "band", "window", "flag_late")))
+                                checks=("lock", "window", "flag_late")))
     chosen.append(StartCase("move_0_105", "divider's lock edges moved as from 0 to 105 C while locked, 350 MHz",
                             plant_from(parameters, MOVE_REFERENCE, drift_low=moved_low, drift_high=moved_high,
                                        drift_start=MOVE_START, drift_ramp=MOVE_RAMP),
@@ -275,6 +279,19 @@ def reference_spur(time, vreg, fref, kvco, stop, window=SPUR_WINDOW):
     return 20 * math.log10(kvco * amplitude / fref / 2)
 
 
+def accepted_bands(plant):
+    """Bands the logic may end on: the nearer of the two that bracket 16 f_ref at the preset, and the other one
+    as well where their distances differ by less than one prescaler count over the band window. None bracket: ()."""
+    if plant.nearest_band() is None:
+        return ()
+    target = model.RATIO * model.FEEDBACK * plant.fref
+    preset = [plant.preset_frequency(band) for band in range(8)]
+    fast = max(band for band in range(8) if preset[band] >= target)
+    distances = {band: abs(preset[band] - target) for band in (fast, fast + 1)}
+    count = model.PRESCALE * plant.fref / BAND_WINDOW
+    return tuple(band for band in distances if distances[band] - min(distances.values()) < count)
+
+
 def unmeasured_bands(events, measured):
     """Bands that the logic set at some event but whose frequency the fit did not measure."""
     if measured is None:
@@ -317,6 +334,9 @@ def run_case(case, folder, osdi, vvp):
 
     case.failures = logic.check_loop(logic.Case(name, case.about, case.plant, case.stop, case.checks), events, waves,
                                      case.stop)
+    band, allowed = events[-1].get("band"), accepted_bands(case.plant)
+    if allowed and band not in allowed:
+        case.failures.append(f"band {band}, expected {' or '.join(map(str, allowed))}")
     guessed = unmeasured_bands(events, case.measured)
     if guessed:
         case.failures.append(f"the logic tried bands {guessed}, whose frequencies were not measured")
@@ -329,6 +349,7 @@ def run_case(case, folder, osdi, vvp):
         return case
     if case.move:
         case.lost = events[-1].get("lost")
+        case.locked = int(events[-1].get("lock") == 1 and events[-1].get("cal_fail") == 0)
     if case.spur:
         settled = case.plant.reset_end + case.lock_time + SPUR_SETTLE
         if settled > case.stop - SPUR_WINDOW:
@@ -374,6 +395,7 @@ def main():
     for case in done:
         if case.move and case.lost is not None:
             print(f"move_lost = {case.lost}")
+            print(f"move_locked = {case.locked}")
     print(f"case_misses = {sum(1 for case in done if case.failures)}")
     print(f"fit_cpu_min = {fit_cpu:.2f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")

@@ -201,7 +201,7 @@ def test_cases_by_corner():
     assert names == ["cold_350", "cold_400", "move_0_105"]
     chosen = {case.name: case for case in startup.cases(parameters, "ss")}
     assert chosen["divider_3"].plant.parked_ratio == pytest.approx(1.65 / 1.03)
-    assert "flag_late" in chosen["divider_3"].checks
+    assert "flag_late" in chosen["divider_3"].checks and "band" not in chosen["divider_3"].checks
     moved = chosen["move_0_105"].plant
     assert moved.fref == 350e6
     assert (moved.drift_low, moved.drift_high, moved.drift_start) == (0.151, 0.001, startup.MOVE_START)
@@ -220,3 +220,23 @@ def test_preset_frequency_with_regulator_gain():
     assert model.preset_frequency(2) == pytest.approx(6.6205e9, rel=1e-4)
     assert model.nearest_band() == 2
     assert plant.Plant(bands=bands, gains=gains).nearest_band() == 3
+
+
+def test_accepted_bands():
+    gains = (39.6e9,) + (33.6e9,) * 7
+    # ss fit: bands 0 and 1 at 7.020 and 5.778 GHz at the preset lie 620 and 622 MHz from 6.4 GHz, well within
+    # one count (50 MHz at 400 MHz), so either may be picked
+    ss = plant.Plant(bands=(7.3295e9, 6.0399e9, 5.1518e9, 4.493e9, 3.992e9, 3.6035e9, 3.2856e9, 3.023e9),
+                     gains=gains, regulator_gain=0.97653, vdd=0.665)
+    assert set(startup.accepted_bands(ss)) == {0, 1}
+    # 6.621 and 5.807 GHz: only band 2, in either order of the table's ends
+    bands = (9.45e9, 7.92e9, 6.820e9, 5.984e9, 5.334e9, 4.823e9, 4.402e9, 4.051e9)
+    tt = plant.Plant(bands=bands, gains=(45.6e9,) * 3 + (40.5e9,) * 5, regulator_gain=0.9875)
+    assert startup.accepted_bands(tt) == (2,)
+    # 6.44 and 6.30 GHz: only band 3, the nearer by 100 MHz
+    near = plant.Plant(bands=(7.2e9, 7.0e9, 6.7e9, 6.44e9, 6.30e9, 6.0e9, 5.8e9, 5.6e9))
+    assert startup.accepted_bands(near) == (3,)
+    near_low = plant.Plant(bands=(7.2e9, 7.0e9, 6.7e9, 6.50e9, 6.36e9, 6.0e9, 5.8e9, 5.6e9))
+    assert startup.accepted_bands(near_low) == (4,)
+    # a ring whose slowest band is still fast has no band to pick
+    assert startup.accepted_bands(plant.Plant(fref=350e6, bands=tuple(6.1e9 + 1e9 * (7 - b) for b in range(8)))) == ()
