@@ -122,3 +122,7 @@ startup-spur:
 # the 400 MHz cold start alone at tt (outside CI)
 startup-debug:
 	ELVQUAD_STARTUP_DEBUG=1 signoff sim signoff/elvquad.toml startup --corner tt --out build/signoff/startup-debug
+
+# the startup bench at tt with the divider's trim fitted too, about 8 CPU-minutes more (outside CI)
+startup-divider:
+	ELVQUAD_STARTUP_DIVIDER=1 signoff sim signoff/elvquad.toml startup --corner tt --out build/signoff/startup-divider

@@ -3,7 +3,8 @@ with the reference spur of the locked loop, a divider 3 % off at ss, and the div
 while locked.
 
 ELVQUAD_STARTUP_DEBUG=1 runs the 400 MHz cold start alone, and ELVQUAD_STARTUP_CASE=name that case alone at the
-corner. ELVQUAD_PARAMETERS names a parameter file in the form of model/first_cut.toml, taken as it is in place of
+corner. ELVQUAD_STARTUP_DIVIDER=1 fits the divider's trim as well, which costs about 8 CPU-minutes a corner
+(make startup-divider). ELVQUAD_PARAMETERS names a parameter file in the form of model/first_cut.toml, taken as it is in place of
 the fits.
 """
 
@@ -19,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import logic
-from benches import vco
+from benches import ilfd, vco
 from elvquad import fits, measure, spice
 from model import plant as model
 from model import run_loop
@@ -101,6 +102,23 @@ def fill_bands(freq, kvco, gain, centre, centres):
     return freq, kvco
 
 
+def divider_trim(found, f_in):
+    """The [trim] group from the divider's fit at f_in: its window of codes, placed code and lock edges there.
+
+    Each lock edge is taken as linear in the code. The upper edge crosses f_in half a code below the window's
+    low end, and the lower edge half a code above its high end.
+    """
+    low, high = found["window"]
+    code, lock_min, lock_max = found["trim_code"], found["lock_min_hz"], found["lock_max_hz"]
+    if not low <= code <= high or not lock_min < f_in < lock_max:
+        raise BenchError(f"divider fit: code {code} in window {low} to {high}, edges {lock_min} and {lock_max}")
+    high_step = (lock_max - f_in) / (code - low + 0.5)
+    low_step = (f_in - lock_min) / (high + 0.5 - code)
+    return {"low0_hz": lock_min - low_step * code, "low_step_hz": low_step,
+            "high0_hz": lock_max - high_step * code, "high_step_hz": high_step,
+            "parked_ratio": found["parked_hz"] / (0.5 * (lock_min + lock_max) / model.RATIO)}
+
+
 def fitted_ring(header, netlist, folder, vdd):
     """The ring's band table and regulator gain as the logic sees them, and the bands measured at the centre.
 
@@ -146,6 +164,12 @@ def fitted_parameters(header, netlist, folder):
     parameters["filter"] = fits.loop_filter(netlist, header)
     parameters["fit"] = {"first_cut": ["regulator.dropout_v", "divider", "pump.knee_v", "trim", "temperature"],
                          "bands_measured": measured, "bands_lined": sorted(lines)}
+
+    if os.environ.get("ELVQUAD_STARTUP_DIVIDER"):
+        found = fits.divider(header, netlist, folder / "divider")
+        parameters["trim"] = divider_trim(found, ilfd.F_IN)
+        parameters["fit"]["first_cut"].remove("trim")
+        parameters["fit"]["divider"] = found
     return parameters
 
 
@@ -156,9 +180,11 @@ def corner_parameters(header, netlist, folder):
         return run_loop.load_parameters(ROOT / chosen), f"parameters: {chosen}, as given"
     parameters = fits.write(fitted_parameters(header, netlist, folder / "fits"), folder / "fitted.toml",
                             f"Startup bench's fit, corner {os.environ.get('SIGNOFF_CORNER', '')}")
+    unfitted = [group for group in ("trim", "temperature") if group in parameters["fit"]["first_cut"]]
     return parameters, ("parameters: fitted.toml, ring bands " + ", ".join(map(str, parameters["fit"]["bands_measured"]))
-                        + " measured at VDD/2, the regulator, pump, detector and filter fitted at the corner; the "
-                        "divider's trim and temperature move are model/first_cut.toml's, not fitted")
+                        + " measured at VDD/2, the regulator, pump, detector" + ("" if unfitted else ", divider's trim")
+                        + " and filter fitted at the corner; "
+                        + " and ".join(f"[{group}]" for group in unfitted) + " from model/first_cut.toml, not fitted")
 
 
 def plant_from(parameters, fref, **changes):

@@ -240,3 +240,31 @@ def test_accepted_bands():
     assert startup.accepted_bands(near_low) == (4,)
     # a ring whose slowest band is still fast has no band to pick
     assert startup.accepted_bands(plant.Plant(fref=350e6, bands=tuple(6.1e9 + 1e9 * (7 - b) for b in range(8)))) == ()
+
+
+def test_divider_trim_known_answer():
+    # edges 3.25 + 0.16 c and 1.97 + 0.48 c GHz cross 6.05 GHz at codes 17.5 and 8.5, so the window is 9 to 17,
+    # and the placed code 11 locks from 5.01 to 7.25 GHz; parked at 1.3 times a quarter of their middle
+    found = {"window": [9, 17], "trim_code": 11, "lock_min_hz": 5.01e9, "lock_max_hz": 7.25e9,
+             "parked_hz": 1.3 * 6.13e9 / 4}
+    values = startup.divider_trim(found, 6.05e9)
+    assert values["low0_hz"] == pytest.approx(3.25e9)
+    assert values["low_step_hz"] == pytest.approx(0.16e9)
+    assert values["high0_hz"] == pytest.approx(1.97e9)
+    assert values["high_step_hz"] == pytest.approx(0.48e9)
+    assert values["parked_ratio"] == pytest.approx(1.3)
+    # a plant from them finds the same window
+    model = plant.Plant(low0=values["low0_hz"], low_step=values["low_step_hz"], high0=values["high0_hz"],
+                        high_step=values["high_step_hz"], fref=6.05e9 / 16)
+    assert model.locks(9, 6.05e9) and model.locks(17, 6.05e9)
+    assert not model.locks(8, 6.05e9) and not model.locks(18, 6.05e9)
+
+
+def test_divider_trim_fails_on_a_garbled_fit():
+    found = {"window": [9, 17], "trim_code": 11, "lock_min_hz": 5.01e9, "lock_max_hz": 7.25e9, "parked_hz": 2e9}
+    with pytest.raises(startup.BenchError):
+        startup.divider_trim(found | {"trim_code": 18}, 6.05e9)
+    with pytest.raises(startup.BenchError):
+        startup.divider_trim(found | {"lock_min_hz": 6.1e9}, 6.05e9)
+    with pytest.raises(KeyError):
+        startup.divider_trim({"window": [9, 17]}, 6.05e9)
