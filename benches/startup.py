@@ -182,7 +182,7 @@ def corner_parameters(header, netlist, folder):
                             f"Startup bench's fit, corner {os.environ.get('SIGNOFF_CORNER', '')}")
     unfitted = [group for group in ("trim", "temperature") if group in parameters["fit"]["first_cut"]]
     return parameters, ("parameters: fitted.toml, ring bands " + ", ".join(map(str, parameters["fit"]["bands_measured"]))
-                        + " measured at VDD/2, the regulator, pump, detector" + ("" if unfitted else ", divider's trim")
+                        + " measured at VDD/2, the regulator, pump, detector" + ("" if "trim" in unfitted else ", divider's trim")
                         + " and filter fitted at the corner; "
                         + " and ".join(f"[{group}]" for group in unfitted) + " from model/first_cut.toml, not fitted")
 

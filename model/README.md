@@ -117,7 +117,7 @@ Note that XSPICE's d_dff adds its rise_delay and fall_delay, 1 ns unless set, to
 
 ## Cold start
 
-The startup bench (benches/startup.py) closes the plant above around elvquad_ctrl at each corner and lets the logic calibrate from reset, at 350 and 400 MHz. It takes the plant from a parameter file of the first cut's form, whose [trim] group gives the divider's lock edges against the code and its parked ratio, and whose [temperature] group gives how far each edge moves from 0 to 105 °C with the code held. Until the fits replace it, the bench runs model/first_cut.toml with the corner's supply and its R and C spread, and its log says so. `ELVQUAD_PARAMETERS=FILE` runs another file as it is.
+The startup bench (benches/startup.py) closes the plant above around elvquad_ctrl at each corner and lets the logic calibrate from reset, at 350 and 400 MHz. It fits its own blocks at the corner through elvquad/fits.py. The ring is measured at VDD/2 in every band that the band search tries at either reference, and with a line at ±25 mV in each band it picks. A band that was not measured takes a period linear in the code through the measured ones, and a case whose logic sets such a band is a miss. The regulator, pump, detector and filter are the fits' own. The divider's trim ([trim]: lock edges linear in the code and the parked ratio) and its temperature move ([temperature]: how far each edge moves from 0 to 105 °C with the code held) stay at model/first_cut.toml's values, and the log says so. `make startup-divider` fits the trim too, from the fits' divider run at 6.05 GHz, at about 8 CPU-minutes more. `ELVQUAD_PARAMETERS=FILE` runs a parameter file as it is, with no fit.
 
 | Case | Corners | What it shows |
 |---|---|---|
@@ -125,4 +125,20 @@ The startup bench (benches/startup.py) closes the plant above around elvquad_ctr
 | divider_3 | ss | the divider 3 % high after the coarse trim, and no lock flag before the lock state |
 | move_0_105 | every | the lock edges moved as from 0 to 105 °C, ramped in over 2 µs from 10 µs at 350 MHz, where the ring sits nearest the lower edge; the loop must end locked |
 
-lock_time_us is the worst time from the release of reset to the last rise of the lock flag, which must hold to the end of the run (of the move case, to the start of the move). The spur comes from vreg's component at f_ref, taken over whole reference periods after a linear fit is removed, as 20·log10(Kvco·A/(2·f_ref)) with the Kvco of the band that the logic chose. A pump with neither mismatch nor leakage leaves no ripple in the model, so with the first cut's pump the bench gives no spur_dbc. `make startup-spur` runs tt with the pfdcp bench's worst window mismatch in place of the fitted one.
+Each case must also end on a band that the logic can pick, which is the nearer of the two that bracket 16·f_ref at the preset, or either one where their distances differ by less than one prescaler count over the 128-cycle band window (50 MHz at the ring for 400 MHz). The ss ring's bands 0 and 1 sit 620 and 622 MHz from 6.4 GHz, so either is right there.
+
+lock_time_us is the worst time from the release of reset to the last rise of the lock flag, which must hold to the end of the run (of the move case, to the start of the move). The spur comes from vreg's component at f_ref, taken over whole reference periods after a linear fit is removed, as 20·log10(Kvco·A/(2·f_ref)) with the Kvco of the band that the logic chose. A pump with neither mismatch nor leakage leaves no ripple in the model, and then no spur_dbc is given. At tt the first cut's pump with the pfdcp bench's worst window mismatch (`make startup-spur`) gave −116.4 dBc at 400 MHz with a 50 ps step and −117.3 dBc with 10 ps, while the same run with no mismatch gave −172.4 dBc, the model's own floor.
+
+## Cold start results
+
+Commit ee26ff5 (fitted ring, regulator, pump at 20 µA, detector and filter; first-cut trim and temperature move), `signoff sim signoff/elvquad.toml startup --corner C`.
+
+| Corner | Lock time 350 / 400 MHz (µs) | Spur 350 / 400 MHz (dBc) | divider_3 | move_0_105 | CPU-min |
+|---|---|---|---|---|---|
+| tt | 7.453 / 7.434 | −86.28 / −87.59 | | lost lock, recalibration failed (no code locks) | 1.92 |
+| ss | 7.459 / 7.809 | −94.83 / −97.25 | locked at 7.806 µs, no early flag | lost lock, recalibration failed (no code locks) | 2.15 |
+| ff | no lock / 7.431 | none / −79.54 | | no lock before the move | 1.88 |
+
+At ff the ring's slowest band runs at 6.14 GHz at the preset, so at 350 MHz no band brackets 5.6 GHz and the logic sets its calibration failure (cause 1), although band 7 would lock about 13 mV below VDD/2. The bench then exits with an error and gives no lock_time_us at ff. After the temperature move the first-cut edges leave only code 9 locking at 5.6 GHz. The anchor at code 9 slips in acquire as the loop pulls in from the preset, and the second search, with vctrl held where it then is, finds no code, so the move case misses at tt and ss. With the 28 µA pump of commit b2b6943 the same case relocked at code 9 at tt.
+
+With the divider's trim fitted as well (`make startup-divider` on commit 8763351, tt), the window at 6.05 GHz was codes 4 to 11 with code 6 locking from 4.449 to 7.452 GHz, which gives edges of 2.703 + 0.291·code and 4.087 + 0.561·code GHz and a parked ratio of 1.345. The cold starts locked at 7.764 µs (350 MHz) and 6.979 µs (400 MHz), the spur was −86.30 dBc, and the move case kept its lock (move_lost = 0). The run took 9.26 CPU-minutes, 8.48 of them in the fits, which is why CI runs the first-cut trim.
