@@ -133,14 +133,14 @@ lock_time_us is the worst time from the release of reset to the last rise of the
 
 ## Cold start results
 
-Commit ee26ff5 (fitted ring, regulator, pump at 20 µA, detector and filter; first-cut trim and temperature move), `signoff sim signoff/elvquad.toml startup --corner C`.
+Commit 03b5fef (fitted ring, regulator, pump at 28 µA, detector and filter; first-cut trim and temperature move), `signoff sim signoff/elvquad.toml startup --corner C`.
 
 | Corner | Lock time 350 / 400 MHz (µs) | Spur 350 / 400 MHz (dBc) | divider_3 | move_0_105 | CPU-min |
 |---|---|---|---|---|---|
-| tt | 7.453 / 7.434 | −86.28 / −87.59 | | lost lock, recalibration failed (no code locks) | 1.92 |
-| ss | 7.459 / 7.809 | −94.83 / −97.25 | locked at 7.806 µs, no early flag | lost lock, recalibration failed (no code locks) | 2.15 |
-| ff | no lock / 7.431 | none / −79.54 | | no lock before the move | 1.88 |
+| tt | 7.453 / 7.434 | −87.06 / −88.89 | | lost lock, relocked | 1.88 |
+| ss | 7.667 / 7.766 | −97.70 / −98.40 | locked at 7.766 µs, no early flag | lost lock, recalibration failed (acquire slipped twice) | 2.27 |
+| ff | no lock / 7.431 | none / −79.98 | | no lock before the move | 1.87 |
 
-At ff the ring's slowest band runs at 6.14 GHz at the preset, so at 350 MHz no band brackets 5.6 GHz and the logic sets its calibration failure (cause 1), although band 7 would lock about 13 mV below VDD/2. The bench then exits with an error and gives no lock_time_us at ff. After the temperature move the first-cut edges leave only code 9 locking at 5.6 GHz. The anchor at code 9 slips in acquire as the loop pulls in from the preset, and the second search, with vctrl held where it then is, finds no code, so the move case misses at tt and ss. With the 28 µA pump of commit b2b6943 the same case relocked at code 9 at tt.
+At ff the ring's slowest band runs at 6.14 GHz at the preset, so at 350 MHz no band brackets 5.6 GHz and the logic sets its calibration failure (cause 1), although band 7 would lock about 13 mV below VDD/2. The bench then exits with an error and gives no lock_time_us at ff. After the temperature move the first-cut edges leave only code 9 locking at 5.6 GHz. At tt the logic finds it again, and at ss the anchor slips in acquire twice as the loop pulls in from the preset, so the move case misses there. With the 20 µA pump of commit ee26ff5 it missed at tt as well (no code locked in the second anchor search).
 
 With the divider's trim fitted as well (`make startup-divider` on commit 8763351, tt), the window at 6.05 GHz was codes 4 to 11 with code 6 locking from 4.449 to 7.452 GHz, which gives edges of 2.703 + 0.291·code and 4.087 + 0.561·code GHz and a parked ratio of 1.345. The cold starts locked at 7.764 µs (350 MHz) and 6.979 µs (400 MHz), the spur was −86.30 dBc, and the move case kept its lock (move_lost = 0). The run took 9.26 CPU-minutes, 8.48 of them in the fits, which is why CI runs the first-cut trim.
