@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps noise-debug noise-plot
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps noise-debug noise-plot startup-spur startup-debug startup-divider
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -122,3 +122,16 @@ noise-debug:
 NOISE_RUN ?= build/signoff/noise-tt/spec/noise/tt
 noise-plot:
 	$(PYTHON) -m tools.noise_plot $(NOISE_RUN) $(NOISE_RUN)/phase_noise.png
+
+# the startup bench at tt on the first cut with the pfdcp bench's worst pump mismatch, which gives the
+# locked loop a reference spur (outside CI)
+startup-spur:
+	ELVQUAD_PARAMETERS=tests/cases/startup_pump.toml signoff sim signoff/elvquad.toml startup --corner tt --out build/signoff/startup-spur
+
+# the 400 MHz cold start alone at tt (outside CI)
+startup-debug:
+	ELVQUAD_STARTUP_DEBUG=1 signoff sim signoff/elvquad.toml startup --corner tt --out build/signoff/startup-debug
+
+# the startup bench at tt with the divider's trim fitted too, about 8 CPU-minutes more (outside CI)
+startup-divider:
+	ELVQUAD_STARTUP_DIVIDER=1 signoff sim signoff/elvquad.toml startup --corner tt --out build/signoff/startup-divider
