@@ -549,3 +549,25 @@ Ring's bias points while the regulator settles
   1.3 % fast at ss (5.67 against 5.60 GHz). Fix: the bias points, the ring's frequency and the
   regulator's load are taken from the run's settled end. Run: the noise bench at ss on commits
   dbfa8b4 and 4d9fb41.
+
+Cold start at ff and 350 MHz (open)
+  The slowest band (band 7) makes 6.14 GHz at the preset, above the 5.6 GHz target, so the logic sets
+  its calibration failure (no band brackets the target), although band 7 would lock about 13 mV below
+  VDD/2. Open: the ring's band range, or a band rule that takes band 7 when the loop can reach the
+  target (pending rows lock_time and plan-band-margins). Run: the startup bench at ff on commit
+  03b5fef (model).
+
+Divider moved from 0 to 105 C while locked, at ss (open)
+  With the first-cut edges moved by 15.1 % only code 9 locks at 5.6 GHz, and the anchor slips twice
+  in acquire. At tt it relocked. Open: the divider and its temperature move fitted at each corner.
+  Run: the startup bench at ss on commit 03b5fef (model).
+
+Plant's band guess without the regulator's gain
+  The plant predicted the band and the window from vctrl as if the regulator's gain were one, so with
+  fitted gains below one it expected another band than the logic chose. Fix: both use the ring's
+  frequency at the preset. Run: the startup bench at tt on commit 1282ca0 (model).
+
+Two bands within one prescaler count
+  At ss bands 0 and 1 sit 620 and 622 MHz from the target, which the logic's count cannot tell apart,
+  so the bench's exact band check failed a good cold start. Fix: the bench accepts either band when
+  their counts agree. Run: the startup bench at ss on commit b2b6943 (model).
