@@ -565,9 +565,9 @@ Divider moved from 0 to 105 C while locked, at ss (open)
 Plant's band guess without the regulator's gain
   The plant predicted the band and the window from vctrl as if the regulator's gain were one, so with
   fitted gains below one it expected another band than the logic chose. Fix: both use the ring's
-  frequency at the preset. Run: the startup bench at tt on commit 1282ca0 (model).
+  frequency at the preset (commit b2b6943). Run: the startup bench on the fitted loop (model).
 
 Two bands within one prescaler count
   At ss bands 0 and 1 sit 620 and 622 MHz from the target, which the logic's count cannot tell apart,
   so the bench's exact band check failed a good cold start. Fix: the bench accepts either band when
-  their counts agree. Run: the startup bench at ss on commit b2b6943 (model).
+  their counts agree (commit ee26ff5). Run: the startup bench at ss on the fitted loop (model).
