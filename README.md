@@ -110,9 +110,16 @@ Other targets run outside CI, and their results are recorded in `doc/`:
 |---|---|
 | `make mismatch` | the sign-off's mismatch bench alone, 30 fixed seeds at typical, each trimmed as the logic would |
 | `make mismatch-converters` | the same seeds with offsets on the quadrature converters only |
-| `make ilfd-drift`, `make contributions` (each divider, DAC, buffer and converter device at +1 sigma alone, about 117 CPU-minutes), `make contributions-short` (core and buffer at the placed code, about 8), `make dac-steps` (the DAC's smallest step over the 30 seeds at every corner), `make ilfd-whole-converters` | the divider's lock edges with the trim held at the far end of the temperature range, at every corner (the stretch rows ilfd_drift_low and ilfd_drift_high) |
+| `make ilfd-drift` | the divider's lock edges with the trim held at the far end of the temperature range, at every corner (the stretch rows ilfd_drift_low and ilfd_drift_high) |
+| `make contributions` | each divider, DAC, buffer and converter device at +1 sigma alone at the placed code and two codes either side, about 117 CPU-minutes |
+| `make contributions-short` | the core and buffer devices at the placed code only, about 10 CPU-minutes |
+| `make dac-steps` | the DAC's smallest step over the 30 seeds at every corner |
+| `make ilfd-whole-converters` | the divider bench at typical with the whole converters in its lock tests |
+| `make model-debug`, `make model-divider` | the model bench at the 400 MHz end alone, and with the divider's trim fitted too (about 8 CPU-minutes more) |
+| `make noise-debug`, `make noise-plot` | the noise bench with fewer kicks and bias points, and the phase noise by source drawn from a noise run (`NOISE_RUN=` its folder) |
+| `make startup-debug`, `make startup-spur`, `make startup-divider` | the 400 MHz cold start alone, a cold start with the pfdcp bench's worst pump mismatch, and the startup bench with the divider's trim fitted |
 | `make ilfd-real-ring` | the divider driven by the regulated ring near both lock edges, against the sine stand-in |
-| `make loop-debug` | a short transistor loop (70 ns) for debugging, which misses the drift row |
+| `make loop-debug` | a short transistor loop (70 ns, against 120 ns in the sign-off) for debugging, which misses the drift row |
 | `make model-loop`, `make model-loop-preset-off` | the behavioural loop at typical, from its preset and 2 mV off it |
 | `make loop-preset-off` | the transistor loop with its preset 2 mV off |
 | `make sizing` | rebuilds the sizing tables |
