@@ -190,8 +190,8 @@ from its own operating point, and vctrl and the Cz node from the lock voltage mo
 frequency error in the whole deck, which a 25 ns probe run measures. fb starts 300 ps ahead of ref
 and the run lasts 120 ns, so the transient is the loop's response to a phase step. The bench compares
 its undershoot and first zero crossing with the sampled linear loop (elvquad/linear.py) at the Kvco
-it measured. The figures below are from the sign-off run of commit 8956b28 (schematic, the divider
-with its bypassed tail bias), in which every corner ran through its own trim.
+it measured. The figures below are from the sign-off run of commit eeca52a (schematic, the divider
+with 104-fin loads), in which every corner ran through its own trim.
 
 .. list-table::
    :header-rows: 1
@@ -206,38 +206,39 @@ with its bypassed tail bias), in which every corner ran through its own trim.
      - Band, trim
      - Kvco near lock (GHz/V)
    * - tt
-     - 303.4
-     - 26.6
-     - 2.07
-     - 26.6, 22.5
-     - 27.3, 26.2
-     - 2.13
-     - 2, 9
-     - 45.5
+     - 304.0
+     - 22.3
+     - 1.64
+     - 25.0, 22.1
+     - 27.5, 27.9
+     - 2.95
+     - 2, 7
+     - 43.0
    * - ss
-     - 304.6
-     - 25.8
-     - 2.04
-     - 25.8, 26.0
-     - 32.9, 28.8
-     - 1.83
-     - 1, 12
-     - 36.1
+     - 305.2
+     - 20.6
+     - 2.39
+     - 29.6, 25.6
+     - 28.1, 29.4
+     - 2.48
+     - 0, 9
+     - 35.4
    * - ff
-     - 303.5
+     - 302.9
      - 32.5
-     - 3.89
-     - 32.5, 28.3
-     - 33.0, 38.0
-     - 2.78
-     - 6, 6
-     - 37.5
+     - 1.52
+     - 32.5, 27.0
+     - 33.0, 35.0
+     - 3.75
+     - 6, 5
+     - 40.8
 
-Kvco near lock is 36 to 46 GHz/V, not the planned 25 GHz/V. With it the loop is overdamped (zeta
+Kvco near lock is 35 to 43 GHz/V, not the planned 25 GHz/V. With it the loop is overdamped (zeta
 about 1.4 to 2.2), so after a phase step fb crosses zero once and undershoots by about 8 % of the step
-before it settles slowly. At tt fb started 303 ps ahead, crossed zero at 27.3 ns and undershot by
-26.6 ps, against 26.2 ns and 22.5 ps from the linear loop (``doc/plots/lock_tt.png``). The 20 to
-30 ps left in the last ten cycles is the tail of that undershoot. The -300 ps undershoot of the first
+before it settles slowly. At tt fb started 304 ps ahead, crossed zero at 27.5 ns and undershot by
+25.0 ps, against 27.9 ns and 22.1 ps from the linear loop (``doc/plots/lock_tt.png``). The 20 to
+30 ps left in the last ten cycles is the tail of that undershoot, which the 120 ns run lets decay
+far enough for the drift row at ss, where band 0 crosses zero early (design failures). The -300 ps undershoot of the first
 loop was not peaking. It came from the first pump's enable, which pushed about 3 uA into vctrl for
 about 20 ns, and the linear loop undershoots by only about 11 ps after a 150 ps step.
 
@@ -421,15 +422,15 @@ the anchored rule's scans from guessed ends: the codes whose DAC current, measur
 its output held, comes nearest the nominal window ends' currents, the upper guess moved by as far as
 the lower end came from its own. This gives the logic's window whenever the codes between are one
 run, in about six lock tests a seed. The bench also prints the DAC's smallest step from one code to
-the next over the seeds. ``make mismatch`` on commit e0aee84 (schematic, the 104-fin-load core)
-gave figures for 29 of the 30 seeds. Seed 22's lock test at code 13 failed its operating point,
-which lock tests now solve again with other solver options.
+the next over the seeds. The sign-off run of commit eeca52a (schematic, the 104-fin-load core) gave
+figures for all 30 seeds. Seed 22's lock test at code 13 failed its first operating point there and
+solved with the next solver option, where ``make mismatch`` on commit e0aee84 had lost that seed.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Worst of 29 seeds
+     - Worst of 30 seeds
      - Limit
    * - Quadrature error
      - 3.158 degrees (seed 27), the only seed above 3 (the next is 2.74)
@@ -445,7 +446,7 @@ which lock tests now solve again with other solver options.
      - above 0
 
 The nominal window at 6.4 GHz is 5 to 12 and the placed code 7. One seed pulled in late and ran its
-phases again with 10 ns to settle. The run took 45.1 CPU-minutes. The
+phases again with 10 ns to settle. The bench took 54.8 CPU-minutes in the sign-off. The
 phase error from one load's offset grows with the trim code across the window, so seeds whose offsets
 push the window up are the worst (design review DR-21). The 16-fin core before it gave 7.63 degrees
 and 46.97 to 52.64 % over 30 seeds (sign-off run of commit cd4a7ee), with the binary DAC 7.60 degrees
@@ -501,6 +502,139 @@ of the placed code (design failures).
 With offsets on the converters only (``make mismatch-converters`` on commit f28cddc), the 30 seeds
 give 0.89 degree and a duty of 49.60 to 50.17 %. That run was not repeated on the bypassed core,
 whose converters did not change.
+
+Behavioural model
+-----------------
+
+Each of the model, noise and startup benches fits the model to the blocks at its own corner with
+elvquad/fits.py and writes the fit into its run folder: the lock band's frequency and Kvco at VDD/2
+and 25 mV either side for each reference end, the regulator's gain and pole, the pump's current,
+mismatch and leakage over the window, the detector's reset pulse, and R, Cz and Cp read from the
+netlist. The model bench runs the sampled linear loop of elvquad/linear.py on the fit at 350 and
+400 MHz. The noise bench works at 350 MHz, where a given supply noise gives the most timing jitter.
+It takes the ring's impulse sensitivity from 48 charge kicks of 1 fC in one transient and its
+devices' noise from .noise at 16 bias points of the cycle, adds the regulator's, the pump's and the
+filter's .noise, and carries each through the fitted loop from 1 to 100 MHz (model/noise.md).
+ngspice's devices are silent in a transient, so the jitter is an estimate. The startup bench runs the
+control logic through d_cosim on the fitted model from a cold start at 350 and 400 MHz, with the
+divider's trim and its temperature move still at their first cut. The tables are from the sign-off
+run of commit eeca52a (model fitted to the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band at 350, 400 MHz
+     - Kvco on vctrl (GHz/V)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Icp (uA)
+     - Regulator pole (MHz)
+     - CPU-min
+   * - tt
+     - 3, 2
+     - 40.0, 45.0
+     - 16.09, 18.26
+     - 0.55, 0.50
+     - 28.18
+     - 960, 958
+     - 1.2
+   * - ss
+     - 1, 0
+     - 32.8, 38.7
+     - 15.35, 18.09
+     - 0.48, 0.46
+     - 27.89
+     - 333, 332
+     - 1.3
+   * - ff
+     - 7, 6
+     - 41.4, 44.5
+     - 13.69, 14.77
+     - 0.75, 0.71
+     - 28.49
+     - 2276, 2275
+     - 1.2
+
+The bandwidth row allows 6 to 18 MHz. The 28 uA pump, sized for the plan's 25 GHz/V, gives 18.26 MHz
+at tt and 18.09 MHz at ss at the 400 MHz end against the measured Kvco of 33 to 45 GHz/V. A 20 uA
+pump centred the loop at 9.5 to 12.9 MHz, but the transistor loop then needed a longer run to meet its
+drift row and the pfdcp bench's enable deck stopped at ss, so the pump stays at 28 uA for now (design
+failures, pending row bandwidth).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Jitter (ps)
+     - Ring (ps, share)
+     - Regulator
+     - Pump
+     - Filter
+     - Free ring at 1 MHz (dBc/Hz)
+     - CPU-min
+   * - tt
+     - 2.50
+     - 1.06 (18 %)
+     - 1.26 (26 %)
+     - 0.51 (4 %)
+     - 1.81 (52 %)
+     - -84.5
+     - 2.0
+   * - ss
+     - 2.82
+     - 1.42 (26 %)
+     - 1.47 (27 %)
+     - 0.56 (4 %)
+     - 1.86 (43 %)
+     - -82.6
+     - 2.0
+   * - ff
+     - 2.31
+     - 0.88 (15 %)
+     - 1.14 (25 %)
+     - 0.46 (4 %)
+     - 1.74 (57 %)
+     - -86.2
+     - 2.2
+
+The filter's resistor is the largest source, because its noise reaches the ring through a Kvco well
+above the plan's 25 GHz/V. The divider, the buffers and the reference are left out.
+``doc/plots/phase_noise_tt.png`` shows each source's phase noise at the ring at tt from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock time at 350, 400 MHz (us)
+     - Reference spur at 350, 400 MHz (dBc)
+     - Cases missed
+     - CPU-min
+   * - tt
+     - 7.453, 7.434
+     - -87.1, -88.9
+     - 0
+     - 2.0
+   * - ss
+     - 7.667, 7.766
+     - -97.7, -98.4
+     - 1
+     - 2.5
+   * - ff
+     - none, 7.431
+     - none, -80.0
+     - 2
+     - 2.1
+
+At ff the slowest band makes 6.14 GHz at the preset, so at 350 MHz no band brackets 5.6 GHz and the
+logic sets its calibration failure. The bench then prints no lock time at ff, and the row stays
+pending (design failures). The case that moves the divider's edges as from 0 to 105 C while locked
+(design review DR-8) relocks at tt and ends unlocked at ss, and the case with the divider 3 % high at
+ss (DR-1) calibrates without an early flag.
+
+The filter fault (Cz typed as 20 pF) and the band fault (the band's most significant capacitor at
+eight units) are planted as patches on a copy, and the sign-off catches them on the peaking and
+vco_overlap rows.
 
 Control logic
 -------------
@@ -745,7 +879,7 @@ Bench run time
 
 Each bench is priced before it is written, so that the whole of CI stays under 200 CPU-minutes and
 lands within CI's 120 minutes on a two-core machine. The measured figures are the CPU time that each
-bench prints (cpu_min) in the sign-off run of commit c5032b1 (``.ci/run`` in a fresh clone with an
+bench prints (cpu_min) in the sign-off run of commit eeca52a (``.ci/run`` in a fresh clone with an
 empty HOME, eight cores), one ngspice thread a run (schematic). The benches that print no figure of
 their own are given from the single runs named.
 
@@ -766,11 +900,11 @@ their own are given from the single runs named.
      - the window's pumps, the static-error sweep and the 2.4 us enable deck
    * - ilfd
      - 10 a corner
-     - 11.6 tt, 9.8 ss, 24.2 ff
+     - 12.4 tt, 6.8 ss, 13.4 ff
      - the anchored trim (window plus two lock tests at 4 ps), the edges bracketed at 4 ps and finished at 2 ps; at ff the 4 ps tests read the edges 35 to 80 MHz off, so the 2 ps finish takes more tests
    * - phases
      - 6 a corner
-     - 4.6 tt, 5.0 ss, 5.9 ff
+     - 3.6 tt, 3.5 ss, 5.7 ff
      - the anchored trim at 6.4 GHz, then a settled run at 1 ps
    * - loop
      - 15 a corner
@@ -778,44 +912,43 @@ their own are given from the single runs named.
      - the trim, the probes and the 120 ns whole-deck run
    * - mismatch
      - 65
-     - 81.7
+     - 54.8
      - the nominal trim, then about six lock tests and one phases run a seed, on half the cores
    * - logic
      - 6 with its fault
      - about 5.6 user and system for the bench, and as much again for the planted fault (commit d1ce7e2)
      - Icarus through d_cosim, 30 cases on two processes
-   * - model (not built)
+   * - model
      - 3 a corner, and 9 for the filter fault's rerun
-     - 
-     - fits near lock and the linear loop
-   * - noise (not built)
+     - 1.2 tt, 1.3 ss, 1.2 ff; the filter fault about 1 a corner
+     - the block fits (ring bands, regulator, pump) and the linear loop
+   * - noise
      - 5 a corner
-     - 
+     - 2.0 tt, 2.0 ss, 2.2 ff
      - .noise at the cycle's bias points and the impulse sensitivity run
-   * - startup (not built)
+   * - startup
      - 3 a corner
-     - 
-     - cold start with the logic through d_cosim on the fitted model
+     - 2.0 tt, 2.5 ss, 2.1 ff
+     - the block fits and the cold starts with the logic through d_cosim on the fitted model
    * - flow (not built)
      - 5
      - 
      - the logic through the stock OpenROAD flow
-   * - band fault (not planted)
+   * - band fault
      - 13
-     - 
+     - about 3.2 to 3.6 a corner in single runs on commits 74529c4 and ee26ff5; the three faults together took 671 s of wall time
      - the vco bench again at every corner
 
-The whole of CI took 34.3 minutes of wall time and 155.9 CPU-minutes (151.1 user and 4.8 system) in a
-fresh clone of commit cd4a7ee with an empty HOME, so on two cores it needs about 78 minutes. The
-measured column above is from the sign-off run of c5032b1 except where this paragraph gives newer
-figures. In the run of cd4a7ee the lock tests load the divider with the converters' input stages
-only, which cut each test by about 30 %: the mismatch bench took 47.5 CPU-minutes (81.7 before),
-the ilfd bench 9.8, 7.1 and 11.7 at tt, ss and ff (11.6, 9.8 and 24.2), and the phases bench 3.6,
-3.4 and 5.5. The sign-off runs on half the cores (two at least), and the mismatch bench's seeds on
-half of them, because more processes than cores cost CPU time (242.5 CPU-minutes on commit 546b7f8
-with everything on all eight). The benches still to come are priced at about 60 CPU-minutes more,
-which would take CI to about 216, so they must share their fits and more must be saved before they
-land (pending row bench-cost).
+The whole of CI took 49.3 minutes of wall time and 212.9 CPU-minutes (205.3 user and 7.6
+system), so on two cores it needs about 106 minutes. The sign-off runs on half the cores
+(two at least), and the mismatch bench's seeds on half of them, because with more processes than cores
+every bench costs more CPU time: a run with the sign-off and the seeds on all eight cores took 242.5
+CPU-minutes (commit 546b7f8). The run of eeca52a is over the 200 CPU-minutes. Against the run of
+commit cd4a7ee (155.9) it adds the model, noise and startup benches (16.5 together), the band and
+filter faults (about 14), a loop run of 120 ns instead of 100 for the drift row at ss, a larger divider in
+the ilfd bench (32.6 against 28.6), and 7.3 more in the mismatch bench, which shared the machine
+with more benches at once (54.8, against 45.1 alone on commit e0aee84). The flow bench is still to
+come, so the whole must come down by about 20 CPU-minutes (pending row bench-cost).
 
 Plots
 -----
@@ -823,4 +956,5 @@ Plots
 ``doc/plots/tuning_tt.png`` shows the oscillator's bands on the calibration window and
 ``doc/plots/lock_tt.png`` the lock transient, both at tt from the schematic. They are written by
 ``tools/plots.py`` from the sign-off run's bench outputs (``make datasheet``), here from the run of
-commit c5032b1.
+commit eeca52a. ``doc/plots/phase_noise_tt.png`` shows the phase noise at the ring by source at tt
+(model and .noise), drawn by ``make noise-plot`` from the noise bench's folder of the same run.

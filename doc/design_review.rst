@@ -36,7 +36,8 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
        the sign reversal (divider free-running at 1.3 GHz, ``model/run_loop.py --free-ghz 1.3``, model).
        The logic bench's cases with the ring 25 and 30 % slow and the divider 3 and 4 % high
        calibrate and lock without an early flag (``signoff sim signoff/elvquad.toml logic``, model).
-       The startup bench and the 4.7 GHz ilfd run are not yet run.
+       The startup bench's case with the divider 3 % high at ss calibrates without an early flag
+       (sign-off run of commit eeca52a, model). The 4.7 GHz ilfd run is not yet run.
    * - DR-2 One fixed TRIM_TARGET centres the parked divider, but lock is centred on the switched one
      - With TRIM_TARGET 1.3 the model divider centres at 2.08 GHz while VCO/4 is 1.6 GHz, so every
        band reads fast and calibration fails.
@@ -52,7 +53,7 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
        middle-code rule lands the lock centre high because the upper edge is about three times as
        sensitive to code as the lower, so ilfd_low misses at every corner and ilfd_high at ss; both
        stay pending. The logic bench's case with TRIM_TARGET 10 % off
-       calibrates and locks (model). The model cold start is not yet run. The middle-code rule has
+       calibrates and locks (model). A model cold start with TRIM_TARGET 10 % off is not yet run. The middle-code rule has
        since given way to placement by frequency (DR-12). With the tail's bias bypassed the ratio is
        1.40 at tt and 1.62 at ss (sign-off run of commit afd816d, schematic).
    * - DR-3 The bandwidth fell below 6 MHz at the plan's worst case
@@ -62,10 +63,14 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
        follows the band.
      - The model bench's bandwidth and peaking at every corner; a known-answer test of the loop
        calculation.
-     - Not yet run: the model bench and its known-answer test come with the model. Note that the
-       measured Kvco near lock is 33 to 45 GHz/V over corners (vco bench, ``kvco_ghz_per_v`` and the
-       loop bench's lock-voltage search), not 25 GHz/V, so the first-cut loop runs wider than the
-       plan's 10.6 MHz. The pump current is to be re-centred on the measured Kvco with the model.
+     - The model bench fits the blocks at each corner and gives 16.09 and 18.26 MHz at tt, 15.35 and 18.09 MHz at ss, 13.69 and 14.77 MHz at ff at 350 and 400 MHz, with at
+       most 0.75 dB of peaking (sign-off run of commit eeca52a, model fitted to the schematic).
+       Kvco on vctrl is 33 to 45 GHz/V, not 25, so the 28 uA pump puts the 400 MHz end above 18 MHz
+       at tt and ss. A 20 uA pump centred it at 9.5 to 12.9 MHz, but the transistor loop then needed
+       130 to 140 ns to meet its drift row and the pfdcp enable deck stopped at ss, so it was reverted
+       (doc/failures.rst). Open. The known-answer test gives the review's bandwidths (9.36 and 5.59
+       MHz) but 0.77 and 1.44 dB of peaking, not 1.1 and 2.0, and keeps that case as an expected
+       failure.
    * - DR-4 The transistor loop settles in its run only from a preset within about a millivolt
      - A vctrl preset 2 mV off is a 50 MHz step; at tt it left 46 ps of error and 9.9 ps of drift
        at 250 ns.
@@ -117,7 +122,10 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
      - The noise bench at every corner; a known-answer test of the jitter calculation.
      - The regulator gives at most 2.72 nV/rtHz at tt, 3.77 at ss and 2.30 at ff from 1 to 100 MHz
        (standalone .noise decks of the regulator and bias run while designing, schematic; those decks
-       are not kept in the repository). The noise bench is not yet run.
+       are not kept in the repository). The noise bench gives 2.50 ps at tt, 2.82 ps at ss, 2.31 ps at ff at 350 MHz, the filter's
+       resistor the largest share (sign-off run of commit eeca52a, an estimate from the model and
+       .noise). Its known-answer test gives 2.71 ps for a flat 7 nV/rtHz on vreg through the typical
+       loop at 5.6 GHz, and a brick wall fails it.
    * - DR-8 The divider's centre drifts with temperature after its one-time trim
      - A voltage-biased tail moves the free-running frequency by about a third from 0 to 105 C, so a
        divider trimmed cold slips after 35 to 40 K of warming.
@@ -134,7 +142,10 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
        4.43 to 6.92 GHz at ss and 5.02 to 7.02 GHz at ff, all inside the stretch limits (sign-off run of
        commit 546b7f8); they now run outside CI (``make ilfd-drift``), because they cost about a
        quarter of the ilfd bench. The logic bench's drift case
-       raises loss of lock and relocks through AUTO_RECAL (model). The model case is not yet run.
+       raises loss of lock and relocks through AUTO_RECAL (model). The startup bench's case that moves
+       the divider's first-cut edges as from 0 to 105 C while locked relocks at tt and ends unlocked at
+       ss (sign-off run of commit eeca52a, model). Open, with the divider's move to be fitted at
+       each corner.
    * - DR-9 The quadrature converters' offset was not budgeted
      - An 8-fin pair has 10 mV of offset sigma, 0.8 to 2 ps at 5 to 12.8 mV/ps, and the worst of 30
        seeds is 1.7 to 4.5 degrees.
@@ -331,8 +342,8 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
        The core was resized from it: 208-fin pairs and 104-fin loads at 40 nm, 56 fF a node and a
        384-fin tail. At the placed code 7 the core gives 1.09 degrees and 0.41 % and the converters
        0.45 and 0.16, 1.18 and 0.44 in all, and from code 5 to 9 the core stays between 0.82 and 1.09
-       degrees (``make contributions`` on commit c93825f). Over 29 seeds it gave 3.158 degrees and
-       48.63 to 51.11 % (``make mismatch`` on commit e0aee84), so the duty rows are met and quad_error
+       degrees (``make contributions`` on commit c93825f). Over 30 seeds it gave 3.158 degrees and
+       48.63 to 51.11 % (sign-off run of commit eeca52a), so the duty rows are met and quad_error
        misses by 0.16 degrees. The loads give nearly all of the core's share. More capacitance lowered
        it but cost the ss range (doc/failures.rst). Open for quadrature.
    * - DR-22 The trim step is coarser than the range's spare at ss
@@ -391,5 +402,5 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
      - Fixed. Binary low bits and three unary 8-step units for the high bits, weak-inversion sources at
        128 fins a step. The smallest step over the 30 seeds is +1.81 uA (seed 8, code 23 to 24) in the
        sign-off run of commit cd4a7ee, against -3.29 uA with the binary DAC, and +1.65 uA at ff
-       (``make dac-steps`` on commit 0cc9d60). With the 104-fin-load core it is +1.82 uA over 29 seeds
-       (``make mismatch`` on commit e0aee84).
+       (``make dac-steps`` on commit 0cc9d60). With the 104-fin-load core it is +1.82 uA over 30 seeds
+       (sign-off run of commit eeca52a).

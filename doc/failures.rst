@@ -413,9 +413,10 @@ Core with 104-fin loads misses 3 degrees by 0.16 (the design taken)
   0.557 and 0.393 GHz to spare) and the parked-to-switched ratio stays between 1.16 (ff) and 1.59
   (ss), so TRIM_TARGET stays at 1.65. The core's root sum of squares is 1.078 degrees and 0.404 % at
   the placed code 7 against 1.0 and 0.6, nearly all from the four loads (about 0.8 degrees each).
-  Over 29 seeds it gave 3.158 degrees worst (seed 27) and 48.63 to 51.11 %, so the duty rows are met
-  and quad_error misses. Open. Runs: the ilfd and phases benches at tt, ss and ff, ``make
-  contributions-short`` and ``make mismatch`` (45.1 CPU-minutes) on commit e0aee84.
+  Over 30 seeds it gave 3.158 degrees worst (seed 27, the only one above 3) and 48.63 to 51.11 %, so
+  the duty rows are met and quad_error misses. Open. Runs: the ilfd and phases benches at tt, ss and
+  ff, ``make contributions-short`` and ``make mismatch`` on commit e0aee84, and the sign-off run of
+  commit eeca52a.
 
 More output capacitance on the 104-fin core (candidates, not taken)
   72 fF a node lowered the core's root sum of squares from 1.078 to 1.031 degrees but left 0.092 GHz

@@ -48,12 +48,12 @@ The run folder holds fitted.toml, noise.csv (each source's timing density on the
 
 ## Results
 
-Commit 059f6eb, one run a corner, the 20 µA pump.
+The sign-off run of commit eeca52a, one run a corner, the 28 µA pump.
 
 | Corner | jitter_ps | ring (ps) | regulator (ps) | pump (ps) | filter (ps) | Kvco (GHz/V) | free ring at 1 MHz (dBc/Hz) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.84 | 1.20 | 1.42 | 0.52 | 2.09 | 40.0 | −84.5 | 1.75 |
-| ss | 3.17 | 1.58 | 1.63 | 0.57 | 2.13 | 32.8 | −82.6 | 1.72 |
-| ff | 2.65 | 1.01 | 1.30 | 0.48 | 2.02 | 41.4 | −86.2 | 1.77 |
+| tt | 2.50 | 1.06 | 1.26 | 0.51 | 1.81 | 40.0 | -84.5 | 2.01 |
+| ss | 2.82 | 1.42 | 1.47 | 0.56 | 1.86 | 32.8 | -82.6 | 1.98 |
+| ff | 2.31 | 0.88 | 1.14 | 0.46 | 1.74 | 41.4 | -86.2 | 2.17 |
 
-The filter's resistor is the largest source at every corner, 45 to 58 % of the variance. Its 4 nV/√Hz reaches the ring through a Kvco of 33 to 41 GHz/V, well above the plan's 25. The debug run (`make noise-debug`) gives 2.83 ps at tt for 1.28 CPU-minutes.
+The filter's resistor is the largest source at every corner, 43 to 57 % of the variance. Its 4 nV/√Hz reaches the ring through a Kvco of 33 to 41 GHz/V, well above the plan's 25. With a 20 µA pump (commit 059f6eb, since reverted) the estimate was 2.84, 3.17 and 2.65 ps. The debug run (`make noise-debug`) gave 2.83 ps at tt for 1.28 CPU-minutes on that commit.
