@@ -145,10 +145,7 @@ NAMES = ["ref", "fb", "vctrl", "isupply", "inj"]
 
 
 def corner_scale(header, name):
-    found = re.search(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", header)
-    if not found:
-        raise spice.SimulationError(f"the header sets no {name}")
-    return float(found.group(1))
+    return spice.header_parameter(header, name)
 
 
 def step_response(moments, errors, kvco, rscale, cscale):

@@ -147,9 +147,7 @@ def fitted_parameters(header, netlist, folder):
     """Ring, regulator, pump, detector and filter fitted at this corner. The divider's trim and its
     temperature move stay at their first cut."""
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = fits.header_parameters(header).get("vdd")
-    if vdd is None:
-        raise BenchError("the header sets no vdd")
+    vdd = spice.header_parameter(header, "vdd")
     parameters = run_loop.load_parameters()
     parameters["supply"]["vdd"] = vdd
 

@@ -22,10 +22,7 @@ BENCH_KICK = f"v(ring)=0 v(xvco.ring1)=0 v(xvco.ring2)={KICK_LEVEL_V}"
 
 
 def supply(header):
-    found = re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header)
-    if not found:
-        raise spice.SimulationError("the header sets no vdd")
-    return float(found.group(1))
+    return spice.header_parameter(header, "vdd")
 
 
 def deck(header, netlist, vdd, band, vctrl, stop_ns, output, meter=False):

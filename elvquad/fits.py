@@ -464,9 +464,7 @@ def model(header, netlist, folder, references=REFERENCES):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = header_parameters(header).get("vdd")
-    if vdd is None:
-        raise FitError("the header sets no vdd")
+    vdd = spice.header_parameter(header, "vdd")
     parameters = tomllib.loads(FIRST_CUT.read_text())
     parameters["supply"]["vdd"] = vdd
 

@@ -78,6 +78,14 @@ def read_wrdata(path, names):
     return data
 
 
+def header_parameter(header, name):
+    """A .param value of a model header; a header without it is an error."""
+    found = re.search(rf"(?im)^\s*\.param\s+{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", header)
+    if not found:
+        raise SimulationError(f"the header sets no {name}")
+    return float(found.group(1))
+
+
 def bench_context():
     """Header, netlist and run folder that signoff hands a command bench. Missing ones are an error."""
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]

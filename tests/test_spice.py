@@ -49,3 +49,14 @@ def test_cpu_minutes_counts_this_process():
     spent, reference = spice.cpu_minutes() - before, (time.process_time() - start) / 60
     assert total > 0
     assert 0.6 * reference < spent < 1.4 * reference
+
+
+def test_header_parameter():
+    header = "* ss\n.param vdd=0.665\n.PARAM rscale = 1.15\n.param vddx=9\n"
+    assert spice.header_parameter(header, "vdd") == pytest.approx(0.665)
+    assert spice.header_parameter(header, "rscale") == pytest.approx(1.15)
+    for missing in ("cscale", "vd"):
+        with pytest.raises(spice.SimulationError, match=missing):
+            spice.header_parameter(header, missing)
+    with pytest.raises(spice.SimulationError):
+        spice.header_parameter(".param vdd=high\n", "vdd")
