@@ -948,7 +948,9 @@ commit cd4a7ee (155.9) it adds the model, noise and startup benches (16.5 togeth
 filter faults (about 14), a loop run of 120 ns instead of 100 for the drift row at ss, a larger divider in
 the ilfd bench (32.6 against 28.6), and 7.3 more in the mismatch bench, which shared the machine
 with more benches at once (54.8, against 45.1 alone on commit e0aee84). The flow bench is still to
-come, so the whole must come down by about 20 CPU-minutes (pending row bench-cost).
+come, so the whole must come down by about 20 CPU-minutes (pending row bench-cost). A second
+whole run on commit f9626e1, which changes only how benches read the header, took 48.7 minutes and
+210.9 CPU-minutes (203.7 user and 7.2 system), again SIGNOFF OPEN.
 
 Plots
 -----
