@@ -44,9 +44,7 @@ WORKERS = int(os.environ.get("ELVQUAD_WORKERS", "2"))
 
 
 def far_temperature(header):
-    found = re.search(r"(?im)^\.temp\s+(\S+)", header)
-    temperature = float(found[1]) if found else float(os.environ["SIGNOFF_TEMP"])
-    return 0.0 if temperature > 50 else 105.0
+    return 0.0 if spice.run_temperature(header) > 50 else 105.0
 
 
 def slopes(lock_min, lock_max, code, low, high):

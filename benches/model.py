@@ -4,17 +4,33 @@ import math
 import os
 import sys
 import tomllib
+from pathlib import Path
 
 from elvquad import fits, kit, linear, measure, spice
 
 REFERENCES = fits.REFERENCES
 BANDWIDTH_FIGURE = "model.bw_mhz"
+BANDWIDTH_ROW = "bandwidth"
 
-def bandwidth_limits(path=kit.LIMITS):
-    """min and max of the bandwidth row, from the locked limits file."""
-    rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("figure") == BANDWIDTH_FIGURE]
-    if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
-        raise measure.MeasureError(f"the limits file has no single bandwidth row with min and max for {BANDWIDTH_FIGURE}")
+def bandwidth_row(corner, temperature, path=kit.LIMITS):
+    """Name of the bandwidth row that judges a run at this corner and temperature.
+
+    The crossing rows name their corner and temperature; every other run is judged by the row that
+    holds at the corners' own conditions.
+    """
+    rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("figure") == BANDWIDTH_FIGURE]
+    for row in rows:
+        at = row.get("at", {})
+        if corner in row.get("corners", []) and "temp" in at and math.isclose(float(at["temp"]), temperature):
+            return row["name"]
+    return BANDWIDTH_ROW
+
+
+def bandwidth_limits(name=BANDWIDTH_ROW, path=kit.LIMITS):
+    """min and max of the named bandwidth row, from the locked limits file."""
+    rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or rows[0].get("figure") != BANDWIDTH_FIGURE or "min" not in rows[0] or "max" not in rows[0]:
+        raise measure.MeasureError(f"the limits file has no row {name} with min and max for {BANDWIDTH_FIGURE}")
     return float(rows[0]["min"]), float(rows[0]["max"])
 
 def worst_bandwidth(values, low, high):
@@ -81,7 +97,9 @@ def main():
         print(f"ring_{end}_ghz = {lock['frequency_hz'] * 1e-9:.4f}")
         print(f"reg_pole_{end}_mhz = {lock['regulator_pole_hz'] * 1e-6:.1f}")
 
-    low, high = bandwidth_limits()
+    row = bandwidth_row(os.environ.get("SIGNOFF_CORNER", ""), spice.run_temperature(header))
+    low, high = bandwidth_limits(row)
+    print(f"judged against row {row}, {low:g} to {high:g} MHz", file=sys.stderr)
     print(f"bw_mhz = {worst_bandwidth(bandwidths, low, high):.3f}")
     print(f"peaking_db = {worst_peaking(peakings):.3f}")
 

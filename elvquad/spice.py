@@ -86,6 +86,16 @@ def header_parameter(header, name):
     return float(found.group(1))
 
 
+def run_temperature(header):
+    """The run's own temperature: the header's .temp, else $SIGNOFF_TEMP; neither is an error."""
+    found = re.search(r"(?im)^\s*\.temp\s+(\S+)", header)
+    if found:
+        return float(found[1])
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise SimulationError("the run gives no temperature")
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
 def bench_context():
     """Header, netlist and run folder that signoff hands a command bench. Missing ones are an error."""
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import model
-from elvquad import fits, kit, linear
+from elvquad import fits, kit, linear, measure
 from model import run_loop
 
 HEADER = "* ss\n.param vdd=0.665\n.param rscale=1.15\n.param cscale=1.15\n.param cwire=1.5e-16\n"
@@ -255,6 +255,55 @@ def test_worst_bandwidth_and_peaking_in_both_orders():
 
 def test_bandwidth_limits_come_from_the_locked_file():
     assert model.bandwidth_limits() == (6.0, 18.0)
+    assert model.bandwidth_row("ss", 0.0) == "bandwidth_ss_cold"
+    assert model.bandwidth_row("ff", 105.0) == "bandwidth_ff_hot"
+    for corner, temperature in (("tt", 25.0), ("ss", 105.0), ("ff", 0.0), ("ss", 50.0)):
+        assert model.bandwidth_row(corner, temperature) == "bandwidth"
+
+
+THREE_ROWS = """
+[[spec]]
+name = "bandwidth"
+figure = "model.bw_mhz"
+min = 6
+max = 18
+
+[[spec]]
+name = "bandwidth_ss_cold"
+figure = "model.bw_mhz"
+min = 5
+max = 17
+corners = ["ss"]
+at = { temp = 0 }
+
+[[spec]]
+name = "bandwidth_ff_hot"
+figure = "model.bw_mhz"
+min = 7
+max = 19
+corners = ["ff"]
+at = { temp = 105 }
+
+[[spec]]
+name = "peaking"
+figure = "model.peaking_db"
+max = 2
+"""
+
+
+def test_bandwidth_row_is_picked_by_name_among_three(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(THREE_ROWS)
+    assert model.bandwidth_limits("bandwidth", path) == (6.0, 18.0)
+    assert model.bandwidth_limits(model.bandwidth_row("ss", 0.0, path), path) == (5.0, 17.0)
+    assert model.bandwidth_limits(model.bandwidth_row("ff", 105.0, path), path) == (7.0, 19.0)
+    assert model.bandwidth_row("ff", 0.0, path) == "bandwidth"
+    for name in ("peaking", "bandwidth_tt_cold"):
+        with pytest.raises(measure.MeasureError):
+            model.bandwidth_limits(name, path)
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(Exception):
+        model.bandwidth_limits("bandwidth", path)
 
 
 class FakeDivider:

@@ -60,3 +60,12 @@ def test_header_parameter():
             spice.header_parameter(header, missing)
     with pytest.raises(spice.SimulationError):
         spice.header_parameter(".param vdd=high\n", "vdd")
+
+
+def test_run_temperature_from_the_header_then_the_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    assert spice.run_temperature("* ss\n.temp 0\n.param vdd=0.665\n") == 0.0
+    assert spice.run_temperature("* ss\n.param vdd=0.665\n") == 105.0
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(spice.SimulationError):
+        spice.run_temperature("* ss\n")
