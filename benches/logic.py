@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from elvquad import band as band_rule
 from elvquad import spice, trim
 from model import plant as model
 
@@ -28,13 +29,15 @@ PROCESSES = int(os.environ.get("ELVQUAD_LOGIC_PROCESSES") or 2)
 
 # Sequencer states, in the order of elvquad_ctrl's state_t
 STATES = ["coarse", "coarse_zero", "band", "band_zero", "anchor", "acquire", "settle", "fine_low", "fine_high",
-          "place", "lock", "locked", "hold", "fail"]
+          "place", "lock", "locked", "hold", "fail", "edge"]
+CAUSE_BAND = band_rule.CAUSE_BAND
 CAUSE_ACQUIRE = 2
 
 LOCK_TIME_LIMIT = 10e-6
-# The register test makes 767 checks; fewer means it stopped early
-REGISTER_CHECKS = 700
-RESET_OUTPUTS = {"band": 4, "trim": 16, "preset": 1, "cp_en": 0, "inj_en": 0, "lock": 0, "cal_fail": 0}
+# The register test makes 2799 checks; fewer means it stopped early
+REGISTER_CHECKS = 2700
+RESET_OUTPUTS = {"band": 4, "trim": 16, "preset": 1, "preset_high": 0, "preset_low": 0, "cp_en": 0, "inj_en": 0,
+                 "lock": 0, "cal_fail": 0}
 
 # Held clocks for the slip test: the ring 4 MHz above 16 times a 400 MHz reference
 HELD_RING = 16 * 400e6 + 4e6
@@ -72,6 +75,11 @@ def slow_ring(fraction, fref=400e6):
     return tuple(band4 * 1.144 ** (4 - band) for band in range(8))
 
 
+def end_ring(band, frequency):
+    """Bands 14.4 % apart with one of them at frequency."""
+    return tuple(frequency * 1.144 ** (band - code) for code in range(8))
+
+
 def equal_slopes():
     """Edges 1.5 GHz apart at every code and 0.3 GHz a code, like the divider at ss."""
     return dict(low0=1.65e9, low_step=0.3e9, high0=3.15e9, high_step=0.3e9)
@@ -93,6 +101,13 @@ EDGE_BETWEEN = dict(low0=3.37e9, parked_ratio=1.17)
 # preset, so every anchor found above 6.41 GHz slips again
 EDGES_BETWEEN = dict(low0=6.01e9, low_step=0.02e9, parked_ratio=1.03)
 
+# Target beyond an end band. Band 7 at ff at 105 C moves 0.809 GHz down in 25 mV and band 0 at ss at 0 C
+# 1.239 GHz up (vco bench, commit 833dabb). At 350 MHz band 7 at 6.14 GHz counts 140 of 128, the failing
+# case of the design review, at 5.67 GHz 130 and at 6.6 GHz 151. At 400 MHz band 0 at 5.779 GHz counts
+# 116 and at 4.9 GHz 98.
+SLOW_END_GAIN = 0.809e9 / 0.025
+FAST_END_GAIN = 1.239e9 / 0.025
+
 # Slip-test times on held clocks: the request reaches fb's domain about 5 ns after reset, the settle
 # cycles run to about 60 ns and the counted cycles to about 220 ns
 SETTLE_TIME = 30e-9
@@ -102,9 +117,9 @@ COUNTED_TIME = 150e-9
 def cases():
     return [
         Case("cold_350", "cold start at 350 MHz", TT_350, 8.8e-6,
-             ("lock", "lock_time", "band", "window", "no_slip")),
+             ("lock", "lock_time", "band", "edge", "window", "no_slip")),
         Case("cold_400", "cold start at 400 MHz", TT_400, 7.8e-6,
-             ("lock", "lock_time", "band", "window", "no_slip")),
+             ("lock", "lock_time", "band", "edge", "window", "no_slip")),
         Case("ring_25_divider_3", "ring 25 % slow at band 4, divider 3 % high after coarse trim",
              model.Plant(fref=400e6, bands=slow_ring(0.25), parked_ratio=1.65 / 1.03), 7.8e-6,
              ("lock", "band", "window", "flag_late")),
@@ -154,6 +169,21 @@ def cases():
         Case("acquire_slip_twice", "anchors 24 to 20 all slip as the loop pulls in, so acquire slips twice",
              model.Plant(fref=400e6, **EDGES_BETWEEN), 7.5e-6,
              ("failed", "acquire_failed", "clean")),
+        Case("end_slow_within", "band 7 counts 140 of 128 at 350 MHz, within its reach, preset at the lower edge",
+             model.Plant(fref=350e6, bands=end_ring(7, 6.14e9), kvco=SLOW_END_GAIN), 10.5e-6,
+             ("lock", "lock_time", "band", "edge", "window", "no_slip")),
+        Case("end_slow_near", "band 7 counts 130 of 128 at 350 MHz, preset at the lower edge 0.74 GHz below 5.6 GHz",
+             model.Plant(fref=350e6, bands=end_ring(7, 5.67e9), kvco=SLOW_END_GAIN), 10.5e-6,
+             ("lock", "lock_time", "band", "edge", "window", "no_slip")),
+        Case("end_slow_beyond", "band 7 counts 151 of 128 at 350 MHz, beyond its reach",
+             model.Plant(fref=350e6, bands=end_ring(7, 6.6e9), kvco=SLOW_END_GAIN), 5e-6,
+             ("failed", "band_failed", "edge")),
+        Case("end_fast_within", "band 0 counts 116 of 128 at 400 MHz, within its reach, preset at the upper edge",
+             model.Plant(fref=400e6, bands=end_ring(0, 5.779e9), kvco=FAST_END_GAIN), 9.5e-6,
+             ("lock", "lock_time", "band", "edge", "window", "no_slip")),
+        Case("end_fast_beyond", "band 0 counts 98 of 128 at 400 MHz, beyond its reach",
+             model.Plant(fref=400e6, bands=end_ring(0, 4.9e9), kvco=FAST_END_GAIN), 5e-6,
+             ("failed", "band_failed", "edge")),
         Case("held_quarter_locked", "4 MHz held, pre a quarter period from fb, locked code",
              pre_ratio=1.0, pre_phase=0.25, expect_locked=True),
         Case("held_quarter_behind", "4 MHz held, pre a quarter period from fb, one count slow in 64",
@@ -290,11 +320,36 @@ def transitions(events, before, after):
 
 def expected_window(plant, events, stop):
     """The plant's window for the last anchor search that followed a band search, or None."""
-    starts = transitions(events, ("band", "band_zero"), ("anchor",))
+    starts = transitions(events, ("band", "band_zero", "edge"), ("anchor",))
     if not starts:
         return None
     start = starts[-1]
-    return plant.window(start["trim"], start["band"], stop, start["time"])
+    edge = (start.get("preset_high") or 0) - (start.get("preset_low") or 0)
+    return plant.window(start["trim"], start["band"], stop, start["time"], edge)
+
+
+def expected_edge(plant):
+    """The edge preset that the rule gives on the plant: 1 above, -1 below, 0 at VDD/2 or where it fails."""
+    try:
+        return plant.band_choice().edge
+    except band_rule.CalibrationFailure:
+        return 0
+
+
+def edges_used(events):
+    """Edge presets seen before the pump's first enable: a set of 1 and -1, and any event with both."""
+    used, both = set(), []
+    for event in events:
+        if event.get("cp_en") == 1:
+            break
+        high, low = event.get("preset_high"), event.get("preset_low")
+        if high == 1 and low == 1:
+            both.append(event)
+        if high == 1:
+            used.add(1)
+        if low == 1:
+            used.add(-1)
+    return used, both
 
 
 def check_loop(case, events, waves, stop):
@@ -317,6 +372,16 @@ def check_loop(case, events, waves, stop):
         fail(f"lock flag at {locks[0] * 1e6:.2f} us" if locks else "no lock flag")
     if "band" in case.checks and final.get("band") != case.plant.nearest_band():
         fail(f"band {final.get('band')}, expected {case.plant.nearest_band()}")
+    if "edge" in case.checks:
+        expected = expected_edge(case.plant)
+        used, both = edges_used(events)
+        if both:
+            fail(f"both edge presets at {both[0]['time'] * 1e6:.3f} us")
+        elif used != ({expected} if expected else set()):
+            fail(f"edge presets {sorted(used) or 'none'}, expected {expected or 'none'}")
+        edged = [event for event in events if event.get("preset_high") == 1 or event.get("preset_low") == 1]
+        if any(event.get("preset") != 1 for event in edged):
+            fail("an edge preset without the preset")
     if "window" in case.checks or "window_late" in case.checks:
         found = (final.get("low"), final.get("high"))
         if target_window is None or found != target_window:
@@ -351,6 +416,8 @@ def check_loop(case, events, waves, stop):
     if "failed" in case.checks:
         if final.get("cal_fail") != 1 or locks:
             fail(f"cal_fail {final.get('cal_fail')}, lock flag {'seen' if locks else 'never'}")
+    if "band_failed" in case.checks and final.get("cause") != CAUSE_BAND:
+        fail(f"cause {final.get('cause')}, expected {CAUSE_BAND} (no band within reach)")
     if "relocked" in case.checks:
         restarts = [event for previous, event in zip(events, events[1:])
                     if state_of(previous) == "locked" and state_of(event) == "coarse"]
@@ -451,6 +518,7 @@ def main():
     print(f"reset_unknowns = {unknowns}")
     print(f"cases = {len(done)}")
     print(f"failures = {sum(1 for case in done if case.failures)}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

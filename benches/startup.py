@@ -5,7 +5,7 @@ while locked.
 ELVQUAD_STARTUP_DEBUG=1 runs the 400 MHz cold start alone, and ELVQUAD_STARTUP_CASE=name that case alone at the
 corner. ELVQUAD_STARTUP_DIVIDER=1 fits the divider's trim as well, which costs about 8 CPU-minutes a corner
 (make startup-divider). ELVQUAD_PARAMETERS names a parameter file in the form of model/first_cut.toml, taken as it is in place of
-the fits.
+the fits, and ELVQUAD_STARTUP_PROCESSES sets how many ngspice runs go side by side (2 unless set).
 """
 
 import math
@@ -21,12 +21,13 @@ import numpy as np
 
 from benches import logic
 from benches import ilfd, vco
+from elvquad import band as band_rule
 from elvquad import fits, measure, spice
 from model import plant as model
 from model import run_loop
 
 ROOT = Path(__file__).resolve().parent.parent
-PROCESSES = 2
+PROCESSES = int(os.environ.get("ELVQUAD_STARTUP_PROCESSES") or 2)
 
 REFERENCES = (350e6, 400e6)
 STOP = 10.5e-6
@@ -37,8 +38,8 @@ SPUR_SETTLE = 0.5e-6
 SPUR_POINTS = 64
 SPUR_PERIODS = 100
 
-# The logic counts the prescaler over this many reference cycles when it picks a band
-BAND_WINDOW = 128
+# The logic counts the prescaler over COUNT_WINDOW reference cycles when it picks a band
+BAND_WINDOW = band_rule.reset_window()
 
 # Divider trimmed 3 % high, the ss case of the design review
 DIVIDER_OFF = 0.03
@@ -64,7 +65,7 @@ class StartCase:
     about: str
     plant: model.Plant
     stop: float = STOP
-    checks: tuple = ("lock", "window", "no_slip")
+    checks: tuple = ("lock", "window", "no_slip", "edge")
     spur: bool = False
     move: bool = False
     max_step: float = 50e-12
@@ -239,11 +240,11 @@ def cases(parameters, corner):
         base = plant_from(parameters, 400e6)
         chosen.append(StartCase("divider_3", "divider 3 % high after coarse trim, cold start at 400 MHz",
                                 replace(base, parked_ratio=base.parked_ratio / (1 + DIVIDER_OFF)),
-                                checks=("lock", "window", "flag_late")))
+                                checks=("lock", "window", "flag_late", "edge")))
     chosen.append(StartCase("move_0_105", "divider's lock edges moved as from 0 to 105 C while locked, 350 MHz",
                             plant_from(parameters, MOVE_REFERENCE, drift_low=moved_low, drift_high=moved_high,
                                        drift_start=MOVE_START, drift_ramp=MOVE_RAMP),
-                            stop=MOVE_STOP, checks=("lock",), move=True))
+                            stop=MOVE_STOP, checks=("lock", "edge"), move=True))
 
     for case in chosen:
         case.measured = None if measured is None else tuple(measured)
@@ -304,16 +305,22 @@ def reference_spur(time, vreg, fref, kvco, stop, window=SPUR_WINDOW):
 
 
 def accepted_bands(plant):
-    """Bands the logic may end on: the nearer of the two that bracket 16 f_ref at the preset, and the other one
-    as well where their distances differ by less than one prescaler count over the band window. None bracket: ()."""
-    if plant.nearest_band() is None:
+    """Bands the logic may end on: the rule's band, and where that is the nearer of the two that bracket 16 f_ref
+    at the preset, the other one as well if their distances differ by less than one prescaler count over the
+    band window. An end band beyond the bracket is the only one, and none within reach gives ()."""
+    try:
+        choice = plant.band_choice()
+    except band_rule.CalibrationFailure:
         return ()
+    if choice.edge or choice.band == band_rule.SLOWEST:
+        return (choice.band,)
     target = model.RATIO * model.FEEDBACK * plant.fref
     preset = [plant.preset_frequency(band) for band in range(8)]
-    fast = max(band for band in range(8) if preset[band] >= target)
+    fast = max([band for band in range(7) if preset[band] >= target], default=0)
     distances = {band: abs(preset[band] - target) for band in (fast, fast + 1)}
     count = model.PRESCALE * plant.fref / BAND_WINDOW
-    return tuple(band for band in distances if distances[band] - min(distances.values()) < count)
+    near = tuple(band for band in distances if distances[band] - min(distances.values()) < count)
+    return near if choice.band in near else (choice.band,)
 
 
 def unmeasured_bands(events, measured):
@@ -436,6 +443,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, logic.BenchError, fits.FitError, spice.SimulationError, measure.MeasureError) as error:
+    except (BenchError, logic.BenchError, fits.FitError, spice.SimulationError, measure.MeasureError,
+            band_rule.CalibrationFailure, band_rule.BandError) as error:
         print(f"startup bench: {error}", file=sys.stderr)
         sys.exit(1)

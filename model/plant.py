@@ -3,11 +3,15 @@
 import math
 from dataclasses import dataclass, field
 
+from elvquad import band as band_rule
+
 BAND_FREQUENCIES = (7.00e9, 6.75e9, 6.50e9, 6.25e9, 6.00e9, 5.75e9, 5.50e9, 5.25e9)
 RATIO = 4
 FEEDBACK = 4
 PRESCALE = 16
 PRESET_RESISTANCE = 1.5e3
+# The filter's edge presets sit 25 mV from VDD/2 at 0.7 V and follow the supply, as its divider does
+PRESET_EDGE = 0.025 / 0.7
 
 # digital cells; d_dff adds its rise_delay and fall_delay (1 ns unless set) to clk_delay
 FLOP_DELAY = 4e-12
@@ -21,8 +25,8 @@ RING_PHASE = 0.25
 
 CODES = 32
 
-CONTROLS = ["b2", "b1", "b0", "t4", "t3", "t2", "t1", "t0", "preset", "cpen", "regen", "injen", "preen",
-            "lock", "lost", "calfail"]
+CONTROLS = ["b2", "b1", "b0", "t4", "t3", "t2", "t1", "t0", "preset", "presethigh", "presetlow", "cpen", "regen",
+            "injen", "preen", "lock", "lost", "calfail"]
 
 
 @dataclass(frozen=True)
@@ -70,9 +74,11 @@ class Plant:
         """Kvco of one band code."""
         return self.gains[band] if self.gains else self.kvco
 
-    def preset_frequency(self, band):
-        """The ring's frequency in one band with vctrl preset to VDD/2, where vreg is the regulator's gain times that."""
-        return self.bands[band] + self.gain(band) * (self.regulator_gain - 1) * self.vdd / 2
+    def preset_frequency(self, band, edge=0):
+        """The ring's frequency in one band with vctrl preset to VDD/2, or to the window's edge above (edge 1)
+        or below (edge -1) it, where vreg is the regulator's gain times vctrl."""
+        vctrl = self.vdd / 2 + edge * PRESET_EDGE * self.vdd
+        return self.bands[band] + self.gain(band) * (self.regulator_gain * vctrl - self.vdd / 2)
 
     def lock_edges(self, code, time=None):
         """Lowest and highest locked input frequency at code, drift included at time (or in full)."""
@@ -101,15 +107,15 @@ class Plant:
         order = [first] + [first + sign * distance for distance in range(1, CODES) for sign in (1, -1)]
         return next((code for code in order if self.locks(code, frequency, time)), None)
 
-    def window(self, coarse, band, time=None, anchor_time=None):
+    def window(self, coarse, band, time=None, anchor_time=None, edge=0):
         """The window the logic must find: (low, high) or None.
 
         The first anchor is searched from the coarse code with the ring at its band's preset frequency, at
-        anchor_time. An anchor that does not lock at the held frequency slips in acquire, and a second
+        the window's edge for an end band taken beyond the bracket (edge 1 or -1), at anchor_time. An anchor that does not lock at the held frequency slips in acquire, and a second
         search around it runs there. The window is the run of clean codes locked at the held frequency
         that holds the anchor, drift included at time.
         """
-        first = self.anchor(coarse, self.preset_frequency(band), anchor_time)
+        first = self.anchor(coarse, self.preset_frequency(band, edge), anchor_time)
         if first is None:
             return None
         target = self.target()
@@ -123,15 +129,16 @@ class Plant:
             high += 1
         return low, high
 
+    def band_choice(self):
+        """The band and edge preset that the logic's rule gives on this ring; none within reach raises."""
+        return band_rule.search_ring(RATIO * FEEDBACK * self.fref, self.preset_frequency)
+
     def nearest_band(self):
-        """The band the logic must pick: the slowest at or above target, or the next slower if nearer."""
-        target = RATIO * FEEDBACK * self.fref
-        preset = [self.preset_frequency(band) for band in range(8)]
-        fast = [band for band in range(8) if preset[band] >= target]
-        if not fast or max(fast) == 7:
+        """The band the logic must pick, or None where calibration fails."""
+        try:
+            return self.band_choice().band
+        except band_rule.CalibrationFailure:
             return None
-        band = max(fast)
-        return band + 1 if target - preset[band + 1] < preset[band] - target else band
 
 
 def code_sets(plant):
@@ -195,9 +202,9 @@ Apump [up dn] [upa dna] levels
 .model resetgate d_and(rise_delay={reset_gate:.6g} fall_delay={reset_gate:.6g})
 .model levels dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})
 
-* pump, enabled by cp_en, with a knee at each rail and its leakage, and the preset switch to VDD/2
+* pump, enabled by cp_en, with a knee at each rail and its leakage, and the preset to VDD/2 or a window edge
 Bpump 0 vctrl I={plant.current:.6g}*v(cpen)/{vdd}*({up}-{down})+{plant.leakage:.6g}
-Bpreset vctrl 0 I=v(preset)/{vdd}*(v(vctrl)-{half})/{PRESET_RESISTANCE}
+Bpreset vctrl 0 I=v(preset)/{vdd}*(v(vctrl)-{half}-{PRESET_EDGE:.8f}*(v(presethigh)-v(presetlow)))/{PRESET_RESISTANCE}
 
 * filter
 Rz vctrl cz {plant.r:.6g}

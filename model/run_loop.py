@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from elvquad import band as band_rule
 from elvquad import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,12 +44,22 @@ def lock_voltage(parameters, band, fref):
 
 
 def nearest_band(parameters, fref):
-    """The band whose lock voltage is closest to VDD/2, among the bands that a fit measured (not nan)."""
+    """The band that the logic's rule takes at fref: the lock band that a fit recorded there, or else the rule
+    on every band's frequency at the preset. No band within reach raises band.CalibrationFailure."""
+    lock = parameters.get("fit", {}).get("lock", {}).get(f"ref_{round(fref / 1e6)}")
+    if lock and "band" in lock:
+        return int(lock["band"])
+    ring, gain = parameters["ring"], parameters["regulator"]["gain"]
     center = parameters["supply"]["vdd"] / 2
-    fitted = [band for band in range(8) if math.isfinite(lock_voltage(parameters, band, fref))]
-    if not fitted:
-        raise ValueError("no band of the parameters has a finite frequency and gain")
-    return min(fitted, key=lambda band: abs(lock_voltage(parameters, band, fref) - center))
+    target = parameters["divider"]["ratio"] * parameters["feedback"]["ratio"] * fref
+
+    def frequency_of(band):
+        frequency = ring["freq_hz"][band] + ring["kvco_hz_per_v"][band] * (gain - 1) * center
+        if not math.isfinite(frequency):
+            raise ValueError(f"band {band} has no frequency in the parameters, and the band search tries it")
+        return frequency
+
+    return band_rule.search_ring(target, frequency_of).band
 
 
 def divider_lag(parameters, fref):

@@ -1,11 +1,12 @@
 // elvquad control logic on the reference clock.
 //
 // After reset the sequencer trims the parked divider to TRIM_TARGET and picks the ring's band by counting
-// the prescaler. With vctrl preset it anchors the trim at the nearest code that locks, closes the loop and
-// lets it settle, then with the pump held off steps outward from the anchor to the window's ends and places
-// the code in it. A slip's sign never picks a side, because codes above the window can lock in another
-// ratio and count behind. The lock flag needs fb to agree with ref and pre with fb, and a later miss drops
-// it and reruns calibration under AUTO_RECAL.
+// the prescaler, taking an end band beyond the target only within that end's reach and then with vctrl
+// preset at the window's edge on the target's side. With vctrl preset it anchors the trim at the nearest
+// code that locks, closes the loop and lets it settle, then with the pump held off steps outward from the
+// anchor to the window's ends and places the code in it. A slip's sign never picks a side, because codes
+// above the window can lock in another ratio and count behind. The lock flag needs fb to agree with ref
+// and pre with fb, and a later miss drops it and reruns calibration under AUTO_RECAL.
 
 `timescale 1ps/1ps
 
@@ -16,7 +17,7 @@ module elvquad_ctrl (
   input  logic        pre,
   input  logic        ring,
 
-  input  logic [2:0]  reg_addr,
+  input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
@@ -24,6 +25,8 @@ module elvquad_ctrl (
   output logic [2:0]  band,
   output logic [4:0]  trim,
   output logic        preset,
+  output logic        preset_high,
+  output logic        preset_low,
   output logic        cp_en,
   output logic        reg_en,
   output logic        inj_en,
@@ -46,16 +49,25 @@ module elvquad_ctrl (
 
   localparam logic [2:0] RESET_BAND = 3'd4;
   localparam logic [4:0] RESET_TRIM = 5'd16;
+  localparam logic [9:0] RESET_COUNT_WINDOW = 10'd128;
+
+  // End-band reaches in 1/512 of the count window: what 25 mV of vctrl moves band 0 up (ss at 0 C) and
+  // band 7 down (ff at 105 C), as a share of 6.4 GHz, the vco bench on the schematic at commit 833dabb.
+  // elvquad/band.py reads these values and derives them from the same figures.
+  localparam int REACH_SHIFT = 9;
+  localparam logic [7:0] RESET_FAST_REACH = 8'd99;
+  localparam logic [7:0] RESET_SLOW_REACH = 8'd64;
 
   // Register addresses
-  localparam logic [2:0] ADDR_CTRL = 3'd0;
-  localparam logic [2:0] ADDR_OVERRIDE = 3'd1;
-  localparam logic [2:0] ADDR_STATUS = 3'd2;
-  localparam logic [2:0] ADDR_RESULT = 3'd3;
-  localparam logic [2:0] ADDR_WINDOW = 3'd4;
-  localparam logic [2:0] ADDR_COUNT = 3'd5;
-  localparam logic [2:0] ADDR_SETTLE = 3'd6;
-  localparam logic [2:0] ADDR_TRIM = 3'd7;
+  localparam logic [3:0] ADDR_CTRL = 4'd0;
+  localparam logic [3:0] ADDR_OVERRIDE = 4'd1;
+  localparam logic [3:0] ADDR_STATUS = 4'd2;
+  localparam logic [3:0] ADDR_RESULT = 4'd3;
+  localparam logic [3:0] ADDR_WINDOW = 4'd4;
+  localparam logic [3:0] ADDR_COUNT = 4'd5;
+  localparam logic [3:0] ADDR_SETTLE = 4'd6;
+  localparam logic [3:0] ADDR_TRIM = 4'd7;
+  localparam logic [3:0] ADDR_REACH = 4'd8;
 
   // Calibration failure causes
   localparam logic [2:0] CAUSE_NONE = 3'd0;
@@ -79,7 +91,8 @@ module elvquad_ctrl (
     S_LOCK,
     S_LOCKED,
     S_HOLD,
-    S_FAIL
+    S_FAIL,
+    S_EDGE
   } state_t;
 
   // Reset synchronisers, one for each clock
@@ -160,6 +173,7 @@ module elvquad_ctrl (
   logic [9:0] count_window, trim_target;
   logic [11:0] settle_wait;
   logic [3:0] place_sixteenths;
+  logic [7:0] fast_reach, slow_reach;
   state_t state;
   logic [2:0] cause;
   logic [4:0] window_low, window_high;
@@ -174,10 +188,12 @@ module elvquad_ctrl (
       clear_lost <= 1'b0;
       override_band <= RESET_BAND;
       override_trim <= RESET_TRIM;
-      count_window <= 10'd128;
+      count_window <= RESET_COUNT_WINDOW;
       settle_wait <= 12'd352;
       trim_target <= 10'd211;
       place_sixteenths <= 4'd4;
+      fast_reach <= RESET_FAST_REACH;
+      slow_reach <= RESET_SLOW_REACH;
     end else begin
       recal <= 1'b0;
       clear_lost <= 1'b0;
@@ -200,6 +216,10 @@ module elvquad_ctrl (
             trim_target <= reg_wdata[9:0];
             place_sixteenths <= reg_wdata[15:12];
           end
+          ADDR_REACH: begin
+            fast_reach <= reg_wdata[7:0];
+            slow_reach <= reg_wdata[15:8];
+          end
           default: ;
         endcase
     end
@@ -213,7 +233,9 @@ module elvquad_ctrl (
       ADDR_WINDOW: reg_rdata = {3'd0, window_high, 3'd0, window_low};
       ADDR_COUNT: reg_rdata = {6'd0, count_window};
       ADDR_SETTLE: reg_rdata = {4'd0, settle_wait};
-      default: reg_rdata = {place_sixteenths, 2'd0, trim_target};
+      ADDR_TRIM: reg_rdata = {place_sixteenths, 2'd0, trim_target};
+      ADDR_REACH: reg_rdata = {slow_reach, fast_reach};
+      default: reg_rdata = '0;
     endcase
 
   // Count window: a short settle, then fb and pre edges over length ref cycles
@@ -296,6 +318,14 @@ module elvquad_ctrl (
   wire [BITS-1:0] band_pass_count = band_pass ? pre_edges : pass_count;
   wire [BITS-1:0] band_fail_count = band_pass ? fail_count : pre_edges;
 
+  // End bands: a count below band 0's or above band 7's window by less than that end's reach is taken.
+  // Band 0 is only judged in S_BAND_ZERO, so one product serves both ends.
+  wire [7:0] end_reach = state == S_BAND_ZERO ? fast_reach : slow_reach;
+  wire [17:0] end_scaled = count_window * end_reach;
+  wire [BITS-1:0] end_limit = BITS'(end_scaled >> REACH_SHIFT);
+  wire fast_within = count_window - pre_edges < end_limit;
+  wire slow_within = pre_edges - count_window < end_limit;
+
   // Lock test
   wire [BITS-1:0] running = pre_count - fb_count;
   wire [BITS-1:0] drift = running - baseline;
@@ -315,6 +345,8 @@ module elvquad_ctrl (
       band <= RESET_BAND;
       trim <= RESET_TRIM;
       preset <= 1'b1;
+      preset_high <= 1'b0;
+      preset_low <= 1'b0;
       cp_en <= 1'b0;
       reg_en <= 1'b0;
       inj_en <= 1'b0;
@@ -403,7 +435,9 @@ module elvquad_ctrl (
             end
 
           // Band: the slowest band whose prescaler count still reaches the window, then the nearer
-          // of it and the next slower one. No band on either side of the target is a failure.
+          // of it and the next slower one. Beyond band 7 or band 0 that end band is taken within its
+          // reach, with vctrl preset at the window's edge, and beyond the reach calibration fails. Band 7
+          // counting exactly the window is on target and keeps VDD/2.
           S_BAND:
             if (!inj_en) begin
               inj_en <= 1'b1;
@@ -431,9 +465,15 @@ module elvquad_ctrl (
                 state <= S_BAND_ZERO;
                 band <= '0;
                 measure_start <= 1'b1;
-              end else if (band_code == 5'd7)
-                fail(CAUSE_BAND);
-              else begin
+              end else if (band_code == 5'd7) begin
+                if (pre_edges == count_window) begin
+                  band <= 3'd7;
+                  start_anchor(trim, 1'b0);
+                end else if (slow_within)
+                  start_edge(1'b0);
+                else
+                  fail(CAUSE_BAND);
+              end else begin
                 if (count_window - band_fail_count < band_pass_count - count_window)
                   band <= band_code[2:0] + 1'b1;
                 else
@@ -444,13 +484,24 @@ module elvquad_ctrl (
 
           S_BAND_ZERO:
             if (measure_done) begin
-              if (!band_pass)
-                fail(CAUSE_BAND);
-              else begin
+              if (!band_pass) begin
+                if (fast_within)
+                  start_edge(1'b1);
+                else
+                  fail(CAUSE_BAND);
+              end else begin
                 band <= count_window - fail_count < pre_edges - count_window ? 3'd1 : 3'd0;
                 start_anchor(trim, 1'b0);
               end
             end
+
+          // The edge preset charges Cz through R1 and the preset's own resistance, about the time
+          // constant that SETTLE_WAIT covers for the filter's zero, so the same wait is used here
+          S_EDGE:
+            if (timer != 0)
+              timer <= timer - 1'b1;
+            else
+              start_anchor(trim, 1'b0);
 
           // Anchor: the first code, then its neighbours on alternate sides, until one locks. The first
           // search runs with vctrl preset, and one after a slip in acquire with vctrl held.
@@ -474,6 +525,8 @@ module elvquad_ctrl (
           S_ACQUIRE:
             if (!cp_en) begin
               preset <= 1'b0;
+              preset_high <= 1'b0;
+              preset_low <= 1'b0;
               cp_en <= 1'b1;
               tries <= '0;
               good_windows <= '0;
@@ -624,6 +677,8 @@ module elvquad_ctrl (
     band <= RESET_BAND;
     trim <= trim_override ? override_trim : RESET_TRIM;
     preset <= 1'b1;
+    preset_high <= 1'b0;
+    preset_low <= 1'b0;
     cp_en <= 1'b0;
     inj_en <= 1'b0;
     code <= '0;
@@ -640,8 +695,19 @@ module elvquad_ctrl (
     cal_fail <= 1'b1;
     lock <= 1'b0;
     preset <= 1'b1;
+    preset_high <= 1'b0;
+    preset_low <= 1'b0;
     cp_en <= 1'b0;
     pre_en <= 1'b0;
+  endtask
+
+  // An end band beyond the target, with vctrl preset at the window's edge on the target's side
+  task automatic start_edge(input logic high);
+    band <= high ? 3'd0 : 3'd7;
+    preset_high <= high;
+    preset_low <= !high;
+    state <= S_EDGE;
+    timer <= settle_wait;
   endtask
 
   // Anchor search from first, which a held trim skips. With slipped set, first is taken as failed

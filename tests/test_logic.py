@@ -7,8 +7,8 @@ from model import plant
 
 
 def event(time, **values):
-    base = {"time": time, "rst_n": 1, "state": 0, "band": 4, "trim": 16, "preset": 1, "cp_en": 0, "inj_en": 0,
-            "lock": 0, "lost": 0, "cal_fail": 0, "cause": 0, "low": 0, "high": 0}
+    base = {"time": time, "rst_n": 1, "state": 0, "band": 4, "trim": 16, "preset": 1, "preset_high": 0, "preset_low": 0,
+            "cp_en": 0, "inj_en": 0, "lock": 0, "lost": 0, "cal_fail": 0, "cause": 0, "low": 0, "high": 0}
     base.update(values)
     return base
 
@@ -112,7 +112,9 @@ def test_nearest_band():
     assert plant.Plant(fref=350e6).nearest_band() == 6
     # 6.11 GHz is nearer 6.4 than 6.99 is
     assert plant.Plant(fref=400e6, bands=logic.slow_ring(0.27)).nearest_band() == 2
-    assert plant.Plant(fref=400e6, bands=tuple([7e9] * 8)).nearest_band() is None
+    # every band at 7.0 GHz counts 140, band 7 within its reach; at 7.5 GHz 150 and at 5 GHz 100 are beyond
+    assert plant.Plant(fref=400e6, bands=tuple([7e9] * 8)).nearest_band() == 7
+    assert plant.Plant(fref=400e6, bands=tuple([7.5e9] * 8)).nearest_band() is None
     assert plant.Plant(fref=400e6, bands=tuple([5e9] * 8)).nearest_band() is None
 
 
@@ -262,7 +264,7 @@ def test_slip_result_missing_or_twice():
 
 # Register test log
 
-def register_log(checks=767, misses=()):
+def register_log(checks=2799, misses=()):
     lines = ["VCD info: nothing", *(f"register_miss {text}" for text in misses),
              f"register_checks = {checks}", f"register_misses = {len(misses)}"]
     return "\n".join(lines) + "\n"
@@ -276,7 +278,7 @@ def test_register_misses():
 
 def test_register_misses_garbled():
     line = "register_miss reset value in reset: address 7 read 0x40d4, expected 0x40d3 under mask 0xffff\n"
-    for log in ("", register_log().replace("register_checks = 767\n", ""), register_log() * 2,
+    for log in ("", register_log().replace("register_checks = 2799\n", ""), register_log() * 2,
                 register_log(checks=120), register_log() + line,
                 register_log().replace("register_misses = 0", "register_misses = x")):
         with pytest.raises(logic.BenchError):

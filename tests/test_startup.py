@@ -219,7 +219,10 @@ def test_preset_frequency_with_regulator_gain():
     model = plant.Plant(bands=bands, gains=gains, regulator_gain=0.9875)
     assert model.preset_frequency(2) == pytest.approx(6.6205e9, rel=1e-4)
     assert model.nearest_band() == 2
-    assert plant.Plant(bands=bands, gains=gains).nearest_band() == 3
+    # without the gain bands 2 and 3 run at 6.820 and 5.984 GHz, 8 counts either side of 128, and the logic
+    # keeps the faster on a tie; at 6.90 GHz band 2 counts 138 and band 3 is the nearer
+    assert plant.Plant(bands=bands, gains=gains).nearest_band() == 2
+    assert plant.Plant(bands=bands[:2] + (6.9e9,) + bands[3:], gains=gains).nearest_band() == 3
 
 
 def test_accepted_bands():
@@ -238,8 +241,13 @@ def test_accepted_bands():
     assert startup.accepted_bands(near) == (3,)
     near_low = plant.Plant(bands=(7.2e9, 7.0e9, 6.7e9, 6.50e9, 6.36e9, 6.0e9, 5.8e9, 5.6e9))
     assert startup.accepted_bands(near_low) == (4,)
-    # a ring whose slowest band is still fast has no band to pick
-    assert startup.accepted_bands(plant.Plant(fref=350e6, bands=tuple(6.1e9 + 1e9 * (7 - b) for b in range(8)))) == ()
+    # a slowest band still fast is the only one within its reach (6.1 GHz counts 139 of 128 at 350 MHz), and
+    # none beyond it (6.6 GHz, 151)
+    assert startup.accepted_bands(plant.Plant(fref=350e6, bands=tuple(6.1e9 + 1e9 * (7 - b) for b in range(8)))) == (7,)
+    assert startup.accepted_bands(plant.Plant(fref=350e6, bands=tuple(6.6e9 + 1e9 * (7 - b) for b in range(8)))) == ()
+    # a fastest band still slow, within (5.8 GHz counts 116 of 128 at 400 MHz) and beyond (4.9 GHz, 98)
+    assert startup.accepted_bands(plant.Plant(bands=tuple(5.8e9 - 0.3e9 * b for b in range(8)))) == (0,)
+    assert startup.accepted_bands(plant.Plant(bands=tuple(4.9e9 - 0.3e9 * b for b in range(8)))) == ()
 
 
 def test_divider_trim_known_answer():

@@ -5,30 +5,33 @@
 module elvquad_ctrl_register_test;
 
   localparam int WAIT_CYCLES = 6000;
+  localparam int ADDRESSES = 16;
 
   // Addresses, reset values and writable bits of the datasheet's register table
-  localparam logic [2:0] CTRL = 3'd0, OVERRIDE = 3'd1, STATUS = 3'd2, RESULT = 3'd3, WINDOW = 3'd4,
-                         COUNT = 3'd5, SETTLE = 3'd6, TRIM = 3'd7;
+  localparam logic [3:0] CTRL = 4'd0, OVERRIDE = 4'd1, STATUS = 4'd2, RESULT = 4'd3, WINDOW = 4'd4,
+                         COUNT = 4'd5, SETTLE = 4'd6, TRIM = 4'd7, REACH = 4'd8;
   localparam logic [15:0] RECAL = 16'h0008, LOST = 16'h0002, WANDER = 16'h0008;
 
-  function automatic logic [15:0] reset_value(input logic [2:0] address);
+  function automatic logic [15:0] reset_value(input logic [3:0] address);
     case (address)
       CTRL: return 16'h0001;
       OVERRIDE, RESULT: return 16'h1004;
       COUNT: return 16'd128;
       SETTLE: return 16'd352;
       TRIM: return 16'h40d3;
+      REACH: return {dut.RESET_SLOW_REACH, dut.RESET_FAST_REACH};
       default: return 16'h0000;
     endcase
   endfunction
 
-  function automatic logic [15:0] write_mask(input logic [2:0] address);
+  function automatic logic [15:0] write_mask(input logic [3:0] address);
     case (address)
       CTRL: return 16'h0007;
       OVERRIDE: return 16'h1f07;
       COUNT: return 16'h03ff;
       SETTLE: return 16'h0fff;
       TRIM: return 16'hf3ff;
+      REACH: return 16'hffff;
       default: return 16'h0000;
     endcase
   endfunction
@@ -57,18 +60,18 @@ module elvquad_ctrl_register_test;
 
   logic ref_clk = 1'b0, fb = 1'b0, pre = 1'b0, ring = 1'b0, rst_n = 1'bx;
   logic fb_running = 1'b0, pre_running = 1'b0, ring_moving = 1'b0;
-  logic [2:0] reg_addr = '0;
+  logic [3:0] reg_addr = '0;
   logic [15:0] reg_wdata = '0, reg_rdata;
   logic reg_we = 1'b0;
   logic [2:0] band;
   logic [4:0] trim;
-  logic preset, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
+  logic preset, preset_high, preset_low, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
 
   elvquad_ctrl dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .pre(pre), .ring(ring),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-    .band(band), .trim(trim), .preset(preset), .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en),
-    .pre_en(pre_en), .lock(lock), .lost(lost), .cal_fail(cal_fail));
+    .band(band), .trim(trim), .preset(preset), .preset_high(preset_high), .preset_low(preset_low),
+    .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en), .pre_en(pre_en), .lock(lock), .lost(lost), .cal_fail(cal_fail));
 
   // ref at 400 MHz. fb and pre run at exactly ref's rate when enabled, as in lock, 600 and 1200 ps
   // behind its rising edge, so that no capture on ref's falling edge meets one of their edges.
@@ -94,10 +97,10 @@ module elvquad_ctrl_register_test;
   always #1907 if (ring_moving) ring = ~ring;
 
   // Register port, driven on ref's falling edge
-  logic [15:0] expected [8];
+  logic [15:0] expected [ADDRESSES];
   int checks = 0, misses = 0;
 
-  task automatic write(input logic [2:0] address, input logic [15:0] value);
+  task automatic write(input logic [3:0] address, input logic [15:0] value);
     @(negedge ref_clk);
     reg_addr = address;
     reg_wdata = value;
@@ -106,13 +109,13 @@ module elvquad_ctrl_register_test;
     reg_we = 1'b0;
   endtask
 
-  task automatic read(input logic [2:0] address, output logic [15:0] value);
+  task automatic read(input logic [3:0] address, output logic [15:0] value);
     @(negedge ref_clk);
     reg_addr = address;
     #1 value = reg_rdata;
   endtask
 
-  task automatic check(input string label, input logic [2:0] address, input logic [15:0] mask,
+  task automatic check(input string label, input logic [3:0] address, input logic [15:0] mask,
                        input logic [15:0] want);
     logic [15:0] value;
     read(address, value);
@@ -126,7 +129,7 @@ module elvquad_ctrl_register_test;
     compare(label, reg_addr, value, 16'hffff, want);
   endtask
 
-  task automatic compare(input string label, input logic [2:0] address, input logic [15:0] value,
+  task automatic compare(input string label, input logic [3:0] address, input logic [15:0] value,
                          input logic [15:0] mask, input logic [15:0] want);
     checks++;
     if ((value & mask) !== (want & mask)) begin
@@ -137,8 +140,8 @@ module elvquad_ctrl_register_test;
   endtask
 
   task automatic check_all(input string label);
-    for (int address = 0; address < 8; address++)
-      check(label, 3'(address), 16'hffff, expected[address]);
+    for (int address = 0; address < ADDRESSES; address++)
+      check(label, 4'(address), 16'hffff, expected[address]);
   endtask
 
   task automatic check_status(input string label, input logic [15:0] want);
@@ -168,26 +171,26 @@ module elvquad_ctrl_register_test;
   endtask
 
   task automatic restore();
-    for (int address = 0; address < 8; address++)
-      if (write_mask(3'(address)) != 0) begin
-        write(3'(address), reset_value(3'(address)));
-        expected[address] = reset_value(3'(address));
+    for (int address = 0; address < ADDRESSES; address++)
+      if (write_mask(4'(address)) != 0) begin
+        write(4'(address), reset_value(4'(address)));
+        expected[address] = reset_value(4'(address));
       end
   endtask
 
   logic [15:0] value;
 
   initial begin
-    for (int address = 0; address < 8; address++)
-      expected[address] = reset_value(3'(address));
+    for (int address = 0; address < ADDRESSES; address++)
+      expected[address] = reset_value(4'(address));
 
     // Reset values, before and after a write in reset. rst_n starts unknown, because the flops of fb's
     // and pre's domains see no reset without a falling edge while those clocks are stopped.
     #10 rst_n = 1'b0;
     #10000;
     check_all("reset value in reset");
-    for (int address = 0; address < 8; address++)
-      write(3'(address), 16'hffff & ~RECAL);
+    for (int address = 0; address < ADDRESSES; address++)
+      write(4'(address), 16'hffff & ~RECAL);
     check_all("reset value after a write in reset");
 
     // Reset values just after the release, with the sequencer's first count window still running
@@ -203,12 +206,12 @@ module elvquad_ctrl_register_test;
 
     // Every writable field in both states of every bit, each write read back at every address.
     // RECAL stays clear here because it would restart the sequencer.
-    for (int address = 0; address < 8; address++)
+    for (int address = 0; address < ADDRESSES; address++)
       for (int index = 0; index < 10; index++) begin
         value = pattern(index);
         if (address == CTRL) value &= ~RECAL;
-        write(3'(address), value);
-        expected[address] = (expected[address] & ~write_mask(3'(address))) | (value & write_mask(3'(address)));
+        write(4'(address), value);
+        expected[address] = (expected[address] & ~write_mask(4'(address))) | (value & write_mask(4'(address)));
         check_written($sformatf("write 0x%04h to address %0d, read at once", value, address), expected[address]);
         check_all($sformatf("write 0x%04h to address %0d", value, address));
       end
