@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import vco
+from elvquad import band as band_rule
 from elvquad import kit, linear, measure, spice, trim
 
 REF_HZ = 400e6
@@ -38,21 +39,16 @@ POLE_CAP = 5e-12
 
 
 def band_search(header, netlist, folder, vdd):
-    """Successive approximation over the three band bits at VDD/2, as the logic does on the prescaler."""
-    target = DIVIDE * REF_HZ
-    code, tried = 0, {}
-    for bit in (4, 2, 1):
-        trial = code | bit
-        tried[trial] = vco.ring_frequency(header, netlist, folder, trial, vdd / 2, f"band{trial}")
-        if (tried[trial] > target) == vco.FASTER_WITH_CODE:
-            continue
-        code = trial
-    # The search ends on the fast side of the target; the next slower band may be nearer
-    neighbour = code - 1 if vco.FASTER_WITH_CODE else code + 1
-    for candidate in (code, neighbour):
-        if 0 <= candidate <= 7 and candidate not in tried:
-            tried[candidate] = vco.ring_frequency(header, netlist, folder, candidate, vdd / 2, f"band{candidate}")
-    return min(tried, key=lambda candidate: abs(tried[candidate] - target)), tried
+    """The logic's band rule on the ring's frequencies at VDD/2; no band within reach raises."""
+    if vco.FASTER_WITH_CODE:
+        raise spice.SimulationError("the logic's band search takes a higher band code as slower")
+    tried = {}
+
+    def frequency_of(code):
+        tried[code] = vco.ring_frequency(header, netlist, folder, code, vdd / 2, f"band{code}")
+        return tried[code]
+
+    return band_rule.search_ring(DIVIDE * REF_HZ, frequency_of).band, tried
 
 
 def lock_voltage(header, netlist, folder, band, vdd):

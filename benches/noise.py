@@ -2,11 +2,13 @@
 
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import vco
+from elvquad import band as band_rule
 from elvquad import fits, jitter, kit, measure, spice
 
 # The low end of the reference range: a given supply noise gives the most timing jitter at the lowest
@@ -356,4 +358,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except band_rule.CalibrationFailure as error:
+        print(f"noise bench: {error}, so the logic never locks and no jitter is given", file=sys.stderr)
+        sys.exit(1)

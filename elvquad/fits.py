@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import pfdcp, vco
+from elvquad import band as band_rule
 from elvquad import kit, measure, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,23 +126,15 @@ def loop_filter(netlist, header):
 
 # Ring
 
-def search_band(target, frequency_of, faster_with_code=vco.FASTER_WITH_CODE):
-    """Successive approximation over three band bits at VDD/2, as the logic does, then the nearer neighbour.
+def search_band(target, frequency_of):
+    """The band that the logic's rule takes for target, frequency_of(band) giving the ring at VDD/2.
 
-    frequency_of(band) gives the ring's frequency. Returns the band nearest the target.
+    An end band taken beyond the bracket is returned as any other, and no band within reach raises
+    band_rule.CalibrationFailure, where the logic would set its calibration failure.
     """
-    code, tried = 0, {}
-    for bit in (4, 2, 1):
-        trial = code | bit
-        tried[trial] = frequency_of(trial)
-        if (tried[trial] > target) == faster_with_code:
-            continue
-        code = trial
-    neighbour = code - 1 if faster_with_code else code + 1
-    for candidate in (code, neighbour):
-        if 0 <= candidate <= 7 and candidate not in tried:
-            tried[candidate] = frequency_of(candidate)
-    return min(tried, key=lambda candidate: abs(tried[candidate] - target))
+    if vco.FASTER_WITH_CODE:
+        raise FitError("the logic's band search takes a higher band code as slower")
+    return band_rule.search_ring(target, frequency_of).band
 
 
 def band_line(points):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import model
-from elvquad import fits, kit, linear, measure
+from elvquad import band, fits, kit, linear, measure
 from model import run_loop
 
 HEADER = "* ss\n.param vdd=0.665\n.param rscale=1.15\n.param cscale=1.15\n.param cwire=1.5e-16\n"
@@ -62,10 +62,20 @@ def test_band_search_finds_the_nearest_band():
         calls.append(band)
         return bands[band]
 
-    assert fits.search_band(5.6e9, frequency_of, faster_with_code=False) == 5
-    assert fits.search_band(6.4e9, frequency_of, faster_with_code=False) == 3
-    assert fits.search_band(6.4e9, lambda band: bands[7 - band], faster_with_code=True) == 4
-    assert len(calls) <= 10
+    assert fits.search_band(5.6e9, frequency_of) == 5
+    assert fits.search_band(6.4e9, frequency_of) == 3
+    assert len(calls) <= 8
+
+
+def test_band_search_follows_the_end_band_rule(monkeypatch):
+    bands = [7.4e9, 7.1e9, 6.8e9, 6.5e9, 6.2e9, 5.9e9, 5.85e9, 5.8e9]
+    # 5.1 GHz: band 7 counts 146 of 128, beyond its reach of 15; 5.4 GHz: 137, within it
+    with pytest.raises(band.CalibrationFailure):
+        fits.search_band(5.1e9, bands.__getitem__)
+    assert fits.search_band(5.4e9, bands.__getitem__) == 7
+    monkeypatch.setattr(fits.vco, "FASTER_WITH_CODE", True)
+    with pytest.raises(fits.FitError):
+        fits.search_band(5.4e9, bands.__getitem__)
 
 
 def points(gain=0.98, offset=0.004, kvco=40e9, f0=6.3e9, centre=0.35, step=0.025):

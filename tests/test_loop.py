@@ -1,6 +1,7 @@
 import pytest
 
 from benches import loop
+from elvquad import band
 
 
 def fake_ring(bands, kvco=40e9):
@@ -24,11 +25,24 @@ def test_band_search_picks_the_band_nearest_the_target(monkeypatch):
     assert len(calls) <= 5
 
 
-def test_band_search_with_the_other_direction(monkeypatch):
+def test_band_search_takes_an_end_band_within_reach(monkeypatch):
+    # band 7 at 6.9 GHz counts 138 of 128, 10 above and within its reach; at 7.4 GHz 148 is beyond it
+    ring, _ = fake_ring([9.2e9 + 1e8 * (7 - band) for band in range(7)] + [6.9e9])
+    monkeypatch.setattr(loop.vco, "ring_frequency", ring)
+    monkeypatch.setattr(loop.vco, "FASTER_WITH_CODE", False)
+    assert loop.band_search("", "", None, 0.7)[0] == 7
+    ring, _ = fake_ring([9.2e9 + 1e8 * (7 - band) for band in range(7)] + [7.4e9])
+    monkeypatch.setattr(loop.vco, "ring_frequency", ring)
+    with pytest.raises(band.CalibrationFailure):
+        loop.band_search("", "", None, 0.7)
+
+
+def test_band_search_refuses_the_other_direction(monkeypatch):
     ring, _ = fake_ring([3.9e9, 4.2e9, 4.6e9, 5.2e9, 5.8e9, 6.3e9, 7.7e9, 9.2e9])
     monkeypatch.setattr(loop.vco, "ring_frequency", ring)
     monkeypatch.setattr(loop.vco, "FASTER_WITH_CODE", True)
-    assert loop.band_search("", "", None, 0.7)[0] == 5
+    with pytest.raises(loop.spice.SimulationError):
+        loop.band_search("", "", None, 0.7)
 
 
 def test_lock_voltage_finds_the_known_answer(monkeypatch):
