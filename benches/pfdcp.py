@@ -65,7 +65,7 @@ def pump(tag, ref, fb, vctrl, preset=None):
     if vctrl is not None:
         lines.append(f"v{tag} vctrl_{tag} 0 {vctrl}")
     if preset:
-        lines.append(f"xlpf_{tag} vctrl_{tag} {preset} vdd 0 lpf")
+        lines.append(f"xlpf_{tag} vctrl_{tag} {preset} 0 0 vdd 0 lpf")
     return lines
 
 
@@ -156,7 +156,7 @@ def preset(header, netlist, folder, vdd):
     body += ["ipreset vdd iref_preset 10u",
              "xbias_preset iref_preset icp_preset vdd vdd vdd 0 bias",
              "xcp_preset 0 vdd 0 vdd vctrl en icp_preset vdd 0 cp",
-             "xlpf vctrl preset vdd 0 lpf",
+             "xlpf vctrl preset 0 0 vdd 0 lpf",
              ".ic v(vctrl)=0 v(xlpf.nz)=0"]
     spice.run(deck("preset", header, netlist, body, PRESET_STOP, PRESET_STEP, ["v(vctrl)"]),
               folder, "preset", ["preset.dat"])

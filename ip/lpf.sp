@@ -1,5 +1,5 @@
-* second-order loop filter with preset to VDD/2
-.subckt lpf vctrl preset vdd vss
+* second-order loop filter with preset to VDD/2 or to either edge of the control window
+.subckt lpf vctrl preset preset_high preset_low vdd vss
 
 * filter
 R1 vctrl nz {1k*rscale}
@@ -7,8 +7,8 @@ Cz nz vss {200p*cscale}
 Cp vctrl vss {5p*cscale}
 
 * Preset divider, 1 kOhm seen from vctrl. It draws current only while preset is
-* high. The switch fins are set for equal drops so that vctrl lands within 1.7 mV
-* of VDD/2 at every corner. The switches are rvt because lvt ones leak 0.1 uA
+* high. The switch fins are set for equal drops so that vctrl lands within 1.3 mV
+* of VDD/2 at every corner and at both crossings. The switches are rvt because lvt ones leak 0.1 uA
 * into vctrl at ss and 105 C, which the pump must cancel with 10 ps of phase error.
 Mpinv presetb preset vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
 Mninv presetb preset vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
@@ -24,8 +24,32 @@ Mpclamp ptop presetb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sinks the outer dev
 Mnbot1 nbot preset vss vss nmos_rvt l=20n nfin=96 $ 96 fins: two in series match the drop of the pmos stack, gmid_rvt_l20.csv row nmos 0.700 0.35
 Mnbot2 bot preset nbot vss nmos_rvt l=20n nfin=96 $ 96 fins: inner half of the stack
 Mnclamp nbot preset vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Mpclamp
-Rtop top vctrl {2k*rscale}
+Rtop top vctrl {2.32k*rscale}
 Rbot vctrl bot {2k*rscale}
+
+* Edge presets. Rtop with the middle leg beside it makes the 2 kOhm of the divider's
+* top. Opening the middle leg moves the tap 25 mV down at 0.7 V, and closing the upper
+* leg as well moves it 25 mV up, both in proportion to VDD. Every edge switch is a pmos
+* between top and a leg, nodes that rest at vctrl while the preset is off, so it adds
+* no leakage into vctrl. A 24-fin nmos switch in a leg from bot leaked 0.03 nA out of
+* vctrl at tt, half as much again as the preset's own stacks. No leg can act unless
+* the preset's own pmos stack is on.
+Mphinv highb preset_high vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
+Mnhinv highb preset_high vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
+
+* The middle leg's switch is on only while the preset is on and preset_low is off. An
+* on pmos with its channel at vctrl leaked 6 pA out of vctrl through its gate at tt,
+* 10 % of the preset's own leakage, so it must be off with the preset.
+Mplinv lowb preset_low vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
+Mnlinv lowb preset_low vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
+Mpnand1 midb preset vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static NAND, delay.csv row lvt 20 2 0.70
+Mpnand2 midb lowb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Mpnand1
+Mnnand1 midb preset midn vss nmos_lvt l=20n nfin=2 $ 2 fins: static NAND, its series pair slower but never timed
+Mnnand2 midn lowb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as Mnnand1
+Mpmid xmid midb top vdd pmos_rvt l=20n nfin=32 $ 32 fins: about 0.25 kOhm, 2 % of its leg at 25 uA, gmid_rvt_l20.csv row pmos 0.700 0.35
+Rmid xmid vctrl {13.95k*rscale}
+Mphigh xhigh highb top vdd pmos_rvt l=20n nfin=32 $ 32 fins: as Mpmid
+Rhigh xhigh vctrl {11.8k*rscale}
 
 * wire loads
 Cw_nz nz vss {cwire}
@@ -35,4 +59,10 @@ Cw_bot bot vss {cwire}
 Cw_ptop ptop vss {cwire}
 Cw_nbot nbot vss {cwire}
 Cw_vctrl vctrl vss {cwire}
+Cw_highb highb vss {cwire}
+Cw_lowb lowb vss {cwire}
+Cw_midb midb vss {cwire}
+Cw_midn midn vss {cwire}
+Cw_xmid xmid vss {cwire}
+Cw_xhigh xhigh vss {cwire}
 .ends lpf
