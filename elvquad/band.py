@@ -183,7 +183,10 @@ def search(counts, window=None, reach=None):
 def search_ring(target, frequency_of, window=None, reach=None):
     """search() on a ring whose band gives frequency_of(band) at the preset, for a target of 16 f_ref."""
     window = reset_window() if window is None else window
-    return search(lambda band: count(frequency_of(band), target, window), window, reach)
+    try:
+        return search(lambda band: count(frequency_of(band), target, window), window, reach)
+    except CalibrationFailure as error:
+        raise CalibrationFailure(f"{error}, for {target / 1e9:.3f} GHz") from None
 
 
 def main():
