@@ -273,7 +273,8 @@ def pump_switched(idle, on):
 
 
 def operating_point(parameters, vdd, target):
-    """Band, vctrl for target on that band's fitted line, Kvco on vctrl, and the ring's load on the regulator."""
+    """Band, vctrl for target (the fit's lock voltage, or else on the band's fitted line), Kvco on vctrl, and the
+    ring's load on the regulator."""
     try:
         lock = parameters["fit"]["lock"][f"ref_{round(REF_HZ / 1e6)}"]
         kvco = float(lock["kvco_vctrl_hz_per_v"])
@@ -282,8 +283,13 @@ def operating_point(parameters, vdd, target):
         raise fits.FitError(f"no lock band fitted at {REF_HZ / 1e6:.0f} MHz: {error!r}") from None
     if not kvco > 0:
         raise fits.FitError(f"the fitted ring gains {kvco} Hz/V")
-    vctrl = vdd / 2 + (target - frequency) / kvco
-    return band, vctrl, kvco, conductance
+    # An end band locks up to 25 mV from VDD/2, so the fit's own lock voltage is taken where it gives one
+    vctrl = lock.get("lock_vctrl_v")
+    if vctrl is None:
+        vctrl = vdd / 2 + (target - frequency) / kvco
+    elif not (isinstance(vctrl, (int, float)) and 0 < vctrl < vdd):
+        raise fits.FitError(f"the fitted lock voltage is {vctrl!r}")
+    return band, float(vctrl), kvco, conductance
 
 
 def main():

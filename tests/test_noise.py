@@ -125,6 +125,19 @@ def test_operating_point_on_the_fitted_line():
     assert below == pytest.approx(0.35 - 0.1e9 / 40e9)
 
 
+def test_operating_point_takes_the_fits_lock_voltage():
+    parameters = fitted_lock(frequency=6.14e9)
+    parameters["fit"]["lock"]["ref_350"]["lock_vctrl_v"] = 0.3363
+    assert noise.operating_point(parameters, 0.7, 5.6e9)[1] == pytest.approx(0.3363)
+    for bad in (None, "0.3363", 0.9, float("nan")):
+        parameters["fit"]["lock"]["ref_350"]["lock_vctrl_v"] = bad
+        if bad is None:
+            assert noise.operating_point(parameters, 0.7, 5.6e9)[1] == pytest.approx(0.35 - 0.54e9 / 40e9)
+        else:
+            with pytest.raises(fits.FitError):
+                noise.operating_point(parameters, 0.7, 5.6e9)
+
+
 def test_operating_point_fails_without_a_fit():
     with pytest.raises(fits.FitError):
         noise.operating_point({"fit": {"lock": {"ref_400": {}}}}, 0.7, 5.6e9)
