@@ -127,6 +127,13 @@ Pump start in the loop deck
   150 ps step came out at 49 ps. Fix: the pump starts from its own operating point
   (``loop.pump_start``). Run: the loop bench at tt.
 
+Edge preset legs
+  A 24-fin nmos switch in a leg from the divider's bottom, for the lower window edge, leaked 0.03 nA
+  out of vctrl at tt, half as much again as the preset's own stacks, and a pmos left on with its
+  channel at vctrl leaked 6 pA through its gate. Fix: both edges through pmos legs off the divider's
+  top, each switch off whenever the preset is off (0.055 nA at tt and 0.103 nA at ff at 105 C, as
+  before the edges). Run: ``make preset-levels`` on variants of the cell of commit fb5409f.
+
 Closed loop (loop)
 ------------------
 
@@ -531,6 +538,25 @@ Second anchor on the code that slipped
   Fix: the second search takes the code that slipped as failed. Run: the cases anchor_high and
   acquire_slip_once on commit 38e7e60, which lock on anchor 18 since commit 8716f97.
 
+End band refused that the loop could reach
+  Beyond the fastest or slowest band the logic always set CAUSE_BAND, while the fits took that band.
+  At ff and 350 MHz band 7 counts 140 of 128 and locks 13 mV below VDD/2. Fix: an end band is taken
+  when its count lies within that end's reach (the REACH register), with vctrl preset at the window's
+  edge on the target's side, and the fits and the model, noise and startup benches choose by the same
+  rule (``elvquad/band.py``). Run: the startup bench at ff on commit eeca52a (model), and the logic
+  bench's cases end_slow_within and end_fast_within on commit 2c1cdf6.
+
+Edge preset beyond the target (open)
+  The edge preset moves the ring by what 25 mV moves it at that condition, whatever the band's
+  distance from the target, so the ring can end as far beyond the target on the other side. At ff at
+  0 C band 7 moves 1.03 GHz (41.7 GHz/V) against the 0.81 GHz of its reach, so the anchor search ran
+  at 5.11 GHz for 5.6 GHz. The cold starts locked (8.50 us at 350 MHz), but after the first-cut
+  divider's temperature move no code locked at 5.11 GHz and move_0_105 ended with cause 3. In the
+  logic bench band 7 two counts beyond the target locks at 9.06 us, against 8.50 us twelve counts
+  beyond. Open: a preset nearer the target (half the window, or the edge only beyond half the
+  reach). Run: the startup bench at ff on commit fb5409f (model), and the logic bench's case
+  end_slow_near on commit 2c1cdf6.
+
 Model and noise benches (elvquad/fits.py, model, noise)
 -------------------------------------------------------
 
@@ -551,12 +577,12 @@ Ring's bias points while the regulator settles
   regulator's load are taken from the run's settled end. Run: the noise bench at ss on commits
   dbfa8b4 and 4d9fb41.
 
-Cold start at ff and 350 MHz (open)
+Cold start at ff and 350 MHz
   The slowest band (band 7) makes 6.14 GHz at the preset, above the 5.6 GHz target, so the logic sets
   its calibration failure (no band brackets the target), although band 7 would lock about 13 mV below
-  VDD/2. Open: the ring's band range, or a band rule that takes band 7 when the loop can reach the
-  target (pending rows lock_time and plan-band-margins). Run: the startup bench at ff on commit
-  03b5fef (model).
+  VDD/2. Fix: the end-band rule (commit 2c1cdf6, see the control logic's notes), with which the cold
+  start at 350 MHz locks at 8.496 us. Run: the startup bench at ff on commit 03b5fef (model), and on
+  commit fb5409f.
 
 Divider moved from 0 to 105 C while locked, at ss (open)
   With the first-cut edges moved by 15.1 % only code 9 locks at 5.6 GHz, and the anchor slips twice

@@ -33,7 +33,7 @@ first_cut.toml holds every value, and `--parameters` takes a fitted file of the 
 | detector | reset_delay_s |
 | filter | r_ohm, cz_f, cp_f |
 
-The band table assumes that a higher code switches in more capacitance and runs slower. The run picks the band whose lock voltage is nearest VDD/2 (band 2 at 400 MHz) unless `--band` is given.
+The band table assumes that a higher code switches in more capacitance and runs slower. Unless `--band` is given, the run takes the band that the logic's rule gives on the table (band 2 at 400 MHz), or the lock band that a fitted file records. The rule is elvquad/band.py, described under the plant below.
 
 ## Fits
 
@@ -47,7 +47,7 @@ elvquad/fits.py measures the blocks at a bench's corner through the header and n
 | detector | reset_delay_s is the width of up and dn when ref and fb rise together. |
 | filter | R1, Cz and Cp of the lpf cell, read from the netlist and scaled by rscale and cscale. |
 
-The model's vreg is the regulator's gain times vctrl. With a gain below one, the ring's freq_hz is moved so that the model meets the measured frequency at vctrl = VDD/2, and gain times kvco_hz_per_v is the measured slope on vctrl. A `[fit]` table records the lock band at each reference with its ring current, regulator pole and measured slope, the pump's currents over the window, and the groups left at their first cut. `run_loop.nearest_band` only picks bands that were fitted.
+The model's vreg is the regulator's gain times vctrl. With a gain below one, the ring's freq_hz is moved so that the model meets the measured frequency at vctrl = VDD/2, and gain times kvco_hz_per_v is the measured slope on vctrl. A `[fit]` table records the lock band at each reference with its ring current, regulator pole and measured slope, the pump's currents over the window, and the groups left at their first cut. `run_loop.nearest_band` takes that recorded lock band.
 
 The model bench runs these fits and the sampled linear loop of elvquad/linear.py, in which each ref edge puts the pump's charge for fb's lag on Cp, with the regulator's pole in the path. It prints each reference end's bandwidth and peaking, and the end nearest a limit as the row. With the first-cut values and an ideal regulator the loop gives 9.36 MHz and 0.77 dB, and 5.59 MHz and 1.44 dB with R and C at 0.85 and Kvco at 0.7. The design review's 9.4 and 5.6 MHz agree, its 1.1 and 2.0 dB of peaking do not, and tests/test_closed_loop.py keeps that case as an expected failure. The pump stays at 28 µA. With it the bench gave these figures on commit cb0c66d (`signoff sim signoff/elvquad.toml model --corner <c>`), at about 1 CPU-minute a corner, and the 400 MHz end misses the 18 MHz limit at tt and ss.
 
@@ -101,7 +101,7 @@ With the preset exact, the loop pulls the 150 ps step in within about 45 ns, ove
 
 ## Plant for the control logic
 
-model/plant.py writes the loop that the logic bench closes around elvquad_ctrl. It uses the same regulator, ring and phase dividers, with two changes. The divider is `trimmed_divider`, whose lock edges at the input move linearly with the 5-bit trim code and whose parked frequency is `parked_ratio` times a quarter of the switched centre. The controls (band, trim, preset, cp_en, inj_en) come from the SystemVerilog through d_cosim and dac_bridge, and ref, fb and pre go back through adc_bridge.
+model/plant.py writes the loop that the logic bench closes around elvquad_ctrl. It uses the same regulator, ring and phase dividers, with two changes. The divider is `trimmed_divider`, whose lock edges at the input move linearly with the 5-bit trim code and whose parked frequency is `parked_ratio` times a quarter of the switched centre. The controls (band, trim, preset, preset_high, preset_low, cp_en, inj_en) come from the SystemVerilog through d_cosim and dac_bridge, and ref, fb and pre go back through adc_bridge.
 
 | Group | Default | Meaning |
 |---|---|---|
@@ -113,7 +113,9 @@ model/plant.py writes the loop that the logic bench closes around elvquad_ctrl. 
 | held_step | 0 | vctrl step while the pump is disabled |
 | current, r, cz, cp | 28 µA, 1 kΩ, 200 pF, 5 pF | pump and filter |
 
-The default edges put the trim window at codes 10 to 19 at 6.4 GHz and 9 to 14 at 5.6 GHz, with the lower edge moving a third as far per code as the upper, as the first divider did. The preset pulls vctrl to VDD/2 through 1.5 kΩ. The run's maximum step is 50 ps, which is fine for the logic because the phases are integrated exactly and only edge timing is quantised.
+The default edges put the trim window at codes 10 to 19 at 6.4 GHz and 9 to 14 at 5.6 GHz, with the lower edge moving a third as far per code as the upper, as the first divider did. The preset pulls vctrl through 1.5 kΩ to VDD/2, or with preset_high or preset_low to 25 mV above or below it at 0.7 V, in proportion to VDD as the filter's divider does.
+
+The logic's band rule is kept in elvquad/band.py, which every bench that picks a band uses. The logic counts pre over COUNT_WINDOW reference cycles for each band that its three-bit search tries, and the count equals the window when the ring runs at 16·f_ref. It takes the nearer of the two bands that bracket the target, the faster one on a tie. Where even band 7 counts more than the window, or band 0 less, that end band is taken if the count lies within that end's reach, and vctrl is then preset at the window's edge on the target's side. Otherwise calibration fails with cause 1. The reaches are the REACH register's reset values, which the module reads from rtl/elvquad_ctrl.sv. Each is what 25 mV moves that end band at its lowest measured Kvco, as a share of 6.4 GHz in 512ths, and the logic scales it by COUNT_WINDOW. Counts closer than the scaled reach are within it, which leaves one count for the count's own resolution. For example, with the reset values (99 and 64) and a 128-cycle window, band 0 may count down to 105 and band 7 up to 143. The ring's figures that set them are in the module, and `python3 -m elvquad.band` checks them against the RTL. The run's maximum step is 50 ps, which is fine for the logic because the phases are integrated exactly and only edge timing is quantised.
 
 Note that XSPICE's d_dff adds its rise_delay and fall_delay, 1 ns unless set, to clk_delay. The plant sets them to 1 ps. The detector in run_loop.py still has the 1 ns default.
 
@@ -127,20 +129,21 @@ The startup bench (benches/startup.py) closes the plant above around elvquad_ctr
 | divider_3 | ss | the divider 3 % high after the coarse trim, and no lock flag before the lock state |
 | move_0_105 | every | the lock edges moved as from 0 to 105 °C, ramped in over 2 µs from 10 µs at 350 MHz, where the ring sits nearest the lower edge; the loop must end locked |
 
-Each case must also end on a band that the logic can pick, which is the nearer of the two that bracket 16·f_ref at the preset, or either one where their distances differ by less than one prescaler count over the 128-cycle band window (50 MHz at the ring for 400 MHz). The ss ring's bands 0 and 1 sit 620 and 622 MHz from 6.4 GHz, so either is right there.
+Each case must also end on a band that the logic can pick, which is the band that the rule gives, or where that is the nearer of the two that bracket 16·f_ref at the preset, either one where their distances differ by less than one prescaler count over the 128-cycle band window (50 MHz at the ring for 400 MHz). The ss ring's bands 0 and 1 sit 620 and 622 MHz from 6.4 GHz, so either is right there. An end band taken beyond the bracket must also be run with vctrl preset at the window's edge on the target's side, and no other case may use an edge preset. Where the rule finds no band within reach at either reference, the bench stops with the calibration failure before any case runs, as the logic would.
 
 lock_time_us is the worst time from the release of reset to the last rise of the lock flag, which must hold to the end of the run (of the move case, to the start of the move). The spur comes from vreg's component at f_ref, taken over whole reference periods after a linear fit is removed, as 20·log10(Kvco·A/(2·f_ref)) with the Kvco of the band that the logic chose. A pump with neither mismatch nor leakage leaves no ripple in the model, and then no spur_dbc is given. At tt the first cut's pump with the pfdcp bench's worst window mismatch (`make startup-spur`) gave −116.4 dBc at 400 MHz with a 50 ps step and −117.3 dBc with 10 ps, while the same run with no mismatch gave −172.4 dBc, the model's own floor.
 
 ## Cold start results
 
-Commit 03b5fef (fitted ring, regulator, pump at 28 µA, detector and filter; first-cut trim and temperature move), `signoff sim signoff/elvquad.toml startup --corner C`.
+Commit fb5409f (fitted ring, regulator, pump at 28 µA, detector and filter; first-cut trim and temperature move), `signoff sim signoff/elvquad.toml startup --corner C` with `--at temp=T` at the crossings.
 
-| Corner | Lock time 350 / 400 MHz (µs) | Spur 350 / 400 MHz (dBc) | divider_3 | move_0_105 | CPU-min |
-|---|---|---|---|---|---|
-| tt | 7.453 / 7.434 | −87.06 / −88.89 | | lost lock, relocked | 1.88 |
-| ss | 7.667 / 7.766 | −97.70 / −98.40 | locked at 7.766 µs, no early flag | lost lock, recalibration failed (acquire slipped twice) | 2.27 |
-| ff | no lock / 7.431 | none / −79.98 | | no lock before the move | 1.87 |
+| Condition | Band at 350 / 400 MHz | Lock time 350 / 400 MHz (µs) | Spur 350 / 400 MHz (dBc) | divider_3 | move_0_105 | CPU-min |
+|---|---|---|---|---|---|---|
+| tt | 3 / 2 | 7.453 / 7.434 | −87.06 / −88.89 | | lost lock, relocked | 1.90 |
+| ss at 0 °C | 0 / 0, edge +25 mV at 400 MHz | 8.059 / 8.656 | −91.38 / −93.83 | locked at 8.656 µs | lost lock, no lock after the fine trim (cause 5) | 1.97 |
+| ff | 7, edge −25 mV / 6 | 8.496 / 7.431 | −78.37 / −79.98 | | lost lock, no code in the anchor search (cause 3) | 1.83 |
+| ff at 105 °C | none within reach / 7 | stopped: band 7 counts 156 of 128 at 350 MHz, beyond its reach of 15 | | | | 0.42 |
 
-At ff the ring's slowest band runs at 6.14 GHz at the preset, so at 350 MHz no band brackets 5.6 GHz and the logic sets its calibration failure (cause 1), although band 7 would lock about 13 mV below VDD/2. The bench then exits with an error and gives no lock_time_us at ff. After the temperature move the first-cut edges leave only code 9 locking at 5.6 GHz. At tt the logic finds it again, and at ss the anchor slips in acquire twice as the loop pulls in from the preset, so the move case misses there. With the 20 µA pump of commit ee26ff5 it missed at tt as well (no code locked in the second anchor search).
+At ff band 7 runs at 6.14 GHz at the preset, 12 counts above the target at 350 MHz and within its reach, so the logic takes it and presets vctrl 25 mV low. Band 7 moves 1.03 GHz there against the 0.81 GHz of its reach, so the anchor search runs at 5.11 GHz. After the temperature move the first-cut edges leave no code locking at that frequency, and the move case misses (doc/failures.rst, edge preset beyond the target). At ss at 0 °C the 400 MHz cold start, which set cause 1 before the end-band rule, locks on band 0 with the upper edge preset. The move case there lost its lock and the second calibration ended on a one-code window (code 9) that never locked, as the first-cut move leaves at ss. At ff at 105 °C band 7 makes 6.84 GHz at the preset, too far above 5.6 GHz for its reach, so the bench stops there until the ring is redesigned.
 
 With the divider's trim fitted as well (`make startup-divider` on commit 8763351, tt), the window at 6.05 GHz was codes 4 to 11 with code 6 locking from 4.449 to 7.452 GHz, which gives edges of 2.703 + 0.291·code and 4.087 + 0.561·code GHz and a parked ratio of 1.345. The cold starts locked at 7.764 µs (350 MHz) and 6.979 µs (400 MHz), the spur was −86.30 dBc, and the move case kept its lock (move_lost = 0). The run took 9.26 CPU-minutes, 8.48 of them in the fits, which is why CI runs the first-cut trim.
