@@ -8,8 +8,6 @@ Men_switch bias_source en tail_gate vss nmos_slvt l=20n nfin=10 $ 10 fins: 4 uA/
 Mtail_diode tail_gate tail_gate vss vss nmos_slvt l=40n nfin=40 $ 40 fins: 1 uA/fin, gm/ID 24, just under gmid_slvt_l40.csv row nmos 0.225 (1.2 uA/fin, gm/ID 23)
 Mtail tail tail_gate vss vss nmos_slvt l=40n nfin=1350 $ 1350 fins: 34 times the diode, 1.2 mA with vds near 0.09 V at a 0.35 V common mode
 
-* Sink 40 uA from vreg so that pass-device leakage cannot lift an unloaded output to vdd.
-Mbleed vreg tail_gate vss vss nmos_slvt l=40n nfin=40 $ 40 fins: one diode's worth, 40 uA
 
 * enable
 Men_inv_p en_b en vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: static inverter
@@ -20,7 +18,7 @@ Mamp_off amp_out en vdd vdd pmos_slvt l=20n nfin=1 $ 1 fin: holds the amplifier 
 Mpass_off gate en vdd vdd pmos_slvt l=20n nfin=2 $ 2 fins: parks the pass gate at vdd when disabled
 
 * error amplifier
-Min_ref mirror vctrl tail vss nmos_slvt l=40n nfin=240 $ 240 fins: 2.5 uA/fin at vgs 0.26, gm/ID 18, gmid_slvt_l40.csv rows nmos 0.250 to 0.275; gm set by 4 nV/rtHz on vreg after the divider's gain of 1.2
+Min_ref mirror vctrl tail vss nmos_slvt l=40n nfin=240 $ 240 fins: 2.5 uA/fin at vgs 0.26, gm/ID 18, gmid_slvt_l40.csv rows nmos 0.250 to 0.275; gm set by 4 nV/rtHz on vreg after the gain of 1.2
 Min_feedback amp_out fb tail vss nmos_slvt l=40n nfin=240 $ 240 fins: matches the reference side
 Mload_diode mirror mirror vdd vdd pmos_slvt l=40n nfin=432 $ 432 fins: 1.4 uA/fin at vsg 0.25, gm/ID 17, gmid_slvt_l40.csv row pmos 0.250; low vsg keeps the pair saturated at 0.55 V
 Mload amp_out mirror vdd vdd pmos_slvt l=40n nfin=432 $ 432 fins: matches the diode
@@ -34,20 +32,19 @@ Mdrive_switch drive_switch en vss vss nmos_slvt l=20n nfin=60 $ 60 fins: about 8
 Rgate vdd gate {500*rscale}
 
 * pass device
-Mpass vreg gate vdd vdd pmos_slvt l=20n nfin=1000 $ 1000 fins: 1 uA/fin at 1 mA, vsg 0.2, gm/ID 22, gmid_slvt_l20.csv row pmos 0.200; count set by dropout, 49 mV at 1.5 mA at ss
+Mpass vreg gate vdd vdd pmos_slvt l=20n nfin=1000 $ 1000 fins: 1 uA/fin at 1 mA, vsg 0.2, gm/ID 22, gmid_slvt_l20.csv row pmos 0.200; count set by dropout, vreg reaches 0.59 V at ss with 2.8 mA into the ring and divider
 
-* Rzero and Czero cap the amplifier's gain above about 70 MHz. With the divider's capacitors as the
-* output capacitance, vreg follows vctrl to 178 MHz at ss and 1.0 GHz at ff with the ring's load.
+* The output capacitor sets the dominant pole. Rzero and Czero cap the amplifier's gain above
+* about 70 MHz, so vreg follows vctrl to 560 MHz at ss and 4.5 GHz at ff with the ring's load.
 Rzero amp_out comp {650*rscale}
 Czero comp vss {3p*cscale}
+Cout vreg vss {30p*cscale}
 
-* vreg is 1.2 times vctrl, so the ring runs further above threshold, where its spread over process
-* and temperature is narrower. Each resistor carries a capacitor of the same time constant, so the
-* gain stays flat and the resistors' noise rolls off above 0.8 MHz.
-Rtop vreg fb {400*rscale}
-Rbottom fb vss {2k*rscale}
-Ctop vreg fb {500p*cscale}
-Cbottom fb vss {100p*cscale}
+* vreg is 1.2 times vctrl, so the ring runs further above threshold, where it spreads less over
+* process and temperature. The divider is low in resistance for its noise (1.6 nV/rtHz on vreg), and
+* it also takes the pass device's leakage when the ring is off.
+Rtop vreg fb {100*rscale}
+Rbottom fb vss {500*rscale}
 
 * wire loads
 Cw_fb fb vss {cwire}
