@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from benches import vco
@@ -27,3 +28,125 @@ def test_meter_carries_the_ring_supply_only_when_asked():
     assert "xvco vreg_ring b0 b1 b2 ring 0 vco" in metered
     assert "vring vreg vreg_ring 0" in metered
     assert "wrdata out.dat v(inj) v(vreg) i(vring)" in metered
+
+
+def test_plan_without_an_estimate_is_the_fine_step():
+    assert vco.run_plan() == (vco.FINE_STEP_PS, vco.SETTLE_NS + vco.MEASURE_NS)
+
+
+def test_plan_steps_by_the_fastest_and_lasts_by_the_slowest():
+    step, stop = vco.run_plan((8e9, 2e9))
+    assert step == pytest.approx(1e12 / (vco.STEPS_PER_CYCLE * 8e9), abs=1e-3)
+    assert stop == pytest.approx(vco.SETTLE_NS + vco.MIN_CYCLES / 2.0)
+    step, stop = vco.run_plan((10e9, 6e9))
+    assert step == pytest.approx(1e12 / (vco.STEPS_PER_CYCLE * 10e9), abs=1e-3)
+    assert stop == pytest.approx(vco.SETTLE_NS + vco.MEASURE_NS)
+
+
+def test_plan_step_is_clamped():
+    assert vco.run_plan((40e9, 30e9))[0] == vco.FINE_STEP_PS
+    assert vco.run_plan((0.5e9, 0.4e9))[0] == vco.MAX_STEP_PS
+
+
+def test_plan_rejects_bounds_out_of_order_or_not_positive():
+    for bounds in ((4e9, 6e9), (0.0, 0.0), (5e9, -1e9)):
+        with pytest.raises(Exception):
+            vco.run_plan(bounds)
+
+
+def test_sweep_bounds_each_run_from_the_centre_before(monkeypatch):
+    seen = []
+
+    def fake_point(header, netlist, folder, band, vctrl, name, estimate=None):
+        seen.append((band, vctrl, estimate))
+        return 1e9 * (8 - band) * (1 + vctrl), 0.4, 1e-3
+
+    monkeypatch.setattr(vco, "ring_point", fake_point)
+    found = vco.sweep("", "", "", (0, 1), (0.3, 0.35, 0.4))
+    assert [(band, vctrl) for band, vctrl, _ in seen] == [(0, 0.35), (0, 0.3), (0, 0.4), (1, 0.35), (1, 0.3), (1, 0.4)]
+    centre = 8e9 * 1.35
+    assert seen[0][2] is None
+    assert seen[1][2] == pytest.approx((vco.SPAN * centre, centre / vco.SPAN))
+    assert seen[3][2] == pytest.approx((centre, centre / vco.SPAN))
+    assert found.shape == (2, 3, 3)
+    assert found[1, 2, 0] == pytest.approx(7e9 * 1.4)
+
+
+class FakeRing:
+    """Stands in for ngspice: the buffer's output at a fixed frequency, for whatever stop time the deck asks."""
+
+    def __init__(self, frequency_hz):
+        self.frequency_hz = frequency_hz
+        self.plans = []
+
+    def run(self, deck, folder, name, outputs=()):
+        words = next(line for line in deck.splitlines() if line.startswith(".tran")).split()
+        self.plans.append((float(words[1].rstrip("p")), float(words[2].rstrip("n"))))
+        return ""
+
+    def read(self, path, names):
+        stop = self.plans[-1][1] * 1e-9
+        time = np.linspace(0.0, stop, int(round(stop / 1e-12)) + 1)
+
+        # the frequency settles 1 % from below with a 2 ns tail, as the regulator's does
+        rate = self.frequency_hz * (1 - 0.01 * np.exp(-time / 2e-9))
+        phase = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
+        wave = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+        return {"time": time, "inj": wave, "vreg": np.full_like(time, 0.42), "iring": np.full_like(time, 1e-3)}
+
+
+def fake(monkeypatch, frequency_hz):
+    ring = FakeRing(frequency_hz)
+    monkeypatch.setattr(vco.spice, "run", ring.run)
+    monkeypatch.setattr(vco.spice, "read_wrdata", ring.read)
+    return ring
+
+
+def test_slow_ring_is_run_again_for_enough_cycles(monkeypatch):
+    ring = fake(monkeypatch, 2e9)
+    found = vco.ring_frequency(".param vdd=0.7\n", "", "", 7, 0.35, "slow")
+    assert found == pytest.approx(2e9, rel=1e-3)
+    assert len(ring.plans) == 2
+    assert ring.plans[1][1] >= vco.SETTLE_NS + vco.MIN_CYCLES / 2.0 * 0.95
+
+
+def test_fast_ring_is_run_once(monkeypatch):
+    ring = fake(monkeypatch, 6e9)
+    frequency, vreg, current = vco.ring_point(".param vdd=0.7\n", "", "", 0, 0.35, "fast")
+    assert frequency == pytest.approx(6e9, rel=1e-3)
+    assert (vreg, current) == pytest.approx((0.42, 1e-3))
+    assert ring.plans == [(vco.FINE_STEP_PS, vco.SETTLE_NS + vco.MEASURE_NS)]
+
+
+def test_ring_that_never_starts_fails(monkeypatch):
+    fake(monkeypatch, 0.01e9)
+    with pytest.raises(Exception):
+        vco.ring_frequency(".param vdd=0.7\n", "", "", 7, 0.35, "dead")
+
+
+def test_run_that_aborts_on_a_coarse_step_is_made_at_the_fine_step(monkeypatch):
+    ring = fake(monkeypatch, 3e9)
+    plain = ring.run
+
+    def aborting(deck, folder, name, outputs=()):
+        plain(deck, folder, name, outputs)
+        if ring.plans[-1][0] > vco.FINE_STEP_PS:
+            raise vco.spice.SimulationError("doAnalyses: TRAN:  Timestep too small; trouble with node iref")
+        return ""
+
+    monkeypatch.setattr(vco.spice, "run", aborting)
+    assert vco.ring_frequency(".param vdd=0.7\n", "", "", 5, 0.35, "coarse", (3.3e9, 2.7e9)) == pytest.approx(3e9, rel=1e-3)
+    assert [step for step, _ in ring.plans] == [vco.MAX_STEP_PS, vco.FINE_STEP_PS]
+
+
+def test_other_failures_are_not_run_again(monkeypatch):
+    ring = fake(monkeypatch, 3e9)
+
+    def failing(deck, folder, name, outputs=()):
+        ring.run(deck, folder, name, outputs)
+        raise vco.spice.SimulationError("iteration limit reached")
+
+    monkeypatch.setattr(vco.spice, "run", failing)
+    with pytest.raises(vco.spice.SimulationError):
+        vco.ring_frequency(".param vdd=0.7\n", "", "", 5, 0.35, "broken", (3.3e9, 2.7e9))
+    assert len(ring.plans) == 1
