@@ -29,6 +29,30 @@ Ring current
   An 8-fin ring drew 24 uA and gave about 7 ps of jitter by a formula estimate (not simulated). Fix:
   192 fins a device, 0.59 mA. Run: the vco bench at tt.
 
+Ring near threshold over 0 to 105 C
+  At vreg 0.35 V band 7 moved 3.1 times from ss at 0 C to ff at 105 C, more than the band's range,
+  so band 7 made 6.03 GHz at the window's bottom at ff at 105 C. Fix: the regulator's gain of 1.2
+  puts vreg near 0.42 V, where a slvt ring spreads 2.0 times over the five conditions against 2.3
+  at 0.34 V (``sizing/tables/ring_spread.csv``, 0.5 fF a fin), and the band is wider (commit
+  0c06513). Run: the vco bench at ss at 0 C and ff at 105 C on commit 833dabb.
+
+Band 0 short of the least reach (not taken)
+  With a fixed 54 fF and a band of 19.5, 43 and 94 fF every row was met, but band 0 tunes least at
+  ss (30.8 GHz/V above the centre, 14.4 counts at 400 MHz) and sits lowest at ss at 0 C (117.1
+  counts), so one reach for the end left it 3.5 counts to spare. Fix: 52.7 fF with 19.2, 41.7 and
+  90.8 fF, which lifts the bands by about 2 % (5.9 and 5.8 counts at the two ends, commit e447f28).
+  Run: the vco bench at the five conditions on commit 4ffeba7.
+
+Short settling in the vco bench
+  Fitting the regulator's tail from 1.5 ns after the ring starts read the window's bottom up to
+  0.23 % slow at tt, because the first 2 ns hold faster terms than the fitted exponential. Fix: 2.5
+  ns of settling and 80 steps a cycle. Run: the vco bench at tt on the ring of commit 0c06513.
+
+Coarse step in the vco bench
+  Runs with a step of 3.8 ps or more ended band 6 at tt in "timestep too small" at the bias diode.
+  Fix: the step stops at 2.5 ps, and a run that still aborts so is made once more at 1 ps. Run: the
+  vco bench at tt on the ring of commit 0c06513.
+
 Regulator and bias (reg, bias)
 ------------------------------
 
@@ -55,6 +79,16 @@ Short tail, leakage and a false operating point
   An L = 20 nm tail lost current at 0.09 V, pass-device leakage lifted an unloaded vreg to vdd, and a
   ``.nodeset`` made ngspice converge at ss with a node above vdd. Fix: L = 40 nm tail and diode, a
   40 uA bleed, no nodeset on the regulator. Run: standalone regulator decks at ss.
+
+Compensated gain divider
+  A 400 and 2000 ohm divider with 500 and 100 pF across it, sized for its noise at 1 MHz, put 83 pF
+  on vreg, and the regulator rang at ss (0.8 dB, 178 MHz). The ring's frequency rose 2 % over the
+  first 2 ns and settled over 10 ns, so the vco bench read band 0 at ss 0.57 % slow (6.220 against
+  6.256 GHz) and the shorter runs could not fit the tail. With 2 and 10 kohm (60 and 12 pF) the
+  divider's own noise had put vreg at 5.5 to 6.6 nV/rtHz at 1 MHz. Fix: a plain 100 and 500 ohm
+  divider (0.7 mA) with 30 pF on vreg, which also takes the bleed's place, and the amplifier at 1.5
+  times its current, 3.75 nV/rtHz at most (ss). Run: the vco bench at ss on commit 0c06513, and
+  standalone regulator .ac and .noise at the five conditions.
 
 Ring buffer, prescaler and feedback divider (injbuf, prescaler, fbdiv)
 ----------------------------------------------------------------------

@@ -41,8 +41,8 @@ Czero comp vss {3p*cscale}
 Cout vreg vss {30p*cscale}
 
 * vreg is 1.2 times vctrl, so the ring runs further above threshold, where it spreads less over
-* process and temperature. The divider is low in resistance for its noise (1.6 nV/rtHz on vreg), and
-* it also takes the pass device's leakage when the ring is off.
+* process and temperature. The divider is low in resistance for its noise (1.7 nV/rtHz on vreg at ss),
+* and it also takes the pass device's leakage when the ring is off.
 Rtop vreg fb {100*rscale}
 Rbottom fb vss {500*rscale}
 
