@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps noise-debug noise-plot startup-spur startup-debug startup-divider
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps noise-debug noise-plot vco-debug startup-spur startup-debug startup-divider
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -114,6 +114,11 @@ ilfd-whole-converters:
 # the binary DAC of commit d423e13, from operating points at tt, ss and ff (outside CI)
 dac-steps:
 	$(PYTHON) sizing/dac_steps.py
+
+# the vco bench with bands 0 and 7 alone at tt, for debugging (outside CI). It measures no overlap, so
+# signoff sim reports the overlap rows unmeasured and exits 1.
+vco-debug:
+	ELVQUAD_VCO_DEBUG=1 signoff sim signoff/elvquad.toml vco --corner tt --at temp=25 --out build/signoff/vco-debug
 
 # the noise bench with 24 kicks and 8 bias points, for debugging (outside CI)
 noise-debug:
