@@ -101,12 +101,14 @@ EDGE_BETWEEN = dict(low0=3.37e9, parked_ratio=1.17)
 # preset, so every anchor found above 6.41 GHz slips again
 EDGES_BETWEEN = dict(low0=6.01e9, low_step=0.02e9, parked_ratio=1.03)
 
-# Target beyond an end band. Band 7 at ff at 105 C moves 0.809 GHz down in 25 mV and band 0 at ss at 0 C
-# 1.239 GHz up (vco bench, commit 833dabb). At 350 MHz band 7 at 6.14 GHz counts 140 of 128, the failing
-# case of the design review, at 5.67 GHz 130 and at 6.6 GHz 151. At 400 MHz band 0 at 5.779 GHz counts
-# 116 and at 4.9 GHz 98.
-SLOW_END_GAIN = 0.809e9 / 0.025
-FAST_END_GAIN = 1.239e9 / 0.025
+# Target beyond an end band, with the end bands' gains on vctrl (vco bench, commit e447f28). At ff at
+# 105 C band 7 runs at 5.935 GHz and moves 0.633 GHz down in 25 mV, and at 350 MHz it counts 136 of 128.
+# At 5.67 GHz it counts 130 and at 6.3 GHz 144. At ss at 0 C band 0 runs at 5.959 GHz and moves 1.026 GHz
+# up, and at 400 MHz it counts 119. At ss it runs at 6.331 GHz (127) and moves 0.783 GHz, and at 5.3 GHz
+# it would count 106.
+SLOW_END_GAIN = 0.633e9 / 0.025
+FAST_END_GAIN = 1.026e9 / 0.025
+FAST_END_GAIN_SS = 0.783e9 / 0.025
 
 # Slip-test times on held clocks: the request reaches fb's domain about 5 ns after reset, the settle
 # cycles run to about 60 ns and the counted cycles to about 220 ns
@@ -169,20 +171,23 @@ def cases():
         Case("acquire_slip_twice", "anchors 24 to 20 all slip as the loop pulls in, so acquire slips twice",
              model.Plant(fref=400e6, **EDGES_BETWEEN), 7.5e-6,
              ("failed", "acquire_failed", "clean")),
-        Case("end_slow_within", "band 7 counts 140 of 128 at 350 MHz, within its reach, preset at the lower edge",
-             model.Plant(fref=350e6, bands=end_ring(7, 6.14e9), kvco=SLOW_END_GAIN), 10.5e-6,
+        Case("end_slow_within", "band 7 counts 136 of 128 at 350 MHz, like ff at 105 C, preset at the lower edge",
+             model.Plant(fref=350e6, bands=end_ring(7, 5.935e9), kvco=SLOW_END_GAIN), 10.5e-6,
              ("lock", "lock_time", "band", "edge", "window", "no_slip")),
-        Case("end_slow_near", "band 7 counts 130 of 128 at 350 MHz, preset at the lower edge 0.74 GHz below 5.6 GHz",
+        Case("end_slow_near", "band 7 counts 130 of 128 at 350 MHz, preset at the lower edge 0.56 GHz below 5.6 GHz",
              model.Plant(fref=350e6, bands=end_ring(7, 5.67e9), kvco=SLOW_END_GAIN), 10.5e-6,
              ("lock", "lock_time", "band", "edge", "window", "no_slip")),
-        Case("end_slow_beyond", "band 7 counts 151 of 128 at 350 MHz, beyond its reach",
-             model.Plant(fref=350e6, bands=end_ring(7, 6.6e9), kvco=SLOW_END_GAIN), 5e-6,
+        Case("end_slow_beyond", "band 7 counts 144 of 128 at 350 MHz, beyond its reach",
+             model.Plant(fref=350e6, bands=end_ring(7, 6.3e9), kvco=SLOW_END_GAIN), 5e-6,
              ("failed", "band_failed", "edge")),
-        Case("end_fast_within", "band 0 counts 116 of 128 at 400 MHz, within its reach, preset at the upper edge",
-             model.Plant(fref=400e6, bands=end_ring(0, 5.779e9), kvco=FAST_END_GAIN), 9.5e-6,
+        Case("end_fast_within", "band 0 counts 119 of 128 at 400 MHz, like ss at 0 C, preset at the upper edge",
+             model.Plant(fref=400e6, bands=end_ring(0, 5.959e9), kvco=FAST_END_GAIN), 9.5e-6,
              ("lock", "lock_time", "band", "edge", "window", "no_slip")),
-        Case("end_fast_beyond", "band 0 counts 98 of 128 at 400 MHz, beyond its reach",
-             model.Plant(fref=400e6, bands=end_ring(0, 4.9e9), kvco=FAST_END_GAIN), 5e-6,
+        Case("end_fast_near", "band 0 counts 127 of 128 at 400 MHz, like ss, preset at the upper edge 0.7 GHz above 6.4 GHz",
+             model.Plant(fref=400e6, bands=end_ring(0, 6.331e9), kvco=FAST_END_GAIN_SS), 9.5e-6,
+             ("lock", "lock_time", "band", "edge", "window", "no_slip")),
+        Case("end_fast_beyond", "band 0 counts 106 of 128 at 400 MHz, beyond its reach",
+             model.Plant(fref=400e6, bands=end_ring(0, 5.3e9), kvco=FAST_END_GAIN), 5e-6,
              ("failed", "band_failed", "edge")),
         Case("held_quarter_locked", "4 MHz held, pre a quarter period from fb, locked code",
              pre_ratio=1.0, pre_phase=0.25, expect_locked=True),

@@ -23,16 +23,20 @@ CAUSE_BAND = 1
 RAISED = 1
 LOWERED = -1
 
-# Each reach is counted at the top of the reference range, where a given pull is the fewest counts, so a
-# band taken at 350 MHz can always reach its target as well
-TOP_TARGET_HZ = PRESCALE * 400e6
+# Band 0 can lie below the target only at the top of the reference range, and band 7 above it only at the
+# bottom, in any condition where the ring covers the range at all. So each end's reach is counted at its
+# own end of the range, and taken over the conditions at which that band lies beyond that end.
+FAST_TARGET_HZ = PRESCALE * 400e6
+SLOW_TARGET_HZ = PRESCALE * 350e6
 
 # What 25 mV of vctrl moves each end band, from VDD/2 to the window's edge on the side where that band
 # can lie beyond the target: (frequency at VDD/2, frequency at the edge) by condition. vco bench on the
-# schematic, commit 833dabb.
+# schematic, commit e447f28.
 PULLS = {
-    "fast": {"ss at 0 C": (5.779e9, 7.018e9)},
-    "slow": {"ff at 105 C": (6.837e9, 6.028e9)},
+    "fast": {"tt": (9.1673e9, 10.4195e9), "ss": (6.3311e9, 7.1139e9), "ff": (13.5501e9, 15.2157e9),
+             "ss at 0 C": (5.9588e9, 6.9852e9), "ff at 105 C": (13.3530e9, 14.6039e9)},
+    "slow": {"tt": (3.6217e9, 3.0881e9), "ss": (2.3459e9, 2.0365e9), "ff": (5.9058e9, 5.0846e9),
+             "ss at 0 C": (2.1689e9, 1.7822e9), "ff at 105 C": (5.9347e9, 5.3015e9)},
 }
 
 
@@ -66,7 +70,8 @@ class Choice:
 
 
 def rtl_values(path=RTL):
-    """The localparams of the RTL that the rule needs, by name; a missing one raises."""
+    """The localparams of the RTL that the rule needs, by name; a missing one raises. The reaches are the REACH
+    register's reset values, so the rule here and the logic's cannot disagree."""
     text = Path(path).read_text()
     values = {name: int(value) for name, value in
               re.findall(r"(?m)^\s*localparam\s+logic\s*\[\d+:0\]\s+(RESET_\w+)\s*=\s*\d+'d(\d+)\s*;", text)}
@@ -88,7 +93,7 @@ def reset_window(path=RTL):
     return rtl_values(path)["RESET_COUNT_WINDOW"]
 
 
-def reach_field(pull_hz, shift, target_hz=TOP_TARGET_HZ, bits=8):
+def reach_field(pull_hz, shift, target_hz, bits=8):
     """The REACH field for a pull of pull_hz at the ring: its share of the target in 1/2**shift."""
     if not (isinstance(pull_hz, numbers.Real) and math.isfinite(pull_hz) and pull_hz > 0):
         raise BandError(f"a pull of {pull_hz!r} Hz")
@@ -98,19 +103,25 @@ def reach_field(pull_hz, shift, target_hz=TOP_TARGET_HZ, bits=8):
     return value
 
 
-def least_pull(pulls):
-    """The smallest move between VDD/2 and the edge over the conditions given, in Hz."""
+def least_pull(pulls, beyond=None):
+    """The smallest move between VDD/2 and the edge, in Hz, over the conditions whose frequency at VDD/2
+    satisfies beyond, or over all of them where none does."""
     if not pulls:
         raise BandError("no pull figures")
-    moves = [abs(edge - centre) for centre, edge in pulls.values()]
-    if not all(math.isfinite(move) and move > 0 for move in moves):
+    moves = {name: abs(edge - centre) for name, (centre, edge) in pulls.items()}
+    if not all(math.isfinite(move) and move > 0 for move in moves.values()):
         raise BandError(f"pull figures {pulls}")
-    return min(moves)
+    used = [name for name, (centre, _) in pulls.items() if beyond is None or beyond(centre)]
+    return min(moves[name] for name in used or moves)
 
 
 def reach_from_pulls(pulls=PULLS, shift=None):
+    """The REACH fields: band 0's least pull where it runs below 6.4 GHz, as a share of 6.4 GHz, and band 7's
+    where it runs above 5.6 GHz, as a share of 5.6 GHz."""
     shift = rtl_values()["REACH_SHIFT"] if shift is None else shift
-    return Reach(reach_field(least_pull(pulls["fast"]), shift), reach_field(least_pull(pulls["slow"]), shift), shift)
+    fast = least_pull(pulls["fast"], lambda centre: centre < FAST_TARGET_HZ)
+    slow = least_pull(pulls["slow"], lambda centre: centre > SLOW_TARGET_HZ)
+    return Reach(reach_field(fast, shift, FAST_TARGET_HZ), reach_field(slow, shift, SLOW_TARGET_HZ), shift)
 
 
 def count(frequency, target, window=None):
@@ -194,8 +205,8 @@ def main():
     found = reach_from_pulls()
     held = reset_reach()
     window = reset_window()
-    for name in ("fast", "slow"):
-        pull = least_pull(PULLS[name])
+    for name, beyond in (("fast", lambda centre: centre < FAST_TARGET_HZ), ("slow", lambda centre: centre > SLOW_TARGET_HZ)):
+        pull = least_pull(PULLS[name], beyond)
         print(f"{name}: least pull {pull / 1e9:.3f} GHz, field {getattr(found, name)}, "
               f"RTL {getattr(held, name)}, {found.counts(window)[name == 'slow'] - 1} counts at a window of {window}")
     return 0 if found == held else 1

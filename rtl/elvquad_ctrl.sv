@@ -51,12 +51,13 @@ module elvquad_ctrl (
   localparam logic [4:0] RESET_TRIM = 5'd16;
   localparam logic [9:0] RESET_COUNT_WINDOW = 10'd128;
 
-  // End-band reaches in 1/512 of the count window: what 25 mV of vctrl moves band 0 up (ss at 0 C) and
-  // band 7 down (ff at 105 C), as a share of 6.4 GHz, the vco bench on the schematic at commit 833dabb.
-  // elvquad/band.py reads these values and derives them from the same figures.
+  // End-band reaches in 1/512 of the count window: what 25 mV of vctrl moves band 0 up at ss, as a share
+  // of 6.4 GHz, and band 7 down at ff at 105 C, as a share of 5.6 GHz. Each is the least over the
+  // conditions where that band lies beyond its end of the range, from the vco bench on the schematic at
+  // commit e447f28. elvquad/band.py reads these values and derives them from the same figures.
   localparam int REACH_SHIFT = 9;
-  localparam logic [7:0] RESET_FAST_REACH = 8'd99;
-  localparam logic [7:0] RESET_SLOW_REACH = 8'd64;
+  localparam logic [7:0] RESET_FAST_REACH = 8'd62;
+  localparam logic [7:0] RESET_SLOW_REACH = 8'd57;
 
   // Register addresses
   localparam logic [3:0] ADDR_CTRL = 4'd0;

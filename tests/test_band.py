@@ -44,13 +44,14 @@ def test_reach_counts_scale_with_the_window():
 
 
 def test_reach_field_known_answer():
-    # 1.239 GHz of 6.4 GHz is 99.1 in 512ths and 0.809 GHz is 64.7
-    assert band.reach_field(1.239e9, 9) == 99
-    assert band.reach_field(0.809e9, 9) == 64
-    assert band.reach_field(2 * 0.809e9, 9) == 129
+    # 0.7828 GHz of 6.4 GHz is 62.6 in 512ths, and 0.6332 GHz of 5.6 GHz is 57.9
+    assert band.reach_field(0.7828e9, 9, 6.4e9) == 62
+    assert band.reach_field(0.6332e9, 9, 5.6e9) == 57
+    assert band.reach_field(2 * 0.6332e9, 9, 5.6e9) == 115
+    assert band.reach_field(0.6332e9, 9, 6.4e9) == 50
     for pull in (0.0, -1e9, math.nan, None, 3.3e9):
         with pytest.raises(band.BandError):
-            band.reach_field(pull, 9)
+            band.reach_field(pull, 9, 6.4e9)
 
 
 def test_least_pull_in_both_orders():
@@ -61,6 +62,24 @@ def test_least_pull_in_both_orders():
     for bad in ({}, {"tt": (6e9, 6e9)}, {"tt": (6e9, math.nan)}):
         with pytest.raises(band.BandError):
             band.least_pull(bad)
+
+
+def test_least_pull_only_where_the_band_is_beyond_its_end():
+    # band 7 tunes least where it runs slow, but only the conditions above 5.6 GHz count
+    pulls = {"ss": (2.35e9, 2.04e9), "ff": (5.91e9, 5.08e9), "ff at 105 C": (5.93e9, 5.30e9)}
+    above = lambda centre: centre > 5.6e9  # noqa: E731
+    assert band.least_pull(pulls, above) == pytest.approx(0.63e9)
+    assert band.least_pull(dict(reversed(list(pulls.items()))), above) == pytest.approx(0.63e9)
+    assert band.least_pull(pulls) == pytest.approx(0.31e9)
+    # where no condition puts the band beyond, every one counts
+    assert band.least_pull(pulls, lambda centre: centre > 7e9) == pytest.approx(0.31e9)
+
+
+def test_reach_from_the_ring_figures():
+    # band 0 at ss (6.33 GHz, below 6.4) moves 0.783 GHz up, and band 7 at ff at 105 C 0.633 GHz down
+    reach = band.reach_from_pulls()
+    assert (reach.fast, reach.slow) == (62, 57)
+    assert reach.counts(128) == (15, 14)
 
 
 def test_count_known_answer():

@@ -69,7 +69,7 @@ def test_band_search_finds_the_nearest_band():
 
 def test_band_search_follows_the_end_band_rule(monkeypatch):
     bands = [7.4e9, 7.1e9, 6.8e9, 6.5e9, 6.2e9, 5.9e9, 5.85e9, 5.8e9]
-    # 5.1 GHz: band 7 counts 146 of 128, beyond its reach of 15; 5.4 GHz: 137, within it
+    # 5.1 GHz: band 7 counts 146 of 128, beyond its reach of 13; 5.4 GHz: 137, within it
     with pytest.raises(band.CalibrationFailure):
         fits.search_band(5.1e9, bands.__getitem__)
     assert fits.search_band(5.4e9, bands.__getitem__) == 7

@@ -115,7 +115,7 @@ model/plant.py writes the loop that the logic bench closes around elvquad_ctrl. 
 
 The default edges put the trim window at codes 10 to 19 at 6.4 GHz and 9 to 14 at 5.6 GHz, with the lower edge moving a third as far per code as the upper, as the first divider did. The preset pulls vctrl through 1.5 kΩ to VDD/2, or with preset_high or preset_low to 25 mV above or below it at 0.7 V, in proportion to VDD as the filter's divider does.
 
-The logic's band rule is kept in elvquad/band.py, which every bench that picks a band uses. The logic counts pre over COUNT_WINDOW reference cycles for each band that its three-bit search tries, and the count equals the window when the ring runs at 16·f_ref. It takes the nearer of the two bands that bracket the target, the faster one on a tie. Where even band 7 counts more than the window, or band 0 less, that end band is taken if the count lies within that end's reach, and vctrl is then preset at the window's edge on the target's side. Otherwise calibration fails with cause 1. The reaches are the REACH register's reset values, which the module reads from rtl/elvquad_ctrl.sv. Each is what 25 mV moves that end band at its lowest measured Kvco, as a share of 6.4 GHz in 512ths, and the logic scales it by COUNT_WINDOW. Counts closer than the scaled reach are within it, which leaves one count for the count's own resolution. For example, with the reset values (99 and 64) and a 128-cycle window, band 0 may count down to 105 and band 7 up to 143. The ring's figures that set them are in the module, and `python3 -m elvquad.band` checks them against the RTL. The run's maximum step is 50 ps, which is fine for the logic because the phases are integrated exactly and only edge timing is quantised.
+The logic's band rule is kept in elvquad/band.py, which every bench that picks a band uses. The logic counts pre over COUNT_WINDOW reference cycles for each band that its three-bit search tries, and the count equals the window when the ring runs at 16·f_ref. It takes the nearer of the two bands that bracket the target, the faster one on a tie. Where even band 7 counts more than the window, or band 0 less, that end band is taken if the count lies within that end's reach, and vctrl is then preset at the window's edge on the target's side. Otherwise calibration fails with cause 1. The reaches are the REACH register's reset values, which the module reads from rtl/elvquad_ctrl.sv. Each is what 25 mV moves that end band at its lowest measured Kvco, in 512ths of the target at that band's own end of the range (6.4 GHz for band 0, 5.6 GHz for band 7), and the logic scales it by COUNT_WINDOW. The lowest Kvco is taken over the conditions at which that band lies beyond its end of the range (band 0 below 6.4 GHz at ss and at ss at 0 °C, band 7 above 5.6 GHz at ff and at ff at 105 °C), because elsewhere the logic never consults that reach. Band 7 tunes least at ss (12.4 GHz/V, near 2.3 GHz), and a reach taken there would refuse band 7 at ff at 105 °C, 7.7 counts above the target. Counts closer than the scaled reach are within it, which leaves one count for the count's own resolution. For example, with the reset values (62 and 57) and a 128-cycle window, band 0 may count down to 114 and band 7 up to 141. The ring's figures that set them are in the module, and `python3 -m elvquad.band` checks them against the RTL. The run's maximum step is 50 ps, which is fine for the logic because the phases are integrated exactly and only edge timing is quantised.
 
 Note that XSPICE's d_dff adds its rise_delay and fall_delay, 1 ns unless set, to clk_delay. The plant sets them to 1 ps. The detector in run_loop.py still has the 1 ns default.
 
