@@ -587,9 +587,11 @@ Edge preset beyond the target (open)
   at 5.11 GHz for 5.6 GHz. The cold starts locked (8.50 us at 350 MHz), but after the first-cut
   divider's temperature move no code locked at 5.11 GHz and move_0_105 ended with cause 3. In the
   logic bench band 7 two counts beyond the target locks at 9.06 us, against 8.50 us twelve counts
-  beyond. Open: a preset nearer the target (half the window, or the edge only beyond half the
-  reach). Run: the startup bench at ff on commit fb5409f (model), and the logic bench's case
-  end_slow_near on commit 2c1cdf6.
+  beyond. With the redesigned ring band 7 at ff at 105 C presets to 5.30 GHz, 0.30 GHz below 5.6 GHz,
+  and at ss band 0 one count below 6.4 GHz presets to 7.11 GHz, and both cold starts lock (8.48 and
+  8.65 us). Open: a preset nearer the target (half the window, or the edge only beyond half the
+  reach). Run: the startup bench at ff on commit fb5409f and at ff at 105 C and ss on commit 22f97ac
+  (model), and the logic bench's case end_slow_near on commit 2c1cdf6.
 
 Model and noise benches (elvquad/fits.py, model, noise)
 -------------------------------------------------------
@@ -621,7 +623,10 @@ Cold start at ff and 350 MHz
 Divider moved from 0 to 105 C while locked, at ss (open)
   With the first-cut edges moved by 15.1 % only code 9 locks at 5.6 GHz, and the anchor slips twice
   in acquire. At tt it relocked. Open: the divider and its temperature move fitted at each corner.
-  Run: the startup bench at ss on commit 03b5fef (model).
+  Run: the startup bench at ss on commit 03b5fef (model). With the redesigned ring it misses at tt
+  too, where the anchor on code 9 slips in acquire and the second search finds no code (cause 3), and
+  at ff, ff at 105 C and ss, while at ss at 0 C it relocks. Run: the startup bench on commit 22f97ac
+  (model).
 
 Plant's band guess without the regulator's gain
   The plant predicted the band and the window from vctrl as if the regulator's gain were one, so with

@@ -135,15 +135,16 @@ lock_time_us is the worst time from the release of reset to the last rise of the
 
 ## Cold start results
 
-Commit fb5409f (fitted ring, regulator, pump at 28 µA, detector and filter; first-cut trim and temperature move), `signoff sim signoff/elvquad.toml startup --corner C` with `--at temp=T` at the crossings.
+Commit 22f97ac, with the ring and regulator of commit e447f28 (fitted ring, regulator, pump at 28 µA, detector and filter; first-cut trim and temperature move), `signoff sim signoff/elvquad.toml startup --corner C` with `--at temp=T` off the corners' own temperatures. An edge preset is marked +25 or −25 mV.
 
 | Condition | Band at 350 / 400 MHz | Lock time 350 / 400 MHz (µs) | Spur 350 / 400 MHz (dBc) | divider_3 | move_0_105 | CPU-min |
 |---|---|---|---|---|---|---|
-| tt | 3 / 2 | 7.453 / 7.434 | −87.06 / −88.89 | | lost lock, relocked | 1.90 |
-| ss at 0 °C | 0 / 0, edge +25 mV at 400 MHz | 8.059 / 8.656 | −91.38 / −93.83 | locked at 8.656 µs | lost lock, no lock after the fine trim (cause 5) | 1.97 |
-| ff | 7, edge −25 mV / 6 | 8.496 / 7.431 | −78.37 / −79.98 | | lost lock, no code in the anchor search (cause 3) | 1.83 |
-| ff at 105 °C | none within reach / 7 | stopped: band 7 counts 156 of 128 at 350 MHz, beyond its reach of 15 | | | | 0.42 |
+| tt | 3 / 2 | 7.459 / 7.439 | −88.99 / −90.07 | | lost lock, no code in the second anchor search (cause 3) | 1.63 |
+| ss | 1 / 0, +25 mV | 7.873 / 8.649 | −96.96 / −97.72 | locked at 8.651 µs | lost lock, cause 3 | 1.96 |
+| ff | 7, −25 mV / 6 | 8.493 / 7.444 | −80.34 / −81.99 | | lost lock, cause 3 | 1.79 |
+| ss at 0 °C | 0 / 0, +25 mV | 8.050 / 8.656 | −91.96 / −93.56 | locked at 8.656 µs | lost lock, relocked | 1.81 |
+| ff at 105 °C | 7, −25 mV / 6 | 8.484 / 7.441 | −75.91 / −77.79 | | lost lock, cause 3 | 1.54 |
 
-At ff band 7 runs at 6.14 GHz at the preset, 12 counts above the target at 350 MHz and within its reach, so the logic takes it and presets vctrl 25 mV low. Band 7 moves 1.03 GHz there against the 0.81 GHz of its reach, so the anchor search runs at 5.11 GHz. After the temperature move the first-cut edges leave no code locking at that frequency, and the move case misses (doc/failures.rst, edge preset beyond the target). At ss at 0 °C the 400 MHz cold start, which set cause 1 before the end-band rule, locks on band 0 with the upper edge preset. The move case there lost its lock and the second calibration ended on a one-code window (code 9) that never locked, as the first-cut move leaves at ss. At ff at 105 °C band 7 makes 6.84 GHz at the preset, too far above 5.6 GHz for its reach, so the bench stops there until the ring is redesigned.
+Every cold start locks, the end bands among them. The edge preset's wait adds about 1 µs, which is most of the difference from the bracketed starts. At ss band 0 counts 127 of 128 at 400 MHz and the upper edge leaves the ring 0.71 GHz above 6.4 GHz, and at ff at 105 °C band 7 counts 136 at 350 MHz and the lower edge leaves it 0.30 GHz below 5.6 GHz; both lock (doc/failures.rst, edge preset beyond the target). The move case misses wherever the first-cut move leaves code 9 alone locking at 5.6 GHz, with or without an edge preset. The ring of commit 833dabb gave much the same lock times at tt, ss at 0 °C and ff, and at ff at 105 °C its band 7 counted 156 of 128 at 350 MHz, beyond its reach, so the bench stopped there.
 
 With the divider's trim fitted as well (`make startup-divider` on commit 8763351, tt), the window at 6.05 GHz was codes 4 to 11 with code 6 locking from 4.449 to 7.452 GHz, which gives edges of 2.703 + 0.291·code and 4.087 + 0.561·code GHz and a parked ratio of 1.345. The cold starts locked at 7.764 µs (350 MHz) and 6.979 µs (400 MHz), the spur was −86.30 dBc, and the move case kept its lock (move_lost = 0). The run took 9.26 CPU-minutes, 8.48 of them in the fits, which is why CI runs the first-cut trim.
