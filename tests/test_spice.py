@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from elvquad import spice
@@ -69,3 +70,87 @@ def test_run_temperature_from_the_header_then_the_run(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(spice.SimulationError):
         spice.run_temperature("* ss\n")
+
+
+RC = """rc low-pass on a sine
+v1 a 0 sin(0 1 1g)
+r1 a b 1k
+c1 b 0 100f
+.tran 2p 6n 0 2p
+"""
+
+
+def test_run_records_each_run_cpu(tmp_path):
+    spice.run(DIVIDER, tmp_path, "divider")
+    spice.run(DIVIDER, tmp_path, "again")
+    rows = spice.run_cpu(tmp_path)
+    assert [name for name, _, _ in rows] == ["divider", "again"]
+    assert all(user >= 0 and system >= 0 for _, user, system in rows)
+
+
+@pytest.mark.parametrize("text", ["divider,0.1\n", "divider,0.1,x\n", ",0.1,0.0\n", "divider,-1,0\n", "divider,nan,0\n"])
+def test_garbled_cpu_rows_fail(tmp_path, text):
+    (tmp_path / spice.CPU_FILE).write_text("good,0.5,0.01\n" + text)
+    with pytest.raises(spice.SimulationError):
+        spice.run_cpu(tmp_path)
+
+
+def test_watched_run_matches_one_batch_run(tmp_path, monkeypatch):
+    # The waves read from the raw file as it grows are the batch run's wrdata, digit for digit
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    batch = RC + ".control\nrun\nwrdata batch.txt v(b) v(a)\n.endc\n.end\n"
+    spice.run(batch, tmp_path, "batch", ["batch.txt"])
+    looks = []
+
+    def watch(data, finished):
+        looks.append((len(data["time"]), finished))
+        return finished
+
+    spice.run_watched(RC + ".save v(b) v(a)\n.end\n", tmp_path, "watched", {"b": "v(b)", "a": "V(a)"}, watch)
+    whole = spice.read_wrdata(tmp_path / "batch.txt", ["b", "a"])
+    assert looks[-1] == (len(whole["time"]), True)
+    assert all(later[0] > earlier[0] for earlier, later in zip(looks, looks[1:]))
+    data = {}
+
+    def keep(found, finished):
+        data.update(found)
+        return finished
+
+    spice.run_watched(RC + ".save v(b) v(a)\n.end\n", tmp_path, "again", {"b": "v(b)", "a": "v(a)"}, keep)
+    for name in ("time", "b", "a"):
+        assert np.array_equal(whole[name], data[name])
+    assert [name for name, _, _ in spice.run_cpu(tmp_path)] == ["batch", "watched", "again"]
+
+
+def test_watched_run_ends_where_watch_says(tmp_path):
+    seen = []
+
+    def watch(data, finished):
+        seen.append(data["time"][-1])
+        return True
+
+    deck = RC.replace(".tran 2p 6n 0 2p", ".tran 2p 60u 0 2p") + ".save v(b)\n.end\n"
+    spice.run_watched(deck, tmp_path, "early", {"b": "v(b)"}, watch)
+    assert len(seen) == 1 and seen[0] < 60e-6
+    name, user, _ = spice.run_cpu(tmp_path)[0]
+    assert name == "early" and user < 30
+
+
+def test_watched_run_failures(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    never = lambda data, finished: False  # noqa: E731
+    # A deck with its own control block, an error in the deck, a vector that is not saved, a deck
+    # that saves more, and a run that ends before its watch is done
+    with pytest.raises(spice.SimulationError, match="control"):
+        spice.run_watched(RC + ".control\nrun\n.endc\n.end\n", tmp_path, "control", {"b": "v(b)"}, never)
+    with pytest.raises(spice.SimulationError):
+        spice.run_watched(RC.replace("r1 a b 1k", "r1 a b {missing}") + ".save v(b)\n.end\n", tmp_path, "broken",
+                          {"b": "v(b)"}, never)
+    with pytest.raises(spice.SimulationError, match="raw file holds"):
+        spice.run_watched(RC + ".save v(b)\n.end\n", tmp_path, "vector", {"b": "v(nowhere)"}, never)
+    with pytest.raises(spice.SimulationError, match="raw file holds"):
+        spice.run_watched(RC + ".end\n", tmp_path, "unsaved", {"b": "v(b)"}, never)
+    with pytest.raises(spice.SimulationError, match="before it was judged"):
+        spice.run_watched(RC + ".save v(b)\n.end\n", tmp_path, "unjudged", {"b": "v(b)"}, never)
+    # every run that started has its CPU time recorded
+    assert [name for name, _, _ in spice.run_cpu(tmp_path)] == ["broken", "vector", "unsaved", "unjudged"]
