@@ -134,8 +134,9 @@ def main():
     # leaves them out and make ilfd-drift runs them (ELVQUAD_DRIFT)
     drift = bool(os.environ.get("ELVQUAD_DRIFT")) and not debug
 
-    # Coarse trim, anchor, window and placement
-    divider = trim.Divider(header, netlist, folder, F_IN)
+    # Coarse trim, anchor, window and placement. The codes beyond the window print their counts, so
+    # this divider's lock tests all run to their count.
+    divider = trim.Divider(header, netlist, folder, F_IN, exact_counts=True)
     low, high = divider.window()
     code = trim.place(low, high)
     with open(folder / "trim.log", "a") as log:

@@ -55,12 +55,17 @@ GATE_FF_PER_FIN = 0.09
 LOAD_CELL = "qbuf_load"
 
 
-# A lock test that ends too early to judge runs again this much longer, at most twice
+# A lock test that ends too early to judge goes on this much longer, at most twice
 LONGER_RUN = 1.25
 LONGER_RUNS = 2
 
 # A locked code's counted output edges stay within this many input periods of their mean phase
 WANDER_LIMIT = 0.25
+
+# A lock test is watched as it runs (spice.run_watched), and its deck's stop time is WATCHED_LENGTH
+# planned runs. That only bounds how far a short run may go on, because a later stop time moves
+# no time step before the planned end.
+WATCHED_LENGTH = 8
 
 # A code beyond the window whose count is no further from zero than this slips in a pattern that
 # a counter alone takes for lock
@@ -136,6 +141,19 @@ def input_count(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYC
     raise ShortRun(max(1, settle + count + 1 - len(outputs)))
 
 
+def window_complete(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
+    """Whether the input covers input_count's whole window, so that the count no longer depends on the run's end."""
+    inputs = np.sort(np.asarray(input_edges, dtype=float))
+    outputs = np.sort(np.asarray(output_edges, dtype=float))
+    if len(outputs) <= settle + count or len(inputs) < 2 or inputs[0] >= outputs[settle]:
+        return False
+    after = int(np.searchsorted(inputs, outputs[settle]))
+    if after >= len(inputs):
+        return False
+    shift = 0.5 * (inputs[after - 1] + inputs[after]) - outputs[settle]
+    return bool(outputs[settle + count] + shift <= inputs[-1])
+
+
 def edge_wander(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES, ratio=RATIO):
     """Largest move, in input periods, of a counted output edge's phase against the input from the mean phase.
 
@@ -168,6 +186,88 @@ def longer_run(missing, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
     if not 0 < missing < needed:
         raise measure.MeasureError(f"longer run for {missing} missing output edges")
     return LONGER_RUN * needed / (needed - missing)
+
+
+def counted_spread(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES, ratio=RATIO):
+    """Spread, in input periods, of the phases of the counted output edges made so far.
+
+    The phases are edge_wander's, taken over the counted edges that the input covers. The wander over
+    the whole window is at least half of this spread, whatever edges follow. Fewer than two such
+    edges give 0.
+    """
+    inputs = np.sort(np.asarray(input_edges, dtype=float))
+    outputs = np.sort(np.asarray(output_edges, dtype=float))
+    counted = outputs[settle:settle + count + 1]
+    if len(inputs) < 2 or len(counted) < 2 or counted[0] < inputs[0]:
+        return 0.0
+    if np.any(np.diff(inputs) <= 0):
+        raise measure.MeasureError("spread: repeated input edges")
+    counted = counted[counted <= inputs[-1]]
+    if len(counted) < 2:
+        return 0.0
+    phase = np.interp(counted, inputs, np.arange(len(inputs))) - ratio * np.arange(len(counted))
+    return float(np.max(phase) - np.min(phase))
+
+
+def cut(waves, stop):
+    """waves up to stop, with a last sample at stop interpolated from the samples either side."""
+    time = waves["time"]
+    if not time[0] < stop <= time[-1]:
+        raise measure.MeasureError(f"cut at {stop} outside the run's {time[0]} to {time[-1]}")
+    keep = int(np.searchsorted(time, stop, side="right"))
+    if time[keep - 1] == stop:
+        return {name: values[:keep] for name, values in waves.items()}
+    return {name: np.append(values[:keep], np.interp(stop, time, values)) for name, values in waves.items()}
+
+
+class LockJudge:
+    """Verdict of one watched lock test at f_in, planned to run until stop, from its waves as they come.
+
+    The test is judged as soon as the input covers the whole counted window, whose count and edges
+    are then those of a run to the planned end. Before that, with early set, a test whose counted
+    edges already spread over more than twice WANDER_LIMIT cannot pass, so it ends there unlocked
+    (spread is set and difference stays None). At the planned end the count is taken on the waves
+    cut there, as a run of that length gives them, and a run too short to judge goes on to the
+    length that longer_run gives, at most LONGER_RUNS times, as a run made again that much longer would.
+    """
+
+    def __init__(self, f_in, stop, early=True, note=None):
+        self.f_in, self.stop, self.early = f_in, stop, early
+        self.note = note or (lambda text: None)
+        self.longer = 0
+        self.difference = self.spread = self.waves = None
+
+    def advance(self, waves, finished):
+        """spice.run_watched's callback on the waves so far: True once the test is judged."""
+        now = float(waves["time"][-1])
+        # A deck writes its stop time to four digits, and a run of that length ends exactly there
+        end = float(f"{self.stop:.4g}")
+        inputs, outputs = input_edges(waves), output_edges(waves)
+        if now < end:
+            if window_complete(inputs, outputs):
+                self.difference, self.waves = input_count(inputs, outputs), waves
+                return True
+            if finished:
+                raise TrimError(f"lock test ended at {now:.4g} s, before its {self.stop:.4g} s")
+            if self.early:
+                spread = counted_spread(inputs, outputs)
+                if spread > 2 * WANDER_LIMIT:
+                    self.spread, self.waves = spread, waves
+                    return True
+            return False
+        waves = cut(waves, end)
+        try:
+            self.difference = input_count(input_edges(waves), output_edges(waves))
+        except ShortRun as error:
+            if self.longer == LONGER_RUNS:
+                raise
+            scale = longer_run(error.missing)
+            self.note(f"{error}, goes on to {scale:.3g} times its length")
+            self.stop *= scale
+            self.longer += 1
+            return False
+        self.waves = waves
+        return True
 
 
 def anchor(locked, start, bits=BITS):
@@ -429,14 +529,15 @@ def load_kind(converters):
 
 
 def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0, temperature=None, converters="inputs",
-         spine=False, step=LOCK_STEP):
+         spine=False, step=LOCK_STEP, control=True):
     """Ring source through injbuf into ilfd with its DAC, loaded by the converters.
 
     converters is "inputs" for the converters' input stages (converter_load), "whole" for the
     whole qbufs with their outputs loaded, or "none". With the whole qbufs the clock-spine inverters
     are left out unless spine is set; they sit three inverters past the qbuf input pair, and cost
     44 % of a lock test. Their capacitors stay on the qbuf outputs either way.
-    Writes ip, in, inj, vdiv and the divider's supply current.
+    Writes ip, in, inj, vdiv and the divider's supply current, or with control unset saves them for
+    a watched batch run instead of the .control block.
     """
     converters = load_kind(converters)
     bits = code_bits(code)
@@ -485,30 +586,36 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
             lines.append(f"Cload{index} {phase} 0 {SPINE_LOAD * 1e15:g}f")
     # Start the ring from one side, so that runs do not wait on the balanced operating point
     lines += ["", ".ic v(ip)={vdd} v(in)=0.2 v(qp)={vdd} v(qn)=0.2",
-              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              ".control", "run",
-              f"wrdata {output} v(ip) v(in) v(inj) v(vdiv) i(Vdivider)",
-              ".endc", ".end", ""]
+              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
+    if control:
+        lines += [".control", "run", f"wrdata {output} {' '.join(VECTORS.values())}", ".endc"]
+    else:
+        lines.insert(-1, f".save {' '.join(VECTORS.values())}")
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
 WAVES = ["ip", "in", "inj", "vdiv", "idiv"]
+VECTORS = dict(zip(WAVES, ["v(ip)", "v(in)", "v(inj)", "v(vdiv)", "i(Vdivider)"]))
 
 
 # ngspice's message when gmin and source stepping both fail on a deck's first operating point
 OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 
-def run_solving(deck_text, folder, name, output):
+def run_solving(deck_text, folder, name, output, execute=None):
     """Run deck_text, and again with the next solver of spice.SOLVER_OPTIONS while its operating point fails.
 
-    Seed 22 of the mismatch bench (commit e0aee84) failed its first operating point at code 13 at every
-    step, and solved with either option.
+    execute(text) runs a deck in place of a batch run. Seed 22 of the mismatch bench (commit e0aee84)
+    failed its first operating point at code 13 at every step, and solved with either option.
     """
     for index, option in enumerate(spice.SOLVER_OPTIONS):
         text = deck_text.replace("\n.tran ", f"\n{option}\n.tran ", 1) if option else deck_text
         try:
-            spice.run(text, folder, name, [output])
+            if execute is None:
+                spice.run(text, folder, name, [output])
+            else:
+                execute(text)
             return
         except spice.SimulationError as error:
             if OPERATING_POINT_FAILED not in str(error).lower() or index + 1 == len(spice.SOLVER_OPTIONS):
@@ -517,14 +624,18 @@ def run_solving(deck_text, folder, name, output):
                           f"run again with {spice.SOLVER_OPTIONS[index + 1]}")
 
 
-def run_stepped(make_deck, folder, name, output, retries=RETRIES):
-    """Run make_deck(step) at the first step of retries, and down the list while ngspice stops with a time step too small."""
+def run_stepped(make_deck, folder, name, output, retries=RETRIES, execute=None):
+    """Run make_deck(step) at the first step of retries, and down the list while ngspice stops with a time step too small.
+
+    execute(text, step) runs a deck in place of a batch run, and then nothing is read back.
+    """
     for attempt, (step, method) in enumerate(retries):
         deck_text = make_deck(step)
         if method != "trap":
             deck_text = deck_text.replace("\n.tran ", f"\n.option method={method}\n.tran ", 1)
         try:
-            run_solving(deck_text, folder, name, output)
+            run_solving(deck_text, folder, name, output,
+                        None if execute is None else lambda text, size=step: execute(text, size))
             break
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt + 1 == len(retries):
@@ -532,7 +643,9 @@ def run_stepped(make_deck, folder, name, output, retries=RETRIES):
             following = retries[attempt + 1]
             _note(folder, f"{name}: time step too small at {step * 1e12:g} ps ({method}), "
                           f"run again at {following[0] * 1e12:g} ps ({following[1]})")
-    return spice.read_wrdata(Path(folder) / output, WAVES)
+    if execute is None:
+        return spice.read_wrdata(Path(folder) / output, WAVES)
+    return None
 
 
 def ladder(step):
@@ -545,6 +658,23 @@ def simulate(header, netlist, folder, name, f_in, code, switched, stop, step=LOC
     output = f"{name}.txt"
     return run_stepped(lambda size: deck(header, netlist, f_in, code, switched, stop, output, step=size, **options),
                        folder, name, output, ladder(step))
+
+
+def simulate_lock(header, netlist, folder, name, f_in, code, stop, step=LOCK_STEP, early=True, note=None, **options):
+    """The judged lock test at code, watched as it runs: a LockJudge holding its verdict and the waves it judged.
+
+    Each deck of the step ladder and solver options runs with a fresh judge, and note(text) logs
+    where a short run goes on.
+    """
+    judges = []
+
+    def execute(text, size):
+        judges.append(LockJudge(f_in, stop, early, note))
+        spice.run_watched(text, folder, name, VECTORS, judges[-1].advance)
+
+    run_stepped(lambda size: deck(header, netlist, f_in, code, True, WATCHED_LENGTH * stop, f"{name}.txt", step=size,
+                                  control=False, **options), folder, name, f"{name}.txt", ladder(step), execute)
+    return judges[-1]
 
 
 def output_edges(waves, start=None, stop=None):
@@ -564,9 +694,11 @@ def _note(folder, text):
 class Divider:
     """Runs of one divider at one corner and input frequency, each code simulated once."""
 
-    def __init__(self, header, netlist, folder, f_in, temperature=None, converters=None, step=LOCK_STEP):
+    def __init__(self, header, netlist, folder, f_in, temperature=None, converters=None, step=LOCK_STEP,
+                 exact_counts=False):
         self.header, self.netlist, self.folder, self.f_in = header, netlist, Path(folder), f_in
         self.temperature, self.converters, self.step = temperature, load_kind(converters), step
+        self.exact_counts = exact_counts
         self.parked, self.switched, self.power = {}, {}, {}
         self.counts, self.wander = {}, {}
         self.coarse_code = self.anchor_code = None
@@ -598,23 +730,25 @@ class Divider:
         return self.parked[code]
 
     def locked(self, code):
-        """The lock test with the injection switched at f_in: an exact count and edges that hold their phase."""
+        """The lock test with the injection switched at f_in: an exact count and edges that hold their phase.
+
+        Unless the divider keeps exact counts, a test whose counted edges already spread too far ends
+        early, unlocked and without a count.
+        """
         if code not in self.switched:
             stop = (SETTLE_CYCLES + COUNT_CYCLES + SPARE_CYCLES) * RATIO / self.f_in
-            for longer in range(LONGER_RUNS + 1):
-                name = "switched" if longer == 0 else f"switched_longer{longer}"
-                waves = self._simulate(name, code, True, stop)
-                inputs, outputs = input_edges(waves), output_edges(waves)
-                try:
-                    difference = input_count(inputs, outputs)
-                    break
-                except ShortRun as error:
-                    if longer == LONGER_RUNS:
-                        raise
-                    scale = longer_run(error.missing)
-                    _note(self.folder, f"switched {self.tag} code {code}: {error}, run again {scale:.3g} times longer")
-                    stop *= scale
-            self.counts[code] = difference
+            judge = simulate_lock(self.header, self.netlist, self.folder, f"switched_{self.tag}_{code}", self.f_in,
+                                  code, stop, step=self.step, early=not self.exact_counts,
+                                  note=lambda text: _note(self.folder, f"switched {self.tag} code {code}: {text}"),
+                                  temperature=self.temperature, converters=self.converters)
+            waves = judge.waves
+            if judge.difference is None:
+                self.switched[code] = False
+                _note(self.folder, f"switched {self.tag} code {code}: stopped at {waves['time'][-1] * 1e9:.2f} ns, "
+                                   f"counted edges spread over {judge.spread:.3f} input periods, not locked")
+                return False
+            inputs, outputs = input_edges(waves), output_edges(waves)
+            difference = self.counts[code] = judge.difference
             note = f"switched {self.tag} code {code}: {difference:+d} input edges"
             if difference == 0:
                 self.wander[code] = edge_wander(inputs, outputs)
@@ -630,6 +764,8 @@ class Divider:
         """Whether a code that failed its lock test did so by a count that a counter takes for lock."""
         if self.locked(code):
             raise TrimError(f"code {code} locks")
+        if code not in self.counts:
+            raise TrimError(f"code {code}: its lock test ended early, with no count")
         return abs(self.counts[code]) <= PATTERN_COUNT
 
     def chirp(self, code, rate, reach):

@@ -81,33 +81,73 @@ def test_run_whose_last_window_edge_passes_the_input_is_one_edge_short():
     assert trim.longer_run(caught.value.missing) > trim.LONGER_RUN
 
 
-def _late_divider(monkeypatch, tmp_path, delay):
-    """A Divider whose locked output starts delay output cycles late, recording each run's stop."""
-    stops = []
-
-    def fake(header, netlist, folder, name, f_in, code, switched, stop, **options):
-        stops.append(stop)
-        time = np.arange(0, stop, PERIOD / 16)
-        outputs = (delay * trim.RATIO + 0.3) * PERIOD + np.arange(400) * trim.RATIO * PERIOD
-        phase = np.interp(time, outputs, np.arange(len(outputs)), left=-0.5)
-        ip = np.where(phase % 1 < 0.5, 0.7, 0.0)
-        inj = np.where((time / PERIOD) % 1 < 0.5, 0.7, 0.0)
-        return {"time": time, "ip": ip, "in": 0.7 - ip, "inj": inj,
-                "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4)}
-
-    monkeypatch.setattr(trim, "simulate", fake)
-    return trim.Divider("", "", tmp_path, F_IN), stops
+def waves_of(time, outputs, period):
+    """A lock test's waves: ip high for the first half of each output cycle from the output edges, and
+    inj a square wave of period."""
+    phase = np.interp(time, outputs, np.arange(len(outputs)), left=-0.5)
+    ip = np.where(phase % 1 < 0.5, 0.7, 0.0)
+    inj = np.where((time / period) % 1 < 0.5, 0.7, 0.0)
+    return {"time": time, "ip": ip, "in": 0.7 - ip, "inj": inj,
+            "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4)}
 
 
-def test_short_lock_test_runs_again_longer(monkeypatch, tmp_path):
-    # The first output edge comes ten output cycles late, past the spare cycles
-    divider, stops = _late_divider(monkeypatch, tmp_path, delay=10)
+LOOK = 300
+
+
+def watched_runs(monkeypatch, make_waves, sample):
+    """spice.run_watched fed from make_waves(time), sampled at sample to the deck's stop, LOOK samples
+    at a time, recording each run as (deck stop, [the last time of each look])."""
+    runs = []
+
+    def fake(deck, folder, name, vectors, watch):
+        stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+        assert list(vectors) == trim.WAVES and ".control" not in deck
+        assert f".save {' '.join(trim.VECTORS.values())}" in deck.splitlines()
+        waves = make_waves(np.arange(0, stop, sample))
+        runs.append((stop, []))
+        for made in range(LOOK, len(waves["time"]) + LOOK, LOOK):
+            data = {key: values[:made] for key, values in waves.items()}
+            runs[-1][1].append(data["time"][-1])
+            if watch(data, made >= len(waves["time"])):
+                return ""
+        raise spice.SimulationError("the run ended before it was judged")
+
+    monkeypatch.setattr(spice, "run_watched", fake)
+    return runs
+
+
+def _late_divider(monkeypatch, tmp_path, delay, **options):
+    """A Divider whose locked output starts delay output cycles late, recording each watched run."""
+    outputs = (delay * trim.RATIO + 0.3) * PERIOD + np.arange(delay + 200) * trim.RATIO * PERIOD
+    runs = watched_runs(monkeypatch, lambda time: waves_of(time, outputs, PERIOD), PERIOD / 64)
+    return trim.Divider("", "", tmp_path, F_IN, converters="none", **options), runs
+
+
+PLANNED = (trim.SETTLE_CYCLES + trim.COUNT_CYCLES + trim.SPARE_CYCLES) * trim.RATIO / F_IN
+
+
+def test_short_lock_test_goes_on_longer(monkeypatch, tmp_path):
+    # The first output edge comes ten output cycles late, past the spare cycles, so at its planned end
+    # the run goes on, with no second run, and is judged once the input covers edge 84
+    divider, runs = _late_divider(monkeypatch, tmp_path, delay=10)
     assert divider.locked(7)
-    assert len(stops) == 2
-    missing = trim.SETTLE_CYCLES + trim.COUNT_CYCLES + 1 - round(stops[0] * F_IN / trim.RATIO - 10.3)
-    assert stops[1] == pytest.approx(trim.longer_run(missing) * stops[0])
-    assert stops[1] > trim.LONGER_RUN * stops[0]
-    assert "run again" in (tmp_path / "trim.log").read_text()
+    assert len(runs) == 1 and runs[0][0] == pytest.approx(trim.WATCHED_LENGTH * PLANNED, rel=1e-3)
+    looks = runs[0][1]
+    last_edge = ((10 + trim.SETTLE_CYCLES + trim.COUNT_CYCLES) * trim.RATIO + 0.3) * PERIOD
+    assert looks[-2] < last_edge + PERIOD / 2 < looks[-1]
+    assert "goes on to" in (tmp_path / "trim.log").read_text()
+    assert divider.counts[7] == 0
+
+
+def test_locked_test_ends_with_its_window(monkeypatch, tmp_path):
+    # The run ends at the first look after edge 84 and the next input edge, short of its spare cycles
+    divider, runs = _late_divider(monkeypatch, tmp_path, delay=0)
+    assert divider.locked(7)
+    looks = runs[0][1]
+    last_edge = ((trim.SETTLE_CYCLES + trim.COUNT_CYCLES) * trim.RATIO + 0.3) * PERIOD
+    assert looks[-2] < last_edge + PERIOD / 2 < looks[-1] < PLANNED
+    assert divider.counts[7] == 0 and divider.wander[7] < 0.05
+    assert divider.power[7] == pytest.approx(-0.7e-4)
 
 
 def test_longer_run_grows_with_the_missing_edges():
@@ -151,11 +191,22 @@ def test_parked_code_that_barely_runs_fails(monkeypatch, tmp_path):
 
 def test_short_lock_test_fails_after_its_longer_runs(monkeypatch, tmp_path):
     # Runs that grow by 1 % never catch up with a start 60 output cycles late
-    divider, stops = _late_divider(monkeypatch, tmp_path, delay=60)
+    divider, runs = _late_divider(monkeypatch, tmp_path, delay=60)
     monkeypatch.setattr(trim, "longer_run", lambda missing: 1.01)
     with pytest.raises(trim.ShortRun):
         divider.locked(7)
-    assert len(stops) == trim.LONGER_RUNS + 1
+    assert len(runs) == 1
+    assert (tmp_path / "trim.log").read_text().count("goes on to") == trim.LONGER_RUNS
+    assert runs[0][1][-1] >= float(f"{1.01 ** trim.LONGER_RUNS * PLANNED:.4g}")
+
+
+def test_lock_test_past_its_deck_fails(monkeypatch, tmp_path):
+    # A run that would go on past WATCHED_LENGTH times its length is an error, not a verdict
+    divider, runs = _late_divider(monkeypatch, tmp_path, delay=60)
+    monkeypatch.setattr(trim, "WATCHED_LENGTH", 1.2)
+    monkeypatch.setattr(trim, "longer_run", lambda missing: 2.0)
+    with pytest.raises(trim.TrimError, match="before its"):
+        divider.locked(7)
 
 
 @pytest.mark.parametrize("inputs, outputs", [
@@ -396,13 +447,40 @@ def test_divider_runs_at_its_own_step(monkeypatch, tmp_path):
         steps.append(step)
         raise measure.MeasureError("stop here")
 
+    def fake_lock(header, netlist, folder, name, f_in, code, stop, step=None, **options):
+        steps.append(step)
+        raise measure.MeasureError("stop here")
+
     monkeypatch.setattr(trim, "simulate", fake)
+    monkeypatch.setattr(trim, "simulate_lock", fake_lock)
     for divider in (trim.Divider("", "", tmp_path, F_IN), trim.Divider("", "", tmp_path, F_IN, step=2e-12)):
         with pytest.raises(measure.MeasureError):
             divider.locked(8)
         with pytest.raises(measure.MeasureError):
             divider.chirp(8, 1e17, 1e9)
     assert steps == [trim.LOCK_STEP, trim.LOCK_STEP, 2e-12, 2e-12]
+
+
+def test_watched_lock_test_falls_back_down_the_ladder(monkeypatch, tmp_path):
+    # A watched run that stops on its time step runs again at the next step, with a fresh judge
+    steps = []
+    outputs = 0.3 * PERIOD + np.arange(200) * trim.RATIO * PERIOD
+
+    def fake(deck, folder, name, vectors, watch):
+        steps.append(float(_lines(deck, ".tran")[0].split()[1]))
+        if len(steps) < 2:
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1.4e-09")
+        waves = waves_of(np.arange(0, 2 * PLANNED, PERIOD / 64), outputs, PERIOD)
+        for made in range(LOOK, len(waves["time"]), LOOK):
+            if watch({key: values[:made] for key, values in waves.items()}, False):
+                return ""
+        raise spice.SimulationError("the run ended before it was judged")
+
+    monkeypatch.setattr(spice, "run_watched", fake)
+    judge = trim.simulate_lock("* header", QBUF, tmp_path, "case", F_IN, 8, PLANNED)
+    assert steps == [4e-12, 2e-12]
+    assert judge.difference == 0 and judge.longer == 0
+    assert "run again at 2 ps" in (tmp_path / "trim.log").read_text()
 
 
 # Ideal divide-by-4 by Adler's equation, with four lock states a cycle, so a slip is one input edge
@@ -694,24 +772,18 @@ def test_wander_of_missing_or_garbled_trains_fails(inputs, outputs):
         trim.edge_wander(inputs, outputs)
 
 
-def _divider_with_outputs(monkeypatch, tmp_path, outputs):
+def _divider_with_outputs(monkeypatch, tmp_path, outputs, **options):
     """A Divider whose every run gives these output edges against input edges at 6.4 GHz."""
-    def fake(header, netlist, folder, name, f_in, code, switched, stop, **options):
-        time = np.arange(0, stop, PERIOD_6G4 / 64)
-        phase = np.interp(time, outputs, np.arange(len(outputs)), left=-0.5)
-        ip = np.where(phase % 1 < 0.5, 0.7, 0.0)
-        inj = np.where((time / PERIOD_6G4) % 1 < 0.5, 0.7, 0.0)
-        return {"time": time, "ip": ip, "in": 0.7 - ip, "inj": inj,
-                "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4)}
-
-    monkeypatch.setattr(trim, "simulate", fake)
-    return trim.Divider("", "", tmp_path, 6.4e9)
+    runs = watched_runs(monkeypatch, lambda time: waves_of(time, outputs, PERIOD_6G4), PERIOD_6G4 / 64)
+    divider = trim.Divider("", "", tmp_path, 6.4e9, converters="none", **options)
+    divider.runs = runs
+    return divider
 
 
 def test_divider_rejects_a_pattern_that_counts_zero(monkeypatch, tmp_path):
     # Started where its 64 counted cycles hold 493 to 704 ps and the count comes out zero
-    outputs = pattern_trains(FIVE_PERIODS, cycles=120, start=1)[1]
-    divider = _divider_with_outputs(monkeypatch, tmp_path, outputs)
+    outputs = pattern_trains(FIVE_PERIODS, cycles=1000, start=1)[1]
+    divider = _divider_with_outputs(monkeypatch, tmp_path, outputs, exact_counts=True)
     assert not divider.locked(16)
     assert divider.counts[16] == 0 and divider.wander[16] > trim.WANDER_LIMIT
     assert divider.pattern(16)
@@ -719,8 +791,22 @@ def test_divider_rejects_a_pattern_that_counts_zero(monkeypatch, tmp_path):
     assert "not locked" in (tmp_path / "trim.log").read_text()
 
 
+def test_pattern_ends_its_test_early_without_a_count(monkeypatch, tmp_path):
+    # The five periods' phases spread over 0.85 input periods, more than twice WANDER_LIMIT, from the
+    # second counted edge on, so the test ends at the first look that holds it
+    outputs = pattern_trains(FIVE_PERIODS, cycles=1000, start=1)[1]
+    divider = _divider_with_outputs(monkeypatch, tmp_path, outputs)
+    assert not divider.locked(16)
+    looks = divider.runs[0][1]
+    assert looks[-2] < outputs[trim.SETTLE_CYCLES + 1] + PERIOD_6G4 and outputs[trim.SETTLE_CYCLES + 1] < looks[-1]
+    assert 16 not in divider.counts and 16 not in divider.power
+    assert "spread over 0.8" in (tmp_path / "trim.log").read_text()
+    with pytest.raises(trim.TrimError, match="no count"):
+        divider.pattern(16)
+
+
 def test_divider_locks_on_a_clean_train(monkeypatch, tmp_path):
-    outputs = pattern_trains([trim.RATIO * PERIOD_6G4], cycles=120)[1]
+    outputs = pattern_trains([trim.RATIO * PERIOD_6G4], cycles=1000)[1]
     divider = _divider_with_outputs(monkeypatch, tmp_path, outputs)
     assert divider.locked(9)
     assert divider.wander[9] < 0.05
@@ -730,11 +816,32 @@ def test_divider_locks_on_a_clean_train(monkeypatch, tmp_path):
 
 
 def test_divider_calls_a_large_count_a_slip(monkeypatch, tmp_path):
-    outputs = pattern_trains([1.05 * trim.RATIO * PERIOD_6G4], cycles=120)[1]
-    divider = _divider_with_outputs(monkeypatch, tmp_path, outputs)
+    outputs = pattern_trains([1.05 * trim.RATIO * PERIOD_6G4], cycles=1000)[1]
+    divider = _divider_with_outputs(monkeypatch, tmp_path, outputs, exact_counts=True)
     assert not divider.locked(13)
     assert divider.counts[13] > trim.PATTERN_COUNT
     assert not divider.pattern(13)
+
+
+def test_slip_ends_its_test_once_the_edges_spread(monkeypatch, tmp_path):
+    # 5 % slow: the counted phases move 0.2 input periods a cycle, past 0.5 at edge 23
+    outputs = pattern_trains([1.05 * trim.RATIO * PERIOD_6G4], cycles=1000)[1]
+    divider = _divider_with_outputs(monkeypatch, tmp_path, outputs)
+    assert not divider.locked(13)
+    assert 13 not in divider.counts
+    looks = divider.runs[0][1]
+    assert looks[-2] < outputs[trim.SETTLE_CYCLES + 3] < looks[-1]
+
+
+def test_slow_phase_drift_is_judged_on_the_whole_window(monkeypatch, tmp_path):
+    # 0.1 % slow: 0.26 input periods over the window, never 0.5 at a look, so the whole window is
+    # counted and the count (+0) and the wander (0.13) decide
+    outputs = pattern_trains([1.001 * trim.RATIO * PERIOD_6G4], cycles=1000)[1]
+    divider = _divider_with_outputs(monkeypatch, tmp_path, outputs)
+    assert divider.locked(13)
+    assert divider.counts[13] == 0
+    assert divider.wander[13] == pytest.approx(0.128, abs=0.005)
+    assert divider.runs[0][1][-1] > outputs[trim.SETTLE_CYCLES + trim.COUNT_CYCLES]
 
 
 def test_trim_logs_each_step(monkeypatch, tmp_path):
@@ -875,3 +982,73 @@ def test_window_near_following_the_lower_end():
     calls = []
     assert trim.window_near(window_of(12, 23, calls), 9, 20) == (12, 23)
     assert calls[4:] == [20, 21, 22, 23, 24]
+
+
+# Staged lock tests
+
+def test_counted_spread_of_a_five_period_pattern():
+    # Phases 0, +0.11, -0.74, -0.07, -0.51 input periods: 0.85 over the first five counted edges,
+    # and no more over the rest
+    inputs, outputs = pattern_trains(FIVE_PERIODS, start=1)
+    assert trim.counted_spread(inputs, outputs) == pytest.approx(0.85, abs=0.01)
+    assert trim.edge_wander(inputs, outputs) >= trim.counted_spread(inputs, outputs) / 2
+    assert trim.counted_spread(inputs, outputs[:trim.SETTLE_CYCLES + 3]) < trim.counted_spread(inputs, outputs)
+    # A clean train and too few counted edges spread over nothing
+    clean_inputs, clean_outputs = pattern_trains([trim.RATIO * PERIOD_6G4])
+    assert trim.counted_spread(clean_inputs, clean_outputs) == pytest.approx(0.0, abs=1e-9)
+    assert trim.counted_spread(inputs, outputs[:trim.SETTLE_CYCLES + 1]) == 0.0
+
+
+def test_counted_spread_bounds_the_wander_in_both_directions():
+    # A phase step of +-0.6 input periods inside the window spreads over 0.6, wander 0.3
+    for size in (0.6, -0.6):
+        periods = np.full(100, trim.RATIO * PERIOD_6G4)
+        periods[trim.SETTLE_CYCLES + 10] += size * PERIOD_6G4
+        outputs = 0.5 * PERIOD_6G4 + np.concatenate([[0.0], np.cumsum(periods)])
+        inputs = np.arange(int(outputs[-1] / PERIOD_6G4) + 12) * PERIOD_6G4
+        partial = outputs[:trim.SETTLE_CYCLES + 13]
+        assert trim.counted_spread(inputs, partial) == pytest.approx(0.6, rel=0.02)
+        assert trim.edge_wander(inputs, outputs) >= trim.counted_spread(inputs, partial) / 2
+
+
+def test_counted_spread_garbled_input_fails():
+    inputs, outputs = pattern_trains([trim.RATIO * PERIOD_6G4])
+    with pytest.raises(measure.MeasureError):
+        trim.counted_spread(np.repeat(inputs, 2), outputs)
+
+
+def test_window_complete_only_when_the_input_covers_edge_84():
+    inputs, outputs = pattern_trains([trim.RATIO * PERIOD_6G4], cycles=100)
+    last = outputs[trim.SETTLE_CYCLES + trim.COUNT_CYCLES]
+    assert trim.window_complete(inputs, outputs)
+    assert not trim.window_complete(inputs[inputs < last], outputs)
+    assert not trim.window_complete(inputs, outputs[:trim.SETTLE_CYCLES + trim.COUNT_CYCLES])
+    assert not trim.window_complete([], outputs) and not trim.window_complete(inputs, [])
+    # Where it is complete, the count is the whole run's
+    assert trim.input_count(inputs[inputs < last + PERIOD_6G4], outputs) == trim.input_count(inputs, outputs) == 0
+
+
+def test_cut_interpolates_its_last_sample():
+    waves = {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v": np.array([0.0, 10.0, 20.0, 40.0])}
+    cut = trim.cut(waves, 2.5)
+    assert list(cut["time"]) == [0.0, 1.0, 2.0, 2.5] and list(cut["v"]) == [0.0, 10.0, 20.0, 30.0]
+    exact = trim.cut(waves, 2.0)
+    assert list(exact["time"]) == [0.0, 1.0, 2.0] and list(exact["v"]) == [0.0, 10.0, 20.0]
+    for outside in (0.0, 3.5):
+        with pytest.raises(measure.MeasureError):
+            trim.cut(waves, outside)
+
+
+def test_judge_cuts_at_the_deck_stop_of_four_digits():
+    # The planned end of a lock test at 6.05 GHz is 59.504 ns, which a deck writes as 5.95e-08
+    judge = trim.LockJudge(F_IN, PLANNED, early=False)
+    outputs = np.concatenate([[0.3 * PERIOD], 0.3 * PERIOD + 25 * trim.RATIO * PERIOD + np.arange(10) * trim.RATIO * PERIOD])
+    time = np.arange(0, 6.2e-8, PERIOD / 64)
+    waves = waves_of(time, outputs, PERIOD)
+    # far too few output cycles for the window, so the count is the deficit up to the cut
+    assert judge.advance(waves, False)
+    end = float(f"{PLANNED:.4g}")
+    assert judge.waves["time"][-1] == end != PLANNED
+    assert judge.difference == trim.input_count(trim.input_edges(trim.cut(waves, end)),
+                                                trim.output_edges(trim.cut(waves, end)))
+    assert judge.difference > trim.RATIO
