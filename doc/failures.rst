@@ -332,6 +332,23 @@ Lock tests at 5 ps
   and the 5 ps runs at ff fell back to smaller steps and cost more. Not taken. Run: trim decks of the
   phases bench's corners run by a standalone script on commit 2b6bcb6.
 
+Lock tests halted and resumed in ngspice's pipe mode
+  To end a failing lock test early, ngspice was first driven through its pipe, halted after a count
+  of time points and resumed. The halt breaks into the next point's Newton iteration (the log reads
+  "Too many iterations without convergence"), so every later value moved by up to 2 uV against one
+  uninterrupted run, and a halt by time (stop when) also moved the later time steps. A deck error made
+  ngspice ask whether to run anyway and take the next commands as its answers. Fix: the run is never
+  interrupted. ngspice writes its raw file as it goes, the bench reads the new points every 0.2 s and
+  kills the run once it is judged, and the points read match the batch run's wrdata digit for digit,
+  but for the last one at the old stop time. Run: seed 2's lock test at code 12 of the mismatch bench's
+  run on commit 833dabb, standalone.
+
+Upper scan one code further out (not taken)
+  With failing lock tests now cheap, starting each seed's upper scan one code above its followed guess
+  was priced on the 30 windows of the mismatch run on commit 833dabb: 105.5 lock tests' worth against
+  110.9, about one CPU-minute, a gain measured on the same seeds it was fitted to. Not taken. Run: the
+  seeds table of the mismatch bench on commit 833dabb.
+
 Divider against the mismatch bench (ilfd, trimdac, injbuf, mismatch)
 --------------------------------------------------------------------
 

@@ -664,7 +664,9 @@ def simulate_lock(header, netlist, folder, name, f_in, code, stop, step=LOCK_STE
     """The judged lock test at code, watched as it runs: a LockJudge holding its verdict and the waves it judged.
 
     Each deck of the step ladder and solver options runs with a fresh judge, and note(text) logs
-    where a short run goes on.
+    where a short run goes on. A test judged before its end never meets an error that ngspice would
+    have met later in the run, such as a time step too small, and so keeps its step. None of the 261
+    lock tests in the ilfd, phases and mismatch benches' runs on commit 833dabb met one.
     """
     judges = []
 
