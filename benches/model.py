@@ -46,19 +46,48 @@ def worst_peaking(values):
         raise measure.MeasureError(f"worst peaking: bad values {values}")
     return max(values)
 
-def loop_figures(parameters, fref):
-    """Bandwidth in Hz, peaking in dB and the loop's gain on vctrl in Hz/V at one reference."""
+def centre(low, high):
+    """The bandwidth that lies equally far inside both limits, by ratio."""
+    return math.sqrt(low * high)
+
+
+def margin_pct(bandwidth, low, high):
+    """How far a bandwidth lies inside the nearer limit, in percent of it, by ratio; negative outside."""
+    if not (math.isfinite(bandwidth) and bandwidth > 0 and 0 < low < high):
+        raise measure.MeasureError(f"margin: bad bandwidth {bandwidth} or limits {low}, {high}")
+    return 100 * (min(bandwidth / low, high / bandwidth) - 1)
+
+
+def loop_terms(parameters, fref):
+    """The sampled loop's terms at one reference: Kvco on vctrl at the lock voltage, pump current, filter,
+    division, reference and regulator pole."""
     lock = parameters.get("fit", {}).get("lock", {}).get(f"ref_{round(fref / 1e6)}")
     if not lock or "band" not in lock:
         raise fits.FitError(f"parameters: no lock band fitted at {fref / 1e6:.0f} MHz")
-    _, kvco = fits.fitted_band(parameters, int(lock["band"]))
-    gain = kvco * parameters["regulator"]["gain"]
-    pump, loop_filter = parameters["pump"], parameters["filter"]
+    fits.fitted_band(parameters, int(lock["band"]))
+    kvco = lock.get("kvco_vctrl_hz_per_v")
+    if not (isinstance(kvco, (int, float)) and math.isfinite(kvco) and kvco > 0):
+        raise fits.FitError(f"parameters: no Kvco at the lock voltage at {fref / 1e6:.0f} MHz ({kvco!r})")
+    loop_filter = parameters["filter"]
     divide = parameters["divider"]["ratio"] * parameters["feedback"]["ratio"]
-    bandwidth, peaking = linear.bandwidth_and_peaking(gain, pump["current_a"], loop_filter["r_ohm"],
-                                                      loop_filter["cz_f"], loop_filter["cp_f"], divide, fref,
-                                                      parameters["regulator"]["pole_hz"])
-    return bandwidth, peaking, gain
+    return {"kvco": float(kvco), "icp": parameters["pump"]["current_a"], "r": loop_filter["r_ohm"],
+            "cz": loop_filter["cz_f"], "cp": loop_filter["cp_f"], "divide": divide, "f_ref": fref,
+            "pole": parameters["regulator"]["pole_hz"]}
+
+
+def loop_figures(parameters, fref):
+    """Bandwidth in Hz, peaking in dB and the loop's gain on vctrl in Hz/V at one reference."""
+    terms = loop_terms(parameters, fref)
+    bandwidth, peaking = linear.bandwidth_and_peaking(**terms)
+    return bandwidth, peaking, terms["kvco"]
+
+
+def centred_current(parameters, fref, low, high):
+    """Pump current that would put the bandwidth at one reference equally far inside both limits."""
+    terms = loop_terms(parameters, fref)
+    del terms["icp"]
+    return linear.current_for_bandwidth(centre(low, high) * 1e6, **terms)
+
 
 def main():
     header, netlist, folder = spice.bench_context()
@@ -83,6 +112,10 @@ def main():
         print(f"divider_cpu_min = {spice.cpu_minutes() - before:.2f}")
     parameters = fits.write(fitted, folder / "fitted.toml", f"Fitted model parameters, corner {os.environ.get('SIGNOFF_CORNER', '')}")
 
+    row = bandwidth_row(os.environ.get("SIGNOFF_CORNER", ""), spice.run_temperature(header))
+    low, high = bandwidth_limits(row)
+    print(f"judged against row {row}, {low:g} to {high:g} MHz", file=sys.stderr)
+
     bandwidths, peakings = [], []
     for fref in references:
         bandwidth, peaking, gain = loop_figures(parameters, fref)
@@ -92,15 +125,18 @@ def main():
         end = round(fref / 1e6)
         print(f"bw_{end}_mhz = {bandwidth * 1e-6:.3f}")
         print(f"peaking_{end}_db = {peaking:.3f}")
+        print(f"bw_margin_{end}_pct = {margin_pct(bandwidth * 1e-6, low, high):.1f}")
         print(f"band_{end} = {int(lock['band'])}")
         print(f"kvco_{end}_ghz_per_v = {gain * 1e-9:.3f}")
+        print(f"kvco_chord_{end}_ghz_per_v = {lock['kvco_chord_vctrl_hz_per_v'] * 1e-9:.3f}")
+        print(f"vlock_{end}_mv = {lock['lock_vctrl_v'] * 1e3:.2f}")
         print(f"ring_{end}_ghz = {lock['frequency_hz'] * 1e-9:.4f}")
         print(f"reg_pole_{end}_mhz = {lock['regulator_pole_hz'] * 1e-6:.1f}")
+        print(f"icp_centred_{end}_ua = {centred_current(parameters, fref, low, high) * 1e6:.2f}")
 
-    row = bandwidth_row(os.environ.get("SIGNOFF_CORNER", ""), spice.run_temperature(header))
-    low, high = bandwidth_limits(row)
-    print(f"judged against row {row}, {low:g} to {high:g} MHz", file=sys.stderr)
-    print(f"bw_mhz = {worst_bandwidth(bandwidths, low, high):.3f}")
+    worst = worst_bandwidth(bandwidths, low, high)
+    print(f"bw_mhz = {worst:.3f}")
+    print(f"bw_margin_pct = {margin_pct(worst, low, high):.1f}")
     print(f"peaking_db = {worst_peaking(peakings):.3f}")
 
     pump = parameters["pump"]

@@ -22,8 +22,9 @@ FIRST_CUT = ROOT / "model" / "first_cut.toml"
 REFERENCES = (350e6, 400e6)
 DIVIDE = 16
 
-# ring points either side of VDD/2, as the vco bench takes them
+# ring points either side of VDD/2, as the vco bench takes them, and how far beyond them a lock may lie
 RING_STEP_V = vco.HALF_WINDOW_V
+LOCK_REACH = 0.5
 
 # pump window and held currents
 WINDOW_MARGIN_V = 0.15
@@ -161,7 +162,41 @@ def band_line(points):
     return {"vctrl_v": vctrl[1], "frequency_hz": frequency[1], "vreg_v": vreg[1],
             "kvco_hz_per_v": (frequency[2] - frequency[0]) / (vreg[2] - vreg[0]),
             "gain": (vreg[2] - vreg[0]) / (vctrl[2] - vctrl[0]),
-            "current_a": current[1], "conductance_s": (current[2] - current[0]) / (vreg[2] - vreg[0])}
+            "current_a": current[1], "conductance_s": (current[2] - current[0]) / (vreg[2] - vreg[0]),
+            "points_vctrl_v": [float(value) for value in vctrl], "points_hz": [float(value) for value in frequency]}
+
+
+def lock_point(line, target, reach=LOCK_REACH):
+    """vctrl at which a band makes target, and the band's slope on vctrl there, from its three points.
+
+    A parabola through the points gives both. The lock may lie beyond the outer points by reach times
+    their spacing, and no further, because the parabola is not trusted there.
+    """
+    vctrl = np.asarray(line.get("points_vctrl_v", []), dtype=float)
+    frequency = np.asarray(line.get("points_hz", []), dtype=float)
+    if vctrl.shape != (3,) or frequency.shape != (3,) or not np.all(np.isfinite(np.concatenate([vctrl, frequency]))):
+        raise FitError("lock point: the band needs three finite points")
+    if not (np.all(np.diff(vctrl) > 0) and np.all(np.diff(frequency) > 0)) or not (math.isfinite(target) and target > 0):
+        raise FitError(f"lock point: the band does not rise over {vctrl} or the target {target} is bad")
+    centre, step = vctrl[1], 0.5 * (vctrl[2] - vctrl[0])
+    curve, slope, level = np.polyfit(vctrl - centre, frequency, 2)
+
+    # the root of the parabola nearest the middle point on a rising part
+    if abs(curve) * step < 1e-6 * abs(slope):
+        offsets = [(target - level) / slope]
+    else:
+        discriminant = slope ** 2 - 4 * curve * (level - target)
+        if discriminant < 0:
+            raise FitError(f"lock point: the band never reaches {target / 1e9:.4f} GHz")
+        offsets = [(-slope + sign * math.sqrt(discriminant)) / (2 * curve) for sign in (-1, 1)]
+    offsets = [offset for offset in offsets if slope + 2 * curve * offset > 0]
+    if not offsets:
+        raise FitError(f"lock point: the band falls where it makes {target / 1e9:.4f} GHz")
+    offset = min(offsets, key=abs)
+    if abs(offset) > (1 + reach) * step:
+        raise FitError(f"lock point: {target / 1e9:.4f} GHz lies {offset * 1e3:+.1f} mV from the middle point, "
+                       f"beyond the measured {step * 1e3:.0f} mV and {reach:g} of a step more")
+    return {"vctrl_v": float(centre + offset), "kvco_vctrl_hz_per_v": float(slope + 2 * curve * offset)}
 
 
 def model_ring(lines, centre):
@@ -488,14 +523,24 @@ def model(header, netlist, folder, references=REFERENCES):
     parameters["fit"] = {
         "first_cut": ["regulator.dropout_v", "divider", "pump.knee_v"],
         "ring_runs": ring_runs,
-        "lock": {f"ref_{round(fref / 1e6)}": {
-            "fref_hz": fref, "band": bands[fref], "frequency_hz": lines[bands[fref]]["frequency_hz"],
-            "vreg_v": lines[bands[fref]]["vreg_v"], "gain": lines[bands[fref]]["gain"],
-            "kvco_vctrl_hz_per_v": lines[bands[fref]]["gain"] * lines[bands[fref]]["kvco_hz_per_v"],
-            "ring_current_a": lines[bands[fref]]["current_a"],
-            "ring_conductance_s": lines[bands[fref]]["conductance_s"],
-            "regulator_pole_hz": poles[bands[fref]], "regulator_ac_gain": gains[bands[fref]]}
-            for fref in references},
+        "lock": {f"ref_{round(fref / 1e6)}": lock_entry(fref, bands[fref], lines[bands[fref]], poles[bands[fref]],
+                                                        gains[bands[fref]])
+                 for fref in references},
         "pump": {key: value for key, value in held.items() if key.startswith("window")},
     }
     return parameters
+
+
+def lock_entry(fref, band, line, pole, ac_gain):
+    """What the model, noise and loop figures take from the band that locks at fref.
+
+    kvco_vctrl_hz_per_v is the band's slope on vctrl at its lock voltage; the chord over the window is
+    kept beside it.
+    """
+    found = lock_point(line, DIVIDE * fref)
+    return {"fref_hz": fref, "band": band, "frequency_hz": line["frequency_hz"], "vreg_v": line["vreg_v"],
+            "gain": line["gain"], "lock_vctrl_v": found["vctrl_v"],
+            "kvco_vctrl_hz_per_v": found["kvco_vctrl_hz_per_v"],
+            "kvco_chord_vctrl_hz_per_v": line["gain"] * line["kvco_hz_per_v"],
+            "ring_current_a": line["current_a"], "ring_conductance_s": line["conductance_s"],
+            "regulator_pole_hz": pole, "regulator_ac_gain": ac_gain}

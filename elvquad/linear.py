@@ -125,3 +125,25 @@ def bandwidth_and_peaking(kvco, icp, r, cz, cp, divide, f_ref, pole=None, points
     logs = np.log(frequencies[index - 1:index + 1])
     bandwidth = float(np.exp(logs[0] + share * (logs[1] - logs[0])))
     return bandwidth, float(max(0.0, response.max()))
+
+
+def current_for_bandwidth(target, kvco, r, cz, cp, divide, f_ref, pole=None, low=1e-6, high=100e-6, tolerance=1e-3):
+    """Pump current in A that gives the closed loop a -3 dB frequency of target Hz, by bisection on its log.
+
+    The bandwidth rises with the current, so a target outside what low and high give is an error.
+    """
+    if not (np.isfinite(target) and 0 < target < f_ref / 2 and 0 < low < high):
+        raise MeasureError(f"pump current: bad target {target} or bounds {low}, {high}")
+
+    def bandwidth(current):
+        return bandwidth_and_peaking(kvco, current, r, cz, cp, divide, f_ref, pole)[0]
+
+    if not bandwidth(low) < target < bandwidth(high):
+        raise MeasureError(f"pump current: {target / 1e6:.2f} MHz lies outside {low * 1e6:g} to {high * 1e6:g} uA")
+    while high / low > 1 + tolerance:
+        middle = np.sqrt(low * high)
+        if bandwidth(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))

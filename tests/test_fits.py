@@ -169,8 +169,8 @@ def fitted(tmp_path=None):
     parameters["ring"]["freq_hz"][2], parameters["ring"]["kvco_hz_per_v"][2] = 6.5e9, 25e9
     parameters["ring"]["freq_hz"][5], parameters["ring"]["kvco_hz_per_v"][5] = 5.75e9, 25e9
     parameters["fit"] = {"first_cut": ["divider"], "lock": {
-        "ref_350": {"fref_hz": 350e6, "band": 5, "frequency_hz": 5.75e9},
-        "ref_400": {"fref_hz": 400e6, "band": 2, "frequency_hz": 6.5e9}}}
+        "ref_350": {"fref_hz": 350e6, "band": 5, "frequency_hz": 5.75e9, "kvco_vctrl_hz_per_v": 25e9},
+        "ref_400": {"fref_hz": 400e6, "band": 2, "frequency_hz": 6.5e9, "kvco_vctrl_hz_per_v": 25e9}}}
     return parameters
 
 
@@ -222,8 +222,8 @@ def test_model_bench_figures_from_a_fitted_file(tmp_path):
     expected = linear.bandwidth_and_peaking(25e9, 28e-6, 1e3, 200e-12, 5e-12, 16, 400e6, 300e6)
     assert gain == pytest.approx(25e9)
     assert (bandwidth, peaking) == pytest.approx(expected)
-    # a slower regulator and a lower gain move the figures the expected way
-    parameters["regulator"]["gain"] = 0.5
+    # a lower gain at the lock voltage moves the figures the expected way
+    parameters["fit"]["lock"]["ref_400"]["kvco_vctrl_hz_per_v"] = 12.5e9
     assert model.loop_figures(parameters, 400e6)[0] < 0.7 * bandwidth
 
 
