@@ -211,18 +211,28 @@ def hold_walk(time, vctrl, disable, hold, kvco=KVCO_NEAR_LOCK, divide=DIVIDE, le
     return kvco / divide * area
 
 
+def enable_source(moments, edge=EDGE):
+    """pwl text of en's source, which starts high and toggles at each moment with an edge of its own width.
+
+    en is the source's inverse. The times carry enough digits that no edge collapses at a microsecond.
+    """
+    moments = [float(moment) for moment in moments]
+    if not all(np.isfinite(moments)) or any(later - earlier <= edge for earlier, later in zip(moments, moments[1:])):
+        raise measure.MeasureError(f"enable source: moments {moments} must rise by more than an edge")
+    points, level = ["0 {vdd}"], "{vdd}"
+    for moment in moments:
+        other = "0" if level == "{vdd}" else "{vdd}"
+        points += [f"{moment:.9e} {level}", f"{moment + edge:.9e} {other}"]
+        level = other
+    return f"pwl({' '.join(points)})"
+
+
 def enable(header, netlist, folder, vdd):
     """vctrl through an enable, a disable held over the fine trim and a re-enable, with the detector idle."""
     disable = ENABLE_AT + ENABLED_FOR
     reenable = disable + STEP_WINDOW + HOLD
     stop = reenable + STEP_WINDOW + 1e-9
-    # en is the inverse of its source, which starts high
-    points, level = ["0 {vdd}"], "{vdd}"
-    for moment in (ENABLE_AT, disable, reenable):
-        other = "0" if level == "{vdd}" else "{vdd}"
-        points += [f"{moment:.4e} {level}", f"{moment + EDGE:.4e} {other}"]
-        level = other
-    body = driver("en", f"pwl({' '.join(points)})") + driver("preset", "{vdd}") + driver("still", "0")
+    body = driver("en", enable_source((ENABLE_AT, disable, reenable))) + driver("preset", "{vdd}") + driver("still", "0")
     body += pump("hold", "still", "still", None, "preset")
     body.append(f".ic v(vctrl_hold)={vdd / 2:.4f} v(xlpf_hold.nz)={vdd / 2:.4f}")
     vectors = ["v(vctrl_hold)", "v(xlpf_hold.nz)", "v(up_hold)", "v(dn_hold)"]
@@ -259,6 +269,7 @@ def main():
     print(f"disable_step_signed_mv = {disabled * 1e3:.4f}")
     print(f"droop_signed_mv = {droop * 1e3:.4f}")
     print(f"hold_walk_signed_cycles = {walk:.4f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -122,6 +122,15 @@ Spike at the disable (open)
   almost no charge. Retimed gates halved it, but 12 of 25 enable decks then stopped on a time step
   too small at the kit inverter that drives en, so none was kept. Run: the pfdcp bench's enable deck.
 
+Vertical re-enable edge in the enable deck
+  The enable deck wrote en's source times to four digits, so the re-enable at 2.57 us and its end
+  20 ps later were both written as 2.5700e-06 and en switched in no time at all. With the 28 uA pump
+  the deck survived it, but with the 20 uA pump it stopped at ss with a time step too small at the
+  kit inverter that drives en, which is why the 20 uA pump was first put aside. Fix: the source's
+  times carry nine digits (``pfdcp.enable_source``), and the 20 uA pump's deck at ss then gave
+  0.018 mV at the enable and the re-enable. Runs: the pfdcp bench at ss with the 20 uA sizes of
+  commit ccfe6d5 on commit 0cbb748, before and after the fix.
+
 Pump start in the loop deck
   From 0 V the pump's replica loop sat on a rail for about 15 ns and pushed vctrl 2.9 mV high, so the
   150 ps step came out at 49 ps. Fix: the pump starts from its own operating point

@@ -108,3 +108,28 @@ def test_walk_fails_on_bad_input():
         pfdcp.hold_walk(time, vctrl, DISABLE, HOLD, kvco=0.0)
     with pytest.raises(MeasureError):
         pfdcp.hold_walk(time, vctrl, 0.5e-9, HOLD)
+
+
+def pwl_points(text):
+    values = text[text.index("(") + 1:text.rindex(")")].split()
+    return [(float(values[index]), values[index + 1]) for index in range(0, len(values), 2)]
+
+
+def test_enable_source_keeps_every_edge_at_a_microsecond():
+    # the re-enable at 2.57 us once collapsed to a vertical edge when its times were written to 4 digits
+    points = pwl_points(pfdcp.enable_source((ENABLE, DISABLE, REENABLE)))
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert [level for _, level in points] == ["{vdd}", "{vdd}", "0", "0", "{vdd}", "{vdd}", "0"]
+    for index, moment in zip((1, 3, 5), (ENABLE, DISABLE, REENABLE)):
+        assert times[index] == pytest.approx(moment, abs=1e-15)
+        assert times[index + 1] - times[index] == pytest.approx(pfdcp.EDGE, rel=1e-6)
+
+
+def test_enable_source_fails_on_moments_that_overlap():
+    with pytest.raises(MeasureError):
+        pfdcp.enable_source((ENABLE, ENABLE + 10e-12, REENABLE))
+    with pytest.raises(MeasureError):
+        pfdcp.enable_source((ENABLE, DISABLE, DISABLE - 1e-9))
+    with pytest.raises(MeasureError):
+        pfdcp.enable_source((ENABLE, float("nan"), REENABLE))
