@@ -27,8 +27,13 @@ TOP = Path(__file__).resolve().parent.parent / "ip" / "elvquad.sp"
 # lock edge, which is the nearer one at ss. The undershoot is then about 8 % of the step.
 STEP_PS = 300.0
 
-# The ring's frequency over the probe's last few ns gives its error at the preset in the whole deck
+# The ring's frequency over the probe's last few ns gives its error at the preset in the whole deck. An
+# error beyond DECK_ERROR_MAX means the subdeck's lock voltage does not hold in the whole deck.
 PROBE_MEASURE_NS = 5.0
+DECK_ERROR_MAX = 3e-3
+
+# A window whose drift stays within half the drift row's limit counts as settled
+SETTLED_DRIFT = 2.5e-12
 
 # Pump and filter as designed, scaled by the corner's rscale and cscale
 ICP = 28e-6
@@ -78,12 +83,12 @@ def bits(value, width, prefix):
     return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
 
 
-def stimulus(vdd, band, code, ref_start, pump_on):
+def stimulus(vdd, band, code, ref_start, pump_on, ref_hz=REF_HZ):
     """Bench sources: every control input and ref through a kit inverter from a 20 ps edge.
 
     ref idles low until ref_start and the pump stays off until pump_on; None keeps either idle for the whole run.
     """
-    period = 1 / REF_HZ
+    period = 1 / ref_hz
     levels = {"preset": 0, "reg_en": 1, "inj_en": 1, "pre_en": 1}
     levels |= bits(band, 3, "b") | bits(code, 5, "t")
     lines = ["vsupply vdd 0 {vdd}", "vinputs vddin 0 {vdd}", "iiref vddin iref 10u"]
@@ -121,9 +126,10 @@ def pump_start(header, netlist, folder, vctrl):
     return [f"v(xdut.xcp.{name})={float(value):.6f}" for name, value in sorted(found.items())]
 
 
-def deck(header, netlist, vdd, band, code, vlock, ref_start, pump_on, stop_ns, kick, pump, output="loop.dat"):
+def deck(header, netlist, vdd, band, code, vlock, ref_start, pump_on, stop_ns, kick, pump, output="loop.dat",
+         ref_hz=REF_HZ):
     lines = ["elvquad closed loop", header, netlist, TOP.read_text()]
-    lines += stimulus(vdd, band, code, ref_start, pump_on)
+    lines += stimulus(vdd, band, code, ref_start, pump_on, ref_hz)
     # The TSPC dividers leave the operating point without a solution at ff, so the run starts
     # from these nodes with every other node at 0 V, at every corner alike
     lines.append(f".ic v(xdut.vctrl)={vlock} v(xdut.xlpf.nz)={vlock} v(xdut.vreg)={vlock} {kick}")
@@ -148,7 +154,7 @@ def corner_scale(header, name):
     return spice.header_parameter(header, name)
 
 
-def step_response(moments, errors, kvco, rscale, cscale):
+def step_response(moments, errors, kvco, rscale, cscale, ref_hz=REF_HZ):
     """Measured and linear phase-step responses from the first counted ref edge, and their figures.
 
     The linear loop starts from the measured first error. Returns (linear errors, figures), with
@@ -158,16 +164,45 @@ def step_response(moments, errors, kvco, rscale, cscale):
     errors = np.asarray(errors, dtype=float)
     if len(moments) != len(errors) or len(errors) < 3:
         raise measure.MeasureError("step response: too few cycles")
-    if not np.allclose(np.diff(moments), 1 / REF_HZ, rtol=1e-3, atol=0):
+    if not np.allclose(np.diff(moments), 1 / ref_hz, rtol=1e-3, atol=0):
         raise measure.MeasureError("step response: the counted ref edges are not consecutive")
     expected = linear.phase_step(errors[0], kvco, ICP, RESISTANCE * rscale, ZERO_CAP * cscale, POLE_CAP * cscale,
-                                 DIVIDE, REF_HZ, len(errors))
+                                 DIVIDE, ref_hz, len(errors))
     times = moments - moments[0]
     figures = {"undershoot": linear.undershoot(errors), "linear_undershoot": linear.undershoot(expected),
                "first_zero": linear.first_zero(times, errors), "linear_first_zero": linear.first_zero(times, expected)}
     figures["undershoot_gap"] = linear.gap_percent(figures["undershoot"], figures["linear_undershoot"])
     figures["first_zero_gap"] = linear.gap_percent(figures["first_zero"], figures["linear_first_zero"])
     return expected, figures
+
+
+def deck_error(frequency, kvco, offset, ref_hz=REF_HZ):
+    """The whole deck's own fractional ring error: its measured frequency against 16 times the reference,
+    less what a preset offset from the subdeck's lock voltage puts there on purpose."""
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(kvco) and kvco > 0 and np.isfinite(offset)):
+        raise measure.MeasureError(f"deck error: bad frequency {frequency}, gain {kvco} or offset {offset}")
+    target = DIVIDE * ref_hz
+    error = (frequency - kvco * offset) / target - 1
+    if abs(error) > DECK_ERROR_MAX:
+        raise measure.MeasureError(f"deck error: the whole deck runs {error * 1e6:.0f} ppm off the subdeck")
+    return float(error)
+
+
+def settled_for(moments, errors, count=5, limit=SETTLED_DRIFT):
+    """How long before the run's end the drift over every ten-cycle window has stayed within limit, in s.
+
+    Zero when the last window is outside it.
+    """
+    moments = np.asarray(moments, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if moments.shape != errors.shape or len(errors) < 2 * count or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("settling: moments and errors must be finite, of one length and hold ten cycles")
+    start = len(errors)
+    while start > 2 * count and abs(measure.drift(errors[:start - 1], count)) <= limit:
+        start -= 1
+    if abs(measure.drift(errors, count)) > limit:
+        return 0.0
+    return float(moments[-1] - moments[start - 1])
 
 
 def main():
@@ -207,24 +242,20 @@ def main():
               "probe", ["probe.dat"])
     data = spice.read_wrdata(folder / "probe.dat", NAMES)
     ring_edges = measure.crossings(data["time"], data["inj"], vdd / 2, True, start=(probe_ns - PROBE_MEASURE_NS) * 1e-9)
-    ring_error = measure.frequency(ring_edges) / (DIVIDE * REF_HZ) - 1
+    ring_error = deck_error(measure.frequency(ring_edges), kvco, offset)
 
-    # The whole deck at its coarser step runs 600 to 750 ppm slow at the subdeck's lock voltage, and the
-    # loop would take that as a frequency step on top of the phase step, so the preset moves by that
-    # error. The divider's lock state moves with the preset too (by two ring periods at tt), so a
-    # second probe at the moved preset gives fb's edge.
-    vstart = vpreset - ring_error * DIVIDE * REF_HZ / kvco
-    moved_ns = REF_START_NS + 1.1 * period * 1e9
-    spice.run(deck(header, netlist, vdd, band, code, vstart, None, None, moved_ns, kick, pump, "probe.dat"), folder,
-              "probe_moved", ["probe.dat"])
-    data = spice.read_wrdata(folder / "probe.dat", NAMES)
+    # The whole deck at its coarser step runs 600 to 750 ppm slow at the subdeck's lock voltage, so ref
+    # follows it and the loop sees the phase step alone. Moving the preset instead would move the
+    # divider's lock state and need a second probe for fb's edge.
+    ref_hz = REF_HZ * (1 + ring_error)
+    period = 1 / ref_hz
     fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, True, start=REF_START_NS * 1e-9)
     ref_start = fb_edges[0] + STEP_PS * 1e-12 - REF_DRIVER_DELAY
 
     # The pump starts after ref's second edge, once the detector has cleared the state that the idle ref left
     pump_on = ref_start + 1.2 * period
-    spice.run(deck(header, netlist, vdd, band, code, vstart, ref_start, pump_on, run_ns, kick, pump), folder, "loop",
-              ["loop.dat"])
+    spice.run(deck(header, netlist, vdd, band, code, vpreset, ref_start, pump_on, run_ns, kick, pump, ref_hz=ref_hz),
+              folder, "loop", ["loop.dat"])
     data = spice.read_wrdata(folder / "loop.dat", NAMES)
     time = data["time"]
     ref_edges = measure.crossings(time, data["ref"], vdd / 2, True, start=pump_on)
@@ -237,14 +268,16 @@ def main():
     first = fb_edges[(fb_edges >= ref_edges[0] - period / 2)][:11]
     fb_rate = measure.frequency(first)
 
-    expected, figures = step_response(moments, errors, kvco, corner_scale(header, "rscale"), corner_scale(header, "cscale"))
+    expected, figures = step_response(moments, errors, kvco, corner_scale(header, "rscale"), corner_scale(header, "cscale"),
+                                      ref_hz)
     np.savetxt(folder / "lock.csv", np.column_stack([moments, errors, np.interp(moments, time, data["vctrl"]), expected]),
                delimiter=",", header="time_s,phase_error_s,vctrl_v,linear_error_s", comments="")
     print(f"step_ps = {abs(errors[0]) * 1e12:.3f}")
     print(f"phase_error_ps = {np.max(np.abs(last)) * 1e12:.3f}")
     print(f"drift_ps = {abs(measure.drift(errors)) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"freq_error_ppm = {(fb_rate / REF_HZ - 1) * 1e6:.1f}")
+    print(f"freq_error_ppm = {(fb_rate / ref_hz - 1) * 1e6:.1f}")
+    print(f"settled_for_ns = {settled_for(moments, errors) * 1e9:.1f}")
     print(f"undershoot_ps = {figures['undershoot'] * 1e12:.3f}")
     print(f"linear_undershoot_ps = {figures['linear_undershoot'] * 1e12:.3f}")
     print(f"undershoot_gap_pct = {figures['undershoot_gap']:.2f}")
@@ -254,9 +287,10 @@ def main():
     print(f"band = {band}")
     print(f"trim = {code}")
     print(f"vlock_mv = {vlock * 1e3:.3f}")
-    print(f"preset_mv = {vstart * 1e3:.3f}")
+    print(f"preset_mv = {vpreset * 1e3:.3f}")
     print(f"probe_error_ppm = {ring_error * 1e6:.1f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.2f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

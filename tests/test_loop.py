@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from benches import loop
@@ -45,3 +46,65 @@ def test_lock_voltage_fails_on_a_ring_that_does_not_tune(monkeypatch):
     monkeypatch.setattr(loop.vco, "ring_frequency", ring)
     with pytest.raises(loop.spice.SimulationError):
         loop.lock_voltage("", "", None, 2, 0.7)
+
+
+def test_deck_error_known_answer_and_the_offset_taken_out():
+    # 6.4 GHz less 620 ppm, and the same with a 2 mV offset at 40 GHz/V (80 MHz) on purpose
+    assert loop.deck_error(6.4e9 * (1 - 620e-6), 40e9, 0.0) == pytest.approx(-620e-6, rel=1e-9)
+    assert loop.deck_error(6.4e9 * (1 - 620e-6) + 80e6, 40e9, 2e-3) == pytest.approx(-620e-6, rel=1e-9)
+    assert loop.deck_error(6.4e9 * (1 + 500e-6) - 80e6, 40e9, -2e-3) == pytest.approx(500e-6, rel=1e-9)
+
+
+def test_deck_error_fails_far_off_or_on_bad_input():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.deck_error(6.4e9 * 1.004, 40e9, 0.0)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.deck_error(6.4e9 + 80e6, 40e9, 0.0)
+    for frequency, kvco, offset in ((float("nan"), 40e9, 0.0), (6.4e9, 0.0, 0.0), (-6.4e9, 40e9, 0.0),
+                                    (6.4e9, 40e9, float("nan"))):
+        with pytest.raises(loop.measure.MeasureError):
+            loop.deck_error(frequency, kvco, offset)
+
+
+def decaying(cycles, tail_ps=0.0):
+    """300 ps decaying with a 5-cycle time constant onto a slow ramp of tail_ps a cycle."""
+    moments = np.arange(cycles) / loop.REF_HZ
+    index = np.arange(cycles)
+    return moments, (-300e-12 * np.exp(-index / 5.0) + tail_ps * 1e-12 * index)
+
+
+def window_drift(errors, end):
+    return np.mean(errors[end - 5:end]) - np.mean(errors[end - 10:end - 5])
+
+
+def test_settled_for_known_answer():
+    # the decay's drift over a window falls below 2.5 ps for the window ending at cycle 30 and stays there
+    moments, errors = decaying(60)
+    assert abs(window_drift(errors, 29)) > 2.5e-12 >= abs(window_drift(errors, 30))
+    assert loop.settled_for(moments, errors) == pytest.approx(30 / loop.REF_HZ)
+    assert loop.settled_for(moments[:45], errors[:45]) == pytest.approx(15 / loop.REF_HZ)
+    assert loop.settled_for(moments, errors, limit=10e-12) > 30 / loop.REF_HZ
+
+
+def test_settled_for_is_zero_when_the_end_still_drifts_in_either_sign():
+    for sign in (1, -1):
+        moments, errors = decaying(60, tail_ps=sign * 0.6)
+        assert loop.settled_for(moments, errors) == 0.0
+        assert loop.settled_for(moments, -errors) == 0.0
+
+
+def test_settled_for_fails_on_bad_input():
+    moments, errors = decaying(60)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.settled_for(moments[:9], errors[:9])
+    with pytest.raises(loop.measure.MeasureError):
+        loop.settled_for(moments, errors[:-1])
+    errors[30] = float("nan")
+    with pytest.raises(loop.measure.MeasureError):
+        loop.settled_for(moments, errors)
+
+
+def test_stimulus_runs_ref_at_its_own_frequency():
+    lines = loop.stimulus(0.7, 2, 7, 20e-9, 23e-9, ref_hz=400e6 * (1 - 620e-6))
+    source = [line for line in lines if line.startswith("vref ")][0]
+    assert float(source.split()[-1].rstrip(")")) == pytest.approx(1 / (400e6 * (1 - 620e-6)))
