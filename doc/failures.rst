@@ -160,6 +160,22 @@ Divider lock state follows the preset
   Moving the preset by 0.11 mV after the probe moved the divider by two ring periods, so the step came
   out at 618 ps. Fix: a second probe at the moved preset gives fb's edge. Run: the loop bench at tt.
 
+Preset offset taken back by the probe
+  Since the probe moved the preset by the whole deck's measured ring error, ``make loop-preset-off``
+  measured its own 2 mV offset as part of that error (about +12,800 ppm at tt) and moved the preset
+  back to within 0.1 mV of the lock voltage, so the run had no preset error at all. Fix: the probe's
+  error is taken less the offset times the subdeck's Kvco, so only the deck's own error is corrected.
+  Found by reading the bench on commit 833dabb; no run of the target since the probe came in had shown
+  it.
+
+Second probe for fb's edge
+  The second probe at the moved preset, 22.75 ns of the whole deck, cost about 1.3 CPU-minutes a
+  corner (76 s at tt). Fix: the preset stays at the subdeck's lock voltage and ref runs at a
+  sixteenth of the whole deck's ring frequency there, 600 to 750 ppm below 400 MHz, so the divider's
+  lock state and fb's edge are those of the one probe. At tt the run gave 303.99 ps of step,
+  22.98 ps of error and 1.60 ps of drift against 304.05, 22.28 and 1.64 ps, in 11.1 CPU-minutes
+  against 12.3. Run: the loop bench at tt on commits 833dabb and 0014c30.
+
 Kvco from coincident points
   An exactly linear ring made the lock-voltage search divide by zero. Fix: the gain comes from the last
   two points that differ. Run: the unit tests of ``tests/test_loop.py``.
