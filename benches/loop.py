@@ -12,10 +12,10 @@ from elvquad import kit, linear, measure, spice, trim
 
 REF_HZ = 400e6
 DIVIDE = 16
-# At ss bands 0 and 1 sit almost equally far from 6.4 GHz at VDD/2, and with band 0 the undershoot
-# peaks early, so the last ten cycles before 100 ns fell on its decay and drifted 5.56 ps. Before 120 ns
-# they drifted 2.39 ps (a 120 ns run at ss through ELVQUAD_LOOP_RUN_NS).
-RUN_NS = 120
+# With the pump near 20 uA the drift over ten cycles falls within half its limit by 110, 106 and
+# 120 ns at tt, ss and ff, and the slow tail after that stays below 3 ps (200 to 220 ns runs through
+# ELVQUAD_LOOP_RUN_NS). A 135 ns run therefore ends on the settled loop.
+RUN_NS = 135
 DEBUG_RUN_NS = 70
 REF_START_NS = 20.0
 REF_DRIVER_DELAY = 12e-12
