@@ -207,6 +207,21 @@ Pump at 20 uA (not taken)
   bandwidth row pending. Runs: the model bench at tt, ss and ff on commits cb0c66d and ccfe6d5, the
   loop bench at tt, ss and ff and the pfdcp bench at ss on commit ccfe6d5.
 
+Bandwidth spread over the temperature range
+  With the 28 uA pump the model gave 13.5 to 18.2 MHz at the corners and 22.3 MHz at ss at 0 C,
+  because Kvco at the lock voltage runs from 32.1 GHz/V (band 7, ff at 105 C) to 49.6 GHz/V (band 0,
+  ss at 0 C) and R moves 15 % with the corner. The current that would put each case at the row's
+  geometric middle runs from 13.0 uA (ss at 0 C) to 28.5 uA (ff at 105 C), 2.19 times, so one fixed
+  current keeps all ten cases 15 % inside 6 to 18 MHz only between about 18.4 and 18.9 uA. A current
+  that follows the band would hold each band within 13 % of its own middle (band 0 from 13.0 to
+  16.7 uA, band 7 from 22.4 to 28.5 uA), but every setting must then be judged in the pfdcp bench,
+  which costs about 3.7 CPU-minutes a corner each, and the plant and the startup and noise benches
+  must carry it. Fix (provisional, until the ring is redesigned for the crossings): a fixed 19.2 uA,
+  which gives 9.1 to 15.7 MHz at most 1.0 dB over four conditions; ss at 0 C and 400 MHz sits 14.6 %
+  inside the row, and ff at 105 C cannot be judged, because band 7 there locks 38 mV below VDD/2,
+  beyond the fitted window. Runs: the model bench at tt, ss, ff, ss at 0 C and ff at 105 C on
+  commits 0cbb748 (28 uA) and 26fa35e (19.2 uA), model.
+
 Divider and trim DAC (ilfd, trimdac)
 ------------------------------------
 
