@@ -36,7 +36,7 @@ DECK_ERROR_MAX = 3e-3
 SETTLED_DRIFT = 2.5e-12
 
 # Pump and filter as designed, scaled by the corner's rscale and cscale
-ICP = 19.2e-6
+ICP = 23.2e-6
 RESISTANCE = 1e3
 ZERO_CAP = 200e-12
 POLE_CAP = 5e-12

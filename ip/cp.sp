@@ -1,4 +1,4 @@
-* current-steering charge pump, 19.2 uA
+* current-steering charge pump, 23.2 uA
 .subckt cp up upb dn dnb vctrl en ibias vdd vss
 
 * Current devices are three l=40n devices in series for output resistance. The
@@ -6,9 +6,9 @@
 * holds the match out to the edges of the window, where 150 mV is left.
 
 * reference diode
-Mpd1 ibias ibias pd1 vdd pmos_lvt l=40n nfin=26 $ 26 fins: 0.385 uA/fin at vsg 0.31, a third of one device, gmid_lvt_l40.csv row pmos 0.300 0.70; 26 rather than 25 so that a 50-fin source gives 19.2 uA
-Mpd2 pd1 ibias pd2 vdd pmos_lvt l=40n nfin=26 $ 26 fins: middle of the diode stack
-Mpd3 pd2 ibias vdd vdd pmos_lvt l=40n nfin=26 $ 26 fins: bottom of the diode stack
+Mpd1 ibias ibias pd1 vdd pmos_lvt l=40n nfin=28 $ 28 fins: 0.36 uA/fin at vsg just under 0.30, a third of one device, gmid_lvt_l40.csv row pmos 0.300 0.70; 28 so that a 65-fin source gives 23.2 uA
+Mpd2 pd1 ibias pd2 vdd pmos_lvt l=40n nfin=28 $ 28 fins: middle of the diode stack
+Mpd3 pd2 ibias vdd vdd pmos_lvt l=40n nfin=28 $ 28 fins: bottom of the diode stack
 
 * Enable. The bias, replica loop and dump follower run whether or not the pump is
 * enabled, so an enable moves no bias node. Disabled, the pump's currents go to the
@@ -17,25 +17,25 @@ Mnenb enb en vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv 
 Mpenb enb en vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
 
 * tail bias, 10 uA
-Mpm1 nbias ibias pm1 vdd pmos_lvt l=40n nfin=26 $ 26 fins: same stack as the diode, 10 uA
-Mpm2 pm1 ibias pm2 vdd pmos_lvt l=40n nfin=26 $ 26 fins: middle of the stack
-Mpm3 pm2 ibias vdd vdd pmos_lvt l=40n nfin=26 $ 26 fins: bottom of the stack
+Mpm1 nbias ibias pm1 vdd pmos_lvt l=40n nfin=28 $ 28 fins: same stack as the diode, 10 uA
+Mpm2 pm1 ibias pm2 vdd pmos_lvt l=40n nfin=28 $ 28 fins: middle of the stack
+Mpm3 pm2 ibias vdd vdd pmos_lvt l=40n nfin=28 $ 28 fins: bottom of the stack
 Mnd1 nbias nbias nd1 vss nmos_lvt l=40n nfin=15 $ 15 fins: 0.67 uA/fin at vgs 0.32, gmid_lvt_l40.csv row nmos 0.300 0.35
 Mnd2 nd1 nbias nd2 vss nmos_lvt l=40n nfin=15 $ 15 fins: middle of the diode stack
 Mnd3 nd2 nbias vss vss nmos_lvt l=40n nfin=15 $ 15 fins: bottom of the diode stack
 
 * source and sink
-Mps1 sp ibias ps1 vdd pmos_lvt l=40n nfin=50 $ 50 fins: 50/26 of the diode, 19.2 uA at 0.385 uA/fin, which puts the fitted loop near the middle of its bandwidth row at every corner and crossing
-Mps2 ps1 ibias ps2 vdd pmos_lvt l=40n nfin=50 $ 50 fins: middle of the source stack
-Mps3 ps2 ibias vdd vdd pmos_lvt l=40n nfin=50 $ 50 fins: bottom of the source stack
-Mns1 sn ng ns1 vss nmos_lvt l=40n nfin=30 $ 30 fins: five times the replica sink, 0.64 uA/fin at vgs 0.32, gmid_lvt_l40.csv row nmos 0.300 0.35
-Mns2 ns1 ng ns2 vss nmos_lvt l=40n nfin=30 $ 30 fins: middle of the sink stack
-Mns3 ns2 ng vss vss nmos_lvt l=40n nfin=30 $ 30 fins: bottom of the sink stack
+Mps1 sp ibias ps1 vdd pmos_lvt l=40n nfin=65 $ 65 fins: 65/28 of the diode, 23.2 uA, which keeps the fitted loop 15 % inside its bandwidth row at every corner and crossing
+Mps2 ps1 ibias ps2 vdd pmos_lvt l=40n nfin=65 $ 65 fins: middle of the source stack
+Mps3 ps2 ibias vdd vdd pmos_lvt l=40n nfin=65 $ 65 fins: bottom of the source stack
+Mns1 sn ng ns1 vss nmos_lvt l=40n nfin=35 $ 35 fins: five times the replica sink, 0.66 uA/fin at vgs 0.32, gmid_lvt_l40.csv row nmos 0.300 0.35
+Mns2 ns1 ng ns2 vss nmos_lvt l=40n nfin=35 $ 35 fins: middle of the sink stack
+Mns3 ns2 ng vss vss nmos_lvt l=40n nfin=35 $ 35 fins: bottom of the sink stack
 
 * steering switches
-Mup uo upb sp vdd pmos_slvt l=20n nfin=10 $ 10 fins: about 25 mV drop at 19.2 uA (36 mV at 28 uA), gmid_slvt_l20.csv row pmos 0.350 0.35
+Mup uo upb sp vdd pmos_slvt l=20n nfin=10 $ 10 fins: about 30 mV drop at 23.2 uA (36 mV at 28 uA), gmid_slvt_l20.csv row pmos 0.350 0.35
 Mupd dump up sp vdd pmos_slvt l=20n nfin=10 $ 10 fins: same as Mup, so sp does not move when steering
-Mdn do dn sn vss nmos_slvt l=20n nfin=10 $ 10 fins: about 16 mV drop at 19.2 uA (24 mV at 28 uA), gmid_slvt_l20.csv row nmos 0.350 0.35
+Mdn do dn sn vss nmos_slvt l=20n nfin=10 $ 10 fins: about 20 mV drop at 23.2 uA (24 mV at 28 uA), gmid_slvt_l20.csv row nmos 0.350 0.35
 Mdnd dump dnb sn vss nmos_slvt l=20n nfin=10 $ 10 fins: same as Mdn
 
 * output switches and the dump path while disabled
@@ -45,16 +45,16 @@ Mpdis dump en sp vdd pmos_slvt l=20n nfin=10 $ 10 fins: same as Mupd, takes the 
 Mndis dump enb sn vss nmos_slvt l=20n nfin=10 $ 10 fins: same as Mdnd
 
 * replica branch, one fifth of the pump
-Mrs1 rp ibias rs1 vdd pmos_lvt l=40n nfin=10 $ 10 fins: a fifth of the source, 3.85 uA
-Mrs2 rs1 ibias rs2 vdd pmos_lvt l=40n nfin=10 $ 10 fins: middle of the stack
-Mrs3 rs2 ibias vdd vdd pmos_lvt l=40n nfin=10 $ 10 fins: bottom of the stack
+Mrs1 rp ibias rs1 vdd pmos_lvt l=40n nfin=13 $ 13 fins: a fifth of the source, 4.6 uA
+Mrs2 rs1 ibias rs2 vdd pmos_lvt l=40n nfin=13 $ 13 fins: middle of the stack
+Mrs3 rs2 ibias vdd vdd pmos_lvt l=40n nfin=13 $ 13 fins: bottom of the stack
 Mrup ru vss rp vdd pmos_slvt l=20n nfin=2 $ 2 fins: a fifth of Mup, always on
 Mrpen vrep vss ru vdd pmos_slvt l=20n nfin=2 $ 2 fins: a fifth of Mpen, always on
 Mrdn rd vdd rn vss nmos_slvt l=20n nfin=2 $ 2 fins: a fifth of Mdn, always on
 Mrnen vrep vdd rd vss nmos_slvt l=20n nfin=2 $ 2 fins: a fifth of Mnen, always on
-Mrn1 rn ng rn1 vss nmos_lvt l=40n nfin=6 $ 6 fins: a fifth of the sink
-Mrn2 rn1 ng rn2 vss nmos_lvt l=40n nfin=6 $ 6 fins: middle of the stack
-Mrn3 rn2 ng vss vss nmos_lvt l=40n nfin=6 $ 6 fins: bottom of the stack
+Mrn1 rn ng rn1 vss nmos_lvt l=40n nfin=7 $ 7 fins: a fifth of the sink
+Mrn2 rn1 ng rn2 vss nmos_lvt l=40n nfin=7 $ 7 fins: middle of the stack
+Mrn3 rn2 ng vss vss nmos_lvt l=40n nfin=7 $ 7 fins: bottom of the stack
 
 * Replica amplifier, nmos half. Both halves reach ng through mirrors, because ng
 * can sit beyond either pair's tail node at the edges of the window.
