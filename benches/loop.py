@@ -20,6 +20,7 @@ DEBUG_RUN_NS = 70
 REF_START_NS = 20.0
 REF_DRIVER_DELAY = 12e-12
 LOCK_TOLERANCE_V = 0.1e-3
+LOCK_SPAN_V = 5e-3
 STEP_PS_MAX = 3
 TOP = Path(__file__).resolve().parent.parent / "ip" / "elvquad.sp"
 
@@ -73,10 +74,29 @@ def lock_voltage(header, netlist, folder, band, vdd):
         vnext = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
         points.append((vnext, vco.ring_frequency(header, netlist, folder, band, vnext, f"lock{len(points)}")))
         if abs(points[-1][0] - points[-2][0]) < LOCK_TOLERANCE_V:
-            # An exact secant step repeats its point, so take the gain from the last two that differ
-            (va, fa), (vb, fb) = [pair for pair in zip(points, points[1:]) if pair[0][0] != pair[1][0]][-1]
-            return points[-1][0], (fb - fa) / (vb - va), points
+            return points[-1][0], lock_gain(points, points[-1][0]), points
     raise spice.SimulationError(f"no lock voltage within {LOCK_TOLERANCE_V * 1e3} mV after {len(points)} runs")
+
+
+def lock_gain(points, vlock):
+    """The ring's slope on vctrl at vlock, from a parabola through every point of the lock search.
+
+    The last secant steps lie microvolts apart, where the frequency's own scatter (a few MHz in the
+    vco bench's short runs) swamps their difference, so the slope comes from all the points, which
+    span the first two at 10 mV either side of VDD/2.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or not np.all(np.isfinite(points)):
+        raise measure.MeasureError("lock gain: points must be finite (vctrl, frequency) pairs")
+    vctrl, frequency = points.T
+    if np.ptp(vctrl) < LOCK_SPAN_V:
+        raise measure.MeasureError(f"lock gain: the points span {np.ptp(vctrl) * 1e3:.2f} mV, under {LOCK_SPAN_V * 1e3} mV")
+    distinct = len(np.unique(np.round(vctrl / LOCK_TOLERANCE_V)))
+    coefficients = np.polyfit(vctrl - vlock, frequency, 2 if distinct >= 3 else 1)
+    gain = float(coefficients[-2])
+    if not gain > 0:
+        raise measure.MeasureError(f"lock gain: the ring does not speed up with vctrl ({gain:.3g} Hz/V)")
+    return gain
 
 
 def bits(value, width, prefix):

@@ -210,6 +210,14 @@ Second probe for fb's edge
   22.98 ps of error and 1.60 ps of drift against 304.05, 22.28 and 1.64 ps, in 11.1 CPU-minutes
   against 12.3. Run: the loop bench at tt on commits 833dabb and 0014c30.
 
+Kvco from points microvolts apart
+  The lock search took the ring's gain from its last two secant points, which lie a few microvolts
+  apart. With the vco bench's shorter runs their frequencies scatter by about 0.1 MHz, so at tt on
+  the redesigned ring the bench printed 51.7 GHz/V where the fits give 37.2 GHz/V, and the linear
+  response it compares with came out 46 % early at its first zero. Fix: the gain is the slope at the
+  lock of a parabola through every point of the search (37.3 GHz/V from the same points). The loop's
+  own transient does not use it. Run: the loop bench at tt on commit a703ec5.
+
 Kvco from coincident points
   An exactly linear ring made the lock-voltage search divide by zero. Fix: the gain comes from the last
   two points that differ. Run: the unit tests of ``tests/test_loop.py``.
@@ -243,18 +251,21 @@ Pump at 20 uA (not taken)
 
 Bandwidth spread over the temperature range
   With the 28 uA pump the model gave 13.5 to 18.2 MHz at the corners and 22.3 MHz at ss at 0 C,
-  because Kvco at the lock voltage runs from 32.1 GHz/V (band 7, ff at 105 C) to 49.6 GHz/V (band 0,
-  ss at 0 C) and R moves 15 % with the corner. The current that would put each case at the row's
-  geometric middle runs from 13.0 uA (ss at 0 C) to 28.5 uA (ff at 105 C), 2.19 times, so one fixed
-  current keeps all ten cases 15 % inside 6 to 18 MHz only between about 18.4 and 18.9 uA. A current
-  that follows the band would hold each band within 13 % of its own middle (band 0 from 13.0 to
-  16.7 uA, band 7 from 22.4 to 28.5 uA), but every setting must then be judged in the pfdcp bench,
-  which costs about 3.7 CPU-minutes a corner each, and the plant and the startup and noise benches
-  must carry it. Fix (provisional, until the ring is redesigned for the crossings): a fixed 19.2 uA,
-  which gives 9.1 to 15.7 MHz at most 1.0 dB over four conditions; ss at 0 C and 400 MHz sits 14.6 %
-  inside the row, and ff at 105 C cannot be judged, because band 7 there locks 38 mV below VDD/2,
-  beyond the fitted window. Runs: the model bench at tt, ss, ff, ss at 0 C and ff at 105 C on
-  commits 0cbb748 (28 uA) and 26fa35e (19.2 uA), model.
+  because Kvco at the lock voltage ran from 32.1 GHz/V (band 7, ff at 105 C) to 49.6 GHz/V (band 0,
+  ss at 0 C) and R moves 15 % with the corner. On that ring the current that puts each case at the
+  row's geometric middle ran from 13.0 to 28.5 uA, so no fixed current kept all ten cases 15 % inside
+  6 to 18 MHz (19.2 uA left ss at 0 C and 400 MHz 14.6 % inside). The redesigned ring lowered Kvco at
+  lock to 25.4 to 41.0 GHz/V, but not its spread: the middle currents now run from 15.9 uA (ss at
+  0 C) to 34.6 uA (ff at 105 C), 2.17 times, and a fixed current keeps every case 15 % inside only
+  between about 23.1 and 23.3 uA. A current that follows the band would keep each band within 14 %
+  of its own middle (band 0 from 15.9 to 20.4 uA, band 7 from 27.4 to 34.6 uA), and two settings on
+  band bit 2 would leave 30 % or more. We did not take it, because the pump would need a band port
+  that every deck instantiating it must carry, and the pfdcp bench would run once a setting, about
+  3.5 CPU-minutes a corner more. Fix: a fixed 23.2 uA (65-fin source over a 28-fin diode), which
+  gives 6.92 to 15.56 MHz and at most 1.23 dB over the ten cases, 15.3 % inside the row at ff at
+  105 C and 350 MHz and 15.7 % at ss at 0 C. The margin beyond 15 % is small, so a ring that spreads
+  Kvco further needs the band setting. Runs: the model bench at tt, ss, ff, ss at 0 C and ff at
+  105 C on commits 0cbb748 and 26fa35e (first ring) and a703ec5 (redesigned ring), model.
 
 Divider and trim DAC (ilfd, trimdac)
 ------------------------------------

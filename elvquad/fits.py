@@ -532,7 +532,7 @@ def model(header, netlist, folder, references=REFERENCES):
 
 
 def lock_entry(fref, band, line, pole, ac_gain):
-    """What the model, noise and loop figures take from the band that locks at fref.
+    """What the model and noise benches take from the band that locks at fref.
 
     kvco_vctrl_hz_per_v is the band's slope on vctrl at its lock voltage; the chord over the window is
     kept beside it.

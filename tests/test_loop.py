@@ -108,3 +108,29 @@ def test_stimulus_runs_ref_at_its_own_frequency():
     lines = loop.stimulus(0.7, 2, 7, 20e-9, 23e-9, ref_hz=400e6 * (1 - 620e-6))
     source = [line for line in lines if line.startswith("vref ")][0]
     assert float(source.split()[-1].rstrip(")")) == pytest.approx(1 / (400e6 * (1 - 620e-6)))
+
+
+def test_lock_gain_is_the_slope_at_the_lock_on_a_curved_ring(monkeypatch):
+    # f = 6.6 GHz + 40 GHz/V x + 400 GHz/V^2 x^2 about 0.35 V; the lock lies near x = -5 mV
+    def ring_frequency(header, netlist, folder, band, vctrl, name):
+        offset = vctrl - 0.35
+        return 6.6e9 + 40e9 * offset + 400e9 * offset ** 2
+
+    monkeypatch.setattr(loop.vco, "ring_frequency", ring_frequency)
+    vlock, kvco, _ = loop.lock_voltage("", "", None, 2, 0.7)
+    assert ring_frequency("", "", None, 2, vlock, "") == pytest.approx(6.4e9, abs=5e6)
+    assert kvco == pytest.approx(40e9 + 800e9 * (vlock - 0.35), rel=1e-3)
+
+
+def test_lock_gain_ignores_the_scatter_of_points_microvolts_apart():
+    # two last points 5 uV apart whose frequencies scatter by 3 MHz would give 600 GHz/V between them
+    points = [(0.34, 6.0e9), (0.36, 6.8e9), (0.347805, 6.3122e9 + 1.5e6), (0.3478, 6.3120e9 - 1.5e6)]
+    assert loop.lock_gain(points, 0.3478) == pytest.approx(40e9, rel=0.01)
+    assert loop.lock_gain(points[::-1], 0.3478) == pytest.approx(40e9, rel=0.01)
+
+
+def test_lock_gain_fails_on_bad_points():
+    for points in ([(0.3478, 6.27e9), (0.3479, 6.28e9), (0.348, 6.29e9)], [(0.34, 6.0e9), (0.36, float("nan"))],
+                   [(0.34, 6.8e9), (0.36, 6.0e9)], [(0.34,), (0.36,)]):
+        with pytest.raises(loop.measure.MeasureError):
+            loop.lock_gain(points, 0.35)
