@@ -264,7 +264,7 @@ def main():
     ring_edges = measure.crossings(data["time"], data["inj"], vdd / 2, True, start=(probe_ns - PROBE_MEASURE_NS) * 1e-9)
     ring_error = deck_error(measure.frequency(ring_edges), kvco, offset)
 
-    # The whole deck at its coarser step runs 600 to 750 ppm slow at the subdeck's lock voltage, so ref
+    # The whole deck at its coarser step runs 350 to 800 ppm slow at the subdeck's lock voltage, so ref
     # follows it and the loop sees the phase step alone. Moving the preset instead would move the
     # divider's lock state and need a second probe for fb's edge.
     ref_hz = REF_HZ * (1 + ring_error)

@@ -205,7 +205,7 @@ Preset offset taken back by the probe
 Second probe for fb's edge
   The second probe at the moved preset, 22.75 ns of the whole deck, cost about 1.3 CPU-minutes a
   corner (76 s at tt). Fix: the preset stays at the subdeck's lock voltage and ref runs at a
-  sixteenth of the whole deck's ring frequency there, 600 to 750 ppm below 400 MHz, so the divider's
+  sixteenth of the whole deck's ring frequency there, 350 to 800 ppm below 400 MHz, so the divider's
   lock state and fb's edge are those of the one probe. At tt the run gave 303.99 ps of step,
   22.98 ps of error and 1.60 ps of drift against 304.05, 22.28 and 1.64 ps, in 11.1 CPU-minutes
   against 12.3. Run: the loop bench at tt on commits 833dabb and 0014c30.
@@ -214,9 +214,10 @@ Kvco from points microvolts apart
   The lock search took the ring's gain from its last two secant points, which lie a few microvolts
   apart. With the vco bench's shorter runs their frequencies scatter by about 0.1 MHz, so at tt on
   the redesigned ring the bench printed 51.7 GHz/V where the fits give 37.2 GHz/V, and the linear
-  response it compares with came out 46 % early at its first zero. Fix: the gain is the slope at the
-  lock of a parabola through every point of the search (37.3 GHz/V from the same points). The loop's
-  own transient does not use it. Run: the loop bench at tt on commit a703ec5.
+  response it compares with came out 46 % early at its first zero. At ff the two points gave
+  -0.96 GHz/V and the bench stopped. Fix: the gain is the slope at the lock of a parabola through
+  every point of the search (37.3 GHz/V at tt from the same points). The loop's own transient does
+  not use it. Runs: the loop bench at tt and ff on commit a703ec5.
 
 Kvco from coincident points
   An exactly linear ring made the lock-voltage search divide by zero. Fix: the gain comes from the last
