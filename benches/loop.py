@@ -12,10 +12,6 @@ from elvquad import kit, linear, measure, spice, trim
 
 REF_HZ = 400e6
 DIVIDE = 16
-# With the pump near 20 uA the drift over ten cycles falls within half its limit by 110, 106 and
-# 120 ns at tt, ss and ff, and the slow tail after that stays below 3 ps (200 to 220 ns runs through
-# ELVQUAD_LOOP_RUN_NS). A 135 ns run therefore ends on the settled loop.
-RUN_NS = 135
 DEBUG_RUN_NS = 70
 REF_START_NS = 20.0
 REF_DRIVER_DELAY = 12e-12
@@ -25,8 +21,9 @@ STEP_PS_MAX = 3
 TOP = Path(__file__).resolve().parent.parent / "ip" / "elvquad.sp"
 
 # fb starts this far ahead of ref, so the loop first slows the ring, away from the divider's upper
-# lock edge, which is the nearer one at ss. The undershoot is then about 8 % of the step.
-STEP_PS = 300.0
+# lock edge, which is the nearer one at ss. The undershoot is then about 8 to 15 % of the step. With
+# 300 ps the slowest mode alone drifted 4.6 ps over ten cycles at ff, against the row's 5 ps.
+STEP_PS = 150.0
 
 # The ring's frequency over the probe's last few ns gives its error at the preset in the whole deck. An
 # error beyond DECK_ERROR_MAX means the subdeck's lock voltage does not hold in the whole deck.
@@ -35,6 +32,14 @@ DECK_ERROR_MAX = 3e-3
 
 # A window whose drift stays within half the drift row's limit counts as settled
 SETTLED_DRIFT = 2.5e-12
+
+# The drift row must read the loop's slowest mode, so the run ends SETTLE_MARGIN_NS after the linear
+# loop's faster modes, with the subdeck's Kvco and the corner's filter, have faded to FADED_DRIFT over
+# ten cycles for good. At ff the transistor loop lagged the linear one by about 5 ns.
+FADED_DRIFT = 1e-12
+SETTLE_MARGIN_NS = 10.0
+SETTLE_HORIZON_CYCLES = 200
+RUN_LIMIT_NS = 250.0
 
 # Pump and filter as designed, scaled by the corner's rscale and cscale
 ICP = 23.2e-6
@@ -225,17 +230,27 @@ def settled_for(moments, errors, count=5, limit=SETTLED_DRIFT):
     return float(moments[-1] - moments[start - 1])
 
 
+def run_length(first_edge, kvco, rscale, cscale, ref_hz=REF_HZ, step=STEP_PS * 1e-12, margin=SETTLE_MARGIN_NS * 1e-9,
+               limit=RUN_LIMIT_NS * 1e-9):
+    """End of the main run and the moment the linear loop's faster modes have faded, in s, for a run whose
+    first counted ref edge is first_edge. The run never goes beyond limit."""
+    if not (np.isfinite(first_edge) and first_edge > 0):
+        raise measure.MeasureError(f"run length: bad first edge {first_edge}")
+    total, slowest = linear.slowest_mode(step, kvco, ICP, RESISTANCE * rscale, ZERO_CAP * cscale, POLE_CAP * cscale,
+                                         DIVIDE, ref_hz, SETTLE_HORIZON_CYCLES)
+    moments = first_edge + np.arange(SETTLE_HORIZON_CYCLES) / ref_hz
+    faded = settled_for(moments, total - slowest, limit=FADED_DRIFT)
+    if faded <= 0:
+        raise measure.MeasureError(f"run length: the faster modes do not fade in {SETTLE_HORIZON_CYCLES} cycles")
+    faded_at = moments[-1] - faded
+    return min(faded_at + margin, limit), faded_at
+
+
 def main():
     header, netlist, folder = spice.bench_context()
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1 / REF_HZ
     sub = folder / "subdeck"
-    run_ns = DEBUG_RUN_NS if os.environ.get("ELVQUAD_LOOP_DEBUG") else RUN_NS
-    # ELVQUAD_LOOP_RUN_NS sets another length for a designer's run (never in CI)
-    if os.environ.get("ELVQUAD_LOOP_RUN_NS"):
-        run_ns = float(os.environ["ELVQUAD_LOOP_RUN_NS"])
-        print(f"run of {run_ns:g} ns, not {RUN_NS} ns", file=sys.stderr)
-
     # band and trim from the bench's own short fits
     band, tried = band_search(header, netlist, sub, vdd)
     # ELVQUAD_TRIM_CODE holds the divider's code for a designer's run and skips the trim (never in CI)
@@ -274,6 +289,16 @@ def main():
 
     # The pump starts after ref's second edge, once the detector has cleared the state that the idle ref left
     pump_on = ref_start + 1.2 * period
+    stop, faded_at = run_length(ref_start + 2 * period, kvco, corner_scale(header, "rscale"),
+                                corner_scale(header, "cscale"), ref_hz)
+    run_ns = stop * 1e9
+    # ELVQUAD_LOOP_DEBUG and ELVQUAD_LOOP_RUN_NS set a short or another length for a designer's run (never in CI)
+    if os.environ.get("ELVQUAD_LOOP_DEBUG"):
+        run_ns = DEBUG_RUN_NS
+    if os.environ.get("ELVQUAD_LOOP_RUN_NS"):
+        run_ns = float(os.environ["ELVQUAD_LOOP_RUN_NS"])
+    if run_ns != stop * 1e9:
+        print(f"run of {run_ns:g} ns, not {stop * 1e9:.1f} ns", file=sys.stderr)
     spice.run(deck(header, netlist, vdd, band, code, vpreset, ref_start, pump_on, run_ns, kick, pump, ref_hz=ref_hz),
               folder, "loop", ["loop.dat"])
     data = spice.read_wrdata(folder / "loop.dat", NAMES)
@@ -298,6 +323,8 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"freq_error_ppm = {(fb_rate / ref_hz - 1) * 1e6:.1f}")
     print(f"settled_for_ns = {settled_for(moments, errors) * 1e9:.1f}")
+    print(f"run_ns = {run_ns:.1f}")
+    print(f"linear_faded_ns = {faded_at * 1e9:.1f}")
     print(f"undershoot_ps = {figures['undershoot'] * 1e12:.3f}")
     print(f"linear_undershoot_ps = {figures['linear_undershoot'] * 1e12:.3f}")
     print(f"undershoot_gap_pct = {figures['undershoot_gap']:.2f}")

@@ -147,3 +147,30 @@ def current_for_bandwidth(target, kvco, r, cz, cp, divide, f_ref, pole=None, low
         else:
             high = middle
     return float(np.sqrt(low * high))
+
+
+def slowest_mode(step, kvco, icp, r, cz, cp, divide, f_ref, cycles):
+    """fb's lag at each ref edge after a phase step, as in phase_step, and the part of it that the loop's
+    slowest mode carries, both in seconds.
+
+    An overdamped loop settles onto its slowest mode, whose tail sets the drift of a settled loop; the
+    rest is the transient still fading.
+    """
+    values = {"kvco": kvco, "icp": icp, "r": r, "cz": cz, "cp": cp, "divide": divide, "f_ref": f_ref}
+    bad = [name for name, value in values.items() if not np.isfinite(value) or value <= 0]
+    if bad or not np.isfinite(step) or cycles < 2:
+        raise MeasureError(f"linear loop: bad inputs {', '.join(bad) or 'step or cycles'}")
+    a = np.array([[-1 / (r * cp), 1 / (r * cp), 0.0],
+                  [1 / (r * cz), -1 / (r * cz), 0.0],
+                  [-kvco / (divide * f_ref), 0.0, 0.0]])
+    kick = np.eye(3)
+    kick[0, 2] += icp / cp
+    cycle = expm(a / f_ref) @ kick
+    roots, vectors = np.linalg.eig(cycle)
+    slowest = int(np.argmax(np.abs(roots)))
+    if abs(roots[slowest].imag) > 1e-12 or not abs(roots[slowest]) < 1:
+        raise MeasureError(f"linear loop: the slowest mode {roots[slowest]} is not a real decay")
+    weights = np.linalg.solve(vectors, np.array([0.0, 0.0, step]))
+    index = np.arange(cycles)
+    parts = vectors[2][:, None] * weights[:, None] * roots[:, None] ** index
+    return np.real(parts.sum(axis=0)), np.real(parts[slowest])

@@ -100,3 +100,24 @@ def test_gap_percent_in_either_order_of_size():
         linear.gap_percent(1.0, 0.0)
     with pytest.raises(MeasureError):
         linear.gap_percent(float("nan"), 1.0)
+
+
+def test_slowest_mode_is_a_part_of_the_step_response_that_decays_geometrically():
+    total, slowest = linear.slowest_mode(150e-12, 35e9, 23.2e-6, 850.0, 170e-12, 4.25e-12, 16, 400e6, 120)
+    assert total == pytest.approx(linear.phase_step(150e-12, 35e9, 23.2e-6, 850.0, 170e-12, 4.25e-12, 16, 400e6, 120),
+                                  abs=1e-18)
+    ratios = slowest[1:] / slowest[:-1]
+    assert np.allclose(ratios, ratios[0], rtol=1e-9)
+    assert 0.9 < ratios[0] < 1
+    # late in the response the slowest mode is all that is left, and it scales with the step
+    assert total[-1] == pytest.approx(slowest[-1], rel=1e-3)
+    doubled = linear.slowest_mode(300e-12, 35e9, 23.2e-6, 850.0, 170e-12, 4.25e-12, 16, 400e6, 120)[1]
+    assert doubled == pytest.approx(2 * slowest, rel=1e-9)
+
+
+def test_slowest_mode_fails_on_bad_inputs():
+    for bad in (0.0, -1.0, float("nan")):
+        with pytest.raises(MeasureError):
+            linear.slowest_mode(150e-12, bad, 23.2e-6, 850.0, 170e-12, 4.25e-12, 16, 400e6, 120)
+    with pytest.raises(MeasureError):
+        linear.slowest_mode(float("nan"), 35e9, 23.2e-6, 850.0, 170e-12, 4.25e-12, 16, 400e6, 120)

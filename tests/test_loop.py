@@ -134,3 +134,32 @@ def test_lock_gain_fails_on_bad_points():
                    [(0.34, 6.8e9), (0.36, 6.0e9)], [(0.34,), (0.36,)]):
         with pytest.raises(loop.measure.MeasureError):
             loop.lock_gain(points, 0.35)
+
+
+def fading(step, kvco):
+    total, slowest = loop.linear.slowest_mode(step, kvco, loop.ICP, loop.RESISTANCE, loop.ZERO_CAP, loop.POLE_CAP,
+                                              loop.DIVIDE, loop.REF_HZ, loop.SETTLE_HORIZON_CYCLES)
+    return total - slowest
+
+
+def test_run_length_ends_a_margin_after_the_faster_modes_fade():
+    stop, faded_at = loop.run_length(27.5e-9, 37e9, 1.0, 1.0)
+    assert stop == pytest.approx(faded_at + loop.SETTLE_MARGIN_NS * 1e-9)
+    rest = fading(loop.STEP_PS * 1e-12, 37e9)
+    index = int(round((faded_at - 27.5e-9) * loop.REF_HZ))
+    assert all(abs(window_drift(rest, end)) <= loop.FADED_DRIFT for end in range(index + 1, len(rest) + 1))
+    assert abs(window_drift(rest, index)) > loop.FADED_DRIFT
+    assert 60e-9 < faded_at < 200e-9
+
+
+def test_run_length_grows_with_the_step_and_stops_at_its_limit():
+    small = loop.run_length(27.5e-9, 37e9, 1.0, 1.0, step=150e-12)[1]
+    large = loop.run_length(27.5e-9, 37e9, 1.0, 1.0, step=300e-12)[1]
+    assert large > small
+    assert loop.run_length(27.5e-9, 37e9, 1.0, 1.0, limit=80e-9)[0] == pytest.approx(80e-9)
+
+
+def test_run_length_fails_on_bad_input():
+    for first, kvco in ((float("nan"), 37e9), (-1e-9, 37e9), (27.5e-9, 0.0), (27.5e-9, float("nan"))):
+        with pytest.raises(loop.measure.MeasureError):
+            loop.run_length(first, kvco, 1.0, 1.0)
