@@ -35,7 +35,8 @@ SETTLED_DRIFT = 2.5e-12
 
 # The drift row must read the loop's slowest mode, so the run ends SETTLE_MARGIN_NS after the linear
 # loop's faster modes, with the subdeck's Kvco and the corner's filter, have faded to FADED_DRIFT over
-# ten cycles for good. At ff the transistor loop lagged the linear one by about 5 ns.
+# ten cycles for good. At ff the transistor loop lagged the linear one by about 10 ns, which the
+# margin covers.
 FADED_DRIFT = 1e-12
 SETTLE_MARGIN_NS = 10.0
 SETTLE_HORIZON_CYCLES = 200

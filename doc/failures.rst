@@ -250,6 +250,18 @@ Pump at 20 uA (not taken)
   bandwidth row pending. Runs: the model bench at tt, ss and ff on commits cb0c66d and ccfe6d5, the
   loop bench at tt, ss and ff and the pfdcp bench at ss on commit ccfe6d5.
 
+Drift read where two modes cancel
+  With the 23.2 uA pump and a fixed 135 ns run the ff loop drifted 0.49 ps, but only because its run
+  ended at the undershoot's peak, where the linear loop's middle mode (24 ns) and slowest mode
+  (118 ns) each drifted about 5 ps and cancelled. The slowest mode alone, which is all a settled loop
+  keeps, drifted 4.6 ps over ten cycles against the row's 5 ps, because it scales with the 300 ps
+  step, and at ff at 105 C a 220 ns run still drifted 2.64 ps with 44.2 ps of error. Fix: a 150 ps
+  step, and a run that ends 10 ns after the linear loop's faster modes, from the subdeck's Kvco, have
+  faded to 1 ps of drift for good: 125.1, 117.6 and 163.7 ns at tt, ss and ff, which gave 0.51,
+  0.94 and 0.66 ps of drift and 15.7, 12.2 and 22.2 ps of error from steps of 153 to 155 ps, in
+  10.2, 9.3 and 13.3 CPU-minutes. Runs: the loop bench at ff and at ff at 105 C on commit d0b00e5,
+  and at tt, ss and ff on commit dcf8331.
+
 Bandwidth spread over the temperature range
   With the 28 uA pump the model gave 13.5 to 18.2 MHz at the corners and 22.3 MHz at ss at 0 C,
   because Kvco at the lock voltage ran from 32.1 GHz/V (band 7, ff at 105 C) to 49.6 GHz/V (band 0,
