@@ -13,26 +13,38 @@ from elvquad import kit, linear, measure, spice, trim
 
 REF_HZ = 400e6
 DIVIDE = 16
-# At ss bands 0 and 1 sit almost equally far from 6.4 GHz at VDD/2, and with band 0 the undershoot
-# peaks early, so the last ten cycles before 100 ns fell on its decay and drifted 5.56 ps. Before 120 ns
-# they drifted 2.39 ps (a 120 ns run at ss through ELVQUAD_LOOP_RUN_NS).
-RUN_NS = 120
 DEBUG_RUN_NS = 70
 REF_START_NS = 20.0
 REF_DRIVER_DELAY = 12e-12
 LOCK_TOLERANCE_V = 0.1e-3
+LOCK_SPAN_V = 5e-3
 STEP_PS_MAX = 3
 TOP = Path(__file__).resolve().parent.parent / "ip" / "elvquad.sp"
 
 # fb starts this far ahead of ref, so the loop first slows the ring, away from the divider's upper
-# lock edge, which is the nearer one at ss. The undershoot is then about 8 % of the step.
-STEP_PS = 300.0
+# lock edge, which is the nearer one at ss. The undershoot is then about 8 to 15 % of the step. With
+# 300 ps the slowest mode alone drifted 4.6 ps over ten cycles at ff, against the row's 5 ps.
+STEP_PS = 150.0
 
-# The ring's frequency over the probe's last few ns gives its error at the preset in the whole deck
+# The ring's frequency over the probe's last few ns gives its error at the preset in the whole deck. An
+# error beyond DECK_ERROR_MAX means the subdeck's lock voltage does not hold in the whole deck.
 PROBE_MEASURE_NS = 5.0
+DECK_ERROR_MAX = 3e-3
+
+# A window whose drift stays within half the drift row's limit counts as settled
+SETTLED_DRIFT = 2.5e-12
+
+# The drift row must read the loop's slowest mode, so the run ends SETTLE_MARGIN_NS after the linear
+# loop's faster modes, with the subdeck's Kvco and the corner's filter, have faded to FADED_DRIFT over
+# ten cycles for good. At ff the transistor loop lagged the linear one by about 10 ns, which the
+# margin covers.
+FADED_DRIFT = 1e-12
+SETTLE_MARGIN_NS = 10.0
+SETTLE_HORIZON_CYCLES = 200
+RUN_LIMIT_NS = 250.0
 
 # Pump and filter as designed, scaled by the corner's rscale and cscale
-ICP = 28e-6
+ICP = 23.2e-6
 RESISTANCE = 1e3
 ZERO_CAP = 200e-12
 POLE_CAP = 5e-12
@@ -64,22 +76,41 @@ def lock_voltage(header, netlist, folder, band, vdd):
         vnext = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
         points.append((vnext, vco.ring_frequency(header, netlist, folder, band, vnext, f"lock{len(points)}")))
         if abs(points[-1][0] - points[-2][0]) < LOCK_TOLERANCE_V:
-            # An exact secant step repeats its point, so take the gain from the last two that differ
-            (va, fa), (vb, fb) = [pair for pair in zip(points, points[1:]) if pair[0][0] != pair[1][0]][-1]
-            return points[-1][0], (fb - fa) / (vb - va), points
+            return points[-1][0], lock_gain(points, points[-1][0]), points
     raise spice.SimulationError(f"no lock voltage within {LOCK_TOLERANCE_V * 1e3} mV after {len(points)} runs")
+
+
+def lock_gain(points, vlock):
+    """The ring's slope on vctrl at vlock, from a parabola through every point of the lock search.
+
+    The last secant steps lie microvolts apart, where the frequency's own scatter (a few MHz in the
+    vco bench's short runs) swamps their difference, so the slope comes from all the points, which
+    span the first two at 10 mV either side of VDD/2.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or not np.all(np.isfinite(points)):
+        raise measure.MeasureError("lock gain: points must be finite (vctrl, frequency) pairs")
+    vctrl, frequency = points.T
+    if np.ptp(vctrl) < LOCK_SPAN_V:
+        raise measure.MeasureError(f"lock gain: the points span {np.ptp(vctrl) * 1e3:.2f} mV, under {LOCK_SPAN_V * 1e3} mV")
+    distinct = len(np.unique(np.round(vctrl / LOCK_TOLERANCE_V)))
+    coefficients = np.polyfit(vctrl - vlock, frequency, 2 if distinct >= 3 else 1)
+    gain = float(coefficients[-2])
+    if not gain > 0:
+        raise measure.MeasureError(f"lock gain: the ring does not speed up with vctrl ({gain:.3g} Hz/V)")
+    return gain
 
 
 def bits(value, width, prefix):
     return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
 
 
-def stimulus(vdd, band, code, ref_start, pump_on):
+def stimulus(vdd, band, code, ref_start, pump_on, ref_hz=REF_HZ):
     """Bench sources: every control input and ref through a kit inverter from a 20 ps edge.
 
     ref idles low until ref_start and the pump stays off until pump_on; None keeps either idle for the whole run.
     """
-    period = 1 / REF_HZ
+    period = 1 / ref_hz
     levels = {"preset": 0, "reg_en": 1, "inj_en": 1, "pre_en": 1}
     levels |= bits(band, 3, "b") | bits(code, 5, "t")
     lines = ["vsupply vdd 0 {vdd}", "vinputs vddin 0 {vdd}", "iiref vddin iref 10u"]
@@ -117,9 +148,10 @@ def pump_start(header, netlist, folder, vctrl):
     return [f"v(xdut.xcp.{name})={float(value):.6f}" for name, value in sorted(found.items())]
 
 
-def deck(header, netlist, vdd, band, code, vlock, ref_start, pump_on, stop_ns, kick, pump, output="loop.dat"):
+def deck(header, netlist, vdd, band, code, vlock, ref_start, pump_on, stop_ns, kick, pump, output="loop.dat",
+         ref_hz=REF_HZ):
     lines = ["elvquad closed loop", header, netlist, TOP.read_text()]
-    lines += stimulus(vdd, band, code, ref_start, pump_on)
+    lines += stimulus(vdd, band, code, ref_start, pump_on, ref_hz)
     # The TSPC dividers leave the operating point without a solution at ff, so the run starts
     # from these nodes with every other node at 0 V, at every corner alike
     lines.append(f".ic v(xdut.vctrl)={vlock} v(xdut.xlpf.nz)={vlock} v(xdut.vreg)={vlock} {kick}")
@@ -144,7 +176,7 @@ def corner_scale(header, name):
     return spice.header_parameter(header, name)
 
 
-def step_response(moments, errors, kvco, rscale, cscale):
+def step_response(moments, errors, kvco, rscale, cscale, ref_hz=REF_HZ):
     """Measured and linear phase-step responses from the first counted ref edge, and their figures.
 
     The linear loop starts from the measured first error. Returns (linear errors, figures), with
@@ -154,10 +186,10 @@ def step_response(moments, errors, kvco, rscale, cscale):
     errors = np.asarray(errors, dtype=float)
     if len(moments) != len(errors) or len(errors) < 3:
         raise measure.MeasureError("step response: too few cycles")
-    if not np.allclose(np.diff(moments), 1 / REF_HZ, rtol=1e-3, atol=0):
+    if not np.allclose(np.diff(moments), 1 / ref_hz, rtol=1e-3, atol=0):
         raise measure.MeasureError("step response: the counted ref edges are not consecutive")
     expected = linear.phase_step(errors[0], kvco, ICP, RESISTANCE * rscale, ZERO_CAP * cscale, POLE_CAP * cscale,
-                                 DIVIDE, REF_HZ, len(errors))
+                                 DIVIDE, ref_hz, len(errors))
     times = moments - moments[0]
     figures = {"undershoot": linear.undershoot(errors), "linear_undershoot": linear.undershoot(expected),
                "first_zero": linear.first_zero(times, errors), "linear_first_zero": linear.first_zero(times, expected)}
@@ -166,17 +198,56 @@ def step_response(moments, errors, kvco, rscale, cscale):
     return expected, figures
 
 
+def deck_error(frequency, kvco, offset, ref_hz=REF_HZ):
+    """The whole deck's own fractional ring error: its measured frequency against 16 times the reference,
+    less what a preset offset from the subdeck's lock voltage puts there on purpose."""
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(kvco) and kvco > 0 and np.isfinite(offset)):
+        raise measure.MeasureError(f"deck error: bad frequency {frequency}, gain {kvco} or offset {offset}")
+    target = DIVIDE * ref_hz
+    error = (frequency - kvco * offset) / target - 1
+    if abs(error) > DECK_ERROR_MAX:
+        raise measure.MeasureError(f"deck error: the whole deck runs {error * 1e6:.0f} ppm off the subdeck")
+    return float(error)
+
+
+def settled_for(moments, errors, count=5, limit=SETTLED_DRIFT):
+    """How long before the run's end the drift over every ten-cycle window has stayed within limit, in s.
+
+    Zero when the last window is outside it.
+    """
+    moments = np.asarray(moments, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if moments.shape != errors.shape or len(errors) < 2 * count or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("settling: moments and errors must be finite, of one length and hold ten cycles")
+    start = len(errors)
+    while start > 2 * count and abs(measure.drift(errors[:start - 1], count)) <= limit:
+        start -= 1
+    if abs(measure.drift(errors, count)) > limit:
+        return 0.0
+    return float(moments[-1] - moments[start - 1])
+
+
+def run_length(first_edge, kvco, rscale, cscale, ref_hz=REF_HZ, step=STEP_PS * 1e-12, margin=SETTLE_MARGIN_NS * 1e-9,
+               limit=RUN_LIMIT_NS * 1e-9):
+    """End of the main run and the moment the linear loop's faster modes have faded, in s, for a run whose
+    first counted ref edge is first_edge. The run never goes beyond limit."""
+    if not (np.isfinite(first_edge) and first_edge > 0):
+        raise measure.MeasureError(f"run length: bad first edge {first_edge}")
+    total, slowest = linear.slowest_mode(step, kvco, ICP, RESISTANCE * rscale, ZERO_CAP * cscale, POLE_CAP * cscale,
+                                         DIVIDE, ref_hz, SETTLE_HORIZON_CYCLES)
+    moments = first_edge + np.arange(SETTLE_HORIZON_CYCLES) / ref_hz
+    faded = settled_for(moments, total - slowest, limit=FADED_DRIFT)
+    if faded <= 0:
+        raise measure.MeasureError(f"run length: the faster modes do not fade in {SETTLE_HORIZON_CYCLES} cycles")
+    faded_at = moments[-1] - faded
+    return min(faded_at + margin, limit), faded_at
+
+
 def main():
     header, netlist, folder = spice.bench_context()
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1 / REF_HZ
     sub = folder / "subdeck"
-    run_ns = DEBUG_RUN_NS if os.environ.get("ELVQUAD_LOOP_DEBUG") else RUN_NS
-    # ELVQUAD_LOOP_RUN_NS sets another length for a designer's run (never in CI)
-    if os.environ.get("ELVQUAD_LOOP_RUN_NS"):
-        run_ns = float(os.environ["ELVQUAD_LOOP_RUN_NS"])
-        print(f"run of {run_ns:g} ns, not {RUN_NS} ns", file=sys.stderr)
-
     # band and trim from the bench's own short fits
     band, tried = band_search(header, netlist, sub, vdd)
     # ELVQUAD_TRIM_CODE holds the divider's code for a designer's run and skips the trim (never in CI)
@@ -203,24 +274,30 @@ def main():
               "probe", ["probe.dat"])
     data = spice.read_wrdata(folder / "probe.dat", NAMES)
     ring_edges = measure.crossings(data["time"], data["inj"], vdd / 2, True, start=(probe_ns - PROBE_MEASURE_NS) * 1e-9)
-    ring_error = measure.frequency(ring_edges) / (DIVIDE * REF_HZ) - 1
+    ring_error = deck_error(measure.frequency(ring_edges), kvco, offset)
 
-    # The whole deck at its coarser step runs 600 to 750 ppm slow at the subdeck's lock voltage, and the
-    # loop would take that as a frequency step on top of the phase step, so the preset moves by that
-    # error. The divider's lock state moves with the preset too (by two ring periods at tt), so a
-    # second probe at the moved preset gives fb's edge.
-    vstart = vpreset - ring_error * DIVIDE * REF_HZ / kvco
-    moved_ns = REF_START_NS + 1.1 * period * 1e9
-    spice.run(deck(header, netlist, vdd, band, code, vstart, None, None, moved_ns, kick, pump, "probe.dat"), folder,
-              "probe_moved", ["probe.dat"])
-    data = spice.read_wrdata(folder / "probe.dat", NAMES)
+    # The whole deck at its coarser step runs 350 to 800 ppm slow at the subdeck's lock voltage, so ref
+    # follows it and the loop sees the phase step alone. Moving the preset instead would move the
+    # divider's lock state and need a second probe for fb's edge.
+    ref_hz = REF_HZ * (1 + ring_error)
+    period = 1 / ref_hz
     fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, True, start=REF_START_NS * 1e-9)
     ref_start = fb_edges[0] + STEP_PS * 1e-12 - REF_DRIVER_DELAY
 
     # The pump starts after ref's second edge, once the detector has cleared the state that the idle ref left
     pump_on = ref_start + 1.2 * period
-    spice.run(deck(header, netlist, vdd, band, code, vstart, ref_start, pump_on, run_ns, kick, pump), folder, "loop",
-              ["loop.dat"])
+    stop, faded_at = run_length(ref_start + 2 * period, kvco, corner_scale(header, "rscale"),
+                                corner_scale(header, "cscale"), ref_hz)
+    run_ns = stop * 1e9
+    # ELVQUAD_LOOP_DEBUG and ELVQUAD_LOOP_RUN_NS set a short or another length for a designer's run (never in CI)
+    if os.environ.get("ELVQUAD_LOOP_DEBUG"):
+        run_ns = DEBUG_RUN_NS
+    if os.environ.get("ELVQUAD_LOOP_RUN_NS"):
+        run_ns = float(os.environ["ELVQUAD_LOOP_RUN_NS"])
+    if run_ns != stop * 1e9:
+        print(f"run of {run_ns:g} ns, not {stop * 1e9:.1f} ns", file=sys.stderr)
+    spice.run(deck(header, netlist, vdd, band, code, vpreset, ref_start, pump_on, run_ns, kick, pump, ref_hz=ref_hz),
+              folder, "loop", ["loop.dat"])
     data = spice.read_wrdata(folder / "loop.dat", NAMES)
     time = data["time"]
     ref_edges = measure.crossings(time, data["ref"], vdd / 2, True, start=pump_on)
@@ -233,14 +310,18 @@ def main():
     first = fb_edges[(fb_edges >= ref_edges[0] - period / 2)][:11]
     fb_rate = measure.frequency(first)
 
-    expected, figures = step_response(moments, errors, kvco, corner_scale(header, "rscale"), corner_scale(header, "cscale"))
+    expected, figures = step_response(moments, errors, kvco, corner_scale(header, "rscale"), corner_scale(header, "cscale"),
+                                      ref_hz)
     np.savetxt(folder / "lock.csv", np.column_stack([moments, errors, np.interp(moments, time, data["vctrl"]), expected]),
                delimiter=",", header="time_s,phase_error_s,vctrl_v,linear_error_s", comments="")
     print(f"step_ps = {abs(errors[0]) * 1e12:.3f}")
     print(f"phase_error_ps = {np.max(np.abs(last)) * 1e12:.3f}")
     print(f"drift_ps = {abs(measure.drift(errors)) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"freq_error_ppm = {(fb_rate / REF_HZ - 1) * 1e6:.1f}")
+    print(f"freq_error_ppm = {(fb_rate / ref_hz - 1) * 1e6:.1f}")
+    print(f"settled_for_ns = {settled_for(moments, errors) * 1e9:.1f}")
+    print(f"run_ns = {run_ns:.1f}")
+    print(f"linear_faded_ns = {faded_at * 1e9:.1f}")
     print(f"undershoot_ps = {figures['undershoot'] * 1e12:.3f}")
     print(f"linear_undershoot_ps = {figures['linear_undershoot'] * 1e12:.3f}")
     print(f"undershoot_gap_pct = {figures['undershoot_gap']:.2f}")
@@ -250,9 +331,10 @@ def main():
     print(f"band = {band}")
     print(f"trim = {code}")
     print(f"vlock_mv = {vlock * 1e3:.3f}")
-    print(f"preset_mv = {vstart * 1e3:.3f}")
+    print(f"preset_mv = {vpreset * 1e3:.3f}")
     print(f"probe_error_ppm = {ring_error * 1e6:.1f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.2f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

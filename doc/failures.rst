@@ -156,6 +156,15 @@ Spike at the disable (open)
   almost no charge. Retimed gates halved it, but 12 of 25 enable decks then stopped on a time step
   too small at the kit inverter that drives en, so none was kept. Run: the pfdcp bench's enable deck.
 
+Vertical re-enable edge in the enable deck
+  The enable deck wrote en's source times to four digits, so the re-enable at 2.57 us and its end
+  20 ps later were both written as 2.5700e-06 and en switched in no time at all. With the 28 uA pump
+  the deck survived it, but with the 20 uA pump it stopped at ss with a time step too small at the
+  kit inverter that drives en, which is why the 20 uA pump was first put aside. Fix: the source's
+  times carry nine digits (``pfdcp.enable_source``), and the 20 uA pump's deck at ss then gave
+  0.018 mV at the enable and the re-enable. Runs: the pfdcp bench at ss with the 20 uA sizes of
+  commit ccfe6d5 on commit 0cbb748, before and after the fix.
+
 Pump start in the loop deck
   From 0 V the pump's replica loop sat on a rail for about 15 ns and pushed vctrl 2.9 mV high, so the
   150 ps step came out at 49 ps. Fix: the pump starts from its own operating point
@@ -192,6 +201,31 @@ Divider lock state follows the preset
   Moving the preset by 0.11 mV after the probe moved the divider by two ring periods, so the step came
   out at 618 ps. Fix: a second probe at the moved preset gives fb's edge. Run: the loop bench at tt.
 
+Preset offset taken back by the probe
+  Since the probe moved the preset by the whole deck's measured ring error, ``make loop-preset-off``
+  measured its own 2 mV offset as part of that error (about +12,800 ppm at tt) and moved the preset
+  back to within 0.1 mV of the lock voltage, so the run had no preset error at all. Fix: the probe's
+  error is taken less the offset times the subdeck's Kvco, so only the deck's own error is corrected.
+  Found by reading the bench on commit 833dabb; no run of the target since the probe came in had shown
+  it.
+
+Second probe for fb's edge
+  The second probe at the moved preset, 22.75 ns of the whole deck, cost about 1.3 CPU-minutes a
+  corner (76 s at tt). Fix: the preset stays at the subdeck's lock voltage and ref runs at a
+  sixteenth of the whole deck's ring frequency there, 350 to 800 ppm below 400 MHz, so the divider's
+  lock state and fb's edge are those of the one probe. At tt the run gave 303.99 ps of step,
+  22.98 ps of error and 1.60 ps of drift against 304.05, 22.28 and 1.64 ps, in 11.1 CPU-minutes
+  against 12.3. Run: the loop bench at tt on commits 833dabb and 0014c30.
+
+Kvco from points microvolts apart
+  The lock search took the ring's gain from its last two secant points, which lie a few microvolts
+  apart. With the vco bench's shorter runs their frequencies scatter by about 0.1 MHz, so at tt on
+  the redesigned ring the bench printed 51.7 GHz/V where the fits give 37.2 GHz/V, and the linear
+  response it compares with came out 46 % early at its first zero. At ff the two points gave
+  -0.96 GHz/V and the bench stopped. Fix: the gain is the slope at the lock of a parabola through
+  every point of the search (37.3 GHz/V at tt from the same points). The loop's own transient does
+  not use it. Runs: the loop bench at tt and ff on commit a703ec5.
+
 Kvco from coincident points
   An exactly linear ring made the lock-voltage search divide by zero. Fix: the gain comes from the last
   two points that differ. Run: the unit tests of ``tests/test_loop.py``.
@@ -222,6 +256,36 @@ Pump at 20 uA (not taken)
   too small at the re-enable edge, also with a 25-fin sink. Open: the pump stays at 28 uA and the
   bandwidth row pending. Runs: the model bench at tt, ss and ff on commits cb0c66d and ccfe6d5, the
   loop bench at tt, ss and ff and the pfdcp bench at ss on commit ccfe6d5.
+
+Drift read where two modes cancel
+  With the 23.2 uA pump and a fixed 135 ns run the ff loop drifted 0.49 ps, but only because its run
+  ended at the undershoot's peak, where the linear loop's middle mode (24 ns) and slowest mode
+  (118 ns) each drifted about 5 ps and cancelled. The slowest mode alone, which is all a settled loop
+  keeps, drifted 4.6 ps over ten cycles against the row's 5 ps, because it scales with the 300 ps
+  step, and at ff at 105 C a 220 ns run still drifted 2.64 ps with 44.2 ps of error. Fix: a 150 ps
+  step, and a run that ends 10 ns after the linear loop's faster modes, from the subdeck's Kvco, have
+  faded to 1 ps of drift for good: 125.1, 117.6 and 163.7 ns at tt, ss and ff, which gave 0.51,
+  0.94 and 0.66 ps of drift and 15.7, 12.2 and 22.2 ps of error from steps of 153 to 155 ps, in
+  10.2, 9.3 and 13.3 CPU-minutes. Runs: the loop bench at ff and at ff at 105 C on commit d0b00e5,
+  and at tt, ss and ff on commit dcf8331.
+
+Bandwidth spread over the temperature range
+  With the 28 uA pump the model gave 13.5 to 18.2 MHz at the corners and 22.3 MHz at ss at 0 C,
+  because Kvco at the lock voltage ran from 32.1 GHz/V (band 7, ff at 105 C) to 49.6 GHz/V (band 0,
+  ss at 0 C) and R moves 15 % with the corner. On that ring the current that puts each case at the
+  row's geometric middle ran from 13.0 to 28.5 uA, so no fixed current kept all ten cases 15 % inside
+  6 to 18 MHz (19.2 uA left ss at 0 C and 400 MHz 14.6 % inside). The redesigned ring lowered Kvco at
+  lock to 25.4 to 41.0 GHz/V, but not its spread: the middle currents now run from 15.9 uA (ss at
+  0 C) to 34.6 uA (ff at 105 C), 2.17 times, and a fixed current keeps every case 15 % inside only
+  between about 23.1 and 23.3 uA. A current that follows the band would keep each band within 14 %
+  of its own middle (band 0 from 15.9 to 20.4 uA, band 7 from 27.4 to 34.6 uA), and two settings on
+  band bit 2 would leave 30 % or more. We did not take it, because the pump would need a band port
+  that every deck instantiating it must carry, and the pfdcp bench would run once a setting, about
+  3.5 CPU-minutes a corner more. Fix: a fixed 23.2 uA (65-fin source over a 28-fin diode), which
+  gives 6.92 to 15.56 MHz and at most 1.23 dB over the ten cases, 15.3 % inside the row at ff at
+  105 C and 350 MHz and 15.7 % at ss at 0 C. The margin beyond 15 % is small, so a ring that spreads
+  Kvco further needs the band setting. Runs: the model bench at tt, ss, ff, ss at 0 C and ff at
+  105 C on commits 0cbb748 and 26fa35e (first ring) and a703ec5 (redesigned ring), model.
 
 Divider and trim DAC (ilfd, trimdac)
 ------------------------------------
