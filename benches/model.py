@@ -6,6 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from elvquad import band as band_rule
 from elvquad import fits, kit, linear, measure, spice
 
 REFERENCES = fits.REFERENCES
@@ -153,4 +154,8 @@ def main():
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except band_rule.CalibrationFailure as error:
+        print(f"model bench: {error}, so the logic never locks and no bandwidth is given", file=sys.stderr)
+        sys.exit(1)
