@@ -144,7 +144,7 @@ def cases():
              model.Plant(fref=400e6, **equal_slopes()), 7.9e-6,
              ("lock", "window", "no_slip")),
         Case("fine_ss_350", "fine trim at ss and 350 MHz, 0.1 mV held step",
-             model.Plant(fref=350e6, vdd=0.665, bands=SS_BANDS, held_step=0.1e-3, current=28e-6 * 0.95,
+             model.Plant(fref=350e6, vdd=0.665, bands=SS_BANDS, held_step=0.1e-3, current=23.2e-6 * 0.95,
                          r=1.15e3, cz=230e-12, cp=5.75e-12, **equal_slopes()), 8.8e-6,
              ("lock", "window", "no_slip")),
         Case("ff_other_ratio_12", "like ff: 12 to 15 in another ratio and behind, 16 a pattern, coarse trim on 12",

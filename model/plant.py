@@ -58,7 +58,7 @@ class Plant:
     drift_low: float = 0.0
     drift_high: float = 0.0
     # pump, filter, and the vctrl step left when the pump is disabled
-    current: float = 28e-6
+    current: float = 23.2e-6
     mismatch: float = 0.0
     leakage: float = 0.0
     knee: float = 0.03

@@ -26,7 +26,7 @@ ratio = 4
 ratio = 16
 
 [pump]
-current_a = 28e-6
+current_a = 23.2e-6
 # the pfdcp bench's worst window mismatch, 1.863 % at ff (sign-off run of commit cd4a7ee)
 mismatch = 0.01863
 leakage_a = 0.0
