@@ -51,11 +51,11 @@ loop-debug:
 
 # the model bench's fits and linear loop at the 400 MHz end alone, for debugging, outside CI
 model-debug:
-	ELVQUAD_MODEL_DEBUG=1 signoff sim signoff/elvquad.toml model --corner tt --out build/signoff/model-debug
+	ELVQUAD_MODEL_DEBUG=1 signoff sim signoff/elvquad.toml model --corner tt --at temp=25 --out build/signoff/model-debug
 
 # the model bench at typical with the divider's fit added (trim and both edges to 50 MHz), outside CI
 model-divider:
-	ELVQUAD_FIT_DIVIDER=1 signoff sim signoff/elvquad.toml model --corner tt --out build/signoff/model-divider
+	ELVQUAD_FIT_DIVIDER=1 signoff sim signoff/elvquad.toml model --corner tt --at temp=25 --out build/signoff/model-divider
 
 # the divider on the regulated ring near both lock edges, against the sine stand-in (outside CI)
 ilfd-real-ring:
@@ -132,15 +132,15 @@ noise-plot:
 # the startup bench at tt on the first cut with the pfdcp bench's worst pump mismatch, which gives the
 # locked loop a reference spur (outside CI)
 startup-spur:
-	ELVQUAD_PARAMETERS=tests/cases/startup_pump.toml signoff sim signoff/elvquad.toml startup --corner tt --out build/signoff/startup-spur
+	ELVQUAD_PARAMETERS=tests/cases/startup_pump.toml signoff sim signoff/elvquad.toml startup --corner tt --at temp=25 --out build/signoff/startup-spur
 
 # the 400 MHz cold start alone at tt (outside CI)
 startup-debug:
-	ELVQUAD_STARTUP_DEBUG=1 signoff sim signoff/elvquad.toml startup --corner tt --out build/signoff/startup-debug
+	ELVQUAD_STARTUP_DEBUG=1 signoff sim signoff/elvquad.toml startup --corner tt --at temp=25 --out build/signoff/startup-debug
 
 # the startup bench at tt with the divider's trim fitted too, about 8 CPU-minutes more (outside CI)
 startup-divider:
-	ELVQUAD_STARTUP_DIVIDER=1 signoff sim signoff/elvquad.toml startup --corner tt --out build/signoff/startup-divider
+	ELVQUAD_STARTUP_DIVIDER=1 signoff sim signoff/elvquad.toml startup --corner tt --at temp=25 --out build/signoff/startup-divider
 
 # the filter's preset at VDD/2 and at both window edges, and its leakage into vctrl with the preset off,
 # at every corner and at both crossings (operating points, about 2 CPU-seconds)

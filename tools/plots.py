@@ -1,4 +1,4 @@
-"""Tuning curves and lock transient at typical, from the sign-off run's bench outputs."""
+"""Tuning curves, the bands over the ring's five conditions and the lock transient, from the sign-off run's bench outputs."""
 
 import re
 import sys
@@ -32,6 +32,31 @@ def tuning(source, target):
     figure.savefig(target)
 
 
+CONDITIONS = (("ss_temp_0", "ss, 0 °C"), ("ss", "ss, 105 °C"), ("tt", "tt, 25 °C"), ("ff", "ff, 0 °C"),
+              ("ff_temp_105", "ff, 105 °C"))
+
+
+def band_spans(folder, target):
+    """Each band's span on the calibration window at the five conditions, slowest first."""
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for index, (name, label) in enumerate(CONDITIONS):
+        table = np.genfromtxt(folder / name / "bands.csv", delimiter=",", names=True)
+        if table.size != 8:
+            raise SystemExit(f"{folder / name / 'bands.csv'} does not hold eight bands")
+        for row in table:
+            offset = index + (int(row["band"]) - 3.5) * 0.09
+            axes.plot([offset, offset], [row["low_ghz"], row["high_ghz"]], color="C0" if row["band"] % 2 else "C1")
+            axes.plot(offset, row["centre_ghz"], marker=".", color="0.2", markersize=3)
+    axes.axhspan(5.6, 6.4, color="0.9", zorder=0)
+    axes.set_xticks(range(len(CONDITIONS)), [label for _, label in CONDITIONS], fontsize=7)
+    axes.set_yscale("log")
+    axes.set_yticks([2, 3, 4, 6, 8, 12, 16], ["2", "3", "4", "6", "8", "12", "16"])
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title("Bands 0 (left) to 7 on the calibration window, dots at the preset (schematic)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def lock(source, target):
     """lock.csv holds each counted ref edge with fb's lag, vctrl and the linear loop's lag from the same step."""
     table = np.genfromtxt(source, delimiter=",", names=True)
@@ -53,6 +78,7 @@ def lock(source, target):
 def main(runs=RUNS, only=None):
     OUT.mkdir(parents=True, exist_ok=True)
     sources = {"tuning": runs / "vco" / "tt" / "bands.csv", "lock": runs / "loop" / "tt" / "lock.csv"}
+    sources |= {f"bands_{name}": runs / "vco" / name / "bands.csv" for name, _ in CONDITIONS}
     if only:
         sources = {only: sources[only]}
     missing = [str(path) for path in sources.values() if not path.is_file()]
@@ -60,6 +86,8 @@ def main(runs=RUNS, only=None):
         raise SystemExit(f"no bench output to plot: {', '.join(missing)}")
     if "tuning" in sources:
         tuning(sources["tuning"], OUT / "tuning_tt.png")
+    if all(f"bands_{name}" in sources for name, _ in CONDITIONS):
+        band_spans(runs / "vco", OUT / "bands_conditions.png")
     if "lock" in sources:
         lock(sources["lock"], OUT / "lock_tt.png")
 
