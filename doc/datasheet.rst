@@ -10,10 +10,10 @@ sign-off is in the README.
 Operation
 ---------
 
-The loop runs at N = 16. A TSPC phase-frequency detector drives a 28 uA current-steering pump into a
-passive filter (1 kOhm, 200 pF, 5 pF). The filter voltage vctrl sets, through a unity-gain regulator,
-the supply of a three-stage slvt inverter ring (L = 40 nm) that runs at 5.6 to 6.4 GHz, so the ring's
-gain is its supply sensitivity. A 3-bit capacitor band on each ring node sets the range. An AC-coupled,
+The loop runs at N = 16. A TSPC phase-frequency detector drives a 23.2 uA current-steering pump into a
+passive filter (1 kOhm, 200 pF, 5 pF). The filter voltage vctrl sets, through a regulator with a gain
+of 1.2, the supply of a three-stage slvt inverter ring (L = 40 nm) that runs at 5.6 to 6.4 GHz, so the
+ring's gain is its supply sensitivity. A 3-bit capacitor band on each ring node sets the range. An AC-coupled,
 self-biased buffer squares the ring's output to full swing and drives two loads: a gated TSPC
 divide-by-16 prescaler, which the control logic counts, and the tail of the injection-locked divider.
 
@@ -70,6 +70,10 @@ from the control logic on the reference clock, and every bench drives it through
      - in
      - ref
      - holds vctrl at VDD/2
+   * - preset_high, preset_low
+     - in
+     - ref
+     - with preset, hold vctrl at VDD/2 + 25 mV or VDD/2 - 25 mV (at 0.7 V, in proportion to VDD)
    * - cp_en
      - in
      - ref
@@ -112,15 +116,15 @@ supply from vreg.
    * - cp
      - up, upb, dn, dnb, en, ibias in; vctrl inout
      - analog
-     - 28 uA steering pump with a replica amplifier on the dump
+     - 23.2 uA steering pump with a replica amplifier on the dump
    * - lpf
-     - vctrl inout; preset in
+     - vctrl inout; preset, preset_high, preset_low in
      - analog
-     - 1 kOhm, 200 pF, 5 pF, and the preset switch to VDD/2
+     - 1 kOhm, 200 pF, 5 pF, and the preset to VDD/2 or either edge of the calibration window
    * - reg
      - vctrl, en, ibias in; vreg out
      - analog
-     - unity-gain regulator, the ring's supply
+     - regulator with a gain of 1.2 (a 100 and 500 Ohm divider), the ring's supply
    * - vco
      - vreg, b0 to b2 in; out
      - ring
@@ -179,78 +183,204 @@ A trimmed tail bias in place of a fixed one
   current, and the control logic trims the code (coarse with the injection parked, fine with it
   switched, placing the code at a fixed fraction of the window of codes that hold lock).
 
+Oscillator over temperature
+---------------------------
+
+The ring runs near threshold, where a FinFET is faster hot than cold. Its slowest case within 0.7 V
+±5 % and 0 to 105 °C is therefore ss at 0 °C and its fastest ff at 105 °C, not the ss and ff corners,
+which are set hot and cold for the divider and the logic. The vco, bandwidth, peaking and cold-start
+rows are judged at those two conditions too.
+
+At a unity-gain regulator the ring sat at 0.35 V, and band 7's frequency at the preset moved 3.1 times
+from ss at 0 °C to ff at 105 °C, while one condition's eight bands spanned only 2.0 to 2.6 times. At
+ff at 105 °C the slowest band made 6.84 GHz at the preset and 6.03 GHz at the window's low edge
+(vco bench on commit 833dabb, schematic). We now run the ring further above threshold: the regulator
+feeds back vreg through a 100 and 500 Ohm divider, so vreg is 1.2 times vctrl (1.16 to 1.19 over the
+window, because the loop's own gain is finite) and sits at 0.40 to 0.45 V. A unit ring's spread from
+its slowest to its fastest condition falls from 2.33 times at 0.34 V to 1.97 times at 0.42 V
+(``sizing/tables/ring_spread.csv``, written by ``sizing/ring_spread.py``). The band is also wider and
+no longer binary: a fixed 52.7 fF on each node and units of 19.2, 41.7 and 90.8 fF, set so that both
+end bands keep about six counts to spare. The regulator's amplifier runs at 1.2 mA for its noise on
+vreg, and the ring and regulator draw about 3.5 mA at tt.
+
+Each end band is taken by the logic only while its count lies within that end's reach of the target
+(Control logic). The reach is what 25 mV of vctrl moves that band at its lowest Kvco over the
+conditions where it lies beyond its end of the range, less one count. The table gives the bands on
+the calibration window at the five conditions (``signoff run`` of commit 14037cd, schematic). Counts
+are of the prescaler over 128 reference cycles, 128 at the target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Band 0 at VDD/2 (GHz)
+     - Band 7 at VDD/2 (GHz)
+     - Lowest, highest on the window (GHz)
+     - Least overlap (%)
+     - Band 0 up, band 7 down (GHz/V)
+     - vreg (V), ring current (mA)
+     - CPU-min
+   * - ss at 0 °C
+     - 5.959
+     - 2.169
+     - 1.782, 6.985
+     - 15.06
+     - 41.1, 15.5
+     - 0.395, 0.68
+     - 1.49
+   * - ss, 105 °C
+     - 6.331
+     - 2.346
+     - 2.037, 7.114
+     - 6.22
+     - 31.3, 12.4
+     - 0.399, 0.75
+     - 1.44
+   * - tt, 25 °C
+     - 9.167
+     - 3.622
+     - 3.088, 10.420
+     - 10.64
+     - 50.1, 21.3
+     - 0.420, 1.08
+     - 1.63
+   * - ff, 0 °C
+     - 13.550
+     - 5.906
+     - 5.085, 15.216
+     - 10.73
+     - 66.6, 32.8
+     - 0.442, 1.65
+     - 2.12
+   * - ff at 105 °C
+     - 13.353
+     - 5.935
+     - 5.302, 14.604
+     - 5.22
+     - 50.0, 25.3
+     - 0.447, 1.71
+     - 2.07
+
+Band 0 lies below 6.4 GHz at ss and at ss at 0 °C, where it moves up by 31.3 GHz/V at the least, and
+band 7 lies above 5.6 GHz at ff and at ff at 105 °C, where it moves down by 25.3 GHz/V at the least.
+That sets the reaches at 14 counts for band 0 (counted at 6.4 GHz) and 13 for band 7 (at 5.6 GHz),
+the REACH register's reset values of 62 and 57 in 512ths. Band 0 counts 119.2 at 400 MHz at ss at
+0 °C and band 7 135.7 at 350 MHz at ff at 105 °C, so each keeps more than 5 counts to spare. Band 7 tunes
+least at ss (12.4 GHz/V near 2.3 GHz), where it is never an end band, so its reach is not taken there.
+``doc/plots/bands_conditions.png`` shows every band at the five conditions.
+
 Closed loop
 -----------
 
 The loop bench runs the whole transistor deck (ip/elvquad.sp with every block, control inputs
 through kit inverters, each clock loading an INVx8_ASAP7_75t_R and 20 fF) at 400 MHz. It picks the
-band with its own short fits and the trim code by the logic's anchored rule at 6.4 GHz, and finds the
-lock voltage on a subdeck of regulator, ring and buffer with the pump off. It then starts the pump
-from its own operating point, and vctrl and the Cz node from the lock voltage moved by the ring's
-frequency error in the whole deck, which a 25 ns probe run measures. fb starts 300 ps ahead of ref
-and the run lasts 120 ns, so the transient is the loop's response to a phase step. The bench compares
-its undershoot and first zero crossing with the sampled linear loop (elvquad/linear.py) at the Kvco
-it measured. The figures below are from the sign-off run of commit eeca52a (schematic, the divider
-with 104-fin loads), in which every corner ran through its own trim.
+band by the logic's rule with its own short fits, and the trim code by the logic's anchored rule at
+6.4 GHz, and finds the lock voltage on a subdeck of regulator, ring and buffer with the pump off. One
+probe run of the whole deck measures the ring's frequency error at that voltage, and ref then runs at
+a sixteenth of the whole deck's ring (350 to 800 ppm under 400 MHz), so vctrl and the Cz node start
+at the subdeck's lock voltage. fb starts 150 ps ahead of ref, so the transient is the loop's response
+to a phase step. The run ends 10 ns after the sampled linear loop (elvquad/linear.py, at the Kvco the
+bench measured) has let its faster modes fade to 1 ps of drift, so the drift row reads the slowest
+mode of a settled loop. With a fixed run and a 300 ps step the ff loop passed the drift row only
+because two modes cancelled at the run's end (design failures). The bench compares its undershoot and
+first zero crossing with the linear loop. The figures below are from the sign-off run of commit
+14037cd (schematic), and those at ss at 0 °C and ff at 105 °C from single runs outside CI on commit
+dcf8331 (``signoff sim signoff/elvquad.toml loop --corner ss --at temp=0``, and ff at 105).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Condition
      - Step (ps)
      - Error, last ten cycles (ps)
      - Drift (ps)
      - Undershoot, measured and linear (ps)
      - First zero, measured and linear (ns)
+     - Run (ns)
      - Power (mW)
      - Band, trim
      - Kvco near lock (GHz/V)
    * - tt
-     - 304.0
-     - 22.3
-     - 1.64
-     - 25.0, 22.1
-     - 27.5, 27.9
-     - 2.95
+     - 153.7
+     - 16.4
+     - 0.40
+     - 16.4, 12.0
+     - 41.1, 39.9
+     - 122.8
+     - 4.08
      - 2, 7
-     - 43.0
+     - 37.3
    * - ss
-     - 305.2
-     - 20.6
-     - 2.39
-     - 29.6, 25.6
-     - 28.1, 29.4
-     - 2.48
+     - 154.9
+     - 12.2
+     - 0.94
+     - 12.2, 11.1
+     - 44.4, 40.7
+     - 117.6
+     - 3.40
      - 0, 9
-     - 35.4
+     - 31.5
    * - ff
-     - 302.9
-     - 32.5
-     - 1.52
-     - 32.5, 27.0
-     - 33.0, 35.0
-     - 3.75
+     - 153.6
+     - 22.0
+     - 0.89
+     - 22.1, 17.1
+     - 49.4, 47.6
+     - 163.4
+     - 5.34
      - 6, 5
-     - 40.8
+     - 35.0
+   * - ss at 0 °C
+     - 155.5
+     - 9.5
+     - 1.23
+     - 
+     - 
+     - 124.1
+     - 3.18
+     - 
+     - 
+   * - ff at 105 °C
+     - 152.8
+     - 27.9
+     - 1.21
+     - 
+     - 
+     - 217.3
+     - 5.96
+     - 
+     - 
 
-Kvco near lock is 35 to 43 GHz/V, not the planned 25 GHz/V. With it the loop is overdamped (zeta
-about 1.4 to 2.2), so after a phase step fb crosses zero once and undershoots by about 8 % of the step
-before it settles slowly. At tt fb started 304 ps ahead, crossed zero at 27.5 ns and undershot by
-25.0 ps, against 27.9 ns and 22.1 ps from the linear loop (``doc/plots/lock_tt.png``). The 20 to
-30 ps left in the last ten cycles is the tail of that undershoot, which the 120 ns run lets decay
-far enough for the drift row at ss, where band 0 crosses zero early (design failures). The -300 ps undershoot of the first
-loop was not peaking. It came from the first pump's enable, which pushed about 3 uA into vctrl for
-about 20 ns, and the linear loop undershoots by only about 11 ps after a 150 ps step.
+The whole deck locks at the ring's slowest and fastest conditions too. The loop is overdamped, so
+after the step fb crosses zero once and undershoots before it settles slowly. The transistor
+undershoot exceeds the linear one by 10 to 36 % at the corners (48 % at ff at 105 °C), while the
+first zero crossings agree within 9 % (``doc/plots/lock_tt.png``). The model's own step response
+against the transistors' is the row model_agreement, which is not measured yet. Power in lock rose
+from 2.95 to 4.08 mW at tt, mostly in the regulator's divider and amplifier and the ring now running
+at 0.42 V.
+
+The pump is one fixed current, 23.2 uA (a 65-fin source over a 28-fin diode, a 35-fin sink, replicas
+at a fifth). On this ring Kvco at the lock voltage runs from 25.4 GHz/V (band 7, ff at 105 °C) to
+41.0 GHz/V (band 0, ss at 0 °C), and R moves 15 % with the corner, so the pump current that would
+put each case at the row's geometric middle runs from 15.8 to 36.0 uA, 2.3 times. A fixed current
+keeps every case at least 15 % inside 6 to 18 MHz only near 23.2 uA (Behavioural model). A current
+switched on band bit 2 would leave about 30 %, but the pump would need a band port that every deck
+carrying it must drive, and the pfdcp bench would run once a setting. The margin at ff at 105 °C is
+15.3 %, so a ring that spreads its gain further will need that setting.
 
 The pump keeps its bias, replica loop and dump running while it is disabled and steers both currents
 to the dump. While it is off, Rd is switched from vctrl to the dump, and each preset switch is a stack
 of two devices whose middle node is clamped to the far rail. An enable with the detector idle moves
-vctrl by 0.027 mV at tt, 0.018 mV at ss and 0.037 mV at ff, where the first pump moved it by 2.97 mV.
-Over the fine trim's 2.4 us with the pump off, vctrl droops by 0.0007, 0.0005 and 0.0014 mV, and
-vctrl's move integrated over the hold at 46 GHz/V walks fb by 0.026, 0.020 and 0.048 reference cycles
-(``hold_walk_cycles``), against the 0.1 cycle aimed for. The disable step that the bench prints (0.021,
-0.017 and 0.025 mV) is the peak of a spike of about 30 ps from the enable switches' gates, which holds
-almost no charge (``signoff sim signoff/elvquad.toml pfdcp --corner <c>`` on commit c6af8b4, schematic).
+vctrl by 0.027 mV at tt, 0.018 mV at ss and 0.037 mV at ff with the 23.2 uA pump, where the first pump
+moved it by 2.97 mV. Over the fine trim's 2.4 us with the pump off, vctrl droops by 0.0007, 0.0005 and
+0.0014 mV, and vctrl's move integrated over the hold at 46 GHz/V walks fb by 0.027, 0.023 and 0.048
+reference cycles (``hold_walk_cycles``), against the 0.1 cycle aimed for. The disable step that the
+bench prints (0.021, 0.017 and 0.025 mV) is the peak of a spike of about 30 ps from the enable
+switches' gates, which holds almost no charge. The pump's window mismatch is 1.07, 0.81 and 1.18 %
+and the static phase error 11.3, 9.6 and 14.3 ps (sign-off run of commit 14037cd, schematic). The
+preset lands vctrl 0.11, 1.32 and 0.88 mV from VDD/2, and the edge presets at +25.1 and -24.8 mV at
+tt (+21.8 and -24.4 mV at ss, +27.5 and -25.6 mV at ff) with the preset's leakage into vctrl at
+0.04 to 0.12 nA when off (``make preset-levels`` on commit fb5409f, schematic).
 The logic still brings the pump back at one cycle in eight for 256 cycles after the fine trim, which
 the logic bench's cases were run with.
 
@@ -280,7 +410,9 @@ placed at the window's low end plus 4/16 of its width. A code locks only with ze
 over 64 output cycles after 20 settle cycles and with every counted output edge within a quarter
 input period of the edges' mean phase. Each lock edge is then bracketed at 4 ps from a chirp's slip
 and finished at 2 ps to 20 MHz. The table is from ``signoff sim signoff/elvquad.toml ilfd --corner <c>``
-on commit e0aee84 (schematic).
+on commit e0aee84 (schematic). The sign-off run of commit 14037cd gave the same edges, windows and
+codes in 6.74, 4.87 and 7.09 CPU-minutes at tt, ss and ff, because its lock tests are watched as they
+run (Mismatch).
 The codes beyond the window are the first failing code on each side, a visible slip or a pattern
 that counts zero.
 
@@ -446,13 +578,20 @@ solved with the next solver option, where ``make mismatch`` on commit e0aee84 ha
      - above 0
 
 The nominal window at 6.4 GHz is 5 to 12 and the placed code 7. One seed pulled in late and ran its
-phases again with 10 ns to settle. The bench took 54.8 CPU-minutes in the sign-off. The
-phase error from one load's offset grows with the trim code across the window, so seeds whose offsets
-push the window up are the worst (design review DR-21). The 16-fin core before it gave 7.63 degrees
-and 46.97 to 52.64 % over 30 seeds (sign-off run of commit cd4a7ee), with the binary DAC 7.60 degrees
-and a backward step in 17 seeds (commit c5032b1), and earlier cores 7.32 degrees over 28 seeds
-(commit f28cddc) and 6.41 degrees over 26 (commit b3adced). The phases run at a 2 ps step, which
-moved the quadrature error by at most 0.024 degrees against 1 ps on three seeds of an earlier core.
+phases again with 10 ns to settle. The sign-off run of commit 14037cd gave the same worst figures in
+33.6 CPU-minutes, against 54.8 in that of eeca52a, and ``make mismatch`` on commit 38310df gave the
+same window, code, quadrature error, duty and DAC step for every seed as a run without the change
+below, from which the saving comes. Each lock test is now watched as it runs: it is judged once the
+input covers its counted window, a run too short to judge goes on instead of starting again, and a
+test whose counted edges already spread over half an input period ends unlocked. The points it reads
+match the batch run's digit for digit, so every verdict, count and edge is unchanged (155 lock tests
+compared, 64 of them ended early). The phase error from one load's offset grows with the trim code
+across the window, so seeds whose offsets push the window up are the worst (design review DR-21). The
+16-fin core before it gave 7.63 degrees and 46.97 to 52.64 % over 30 seeds (sign-off run of commit
+cd4a7ee), with the binary DAC 7.60 degrees and a backward step in 17 seeds (commit c5032b1), and
+earlier cores 7.32 degrees over 28 seeds (commit f28cddc) and 6.41 degrees over 26 (commit b3adced).
+The phases run at a 2 ps step, which moved the quadrature error by at most 0.024 degrees against 1 ps
+on three seeds of an earlier core.
 
 The contribution table (``make contributions``, about 117 CPU-minutes) puts each device of the core,
 the DAC, the injection buffer and both converters at +1 sigma alone, with the code held at the
@@ -507,60 +646,84 @@ Behavioural model
 -----------------
 
 Each of the model, noise and startup benches fits the model to the blocks at its own corner with
-elvquad/fits.py and writes the fit into its run folder: the lock band's frequency and Kvco at VDD/2
-and 25 mV either side for each reference end, the regulator's gain and pole, the pump's current,
-mismatch and leakage over the window, the detector's reset pulse, and R, Cz and Cp read from the
-netlist. The model bench runs the sampled linear loop of elvquad/linear.py on the fit at 350 and
-400 MHz. The noise bench works at 350 MHz, where a given supply noise gives the most timing jitter.
-It takes the ring's impulse sensitivity from 48 charge kicks of 1 fC in one transient and its
-devices' noise from .noise at 16 bias points of the cycle, adds the regulator's, the pump's and the
-filter's .noise, and carries each through the fitted loop from 1 to 100 MHz (model/noise.md).
-ngspice's devices are silent in a transient, so the jitter is an estimate. The startup bench runs the
-control logic through d_cosim on the fitted model from a cold start at 350 and 400 MHz, with the
-divider's trim and its temperature move still at their first cut. The tables are from the sign-off
-run of commit eeca52a (model fitted to the schematic).
+elvquad/fits.py and writes the fit into its run folder: the ring's bands at VDD/2 and 25 mV either
+side, the regulator's gain and pole, the pump's current, mismatch and leakage over the window, the
+detector's reset pulse, and R, Cz and Cp read from the netlist. Each bench picks its band by the
+logic's rule (elvquad/band.py) and stops, as the logic would, where no band is within reach. Kvco is
+taken at the lock voltage, the slope there of a parabola through the band's three points, because an
+end band locks up to 25 mV away from VDD/2. The model bench runs the sampled linear loop of
+elvquad/linear.py on the fit at 350 and 400 MHz. The noise bench works at 350 MHz, where a given
+supply noise gives the most timing jitter. It takes the ring's impulse sensitivity from 48 charge
+kicks of 1 fC in one transient and its devices' noise from .noise at 16 bias points of the cycle,
+adds the regulator's, the pump's and the filter's .noise, and carries each through the fitted loop
+from 1 to 100 MHz (model/noise.md). ngspice's devices are silent in a transient, so the jitter is an
+estimate. The startup bench runs the control logic through d_cosim on the fitted model from a cold
+start at 350 and 400 MHz, with the divider's trim and its temperature move still at their first cut.
+The tables are from the sign-off run of commit 14037cd (model fitted to the schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Condition
      - Band at 350, 400 MHz
-     - Kvco on vctrl (GHz/V)
+     - Kvco at lock (GHz/V)
      - Bandwidth (MHz)
      - Peaking (dB)
+     - Inside the row (%)
      - Icp (uA)
      - Regulator pole (MHz)
      - CPU-min
    * - tt
      - 3, 2
-     - 40.0, 45.0
-     - 16.09, 18.26
-     - 0.55, 0.50
-     - 28.18
-     - 960, 958
-     - 1.2
+     - 33.0, 37.2
+     - 10.53, 11.99
+     - 0.72, 0.66
+     - 50.1
+     - 23.43
+     - 1768
+     - 0.74
    * - ss
      - 1, 0
-     - 32.8, 38.7
-     - 15.35, 18.09
-     - 0.48, 0.46
-     - 27.89
-     - 333, 332
-     - 1.3
+     - 26.6, 31.5
+     - 9.94, 11.96
+     - 0.62, 0.55
+     - 50.5
+     - 23.27
+     - 533
+     - 0.86
    * - ff
      - 7, 6
-     - 41.4, 44.5
-     - 13.69, 14.77
-     - 0.75, 0.71
-     - 28.49
-     - 2276, 2275
-     - 1.2
+     - 32.8, 35.0
+     - 8.73, 9.29
+     - 1.03, 0.98
+     - 45.5
+     - 23.68
+     - 4210
+     - 0.84
+   * - ss at 0 °C
+     - 0, 0
+     - 40.8, 41.0
+     - 15.52, 15.56
+     - 0.47, 0.46
+     - 15.7
+     - 23.01
+     - 980
+     - 0.69
+   * - ff at 105 °C
+     - 7, 6
+     - 25.4, 27.0
+     - 6.92, 7.32
+     - 1.23, 1.17
+     - 15.3
+     - 24.11
+     - 1956
+     - 0.73
 
-The bandwidth row allows 6 to 18 MHz. The 28 uA pump, sized for the plan's 25 GHz/V, gives 18.26 MHz
-at tt and 18.09 MHz at ss at the 400 MHz end against the measured Kvco of 33 to 45 GHz/V. A 20 uA
-pump centred the loop at 9.5 to 12.9 MHz, but the transistor loop then needed a longer run to meet its
-drift row and the pfdcp bench's enable deck stopped at ss, so the pump stays at 28 uA for now (design
-failures, pending row bandwidth).
+"Inside the row" is how far the worse reference end lies inside 6 to 18 MHz, by ratio, and the design
+holds it at 15 % or more. At ss at 0 °C band 0 is the fastest band and lies below 6.4 GHz, so both
+ends lock on it, at 400 MHz 11 mV above VDD/2. At ff at 105 °C band 7 is taken at 350 MHz from beyond
+its end and locks 13 mV below VDD/2. With the 28 uA pump of the first loop the bandwidth ran from 13.5 MHz at ff
+to 22.3 MHz at ss at 0 °C (design failures).
 
 .. list-table::
    :header-rows: 1
@@ -574,67 +737,81 @@ failures, pending row bandwidth).
      - Free ring at 1 MHz (dBc/Hz)
      - CPU-min
    * - tt
-     - 2.50
-     - 1.06 (18 %)
-     - 1.26 (26 %)
-     - 0.51 (4 %)
-     - 1.81 (52 %)
-     - -84.5
-     - 2.0
-   * - ss
-     - 2.82
-     - 1.42 (26 %)
-     - 1.47 (27 %)
-     - 0.56 (4 %)
-     - 1.86 (43 %)
-     - -82.6
-     - 2.0
-   * - ff
-     - 2.31
-     - 0.88 (15 %)
+     - 2.29
+     - 0.79 (12 %)
      - 1.14 (25 %)
-     - 0.46 (4 %)
-     - 1.74 (57 %)
+     - 0.47 (4 %)
+     - 1.76 (59 %)
+     - -88.0
+     - 1.5
+   * - ss
+     - 2.47
+     - 1.04 (18 %)
+     - 1.29 (27 %)
+     - 0.50 (4 %)
+     - 1.77 (51 %)
      - -86.2
-     - 2.2
+     - 1.7
+   * - ff
+     - 2.10
+     - 0.66 (10 %)
+     - 1.02 (24 %)
+     - 0.42 (4 %)
+     - 1.66 (63 %)
+     - -89.9
+     - 1.6
 
 The filter's resistor is the largest source, because its noise reaches the ring through a Kvco well
-above the plan's 25 GHz/V. The divider, the buffers and the reference are left out.
-``doc/plots/phase_noise_tt.png`` shows each source's phase noise at the ring at tt from the same run.
+above the plan's 25 GHz/V. The ring's share fell with the ring running at 0.42 V instead of 0.35 V.
+The divider, the buffers and the reference are left out. ``doc/plots/phase_noise_tt.png`` shows each
+source's phase noise at the ring at tt from the same run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Condition
      - Lock time at 350, 400 MHz (us)
      - Reference spur at 350, 400 MHz (dBc)
      - Cases missed
      - CPU-min
    * - tt
-     - 7.453, 7.434
-     - -87.1, -88.9
+     - 7.459, 7.439
+     - -88.7, -89.7
      - 0
-     - 2.0
+     - 1.48
    * - ss
-     - 7.667, 7.766
-     - -97.7, -98.4
+     - 7.870, 8.651
+     - -95.3, -96.0
      - 1
-     - 2.5
+     - 1.91
    * - ff
-     - none, 7.431
-     - none, -80.0
-     - 2
-     - 2.1
+     - 8.493, 7.444
+     - -80.3, -82.2
+     - 1
+     - 1.63
+   * - ss at 0 °C
+     - 8.050, 8.656
+     - -93.4, -97.1
+     - 0
+     - 1.75
+   * - ff at 105 °C
+     - 8.481, 7.441
+     - -76.2, -78.0
+     - 1
+     - 1.60
 
-At ff the slowest band makes 6.14 GHz at the preset, so at 350 MHz no band brackets 5.6 GHz and the
-logic sets its calibration failure. The bench then prints no lock time at ff, and the row stays
-pending (design failures). The case that moves the divider's edges as from 0 to 105 C while locked
-(design review DR-8) relocks at tt and ends unlocked at ss, and the case with the divider 3 % high at
-ss (DR-1) calibrates without an early flag.
+Every cold start locks. Where an end band is taken beyond its end (band 0 at 400 MHz at ss and ss at
+0 °C, band 7 at 350 MHz at ff and ff at 105 °C), the logic presets vctrl at the window's edge and
+waits SETTLE_WAIT before its anchor search, which adds about 1 us. The edge preset moves the ring a
+whole 25 mV whatever its distance from the target, so it can leave the ring beyond the target on the
+other side (pending row edge-preset-overshoot). The case that moves the divider's edges as from 0 to
+105 °C while locked (design review DR-8) relocks at tt and ss at 0 °C and ends unlocked at ss, ff and
+ff at 105 °C, on the first-cut divider's edges (pending row dr8-move), and the case with the divider
+3 % high at ss (DR-1) calibrates without an early flag.
 
-The filter fault (Cz typed as 20 pF) and the band fault (the band's most significant capacitor at
-eight units) are planted as patches on a copy, and the sign-off catches them on the peaking and
-vco_overlap rows.
+The filter fault (Cz typed as 20 pF) and the band fault (the band's largest capacitor at twice its
+value) are planted as patches on a copy, and the sign-off catches them on the peaking and vco_overlap
+rows.
 
 Control logic
 -------------
@@ -643,7 +820,14 @@ elvquad_ctrl (rtl/elvquad_ctrl.sv) runs on the reference clock and sees the anal
 two counted clocks and one tap: fb, the loop's divide-by-4 of clk0, pre, the prescaler's divide-by-16
 of the ring, and ring, the ring buffer's output. After reset it trims the parked divider so that its
 free-running output sits at TRIM_TARGET (211/128) times f_ref, and picks the ring's band by counting
-pre with vctrl held at VDD/2 (a higher band code gives a slower ring). With the pump still off and
+pre with vctrl held at VDD/2 (a higher band code gives a slower ring). It takes the nearer of the two
+bands that bracket the target. Where even band 7 counts more than COUNT_WINDOW, or band 0 less, that
+end band is taken only while the count lies within that end's reach (the REACH register, in 512ths of
+COUNT_WINDOW), and vctrl is then preset at the window's edge on the target's side (preset_high or
+preset_low) for SETTLE_WAIT cycles, so the anchor is found near the target's frequency. A count beyond
+the reach sets CAL_FAIL with cause 1. With the reset values and a 128-cycle window band 0 may count
+down to 114 and band 7 up to 141. elvquad/band.py applies the same rule in the benches and reads the
+reaches from the RTL. With the pump still off and
 vctrl still preset, it then looks for an anchor: it tests the coarse code, then the codes next to it
 on alternate sides (coarse + 1, coarse - 1, coarse + 2, ...) until one locks. Codes beyond the window
 can lock in other ratios and count behind, so the sign of a slip never steers this search, or any
@@ -705,7 +889,7 @@ two-flop synchronisers.
      - in
      - ring
      - the ring buffer's output (ring_tap), sampled on fb's rising edge through two flops
-   * - reg_addr[2:0], reg_wdata[15:0], reg_we
+   * - reg_addr[3:0], reg_wdata[15:0], reg_we
      - in
      - ref
      - register write port
@@ -725,6 +909,10 @@ two-flop synchronisers.
      - out
      - ref
      - holds vctrl at VDD/2 (reset 1)
+   * - preset_high, preset_low
+     - out
+     - ref
+     - with preset, hold vctrl at the window's upper or lower edge for an end band (reset 0)
    * - cp_en
      - out
      - ref
@@ -803,7 +991,7 @@ The registers are 16 bits wide.
      - CAUSE
      - 6:4
      - 0
-     - 1 no band brackets the target, 2 no agreement in acquire or a second slip there, 3 no
+     - 1 no band brackets the target or lies within reach of it, 2 no agreement in acquire or a second slip there, 3 no
        locked code in the anchor search or at a window end, 4 window at a code end, 5 no lock after
        the fine trim
    * - 2 STATUS
@@ -841,12 +1029,26 @@ The registers are 16 bits wide.
      - 15:12
      - 4
      - placement fraction in sixteenths of the window
+   * - 8 REACH
+     - FAST_REACH
+     - 7:0
+     - 62
+     - band 0's reach below the target, in 512ths of COUNT_WINDOW
+   * - 8 REACH
+     - SLOW_REACH
+     - 15:8
+     - 57
+     - band 7's reach above the target, in 512ths of COUNT_WINDOW
 
-Every one of the eight addresses is a register, and bits that the table does not list read 0. Writes
+Addresses 0 to 8 are registers, and bits that the table does not list read 0. Addresses 9 to 15 read
+0 and ignore writes. A count lies within a reach when its distance from COUNT_WINDOW is less than
+COUNT_WINDOW times the field over 512, rounded down, which leaves one count for the count's own
+resolution. Writes
 are ignored in reset and for two reference cycles after its release. A write to COUNT_WINDOW,
 SETTLE_WAIT, TRIM or the overrides takes effect at the next step that reads the field, so these are
-written while the sequencer is in FAIL or HOLD, or just before RECAL. STATE reads 0 coarse, 1 coarse
-zero, 2 band, 3 band zero, 4 anchor, 5 acquire, 6 settle, 7 fine low, 8 fine high, 9 place, 10 lock, 11 locked, 12 hold and 13 fail.
+written while the sequencer is in FAIL or HOLD, or just before RECAL. The same holds for REACH. STATE
+reads 0 coarse, 1 coarse zero, 2 band, 3 band zero, 4 anchor, 5 acquire, 6 settle, 7 fine low, 8 fine
+high, 9 place, 10 lock, 11 locked, 12 hold, 13 fail and 14 edge.
 
 The logic bench (``signoff sim signoff/elvquad.toml logic``) closes the loop around the behavioural
 plant (model/plant.py with the trimmed_divider module of model/elvquad.va) in ngspice, with the
@@ -854,34 +1056,36 @@ SystemVerilog in Icarus through d_cosim. The plant's divider can hold codes that
 (they run free 10 % below a quarter of the injection and count behind) and codes that run a pattern
 (locked on the count, with the output's phase swinging 0.84 ring cycles at a fifth of the output
 rate), and it forms the ring tap from the phases, so no 6.4 GHz edge is simulated. The bench checks
-the calibration in 30 cases: cold starts at 350 and 400 MHz, the ring 25 and 30 % slow with the
+the calibration in 36 cases: cold starts at 350 and 400 MHz, the ring 25 and 30 % slow with the
 divider 3 and 4 % high, TRIM_TARGET 10 % off, a divider that locks at no code, a divider that drifts
 after lock and relocks through AUTO_RECAL, a reset in the middle of the fine trim, a model whose two
 lock edges have equal slopes, the fine trim at ss and 350 MHz, an ff-like divider (window 4 to 11,
 codes 12 to 15 in other ratios, 16 a pattern) with the coarse code on 12 and on 13, an anchor at
 each end of the window, a pattern next to the window and one at the coarse code, one and two slips in
-acquire, and eleven slip-test cases on held clocks (4 MHz of held error, pre a quarter period from fb,
+acquire, six end-band cases (band 7 counting 136 and 130 and band 0 counting 119 and 127, which must
+lock through the edge preset, and band 7 at 144 and band 0 at 106, beyond reach, which must fail with
+cause 1 and the flag low), and eleven slip-test cases on held clocks (4 MHz of held error, pre a quarter period from fb,
 on fb's edges and 1.25 ps ahead of them, and a moving, still and coincident ring tap). Every loop case
 checks the found window, the anchor and the placed code against the rule applied to the plant's own
 lock edges, and no anchor or placed code may be a pattern or other-ratio code. The register case
 (rtl/bench/elvquad_ctrl_register_test.sv in Icarus) reads every register's reset value, writes ten
 patterns to every address and reads each back at every address, checks that STATUS, RESULT and
 WINDOW ignore writes, and checks RECAL, the overrides, LOST, WANDER and AUTO_RECAL around a lock with
-ideal clocks, 767 checks in all. A separate Icarus run reads every output and register after reset and
-counts unknown bits. All 30 cases pass, with no unknown output after reset, and Yosys maps the logic
-to 3,424 cells (``signoff sim signoff/elvquad.toml logic --corner tt`` on commit d1ce7e2, model and
-RTL). The lock flag rises 7.46 us after reset at 400 MHz and 7.70 us at 350 MHz, and 8.33 us in the
-slowest passing case (anchor_high). With the wander input forced to 0 in a copy of the RTL, the cases
+ideal clocks, and writes and reads REACH, 2799 checks in all. A separate Icarus run reads every output and register after reset and
+counts unknown bits. All 36 cases pass, with no unknown output after reset, and Yosys maps the logic
+to 4,300 cells, the end-band rule's multiplier among them (sign-off run of commit 14037cd, model and
+RTL). In the run of commit d1ce7e2, before the end-band rule, the lock flag rose 7.46 us after reset
+at 400 MHz and 7.70 us at 350 MHz, and 8.33 us in the slowest passing case (anchor_high). With the wander input forced to 0 in a copy of the RTL, the cases
 pattern_next and pattern_coarse fail, so the tap is what keeps a pattern out of the window.
 
 Bench run time
 --------------
 
 Each bench is priced before it is written, so that the whole of CI stays under 200 CPU-minutes and
-lands within CI's 120 minutes on a two-core machine. The measured figures are the CPU time that each
-bench prints (cpu_min) in the sign-off run of commit eeca52a (``.ci/run`` in a fresh clone with an
-empty HOME, eight cores), one ngspice thread a run (schematic). The benches that print no figure of
-their own are given from the single runs named.
+lands within CI's 120 minutes on a two-core machine, with 5 CPU-minutes kept for the logic's flow,
+which is not built yet. The measured figures are the CPU time that each bench prints (cpu_min) in
+the sign-off run of commit 14037cd (``.ci/run`` in a fresh clone with an empty HOME, eight cores), one
+ngspice thread a run (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -891,72 +1095,73 @@ their own are given from the single runs named.
      - Measured (CPU-min)
      - What dominates
    * - vco
-     - 13 in all
-     - not printed (4.2 at ss, first loop's run)
-     - 24 short runs, eight bands at three points of the window
+     - 2 a run, five runs
+     - 1.63 tt, 1.44 ss, 2.12 ff, 1.49 ss at 0 °C, 2.07 ff at 105 °C
+     - 24 runs of 6 ns, each at a time step of 80 steps a cycle of its own band (1 to 2.5 ps)
    * - pfdcp
-     - 5 a corner
-     - not printed (3.8 tt, 3.6 ss, 4.1 ff on commit c6af8b4)
+     - 4 a corner
+     - 3.37 tt, 3.43 ss, 3.22 ff
      - the window's pumps, the static-error sweep and the 2.4 us enable deck
    * - ilfd
-     - 10 a corner
-     - 12.4 tt, 6.8 ss, 13.4 ff
-     - the anchored trim (window plus two lock tests at 4 ps), the edges bracketed at 4 ps and finished at 2 ps; at ff the 4 ps tests read the edges 35 to 80 MHz off, so the 2 ps finish takes more tests
+     - 8 a corner
+     - 6.74 tt, 4.87 ss, 7.09 ff
+     - the anchored trim and the edges, each lock test watched as it runs and judged once its counted window is covered
    * - phases
-     - 6 a corner
-     - 3.6 tt, 3.5 ss, 5.7 ff
+     - 4 a corner
+     - 2.93 tt, 2.81 ss, 3.09 ff
      - the anchored trim at 6.4 GHz, then a settled run at 1 ps
    * - loop
-     - 15 a corner
-     - not printed (12.9 tt, 13.0 ss, 13.9 ff for a 130 ns run on commit 2b6bcb6)
-     - the trim, the probes and the 120 ns whole-deck run
+     - 12 a corner
+     - 9.95 tt, 9.55 ss, 12.37 ff
+     - the main run of 118 to 164 ns (about 60 %), the divider's trim, one probe and the lock search
    * - mismatch
-     - 65
-     - 54.8
-     - the nominal trim, then about six lock tests and one phases run a seed, on half the cores
+     - 40
+     - 33.62
+     - the nominal trim, then about five lock tests and one phases run a seed, on half the cores
    * - logic
-     - 6 with its fault
-     - about 5.6 user and system for the bench, and as much again for the planted fault (commit d1ce7e2)
-     - Icarus through d_cosim, 30 cases on two processes
+     - 5, and 5 for its fault
+     - 4.27
+     - Icarus through d_cosim, 36 cases on two processes
    * - model
-     - 3 a corner, and 9 for the filter fault's rerun
-     - 1.2 tt, 1.3 ss, 1.2 ff; the filter fault about 1 a corner
+     - 1 a run, five runs, and 3 for the filter fault
+     - 0.74 tt, 0.86 ss, 0.84 ff, 0.69 ss at 0 °C, 0.73 ff at 105 °C
      - the block fits (ring bands, regulator, pump) and the linear loop
    * - noise
-     - 5 a corner
-     - 2.0 tt, 2.0 ss, 2.2 ff
+     - 2 a corner
+     - 1.55 tt, 1.67 ss, 1.57 ff
      - .noise at the cycle's bias points and the impulse sensitivity run
    * - startup
-     - 3 a corner
-     - 2.0 tt, 2.5 ss, 2.1 ff
+     - 2 a run, five runs
+     - 1.48 tt, 1.91 ss, 1.63 ff, 1.75 ss at 0 °C, 1.60 ff at 105 °C
      - the block fits and the cold starts with the logic through d_cosim on the fitted model
+   * - faults
+     - 13
+     - band-msb 1.67, 1.84 and 1.60 (vco at each corner), filter-cz 0.75, 0.84 and 0.89 (model), band-search 5.11 (logic)
+     - each planted fault reruns its row's bench at every corner
    * - flow (not built)
      - 5
      - 
      - the logic through the stock OpenROAD flow
-   * - band fault
-     - 13
-     - about 3.2 to 3.6 a corner in single runs on commits 74529c4 and ee26ff5; the three faults together took 671 s of wall time
-     - the vco bench again at every corner
 
-The whole of CI took 49.3 minutes of wall time and 212.9 CPU-minutes (205.3 user and 7.6
-system), so on two cores it needs about 106 minutes. The sign-off runs on half the cores
-(two at least), and the mismatch bench's seeds on half of them, because with more processes than cores
-every bench costs more CPU time: a run with the sign-off and the seeds on all eight cores took 242.5
-CPU-minutes (commit 546b7f8). The run of eeca52a is over the 200 CPU-minutes. Against the run of
-commit cd4a7ee (155.9) it adds the model, noise and startup benches (16.5 together), the band and
-filter faults (about 14), a loop run of 120 ns instead of 100 for the drift row at ss, a larger divider in
-the ilfd bench (32.6 against 28.6), and 7.3 more in the mismatch bench, which shared the machine
-with more benches at once (54.8, against 45.1 alone on commit e0aee84). The flow bench is still to
-come, so the whole must come down by about 20 CPU-minutes (pending row bench-cost). A second
-whole run on commit f9626e1, which changes only how benches read the header, took 48.7 minutes and
-210.9 CPU-minutes (203.7 user and 7.2 system), again SIGNOFF OPEN.
+The whole of CI took 35.0 minutes of wall time and 153.4 CPU-minutes (146.3 user and 7.1 system) and
+ended in SIGNOFF OPEN. The benches printed 132.9 of it and the faults 12.7, and the rest is the unit
+tests, the set-up and signoff itself. On two cores it needs about 77 minutes. The runs of commits
+eeca52a and f9626e1 took 212.9 and 210.9 CPU-minutes before the crossing rows. The savings came where
+the time went: the vco bench's runs are 6 ns long at a time step set from their own band (8.8 for five
+runs against about 4.2 a run), the lock tests are judged as they run (mismatch 33.6 against 54.8,
+ilfd 18.7 against 32.6, phases 8.8 against 12.8, every verdict and figure unchanged), and the loop
+bench needs one probe and a run set from its settling (31.9 against about 40). The ten crossing rows
+added two runs each of the vco, model and startup benches, 8.3 CPU-minutes. The sign-off runs on
+half the cores (two at least), and the mismatch bench's seeds on half of them, because with more
+processes than cores every bench costs more CPU time.
 
 Plots
 -----
 
-``doc/plots/tuning_tt.png`` shows the oscillator's bands on the calibration window and
-``doc/plots/lock_tt.png`` the lock transient, both at tt from the schematic. They are written by
-``tools/plots.py`` from the sign-off run's bench outputs (``make datasheet``), here from the run of
-commit eeca52a. ``doc/plots/phase_noise_tt.png`` shows the phase noise at the ring by source at tt
-(model and .noise), drawn by ``make noise-plot`` from the noise bench's folder of the same run.
+``doc/plots/tuning_tt.png`` shows the oscillator's bands on the calibration window at tt,
+``doc/plots/bands_conditions.png`` every band at the five conditions from ss at 0 °C to ff at 105 °C
+against the 5.6 to 6.4 GHz target, and ``doc/plots/lock_tt.png`` the lock transient at tt, all from
+the schematic. They are written by ``tools/plots.py`` from the sign-off run's bench outputs (``make
+datasheet``), here from the run of commit 14037cd. ``doc/plots/phase_noise_tt.png`` shows the phase
+noise at the ring by source at tt (model and .noise), drawn by ``make noise-plot`` from the noise
+bench's folder of the same run.

@@ -707,7 +707,8 @@ Divider moved from 0 to 105 C while locked, at ss (open)
   Run: the startup bench at ss on commit 03b5fef (model). With the redesigned ring it misses at tt
   too, where the anchor on code 9 slips in acquire and the second search finds no code (cause 3), and
   at ff, ff at 105 C and ss, while at ss at 0 C it relocks. Run: the startup bench on commit 22f97ac
-  (model).
+  (model). With the 23.2 uA pump it relocks at tt and ss at 0 C and still misses at ss, ff and ff at
+  105 C. Run: the sign-off run of commit 14037cd (model).
 
 Plant's band guess without the regulator's gain
   The plant predicted the band and the window from vctrl as if the regulator's gain were one, so with

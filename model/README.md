@@ -13,7 +13,7 @@ OpenVAF gets cross, timer, transition and absdelay wrong, so nothing in model/el
 | Nilfd | adler_divider | Adler's equation for divide-by-4: free-running frequency and half locking range at the input, injection gated by inj_en |
 | Nfbdiv, Npre | phase_divider | ratio 4 on the divider's phase, ratio 16 on the ring's, each a sine from 0 to VDD |
 | Aup, Adn, Areset | d_dff, d_and | tri-state detector, 5 ps clock-to-output and a reset path of 30 ps |
-| Bpump | current source | 28 µA on up and dn, with mismatch, leakage and a 30 mV knee at each rail |
+| Bpump | current source | the fitted current on up and dn (23.2 µA as designed, 28 µA in the first cut), with mismatch, leakage and a 30 mV knee at each rail |
 | Rz, Cz, Cp | R and C | 1 kΩ, 200 pF, 5 pF |
 
 XSPICE gates default to 1 ns, so every digital delay in the deck is set explicitly. The maximum time step is 1 ps, because adc_bridge only notices a crossing at a time point.
@@ -49,15 +49,17 @@ elvquad/fits.py measures the blocks at a bench's corner through the header and n
 
 The model's vreg is the regulator's gain times vctrl. With a gain below one, the ring's freq_hz is moved so that the model meets the measured frequency at vctrl = VDD/2, and gain times kvco_hz_per_v is the measured slope on vctrl. A `[fit]` table records the lock band at each reference with its ring current, regulator pole and measured slope, the pump's currents over the window, and the groups left at their first cut. `run_loop.nearest_band` takes that recorded lock band.
 
-The model bench runs these fits and the sampled linear loop of elvquad/linear.py, in which each ref edge puts the pump's charge for fb's lag on Cp, with the regulator's pole in the path. It prints each reference end's bandwidth and peaking, and the end nearest a limit as the row. With the first-cut values and an ideal regulator the loop gives 9.36 MHz and 0.77 dB, and 5.59 MHz and 1.44 dB with R and C at 0.85 and Kvco at 0.7. The design review's 9.4 and 5.6 MHz agree, its 1.1 and 2.0 dB of peaking do not, and tests/test_closed_loop.py keeps that case as an expected failure. The pump stays at 28 µA. With it the bench gave these figures on commit cb0c66d (`signoff sim signoff/elvquad.toml model --corner <c>`), at about 1 CPU-minute a corner, and the 400 MHz end misses the 18 MHz limit at tt and ss.
+The model bench runs these fits and the sampled linear loop of elvquad/linear.py, in which each ref edge puts the pump's charge for fb's lag on Cp, with the regulator's pole in the path. It prints each reference end's bandwidth and peaking, and the end nearest a limit as the row. With the first-cut values and an ideal regulator the loop gives 9.36 MHz and 0.77 dB, and 5.59 MHz and 1.44 dB with R and C at 0.85 and Kvco at 0.7. The design review's 9.4 and 5.6 MHz agree, its 1.1 and 2.0 dB of peaking do not, and tests/test_closed_loop.py keeps that case as an expected failure. The pump is 23.2 µA, which keeps every bandwidth at least 15 % inside 6 to 18 MHz at the corners, at ss at 0 °C and at ff at 105 °C and at both reference ends. Kvco is the band's slope on vctrl at its lock voltage, from a parabola through its three points. The bench gave these figures in the sign-off run of commit 14037cd, at under 1 CPU-minute a run.
 
-| Corner | Band at 350 and 400 MHz | Kvco on vctrl (GHz/V) | Bandwidth (MHz) | Peaking (dB) | Icp (µA) | Regulator pole (MHz) |
+| Condition | Band at 350 and 400 MHz | Kvco at lock (GHz/V) | Bandwidth (MHz) | Peaking (dB) | Icp (µA) | Regulator pole (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 3, 2 | 40.0, 45.0 | 16.09, 18.26 | 0.55, 0.50 | 28.18 | 960 |
-| ss | 1, 0 | 32.8, 38.7 | 15.35, 18.09 | 0.48, 0.46 | 27.89 | 333 |
-| ff | 7, 6 | 41.4, 44.5 | 13.69, 14.77 | 0.75, 0.71 | 28.49 | 2276 |
+| tt | 3, 2 | 33.0, 37.2 | 10.53, 11.99 | 0.72, 0.66 | 23.43 | 1768 |
+| ss | 1, 0 | 26.6, 31.5 | 9.94, 11.96 | 0.62, 0.55 | 23.27 | 533 |
+| ff | 7, 6 | 32.8, 35.0 | 8.73, 9.29 | 1.03, 0.98 | 23.68 | 4210 |
+| ss at 0 °C | 0, 0 | 40.8, 41.0 | 15.52, 15.56 | 0.47, 0.46 | 23.01 | 980 |
+| ff at 105 °C | 7, 6 | 25.4, 27.0 | 6.92, 7.32 | 1.23, 1.17 | 24.11 | 1956 |
 
-A 20 µA pump (commit ccfe6d5, reverted) centres the loop at 9.53 to 12.86 MHz with at most 0.97 dB, but it is not taken yet for two reasons. The transistor loop is then slower, and its undershoot after the loop bench's 300 ps step still rises over the last ten cycles before 100 ns, so the drift row fails (5.37, 5.38 and 12.65 ps at tt, ss and ff). Runs of 130 ns at tt and 140 ns at ff met it with 1.06 and 0.64 ps, and the sampled linear loop follows the measured drift within 1 ps. The pfdcp bench's enable deck also aborts at ss with a time step too small at the re-enable edge, with the 30-fin and with a 25-fin sink.
+With the 28 µA pump and the ring at unity regulator gain the bench gave 16.09 and 18.26 MHz at tt and 15.35 and 18.09 MHz at ss (commit cb0c66d), and 21.96 MHz at ss at 0 °C (commit 833dabb), above the 18 MHz limit. The choice of a fixed pump over one that follows the band is in the datasheet's closed-loop section.
 
 The divider's switched centre, half range and parked frequency at its trim come from `fits.divider`, which the model bench leaves out because its figures do not use them. It trims at 6.05 GHz by the logic's rule and finds both lock edges to 50 MHz at the trim's 4 ps step, as the ilfd bench's debug run does. `make model-divider` runs it at tt, where it took 7.6 CPU-minutes on commit fbf3f2b (code 6, edges 4.45 and 7.45 GHz, parked 2.00 GHz).
 
@@ -111,7 +113,7 @@ model/plant.py writes the loop that the logic bench closes around elvquad_ctrl. 
 | parked_ratio | 1.65 | parked frequency over the switched centre, TRIM_TARGET when exact |
 | drift, drift_start, drift_ramp | 0, 1 s, 1 µs | fractional move of every divider frequency, ramped in |
 | held_step | 0 | vctrl step while the pump is disabled |
-| current, r, cz, cp | 28 µA, 1 kΩ, 200 pF, 5 pF | pump and filter |
+| current, r, cz, cp | 23.2 µA, 1 kΩ, 200 pF, 5 pF | pump and filter |
 
 The default edges put the trim window at codes 10 to 19 at 6.4 GHz and 9 to 14 at 5.6 GHz, with the lower edge moving a third as far per code as the upper, as the first divider did. The preset pulls vctrl through 1.5 kΩ to VDD/2, or with preset_high or preset_low to 25 mV above or below it at 0.7 V, in proportion to VDD as the filter's divider does.
 
