@@ -11,7 +11,11 @@ The first loop was then reviewed from its netlists and waveforms, which found DR
 the revised plan was reviewed by working cases through it, which found DR-15 to DR-19. The logic and
 divider work was then read from its netlists, its design failures and a sign-off run, which found
 DR-20 to DR-23, and a second reading of the revised plan found DR-24 and DR-25. Their rows follow
-the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
+the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign. The model work was then
+read from its netlists and benches, with single runs at ss at 0 °C and ff at 105 °C, the two ends of
+the temperature range that the corners do not run, which found DR-26 to DR-35, and a reading of the
+revised plan found DR-36 and DR-37. DR-26 to DR-28, DR-36 and DR-37 belong to the ring and pump over
+the whole temperature range, and DR-29 to DR-35 to the cold start and the logic's repairs that follow.
 
 .. list-table::
    :header-rows: 1
@@ -68,9 +72,12 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
        Kvco on vctrl is 33 to 45 GHz/V, not 25, so the 28 uA pump puts the 400 MHz end above 18 MHz
        at tt and ss. A 20 uA pump centred it at 9.5 to 12.9 MHz, but the transistor loop then needed
        130 to 140 ns to meet its drift row and the pfdcp enable deck stopped at ss, so it was reverted
-       (doc/failures.rst). Open. The known-answer test gives the review's bandwidths (9.36 and 5.59
-       MHz) but 0.77 and 1.44 dB of peaking, not 1.1 and 2.0, and keeps that case as an expected
-       failure.
+       (doc/failures.rst). With the ring redesigned over the temperature range and a fixed 23.2 uA
+       pump (DR-28) every bandwidth lies between 6.92 and 15.56 MHz with at most 1.23 dB at the
+       corners, at ss at 0 °C and at ff at 105 °C and both reference ends (sign-off run of commit
+       14037cd, model fitted to the schematic), so the row is met. The known-answer test gives the
+       review's bandwidths (9.36 and 5.59 MHz) but 0.77 and 1.44 dB of peaking, not 1.1 and 2.0, and
+       keeps that case as an expected failure.
    * - DR-4 The transistor loop settles in its run only from a preset within about a millivolt
      - A vctrl preset 2 mV off is a 50 MHz step; at tt it left 46 ps of error and 9.9 ps of drift
        at 250 ns.
@@ -374,8 +381,10 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
        move. All 30 seeds gave figures in the sign-off runs of commits 546b7f8 and c5032b1 (a seed
        that pulls in late runs its phases again with 10 ns to settle). Every bench's CPU and CI's time
        are in the datasheet: with the lock tests loaded by the converters' input stages CI took 34.3
-       minutes and 155.9 CPU-minutes (commit cd4a7ee), under 200. The benches still to come are priced
-       at about 60 more (pending row bench-cost).
+       minutes and 155.9 CPU-minutes (commit cd4a7ee), under 200. The model, noise and startup benches
+       and two faults took it to 212.9 (commit eeca52a). With the lock tests judged as they run, a
+       cheaper vco bench and a loop bench with one probe, CI took 35.0 minutes and 153.4 CPU-minutes
+       with the crossing rows (commit 14037cd), leaving room for the flow's 5.
    * - DR-24 A pattern that averages a quarter of the input passes every count
      - tt, 6.4 GHz: code 16 repeats 642, 493, 729, 557 and 704 ps (mean exactly 625 ps), so fb
        wanders about 120 ps against pre while every fb cycle holds one pre edge.
@@ -404,3 +413,143 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign.
        sign-off run of commit cd4a7ee, against -3.29 uA with the binary DAC, and +1.65 uA at ff
        (``make dac-steps`` on commit 0cc9d60). With the 104-fin-load core it is +1.82 uA over 30 seeds
        (sign-off run of commit eeca52a).
+   * - DR-26 The ring's corners are its mildest cases
+     - The ring runs near threshold, where it is faster hot than cold. ff at 105 °C: the lowest
+       frequency over all bands on the window is 6.03 GHz against at most 5.6, and band 7 makes
+       6.84 GHz at the preset. ss at 0 °C: band 0 makes 5.78 GHz at the preset, Kvco at lock is
+       48.5 GHz/V and the bandwidth 21.96 MHz. Both cold starts fail there with cause 1.
+     - vco_low, bandwidth and lock_time miss inside 0 to 105 °C, at conditions the sign-off never ran
+     - Ten locked rows judge the vco, model and startup benches at ss at 0 °C and ff at 105 °C, and the
+       ring is redesigned against them.
+     - The crossing rows vco_high_ss_cold, vco_overlap_ss_cold, vco_low_ff_hot, vco_overlap_ff_hot,
+       bandwidth_ss_cold, peaking_ss_cold, lock_time_ss_cold, bandwidth_ff_hot, peaking_ff_hot and
+       lock_time_ff_hot.
+     - Fixed. The failing case was run again on commit 833dabb (vco bench at ss at 0 °C and ff at
+       105 °C: 6.028 GHz, band 7 at 6.837 GHz, band 0 at 5.779 GHz; model bench 21.96 MHz; both
+       startup runs without a lock). The ring now runs further above threshold: the regulator has a
+       gain of 1.2, so vreg sits at 0.40 to 0.45 V, where a unit ring's spread from its slowest to its
+       fastest condition falls from 2.33 to 1.97 times (sizing/ring_spread.py), and the band is wider,
+       with a fixed 52.7 fF and units of 19.2, 41.7 and 90.8 fF a node. Band 0 makes 5.96 GHz at the
+       preset at ss at 0 °C and band 7 5.94 GHz at ff at 105 °C, each about 6 counts inside the reach
+       of its own end. Every vco row is met at all five conditions (vco bench on commit e447f28). The
+       ten crossing rows are met in the sign-off run of commit 14037cd (datasheet, Oscillator over
+       temperature). Four candidates are recorded in doc/failures.rst.
+   * - DR-27 The logic rejects an end band that the fits accept
+     - ff at 0 °C and 350 MHz: band 7 counts 140 of 128, so the logic fails with cause 1, while the fits
+       take band 7 and the model and noise benches report figures from a state the logic never
+       reaches.
+     - lock_time misses at ff, and two met rows rest on a band that calibration refuses
+     - One rule in the logic and the fits: the nearer bracketing band, or the end band within that
+       end's own reach of the target, else calibration failure. The benches stop where the logic
+       would, and the fits take Kvco at the lock voltage.
+     - Logic-bench cases with the target beyond each end band, within reach and beyond; lock_time at
+       every corner and crossing.
+     - Fixed. elvquad/band.py applies the logic's rule and reads the reaches (REACH register, 62 and
+       57 in 512ths of the target) from the RTL. The fits, the loop, model, noise and startup benches
+       choose their band by it and stop with cause 1 where it finds none. The fits take Kvco at the
+       lock voltage from a parabola through each band's three points. The logic bench's six end-band
+       cases (band 7 counting 136 and 130, band 0 counting 119 and 127, all locked; band 7 at 144 and
+       band 0 at 106, both cause 1 with the flag low) pass with the 30 earlier ones (logic bench on
+       commit 22f97ac, model and RTL). Each reach is taken over the conditions where its band lies
+       beyond its end of the range, because band 7 tunes least at ss, where it is never an end band.
+   * - DR-28 A fixed pump spreads the bandwidth twice over
+     - 28 uA gives 13.69 to 18.26 MHz at the corners and 10.26 to 21.96 MHz over the range, because
+       Kvco at lock runs 32 to 50 GHz/V and R moves 15 %.
+     - The bandwidth row misses at tt and at ss at 0 °C
+     - Every bandwidth at least 15 % inside 6 to 18 MHz at the corners, the crossings and both reference
+       ends: a pump that follows the band, or a fixed lower current with the transistor loop's step and
+       run set from its settling.
+     - bandwidth and peaking at every corner and crossing.
+     - Fixed with a fixed 23.2 uA pump. On the redesigned ring Kvco at the lock voltage runs from 25.4
+       to 41.0 GHz/V, and the ten cases give 6.92 to 15.56 MHz with at most 1.23 dB, 15.3 % inside the
+       row at the tightest (model bench on commit a703ec5, model). A pump following band bit 2 would
+       leave 30 % but needs a band port on the pump. The loop bench's step is 150 ps and its run ends
+       10 ns after the linear loop's faster modes have faded (118 to 164 ns), and it is met at tt, ss,
+       ff and at both crossings (loop bench on commit dcf8331, schematic). The choice is recorded in
+       doc/failures.rst.
+   * - DR-29 The cold start runs on the first-cut divider
+     - model/first_cut.toml's trim (parked ratio 1.65, window 9 to 17 at 6.05 GHz, edges moving 0.16
+       and 0.48 GHz a code) stands at every corner, while the ilfd bench gives parked ratios of 1.348,
+       1.586 and 1.158 and edges moving 0.30 to 0.50 and 0.46 to 0.95 GHz a code at tt, ss and ff.
+     - lock_time is not a figure of the divider at its corner
+     - The startup bench fits the divider at its own corner (parked frequency over the codes and the
+       switched window at each reference), about 2 CPU-minutes a run, and the temperature move runs
+       from the run's own temperature to the other end of 0 to 105 °C.
+     - lock_time at every corner and crossing; the move case judged locked at its end.
+     - Not yet run. It belongs to the work on an honest cold start, which follows the ring and pump.
+   * - DR-30 The cold start starts warm
+     - vctrl, the filter's Cz node and vreg start at VDD/2, and the model's regulator ignores reg_en.
+       From 0 V, vctrl is still 7 to 12 mV low at the first band compare at tt and ss.
+     - The row called cold start never starts cold
+     - The cold cases start with vctrl, Cz and vreg at 0 V, and the regulator's target is gated by
+       reg_en.
+     - lock_time.
+     - Not yet run. It belongs to the work on an honest cold start.
+   * - DR-31 The startup bench's own checks cannot fail its row
+     - A case whose flag rises outside the lock states adds a miss, but lock_time_us is still
+       printed; a lock at 9.2 us leaves no room for the spur's window before the run's end.
+     - A wrong case can pass the row, and a right one can fail it
+     - lock_time_us is printed only when no case has a miss, and the run leaves room for the spur after
+       a lock at 10 us (or a late lock drops only the spur).
+     - Unit tests on recorded event logs with a false flag and with a lock at 9.2 us.
+     - Not yet run. It belongs to the work on an honest cold start.
+   * - DR-32 HOLD leaves the loop running after a loss of lock
+     - AUTO_RECAL clear and the divider's window drifting off the ring: HOLD clears pre_en only, so the
+       pump stays enabled, vctrl runs to a rail and the clocks stay off frequency.
+     - Loss-of-lock handling that ends at a rail
+     - Entering HOLD disables the pump and presets vctrl, keeping band, trim and inj_en.
+     - A logic-bench case with AUTO_RECAL clear and the divider moved out of range while locked.
+     - Not yet run. It belongs to the work on the logic's repairs.
+   * - DR-33 The 10-bit counts wrap at writable register values
+     - COUNT_WINDOW 620 with TRIM_TARGET 1023: a parked trial faster than the target counts past
+       1023, wraps and reads slow, so the coarse trim ends at code 31.
+     - Legal settings break calibration
+     - Counters and registers wide enough for every writable value, or the writable ranges capped and
+       stated in the register table.
+     - A register-bench case at the largest writable count window.
+     - Not yet run. It belongs to the work on the logic's repairs.
+   * - DR-34 One tap phase can call a clean code wandering
+     - Across the window fb's edge moves about 78 ps against ring_tap, so one clean code can put fb's
+       sample on a tap transition, and jitter toggles the sample.
+     - A truncated window and a higher placed code
+     - A second tap a quarter ring period later with its own synchroniser, WANDER only when both
+       samples move, and wire load on the tap nets.
+     - A logic-bench case whose plant puts the tap's transition at fb's edge with jitter.
+     - Not yet run. It belongs to the work on the logic's repairs.
+   * - DR-35 The divider's G'm/Gm departs from the specification without a record
+     - ilfd.sp gives G'm/Gm as 0.6 at code 10, where the specification asks for slightly below 1, and
+       the 384-fin tail's gate kicks vb by an estimated 13 mV at each injection edge, which no bench
+       prints.
+     - An undocumented departure, and an unmeasured disturbance on the trim
+     - The datasheet states G'm/Gm at the placed code at every corner and why; the ilfd bench prints
+       vb's ripple at the placed code, and the bypass is resized if it moves a lock edge.
+     - The datasheet and the ilfd bench's vb ripple.
+     - Not yet run. It belongs to the work on the divider's records.
+   * - DR-36 The model bench cannot read the revised limits
+     - benches/model.py takes the bandwidth limits from the one row whose figure is model.bw_mhz and
+       stops when there are three.
+     - CI fails as soon as the lock is copied
+     - Every bench that reads the limits picks its row by name, in the same commit as the copied file,
+       and takes its temperature and supply from the run's own condition.
+     - The model bench's rows at every corner and crossing; a unit test with three rows of one figure.
+     - Fixed in commit 833dabb. The model bench names its row from the run's corner and temperature
+       (bandwidth, bandwidth_ss_cold or bandwidth_ff_hot) and reads the temperature from the run's
+       header or $SIGNOFF_TEMP (spice.run_temperature, which the ilfd bench uses too). The unit tests
+       cover three rows of one figure with unequal limits and a garbled file. The model bench gave
+       21.96 MHz at ss at 0 °C and 10.70 MHz at ff at 105 °C on that commit, judged against their own
+       rows.
+   * - DR-37 An end band breaks the acquire step's premise
+     - An end band accepted within reach can sit 12.5 % off, so the anchor is found at the preset's
+       frequency and the pull-in carries the divider about 1.6 codes out of range.
+     - Calibration failure or a cold start near 10 us at the crossings
+     - When an end band is taken beyond the bracket, vctrl is preset at the window's edge on the
+       target's side before the anchor search.
+     - lock_time at ff at 105 °C and 350 MHz, and a logic-bench case with the target beyond the slowest
+       band.
+     - Fixed. The logic raises preset_high or preset_low for an end band taken beyond the bracket and
+       waits SETTLE_WAIT cycles before the anchor search. The filter's preset has two pmos-switched legs
+       that move vctrl by 25 mV at 0.7 V (+25.1 and -24.8 mV at tt, ``make preset-levels`` on commit
+       fb5409f, schematic), with its leakage as low as before. The end-band cases lock without a slip.
+       The edge preset moves the ring a whole 25 mV whatever its distance from the target, so it can
+       overshoot the target on the other side; every cold start still locks, and the wait adds about
+       1 us (pending row edge-preset-overshoot).
