@@ -6,22 +6,28 @@ from scipy.linalg import expm
 from .measure import MeasureError
 
 
+def relaxation(step, kvco, icp, r, cz, cp, divide, f_ref, cycles):
+    """The loop's state moved over one reference period with the pump off, after checking the inputs.
+
+    The states are vctrl and the Cz node, both deviations from lock, and fb's lag. kvco is in Hz/V.
+    """
+    values = {"kvco": kvco, "icp": icp, "r": r, "cz": cz, "cp": cp, "divide": divide, "f_ref": f_ref}
+    bad = [name for name, value in values.items() if not np.isfinite(value) or value <= 0]
+    if bad or not np.isfinite(step) or cycles < 2:
+        raise MeasureError(f"linear loop: bad inputs {', '.join(bad) or 'step or cycles'}")
+    a = np.array([[-1 / (r * cp), 1 / (r * cp), 0.0],
+                  [1 / (r * cz), -1 / (r * cz), 0.0],
+                  [-kvco / (divide * f_ref), 0.0, 0.0]])
+    return expm(a / f_ref)
+
+
 def phase_step(step, kvco, icp, r, cz, cp, divide, f_ref, cycles):
     """fb lag in seconds at each of cycles reference edges, after fb starts step seconds behind ref.
 
     At every ref edge the pump puts a charge of icp times the lag onto Cp, and between edges the
     filter relaxes and the ring's frequency offset kvco * vctrl walks fb back. kvco is in Hz/V.
     """
-    values = {"kvco": kvco, "icp": icp, "r": r, "cz": cz, "cp": cp, "divide": divide, "f_ref": f_ref}
-    bad = [name for name, value in values.items() if not np.isfinite(value) or value <= 0]
-    if bad or not np.isfinite(step) or cycles < 2:
-        raise MeasureError(f"linear loop: bad inputs {', '.join(bad) or 'step or cycles'}")
-
-    # states: vctrl, Cz node (both deviations from lock) and fb's lag
-    a = np.array([[-1 / (r * cp), 1 / (r * cp), 0.0],
-                  [1 / (r * cz), -1 / (r * cz), 0.0],
-                  [-kvco / (divide * f_ref), 0.0, 0.0]])
-    period = expm(a / f_ref)
+    period = relaxation(step, kvco, icp, r, cz, cp, divide, f_ref, cycles)
     state = np.array([0.0, 0.0, step])
     lags = []
     for _ in range(cycles):
@@ -156,16 +162,9 @@ def slowest_mode(step, kvco, icp, r, cz, cp, divide, f_ref, cycles):
     An overdamped loop settles onto its slowest mode, whose tail sets the drift of a settled loop; the
     rest is the transient still fading.
     """
-    values = {"kvco": kvco, "icp": icp, "r": r, "cz": cz, "cp": cp, "divide": divide, "f_ref": f_ref}
-    bad = [name for name, value in values.items() if not np.isfinite(value) or value <= 0]
-    if bad or not np.isfinite(step) or cycles < 2:
-        raise MeasureError(f"linear loop: bad inputs {', '.join(bad) or 'step or cycles'}")
-    a = np.array([[-1 / (r * cp), 1 / (r * cp), 0.0],
-                  [1 / (r * cz), -1 / (r * cz), 0.0],
-                  [-kvco / (divide * f_ref), 0.0, 0.0]])
     kick = np.eye(3)
     kick[0, 2] += icp / cp
-    cycle = expm(a / f_ref) @ kick
+    cycle = relaxation(step, kvco, icp, r, cz, cp, divide, f_ref, cycles) @ kick
     roots, vectors = np.linalg.eig(cycle)
     slowest = int(np.argmax(np.abs(roots)))
     if abs(roots[slowest].imag) > 1e-12 or not abs(roots[slowest]) < 1:
