@@ -6,14 +6,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import ilfd, vco
-from elvquad import kit, measure, spice, trim
+from elvquad import divider as lock_edges
+from elvquad import kit, measure, ring, spice, trim
 
 BANDS = range(8)
 
 # The ring is bracketed this far either side of the sine edge, and its edge found to RESOLUTION
 BRACKET = 0.02
-RESOLUTION = ilfd.RESOLUTION
+RESOLUTION = lock_edges.RESOLUTION
 TUNE_STEP_V = 0.02
 
 # Output cycles beyond the lock test's own spare, because the ring starts slow while vreg settles
@@ -45,7 +45,7 @@ def deck(header, netlist, vdd, band, code, vctrl, stop, output, step=trim.MAX_ST
               "xqbufi ip in clk0 clk180 vdd 0 qbuf",
               "xqbufq qp qn clk90 clk270 vdd 0 qbuf"]
 
-    lines += [f".ic {vco.BENCH_KICK} v(ip)={{vdd}} v(in)=0.2 v(qp)={{vdd}} v(qn)=0.2",
+    lines += [f".ic {ring.BENCH_KICK} v(ip)={{vdd}} v(in)=0.2 v(qp)={{vdd}} v(qn)=0.2",
               f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               ".control", "run", f"wrdata {output} v(ip) v(in) v(inj) v(vdiv) i(vdivider)", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -70,7 +70,7 @@ class Ring:
 
     def __init__(self, header, netlist, folder, code):
         self.header, self.netlist, self.folder, self.code = header, netlist, folder, code
-        self.vdd = vco.supply(header)
+        self.vdd = ring.supply(header)
         self.tuning = {}
         self.tests = {}
         self.tuning_lock = threading.Lock()
@@ -80,7 +80,7 @@ class Ring:
         key = (band, round(vctrl, 6))
         with self.tuning_lock:
             if key not in self.tuning:
-                self.tuning[key] = vco.ring_frequency(self.header, self.netlist, self.folder, band, vctrl,
+                self.tuning[key] = ring.ring_frequency(self.header, self.netlist, self.folder, band, vctrl,
                                                       f"ring_b{band}_{vctrl * 1e6:.0f}")
         return self.tuning[key]
 
@@ -148,13 +148,13 @@ def main():
     header, netlist, folder = spice.bench_context()
 
     # The placed code at 6.05 GHz, by the logic's rule on the sine stand-in
-    divider = trim.Divider(header, netlist, folder, ilfd.F_IN)
+    divider = trim.Divider(header, netlist, folder, lock_edges.F_IN)
     if os.environ.get("ELVQUAD_RING_CODE"):
         code = int(os.environ["ELVQUAD_RING_CODE"])
     else:
         code = trim.place(*divider.window())
     if not divider.locked(code):
-        raise measure.MeasureError(f"code {code} does not lock at {ilfd.F_IN / 1e9:.3f} GHz")
+        raise measure.MeasureError(f"code {code} does not lock at {lock_edges.F_IN / 1e9:.3f} GHz")
 
     # Both edges on the sine stand-in, then on the ring at held control voltages. A designer who
     # already has the sine edges of this code can pass them as ELVQUAD_RING_SINE="min,max" in Hz.
@@ -162,13 +162,13 @@ def main():
     if os.environ.get("ELVQUAD_RING_SINE"):
         sine_min, sine_max = sorted(float(value) for value in os.environ["ELVQUAD_RING_SINE"].split(","))
     else:
-        sine = ilfd.Edges(header, netlist, folder, code)
+        sine = lock_edges.Edges(header, netlist, folder, code)
         sine.start.switched[code] = 0
-        with ThreadPoolExecutor(max_workers=ilfd.WORKERS) as pool:
+        with ThreadPoolExecutor(max_workers=lock_edges.WORKERS) as pool:
             sine_max, sine_min = pool.map(sine.edge, (True, False))
     for band in BANDS:
         ring.free_running(band, ring.vdd / 2)
-    with ThreadPoolExecutor(max_workers=ilfd.WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=lock_edges.WORKERS) as pool:
         (ring_max, ring_max_out), (ring_min, ring_min_out) = pool.map(
             lambda search: ring.edge(*search), ((sine_max, True), (sine_min, False)))
 

@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import vco
 from elvquad import band as band_rule
-from elvquad import kit, linear, measure, spice, trim
+from elvquad import kit, linear, measure, ring, spice, trim
 
 REF_HZ = 400e6
 DIVIDE = 16
@@ -52,12 +51,12 @@ POLE_CAP = 5e-12
 
 def band_search(header, netlist, folder, vdd):
     """The logic's band rule on the ring's frequencies at VDD/2; no band within reach raises."""
-    if vco.FASTER_WITH_CODE:
+    if ring.FASTER_WITH_CODE:
         raise spice.SimulationError("the logic's band search takes a higher band code as slower")
     tried = {}
 
     def frequency_of(code):
-        tried[code] = vco.ring_frequency(header, netlist, folder, code, vdd / 2, f"band{code}")
+        tried[code] = ring.ring_frequency(header, netlist, folder, code, vdd / 2, f"band{code}")
         return tried[code]
 
     return band_rule.search_ring(DIVIDE * REF_HZ, frequency_of).band, tried
@@ -68,13 +67,13 @@ def lock_voltage(header, netlist, folder, band, vdd):
     target = DIVIDE * REF_HZ
     points = []
     for vctrl in (vdd / 2 - 0.01, vdd / 2 + 0.01):
-        points.append((vctrl, vco.ring_frequency(header, netlist, folder, band, vctrl, f"lock{len(points)}")))
+        points.append((vctrl, ring.ring_frequency(header, netlist, folder, band, vctrl, f"lock{len(points)}")))
     for step in range(8):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0:
             raise spice.SimulationError("the ring does not tune with vctrl")
         vnext = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-        points.append((vnext, vco.ring_frequency(header, netlist, folder, band, vnext, f"lock{len(points)}")))
+        points.append((vnext, ring.ring_frequency(header, netlist, folder, band, vnext, f"lock{len(points)}")))
         if abs(points[-1][0] - points[-2][0]) < LOCK_TOLERANCE_V:
             return points[-1][0], lock_gain(points, points[-1][0]), points
     raise spice.SimulationError(f"no lock voltage within {LOCK_TOLERANCE_V * 1e3} mV after {len(points)} runs")
@@ -265,7 +264,7 @@ def main():
 
     # The divider settles into one of four lock states at start-up, so the probe must match the
     # main run exactly until ref starts: ref idles and the pump stays off in both.
-    kick = vco.START_KICK
+    kick = ring.START_KICK
     pump = pump_start(header, netlist, sub, vpreset)
 
     pump.append(f"v(xdut.vb)={trim.dac_start(header, netlist, vdd, code, sub):.6f}")

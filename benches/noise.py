@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import vco
 from elvquad import band as band_rule
-from elvquad import fits, jitter, kit, measure, spice
+from elvquad import fits, jitter, kit, measure, ring, spice
 
 # The low end of the reference range: a given supply noise gives the most timing jitter at the lowest
 # ring frequency, and the design review's known answer is stated there
@@ -103,7 +102,7 @@ def ring_deck(header, netlist, vdd, band, vctrl, period, times, nodes, stop, out
         moments = [moment for moment, target in zip(times, nodes) if target == node]
         lines.append(kick_source(node, moments))
     step = period / STEPS_PER_CYCLE
-    lines += [f".ic v(out)=0 v(ring1)=0 v(ring2)={vco.KICK_LEVEL_V}",
+    lines += [f".ic v(out)=0 v(ring1)=0 v(ring2)={ring.KICK_LEVEL_V}",
               f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
               ".control", "run", f"wrdata {output} v(out) v(ring1) v(ring2) v(vring) i(vring)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -4,17 +4,10 @@ import os
 
 import numpy as np
 
-from elvquad import measure, spice
+from elvquad import measure, pump, spice
 
 PERIOD = 2.5e-9
-EDGE = 20e-12
-STEP = 1e-12
 MARGIN = 0.15
-
-# Detector inputs start high, because the detector's operating point with both low has
-# several solutions and ngspice often fails to find one
-ARM = 0.1e-9
-RISE = 0.4e-9
 
 # Window sweep: one pump per vctrl point and direction, so that each starts from its own
 # operating point, and the mean current after up or dn has settled
@@ -49,49 +42,21 @@ KVCO_NEAR_LOCK = 46e9
 DIVIDE = 16
 
 
-def driver(name, source):
-    """A kit inverter driving name from the source on name_in, so name is the inverse of the source."""
-    return [f"v{name}_in {name}_in 0 {source}",
-            f"x{name}_drv 0 vdd {name}_in {name} INVx2_ASAP7_75t_R"]
-
-
-def pump(tag, ref, fb, vctrl, preset=None):
-    """Bias, detector and pump, and the filter where a preset is given, with vctrl held by the source v<tag>
-    unless vctrl is None."""
-    lines = [f"i{tag} vdd iref_{tag} 10u",
-             f"xbias_{tag} iref_{tag} icp_{tag} vdd vdd vdd 0 bias",
-             f"xpfd_{tag} {ref} {fb} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vdd 0 pfd",
-             f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vctrl_{tag} en icp_{tag} vdd 0 cp"]
-    if vctrl is not None:
-        lines.append(f"v{tag} vctrl_{tag} 0 {vctrl}")
-    if preset:
-        lines.append(f"xlpf_{tag} vctrl_{tag} {preset} 0 0 vdd 0 lpf")
-    return lines
-
-
-def deck(name, header, netlist, body, stop, step, vectors):
-    # The detector's dynamic nodes leave the first Newton step singular, which spice.run takes as an
-    # error, so we skip it and give every node a teraohm to ground.
-    lines = [f"* pfdcp {name}", header, netlist, ".option rshunt=1e12 noopiter", "vsup vdd 0 {vdd}"] + body
-    lines += [f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-              ".control", "run", f"wrdata {name}.dat {' '.join(vectors)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def window(header, netlist, folder, vdd):
     """Up and down currents over the control window, from pumps whose detectors are held in one state."""
     levels = np.linspace(MARGIN, vdd - MARGIN, WINDOW_POINTS)
 
     # ref makes one rising edge in the up pumps, fb in the down pumps, and the other input stays high
-    once = f"pwl(0 0 {ARM:.4e} 0 {ARM + EDGE:.4e} {{vdd}} {RISE:.4e} {{vdd}} {RISE + EDGE:.4e} 0)"
-    body = driver("en", "0") + driver("edge", once) + driver("still", "0")
+    once = (f"pwl(0 0 {pump.ARM:.4e} 0 {pump.ARM + pump.EDGE:.4e} {{vdd}} {pump.RISE:.4e} {{vdd}} "
+            f"{pump.RISE + pump.EDGE:.4e} 0)")
+    body = pump.driver("en", "0") + pump.driver("edge", once) + pump.driver("still", "0")
     tags = []
     for index, level in enumerate(levels):
         for direction, ref, fb in (("up", "edge", "still"), ("dn", "still", "edge")):
             tag = f"{direction}{index}"
             tags.append(tag)
-            body += pump(tag, ref, fb, f"{level:.4f}")
-    spice.run(deck("window", header, netlist, body, WINDOW_STOP, STEP, [f"i(v{tag})" for tag in tags]),
+            body += pump.pump(tag, ref, fb, f"{level:.4f}")
+    spice.run(pump.deck("window", header, netlist, body, WINDOW_STOP, pump.STEP, [f"i(v{tag})" for tag in tags]),
               folder, "window", ["window.dat"])
     data = spice.read_wrdata(folder / "window.dat", tags)
 
@@ -114,20 +79,20 @@ def window(header, netlist, folder, vdd):
 def static_error(header, netlist, folder, vdd):
     """fb offset at which the mean pump current is zero, at the window's edges and centre."""
     levels = {"low": MARGIN, "mid": vdd / 2, "high": vdd - MARGIN}
-    clock = f"pulse(0 {{vdd}} {{delay}} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
+    clock = f"pulse(0 {{vdd}} {{delay}} {pump.EDGE} {pump.EDGE} {PERIOD / 2 - pump.EDGE:.4e} {PERIOD:.4e})"
 
-    body = driver("en", "0") + driver("preset", "{vdd}")
+    body = pump.driver("en", "0") + pump.driver("preset", "{vdd}")
     tags = []
     for level, voltage in levels.items():
         for index, offset in enumerate(OFFSETS):
             tag = f"{level}{index}"
             tags.append((level, offset, tag))
-            body += driver(f"ref_{tag}", clock.replace("{delay}", f"{FIRST_EDGE - PERIOD / 2:.4e}"))
-            body += driver(f"fb_{tag}", clock.replace("{delay}", f"{FIRST_EDGE - PERIOD / 2 + offset:.4e}"))
-            body += pump(tag, f"ref_{tag}", f"fb_{tag}", f"{voltage:.4f}", "preset")
+            body += pump.driver(f"ref_{tag}", clock.replace("{delay}", f"{FIRST_EDGE - PERIOD / 2:.4e}"))
+            body += pump.driver(f"fb_{tag}", clock.replace("{delay}", f"{FIRST_EDGE - PERIOD / 2 + offset:.4e}"))
+            body += pump.pump(tag, f"ref_{tag}", f"fb_{tag}", f"{voltage:.4f}", "preset")
     stop = FIRST_EDGE + (SETTLE_CYCLES + AVERAGE_CYCLES + 0.5) * PERIOD
     vectors = [f"i(v{tag})" for _, _, tag in tags]
-    spice.run(deck("static", header, netlist, body, stop, STEP, vectors), folder, "static", ["static.dat"])
+    spice.run(pump.deck("static", header, netlist, body, stop, pump.STEP, vectors), folder, "static", ["static.dat"])
     data = spice.read_wrdata(folder / "static.dat", [tag for _, _, tag in tags])
 
     begin = FIRST_EDGE + (SETTLE_CYCLES - 0.5) * PERIOD
@@ -152,13 +117,13 @@ def static_error(header, netlist, folder, vdd):
 
 def preset(header, netlist, folder, vdd):
     """vctrl after the preset has pulled the filter up from 0 V, with the pump disabled."""
-    body = driver("en", "{vdd}") + driver("preset", "0")
+    body = pump.driver("en", "{vdd}") + pump.driver("preset", "0")
     body += ["ipreset vdd iref_preset 10u",
              "xbias_preset iref_preset icp_preset vdd vdd vdd 0 bias",
              "xcp_preset 0 vdd 0 vdd vctrl en icp_preset vdd 0 cp",
              "xlpf vctrl preset 0 0 vdd 0 lpf",
              ".ic v(vctrl)=0 v(xlpf.nz)=0"]
-    spice.run(deck("preset", header, netlist, body, PRESET_STOP, PRESET_STEP, ["v(vctrl)"]),
+    spice.run(pump.deck("preset", header, netlist, body, PRESET_STOP, PRESET_STEP, ["v(vctrl)"]),
               folder, "preset", ["preset.dat"])
     data = spice.read_wrdata(folder / "preset.dat", ["vctrl"])
     return abs(data["vctrl"][-1] - vdd / 2)
@@ -211,7 +176,7 @@ def hold_walk(time, vctrl, disable, hold, kvco=KVCO_NEAR_LOCK, divide=DIVIDE, le
     return kvco / divide * area
 
 
-def enable_source(moments, edge=EDGE):
+def enable_source(moments, edge=pump.EDGE):
     """pwl text of en's source, which starts high and toggles at each moment with an edge of its own width.
 
     en is the source's inverse. The times carry enough digits that no edge collapses at a microsecond.
@@ -232,11 +197,12 @@ def enable(header, netlist, folder, vdd):
     disable = ENABLE_AT + ENABLED_FOR
     reenable = disable + STEP_WINDOW + HOLD
     stop = reenable + STEP_WINDOW + 1e-9
-    body = driver("en", enable_source((ENABLE_AT, disable, reenable))) + driver("preset", "{vdd}") + driver("still", "0")
-    body += pump("hold", "still", "still", None, "preset")
+    body = pump.driver("en", enable_source((ENABLE_AT, disable, reenable)))
+    body += pump.driver("preset", "{vdd}") + pump.driver("still", "0")
+    body += pump.pump("hold", "still", "still", None, "preset")
     body.append(f".ic v(vctrl_hold)={vdd / 2:.4f} v(xlpf_hold.nz)={vdd / 2:.4f}")
     vectors = ["v(vctrl_hold)", "v(xlpf_hold.nz)", "v(up_hold)", "v(dn_hold)"]
-    spice.run(deck("enable", header, netlist, body, stop, HOLD_STEP, vectors), folder, "enable", ["enable.dat"])
+    spice.run(pump.deck("enable", header, netlist, body, stop, HOLD_STEP, vectors), folder, "enable", ["enable.dat"])
     data = spice.read_wrdata(folder / "enable.dat", ["vctrl", "nz", "up", "dn"])
     if max(np.max(data["up"]), np.max(data["dn"])) > 0.1 * vdd:
         raise measure.MeasureError("enable: the detector did not stay idle")

@@ -19,10 +19,10 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import logic
-from benches import ilfd, vco
 from elvquad import band as band_rule
-from elvquad import fits, measure, spice
+from elvquad import divider as lock_edges
+from elvquad import fits, measure, ring, spice
+from model import cosim
 from model import plant as model
 from model import run_loop
 
@@ -131,7 +131,7 @@ def fitted_ring(header, netlist, folder, vdd):
     def point(band, vctrl):
         key = (band, round(vctrl, 6))
         if key not in points:
-            points[key] = (vctrl,) + vco.ring_point(header, netlist, folder, band, vctrl, f"ring_b{band}_{len(points)}")
+            points[key] = (vctrl,) + ring.ring_point(header, netlist, folder, band, vctrl, f"ring_b{band}_{len(points)}")
         return points[key]
 
     chosen = {fref: fits.search_band(model.RATIO * model.FEEDBACK * fref, lambda band: point(band, centre)[1])
@@ -166,7 +166,7 @@ def fitted_parameters(header, netlist, folder):
 
     if os.environ.get("ELVQUAD_STARTUP_DIVIDER"):
         found = fits.divider(header, netlist, folder / "divider")
-        parameters["trim"] = divider_trim(found, ilfd.F_IN)
+        parameters["trim"] = divider_trim(found, lock_edges.F_IN)
         parameters["fit"]["first_cut"].remove("trim")
         parameters["fit"]["divider"] = found
     return parameters
@@ -354,16 +354,16 @@ def run_case(case, folder, osdi, vvp):
     Path(folder, f"{name}.sp").write_text(deck)
     for output in (f"{name}.txt", raw):
         Path(folder, output).unlink(missing_ok=True)
-    log = logic.run(["ngspice", "-b", f"{name}.sp"], folder, name)
+    log = cosim.run(["ngspice", "-b", f"{name}.sp"], folder, name)
     errors = [line for line in log.splitlines() if LOG_ERROR.search(line)]
     if errors or not Path(folder, f"{name}.txt").is_file():
         raise BenchError(f"{name}: {errors[:2] or 'no waves'}")
-    events = logic.parse_events(log)
-    waves = logic.read_waves(Path(folder, f"{name}.txt"))
+    events = cosim.parse_events(log)
+    waves = cosim.read_waves(Path(folder, f"{name}.txt"))
     if waves["time"][-1] < 0.99 * case.stop:
         raise BenchError(f"{name}: the run stopped at {waves['time'][-1] * 1e6:.3f} us")
 
-    case.failures = logic.check_loop(logic.Case(name, case.about, case.plant, case.stop, case.checks), events, waves,
+    case.failures = cosim.check_loop(cosim.Case(name, case.about, case.plant, case.stop, case.checks), events, waves,
                                      case.stop)
     band, allowed = events[-1].get("band"), accepted_bands(case.plant)
     if allowed and band not in allowed:
@@ -406,7 +406,7 @@ def main():
         print("the pump has neither mismatch nor leakage in these parameters, so the model leaves no reference "
               "spur and spur_dbc is not given")
 
-    logic.build(folder)
+    cosim.build(folder)
     osdi, vvp = folder / "elvquad.osdi", folder / "ctrl.vvp"
     chosen.sort(key=lambda case: -case.stop)
     with ThreadPoolExecutor(PROCESSES) as pool:
@@ -443,7 +443,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, logic.BenchError, fits.FitError, spice.SimulationError, measure.MeasureError,
+    except (BenchError, cosim.BenchError, fits.FitError, spice.SimulationError, measure.MeasureError,
             band_rule.CalibrationFailure, band_rule.BandError) as error:
         print(f"startup bench: {error}", file=sys.stderr)
         sys.exit(1)

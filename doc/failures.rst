@@ -19,7 +19,7 @@ MOS capacitors as the fixed load
 
 Ring start
   Holding one ring node gave a singular matrix at ss. Fix: all three nodes held apart at the start
-  (``START_KICK`` in ``benches/vco.py``). Run: the vco bench at ss.
+  (``START_KICK`` in ``elvquad/ring.py``). Run: the vco bench at ss.
 
 Regulator tail in the frequency
   vreg settles for about 6 ns after the ring starts, so a 20-cycle mean read about 1 % fast. Fix: the

@@ -14,9 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import pfdcp, vco
 from elvquad import band as band_rule
+from elvquad import divider as lock_edges
 from elvquad import kit, measure, spice, trim
+from elvquad import pump as pump_decks
+from elvquad import ring as ring_runs
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST_CUT = ROOT / "model" / "first_cut.toml"
@@ -24,7 +26,7 @@ REFERENCES = (350e6, 400e6)
 DIVIDE = 16
 
 # ring points either side of VDD/2, as the vco bench takes them, and how far beyond them a lock may lie
-RING_STEP_V = vco.HALF_WINDOW_V
+RING_STEP_V = ring_runs.HALF_WINDOW_V
 LOCK_REACH = 0.5
 
 # pump window and held currents
@@ -32,7 +34,7 @@ WINDOW_MARGIN_V = 0.15
 WINDOW_POINTS = 9
 
 # detector: one pair of coincident edges after the inputs have been armed
-EDGE_AT = pfdcp.RISE
+EDGE_AT = pump_decks.RISE
 EDGE_STOP = EDGE_AT + 0.3e-9
 
 # divider edges, as the ilfd bench's debug run takes them
@@ -133,7 +135,7 @@ def search_band(target, frequency_of):
     An end band taken beyond the bracket is returned as any other, and no band within reach raises
     band_rule.CalibrationFailure, where the logic would set its calibration failure.
     """
-    if vco.FASTER_WITH_CODE:
+    if ring_runs.FASTER_WITH_CODE:
         raise FitError("the logic's band search takes a higher band code as slower")
     return band_rule.search_ring(target, frequency_of).band
 
@@ -222,7 +224,7 @@ def ring(header, netlist, folder, vdd, references=REFERENCES, bands=()):
         key = (band, round(vctrl, 6))
         if key not in points:
             name = f"ring_b{band}_{len(points)}"
-            points[key] = (vctrl,) + vco.ring_point(header, netlist, folder, band, vctrl, name)
+            points[key] = (vctrl,) + ring_runs.ring_point(header, netlist, folder, band, vctrl, name)
         return points[key]
 
     chosen = {}
@@ -360,12 +362,12 @@ def pulse_width(time, signal, level, start):
 
 def detector(header, netlist, folder, vdd, name="detector"):
     """Reset delay: the width of up and dn when ref and fb rise together, their mean."""
-    arm = f"pwl(0 0 {pfdcp.ARM:.4e} 0 {pfdcp.ARM + pfdcp.EDGE:.4e} {{vdd}} {EDGE_AT:.4e} {{vdd}} " \
-          f"{EDGE_AT + pfdcp.EDGE:.4e} 0)"
-    body = pfdcp.driver("en", "0") + pfdcp.driver("edge", arm)
-    body += pfdcp.pump("pair", "edge", "edge", f"{vdd / 2:.4f}")
+    arm = f"pwl(0 0 {pump_decks.ARM:.4e} 0 {pump_decks.ARM + pump_decks.EDGE:.4e} {{vdd}} {EDGE_AT:.4e} {{vdd}} " \
+          f"{EDGE_AT + pump_decks.EDGE:.4e} 0)"
+    body = pump_decks.driver("en", "0") + pump_decks.driver("edge", arm)
+    body += pump_decks.pump("pair", "edge", "edge", f"{vdd / 2:.4f}")
     vectors = ["v(up_pair)", "v(dn_pair)"]
-    spice.run(pfdcp.deck(name, header, netlist, body, EDGE_STOP, pfdcp.STEP, vectors), folder, name, [f"{name}.dat"])
+    spice.run(pump_decks.deck(name, header, netlist, body, EDGE_STOP, pump_decks.STEP, vectors), folder, name, [f"{name}.dat"])
     data = spice.read_wrdata(Path(folder) / f"{name}.dat", ["up", "dn"])
     widths = [pulse_width(data["time"], data[signal], vdd / 2, EDGE_AT) for signal in ("up", "dn")]
     if abs(widths[0] - widths[1]) > 0.5 * max(widths):
@@ -382,19 +384,17 @@ def divider(header, netlist, folder, resolution=DIVIDER_RESOLUTION):
     It is the ilfd bench's trim with its edges taken at the trim's 4 ps step to resolution, with no
     2 ps finish. The two edges run side by side, one ngspice process each.
     """
-    from benches import ilfd
-
-    runs = trim.Divider(header, netlist, folder, ilfd.F_IN)
+    runs = trim.Divider(header, netlist, folder, lock_edges.F_IN)
     low, high = runs.window()
     code = trim.place(low, high)
     if not runs.locked(code):
-        raise FitError(f"placed code {code} does not lock at {ilfd.F_IN / 1e9:.3f} GHz")
-    edges = ilfd.Edges(header, netlist, folder, code, resolution=resolution, finish_step=None)
+        raise FitError(f"placed code {code} does not lock at {lock_edges.F_IN / 1e9:.3f} GHz")
+    edges = lock_edges.Edges(header, netlist, folder, code, resolution=resolution, finish_step=None)
     edges.start = runs
     with ThreadPoolExecutor(max_workers=2) as pool:
         lock_max, lock_min = pool.map(edges.edge, (True, False))
-    if not lock_min < ilfd.F_IN < lock_max:
-        raise FitError(f"divider edges {lock_min} and {lock_max} do not hold {ilfd.F_IN}")
+    if not lock_min < lock_edges.F_IN < lock_max:
+        raise FitError(f"divider edges {lock_min} and {lock_max} do not hold {lock_edges.F_IN}")
     return {"free_hz": 0.5 * (lock_min + lock_max) / trim.RATIO, "half_range_hz": 0.5 * (lock_max - lock_min),
             "parked_hz": runs.free_running(code), "trim_code": code, "window": [low, high],
             "lock_min_hz": lock_min, "lock_max_hz": lock_max}

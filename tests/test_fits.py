@@ -73,7 +73,7 @@ def test_band_search_follows_the_end_band_rule(monkeypatch):
     with pytest.raises(band.CalibrationFailure):
         fits.search_band(5.1e9, bands.__getitem__)
     assert fits.search_band(5.4e9, bands.__getitem__) == 7
-    monkeypatch.setattr(fits.vco, "FASTER_WITH_CODE", True)
+    monkeypatch.setattr(fits.ring_runs, "FASTER_WITH_CODE", True)
     with pytest.raises(fits.FitError):
         fits.search_band(5.4e9, bands.__getitem__)
 
@@ -342,9 +342,8 @@ def fake_edges(low, high):
 
 
 def test_divider_fit_from_the_trim_and_edges(monkeypatch):
-    from benches import ilfd
     monkeypatch.setattr(fits.trim, "Divider", FakeDivider)
-    monkeypatch.setattr(ilfd, "Edges", fake_edges(4.6e9, 7.2e9))
+    monkeypatch.setattr(fits.lock_edges, "Edges", fake_edges(4.6e9, 7.2e9))
     found = fits.divider("", "", None)
     # placed at the window's low end plus 4/16 of its width
     assert found["trim_code"] == fits.trim.place(6, 13)
@@ -352,9 +351,9 @@ def test_divider_fit_from_the_trim_and_edges(monkeypatch):
     assert found["half_range_hz"] == pytest.approx(1.3e9)
     assert found["parked_hz"] == pytest.approx(2.4e9 + 0.05e9 * found["trim_code"])
     # edges swapped or not holding the trim frequency fail
-    monkeypatch.setattr(ilfd, "Edges", fake_edges(7.2e9, 4.6e9))
+    monkeypatch.setattr(fits.lock_edges, "Edges", fake_edges(7.2e9, 4.6e9))
     with pytest.raises(fits.FitError):
         fits.divider("", "", None)
-    monkeypatch.setattr(ilfd, "Edges", fake_edges(6.1e9, 7.2e9))
+    monkeypatch.setattr(fits.lock_edges, "Edges", fake_edges(6.1e9, 7.2e9))
     with pytest.raises(fits.FitError):
         fits.divider("", "", None)

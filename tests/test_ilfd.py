@@ -4,6 +4,7 @@ import pytest
 from benches import ilfd, ilfd_ring
 from elvquad import measure, spice, trim
 from test_trim import adler
+from elvquad import divider as lock_edges
 
 F_FREE = {True: 1.55e9, False: 1.50e9}
 HALF_RANGE = 0.2e9
@@ -45,19 +46,19 @@ def test_nominal_edges_finish_at_the_edge_step(monkeypatch, upward):
     AdlerDivider.runs = []
     # The edge at 2 ps, which the 4 ps tests read 15 MHz low
     known = 4 * (F_FREE[True] + HALF_RANGE) if upward else 4 * (F_FREE[True] - HALF_RANGE)
-    found = ilfd.Edges("* header", "* netlist", "folder", 11).edge(upward)
+    found = lock_edges.Edges("* header", "* netlist", "folder", 11).edge(upward)
     # The outermost locked test, within the resolution inside the edge
-    assert abs(found - known) <= ilfd.RESOLUTION
+    assert abs(found - known) <= lock_edges.RESOLUTION
     assert (found <= known) if upward else (found >= known)
 
     # A bracket at 4 ps, then at most four held tests at 2 ps inside it widened by FINISH_MARGIN
     held = [run for run in AdlerDivider.runs if run[0] == "held"]
     coarse = [frequency for _, frequency, step in held if step == trim.LOCK_STEP]
-    fine = [frequency for _, frequency, step in held if step == ilfd.EDGE_STEP]
-    assert AdlerDivider.steps == {trim.LOCK_STEP, ilfd.EDGE_STEP} and ilfd.EDGE_STEP == 2e-12
+    fine = [frequency for _, frequency, step in held if step == lock_edges.EDGE_STEP]
+    assert AdlerDivider.steps == {trim.LOCK_STEP, lock_edges.EDGE_STEP} and lock_edges.EDGE_STEP == 2e-12
     assert 3 <= len(coarse) <= 6 and 1 <= len(fine) <= 4
     shifted = known - 15e6
-    assert all(abs(frequency - shifted) < ilfd.SEARCH_RESOLUTION + ilfd.FINISH_MARGIN + 1e6 for frequency in fine)
+    assert all(abs(frequency - shifted) < lock_edges.SEARCH_RESOLUTION + lock_edges.FINISH_MARGIN + 1e6 for frequency in fine)
     assert [run[0] for run in AdlerDivider.runs].count("chirp") == 1
 
 
@@ -67,7 +68,7 @@ def test_drift_edges_stay_at_the_trim_step(monkeypatch, upward):
     AdlerDivider.runs, AdlerDivider.steps = [], set()
     known = 4 * (F_FREE[False] + HALF_RANGE) if upward else 4 * (F_FREE[False] - HALF_RANGE)
     known += 4 * AdlerDivider.STEP_SHIFT[trim.LOCK_STEP]
-    edges = ilfd.Edges("* header", "* netlist", "folder", 11, 105.0, ilfd.DRIFT_RESOLUTION, ilfd.DRIFT_STEP, None)
+    edges = lock_edges.Edges("* header", "* netlist", "folder", 11, 105.0, ilfd.DRIFT_RESOLUTION, ilfd.DRIFT_STEP, None)
     found = edges.edge(upward)
     assert AdlerDivider.steps == {trim.LOCK_STEP}
     assert abs(found - known) < ilfd.DRIFT_RESOLUTION + 0.002 * known
@@ -85,14 +86,14 @@ def test_row_limits_from_the_limits_file():
 
 def test_edges_fail_when_the_code_does_not_lock_at_the_start(monkeypatch):
     monkeypatch.setattr(trim, "Divider", AdlerDivider)
-    monkeypatch.setattr(ilfd, "F_IN", 7.5e9)
+    monkeypatch.setattr(lock_edges, "F_IN", 7.5e9)
     with pytest.raises(measure.MeasureError):
-        ilfd.Edges("* header", "* netlist", "folder", 11).edge(True)
+        lock_edges.Edges("* header", "* netlist", "folder", 11).edge(True)
 
 
 def test_far_temperature_from_the_header():
-    assert ilfd.far_temperature("* tt\n.temp 25\n") == 105.0
-    assert ilfd.far_temperature(".TEMP 105\n") == 0.0
+    assert lock_edges.far_temperature("* tt\n.temp 25\n") == 105.0
+    assert lock_edges.far_temperature(".TEMP 105\n") == 0.0
 
 
 def test_window_frequency_of_a_known_train():
@@ -166,17 +167,17 @@ def test_run_stepped_retries_only_a_step_failure(monkeypatch, tmp_path):
 
 def test_slopes_pair_each_edge_with_its_window_end():
     # Window 9 to 17 at 6.05 GHz, code 11 locking from 5.11 to 7.02 GHz
-    lower, upper = ilfd.slopes(5.11e9, 7.02e9, 11, 9, 17)
+    lower, upper = lock_edges.slopes(5.11e9, 7.02e9, 11, 9, 17)
     assert lower == pytest.approx(0.94e9 / 6.5)
     assert upper == pytest.approx(0.97e9 / 2.5)
     # The same edges at code 15 swap the code distances
-    lower, upper = ilfd.slopes(5.11e9, 7.02e9, 15, 9, 17)
+    lower, upper = lock_edges.slopes(5.11e9, 7.02e9, 15, 9, 17)
     assert lower == pytest.approx(0.94e9 / 2.5)
     assert upper == pytest.approx(0.97e9 / 6.5)
 
 
 def test_slopes_reject_edges_that_miss_f_in():
     with pytest.raises(measure.MeasureError):
-        ilfd.slopes(6.1e9, 7.0e9, 11, 9, 17)
+        lock_edges.slopes(6.1e9, 7.0e9, 11, 9, 17)
     with pytest.raises(measure.MeasureError):
-        ilfd.slopes(5.1e9, 7.0e9, 18, 9, 17)
+        lock_edges.slopes(5.1e9, 7.0e9, 18, 9, 17)

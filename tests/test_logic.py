@@ -4,6 +4,7 @@ import pytest
 from benches import logic
 from elvquad import trim
 from model import plant
+from model import cosim
 
 
 def event(time, **values):
@@ -38,7 +39,7 @@ def waves(slip_end=0.0, stop=9e-6):
 
 
 def case(checks, model=plant.Plant(fref=400e6)):
-    return logic.Case("known", "known answer", model, 9e-6, checks)
+    return cosim.Case("known", "known answer", model, 9e-6, checks)
 
 
 # Model windows and bands
@@ -123,24 +124,24 @@ def test_nearest_band():
 def test_parse_events():
     text = "noise\nevent 1250 rst_n=1 state=10 band=2 trim=12 lock=0 low=10 high=19\n" \
            "event 20 rst_n=x state=x band=x\n"
-    first, second = logic.parse_events(text)
+    first, second = cosim.parse_events(text)
     assert first["time"] == pytest.approx(1.25e-9)
     assert (first["state"], first["band"], first["trim"], first["low"], first["high"]) == (10, 2, 12, 10, 19)
     assert second["rst_n"] is None and second["band"] is None
 
 
 def test_parse_events_missing():
-    with pytest.raises(logic.BenchError):
-        logic.parse_events("no events here\nevent twelve state=1\n")
+    with pytest.raises(cosim.BenchError):
+        cosim.parse_events("no events here\nevent twelve state=1\n")
 
 
 def test_read_waves_garbled(tmp_path):
     path = tmp_path / "plant.txt"
     path.write_text("1 2 3\n4 5 6\n")
-    with pytest.raises(logic.BenchError):
-        logic.read_waves(path)
+    with pytest.raises(cosim.BenchError):
+        cosim.read_waves(path)
     with pytest.raises(OSError):
-        logic.read_waves(tmp_path / "missing.txt")
+        cosim.read_waves(tmp_path / "missing.txt")
 
 
 # Checks of a loop case
@@ -149,27 +150,27 @@ def test_good_run_passes():
     model = plant.Plant(fref=400e6)
     events = locking_run(model, 10, 19, 12, 2)
     checks = ("lock", "lock_time", "band", "window", "no_slip", "clean")
-    assert logic.check_loop(case(checks), events, waves(), 9e-6) == []
+    assert cosim.check_loop(case(checks), events, waves(), 9e-6) == []
 
 
 def test_window_from_the_last_anchor_search():
     model = plant.Plant(fref=400e6, patterns=(12, 12))
     # the pattern at 12 moves the anchor to 13, so the window is 13 to 19, placed at 15
     events = locking_run(model, 13, 19, 15, 2, anchor=13)
-    assert logic.check_loop(case(("window",), model), events, waves(), 9e-6) == []
-    assert logic.check_loop(case(("window",), model), locking_run(model, 10, 19, 12, 2), waves(), 9e-6)
+    assert cosim.check_loop(case(("window",), model), events, waves(), 9e-6) == []
+    assert cosim.check_loop(case(("window",), model), locking_run(model, 10, 19, 12, 2), waves(), 9e-6)
     # no anchor search at all
     events = [entry for entry in events if entry["state"] != ANCHOR]
-    assert any("window" in text for text in logic.check_loop(case(("window",), model), events, waves(), 9e-6))
+    assert any("window" in text for text in cosim.check_loop(case(("window",), model), events, waves(), 9e-6))
 
 
 def test_unclean_anchor_or_placed_code_fails():
     model = plant.Plant(fref=400e6, other_ratio=(12, 15), patterns=(16, 16))
     good = locking_run(model, 4, 11, 6, 2, coarse=12, anchor=11)
-    assert logic.check_loop(case(("clean",), model), good, waves(), 9e-6) == []
-    failures = logic.check_loop(case(("clean",), model), locking_run(model, 4, 16, 6, 2, anchor=16), waves(), 9e-6)
+    assert cosim.check_loop(case(("clean",), model), good, waves(), 9e-6) == []
+    failures = cosim.check_loop(case(("clean",), model), locking_run(model, 4, 16, 6, 2, anchor=16), waves(), 9e-6)
     assert failures and "anchor 16" in failures[0]
-    failures = logic.check_loop(case(("clean",), model), locking_run(model, 4, 16, 13, 2, anchor=11), waves(), 9e-6)
+    failures = cosim.check_loop(case(("clean",), model), locking_run(model, 4, 16, 13, 2, anchor=11), waves(), 9e-6)
     assert failures and "placed code 13" in failures[0]
 
 
@@ -186,64 +187,64 @@ def slipping_run(slips, cause):
 
 
 def test_reanchored():
-    assert logic.check_loop(case(("reanchored",)), slipping_run(1, 0), waves(), 9e-6) == []
+    assert cosim.check_loop(case(("reanchored",)), slipping_run(1, 0), waves(), 9e-6) == []
     for slips in (0, 2):
-        assert logic.check_loop(case(("reanchored",)), slipping_run(slips, 0), waves(), 9e-6)
+        assert cosim.check_loop(case(("reanchored",)), slipping_run(slips, 0), waves(), 9e-6)
 
 
 def test_acquire_failed():
-    assert logic.check_loop(case(("failed", "acquire_failed")), slipping_run(1, 2), waves(), 9e-6) == []
+    assert cosim.check_loop(case(("failed", "acquire_failed")), slipping_run(1, 2), waves(), 9e-6) == []
     # no anchor found, or failed on the first slip
-    assert logic.check_loop(case(("acquire_failed",)), slipping_run(1, 3), waves(), 9e-6)
-    assert logic.check_loop(case(("acquire_failed",)), slipping_run(0, 2), waves(), 9e-6)
+    assert cosim.check_loop(case(("acquire_failed",)), slipping_run(1, 3), waves(), 9e-6)
+    assert cosim.check_loop(case(("acquire_failed",)), slipping_run(0, 2), waves(), 9e-6)
 
 
 def test_wrong_window_band_and_code_fail():
     events = locking_run(None, 19, 10, 12, 2)
-    assert any("window" in text for text in logic.check_loop(case(("window",)), events, waves(), 9e-6))
+    assert any("window" in text for text in cosim.check_loop(case(("window",)), events, waves(), 9e-6))
     events = locking_run(None, 10, 19, 14, 2)
-    assert any("placed code 14" in text for text in logic.check_loop(case(("window",)), events, waves(), 9e-6))
+    assert any("placed code 14" in text for text in cosim.check_loop(case(("window",)), events, waves(), 9e-6))
     events = locking_run(None, 10, 19, 12, 3)
-    assert any("band 3" in text for text in logic.check_loop(case(("band",)), events, waves(), 9e-6))
+    assert any("band 3" in text for text in cosim.check_loop(case(("band",)), events, waves(), 9e-6))
 
 
 def test_slip_after_reenable_either_sign():
     events = locking_run(None, 10, 19, 12, 2)
     for moved in (1.0, -1.0):
-        failures = logic.check_loop(case(("no_slip",)), events, waves(moved), 9e-6)
+        failures = cosim.check_loop(case(("no_slip",)), events, waves(moved), 9e-6)
         assert failures and "slipped" in failures[0]
-    assert logic.check_loop(case(("no_slip",)), events, waves(0.3), 9e-6) == []
+    assert cosim.check_loop(case(("no_slip",)), events, waves(0.3), 9e-6) == []
 
 
 def test_late_lock_and_no_lock():
     events = locking_run(None, 10, 19, 12, 2)
     events[-1]["time"] = 10.5e-6
-    assert logic.check_loop(case(("lock_time",)), events, waves(), 11e-6)
+    assert cosim.check_loop(case(("lock_time",)), events, waves(), 11e-6)
     events[-1]["lock"] = 0
-    assert logic.check_loop(case(("lock",)), events, waves(), 11e-6)
+    assert cosim.check_loop(case(("lock",)), events, waves(), 11e-6)
 
 
 def test_failed_calibration_case():
     events = [event(0.0), event(5e-6, state=13, cal_fail=1, cause=3)]
-    assert logic.check_loop(case(("failed",)), events, waves(), 9e-6) == []
+    assert cosim.check_loop(case(("failed",)), events, waves(), 9e-6) == []
     events = [event(0.0), event(5e-6, state=11, lock=1), event(6e-6, state=13, cal_fail=1)]
-    assert logic.check_loop(case(("failed",)), events, waves(), 9e-6)
+    assert cosim.check_loop(case(("failed",)), events, waves(), 9e-6)
 
 
 def test_flag_before_fine_trim_fails():
     events = locking_run(None, 10, 19, 12, 2)
     events[2]["lock"] = 1
-    assert logic.check_loop(case(("flag_late",)), events, waves(), 9e-6)
-    assert logic.check_loop(case(("flag_late",)), locking_run(None, 10, 19, 12, 2), waves(), 9e-6) == []
+    assert cosim.check_loop(case(("flag_late",)), events, waves(), 9e-6)
+    assert cosim.check_loop(case(("flag_late",)), locking_run(None, 10, 19, 12, 2), waves(), 9e-6) == []
 
 
 def test_reset_values():
     model = plant.Plant(fref=400e6, resets=((4.5e-6, 4.52e-6),))
     events = locking_run(model, 10, 19, 12, 2)
     events.insert(4, event(4.51e-6, rst_n=0))
-    assert logic.check_loop(case(("reset_values",), model), events, waves(), 9e-6) == []
+    assert cosim.check_loop(case(("reset_values",), model), events, waves(), 9e-6) == []
     events[4]["trim"] = 9
-    assert logic.check_loop(case(("reset_values",), model), events, waves(), 9e-6)
+    assert cosim.check_loop(case(("reset_values",), model), events, waves(), 9e-6)
 
 
 # Slip-test results
@@ -258,7 +259,7 @@ def test_slip_result():
 def test_slip_result_missing_or_twice():
     line = "result 1 locked=1 behind=0 rise_clean=1 fall_clean=1 wander=0\n"
     for log in ("", line * 2, line.replace("locked=1", "locked=x"), line.replace(" wander=0", "")):
-        with pytest.raises(logic.BenchError):
+        with pytest.raises(cosim.BenchError):
             logic.slip_result(log)
 
 
@@ -281,5 +282,5 @@ def test_register_misses_garbled():
     for log in ("", register_log().replace("register_checks = 2799\n", ""), register_log() * 2,
                 register_log(checks=120), register_log() + line,
                 register_log().replace("register_misses = 0", "register_misses = x")):
-        with pytest.raises(logic.BenchError):
+        with pytest.raises(cosim.BenchError):
             logic.register_misses(log)

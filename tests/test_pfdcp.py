@@ -3,6 +3,7 @@ import pytest
 
 from benches import pfdcp
 from elvquad.measure import MeasureError
+from elvquad import pump
 
 ENABLE, DISABLE, REENABLE = 20e-9, 120e-9, 2.57e-6
 WINDOW, HOLD = 50e-9, 2.4e-6
@@ -123,7 +124,7 @@ def test_enable_source_keeps_every_edge_at_a_microsecond():
     assert [level for _, level in points] == ["{vdd}", "{vdd}", "0", "0", "{vdd}", "{vdd}", "0"]
     for index, moment in zip((1, 3, 5), (ENABLE, DISABLE, REENABLE)):
         assert times[index] == pytest.approx(moment, abs=1e-15)
-        assert times[index + 1] - times[index] == pytest.approx(pfdcp.EDGE, rel=1e-6)
+        assert times[index + 1] - times[index] == pytest.approx(pump.EDGE, rel=1e-6)
 
 
 def test_enable_source_fails_on_moments_that_overlap():

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import vco
+from elvquad import ring
 
 
 def test_overlap_of_known_spans():
@@ -16,42 +17,42 @@ def test_gap_is_negative():
 
 
 def test_supply_from_header():
-    assert vco.supply("* tt\n.param vdd=0.665\n") == pytest.approx(0.665)
+    assert ring.supply("* tt\n.param vdd=0.665\n") == pytest.approx(0.665)
     with pytest.raises(Exception):
-        vco.supply("* no supply here\n")
+        ring.supply("* no supply here\n")
 
 
 def test_meter_carries_the_ring_supply_only_when_asked():
-    plain = vco.deck("", "", 0.7, 2, 0.35, 8.0, "out.dat")
+    plain = ring.deck("", "", 0.7, 2, 0.35, 8.0, "out.dat")
     assert "xvco vreg b0 b1 b2 ring 0 vco" in plain and "vring" not in plain
-    metered = vco.deck("", "", 0.7, 2, 0.35, 8.0, "out.dat", meter=True)
+    metered = ring.deck("", "", 0.7, 2, 0.35, 8.0, "out.dat", meter=True)
     assert "xvco vreg_ring b0 b1 b2 ring 0 vco" in metered
     assert "vring vreg vreg_ring 0" in metered
     assert "wrdata out.dat v(inj) v(vreg) i(vring)" in metered
 
 
 def test_plan_without_an_estimate_is_the_fine_step():
-    assert vco.run_plan() == (vco.FINE_STEP_PS, vco.SETTLE_NS + vco.MEASURE_NS)
+    assert ring.run_plan() == (ring.FINE_STEP_PS, ring.SETTLE_NS + ring.MEASURE_NS)
 
 
 def test_plan_steps_by_the_fastest_and_lasts_by_the_slowest():
-    step, stop = vco.run_plan((8e9, 2e9))
-    assert step == pytest.approx(1e12 / (vco.STEPS_PER_CYCLE * 8e9), abs=1e-3)
-    assert stop == pytest.approx(vco.SETTLE_NS + vco.MIN_CYCLES / 2.0)
-    step, stop = vco.run_plan((10e9, 6e9))
-    assert step == pytest.approx(1e12 / (vco.STEPS_PER_CYCLE * 10e9), abs=1e-3)
-    assert stop == pytest.approx(vco.SETTLE_NS + vco.MEASURE_NS)
+    step, stop = ring.run_plan((8e9, 2e9))
+    assert step == pytest.approx(1e12 / (ring.STEPS_PER_CYCLE * 8e9), abs=1e-3)
+    assert stop == pytest.approx(ring.SETTLE_NS + ring.MIN_CYCLES / 2.0)
+    step, stop = ring.run_plan((10e9, 6e9))
+    assert step == pytest.approx(1e12 / (ring.STEPS_PER_CYCLE * 10e9), abs=1e-3)
+    assert stop == pytest.approx(ring.SETTLE_NS + ring.MEASURE_NS)
 
 
 def test_plan_step_is_clamped():
-    assert vco.run_plan((40e9, 30e9))[0] == vco.FINE_STEP_PS
-    assert vco.run_plan((0.5e9, 0.4e9))[0] == vco.MAX_STEP_PS
+    assert ring.run_plan((40e9, 30e9))[0] == ring.FINE_STEP_PS
+    assert ring.run_plan((0.5e9, 0.4e9))[0] == ring.MAX_STEP_PS
 
 
 def test_plan_rejects_bounds_out_of_order_or_not_positive():
     for bounds in ((4e9, 6e9), (0.0, 0.0), (5e9, -1e9)):
         with pytest.raises(Exception):
-            vco.run_plan(bounds)
+            ring.run_plan(bounds)
 
 
 def test_sweep_bounds_each_run_from_the_centre_before(monkeypatch):
@@ -61,7 +62,7 @@ def test_sweep_bounds_each_run_from_the_centre_before(monkeypatch):
         seen.append((band, vctrl, estimate))
         return 1e9 * (8 - band) * (1 + vctrl), 0.4, 1e-3
 
-    monkeypatch.setattr(vco, "ring_point", fake_point)
+    monkeypatch.setattr(ring, "ring_point", fake_point)
     found = vco.sweep("", "", "", (0, 1), (0.3, 0.35, 0.4))
     assert [(band, vctrl) for band, vctrl, _ in seen] == [(0, 0.35), (0, 0.3), (0, 0.4), (1, 0.35), (1, 0.3), (1, 0.4)]
     centre = 8e9 * 1.35
@@ -96,57 +97,57 @@ class FakeRing:
 
 
 def fake(monkeypatch, frequency_hz):
-    ring = FakeRing(frequency_hz)
-    monkeypatch.setattr(vco.spice, "run", ring.run)
-    monkeypatch.setattr(vco.spice, "read_wrdata", ring.read)
-    return ring
+    simulated = FakeRing(frequency_hz)
+    monkeypatch.setattr(vco.spice, "run", simulated.run)
+    monkeypatch.setattr(vco.spice, "read_wrdata", simulated.read)
+    return simulated
 
 
 def test_slow_ring_is_run_again_for_enough_cycles(monkeypatch):
-    ring = fake(monkeypatch, 2e9)
-    found = vco.ring_frequency(".param vdd=0.7\n", "", "", 7, 0.35, "slow")
+    simulated = fake(monkeypatch, 2e9)
+    found = ring.ring_frequency(".param vdd=0.7\n", "", "", 7, 0.35, "slow")
     assert found == pytest.approx(2e9, rel=1e-3)
-    assert len(ring.plans) == 2
-    assert ring.plans[1][1] >= vco.SETTLE_NS + vco.MIN_CYCLES / 2.0 * 0.95
+    assert len(simulated.plans) == 2
+    assert simulated.plans[1][1] >= ring.SETTLE_NS + ring.MIN_CYCLES / 2.0 * 0.95
 
 
 def test_fast_ring_is_run_once(monkeypatch):
-    ring = fake(monkeypatch, 6e9)
-    frequency, vreg, current = vco.ring_point(".param vdd=0.7\n", "", "", 0, 0.35, "fast")
+    simulated = fake(monkeypatch, 6e9)
+    frequency, vreg, current = ring.ring_point(".param vdd=0.7\n", "", "", 0, 0.35, "fast")
     assert frequency == pytest.approx(6e9, rel=1e-3)
     assert (vreg, current) == pytest.approx((0.42, 1e-3))
-    assert ring.plans == [(vco.FINE_STEP_PS, vco.SETTLE_NS + vco.MEASURE_NS)]
+    assert simulated.plans == [(ring.FINE_STEP_PS, ring.SETTLE_NS + ring.MEASURE_NS)]
 
 
 def test_ring_that_never_starts_fails(monkeypatch):
     fake(monkeypatch, 0.01e9)
     with pytest.raises(Exception):
-        vco.ring_frequency(".param vdd=0.7\n", "", "", 7, 0.35, "dead")
+        ring.ring_frequency(".param vdd=0.7\n", "", "", 7, 0.35, "dead")
 
 
 def test_run_that_aborts_on_a_coarse_step_is_made_at_the_fine_step(monkeypatch):
-    ring = fake(monkeypatch, 3e9)
-    plain = ring.run
+    simulated = fake(monkeypatch, 3e9)
+    plain = simulated.run
 
     def aborting(deck, folder, name, outputs=()):
         plain(deck, folder, name, outputs)
-        if ring.plans[-1][0] > vco.FINE_STEP_PS:
+        if simulated.plans[-1][0] > ring.FINE_STEP_PS:
             raise vco.spice.SimulationError("doAnalyses: TRAN:  Timestep too small; trouble with node iref")
         return ""
 
     monkeypatch.setattr(vco.spice, "run", aborting)
-    assert vco.ring_frequency(".param vdd=0.7\n", "", "", 5, 0.35, "coarse", (3.3e9, 2.7e9)) == pytest.approx(3e9, rel=1e-3)
-    assert [step for step, _ in ring.plans] == [vco.MAX_STEP_PS, vco.FINE_STEP_PS]
+    assert ring.ring_frequency(".param vdd=0.7\n", "", "", 5, 0.35, "coarse", (3.3e9, 2.7e9)) == pytest.approx(3e9, rel=1e-3)
+    assert [step for step, _ in simulated.plans] == [ring.MAX_STEP_PS, ring.FINE_STEP_PS]
 
 
 def test_other_failures_are_not_run_again(monkeypatch):
-    ring = fake(monkeypatch, 3e9)
+    simulated = fake(monkeypatch, 3e9)
 
     def failing(deck, folder, name, outputs=()):
-        ring.run(deck, folder, name, outputs)
+        simulated.run(deck, folder, name, outputs)
         raise vco.spice.SimulationError("iteration limit reached")
 
     monkeypatch.setattr(vco.spice, "run", failing)
     with pytest.raises(vco.spice.SimulationError):
-        vco.ring_frequency(".param vdd=0.7\n", "", "", 5, 0.35, "broken", (3.3e9, 2.7e9))
-    assert len(ring.plans) == 1
+        ring.ring_frequency(".param vdd=0.7\n", "", "", 5, 0.35, "broken", (3.3e9, 2.7e9))
+    assert len(simulated.plans) == 1

@@ -1,0 +1,38 @@
+"""Bias, detector, pump and filter decks for the pump's bench and fits."""
+
+EDGE = 20e-12
+STEP = 1e-12
+
+# Detector inputs start high, because the detector's operating point with both low has
+# several solutions and ngspice often fails to find one
+ARM = 0.1e-9
+RISE = 0.4e-9
+
+
+def driver(name, source):
+    """A kit inverter driving name from the source on name_in, so name is the inverse of the source."""
+    return [f"v{name}_in {name}_in 0 {source}",
+            f"x{name}_drv 0 vdd {name}_in {name} INVx2_ASAP7_75t_R"]
+
+
+def pump(tag, ref, fb, vctrl, preset=None):
+    """Bias, detector and pump, and the filter where a preset is given, with vctrl held by the source v<tag>
+    unless vctrl is None."""
+    lines = [f"i{tag} vdd iref_{tag} 10u",
+             f"xbias_{tag} iref_{tag} icp_{tag} vdd vdd vdd 0 bias",
+             f"xpfd_{tag} {ref} {fb} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vdd 0 pfd",
+             f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vctrl_{tag} en icp_{tag} vdd 0 cp"]
+    if vctrl is not None:
+        lines.append(f"v{tag} vctrl_{tag} 0 {vctrl}")
+    if preset:
+        lines.append(f"xlpf_{tag} vctrl_{tag} {preset} 0 0 vdd 0 lpf")
+    return lines
+
+
+def deck(name, header, netlist, body, stop, step, vectors):
+    # The detector's dynamic nodes leave the first Newton step singular, which spice.run takes as an
+    # error, so we skip it and give every node a teraohm to ground.
+    lines = [f"* pfdcp {name}", header, netlist, ".option rshunt=1e12 noopiter", "vsup vdd 0 {vdd}"] + body
+    lines += [f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+              ".control", "run", f"wrdata {name}.dat {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

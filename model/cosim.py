@@ -1,0 +1,242 @@
+"""The control logic through d_cosim around the behavioural loop: building its images, reading its event
+log and judging one loop case."""
+
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from elvquad import band as band_rule
+from elvquad import spice, trim
+from model import plant as model
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / name for name in ("elvquad_ctrl.sv", "elvquad_gray_counter.sv", "elvquad_slip_test.sv")]
+BENCH = ROOT / "rtl" / "bench"
+VERILOG_A = ROOT / "model" / "elvquad.va"
+IVERILOG = "iverilog"
+VVP = "vvp"
+
+# Sequencer states, in the order of elvquad_ctrl's state_t
+STATES = ["coarse", "coarse_zero", "band", "band_zero", "anchor", "acquire", "settle", "fine_low", "fine_high",
+          "place", "lock", "locked", "hold", "fail", "edge"]
+CAUSE_BAND = band_rule.CAUSE_BAND
+CAUSE_ACQUIRE = 2
+
+LOCK_TIME_LIMIT = 10e-6
+RESET_OUTPUTS = {"band": 4, "trim": 16, "preset": 1, "preset_high": 0, "preset_low": 0, "cp_en": 0, "inj_en": 0,
+                 "lock": 0, "cal_fail": 0}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    name: str
+    about: str
+    plant: model.Plant = None
+    stop: float = 10e-6
+    checks: tuple = ()
+    # slip-test cases: pre over fb frequency, pre's phase ahead of fb in cycles, expected outcome
+    pre_ratio: float = 1.0
+    pre_phase: float = 0.0
+    expect_locked: bool = None
+    expect_behind: bool = None
+    expect_flicker: bool = False
+    # slip-test cases: times of the ring tap's changes after reset, and whether it must read as wandering
+    ring_toggles: tuple = ()
+    expect_wander: bool = False
+    registers: bool = False
+    failures: list = field(default_factory=list)
+
+
+
+def run(command, folder, name, check=True):
+    """Run a command in folder with its output in NAME.log and NAME.err; a non-zero exit raises."""
+    environment = spice.environment(folder)
+    done = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    Path(folder, f"{name}.log").write_text(done.stdout)
+    Path(folder, f"{name}.err").write_text(done.stderr)
+    if check and done.returncode:
+        raise BenchError(f"{name}: {command[0]} exited {done.returncode}: {done.stderr.strip()[-300:]}")
+    return done.stdout
+
+
+def build(folder):
+    """The OSDI model and the three Icarus images; any error raises."""
+    # d_cosim runs the images in its own libvvp, which comes with Icarus 12 or later
+    version = re.search(r"version (\d+)", run([IVERILOG, "-V"], folder, "iverilog_version", check=False))
+    if not version or int(version[1]) < 12:
+        raise BenchError(f"{IVERILOG} on the path is not Icarus 12 or later")
+    run(["openvaf", str(VERILOG_A), "-o", "elvquad.osdi"], folder, "openvaf")
+    sources = [str(path) for path in RTL]
+    for image, top in (("ctrl", "elvquad_ctrl_cosim"), ("slip", "elvquad_slip_cosim"), ("reset", "elvquad_ctrl_reset_test"),
+                       ("registers", "elvquad_ctrl_register_test")):
+        run([IVERILOG, "-g2012", "-s", top, "-o", f"{image}.vvp", *sources, str(BENCH / f"{top}.sv")], folder,
+            f"iverilog_{image}")
+
+
+# Logs and waves
+
+EVENT = re.compile(r"^event (\d+) (.*)$")
+
+
+def parse_events(text):
+    """Event lines of the cosim log as dicts of integers (None for x), times in seconds."""
+    events = []
+    for line in text.splitlines():
+        found = EVENT.match(line.strip())
+        if not found:
+            continue
+        entry = {"time": int(found[1]) * 1e-12}
+        for key, value in re.findall(r"(\w+)=(\S+)", found[2]):
+            entry[key] = int(value) if value.isdigit() else None
+        events.append(entry)
+    if not events:
+        raise BenchError("no events in the cosim log")
+    return events
+
+
+def read_waves(path):
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 6 or table.shape[0] < 100:
+        raise BenchError(f"{path}: {table.shape} is not three sampled vectors")
+    return {"time": table[:, 0], "vctrl": table[:, 1], "slip": table[:, 3], "lock": table[:, 5]}
+
+
+def value_at(waves, name, time):
+    return float(np.interp(time, waves["time"], waves[name]))
+
+
+# Checks on one loop case
+
+def state_of(event):
+    return STATES[event["state"]] if event.get("state") is not None else None
+
+
+def transitions(events, before, after):
+    """Events at which the sequencer's state moves from one of before to one of after."""
+    return [event for previous, event in zip(events, events[1:])
+            if state_of(previous) in before and state_of(event) in after]
+
+
+def expected_window(plant, events, stop):
+    """The plant's window for the last anchor search that followed a band search, or None."""
+    starts = transitions(events, ("band", "band_zero", "edge"), ("anchor",))
+    if not starts:
+        return None
+    start = starts[-1]
+    edge = (start.get("preset_high") or 0) - (start.get("preset_low") or 0)
+    return plant.window(start["trim"], start["band"], stop, start["time"], edge)
+
+
+def expected_edge(plant):
+    """The edge preset that the rule gives on the plant: 1 above, -1 below, 0 at VDD/2 or where it fails."""
+    try:
+        return plant.band_choice().edge
+    except band_rule.CalibrationFailure:
+        return 0
+
+
+def edges_used(events):
+    """Edge presets seen before the pump's first enable: a set of 1 and -1, and any event with both."""
+    used, both = set(), []
+    for event in events:
+        if event.get("cp_en") == 1:
+            break
+        high, low = event.get("preset_high"), event.get("preset_low")
+        if high == 1 and low == 1:
+            both.append(event)
+        if high == 1:
+            used.add(1)
+        if low == 1:
+            used.add(-1)
+    return used, both
+
+
+def check_loop(case, events, waves, stop):
+    failures = []
+    final = events[-1]
+    locks = [event["time"] for event in events if event.get("lock") == 1]
+    target_window = expected_window(case.plant, events, stop)
+    anchors = [event["trim"] for event in transitions(events, ("anchor",), ("acquire",))]
+    placed = [event["trim"] for event in transitions(events, ("place",), ("lock",))]
+    slips = transitions(events, ("acquire", "settle"), ("anchor",))
+
+    def fail(text):
+        failures.append(text)
+
+    if "lock" in case.checks:
+        if final.get("lock") != 1 or final.get("cal_fail") != 0:
+            fail(f"no lock at the end (state {state_of(final)}, lock {final.get('lock')}, "
+                 f"cal_fail {final.get('cal_fail')}, cause {final.get('cause')})")
+    if "lock_time" in case.checks and (not locks or locks[0] > LOCK_TIME_LIMIT):
+        fail(f"lock flag at {locks[0] * 1e6:.2f} us" if locks else "no lock flag")
+    if "band" in case.checks and final.get("band") != case.plant.nearest_band():
+        fail(f"band {final.get('band')}, expected {case.plant.nearest_band()}")
+    if "edge" in case.checks:
+        expected = expected_edge(case.plant)
+        used, both = edges_used(events)
+        if both:
+            fail(f"both edge presets at {both[0]['time'] * 1e6:.3f} us")
+        elif used != ({expected} if expected else set()):
+            fail(f"edge presets {sorted(used) or 'none'}, expected {expected or 'none'}")
+        edged = [event for event in events if event.get("preset_high") == 1 or event.get("preset_low") == 1]
+        if any(event.get("preset") != 1 for event in edged):
+            fail("an edge preset without the preset")
+    if "window" in case.checks or "window_late" in case.checks:
+        found = (final.get("low"), final.get("high"))
+        if target_window is None or found != target_window:
+            fail(f"window {found}, the model's {target_window}")
+        elif final.get("trim") != trim.place(*target_window):
+            fail(f"placed code {final.get('trim')}, the rule's {trim.place(*target_window)}")
+    if "clean" in case.checks:
+        if "failed" not in case.checks and not anchors:
+            fail("no anchor found")
+        for kind, codes in (("anchor", anchors), ("placed code", placed)):
+            unclean = [code for code in codes if code is None or not case.plant.clean(code)]
+            if unclean:
+                fail(f"{kind} {unclean[0]} locks in another ratio or runs a pattern")
+    if "reanchored" in case.checks and len(slips) != 1:
+        fail(f"{len(slips)} slips in acquire, expected one and a second anchor search")
+    if "acquire_failed" in case.checks and (final.get("cause") != CAUSE_ACQUIRE or len(slips) != 1):
+        fail(f"cause {final.get('cause')} after {len(slips)} anchor searches from acquire, expected cause "
+             f"{CAUSE_ACQUIRE} on the second slip")
+    if "flag_late" in case.checks:
+        early = [event for event in events if event.get("lock") == 1 and state_of(event) not in ("lock", "locked")]
+        if early:
+            fail(f"lock flag in state {state_of(early[0])}")
+    if "no_slip" in case.checks or "relocked" in case.checks:
+        enables = [event["time"] for previous, event in zip(events, events[1:])
+                   if previous.get("cp_en") == 0 and event.get("cp_en") == 1 and state_of(event) == "lock"]
+        if not enables:
+            fail("the pump was never enabled again after the fine trim")
+        elif "no_slip" in case.checks:
+            moved = value_at(waves, "slip", stop) - value_at(waves, "slip", enables[-1])
+            if abs(moved) > 0.5:
+                fail(f"the divider slipped {moved:+.1f} ring cycles after the fine trim")
+    if "failed" in case.checks:
+        if final.get("cal_fail") != 1 or locks:
+            fail(f"cal_fail {final.get('cal_fail')}, lock flag {'seen' if locks else 'never'}")
+    if "band_failed" in case.checks and final.get("cause") != CAUSE_BAND:
+        fail(f"cause {final.get('cause')}, expected {CAUSE_BAND} (no band within reach)")
+    if "relocked" in case.checks:
+        restarts = [event for previous, event in zip(events, events[1:])
+                    if state_of(previous) == "locked" and state_of(event) == "coarse"]
+        if final.get("lost") != 1 or not restarts:
+            fail(f"no loss of lock and recalibration (lost {final.get('lost')}, {len(restarts)} restarts)")
+    if "reset_values" in case.checks:
+        for start, end in case.plant.resets:
+            inside = [event for event in events if start < event["time"] <= end + 1e-12 and event.get("rst_n") == 0]
+            if not inside:
+                fail(f"no event inside the reset at {start * 1e6:.2f} us")
+                continue
+            wrong = {key: inside[-1].get(key) for key, value in RESET_OUTPUTS.items() if inside[-1].get(key) != value}
+            if wrong:
+                fail(f"outputs in reset {wrong}")
+    return failures
