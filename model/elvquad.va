@@ -7,17 +7,19 @@
 // of that signal. The node then stays within a few cycles, so reltol on it still means a
 // fraction of a picosecond, and edges come out of a sine of the whole phase.
 
-module regulator(vctrl, vreg);
-  inout vctrl, vreg;
-  electrical vctrl, vreg;
+module regulator(vctrl, en, vreg);
+  inout vctrl, en, vreg;
+  electrical vctrl, en, vreg;
   parameter real gain = 1.0;
   parameter real pole = 300e6 from (0:inf);
   parameter real vmax = 0.64;
+  parameter real vlogic = 0.35;
   parameter real gunit = 1e-3 from (0:inf);
   real target;
 
+  // Disabled, the pass device is off and vreg falls to 0 V through the feedback divider
   analog begin
-    target = min(gain*V(vctrl), vmax);
+    target = (V(en) > vlogic) ? min(gain*V(vctrl), vmax) : 0.0;
     I(vreg) <+ gunit*(V(vreg) - target);
     I(vreg) <+ gunit/(`M_TWO_PI*pole)*ddt(V(vreg));
   end
@@ -106,19 +108,22 @@ module phase_divider(in, out);
 endmodule
 
 // Divider with its tail trim, for the control logic's bench. Parked (inj_en low), it runs free at
-// parked_ratio times a quarter of the switched centre. Switched, its lock edges at the input move
-// linearly with the code, and Adler's equation holds between them. All frequencies move together
-// by drift, ramped in from drift_start over drift_ramp, and the lower and upper lock edges move by
-// drift_low and drift_high more, as a change of temperature with the code held moves them.
+// parked_ratio times a quarter of the switched centre, or with parked_table set at the frequency
+// that the parked node gives in GHz (a table over the codes, built in the deck). Switched, its lock
+// edges at the input move linearly with the code, and Adler's equation holds between them. All
+// frequencies move together by drift, ramped in from drift_start over drift_ramp, and the lower and
+// upper lock edges move by drift_low and drift_high more, as a change of temperature with the code
+// held moves them. With far set, the edges move over the same ramp to the lines far_low0 +
+// far_low_step*code and far_high0 + far_high_step*code, the divider's own at the other temperature.
 //
 // Two sets of codes break that rule when switched. Codes other_first to other_last lock in another
 // ratio, which we model as a divider running free other_slow below a quarter of fnom, so they count
 // behind. Codes pattern_first to pattern_last stay locked on the count, but their output phase (out)
 // swings by pattern_depth ring cycles peak to peak at pattern_rate times the output frequency, the
 // way a pattern of unequal output periods moves fb's edges against the ring.
-module trimmed_divider(inj, en, t0, t1, t2, t3, t4, phase, out);
-  inout inj, en, t0, t1, t2, t3, t4, phase, out;
-  electrical inj, en, t0, t1, t2, t3, t4, phase, out;
+module trimmed_divider(inj, en, t0, t1, t2, t3, t4, parked, phase, out);
+  inout inj, en, t0, t1, t2, t3, t4, parked, phase, out;
+  electrical inj, en, t0, t1, t2, t3, t4, parked, phase, out;
   parameter real fnom = 6.4e9 from (0:inf);
   parameter integer ratio = 4 from [1:inf);
   parameter real low0 = 3.33e9;
@@ -126,11 +131,17 @@ module trimmed_divider(inj, en, t0, t1, t2, t3, t4, phase, out);
   parameter real high0 = 1.73e9;
   parameter real high_step = 0.48e9;
   parameter real parked_ratio = 1.65 from (0:inf);
+  parameter integer parked_table = 0 from [0:1];
   parameter real drift = 0.0;
   parameter real drift_start = 1.0;
   parameter real drift_ramp = 1e-6 from (0:inf);
   parameter real drift_low = 0.0;
   parameter real drift_high = 0.0;
+  parameter integer far = 0 from [0:1];
+  parameter real far_low0 = 3.33e9;
+  parameter real far_low_step = 0.16e9;
+  parameter real far_high0 = 1.73e9;
+  parameter real far_high_step = 0.48e9;
   parameter integer other_first = -1;
   parameter integer other_last = -1;
   parameter real other_slow = 0.1 from (0:1);
@@ -151,12 +162,18 @@ module trimmed_divider(inj, en, t0, t1, t2, t3, t4, phase, out);
     pattern = switched && code >= pattern_first && code <= pattern_last;
     done = min(max(($abstime - drift_start)/drift_ramp, 0.0), 1.0);
     scale = 1 + drift*done;
-    low = (scale + drift_low*done)*(low0 + low_step*code);
-    high = (scale + drift_high*done)*(high0 + high_step*code);
+    low = low0 + low_step*code;
+    high = high0 + high_step*code;
+    if (far) begin
+      low = (1 - done)*low + done*(far_low0 + far_low_step*code);
+      high = (1 - done)*high + done*(far_high0 + far_high_step*code);
+    end
+    low = (scale + drift_low*done)*low;
+    high = (scale + drift_high*done)*high;
     centre = 0.5*(low + high)/ratio;
     pull = 0.5*(high - low)/ratio;
     if (!switched) begin
-      free = parked_ratio*centre;
+      free = parked_table ? scale*1e9*V(parked) : parked_ratio*centre;
       pull = 0.0;
     end else if (other) begin
       free = scale*(1 - other_slow)*fnom/ratio;

@@ -48,6 +48,8 @@ class Plant:
     high0: float = 1.73e9
     high_step: float = 0.48e9
     parked_ratio: float = 1.65
+    # parked output frequency at each trim code, which replaces parked_ratio where given
+    parked: tuple = ()
     # codes that lock in another ratio and count behind, and codes that run a pattern: (first, last) or ()
     other_ratio: tuple = ()
     patterns: tuple = ()
@@ -57,6 +59,10 @@ class Plant:
     # further moves of the lower and upper lock edges, ramped in with drift
     drift_low: float = 0.0
     drift_high: float = 0.0
+    # lock edges (low0, low_step, high0, high_step) and parked table at the other end of the temperature
+    # range, reached over the drift's ramp; () leaves them where they are
+    far_edges: tuple = ()
+    far_parked: tuple = ()
     # pump, filter, and the vctrl step left when the pump is disabled
     current: float = 23.2e-6
     mismatch: float = 0.0
@@ -80,14 +86,32 @@ class Plant:
         vctrl = self.vdd / 2 + edge * PRESET_EDGE * self.vdd
         return self.bands[band] + self.gain(band) * (self.regulator_gain * vctrl - self.vdd / 2)
 
+    def moved(self, time=None):
+        """Share of the drift and of the move to the far edges done at time (in full where time is None)."""
+        if time is None:
+            return 1.0
+        return min(max((time - self.drift_start) / self.drift_ramp, 0.0), 1.0)
+
     def lock_edges(self, code, time=None):
         """Lowest and highest locked input frequency at code, drift included at time (or in full)."""
-        done = 0.0
-        if time is None or time > self.drift_start:
-            done = 1.0 if time is None else min((time - self.drift_start) / self.drift_ramp, 1.0)
+        done = self.moved(time)
         scale = 1.0 + self.drift * done
-        return ((scale + self.drift_low * done) * (self.low0 + self.low_step * code),
-                (scale + self.drift_high * done) * (self.high0 + self.high_step * code))
+        low, high = self.low0 + self.low_step * code, self.high0 + self.high_step * code
+        if self.far_edges:
+            far_low0, far_low_step, far_high0, far_high_step = self.far_edges
+            low += done * (far_low0 + far_low_step * code - low)
+            high += done * (far_high0 + far_high_step * code - high)
+        return (scale + self.drift_low * done) * low, (scale + self.drift_high * done) * high
+
+    def parked_frequency(self, code, time=None):
+        """Parked output frequency at code: from the table where there is one, else parked_ratio times a
+        quarter of the switched centre."""
+        done = self.moved(time)
+        if not self.parked:
+            return self.parked_ratio * 0.5 * sum(self.lock_edges(code, time)) / RATIO
+        near = self.parked[code]
+        far = self.far_parked[code] if self.far_parked else near
+        return (1.0 + self.drift * done) * (near + done * (far - near))
 
     def target(self):
         """The ring's held frequency: 16 f_ref plus the step the pump leaves when disabled."""
@@ -152,6 +176,33 @@ def code_sets(plant):
     return " ".join(parameters)
 
 
+def parked_source(plant, half):
+    """The parked node: the divider's parked frequency in GHz at the trim code, from the plant's table, or
+    0 V where the plant has none. A far table is ramped in with the drift."""
+    if not plant.parked:
+        return "Vparked parked 0 0"
+    tables = [plant.parked] + ([plant.far_parked] if plant.far_parked else [])
+    for table in tables:
+        if len(table) != CODES or not all(math.isfinite(value) and value > 0 for value in table):
+            raise ValueError(f"a parked table needs {CODES} positive frequencies, not {table}")
+    code = "+".join(f"{1 << bit}*u(v(t{bit})-{half})" for bit in range(5))
+    lines = [", ".join(f"{index},{value / 1e9:.6g}" for index, value in enumerate(table)) for table in tables]
+    if len(lines) == 1:
+        return f"Bparked parked 0 V=pwl({code}, {lines[0]})"
+    done = f"min(max((time-{plant.drift_start:.6g})/{plant.drift_ramp:.6g},0),1)"
+    return f"Bparked parked 0 V=(1-{done})*pwl({code}, {lines[0]})+{done}*pwl({code}, {lines[1]})"
+
+
+def far_edges(plant):
+    """The divider model's far-edge parameters."""
+    if not plant.far_edges:
+        return "far=0"
+    if len(plant.far_edges) != 4 or not all(math.isfinite(value) for value in plant.far_edges):
+        raise ValueError(f"far edges {plant.far_edges} are not low0, low_step, high0 and high_step")
+    names = ("far_low0", "far_low_step", "far_high0", "far_high_step")
+    return "far=1 " + " ".join(f"{name}={value:.6g}" for name, value in zip(names, plant.far_edges))
+
+
 def reset_source(plant, stop):
     """PWL of rst_n: low until reset_end, then high but for the listed intervals."""
     points = [(0.0, 0.0), (plant.reset_end, 0.0), (plant.reset_end + BRIDGE_EDGE, plant.vdd)]
@@ -213,20 +264,21 @@ Cp vctrl 0 {plant.cp:.6g}
 
 * regulator, ring and dividers; vhold adds the step that the pump leaves while disabled
 Bhold vhold 0 V=v(vctrl)+{held}
-Nreg vhold vreg regulator_model
+Nreg vhold regen vreg regulator_model
 Nring vreg b0 b1 b2 ring ring_model
-Nilfd ring injen t0 t1 t2 t3 t4 div divout ilfd_model
+Nilfd ring injen t0 t1 t2 t3 t4 parked div divout ilfd_model
+{parked_source(plant, half)}
 Nfbdiv divout fb fbdiv_model
 Npre ring pre prescaler_model
 Bslip slip 0 V=v(ring)-{RATIO}*v(divout)
 Bringtap ringtap 0 V={half}*(1+sin({2 * math.pi:.10f}*(v(slip)+{RING_PHASE})))
-.model regulator_model regulator gain={plant.regulator_gain:.6g} pole={plant.regulator_pole:.6g} vmax={vdd - plant.dropout:.6g}
+.model regulator_model regulator gain={plant.regulator_gain:.6g} pole={plant.regulator_pole:.6g} vmax={vdd - plant.dropout:.6g} vlogic={half}
 .model ring_model ring fnom={fnom:.6g} vcenter={half} vlogic={half} {ring_values}
-.model ilfd_model trimmed_divider fnom={fnom:.6g} ratio={RATIO} low0={plant.low0:.6g} low_step={plant.low_step:.6g} high0={plant.high0:.6g} high_step={plant.high_step:.6g} parked_ratio={plant.parked_ratio:.6g} drift={plant.drift:.6g} drift_start={plant.drift_start:.6g} drift_ramp={plant.drift_ramp:.6g} drift_low={plant.drift_low:.6g} drift_high={plant.drift_high:.6g} {code_sets(plant)} vlogic={half}
+.model ilfd_model trimmed_divider fnom={fnom:.6g} ratio={RATIO} low0={plant.low0:.6g} low_step={plant.low_step:.6g} high0={plant.high0:.6g} high_step={plant.high_step:.6g} parked_ratio={plant.parked_ratio:.6g} parked_table={int(bool(plant.parked))} drift={plant.drift:.6g} drift_start={plant.drift_start:.6g} drift_ramp={plant.drift_ramp:.6g} drift_low={plant.drift_low:.6g} drift_high={plant.drift_high:.6g} {far_edges(plant)} {code_sets(plant)} vlogic={half}
 .model fbdiv_model phase_divider fnom={fnom / RATIO:.6g} ratio={FEEDBACK} vhigh={vdd}
 .model prescaler_model phase_divider fnom={fnom:.6g} ratio={PRESCALE} vhigh={vdd}
 
-.ic v(vctrl)={half} v(cz)={half} v(vreg)={half} v(ring)=0 v(div)=0
+.ic v(vctrl)=0 v(cz)=0 v(vreg)=0 v(ring)=0 v(div)=0
 .tran {sample:.6g} {stop:.6g} 0 {max_step:.6g}
 
 .control

@@ -110,6 +110,7 @@ Vb0 b0 0 {bits[0] * vdd}
 Vb1 b1 0 {bits[1] * vdd}
 Vb2 b2 0 {bits[2] * vdd}
 Vinj injen 0 {vdd}
+Vregen regen 0 {vdd}
 
 * detector
 Aedges [ref fb] [refd fbd] edges
@@ -133,12 +134,12 @@ Cz cz 0 {loop_filter['cz_f']}
 Cp vctrl 0 {loop_filter['cp_f']}
 
 * regulator, ring and dividers
-Nreg vctrl vreg regulator_model
+Nreg vctrl regen vreg regulator_model
 Nring vreg b0 b1 b2 ring ring_model
 Nilfd ring injen div ilfd_model
 Nfbdiv div fb fbdiv_model
 Npre ring pre prescaler_model
-.model regulator_model regulator gain={regulator['gain']} pole={regulator['pole_hz']} vmax={vdd - regulator['dropout_v']:.6g}
+.model regulator_model regulator gain={regulator['gain']} pole={regulator['pole_hz']} vmax={vdd - regulator['dropout_v']:.6g} vlogic={half}
 .model ring_model ring fnom={fnom:.6g} vcenter={half} vlogic={half} {' '.join(ring_values)}
 .model ilfd_model adler_divider fnom={fnom:.6g} ratio={ratio} free={divider['free_hz']:.6g} half_range={divider['half_range_hz']:.6g} vlogic={half}
 .model fbdiv_model phase_divider fnom={fnom / ratio:.6g} ratio={feedback} vhigh={vdd}
