@@ -7,7 +7,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps noise-debug noise-plot vco-debug startup-spur startup-debug startup-divider preset-levels
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps noise-debug noise-plot vco-debug startup-spur startup-debug preset-levels
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -134,13 +134,9 @@ noise-plot:
 startup-spur:
 	ELVQUAD_PARAMETERS=tests/cases/startup_pump.toml signoff sim signoff/elvquad.toml startup --corner tt --at temp=25 --out build/signoff/startup-spur
 
-# the 400 MHz cold start alone at tt (outside CI)
+# the 400 MHz cold start alone at tt, with no move fitted (outside CI)
 startup-debug:
 	ELVQUAD_STARTUP_DEBUG=1 signoff sim signoff/elvquad.toml startup --corner tt --at temp=25 --out build/signoff/startup-debug
-
-# the startup bench at tt with the divider's trim fitted too, about 8 CPU-minutes more (outside CI)
-startup-divider:
-	ELVQUAD_STARTUP_DIVIDER=1 signoff sim signoff/elvquad.toml startup --corner tt --at temp=25 --out build/signoff/startup-divider
 
 # the filter's preset at VDD/2 and at both window edges, and its leakage into vctrl with the preset off,
 # at every corner and at both crossings (operating points, about 2 CPU-seconds)

@@ -400,6 +400,174 @@ def divider(header, netlist, folder, resolution=DIVIDER_RESOLUTION):
             "lock_min_hz": lock_min, "lock_max_hz": lock_max}
 
 
+
+# Divider at the startup bench's references
+
+# The logic's coarse trim takes the parked fb count to its reset TRIM_TARGET, 211 over a 128-cycle window
+COARSE_TARGET = 211 / 128
+
+# The window at the lower reference is searched from the upper one's ends moved by these many codes.
+# At the corners the lower edge has moved 0.30 to 0.50 GHz a code and the upper one 0.46 to 0.95 GHz,
+# so 0.8 GHz less moves the high end down two or three codes and the low end one or two. Each guess
+# lies just outside where its end should land, because a test that fails ends early and costs about
+# a quarter of one that locks.
+LOWER_GUESS = (-2, -1)
+
+
+# The window at the higher reference is searched outward from its anchor two codes at a time, and then
+# the code between the last that locked and the first that failed is tested. A test that locks costs
+# about four that fail, and this saves one in two of them.
+WINDOW_STRIDE = 2
+
+
+def window_around(locked, anchor, stride=WINDOW_STRIDE, bits=trim.BITS):
+    """The window that holds anchor, taking the codes between two that lock as locked.
+
+    Each end is searched outward stride codes at a time until a code fails or the range ends, and then
+    by bisection between the last code that locked and the first that failed. A window that reaches code
+    0 or the top code is a TrimError, as in trim.window_from.
+    """
+    top = (1 << bits) - 1
+    if not 0 <= anchor <= top or not locked(anchor):
+        raise trim.TrimError(f"anchor {anchor} does not lock")
+    ends = []
+    for sign in (-1, 1):
+        inside = anchor
+        while 0 <= inside + sign * stride <= top and locked(inside + sign * stride):
+            inside += sign * stride
+        outside = min(max(inside + sign * stride, -1), top + 1)
+        while abs(outside - inside) > 1:
+            middle = (inside + outside) // 2 if sign > 0 else -((-inside - outside) // 2)
+            if locked(middle):
+                inside = middle
+            else:
+                outside = middle
+        ends.append(inside)
+    low, high = ends
+    if low == 0 or high == top:
+        raise trim.TrimError(f"lock window {low} to {high} reaches the end of the code range")
+    return low, high
+
+
+def coarse_trim(parked, fref, scale=1.0):
+    """The logic's coarse code at fref, parked(code) giving the parked output frequency, times scale."""
+    return trim.nearest_code(lambda code: scale * parked(code), COARSE_TARGET * trim.RATIO * fref)
+
+
+def fill_parked(measured, codes=1 << trim.BITS):
+    """Parked frequency at every code from the measured ones ({code: Hz}), linear in the code between them
+    and beyond the outer two; fewer than two codes, or a frequency that is not positive, raises."""
+    known = sorted(measured)
+    if len(known) < 2 or not all(math.isfinite(measured[code]) and measured[code] > 0 for code in known):
+        raise FitError(f"parked table from {measured}: too few codes or a bad frequency")
+    table = []
+    for code in range(codes):
+        below = max([other for other in known if other <= code], default=known[0])
+        above = min([other for other in known if other > below], default=known[-1])
+        if above == below:
+            below, above = known[-2], known[-1]
+        value = measured[below] + (measured[above] - measured[below]) * (code - below) / (above - below)
+        table.append(float(max(value, min(measured.values()) * 0.1)))
+    return table
+
+
+def crossings(upper, lower):
+    """Where an edge that rises with the code crosses two frequencies, from the window end that each sets.
+
+    upper and lower are the window ends at the higher and the lower frequency. The edge crosses each
+    somewhere within the code beside its end, taken as the middle. Where both ends are the same code,
+    the crossings are a quarter code either side of that middle, the middle of what the two windows allow.
+    """
+    if upper < lower:
+        raise FitError(f"a window end moves up from {lower} to {upper} with the frequency")
+    middle = 0.5 * (upper + lower)
+    spread = max(upper - lower, 0.5)
+    return middle + 0.5 * spread, middle - 0.5 * spread
+
+
+def window_edges(windows):
+    """Lock edges linear in the code through the windows at two frequencies ({f_in: (low, high)}).
+
+    The upper edge meets each frequency half a code below that window's low end, and the lower edge
+    half a code above its high end (crossings() where the ends do not move).
+    """
+    if len(windows) != 2:
+        raise FitError(f"edges need windows at two frequencies, not {len(windows)}")
+    (f_low, (low_a, high_a)), (f_high, (low_b, high_b)) = sorted(windows.items())
+    if not (f_low < f_high and 0 <= low_a <= high_a and 0 <= low_b <= high_b):
+        raise FitError(f"windows {windows} are not two windows at two frequencies")
+    edges = {}
+    for name, (upper, lower) in (("high", crossings(low_b - 0.5, low_a - 0.5)),
+                                 ("low", crossings(high_b + 0.5, high_a + 0.5))):
+        step = (f_high - f_low) / (upper - lower)
+        edges[f"{name}0_hz"], edges[f"{name}_step_hz"] = f_low - step * lower, step
+    return edges
+
+
+def shifted_edges(edges, window, f_in):
+    """The edges with their slopes kept and moved to meet a window at f_in, as window_edges places them."""
+    low, high = window
+    if not 0 <= low <= high:
+        raise FitError(f"window {window} is not a window")
+    moved = dict(edges)
+    moved["high0_hz"] = f_in - edges["high_step_hz"] * (low - 0.5)
+    moved["low0_hz"] = f_in - edges["low_step_hz"] * (high + 0.5)
+    return moved
+
+
+def startup_divider(header, netlist, folder, references=REFERENCES, searches=(), move=None):
+    """The divider as the logic meets it in a cold start at each reference, and after a move of temperature.
+
+    The parked frequency is measured at every code that the logic's coarse trim visits at each reference
+    (and at each (fref, scale) of searches, the parked divider off by scale). The switched window at
+    16 f_ref comes from watched lock tests: at the higher reference around the first code that locks
+    near the coarse code, and at the lower one from guessed ends. With move (fref, temperature), the
+    placed code at 16 fref is tested at that temperature. Where it no longer locks, the window there is
+    found from the near one's ends, and the parked codes of the coarse trim there too. A window that
+    cannot be found there leaves its reason in place of the move's edges.
+    """
+    folder = Path(folder)
+    made = {}
+
+    def runs(f_in, temperature=None):
+        if (f_in, temperature) not in made:
+            made[f_in, temperature] = trim.Divider(header, netlist, folder, f_in, temperature)
+        return made[f_in, temperature]
+
+    high_in, low_in = DIVIDE * max(references), DIVIDE * min(references)
+    parked = runs(high_in).free_running
+    coarse = {fref: coarse_trim(parked, fref) for fref in references}
+    for fref, scale in searches:
+        coarse_trim(parked, fref, scale)
+
+    upper = runs(high_in)
+    window_high = window_around(upper.locked, trim.anchor(upper.locked, coarse[max(references)]))
+    guess = [min(max(end + shift, 0), (1 << trim.BITS) - 1) for end, shift in zip(window_high, LOWER_GUESS)]
+    window_low = trim.window_near(runs(low_in).locked, min(guess), max(guess))
+    windows = {low_in: window_low, high_in: window_high}
+    found = {"parked_hz": dict(runs(high_in).parked), "coarse": coarse, "windows": windows,
+             "edges": window_edges(windows)}
+
+    if move is not None:
+        fref, temperature = move
+        f_in = DIVIDE * fref
+        placed = trim.place(*windows[f_in])
+        far = runs(f_in, temperature)
+        moved = found["move"] = {"temperature": temperature, "fref": fref, "placed": placed,
+                                 "holds": far.locked(placed)}
+        if moved["holds"]:
+            return found
+        try:
+            window = trim.window_near(far.locked, *windows[f_in])
+        except trim.TrimError as error:
+            # The logic would fail its calibration there too, which the move case must show
+            moved["error"] = str(error)
+            return found
+        moved |= {"window": window, "edges": shifted_edges(found["edges"], window, f_in),
+                  "coarse": coarse_trim(far.free_running, fref), "parked_hz": dict(far.parked)}
+    return found
+
+
 # Parameter file
 
 def load(path):

@@ -3,9 +3,12 @@ import math
 import numpy as np
 import pytest
 
+from dataclasses import replace
+from pathlib import Path
+
 from benches import startup
-from elvquad import measure
-from model import plant, run_loop
+from elvquad import fits, measure
+from model import cosim, plant, run_loop
 
 FREF = 400e6
 KVCO = 25e9
@@ -198,17 +201,61 @@ def test_edges_moved_by_temperature():
 def test_cases_by_corner():
     parameters = run_loop.load_parameters()
     names = [case.name for case in startup.cases(parameters, "tt")]
-    assert names == ["cold_350", "cold_400", "move_0_105"]
+    assert names == ["cold_350", "cold_400", "move"]
     chosen = {case.name: case for case in startup.cases(parameters, "ss")}
     assert chosen["divider_3"].plant.parked_ratio == pytest.approx(1.65 / 1.03)
     assert "flag_late" in chosen["divider_3"].checks and "band" not in chosen["divider_3"].checks
-    moved = chosen["move_0_105"].plant
+    assert all("flag_late" in case.checks for case in chosen.values())
+    # the first cut's fractional moves run at 350 MHz
+    moved = chosen["move"].plant
     assert moved.fref == 350e6
     assert (moved.drift_low, moved.drift_high, moved.drift_start) == (0.151, 0.001, startup.MOVE_START)
-    assert chosen["move_0_105"].stop > startup.MOVE_START + startup.MOVE_RAMP
+    assert chosen["move"].stop > startup.MOVE_START + startup.MOVE_RAMP
+    assert [case.name for case in startup.cases(parameters, "ss", debug=True)] == ["cold_400"]
     del parameters["temperature"]
     with pytest.raises(startup.BenchError):
         startup.cases(parameters, "tt")
+
+
+def fitted(far=True):
+    """First-cut parameters with a fitted divider: a parked table over the codes and edges moved for 0 C."""
+    parameters = run_loop.load_parameters()
+    parked = [1.5e9 + 0.1e9 * code for code in range(32)]
+    parameters["trim"] = {"low0_hz": 0.6e9, "low_step_hz": 0.4e9, "high0_hz": -0.4e9, "high_step_hz": 0.8e9,
+                          "parked_hz": parked, "parked_codes": [8, 12, 14, 15, 16]}
+    parameters["temperature"] = {"low0_hz": 0.2e9, "low_step_hz": 0.4e9, "high0_hz": -1.2e9, "high_step_hz": 0.8e9,
+                                 "temperature_c": 0.0, "fref_hz": 400e6}
+    if far:
+        parameters["temperature"] |= {"parked_hz": [value * 0.9 for value in parked], "parked_codes": [16, 20, 22]}
+    return parameters
+
+
+def test_cases_on_a_fitted_divider():
+    chosen = {case.name: case for case in startup.cases(fitted(), "ss")}
+    cold = chosen["cold_400"].plant
+    assert cold.parked[16] == pytest.approx(3.1e9) and cold.parked_frequency(16) == pytest.approx(3.1e9)
+    assert chosen["cold_400"].parked == (8, 12, 14, 15, 16) and chosen["cold_400"].far_parked is None
+    assert chosen["divider_3"].plant.parked[16] == pytest.approx(3.1e9 / 1.03)
+    moved = chosen["move"]
+    assert moved.plant.fref == 400e6 and moved.far_parked == (16, 20, 22)
+    assert moved.plant.far_edges == (0.2e9, 0.4e9, -1.2e9, 0.8e9)
+    assert moved.plant.parked_frequency(16, startup.MOVE_START + startup.MOVE_RAMP) == pytest.approx(0.9 * 3.1e9)
+    # without a far table the parked codes stay those of the near one
+    assert startup.temperature_move(fitted(far=False))[2] is None
+
+
+def test_temperature_move_garbled():
+    parameters = fitted()
+    del parameters["temperature"]["high_step_hz"]
+    with pytest.raises(startup.BenchError, match="high_step_hz"):
+        startup.temperature_move(parameters)
+    parameters = fitted()
+    parameters["trim"]["parked_hz"] = parameters["trim"]["parked_hz"][:31]
+    with pytest.raises(startup.BenchError):
+        startup.plant_from(parameters, 400e6)
+    assert startup.move_reference(105.0) == 350e6 and startup.move_reference(0.0) == 400e6
+    with pytest.raises(startup.BenchError):
+        startup.move_reference(25.0)
 
 
 def test_preset_frequency_with_regulator_gain():
@@ -250,29 +297,242 @@ def test_accepted_bands():
     assert startup.accepted_bands(plant.Plant(bands=tuple(4.9e9 - 0.3e9 * b for b in range(8)))) == ()
 
 
-def test_divider_trim_known_answer():
-    # edges 3.25 + 0.16 c and 1.97 + 0.48 c GHz cross 6.05 GHz at codes 17.5 and 8.5, so the window is 9 to 17,
-    # and the placed code 11 locks from 5.01 to 7.25 GHz; parked at 1.3 times a quarter of their middle
-    found = {"window": [9, 17], "trim_code": 11, "lock_min_hz": 5.01e9, "lock_max_hz": 7.25e9,
-             "parked_hz": 1.3 * 6.13e9 / 4}
-    values = startup.divider_trim(found, 6.05e9)
-    assert values["low0_hz"] == pytest.approx(3.25e9)
-    assert values["low_step_hz"] == pytest.approx(0.16e9)
-    assert values["high0_hz"] == pytest.approx(1.97e9)
-    assert values["high_step_hz"] == pytest.approx(0.48e9)
-    assert values["parked_ratio"] == pytest.approx(1.3)
-    # a plant from them finds the same window
-    model = plant.Plant(low0=values["low0_hz"], low_step=values["low_step_hz"], high0=values["high0_hz"],
-                        high_step=values["high_step_hz"], fref=6.05e9 / 16)
-    assert model.locks(9, 6.05e9) and model.locks(17, 6.05e9)
-    assert not model.locks(8, 6.05e9) and not model.locks(18, 6.05e9)
+# Divider fit
+
+def test_window_edges_known_answer():
+    # windows 8 to 12 at 5.6 GHz and 9 to 14 at 6.4 GHz: the upper edge crosses at codes 7.5 and 8.5 (0.8 GHz a
+    # code), the lower edge at 12.5 and 14.5 (0.4 GHz a code)
+    windows = {5.6e9: (8, 12), 6.4e9: (9, 14)}
+    edges = fits.window_edges(windows)
+    assert edges["high_step_hz"] == pytest.approx(0.8e9) and edges["high0_hz"] == pytest.approx(-0.4e9)
+    assert edges["low_step_hz"] == pytest.approx(0.4e9) and edges["low0_hz"] == pytest.approx(0.6e9)
+    assert fits.window_edges(dict(reversed(windows.items()))) == edges
+    model = plant.Plant(low0=edges["low0_hz"], low_step=edges["low_step_hz"], high0=edges["high0_hz"],
+                        high_step=edges["high_step_hz"])
+    for f_in, (low, high) in windows.items():
+        assert [code for code in range(32) if model.locks(code, f_in)] == list(range(low, high + 1))
 
 
-def test_divider_trim_fails_on_a_garbled_fit():
-    found = {"window": [9, 17], "trim_code": 11, "lock_min_hz": 5.01e9, "lock_max_hz": 7.25e9, "parked_hz": 2e9}
-    with pytest.raises(startup.BenchError):
-        startup.divider_trim(found | {"trim_code": 18}, 6.05e9)
-    with pytest.raises(startup.BenchError):
-        startup.divider_trim(found | {"lock_min_hz": 6.1e9}, 6.05e9)
-    with pytest.raises(KeyError):
-        startup.divider_trim({"window": [9, 17]}, 6.05e9)
+def test_window_edges_with_an_end_that_stays():
+    # both low ends at code 9: the upper edge crosses a quarter code either side of 8.5, 1.6 GHz a code
+    edges = fits.window_edges({5.6e9: (9, 12), 6.4e9: (9, 14)})
+    assert edges["high_step_hz"] == pytest.approx(1.6e9)
+    model = plant.Plant(low0=edges["low0_hz"], low_step=edges["low_step_hz"], high0=edges["high0_hz"],
+                        high_step=edges["high_step_hz"])
+    assert [code for code in range(32) if model.locks(code, 5.6e9)] == [9, 10, 11, 12]
+    assert fits.crossings(9, 7) == (9, 7) and fits.crossings(8, 8) == (8.25, 7.75)
+
+
+def test_window_edges_garbled():
+    with pytest.raises(fits.FitError):
+        fits.window_edges({5.6e9: (9, 12)})
+    # the window moves up as the frequency falls
+    with pytest.raises(fits.FitError):
+        fits.window_edges({5.6e9: (10, 16), 6.4e9: (9, 14)})
+    with pytest.raises(fits.FitError):
+        fits.window_edges({5.6e9: (12, 9), 6.4e9: (9, 14)})
+    with pytest.raises(fits.FitError):
+        fits.crossings(6, 7)
+
+
+def test_shifted_edges_keep_slopes():
+    edges = fits.window_edges({5.6e9: (8, 12), 6.4e9: (9, 14)})
+    moved = fits.shifted_edges(edges, (6, 11), 5.6e9)
+    assert moved["high_step_hz"] == edges["high_step_hz"] and moved["low_step_hz"] == edges["low_step_hz"]
+    model = plant.Plant(low0=moved["low0_hz"], low_step=moved["low_step_hz"], high0=moved["high0_hz"],
+                        high_step=moved["high_step_hz"])
+    assert [code for code in range(32) if model.locks(code, 5.6e9)] == list(range(6, 12))
+    with pytest.raises(fits.FitError):
+        fits.shifted_edges(edges, (11, 6), 5.6e9)
+
+
+def test_fill_parked_known_answer():
+    table = fits.fill_parked({16: 3.5e9, 8: 2.5e9, 12: 3.0e9})
+    assert len(table) == 32
+    assert table[8] == 2.5e9 and table[12] == 3.0e9 and table[16] == 3.5e9
+    assert table[10] == pytest.approx(2.75e9) and table[0] == pytest.approx(1.5e9)
+    assert table[20] == pytest.approx(4.0e9)
+    with pytest.raises(fits.FitError):
+        fits.fill_parked({16: 3.5e9})
+    with pytest.raises(fits.FitError):
+        fits.fill_parked({16: 3.5e9, 8: math.nan})
+    with pytest.raises(fits.FitError):
+        fits.fill_parked({16: 3.5e9, 8: -1.0})
+
+
+def test_coarse_trim_as_the_logic():
+    # parked 1.5 + 0.1 code GHz against 211/128 of 1.6 GHz (2.6375 GHz): code 11 (2.6 GHz) is the highest at or
+    # below, and code 12 (2.7 GHz) is farther, so 11; parked 3 % slow, 12 (2.621 GHz) and 13 (2.718 GHz) give 12
+    visited = []
+
+    def parked(code):
+        visited.append(code)
+        return 1.5e9 + 0.1e9 * code
+
+    assert fits.coarse_trim(parked, 400e6) == 11
+    assert visited[0] == 16 and 12 in visited
+    assert fits.coarse_trim(parked, 400e6, 1 / 1.03) == 12
+    assert fits.coarse_trim(parked, 350e6) == 8
+
+
+# Parked codes
+
+def coarse_event(time, code, state=0, inj=0):
+    return {"time": time, "state": state, "trim": code, "inj_en": inj, "band": 2}
+
+
+def test_unmeasured_codes():
+    case = startup.StartCase("move", "", plant.Plant(drift_start=10e-6, drift_ramp=2e-6), parked=(8, 12, 16),
+                             far_parked=(16, 20))
+    events = [coarse_event(0.0, 16), coarse_event(0.4e-6, 8), coarse_event(0.8e-6, 12),
+              coarse_event(1.0e-6, 14, state=2), coarse_event(1.2e-6, 13, inj=1)]
+    assert startup.unmeasured_codes(events, case) == []
+    assert startup.unmeasured_codes(events + [coarse_event(1.1e-6, 10)], case) == [10]
+    # after the ramp only the far table counts, and while it ramps both
+    assert startup.unmeasured_codes([coarse_event(13e-6, 20), coarse_event(13.4e-6, 12)], case) == [12]
+    assert startup.unmeasured_codes([coarse_event(11e-6, 16), coarse_event(11.4e-6, 20)], case) == [20]
+    assert startup.unmeasured_codes(events + [coarse_event(1.1e-6, 10)], replace(case, parked=None)) == []
+
+
+# Judgement on recorded event logs
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def recorded(name, stop=startup.STOP, fref=FREF):
+    """A cold case on the logic bench's default plant with a pump mismatch, its recorded event log, flat waves
+    and a ripple of 1 uV on vreg."""
+    events = cosim.parse_events((CASES / name).read_text())
+    time = np.linspace(0.0, stop, 2001)
+    waves = {"time": time, "vctrl": np.full_like(time, 0.35), "slip": np.zeros_like(time),
+             "lock": np.zeros_like(time)}
+    model = plant.Plant(fref=fref, mismatch=0.01)
+    case = startup.StartCase(f"cold_{fref / 1e6:.0f}", "", model, spur=True, stop=stop)
+    return case, events, waves, lambda: ripple(1e-6, stop=stop, fref=fref)
+
+
+def test_judge_recorded_cold_start():
+    case = startup.judge(*recorded("startup_cold_400.log"))
+    assert case.failures == [] and case.notes == []
+    assert case.lock_time == pytest.approx(7.438765e-6)
+    assert case.spur_dbc == pytest.approx(-90.10, abs=0.1)
+    lines = startup.summary([case])
+    assert "lock_time_us = 7.439" in lines and f"spur_dbc = {case.spur_dbc:.2f}" in lines
+
+
+def test_judge_flag_outside_the_lock_states():
+    case = startup.judge(*recorded("startup_flag_early.log"))
+    assert any("lock flag in state acquire" in text for text in case.failures)
+    lines = startup.summary([case, startup.judge(*recorded("startup_cold_400.log"))])
+    assert not any(line.startswith("lock_time_us") for line in lines)
+    assert not any(line.startswith("spur_dbc") for line in lines)
+    assert "case_misses = 1" in lines and "miss cold_400: " in "\n".join(lines)
+
+
+def test_judge_lock_at_9_2_us():
+    case = startup.judge(*recorded("startup_lock_9200ns.log"))
+    assert case.failures == [] and case.notes == []
+    assert case.lock_time == pytest.approx(9.18e-6)
+    assert case.spur_dbc == pytest.approx(-90.10, abs=0.1)
+    assert "lock_time_us = 9.180" in startup.summary([case])
+    # a run of the old 10.5 us leaves no room for the spur, which alone is dropped
+    short = startup.judge(*recorded("startup_lock_9200ns.log", stop=10.5e-6))
+    assert short.failures == [] and short.spur_dbc is None and "too late for the spur" in short.notes[0]
+    lines = startup.summary([short])
+    assert "lock_time_us = 9.180" in lines and not any(line.startswith("spur_dbc") for line in lines)
+
+
+def test_run_leaves_room_for_the_spur():
+    assert plant.Plant().reset_end + startup.LOCK_LIMIT + startup.SPUR_SETTLE <= startup.STOP - startup.SPUR_WINDOW
+
+
+def test_summary_picks_the_worst_in_both_orders():
+    first = startup.StartCase("cold_350", "", plant.Plant(), lock_time=7.2e-6, spur_dbc=-80.0, spur=True)
+    second = startup.StartCase("cold_400", "", plant.Plant(), lock_time=8.1e-6, spur_dbc=-85.0, spur=True)
+    for order in ([first, second], [second, first]):
+        lines = startup.summary(order)
+        assert "lock_time_us = 8.100" in lines and "spur_dbc = -80.00" in lines
+    lines = startup.summary([first, replace(second, spur_dbc=None)])
+    assert "lock_time_us = 8.100" in lines and not any(line.startswith("spur_dbc") for line in lines)
+
+
+def test_judge_fails_on_a_garbled_log():
+    with pytest.raises(cosim.BenchError):
+        cosim.parse_events("no events here\n")
+    case, events, waves, vreg = recorded("startup_cold_400.log")
+    case = startup.judge(case, events[:-2], waves, vreg)
+    assert any("no lock time" in text for text in case.failures)
+    assert case.lock_time is None and case.spur_dbc is None
+
+
+# Cold deck
+
+def test_deck_starts_cold_with_the_regulator_enabled_by_the_logic():
+    model = plant.Plant(parked=tuple(2e9 + 0.05e9 * code for code in range(32)), far_edges=(1e9, 0.4e9, 2e9, 0.8e9),
+                        far_parked=tuple(1.9e9 + 0.05e9 * code for code in range(32)))
+    text = plant.deck(model, "elvquad.osdi", "ctrl.vvp", 1e-6)
+    assert ".ic v(vctrl)=0 v(cz)=0 v(vreg)=0 " in text
+    assert "Nreg vhold regen vreg regulator_model" in text
+    assert "parked_table=1" in text and "far=1 far_low0=1e+09 far_low_step=4e+08" in text
+    assert "16*u(v(t4)-0.35), 0,2, 1,2.05," in text and "31,3.55)" in text and "31,3.45)" in text
+    default = plant.deck(plant.Plant(), "elvquad.osdi", "ctrl.vvp", 1e-6)
+    assert "Vparked parked 0 0" in default and "parked_table=0" in default and "far=0 " in default
+    with pytest.raises(ValueError):
+        plant.deck(plant.Plant(parked=(2e9,) * 31), "elvquad.osdi", "ctrl.vvp", 1e-6)
+    with pytest.raises(ValueError):
+        plant.deck(plant.Plant(far_edges=(1e9, 0.4e9, 2e9)), "elvquad.osdi", "ctrl.vvp", 1e-6)
+
+
+def test_far_edges_ramp_in():
+    model = plant.Plant(drift_start=10e-6, drift_ramp=2e-6, far_edges=(1.0e9, 0.4e9, 2.0e9, 0.8e9))
+    assert model.lock_edges(10, 9e-6) == pytest.approx((3.33e9 + 1.6e9, 1.73e9 + 4.8e9))
+    assert model.lock_edges(10, 11e-6) == pytest.approx((0.5 * (4.93e9 + 5.0e9), 0.5 * (6.53e9 + 10.0e9)))
+    assert model.lock_edges(10) == pytest.approx((5.0e9, 10.0e9))
+    # the default plant is the logic bench's: no table and no far edges
+    assert plant.Plant().parked_frequency(12) == pytest.approx(1.65 * 0.5 * (5.25e9 + 7.49e9) / 4)
+
+
+def test_move_without_a_far_window_is_a_listed_miss():
+    parameters = fitted()
+    parameters["temperature"] = {"temperature_c": 0.0, "fref_hz": 400e6,
+                                 "error": "lock window 0 to 6 reaches the end of the code range"}
+    chosen = {case.name: case for case in startup.cases(parameters, "tt")}
+    assert "reaches the end" in chosen["move"].failures[0]
+    assert startup.run_case(chosen["move"], None, None, None) is chosen["move"]
+    cold = startup.StartCase("cold_400", "", plant.Plant(), lock_time=7.2e-6)
+    lines = startup.summary([cold, chosen["move"]])
+    assert "case_misses = 1" in lines and not any(line.startswith("lock_time_us") for line in lines)
+
+
+def test_window_around_known_answer():
+    tested = []
+
+    def locked(code):
+        tested.append(code)
+        return 5 <= code <= 12
+
+    assert fits.window_around(locked, 10) == (5, 12)
+    # two codes a step, then the one between: 5 tests that lock and 3 that fail, against 8 and 2 code by code
+    assert tested == [10, 8, 6, 4, 5, 12, 14, 13]
+    assert fits.window_around(lambda code: 7 <= code <= 7, 7) == (7, 7)
+    assert fits.window_around(lambda code: 3 <= code <= 20, 4) == (3, 20)
+
+
+def test_window_around_fails_at_the_range_ends():
+    with pytest.raises(fits.trim.TrimError):
+        fits.window_around(lambda code: code <= 6, 4)
+    with pytest.raises(fits.trim.TrimError):
+        fits.window_around(lambda code: 20 <= code, 24)
+    with pytest.raises(fits.trim.TrimError):
+        fits.window_around(lambda code: 5 <= code <= 12, 14)
+
+
+def test_move_that_holds_is_not_run():
+    parameters = fitted()
+    parameters["temperature"] = {"temperature_c": 105.0, "fref_hz": 350e6, "placed": 5, "holds": 1}
+    move = {case.name: case for case in startup.cases(parameters, "tt")}["move"]
+    assert not move.simulate and move.failures == [] and "code 5 still locks at 5.6 GHz at 105 C" in move.notes[0]
+    assert move.plant.far_edges == () and move.plant.fref == 350e6
+    assert startup.run_case(move, None, None, None) is move
+    lines = startup.summary([startup.StartCase("cold_350", "", plant.Plant(), lock_time=7.2e-6), move])
+    assert "lock_time_us = 7.200" in lines and "pass move: " in "\n".join(lines)
