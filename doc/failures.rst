@@ -701,14 +701,17 @@ Cold start at ff and 350 MHz
   start at 350 MHz locks at 8.496 us. Run: the startup bench at ff on commit 03b5fef (model), and on
   commit fb5409f.
 
-Divider moved from 0 to 105 C while locked, at ss (open)
+Divider moved from 0 to 105 C while locked, at ss
   With the first-cut edges moved by 15.1 % only code 9 locks at 5.6 GHz, and the anchor slips twice
   in acquire. At tt it relocked. Open: the divider and its temperature move fitted at each corner.
   Run: the startup bench at ss on commit 03b5fef (model). With the redesigned ring it misses at tt
   too, where the anchor on code 9 slips in acquire and the second search finds no code (cause 3), and
   at ff, ff at 105 C and ss, while at ss at 0 C it relocks. Run: the startup bench on commit 22f97ac
   (model). With the 23.2 uA pump it relocks at tt and ss at 0 C and still misses at ss, ff and ff at
-  105 C. Run: the sign-off run of commit 14037cd (model).
+  105 C. Run: the sign-off run of commit 14037cd (model). Fix: the divider is fitted at each condition
+  and the move runs to the other end of 0 to 105 C. The placed code then still locks there at tt, ss,
+  ff and both crossings, so the loop keeps its lock. Run: the startup bench on commit 80c84f8 (model
+  fitted to the schematic).
 
 Plant's band guess without the regulator's gain
   The plant predicted the band and the window from vctrl as if the regulator's gain were one, so with
@@ -719,3 +722,25 @@ Two bands within one prescaler count
   At ss bands 0 and 1 sit 620 and 622 MHz from the target, which the logic's count cannot tell apart,
   so the bench's exact band check failed a good cold start. Fix: the bench accepts either band when
   their counts agree (commit ee26ff5). Run: the startup bench at ss on the fitted loop (model).
+
+Cold start tries a band the fit did not measure
+  From 0 V, vctrl is still about 5 mV low at the first band compares, so at tt and 400 MHz band 2 read
+  slow and the logic tried band 1, which the ring fit's search at VDD/2 never measured. The bench
+  counted it as a miss. Fix: a band that a cold start tries is measured at VDD/2 and its case is run
+  again on the new table. Run: the startup bench at tt on commit 80c84f8 (model).
+
+Logic bench's band at 350 MHz from a cold start (open)
+  With the plant starting at 0 V, the logic bench's cold_350 and trim_target_10 cases end on band 5
+  where the plant's rule gives band 6. The default bands 5 and 6 lie 150 and 100 MHz from 5.6 GHz, about
+  one prescaler count apart (43.75 MHz a count at 350 MHz). vctrl is 1.3 mV low on average over band
+  6's compare and 0.6 mV over band 5's, so band 6 counted no nearer the window than band 5, and the
+  logic kept the faster band. Open: the band search starts before the filter has settled from 0 V,
+  and the logic bench's check takes one band only. Run: the logic bench on commit e4fb3d2 (model and
+  RTL).
+
+Divider fit's cost
+  The first fit stepped through every code of the 6.4 GHz window and found the whole window again at
+  the other temperature, 3.62 CPU-minutes of lock tests at tt. Fix: the 6.4 GHz window is searched two
+  codes a step with the code between tested last, and at the other temperature only the placed code
+  is tested unless it fails there, which gave 2.56 CPU-minutes. Run: the startup bench at tt before
+  and on commit 80c84f8 (model fitted to the schematic).

@@ -127,30 +127,53 @@ Note that XSPICE's d_dff adds its rise_delay and fall_delay, 1 ns unless set, to
 
 ## Cold start
 
-The startup bench (benches/startup.py) closes the plant above around elvquad_ctrl at each corner and lets the logic calibrate from reset, at 350 and 400 MHz. It fits its own blocks at the corner through elvquad/fits.py. The ring is measured at VDD/2 in every band that the band search tries at either reference, and with a line at ±25 mV in each band it picks. A band that was not measured takes a period linear in the code through the measured ones, and a case whose logic sets such a band is a miss. The regulator, pump, detector and filter are the fits' own. The divider's trim ([trim]: lock edges linear in the code and the parked ratio) and its temperature move ([temperature]: how far each edge moves from 0 to 105 °C with the code held) stay at model/first_cut.toml's values, and the log says so. `make startup-divider` fits the trim too, from the fits' divider run at 6.05 GHz, at about 8 CPU-minutes more. `ELVQUAD_PARAMETERS=FILE` runs a parameter file as it is, with no fit.
+The startup bench (benches/startup.py) closes the plant above around elvquad_ctrl at each corner and condition and lets the logic calibrate from reset, at 350 and 400 MHz. It fits its own blocks there through elvquad/fits.py, and no first-cut value stands in for a block. The ring is measured at VDD/2 in every band that the band search tries at either reference, and with a line at ±25 mV in each band it picks. A band that was not measured takes a period linear in the code through the measured ones. Because vctrl is still a few millivolts low at the first band compares, a cold start can try a band that the search at VDD/2 did not. The bench then measures that band at VDD/2 and runs the case again, and a case that still sets an unmeasured band is a miss. The regulator, pump, detector and filter are the fits' own. `ELVQUAD_PARAMETERS=FILE` runs a parameter file as it is, with no fit, and a fitted.toml from an earlier run does for debugging.
 
-| Case | Corners | What it shows |
+The divider is fitted as the logic meets it, with the ilfd bench's watched lock tests (elvquad/trim.py):
+
+| What | How | Plant |
+|---|---|---|
+| parked frequency | one parked run at each code that the logic's coarse trim visits at either reference (and at ss with the divider 3 % off), seven to nine codes | `parked`, a table over the 32 codes, linear between the measured ones |
+| window at 6.4 GHz | lock tests outward from the first code that locks near the coarse code, two codes a step and then the code between | lock edges linear in the code, the upper edge crossing each frequency half a code below that window's low end and the lower edge half a code above its high end |
+| window at 5.6 GHz | lock tests from the 6.4 GHz window's ends moved down two and one codes, each stepping until its end is found | as above |
+| the move | the placed code at 16·f_ref locked again at the other end of 0 to 105 °C; where it fails, the window there from the near one's ends and the parked codes of the coarse trim there | `far_edges` with the near slopes through that window, and `far_parked` |
+
+Where a window's end stays on the same code at both frequencies, the edge is taken to cross a quarter code either side of the half code, the middle of what the two windows allow. A parked code that the logic visits in a case but the fit did not measure is a miss, as for the bands. The fit and its record go to fitted.toml in the run folder, and the log prints the windows, the coarse codes, the edges and the parked codes.
+
+| Case | Conditions | What it shows |
 |---|---|---|
 | cold_350, cold_400 | every | lock time, and the reference spur over the last microsecond |
-| divider_3 | ss | the divider 3 % high after the coarse trim, and no lock flag before the lock state |
-| move_0_105 | every | the lock edges moved as from 0 to 105 °C, ramped in over 2 µs from 10 µs at 350 MHz, where the ring sits nearest the lower edge; the loop must end locked |
+| divider_3 | ss | the divider's parked table 3 % low, so the coarse trim lands 3 % high, and no lock flag before the lock state |
+| move | every | the divider moved from the run's own temperature to the other end of 0 to 105 °C, ramped in over 2 µs from 10 µs; the loop must end locked |
+
+The move runs at 350 MHz when it warms to 105 °C, because warming raises the lower lock edge most and the ring sits nearest that edge there, and at 400 MHz when it cools to 0 °C. Where the placed code still locks on the divider at the other temperature, the loop keeps its lock there, so the case passes on that lock test and its plant is not run. Otherwise the case runs with the divider's edges and parked table moving to their fit at the other temperature, and the loop must lose lock, calibrate again through AUTO_RECAL and end locked.
 
 Each case must also end on a band that the logic can pick, which is the band that the rule gives, or where that is the nearer of the two that bracket 16·f_ref at the preset, either one where their distances differ by less than one prescaler count over the 128-cycle band window (50 MHz at the ring for 400 MHz). The ss ring's bands 0 and 1 sit 620 and 622 MHz from 6.4 GHz, so either is right there. An end band taken beyond the bracket must also be run with vctrl preset at the window's edge on the target's side, and no other case may use an edge preset. Where the rule finds no band within reach at either reference, the bench stops with the calibration failure before any case runs, as the logic would.
 
-lock_time_us is the worst time from the release of reset to the last rise of the lock flag, which must hold to the end of the run (of the move case, to the start of the move). The spur comes from vreg's component at f_ref, taken over whole reference periods after a linear fit is removed, as 20·log10(Kvco·A/(2·f_ref)) with the Kvco of the band that the logic chose. A pump with neither mismatch nor leakage leaves no ripple in the model, and then no spur_dbc is given. At tt the first cut's pump with the pfdcp bench's worst window mismatch (`make startup-spur`) gave −116.4 dBc at 400 MHz with a 50 ps step and −117.3 dBc with 10 ps, while the same run with no mismatch gave −172.4 dBc, the model's own floor.
+lock_time_us is the worst time from the release of reset to the last rise of the lock flag, which must hold to the end of the run (of the move case, to the start of the move). It is printed only when no case has a miss, and every case also fails if the flag rises outside the lock states. A cold run lasts 11.6 µs, so a lock at the 10 µs limit still leaves the half microsecond of settling and the microsecond of the spur's window. A later lock drops the spur alone, and spur_dbc is printed only when every case with a spur gave one and missed nothing. The spur comes from vreg's component at f_ref, taken over whole reference periods after a linear fit is removed, as 20·log10(Kvco·A/(2·f_ref)) with the Kvco of the band that the logic chose. A pump with neither mismatch nor leakage leaves no ripple in the model, and then no spur_dbc is given. At tt the first cut's pump with the pfdcp bench's worst window mismatch (`make startup-spur`) gave −116.4 dBc at 400 MHz with a 50 ps step and −117.3 dBc with 10 ps, while the same run with no mismatch gave −172.4 dBc, the model's own floor.
 
 ## Cold start results
 
-Commit 22f97ac, with the ring and regulator of commit e447f28 (fitted ring, regulator, pump at 28 µA, detector and filter; first-cut trim and temperature move), `signoff sim signoff/elvquad.toml startup --corner C` with `--at temp=T` off the corners' own temperatures. An edge preset is marked +25 or −25 mV.
+Commit 80c84f8, `signoff sim signoff/elvquad.toml startup --corner C --at temp=T`, every group fitted at the condition (model fitted to the schematic). An edge preset is marked +25 or −25 mV. Every case passed, and the move case passed on its lock test at every condition, so it was not run on the plant.
 
-| Condition | Band at 350 / 400 MHz | Lock time 350 / 400 MHz (µs) | Spur 350 / 400 MHz (dBc) | divider_3 | move_0_105 | CPU-min |
+| Condition | Band at 350 / 400 MHz | Lock time 350 / 400 MHz (µs) | Spur 350 / 400 MHz (dBc) | divider_3 | Move to, placed code | CPU-min (fits) |
 |---|---|---|---|---|---|---|
-| tt | 3 / 2 | 7.459 / 7.439 | −88.99 / −90.07 | | lost lock, no code in the second anchor search (cause 3) | 1.63 |
-| ss | 1 / 0, +25 mV | 7.873 / 8.649 | −96.96 / −97.72 | locked at 8.651 µs | lost lock, cause 3 | 1.96 |
-| ff | 7, −25 mV / 6 | 8.493 / 7.444 | −80.34 / −81.99 | | lost lock, cause 3 | 1.79 |
-| ss at 0 °C | 0 / 0, +25 mV | 8.050 / 8.656 | −91.96 / −93.56 | locked at 8.656 µs | lost lock, relocked | 1.81 |
-| ff at 105 °C | 7, −25 mV / 6 | 8.484 / 7.441 | −75.91 / −77.79 | | lost lock, cause 3 | 1.54 |
+| tt | 3 / 2 | 7.761 / 6.994 | −88.24 / −89.77 | | 105 °C, code 5 at 5.6 GHz locks | 4.17 (3.48) |
+| ss | 1 / 0, +25 mV | 8.147 / 8.206 | −95.45 / −97.19 | locked at 8.206 µs | 0 °C, code 9 at 6.4 GHz locks | 3.96 (3.21) |
+| ff | 7, −25 mV / 6 | 9.710 / 6.779 | −80.51 / −82.18 | | 105 °C, code 3 at 5.6 GHz locks | 4.72 (4.23) |
+| ss at 0 °C | 0 / 0, +25 mV | 8.641 / 8.884 | −93.43 / −97.10 | locked at 8.886 µs | 105 °C, code 8 at 5.6 GHz locks | 4.68 (3.80) |
+| ff at 105 °C | 7, −25 mV / 6 | 8.007 / 6.331 | −76.20 / −77.99 | | 0 °C, code 4 at 6.4 GHz locks | 3.51 (2.77) |
 
-Every cold start locks, the end bands among them. The edge preset's wait adds about 1 µs, which is most of the difference from the bracketed starts. At ss band 0 counts 127 of 128 at 400 MHz and the upper edge leaves the ring 0.71 GHz above 6.4 GHz, and at ff at 105 °C band 7 counts 136 at 350 MHz and the lower edge leaves it 0.30 GHz below 5.6 GHz; both lock (doc/failures.rst, edge preset beyond the target). The move case misses wherever the first-cut move leaves code 9 alone locking at 5.6 GHz, with or without an edge preset. The ring of commit 833dabb gave much the same lock times at tt, ss at 0 °C and ff, and at ff at 105 °C its band 7 counted 156 of 128 at 350 MHz, beyond its reach, so the bench stopped there.
+The divider as fitted in the same runs, with the edges at the input in GHz and the code c:
 
-With the divider's trim fitted as well (`make startup-divider` on commit 8763351, tt), the window at 6.05 GHz was codes 4 to 11 with code 6 locking from 4.449 to 7.452 GHz, which gives edges of 2.703 + 0.291·code and 4.087 + 0.561·code GHz and a parked ratio of 1.345. The cold starts locked at 7.764 µs (350 MHz) and 6.979 µs (400 MHz), the spur was −86.30 dBc, and the move case kept its lock (move_lost = 0). The run took 9.26 CPU-minutes, 8.48 of them in the fits, which is why CI runs the first-cut trim.
+| Condition | Coarse code 350 / 400 MHz | Window at 5.6 / 6.4 GHz | Lower edge | Upper edge | Parked at code 16 (GHz) |
+|---|---|---|---|---|---|
+| tt | 8 / 10 | 4 to 8 / 5 to 12 | 3.900 + 0.200 c | 2.800 + 0.800 c | 3.557 |
+| ss | 8 / 10 | 5 to 11 / 7 to 14 | 2.533 + 0.267 c | 3.800 + 0.400 c | 3.233 |
+| ff | 7 / 9 | 2 to 6 / 3 to 9 | 3.867 + 0.267 c | 4.400 + 0.800 c | 3.860 |
+| ss at 0 °C | 11 / 14 | 6 to 14 / 7 to 17 | 1.733 + 0.267 c | 1.200 + 0.800 c | 2.849 |
+| ff at 105 °C | 3 / 5 | 2 to 5 / 3 to 7 | 3.400 + 0.400 c | 4.400 + 0.800 c | 4.807 |
+
+The slopes come in steps of 0.8 GHz over a whole number of codes, because each is read from how far a window's end moves between the two references. They are what the logic meets at 5.6 and 6.4 GHz and between, not the edges of one code.
+
+The coarse code lands on the top code of the window at tt and 350 MHz and at ff and 400 MHz, and two codes above it at ff and 350 MHz, because the parked divider runs well below TRIM_TARGET's 1.65 times the switched centre there (1.348 at tt and 1.158 at ff in the design review's DR-29). At tt and 350 MHz the first anchor (code 8) slips in acquire and the second search anchors on code 7. At ff and 350 MHz code 7 sits two codes above the window, and the anchor search at the edge preset tries seven codes before code 4 locks, which with the edge preset's wait puts the lock at 9.710 µs, 0.29 µs inside the limit. At tt and at ff at 105 °C a cold start at 400 MHz tried a band that the search at VDD/2 did not (bands 1 and 5), so the bench measured it and ran the case again. The fit costs 2.6 to 3.3 CPU-minutes of the divider's lock tests, most of it in the tests that lock, at about 13 CPU-seconds each.
