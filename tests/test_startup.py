@@ -536,3 +536,51 @@ def test_move_that_holds_is_not_run():
     assert startup.run_case(move, None, None, None) is move
     lines = startup.summary([startup.StartCase("cold_350", "", plant.Plant(), lock_time=7.2e-6), move])
     assert "lock_time_us = 7.200" in lines and "pass move: " in "\n".join(lines)
+
+
+class FakeDivider:
+    """trim.Divider on a plant's linear edges: the parked frequency and lock at one input frequency."""
+
+    tests = []
+
+    def __init__(self, header, netlist, folder, f_in, temperature=None):
+        self.f_in, self.temperature, self.parked = f_in, temperature, {}
+        shift = 0.0 if temperature is None else (1.5e9 if temperature > 50 else -0.5e9)
+        self.model = plant.Plant(low0=0.6e9 + shift, low_step=0.4e9, high0=-0.4e9 + shift, high_step=0.8e9)
+
+    def free_running(self, code):
+        self.parked[code] = 1.5e9 + 0.1e9 * code
+        return self.parked[code]
+
+    def locked(self, code):
+        FakeDivider.tests.append((self.f_in, self.temperature, code))
+        return self.model.locks(code, self.f_in)
+
+
+def test_startup_divider_on_a_known_divider(monkeypatch):
+    monkeypatch.setattr(fits.trim, "Divider", FakeDivider)
+    FakeDivider.tests = []
+    found = fits.startup_divider("", "", "unused", (350e6, 400e6), [(400e6, 1 / 1.03)], (400e6, 0.0))
+    # the plant's windows: 8 to 12 at 5.6 GHz and 9 to 14 at 6.4 GHz, coarse codes 8 and 11
+    assert found["windows"] == {5.6e9: (8, 12), 6.4e9: (9, 14)}
+    assert found["coarse"] == {350e6: 8, 400e6: 11}
+    assert found["edges"] == pytest.approx(fits.window_edges(found["windows"]))
+    assert {12, 11, 8} <= set(found["parked_hz"])
+    # 0.5 GHz lower at 0 C: the placed code 10 still locks at 6.4 GHz, and no more is measured there
+    move = found["move"]
+    assert move["placed"] == 10 and move["holds"] and "window" not in move
+    assert [test for test in FakeDivider.tests if test[1] is not None] == [(6.4e9, 0.0, 10)]
+
+
+def test_startup_divider_move_that_loses_lock(monkeypatch):
+    monkeypatch.setattr(fits.trim, "Divider", FakeDivider)
+    found = fits.startup_divider("", "", "unused", (350e6, 400e6), (), (350e6, 105.0))
+    move = found["move"]
+    # 1.5 GHz higher at 105 C the window at 5.6 GHz moves down to 6 to 8, without the placed code 9
+    assert move["placed"] == 9 and not move["holds"]
+    assert move["window"] == (6, 8)
+    assert move["edges"]["low_step_hz"] == pytest.approx(0.4e9) and move["coarse"] == 8
+    edges = move["edges"]
+    moved = plant.Plant(low0=edges["low0_hz"], low_step=edges["low_step_hz"], high0=edges["high0_hz"],
+                        high_step=edges["high_step_hz"])
+    assert [code for code in range(32) if moved.locks(code, 5.6e9)] == [6, 7, 8]

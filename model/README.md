@@ -8,7 +8,7 @@ OpenVAF gets cross, timer, transition and absdelay wrong, so nothing in model/el
 
 | Instance | Module or element | Model |
 |---|---|---|
-| Nreg | regulator | unity gain, one pole at 300 MHz, output held below VDD less 60 mV |
+| Nreg | regulator | unity gain, one pole at 300 MHz, output held below VDD less 60 mV, target 0 V while its enable is low |
 | Nring | ring | f = freq(band) + kvco(band)·(vreg − VDD/2), band read from b0 to b2 |
 | Nilfd | adler_divider | Adler's equation for divide-by-4: free-running frequency and half locking range at the input, injection gated by inj_en |
 | Nfbdiv, Npre | phase_divider | ratio 4 on the divider's phase, ratio 16 on the ring's, each a sine from 0 to VDD |
