@@ -134,7 +134,8 @@ noise-plot:
 startup-spur:
 	ELVQUAD_PARAMETERS=tests/cases/startup_pump.toml signoff sim signoff/elvquad.toml startup --corner tt --at temp=25 --out build/signoff/startup-spur
 
-# the 400 MHz cold start alone at tt, with no move fitted (outside CI)
+# the 400 MHz cold start alone at tt, with no move fitted, about 4 CPU-minutes (outside CI); with
+# ELVQUAD_PARAMETERS set to an earlier run's fitted.toml it skips the fits and takes about 0.3
 startup-debug:
 	ELVQUAD_STARTUP_DEBUG=1 signoff sim signoff/elvquad.toml startup --corner tt --at temp=25 --out build/signoff/startup-debug
 
