@@ -184,7 +184,7 @@ def divider_groups(found):
 def fitted_parameters(header, netlist, folder, corner, debug=False):
     """Ring, regulator, pump, detector, filter and divider fitted at this corner and condition, with the
     divider at the other end of 0 to 105 C as far as the move case needs it. The ring's and the divider's
-    runs go side by side."""
+    runs go side by side where ELVQUAD_STARTUP_PROCESSES allows two."""
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.header_parameter(header, "vdd")
     parameters = run_loop.load_parameters()
@@ -202,7 +202,7 @@ def fitted_parameters(header, netlist, folder, corner, debug=False):
         held = fits.pump(header, netlist, folder, vdd)
         return pole, held, fits.detector(header, netlist, folder, vdd)
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(min(2, PROCESSES)) as pool:
         ring_fit = pool.submit(blocks)
         divider_fit = pool.submit(fits.startup_divider, header, netlist, folder / "divider", REFERENCES, searches,
                                   move)
