@@ -209,6 +209,26 @@ def counted_spread(input_edges, output_edges, settle=SETTLE_CYCLES, count=COUNT_
     return float(np.max(phase) - np.min(phase))
 
 
+def bias_ripple(time, vb, output_edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
+    """Peak-to-peak of vb in volts from output edge settle to settle + count, the cycles a lock test counts."""
+    time, vb = np.asarray(time, dtype=float), np.asarray(vb, dtype=float)
+    outputs = np.sort(np.asarray(output_edges, dtype=float))
+    if time.ndim != 1 or vb.shape != time.shape or not np.all(np.isfinite(vb)) or not np.all(np.isfinite(time)):
+        raise measure.MeasureError(f"ripple: vb of shape {vb.shape} against time of shape {time.shape}")
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError("ripple: time runs backwards")
+    if len(outputs) < settle + count + 1:
+        raise measure.MeasureError(f"ripple: {len(outputs)} output edges, the window ends at edge {settle + count}")
+    start, stop = outputs[settle], outputs[settle + count]
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"ripple: window {start} to {stop} is not inside the run")
+    inside = vb[(time >= start) & (time <= stop)]
+    # Fewer than two samples an output cycle cannot show a kick
+    if len(inside) < 2 * count:
+        raise measure.MeasureError(f"ripple: {len(inside)} samples over {count} output cycles")
+    return float(np.max(inside) - np.min(inside))
+
+
 def cut(waves, stop):
     """waves up to stop, with a last sample at stop interpolated from the samples either side."""
     time = waves["time"]
@@ -536,7 +556,7 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
     whole qbufs with their outputs loaded, or "none". With the whole qbufs the clock-spine inverters
     are left out unless spine is set; they sit three inverters past the qbuf input pair, and cost
     44 % of a lock test. Their capacitors stay on the qbuf outputs either way.
-    Writes ip, in, inj, vdiv and the divider's supply current, or with control unset saves them for
+    Writes ip, in, inj, vdiv, the divider's supply current and vb, or with control unset saves them for
     a watched batch run instead of the .control block.
     """
     converters = load_kind(converters)
@@ -595,8 +615,8 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
     return "\n".join(lines)
 
 
-WAVES = ["ip", "in", "inj", "vdiv", "idiv"]
-VECTORS = dict(zip(WAVES, ["v(ip)", "v(in)", "v(inj)", "v(vdiv)", "i(Vdivider)"]))
+WAVES = ["ip", "in", "inj", "vdiv", "idiv", "vb"]
+VECTORS = dict(zip(WAVES, ["v(ip)", "v(in)", "v(inj)", "v(vdiv)", "i(Vdivider)", "v(vb)"]))
 
 
 # ngspice's message when gmin and source stepping both fail on a deck's first operating point
@@ -701,7 +721,7 @@ class Divider:
         self.header, self.netlist, self.folder, self.f_in = header, netlist, Path(folder), f_in
         self.temperature, self.converters, self.step = temperature, load_kind(converters), step
         self.exact_counts = exact_counts
-        self.parked, self.switched, self.power = {}, {}, {}
+        self.parked, self.switched, self.power, self.ripple = {}, {}, {}, {}
         self.counts, self.wander = {}, {}
         self.coarse_code = self.anchor_code = None
         self.tag = f"{f_in / 1e6:.0f}" + ("" if temperature is None else f"_t{temperature:g}")
@@ -759,6 +779,7 @@ class Divider:
             if self.switched[code]:
                 self.power[code] = measure.mean_power(waves["time"], waves["vdiv"], waves["idiv"],
                                                       outputs[SETTLE_CYCLES], outputs[SETTLE_CYCLES + COUNT_CYCLES])
+                self.ripple[code] = bias_ripple(waves["time"], waves["vb"], outputs)
             _note(self.folder, note + ("" if self.switched[code] else ", not locked"))
         return self.switched[code]
 

@@ -141,7 +141,7 @@ def test_run_stepped_retries_only_a_step_failure(monkeypatch, tmp_path):
         decks.append(deck)
         if len(decks) < 3:
             raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 5.6e-08")
-        (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5\n" for t in (0, 1e-12)))
+        (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5 {t} 6\n" for t in (0, 1e-12)))
 
     monkeypatch.setattr(spice, "run", fake_run)
     waves = trim.run_stepped(lambda step: f"* deck\n.tran {step}\n", tmp_path, "case", "case.txt")

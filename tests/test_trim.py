@@ -87,8 +87,9 @@ def waves_of(time, outputs, period):
     phase = np.interp(time, outputs, np.arange(len(outputs)), left=-0.5)
     ip = np.where(phase % 1 < 0.5, 0.7, 0.0)
     inj = np.where((time / period) % 1 < 0.5, 0.7, 0.0)
+    vb = 0.3 + 0.004 * np.sin(2 * np.pi * time / period)
     return {"time": time, "ip": ip, "in": 0.7 - ip, "inj": inj,
-            "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4)}
+            "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4), "vb": vb}
 
 
 LOOK = 300
@@ -148,6 +149,7 @@ def test_locked_test_ends_with_its_window(monkeypatch, tmp_path):
     assert looks[-2] < last_edge + PERIOD / 2 < looks[-1] < PLANNED
     assert divider.counts[7] == 0 and divider.wander[7] < 0.05
     assert divider.power[7] == pytest.approx(-0.7e-4)
+    assert divider.ripple[7] == pytest.approx(0.008, rel=1e-3)
 
 
 def test_longer_run_grows_with_the_missing_edges():
@@ -168,7 +170,7 @@ def _parked_divider(monkeypatch, tmp_path, frequency):
         time = np.arange(0, stop, 1 / (64 * frequency))
         ip = np.where((time * frequency + 0.3) % 1 < 0.5, 0.7, 0.0)
         return {"time": time, "ip": ip, "in": 0.7 - ip, "inj": np.zeros_like(time),
-                "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4)}
+                "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4), "vb": np.full_like(time, 0.3)}
 
     monkeypatch.setattr(trim, "simulate", fake)
     return trim.Divider("", "", tmp_path, F_IN), stops
@@ -384,7 +386,7 @@ def test_lock_tests_start_at_the_lock_step_and_fall_back(monkeypatch, tmp_path):
         steps.append((float(tran[1]), ".option method=gear" in deck))
         if len(steps) < 3:
             raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1.4e-09")
-        (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5\n" for t in (0, 1e-12)))
+        (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5 {t} 6\n" for t in (0, 1e-12)))
 
     monkeypatch.setattr(spice, "run", fake_run)
     trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8)
@@ -406,7 +408,7 @@ def test_failed_operating_point_takes_the_next_solver(monkeypatch, tmp_path):
         decks.append(deck)
         if len(decks) < 2:
             raise spice.SimulationError(failure)
-        (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5\n" for t in (0, 1e-12)))
+        (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5 {t} 6\n" for t in (0, 1e-12)))
 
     monkeypatch.setattr(spice, "run", fake_run)
     trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8)
@@ -1052,3 +1054,54 @@ def test_judge_cuts_at_the_deck_stop_of_four_digits():
     assert judge.difference == trim.input_count(trim.input_edges(trim.cut(waves, end)),
                                                 trim.output_edges(trim.cut(waves, end)))
     assert judge.difference > trim.RATIO
+
+
+# vb's ripple over the counted cycles
+
+def _ripple_case(kick=0.013, output_period=trim.RATIO * PERIOD):
+    """vb at 0.3 V with a kick of kick volts at every input edge, decaying in 20 ps, and output edges from 1 ns."""
+    time = np.arange(0, 120 * output_period, PERIOD / 32)
+    since = (time % PERIOD)
+    vb = 0.3 + kick * np.exp(-since / 20e-12)
+    outputs = 1e-9 + np.arange(100) * output_period
+    return time, vb, outputs
+
+
+def test_ripple_of_known_kicks():
+    time, vb, outputs = _ripple_case()
+    assert trim.bias_ripple(time, vb, outputs) == pytest.approx(0.013 * (1 - np.exp(-PERIOD / 20e-12)), rel=1e-3)
+    # A kick downward reads the same size
+    assert trim.bias_ripple(time, 0.6 - vb, outputs) == pytest.approx(trim.bias_ripple(time, vb, outputs))
+    # Twice the kick reads twice the ripple
+    assert trim.bias_ripple(*_ripple_case(0.026)) == pytest.approx(2 * trim.bias_ripple(time, vb, outputs))
+
+
+def test_ripple_counts_only_the_counted_cycles():
+    # A 50 mV step during the settle cycles, or after the window, is no ripple
+    time, vb, outputs = _ripple_case(kick=0.0)
+    start, stop = outputs[trim.SETTLE_CYCLES], outputs[trim.SETTLE_CYCLES + trim.COUNT_CYCLES]
+    settling = vb + 0.05 * (time < start - PERIOD)
+    assert trim.bias_ripple(time, settling, outputs) == pytest.approx(0.0, abs=1e-12)
+    later = vb + 0.05 * (time > stop + PERIOD)
+    assert trim.bias_ripple(time, later, outputs) == pytest.approx(0.0, abs=1e-12)
+    inside = vb + 0.05 * ((time > start + PERIOD) & (time < start + 2 * PERIOD))
+    assert trim.bias_ripple(time, inside, outputs) == pytest.approx(0.05)
+
+
+def test_ripple_rejects_garbled_waves():
+    time, vb, outputs = _ripple_case()
+    with pytest.raises(measure.MeasureError):
+        trim.bias_ripple(time, vb[:-1], outputs)
+    with pytest.raises(measure.MeasureError):
+        trim.bias_ripple(time, np.where(time > 5e-9, np.nan, vb), outputs)
+    with pytest.raises(measure.MeasureError):
+        trim.bias_ripple(time[::-1], vb, outputs)
+    # Too few output edges for the window, and a window past the run's end
+    with pytest.raises(measure.MeasureError):
+        trim.bias_ripple(time, vb, outputs[:trim.SETTLE_CYCLES + trim.COUNT_CYCLES])
+    with pytest.raises(measure.MeasureError):
+        trim.bias_ripple(time, vb, outputs + time[-1])
+    # Samples too sparse to show a kick
+    sparse = np.linspace(time[0], time[-1], 40)
+    with pytest.raises(measure.MeasureError):
+        trim.bias_ripple(sparse, np.interp(sparse, time, vb), outputs)
