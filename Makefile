@@ -1,6 +1,8 @@
 # elvquad build, tests and sign-off
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the sign-off's configuration with the benches that run outside CI added
+DESIGNER := signoff/designer/benches.toml
 # Half the cores, two at least: several benches run more than one ngspice, and more processes than
 # cores cost CPU time
 JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
@@ -59,7 +61,7 @@ model-divider:
 
 # the divider on the regulated ring near both lock edges, against the sine stand-in (outside CI)
 ilfd-real-ring:
-	ELVQUAD_REAL_RING=1 signoff sim signoff/elvquad.toml ilfd --corner tt --out build/signoff/ilfd-real-ring
+	signoff sim $(DESIGNER) ilfd_ring --corner tt --out build/signoff/ilfd-real-ring
 
 # the sign-off's thirty mismatch seeds alone, for a designer's rerun
 mismatch:
@@ -74,26 +76,21 @@ mismatch-converters:
 # of squares by group (core with buffer and DAC, converters) and in total. The table is also written
 # to contributions.csv in the run folder. ELVQUAD_JOBS sets the parallel runs (half the cores by
 # default), and ELVQUAD_CONTRIBUTIONS_DEVICES limits the devices (for example ilfd.NMtail,qbuf_i).
-# A device whose run fails is listed with its reason and fails the target at its end. signoff sim
-# reports the mismatch bench's rows unmeasured in this mode and exits 1, so its own log goes beside
-# the run folder and the verdict comes from the table's status.
+# A device whose run fails is listed with its reason and fails the target at its end, where the
+# table's status gives the verdict.
 # The long form covers ilfd, injbuf, trimdac and both converter copies (68 devices) at the placed code
 # and two codes either side: 345 phases runs of about 17.5 s, about 105 CPU-minutes with the trim.
 # The reference mirror (bias), which the mismatch bench also draws offsets for, is left out.
 contributions:
-	rm -rf build/signoff/contributions && mkdir -p build/signoff
-	ELVQUAD_CONTRIBUTIONS=long signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/contributions \
-		> build/signoff/contributions.log 2>&1 || true
-	$(PYTHON) -m benches.contributions build/signoff/contributions/spec/mismatch/tt
+	ELVQUAD_CONTRIBUTIONS=long signoff sim $(DESIGNER) contributions --corner tt --out build/signoff/contributions || true
+	$(PYTHON) -m benches.contributions build/signoff/contributions/spec/contributions/tt
 
 # The designer's loop: ilfd and injbuf (19 devices) at the placed code only, 20 phases runs and the
 # trim, about 8 CPU-minutes. It leaves out the DAC, whose devices move the window more than the
 # phases at a held code, the converters, and the codes either side of the placed one.
 contributions-short:
-	rm -rf build/signoff/contributions-short && mkdir -p build/signoff
-	ELVQUAD_CONTRIBUTIONS=short signoff sim signoff/elvquad.toml mismatch --corner tt --out build/signoff/contributions-short \
-		> build/signoff/contributions-short.log 2>&1 || true
-	$(PYTHON) -m benches.contributions build/signoff/contributions-short/spec/mismatch/tt
+	ELVQUAD_CONTRIBUTIONS=short signoff sim $(DESIGNER) contributions --corner tt --out build/signoff/contributions-short || true
+	$(PYTHON) -m benches.contributions build/signoff/contributions-short/spec/contributions/tt
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -17,8 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import mismatch
-from elvquad import measure, spice, trim
+from elvquad import measure, phases, spice, trim
 
 Device = namedtuple("Device", "group cell instance name fins")
 
@@ -32,7 +31,7 @@ FORMS = {"short": (("ilfd", "injbuf"), (0,)),
          "long": (tuple(instance for _, instance, _ in PLACES), (-2, -1, 0, 1, 2))}
 
 SPACINGS = ("spacing_0_90_deg", "spacing_90_180_deg", "spacing_180_270_deg", "spacing_270_0_deg")
-DUTIES = tuple(f"duty_{phase}_pct" for phase in mismatch.PHASES)
+DUTIES = tuple(f"duty_{phase}_pct" for phase in phases.PHASES)
 COMPONENTS = SPACINGS + DUTIES
 NOMINAL = "nominal"
 TABLE = "contributions.txt"
@@ -61,7 +60,7 @@ def device_list(netlist, instances, only=None):
     """
     found = [Device(group, cell, instance, name, fins)
              for cell, instance, group in PLACES if instance in instances
-             for name, fins in mismatch.devices(netlist, cell)]
+             for name, fins in phases.devices(netlist, cell)]
     if not only:
         return found
     wanted = {word.strip().lower() for word in only.split(",") if word.strip()}
@@ -83,8 +82,8 @@ def offsets(netlist, device):
     """Offsets for offset_netlist with one sigma on device and none on the rest of its cell; none for the nominal run."""
     if device is None:
         return {}
-    values = {name: 0.0 for name, _ in mismatch.devices(netlist, device.cell)}
-    values[device.name] = mismatch.sigma(device.fins)
+    values = {name: 0.0 for name, _ in phases.devices(netlist, device.cell)}
+    values[device.name] = phases.sigma(device.fins)
     return {(device.cell, device.instance): values}
 
 
@@ -92,11 +91,11 @@ def offsets(netlist, device):
 
 def components(data, vdd, settle_ns):
     """Phase spacings and duties of a phases run that passes the mismatch bench's lock and settling checks."""
-    mismatch.phase_figures(data, vdd, settle_ns)
+    phases.phase_figures(data, vdd, settle_ns)
     start = settle_ns * 1e-9
-    phases = [data[name] for name in mismatch.PHASES]
-    spacing, _ = measure.spacings(data["time"], phases, vdd / 2, start)
-    duty = measure.duties(data["time"], phases, vdd / 2, start)
+    clocks = [data[name] for name in phases.PHASES]
+    spacing, _ = measure.spacings(data["time"], clocks, vdd / 2, start)
+    duty = measure.duties(data["time"], clocks, vdd / 2, start)
     return dict(zip(COMPONENTS, (float(value) for value in (*spacing, *duty))))
 
 
@@ -104,15 +103,15 @@ def run(header, netlist, folder, vdd, code, vb, device=None):
     name = NOMINAL if device is None else label(device)
     folder = Path(folder) / f"code{code:02d}" / name
     folder.mkdir(parents=True, exist_ok=True)
-    spent = mismatch.cpu_seconds()
-    varied = mismatch.offset_netlist(netlist, offsets(netlist, device))
+    spent = phases.cpu_seconds()
+    varied = phases.offset_netlist(netlist, offsets(netlist, device))
 
     # The DAC's own devices move vb, which the deck starts at its operating point
     if device is not None and device.cell == "trimdac":
         vb = trim.dac_start(header, varied, vdd, code, folder, "bias")
 
-    values, settle_ns = mismatch.settled_phases(header, varied, folder, vdd, code, vb, components)
-    result = {"code": code, "device": name, **values, "settle_ns": settle_ns, "cpu_s": mismatch.cpu_seconds() - spent}
+    values, settle_ns = phases.settled_phases(header, varied, folder, vdd, code, vb, components)
+    result = {"code": code, "device": name, **values, "settle_ns": settle_ns, "cpu_s": phases.cpu_seconds() - spent}
     (folder / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -165,7 +164,7 @@ def table(devices, codes, results):
         missing = {group: 0 for group in GROUPS}
         for device in devices:
             row = {"code": code, "kind": "move", "group": device.group, "device": label(device), "fins": device.fins,
-                   "delvtrand_mv": mismatch.sigma(device.fins) * 1e3}
+                   "delvtrand_mv": phases.sigma(device.fins) * 1e3}
             result = found.get((code, label(device)), {"error": "no run"})
             try:
                 if "error" in nominal:
@@ -213,7 +212,7 @@ def write_csv(path, rows):
 
 def text(rows, placed):
     heading = (f"{'device':<22}{'fins':>5}{'mV':>7}" + "".join(f"{name:>9}" for name in ("0-90", "90-180", "180-270", "270-0"))
-               + "".join(f"{name:>9}" for name in mismatch.PHASES) + f"{'quad':>8}{'duty':>8}")
+               + "".join(f"{name:>9}" for name in phases.PHASES) + f"{'quad':>8}{'duty':>8}")
     lines = []
     for row in rows:
         if row["kind"] == NOMINAL:
@@ -239,13 +238,13 @@ def main():
     devices = device_list(netlist, instances, os.environ.get("ELVQUAD_CONTRIBUTIONS_DEVICES"))
 
     # Nominal placed code by the anchored trim, and vb's start at each held code
-    low, high = trim.Divider(header, netlist, folder / NOMINAL, mismatch.RING_HZ).window()
+    low, high = trim.Divider(header, netlist, folder / NOMINAL, phases.RING_HZ).window()
     placed = trim.place(low, high)
     codes = held_codes(placed, steps)
     vb = {code: trim.dac_start(header, netlist, vdd, code, folder / NOMINAL, f"bias_{code:02d}") for code in codes}
 
     tasks = [(code, None) for code in codes] + [(code, device) for code in codes for device in devices]
-    with ProcessPoolExecutor(max_workers=min(mismatch.jobs(), len(tasks))) as pool:
+    with ProcessPoolExecutor(max_workers=min(phases.jobs(), len(tasks))) as pool:
         futures = [pool.submit(attempt, header, netlist, folder, vdd, code, vb[code], device) for code, device in tasks]
         results = [future.result() for future in futures]
     rows, sums = table(devices, codes, results)
@@ -278,8 +277,8 @@ def main():
 def report(folder):
     """Print the table that a finished run left in folder; 0 when every device gave its move.
 
-    signoff sim fails the mismatch bench's own rows in this mode, so make reads the verdict here. A
-    run that stopped before its end left no status, and that fails.
+    make prints the table this way after the run. A run that stopped before its end left no status,
+    and that fails.
     """
     folder = Path(folder)
     try:
@@ -297,6 +296,7 @@ def report(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m benches.contributions RUN_FOLDER")
-    sys.exit(report(sys.argv[1]))
+    # Under signoff the script runs the table, and given a run folder it prints the table left there
+    if len(sys.argv) > 2:
+        sys.exit("usage: python3 -m benches.contributions [RUN_FOLDER]")
+    sys.exit(report(sys.argv[1]) if len(sys.argv) == 2 else main())

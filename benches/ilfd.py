@@ -27,12 +27,6 @@ def row_limit(name, bound):
 
 
 def main():
-    # ELVQUAD_REAL_RING runs the divider on the ring instead (make ilfd-real-ring, outside CI)
-    if os.environ.get("ELVQUAD_REAL_RING"):
-        from benches import ilfd_ring
-        ilfd_ring.main()
-        return
-
     header, netlist, folder = spice.bench_context()
     debug = bool(os.environ.get("ELVQUAD_DEBUG"))
     resolution = DEBUG_RESOLUTION if debug else lock_edges.RESOLUTION

@@ -47,7 +47,7 @@ def deck(header, netlist, vdd, band, code, vctrl, stop, output, step=trim.MAX_ST
 
     lines += [f".ic {ring.BENCH_KICK} v(ip)={{vdd}} v(in)=0.2 v(qp)={{vdd}} v(qn)=0.2",
               f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              ".control", "run", f"wrdata {output} v(ip) v(in) v(inj) v(vdiv) i(vdivider)", ".endc", ".end", ""]
+              ".control", "run", f"wrdata {output} v(ip) v(in) v(inj) v(vdiv) i(vdivider) v(vb)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -182,3 +182,7 @@ def main():
     print(f"min_gap_pct = {100 * (ring_min / sine_min - 1):.3f}")
     print(f"max_gap_pct = {100 * (ring_max / sine_max - 1):.3f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,11 +1,15 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import contributions, mismatch
-from elvquad import measure, spice, trim
+from benches import contributions
+from elvquad import measure, phases, spice, trim
 
+ROOT = Path(__file__).resolve().parent.parent
 CELLS = (Path(__file__).parent / "cases" / "contribution_cells.sp").read_text()
 
 
@@ -54,13 +58,13 @@ def test_held_codes_around_the_placed_code():
 def test_one_sigma_on_one_device_alone():
     devices = {contributions.label(device): device
                for device in contributions.device_list(CELLS, contributions.form("long")[0])}
-    edited = mismatch.offset_netlist(CELLS, contributions.offsets(CELLS, devices["ilfd.NMi_left"]))
+    edited = phases.offset_netlist(CELLS, contributions.offsets(CELLS, devices["ilfd.NMi_left"]))
     # 20 mV over the root of 16 fins, positive
     assert "NMi_left ip qp common vss nmos_lvt l=20n nfin=16 delvtrand=5.000000e-03 $ 16 fins: pair" in edited
     assert "NMtail common vb inj vss nmos_lvt l=20n nfin=64 delvtrand=0.000000e+00" in edited
     assert edited.count("delvtrand=0.000000e+00") == 1 + 4
 
-    edited = mismatch.offset_netlist(CELLS, contributions.offsets(CELLS, devices["qbuf_q.NM2"]))
+    edited = phases.offset_netlist(CELLS, contributions.offsets(CELLS, devices["qbuf_q.NM2"]))
     copy = edited[edited.index(".subckt qbuf_q"):]
     assert "NM2 b inn tail vss nmos_slvt l=20n nfin=48 delvtrand=2.886751e-03" in copy
     assert "NM1 a inp tail vss nmos_slvt l=20n nfin=48 delvtrand=0.000000e+00" in copy
@@ -68,18 +72,18 @@ def test_one_sigma_on_one_device_alone():
     assert "delvtrand=2.886751e-03" not in other
     assert "NMtail common vb inj vss nmos_lvt l=20n nfin=64\n" in edited
 
-    nominal = mismatch.offset_netlist(CELLS, contributions.offsets(CELLS, None))
+    nominal = phases.offset_netlist(CELLS, contributions.offsets(CELLS, None))
     assert nominal.count("delvtrand=0.000000e+00") == 4 and "delvtrand=2" not in nominal
 
 
 # Figures of one run
 
-def clocks(skew_ps=0.0, duty_pct=50.0, frequency=mismatch.RING_HZ / 4, edge_ps=20.0):
+def clocks(skew_ps=0.0, duty_pct=50.0, frequency=phases.RING_HZ / 4, edge_ps=20.0):
     """Four trapezoid clocks in quadrature. clk90 is moved late by skew_ps and clk180 has duty_pct."""
     period = 1 / frequency
-    time = np.arange(0, mismatch.SETTLE_NS * 1e-9 + (mismatch.CYCLES + 2) * period, 0.5e-12)
+    time = np.arange(0, phases.SETTLE_NS * 1e-9 + (phases.CYCLES + 2) * period, 0.5e-12)
     waves = {"time": time}
-    for index, name in enumerate(mismatch.PHASES):
+    for index, name in enumerate(phases.PHASES):
         delay = index * period / 4 + (skew_ps * 1e-12 if name == "clk90" else 0.0)
         high = (duty_pct if name == "clk180" else 50.0) / 100 * period
         phase = np.mod(time - delay, period)
@@ -89,7 +93,7 @@ def clocks(skew_ps=0.0, duty_pct=50.0, frequency=mismatch.RING_HZ / 4, edge_ps=2
 
 
 def test_spacings_and_duties_of_known_clocks():
-    values = contributions.components(clocks(skew_ps=3.0, duty_pct=51.0), 0.7, mismatch.SETTLE_NS)
+    values = contributions.components(clocks(skew_ps=3.0, duty_pct=51.0), 0.7, phases.SETTLE_NS)
     # 3 ps late on clk90 at 1.6 GHz widens the spacing before it by 1.728 degrees and narrows the one after
     expected = [91.728, 88.272, 90.0, 90.0]
     assert [values[name] for name in contributions.SPACINGS] == pytest.approx(expected, abs=0.01)
@@ -98,7 +102,7 @@ def test_spacings_and_duties_of_known_clocks():
 
 def test_components_of_an_unlocked_run_fail():
     with pytest.raises(measure.MeasureError):
-        contributions.components(clocks(frequency=1.55e9), 0.7, mismatch.SETTLE_NS)
+        contributions.components(clocks(frequency=1.55e9), 0.7, phases.SETTLE_NS)
 
 
 # Moves and sums
@@ -228,7 +232,13 @@ def test_report_of_a_stopped_or_garbled_run_fails(tmp_path, status):
     assert contributions.report(tmp_path / "absent") == 1
 
 
-def test_the_mismatch_bench_hands_over_when_asked(monkeypatch):
-    monkeypatch.setattr(contributions, "main", lambda: 7)
-    monkeypatch.setenv("ELVQUAD_CONTRIBUTIONS", "short")
-    assert mismatch.main() == 7
+def test_the_script_prints_a_run_folder_given_one(tmp_path):
+    (tmp_path / contributions.TABLE).write_text("quad_rss_deg = 1.2\n")
+    (tmp_path / contributions.STATUS).write_text('{"failed": 0, "placed_code": 9}\n')
+    command = [sys.executable, "-m", "benches.contributions", str(tmp_path)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": ""})
+    assert done.returncode == 0 and "quad_rss_deg = 1.2" in done.stdout
+    # Without a folder it is the bench itself, which needs signoff's context
+    done = subprocess.run(command[:3], cwd=ROOT, capture_output=True, text=True,
+                          env={name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")})
+    assert done.returncode != 0 and "SIGNOFF" in done.stderr

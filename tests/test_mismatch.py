@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches import mismatch
-from elvquad import kit, measure, spice, trim
+from elvquad import kit, measure, phases, spice, trim
 
 CELLS = (Path(__file__).parent / "cases" / "mismatch_cells.sp").read_text()
 
@@ -15,34 +15,34 @@ CELLS = (Path(__file__).parent / "cases" / "mismatch_cells.sp").read_text()
 
 def test_sigma_follows_one_over_root_fins():
     for fins, expected in ((1, 20e-3), (4, 10e-3), (16, 5e-3)):
-        draws = [mismatch.draw(7, "xcell", f"NM{index}", fins) for index in range(4000)]
+        draws = [phases.draw(7, "xcell", f"NM{index}", fins) for index in range(4000)]
         assert np.std(draws) == pytest.approx(expected, rel=0.06)
         assert abs(np.mean(draws)) < 0.1 * expected
 
 
 def test_draws_are_fixed_and_keyed():
-    first = mismatch.draw(3, "ilfd", "NMi_left", 4)
-    assert mismatch.draw(3, "ilfd", "NMi_left", 4) == first
-    assert mismatch.draw(4, "ilfd", "NMi_left", 4) != first
-    assert mismatch.draw(3, "ilfd", "NMi_right", 4) != first
-    assert mismatch.draw(3, "qbuf_i", "NM1", 48) != mismatch.draw(3, "qbuf_q", "NM1", 48)
+    first = phases.draw(3, "ilfd", "NMi_left", 4)
+    assert phases.draw(3, "ilfd", "NMi_left", 4) == first
+    assert phases.draw(4, "ilfd", "NMi_left", 4) != first
+    assert phases.draw(3, "ilfd", "NMi_right", 4) != first
+    assert phases.draw(3, "qbuf_i", "NM1", 48) != phases.draw(3, "qbuf_q", "NM1", 48)
     # resizing scales the device's own draw and nothing else
-    assert mismatch.draw(3, "ilfd", "NMi_left", 16) == pytest.approx(first / 2)
+    assert phases.draw(3, "ilfd", "NMi_left", 16) == pytest.approx(first / 2)
 
 
 def test_zero_fins_fails():
     with pytest.raises(ValueError):
-        mismatch.draw(1, "ilfd", "NMi_left", 0)
+        phases.draw(1, "ilfd", "NMi_left", 0)
 
 
 # Netlist edits
 
 def test_devices_and_fins():
-    assert mismatch.devices(CELLS, "pair") == [("NMleft", 4), ("NMload", 1)]
+    assert phases.devices(CELLS, "pair") == [("NMleft", 4), ("NMload", 1)]
 
 
 def test_offsets_go_on_the_named_devices_in_place():
-    edited = mismatch.offset_subcircuit(CELLS, "pair", "pair", {"NMleft": 0.0125, "NMload": -0.002})
+    edited = phases.offset_subcircuit(CELLS, "pair", "pair", {"NMleft": 0.0125, "NMload": -0.002})
     lines = edited.splitlines()
     assert "NMleft out in vss vss nmos_lvt l=20n nfin=4 delvtrand=1.250000e-02" in lines
     # ahead of an inline comment, where ngspice would ignore it
@@ -52,7 +52,7 @@ def test_offsets_go_on_the_named_devices_in_place():
 
 
 def test_a_copy_carries_the_offsets_and_the_original_stays():
-    edited = mismatch.offset_subcircuit(CELLS, "qbuf", "qbuf_i", {"NM1": 0.003, "NM2": -0.004})
+    edited = phases.offset_subcircuit(CELLS, "qbuf", "qbuf_i", {"NM1": 0.003, "NM2": -0.004})
     assert CELLS.strip() in edited
     copy = edited[edited.index(".subckt qbuf_i"):]
     assert copy.splitlines()[-1] == ".ends qbuf_i"
@@ -62,18 +62,18 @@ def test_a_copy_carries_the_offsets_and_the_original_stays():
 
 def test_seed_offsets_cover_every_device_with_its_own_draw():
     netlist = CELLS.replace(".subckt pair", ".subckt ilfd").replace(".ends pair", ".ends ilfd")
-    offsets = mismatch.seed_offsets(netlist, 5, ("ilfd", "qbuf"))
+    offsets = phases.seed_offsets(netlist, 5, ("ilfd", "qbuf"))
     assert set(offsets) == {("ilfd", "ilfd"), ("qbuf", "qbuf_i"), ("qbuf", "qbuf_q")}
-    assert offsets[("ilfd", "ilfd")]["NMleft"] == mismatch.draw(5, "ilfd", "NMleft", 4)
-    assert offsets[("qbuf", "qbuf_q")]["NM2"] == mismatch.draw(5, "qbuf_q", "NM2", 16)
-    edited = mismatch.offset_netlist(netlist, offsets)
+    assert offsets[("ilfd", "ilfd")]["NMleft"] == phases.draw(5, "ilfd", "NMleft", 4)
+    assert offsets[("qbuf", "qbuf_q")]["NM2"] == phases.draw(5, "qbuf_q", "NM2", 16)
+    edited = phases.offset_netlist(netlist, offsets)
     assert len(re.findall(r"delvtrand=", edited)) == 2 + 2 + 2
     assert ".subckt qbuf_i" in edited and ".subckt qbuf_q" in edited
 
 
 def test_converters_only_leaves_the_core_nominal():
     netlist = CELLS.replace(".subckt pair", ".subckt ilfd").replace(".ends pair", ".ends ilfd")
-    edited = mismatch.offset_netlist(netlist, mismatch.seed_offsets(netlist, 5, ("qbuf",)))
+    edited = phases.offset_netlist(netlist, phases.seed_offsets(netlist, 5, ("qbuf",)))
     core = edited[edited.index(".subckt ilfd"):edited.index(".ends ilfd")]
     assert "delvtrand" not in core
     assert ".subckt qbuf_i" in edited
@@ -82,28 +82,28 @@ def test_converters_only_leaves_the_core_nominal():
 @pytest.mark.parametrize("offsets", [{"NMleft": 0.01}, {"NMleft": 0.01, "NMload": 0.0, "NMghost": 0.0}])
 def test_missing_or_unknown_device_fails(offsets):
     with pytest.raises(spice.SimulationError):
-        mismatch.offset_subcircuit(CELLS, "pair", "pair", offsets)
+        phases.offset_subcircuit(CELLS, "pair", "pair", offsets)
 
 
 def test_missing_subcircuit_or_fin_count_fails():
     with pytest.raises(spice.SimulationError):
-        mismatch.devices(CELLS, "ilfd")
+        phases.devices(CELLS, "ilfd")
     with pytest.raises(spice.SimulationError):
-        mismatch.devices(CELLS.replace("nfin=4", "w=80n"), "pair")
+        phases.devices(CELLS.replace("nfin=4", "w=80n"), "pair")
     with pytest.raises(spice.SimulationError):
-        mismatch.devices(CELLS.replace(".ends pair", ""), "pair")
+        phases.devices(CELLS.replace(".ends pair", ""), "pair")
     with pytest.raises(ValueError):
-        mismatch.seed_offsets(CELLS, 1, ("pair",))
+        phases.seed_offsets(CELLS, 1, ("pair",))
 
 
 # Figures of one run and worst over seeds
 
-def clocks(skew_ps=0.0, duty_pct=50.0, frequency=mismatch.RING_HZ / 4, edge_ps=20.0):
+def clocks(skew_ps=0.0, duty_pct=50.0, frequency=phases.RING_HZ / 4, edge_ps=20.0):
     """Four trapezoid clocks in quadrature. clk90 is moved late by skew_ps and clk180 has duty_pct."""
     period = 1 / frequency
-    time = np.arange(0, mismatch.SETTLE_NS * 1e-9 + (mismatch.CYCLES + 2) * period, 0.5e-12)
+    time = np.arange(0, phases.SETTLE_NS * 1e-9 + (phases.CYCLES + 2) * period, 0.5e-12)
     waves = {"time": time}
-    for index, name in enumerate(mismatch.PHASES):
+    for index, name in enumerate(phases.PHASES):
         delay = index * period / 4 + (skew_ps * 1e-12 if name == "clk90" else 0.0)
         high = (duty_pct if name == "clk180" else 50.0) / 100 * period
         phase = np.mod(time - delay, period)
@@ -114,7 +114,7 @@ def clocks(skew_ps=0.0, duty_pct=50.0, frequency=mismatch.RING_HZ / 4, edge_ps=2
 
 
 def test_quadrature_and_duty_of_known_clocks():
-    figures = mismatch.phase_figures(clocks(skew_ps=3.0, duty_pct=51.0), 0.7)
+    figures = phases.phase_figures(clocks(skew_ps=3.0, duty_pct=51.0), 0.7)
     # 3 ps at 1.6 GHz is 1.728 degrees on the spacings either side of clk90
     assert figures["quad_error_deg"] == pytest.approx(1.728, abs=0.01)
     assert figures["duty_min_pct"] == pytest.approx(50.0, abs=0.01)
@@ -122,7 +122,7 @@ def test_quadrature_and_duty_of_known_clocks():
 
 
 def test_early_phase_and_low_duty():
-    figures = mismatch.phase_figures(clocks(skew_ps=-6.0, duty_pct=48.5), 0.7)
+    figures = phases.phase_figures(clocks(skew_ps=-6.0, duty_pct=48.5), 0.7)
     assert figures["quad_error_deg"] == pytest.approx(3.456, abs=0.01)
     assert figures["duty_min_pct"] == pytest.approx(48.5, abs=0.01)
     assert figures["duty_max_pct"] == pytest.approx(50.0, abs=0.01)
@@ -130,14 +130,14 @@ def test_early_phase_and_low_duty():
 
 def test_unlocked_divider_fails():
     with pytest.raises(measure.MeasureError):
-        mismatch.phase_figures(clocks(frequency=1.55e9), 0.7)
+        phases.phase_figures(clocks(frequency=1.55e9), 0.7)
 
 
 def test_missing_phase_fails():
     waves = clocks()
     waves["clk270"] = np.zeros_like(waves["time"])
     with pytest.raises(measure.MeasureError):
-        mismatch.phase_figures(waves, 0.7)
+        phases.phase_figures(waves, 0.7)
 
 
 def result(seed, quad, low, high):
@@ -197,7 +197,7 @@ def test_missing_or_garbled_bias_voltage_fails(log):
 
 
 def test_phases_deck_starts_vb_at_the_given_voltage():
-    text = mismatch.deck("* header", CELLS, 0.7, 9, 10.0, 0.3016)
+    text = phases.deck("* header", CELLS, 0.7, 9, 10.0, 0.3016)
     start = next(line for line in text.splitlines() if line.startswith(".ic"))
     assert "v(vb)=0.301600" in start
     assert re.search(r"(?m)^\.tran .* uic$", text)
@@ -211,14 +211,14 @@ def holder_log(currents):
 
 def test_dac_currents_by_code():
     currents = [1e-6 * code for code in range(32)]
-    assert mismatch.dac_currents(holder_log(currents)) == pytest.approx(currents)
+    assert phases.dac_currents(holder_log(currents)) == pytest.approx(currents)
 
 
 @pytest.mark.parametrize("log", ["", holder_log(range(31)), holder_log(range(32)).replace("i(vhold7) = 7", "i(vhold7) = x"),
                                  holder_log(range(32)) + "i(vhold32) = 1\n"])
 def test_missing_or_garbled_dac_currents_fail(log):
     with pytest.raises(measure.MeasureError):
-        mismatch.dac_currents(log)
+        phases.dac_currents(log)
 
 
 def test_smallest_step_in_both_orders():
@@ -227,29 +227,29 @@ def test_smallest_step_in_both_orders():
     backward = currents.copy()
     backward[16:] -= 1.5
     backward[4:] -= 0.8
-    assert mismatch.smallest_step(backward) == pytest.approx((-0.5, 15))
+    assert phases.smallest_step(backward) == pytest.approx((-0.5, 15))
     other = currents.copy()
     other[4:] -= 1.5
     other[16:] -= 0.8
-    assert mismatch.smallest_step(other) == pytest.approx((-0.5, 3))
+    assert phases.smallest_step(other) == pytest.approx((-0.5, 3))
 
 
 def test_dac_steps_on_the_nominal_cells(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     netlist = kit.cell_netlist(["bias", "trimdac"])
-    currents = mismatch.dac_currents(spice.run(mismatch.dac_deck(kit.header("tt"), netlist, 0.7, 0.30), tmp_path, "dac"))
-    step, _ = mismatch.smallest_step(currents)
+    currents = phases.dac_currents(spice.run(phases.dac_deck(kit.header("tt"), netlist, 0.7, 0.30), tmp_path, "dac"))
+    step, _ = phases.smallest_step(currents)
     # 4 uA a code, the carries into the two high bits included
     assert np.diff(currents) == pytest.approx(4e-6, rel=0.1)
     assert step == pytest.approx(4e-6, rel=0.1)
 
     # The second unit source 60 mV weak turns the step from 15 to 16 backward
-    weak = mismatch.offset_subcircuit(netlist, "trimdac", "trimdac",
+    weak = phases.offset_subcircuit(netlist, "trimdac", "trimdac",
                                       {device: (-0.06 if device == "NMunit2" else 0.0)
-                                       for device, _ in mismatch.devices(netlist, "trimdac")})
-    currents = mismatch.dac_currents(spice.run(mismatch.dac_deck(kit.header("tt"), weak, 0.7, 0.30), tmp_path, "weak"))
-    step, code = mismatch.smallest_step(currents)
+                                       for device, _ in phases.devices(netlist, "trimdac")})
+    currents = phases.dac_currents(spice.run(phases.dac_deck(kit.header("tt"), weak, 0.7, 0.30), tmp_path, "weak"))
+    step, code = phases.smallest_step(currents)
     assert code == 15 and step < 0
 
 
@@ -283,7 +283,7 @@ def test_held_currents_outvote_a_stuck_operating_point(monkeypatch, tmp_path):
         decks.append(deck)
         return logs[len(decks) - 1]
     monkeypatch.setattr(spice, "run", run)
-    currents = mismatch.held_currents("* header", "* netlist", 0.7, 0.3, tmp_path)
+    currents = phases.held_currents("* header", "* netlist", 0.7, 0.3, tmp_path)
     assert currents[21] == pytest.approx(good[21]) and len(decks) == 3
 
 
@@ -291,4 +291,4 @@ def test_held_currents_without_agreement_fail(monkeypatch, tmp_path):
     logs = [_dac_log(np.arange(32) * scale * 1e-6) for scale in (3, 4, 5)]
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, outputs=(): logs.pop(0))
     with pytest.raises(spice.SimulationError):
-        mismatch.held_currents("* header", "* netlist", 0.7, 0.3, tmp_path)
+        phases.held_currents("* header", "* netlist", 0.7, 0.3, tmp_path)
