@@ -9,7 +9,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps noise-debug noise-plot vco-debug startup-spur startup-debug startup-divider preset-levels
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug startup-divider preset-levels
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -111,6 +111,11 @@ ilfd-whole-converters:
 # the binary DAC of commit d423e13, from operating points at tt, ss and ff (outside CI)
 dac-steps:
 	$(PYTHON) sizing/dac_steps.py
+
+# the divider core's G'm/Gm at every code at tt, ss and ff into sizing/tables/gm_ratio.csv, from
+# operating points with the tail on (outside CI, about 96 operating points)
+gm-ratio:
+	$(PYTHON) sizing/gm_ratio.py
 
 # the vco bench with bands 0 and 7 alone at tt, for debugging (outside CI). It measures no overlap, so
 # signoff sim reports the overlap rows unmeasured and exits 1.
