@@ -72,6 +72,7 @@ def main():
     print(f"lock_max_ghz = {lock_max / 1e9:.4f}")
     print(f"range_pct = {100 * span / centre:.2f}")
     print(f"fom_ghz_per_mw = {(span / 1e9) / (power * 1e3):.2f}")
+    print(f"vb_ripple_mv = {divider.ripple[code] * 1e3:.2f}")
     print(f"parked_ratio = {parked_ratio:.4f}")
     print(f"spare_low_ghz = {(row_limit('ilfd_low', 'max') - lock_min) / 1e9:.4f}")
     print(f"spare_high_ghz = {(lock_max - row_limit('ilfd_high', 'min')) / 1e9:.4f}")
