@@ -9,7 +9,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-whole-converters contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug startup-divider preset-levels
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-bypass ilfd-whole-converters contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug startup-divider preset-levels
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -101,6 +101,12 @@ sizing:
 # corner (the stretch rows ilfd_drift_low and ilfd_drift_high, outside CI)
 ilfd-drift:
 	for corner in tt ss ff; do ELVQUAD_DRIFT=1 signoff sim signoff/elvquad.toml ilfd --corner $$corner --out build/signoff/ilfd-drift-$$corner || exit 1; done
+
+# The ilfd bench with 20 pF on vb in place of the DAC's bypass, which nulls vb's ripple, at the corner
+# where the ripple is largest, against the same bench with the bypass as drawn (outside CI)
+BYPASS_CORNER ?= ff
+ilfd-bypass:
+	ELVQUAD_VB_BYPASS_FF=20000 signoff sim signoff/elvquad.toml ilfd --corner $(BYPASS_CORNER) --out build/signoff/ilfd-bypass-$(BYPASS_CORNER)
 
 # the divider bench at typical with the whole converters in its lock tests, against the input stages
 # that every bench's lock tests load it with (outside CI)

@@ -33,6 +33,10 @@ def main():
     # The drift edges feed stretch rows only and cost about a quarter of the bench, so the sign-off
     # leaves them out and make ilfd-drift runs them (ELVQUAD_DRIFT)
     drift = bool(os.environ.get("ELVQUAD_DRIFT")) and not debug
+    # ELVQUAD_VB_BYPASS_FF puts another bypass on vb, to see what its ripple does to the edges (make ilfd-bypass)
+    bypass = os.environ.get("ELVQUAD_VB_BYPASS_FF")
+    if bypass:
+        netlist = trim.with_bypass(netlist, float(bypass) * 1e-15)
 
     # Coarse trim, anchor, window and placement. The codes beyond the window print their counts, so
     # this divider's lock tests all run to their count.
@@ -89,6 +93,8 @@ def main():
     for name, slip in (("chirp_slip_min_ghz", nominal.slips[False]), ("chirp_slip_max_ghz", nominal.slips[True])):
         if slip is not None:
             print(f"{name} = {slip / 1e9:.4f}")
+    if bypass:
+        print(f"vb_bypass_ff = {float(bypass):g}")
     if debug:
         print("debug run: drift edges left out, edges to 50 MHz at the trim's step", file=sys.stderr)
     if drift:

@@ -539,6 +539,25 @@ def converter_load(netlist, name="qbuf", new_name=LOAD_CELL):
     return "\n".join(block)
 
 
+def with_bypass(netlist, farads, cell="trimdac"):
+    """The netlist with the DAC's bypass on vb (Cbypass in cell) set to farads, still scaled by cscale."""
+    lines = netlist.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"(?i)\s*\.subckt\s+{re.escape(cell)}\s", line)), None)
+    if start is None:
+        raise TrimError(f"the netlist has no subcircuit {cell}")
+    found = []
+    for index in range(start + 1, len(lines)):
+        if re.match(r"(?i)\s*\.ends\b", lines[index]):
+            break
+        if re.match(r"(?i)\s*cbypass\s+vb\s+vss\s", lines[index]):
+            found.append(index)
+    if len(found) != 1 or not farads > 0:
+        raise TrimError(f"{cell}: {len(found)} bypass lines on vb, {farads} F asked")
+    lines[found[0]] = f"Cbypass vb vss {{{farads:.6g}*cscale}}"
+    return "\n".join(lines) + "\n"
+
+
 def load_kind(converters):
     """The converters of a lock test: inputs (the stand-in), whole, or none; unset follows ELVQUAD_WHOLE_CONVERTERS."""
     if converters is None:

@@ -1105,3 +1105,22 @@ def test_ripple_rejects_garbled_waves():
     sparse = np.linspace(time[0], time[-1], 40)
     with pytest.raises(measure.MeasureError):
         trim.bias_ripple(sparse, np.interp(sparse, time, vb), outputs)
+
+
+def test_bypass_is_set_in_the_dac_alone():
+    netlist = "\n".join([".subckt ilfd a b", "Cbypass vb vss {1p*cscale}", ".ends ilfd",
+                          ".subckt trimdac t0 vb vdd vss", "Mreplica vb vb vss vss nmos_lvt l=20n nfin=16",
+                          "Cbypass vb vss {500f*cscale} $ 500 fF: a reason", "Cw_vb vb vss {cwire}", ".ends trimdac"])
+    lines = trim.with_bypass(netlist, 20e-12).splitlines()
+    assert lines[1] == "Cbypass vb vss {1p*cscale}"
+    assert lines[5] == "Cbypass vb vss {2e-11*cscale}"
+    assert lines[6] == "Cw_vb vb vss {cwire}"
+
+
+def test_bypass_without_its_line_fails():
+    with pytest.raises(trim.TrimError):
+        trim.with_bypass(".subckt trimdac vb vss\nCw_vb vb vss {cwire}\n.ends trimdac\n", 20e-12)
+    with pytest.raises(trim.TrimError):
+        trim.with_bypass(".subckt ilfd vb vss\nCbypass vb vss {500f*cscale}\n.ends ilfd\n", 20e-12)
+    with pytest.raises(trim.TrimError):
+        trim.with_bypass(".subckt trimdac vb vss\nCbypass vb vss {500f*cscale}\n.ends trimdac\n", 0.0)
