@@ -593,6 +593,13 @@ Duty at ss
   Duty was 49.4 % at ss because the first inverter switched below the inputs' crossing. Fix: its PMOS
   twice its NMOS and a 17-fin driver PMOS (49.9 to 50.1 % on ideal inputs). Run: the phases bench at ss.
 
+Input stage below its sized current
+  The pair was sized for 120 uA a side at the inputs' crossing, from 0.21 V across Rt. The divider's
+  outputs cross at 0.37 V, which leaves 0.155 V across Rt, so 86 uA a side (1.8 uA a fin), and a and b
+  cross at 0.45 V, above the first inverters' 0.36 V trip point. Skew and duty still meet their rows
+  on the mismatch bench, so the stage stays and its size comments now give these figures. Run: a
+  standalone phases run at tt, code 7 (window 5 to 12 at 6.4 GHz), commit 2acf7be.
+
 Sizing tables, model and runner
 -------------------------------
 

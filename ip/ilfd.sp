@@ -2,15 +2,15 @@
 .subckt ilfd inj vb ip in qp qn vdd vss
 
 * common-gate tail, injection at the source
-Mtail common vb tail_source vss nmos_lvt l=20n nfin=384 $ 384 fins: 24 times the DAC's 16-fin replica, 3 uA/fin (1.15 mA) at code 10, gm/ID 18, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
+Mtail common vb tail_source vss nmos_lvt l=20n nfin=384 $ 384 fins: 24 times the DAC's 16-fin replica, which runs 3 uA/fin at code 10 (gm/ID 18, gmid_lvt_l20.csv rows vgs 0.3 to 0.325); with about 80 mV across it the tail conducts 0.86 mA there, not 1.15 (gm_ratio.csv, tt)
 * Degenerate the tail from the buffer's edge on purpose. With the source tied straight to inj the
 * low lock edge stopped following the code.
-Rdegeneration tail_source inj {3.125*rscale} $ 3.125 ohm: an eighth of the old 25 ohm for eight times the current, 3.6 mV at 1.15 mA (code 10)
+Rdegeneration tail_source inj {3.125*rscale} $ 3.125 ohm: an eighth of the old 25 ohm for eight times the current, 2.7 mV at the tail's 0.86 mA (code 10)
 
 * I cell, inverting from the Q outputs
-Mi_left ip qp common vss nmos_lvt l=40n nfin=208 $ 208 fins at 40 nm: 1.4 mV offset sigma; a quarter of the tail is 1.4 uA/fin at code 10, gm/ID 21, gmid_lvt_l40.csv row vgs 0.3
+Mi_left ip qp common vss nmos_lvt l=40n nfin=208 $ 208 fins at 40 nm: 1.4 mV offset sigma; a quarter of the tail is 1.04 uA/fin at code 10, gm/ID 24, gmid_lvt_l40.csv rows vgs 0.275 to 0.3
 Mi_right in qn common vss nmos_lvt l=40n nfin=208 $ 208 fins: matches Mi_left
-Mi_load_left ip in vdd vdd pmos_lvt l=40n nfin=104 $ 104 fins at 40 nm: 2.8 uA/fin at the crossing at code 10, gm/ID 13, so G'm/Gm is 0.6, gmid_lvt_l40.csv pmos rows vgs 0.35 to 0.375; 160 fins (0.75) latched at ff below code 6
+Mi_load_left ip in vdd vdd pmos_lvt l=40n nfin=104 $ 104 fins at 40 nm: 2.1 uA/fin at the crossing at code 10, gm/ID 14.6, so G'm/Gm is 0.6 (gmid_lvt_l40.csv pmos rows vgs 0.325 to 0.35; 0.57 to 0.67 at the placed codes, gm_ratio.csv); 160 fins (0.75) latched at ff below code 6
 Mi_load_right in ip vdd vdd pmos_lvt l=40n nfin=104 $ 104 fins: matches Mi_load_left
 
 * Q cell

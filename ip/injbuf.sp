@@ -21,7 +21,7 @@ M3pa gated second vdd vdd pmos_slvt l=20n nfin=96 $ 96 fins: fanout 6 into the d
 M3pb gated inj_en vdd vdd pmos_slvt l=20n nfin=96 $ 96 fins: holds the driver input high when parked
 
 * driver
-M4n inj gated vss vss nmos_slvt l=20n nfin=576 $ 576 fins: 8 ohm on, 10 mV at the tail's 1.15 mA (code 10)
+M4n inj gated vss vss nmos_slvt l=20n nfin=576 $ 576 fins: 8 ohm on, 7 mV at the tail's 0.86 mA (code 10)
 M4p inj gated vdd vdd pmos_slvt l=20n nfin=768 $ 768 fins: rise matched to fall, 4:3 as in the first cut
 
 Cw_bias bias vss {cwire}

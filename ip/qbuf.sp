@@ -2,17 +2,17 @@
 .subckt qbuf inp inn outp outn vdd vss
 
 * input pair
-M1 a inp tail vss nmos_slvt l=20n nfin=48 $ 48 fins: 20 mV*sqrt(2/48) = 4.1 mV offset sigma, 0.45 ps at 9 mV/ps; 2.5 uA/fin at the crossing, gm/ID 19, gmid_slvt_l20.csv rows vgs 0.225 to 0.250
+M1 a inp tail vss nmos_slvt l=20n nfin=48 $ 48 fins: 20 mV*sqrt(2/48) = 4.1 mV offset sigma, 0.45 ps at 9 mV/ps; 1.8 uA/fin at the crossing (86 uA a side at tt), gm/ID 22, gmid_slvt_l20.csv rows vgs 0.200 to 0.225
 M2 b inn tail vss nmos_slvt l=20n nfin=48 $ 48 fins: matches M1
-Rt tail vss {900*rscale} $ 900 ohm: 0.21 V across it gives 240 uA, and the ratio to the loads holds the output common mode at vdd - 0.32 V over corners
+Rt tail vss {900*rscale} $ 900 ohm: 0.155 V across it at the inputs' crossing gives 173 uA at tt, and the ratio to the loads holds the crossing of a and b at vdd - 0.25 V
 
 * loads
-Rla a vdd {2.7k*rscale} $ 2.7 kohm: 120 uA a side puts the crossing of a and b at 0.38 V, gain 6 with gm 2.3 mS
+Rla a vdd {2.7k*rscale} $ 2.7 kohm: 86 uA a side puts the crossing of a and b at 0.45 V, gain 5 with gm 1.9 mS
 Rlb b vdd {2.7k*rscale} $ 2.7 kohm: matches Rla
 
 * first inverters
-M3 c a vss vss nmos_lvt l=20n nfin=8 $ 8 fins: lvt leaves 0.3 uA/fin at the 0.2 V low of a, gmid_lvt_l20.csv row vgs 0.250; 8 rather than 4 fins halves this stage's share of the edge skew
-M4 c a vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: twice the NMOS lifts the trip point to the 0.38 V crossing of a and b
+M3 c a vss vss nmos_lvt l=20n nfin=8 $ 8 fins: lvt leaves 0.2 uA/fin at the 0.2 V low of a, gmid_lvt_l20.csv row vgs 0.200; 8 rather than 4 fins halves this stage's share of the edge skew
+M4 c a vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: twice the NMOS lifts the trip point to 0.36 V, below the 0.45 V crossing of a and b (tt)
 M5 d b vss vss nmos_lvt l=20n nfin=8 $ 8 fins: matches M3
 M6 d b vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: matches M4
 

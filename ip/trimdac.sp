@@ -15,7 +15,7 @@ Rkick kick vss {25k*rscale} $ 25 kohm: 0.25 ns with Ckick, so the kick has faded
 
 * floor and binary sources, 128 fins a step of 4 uA
 Mfloor vb ibias vdd vdd pmos_rvt l=40n nfin=250 $ 250 fins: 8 uA, 6 fins short of two steps because the low codes' larger vsd adds current; at ff the parked divider holds still at codes 0 to 2 and runs from code 3
-Msource0 drain0 ibias vdd vdd pmos_rvt l=40n nfin=128 $ 128 fins: one step, 4 uA, 16 uA in the tail; sigma 6 % of the step
+Msource0 drain0 ibias vdd vdd pmos_rvt l=40n nfin=128 $ 128 fins: one step, 4 uA, 96 uA for the tail by the replica's ratio; sigma 6 % of the step
 Msource1 drain1 ibias vdd vdd pmos_rvt l=40n nfin=256 $ 256 fins: 8 uA
 Msource2 drain2 ibias vdd vdd pmos_rvt l=40n nfin=512 $ 512 fins: 16 uA
 
