@@ -102,11 +102,13 @@ sizing:
 ilfd-drift:
 	for corner in tt ss ff; do ELVQUAD_DRIFT=1 signoff sim signoff/elvquad.toml ilfd --corner $$corner --out build/signoff/ilfd-drift-$$corner || exit 1; done
 
-# The ilfd bench with 20 pF on vb in place of the DAC's bypass, which nulls vb's ripple, at the corner
-# where the ripple is largest, against the same bench with the bypass as drawn (outside CI)
+# The ilfd bench with BYPASS_FF on vb in place of the DAC's 500 fF, at the corner where vb's ripple is
+# largest, against the same bench with the bypass as drawn (outside CI). 20 pF nulls the ripple.
 BYPASS_CORNER ?= ff
+BYPASS_FF ?= 20000
 ilfd-bypass:
-	ELVQUAD_VB_BYPASS_FF=20000 signoff sim signoff/elvquad.toml ilfd --corner $(BYPASS_CORNER) --out build/signoff/ilfd-bypass-$(BYPASS_CORNER)
+	ELVQUAD_VB_BYPASS_FF=$(BYPASS_FF) signoff sim signoff/elvquad.toml ilfd --corner $(BYPASS_CORNER) \
+		--out build/signoff/ilfd-bypass-$(BYPASS_CORNER)-$(BYPASS_FF)
 
 # the divider bench at typical with the whole converters in its lock tests, against the input stages
 # that every bench's lock tests load it with (outside CI)

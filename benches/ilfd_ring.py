@@ -163,7 +163,7 @@ def main():
         sine_min, sine_max = sorted(float(value) for value in os.environ["ELVQUAD_RING_SINE"].split(","))
     else:
         sine = lock_edges.Edges(header, netlist, folder, code)
-        sine.start.switched[code] = 0
+        sine.start = divider
         with ThreadPoolExecutor(max_workers=lock_edges.WORKERS) as pool:
             sine_max, sine_min = pool.map(sine.edge, (True, False))
     for band in BANDS:
