@@ -316,6 +316,21 @@ Tail bias kicked by the injection
   DAC step halved to 1 uA (windows at 6.05 GHz: ff 4 to 16, tt 6 to 14, ss 9 to 15), after nine
   candidates screened by ``trim.Divider.window`` in standalone runs. Run: the ilfd bench at ff.
 
+Tail gate's ripple on vb (bypass kept)
+  The bypass was sized against the 64-fin tail, and each injection edge now kicks vb through the
+  384-fin tail's gate. Over the counted cycles of the placed code's lock test at 6.05 GHz vb moves
+  7.9 mV peak-to-peak at tt (code 6), 6.6 mV at ss (code 8) and 9.9 mV at ff (code 4). The ripple
+  lowers the tail's mean current (the divider and DAC drew 388 uA at ff, code 7, against 421 uA with
+  the ripple nulled), so it moves the lock edges. With 1 pF, which halves it, the edges rose by 0.12
+  and 0.15 GHz at tt, 0.08 and 0.05 GHz at ss and 0.20 and 0.27 GHz at ff, with the same codes. With
+  5 pF the ff window ran from code 2, and the chirp at the placed code 3 stalled with 16 output
+  edges. With 20 pF, which nulls it, code 7 alone locked at ff (codes 6 and 8 counted +91 and +94),
+  and it held lock from 6.01 GHz to beyond 9.05 GHz, where the edge search stopped. Every row is met
+  with 500 fF. 1 pF would add 0.05 to 0.08 GHz to the smaller spare at each corner, but it sits within
+  a factor of five of a bypass that fails at ff, so the bypass stays. Runs: the ilfd bench with ELVQUAD_DEBUG at every corner
+  (tt and ss on commit a717cc6, ff on 2acf7be), ``make ilfd-bypass`` at ff on commit ef282cd, and with
+  ELVQUAD_DEBUG and 1 pF at every corner and 5 pF at ff on commits ef282cd and 89b65e6.
+
 Narrow range at ss (fixed by the 104-fin-load core)
   The ss range has been 1.18 GHz (first cut), 1.26 GHz (commit 62390d1) and 1.553 GHz (bypassed core,
   window 9 to 15), against the 1.5 GHz that 5.3 to 6.8 GHz needs, and a code moves the edges by 0.20
@@ -453,6 +468,12 @@ Upper scan one code further out (not taken)
   was priced on the 30 windows of the mismatch run on commit 833dabb: 105.5 lock tests' worth against
   110.9, about one CPU-minute, a gain measured on the same seeds it was fitted to. Not taken. Run: the
   seeds table of the mismatch bench on commit 833dabb.
+
+Real-ring run stopped at its start
+  The real-ring run marked its code's lock test at 6.05 GHz with a count of 0, which the edge search
+  read as unlocked once lock tests kept a verdict rather than a count, so it stopped with "code 6
+  does not lock" before any ring test. Fix: the edge search reuses the trim's own lock test of the
+  code. Run: ``make ilfd-real-ring`` on commit ef282cd.
 
 Divider against the mismatch bench (ilfd, trimdac, injbuf, mismatch)
 --------------------------------------------------------------------

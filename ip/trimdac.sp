@@ -39,9 +39,12 @@ Mupper_t4 upper t4 vb vss nmos_slvt l=20n nfin=48 $ 48 fins: 64 uA of units 2 an
 * tail replica
 Mreplica vb vb vss vss nmos_lvt l=20n nfin=16 $ 16 fins: a twenty-fourth of the 384-fin tail, 3 uA/fin at code 10, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
 
-* Bypass vb hard. Each inj edge kicked it by about 0.13 V through the tail's gate, so the tail
-* started every pulse starved and the ff window had a chaotic code inside it.
-Cbypass vb vss {500f*cscale} $ 500 fF: 0.6 ns against the replica's 0.86 mS at code 10 (gm/ID 18), well inside the 20 settle cycles
+* Bypass vb, but not much harder than this. Without a bypass each inj edge kicked vb by about 0.13 V
+* through the tail's gate, so the tail started every pulse starved and the ff window had a chaotic
+* code inside it. The 7 to 10 mV of ripple left at the placed codes lowers the tail's mean current,
+* and the ff divider relies on it: 5 pF stalled the ff chirp at code 3, and with 20 pF code 7 alone
+* locked at ff.
+Cbypass vb vss {500f*cscale} $ 500 fF: 0.6 ns against the replica's 0.86 mS at code 10 (gm/ID 18), well inside the 20 settle cycles; 1 pF raised the lock edges by 0.05 to 0.27 GHz
 
 Cw_vb vb vss {cwire}
 Cw_kick kick vss {cwire}
