@@ -316,6 +316,14 @@ Tail bias kicked by the injection
   DAC step halved to 1 uA (windows at 6.05 GHz: ff 4 to 16, tt 6 to 14, ss 9 to 15), after nine
   candidates screened by ``trim.Divider.window`` in standalone runs. Run: the ilfd bench at ff.
 
+G'm/Gm below the specification's (stays)
+  The specification asks for G'm/Gm slightly below 1. Loads near 1 narrowed the lock range (Weak core
+  and strong latch, above), and 160-fin loads at about 0.75 held the parked divider latched at ff below
+  code 6, where the coarse trim visits. With 104-fin loads, at half the pairs' fins, G'm/Gm at the
+  placed code is 0.62 at tt (code 6), 0.57 at ss (code 8) and 0.67 at ff (code 4), and it falls from
+  0.69 to 0.75 at code 0 to 0.55 to 0.61 at code 31. Run: ``make gm-ratio`` (operating points with the
+  tail on) on commit 4884546.
+
 Tail gate's ripple on vb (bypass kept)
   The bypass was sized against the 64-fin tail, and each injection edge now kicks vb through the
   384-fin tail's gate. Over the counted cycles of the placed code's lock test at 6.05 GHz vb moves
