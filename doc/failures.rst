@@ -326,18 +326,20 @@ G'm/Gm below the specification's (stays)
 
 Tail gate's ripple on vb (bypass kept)
   The bypass was sized against the 64-fin tail, and each injection edge now kicks vb through the
-  384-fin tail's gate. Over the counted cycles of the placed code's lock test at 6.05 GHz vb moves
-  7.9 mV peak-to-peak at tt (code 6), 6.6 mV at ss (code 8) and 9.9 mV at ff (code 4). The ripple
-  lowers the tail's mean current (the divider and DAC drew 388 uA at ff, code 7, against 421 uA with
-  the ripple nulled), so it moves the lock edges. With 1 pF, which halves it, the edges rose by 0.12
-  and 0.15 GHz at tt, 0.08 and 0.05 GHz at ss and 0.20 and 0.27 GHz at ff, with the same codes. With
-  5 pF the ff window ran from code 2, and the chirp at the placed code 3 stalled with 16 output
-  edges. With 20 pF, which nulls it, code 7 alone locked at ff (codes 6 and 8 counted +91 and +94),
-  and it held lock from 6.01 GHz to beyond 9.05 GHz, where the edge search stopped. Every row is met
-  with 500 fF. 1 pF would add 0.05 to 0.08 GHz to the smaller spare at each corner, but it sits within
-  a factor of five of a bypass that fails at ff, so the bypass stays. Runs: the ilfd bench with ELVQUAD_DEBUG at every corner
-  (tt and ss on commit a717cc6, ff on 2acf7be), ``make ilfd-bypass`` at ff on commit ef282cd, and with
-  ELVQUAD_DEBUG and 1 pF at every corner and 5 pF at ff on commits ef282cd and 89b65e6.
+  384-fin tail's gate. Over the counted cycles of the placed code's lock test at 6.05 GHz vb moves 7.9
+  mV peak-to-peak at tt (code 6), 6.6 mV at ss (code 8) and 9.9 mV at ff (code 4). The ripple lowers
+  the tail's mean current (the divider and DAC drew 388 uA at ff, code 7, against 421 uA with the
+  ripple nulled), so it moves the lock edges. With 1 pF, which halves it, the edges rose by 0.12 and
+  0.15 GHz at tt, 0.08 and 0.05 GHz at ss and 0.20 and 0.27 GHz at ff, at the same placed codes. With 2 pF
+  the ff window ran from code 2, the code was placed at 3 and the spare above 6.8 GHz fell from 0.70
+  to 0.25 GHz. With 5 pF the ff window again ran from code 2, and the downward chirp at the placed
+  code 3 stalled with 16 output edges. With 20 pF, which nulls it, code 7 alone locked at ff (codes 6
+  and 8 counted +91 and +94), and it held lock from 6.01 GHz to beyond 9.05 GHz, where the edge search
+  stopped. Every row is met with 500 fF. 1 pF would add 0.05 to 0.08 GHz to the smaller spare at each
+  corner, but it sits a factor of two below a bypass that costs most of the ff upper spare, so the
+  bypass stays. Runs: the ilfd bench with ELVQUAD_DEBUG at every corner (tt and ss on commit a717cc6,
+  ff on 2acf7be), ``make ilfd-bypass`` at ff on commit ef282cd, and with ELVQUAD_DEBUG and 1 pF at
+  every corner and 2 and 5 pF at ff on commits ef282cd, 89b65e6 and c714b3f.
 
 Narrow range at ss (fixed by the 104-fin-load core)
   The ss range has been 1.18 GHz (first cut), 1.26 GHz (commit 62390d1) and 1.553 GHz (bypassed core,
