@@ -2,7 +2,7 @@
 .subckt ilfd inj vb ip in qp qn vdd vss
 
 * common-gate tail, injection at the source
-Mtail common vb tail_source vss nmos_lvt l=20n nfin=384 $ 384 fins: 24 times the DAC's 16-fin replica, which runs 3 uA/fin at code 10 (gm/ID 18, gmid_lvt_l20.csv rows vgs 0.3 to 0.325); with about 80 mV across it the tail conducts 0.86 mA there, not 1.15 (gm_ratio.csv, tt)
+Mtail common vb tail_source vss nmos_lvt l=20n nfin=384 $ 384 fins: 24 times the DAC's 16-fin replica, which runs 3 uA/fin at code 10 (gm/ID 18, gmid_lvt_l20.csv rows vgs 0.3 to 0.325); with about 80 mV across it the tail conducts 0.86 mA there (gm_ratio.csv, tt)
 * Degenerate the tail from the buffer's edge on purpose. With the source tied straight to inj the
 * low lock edge stopped following the code.
 Rdegeneration tail_source inj {3.125*rscale} $ 3.125 ohm: an eighth of the old 25 ohm for eight times the current, 2.7 mV at the tail's 0.86 mA (code 10)
