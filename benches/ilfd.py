@@ -27,18 +27,16 @@ def row_limit(name, bound):
 
 
 def main():
-    # ELVQUAD_REAL_RING runs the divider on the ring instead (make ilfd-real-ring, outside CI)
-    if os.environ.get("ELVQUAD_REAL_RING"):
-        from benches import ilfd_ring
-        ilfd_ring.main()
-        return
-
     header, netlist, folder = spice.bench_context()
     debug = bool(os.environ.get("ELVQUAD_DEBUG"))
     resolution = DEBUG_RESOLUTION if debug else lock_edges.RESOLUTION
     # The drift edges feed stretch rows only and cost about a quarter of the bench, so the sign-off
     # leaves them out and make ilfd-drift runs them (ELVQUAD_DRIFT)
     drift = bool(os.environ.get("ELVQUAD_DRIFT")) and not debug
+    # ELVQUAD_VB_BYPASS_FF puts another bypass on vb, to see what its ripple does to the edges (make ilfd-bypass)
+    bypass = os.environ.get("ELVQUAD_VB_BYPASS_FF")
+    if bypass:
+        netlist = trim.with_bypass(netlist, float(bypass) * 1e-15)
 
     # Coarse trim, anchor, window and placement. The codes beyond the window print their counts, so
     # this divider's lock tests all run to their count.
@@ -78,6 +76,7 @@ def main():
     print(f"lock_max_ghz = {lock_max / 1e9:.4f}")
     print(f"range_pct = {100 * span / centre:.2f}")
     print(f"fom_ghz_per_mw = {(span / 1e9) / (power * 1e3):.2f}")
+    print(f"vb_ripple_mv = {divider.ripple[code] * 1e3:.2f}")
     print(f"parked_ratio = {parked_ratio:.4f}")
     print(f"spare_low_ghz = {(row_limit('ilfd_low', 'max') - lock_min) / 1e9:.4f}")
     print(f"spare_high_ghz = {(lock_max - row_limit('ilfd_high', 'min')) / 1e9:.4f}")
@@ -94,6 +93,8 @@ def main():
     for name, slip in (("chirp_slip_min_ghz", nominal.slips[False]), ("chirp_slip_max_ghz", nominal.slips[True])):
         if slip is not None:
             print(f"{name} = {slip / 1e9:.4f}")
+    if bypass:
+        print(f"vb_bypass_ff = {float(bypass):g}")
     if debug:
         print("debug run: drift edges left out, edges to 50 MHz at the trim's step", file=sys.stderr)
     if drift:

@@ -316,6 +316,31 @@ Tail bias kicked by the injection
   DAC step halved to 1 uA (windows at 6.05 GHz: ff 4 to 16, tt 6 to 14, ss 9 to 15), after nine
   candidates screened by ``trim.Divider.window`` in standalone runs. Run: the ilfd bench at ff.
 
+G'm/Gm below the specification's (stays)
+  The specification asks for G'm/Gm slightly below 1. Loads near 1 narrowed the lock range (Weak core
+  and strong latch, above), and 160-fin loads at about 0.75 held the parked divider latched at ff below
+  code 6, where the coarse trim visits. With 104-fin loads, at half the pairs' fins, G'm/Gm at the
+  placed code is 0.62 at tt (code 6), 0.57 at ss (code 8) and 0.67 at ff (code 4), and it falls from
+  0.69 to 0.75 at code 0 to 0.55 to 0.61 at code 31. Run: ``make gm-ratio`` (operating points with the
+  tail on) on commit 4884546.
+
+Tail gate's ripple on vb (bypass kept)
+  The bypass was sized against the 64-fin tail, and each injection edge now kicks vb through the
+  384-fin tail's gate. Over the counted cycles of the placed code's lock test at 6.05 GHz vb moves 7.9
+  mV peak-to-peak at tt (code 6), 6.6 mV at ss (code 8) and 9.9 mV at ff (code 4). The ripple lowers
+  the tail's mean current (the divider and DAC drew 388 uA at ff, code 7, against 421 uA with the
+  ripple nulled), so it moves the lock edges. With 1 pF, which halves it, the edges rose by 0.12 and
+  0.15 GHz at tt, 0.08 and 0.05 GHz at ss and 0.20 and 0.27 GHz at ff, at the same placed codes. With 2 pF
+  the ff window ran from code 2, the code was placed at 3 and the spare above 6.8 GHz fell from 0.70
+  to 0.25 GHz. With 5 pF the ff window again ran from code 2, and the downward chirp at the placed
+  code 3 stalled with 16 output edges. With 20 pF, which nulls it, code 7 alone locked at ff (codes 6
+  and 8 counted +91 and +94), and it held lock from 6.01 GHz to beyond 9.05 GHz, where the edge search
+  stopped. Every row is met with 500 fF. 1 pF would add 0.05 to 0.08 GHz to the smaller spare at each
+  corner, but it sits a factor of two below a bypass that costs most of the ff upper spare, so the
+  bypass stays. Runs: the ilfd bench with ELVQUAD_DEBUG at every corner (tt and ss on commit a717cc6,
+  ff on 2acf7be), ``make ilfd-bypass`` at ff on commit ef282cd, and with ELVQUAD_DEBUG and 1 pF at
+  every corner and 2 and 5 pF at ff on commits ef282cd, 89b65e6 and c714b3f.
+
 Narrow range at ss (fixed by the 104-fin-load core)
   The ss range has been 1.18 GHz (first cut), 1.26 GHz (commit 62390d1) and 1.553 GHz (bypassed core,
   window 9 to 15), against the 1.5 GHz that 5.3 to 6.8 GHz needs, and a code moves the edges by 0.20
@@ -453,6 +478,12 @@ Upper scan one code further out (not taken)
   was priced on the 30 windows of the mismatch run on commit 833dabb: 105.5 lock tests' worth against
   110.9, about one CPU-minute, a gain measured on the same seeds it was fitted to. Not taken. Run: the
   seeds table of the mismatch bench on commit 833dabb.
+
+Real-ring run stopped at its start
+  The real-ring run marked its code's lock test at 6.05 GHz with a count of 0, which the edge search
+  read as unlocked once lock tests kept a verdict rather than a count, so it stopped with "code 6
+  does not lock" before any ring test. Fix: the edge search reuses the trim's own lock test of the
+  code. Run: ``make ilfd-real-ring`` on commit ef282cd.
 
 Divider against the mismatch bench (ilfd, trimdac, injbuf, mismatch)
 --------------------------------------------------------------------
@@ -592,6 +623,13 @@ Converter offset
 Duty at ss
   Duty was 49.4 % at ss because the first inverter switched below the inputs' crossing. Fix: its PMOS
   twice its NMOS and a 17-fin driver PMOS (49.9 to 50.1 % on ideal inputs). Run: the phases bench at ss.
+
+Input stage below its sized current
+  The pair was sized for 120 uA a side at the inputs' crossing, from 0.21 V across Rt. The divider's
+  outputs cross at 0.37 V, which leaves 0.155 V across Rt, so 86 uA a side (1.8 uA a fin), and a and b
+  cross at 0.45 V, above the first inverters' 0.36 V trip point. Skew and duty still meet their rows
+  on the mismatch bench, so the stage stays and its size comments now give these figures. Run: a
+  standalone phases run at tt, code 7 (window 5 to 12 at 6.4 GHz), commit 2acf7be.
 
 Sizing tables, model and runner
 -------------------------------

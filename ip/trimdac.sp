@@ -15,7 +15,7 @@ Rkick kick vss {25k*rscale} $ 25 kohm: 0.25 ns with Ckick, so the kick has faded
 
 * floor and binary sources, 128 fins a step of 4 uA
 Mfloor vb ibias vdd vdd pmos_rvt l=40n nfin=250 $ 250 fins: 8 uA, 6 fins short of two steps because the low codes' larger vsd adds current; at ff the parked divider holds still at codes 0 to 2 and runs from code 3
-Msource0 drain0 ibias vdd vdd pmos_rvt l=40n nfin=128 $ 128 fins: one step, 4 uA, 16 uA in the tail; sigma 6 % of the step
+Msource0 drain0 ibias vdd vdd pmos_rvt l=40n nfin=128 $ 128 fins: one step, 4 uA, 96 uA for the tail by the replica's ratio; sigma 6 % of the step
 Msource1 drain1 ibias vdd vdd pmos_rvt l=40n nfin=256 $ 256 fins: 8 uA
 Msource2 drain2 ibias vdd vdd pmos_rvt l=40n nfin=512 $ 512 fins: 16 uA
 
@@ -39,9 +39,12 @@ Mupper_t4 upper t4 vb vss nmos_slvt l=20n nfin=48 $ 48 fins: 64 uA of units 2 an
 * tail replica
 Mreplica vb vb vss vss nmos_lvt l=20n nfin=16 $ 16 fins: a twenty-fourth of the 384-fin tail, 3 uA/fin at code 10, gmid_lvt_l20.csv rows vgs 0.3 to 0.325
 
-* Bypass vb hard. Each inj edge kicked it by about 0.13 V through the tail's gate, so the tail
-* started every pulse starved and the ff window had a chaotic code inside it.
-Cbypass vb vss {500f*cscale} $ 500 fF: 0.6 ns against the replica's 0.86 mS at code 10 (gm/ID 18), well inside the 20 settle cycles
+* Bypass vb, but not much harder than this. Without a bypass each inj edge kicked vb by about 0.13 V
+* through the tail's gate, so the tail started every pulse starved and the ff window had a chaotic
+* code inside it. The 7 to 10 mV of ripple left at the placed codes lowers the tail's mean current,
+* and the ff divider relies on it: 5 pF stalled the ff chirp at code 3, and with 20 pF code 7 alone
+* locked at ff.
+Cbypass vb vss {500f*cscale} $ 500 fF: 0.6 ns against the replica's 0.86 mS at code 10 (gm/ID 18), well inside the 20 settle cycles; 1 pF raised the lock edges by 0.05 to 0.27 GHz
 
 Cw_vb vb vss {cwire}
 Cw_kick kick vss {cwire}
