@@ -68,10 +68,27 @@ SLOW_END_GAIN = 0.633e9 / 0.025
 FAST_END_GAIN = 1.026e9 / 0.025
 FAST_END_GAIN_SS = 0.783e9 / 0.025
 
+# A divider whose window moves off the ring while locked, 25 % fast from 7.5 us
+DRIFT_AWAY = dict(drift=0.25, drift_start=7.5e-6, drift_ramp=0.5e-6)
+
+# Count windows at the largest COUNT_WINDOW with TRIM_TARGET at 211/128 of it, and at 620 with TRIM_TARGET
+# 1023, where 10-bit counts wrapped. TRIM holds PLACE_SIXTEENTHS (4) above TRIM_TARGET.
+LONGEST_WINDOW = ((5, 1023), (7, 4 << 12 | round(1023 * 211 / 128)))
+WINDOW_620 = ((5, 620), (7, 4 << 12 | 1023))
+
+# Ring taps with the first (or second) tap's transition at fb's edge on code 15, inside the window between
+# the anchor and the upper end, and 0.01 ring cycles (1.6 ps) of jitter between fb and the ring
+TAP_CODE = 15
+TAP_JITTER = 0.01
+TAP_ON_FIRST = -TT_400.lock_phase(TAP_CODE, TT_400.target())
+TAP_ON_SECOND = TAP_ON_FIRST + model.TAP_DELAY
+
 # Slip-test times on held clocks: the request reaches fb's domain about 5 ns after reset, the settle
 # cycles run to about 60 ns and the counted cycles to about 220 ns
 SETTLE_TIME = 30e-9
 COUNTED_TIME = 150e-9
+MOVING = tuple(8.3e-9 * (index + 1) for index in range(35))
+MOVING_90 = tuple(9.7e-9 * (index + 1) for index in range(30))
 
 
 def cases():
@@ -147,6 +164,21 @@ def cases():
         Case("end_fast_beyond", "band 0 counts 106 of 128 at 400 MHz, beyond its reach",
              model.Plant(fref=400e6, bands=end_ring(0, 5.3e9), kvco=FAST_END_GAIN), 5e-6,
              ("failed", "band_failed", "edge")),
+        Case("hold_drift", "divider 25 % fast after lock, AUTO_RECAL clear, so the loop holds parked",
+             model.Plant(fref=400e6, registers=((0, 0),), **DRIFT_AWAY), 11.5e-6,
+             ("hold",)),
+        Case("count_window_max", "COUNT_WINDOW 1023 and TRIM_TARGET 1686, so the parked counts pass 1023",
+             model.Plant(fref=400e6, registers=LONGEST_WINDOW), 30e-6,
+             ("lock", "coarse", "band", "window", "clean", "no_slip")),
+        Case("count_window_620", "COUNT_WINDOW 620 and TRIM_TARGET 1023",
+             model.Plant(fref=400e6, registers=WINDOW_620), 20e-6,
+             ("lock", "coarse", "band", "window", "clean", "no_slip")),
+        Case("tap_edge_jitter", "the first ring tap's transition at fb's edge on code 15, with 1.6 ps of jitter",
+             model.Plant(fref=400e6, tap_phase=TAP_ON_FIRST, tap_jitter=TAP_JITTER), 8.5e-6,
+             ("lock", "window", "clean", "no_slip")),
+        Case("tap90_edge_jitter", "the second ring tap's transition at fb's edge on code 15, with 1.6 ps of jitter",
+             model.Plant(fref=400e6, tap_phase=TAP_ON_SECOND, tap_jitter=TAP_JITTER), 8.5e-6,
+             ("lock", "window", "clean", "no_slip")),
         Case("held_quarter_locked", "4 MHz held, pre a quarter period from fb, locked code",
              pre_ratio=1.0, pre_phase=0.25, expect_locked=True),
         Case("held_quarter_behind", "4 MHz held, pre a quarter period from fb, one count slow in 64",
@@ -163,13 +195,19 @@ def cases():
              pre_ratio=1.0, pre_phase=0.0005, expect_locked=True, expect_flicker=True),
         Case("held_near_behind", "4 MHz held, pre edges 1.25 ps ahead of fb edges, one count slow in 64",
              pre_ratio=65 / 64, pre_phase=0.0005, expect_locked=False, expect_behind=True),
-        Case("held_ring_settle", "4 MHz held, locked code, ring tap changes in the settle cycles only",
-             pre_ratio=1.0, pre_phase=0.25, ring_toggles=(SETTLE_TIME,), expect_locked=True),
-        Case("held_ring_counted", "4 MHz held, locked code, ring tap changes once in the counted cycles",
-             pre_ratio=1.0, pre_phase=0.25, ring_toggles=(COUNTED_TIME,), expect_locked=True, expect_wander=True),
-        Case("held_ring_moving", "4 MHz held, locked code, ring tap changing every 8.3 ns throughout",
-             pre_ratio=1.0, pre_phase=0.25, ring_toggles=tuple(8.3e-9 * (index + 1) for index in range(35)),
+        Case("held_ring_settle", "4 MHz held, locked code, both ring taps change in the settle cycles only",
+             pre_ratio=1.0, pre_phase=0.25, ring_toggles=(SETTLE_TIME,), ring90_toggles=(SETTLE_TIME + 5e-9,),
+             expect_locked=True),
+        Case("held_ring_counted", "4 MHz held, locked code, both ring taps change once in the counted cycles",
+             pre_ratio=1.0, pre_phase=0.25, ring_toggles=(COUNTED_TIME,), ring90_toggles=(COUNTED_TIME + 20e-9,),
              expect_locked=True, expect_wander=True),
+        Case("held_ring_moving", "4 MHz held, locked code, both ring taps changing every 8.3 and 9.7 ns throughout",
+             pre_ratio=1.0, pre_phase=0.25, ring_toggles=MOVING, ring90_toggles=MOVING_90,
+             expect_locked=True, expect_wander=True),
+        Case("held_ring_first_moving", "4 MHz held, locked code, the first ring tap changing every 8.3 ns, the second still",
+             pre_ratio=1.0, pre_phase=0.25, ring_toggles=MOVING, expect_locked=True),
+        Case("held_ring_second_moving", "4 MHz held, locked code, the second ring tap changing every 9.7 ns, the first still",
+             pre_ratio=1.0, pre_phase=0.25, ring90_toggles=MOVING_90, expect_locked=True),
         Case("registers", "reset values, write and read-back of every field, read-only fields, RECAL, LOST and "
              "AUTO_RECAL, in Icarus", registers=True),
     ]
@@ -233,7 +271,7 @@ def run_loop(case, folder, osdi, vvp):
 def run_slip(case, folder, vvp):
     name = case.name
     f_fb = HELD_RING / 16
-    deck = model.slip_deck(vvp, f_fb, case.pre_ratio, case.pre_phase, 120 / f_fb, case.ring_toggles)
+    deck = model.slip_deck(vvp, f_fb, case.pre_ratio, case.pre_phase, 120 / f_fb, case.ring_toggles, case.ring90_toggles)
     Path(folder, f"{name}.sp").write_text(deck)
     log = cosim.run(["ngspice", "-b", f"{name}.sp"], folder, name)
     locked, behind, rise_clean, fall_clean, wander = slip_result(log)

@@ -26,6 +26,12 @@ CAUSE_BAND = band_rule.CAUSE_BAND
 CAUSE_ACQUIRE = 2
 
 LOCK_TIME_LIMIT = 10e-6
+# In HOLD the preset pulls Cz through Rz and its own 1.5 kOhm, a time constant of 0.5 us, so vctrl is
+# judged from five time constants after the entry on
+HOLD_SETTLE = 2.5e-6
+HOLD_VCTRL = 2e-3
+HOLD_OUTPUTS = {"preset": 1, "preset_high": 0, "preset_low": 0, "cp_en": 0, "pre_en": 0, "lock": 0, "lost": 1}
+HOLD_KEPT = ("band", "trim", "inj_en")
 RESET_OUTPUTS = {"band": 4, "trim": 16, "preset": 1, "preset_high": 0, "preset_low": 0, "cp_en": 0, "inj_en": 0,
                  "lock": 0, "cal_fail": 0}
 
@@ -47,8 +53,9 @@ class Case:
     expect_locked: bool = None
     expect_behind: bool = None
     expect_flicker: bool = False
-    # slip-test cases: times of the ring tap's changes after reset, and whether it must read as wandering
+    # slip-test cases: times of each ring tap's changes after reset, and whether it must read as wandering
     ring_toggles: tuple = ()
+    ring90_toggles: tuple = ()
     expect_wander: bool = False
     registers: bool = False
     failures: list = field(default_factory=list)
@@ -230,6 +237,14 @@ def check_loop(case, events, waves, stop):
                     if state_of(previous) == "locked" and state_of(event) == "coarse"]
         if final.get("lost") != 1 or not restarts:
             fail(f"no loss of lock and recalibration (lost {final.get('lost')}, {len(restarts)} restarts)")
+    if "coarse" in case.checks:
+        ends = transitions(events, ("coarse", "coarse_zero"), ("band",))
+        expected = coarse_code(case.plant)
+        if not ends or ends[-1].get("trim") is None or abs(ends[-1]["trim"] - expected) > 1:
+            fail(f"coarse code {ends[-1].get('trim') if ends else 'never chosen'}, the rule's {expected} "
+                 f"on the model")
+    if "hold" in case.checks:
+        failures += check_hold(case.plant, events, waves, stop)
     if "reset_values" in case.checks:
         for start, end in case.plant.resets:
             inside = [event for event in events if start < event["time"] <= end + 1e-12 and event.get("rst_n") == 0]
@@ -240,3 +255,56 @@ def check_loop(case, events, waves, stop):
             if wrong:
                 fail(f"outputs in reset {wrong}")
     return failures
+
+
+def trim_ratio(plant):
+    """TRIM_TARGET over COUNT_WINDOW after the plant's register writes, 211/128 without them."""
+    written = dict(plant.registers)
+    window = written.get(5, 128) & 0x3ff
+    target = written.get(7, 211) & 0xfff
+    if window == 0:
+        raise BenchError("COUNT_WINDOW 0 gives no coarse trim to judge")
+    return target / window
+
+
+def coarse_code(plant):
+    """The coarse trim's code on the plant before any drift: the highest code whose parked fb runs at or below
+    TRIM_TARGET/COUNT_WINDOW of f_ref, or the next code up where that is nearer the target."""
+    target = trim_ratio(plant)
+
+    def ratio(code):
+        low, high = plant.lock_edges(code, 0.0)
+        return plant.parked_ratio * (low + high) / (2 * model.RATIO * model.FEEDBACK * plant.fref)
+
+    passing = [code for code in range(model.CODES) if ratio(code) <= target]
+    code = max(passing, default=0)
+    if passing and code < model.CODES - 1 and abs(ratio(code + 1) - target) < abs(ratio(code) - target):
+        code += 1
+    return code
+
+
+def check_hold(plant, events, waves, stop):
+    """A loss of lock without AUTO_RECAL: one entry to hold from locked, the loop parked from then on with
+    band, trim and inj_en as they were in lock, and vctrl at the preset once it has settled."""
+    entries = [index for index in range(1, len(events))
+               if state_of(events[index - 1]) == "locked" and state_of(events[index]) == "hold"]
+    if len(entries) != 1:
+        return [f"{len(entries)} entries to hold from locked, expected one"]
+    index = entries[0]
+    locked, entry = events[index - 1], events[index]
+    for event in events[index:]:
+        wrong = {key: event.get(key) for key, value in HOLD_OUTPUTS.items() if event.get(key) != value}
+        wrong |= {key: event.get(key) for key in HOLD_KEPT if event.get(key) != locked.get(key)}
+        if state_of(event) != "hold":
+            wrong["state"] = state_of(event)
+        if wrong:
+            return [f"in hold at {event['time'] * 1e6:.3f} us: {wrong}"]
+    start = entry["time"] + HOLD_SETTLE
+    judged = waves["time"] >= start
+    if start > stop or np.count_nonzero(judged) < 100:
+        return [f"hold entered at {entry['time'] * 1e6:.3f} us, too late to judge vctrl before {stop * 1e6:.2f} us"]
+    offsets = waves["vctrl"][judged] - plant.vdd / 2
+    worst = offsets[np.argmax(np.abs(offsets))]
+    if abs(worst) > HOLD_VCTRL:
+        return [f"vctrl {worst * 1e3:+.1f} mV from the preset in hold"]
+    return []

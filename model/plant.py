@@ -22,6 +22,11 @@ REF_EDGE = 20e-12
 # The ring's level at fb's rising edges is that of sin(2 pi (ring phase - 16 fb phase + RING_PHASE)).
 # A clean code holds the slip node within a quarter ring cycle of zero, so its level stays high.
 RING_PHASE = 0.25
+# The second tap lags the first by a quarter ring cycle. Jitter between fb and the ring is white, drawn
+# anew every JITTER_STEP, so fb's edges 2.5 ns apart see unrelated draws.
+TAP_DELAY = 0.25
+JITTER_STEP = 1e-9
+JITTER_SEED = 1
 
 CODES = 32
 
@@ -69,6 +74,13 @@ class Plant:
     # reset low until reset_end, and again over any (start, stop) pairs
     reset_end: float = 20e-9
     resets: tuple = field(default_factory=tuple)
+    # ring taps: the first tap's phase at fb's edges, the second's delay after it, both in ring cycles,
+    # and the rms jitter of fb's edges against the ring, in ring cycles
+    tap_phase: float = RING_PHASE
+    tap_delay: float = TAP_DELAY
+    tap_jitter: float = 0.0
+    # register writes after reset, (address, value) pairs, with RECAL when any but CTRL is written
+    registers: tuple = ()
 
     def gain(self, band):
         """Kvco of one band code."""
@@ -92,6 +104,14 @@ class Plant:
     def target(self):
         """The ring's held frequency: 16 f_ref plus the step the pump leaves when disabled."""
         return RATIO * FEEDBACK * self.fref + self.kvco * self.held_step
+
+    def lock_phase(self, code, frequency, time=None):
+        """The slip node of a clean code locked at the ring's frequency, in ring cycles: -0.25 at the lower
+        lock edge, 0 at the centre and 0.25 at the upper edge, as Adler's equation in the model gives it."""
+        low, high = self.lock_edges(code, time)
+        if not low <= frequency <= high:
+            raise ValueError(f"code {code} does not lock at {frequency / 1e9:.4g} GHz")
+        return math.asin((2 * frequency - low - high) / (high - low)) / (2 * math.pi)
 
     def clean(self, code):
         """Whether a code neither locks in another ratio nor runs a pattern."""
@@ -152,6 +172,28 @@ def code_sets(plant):
     return " ".join(parameters)
 
 
+def simulator_arguments(plant, vvp):
+    """d_cosim's arguments: the image, then one +reg<address>=<value> a register write."""
+    arguments = [str(vvp)]
+    for address, value in plant.registers:
+        if not 0 <= address <= 8 or not 0 <= value < 1 << 16:
+            raise ValueError(f"register write {address}, {value} is not an address 0 to 8 and a 16-bit value")
+        arguments.append(f"+reg{address}={value}")
+    return ",".join(f'"{argument}"' for argument in arguments)
+
+
+def tap_lines(plant):
+    """The two ring taps' levels at fb's edges, with their jitter source where there is jitter."""
+    half = plant.vdd / 2
+    jitter, lines = "", []
+    if plant.tap_jitter:
+        lines += [f".option seed={JITTER_SEED}", f"Vjitter jitter 0 trnoise({plant.tap_jitter:.6g} {JITTER_STEP:.6g} 0 0)"]
+        jitter = "+v(jitter)"
+    for name, phase in (("ringtap", plant.tap_phase), ("ringtap90", plant.tap_phase - plant.tap_delay)):
+        lines.append(f"B{name} {name} 0 V={half}*(1+sin({2 * math.pi:.10f}*(v(slip)+{phase:.6g}{jitter})))")
+    return "\n".join(lines)
+
+
 def reset_source(plant, stop):
     """PWL of rst_n: low until reset_end, then high but for the listed intervals."""
     points = [(0.0, 0.0), (plant.reset_end, 0.0), (plant.reset_end + BRIDGE_EDGE, plant.vdd)]
@@ -183,11 +225,11 @@ def deck(plant, osdi, vvp, stop, max_step=50e-12, sample=1e-9, output="plant.txt
 Vref ref 0 PULSE(0 {vdd} {period / 2:.6g} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE:.6g} {period:.6g})
 Vrst rst 0 PWL({reset_source(plant, stop)})
 
-* control logic, with the ring's level at fb's edges as its tap
-Ain [ringtap rst ref fb pre] [d_ring d_rst d_ref d_fb d_pre] edges
-Actrl [d_ring d_rst d_ref d_fb d_pre] [{digital}] ctrl
+* control logic, with the ring's level at fb's edges as its taps
+Ain [ringtap90 ringtap rst ref fb pre] [d_ring90 d_ring d_rst d_ref d_fb d_pre] edges
+Actrl [d_ring90 d_ring d_rst d_ref d_fb d_pre] [{digital}] ctrl
 Aout [{digital}] [{analog}] levels
-.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={BRIDGE_DELAY}
+.model ctrl d_cosim simulation="ivlng" sim_args=[{simulator_arguments(plant, vvp)}] delay={BRIDGE_DELAY}
 
 * detector
 Aedges [ref fb] [refd fbd] edges
@@ -219,7 +261,7 @@ Nilfd ring injen t0 t1 t2 t3 t4 div divout ilfd_model
 Nfbdiv divout fb fbdiv_model
 Npre ring pre prescaler_model
 Bslip slip 0 V=v(ring)-{RATIO}*v(divout)
-Bringtap ringtap 0 V={half}*(1+sin({2 * math.pi:.10f}*(v(slip)+{RING_PHASE})))
+{tap_lines(plant)}
 .model regulator_model regulator gain={plant.regulator_gain:.6g} pole={plant.regulator_pole:.6g} vmax={vdd - plant.dropout:.6g}
 .model ring_model ring fnom={fnom:.6g} vcenter={half} vlogic={half} {ring_values}
 .model ilfd_model trimmed_divider fnom={fnom:.6g} ratio={RATIO} low0={plant.low0:.6g} low_step={plant.low_step:.6g} high0={plant.high0:.6g} high_step={plant.high_step:.6g} parked_ratio={plant.parked_ratio:.6g} drift={plant.drift:.6g} drift_start={plant.drift_start:.6g} drift_ramp={plant.drift_ramp:.6g} drift_low={plant.drift_low:.6g} drift_high={plant.drift_high:.6g} {code_sets(plant)} vlogic={half}
@@ -239,24 +281,30 @@ wrdata {output} v(vctrl) v(slip) v(lock)
 """
 
 
-def slip_deck(vvp, f_fb, pre_ratio, pre_phase, stop, ring_toggles=(), vdd=0.7, max_step=5e-12, reset_end=2e-9):
-    """fb and pre as sines, pre at pre_ratio times fb's frequency and pre_phase cycles ahead, into the slip test.
-
-    The ring's tap starts low and changes level at each of ring_toggles (seconds).
-    """
-    half = vdd / 2
+def toggles_source(toggles, vdd):
+    """PWL of a level that starts low and changes at each of toggles (seconds)."""
     points, level = [(0.0, 0.0)], 0.0
-    for time in sorted(ring_toggles):
+    for time in sorted(toggles):
         points += [(time, level), (time + BRIDGE_EDGE, vdd - level)]
         level = vdd - level
-    ring = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def slip_deck(vvp, f_fb, pre_ratio, pre_phase, stop, ring_toggles=(), ring90_toggles=(), vdd=0.7, max_step=5e-12,
+              reset_end=2e-9):
+    """fb and pre as sines, pre at pre_ratio times fb's frequency and pre_phase cycles ahead, into the slip test.
+
+    Each ring tap starts low and changes level at each of its toggles (seconds).
+    """
+    half = vdd / 2
     return f"""elvquad slip test on held clocks
 Vfb fb 0 SIN({half} {half} {f_fb:.9g} 0 0 0)
 Vpre pre 0 SIN({half} {half} {f_fb * pre_ratio:.9g} 0 0 {360 * pre_phase:.6g})
 Vrst rst 0 PWL(0 0 {reset_end:.6g} 0 {reset_end + BRIDGE_EDGE:.6g} {vdd})
-Vring ring 0 PWL({ring})
-Ain [ring rst fb pre] [d_ring d_rst d_fb d_pre] edges
-Aslip [d_ring d_rst d_fb d_pre] [d_done d_locked d_behind d_wander] slip
+Vring ring 0 PWL({toggles_source(ring_toggles, vdd)})
+Vring90 ring90 0 PWL({toggles_source(ring90_toggles, vdd)})
+Ain [ring90 ring rst fb pre] [d_ring90 d_ring d_rst d_fb d_pre] edges
+Aslip [d_ring90 d_ring d_rst d_fb d_pre] [d_done d_locked d_behind d_wander] slip
 .model edges adc_bridge(in_low={half} in_high={half} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})
 .model slip d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={BRIDGE_DELAY}
 .tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}

@@ -6,7 +6,8 @@
 // code that locks, closes the loop and lets it settle, then with the pump held off steps outward from the
 // anchor to the window's ends and places the code in it. A slip's sign never picks a side, because codes
 // above the window can lock in another ratio and count behind. The lock flag needs fb to agree with ref
-// and pre with fb, and a later miss drops it and reruns calibration under AUTO_RECAL.
+// and pre with fb. A later miss drops it and reruns calibration under AUTO_RECAL, or else holds the loop
+// parked with the pump off and vctrl preset.
 
 `timescale 1ps/1ps
 
@@ -16,6 +17,7 @@ module elvquad_ctrl (
   input  logic        fb,
   input  logic        pre,
   input  logic        ring,
+  input  logic        ring90,
 
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
@@ -37,6 +39,7 @@ module elvquad_ctrl (
 );
 
   localparam int BITS = 10;
+  localparam int EDGE_BITS = 13;
   localparam int LOCK_WINDOW = 64;
   localparam int LOCK_WINDOWS = 4;
   localparam int LOCK_TRIES = 16;
@@ -155,7 +158,7 @@ module elvquad_ctrl (
   logic slip_locked, slip_wander;
 
   elvquad_slip_test #(.BITS(BITS)) slip_test (
-    .fb(fb), .rst_n(fb_rst_n), .ring(ring), .pre_gray(pre_gray), .request(slip_request),
+    .fb(fb), .rst_n(fb_rst_n), .ring(ring), .ring90(ring90), .pre_gray(pre_gray), .request(slip_request),
     .done(slip_echo), .locked(slip_locked), .behind(), .wander(slip_wander));
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -171,7 +174,8 @@ module elvquad_ctrl (
   logic auto_recal, band_override, trim_override, recal, clear_lost;
   logic [2:0] override_band;
   logic [4:0] override_trim;
-  logic [9:0] count_window, trim_target;
+  logic [9:0] count_window;
+  logic [11:0] trim_target;
   logic [11:0] settle_wait;
   logic [3:0] place_sixteenths;
   logic [7:0] fast_reach, slow_reach;
@@ -191,7 +195,7 @@ module elvquad_ctrl (
       override_trim <= RESET_TRIM;
       count_window <= RESET_COUNT_WINDOW;
       settle_wait <= 12'd352;
-      trim_target <= 10'd211;
+      trim_target <= 12'd211;
       place_sixteenths <= 4'd4;
       fast_reach <= RESET_FAST_REACH;
       slow_reach <= RESET_SLOW_REACH;
@@ -214,7 +218,7 @@ module elvquad_ctrl (
           ADDR_COUNT: count_window <= reg_wdata[9:0];
           ADDR_SETTLE: settle_wait <= reg_wdata[11:0];
           ADDR_TRIM: begin
-            trim_target <= reg_wdata[9:0];
+            trim_target <= reg_wdata[11:0];
             place_sixteenths <= reg_wdata[15:12];
           end
           ADDR_REACH: begin
@@ -234,15 +238,23 @@ module elvquad_ctrl (
       ADDR_WINDOW: reg_rdata = {3'd0, window_high, 3'd0, window_low};
       ADDR_COUNT: reg_rdata = {6'd0, count_window};
       ADDR_SETTLE: reg_rdata = {4'd0, settle_wait};
-      ADDR_TRIM: reg_rdata = {place_sixteenths, 2'd0, trim_target};
+      ADDR_TRIM: reg_rdata = {place_sixteenths, trim_target};
       ADDR_REACH: reg_rdata = {slow_reach, fast_reach};
       default: reg_rdata = '0;
     endcase
 
-  // Count window: a short settle, then fb and pre edges over length ref cycles
+  // Count window: a short settle, then fb and pre edges over length ref cycles. The 10-bit counts wrap
+  // within a long window, so each cycle's step is added to a 13-bit count that saturates, which stays
+  // above any TRIM_TARGET or COUNT_WINDOW that can be written.
   logic measure_start, measure_busy, measure_done, measure_counting;
   logic [9:0] measure_timer, measure_length;
-  logic [BITS-1:0] fb_start, pre_start, fb_edges, pre_edges;
+  logic [BITS-1:0] fb_last, pre_last;
+  logic [EDGE_BITS-1:0] fb_edges, pre_edges;
+
+  wire [BITS-1:0] fb_step = fb_count - fb_last;
+  wire [BITS-1:0] pre_step = pre_count - pre_last;
+  wire [EDGE_BITS:0] fb_sum = {1'b0, fb_edges} + fb_step;
+  wire [EDGE_BITS:0] pre_sum = {1'b0, pre_edges} + pre_step;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -250,12 +262,14 @@ module elvquad_ctrl (
       measure_done <= 1'b0;
       measure_counting <= 1'b0;
       measure_timer <= '0;
-      fb_start <= '0;
-      pre_start <= '0;
+      fb_last <= '0;
+      pre_last <= '0;
       fb_edges <= '0;
       pre_edges <= '0;
     end else begin
       measure_done <= 1'b0;
+      fb_last <= fb_count;
+      pre_last <= pre_count;
       if (measure_start) begin
         measure_busy <= 1'b1;
         measure_counting <= 1'b0;
@@ -266,13 +280,16 @@ module elvquad_ctrl (
         else if (!measure_counting) begin
           measure_counting <= 1'b1;
           measure_timer <= measure_length - 1'b1;
-          fb_start <= fb_count;
-          pre_start <= pre_count;
-        end else begin
-          measure_busy <= 1'b0;
-          measure_done <= 1'b1;
-          fb_edges <= fb_count - fb_start;
-          pre_edges <= pre_count - pre_start;
+          fb_edges <= '0;
+          pre_edges <= '0;
+        end
+        if (measure_counting) begin
+          fb_edges <= fb_sum[EDGE_BITS] ? '1 : fb_sum[EDGE_BITS-1:0];
+          pre_edges <= pre_sum[EDGE_BITS] ? '1 : pre_sum[EDGE_BITS-1:0];
+          if (measure_timer == 0) begin
+            measure_busy <= 1'b0;
+            measure_done <= 1'b1;
+          end
         end
       end
     end
@@ -280,7 +297,7 @@ module elvquad_ctrl (
   // Search state
   logic [2:0] bit_index;
   logic [4:0] code;
-  logic [BITS-1:0] pass_count, fail_count;
+  logic [EDGE_BITS-1:0] pass_count, fail_count;
   logic [11:0] timer;
   logic [4:0] tries;
   logic [2:0] good_windows;
@@ -295,6 +312,7 @@ module elvquad_ctrl (
   wire slip_ok = slip_done && slip_locked && !slip_wander;
   wire [1:0] next_request = {slip_request[0], ~slip_request[1]};
 
+  wire [EDGE_BITS-1:0] target_count = EDGE_BITS'(trim_target);
   wire [4:0] trial = code | (5'd1 << bit_index);
   wire [4:0] next_bit = 5'd1 << (bit_index - 1'b1);
 
@@ -314,25 +332,25 @@ module elvquad_ctrl (
   wire [4:0] anchor_code = anchor_next_above ? origin + anchor_next_distance : origin - anchor_next_distance;
 
   // Distances from the target of the last passing and last failing counts
-  wire [BITS-1:0] coarse_pass_count = coarse_pass ? fb_edges : pass_count;
-  wire [BITS-1:0] coarse_fail_count = coarse_pass ? fail_count : fb_edges;
-  wire [BITS-1:0] band_pass_count = band_pass ? pre_edges : pass_count;
-  wire [BITS-1:0] band_fail_count = band_pass ? fail_count : pre_edges;
+  wire [EDGE_BITS-1:0] coarse_pass_count = coarse_pass ? fb_edges : pass_count;
+  wire [EDGE_BITS-1:0] coarse_fail_count = coarse_pass ? fail_count : fb_edges;
+  wire [EDGE_BITS-1:0] band_pass_count = band_pass ? pre_edges : pass_count;
+  wire [EDGE_BITS-1:0] band_fail_count = band_pass ? fail_count : pre_edges;
+  wire [EDGE_BITS-1:0] window_count = EDGE_BITS'(count_window);
 
   // End bands: a count below band 0's or above band 7's window by less than that end's reach is taken.
   // Band 0 is only judged in S_BAND_ZERO, so one product serves both ends.
   wire [7:0] end_reach = state == S_BAND_ZERO ? fast_reach : slow_reach;
   wire [17:0] end_scaled = count_window * end_reach;
-  wire [BITS-1:0] end_limit = BITS'(end_scaled >> REACH_SHIFT);
-  wire fast_within = count_window - pre_edges < end_limit;
-  wire slow_within = pre_edges - count_window < end_limit;
+  wire [EDGE_BITS-1:0] end_limit = EDGE_BITS'(end_scaled >> REACH_SHIFT);
+  wire fast_within = window_count - pre_edges < end_limit;
+  wire slow_within = pre_edges - window_count < end_limit;
 
   // Lock test
   wire [BITS-1:0] running = pre_count - fb_count;
   wire [BITS-1:0] drift = running - baseline;
   wire drift_small = drift == '0 || drift == 1 || drift == '1;
-  wire [BITS-1:0] fb_error = fb_edges - BITS'(LOCK_WINDOW);
-  wire fb_agrees = fb_error == '0 || fb_error == 1 || fb_error == '1;
+  wire fb_agrees = fb_edges >= EDGE_BITS'(LOCK_WINDOW - 1) && fb_edges <= EDGE_BITS'(LOCK_WINDOW + 1);
   wire window_good = fb_agrees && drift_small && !window_bad;
 
   // Placement: low + (((high - low) * sixteenths + 8) >> 4)
@@ -418,7 +436,7 @@ module elvquad_ctrl (
                 trim <= '0;
                 measure_start <= 1'b1;
               end else begin
-                if (coarse_code != 5'd31 && distance(coarse_fail_count, trim_target) < distance(coarse_pass_count, trim_target))
+                if (coarse_code != 5'd31 && distance(coarse_fail_count, target_count) < distance(coarse_pass_count, target_count))
                   trim <= coarse_code + 1'b1;
                 else
                   trim <= coarse_code;
@@ -428,7 +446,7 @@ module elvquad_ctrl (
 
           S_COARSE_ZERO:
             if (measure_done) begin
-              if (fb_edges <= trim_target && distance(fail_count, trim_target) < distance(fb_edges, trim_target))
+              if (fb_edges <= target_count && distance(fail_count, target_count) < distance(fb_edges, target_count))
                 trim <= 5'd1;
               else
                 trim <= 5'd0;
@@ -467,7 +485,7 @@ module elvquad_ctrl (
                 band <= '0;
                 measure_start <= 1'b1;
               end else if (band_code == 5'd7) begin
-                if (pre_edges == count_window) begin
+                if (pre_edges == window_count) begin
                   band <= 3'd7;
                   start_anchor(trim, 1'b0);
                 end else if (slow_within)
@@ -475,7 +493,7 @@ module elvquad_ctrl (
                 else
                   fail(CAUSE_BAND);
               end else begin
-                if (count_window - band_fail_count < band_pass_count - count_window)
+                if (window_count - band_fail_count < band_pass_count - window_count)
                   band <= band_code[2:0] + 1'b1;
                 else
                   band <= band_code[2:0];
@@ -491,7 +509,7 @@ module elvquad_ctrl (
                 else
                   fail(CAUSE_BAND);
               end else begin
-                band <= count_window - fail_count < pre_edges - count_window ? 3'd1 : 3'd0;
+                band <= window_count - fail_count < pre_edges - window_count ? 3'd1 : 3'd0;
                 start_anchor(trim, 1'b0);
               end
             end
@@ -660,10 +678,8 @@ module elvquad_ctrl (
                 lost <= 1'b1;
                 if (auto_recal)
                   restart();
-                else begin
-                  state <= S_HOLD;
-                  pre_en <= 1'b0;
-                end
+                else
+                  hold();
               end
             end
           end
@@ -688,6 +704,17 @@ module elvquad_ctrl (
     wander <= 1'b0;
     measure_start <= 1'b1;
     measure_length <= count_window;
+  endtask
+
+  // Without AUTO_RECAL a loss of lock parks the loop as a failure does, because the divider may have
+  // left its range and then reverses the loop's sign. Band, trim and inj_en are kept for the host.
+  task automatic hold();
+    state <= S_HOLD;
+    preset <= 1'b1;
+    preset_high <= 1'b0;
+    preset_low <= 1'b0;
+    cp_en <= 1'b0;
+    pre_en <= 1'b0;
   endtask
 
   task automatic fail(input logic [2:0] reason);
@@ -761,7 +788,7 @@ module elvquad_ctrl (
     measure_length <= 10'(LOCK_WINDOW);
   endtask
 
-  function automatic logic [BITS-1:0] distance(input logic [BITS-1:0] value, input logic [BITS-1:0] target);
+  function automatic logic [EDGE_BITS-1:0] distance(input logic [EDGE_BITS-1:0] value, input logic [EDGE_BITS-1:0] target);
     return value > target ? value - target : target - value;
   endfunction
 

@@ -7,9 +7,11 @@
 // slip of one count shows on both.
 //
 // A count cannot see a divider that runs a pattern of unequal periods averaging a quarter of its input,
-// so the ring's tap is also sampled on fb's rising edge. In a clean divide-by-4 fb's edges sit at one
-// phase of the ring and the sample holds, while a pattern moves them by more than half a ring period
-// and the sample changes. A change in any counted cycle marks the code as wandering.
+// so two taps of the ring, a quarter ring period apart, are also sampled on fb's rising edge. In a
+// clean divide-by-4 fb's edges sit at one phase of the ring and the samples hold, while a pattern moves
+// them by more than half a ring period, across a transition of each tap. A code is wandering when both
+// samples change within the counted cycles. A clean code whose fb edge sits on one tap's transition
+// toggles that sample with jitter, but it is then a quarter period from the other tap's transitions.
 
 `timescale 1ps/1ps
 
@@ -21,6 +23,7 @@ module elvquad_slip_test #(
   input  logic            fb,
   input  logic            rst_n,
   input  logic            ring,
+  input  logic            ring90,
   input  logic [BITS-1:0] pre_gray,
   input  logic [1:0]      request,
   output logic [1:0]      done,
@@ -52,23 +55,28 @@ module elvquad_slip_test #(
   elvquad_gray_decoder #(.BITS(BITS)) rise_decoder (.gray(rise_sync), .binary(rise_value));
   elvquad_gray_decoder #(.BITS(BITS)) fall_decoder (.gray(fall_sync), .binary(fall_value));
 
-  // Ring tap on fb's rising edge. A clean code whose fb edge sits within the first flop's aperture of
-  // a ring edge can still read as wandering on silicon. That rejects the code, which narrows the window
-  // and never accepts a pattern, so we leave it.
-  logic ring_meta, ring_sync, ring_last;
+  // Ring taps on fb's rising edge, each through its own two flops
+  logic ring_meta, ring_sync, ring_last, ring90_meta, ring90_sync, ring90_last;
 
   always_ff @(posedge fb or negedge rst_n)
     if (!rst_n) begin
       ring_meta <= 1'b0;
       ring_sync <= 1'b0;
       ring_last <= 1'b0;
+      ring90_meta <= 1'b0;
+      ring90_sync <= 1'b0;
+      ring90_last <= 1'b0;
     end else begin
       ring_meta <= ring;
       ring_sync <= ring_meta;
       ring_last <= ring_sync;
+      ring90_meta <= ring90;
+      ring90_sync <= ring90_meta;
+      ring90_last <= ring90_sync;
     end
 
   wire ring_moved = ring_sync != ring_last;
+  wire ring90_moved = ring90_sync != ring90_last;
 
   // Request from the reference clock
   logic [1:0] request_meta, request_sync;
@@ -86,7 +94,7 @@ module elvquad_slip_test #(
   logic busy, counting;
   logic [6:0] cycle;
   logic [BITS-1:0] rise_last, fall_last, rise_start;
-  logic rise_clean, fall_clean, anomaly_seen, anomaly_behind, moved_seen;
+  logic rise_clean, fall_clean, anomaly_seen, anomaly_behind, moved_seen, moved90_seen;
 
   wire [BITS-1:0] rise_step = rise_value - rise_last;
   wire [BITS-1:0] fall_step = fall_value - fall_last;
@@ -108,6 +116,7 @@ module elvquad_slip_test #(
       anomaly_seen <= 1'b0;
       anomaly_behind <= 1'b0;
       moved_seen <= 1'b0;
+      moved90_seen <= 1'b0;
       done <= '0;
       locked <= 1'b0;
       behind <= 1'b0;
@@ -131,12 +140,14 @@ module elvquad_slip_test #(
           fall_clean <= 1'b1;
           anomaly_seen <= 1'b0;
           moved_seen <= 1'b0;
+          moved90_seen <= 1'b0;
         end else
           cycle <= cycle + 1'b1;
       end else begin
         rise_clean <= rise_clean_now;
         fall_clean <= fall_clean_now;
         if (ring_moved) moved_seen <= 1'b1;
+        if (ring90_moved) moved90_seen <= 1'b1;
         if (!anomaly_seen && rise_step != 1) begin
           anomaly_seen <= 1'b1;
           anomaly_behind <= rise_step != 0;
@@ -147,7 +158,7 @@ module elvquad_slip_test #(
           done <= request_sync;
           locked <= rise_clean_now || fall_clean_now;
           behind <= !(rise_clean_now || fall_clean_now) && (total > BITS'(COUNT) || (total == BITS'(COUNT) && first_behind));
-          wander <= moved_seen || ring_moved;
+          wander <= (moved_seen || ring_moved) && (moved90_seen || ring90_moved);
         end else
           cycle <= cycle + 1'b1;
       end

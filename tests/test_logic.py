@@ -15,7 +15,7 @@ def event(time, **values):
 
 
 # Sequencer states by number
-BAND, ANCHOR, ACQUIRE, SETTLE, FINE_LOW, PLACE, LOCK, LOCKED, FAIL = 2, 4, 5, 6, 7, 9, 10, 11, 13
+BAND, ANCHOR, ACQUIRE, SETTLE, FINE_LOW, PLACE, LOCK, LOCKED, HOLD, FAIL = 2, 4, 5, 6, 7, 9, 10, 11, 12, 13
 
 
 def locking_run(model, low, high, placed, band, coarse=12, anchor=12):
@@ -103,9 +103,50 @@ def test_code_sets():
 
 
 def test_ring_tap_toggles():
-    deck = plant.slip_deck("slip.vvp", 400e6, 1.0, 0.25, 300e-9, (150e-9, 30e-9))
+    deck = plant.slip_deck("slip.vvp", 400e6, 1.0, 0.25, 300e-9, (150e-9, 30e-9), (40e-9,))
     assert "Vring ring 0 PWL(0 0 3e-08 0 3.001e-08 0.7 1.5e-07 0.7 1.5001e-07 0)" in deck
-    assert "PWL(0 0)" in plant.slip_deck("slip.vvp", 400e6, 1.0, 0.25, 300e-9)
+    assert "Vring90 ring90 0 PWL(0 0 4e-08 0 4.001e-08 0.7)" in deck
+    assert "Vring90 ring90 0 PWL(0 0)" in plant.slip_deck("slip.vvp", 400e6, 1.0, 0.25, 300e-9, (30e-9,))
+    # the slip test's first input is the second tap, its most significant bit
+    assert "Ain [ring90 ring rst fb pre] [d_ring90 d_ring d_rst d_fb d_pre]" in deck
+
+
+def test_lock_phase():
+    model = plant.Plant(fref=400e6)
+    # code 15 locks 5.73 to 8.93 GHz
+    assert model.lock_phase(15, 7.33e9) == pytest.approx(0.0, abs=1e-9)
+    assert model.lock_phase(15, 5.73e9) == pytest.approx(-0.25, abs=1e-6)
+    assert model.lock_phase(15, 8.93e9) == pytest.approx(0.25, abs=1e-6)
+    # a quarter of the way from the centre to the upper edge: asin(0.5) is a twelfth of a cycle
+    assert model.lock_phase(15, 7.33e9 + 0.8e9) == pytest.approx(1 / 12, abs=1e-6)
+    assert model.lock_phase(15, 7.33e9 - 0.8e9) == pytest.approx(-1 / 12, abs=1e-6)
+    with pytest.raises(ValueError):
+        model.lock_phase(15, 5.6e9)
+
+
+def tap_sources(deck):
+    return [line for line in deck.splitlines() if line.startswith(("Bringtap", "Vjitter", ".option seed"))]
+
+
+def test_taps_in_the_deck():
+    quiet = tap_sources(plant.deck(plant.Plant(), "a.osdi", "b.vvp", 1e-6))
+    assert quiet == ["Bringtap ringtap 0 V=0.35*(1+sin(6.2831853072*(v(slip)+0.25)))",
+                     "Bringtap90 ringtap90 0 V=0.35*(1+sin(6.2831853072*(v(slip)+0)))"]
+    noisy = tap_sources(plant.deck(plant.Plant(tap_phase=0.1, tap_jitter=0.01), "a.osdi", "b.vvp", 1e-6))
+    assert noisy == [".option seed=1", "Vjitter jitter 0 trnoise(0.01 1e-09 0 0)",
+                     "Bringtap ringtap 0 V=0.35*(1+sin(6.2831853072*(v(slip)+0.1+v(jitter))))",
+                     "Bringtap90 ringtap90 0 V=0.35*(1+sin(6.2831853072*(v(slip)+-0.15+v(jitter))))"]
+    deck = plant.deck(plant.Plant(), "a.osdi", "b.vvp", 1e-6)
+    assert "Ain [ringtap90 ringtap rst ref fb pre] [d_ring90 d_ring d_rst d_ref d_fb d_pre] edges" in deck
+
+
+def test_register_writes_in_the_deck():
+    deck = plant.deck(plant.Plant(registers=((0, 0), (5, 1023))), "a.osdi", "b.vvp", 1e-6)
+    assert 'sim_args=["b.vvp","+reg0=0","+reg5=1023"]' in deck
+    assert 'sim_args=["b.vvp"]' in plant.deck(plant.Plant(), "a.osdi", "b.vvp", 1e-6)
+    for writes in (((9, 1),), ((5, 1 << 16),), ((-1, 0),)):
+        with pytest.raises(ValueError):
+            plant.deck(plant.Plant(registers=writes), "a.osdi", "b.vvp", 1e-6)
 
 
 def test_nearest_band():
@@ -284,3 +325,76 @@ def test_register_misses_garbled():
                 register_log().replace("register_misses = 0", "register_misses = x")):
         with pytest.raises(cosim.BenchError):
             logic.register_misses(log)
+
+
+# Hold after a loss of lock
+
+def holding_run(**changes):
+    """A calibration that locks at 7 us and holds parked from 8 us, with changes to the hold event."""
+    events = locking_run(None, 10, 19, 12, 2)
+    hold = dict(events[-1], time=8e-6, state=HOLD, preset=1, cp_en=0, pre_en=0, lock=0, lost=1)
+    hold.update(changes)
+    return events + [hold]
+
+
+def hold_waves(offset, stop=12e-6):
+    """vctrl at the preset but for offset from 11 us on."""
+    time = np.linspace(0, stop, 2000)
+    vctrl = 0.35 + np.where(time > 11e-6, offset, 0.0)
+    return {"time": time, "vctrl": vctrl, "slip": np.zeros_like(time), "lock": np.zeros_like(time)}
+
+
+def test_hold_passes():
+    assert cosim.check_loop(case(("hold",)), holding_run(), hold_waves(1e-3), 12e-6) == []
+
+
+def test_hold_with_the_loop_running_fails():
+    for changes in ({"cp_en": 1}, {"preset": 0}, {"preset_low": 1}, {"lost": 0}, {"trim": 13}, {"band": 3},
+                    {"inj_en": 0}):
+        failures = cosim.check_loop(case(("hold",)), holding_run(**changes), hold_waves(0.0), 12e-6)
+        assert failures and "in hold" in failures[0], changes
+    # leaving hold later
+    events = holding_run()
+    events.append(dict(events[-1], time=9e-6, state=0))
+    failures = cosim.check_loop(case(("hold",)), events, hold_waves(0.0), 12e-6)
+    assert failures and "in hold" in failures[0]
+
+
+def test_hold_vctrl_off_the_preset_fails_either_way():
+    for offset in (3e-3, -3e-3):
+        failures = cosim.check_loop(case(("hold",)), holding_run(), hold_waves(offset), 12e-6)
+        assert failures and f"{offset * 1e3:+.1f} mV" in failures[0]
+
+
+def test_hold_missing_or_late_fails():
+    events = locking_run(None, 10, 19, 12, 2)
+    assert "0 entries" in cosim.check_loop(case(("hold",)), events, hold_waves(0.0), 12e-6)[0]
+    # entered at 8 us, judged from 10.5 us, but the run ends at 10 us
+    failures = cosim.check_loop(case(("hold",)), holding_run(), hold_waves(0.0, stop=10e-6), 10e-6)
+    assert failures and "too late" in failures[0]
+
+
+# Coarse trim
+
+def test_coarse_code_known_answers():
+    # parked fb at 1.65 (5.06 + 0.64 c) / 12.8 GHz of 400 MHz against 211/128: code 12.1
+    assert cosim.coarse_code(plant.Plant(fref=400e6)) == 12
+    assert cosim.coarse_code(plant.Plant(fref=400e6, parked_ratio=1.93)) == 9
+    assert cosim.coarse_code(plant.Plant(fref=400e6, parked_ratio=1.175)) == 20
+    # TRIM_TARGET 211 of a 64-cycle window is twice the ratio, so a slower code
+    assert cosim.coarse_code(plant.Plant(fref=400e6, registers=((5, 64),))) == 31
+    assert cosim.trim_ratio(plant.Plant(registers=((5, 1023), (7, 4 << 12 | 1686)))) == pytest.approx(1686 / 1023)
+    with pytest.raises(cosim.BenchError):
+        cosim.trim_ratio(plant.Plant(registers=((5, 0),)))
+
+
+def coarse_run(code):
+    return [event(0.0), event(1e-6, state=0, trim=code), event(2e-6, state=BAND, trim=code, inj_en=1)]
+
+
+def test_coarse_check():
+    model = plant.Plant(fref=400e6)
+    for code, passes in ((12, True), (11, True), (13, True), (10, False), (14, False), (31, False)):
+        failures = cosim.check_loop(case(("coarse",), model), coarse_run(code), waves(), 9e-6)
+        assert (failures == []) == passes, code
+    assert cosim.check_loop(case(("coarse",), model), [event(0.0), event(1e-6, trim=12)], waves(), 9e-6)

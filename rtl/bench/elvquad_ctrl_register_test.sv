@@ -30,7 +30,7 @@ module elvquad_ctrl_register_test;
       OVERRIDE: return 16'h1f07;
       COUNT: return 16'h03ff;
       SETTLE: return 16'h0fff;
-      TRIM: return 16'hf3ff;
+      TRIM: return 16'hffff;
       REACH: return 16'hffff;
       default: return 16'h0000;
     endcase
@@ -58,8 +58,8 @@ module elvquad_ctrl_register_test;
     endcase
   endfunction
 
-  logic ref_clk = 1'b0, fb = 1'b0, pre = 1'b0, ring = 1'b0, rst_n = 1'bx;
-  logic fb_running = 1'b0, pre_running = 1'b0, ring_moving = 1'b0;
+  logic ref_clk = 1'b0, fb = 1'b0, pre = 1'b0, ring = 1'b0, ring90 = 1'b0, rst_n = 1'bx;
+  logic fb_running = 1'b0, pre_running = 1'b0, ring_moving = 1'b0, ring90_moving = 1'b0;
   logic [3:0] reg_addr = '0;
   logic [15:0] reg_wdata = '0, reg_rdata;
   logic reg_we = 1'b0;
@@ -68,7 +68,7 @@ module elvquad_ctrl_register_test;
   logic preset, preset_high, preset_low, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
 
   elvquad_ctrl dut (
-    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .pre(pre), .ring(ring),
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .pre(pre), .ring(ring), .ring90(ring90),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .band(band), .trim(trim), .preset(preset), .preset_high(preset_high), .preset_low(preset_low),
     .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en), .pre_en(pre_en), .lock(lock), .lost(lost), .cal_fail(cal_fail));
@@ -93,8 +93,9 @@ module elvquad_ctrl_register_test;
     end
   end
 
-  // The ring's tap, which moves against fb when enabled
+  // The ring's taps, which move against fb when enabled
   always #1907 if (ring_moving) ring = ~ring;
+  always #2213 if (ring90_moving) ring90 = ~ring90;
 
   // Register port, driven on ref's falling edge
   logic [15:0] expected [ADDRESSES];
@@ -146,6 +147,18 @@ module elvquad_ctrl_register_test;
 
   task automatic check_status(input string label, input logic [15:0] want);
     check(label, STATUS, 16'hffff, want);
+  endtask
+
+  // The loop's controls as {preset, preset_high, preset_low, cp_en, inj_en, pre_en}
+  task automatic check_controls(input string label, input logic [5:0] want);
+    logic [5:0] value;
+    @(negedge ref_clk);
+    value = {preset, preset_high, preset_low, cp_en, inj_en, pre_en};
+    checks++;
+    if (value !== want) begin
+      misses++;
+      $display("register_miss %s: controls read %06b, expected %06b", label, value, want);
+    end
   endtask
 
   function automatic logic [15:0] status(input logic [3:0] state, input logic [2:0] cause, input logic fail,
@@ -249,6 +262,8 @@ module elvquad_ctrl_register_test;
     check("codes in lock", RESULT, 16'hffff, codes(3'd5, 5'd9));
     pre_running = 1'b0;
     wait_status("loss of lock without AUTO_RECAL", 16'hffff, status(HOLD, 3'd0, 1'b0, 1'b1, 1'b0));
+    check_controls("HOLD parks the loop with vctrl preset", 6'b100010);
+    check("HOLD keeps the codes", RESULT, 16'hffff, codes(3'd5, 5'd9));
 
     // LOST ignores a write of 0 to its bit, and the other STATUS bits ignore writes of 1
     write(STATUS, ~LOST);
@@ -265,22 +280,31 @@ module elvquad_ctrl_register_test;
     repeat (100) @(negedge ref_clk);
     check("LOST held through recalibration", STATUS, LOST, LOST);
 
-    // A moving ring tap fails every code of the anchor search and sets WANDER, which RECAL clears. The
+    // Both ring taps moving fail every code of the anchor search and set WANDER, which RECAL clears. The
     // coarse trim ends at code 31, because fb at ref's rate passes every trial.
     pre_running = 1'b1;
     ring_moving = 1'b1;
+    ring90_moving = 1'b1;
     write(CTRL, 16'h0003 | RECAL);
-    wait_status("no code with the ring tap moving", 16'hffff, status(FAIL, NO_CODE, 1'b1, 1'b1, 1'b0) | WANDER);
+    wait_status("no code with both ring taps moving", 16'hffff, status(FAIL, NO_CODE, 1'b1, 1'b1, 1'b0) | WANDER);
     check("anchor search from code 31", RESULT, 16'hffff, codes(3'd5, 5'd0));
-    ring_moving = 1'b0;
+    ring90_moving = 1'b0;
     write(CTRL, 16'h0003 | RECAL);
     repeat (2) @(negedge ref_clk);
     check_status("WANDER cleared by RECAL", status(COARSE, 3'd0, 1'b0, 1'b1, 1'b0));
 
-    // With the tap still, code 31 anchors, and every code below it locks down to code 0
+    // With only the first tap moving, code 31 anchors, and every code below it locks down to code 0
     wait_status("window down to code 0", 16'hffff, status(FAIL, CODE_END, 1'b1, 1'b1, 1'b0));
     check("window down to code 0", WINDOW, 16'h001f, 16'h0000);
     check("low end of the search from code 31", RESULT, 16'hffff, codes(3'd5, 5'd0));
+    ring_moving = 1'b0;
+
+    // The second tap alone moving, likewise
+    ring90_moving = 1'b1;
+    write(CTRL, 16'h0003 | RECAL);
+    wait_status("window down to code 0, second tap moving", 16'hffff, status(FAIL, CODE_END, 1'b1, 1'b1, 1'b0));
+    check("window down to code 0, second tap moving", WINDOW, 16'h001f, 16'h0000);
+    ring90_moving = 1'b0;
 
     $display("register_checks = %0d", checks);
     $display("register_misses = %0d", misses);

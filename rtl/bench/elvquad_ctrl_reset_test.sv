@@ -6,7 +6,7 @@ module elvquad_ctrl_reset_test;
 
   localparam int CYCLES = 2000;
 
-  logic ref_clk = 1'b0, fb = 1'b0, pre = 1'b0, ring = 1'b0, rst_n = 1'bx;
+  logic ref_clk = 1'b0, fb = 1'b0, pre = 1'b0, ring = 1'b0, ring90 = 1'b0, rst_n = 1'bx;
   logic [3:0] reg_addr = '0;
   logic [15:0] reg_rdata;
   logic [2:0] band;
@@ -14,7 +14,7 @@ module elvquad_ctrl_reset_test;
   logic preset, preset_high, preset_low, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
 
   elvquad_ctrl dut (
-    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .pre(pre), .ring(ring),
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .pre(pre), .ring(ring), .ring90(ring90),
     .reg_addr(reg_addr), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata(reg_rdata),
     .band(band), .trim(trim), .preset(preset), .preset_high(preset_high), .preset_low(preset_low),
     .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en), .pre_en(pre_en), .lock(lock), .lost(lost), .cal_fail(cal_fail));
@@ -22,12 +22,13 @@ module elvquad_ctrl_reset_test;
   wire [33:0] outputs = {reg_rdata, band, trim, preset, preset_high, preset_low, cp_en, reg_en, inj_en, pre_en, lock,
                          lost, cal_fail};
 
-  // Clocks: ref at 400 MHz, fb and pre a little off it and from each other, and the ring's tap
+  // Clocks: ref at 400 MHz, fb and pre a little off it and from each other, and the ring's taps
   // moving against fb
   always #1250 ref_clk = ~ref_clk;
   always #1237 fb = ~fb;
   always #1261 pre = ~pre;
   always #1907 ring = ~ring;
+  always #2213 ring90 = ~ring90;
 
   logic [33:0] unknown = '0;
   int samples = 0;

@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module elvquad_slip_cosim (
-  input  logic [3:0] din,
+  input  logic [4:0] din,
   output logic [3:0] dout
 );
 
@@ -14,7 +14,7 @@ module elvquad_slip_cosim (
   elvquad_gray_counter #(.BITS(10)) pre_counter (.clk(din[0]), .rst_n(din[2]), .gray(pre_gray));
 
   elvquad_slip_test slip_test (
-    .fb(din[1]), .rst_n(din[2]), .ring(din[3]), .pre_gray(pre_gray), .request({1'b0, din[2]}),
+    .fb(din[1]), .rst_n(din[2]), .ring(din[3]), .ring90(din[4]), .pre_gray(pre_gray), .request({1'b0, din[2]}),
     .done(done), .locked(locked), .behind(behind), .wander(wander));
 
   assign dout = {done[0], locked, behind, wander};
