@@ -613,6 +613,12 @@ Recovered warnings taken as failures
   fails on errors, aborted analyses, iteration limits, failed measures and missing outputs. Run: the
   vco bench at ss.
 
+Kit inverters without an operating point in the tap deck
+  The ring taps alone (kit INVx1 cells with their parasitic netlists) ended gmin stepping with node
+  voltages near 1e17 V, and the transient then ran for minutes. Fix: the run starts with uic from
+  the logic levels that inj low gives, as the loop bench does. Run: ``python3 sizing/tap_delay.py``
+  at tt.
+
 Control logic and its bench (elvquad_ctrl, logic)
 -------------------------------------------------
 
@@ -673,6 +679,41 @@ Edge preset beyond the target (open)
   8.65 us). Open: a preset nearer the target (half the window, or the edge only beyond half the
   reach). Run: the startup bench at ff on commit fb5409f and at ff at 105 C and ss on commit 22f97ac
   (model), and the logic bench's case end_slow_near on commit 2c1cdf6.
+
+HOLD left the pump running
+  With AUTO_RECAL clear a loss of lock cleared pre_en only. With the divider 25 % fast after lock the
+  pump stayed on, fb ran free and vctrl fell from 0.346 V to 0.117 V within 3.4 us, heading for the
+  rail. Fix: entering HOLD presets vctrl to VDD/2 and disables the pump, as a failure does, and keeps
+  band, trim and inj_en. Run: the case hold_drift on the RTL of commit 44224d0, which passes from
+  commit 61f65c2.
+
+Window counts wrapping at long count windows
+  At COUNT_WINDOW 620 with TRIM_TARGET 1023 the parked trial at code 16 counted about 1220 fb edges,
+  which read as about 200 in 10 bits, so the coarse search took it as slow and ended at code 31. The
+  anchor search then walked down to code 19 for 2.2 us and slipped once in acquire. TRIM_TARGET could
+  not be written above 1023, so longer windows had no matching target. Fix: each cycle's step of the
+  10-bit counts is summed into a 13-bit count that saturates, and TRIM_TARGET has 12 bits. Run: the
+  case count_window_620 on the RTL of commit 44224d0 (coarse code 31), and count_window_620 and
+  count_window_max (COUNT_WINDOW 1023, TRIM_TARGET 1686) from commit 61f65c2.
+
+One ring tap calling a clean code wandering
+  A clean code's lock phase moves by up to a quarter ring cycle either way across its lock range, so
+  fb's edge can sit on a transition of the tap, where jitter toggles the sample. With the transition
+  on code 15 and 0.01 ring cycles (1.6 ps) of jitter, the fine trim stopped there and found 10 to 14
+  instead of 10 to 19, placing code 11 for 12. Fix: a second tap about a quarter ring period later,
+  with its own synchroniser, and a code wanders only when both samples move. Run: the cases
+  tap_edge_jitter and tap90_edge_jitter on the RTL of commit 44224d0 (windows 10 to 14 and 11 to 19),
+  which pass from commit 61f65c2 with pattern_next and pattern_coarse still rejecting their patterns.
+
+Second anchor slipping on the phase transient (open)
+  In the case acquire_slip_once the second anchor, code 18, sits 0.19 GHz above its lower lock edge.
+  The loop closes on it with an arbitrary phase between fb and ref, and the phase transient swings the
+  ring by more than that about half of the time, so acquire fails on the second slip. A 0.03 % change
+  of the parked ratio, which moves only the divider's phase history, flips the verdict (three of six
+  lock), and the case passed before only by that chance. It is a listed miss of the logic bench. Open:
+  an acquire that closes the loop without the phase transient, or a second anchor search that keeps
+  away from the lock edges. Run: the case on the RTL and plant of commit 5a19848 and on the RTL of
+  commit 44224d0 with the plant of 5a19848, and six parked ratios from 1.170 to 1.172.
 
 Model and noise benches (elvquad/fits.py, model, noise)
 -------------------------------------------------------

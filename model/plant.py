@@ -22,7 +22,7 @@ REF_EDGE = 20e-12
 # The ring's level at fb's rising edges is that of sin(2 pi (ring phase - 16 fb phase + RING_PHASE)).
 # A clean code holds the slip node within a quarter ring cycle of zero, so its level stays high.
 RING_PHASE = 0.25
-# The second tap lags the first by a quarter ring cycle. Jitter between fb and the ring is white, drawn
+# The second tap lags the first by a quarter ring cycle. Jitter between fb and the ring is Gaussian, drawn
 # anew every JITTER_STEP, so fb's edges 2.5 ns apart see unrelated draws.
 TAP_DELAY = 0.25
 JITTER_STEP = 1e-9
@@ -187,7 +187,9 @@ def tap_lines(plant):
     half = plant.vdd / 2
     jitter, lines = "", []
     if plant.tap_jitter:
-        lines += [f".option seed={JITTER_SEED}", f"Vjitter jitter 0 trnoise({plant.tap_jitter:.6g} {JITTER_STEP:.6g} 0 0)"]
+        # trrandom rather than trnoise, because only trrandom repeats with the seed
+        lines += [f".option seed={JITTER_SEED}",
+                  f"Vjitter jitter 0 trrandom(2 {JITTER_STEP:.6g} 0 {plant.tap_jitter:.6g} 0)"]
         jitter = "+v(jitter)"
     for name, phase in (("ringtap", plant.tap_phase), ("ringtap90", plant.tap_phase - plant.tap_delay)):
         lines.append(f"B{name} {name} 0 V={half}*(1+sin({2 * math.pi:.10f}*(v(slip)+{phase:.6g}{jitter})))")

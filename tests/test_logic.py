@@ -133,7 +133,7 @@ def test_taps_in_the_deck():
     assert quiet == ["Bringtap ringtap 0 V=0.35*(1+sin(6.2831853072*(v(slip)+0.25)))",
                      "Bringtap90 ringtap90 0 V=0.35*(1+sin(6.2831853072*(v(slip)+0)))"]
     noisy = tap_sources(plant.deck(plant.Plant(tap_phase=0.1, tap_jitter=0.01), "a.osdi", "b.vvp", 1e-6))
-    assert noisy == [".option seed=1", "Vjitter jitter 0 trnoise(0.01 1e-09 0 0)",
+    assert noisy == [".option seed=1", "Vjitter jitter 0 trrandom(2 1e-09 0 0.01 0)",
                      "Bringtap ringtap 0 V=0.35*(1+sin(6.2831853072*(v(slip)+0.1+v(jitter))))",
                      "Bringtap90 ringtap90 0 V=0.35*(1+sin(6.2831853072*(v(slip)+-0.15+v(jitter))))"]
     deck = plant.deck(plant.Plant(), "a.osdi", "b.vvp", 1e-6)
@@ -398,3 +398,22 @@ def test_coarse_check():
         failures = cosim.check_loop(case(("coarse",), model), coarse_run(code), waves(), 9e-6)
         assert (failures == []) == passes, code
     assert cosim.check_loop(case(("coarse",), model), [event(0.0), event(1e-6, trim=12)], waves(), 9e-6)
+
+
+# Verdicts
+
+def verdict_case(name, failures):
+    return cosim.Case(name, "about", failures=list(failures))
+
+
+def test_verdicts_count_listed_misses_apart():
+    listed = next(iter(logic.LISTED_MISSES))
+    done = [verdict_case("b_miss", ["wrong"]), verdict_case(listed, ["slipped"]), verdict_case("a_pass", [])]
+    lines, failures, count = logic.verdicts(done)
+    assert (failures, count) == (1, 1)
+    by_name = {line.split(":")[0].split()[-1]: line for line in lines}
+    assert by_name["a_pass"].startswith("pass ") and by_name["b_miss"].startswith("miss ")
+    assert by_name[listed].startswith("listed miss (") and "slipped" in by_name[listed]
+    # a listed case that passes is a pass, and an unlisted miss always counts
+    lines, failures, count = logic.verdicts([verdict_case(listed, []), verdict_case("c", ["x"]), verdict_case("d", ["y"])])
+    assert (failures, count) == (2, 0) and lines[0].startswith(f"pass {listed}")
