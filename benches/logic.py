@@ -27,8 +27,7 @@ HELD_RING = 16 * 400e6 + 4e6
 # Cases that miss for a known, open reason, printed with it and kept out of the failures
 LISTED_MISSES = {
     "acquire_slip_once": "the second anchor, code 18, sits 0.19 GHz above its lower lock edge, and the phase "
-                         "transient as the pump comes back slips it in about half of the runs, so acquire fails on "
-                         "the second slip",
+                         "transient as the pump comes back slips it in some runs, so acquire fails on the second slip",
 }
 
 
@@ -175,10 +174,10 @@ def cases():
              model.Plant(fref=400e6, registers=((0, 0),), **DRIFT_AWAY), 11.5e-6,
              ("hold",)),
         Case("count_window_max", "COUNT_WINDOW 1023 and TRIM_TARGET 1686, so the parked counts pass 1023",
-             model.Plant(fref=400e6, registers=LONGEST_WINDOW), 30e-6,
+             model.Plant(fref=400e6, registers=LONGEST_WINDOW), 26.5e-6,
              ("lock", "coarse", "band", "window", "clean", "no_slip")),
         Case("count_window_620", "COUNT_WINDOW 620 and TRIM_TARGET 1023",
-             model.Plant(fref=400e6, registers=WINDOW_620), 20e-6,
+             model.Plant(fref=400e6, registers=WINDOW_620), 18.5e-6,
              ("lock", "coarse", "band", "window", "clean", "no_slip")),
         Case("tap_edge_jitter", "the first ring tap's transition at fb's edge on code 15, with 1.6 ps of jitter",
              model.Plant(fref=400e6, tap_phase=TAP_ON_FIRST, tap_jitter=TAP_JITTER), 8.5e-6,

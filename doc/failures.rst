@@ -707,13 +707,14 @@ One ring tap calling a clean code wandering
 
 Second anchor slipping on the phase transient (open)
   In the case acquire_slip_once the second anchor, code 18, sits 0.19 GHz above its lower lock edge.
-  The loop closes on it with an arbitrary phase between fb and ref, and the phase transient swings the
-  ring by more than that about half of the time, so acquire fails on the second slip. A 0.03 % change
-  of the parked ratio, which moves only the divider's phase history, flips the verdict (three of six
-  lock), and the case passed before only by that chance. It is a listed miss of the logic bench. Open:
-  an acquire that closes the loop without the phase transient, or a second anchor search that keeps
-  away from the lock edges. Run: the case on the RTL and plant of commit 5a19848 and on the RTL of
-  commit 44224d0 with the plant of 5a19848, and six parked ratios from 1.170 to 1.172.
+  The loop closes on it with an arbitrary phase between fb and ref, and the phase transient can swing
+  the ring by more than that, so acquire fails on the second slip. A change of the parked ratio by
+  0.03 %, which moves only the divider's phase history, flips the verdict: of six ratios from 1.170
+  to 1.172, three fail on commit 5a19848 and one on commit 44224d0, where the case itself passed by
+  that chance. The second tap's source changed the simulator's steps, and the case now fails on the
+  RTL of either commit. It is a listed miss of the logic bench. Open: an acquire that closes the loop
+  without the phase transient, or a second anchor search that keeps away from the lock edges. Run:
+  the case and its six ratios on commits 44224d0 and 5a19848 (model).
 
 Model and noise benches (elvquad/fits.py, model, noise)
 -------------------------------------------------------
