@@ -306,6 +306,13 @@ module elvquad_ctrl_register_test;
     check("window down to code 0, second tap moving", WINDOW, 16'h001f, 16'h0000);
     ring90_moving = 1'b0;
 
+    // COUNT_WINDOW 0 counts 1024 cycles, where every band passes and band 7 lies beyond its reach of 0
+    write(COUNT, 16'd0);
+    write(CTRL, 16'h0001 | RECAL);
+    repeat (WAIT_CYCLES) @(negedge ref_clk);
+    wait_status("COUNT_WINDOW 0", 16'h0ff4, status(FAIL, NO_BAND, 1'b1, 1'b0, 1'b0));
+    write(COUNT, reset_value(COUNT));
+
     $display("register_checks = %0d", checks);
     $display("register_misses = %0d", misses);
     $finish;
