@@ -16,25 +16,18 @@ xvco vreg b0 b1 b2 ring vss vco
 xinjbuf ring inj inj_en vdd vss injbuf
 xpre inj pre_en pre vdd vss prescaler
 
-* Ring taps for the logic's wander detector, sampled on fb. The second lags the first by five unloaded
-* kit inverters, about a quarter ring period: 27 to 52 ps, 0.15 to 0.33 ring cycles over the five
-* conditions, so a transition of one tap is at least 0.15 ring cycles from any of the other's
-* (sizing/tables/tap_delay.csv). Its level is inverted, which the logic ignores.
-xtapa vss vdd inj ring_tap_b INVx1_ASAP7_75t_R $ x1 rather than xp33 or xp67: its 3-fin gate is still no load for inj's 576-fin driver, and it drives both taps in 19.6 ps at tt
+* Ring taps for the logic's wander detector, sampled on fb. The second lags the first by about a
+* quarter ring period (0.19 to 0.24 ring cycles at tt), so a transition of one tap is at least
+* 0.13 ring cycles from any of the other's over the five conditions (sizing/tables/tap_delay.csv).
+* Its level is inverted, which the logic ignores.
+xtapa vss vdd inj ring_tap_b INVx1_ASAP7_75t_R $ x1 rather than xp33 or xp67: its 3-fin gate is still no load for inj's 576-fin driver, and it drives both taps
 xtapb vss vdd ring_tap_b ring_tap INVx1_ASAP7_75t_R $ x1: drives the logic's synchroniser input only
-xtapc vss vdd ring_tap_b ring_tap_1 INVx1_ASAP7_75t_R $ x1 at fanout 1, about 7 ps at tt: the delay comes from the count of stages, not from loads that scale with cscale
-xtapd vss vdd ring_tap_1 ring_tap_2 INVx1_ASAP7_75t_R $ as xtapc
-xtape vss vdd ring_tap_2 ring_tap_3 INVx1_ASAP7_75t_R $ as xtapc
-xtapf vss vdd ring_tap_3 ring_tap_4 INVx1_ASAP7_75t_R $ as xtapc
-xtapg vss vdd ring_tap_4 ring_tap_5 INVx1_ASAP7_75t_R $ as xtapc
-xtaph vss vdd ring_tap_5 ring_tap90 INVx1_ASAP7_75t_R $ x1 as xtapb, so the two taps end alike
+xtapc vss vdd ring_tap_b ring_tap_1 INVx1_ASAP7_75t_R $ x1 into Ctap: the lag comes from one slow edge, since every further kit cell costs the loop bench time steps at each ring edge
+Ctap ring_tap_1 vss {5f*cscale} $ 5 fF: the least gap falls at ff at 5.6 GHz or at ss at 6.4 GHz, where the slow edge's rise lags most, and 5 fF sets them equal (4 fF gives 0.11 cycles, 6 fF 0.09)
+xtapd vss vdd ring_tap_1 ring_tap90 INVx1_ASAP7_75t_R $ x1 as xtapb: restores a fast edge for the synchroniser
 Cw_ring_tap_b ring_tap_b vss {cwire}
 Cw_ring_tap ring_tap vss {cwire}
 Cw_ring_tap_1 ring_tap_1 vss {cwire}
-Cw_ring_tap_2 ring_tap_2 vss {cwire}
-Cw_ring_tap_3 ring_tap_3 vss {cwire}
-Cw_ring_tap_4 ring_tap_4 vss {cwire}
-Cw_ring_tap_5 ring_tap_5 vss {cwire}
 Cw_ring_tap90 ring_tap90 vss {cwire}
 
 * divider with its trimmed tail

@@ -24,13 +24,14 @@ INJ_EDGE = 10e-12
 LOGIC_LOAD = 1e-15
 CYCLES = 12
 SKIP = 4
+# inj low: the first inverter's output high, then alternate levels down each tap
+START_LEVELS = {"ring_tap_b": "{vdd}", "ring_tap": "0", "ring_tap_1": "0", "ring_tap90": "{vdd}"}
 
 
 def kit_cells(names):
     """The kit's subcircuits of the named cells and their parasitic parts, in the form of the OSDI models."""
     text = (kit.pdk_root() / KIT_NETLIST).read_text(errors="replace")
-    blocks = re.findall(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)
-    bodies = dict(zip(blocks, re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends\b[^\n]*", text)))
+    bodies = {found[1]: found[0] for found in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)}
     parts = []
     for name in names:
         wanted = [key for key in bodies if key == name or key.startswith(f"PM_{name}%")]
@@ -65,17 +66,15 @@ def deck(corner, temperature):
              f"cload ring_tap 0 {LOGIC_LOAD:.6g}", f"cload90 ring_tap90 0 {LOGIC_LOAD:.6g}",
              # The operating point of the kit cells' parasitic netlists diverges here, so the run starts from
              # the logic levels that inj low gives
-             ".ic v(ring_tap_b)={vdd} v(ring_tap)=0 " + " ".join(f"v(ring_tap_{index})={{vdd}}" if index % 2 == 0 else
-                                                                 f"v(ring_tap_{index})=0" for index in range(1, 6))
-             + " v(ring_tap90)={vdd}",
+             ".ic " + " ".join(f"v({node})={level}" for node, level in START_LEVELS.items()),
              f".tran 0.2p {CYCLES * period:.6g} 0 0.5p uic",
              ".control", "run", "wrdata taps.dat v(inj) v(ring_tap) v(ring_tap90)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def delays(data, vdd):
-    """Each tap's delay from a transition of inj to its next one, and the lag from each transition of the first
-    tap to the next of the second, over the later cycles, in seconds."""
+    """The first tap's delay from inj's like edges, and the lag from its rising and from its falling transitions to
+    the second tap's next transition of either sense, each averaged over the later cycles, in seconds."""
     time, half = data["time"], vdd / 2
     start = SKIP / DRIVE_HZ
     period = 1 / DRIVE_HZ
@@ -84,14 +83,22 @@ def delays(data, vdd):
         return [min(edge for edge in edges if edge > source) - source for source in sources
                 if source < time[-1] - period and any(edge > source for edge in edges)]
 
-    transitions = {name: np.sort(np.concatenate([measure.crossings(time, data[name], half, rising, start=start)
-                                                 for rising in (True, False)]))
-                   for name in ("inj", "ring_tap", "ring_tap90")}
-    found = {name: after(transitions["inj"], transitions[name]) for name in ("ring_tap", "ring_tap90")}
-    found["lag"] = after(transitions["ring_tap"], transitions["ring_tap90"])
-    if any(len(values) < 2 * (CYCLES - SKIP - 2) for values in found.values()):
+    def edges(name, rising):
+        return measure.crossings(time, data[name], half, rising, start=start)
+
+    second = np.sort(np.concatenate([edges("ring_tap90", rising) for rising in (True, False)]))
+    found = {"tap": after(edges("inj", True), edges("ring_tap", True)) + after(edges("inj", False), edges("ring_tap", False)),
+             "lag_rise": after(edges("ring_tap", True), second),
+             "lag_fall": after(edges("ring_tap", False), second)}
+    if any(len(values) < CYCLES - SKIP - 2 for values in found.values()):
         raise spice.SimulationError(f"too few edges: { {name: len(values) for name, values in found.items()} }")
     return {name: float(np.mean(values)) for name, values in found.items()}
+
+
+def gap(lag, frequency):
+    """The nearer distance, in ring cycles, from a transition of the first tap to one of the second."""
+    folded = (lag * frequency) % 0.5
+    return min(folded, 0.5 - folded)
 
 
 def main():
@@ -99,26 +106,21 @@ def main():
     for name, corner, temperature in CONDITIONS:
         folder = FOLDER / name
         spice.run(deck(corner, temperature), folder, "taps", ["taps.dat"])
-        vdd = kit.corners()[corner]["vdd"]
         data = spice.read_wrdata(folder / "taps.dat", ["inj", "ring_tap", "ring_tap90"])
-        found = delays(data, vdd)
-        lag = found["lag"]
-        row = {"condition": name, "tap_ps": 1e12 * found["ring_tap"], "tap90_ps": 1e12 * found["ring_tap90"],
-               "lag_ps": 1e12 * lag}
+        found = delays(data, kit.corners()[corner]["vdd"])
+        row = {"condition": name, "tap_ps": 1e12 * found["tap"], "lag_rise_ps": 1e12 * found["lag_rise"],
+               "lag_fall_ps": 1e12 * found["lag_fall"]}
         for frequency in RING_HZ:
-            cycles = lag * frequency
-            folded = cycles % 0.5
-            row[f"lag_cycles_{frequency / 1e9:.1f}ghz"] = cycles
-            row[f"gap_cycles_{frequency / 1e9:.1f}ghz"] = min(folded, 0.5 - folded)
+            row[f"gap_cycles_{frequency / 1e9:.1f}ghz"] = min(gap(found[key], frequency) for key in ("lag_rise", "lag_fall"))
         rows.append(row)
         print(", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}" for key, value in row.items()))
 
     keys = list(rows[0])
     lines = ["# generated by sizing/tap_delay.py (python3 sizing/tap_delay.py from the repository root): ngspice transient "
              f"of the ring taps of ip/elvquad.sp alone, inj driven at {DRIVE_HZ / 1e9:.1f} GHz with {INJ_EDGE * 1e12:.0f} ps "
-             f"edges, each tap into {LOGIC_LOAD * 1e15:.0f} fF, delays at vdd/2 from inj's rising edge averaged over both "
-             "output edges, the lag from a transition of the first tap to the next of the second in ring cycles at 5.6 and 6.4 GHz, and its gap, the nearer "
-             "distance from a transition of one tap to one of the other",
+             f"edges, each tap into {LOGIC_LOAD * 1e15:.0f} fF, at vdd/2: the first tap's delay from inj, the lag from its "
+             "rising and from its falling transitions to the second tap's next one, and the gap, the nearer distance "
+             "in ring cycles at 5.6 and 6.4 GHz from a transition of one tap to one of the other",
              ",".join(keys)]
     lines += [",".join(row[key] if isinstance(row[key], str) else f"{row[key]:.4g}" for key in keys) for row in rows]
     TABLE.write_text("\n".join(lines) + "\n")

@@ -24,18 +24,25 @@ def waves(first, second, inverted=True, cycles=tap_delay.CYCLES):
 
 def test_known_delays_and_lag():
     found = tap_delay.delays(waves(20 * PICO, 56 * PICO), VDD)
-    assert found["ring_tap"] == pytest.approx(20 * PICO, abs=0.2 * PICO)
-    assert found["ring_tap90"] == pytest.approx(56 * PICO, abs=0.2 * PICO)
-    assert found["lag"] == pytest.approx(36 * PICO, abs=0.2 * PICO)
+    assert found["tap"] == pytest.approx(20 * PICO, abs=0.2 * PICO)
+    assert found["lag_rise"] == pytest.approx(36 * PICO, abs=0.2 * PICO)
+    assert found["lag_fall"] == pytest.approx(36 * PICO, abs=0.2 * PICO)
     # the same polarity gives the same lag
-    assert tap_delay.delays(waves(20 * PICO, 56 * PICO, inverted=False), VDD)["lag"] == pytest.approx(36 * PICO, abs=0.2 * PICO)
+    assert tap_delay.delays(waves(20 * PICO, 56 * PICO, inverted=False), VDD)["lag_rise"] == pytest.approx(36 * PICO, abs=0.2 * PICO)
 
 
 def test_lag_not_swapped():
     # the second tap ahead of the first by 10 ps lags it by the rest of a half period
     half = 0.5 / tap_delay.DRIVE_HZ
     found = tap_delay.delays(waves(30 * PICO, 20 * PICO), VDD)
-    assert found["lag"] == pytest.approx(half - 10 * PICO, abs=0.2 * PICO)
+    assert found["lag_rise"] == pytest.approx(half - 10 * PICO, abs=0.2 * PICO)
+
+
+def test_gap():
+    # a quarter cycle is the largest gap, and a lag of 0.1 or 0.4 cycles, or of 0.6, leaves 0.1
+    assert tap_delay.gap(0.25 / 6.4e9, 6.4e9) == pytest.approx(0.25)
+    for cycles in (0.1, 0.4, 0.6):
+        assert tap_delay.gap(cycles / 5.6e9, 5.6e9) == pytest.approx(0.1)
 
 
 def test_too_short_a_run_fails():
