@@ -111,6 +111,13 @@ No operating point with TSPC dividers at ff
   loop benches start from initial conditions (``uic``), and the dividers still lack a DC state
   (pending row tspc-dc-state). Run: the phases and loop benches at ff.
 
+Second ring tap's slow edge lopsided at ss
+  With 6 fF on the second tap's slow node its rising edge lagged 21 ps more than its falling edge at
+  ss, so a transition of one tap came within 0.09 ring cycles of the other's at 6.4 GHz. A chain of
+  six unloaded kit inverters kept both edges alike with a like gap, but for three times the cells.
+  Fix: 5 fF, which sets the gaps at ff at 5.6 GHz and at ss at 6.4 GHz equal at 0.13 cycles. Run:
+  ``python3 sizing/tap_delay.py`` on commit 49f0b66 and its candidates.
+
 Detector, pump and filter (pfd, cp, lpf)
 ----------------------------------------
 
