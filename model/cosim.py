@@ -26,6 +26,11 @@ CAUSE_BAND = band_rule.CAUSE_BAND
 CAUSE_ACQUIRE = 2
 
 LOCK_TIME_LIMIT = 10e-6
+# The slip is judged on its median over this span before the pump's last re-enable and before the end
+HELD_SPAN = 20e-9
+HELD_SAMPLES = 9
+# The logic counts the prescaler over COUNT_WINDOW reference cycles when it picks a band
+BAND_WINDOW = band_rule.reset_window()
 # In HOLD the preset pulls Cz through Rz and its own 1.5 kOhm, a time constant of 0.5 us, so vctrl is
 # judged from five time constants after the entry on
 HOLD_SETTLE = 2.5e-6
@@ -120,6 +125,20 @@ def value_at(waves, name, time):
     return float(np.interp(time, waves["time"], waves[name]))
 
 
+def held_value(waves, name, start, stop):
+    """Median of name's samples from start to stop.
+
+    ngspice writes a breakpoint's time twice, and where a source steps often (the taps' jitter) the
+    linearized slip then carries a spike of up to a ring cycle at some samples, so one sample is never
+    taken alone. Fewer than HELD_SAMPLES samples raise.
+    """
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    if np.count_nonzero(inside) < HELD_SAMPLES:
+        raise BenchError(f"{np.count_nonzero(inside)} samples of {name} from {start * 1e6:.3f} to "
+                         f"{stop * 1e6:.3f} us, fewer than {HELD_SAMPLES}")
+    return float(np.median(waves[name][inside]))
+
+
 # Checks on one loop case
 
 def state_of(event):
@@ -166,6 +185,25 @@ def edges_used(events):
     return used, both
 
 
+def accepted_bands(plant):
+    """Bands the logic may end on: the rule's band, and where that is the nearer of the two that bracket 16 f_ref
+    at the preset, the other one as well if their distances differ by less than one prescaler count over the
+    band window. An end band beyond the bracket is the only one, and none within reach gives ()."""
+    try:
+        choice = plant.band_choice()
+    except band_rule.CalibrationFailure:
+        return ()
+    if choice.edge or choice.band == band_rule.SLOWEST:
+        return (choice.band,)
+    target = model.RATIO * model.FEEDBACK * plant.fref
+    preset = [plant.preset_frequency(band) for band in range(8)]
+    fast = max([band for band in range(7) if preset[band] >= target], default=0)
+    distances = {band: abs(preset[band] - target) for band in (fast, fast + 1)}
+    count = model.PRESCALE * plant.fref / BAND_WINDOW
+    near = tuple(band for band in distances if distances[band] - min(distances.values()) < count)
+    return near if choice.band in near else (choice.band,)
+
+
 def check_loop(case, events, waves, stop):
     failures = []
     final = events[-1]
@@ -184,8 +222,8 @@ def check_loop(case, events, waves, stop):
                  f"cal_fail {final.get('cal_fail')}, cause {final.get('cause')})")
     if "lock_time" in case.checks and (not locks or locks[0] > LOCK_TIME_LIMIT):
         fail(f"lock flag at {locks[0] * 1e6:.2f} us" if locks else "no lock flag")
-    if "band" in case.checks and final.get("band") != case.plant.nearest_band():
-        fail(f"band {final.get('band')}, expected {case.plant.nearest_band()}")
+    if "band" in case.checks and final.get("band") not in accepted_bands(case.plant):
+        fail(f"band {final.get('band')}, expected {' or '.join(map(str, accepted_bands(case.plant))) or 'none'}")
     if "edge" in case.checks:
         expected = expected_edge(case.plant)
         used, both = edges_used(events)
@@ -224,7 +262,8 @@ def check_loop(case, events, waves, stop):
         if not enables:
             fail("the pump was never enabled again after the fine trim")
         elif "no_slip" in case.checks:
-            moved = value_at(waves, "slip", stop) - value_at(waves, "slip", enables[-1])
+            moved = (held_value(waves, "slip", stop - HELD_SPAN, stop)
+                     - held_value(waves, "slip", enables[-1] - HELD_SPAN, enables[-1]))
             if abs(moved) > 0.5:
                 fail(f"the divider slipped {moved:+.1f} ring cycles after the fine trim")
     if "failed" in case.checks:

@@ -33,7 +33,7 @@ def locking_run(model, low, high, placed, band, coarse=12, anchor=12):
 
 
 def waves(slip_end=0.0, stop=9e-6):
-    time = np.linspace(0, stop, 1000)
+    time = np.linspace(0, stop, 9001)
     slip = np.where(time > 6.5e-6, slip_end, 0.0)
     return {"time": time, "vctrl": np.full_like(time, 0.35), "slip": slip, "lock": np.zeros_like(time)}
 
@@ -249,12 +249,50 @@ def test_wrong_window_band_and_code_fail():
     assert any("band 3" in text for text in cosim.check_loop(case(("band",)), events, waves(), 9e-6))
 
 
+def test_band_within_one_count_of_the_nearer_passes():
+    # bands 0 and 1 lie 620 and 622 MHz from 6.4 GHz at the preset, within one count (50 MHz), so a
+    # cold start may end on either; band 2 is neither
+    gains = (39.6e9,) + (33.6e9,) * 7
+    close = plant.Plant(bands=(7.3295e9, 6.0399e9, 5.1518e9, 4.493e9, 3.992e9, 3.6035e9, 3.2856e9, 3.023e9),
+                        gains=gains, regulator_gain=0.97653, vdd=0.665)
+    for band in (0, 1):
+        assert cosim.check_loop(case(("band",), close), locking_run(close, 10, 19, 12, band), waves(), 9e-6) == []
+    failures = cosim.check_loop(case(("band",), close), locking_run(close, 10, 19, 12, 2), waves(), 9e-6)
+    assert failures and "band 2" in failures[0]
+
+
 def test_slip_after_reenable_either_sign():
     events = locking_run(None, 10, 19, 12, 2)
     for moved in (1.0, -1.0):
         failures = cosim.check_loop(case(("no_slip",)), events, waves(moved), 9e-6)
         assert failures and "slipped" in failures[0]
     assert cosim.check_loop(case(("no_slip",)), events, waves(0.3), 9e-6) == []
+
+
+def test_slip_spikes_at_breakpoints_are_not_a_slip():
+    # a spike of a ring cycle on every fifth sample, as the linearized slip shows with the taps' jitter
+    events = locking_run(None, 10, 19, 12, 2)
+    spiked = waves(0.2)
+    spiked["slip"] = spiked["slip"] + np.where(np.arange(spiked["time"].size) % 5 == 0, 1.0, 0.0)
+    spiked["slip"][-1] += 1.0
+    assert cosim.check_loop(case(("no_slip",)), events, spiked, 9e-6) == []
+    # a whole cycle's slip under the same spikes is still caught, either way
+    for moved in (1.2, -1.2):
+        slipped = waves(moved)
+        slipped["slip"] = slipped["slip"] + np.where(np.arange(slipped["time"].size) % 5 == 0, 1.0, 0.0)
+        assert any("slipped" in text for text in cosim.check_loop(case(("no_slip",)), events, slipped, 9e-6))
+
+
+def test_held_value_is_a_median_and_needs_samples():
+    time = np.arange(0, 100e-9, 1e-9)
+    samples = {"time": time, "slip": np.where(time < 50e-9, 2.0, 5.0)}
+    samples["slip"][::7] = -40.0
+    assert cosim.held_value(samples, "slip", 0, 40e-9) == 2.0
+    assert cosim.held_value(samples, "slip", 60e-9, 99e-9) == 5.0
+    with pytest.raises(cosim.BenchError):
+        cosim.held_value(samples, "slip", 10e-9, 14e-9)
+    with pytest.raises(cosim.BenchError):
+        cosim.held_value(samples, "slip", 200e-9, 300e-9)
 
 
 def test_late_lock_and_no_lock():
