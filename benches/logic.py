@@ -263,18 +263,8 @@ def register_misses(log):
 # Runs
 
 def run_loop(case, folder, osdi, vvp):
-    name = case.name
-    deck = model.deck(case.plant, osdi, vvp, case.stop, output=f"{name}.txt")
-    Path(folder, f"{name}.sp").write_text(deck)
-    Path(folder, f"{name}.txt").unlink(missing_ok=True)
-    log = cosim.run(["ngspice", "-b", f"{name}.sp"], folder, name)
-    errors = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
-    if errors or not Path(folder, f"{name}.txt").is_file():
-        raise BenchError(f"{name}: {errors[:2] or 'no waves'}")
-    events = cosim.parse_events(log)
-    waves = cosim.read_waves(Path(folder, f"{name}.txt"))
-    if waves["time"][-1] < 0.99 * case.stop:
-        raise BenchError(f"{name}: the run stopped at {waves['time'][-1] * 1e6:.3f} us")
+    deck = model.deck(case.plant, osdi, vvp, case.stop, output=f"{case.name}.txt")
+    events, waves = cosim.simulate(deck, case.name, folder, case.stop)
     return cosim.check_loop(case, events, waves, case.stop)
 
 

@@ -10,7 +10,6 @@ ELVQUAD_STARTUP_PROCESSES sets how many ngspice runs go side by side (2 unless s
 
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -50,9 +49,6 @@ MOVE_REFERENCES = {0.0: 400e6, 105.0: 350e6}
 MOVE_START = 10e-6
 MOVE_RAMP = 2e-6
 MOVE_STOP = 24e-6
-
-
-LOG_ERROR = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small")
 
 
 class BenchError(RuntimeError):
@@ -541,18 +537,7 @@ def run_case(case, folder, osdi, vvp):
     raw = f"{name}_raw.txt"
     deck = model.deck(case.plant, osdi, vvp, case.stop, case.max_step, output=f"{name}.txt",
                       raw=("vreg",) if case.spur else (), raw_output=raw)
-    Path(folder, f"{name}.sp").write_text(deck)
-    for output in (f"{name}.txt", raw):
-        Path(folder, output).unlink(missing_ok=True)
-    log = cosim.run(["ngspice", "-b", f"{name}.sp"], folder, name)
-    errors = [line for line in log.splitlines() if LOG_ERROR.search(line)]
-    if errors or not Path(folder, f"{name}.txt").is_file():
-        raise BenchError(f"{name}: {errors[:2] or 'no waves'}")
-    events = cosim.parse_events(log)
-    waves = cosim.read_waves(Path(folder, f"{name}.txt"))
-    if waves["time"][-1] < 0.99 * case.stop:
-        raise BenchError(f"{name}: the run stopped at {waves['time'][-1] * 1e6:.3f} us")
-
+    events, waves = cosim.simulate(deck, name, folder, case.stop, (raw,))
     return judge(case, events, waves, lambda: read_raw(Path(folder, raw)))
 
 

@@ -821,10 +821,8 @@ Logic bench's band at 350 MHz from a cold start (open)
   where the plant's rule gives band 6. The default bands 5 and 6 lie 150 and 100 MHz from 5.6 GHz, about
   one prescaler count apart (43.75 MHz a count at 350 MHz). vctrl is 1.3 mV low on average over band
   6's compare and 0.6 mV over band 5's, so band 6 counted no nearer the window than band 5, and the
-  logic kept the faster band. The logic bench's band check now takes the startup bench's rule (the
-  nearer band, or either where their distances differ by less than a count), which these bands, 50 MHz
-  apart in distance, do not meet, so both cases stay as listed misses of the logic bench. Open: the
-  band search starts before the filter has settled from 0 V. Waiting for it costs about 0.8 us, which
+  logic kept the faster band. Both cases stay as listed misses of the logic bench, whose band check
+  keeps the plant's nearer band. Open: the band search starts before the filter has settled from 0 V. Waiting for it costs about 0.8 us, which
   the ff cold start at 350 MHz (9.71 us) cannot spare, so the fix is a faster preset. Run: the logic
   bench on commit e4fb3d2 and on the merge of the logic's repairs (model and RTL).
 

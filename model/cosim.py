@@ -96,6 +96,7 @@ def build(folder):
 # Logs and waves
 
 EVENT = re.compile(r"^event (\d+) (.*)$")
+LOG_ERROR = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small")
 
 
 def parse_events(text):
@@ -137,6 +138,23 @@ def held_value(waves, name, start, stop):
         raise BenchError(f"{np.count_nonzero(inside)} samples of {name} from {start * 1e6:.3f} to "
                          f"{stop * 1e6:.3f} us, fewer than {HELD_SAMPLES}")
     return float(np.median(waves[name][inside]))
+
+
+def simulate(deck, name, folder, stop, outputs=()):
+    """Run one loop deck in folder and return its events and sampled waves; an error in the log, missing
+    waves or a run that stopped early raise. outputs are further files the deck writes, removed first."""
+    Path(folder, f"{name}.sp").write_text(deck)
+    for output in (f"{name}.txt", *outputs):
+        Path(folder, output).unlink(missing_ok=True)
+    log = run(["ngspice", "-b", f"{name}.sp"], folder, name)
+    errors = [line for line in log.splitlines() if LOG_ERROR.search(line)]
+    if errors or not Path(folder, f"{name}.txt").is_file():
+        raise BenchError(f"{name}: {errors[:2] or 'no waves'}")
+    events = parse_events(log)
+    waves = read_waves(Path(folder, f"{name}.txt"))
+    if waves["time"][-1] < 0.99 * stop:
+        raise BenchError(f"{name}: the run stopped at {waves['time'][-1] * 1e6:.3f} us")
+    return events, waves
 
 
 # Checks on one loop case
@@ -222,8 +240,8 @@ def check_loop(case, events, waves, stop):
                  f"cal_fail {final.get('cal_fail')}, cause {final.get('cause')})")
     if "lock_time" in case.checks and (not locks or locks[0] > LOCK_TIME_LIMIT):
         fail(f"lock flag at {locks[0] * 1e6:.2f} us" if locks else "no lock flag")
-    if "band" in case.checks and final.get("band") not in accepted_bands(case.plant):
-        fail(f"band {final.get('band')}, expected {' or '.join(map(str, accepted_bands(case.plant))) or 'none'}")
+    if "band" in case.checks and final.get("band") != case.plant.nearest_band():
+        fail(f"band {final.get('band')}, expected {case.plant.nearest_band()}")
     if "edge" in case.checks:
         expected = expected_edge(case.plant)
         used, both = edges_used(events)

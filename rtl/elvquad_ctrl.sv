@@ -706,10 +706,8 @@ module elvquad_ctrl (
     measure_length <= count_window;
   endtask
 
-  // Without AUTO_RECAL a loss of lock parks the loop as a failure does, because the divider may have
-  // left its range and then reverses the loop's sign. Band, trim and inj_en are kept for the host.
-  task automatic hold();
-    state <= S_HOLD;
+  // Pump off, vctrl preset, prescaler off
+  task automatic park();
     preset <= 1'b1;
     preset_high <= 1'b0;
     preset_low <= 1'b0;
@@ -717,16 +715,19 @@ module elvquad_ctrl (
     pre_en <= 1'b0;
   endtask
 
+  // Without AUTO_RECAL a loss of lock parks the loop as a failure does, because the divider may have
+  // left its range and then reverses the loop's sign. Band, trim and inj_en are kept for the host.
+  task automatic hold();
+    state <= S_HOLD;
+    park();
+  endtask
+
   task automatic fail(input logic [2:0] reason);
     state <= S_FAIL;
     cause <= reason;
     cal_fail <= 1'b1;
     lock <= 1'b0;
-    preset <= 1'b1;
-    preset_high <= 1'b0;
-    preset_low <= 1'b0;
-    cp_en <= 1'b0;
-    pre_en <= 1'b0;
+    park();
   endtask
 
   // An end band beyond the target, with vctrl preset at the window's edge on the target's side

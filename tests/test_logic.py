@@ -249,18 +249,6 @@ def test_wrong_window_band_and_code_fail():
     assert any("band 3" in text for text in cosim.check_loop(case(("band",)), events, waves(), 9e-6))
 
 
-def test_band_within_one_count_of_the_nearer_passes():
-    # bands 0 and 1 lie 620 and 622 MHz from 6.4 GHz at the preset, within one count (50 MHz), so a
-    # cold start may end on either; band 2 is neither
-    gains = (39.6e9,) + (33.6e9,) * 7
-    close = plant.Plant(bands=(7.3295e9, 6.0399e9, 5.1518e9, 4.493e9, 3.992e9, 3.6035e9, 3.2856e9, 3.023e9),
-                        gains=gains, regulator_gain=0.97653, vdd=0.665)
-    for band in (0, 1):
-        assert cosim.check_loop(case(("band",), close), locking_run(close, 10, 19, 12, band), waves(), 9e-6) == []
-    failures = cosim.check_loop(case(("band",), close), locking_run(close, 10, 19, 12, 2), waves(), 9e-6)
-    assert failures and "band 2" in failures[0]
-
-
 def test_slip_after_reenable_either_sign():
     events = locking_run(None, 10, 19, 12, 2)
     for moved in (1.0, -1.0):
