@@ -94,6 +94,11 @@ from the control logic on the reference clock, and every bench drives it through
      - out
      - ring
      - the ring buffer's output through two kit inverters, which the logic samples on fb
+   * - ring_tap90
+     - out
+     - ring
+     - the ring buffer's output through three kit inverters and 5 fF, inverted and about a quarter ring
+       period after ring_tap (34 to 38 ps at tt), which the logic samples on fb
    * - vdd, vss
      - supply
      - 
@@ -182,6 +187,28 @@ A trimmed tail bias in place of a fixed one
   DAC sets the tail's gate through a diode-connected replica of the tail, so the tail is set by
   current, and the control logic trims the code (coarse with the injection parked, fine with it
   switched, placing the code at a fixed fraction of the window of codes that hold lock).
+
+G'm/Gm below 1 by a wide margin
+  The original sets the cross-coupled load's G'm slightly below the input pair's Gm at its one fixed
+  bias, and the specification's overview asks for the same. Our tail current runs from about 0.2 mA at
+  code 0 to 1.2 mA at code 31 (about 67 uA a code at tt, less than the 96 uA a DAC step that the
+  replica's ratio gives, because the tail keeps only about 80 mV), and the divider must oscillate at
+  every code that the trim visits. Loads near 0.9 narrowed the locking range, and at 0.75 the parked
+  divider latched at ff below code 6, where the coarse trim searches. The loads therefore have 104
+  fins against the pairs' 208, carry the same current at twice the density and a lower gm/ID, and
+  G'm/Gm at the placed code is 0.62 at tt (code 6), 0.57 at ss (code 8) and 0.67 at ff (code 4). It
+  falls from 0.69 to 0.75 at code 0 to 0.55 to 0.61 at code 31, highest cold (``make gm-ratio``,
+  ``sizing/tables/gm_ratio.csv``, commit 4884546, schematic operating points with the tail on). A lower
+  ratio also helps matching, because a cell switches on the difference between its pair's and its
+  load's current, so a load's current error weighs less (design review DR-21).
+
+Tail gate's ripple on the trim
+  The 384-fin tail's gate kicks the DAC's vb at each injection edge. The ilfd bench prints the ripple
+  at the placed code over its counted cycles: 7.9 mV at tt, 6.6 mV at ss and 9.9 mV at ff (ilfd bench
+  debug runs on commits a717cc6 and 2acf7be, schematic). The ripple lowers the tail's mean current and
+  so the lock edges. A 1 pF bypass in place of 500 fF raises the smaller spare by 0.05 to 0.08 GHz, but
+  2 pF leaves only 0.25 GHz of upper spare at ff and 5 pF stalls the ff divider's downward chirp, so
+  the bypass stays at 500 fF (``make ilfd-bypass``, doc/failures.rst).
 
 Oscillator over temperature
 ---------------------------
@@ -284,8 +311,8 @@ bench measured) has let its faster modes fade to 1 ps of drift, so the drift row
 mode of a settled loop. With a fixed run and a 300 ps step the ff loop passed the drift row only
 because two modes cancelled at the run's end (design failures). The bench compares its undershoot and
 first zero crossing with the linear loop. The figures below are from the sign-off run of commit
-14037cd (schematic), and those at ss at 0 °C and ff at 105 °C from single runs outside CI on commit
-dcf8331 (``signoff sim signoff/elvquad.toml loop --corner ss --at temp=0``, and ff at 105).
+3e21ef6 (schematic), and those at ss at 0 °C and ff at 105 °C from single runs outside CI on commit
+dcf8331, before the second ring tap (``signoff sim signoff/elvquad.toml loop --corner ss --at temp=0``, and ff at 105).
 
 .. list-table::
    :header-rows: 1
@@ -306,8 +333,8 @@ dcf8331 (``signoff sim signoff/elvquad.toml loop --corner ss --at temp=0``, and 
      - 0.40
      - 16.4, 12.0
      - 41.1, 39.9
-     - 122.8
-     - 4.08
+     - 123.3
+     - 4.11
      - 2, 7
      - 37.3
    * - ss
@@ -316,18 +343,18 @@ dcf8331 (``signoff sim signoff/elvquad.toml loop --corner ss --at temp=0``, and 
      - 0.94
      - 12.2, 11.1
      - 44.4, 40.7
-     - 117.6
-     - 3.40
+     - 117.4
+     - 3.42
      - 0, 9
      - 31.5
    * - ff
-     - 153.6
-     - 22.0
-     - 0.89
-     - 22.1, 17.1
-     - 49.4, 47.6
-     - 163.4
-     - 5.34
+     - 152.2
+     - 24.2
+     - 0.97
+     - 24.8, 17.0
+     - 46.8, 47.6
+     - 163.6
+     - 5.37
      - 6, 5
      - 35.0
    * - ss at 0 °C
@@ -353,10 +380,10 @@ dcf8331 (``signoff sim signoff/elvquad.toml loop --corner ss --at temp=0``, and 
 
 The whole deck locks at the ring's slowest and fastest conditions too. The loop is overdamped, so
 after the step fb crosses zero once and undershoots before it settles slowly. The transistor
-undershoot exceeds the linear one by 10 to 36 % at the corners (48 % at ff at 105 °C), while the
+undershoot exceeds the linear one by 10 to 46 % at the corners (48 % at ff at 105 °C), while the
 first zero crossings agree within 9 % (``doc/plots/lock_tt.png``). The model's own step response
 against the transistors' is the row model_agreement, which is not measured yet. Power in lock rose
-from 2.95 to 4.08 mW at tt, mostly in the regulator's divider and amplifier and the ring now running
+from 2.95 to 4.11 mW at tt, mostly in the regulator's divider and amplifier and the ring now running
 at 0.42 V.
 
 The pump is one fixed current, 23.2 uA (a 65-fin source over a 28-fin diode, a 35-fin sink, replicas
@@ -658,7 +685,14 @@ kicks of 1 fC in one transient and its devices' noise from .noise at 16 bias poi
 adds the regulator's, the pump's and the filter's .noise, and carries each through the fitted loop
 from 1 to 100 MHz (model/noise.md). ngspice's devices are silent in a transient, so the jitter is an
 estimate. The startup bench runs the control logic through d_cosim on the fitted model from a cold
-start at 350 and 400 MHz, with the divider's trim and its temperature move still at their first cut.
+start at 350 and 400 MHz, with vctrl, the filter's Cz node and vreg at 0 V and the regulator off until
+reg_en. It fits the divider at its own corner and temperature as the logic meets it: the parked
+frequency at every code that the coarse trim visits, the switched window at 5.6 and 6.4 GHz, and lock
+edges taken as straight lines in the code through those two windows. The placed code is then tested
+at the other end of 0 to 105 °C, and where it fails there the window and parked codes are fitted there
+too. A band that a cold start tries beyond the ones measured at VDD/2 is measured and its case run
+again. lock_time_us is printed only when no case missed, and each run lasts 11.6 us, so that a lock at
+the 10 us limit still leaves the spur's window.
 The tables are from the sign-off run of commit 14037cd (model fitted to the schematic).
 
 .. list-table::
@@ -766,48 +800,68 @@ above the plan's 25 GHz/V. The ring's share fell with the ring running at 0.42 V
 The divider, the buffers and the reference are left out. ``doc/plots/phase_noise_tt.png`` shows each
 source's phase noise at the ring at tt from the same run.
 
+The cold starts below are from the sign-off run of commit 3e21ef6 (model fitted to the schematic).
+The windows are the divider's at 5.6 and 6.4 GHz, and the move column gives the far temperature and
+the placed code that was tested there.
+
 .. list-table::
    :header-rows: 1
 
    * - Condition
      - Lock time at 350, 400 MHz (us)
      - Reference spur at 350, 400 MHz (dBc)
+     - Windows (codes)
+     - Move: code locks at
      - Cases missed
-     - CPU-min
+     - CPU-min (fits)
    * - tt
-     - 7.459, 7.439
-     - -88.7, -89.7
+     - 7.761, 6.994
+     - -88.2, -89.7
+     - 4 to 8, 5 to 12
+     - 105 °C, code 5
      - 0
-     - 1.48
+     - 5.57 (4.55)
    * - ss
-     - 7.870, 8.651
-     - -95.3, -96.0
-     - 1
-     - 1.91
-   * - ff
-     - 8.493, 7.444
-     - -80.3, -82.2
-     - 1
-     - 1.63
-   * - ss at 0 °C
-     - 8.050, 8.656
-     - -93.4, -97.1
+     - 8.150, 8.206
+     - -95.4, -97.3
+     - 5 to 11, 7 to 14
+     - 0 °C, code 9
      - 0
-     - 1.75
+     - 5.42 (4.35)
+   * - ff
+     - 9.499, 6.776
+     - -80.3, -82.2
+     - 2 to 6, 3 to 9
+     - 105 °C, code 3
+     - 0
+     - 6.34 (5.75)
+   * - ss at 0 °C
+     - 8.641, 8.886
+     - -94.1, -96.7
+     - 6 to 14, 7 to 17
+     - 105 °C, code 8
+     - 0
+     - 5.59 (4.50)
    * - ff at 105 °C
-     - 8.481, 7.441
+     - 8.001, 6.331
      - -76.2, -78.0
-     - 1
-     - 1.60
+     - 2 to 5, 3 to 7
+     - 0 °C, code 4
+     - 0
+     - 4.55 (3.54)
 
-Every cold start locks. Where an end band is taken beyond its end (band 0 at 400 MHz at ss and ss at
-0 °C, band 7 at 350 MHz at ff and ff at 105 °C), the logic presets vctrl at the window's edge and
-waits SETTLE_WAIT before its anchor search, which adds about 1 us. The edge preset moves the ring a
-whole 25 mV whatever its distance from the target, so it can leave the ring beyond the target on the
-other side (pending row edge-preset-overshoot). The case that moves the divider's edges as from 0 to
-105 °C while locked (design review DR-8) relocks at tt and ss at 0 °C and ends unlocked at ss, ff and
-ff at 105 °C, on the first-cut divider's edges (pending row dr8-move), and the case with the divider
-3 % high at ss (DR-1) calibrates without an early flag.
+Every cold start locks from 0 V, and the case with the divider 3 % high at ss and ss at 0 °C (DR-1)
+calibrates without an early flag. The slowest is ff at 350 MHz, 9.50 us, because the coarse code
+(7) lands two codes above the 5.6 GHz window and the anchor search, from the edge preset, tries
+several codes before one locks. Where an end band is taken beyond its end (band 0 at 400 MHz at ss
+and ss at 0 °C, band 7 at 350 MHz at ff and ff at 105 °C), the logic presets vctrl at the window's
+edge and waits SETTLE_WAIT before its anchor search, which adds about 1 us. The edge preset moves
+the ring a whole 25 mV whatever its distance from the target, so it can leave the ring beyond the
+target on the other side (pending row edge-preset-overshoot). At every condition the placed code
+still locks at the other end of 0 to 105 °C on the transistors, so the divider's temperature move
+(design review DR-8) keeps the loop locked, and the model's move case, which runs only where that
+lock test fails, was not needed. The startup bench costs 4.6 to 6.3 CPU-minutes a run, most of it in
+the divider's lock tests.
 
 The filter fault (Cz typed as 20 pF) and the band fault (the band's largest capacitor at twice its
 value) are planted as patches on a copy, and the sign-off catches them on the peaking and vco_overlap
@@ -845,19 +899,25 @@ benches. The pump comes back at one cycle in eight for 256 cycles, so that the w
 was off does not kick the ring past the divider's lock range.
 
 A code counts as locked only when each of 64 fb cycles, after 20 settle cycles, holds exactly one pre
-edge, and the ring tap sampled on fb's rising edge never changes in those 64 cycles. The count is timed
-by fb, not by ref, so a locked divider reads equal counts whatever frequency error the open loop
-holds, and pre's count is taken on both edges of fb so that pre edges that coincide with fb's rising
-edge are still judged. The tap catches a divider that runs a pattern of unequal output periods
-averaging exactly a quarter of the ring (642, 493, 729, 557 and 704 ps at tt next to the window),
-which passes every count. In a clean divide-by-4 fb's edges sit at one phase of the ring, while such
-a pattern moves them by more than half a ring period. A clean code whose fb edge falls within the
-first flop's aperture of a ring edge could read as wandering on silicon, which narrows the window by
-rejecting that code and never accepts a pattern. The lock flag needs fb to agree with ref and pre with
-fb over four windows in a row. A later miss drops it, sets LOST and, with AUTO_RECAL set, reruns the
-calibration. A calibration that finds no band, no locked code, or a window that reaches code 0 or 31
-sets CAL_FAIL with its cause and never raises the lock flag. Under TRIM_OVERRIDE the anchor search
-and the fine trim are skipped.
+edge, and the two ring taps sampled on fb's rising edge do not both change in those 64 cycles. The
+count is timed by fb, not by ref, so a locked divider reads equal counts whatever frequency error the
+open loop holds, and pre's count is taken on both edges of fb so that pre edges that coincide with
+fb's rising edge are still judged. The taps catch a divider that runs a pattern of unequal output
+periods averaging exactly a quarter of the ring (642, 493, 729, 557 and 704 ps at tt next to the
+window), which passes every count. In a clean divide-by-4 fb's edges sit at one phase of the ring,
+while such a pattern moves them by more than half a ring period. Across the window a clean code's fb
+edge moves by nearly a quarter of the ring either way, so with one tap some clean code put fb's sample
+on a tap transition, where jitter toggled it and cut the window short. The second tap lags the first
+by about a quarter ring period (0.19 to 0.24 ring cycles at tt, and at least 0.13 cycles between any
+two transitions over the five conditions, ``sizing/tables/tap_delay.csv``), so a clean code can sit on
+one tap's transition but never on both, and a code wanders only when both samples move. The lock flag
+needs fb to agree with ref and pre with fb over four windows in a row. A later miss drops it and sets
+LOST. With AUTO_RECAL set the calibration runs again. Without it the sequencer enters HOLD, which
+disables the pump, presets vctrl and turns the prescaler off, as a calibration failure does, and keeps
+band, trim and inj_en, so a divider that has drifted out of range never drives vctrl to a rail. A
+calibration that finds no band, no locked code, or a window that reaches code 0 or 31 sets CAL_FAIL
+with its cause and never raises the lock flag. Under TRIM_OVERRIDE the anchor search and the fine trim
+are skipped.
 
 Every output is a register on ref_clk, and fb and pre cross into that domain through Gray counters and
 two-flop synchronisers.
@@ -888,7 +948,11 @@ two-flop synchronisers.
    * - ring
      - in
      - ring
-     - the ring buffer's output (ring_tap), sampled on fb's rising edge through two flops
+     - the first ring tap (ring_tap), sampled on fb's rising edge through two flops
+   * - ring90
+     - in
+     - ring
+     - the second ring tap (ring_tap90), sampled on fb's rising edge through its own two flops
    * - reg_addr[3:0], reg_wdata[15:0], reg_we
      - in
      - ref
@@ -908,7 +972,7 @@ two-flop synchronisers.
    * - preset
      - out
      - ref
-     - holds vctrl at VDD/2 (reset 1)
+     - holds vctrl at VDD/2 (reset 1), also in HOLD and FAIL
    * - preset_high, preset_low
      - out
      - ref
@@ -916,7 +980,7 @@ two-flop synchronisers.
    * - cp_en
      - out
      - ref
-     - pump enable (reset 0)
+     - pump enable (reset 0), low in HOLD and FAIL
    * - reg_en
      - out
      - ref
@@ -928,7 +992,7 @@ two-flop synchronisers.
    * - pre_en
      - out
      - ref
-     - prescaler enable (reset 1), low after a failure, or after a loss of lock without AUTO_RECAL
+     - prescaler enable (reset 1), low in HOLD and FAIL
    * - lock
      - out
      - ref
@@ -986,7 +1050,7 @@ The registers are 16 bits wide.
      - WANDER
      - 3
      - 0
-     - the last lock test saw the ring tap move, cleared by RECAL
+     - the last lock test saw both ring taps move, cleared by RECAL
    * - 2 STATUS
      - CAUSE
      - 6:4
@@ -1021,7 +1085,7 @@ The registers are 16 bits wide.
      - reference cycles of wait before the fine trim
    * - 7 TRIM
      - TRIM_TARGET
-     - 9:0
+     - 11:0
      - 211
      - fb edges in a COUNT_WINDOW (211/128)
    * - 7 TRIM
@@ -1040,7 +1104,10 @@ The registers are 16 bits wide.
      - 57
      - band 7's reach above the target, in 512ths of COUNT_WINDOW
 
-Addresses 0 to 8 are registers, and bits that the table does not list read 0. Addresses 9 to 15 read
+Addresses 0 to 8 are registers, and bits that the table does not list read 0. The coarse-trim and
+band counts are kept in 13 bits that saturate at 8191, above any TRIM_TARGET (up to 4095) and any
+count over a COUNT_WINDOW (up to 1023), so no writable setting wraps a count. A COUNT_WINDOW of 0 ends
+calibration with cause 1. Addresses 9 to 15 read
 0 and ignore writes. A count lies within a reach when its distance from COUNT_WINDOW is less than
 COUNT_WINDOW times the field over 512, rounded down, which leaves one count for the count's own
 resolution. Writes
@@ -1052,31 +1119,42 @@ high, 9 place, 10 lock, 11 locked, 12 hold, 13 fail and 14 edge.
 
 The logic bench (``signoff sim signoff/elvquad.toml logic``) closes the loop around the behavioural
 plant (model/plant.py with the trimmed_divider module of model/elvquad.va) in ngspice, with the
-SystemVerilog in Icarus through d_cosim. The plant's divider can hold codes that lock in another ratio
-(they run free 10 % below a quarter of the injection and count behind) and codes that run a pattern
-(locked on the count, with the output's phase swinging 0.84 ring cycles at a fifth of the output
-rate), and it forms the ring tap from the phases, so no 6.4 GHz edge is simulated. The bench checks
-the calibration in 36 cases: cold starts at 350 and 400 MHz, the ring 25 and 30 % slow with the
-divider 3 and 4 % high, TRIM_TARGET 10 % off, a divider that locks at no code, a divider that drifts
-after lock and relocks through AUTO_RECAL, a reset in the middle of the fine trim, a model whose two
-lock edges have equal slopes, the fine trim at ss and 350 MHz, an ff-like divider (window 4 to 11,
-codes 12 to 15 in other ratios, 16 a pattern) with the coarse code on 12 and on 13, an anchor at
-each end of the window, a pattern next to the window and one at the coarse code, one and two slips in
-acquire, six end-band cases (band 7 counting 136 and 130 and band 0 counting 119 and 127, which must
-lock through the edge preset, and band 7 at 144 and band 0 at 106, beyond reach, which must fail with
-cause 1 and the flag low), and eleven slip-test cases on held clocks (4 MHz of held error, pre a quarter period from fb,
-on fb's edges and 1.25 ps ahead of them, and a moving, still and coincident ring tap). Every loop case
-checks the found window, the anchor and the placed code against the rule applied to the plant's own
-lock edges, and no anchor or placed code may be a pattern or other-ratio code. The register case
+SystemVerilog in Icarus through d_cosim. The plant starts cold, with vctrl, Cz and vreg at 0 V and
+the regulator off until reg_en. Its divider can hold codes that lock in another ratio (they run free
+10 % below a quarter of the injection and count behind) and codes that run a pattern (locked on the
+count, with the output's phase swinging 0.84 ring cycles at a fifth of the output rate), and it forms
+both ring taps from the phases, so no 6.4 GHz edge is simulated. The bench checks the calibration in
+43 cases: cold starts at 350 and 400 MHz, the ring 25 and 30 % slow with the divider 3 and 4 % high,
+TRIM_TARGET 10 % off, a divider that locks at no code, a divider that drifts after lock and relocks
+through AUTO_RECAL, the same drift with AUTO_RECAL clear, which must park the loop in HOLD with vctrl
+at the preset, a reset in the middle of the fine trim, a model whose two lock edges have equal
+slopes, the fine trim at ss and 350 MHz, an ff-like divider (window 4 to 11, codes 12 to 15 in other
+ratios, 16 a pattern) with the coarse code on 12 and on 13, an anchor at each end of the window, a
+pattern next to the window and one at the coarse code, one and two slips in acquire, six end-band
+cases (band 7 counting 136 and 130 and band 0 counting 119 and 127, which must lock through the edge
+preset, and band 7 at 144 and band 0 at 106, beyond reach, which must fail with cause 1 and the flag
+low), COUNT_WINDOW at 1023 with TRIM_TARGET 1686 and at 620 with TRIM_TARGET 1023, each tap's
+transition on fb's edge at code 15 with 1.6 ps of jitter, and thirteen slip-test cases on held
+clocks (4 MHz of held error, pre a quarter period from fb, on fb's edges and 1.25 ps ahead of them,
+and taps moving, still, coincident, and one moving while the other stays). Every loop case checks the
+found window, the anchor and the placed code against the rule applied to the plant's own lock edges,
+and no anchor or placed code may be a pattern or other-ratio code. The register case
 (rtl/bench/elvquad_ctrl_register_test.sv in Icarus) reads every register's reset value, writes ten
 patterns to every address and reads each back at every address, checks that STATUS, RESULT and
-WINDOW ignore writes, and checks RECAL, the overrides, LOST, WANDER and AUTO_RECAL around a lock with
-ideal clocks, and writes and reads REACH, 2799 checks in all. A separate Icarus run reads every output and register after reset and
-counts unknown bits. All 36 cases pass, with no unknown output after reset, and Yosys maps the logic
-to 4,300 cells, the end-band rule's multiplier among them (sign-off run of commit 14037cd, model and
-RTL). In the run of commit d1ce7e2, before the end-band rule, the lock flag rose 7.46 us after reset
-at 400 MHz and 7.70 us at 350 MHz, and 8.33 us in the slowest passing case (anchor_high). With the wander input forced to 0 in a copy of the RTL, the cases
-pattern_next and pattern_coarse fail, so the tap is what keeps a pattern out of the window.
+WINDOW ignore writes, checks RECAL, the overrides, LOST, WANDER, AUTO_RECAL and the controls in HOLD
+around a lock with ideal clocks, writes and reads REACH, and checks that a COUNT_WINDOW of 0 ends
+calibration with cause 1. A separate Icarus run reads every output and register after reset and
+counts unknown bits.
+
+In the sign-off run of commit 3e21ef6 (model and RTL) 40 of the 43 cases pass and three are listed
+misses, which the bench prints with their causes and does not count as failures: acquire_slip_once,
+whose second anchor sits 0.19 GHz above its lower lock edge and slips on the phase transient as the
+pump comes back (pending row logic-acquire-phase), and cold_350 and trim_target_10, which take band 5
+where the plant's rule gives band 6, because from 0 V the preset still leaves vctrl about 1.3 mV low
+at the band compares (pending row logic-cold-band). No output is unknown after reset, and Yosys maps
+the logic to 4,760 cells. pattern_next and pattern_coarse pass because the taps reject their
+patterns. The fault one-tap-wander, which lets either tap call a code wandering, is planted as a patch on a copy
+and caught on the logic bench's failure count.
 
 Bench run time
 --------------
@@ -1084,7 +1162,7 @@ Bench run time
 Each bench is priced before it is written, so that the whole of CI stays under 200 CPU-minutes and
 lands within CI's 120 minutes on a two-core machine, with 5 CPU-minutes kept for the logic's flow,
 which is not built yet. The measured figures are the CPU time that each bench prints (cpu_min) in
-the sign-off run of commit 14037cd (``.ci/run`` in a fresh clone with an empty HOME, eight cores), one
+the sign-off run of commit 3e21ef6 (``.ci/run`` in a fresh clone with an empty HOME, eight cores), one
 ngspice thread a run (schematic).
 
 .. list-table::
@@ -1096,64 +1174,64 @@ ngspice thread a run (schematic).
      - What dominates
    * - vco
      - 2 a run, five runs
-     - 1.63 tt, 1.44 ss, 2.12 ff, 1.49 ss at 0 °C, 2.07 ff at 105 °C
+     - 2.24 tt, 1.93 ss, 3.03 ff, 2.05 ss at 0 °C, 3.04 ff at 105 °C
      - 24 runs of 6 ns, each at a time step of 80 steps a cycle of its own band (1 to 2.5 ps)
    * - pfdcp
      - 4 a corner
-     - 3.37 tt, 3.43 ss, 3.22 ff
+     - 5.54 tt, 5.94 ss, 5.68 ff
      - the window's pumps, the static-error sweep and the 2.4 us enable deck
    * - ilfd
      - 8 a corner
-     - 6.74 tt, 4.87 ss, 7.09 ff
+     - 9.67 tt, 7.02 ss, 9.95 ff
      - the anchored trim and the edges, each lock test watched as it runs and judged once its counted window is covered
    * - phases
      - 4 a corner
-     - 2.93 tt, 2.81 ss, 3.09 ff
+     - 4.40 tt, 3.74 ss, 4.52 ff
      - the anchored trim at 6.4 GHz, then a settled run at 1 ps
    * - loop
      - 12 a corner
-     - 9.95 tt, 9.55 ss, 12.37 ff
-     - the main run of 118 to 164 ns (about 60 %), the divider's trim, one probe and the lock search
+     - 14.55 tt, 13.35 ss, 18.59 ff
+     - the main run of 117 to 164 ns, the divider's trim, one probe and the lock search
    * - mismatch
      - 40
-     - 33.62
+     - 51.71
      - the nominal trim, then about five lock tests and one phases run a seed, on half the cores
    * - logic
-     - 5, and 5 for its fault
-     - 4.27
-     - Icarus through d_cosim, 36 cases on two processes
+     - 5, and 5 for each of its two faults
+     - 9.08
+     - Icarus through d_cosim, 43 cases on two processes
    * - model
      - 1 a run, five runs, and 3 for the filter fault
-     - 0.74 tt, 0.86 ss, 0.84 ff, 0.69 ss at 0 °C, 0.73 ff at 105 °C
+     - 1.14 tt, 1.27 ss, 1.22 ff, 0.95 ss at 0 °C, 1.09 ff at 105 °C
      - the block fits (ring bands, regulator, pump) and the linear loop
    * - noise
      - 2 a corner
-     - 1.55 tt, 1.67 ss, 1.57 ff
+     - 2.36 tt, 2.66 ss, 2.46 ff
      - .noise at the cycle's bias points and the impulse sensitivity run
    * - startup
-     - 2 a run, five runs
-     - 1.48 tt, 1.91 ss, 1.63 ff, 1.75 ss at 0 °C, 1.60 ff at 105 °C
-     - the block fits and the cold starts with the logic through d_cosim on the fitted model
+     - 4 a run, five runs
+     - 5.57 tt, 5.42 ss, 6.34 ff, 5.59 ss at 0 °C, 4.55 ff at 105 °C
+     - the divider's fit (3.5 to 5.8 a run, mostly lock tests), the other block fits and the cold starts
    * - faults
-     - 13
-     - band-msb 1.67, 1.84 and 1.60 (vco at each corner), filter-cz 0.75, 0.84 and 0.89 (model), band-search 5.11 (logic)
+     - 23
+     - band-msb 2.08, 2.68 and 2.29 (vco at each corner), filter-cz 1.03, 1.05 and 1.12 (model), band-search 10.81 and one-tap-wander 9.16 (logic)
      - each planted fault reruns its row's bench at every corner
    * - flow (not built)
      - 5
      - 
      - the logic through the stock OpenROAD flow
 
-The whole of CI took 35.0 minutes of wall time and 153.4 CPU-minutes (146.3 user and 7.1 system) and
-ended in SIGNOFF OPEN. The benches printed 132.9 of it and the faults 12.7, and the rest is the unit
-tests, the set-up and signoff itself. On two cores it needs about 77 minutes. The runs of commits
-eeca52a and f9626e1 took 212.9 and 210.9 CPU-minutes before the crossing rows. The savings came where
-the time went: the vco bench's runs are 6 ns long at a time step set from their own band (8.8 for five
-runs against about 4.2 a run), the lock tests are judged as they run (mismatch 33.6 against 54.8,
-ilfd 18.7 against 32.6, phases 8.8 against 12.8, every verdict and figure unchanged), and the loop
-bench needs one probe and a run set from its settling (31.9 against about 40). The ten crossing rows
-added two runs each of the vco, model and startup benches, 8.3 CPU-minutes. The sign-off runs on
-half the cores (two at least), and the mismatch bench's seeds on half of them, because with more
-processes than cores every bench costs more CPU time.
+The whole of CI took 56.4 minutes of wall time and 262.1 CPU-minutes (247.7 user and 14.4 system) and
+ended in SIGNOFF OPEN, over the 200 CPU-minute budget (pending row ci-cost). The benches printed 216.8
+of it and the faults 30.2. Two things added to it. Scaled to the speed of the run of commit 14037cd,
+the new work costs about 20 CPU-minutes more: the startup bench's divider fit about 10, and the logic
+bench's new cases with the one-tap fault about 10. The rest is the machine. Benches whose code and
+decks did not change cost 1.4 to 1.7 times their figures in the run of commit 14037cd (vco 12.3 against
+8.8, pfdcp 17.2 against 10.0, mismatch 51.7 against 33.6), and the pfdcp bench at tt, run alone on the
+otherwise idle machine right after this run, took 4.19 CPU-minutes against 3.37 in the sign-off run of
+commit 14037cd. At that run's speed this run would have cost about 175 CPU-minutes, an estimate and not
+a measurement. The sign-off runs on half the cores (two at least), and the mismatch bench's seeds on
+half of them, because with more processes than cores every bench costs more CPU time.
 
 Plots
 -----
@@ -1162,6 +1240,6 @@ Plots
 ``doc/plots/bands_conditions.png`` every band at the five conditions from ss at 0 °C to ff at 105 °C
 against the 5.6 to 6.4 GHz target, and ``doc/plots/lock_tt.png`` the lock transient at tt, all from
 the schematic. They are written by ``tools/plots.py`` from the sign-off run's bench outputs (``make
-datasheet``), here from the run of commit 14037cd. ``doc/plots/phase_noise_tt.png`` shows the phase
+datasheet``), here from the run of commit 3e21ef6. ``doc/plots/phase_noise_tt.png`` shows the phase
 noise at the ring by source at tt (model and .noise), drawn by ``make noise-plot`` from the noise
-bench's folder of the same run.
+bench's folder of the run of commit 14037cd, whose noise figures the run of commit 3e21ef6 repeats.

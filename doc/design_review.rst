@@ -384,7 +384,10 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        minutes and 155.9 CPU-minutes (commit cd4a7ee), under 200. The model, noise and startup benches
        and two faults took it to 212.9 (commit eeca52a). With the lock tests judged as they run, a
        cheaper vco bench and a loop bench with one probe, CI took 35.0 minutes and 153.4 CPU-minutes
-       with the crossing rows (commit 14037cd), leaving room for the flow's 5.
+       with the crossing rows (commit 14037cd), leaving room for the flow's 5. With the startup bench's
+       divider fit and the logic's new cases and fault, CI took 56.4 minutes and 262.1 CPU-minutes
+       (commit 3e21ef6), over 200, on a machine where unchanged benches cost 1.4 to 1.7 times their
+       figures of commit 14037cd (pending row ci-cost).
    * - DR-24 A pattern that averages a quarter of the input passes every count
      - tt, 6.4 GHz: code 16 repeats 642, 493, 729, 557 and 704 ps (mean exactly 625 ps), so fb
        wanders about 120 ps against pre while every fb cycle holds one pre edge.
@@ -476,7 +479,16 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        switched window at each reference), about 2 CPU-minutes a run, and the temperature move runs
        from the run's own temperature to the other end of 0 to 105 °C.
      - lock_time at every corner and crossing; the move case judged locked at its end.
-     - Not yet run. It belongs to the work on an honest cold start, which follows the ring and pump.
+     - Fixed. The startup bench fits the divider at its own corner and temperature: the parked
+       frequency at every code that the coarse trim visits, the switched windows at 5.6 and 6.4 GHz,
+       and lock edges as straight lines through them (at tt 3.900 + 0.200 GHz and 2.800 + 0.800 GHz a
+       code, windows 4 to 8 and 5 to 12). The placed code is tested at the other end of 0 to 105 °C
+       and held its lock at all five conditions (startup bench on commit 80c84f8, model fitted to the
+       schematic), so the move case is judged on that lock test and the model's move runs only where
+       it fails. The fit costs 3.5 to 5.8 CPU-minutes a run against the 2 aimed for. In the sign-off
+       run of commit 3e21ef6 (model fitted to the schematic) every cold start locks with no case
+       missed, the worst at 7.761, 8.206 and 9.499 us at tt, ss and ff and 8.886 and 8.001 us at ss at
+       0 °C and ff at 105 °C, and the placed code locks at the far temperature at all five.
    * - DR-30 The cold start starts warm
      - vctrl, the filter's Cz node and vreg start at VDD/2, and the model's regulator ignores reg_en.
        From 0 V, vctrl is still 7 to 12 mV low at the first band compare at tt and ss.
@@ -484,7 +496,11 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
      - The cold cases start with vctrl, Cz and vreg at 0 V, and the regulator's target is gated by
        reg_en.
      - lock_time.
-     - Not yet run. It belongs to the work on an honest cold start.
+     - Fixed. vctrl, Cz and vreg start at 0 V and the model's regulator holds vreg at 0 V until
+       reg_en. From 0 V the preset still leaves vctrl about 1.3 mV low at the band compares at 350 MHz,
+       so on the logic bench's default plant, whose bands 5 and 6 lie 150 and 100 MHz from 5.6 GHz,
+       the cases cold_350 and trim_target_10 take band 5 and stand as listed misses (pending row
+       logic-cold-band).
    * - DR-31 The startup bench's own checks cannot fail its row
      - A case whose flag rises outside the lock states adds a miss, but lock_time_us is still
        printed; a lock at 9.2 us leaves no room for the spur's window before the run's end.
@@ -492,14 +508,21 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
      - lock_time_us is printed only when no case has a miss, and the run leaves room for the spur after
        a lock at 10 us (or a late lock drops only the spur).
      - Unit tests on recorded event logs with a false flag and with a lock at 9.2 us.
-     - Not yet run. It belongs to the work on an honest cold start.
+     - Fixed. lock_time_us and spur_dbc are printed only when no case missed, every case fails on a
+       flag outside the lock states, and a run lasts 11.6 us, so a lock at 10 us still leaves the
+       spur's window. Unit tests judge recorded event logs (tests/cases/startup_flag_early.log,
+       startup_lock_9200ns.log and startup_cold_400.log).
    * - DR-32 HOLD leaves the loop running after a loss of lock
      - AUTO_RECAL clear and the divider's window drifting off the ring: HOLD clears pre_en only, so the
        pump stays enabled, vctrl runs to a rail and the clocks stay off frequency.
      - Loss-of-lock handling that ends at a rail
      - Entering HOLD disables the pump and presets vctrl, keeping band, trim and inj_en.
      - A logic-bench case with AUTO_RECAL clear and the divider moved out of range while locked.
-     - Not yet run. It belongs to the work on the logic's repairs.
+     - Fixed. Entering HOLD parks the loop as a failure does (pump off, vctrl preset, prescaler off)
+       and keeps band, trim and inj_en. The case hold_drift (AUTO_RECAL clear, divider 25 % fast after
+       lock) holds vctrl within 0.03 mV of the preset, where the earlier RTL let it fall from 0.346 to
+       0.117 V in 3.4 us (logic bench on commit 24452bc, model and RTL). It passes again in the
+       sign-off run of commit 3e21ef6.
    * - DR-33 The 10-bit counts wrap at writable register values
      - COUNT_WINDOW 620 with TRIM_TARGET 1023: a parked trial faster than the target counts past
        1023, wraps and reads slow, so the coarse trim ends at code 31.
@@ -507,7 +530,11 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
      - Counters and registers wide enough for every writable value, or the writable ranges capped and
        stated in the register table.
      - A register-bench case at the largest writable count window.
-     - Not yet run. It belongs to the work on the logic's repairs.
+     - Fixed. The coarse-trim and band counts are kept in 13 bits that saturate at 8191, and
+       TRIM_TARGET has 12 bits, so no writable setting wraps. The cases count_window_max (COUNT_WINDOW
+       1023, TRIM_TARGET 1686) and count_window_620 (TRIM_TARGET 1023) lock, where the earlier RTL
+       ended on band 0 with cause 1 and on coarse code 31, and the register test checks that a
+       COUNT_WINDOW of 0 ends calibration with cause 1 (logic bench on commit 24452bc, model and RTL).
    * - DR-34 One tap phase can call a clean code wandering
      - Across the window fb's edge moves about 78 ps against ring_tap, so one clean code can put fb's
        sample on a tap transition, and jitter toggles the sample.
@@ -515,7 +542,14 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
      - A second tap a quarter ring period later with its own synchroniser, WANDER only when both
        samples move, and wire load on the tap nets.
      - A logic-bench case whose plant puts the tap's transition at fb's edge with jitter.
-     - Not yet run. It belongs to the work on the logic's repairs.
+     - Fixed. ring_tap90 lags ring_tap by 0.19 to 0.24 ring cycles at tt, and a transition of one
+       tap lies at least 0.13 ring cycles from the other's over the five conditions
+       (sizing/tables/tap_delay.csv, commit 49f0b66, schematic), with wire load on every tap net. The
+       RTL samples it through its own two flops and calls a code wandering only when both samples move.
+       tap_edge_jitter and tap90_edge_jitter (code 15 on either tap's transition with 1.6 ps of jitter)
+       find the window 10 to 19, where the one-tap RTL found 10 to 14, and pattern_next and
+       pattern_coarse still reject their patterns. The fault one-tap-wander (either tap enough) is
+       planted and caught on logic_failures.
    * - DR-35 The divider's G'm/Gm departs from the specification without a record
      - ilfd.sp gives G'm/Gm as 0.6 at code 10, where the specification asks for slightly below 1, and
        the 384-fin tail's gate kicks vb by an estimated 13 mV at each injection edge, which no bench
@@ -524,7 +558,12 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
      - The datasheet states G'm/Gm at the placed code at every corner and why; the ilfd bench prints
        vb's ripple at the placed code, and the bypass is resized if it moves a lock edge.
      - The datasheet and the ilfd bench's vb ripple.
-     - Not yet run. It belongs to the work on the divider's records.
+     - Recorded. The datasheet's changes from the original give G'm/Gm at the placed code, 0.62 at tt,
+       0.57 at ss and 0.67 at ff (make gm-ratio, commit 4884546, schematic), and why. The ilfd bench
+       prints vb's ripple, 7.9, 6.6 and 9.9 mV (commits a717cc6 and 2acf7be, schematic). The ripple
+       moves the lock edges: a 1 pF bypass adds 0.05 to 0.08 GHz to the smaller spare, but 2 pF leaves
+       0.25 GHz of upper spare at ff and 5 pF stalls the ff divider, so the bypass stays at 500 fF
+       (make ilfd-bypass, doc/failures.rst).
    * - DR-36 The model bench cannot read the revised limits
      - benches/model.py takes the bandwidth limits from the one row whose figure is model.bw_mhz and
        stops when there are three.
