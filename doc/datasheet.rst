@@ -1230,8 +1230,12 @@ decks did not change cost 1.4 to 1.7 times their figures in the run of commit 14
 8.8, pfdcp 17.2 against 10.0, mismatch 51.7 against 33.6), and the pfdcp bench at tt, run alone on the
 otherwise idle machine right after this run, took 4.19 CPU-minutes against 3.37 in the sign-off run of
 commit 14037cd. At that run's speed this run would have cost about 175 CPU-minutes, an estimate and not
-a measurement. The sign-off runs on half the cores (two at least), and the mismatch bench's seeds on
-half of them, because with more processes than cores every bench costs more CPU time.
+a measurement. A second run of the whole of CI, in a fresh clone of commit 7835e7a (the same design,
+with only the documents changed), gave the same figures in 44.9 minutes of wall time and 211.6
+CPU-minutes (198.7 user and 12.9 system), with the benches at 171.9 (startup 23.8, mismatch 39.4,
+loop 36.7) and the faults at 26.1, still over 200. The sign-off runs on half the cores (two at
+least), and the mismatch bench's seeds on half of them, because with more processes than cores every
+bench costs more CPU time.
 
 Plots
 -----

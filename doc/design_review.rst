@@ -387,7 +387,8 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        with the crossing rows (commit 14037cd), leaving room for the flow's 5. With the startup bench's
        divider fit and the logic's new cases and fault, CI took 56.4 minutes and 262.1 CPU-minutes
        (commit 3e21ef6), over 200, on a machine where unchanged benches cost 1.4 to 1.7 times their
-       figures of commit 14037cd (pending row ci-cost).
+       figures of commit 14037cd, and a second run of the same design took 44.9 minutes and 211.6
+       CPU-minutes (commit 7835e7a), still over (pending row ci-cost).
    * - DR-24 A pattern that averages a quarter of the input passes every count
      - tt, 6.4 GHz: code 16 repeats 642, 493, 729, 557 and 704 ps (mean exactly 625 ps), so fb
        wanders about 120 ps against pre while every fb cycle holds one pre edge.
