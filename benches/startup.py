@@ -50,6 +50,9 @@ MOVE_START = 10e-6
 MOVE_RAMP = 2e-6
 MOVE_STOP = 24e-6
 
+# The logic counts the prescaler over COUNT_WINDOW reference cycles when it picks a band
+BAND_WINDOW = band_rule.reset_window()
+
 
 class BenchError(RuntimeError):
     pass
@@ -388,6 +391,25 @@ def reference_spur(time, vreg, fref, kvco, stop, window=SPUR_WINDOW):
     return 20 * math.log10(kvco * amplitude / fref / 2)
 
 
+def accepted_bands(plant):
+    """Bands the logic may end on: the rule's band, and where that is the nearer of the two that bracket 16 f_ref
+    at the preset, the other one as well if their distances differ by less than one prescaler count over the
+    band window. An end band beyond the bracket is the only one, and none within reach gives ()."""
+    try:
+        choice = plant.band_choice()
+    except band_rule.CalibrationFailure:
+        return ()
+    if choice.edge or choice.band == band_rule.SLOWEST:
+        return (choice.band,)
+    target = model.RATIO * model.FEEDBACK * plant.fref
+    preset = [plant.preset_frequency(band) for band in range(8)]
+    fast = max([band for band in range(7) if preset[band] >= target], default=0)
+    distances = {band: abs(preset[band] - target) for band in (fast, fast + 1)}
+    count = model.PRESCALE * plant.fref / BAND_WINDOW
+    near = tuple(band for band in distances if distances[band] - min(distances.values()) < count)
+    return near if choice.band in near else (choice.band,)
+
+
 def unmeasured_bands(events, measured):
     """Bands that the logic set at some event but whose frequency the fit did not measure."""
     if measured is None:
@@ -437,7 +459,7 @@ def judge(case, events, waves, vreg=None):
     for a case with a spur. A lock too late for the spur's window before the run's end drops the spur alone."""
     case.failures = cosim.check_loop(cosim.Case(case.name, case.about, case.plant, case.stop, case.checks), events,
                                      waves, case.stop)
-    band, allowed = events[-1].get("band"), cosim.accepted_bands(case.plant)
+    band, allowed = events[-1].get("band"), accepted_bands(case.plant)
     if allowed and band not in allowed:
         case.failures.append(f"band {band}, expected {' or '.join(map(str, allowed))}")
     case.tried = unmeasured_bands(events, case.measured)

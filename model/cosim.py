@@ -29,8 +29,6 @@ LOCK_TIME_LIMIT = 10e-6
 # The slip is judged on its median over this span before the pump's last re-enable and before the end
 HELD_SPAN = 20e-9
 HELD_SAMPLES = 9
-# The logic counts the prescaler over COUNT_WINDOW reference cycles when it picks a band
-BAND_WINDOW = band_rule.reset_window()
 # In HOLD the preset pulls Cz through Rz and its own 1.5 kOhm, a time constant of 0.5 us, so vctrl is
 # judged from five time constants after the entry on
 HOLD_SETTLE = 2.5e-6
@@ -122,10 +120,6 @@ def read_waves(path):
     return {"time": table[:, 0], "vctrl": table[:, 1], "slip": table[:, 3], "lock": table[:, 5]}
 
 
-def value_at(waves, name, time):
-    return float(np.interp(time, waves["time"], waves[name]))
-
-
 def held_value(waves, name, start, stop):
     """Median of name's samples from start to stop.
 
@@ -201,25 +195,6 @@ def edges_used(events):
         if low == 1:
             used.add(-1)
     return used, both
-
-
-def accepted_bands(plant):
-    """Bands the logic may end on: the rule's band, and where that is the nearer of the two that bracket 16 f_ref
-    at the preset, the other one as well if their distances differ by less than one prescaler count over the
-    band window. An end band beyond the bracket is the only one, and none within reach gives ()."""
-    try:
-        choice = plant.band_choice()
-    except band_rule.CalibrationFailure:
-        return ()
-    if choice.edge or choice.band == band_rule.SLOWEST:
-        return (choice.band,)
-    target = model.RATIO * model.FEEDBACK * plant.fref
-    preset = [plant.preset_frequency(band) for band in range(8)]
-    fast = max([band for band in range(7) if preset[band] >= target], default=0)
-    distances = {band: abs(preset[band] - target) for band in (fast, fast + 1)}
-    count = model.PRESCALE * plant.fref / BAND_WINDOW
-    near = tuple(band for band in distances if distances[band] - min(distances.values()) < count)
-    return near if choice.band in near else (choice.band,)
 
 
 def check_loop(case, events, waves, stop):

@@ -278,23 +278,23 @@ def test_accepted_bands():
     # one count (50 MHz at 400 MHz), so either may be picked
     ss = plant.Plant(bands=(7.3295e9, 6.0399e9, 5.1518e9, 4.493e9, 3.992e9, 3.6035e9, 3.2856e9, 3.023e9),
                      gains=gains, regulator_gain=0.97653, vdd=0.665)
-    assert set(cosim.accepted_bands(ss)) == {0, 1}
+    assert set(startup.accepted_bands(ss)) == {0, 1}
     # 6.621 and 5.807 GHz: only band 2, in either order of the table's ends
     bands = (9.45e9, 7.92e9, 6.820e9, 5.984e9, 5.334e9, 4.823e9, 4.402e9, 4.051e9)
     tt = plant.Plant(bands=bands, gains=(45.6e9,) * 3 + (40.5e9,) * 5, regulator_gain=0.9875)
-    assert cosim.accepted_bands(tt) == (2,)
+    assert startup.accepted_bands(tt) == (2,)
     # 6.44 and 6.30 GHz: only band 3, the nearer by 100 MHz
     near = plant.Plant(bands=(7.2e9, 7.0e9, 6.7e9, 6.44e9, 6.30e9, 6.0e9, 5.8e9, 5.6e9))
-    assert cosim.accepted_bands(near) == (3,)
+    assert startup.accepted_bands(near) == (3,)
     near_low = plant.Plant(bands=(7.2e9, 7.0e9, 6.7e9, 6.50e9, 6.36e9, 6.0e9, 5.8e9, 5.6e9))
-    assert cosim.accepted_bands(near_low) == (4,)
+    assert startup.accepted_bands(near_low) == (4,)
     # a slowest band still fast is the only one within its reach (6.1 GHz counts 139 of 128 at 350 MHz), and
     # none beyond it (6.6 GHz, 151)
-    assert cosim.accepted_bands(plant.Plant(fref=350e6, bands=tuple(6.1e9 + 1e9 * (7 - b) for b in range(8)))) == (7,)
-    assert cosim.accepted_bands(plant.Plant(fref=350e6, bands=tuple(6.6e9 + 1e9 * (7 - b) for b in range(8)))) == ()
+    assert startup.accepted_bands(plant.Plant(fref=350e6, bands=tuple(6.1e9 + 1e9 * (7 - b) for b in range(8)))) == (7,)
+    assert startup.accepted_bands(plant.Plant(fref=350e6, bands=tuple(6.6e9 + 1e9 * (7 - b) for b in range(8)))) == ()
     # a fastest band still slow, within (5.8 GHz counts 116 of 128 at 400 MHz) and beyond (4.9 GHz, 98)
-    assert cosim.accepted_bands(plant.Plant(bands=tuple(5.8e9 - 0.3e9 * b for b in range(8)))) == (0,)
-    assert cosim.accepted_bands(plant.Plant(bands=tuple(4.9e9 - 0.3e9 * b for b in range(8)))) == ()
+    assert startup.accepted_bands(plant.Plant(bands=tuple(5.8e9 - 0.3e9 * b for b in range(8)))) == (0,)
+    assert startup.accepted_bands(plant.Plant(bands=tuple(4.9e9 - 0.3e9 * b for b in range(8)))) == ()
 
 
 # Divider fit
