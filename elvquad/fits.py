@@ -407,11 +407,11 @@ def divider(header, netlist, folder, resolution=DIVIDER_RESOLUTION):
 COARSE_TARGET = 211 / 128
 
 # The window at the lower reference is searched from the upper one's ends moved by these many codes.
-# At the corners the lower edge has moved 0.30 to 0.50 GHz a code and the upper one 0.46 to 0.95 GHz,
-# so 0.8 GHz less moves the high end down two or three codes and the low end one or two. Each guess
-# lies just outside where its end should land, because a test that fails ends early and costs about
-# a quarter of one that locks.
-LOWER_GUESS = (-2, -1)
+# In the sign-off runs of commits 3e21ef6 and 7835e7a (the same windows in both), 0.8 GHz less moved the
+# low end down one code at four conditions and two at ss, and the high end down two to four codes (three
+# at three conditions). Each guess lies just outside where its end mostly lands, because a test that
+# fails ends early and costs about a quarter to a half of one that locks.
+LOWER_GUESS = (-2, -2)
 
 
 # The window at the higher reference is searched outward from its anchor two codes at a time, and then
