@@ -1233,7 +1233,12 @@ commit 14037cd. At that run's speed this run would have cost about 175 CPU-minut
 a measurement. A second run of the whole of CI, in a fresh clone of commit 7835e7a (the same design,
 with only the documents changed), gave the same figures in 44.9 minutes of wall time and 211.6
 CPU-minutes (198.7 user and 12.9 system), with the benches at 171.9 (startup 23.8, mismatch 39.4,
-loop 36.7) and the faults at 26.1, still over 200. The sign-off runs on half the cores (two at
+loop 36.7) and the faults at 26.1, still over 200. A third run, in a fresh clone of commit 500ee0f
+(the startup fit's lower window searched from two codes below the upper one's high end), took 46.0
+minutes of wall time and 216.3 CPU-minutes (203.1 user and 13.1 system), still over 200. Beside that
+sign-off, the vco bench at tt (signoff sim on commit 6d54ad1, schematic) cost 1.84, 1.87 and 1.93
+CPU-minutes with none, three and seven other
+lock tests running, so running fewer processes side by side would save little. The sign-off runs on half the cores (two at
 least), and the mismatch bench's seeds on half of them, because with more processes than cores every
 bench costs more CPU time.
 
