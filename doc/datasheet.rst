@@ -1237,10 +1237,9 @@ loop 36.7) and the faults at 26.1, still over 200. A third run, in a fresh clone
 (the startup fit's lower window searched from two codes below the upper one's high end), took 46.0
 minutes of wall time and 216.3 CPU-minutes (203.1 user and 13.1 system), still over 200. Beside that
 sign-off, the vco bench at tt (signoff sim on commit 6d54ad1, schematic) cost 1.84, 1.87 and 1.93
-CPU-minutes with none, three and seven other
-lock tests running, so running fewer processes side by side would save little. The sign-off runs on half the cores (two at
-least), and the mismatch bench's seeds on half of them, because with more processes than cores every
-bench costs more CPU time.
+CPU-minutes with none, three and seven other lock tests running, so running fewer processes side by
+side would save little. The sign-off runs on half the cores (two at least), and the mismatch bench's
+seeds on half of them, because with more processes than cores every bench costs more CPU time.
 
 Plots
 -----
