@@ -497,11 +497,13 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
      - The cold cases start with vctrl, Cz and vreg at 0 V, and the regulator's target is gated by
        reg_en.
      - lock_time.
-     - Fixed. vctrl, Cz and vreg start at 0 V and the model's regulator holds vreg at 0 V until
-       reg_en. From 0 V the preset still leaves vctrl about 1.3 mV low at the band compares at 350 MHz,
-       so on the logic bench's default plant, whose bands 5 and 6 lie 150 and 100 MHz from 5.6 GHz,
-       the cases cold_350 and trim_target_10 take band 5 and stand as listed misses (pending row
-       logic-cold-band).
+     - Fixed in commit e4fb3d2. vctrl, Cz and vreg start at 0 V and the model's regulator holds vreg
+       at 0 V until reg_en. Every cold start of the startup bench in the sign-off run of commit 3e21ef6
+       starts from 0 V and locks at every corner and both crossings (6.33 to 9.50 us, model fitted to
+       the schematic). From 0 V the preset still leaves vctrl about 1.3 mV low at the band compares at
+       350 MHz, so on the logic bench's default plant, whose bands 5 and 6 lie 150 and 100 MHz from
+       5.6 GHz, the cases cold_350 and trim_target_10 take band 5 and stand as listed misses in the
+       logic bench of the same run (model and RTL, pending row logic-cold-band).
    * - DR-31 The startup bench's own checks cannot fail its row
      - A case whose flag rises outside the lock states adds a miss, but lock_time_us is still
        printed; a lock at 9.2 us leaves no room for the spur's window before the run's end.
