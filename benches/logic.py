@@ -2,7 +2,8 @@
 the Icarus reset and register tests and a Yosys synthesis.
 
 ELVQUAD_LOGIC_CASE=name runs that one case only, for debugging, and ELVQUAD_LOGIC_PROCESSES sets how many
-ngspice runs go side by side (2 unless set).
+ngspice runs go side by side (2 unless set). A loop case ends at its first decided failure. --cases a,b,c
+runs the named cases alone and exits 1 on any miss; the planted faults' own commands use it.
 """
 
 import os
@@ -264,8 +265,9 @@ def register_misses(log):
 
 def run_loop(case, folder, osdi, vvp):
     deck = model.deck(case.plant, osdi, vvp, case.stop, output=f"{case.name}.txt")
-    events, waves = cosim.simulate(deck, case.name, folder, case.stop)
-    return cosim.check_loop(case, events, waves, case.stop)
+    events, waves, failure = cosim.simulate_until(deck, case.name, folder, case.stop,
+                                                  lambda events, writes: cosim.decided_failure(case, events, writes))
+    return [failure] if failure else cosim.check_loop(case, events, waves, case.stop)
 
 
 def run_slip(case, folder, vvp):
@@ -304,6 +306,27 @@ def run_case(case, folder):
     else:
         case.failures = run_loop(case, folder, osdi, ctrl)
     return case
+
+
+def run_named(names):
+    """The named cases alone, without synthesis or the reset test; 1 where any misses. A listed miss
+    cannot be named, because its miss does not count."""
+    known = {case.name: case for case in cases()}
+    unknown = [name for name in names if name not in known]
+    listed = [name for name in names if name in LISTED_MISSES]
+    if not names or unknown or listed or len(set(names)) != len(names):
+        raise BenchError(f"cases {names}: unknown {unknown}, listed misses {listed}")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "cases").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    cosim.build(folder)
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        done = list(pool.map(lambda name: run_case(known[name], folder), names))
+    lines, failures, _ = verdicts(done)
+    print("\n".join(lines))
+    print(f"cases = {len(done)}")
+    print(f"failures = {failures}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
+    return 1 if failures else 0
 
 
 def main():
@@ -352,6 +375,10 @@ def verdicts(done):
 
 if __name__ == "__main__":
     try:
+        if sys.argv[1:2] == ["--cases"] and len(sys.argv) == 3:
+            sys.exit(run_named(sys.argv[2].split(",")))
+        if sys.argv[1:]:
+            raise BenchError(f"arguments {sys.argv[1:]}: the bench takes none, or --cases a,b,c")
         main()
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)

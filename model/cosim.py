@@ -102,12 +102,8 @@ def parse_events(text):
     events = []
     for line in text.splitlines():
         found = EVENT.match(line.strip())
-        if not found:
-            continue
-        entry = {"time": int(found[1]) * 1e-12}
-        for key, value in re.findall(r"(\w+)=(\S+)", found[2]):
-            entry[key] = int(value) if value.isdigit() else None
-        events.append(entry)
+        if found:
+            events.append(event_of(found))
     if not events:
         raise BenchError("no events in the cosim log")
     return events
@@ -149,6 +145,88 @@ def simulate(deck, name, folder, stop, outputs=()):
     if waves["time"][-1] < 0.99 * stop:
         raise BenchError(f"{name}: the run stopped at {waves['time'][-1] * 1e6:.3f} us")
     return events, waves
+
+
+WRITE = re.compile(r"^write \d+ address=")
+
+
+def simulate_until(deck, name, folder, stop, decide):
+    """simulate's run of one loop deck, ended as soon as decide(events, writes) returns a failure.
+
+    ngspice's output is read as it comes, and decide sees the events so far and the count of register
+    writes logged. Returns the events, the waves and None after a whole run, or the events, None and
+    the failure after one that was ended. An error in the log or a non-zero exit of a run that was not
+    ended raises, as in simulate.
+    """
+    Path(folder, f"{name}.sp").write_text(deck)
+    Path(folder, f"{name}.txt").unlink(missing_ok=True)
+    events, writes, failure = [], 0, None
+    with open(Path(folder, f"{name}.log"), "w") as log, open(Path(folder, f"{name}.err"), "w") as errors:
+        # stdbuf line-buffers the output, which Icarus's events share, so each event arrives as it is logged
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, env=spice.environment(folder),
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=errors, text=True)
+        try:
+            for line in process.stdout:
+                log.write(line)
+                text = line.strip()
+                if WRITE.match(text):
+                    writes += 1
+                found = EVENT.match(text)
+                if not found:
+                    continue
+                events.append(event_of(found))
+                failure = decide(events, writes)
+                if failure:
+                    process.kill()
+                    break
+        except BaseException:
+            process.kill()
+            raise
+        finally:
+            process.stdout.close()
+            process.wait()
+    text = Path(folder, f"{name}.log").read_text()
+    problems = [line for line in text.splitlines() if LOG_ERROR.search(line)]
+    if problems or (not failure and process.returncode):
+        raise BenchError(f"{name}: {problems[:2] or f'ngspice exited {process.returncode}'}")
+    if failure:
+        return events, None, failure
+    if not Path(folder, f"{name}.txt").is_file():
+        raise BenchError(f"{name}: no waves")
+    events = parse_events(text)
+    waves = read_waves(Path(folder, f"{name}.txt"))
+    if waves["time"][-1] < 0.99 * stop:
+        raise BenchError(f"{name}: the run stopped at {waves['time'][-1] * 1e6:.3f} us")
+    return events, waves, None
+
+
+def event_of(found):
+    """One event line's match as a dict of integers (None for x), its time in seconds."""
+    entry = {"time": int(found[1]) * 1e-12}
+    for key, value in re.findall(r"(\w+)=(\S+)", found[2]):
+        entry[key] = int(value) if value.isdigit() else None
+    return entry
+
+
+def register_writes(plant):
+    """Writes the cosim wrapper makes after reset: one a register of addresses 1 to 8, then CTRL."""
+    addresses = {address for address, _ in plant.registers}
+    return len(addresses - {0}) + (1 if addresses else 0)
+
+
+def decided_failure(case, events, writes):
+    """A failure of a loop case that no later event can undo, or None.
+
+    A case that must end locked has failed once the sequencer is in FAIL out of reset, after the
+    register writes and after the plant's last reset, because only a reset or RECAL leaves FAIL.
+    """
+    last = events[-1]
+    if "lock" not in case.checks or state_of(last) != "fail" or last.get("rst_n") != 1:
+        return None
+    if writes < register_writes(case.plant) or any(end >= last["time"] for _, end in case.plant.resets):
+        return None
+    return (f"calibration failed with cause {last.get('cause')} at {last['time'] * 1e6:.3f} us, and only a reset "
+            f"or RECAL leaves FAIL")
 
 
 # Checks on one loop case

@@ -443,3 +443,92 @@ def test_verdicts_count_listed_misses_apart():
     # a listed case that passes is a pass, and an unlisted miss always counts
     lines, failures, count = logic.verdicts([verdict_case(listed, []), verdict_case("c", ["x"]), verdict_case("d", ["y"])])
     assert (failures, count) == (2, 0) and lines[0].startswith(f"pass {listed}")
+
+
+# A case ended at its first decided failure
+
+def test_register_writes_counted():
+    assert cosim.register_writes(plant.Plant()) == 0
+    assert cosim.register_writes(plant.Plant(registers=logic.WINDOW_620)) == 3
+    assert cosim.register_writes(plant.Plant(registers=((0, 0),))) == 1
+
+
+def test_fail_decides_a_case_that_must_lock():
+    model = plant.Plant(fref=400e6)
+    events = [event(0.0), event(2e-6, state=BAND, inj_en=1), event(2.8e-6, state=FAIL, cal_fail=1, cause=1)]
+    failure = cosim.decided_failure(case(("lock", "band")), events, 0)
+    assert "cause 1 at 2.800 us" in failure
+    # the same events decide nothing before FAIL, for a case that expects the failure, or for a state
+    # other than FAIL
+    assert cosim.decided_failure(case(("lock",)), events[:2], 0) is None
+    assert cosim.decided_failure(case(("failed", "band_failed")), events, 0) is None
+    hold = events[:2] + [event(2.8e-6, state=HOLD)]
+    assert cosim.decided_failure(case(("lock",)), hold, 0) is None
+    # a reset still to come or under way, or register writes not yet made, may leave FAIL
+    for resets in (((3e-6, 3.02e-6),), ((2.7e-6, 2.81e-6),)):
+        assert cosim.decided_failure(case(("lock",), plant.Plant(resets=resets)), events, 0) is None
+    assert cosim.decided_failure(case(("lock",), plant.Plant(resets=((1e-6, 1.02e-6),))), events, 0)
+    written = plant.Plant(registers=logic.WINDOW_620)
+    assert cosim.decided_failure(case(("lock",), written), events, 2) is None
+    assert cosim.decided_failure(case(("lock",), written), events, 3)
+    # FAIL seen in reset is not the sequencer's
+    assert cosim.decided_failure(case(("lock",)), events[:2] + [event(2.8e-6, state=FAIL, rst_n=0)], 0) is None
+
+
+# A deck that logs events from its control block, then runs an RC for a long time
+EVENT_DECK = """events from the control block
+v1 a 0 pulse(0 1 0 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 1p
+.tran 10p {stop} 0 10p
+.control
+echo "write 0 address=5 value=620"
+echo "event 1000 rst_n=1 state=2 band=4"
+echo "event 2000 rst_n=1 state=13 band=7 cause=1"
+run
+linearize v(a) v(b) v(a)
+wrdata {name}.txt v(a) v(b) v(a)
+.endc
+.end
+"""
+
+
+def test_simulate_until_ends_at_the_decided_failure(tmp_path):
+    seen = []
+
+    def decide(events, writes):
+        seen.append((len(events), writes))
+        return "failed" if events[-1]["state"] == FAIL else None
+
+    deck = EVENT_DECK.format(stop="20u", name="long")
+    events, waves, failure = cosim.simulate_until(deck, "long", tmp_path, 20e-6, decide)
+    assert failure == "failed" and waves is None and seen == [(1, 1), (2, 1)]
+    assert events[-1]["band"] == 7 and events[-1]["time"] == pytest.approx(2e-9)
+    assert not (tmp_path / "long.txt").exists()
+
+
+def test_simulate_until_runs_whole_without_a_decision(tmp_path):
+    deck = EVENT_DECK.format(stop="5n", name="whole")
+    events, waves, failure = cosim.simulate_until(deck, "whole", tmp_path, 5e-9, lambda events, writes: None)
+    assert failure is None and len(events) == 2
+    assert waves["time"][-1] == pytest.approx(5e-9)
+
+
+def test_simulate_until_errors(tmp_path):
+    never = lambda events, writes: None  # noqa: E731
+    broken = EVENT_DECK.format(stop="5n", name="broken").replace("r1 a b 1k", "r1 a b {missing}")
+    with pytest.raises(cosim.BenchError):
+        cosim.simulate_until(broken, "broken", tmp_path, 5e-9, never)
+    # no waves, and a run that stops short of its stop time
+    unwritten = EVENT_DECK.format(stop="5n", name="elsewhere")
+    with pytest.raises(cosim.BenchError, match="no waves"):
+        cosim.simulate_until(unwritten, "unwritten", tmp_path, 5e-9, never)
+    with pytest.raises(cosim.BenchError, match="stopped at"):
+        cosim.simulate_until(EVENT_DECK.format(stop="5n", name="short"), "short", tmp_path, 10e-9, never)
+
+
+def test_named_cases_must_be_known_unlisted_and_once():
+    listed = next(iter(logic.LISTED_MISSES))
+    for names in ([], ["nocase"], [listed], ["cold_400", "cold_400"]):
+        with pytest.raises(cosim.BenchError):
+            logic.run_named(names)
