@@ -15,22 +15,6 @@ DEBUG_SEEDS = 4
 FIGURES = ("quad_error_deg", "duty_min_pct", "duty_max_pct")
 
 
-# DAC steps
-
-def guessed_window(currents, nominal_currents, window):
-    """The codes whose DAC current above code 0 comes nearest the nominal DAC's at each end of window.
-
-    The offsets of the DAC's own sources move a seed's window most, so its scan starts here and
-    takes fewer lock tests than from the nominal ends. Only the start of each scan depends on it.
-    """
-    rise = np.asarray(currents, dtype=float) - currents[0]
-    nominal = np.asarray(nominal_currents, dtype=float) - nominal_currents[0]
-    if rise.shape != nominal.shape or len(rise) != 1 << trim.BITS:
-        raise measure.MeasureError(f"DAC currents for {len(rise)} and {len(nominal)} codes")
-    low, high = (int(np.argmin(np.abs(rise - nominal[end]))) for end in window)
-    return min(low, high), max(low, high)
-
-
 # Seeds
 
 def worst(results):
@@ -73,7 +57,7 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window, nominal_currents
     # runs so much faster that the window moves to the bottom of the code range.
     guess = low, high = window
     if any(cell in phases.CORE_CELLS for cell in cells):
-        guess = guessed_window(currents, nominal_currents, window)
+        guess = phases.guessed_window(currents, nominal_currents, window)
         divider = trim.Divider(header, varied, folder / "trim", phases.RING_HZ)
         # The core's offsets move both ends together, so the upper scan starts as far from its guess
         # as the lower end came from its own

@@ -54,17 +54,17 @@ class Edges:
     """
 
     def __init__(self, header, netlist, folder, code, temperature=None, resolution=RESOLUTION, step=SEARCH_STEP,
-                 finish_step=EDGE_STEP, search_resolution=SEARCH_RESOLUTION):
+                 finish_step=EDGE_STEP, search_resolution=SEARCH_RESOLUTION, cells=None):
         self.header, self.netlist, self.folder = header, netlist, folder
         self.code, self.temperature, self.resolution, self.step = code, temperature, resolution, step
-        self.finish_step, self.search_resolution = finish_step, search_resolution
-        self.start = trim.Divider(header, netlist, folder, F_IN, temperature, step=step)
+        self.finish_step, self.search_resolution, self.cells = finish_step, search_resolution, cells
+        self.start = trim.Divider(header, netlist, folder, F_IN, temperature, step=step, cells=cells)
         self.start_lock = threading.Lock()
         self.slips = {}
 
     def locked(self, frequency, step=None):
         divider = trim.Divider(self.header, self.netlist, self.folder, frequency, self.temperature,
-                               step=step or self.step)
+                               step=step or self.step, cells=self.cells)
         return divider.locked(self.code)
 
     def edge(self, upward):

@@ -287,3 +287,17 @@ def jobs():
     if count < 1:
         raise ValueError(f"ELVQUAD_JOBS={value}")
     return count
+
+
+def guessed_window(currents, nominal_currents, window):
+    """The codes whose DAC current above code 0 comes nearest the nominal DAC's at each end of window.
+
+    The offsets of the DAC's own sources move a seed's window most, so its scan starts here and
+    takes fewer lock tests than from the nominal ends. Only the start of each scan depends on it.
+    """
+    rise = np.asarray(currents, dtype=float) - currents[0]
+    nominal = np.asarray(nominal_currents, dtype=float) - nominal_currents[0]
+    if rise.shape != nominal.shape or len(rise) != 1 << trim.BITS:
+        raise measure.MeasureError(f"DAC currents for {len(rise)} and {len(nominal)} codes")
+    low, high = (int(np.argmin(np.abs(rise - nominal[end]))) for end in window)
+    return min(low, high), max(low, high)

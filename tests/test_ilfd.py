@@ -19,7 +19,7 @@ class AdlerDivider:
     # The trim's 4 ps step reads both edges this much low, as the divider does
     STEP_SHIFT = {trim.LOCK_STEP: -15e6 / 4}
 
-    def __init__(self, header, netlist, folder, f_in, temperature=None, step=trim.LOCK_STEP):
+    def __init__(self, header, netlist, folder, f_in, temperature=None, step=trim.LOCK_STEP, cells=None):
         self.f_in, self.step = f_in, step
         self.f_free = F_FREE[temperature is None] + self.STEP_SHIFT.get(step, 0.0)
         AdlerDivider.steps.add(step)

@@ -256,17 +256,17 @@ def test_dac_steps_on_the_nominal_cells(tmp_path):
 def test_guessed_window_follows_the_seed_dac():
     nominal = 2e-6 + 1e-6 * np.arange(32)
     # a DAC whose steps are twice the nominal puts each end's current at half the code
-    assert mismatch.guessed_window(5e-6 + 2e-6 * np.arange(32), nominal, (8, 16)) == (4, 8)
+    assert phases.guessed_window(5e-6 + 2e-6 * np.arange(32), nominal, (8, 16)) == (4, 8)
     # a DAC that falls back by 3 steps at code 10 moves the upper end up by 3 and leaves the lower one
     backward = 1e-6 * np.arange(32)
     backward[10:] -= 3e-6
-    assert mismatch.guessed_window(backward, nominal, (5, 15)) == (5, 18)
-    assert mismatch.guessed_window(nominal, nominal, (7, 15)) == (7, 15)
+    assert phases.guessed_window(backward, nominal, (5, 15)) == (5, 18)
+    assert phases.guessed_window(nominal, nominal, (7, 15)) == (7, 15)
 
 
 def test_guessed_window_of_wrong_lengths_fails():
     with pytest.raises(measure.MeasureError):
-        mismatch.guessed_window(np.arange(31), np.arange(32), (7, 15))
+        phases.guessed_window(np.arange(31), np.arange(32), (7, 15))
 
 
 def _dac_log(currents):

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from elvquad import measure, spice, trim
+from elvquad import kit, measure, spice, trim
 
 F_IN = 6.05e9
 PERIOD = 1 / F_IN
@@ -121,7 +121,7 @@ def _late_divider(monkeypatch, tmp_path, delay, **options):
     """A Divider whose locked output starts delay output cycles late, recording each watched run."""
     outputs = (delay * trim.RATIO + 0.3) * PERIOD + np.arange(delay + 200) * trim.RATIO * PERIOD
     runs = watched_runs(monkeypatch, lambda time: waves_of(time, outputs, PERIOD), PERIOD / 64)
-    return trim.Divider("", "", tmp_path, F_IN, converters="none", **options), runs
+    return trim.Divider("", CELLS, tmp_path, F_IN, converters="none", **options), runs
 
 
 PLANNED = (trim.SETTLE_CYCLES + trim.COUNT_CYCLES + trim.SPARE_CYCLES) * trim.RATIO / F_IN
@@ -173,7 +173,7 @@ def _parked_divider(monkeypatch, tmp_path, frequency):
                 "vdiv": np.full_like(time, 0.7), "idiv": np.full_like(time, 1e-4), "vb": np.full_like(time, 0.3)}
 
     monkeypatch.setattr(trim, "simulate", fake)
-    return trim.Divider("", "", tmp_path, F_IN), stops
+    return trim.Divider("", CELLS, tmp_path, F_IN), stops
 
 
 @pytest.mark.parametrize("ratio, runs", [(1.0, 1), (1.3, 1), (0.7, 1), (0.35, 2), (0.2, 2)])
@@ -304,6 +304,10 @@ Cw_out outp vss 0.15f
 """
 
 
+# The lock deck's cells: the converter above with the bias cell and the DAC as designed
+CELLS = QBUF + kit.cell_netlist(["bias", "trimdac"])
+
+
 def test_converter_load_keeps_two_gates_of_the_inputs():
     text = trim.converter_load(QBUF)
     lines = text.splitlines()
@@ -334,24 +338,24 @@ def test_converter_load_refuses_a_missing_or_garbled_converter():
 
 
 def test_deck_converters_inputs_whole_or_none():
-    inputs = trim.deck("* header", QBUF, F_IN, 11, True, 1e-8, "out.txt")
-    whole = trim.deck("* header", QBUF, F_IN, 11, True, 1e-8, "out.txt", converters="whole")
-    none = trim.deck("* header", "* netlist", F_IN, 11, True, 1e-8, "out.txt", converters="none")
+    inputs = trim.deck("* header", CELLS, F_IN, 11, True, 1e-8, "out.txt")
+    whole = trim.deck("* header", CELLS, F_IN, 11, True, 1e-8, "out.txt", converters="whole")
+    none = trim.deck("* header", kit.cell_netlist(["bias", "trimdac"]), F_IN, 11, True, 1e-8, "out.txt", converters="none")
     assert _lines(inputs, "Xqbuf") == ["Xqbufi ip in vdd 0 qbuf_load", "Xqbufq qp qn vdd 0 qbuf_load"]
     assert ".subckt qbuf_load inp inn vdd vss" in inputs and not _lines(inputs, "Cload")
     assert _lines(whole, "Xqbuf") == ["Xqbufi ip in clk0 clk180 vdd 0 qbuf", "Xqbufq qp qn clk90 clk270 vdd 0 qbuf"]
     assert "qbuf_load" not in whole
     assert not _lines(none, "Xqbuf") and "Xilfd" in none
     with pytest.raises(trim.TrimError):
-        trim.deck("* header", QBUF, F_IN, 11, True, 1e-8, "out.txt", converters="half")
+        trim.deck("* header", CELLS, F_IN, 11, True, 1e-8, "out.txt", converters="half")
 
 
 def test_divider_follows_the_whole_converters_switch(monkeypatch, tmp_path):
     monkeypatch.delenv("ELVQUAD_WHOLE_CONVERTERS", raising=False)
-    assert trim.Divider("* header", QBUF, tmp_path, F_IN).converters == "inputs"
+    assert trim.Divider("* header", CELLS, tmp_path, F_IN).converters == "inputs"
     monkeypatch.setenv("ELVQUAD_WHOLE_CONVERTERS", "1")
-    assert trim.Divider("* header", QBUF, tmp_path, F_IN).converters == "whole"
-    assert trim.Divider("* header", QBUF, tmp_path, F_IN, converters="none").converters == "none"
+    assert trim.Divider("* header", CELLS, tmp_path, F_IN).converters == "whole"
+    assert trim.Divider("* header", CELLS, tmp_path, F_IN, converters="none").converters == "none"
 
 
 def _lines(text, prefix):
@@ -359,23 +363,96 @@ def _lines(text, prefix):
 
 
 def test_deck_loads_every_whole_converter_output():
-    bare = trim.deck("* header", QBUF, F_IN, 11, True, 1e-8, "out.txt", converters="whole")
-    spine = trim.deck("* header", QBUF, F_IN, 11, True, 1e-8, "out.txt", converters="whole", spine=True)
+    bare = trim.deck("* header", CELLS, F_IN, 11, True, 1e-8, "out.txt", converters="whole")
+    spine = trim.deck("* header", CELLS, F_IN, 11, True, 1e-8, "out.txt", converters="whole", spine=True)
     expected = [f"Cload{index} {phase} 0 20f" for index, phase in enumerate(("clk0", "clk90", "clk180", "clk270"))]
     assert _lines(bare, "Cload") == expected and _lines(spine, "Cload") == expected
     assert not _lines(bare, "Xload") and len(_lines(spine, "Xload")) == 4
 
 
 def test_deck_trim_bits_and_enable():
-    # Code 19 is 10011: t0, t1 and t4 high
-    text = trim.deck("* header", QBUF, F_IN, 19, True, 1e-8, "out.txt")
-    assert _lines(text, "Vt") == ["Vt0 t0 0 {vdd}", "Vt1 t1 0 {vdd}", "Vt2 t2 0 0", "Vt3 t3 0 0", "Vt4 t4 0 {vdd}"]
-    assert _lines(text, "Xtrimdac") == ["Xtrimdac t0 t1 t2 t3 t4 vb idac vdiv 0 trimdac"]
-    # The enable still comes through a kit inverter, from its complement
+    # Code 19 is 10011: t0, t1 and t4 high. One kit inverter holds inj_en and the set bits, and the
+    # clear bits' ports are grounded.
+    text = trim.deck("* header", CELLS, F_IN, 19, True, 1e-8, "out.txt", cells="conducting")
+    assert not _lines(text, "Vt") and _lines(text, "Xtrimdac") == ["Xtrimdac inj_en inj_en 0 0 inj_en vb idac vdiv 0 trimdac_lock"]
     assert _lines(text, "Venable") == ["Venable enable_b 0 0"]
     assert _lines(text, "Xenable") == ["Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R"]
-    parked = trim.deck("* header", QBUF, F_IN, 19, False, 1e-8, "out.txt")
-    assert _lines(parked, "Venable") == ["Venable enable_b 0 {vdd}"]
+    assert _lines(text, "Xbias") == ["Xbias iref vdd vdd idac vdd 0 bias_dac"] and not _lines(text, "Vicp")
+    assert ".subckt trimdac_lock t0 t1 t2 t3 t4 vb ibias vdd vss" in text and ".subckt bias_dac " in text
+    # parked, the set bits have an inverter of their own, at its complement
+    parked = trim.deck("* header", CELLS, F_IN, 19, False, 1e-8, "out.txt", cells="conducting")
+    assert _lines(parked, "Venable") == ["Venable enable_b 0 {vdd}"] and _lines(parked, "Vset") == ["Vset set_b 0 0"]
+    assert _lines(parked, "Xtrimdac") == ["Xtrimdac set set 0 0 set vb idac vdiv 0 trimdac_lock"]
+    # the whole cells, with the trim bits as levels
+    whole = trim.deck("* header", CELLS, F_IN, 19, True, 1e-8, "out.txt", cells="whole")
+    assert _lines(whole, "Vt") == ["Vt0 t0 0 {vdd}", "Vt1 t1 0 {vdd}", "Vt2 t2 0 0", "Vt3 t3 0 0", "Vt4 t4 0 {vdd}"]
+    assert _lines(whole, "Xtrimdac") == ["Xtrimdac t0 t1 t2 t3 t4 vb idac vdiv 0 trimdac"]
+    assert _lines(whole, "Xbias") == ["Xbias iref icp ireg idac vdd 0 bias"] and "trimdac_lock" not in whole
+    with pytest.raises(trim.TrimError):
+        trim.deck("* header", CELLS, F_IN, 19, True, 1e-8, "out.txt", cells="some")
+
+
+def test_divider_follows_the_whole_cells_switch(monkeypatch, tmp_path):
+    monkeypatch.delenv("ELVQUAD_WHOLE_LOCK_CELLS", raising=False)
+    assert trim.Divider("* header", CELLS, tmp_path, F_IN).cells == "conducting"
+    monkeypatch.setenv("ELVQUAD_WHOLE_LOCK_CELLS", "1")
+    assert trim.Divider("* header", CELLS, tmp_path, F_IN).cells == "whole"
+    assert trim.Divider("* header", CELLS, tmp_path, F_IN, cells="conducting").cells == "conducting"
+
+
+def _devices(text):
+    return [line.split()[0] for line in text.splitlines()[2:-1]]
+
+
+def test_conducting_dac_branches_by_code():
+    netlist = kit.cell_netlist(["trimdac"])
+    always = ["NMreference", "NMkick", "NMfloor", "NMreplica", "Ckick", "Rkick", "Cbypass", "Cw_vb", "Cw_kick"]
+    found = {}
+    for code in (0, 10, 20, 31):
+        found[code] = _devices(trim.conducting_cells(netlist + kit.cell_netlist(["bias"]), code)[1])
+        assert set(always) <= set(found[code])
+    assert sorted(found[0]) == sorted(always)
+    # 01010: source1 and unit1 through t3; unit2 and unit3 reach vdd alone once t4 is clear
+    assert sorted(set(found[10]) - set(always)) == ["Cw_drain1", "Cw_unit1", "NMsource1", "NMswitch1", "NMunit1",
+                                                    "NMunit1_t3"]
+    # 10100: source2, unit1 through t4, and unit2 through the upper switch
+    assert sorted(set(found[20]) - set(always)) == ["Cw_drain2", "Cw_unit1", "Cw_upper", "NMsource2", "NMswitch2",
+                                                    "NMunit1", "NMunit1_t4", "NMunit2", "NMupper_t4"]
+    assert len([name for name in found[31] if name.startswith("NM")]) == 17
+
+
+def test_conducting_bias_keeps_the_reference_and_dac_branches():
+    text = trim.conducting(kit.cell_netlist(["bias"]), "bias", "bias_dac", {"iref", "idac", "vdd", "vss"})
+    assert text.splitlines()[0] == ".subckt bias_dac iref icp ireg idac vdd vss"
+    assert [name for name in _devices(text) if name.startswith("NM")] == ["NMref_top", "NMref_bottom", "NMdac_top",
+                                                                          "NMdac_bottom"]
+    assert "Cw_cp_mid" not in text and "Cw_dac_mid" in text and "Cw_icp" in text
+
+
+def test_conducting_pmos_gated_high_is_off():
+    # an NMOS and a PMOS from a to b on one gate, and a series pair through mid
+    cell = "\n".join([".subckt pair a b en vdd vss", "Mn a en b vss nmos_lvt l=20n nfin=2",
+                      "Mp a en b vdd pmos_lvt l=20n nfin=2", "Mseries a vdd mid vss nmos_lvt l=20n nfin=2",
+                      "Mseries2 mid en b vss nmos_lvt l=20n nfin=2", "Cw_mid mid vss 0.15f", ".ends pair"])
+    assert _devices(trim.conducting(cell, "pair", "low", {"a", "b"}, {"en": 0})) == ["Mp"]
+    assert _devices(trim.conducting(cell, "pair", "high", {"a", "b"}, {"en": 1})) == ["Mn", "Mseries", "Mseries2",
+                                                                                     "Cw_mid"]
+    with pytest.raises(trim.TrimError, match="no transistor conducts"):
+        trim.conducting(cell.replace("Mp a en b", "Mp a en a"), "pair", "none", {"a", "b"}, {"en": 0})
+
+
+def test_conducting_refuses_a_missing_or_garbled_cell():
+    netlist = kit.cell_netlist(["trimdac"])
+    with pytest.raises(trim.TrimError, match="no subcircuit"):
+        trim.conducting("* netlist", "trimdac", "copy", {"vb"})
+    with pytest.raises(trim.TrimError, match="no .ends"):
+        trim.conducting(netlist.replace(".ends trimdac", ""), "trimdac", "copy", {"vb", "vdd"})
+    with pytest.raises(trim.TrimError, match="ports"):
+        trim.conducting(netlist, "trimdac", "copy", {"vb", "nowhere"})
+    with pytest.raises(trim.TrimError, match="ports"):
+        trim.conducting(netlist, "trimdac", "copy", {"vb", "vdd"}, {"t0": 2})
+    with pytest.raises(trim.TrimError, match="unknown line"):
+        trim.conducting(netlist.replace("Cbypass vb", "Xbypass vb"), "trimdac", "copy", {"vb", "vdd"})
 
 
 def test_lock_tests_start_at_the_lock_step_and_fall_back(monkeypatch, tmp_path):
@@ -389,13 +466,13 @@ def test_lock_tests_start_at_the_lock_step_and_fall_back(monkeypatch, tmp_path):
         (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5 {t} 6\n" for t in (0, 1e-12)))
 
     monkeypatch.setattr(spice, "run", fake_run)
-    trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8)
+    trim.simulate("* header", CELLS, tmp_path, "case", F_IN, 8, True, 1e-8)
     assert steps == [(4e-12, False), (2e-12, False), (1.5e-12, False)]
     assert "run again at 2 ps" in (tmp_path / "trim.log").read_text()
 
     # A run that starts at 2 ps has the old ladder
     steps.clear()
-    trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8, step=2e-12)
+    trim.simulate("* header", CELLS, tmp_path, "case", F_IN, 8, True, 1e-8, step=2e-12)
     assert steps == [(2e-12, False), (1.5e-12, False), (1.5e-12, True)]
 
 
@@ -411,7 +488,7 @@ def test_failed_operating_point_takes_the_next_solver(monkeypatch, tmp_path):
         (tmp_path / outputs[0]).write_text("".join(f"{t} 1 {t} 2 {t} 3 {t} 4 {t} 5 {t} 6\n" for t in (0, 1e-12)))
 
     monkeypatch.setattr(spice, "run", fake_run)
-    trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8)
+    trim.simulate("* header", CELLS, tmp_path, "case", F_IN, 8, True, 1e-8)
     assert len(decks) == 2
     assert ".option noopiter" not in decks[0]
     assert "\n.option noopiter\n.tran 4e-12 " in decks[1]
@@ -421,14 +498,14 @@ def test_failed_operating_point_takes_the_next_solver(monkeypatch, tmp_path):
     decks.clear()
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, outputs: (decks.append(deck), _raise(failure)))
     with pytest.raises(spice.SimulationError, match="operating point"):
-        trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8)
+        trim.simulate("* header", CELLS, tmp_path, "case", F_IN, 8, True, 1e-8)
     assert len(decks) == len(spice.SOLVER_OPTIONS) * len(trim.ladder(trim.LOCK_STEP))
 
     # Any other error is not retried with another solver
     decks.clear()
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, outputs: (decks.append(deck), _raise("no such vector")))
     with pytest.raises(spice.SimulationError, match="no such vector"):
-        trim.simulate("* header", QBUF, tmp_path, "case", F_IN, 8, True, 1e-8)
+        trim.simulate("* header", CELLS, tmp_path, "case", F_IN, 8, True, 1e-8)
     assert len(decks) == 1
 
 
@@ -455,7 +532,7 @@ def test_divider_runs_at_its_own_step(monkeypatch, tmp_path):
 
     monkeypatch.setattr(trim, "simulate", fake)
     monkeypatch.setattr(trim, "simulate_lock", fake_lock)
-    for divider in (trim.Divider("", "", tmp_path, F_IN), trim.Divider("", "", tmp_path, F_IN, step=2e-12)):
+    for divider in (trim.Divider("", CELLS, tmp_path, F_IN), trim.Divider("", "", tmp_path, F_IN, step=2e-12)):
         with pytest.raises(measure.MeasureError):
             divider.locked(8)
         with pytest.raises(measure.MeasureError):
@@ -479,7 +556,7 @@ def test_watched_lock_test_falls_back_down_the_ladder(monkeypatch, tmp_path):
         raise spice.SimulationError("the run ended before it was judged")
 
     monkeypatch.setattr(spice, "run_watched", fake)
-    judge = trim.simulate_lock("* header", QBUF, tmp_path, "case", F_IN, 8, PLANNED)
+    judge = trim.simulate_lock("* header", CELLS, tmp_path, "case", F_IN, 8, PLANNED)
     assert steps == [4e-12, 2e-12]
     assert judge.difference == 0 and judge.longer == 0
     assert "run again at 2 ps" in (tmp_path / "trim.log").read_text()
@@ -777,7 +854,7 @@ def test_wander_of_missing_or_garbled_trains_fails(inputs, outputs):
 def _divider_with_outputs(monkeypatch, tmp_path, outputs, **options):
     """A Divider whose every run gives these output edges against input edges at 6.4 GHz."""
     runs = watched_runs(monkeypatch, lambda time: waves_of(time, outputs, PERIOD_6G4), PERIOD_6G4 / 64)
-    divider = trim.Divider("", "", tmp_path, 6.4e9, converters="none", **options)
+    divider = trim.Divider("", CELLS, tmp_path, 6.4e9, converters="none", **options)
     divider.runs = runs
     return divider
 
