@@ -683,8 +683,8 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
     whole qbufs with their outputs loaded, or "none". With the whole qbufs the clock-spine inverters
     are left out unless spine is set; they sit three inverters past the qbuf input pair, and cost
     44 % of a lock test. Their capacitors stay on the qbuf outputs either way. cells is "conducting"
-    for the bias and DAC branches that carry current at code, with the set trim bits and inj_en
-    through kit inverters, or "whole" for the whole cells with the trim bits as ideal levels.
+    for the bias and DAC branches that carry current at code, or "whole" for the whole cells. The
+    trim bits are ideal levels in both.
     Writes ip, in, inj, vdiv, the divider's supply current and vb, or with control unset saves them for
     a watched batch run instead of the .control block.
     """
@@ -712,25 +712,17 @@ def deck(header, netlist, f_in, code, switched, stop, output, rate=0.0, hold=0.0
               f"Bring ring_source 0 V = {{vdd/4}} + {{vdd/4}}*sin(2*pi*({f_in}*time + {rate / 2}*max(time-{hold},0)*max(time-{hold},0)))",
               f"Rring ring_source ring {RING_RESISTANCE}",
               "Xinjbuf ring inj inj_en vdd 0 injbuf", ""]
+    lines += ["* injection enable through a kit inverter",
+              f"Venable enable_b 0 {'0' if switched else '{vdd}'}",
+              "Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R", ""]
     if cells == "conducting":
-        # One inverter holds inj_en and the set bits high in a switched run. The clear bits' switches
-        # are left out, so their ports are grounded.
-        lines.append("* injection enable and the set trim bits through kit inverters")
-        if switched:
-            lines += ["Venable enable_b 0 0", "Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R"]
-            ports = ["inj_en" if bit else "0" for bit in bits]
-        else:
-            lines += ["Venable enable_b 0 {vdd}", "Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R",
-                      "Vset set_b 0 0", "Xset 0 vdd set_b set INVx2_ASAP7_75t_R"]
-            ports = ["set" if bit else "0" for bit in bits]
-        lines += ["", "* divider and DAC on their own supply",
-                  f"Xtrimdac {' '.join(ports)} vb idac vdiv 0 {DAC_CELL}"]
+        # The clear bits' switches are left out, so their ports are grounded
+        lines += ["* set trim bits as one ideal level", "Vset set 0 {vdd}"]
+        ports = ["set" if bit else "0" for bit in bits]
+        lines += ["", "* divider and DAC on their own supply", f"Xtrimdac {' '.join(ports)} vb idac vdiv 0 {DAC_CELL}"]
     else:
-        lines += ["* injection enable through a kit inverter",
-                  f"Venable enable_b 0 {'0' if switched else '{vdd}'}",
-                  "Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R", "",
-                  "* trim bits as ideal levels"]
         # The trim bits are static for a whole run, and their five kit inverters took a third of its CPU time
+        lines.append("* trim bits as ideal levels")
         lines += [f"Vt{index} t{index} 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits)]
         lines += ["", "* divider and DAC on their own supply", "Xtrimdac t0 t1 t2 t3 t4 vb idac vdiv 0 trimdac"]
     lines.append("Xilfd inj vb ip in qp qn vdiv 0 ilfd")

@@ -371,17 +371,18 @@ def test_deck_loads_every_whole_converter_output():
 
 
 def test_deck_trim_bits_and_enable():
-    # Code 19 is 10011: t0, t1 and t4 high. One kit inverter holds inj_en and the set bits, and the
-    # clear bits' ports are grounded.
+    # Code 19 is 10011: t0, t1 and t4 high. One ideal level holds the set bits, and the clear bits'
+    # ports are grounded.
     text = trim.deck("* header", CELLS, F_IN, 19, True, 1e-8, "out.txt", cells="conducting")
-    assert not _lines(text, "Vt") and _lines(text, "Xtrimdac") == ["Xtrimdac inj_en inj_en 0 0 inj_en vb idac vdiv 0 trimdac_lock"]
+    assert not _lines(text, "Vt") and _lines(text, "Xtrimdac") == ["Xtrimdac set set 0 0 set vb idac vdiv 0 trimdac_lock"]
+    assert _lines(text, "Vset") == ["Vset set 0 {vdd}"]
     assert _lines(text, "Venable") == ["Venable enable_b 0 0"]
     assert _lines(text, "Xenable") == ["Xenable 0 vdd enable_b inj_en INVx2_ASAP7_75t_R"]
     assert _lines(text, "Xbias") == ["Xbias iref vdd vdd idac vdd 0 bias_dac"] and not _lines(text, "Vicp")
     assert ".subckt trimdac_lock t0 t1 t2 t3 t4 vb ibias vdd vss" in text and ".subckt bias_dac " in text
-    # parked, the set bits have an inverter of their own, at its complement
+    # parked, only the enable moves
     parked = trim.deck("* header", CELLS, F_IN, 19, False, 1e-8, "out.txt", cells="conducting")
-    assert _lines(parked, "Venable") == ["Venable enable_b 0 {vdd}"] and _lines(parked, "Vset") == ["Vset set_b 0 0"]
+    assert _lines(parked, "Venable") == ["Venable enable_b 0 {vdd}"] and _lines(parked, "Vset") == ["Vset set 0 {vdd}"]
     assert _lines(parked, "Xtrimdac") == ["Xtrimdac set set 0 0 set vb idac vdiv 0 trimdac_lock"]
     # the whole cells, with the trim bits as levels
     whole = trim.deck("* header", CELLS, F_IN, 19, True, 1e-8, "out.txt", cells="whole")
