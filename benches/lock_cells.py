@@ -1,9 +1,9 @@
 """Lock tests on the conducting cells against the whole cells, decision by decision.
 
-At the run's corner the trims at 6.05 and 6.4 GHz and the divider bench's edge searches at the placed
-code run on the whole cells, and every lock test they made runs again on the conducting cells. At tt
-the trims of the mismatch seeds in SEEDS do the same. The bench exits 1 when any decision or window
-differs, after printing them all. Each decision is in decisions.csv.
+At the run's corner the trims at 6.05 and 6.4 GHz run on the whole cells, and every lock test they made
+runs again on the conducting cells. At tt the trims of the mismatch seeds in SEEDS do the same. The
+bench exits 1 when any decision, pattern reading or window differs, after printing them all. Each
+decision is in decisions.csv. The edge searches are not compared, because they stay on the whole cells.
 """
 
 import csv
@@ -46,38 +46,6 @@ def row(part, frequency, step, code, whole, conducting):
             "conducting_count": conducting[1]}
 
 
-def recording(edges, made):
-    """edges with each held test it makes recorded in made as (frequency, step, decision)."""
-    original = edges.locked
-
-    def locked(frequency, step=None):
-        decision = original(frequency, step)
-        made.append((frequency, step or edges.step, decision))
-        return decision
-
-    edges.locked = locked
-    return edges
-
-
-def compare_edges(header, netlist, folder, code, start):
-    """Rows of every held test of both edge searches at code on the whole cells, run again on the conducting
-    cells, and the lower and upper edges that the whole cells gave. start is the whole cells' trim at F_IN."""
-    made = []
-    whole = recording(lock_edges.Edges(header, netlist, folder / "whole", code, cells="whole"), made)
-    whole.start = start
-    with ThreadPoolExecutor(max_workers=lock_edges.WORKERS) as pool:
-        upper, lower = pool.map(whole.edge, (True, False))
-    conducting = lock_edges.Edges(header, netlist, folder / "conducting", code, cells="conducting")
-
-    def test(held):
-        frequency, step, decision = held
-        return row("edges", frequency, step, code, (decision, None), (conducting.locked(frequency, step), None))
-
-    with ThreadPoolExecutor(max_workers=lock_edges.WORKERS) as pool:
-        rows = list(pool.map(test, made))
-    return rows, (lower, upper)
-
-
 def compare_seed(header, netlist, folder, vdd, seed, window, nominal_currents):
     """Rows and windows of one mismatch seed's trim, as the mismatch bench makes it, on both cells."""
     varied = phases.offset_netlist(netlist, phases.seed_offsets(netlist, seed, (*phases.CORE_CELLS, "qbuf")))
@@ -89,12 +57,23 @@ def compare_seed(header, netlist, folder, vdd, seed, window, nominal_currents):
     return compare_trim(f"seed {seed}", *dividers, lambda divider: divider.window_near(*guess, follow=True))
 
 
+def pattern(count):
+    return count is not None and abs(count) <= trim.PATTERN_COUNT
+
+
+def reading(decision, count):
+    if decision:
+        return "locked"
+    return f"not locked, count {count}" + (", a pattern" if pattern(count) else "")
+
+
 def changed(rows):
-    """The rows whose lock decision differs between the cells."""
+    """The rows whose lock decision, or for a code that locks on neither, whose pattern reading differs."""
     for entry in rows:
         if entry["whole"] not in (0, 1) or entry["conducting"] not in (0, 1):
             raise measure.MeasureError(f"row {entry}: a decision is not 0 or 1")
-    return [entry for entry in rows if entry["whole"] != entry["conducting"]]
+    return [entry for entry in rows if entry["whole"] != entry["conducting"]
+            or (not entry["whole"] and pattern(entry["whole_count"]) != pattern(entry["conducting_count"]))]
 
 
 def main():
@@ -114,13 +93,6 @@ def main():
     for f_in, (found, pair) in zip(trims, done):
         rows += found
         windows[f"trim {f_in / 1e9:.2f}"] = pair
-
-    # Edges at the divider bench's placed code, from the whole cells' trim at F_IN
-    start = trims[lock_edges.F_IN][0]
-    code = trim.place(*windows[f"trim {lock_edges.F_IN / 1e9:.2f}"]["whole"])
-    found, edges = compare_edges(header, netlist, folder / "edges", code, start)
-    rows += found
-    lines += [f"lock_min_ghz = {edges[0] / 1e9:.4f}", f"lock_max_ghz = {edges[1] / 1e9:.4f}", f"edge_code = {code}"]
 
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         window = windows[f"trim {phases.RING_HZ / 1e9:.2f}"]["whole"]
@@ -144,8 +116,8 @@ def main():
         lines.append(f"{part}: window {pair['whole']} whole, {pair['conducting']} conducting")
     for entry in moved:
         lines.append(f"{entry['part']} at {entry['frequency_ghz']} GHz and {entry['step_ps']} ps, code {entry['code']}: "
-                     f"{'locked' if entry['whole'] else 'not locked'} on the whole cells, "
-                     f"{'locked' if entry['conducting'] else 'not locked'} on the conducting cells")
+                     f"{reading(entry['whole'], entry['whole_count'])} on the whole cells, "
+                     f"{reading(entry['conducting'], entry['conducting_count'])} on the conducting cells")
     counted = [entry for entry in rows if entry["whole_count"] is not None and entry["conducting_count"] is not None]
     lines += [f"decisions = {len(rows)}", f"decisions_changed = {len(moved)}", f"windows_changed = {len(differing)}",
               f"counts_compared = {len(counted)}",

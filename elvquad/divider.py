@@ -50,11 +50,12 @@ class Edges:
     """Lock edges of one trim code at one temperature, from held frequencies.
 
     The held tests run at step to resolution, and then, where finish_step is set, again at finish_step
-    from that bracket widened by FINISH_MARGIN on each side.
+    from that bracket widened by FINISH_MARGIN on each side. They run on the whole cells unless cells
+    says otherwise, because a held test a few MHz from an edge can turn on the conducting cells.
     """
 
     def __init__(self, header, netlist, folder, code, temperature=None, resolution=RESOLUTION, step=SEARCH_STEP,
-                 finish_step=EDGE_STEP, search_resolution=SEARCH_RESOLUTION, cells=None):
+                 finish_step=EDGE_STEP, search_resolution=SEARCH_RESOLUTION, cells="whole"):
         self.header, self.netlist, self.folder = header, netlist, folder
         self.code, self.temperature, self.resolution, self.step = code, temperature, resolution, step
         self.finish_step, self.search_resolution, self.cells = finish_step, search_resolution, cells
