@@ -54,10 +54,11 @@ LOAD_DEPTH = 2
 GATE_FF_PER_FIN = 0.09
 LOAD_CELL = "qbuf_load"
 
-# The lock tests hold the bias cell's reference and DAC branches and the DAC's branches that conduct at
-# the code under test (conducting). Every code needs the replica, the floor, the kick and the bypass,
-# and up to eight sources and switches of the nine others. ELVQUAD_WHOLE_LOCK_CELLS runs the whole
-# cells instead.
+# A lock test can run on the conducting cells: the bias cell's reference and DAC branches and the DAC's
+# branches that conduct at the code under test. Every code needs the replica, the floor, the kick and
+# the bypass, and up to eight sources and switches of the nine others. They save a quarter of a lock
+# test, but at ff they turned the top code of both windows, so the benches keep the whole cells and
+# only the lock_cells bench runs them.
 BIAS_CELL = "bias_dac"
 DAC_CELL = "trimdac_lock"
 
@@ -660,9 +661,8 @@ def load_kind(converters):
 
 
 def cell_kind(cells):
-    """The bias and DAC of a lock test: conducting (conducting_cells), or whole; unset follows ELVQUAD_WHOLE_LOCK_CELLS."""
-    if cells is None:
-        cells = "whole" if os.environ.get("ELVQUAD_WHOLE_LOCK_CELLS") else "conducting"
+    """The bias and DAC of a lock test: whole unless cells is "conducting" (conducting_cells)."""
+    cells = cells or "whole"
     if cells not in ("conducting", "whole"):
         raise TrimError(f"cells '{cells}'")
     return cells

@@ -393,11 +393,10 @@ def test_deck_trim_bits_and_enable():
         trim.deck("* header", CELLS, F_IN, 19, True, 1e-8, "out.txt", cells="some")
 
 
-def test_divider_follows_the_whole_cells_switch(monkeypatch, tmp_path):
-    monkeypatch.delenv("ELVQUAD_WHOLE_LOCK_CELLS", raising=False)
-    assert trim.Divider("* header", CELLS, tmp_path, F_IN).cells == "conducting"
-    monkeypatch.setenv("ELVQUAD_WHOLE_LOCK_CELLS", "1")
+def test_divider_takes_the_whole_cells_unless_told(tmp_path):
     assert trim.Divider("* header", CELLS, tmp_path, F_IN).cells == "whole"
+    assert trim.deck("* header", CELLS, F_IN, 19, True, 1e-8, "out.txt") == trim.deck(
+        "* header", CELLS, F_IN, 19, True, 1e-8, "out.txt", cells="whole")
     assert trim.Divider("* header", CELLS, tmp_path, F_IN, cells="conducting").cells == "conducting"
 
 
