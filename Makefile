@@ -9,7 +9,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-bypass ilfd-whole-converters contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug preset-levels
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-bypass ilfd-whole-converters lock-cells contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug preset-levels
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -115,6 +115,12 @@ ilfd-bypass:
 # that every bench's lock tests load it with (outside CI)
 ilfd-whole-converters:
 	ELVQUAD_WHOLE_CONVERTERS=1 signoff sim signoff/elvquad.toml ilfd --corner tt --out build/signoff/ilfd-whole-converters
+
+# the trims' lock decisions on the conducting cells against the whole cells at LOCK_CELLS_CORNER, with
+# two mismatch seeds at tt (outside CI, 6.4 CPU-minutes at ff)
+LOCK_CELLS_CORNER ?= tt
+lock-cells:
+	signoff sim $(DESIGNER) lock_cells --corner $(LOCK_CELLS_CORNER) --out build/signoff/lock-cells-$(LOCK_CELLS_CORNER)
 
 # the trim DAC's smallest step over the mismatch bench's seeds and its tail current per code against
 # the binary DAC of commit d423e13, from operating points at tt, ss and ff (outside CI)

@@ -1197,7 +1197,7 @@ ngspice thread a run (schematic).
      - 51.71
      - the nominal trim, then about five lock tests and one phases run a seed, on half the cores
    * - logic
-     - 5, and 5 for each of its two faults
+     - 5, and 1 for each of its two faults
      - 9.08
      - Icarus through d_cosim, 43 cases on two processes
    * - model
@@ -1215,7 +1215,7 @@ ngspice thread a run (schematic).
    * - faults
      - 23
      - band-msb 2.08, 2.68 and 2.29 (vco at each corner), filter-cz 1.03, 1.05 and 1.12 (model), band-search 10.81 and one-tap-wander 9.16 (logic)
-     - each planted fault reruns its row's bench at every corner
+     - band-msb and filter-cz rerun their row's bench at every corner, and the two logic faults now run their own cases
    * - flow (not built)
      - 5
      - 
@@ -1240,6 +1240,47 @@ sign-off, the vco bench at tt (signoff sim on commit 6d54ad1, schematic) cost 1.
 CPU-minutes with none, three and seven other lock tests running, so running fewer processes side by
 side would save little. The sign-off runs on half the cores (two at least), and the mismatch bench's
 seeds on half of them, because with more processes than cores every bench costs more CPU time.
+
+The band-search fault outlasted the logic bench's 10-minute time-out in a fresh clone of commit
+4852b3a (design review DR-42), so we changed three things. First, each logic fault now runs only the
+cases that its patch must fail (``python3 -m benches.logic --cases``), and a loop case ends as soon
+as the sequencer is in FAIL out of reset with the case's register writes made, because only a reset
+or RECAL leaves FAIL. The bench's own cases end the same way. Each command was run by hand on commit
+bdb3740, on a clean copy and on a copy with its patch applied. The CPU column is user and system time
+of the whole command, about twice the ``cpu_min`` it prints, because d_cosim spends as much time in
+the system as in user code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Cases
+     - Clean copy
+     - Planted copy
+   * - band-search
+     - cold_400, end_slow_within, end_fast_within
+     - 3 pass, 85.9 s, 1.31 CPU-min
+     - 3 misses, each "calibration failed with cause 1", 26.7 s, 0.57 CPU-min
+   * - one-tap-wander
+     - tap_edge_jitter, tap90_edge_jitter, held_ring_first_moving, held_ring_second_moving
+     - 4 pass, 43.8 s, 1.00 CPU-min
+     - 4 misses, two of them "read wandering, expected still", 46.9 s, 1.01 CPU-min
+
+Second, every bench's time-out is at least twice its CPU time a run in the run of commit 3e21ef6, the
+slowest of the three whole runs, and a bench's wall time stays below its CPU time as long as one of
+its processes is always running. The logic bench's time-out went from 10 to 30 minutes, for its 9.08
+CPU-minutes and the cases still to come. The others already held: the loop bench's 45 minutes against
+18.59 at ff, the mismatch bench's 120 against 51.71, the ilfd bench's 45 against 9.95, and the default
+30 against 6.34 or less for the rest. The logic bench alone (signoff sim on commit bdb3740, model and
+RTL) took 8.5 minutes of wall time and printed 5.74 CPU-minutes (12.8 with system time) for its 43
+cases, with the listed miss acquire_slip_once ended at its FAIL. Third, lock tests on a smaller deck
+(the conducting cells, which keep only the bias and DAC branches that carry current at the code under
+test) were tried and not taken, because they turned the top code of both trim windows at ff (design
+failures, Divider bench and trim). The lock tests stay on the whole cells, so the ilfd, phases,
+mismatch, loop and startup benches are unchanged. No whole run of CI has been made since. The two
+logic faults cost 19.97 CPU-minutes in the run of commit 3e21ef6, and their commands 3.9 on a clean and
+a planted copy together, so the next whole run should come out about 16 CPU-minutes lower. At the
+speed of the run of commit 500ee0f that is still about 200, an estimate and not a measurement.
 
 Plots
 -----

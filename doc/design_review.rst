@@ -593,3 +593,20 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        The edge preset moves the ring a whole 25 mV whatever its distance from the target, so it can
        overshoot the target on the other side; every cold start still locks, and the wait adds about
        1 us (pending row edge-preset-overshoot).
+   * - DR-42 A planted fault outlasts its bench's time-out, and CI fails
+     - In a fresh clone of commit 4852b3a the band-search fault's rerun of the logic bench had not
+       finished after the bench's 10 minutes, so the faults check failed and the run ended in SIGNOFF
+       FAIL (43.8 minutes of wall time, 188.2 CPU-minutes). With the search reversed every case runs
+       to its full stop time.
+     - CI's verdict depends on the machine and its load
+     - Each logic fault runs a short command of its own with only the cases its patch must fail, a
+       loop case ends once calibration has failed for good, and every bench's time-out is at least
+       twice its wall time in the whole run.
+     - A whole run of CI in a fresh clone ending in SIGNOFF OPEN, with the fault step's time and each
+       bench's wall time against its time-out.
+     - Fixed in commits 914b7a1 and ba923f9. band-search runs the logic bench's cases cold_400,
+       end_slow_within and end_fast_within, and one-tap-wander its four cases with a ring tap on fb's
+       edge or moving. Run by hand on commit bdb3740, each command passes on a clean copy and fails
+       with its ``says`` text on a copy with its patch applied, in at most 86 s and 1.31 CPU-minutes
+       (datasheet, Bench run time). The logic bench's time-out is 30 minutes. The whole run of CI is
+       still to come, so each bench's wall time against its time-out is not yet recorded.

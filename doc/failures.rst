@@ -492,6 +492,26 @@ Real-ring run stopped at its start
   does not lock" before any ring test. Fix: the edge search reuses the trim's own lock test of the
   code. Run: ``make ilfd-real-ring`` on commit ef282cd.
 
+Trim bits of the conducting cells through the enable inverter
+  To save CPU, lock tests were tried on the conducting cells: the bias cell's reference and DAC
+  branches and the DAC's branches that conduct at the code under test (``trim.conducting_cells``). The
+  set bits first hung on inj_en, the output of the enable inverter, where the whole cells take ideal
+  levels. The top code of every window then failed to lock (code 11 at 6.05 GHz, code 12 at 6.4 GHz and
+  code 10 of seed 27), 7 of 50 decisions in all. Fix: the set bits are one ideal level, as on the whole
+  cells, and the windows agreed. Runs: the lock_cells bench at tt on commits 9b02ae4 and 1db80c6.
+
+Conducting cells at a lock edge and at ff (not taken)
+  With the bits fixed, the conducting cells agreed with the whole cells on all 28 trim decisions at tt,
+  but one of 21 held edge tests (4.4332 GHz at 4 ps, 6 MHz above the lower edge of 4.4267 GHz) locked
+  on the conducting cells alone. At ff the top code of both windows turned: code 8 at 6.05 GHz counted
+  83 on the whole cells and locked on the conducting ones, and code 9 at 6.4 GHz locked on the whole
+  cells and counted 104 on the conducting ones. The operating points agree (vb within 1 uV at codes 10
+  to 12 at tt), so it is the dropped devices' capacitance on vb and ibias that moves these marginal
+  tests. The conducting cells saved a quarter of a lock test (7.93 against 10.55 CPU-seconds over the
+  same 28 tests at tt). Not taken: every bench keeps the whole cells, and only the lock_cells bench
+  runs the conducting ones. Runs: the lock_cells bench at tt on commit 1db80c6 and at ff on commit
+  083c549.
+
 Divider against the mismatch bench (ilfd, trimdac, injbuf, mismatch)
 --------------------------------------------------------------------
 
@@ -760,6 +780,14 @@ Second anchor slipping on the phase transient (open)
   RTL of either commit. It is a listed miss of the logic bench. Open: an acquire that closes the loop
   without the phase transient, or a second anchor search that keeps away from the lock edges. Run:
   the case and its six ratios on commits 44224d0 and 5a19848 (model).
+
+Band-search fault past the bench's time-out
+  Each logic fault reran the whole logic bench, and with the band search reversed every case ran to
+  its full stop time, 10.81 CPU-minutes in the sign-off run of commit 3e21ef6. In a fresh clone of
+  commit 4852b3a it had not finished after the bench's 10 minutes, and CI failed. Fix: each logic fault
+  runs only the cases its patch must fail, a loop case ends once the sequencer is in FAIL for good, and
+  the bench's time-out is 30 minutes. Run: both faults' commands by hand on commit bdb3740, on a clean
+  and a planted copy (model and RTL).
 
 Model and noise benches (elvquad/fits.py, model, noise)
 -------------------------------------------------------

@@ -148,6 +148,7 @@ the sign-off's and lives outside `signoff/`, so CI never runs it.
 | `make noise-debug`, `make noise-plot` | the noise bench with fewer kicks and bias points, and the phase noise by source drawn from a noise run (`NOISE_RUN=` its folder) |
 | `make startup-debug`, `make startup-spur` | the 400 MHz cold start alone (about 4 CPU-minutes with its fits, 0.3 with `ELVQUAD_PARAMETERS` set to an earlier run's `fitted.toml`), and a cold start with the pfdcp bench's worst pump mismatch |
 | `make ilfd-real-ring` | the divider driven by the regulated ring near both lock edges, against the sine stand-in |
+| `make lock-cells` | the trims' lock decisions on the smaller conducting-cell deck against the whole cells (`LOCK_CELLS_CORNER=`, tt by default, which adds two mismatch seeds) |
 | `make ilfd-bypass` | the divider bench with another bypass on the DAC's vb (`BYPASS_FF=`, `BYPASS_CORNER=`), to compare the lock edges without vb's ripple |
 | `make gm-ratio` | the divider core's G'm/Gm at every code at tt, ss and ff, into `sizing/tables/gm_ratio.csv` |
 | `make loop-debug` | a short transistor loop (70 ns, against 118 to 164 ns in the sign-off) for debugging, which misses the drift row |
