@@ -266,7 +266,8 @@ def plant_from(parameters, fref, **changes):
             low0=trim["low0_hz"], low_step=trim["low_step_hz"], high0=trim["high0_hz"],
             high_step=trim["high_step_hz"],
             current=pump["current_a"], mismatch=pump["mismatch"], leakage=pump["leakage_a"], knee=pump["knee_v"],
-            r=loop_filter["r_ohm"], cz=loop_filter["cz_f"], cp=loop_filter["cp_f"]) | parking
+            r=loop_filter["r_ohm"], cz=loop_filter["cz_f"], cp=loop_filter["cp_f"],
+            preset_r=loop_filter["preset_r_ohm"]) | parking
     except KeyError as error:
         raise BenchError(f"the parameters lack {error}") from None
     return model.Plant(**(values | changes))

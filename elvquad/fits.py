@@ -124,7 +124,24 @@ def loop_filter(netlist, header):
         values[key] = element_value(elements[name], parameters)
         if not values[key] > 0:
             raise FitError(f"lpf {name} is {values[key]}")
+    values["preset_r_ohm"] = preset_resistance(elements, parameters)
     return values
+
+
+def preset_resistance(elements, parameters):
+    """The preset divider's resistance seen from vctrl, with its middle leg closed as for VDD/2.
+
+    The switch stacks in series with each end are transistors and are left out; their sizing puts
+    about 0.12 kOhm in each, so the model's preset is about 6 % stiffer than the circuit's.
+    """
+    resistors = {}
+    for name in ("rtop", "rmid", "rbot"):
+        if name not in elements:
+            raise FitError(f"lpf has no element {name}")
+        resistors[name] = element_value(elements[name], parameters)
+        if not resistors[name] > 0:
+            raise FitError(f"lpf {name} is {resistors[name]}")
+    return 1 / sum(1 / value for value in resistors.values())
 
 
 # Ring

@@ -29,8 +29,8 @@ LOCK_TIME_LIMIT = 10e-6
 # The slip is judged on its median over this span before the pump's last re-enable and before the end
 HELD_SPAN = 20e-9
 HELD_SAMPLES = 9
-# In HOLD the preset pulls Cz through Rz and its own 1.5 kOhm, a time constant of 0.5 us, so vctrl is
-# judged from five time constants after the entry on
+# In HOLD the preset pulls Cz through Rz and its own 1 kOhm, a time constant of 0.4 us, so vctrl is
+# judged from six time constants after the entry on
 HOLD_SETTLE = 2.5e-6
 HOLD_VCTRL = 2e-3
 HOLD_OUTPUTS = {"preset": 1, "preset_high": 0, "preset_low": 0, "cp_en": 0, "pre_en": 0, "lock": 0, "lost": 1}

@@ -9,7 +9,6 @@ BAND_FREQUENCIES = (7.00e9, 6.75e9, 6.50e9, 6.25e9, 6.00e9, 5.75e9, 5.50e9, 5.25
 RATIO = 4
 FEEDBACK = 4
 PRESCALE = 16
-PRESET_RESISTANCE = 1.5e3
 # The filter's edge presets sit 25 mV from VDD/2 at 0.7 V and follow the supply, as its divider does
 PRESET_EDGE = 0.025 / 0.7
 
@@ -77,6 +76,8 @@ class Plant:
     r: float = 1e3
     cz: float = 200e-12
     cp: float = 5e-12
+    # the preset divider's resistance seen from vctrl, ip/lpf.sp's resistors at nominal
+    preset_r: float = 1e3
     # reset low until reset_end, and again over any (start, stop) pairs
     reset_end: float = 20e-9
     resets: tuple = field(default_factory=tuple)
@@ -299,7 +300,7 @@ Apump [up dn] [upa dna] levels
 
 * pump, enabled by cp_en, with a knee at each rail and its leakage, and the preset to VDD/2 or a window edge
 Bpump 0 vctrl I={plant.current:.6g}*v(cpen)/{vdd}*({up}-{down})+{plant.leakage:.6g}
-Bpreset vctrl 0 I=v(preset)/{vdd}*(v(vctrl)-{half}-{PRESET_EDGE:.8f}*(v(presethigh)-v(presetlow)))/{PRESET_RESISTANCE}
+Bpreset vctrl 0 I=v(preset)/{vdd}*(v(vctrl)-{half}-{PRESET_EDGE:.8f}*(v(presethigh)-v(presetlow)))/{plant.preset_r:.6g}
 
 * filter
 Rz vctrl cz {plant.r:.6g}
