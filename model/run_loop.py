@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,12 +14,13 @@ from elvquad import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST_CUT = ROOT / "model" / "first_cut.toml"
+VERILOG_A = ROOT / "model" / "elvquad.va"
 OSDI = ROOT / "build" / "model" / "elvquad.osdi"
 FOLDER = ROOT / "build" / "model" / "loop"
 SIGNALS = ["ref", "fb", "pre", "vctrl"]
 
-# digital cells
-FLOP_DELAY = 5e-12
+# digital cells; d_dff adds its rise_delay and fall_delay (1 ns unless set) to clk_delay
+FLOP_DELAY = 4e-12
 BRIDGE_DELAY = 1e-12
 BRIDGE_EDGE = 2e-12
 REF_EDGE = 1e-12
@@ -26,6 +28,20 @@ REF_EDGE = 1e-12
 
 def load_parameters(path=FIRST_CUT):
     return tomllib.loads(Path(path).read_text())
+
+
+def compile_osdi(folder):
+    """model/elvquad.va built by OpenVAF into folder, for a bench that runs the model from its own files."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / "elvquad.osdi"
+    output.unlink(missing_ok=True)
+    done = subprocess.run(["openvaf", str(VERILOG_A), "-o", str(output)], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "openvaf.log").write_text(done.stdout)
+    if done.returncode or not output.is_file():
+        raise spice.SimulationError(f"openvaf exited {done.returncode}: {done.stdout.strip()[-300:]}")
+    return output
 
 
 def band_bits(band):
@@ -94,8 +110,13 @@ def deck(parameters, osdi, band=None, fref=400e6, step=150e-12, stop=300e-9, pre
         raise ValueError(f"a step of {step * 1e12:.0f} ps is more than a quarter period")
 
     bits = band_bits(band)
-    ring_values = [f"freq{code}={ring['freq_hz'][code]:.6g}" for code in range(8)]
-    ring_values += [f"kvco{code}={ring['kvco_hz_per_v'][code]:.6g}" for code in range(8)]
+    # A band that a fit left unmeasured (nan) keeps the module's default, which the held band never selects
+    ring_values = [f"freq{code}={ring['freq_hz'][code]:.6g}" for code in range(8) if math.isfinite(ring['freq_hz'][code])]
+    ring_values += [f"kvco{code}={ring['kvco_hz_per_v'][code]:.6g}" for code in range(8)
+                    if math.isfinite(ring['kvco_hz_per_v'][code])]
+    if not all(math.isfinite(ring[name][band]) for name in ("freq_hz", "kvco_hz_per_v")):
+        raise ValueError(f"band {band} has no frequency or gain in the parameters")
+    vmax = vdd - regulator["dropout_v"]
     reset_gate = parameters["detector"]["reset_delay_s"] - FLOP_DELAY
     half = vdd / 2
     up = f"(1+{pump['mismatch']}/2)*v(upa)/{vdd}*(1-exp(-({vdd}-v(vctrl))/{pump['knee_v']}))"
@@ -121,7 +142,7 @@ Areset [up dn] reset resetgate
 Alevels [up dn] [upa dna] levels
 .model edges adc_bridge(in_low={half} in_high={half} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})
 .model tiehigh d_pullup
-.model flop d_dff(clk_delay={FLOP_DELAY} set_delay={FLOP_DELAY} reset_delay={FLOP_DELAY} ic=0)
+.model flop d_dff(clk_delay={FLOP_DELAY} set_delay={FLOP_DELAY} reset_delay={FLOP_DELAY} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY} ic=0)
 .model resetgate d_and(rise_delay={reset_gate:.6g} fall_delay={reset_gate:.6g})
 .model levels dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})
 
@@ -139,13 +160,13 @@ Nring vreg b0 b1 b2 ring ring_model
 Nilfd ring injen div ilfd_model
 Nfbdiv div fb fbdiv_model
 Npre ring pre prescaler_model
-.model regulator_model regulator gain={regulator['gain']} pole={regulator['pole_hz']} vmax={vdd - regulator['dropout_v']:.6g} vlogic={half}
+.model regulator_model regulator gain={regulator['gain']} pole={regulator['pole_hz']} vmax={vmax:.6g} vlogic={half}
 .model ring_model ring fnom={fnom:.6g} vcenter={half} vlogic={half} {' '.join(ring_values)}
 .model ilfd_model adler_divider fnom={fnom:.6g} ratio={ratio} free={divider['free_hz']:.6g} half_range={divider['half_range_hz']:.6g} vlogic={half}
 .model fbdiv_model phase_divider fnom={fnom / ratio:.6g} ratio={feedback} vhigh={vdd}
 .model prescaler_model phase_divider fnom={fnom:.6g} ratio={prescale} vhigh={vdd}
 
-.ic v(vctrl)={preset:.9g} v(cz)={preset:.9g} v(vreg)={preset:.9g} v(ring)={ring_start:.9g} v(div)={divider_start:.9g}
+.ic v(vctrl)={preset:.9g} v(cz)={preset:.9g} v(vreg)={min(regulator['gain'] * preset, vmax):.9g} v(ring)={ring_start:.9g} v(div)={divider_start:.9g}
 .tran {max_step} {stop} 0 {max_step}
 
 .control
