@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from elvquad import agreement, fits, kit, linear, measure, ring, spice, trim
 from elvquad import band as band_rule
-from elvquad import kit, linear, measure, ring, spice, trim
+from model import run_loop
 
 REF_HZ = 400e6
 DIVIDE = 16
@@ -334,7 +335,60 @@ def main():
     print(f"preset_mv = {vpreset * 1e3:.3f}")
     print(f"probe_error_ppm = {ring_error * 1e6:.1f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.2f}")
+    model_step(header, netlist, folder / "model", vdd, band, vlock, kvco, offset, ref_hz, moments, errors, expected)
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
+
+
+# The model's own transient with its 1 ps step: adc_bridge only sees a crossing at a time point
+MODEL_MAX_STEP = 1e-12
+
+
+def model_run(parameters, folder, band, offset, ref_hz, first_error, cycles):
+    """The fitted model's phase errors at its first cycles ref edges, from the same preset offset and the same
+    first error as the transistor run. Returns (moments, errors) from the model's first ref edge."""
+    osdi = run_loop.compile_osdi(folder)
+    period = 1 / ref_hz
+
+    # run_loop puts the first ref edge at a quarter period less the step, and the pump acts on it
+    stop = period / 4 - first_error + (cycles - 0.25) * period
+    text = run_loop.deck(parameters, osdi, band, ref_hz, first_error, stop, offset, MODEL_MAX_STEP)
+    spice.run(text, folder, "model", ["loop.txt"])
+    data = spice.read_wrdata(folder / "loop.txt", run_loop.SIGNALS)
+    half = parameters["supply"]["vdd"] / 2
+    reference = measure.crossings(data["time"], data["ref"], half)
+    feedback = measure.crossings(data["time"], data["fb"], half)
+    return measure.phase_errors(reference, feedback)
+
+
+def model_step(header, netlist, folder, vdd, band, vlock, kvco, offset, ref_hz, moments, errors, expected):
+    """Fit the model at the bench's corner about its own lock, run it on the transistors' step, and print
+    the largest gap between the two responses with the model's figures."""
+    before = spice.cpu_minutes()
+    parameters = fits.phase_step(header, netlist, folder / "fits", vdd, band, vlock, kvco, ref_hz)
+    parameters = fits.write(parameters, folder / "fitted.toml",
+                            f"Model parameters fitted by the loop bench, corner {os.environ.get('SIGNOFF_CORNER', '')}")
+    model_moments, model_errors = model_run(parameters, folder, band, offset, ref_hz, errors[0], len(errors))
+    period = 1 / ref_hz
+    gap, at = agreement.response_gap((moments, errors), (model_moments, model_errors), period)
+
+    shown = model_errors[:len(errors)]
+    times = moments - moments[0]
+    np.savetxt(folder / "agreement.csv", np.column_stack([times, errors, shown, expected]), delimiter=",",
+               header="time_s,transistor_error_s,model_error_s,linear_error_s", comments="")
+    pump = parameters["pump"]
+    lock = parameters["fit"]["lock"][f"ref_{round(ref_hz / 1e6)}"]
+    print(f"agreement_pct = {gap:.2f}")
+    print(f"agreement_at_ns = {at * 1e9:.1f}")
+    print(f"model_step_ps = {abs(shown[0]) * 1e12:.3f}")
+    print(f"model_phase_error_ps = {np.max(np.abs(shown[-10:])) * 1e12:.3f}")
+    print(f"model_undershoot_ps = {linear.undershoot(shown) * 1e12:.3f}")
+    print(f"model_first_zero_ns = {linear.first_zero(times, shown) * 1e9:.3f}")
+    print(f"model_icp_ua = {pump['current_a'] * 1e6:.3f}")
+    print(f"model_pump_mismatch_pct = {pump['mismatch'] * 100:.3f}")
+    print(f"model_reg_gain = {parameters['regulator']['gain']:.4f}")
+    print(f"model_reg_pole_mhz = {lock['regulator_pole_hz'] * 1e-6:.1f}")
+    print(f"model_reset_delay_ps = {parameters['detector']['reset_delay_s'] * 1e12:.2f}")
+    print(f"model_cpu_min = {spice.cpu_minutes() - before:.2f}")
 
 
 if __name__ == "__main__":

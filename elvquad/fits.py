@@ -291,10 +291,11 @@ def single_pole(frequencies, gains):
     return float(gains[0]), float(np.exp(logs[0] + share * (logs[1] - logs[0])))
 
 
-def regulator(header, netlist, folder, vdd, line, name="regulator"):
-    """Gain and pole of the regulator at VDD/2, loaded as the ring loads it in one band."""
+def regulator(header, netlist, folder, vdd, line, name="regulator", vctrl=None):
+    """Gain and pole of the regulator at vctrl (VDD/2 unless given), loaded as the ring loads it in one band."""
     output = f"{name}.dat"
-    deck = regulator_deck(header, netlist, vdd, vdd / 2, line["current_a"], line["conductance_s"], line["vreg_v"],
+    vctrl = vdd / 2 if vctrl is None else vctrl
+    deck = regulator_deck(header, netlist, vdd, vctrl, line["current_a"], line["conductance_s"], line["vreg_v"],
                           output)
     spice.run(deck, folder, name, [output])
     table = np.loadtxt(Path(folder) / output, ndmin=2)
@@ -722,3 +723,88 @@ def lock_entry(fref, band, line, pole, ac_gain):
             "kvco_chord_vctrl_hz_per_v": line["gain"] * line["kvco_hz_per_v"],
             "ring_current_a": line["current_a"], "ring_conductance_s": line["conductance_s"],
             "regulator_pole_hz": pole, "regulator_ac_gain": ac_gain}
+
+
+# Phase step of the loop bench
+
+# The ring is measured this far either side of the lock voltage, as the lock search's first two points lie
+# about VDD/2, for the regulator's gain and the ring's load on it
+STEP_RING_V = 0.01
+
+
+def lock_line(low, high):
+    """The ring's load and the regulator's gain about the lock voltage, from two points (vctrl, frequency,
+    vreg, current) either side of it, in the form that regulator() takes."""
+    try:
+        points = np.asarray([low, high], dtype=float)
+    except ValueError:
+        points = np.empty(0)
+    if points.shape != (2, 4) or not np.all(np.isfinite(points)):
+        raise FitError("lock line: two finite points of four values are needed")
+    (vctrl_low, frequency_low, vreg_low, current_low), (vctrl_high, frequency_high, vreg_high, current_high) = points
+    if not (vctrl_high > vctrl_low and vreg_high > vreg_low and frequency_high > frequency_low):
+        raise FitError(f"lock line: vreg or the ring does not rise with vctrl over {points.tolist()}")
+    return {"vctrl_v": 0.5 * (vctrl_low + vctrl_high), "vreg_v": 0.5 * (vreg_low + vreg_high),
+            "gain": (vreg_high - vreg_low) / (vctrl_high - vctrl_low),
+            "current_a": 0.5 * (current_low + current_high),
+            "conductance_s": (current_high - current_low) / (vreg_high - vreg_low)}
+
+
+def pump_at(held, vctrl):
+    """The held pump's current and mismatch at vctrl, linear between the window's points."""
+    levels = np.asarray(held["window_vctrl_v"], dtype=float)
+    if not levels[0] <= vctrl <= levels[-1]:
+        raise FitError(f"pump: {vctrl:.4f} V lies outside the window {levels[0]:.3f} to {levels[-1]:.3f} V")
+    up = float(np.interp(vctrl, levels, held["window_up_a"]))
+    down = float(np.interp(vctrl, levels, held["window_down_a"]))
+    return {"current_a": 0.5 * (up + down), "mismatch": up / down - 1}
+
+
+def phase_step(header, netlist, folder, vdd, band, vlock, kvco, fref):
+    """What the loop bench's model run needs, fitted at its corner about the lock that it found.
+
+    band, vlock and kvco are the lock band, the lock voltage and the ring's slope on vctrl there, from
+    the bench's own lock search. The ring is measured once more either side of vlock for the regulator's
+    gain and its load, then the regulator's pole at vlock, the pump at vlock, the detector's reset pulse,
+    and the filter from the netlist. Only the lock band is fitted, and the divider, the dropout and the
+    pump's knee keep their first cut (fit.first_cut).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = tomllib.loads(FIRST_CUT.read_text())
+    parameters["supply"]["vdd"] = vdd
+    target = DIVIDE * fref
+    if not (math.isfinite(kvco) and kvco > 0 and math.isfinite(vlock) and 0 < vlock < vdd):
+        raise FitError(f"phase step: bad lock voltage {vlock} or gain {kvco}")
+
+    # ring and regulator about the lock
+    reach = kvco * STEP_RING_V
+    estimate = (1.05 * (target + reach), 0.95 * (target - reach))
+    points = [(vctrl,) + ring_runs.ring_point(header, netlist, folder, band, vctrl, f"ring_b{band}_{index}", estimate)
+              for index, vctrl in enumerate((vlock - STEP_RING_V, vlock + STEP_RING_V))]
+    line = lock_line(*points)
+    ac_gain, pole = regulator(header, netlist, folder, vdd, line, f"regulator_b{band}", vlock)
+    gain = line["gain"]
+
+    # The model's vreg is gain times vctrl, so its ring meets 16 fref at vlock with kvco on vctrl
+    freq, slope = [math.nan] * 8, [math.nan] * 8
+    slope[band] = kvco / gain
+    freq[band] = target - slope[band] * (gain * vlock - vdd / 2)
+    parameters["ring"] = {"freq_hz": freq, "kvco_hz_per_v": slope}
+    parameters["regulator"].update(gain=gain, pole_hz=pole)
+
+    held = pump(header, netlist, folder, vdd)
+    parameters["pump"].update(pump_at(held, vlock), leakage_a=held["leakage_a"])
+    parameters["detector"]["reset_delay_s"] = detector(header, netlist, folder, vdd)
+    parameters["filter"] = loop_filter(netlist, header)
+
+    parameters["fit"] = {
+        "first_cut": ["regulator.dropout_v", "divider", "pump.knee_v"],
+        "lock": {f"ref_{round(fref / 1e6)}": {"fref_hz": fref, "band": band, "lock_vctrl_v": vlock,
+                                                "kvco_vctrl_hz_per_v": kvco, "vreg_v": line["vreg_v"],
+                                                "ring_current_a": line["current_a"],
+                                                "ring_conductance_s": line["conductance_s"],
+                                                "regulator_pole_hz": pole, "regulator_ac_gain": ac_gain}},
+        "pump": {key: value for key, value in held.items() if key.startswith("window")},
+    }
+    return parameters
