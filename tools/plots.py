@@ -57,8 +57,9 @@ def band_spans(folder, target):
     figure.savefig(target)
 
 
-def lock(source, target):
-    """lock.csv holds each counted ref edge with fb's lag, vctrl and the linear loop's lag from the same step."""
+def lock(source, target, model=None):
+    """lock.csv holds each counted ref edge with fb's lag, vctrl and the linear loop's lag from the same step,
+    and the model's agreement.csv the fitted model's lag on the same edges."""
     table = np.genfromtxt(source, delimiter=",", names=True)
     time = (table["time_s"] - table["time_s"][0]) * 1e9
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)
@@ -66,21 +67,26 @@ def lock(source, target):
     top.set_ylabel("vctrl (mV)")
     bottom.plot(time, table["phase_error_s"] * 1e12, marker=".", label="transistors")
     bottom.plot(time, table["linear_error_s"] * 1e12, color="0.3", linestyle="--", label="linear loop, measured Kvco")
+    if model is not None:
+        fitted = np.genfromtxt(model, delimiter=",", names=True)
+        bottom.plot(fitted["time_s"] * 1e9, fitted["model_error_s"] * 1e12, color="tab:red", linestyle=":",
+                    label="behavioural model, fitted in the same run")
     bottom.axhline(0, color="0.6", linewidth=0.5)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time from the first pumped ref edge (ns)")
     bottom.legend(fontsize=7)
-    top.set_title("Phase step at 400 MHz, tt, whole transistor deck (schematic)", fontsize=9)
+    top.set_title("Phase step at 400 MHz at tt, schematic and fitted model", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
 
 def main(runs=RUNS, only=None):
     OUT.mkdir(parents=True, exist_ok=True)
-    sources = {"tuning": runs / "vco" / "tt" / "bands.csv", "lock": runs / "loop" / "tt" / "lock.csv"}
+    sources = {"tuning": runs / "vco" / "tt" / "bands.csv", "lock": runs / "loop" / "tt" / "lock.csv",
+               "agreement": runs / "loop" / "tt" / "model" / "agreement.csv"}
     sources |= {f"bands_{name}": runs / "vco" / name / "bands.csv" for name, _ in CONDITIONS}
     if only:
-        sources = {only: sources[only]}
+        sources = {key: path for key, path in sources.items() if key == only or (only == "lock" and key == "agreement")}
     missing = [str(path) for path in sources.values() if not path.is_file()]
     if missing:
         raise SystemExit(f"no bench output to plot: {', '.join(missing)}")
@@ -89,7 +95,7 @@ def main(runs=RUNS, only=None):
     if all(f"bands_{name}" in sources for name, _ in CONDITIONS):
         band_spans(runs / "vco", OUT / "bands_conditions.png")
     if "lock" in sources:
-        lock(sources["lock"], OUT / "lock_tt.png")
+        lock(sources["lock"], OUT / "lock_tt.png", sources["agreement"])
 
 
 if __name__ == "__main__":
