@@ -31,7 +31,7 @@ first_cut.toml holds every value, and `--parameters` takes a fitted file of the 
 | divider | ratio 4, free_hz 1.5125 GHz, half_range_hz 0.75 GHz at the input (5.3 to 6.8 GHz) |
 | pump | current_a, mismatch (up over down, less one), leakage_a (into vctrl), knee_v |
 | detector | reset_delay_s |
-| filter | r_ohm, cz_f, cp_f |
+| filter | r_ohm, cz_f, cp_f, preset_r_ohm |
 
 The band table assumes that a higher code switches in more capacitance and runs slower. Unless `--band` is given, the run takes the band that the logic's rule gives on the table (band 2 at 400 MHz), or the lock band that a fitted file records. The rule is elvquad/band.py, described under the plant below.
 
@@ -45,7 +45,7 @@ elvquad/fits.py measures the blocks at a bench's corner through the header and n
 | regulator | gain is vreg's slope on vctrl in those ring runs. pole_hz is the −3 dB point of an .ac of the regulator alone, loaded by the ring's measured current and its slope on vreg, at each lock band. The lower pole is kept. |
 | pump | Three enabled pumps with the switches held (up, down, idle), vctrl swept by .dc over the window. current_a is the mean of up and down at VDD/2, mismatch and leakage_a are taken there too. |
 | detector | reset_delay_s is the width of up and dn when ref and fb rise together. |
-| filter | R1, Cz and Cp of the lpf cell, read from the netlist and scaled by rscale and cscale. |
+| filter | R1, Cz and Cp of the lpf cell, read from the netlist and scaled by rscale and cscale. preset_r_ohm is Rtop, Rmid and Rbot in parallel (1 kΩ at tt), the preset divider seen from vctrl. Its switch stacks are left out, which makes the model's preset about 6 % stiffer than the circuit's. |
 
 The model's vreg is the regulator's gain times vctrl. With a gain below one, the ring's freq_hz is moved so that the model meets the measured frequency at vctrl = VDD/2, and gain times kvco_hz_per_v is the measured slope on vctrl. A `[fit]` table records the lock band at each reference with its ring current, regulator pole and measured slope, the pump's currents over the window, and the groups left at their first cut. `run_loop.nearest_band` takes that recorded lock band.
 
@@ -87,25 +87,25 @@ When fb has no edge near one of the last ten ref edges, the lock figures are not
 
 ## Results at typical
 
-First-cut parameters, 400 MHz, 300 ns unless noted.
+First-cut parameters, 400 MHz, 300 ns unless noted, on commit 6d91970.
 
 | Run | step_ps | phase_error_ps | drift_ps | freq_error_ppm | Other |
 |---|---|---|---|---|---|
-| preset at the lock voltage | 150.0 | 5.6 | 0.38 | 4183 | |
-| preset 2 mV high | 146.9 | 54.2 | 3.6 | 9734 | |
-| preset 2 mV low | 153.2 | 42.9 | 2.9 | −1326 | |
-| preset 2 mV high, 250 ns | 146.9 | 72.2 | 4.7 | 9734 | |
-| preset 2 mV low, 250 ns | 153.2 | 57.4 | 3.9 | −1326 | |
-| 350 MHz reference, preset at lock | 150.0 | 5.8 | 0.46 | 4095 | |
-| divider free at 1.3 GHz, 2 µs, 5 ps maximum step | | | | | fb 334.7 MHz, pre 442.9 MHz, vctrl up 29 mV, 170 slips |
+| preset at the lock voltage | 150.0 | 5.7 | 0.43 | 4210 | |
+| preset 2 mV high | 146.9 | 54.6 | 3.6 | 9603 | |
+| preset 2 mV low | 153.2 | 43.3 | 2.9 | −1151 | |
+| preset 2 mV high, 250 ns | 146.9 | 72.8 | 4.9 | 9603 | |
+| preset 2 mV low, 250 ns | 153.2 | 57.6 | 3.8 | −1151 | |
+| 350 MHz reference, preset at lock | 150.0 | 5.7 | 0.34 | 4089 | |
+| divider free at 1.3 GHz, 2 µs, 5 ps maximum step | | | | | fb 328.2 MHz, pre 666.4 MHz, vctrl up 170 mV, 429 slips |
 
-With the preset exact, the loop pulls the 150 ps step in within about 45 ns, overshoots to −14.5 ps near 90 ns, and then creeps back with the zero's time constant of about 200 ns. A preset 2 mV high adds a frequency step of 50 MHz at the ring that the integrating path has still not removed at 300 ns, so the error row (50 ps) fails while the drift row (5 ps) is still met. Stopped at 250 ns, both signs of the offset fail the error row and come close to the drift limit. The same offset downwards ends at 42.9 ps, because there the overshoot of the phase step and the frequency error's tail partly cancel. An averaged linear loop with the detector's half-period delay gives the same errors to within 2 ps, which tests/test_model.py checks at 30 ns.
+With the preset exact, the loop pulls the 150 ps step in within about 48 ns, overshoots to −13.9 ps near 95 ns, and then creeps back with the zero's time constant of about 200 ns. A preset 2 mV high adds a frequency step of 50 MHz at the ring that the integrating path has still not removed at 300 ns, so the error row (50 ps) fails while the drift row (5 ps) is still met. Stopped at 250 ns, both signs of the offset fail the error row and come close to the drift limit. The same offset downwards ends at 43.3 ps, because there the overshoot of the phase step and the frequency error's tail partly cancel. An averaged linear loop with the detector's half-period delay gives the same errors to within 2 ps, which tests/test_model.py checks at 30 ns.
 
 ## Plant for the control logic
 
 model/plant.py writes the loop that the logic bench closes around elvquad_ctrl. It uses the same regulator, ring and phase dividers, with two changes. The divider is `trimmed_divider`, whose lock edges at the input move linearly with the 5-bit trim code and whose parked frequency is `parked_ratio` times a quarter of the switched centre, or where the plant has a table of parked frequencies, the table's value at the code. The controls (band, trim, preset, preset_high, preset_low, cp_en, reg_en, inj_en) come from the SystemVerilog through d_cosim and dac_bridge, and ref, fb and pre go back through adc_bridge.
 
-Every run starts cold. vctrl, the filter's Cz node and vreg start at 0 V, and the regulator's target is 0 V while reg_en is low, as the transistor regulator parks its pass device off then. The logic raises reg_en one reference cycle after reset, and the preset then charges the filter towards VDD/2 with a time constant of about 0.5 µs, so vctrl is still a few millivolts low at the first band compare.
+Every run starts cold. vctrl, the filter's Cz node and vreg start at 0 V, and the regulator's target is 0 V while reg_en is low, as the transistor regulator parks its pass device off then. The logic raises reg_en one reference cycle after reset, and the preset then charges the filter towards VDD/2 with a time constant of about 0.4 µs, so vctrl is still a few millivolts low at the first band compare.
 
 | Group | Default | Meaning |
 |---|---|---|
@@ -118,12 +118,13 @@ Every run starts cold. vctrl, the filter's Cz node and vreg start at 0 V, and th
 | far_edges, far_parked | none | lock edges (low0, low_step, high0, high_step) and parked table at the other temperature, reached over the drift's ramp |
 | held_step | 0 | vctrl step while the pump is disabled |
 | current, r, cz, cp | 23.2 µA, 1 kΩ, 200 pF, 5 pF | pump and filter |
+| preset_r | 1 kΩ | preset divider seen from vctrl |
 
-The default edges put the trim window at codes 10 to 19 at 6.4 GHz and 9 to 14 at 5.6 GHz, with the lower edge moving a third as far per code as the upper, as the first divider did. The parked table is a B source in the deck, a piecewise-linear function of the code that the trim bits give, because OpenVAF takes no array parameters. The preset pulls vctrl through 1.5 kΩ to VDD/2, or with preset_high or preset_low to 25 mV above or below it at 0.7 V, in proportion to VDD as the filter's divider does.
+The default edges put the trim window at codes 10 to 19 at 6.4 GHz and 9 to 14 at 5.6 GHz, with the lower edge moving a third as far per code as the upper, as the first divider did. The parked table is a B source in the deck, a piecewise-linear function of the code that the trim bits give, because OpenVAF takes no array parameters. The preset pulls vctrl through preset_r to VDD/2, or with preset_high or preset_low to 25 mV above or below it at 0.7 V, in proportion to VDD as the filter's divider does.
 
 The logic's band rule is kept in elvquad/band.py, which every bench that picks a band uses. The logic counts pre over COUNT_WINDOW reference cycles for each band that its three-bit search tries, and the count equals the window when the ring runs at 16·f_ref. It takes the nearer of the two bands that bracket the target, the faster one on a tie. Where even band 7 counts more than the window, or band 0 less, that end band is taken if the count lies within that end's reach, and vctrl is then preset at the window's edge on the target's side. Otherwise calibration fails with cause 1. The reaches are the REACH register's reset values, which the module reads from rtl/elvquad_ctrl.sv. Each is what 25 mV moves that end band at its lowest measured Kvco, in 512ths of the target at that band's own end of the range (6.4 GHz for band 0, 5.6 GHz for band 7), and the logic scales it by COUNT_WINDOW. The lowest Kvco is taken over the conditions at which that band lies beyond its end of the range (band 0 below 6.4 GHz at ss and at ss at 0 °C, band 7 above 5.6 GHz at ff and at ff at 105 °C), because elsewhere the logic never consults that reach. Band 7 tunes least at ss (12.4 GHz/V, near 2.3 GHz), and a reach taken there would refuse band 7 at ff at 105 °C, 7.7 counts above the target. Counts closer than the scaled reach are within it, which leaves one count for the count's own resolution. For example, with the reset values (62 and 57) and a 128-cycle window, band 0 may count down to 114 and band 7 up to 141. The ring's figures that set them are in the module, and `python3 -m elvquad.band` checks them against the RTL. The run's maximum step is 50 ps, which is fine for the logic because the phases are integrated exactly and only edge timing is quantised.
 
-Note that XSPICE's d_dff adds its rise_delay and fall_delay, 1 ns unless set, to clk_delay. The plant sets them to 1 ps. The detector in run_loop.py still has the 1 ns default.
+Note that XSPICE's d_dff adds its rise_delay and fall_delay, 1 ns unless set, to clk_delay. The plant and run_loop.py set them to 1 ps with a clk_delay of 4 ps, so the detector's clock-to-output is 5 ps in both.
 
 ## Cold start
 
