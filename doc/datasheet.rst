@@ -381,10 +381,54 @@ dcf8331, before the second ring tap (``signoff sim signoff/elvquad.toml loop --c
 The whole deck locks at the ring's slowest and fastest conditions too. The loop is overdamped, so
 after the step fb crosses zero once and undershoots before it settles slowly. The transistor
 undershoot exceeds the linear one by 10 to 46 % at the corners (48 % at ff at 105 °C), while the
-first zero crossings agree within 9 % (``doc/plots/lock_tt.png``). The model's own step response
-against the transistors' is the row model_agreement, which is not measured yet. Power in lock rose
-from 2.95 to 4.11 mW at tt, mostly in the regulator's divider and amplifier and the ring now running
-at 0.42 V.
+first zero crossings agree within 9 % (``doc/plots/lock_tt.png``). Power in lock rose from 2.95 to
+4.11 mW at tt, mostly in the regulator's divider and amplifier and the ring now running at 0.42 V.
+
+After the transistor run the loop bench fits the behavioural model at its own corner (Behavioural model)
+and runs it on the same step. The ring is measured 10 mV either side of the bench's lock voltage,
+which gives the regulator's gain and its load, and the model's band is placed so that it meets 16
+times the bench's reference at that voltage with the bench's own Kvco. The regulator's pole comes from
+an .ac at the lock voltage, the pump's current and mismatch from its held window there, and the
+detector's reset delay and the filter (preset resistance included) from their cells at the corner. The
+model then starts at the same lock voltage with fb ahead of ref by the transistors' first error, and
+the pump acts from its first ref edge, as it does from the first counted edge of the transistor run.
+agreement_pct is the largest difference between the two phase errors, edge by edge over the
+transistor run, in percent of that first error. The figures below are from single runs of the loop
+bench on commit 6d91970 (``signoff sim signoff/elvquad.toml loop --corner tt``, and ss and ff), the
+transistors from the schematic and the model fitted to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - agreement_pct (%)
+     - Largest gap at (ns)
+     - Undershoot, transistors, model and linear (ps)
+     - First zero, transistors, model and linear (ns)
+     - Model's Icp (uA), regulator gain and pole (MHz)
+   * - tt
+     - 3.00
+     - 95.1
+     - 16.3, 12.4, 12.0
+     - 41.0, 38.7, 39.9
+     - 23.43, 1.181, 1748
+   * - ss
+     - 4.03
+     - 35.0
+     - 12.2, 11.8, 11.1
+     - 44.4, 39.5, 40.7
+     - 23.26, 1.157, 537
+   * - ff
+     - 5.04
+     - 135.1
+     - 24.8, 17.9, 17.0
+     - 46.7, 45.6, 47.6
+     - 23.68, 1.191, 4232
+
+The model follows the linear loop within about 1 ps of undershoot, so its gap to the transistors is
+the transistors' own extra undershoot at tt and ff, and their later first zero at ss, both well inside
+the 20 % of the row. The model's part cost 0.13 to 0.18 CPU-minutes a corner, and the loop bench took
+9.54, 9.16 and 11.87 CPU-minutes at tt, ss and ff in these runs.
 
 The pump is one fixed current, 23.2 uA (a 65-fin source over a 28-fin diode, a 35-fin sink, replicas
 at a fifth). On this ring Kvco at the lock voltage runs from 25.4 GHz/V (band 7, ff at 105 °C) to
@@ -1246,8 +1290,9 @@ Plots
 
 ``doc/plots/tuning_tt.png`` shows the oscillator's bands on the calibration window at tt,
 ``doc/plots/bands_conditions.png`` every band at the five conditions from ss at 0 °C to ff at 105 °C
-against the 5.6 to 6.4 GHz target, and ``doc/plots/lock_tt.png`` the lock transient at tt, all from
-the schematic. They are written by ``tools/plots.py`` from the sign-off run's bench outputs (``make
-datasheet``), here from the run of commit 3e21ef6. ``doc/plots/phase_noise_tt.png`` shows the phase
+against the 5.6 to 6.4 GHz target, and ``doc/plots/lock_tt.png`` the lock transient at tt with the
+fitted model's response beside the schematic's. They are written by ``tools/plots.py`` from the
+sign-off run's bench outputs (``make datasheet``), here from the run of commit 3e21ef6, except the lock
+plot, which was drawn from the loop bench's run at tt on commit 6d91970. ``doc/plots/phase_noise_tt.png`` shows the phase
 noise at the ring by source at tt (model and .noise), drawn by ``make noise-plot`` from the noise
 bench's folder of the run of commit 14037cd, whose noise figures the run of commit 3e21ef6 repeats.

@@ -593,3 +593,18 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        The edge preset moves the ring a whole 25 mV whatever its distance from the target, so it can
        overshoot the target on the other side; every cold start still locks, and the wait adds about
        1 us (pending row edge-preset-overshoot).
+   * - DR-41 (d) The model presets vctrl through 1.5 kOhm
+     - model/plant.py and model/cosim.py preset vctrl through 1.5 kOhm, while the filter's divider is
+       1 kOhm seen from vctrl, and the value is not among the model's listed first-cut values.
+     - The plant's preset is a third weaker than the circuit's, so its cold starts and HOLD are not
+       the circuit's
+     - The model takes the filter's preset resistance from the netlist's values or lists it as a
+       first-cut value.
+     - The model's parameter list, naming its run.
+     - Fixed in commit 4390b58. ``fits.loop_filter`` reads Rtop, Rmid and Rbot in parallel at the
+       corner's rscale into preset_r_ohm, which first_cut.toml lists (1 kOhm) and the startup bench
+       hands to the plant, whose default is now 1 kOhm. The unit tests check the value read from the
+       netlist, a missing or garbled resistor, and the plant's deck. The loop bench's fits read 997,
+       1147 and 848 Ohm at tt, ss and ff on commit 6d91970 (schematic), and the startup bench at tt on
+       commit b878408 locked at 7.764 and 6.994 us at 350 and 400 MHz (model), against 7.761 and
+       6.994 us with 1.5 kOhm in the sign-off run of commit 3e21ef6.

@@ -839,3 +839,32 @@ Divider fit's cost
   codes a step with the code between tested last, and at the other temperature only the placed code
   is tested unless it fails there, which gave 2.56 CPU-minutes. Run: the startup bench at tt before
   and on commit 80c84f8 (model fitted to the schematic).
+
+Plant's preset through 1.5 kOhm
+  The plant preset vctrl through a fixed 1.5 kOhm, while the filter's divider (Rtop, Rmid and Rbot in
+  parallel) is 1 kOhm seen from vctrl, so the plant's preset was a third weaker than the circuit's
+  and its time constant with Cz about 0.5 us instead of 0.4 us (design review DR-41). The value was
+  not among the model's listed parameters either. Fix: ``fits.loop_filter`` reads the three
+  resistors from the netlist at the corner's rscale (997, 1147 and 848 Ohm at tt, ss and ff), the
+  startup bench hands the value to the plant, first_cut.toml lists it, and the plant's default is
+  1 kOhm (commit 4390b58). The switch stacks are left out, which makes the model's preset about 6 % stiffer. Run:
+  the startup bench at tt on commit b878408 (model), 7.764 and 6.994 us at 350 and 400 MHz against
+  7.761 and 6.994 us in the sign-off run of commit 3e21ef6.
+
+Loop model's vreg started at vctrl
+  The behavioural loop started vreg at vctrl, while the fitted regulator holds it at 1.16 to 1.19
+  times vctrl, so the model's ring ran slow for the first cycles. At ss, where the regulator's pole
+  is 537 MHz, fb fell behind the transistors by 42.0 % of the step at the second ref edge (17.9 % at
+  tt, 8.2 % at ff), against the model_agreement row's 20 %. Fix: vreg starts at the regulator's
+  output for the fitted gain (commit 3bb015b). Run: the loop bench's model step at tt, ss and ff on
+  commit 6d91970, rerun from each run's own fits and transistor response by a script that starts
+  vreg at vctrl (model).
+
+Loop model's detector flops at 1 ns
+  ``model/run_loop.py`` still left d_dff's rise and fall delays at their 1 ns default, which the plant
+  had already set to 1 ps, so up and dn came 1 ns late, about 0.4 of a reference period. The model
+  then undershot 2.5 to 3.9 ps more than with 1 ps and crossed zero 2 to 4 ns early, and its gap to
+  the transistors was 4.90, 6.27 and 4.28 % at tt, ss and ff against 3.00, 4.03 and 5.04 %. At ff the
+  late detector sat nearer the transistors' own larger undershoot, but the circuit has no such delay.
+  Fix: 1 ps of rise and fall delay with clk_delay at 4 ps, so clock-to-output stays 5 ps (commit
+  3bb015b). Run: the same script with the 1 ns default (model).
