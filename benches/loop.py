@@ -339,7 +339,7 @@ def main():
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
-# The model's own transient with its 1 ps step: adc_bridge only sees a crossing at a time point
+# The model runs at 1 ps because adc_bridge only sees a crossing at a time point
 MODEL_MAX_STEP = 1e-12
 
 
