@@ -28,10 +28,6 @@ HELD_RING = 16 * 400e6 + 4e6
 LISTED_MISSES = {
     "acquire_slip_once": "the second anchor, code 18, sits 0.19 GHz above its lower lock edge, and the phase "
                          "transient as the pump comes back slips it in some runs, so acquire fails on the second slip",
-    "cold_350": "from 0 V the preset leaves vctrl about 1.3 mV low at band 6's compare, 0.7 of a count, and bands 5 "
-                "and 6 lie 150 and 100 MHz from 5.6 GHz, so the search takes band 5 before the preset has settled",
-    "trim_target_10": "the band search starts before the preset has settled from 0 V, as in cold_350, and takes "
-                      "band 5",
 }
 
 

@@ -1193,12 +1193,14 @@ counts unknown bits.
 In the sign-off run of commit 3e21ef6 (model and RTL) 40 of the 43 cases pass and three are listed
 misses, which the bench prints with their causes and does not count as failures: acquire_slip_once,
 whose second anchor sits 0.19 GHz above its lower lock edge and slips on the phase transient as the
-pump comes back (pending row logic-acquire-phase), and cold_350 and trim_target_10, which take band 5
-where the plant's rule gives band 6, because from 0 V the preset still leaves vctrl about 1.3 mV low
-at the band compares (pending row logic-cold-band). No output is unknown after reset, and Yosys maps
-the logic to 4,760 cells. pattern_next and pattern_coarse pass because the taps reject their
-patterns. The fault one-tap-wander, which lets either tap call a code wandering, is planted as a patch on a copy
-and caught on the logic bench's failure count.
+pump comes back (pending row logic-acquire-phase), and cold_350 and trim_target_10, which took band 5
+where the plant's rule gives band 6, because from 0 V the plant's preset, then 1.5 kOhm, left vctrl
+about 1.3 mV low at band 6's compare. With the filter's own 1 kOhm it is 0.30 mV low there, and all 43
+cases pass in the logic bench on commit b878408 (model and RTL), so those two are no longer listed.
+acquire_slip_once passed in that run too, and stays listed because it slips in some runs. No output is
+unknown after reset, and Yosys maps the logic to 4,760 cells. pattern_next and pattern_coarse pass
+because the taps reject their patterns. The fault one-tap-wander, which lets either tap call a code
+wandering, is planted as a patch on a copy and caught on the logic bench's failure count.
 
 Bench run time
 --------------

@@ -498,10 +498,11 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        reg_en.
      - lock_time.
      - Fixed. vctrl, Cz and vreg start at 0 V and the model's regulator holds vreg at 0 V until
-       reg_en. From 0 V the preset still leaves vctrl about 1.3 mV low at the band compares at 350 MHz,
-       so on the logic bench's default plant, whose bands 5 and 6 lie 150 and 100 MHz from 5.6 GHz,
-       the cases cold_350 and trim_target_10 take band 5 and stand as listed misses (pending row
-       logic-cold-band).
+       reg_en. From 0 V the plant's preset through 1.5 kOhm left vctrl about 1.3 mV low at band 6's
+       compare at 350 MHz, so on the logic bench's default plant, whose bands 5 and 6 lie 150 and
+       100 MHz from 5.6 GHz, the cases cold_350 and trim_target_10 took band 5 and stood as listed
+       misses. Through the filter's own 1 kOhm (DR-41 (d)) vctrl is 0.30 mV low there, and both take
+       band 6 in the logic bench on commit b878408 (model and RTL).
    * - DR-31 The startup bench's own checks cannot fail its row
      - A case whose flag rises outside the lock states adds a miss, but lock_time_us is still
        printed; a lock at 9.2 us leaves no room for the spur's window before the run's end.
@@ -607,4 +608,7 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        netlist, a missing or garbled resistor, and the plant's deck. The loop bench's fits read 997,
        1147 and 848 Ohm at tt, ss and ff on commit 6d91970 (schematic), and the startup bench at tt on
        commit b878408 locked at 7.764 and 6.994 us at 350 and 400 MHz (model), against 7.761 and
-       6.994 us with 1.5 kOhm in the sign-off run of commit 3e21ef6.
+       6.994 us with 1.5 kOhm in the sign-off run of commit 3e21ef6. The logic bench on that commit
+       passed all 43 cases (model and RTL), because the faster preset leaves vctrl 0.30 mV low at band
+       6's compare in cold_350 against 1.29 mV with 1.5 kOhm, so cold_350 and trim_target_10 are no
+       longer listed misses (DR-30).

@@ -816,15 +816,19 @@ Cold start tries a band the fit did not measure
   counted it as a miss. Fix: a band that a cold start tries is measured at VDD/2 and its case is run
   again on the new table. Run: the startup bench at tt on commit 80c84f8 (model).
 
-Logic bench's band at 350 MHz from a cold start (open)
+Logic bench's band at 350 MHz from a cold start
   With the plant starting at 0 V, the logic bench's cold_350 and trim_target_10 cases end on band 5
   where the plant's rule gives band 6. The default bands 5 and 6 lie 150 and 100 MHz from 5.6 GHz, about
   one prescaler count apart (43.75 MHz a count at 350 MHz). vctrl is 1.3 mV low on average over band
   6's compare and 0.6 mV over band 5's, so band 6 counted no nearer the window than band 5, and the
-  logic kept the faster band. Both cases stay as listed misses of the logic bench, whose band check
-  keeps the plant's nearer band. Open: the band search starts before the filter has settled from 0 V. Waiting for it costs about 0.8 us, which
-  the ff cold start at 350 MHz (9.71 us) cannot spare, so the fix is a faster preset. Run: the logic
-  bench on commit e4fb3d2 and on the merge of the logic's repairs (model and RTL).
+  logic kept the faster band. Both cases were listed misses of the logic bench, whose band check
+  keeps the plant's nearer band. Waiting for the filter to settle costs about 0.8 us, which the ff
+  cold start at 350 MHz (9.71 us) cannot spare. Run: the logic bench on commit e4fb3d2 and on the
+  merge of the logic's repairs (model and RTL). Fix: the plant's preset was 1.5 kOhm where the
+  filter's divider is 1 kOhm (Plant's preset through 1.5 kOhm, below). Through 1 kOhm vctrl is 0.30 mV low over
+  band 6's compare, both cases take band 6, and they are no longer listed. Run: the logic bench on
+  commit b878408, and the two cases again on a copy with the plant's preset at 1.5 kOhm, which took
+  band 5 with vctrl 1.29 mV low (model and RTL).
 
 Slip spikes under the taps' jitter
   With the taps' jitter source the linearized slip carries a spike of up to a ring cycle every fifth
@@ -849,7 +853,8 @@ Plant's preset through 1.5 kOhm
   startup bench hands the value to the plant, first_cut.toml lists it, and the plant's default is
   1 kOhm (commit 4390b58). The switch stacks are left out, which makes the model's preset about 6 % stiffer. Run:
   the startup bench at tt on commit b878408 (model), 7.764 and 6.994 us at 350 and 400 MHz against
-  7.761 and 6.994 us in the sign-off run of commit 3e21ef6.
+  7.761 and 6.994 us in the sign-off run of commit 3e21ef6, and the logic bench on the same commit,
+  in which cold_350 and trim_target_10 now take band 6 (model and RTL).
 
 Loop model's vreg started at vctrl
   The behavioural loop started vreg at vctrl, while the fitted regulator holds it at 1.16 to 1.19
