@@ -61,7 +61,7 @@ The model bench runs these fits and the sampled linear loop of elvquad/linear.py
 
 With the 28 µA pump and the ring at unity regulator gain the bench gave 16.09 and 18.26 MHz at tt and 15.35 and 18.09 MHz at ss (commit cb0c66d), and 21.96 MHz at ss at 0 °C (commit 833dabb), above the 18 MHz limit. The choice of a fixed pump over one that follows the band is in the datasheet's closed-loop section.
 
-The loop bench fits the model about its own lock with `fits.phase_step`, in its own run folder. The ring is measured in the lock band only, 10 mV either side of the bench's lock voltage, and the band's freq_hz is placed so that the model meets 16 times the bench's reference there with the bench's Kvco. The regulator's pole, the pump's current and mismatch are taken at the lock voltage, and the detector and filter as above. The model then runs the bench's phase step from the same lock voltage, and the bench prints the largest gap between the two responses as agreement_pct (3.00, 4.03 and 5.04 % at tt, ss and ff on commit 6d91970, schematic and model).
+The loop bench fits the model about its own lock with `fits.phase_step`, in its own run folder. The ring is measured in the lock band only, 10 mV either side of the bench's lock voltage, and the band's freq_hz is placed so that the model meets 16 times the bench's reference there with the bench's Kvco. The regulator's pole and the pump's current and mismatch are taken at the lock voltage, and the detector and filter as above. The model then runs the bench's phase step from the same lock voltage, and the bench prints the largest gap between the two responses as agreement_pct (3.00, 4.03 and 5.04 % at tt, ss and ff on commit 6d91970, schematic and model).
 
 The divider's switched centre, half range and parked frequency at its trim come from `fits.divider`, which the model bench leaves out because its figures do not use them. It trims at 6.05 GHz by the logic's rule and finds both lock edges to 50 MHz at the trim's 4 ps step, as the ilfd bench's debug run does. `make model-divider` runs it at tt, where it took 7.6 CPU-minutes on commit fbf3f2b (code 6, edges 4.45 and 7.45 GHz, parked 2.00 GHz).
 
