@@ -608,7 +608,9 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        netlist, a missing or garbled resistor, and the plant's deck. The loop bench's fits read 997,
        1147 and 848 Ohm at tt, ss and ff on commit 6d91970 (schematic), and the startup bench at tt on
        commit b878408 locked at 7.764 and 6.994 us at 350 and 400 MHz (model), against 7.761 and
-       6.994 us with 1.5 kOhm in the sign-off run of commit 3e21ef6. The logic bench on that commit
+       6.994 us with 1.5 kOhm in the sign-off run of commit 3e21ef6. At ff on commit 2615db2 the
+       slowest cold start, at 350 MHz, took 9.496 us against 9.499 us, and 8.007 us at ff at 105 °C
+       against 8.001 us. The logic bench on that commit
        passed all 43 cases (model and RTL), because the faster preset leaves vctrl 0.30 mV low at band
        6's compare in cold_350 against 1.29 mV with 1.5 kOhm, so cold_350 and trim_target_10 are no
        longer listed misses (DR-30).

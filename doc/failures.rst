@@ -853,8 +853,9 @@ Plant's preset through 1.5 kOhm
   startup bench hands the value to the plant, first_cut.toml lists it, and the plant's default is
   1 kOhm (commit 4390b58). The switch stacks are left out, which makes the model's preset about 6 % stiffer. Run:
   the startup bench at tt on commit b878408 (model), 7.764 and 6.994 us at 350 and 400 MHz against
-  7.761 and 6.994 us in the sign-off run of commit 3e21ef6, and the logic bench on the same commit,
-  in which cold_350 and trim_target_10 now take band 6 (model and RTL).
+  7.761 and 6.994 us in the sign-off run of commit 3e21ef6, at ff on commit 2615db2, 9.496 us at
+  350 MHz against 9.499 us and 8.007 us at ff at 105 C against 8.001 us, and the logic bench on
+  commit b878408, in which cold_350 and trim_target_10 now take band 6 (model and RTL).
 
 Loop model's vreg started at vctrl
   The behavioural loop started vreg at vctrl, while the fitted regulator holds it at 1.16 to 1.19
