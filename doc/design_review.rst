@@ -500,10 +500,11 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
      - Fixed in commit e4fb3d2. vctrl, Cz and vreg start at 0 V and the model's regulator holds vreg
        at 0 V until reg_en. Every cold start of the startup bench in the sign-off run of commit 3e21ef6
        starts from 0 V and locks at every corner and both crossings (6.33 to 9.50 us, model fitted to
-       the schematic). From 0 V the preset still leaves vctrl about 1.3 mV low at the band compares at
-       350 MHz, so on the logic bench's default plant, whose bands 5 and 6 lie 150 and 100 MHz from
-       5.6 GHz, the cases cold_350 and trim_target_10 take band 5 and stand as listed misses in the
-       logic bench of the same run (model and RTL, pending row logic-cold-band).
+       the schematic). From 0 V the plant's preset through 1.5 kOhm left vctrl about 1.3 mV low at band
+       6's compare at 350 MHz, so on the logic bench's default plant, whose bands 5 and 6 lie 150 and
+       100 MHz from 5.6 GHz, the cases cold_350 and trim_target_10 took band 5 and stood as listed
+       misses in the logic bench of the same run. Through the filter's own 1 kOhm (DR-41 (d)) vctrl is
+       0.30 mV low there, and both take band 6 in the logic bench on commit b878408 (model and RTL).
    * - DR-31 The startup bench's own checks cannot fail its row
      - A case whose flag rises outside the lock states adds a miss, but lock_time_us is still
        printed; a lock at 9.2 us leaves no room for the spur's window before the run's end.
@@ -595,6 +596,26 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        The edge preset moves the ring a whole 25 mV whatever its distance from the target, so it can
        overshoot the target on the other side; every cold start still locks, and the wait adds about
        1 us (pending row edge-preset-overshoot).
+   * - DR-41 (d) The model presets vctrl through 1.5 kOhm
+     - model/plant.py and model/cosim.py preset vctrl through 1.5 kOhm, while the filter's divider is
+       1 kOhm seen from vctrl, and the value is not among the model's listed first-cut values.
+     - The plant's preset is a third weaker than the circuit's, so its cold starts and HOLD are not
+       the circuit's
+     - The model takes the filter's preset resistance from the netlist's values or lists it as a
+       first-cut value.
+     - The model's parameter list, naming its run.
+     - Fixed in commit 4390b58. ``fits.loop_filter`` reads Rtop, Rmid and Rbot in parallel at the
+       corner's rscale into preset_r_ohm, which first_cut.toml lists (1 kOhm) and the startup bench
+       hands to the plant, whose default is now 1 kOhm. The unit tests check the value read from the
+       netlist, a missing or garbled resistor, and the plant's deck. The loop bench's fits read 997,
+       1147 and 848 Ohm at tt, ss and ff on commit 6d91970 (schematic), and the startup bench at tt on
+       commit b878408 locked at 7.764 and 6.994 us at 350 and 400 MHz (model), against 7.761 and
+       6.994 us with 1.5 kOhm in the sign-off run of commit 3e21ef6. At ff on commit 2615db2 the
+       slowest cold start, at 350 MHz, took 9.496 us against 9.499 us, and 8.007 us at ff at 105 °C
+       against 8.001 us. The logic bench on that commit
+       passed all 43 cases (model and RTL), because the faster preset leaves vctrl 0.30 mV low at band
+       6's compare in cold_350 against 1.29 mV with 1.5 kOhm, so cold_350 and trim_target_10 are no
+       longer listed misses (DR-30).
    * - DR-42 A planted fault outlasts its bench's time-out, and CI fails
      - In a fresh clone of commit 4852b3a the band-search fault's rerun of the logic bench had not
        finished after the bench's 10 minutes, so the faults check failed and the run ended in SIGNOFF
