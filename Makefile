@@ -9,7 +9,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-bypass ilfd-whole-converters contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug preset-levels
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-bypass ilfd-whole-converters contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug startup-sweep preset-levels
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -149,6 +149,25 @@ startup-spur:
 # ELVQUAD_PARAMETERS set to an earlier run's fitted.toml it skips the fits and takes about 0.3
 startup-debug:
 	ELVQUAD_STARTUP_DEBUG=1 signoff sim signoff/elvquad.toml startup --corner tt --at temp=25 --out build/signoff/startup-debug
+
+# Cold starts alone at five references from 350 to 400 MHz at ss at 0 C, ff at 0 C and ff at 105 C, one
+# condition at a time with two ngspice runs side by side (outside CI). Each condition's fitted.toml is kept
+# in $(SWEEP)/fitted, and SWEEP_SHORT=1 reuses it and skips the fits.
+SWEEP := build/startup-sweep
+SWEEP_REFERENCES ?= 350,362.5,375,387.5,400
+SWEEP_CONDITIONS ?= ss:0 ff:0 ff:105
+startup-sweep:
+	mkdir -p $(SWEEP)/fitted
+	status=0; for condition in $(SWEEP_CONDITIONS); do \
+	  corner=$${condition%:*}; temp=$${condition#*:}; name=$${corner}_$${temp}; \
+	  parameters=; if [ -n "$(SWEEP_SHORT)" ]; then parameters=$(SWEEP)/fitted/$$name.toml; \
+	    test -f $$parameters || { echo "no $$parameters from a full sweep"; status=1; continue; }; fi; \
+	  ELVQUAD_STARTUP_COLD=1 ELVQUAD_STARTUP_PROCESSES=2 ELVQUAD_STARTUP_REFERENCES=$(SWEEP_REFERENCES) \
+	    ELVQUAD_PARAMETERS=$$parameters signoff sim signoff/elvquad.toml startup -j 1 --corner $$corner \
+	    --at temp=$$temp --out $(SWEEP)/$$name || status=1; \
+	  fitted=$$(find $(SWEEP)/$$name -name fitted.toml | head -n 1); \
+	  if [ -z "$(SWEEP_SHORT)" ] && [ -n "$$fitted" ]; then cp $$fitted $(SWEEP)/fitted/$$name.toml; fi; \
+	done; exit $$status
 
 # the filter's preset at VDD/2 and at both window edges, and its leakage into vctrl with the preset off,
 # at every corner and at both crossings (operating points, about 2 CPU-seconds)

@@ -1,9 +1,11 @@
-"""startup bench: elvquad_ctrl through d_cosim from a cold start on the behavioural loop at 350 and 400 MHz,
-with the reference spur of the locked loop, a divider 3 % off at ss, and the divider's move to the other end
-of 0 to 105 C while locked.
+"""startup bench: elvquad_ctrl through d_cosim from a cold start on the behavioural loop at 350 and 400 MHz
+and at the worst reference of the recorded sweep, with the reference spur of the locked loop, a divider 3 %
+off at ss, and the divider's move to the other end of 0 to 105 C while locked.
 
-ELVQUAD_STARTUP_DEBUG=1 runs the 400 MHz cold start alone and fits no move, and ELVQUAD_STARTUP_CASE=name
-runs that case alone at the corner. ELVQUAD_PARAMETERS names a parameter file in the form of
+ELVQUAD_STARTUP_DEBUG=1 runs the 400 MHz cold start alone and fits no move, ELVQUAD_STARTUP_CASE=name
+runs that case alone at the corner, and ELVQUAD_STARTUP_REFERENCES lists the cold starts' references in
+MHz (350,362.5,375 for example) in place of the sign-off's. ELVQUAD_STARTUP_COLD=1 runs the cold starts
+alone, with no divider case and no move fitted. ELVQUAD_PARAMETERS names a parameter file in the form of
 model/first_cut.toml, or a fitted.toml of an earlier run, taken as it is in place of the fits, and
 ELVQUAD_STARTUP_PROCESSES sets how many ngspice runs go side by side (2 unless set).
 """
@@ -56,6 +58,27 @@ BAND_WINDOW = band_rule.reset_window()
 
 class BenchError(RuntimeError):
     pass
+
+
+def reference_list(text):
+    """References in Hz from a comma-separated list in MHz, which must hold 350 and 400 MHz and lie between."""
+    try:
+        values = sorted({float(item) * 1e6 for item in text.split(",")})
+    except ValueError:
+        raise BenchError(f"references {text!r} are not a list of MHz") from None
+    if not values or values[0] != 350e6 or values[-1] != 400e6 or not all(math.isfinite(value) for value in values):
+        raise BenchError(f"references {text!r} do not run from 350 to 400 MHz")
+    return tuple(values)
+
+
+def reference_name(fref):
+    """A reference as a name: 350 for 350 MHz, 362p5 for 362.5 MHz."""
+    return f"{fref / 1e6:g}".replace(".", "p")
+
+
+if os.environ.get("ELVQUAD_STARTUP_REFERENCES"):
+    REFERENCES = reference_list(os.environ["ELVQUAD_STARTUP_REFERENCES"])
+COLD_ONLY = bool(os.environ.get("ELVQUAD_STARTUP_COLD"))
 
 
 @dataclass
@@ -158,8 +181,8 @@ def divider_groups(found):
     """The [trim] and [temperature] groups and the fit's record from fits.startup_divider's result."""
     parked = fits.fill_parked(found["parked_hz"])
     trim_group = dict(found["edges"]) | {"parked_hz": parked, "parked_codes": sorted(found["parked_hz"])}
-    record = {"coarse": {f"ref_{fref / 1e6:.0f}": code for fref, code in found["coarse"].items()},
-              "windows": {f"ref_{f_in / model.RATIO / model.FEEDBACK / 1e6:.0f}": list(window)
+    record = {"coarse": {f"ref_{reference_name(fref)}": code for fref, code in found["coarse"].items()},
+              "windows": {f"ref_{reference_name(f_in / model.RATIO / model.FEEDBACK)}": list(window)
                           for f_in, window in found["windows"].items()}}
     if "move" not in found:
         return trim_group, None, record
@@ -185,8 +208,8 @@ def fitted_parameters(header, netlist, folder, corner, debug=False):
     parameters = run_loop.load_parameters()
     parameters["supply"]["vdd"] = vdd
     far = lock_edges.far_temperature(header)
-    searches = [(400e6, 1 / (1 + DIVIDER_OFF))] if corner == "ss" and not debug else []
-    move = None if debug else (move_reference(far), far)
+    searches = [(400e6, 1 / (1 + DIVIDER_OFF))] if corner == "ss" and not (debug or COLD_ONLY) else []
+    move = None if debug or COLD_ONLY else (move_reference(far), far)
 
     rings = RingFit(header, netlist, folder, vdd)
 
@@ -237,7 +260,7 @@ def corner_parameters(header, netlist, folder, corner, debug=False):
     parameters = fits.write(parameters, folder / "fitted.toml", f"Startup bench's fit, corner {corner}")
     return parameters, rings, ("parameters: fitted.toml, ring bands " + ", ".join(map(str, parameters["fit"]["bands_measured"]))
                         + " measured at VDD/2, the regulator, pump, detector, filter and divider fitted at the "
-                        "condition" + ("" if debug else ", and the divider again at "
+                        "condition" + ("" if "temperature" not in parameters else ", and the divider again at "
                                        f"{parameters['temperature']['temperature_c']:g} C for the move"))
 
 
@@ -301,11 +324,11 @@ def cases(parameters, corner, debug=False):
     chosen = []
     for fref in REFERENCES:
         plant = plant_from(parameters, fref)
-        chosen.append(StartCase(f"cold_{fref / 1e6:.0f}", f"cold start at {fref / 1e6:.0f} MHz", plant,
+        chosen.append(StartCase(f"cold_{reference_name(fref)}", f"cold start at {fref / 1e6:g} MHz", plant,
                                 spur=has_spur(plant)))
     if debug:
-        chosen = chosen[1:]
-    else:
+        chosen = [case for case in chosen if case.plant.fref == max(REFERENCES)]
+    elif not COLD_ONLY:
         # A trim that lands 3 % high puts the switched divider 3 % high as well
         if corner == "ss":
             base = plant_from(parameters, 400e6)

@@ -19,9 +19,11 @@ COUNT_BITS = 10
 # CAUSE_BAND in the logic's STATUS register
 CAUSE_BAND = 1
 
-# Edge presets: vctrl at VDD/2 + 25 mV above band 0, VDD/2 - 25 mV below band 7
+# Edge presets: vctrl at VDD/2 + 25 mV above band 0, VDD/2 - 25 mV below band 7, or half as far with
+# preset_half. A choice's edge is the preset's share of the whole edge, signed.
 RAISED = 1
 LOWERED = -1
+HALF = 0.5
 
 # Band 0 can lie below the target only at the top of the reference range, and band 7 above it only at the
 # bottom, in any condition where the ring covers the range at all. So each end's reach is counted at its
@@ -30,13 +32,22 @@ FAST_TARGET_HZ = PRESCALE * 400e6
 SLOW_TARGET_HZ = PRESCALE * 350e6
 
 # What 25 mV of vctrl moves each end band, from VDD/2 to the window's edge on the side where that band
-# can lie beyond the target: (frequency at VDD/2, frequency at the edge) by condition. vco bench on the
-# schematic, commit e447f28.
+# can lie beyond the target: (frequency at VDD/2, frequency at VDD/2 +- 25 mV) by condition. vco bench on
+# the schematic, commit e447f28.
 PULLS = {
     "fast": {"tt": (9.1673e9, 10.4195e9), "ss": (6.3311e9, 7.1139e9), "ff": (13.5501e9, 15.2157e9),
              "ss at 0 C": (5.9588e9, 6.9852e9), "ff at 105 C": (13.3530e9, 14.6039e9)},
     "slow": {"tt": (3.6217e9, 3.0881e9), "ss": (2.3459e9, 2.0365e9), "ff": (5.9058e9, 5.0846e9),
              "ss at 0 C": (2.1689e9, 1.7822e9), "ff at 105 C": (5.9347e9, 5.3015e9)},
+}
+PULL_STEP_V = 0.025
+
+# Where the filter's edge presets land from VDD/2, in volts: preset_high for band 0, preset_low for
+# band 7. make preset-levels on commit 4852b3a, schematic.
+EDGE_LEVELS = {
+    "fast": {"tt": 25.114e-3, "ss": 21.759e-3, "ff": 27.463e-3, "ss at 0 C": 23.156e-3, "ff at 105 C": 26.868e-3},
+    "slow": {"tt": -24.840e-3, "ss": -24.367e-3, "ff": -25.598e-3, "ss at 0 C": -23.901e-3,
+             "ff at 105 C": -25.529e-3},
 }
 
 
@@ -103,6 +114,18 @@ def reach_field(pull_hz, shift, target_hz, bits=8):
     return value
 
 
+def edge_pulls(pulls=PULLS, levels=EDGE_LEVELS):
+    """Each condition's (frequency at VDD/2, frequency at the measured edge preset), the pull scaled from
+    PULL_STEP_V to the edge level; a condition without a level raises."""
+    scaled = {}
+    for name, (centre, edge) in pulls.items():
+        level = levels.get(name)
+        if not (isinstance(level, numbers.Real) and math.isfinite(level) and level != 0):
+            raise BandError(f"{name}: an edge level of {level!r}")
+        scaled[name] = (centre, centre + (edge - centre) * abs(level) / PULL_STEP_V)
+    return scaled
+
+
 def least_pull(pulls, beyond=None):
     """The smallest move between VDD/2 and the edge, in Hz, over the conditions whose frequency at VDD/2
     satisfies beyond, or over all of them where none does."""
@@ -115,12 +138,12 @@ def least_pull(pulls, beyond=None):
     return min(moves[name] for name in used or moves)
 
 
-def reach_from_pulls(pulls=PULLS, shift=None):
-    """The REACH fields: band 0's least pull where it runs below 6.4 GHz, as a share of 6.4 GHz, and band 7's
-    where it runs above 5.6 GHz, as a share of 5.6 GHz."""
+def reach_from_pulls(pulls=PULLS, shift=None, levels=EDGE_LEVELS):
+    """The REACH fields: band 0's least pull to its measured edge preset where it runs below 6.4 GHz, as a
+    share of 6.4 GHz, and band 7's where it runs above 5.6 GHz, as a share of 5.6 GHz."""
     shift = rtl_values()["REACH_SHIFT"] if shift is None else shift
-    fast = least_pull(pulls["fast"], lambda centre: centre < FAST_TARGET_HZ)
-    slow = least_pull(pulls["slow"], lambda centre: centre > SLOW_TARGET_HZ)
+    fast = least_pull(edge_pulls(pulls["fast"], levels["fast"]), lambda centre: centre < FAST_TARGET_HZ)
+    slow = least_pull(edge_pulls(pulls["slow"], levels["slow"]), lambda centre: centre > SLOW_TARGET_HZ)
     return Reach(reach_field(fast, shift, FAST_TARGET_HZ), reach_field(slow, shift, SLOW_TARGET_HZ), shift)
 
 
@@ -131,6 +154,16 @@ def count(frequency, target, window=None):
         if not (isinstance(value, numbers.Real) and math.isfinite(value) and value > 0):
             raise BandError(f"the ring's {name} is {value!r}")
     return round(window * frequency / target)
+
+
+def edge_share(beyond, limit):
+    """The share of the whole edge preset for an end band whose count lies beyond counts past the window,
+    where limit is the first count beyond the reach: none within a quarter of the limit, half the edge up to
+    three quarters of it, and the whole edge beyond, in the logic's integer steps."""
+    quarter = limit >> 2
+    if beyond < quarter:
+        return 0
+    return HALF if beyond < limit - quarter else 1
 
 
 def checked(value, band):
@@ -145,8 +178,9 @@ def search(counts, window=None, reach=None):
     """The band that the logic settles on, from the counts of the bands it tries.
 
     counts is a sequence of eight counts or a function of the band that gives one, called once for each
-    band that the search tries. Returns a Choice, whose edge is RAISED or LOWERED for an end band taken
-    beyond the bracket. No band within reach raises CalibrationFailure.
+    band that the search tries. Returns a Choice, whose edge is RAISED or LOWERED, whole or times HALF, for an
+    end band taken beyond the bracket with its edge preset (edge_share()). No band within reach raises
+    CalibrationFailure.
     """
     window = reset_window() if window is None else window
     reach = reset_reach() if reach is None else reach
@@ -174,13 +208,13 @@ def search(counts, window=None, reach=None):
         if beyond == 0:
             return Choice(SLOWEST, 0, tried)
         if beyond < slow_reach:
-            return Choice(SLOWEST, LOWERED, tried)
+            return Choice(SLOWEST, LOWERED * edge_share(beyond, slow_reach), tried)
         raise CalibrationFailure(f"calibration failure (cause {CAUSE_BAND}): the slowest band counts "
                                  f"{tried[SLOWEST]} of {window}, {beyond} above, and its reach is {slow_reach - 1}")
     if code == FASTEST and count_of(FASTEST) < window:
         short = window - tried[FASTEST]
         if short < fast_reach:
-            return Choice(FASTEST, RAISED, tried)
+            return Choice(FASTEST, RAISED * edge_share(short, fast_reach), tried)
         raise CalibrationFailure(f"calibration failure (cause {CAUSE_BAND}): the fastest band counts "
                                  f"{tried[FASTEST]} of {window}, {short} below, and its reach is {fast_reach - 1}")
 
@@ -206,7 +240,7 @@ def main():
     held = reset_reach()
     window = reset_window()
     for name, beyond in (("fast", lambda centre: centre < FAST_TARGET_HZ), ("slow", lambda centre: centre > SLOW_TARGET_HZ)):
-        pull = least_pull(PULLS[name], beyond)
+        pull = least_pull(edge_pulls(PULLS[name], EDGE_LEVELS[name]), beyond)
         print(f"{name}: least pull {pull / 1e9:.3f} GHz, field {getattr(found, name)}, "
               f"RTL {getattr(held, name)}, {found.counts(window)[name == 'slow'] - 1} counts at a window of {window}")
     return 0 if found == held else 1

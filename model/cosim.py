@@ -33,10 +33,11 @@ HELD_SAMPLES = 9
 # judged from five time constants after the entry on
 HOLD_SETTLE = 2.5e-6
 HOLD_VCTRL = 2e-3
-HOLD_OUTPUTS = {"preset": 1, "preset_high": 0, "preset_low": 0, "cp_en": 0, "pre_en": 0, "lock": 0, "lost": 1}
+HOLD_OUTPUTS = {"preset": 1, "preset_high": 0, "preset_low": 0, "preset_half": 0, "cp_en": 0, "pre_en": 0, "lock": 0,
+                "lost": 1}
 HOLD_KEPT = ("band", "trim", "inj_en")
-RESET_OUTPUTS = {"band": 4, "trim": 16, "preset": 1, "preset_high": 0, "preset_low": 0, "cp_en": 0, "inj_en": 0,
-                 "lock": 0, "cal_fail": 0}
+RESET_OUTPUTS = {"band": 4, "trim": 16, "preset": 1, "preset_high": 0, "preset_low": 0, "preset_half": 0, "cp_en": 0,
+                 "inj_en": 0, "lock": 0, "cal_fail": 0}
 
 
 class BenchError(RuntimeError):
@@ -163,37 +164,74 @@ def transitions(events, before, after):
             if state_of(previous) in before and state_of(event) in after]
 
 
-def expected_window(plant, events, stop):
-    """The plant's window for the last anchor search that followed a band search, or None."""
+def expected_window(plant, events, stop, held=None):
+    """The plant's window for the last anchor search that followed a band search, at the held frequency where
+    held gives it, or None."""
     starts = transitions(events, ("band", "band_zero", "edge"), ("anchor",))
     if not starts:
         return None
     start = starts[-1]
-    edge = (start.get("preset_high") or 0) - (start.get("preset_low") or 0)
-    return plant.window(start["trim"], start["band"], stop, start["time"], edge)
+    return plant.window(start["trim"], start["band"], stop, start["time"], edge_of(start), held)
 
 
-def expected_edge(plant):
-    """The edge preset that the rule gives on the plant: 1 above, -1 below, 0 at VDD/2 or where it fails."""
-    try:
-        return plant.band_choice().edge
-    except band_rule.CalibrationFailure:
-        return 0
+def held_frequency(plant, events, waves):
+    """The ring's frequency over the last fine trim, where the pump is off and vctrl holds, from vctrl's median
+    there, or None where no fine trim ran.
+
+    A window end whose lock edge lies within the loop's residual error of 16 f_ref is decided by the ring's
+    actual frequency, so the window is judged there.
+    """
+    starts = transitions(events, ("settle",), ("fine_low",))
+    if not starts:
+        return None
+    start = starts[-1]
+    later = [event["time"] for event in events
+             if event["time"] > start["time"] and state_of(event) not in ("fine_low", "fine_high")]
+    end = later[0] if later else waves["time"][-1]
+    return plant.held_frequency(start["band"], held_value(waves, "vctrl", start["time"], end))
+
+
+def edge_of(event):
+    """The edge preset that an event's outputs select, as a share of the whole edge: 1 or 0.5 above VDD/2,
+    -1 or -0.5 below it, 0 at VDD/2."""
+    side = (event.get("preset_high") or 0) - (event.get("preset_low") or 0)
+    return side * (band_rule.HALF if event.get("preset_half") == 1 else 1)
+
+
+def expected_edges(plant):
+    """The edge presets that the rule gives on the plant with every band's count moved by up to one, as
+    edge_of() gives them, and 0 where the rule keeps VDD/2 or fails.
+
+    From 0 V the preset is still about 1 mV short of VDD/2 when the logic counts the bands, which moves an
+    end band's count by up to one, so a count on a boundary of the rule may take either side of it.
+    """
+    target = model.RATIO * model.FEEDBACK * plant.fref
+    window = band_rule.reset_window()
+    edges = set()
+    for shift in (-1, 0, 1):
+        try:
+            edges.add(band_rule.search(lambda band: band_rule.count(plant.preset_frequency(band), target, window)
+                                       + shift, window).edge)
+        except band_rule.CalibrationFailure:
+            edges.add(0)
+    return edges
 
 
 def edges_used(events):
-    """Edge presets seen before the pump's first enable: a set of 1 and -1, and any event with both."""
+    """Edge presets seen before the pump's first enable, as a set of edge_of()'s shares, and any event with both
+    edges or with preset_half alone. Only the last event at each time counts, since the outputs that move
+    together print one line for each change."""
     used, both = set(), []
-    for event in events:
+    settled = [event for event, following in zip(events, events[1:] + [None])
+               if following is None or following["time"] != event["time"]]
+    for event in settled:
         if event.get("cp_en") == 1:
             break
         high, low = event.get("preset_high"), event.get("preset_low")
-        if high == 1 and low == 1:
+        if (high == 1 and low == 1) or (event.get("preset_half") == 1 and high != 1 and low != 1):
             both.append(event)
-        if high == 1:
-            used.add(1)
-        if low == 1:
-            used.add(-1)
+        elif high == 1 or low == 1:
+            used.add(edge_of(event))
     return used, both
 
 
@@ -201,7 +239,8 @@ def check_loop(case, events, waves, stop):
     failures = []
     final = events[-1]
     locks = [event["time"] for event in events if event.get("lock") == 1]
-    target_window = expected_window(case.plant, events, stop)
+    held = held_frequency(case.plant, events, waves)
+    target_window = expected_window(case.plant, events, stop, held)
     anchors = [event["trim"] for event in transitions(events, ("anchor",), ("acquire",))]
     placed = [event["trim"] for event in transitions(events, ("place",), ("lock",))]
     slips = transitions(events, ("acquire", "settle"), ("anchor",))
@@ -218,19 +257,22 @@ def check_loop(case, events, waves, stop):
     if "band" in case.checks and final.get("band") != case.plant.nearest_band():
         fail(f"band {final.get('band')}, expected {case.plant.nearest_band()}")
     if "edge" in case.checks:
-        expected = expected_edge(case.plant)
+        expected = expected_edges(case.plant)
         used, both = edges_used(events)
         if both:
-            fail(f"both edge presets at {both[0]['time'] * 1e6:.3f} us")
-        elif used != ({expected} if expected else set()):
-            fail(f"edge presets {sorted(used) or 'none'}, expected {expected or 'none'}")
-        edged = [event for event in events if event.get("preset_high") == 1 or event.get("preset_low") == 1]
+            fail(f"both edge presets, or preset_half alone, at {both[0]['time'] * 1e6:.3f} us")
+        elif len(used) > 1 or (used or {0}) - expected:
+            fail(f"edge presets {sorted(used) or 'none'}, expected "
+                 f"{' or '.join(str(edge) if edge else 'none' for edge in sorted(expected))}")
+        edged = [event for event in events
+                 if 1 in (event.get("preset_high"), event.get("preset_low"), event.get("preset_half"))]
         if any(event.get("preset") != 1 for event in edged):
             fail("an edge preset without the preset")
     if "window" in case.checks or "window_late" in case.checks:
         found = (final.get("low"), final.get("high"))
         if target_window is None or found != target_window:
-            fail(f"window {found}, the model's {target_window}")
+            at = f" at the held {held / 1e9:.4f} GHz" if held is not None else ""
+            fail(f"window {found}, the model's {target_window}{at}")
         elif final.get("trim") != trim.place(*target_window):
             fail(f"placed code {final.get('trim')}, the rule's {trim.place(*target_window)}")
     if "clean" in case.checks:

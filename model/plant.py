@@ -10,7 +10,8 @@ RATIO = 4
 FEEDBACK = 4
 PRESCALE = 16
 PRESET_RESISTANCE = 1.5e3
-# The filter's edge presets sit 25 mV from VDD/2 at 0.7 V and follow the supply, as its divider does
+# The filter's edge presets sit 25 mV from VDD/2 at 0.7 V and follow the supply, as its divider does, and
+# preset_half moves them half as far
 PRESET_EDGE = 0.025 / 0.7
 
 # digital cells; d_dff adds its rise_delay and fall_delay (1 ns unless set) to clk_delay
@@ -30,8 +31,8 @@ JITTER_SEED = 1
 
 CODES = 32
 
-CONTROLS = ["b2", "b1", "b0", "t4", "t3", "t2", "t1", "t0", "preset", "presethigh", "presetlow", "cpen", "regen",
-            "injen", "preen", "lock", "lost", "calfail"]
+CONTROLS = ["b2", "b1", "b0", "t4", "t3", "t2", "t1", "t0", "preset", "presethigh", "presetlow", "presethalf",
+            "cpen", "regen", "injen", "preen", "lock", "lost", "calfail"]
 
 
 @dataclass(frozen=True)
@@ -93,10 +94,14 @@ class Plant:
         return self.gains[band] if self.gains else self.kvco
 
     def preset_frequency(self, band, edge=0):
-        """The ring's frequency in one band with vctrl preset to VDD/2, or to the window's edge above (edge 1)
-        or below (edge -1) it, where vreg is the regulator's gain times vctrl."""
+        """The ring's frequency in one band with vctrl preset to VDD/2, or toward the window's edge above (edge
+        1, or 0.5 for half the edge) or below (-1 or -0.5) it, where vreg is the regulator's gain times vctrl."""
         vctrl = self.vdd / 2 + edge * PRESET_EDGE * self.vdd
         return self.bands[band] + self.gain(band) * (self.regulator_gain * vctrl - self.vdd / 2)
+
+    def held_frequency(self, band, vctrl):
+        """The ring's frequency in one band with the pump off and vctrl at vctrl, the pump's step included."""
+        return self.bands[band] + self.gain(band) * (self.regulator_gain * (vctrl + self.held_step) - self.vdd / 2)
 
     def moved(self, time=None):
         """Share of the drift and of the move to the far edges done at time (in full where time is None)."""
@@ -151,18 +156,19 @@ class Plant:
         order = [first] + [first + sign * distance for distance in range(1, CODES) for sign in (1, -1)]
         return next((code for code in order if self.locks(code, frequency, time)), None)
 
-    def window(self, coarse, band, time=None, anchor_time=None, edge=0):
+    def window(self, coarse, band, time=None, anchor_time=None, edge=0, held=None):
         """The window the logic must find: (low, high) or None.
 
-        The first anchor is searched from the coarse code with the ring at its band's preset frequency, at
-        the window's edge for an end band taken beyond the bracket (edge 1 or -1), at anchor_time. An anchor that does not lock at the held frequency slips in acquire, and a second
+        The first anchor is searched from the coarse code with the ring at its band's preset frequency,
+        toward the window's edge for an end band taken beyond the bracket (edge 1, 0.5, -0.5 or -1), at
+        anchor_time. An anchor that does not lock at the held frequency slips in acquire, and a second
         search around it runs there. The window is the run of clean codes locked at the held frequency
-        that holds the anchor, drift included at time.
+        that holds the anchor, drift included at time. The held frequency is target() unless held gives it.
         """
         first = self.anchor(coarse, self.preset_frequency(band, edge), anchor_time)
         if first is None:
             return None
-        target = self.target()
+        target = self.target() if held is None else held
         anchor = first if self.locks(first, target, time) else self.anchor(first, target, time)
         if anchor is None:
             return None
@@ -297,9 +303,9 @@ Apump [up dn] [upa dna] levels
 .model resetgate d_and(rise_delay={reset_gate:.6g} fall_delay={reset_gate:.6g})
 .model levels dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})
 
-* pump, enabled by cp_en, with a knee at each rail and its leakage, and the preset to VDD/2 or a window edge
+* pump, enabled by cp_en, with a knee at each rail and its leakage, and the preset to VDD/2 or toward a window edge
 Bpump 0 vctrl I={plant.current:.6g}*v(cpen)/{vdd}*({up}-{down})+{plant.leakage:.6g}
-Bpreset vctrl 0 I=v(preset)/{vdd}*(v(vctrl)-{half}-{PRESET_EDGE:.8f}*(v(presethigh)-v(presetlow)))/{PRESET_RESISTANCE}
+Bpreset vctrl 0 I=v(preset)/{vdd}*(v(vctrl)-{half}-{PRESET_EDGE:.8f}*(v(presethigh)-v(presetlow))*(1-v(presethalf)/{2 * vdd:.6g}))/{PRESET_RESISTANCE}
 
 * filter
 Rz vctrl cz {plant.r:.6g}

@@ -2,12 +2,13 @@
 //
 // After reset the sequencer trims the parked divider to TRIM_TARGET and picks the ring's band by counting
 // the prescaler, taking an end band beyond the target only within that end's reach and then with vctrl
-// preset at the window's edge on the target's side. With vctrl preset it anchors the trim at the nearest
-// code that locks, closes the loop and lets it settle, then with the pump held off steps outward from the
-// anchor to the window's ends and places the code in it. A slip's sign never picks a side, because codes
-// above the window can lock in another ratio and count behind. The lock flag needs fb to agree with ref
-// and pre with fb. A later miss drops it and reruns calibration under AUTO_RECAL, or else holds the loop
-// parked with the pump off and vctrl preset.
+// preset toward the window's edge on the target's side, half or all the way as the count lies further
+// beyond. With vctrl preset it anchors the trim at the nearest code that locks, closes the loop and lets
+// it settle, then with the pump held off steps outward from the anchor to the window's ends and places
+// the code in it. A slip's sign never picks a side, because codes above the window can lock in another
+// ratio and count behind. The lock flag needs fb to agree with ref and pre with fb. A later miss drops it
+// and reruns calibration under AUTO_RECAL, or else holds the loop parked with the pump off and vctrl
+// preset.
 
 `timescale 1ps/1ps
 
@@ -29,6 +30,7 @@ module elvquad_ctrl (
   output logic        preset,
   output logic        preset_high,
   output logic        preset_low,
+  output logic        preset_half,
   output logic        cp_en,
   output logic        reg_en,
   output logic        inj_en,
@@ -54,13 +56,14 @@ module elvquad_ctrl (
   localparam logic [4:0] RESET_TRIM = 5'd16;
   localparam logic [9:0] RESET_COUNT_WINDOW = 10'd128;
 
-  // End-band reaches in 1/512 of the count window: what 25 mV of vctrl moves band 0 up at ss, as a share
-  // of 6.4 GHz, and band 7 down at ff at 105 C, as a share of 5.6 GHz. Each is the least over the
-  // conditions where that band lies beyond its end of the range, from the vco bench on the schematic at
-  // commit e447f28. elvquad/band.py reads these values and derives them from the same figures.
+  // End-band reaches in 1/512 of the count window: how far the measured edge preset moves band 0 up at ss
+  // (+21.8 mV), as a share of 6.4 GHz, and band 7 down at ff at 105 C (-25.5 mV), as a share of 5.6 GHz.
+  // Each is the least over the conditions where that band lies beyond its end of the range, from the vco
+  // bench at commit e447f28 and make preset-levels at commit 4852b3a, both on the schematic.
+  // elvquad/band.py reads these values and derives them from the same figures.
   localparam int REACH_SHIFT = 9;
-  localparam logic [7:0] RESET_FAST_REACH = 8'd62;
-  localparam logic [7:0] RESET_SLOW_REACH = 8'd57;
+  localparam logic [7:0] RESET_FAST_REACH = 8'd54;
+  localparam logic [7:0] RESET_SLOW_REACH = 8'd59;
 
   // Register addresses
   localparam logic [3:0] ADDR_CTRL = 4'd0;
@@ -343,8 +346,14 @@ module elvquad_ctrl (
   wire [7:0] end_reach = state == S_BAND_ZERO ? fast_reach : slow_reach;
   wire [17:0] end_scaled = count_window * end_reach;
   wire [EDGE_BITS-1:0] end_limit = EDGE_BITS'(end_scaled >> REACH_SHIFT);
-  wire fast_within = window_count - pre_edges < end_limit;
-  wire slow_within = pre_edges - window_count < end_limit;
+  wire [EDGE_BITS-1:0] end_beyond = state == S_BAND_ZERO ? window_count - pre_edges : pre_edges - window_count;
+  wire end_within = end_beyond < end_limit;
+
+  // Edge preset by the count's distance beyond the window: none within a quarter of the reach, half the
+  // edge up to three quarters, and the whole edge beyond
+  wire [EDGE_BITS-1:0] end_quarter = end_limit >> 2;
+  wire end_near = end_beyond < end_quarter;
+  wire end_half = end_beyond < end_limit - end_quarter;
 
   // Lock test
   wire [BITS-1:0] running = pre_count - fb_count;
@@ -366,6 +375,7 @@ module elvquad_ctrl (
       preset <= 1'b1;
       preset_high <= 1'b0;
       preset_low <= 1'b0;
+      preset_half <= 1'b0;
       cp_en <= 1'b0;
       reg_en <= 1'b0;
       inj_en <= 1'b0;
@@ -455,8 +465,8 @@ module elvquad_ctrl (
 
           // Band: the slowest band whose prescaler count still reaches the window, then the nearer
           // of it and the next slower one. Beyond band 7 or band 0 that end band is taken within its
-          // reach, with vctrl preset at the window's edge, and beyond the reach calibration fails. Band 7
-          // counting exactly the window is on target and keeps VDD/2.
+          // reach, with vctrl preset toward the window's edge, and beyond the reach calibration fails.
+          // Band 7 counting exactly the window is on target and keeps VDD/2.
           S_BAND:
             if (!inj_en) begin
               inj_en <= 1'b1;
@@ -488,8 +498,8 @@ module elvquad_ctrl (
                 if (pre_edges == window_count) begin
                   band <= 3'd7;
                   start_anchor(trim, 1'b0);
-                end else if (slow_within)
-                  start_edge(1'b0);
+                end else if (end_within)
+                  start_end(1'b0);
                 else
                   fail(CAUSE_BAND);
               end else begin
@@ -504,8 +514,8 @@ module elvquad_ctrl (
           S_BAND_ZERO:
             if (measure_done) begin
               if (!band_pass) begin
-                if (fast_within)
-                  start_edge(1'b1);
+                if (end_within)
+                  start_end(1'b1);
                 else
                   fail(CAUSE_BAND);
               end else begin
@@ -546,6 +556,7 @@ module elvquad_ctrl (
               preset <= 1'b0;
               preset_high <= 1'b0;
               preset_low <= 1'b0;
+              preset_half <= 1'b0;
               cp_en <= 1'b1;
               tries <= '0;
               good_windows <= '0;
@@ -696,6 +707,7 @@ module elvquad_ctrl (
     preset <= 1'b1;
     preset_high <= 1'b0;
     preset_low <= 1'b0;
+    preset_half <= 1'b0;
     cp_en <= 1'b0;
     inj_en <= 1'b0;
     code <= '0;
@@ -711,6 +723,7 @@ module elvquad_ctrl (
     preset <= 1'b1;
     preset_high <= 1'b0;
     preset_low <= 1'b0;
+    preset_half <= 1'b0;
     cp_en <= 1'b0;
     pre_en <= 1'b0;
   endtask
@@ -730,13 +743,20 @@ module elvquad_ctrl (
     park();
   endtask
 
-  // An end band beyond the target, with vctrl preset at the window's edge on the target's side
-  task automatic start_edge(input logic high);
+  // An end band beyond the target, with vctrl preset toward the window's edge on the target's side. A
+  // whole edge for a target just beyond the band would leave the ring nearly its whole reach beyond the
+  // target on the other side, so a near count keeps VDD/2 and a middle one takes half the edge.
+  task automatic start_end(input logic high);
     band <= high ? 3'd0 : 3'd7;
-    preset_high <= high;
-    preset_low <= !high;
-    state <= S_EDGE;
-    timer <= settle_wait;
+    if (end_near)
+      start_anchor(trim, 1'b0);
+    else begin
+      preset_high <= high;
+      preset_low <= !high;
+      preset_half <= end_half;
+      state <= S_EDGE;
+      timer <= settle_wait;
+    end
   endtask
 
   // Anchor search from first, which a held trim skips. With slipped set, first is taken as failed

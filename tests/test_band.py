@@ -76,10 +76,32 @@ def test_least_pull_only_where_the_band_is_beyond_its_end():
 
 
 def test_reach_from_the_ring_figures():
-    # band 0 at ss (6.33 GHz, below 6.4) moves 0.783 GHz up, and band 7 at ff at 105 C 0.633 GHz down
+    # band 0 at ss (6.33 GHz, below 6.4) moves 0.783 GHz in 25 mV and its edge preset lands at +21.8 mV,
+    # 0.681 GHz up; band 7 at ff at 105 C moves 0.633 GHz and its preset lands at -25.5 mV, 0.647 GHz down
     reach = band.reach_from_pulls()
+    assert (reach.fast, reach.slow) == (54, 59)
+    assert reach.counts(128) == (13, 14)
+
+
+def test_reach_follows_the_edge_levels():
+    # at the 25 mV of the pull figures the reaches are the pulls' own
+    flat = {name: {condition: 0.025 for condition in band.PULLS[name]} for name in band.PULLS}
+    reach = band.reach_from_pulls(levels=flat)
     assert (reach.fast, reach.slow) == (62, 57)
-    assert reach.counts(128) == (15, 14)
+    # a level twice as far doubles the pull; the sign of a level does not matter
+    scaled = band.edge_pulls({"ss": (6.0e9, 6.8e9)}, {"ss": -0.05})
+    assert scaled["ss"] == pytest.approx((6.0e9, 7.6e9))
+    assert band.edge_pulls({"ff": (6.0e9, 5.2e9)}, {"ff": 0.0125})["ff"] == pytest.approx((6.0e9, 5.6e9))
+    for bad in ({}, {"ss": 0.0}, {"ss": math.nan}, {"ss": None}):
+        with pytest.raises(band.BandError):
+            band.edge_pulls({"ss": (6.0e9, 6.8e9)}, bad)
+
+
+def test_edge_share_by_distance():
+    # a limit of 16 counts: none below 4, half from 4 to 11, the whole edge from 12
+    assert [band.edge_share(beyond, 16) for beyond in (1, 3, 4, 11, 12, 15)] == [0, 0, 0.5, 0.5, 1, 1]
+    # 13 counts: the quarter is 3, so the half runs from 3 to 9
+    assert [band.edge_share(beyond, 13) for beyond in (2, 3, 9, 10)] == [0, 0.5, 0.5, 1]
 
 
 def test_count_known_answer():
@@ -119,6 +141,9 @@ def test_slow_end_within_and_beyond_reach():
     assert (search(high + [128]).band, search(high + [128]).edge) == (7, 0)
     with pytest.raises(band.CalibrationFailure):
         search(high + [144])
+    # 4 above keeps half the edge and 3 above none
+    assert search(high + [132]).edge == band.LOWERED * band.HALF
+    assert search(high + [131]).edge == 0
     # with the window doubled the reach doubles
     assert search([600] * 7 + [256 + 31], 256).edge == band.LOWERED
     with pytest.raises(band.CalibrationFailure):
@@ -129,6 +154,8 @@ def test_fast_end_within_and_beyond_reach():
     low = [80, 70, 60, 50, 40, 30, 20]
     # 23 below is the last count within band 0's reach
     assert (search([105] + low).band, search([105] + low).edge) == (0, band.RAISED)
+    assert search([111] + low).edge == band.RAISED * band.HALF
+    assert search([123] + low).edge == 0
     with pytest.raises(band.CalibrationFailure) as failure:
         search([104] + low)
     assert failure.value.cause == band.CAUSE_BAND
@@ -181,12 +208,13 @@ def test_plant_edge_frequency():
     assert model.preset_frequency(3, band.RAISED) == pytest.approx(6e9 + 30e9 * 0.025)
     assert model.preset_frequency(3, band.LOWERED) == pytest.approx(6e9 - 30e9 * 0.025)
     assert plant.Plant(vdd=0.665).preset_frequency(0, band.LOWERED) == pytest.approx(7e9 - 25e9 * 0.02375)
+    assert model.preset_frequency(3, band.RAISED * band.HALF) == pytest.approx(6e9 + 30e9 * 0.0125)
 
 
 def test_plant_deck_presets_at_the_edges():
     text = plant.deck(plant.Plant(), "elvquad.osdi", "ctrl.vvp", 1e-6)
-    assert "presethigh presetlow cpen" in text
-    assert "(v(presethigh)-v(presetlow))" in text
+    assert "presethigh presetlow presethalf cpen" in text
+    assert "(v(presethigh)-v(presetlow))*(1-v(presethalf)/1.4)" in text
 
 
 def test_model_loop_band_by_the_rule():

@@ -9,7 +9,8 @@ from model import cosim
 
 def event(time, **values):
     base = {"time": time, "rst_n": 1, "state": 0, "band": 4, "trim": 16, "preset": 1, "preset_high": 0, "preset_low": 0,
-            "cp_en": 0, "inj_en": 0, "lock": 0, "lost": 0, "cal_fail": 0, "cause": 0, "low": 0, "high": 0}
+            "preset_half": 0, "cp_en": 0, "inj_en": 0, "lock": 0, "lost": 0, "cal_fail": 0, "cause": 0, "low": 0,
+            "high": 0}
     base.update(values)
     return base
 
@@ -443,3 +444,47 @@ def test_verdicts_count_listed_misses_apart():
     # a listed case that passes is a pass, and an unlisted miss always counts
     lines, failures, count = logic.verdicts([verdict_case(listed, []), verdict_case("c", ["x"]), verdict_case("d", ["y"])])
     assert (failures, count) == (2, 0) and lines[0].startswith(f"pass {listed}")
+
+
+# Edge presets
+
+def end_plant(frequency, fref=400e6):
+    """Band 0 at frequency at VDD/2 and the ss end band's gain, the other bands 14.4 % apart below it."""
+    return plant.Plant(fref=fref, bands=tuple(frequency / 1.144 ** code for code in range(8)), kvco=0.783e9 / 0.025)
+
+
+def test_expected_edges_known_answers():
+    # band 0 at 6.0 GHz counts 120 of 128 for 6.4 GHz: 8 short, half the edge at a reach of 13 counts
+    assert cosim.expected_edges(end_plant(6.0e9)) == {0.5}
+    # 127 and 126 keep VDD/2, and 128 is band 0 on target
+    assert cosim.expected_edges(end_plant(6.35e9)) == {0}
+    # 119: one count more or less crosses from half to the whole edge
+    assert cosim.expected_edges(end_plant(5.959e9)) == {0.5, 1}
+    # band 7 above 5.6 GHz takes the lower edge
+    slow = plant.Plant(fref=350e6, bands=tuple(5.935e9 * 1.144 ** (7 - code) for code in range(8)))
+    assert cosim.expected_edges(slow) == {-0.5}
+
+
+def edge_run(**preset):
+    return [event(0.0), event(2.9e-6, state=BAND, inj_en=1, band=0, **preset),
+            event(3e-6, state=ACQUIRE, band=0, preset=0, cp_en=1, inj_en=1)]
+
+
+def test_edges_used_and_checked():
+    half = edge_run(preset_high=1, preset_half=1)
+    assert cosim.edges_used(half) == ({0.5}, [])
+    assert cosim.edges_used(edge_run(preset_low=1)) == ({-1}, [])
+    # outputs that move together print a line each: only the last at that time counts
+    passing = half[:1] + [event(2.9e-6, state=BAND, inj_en=1, band=0, preset_high=1)] + half[1:]
+    assert cosim.edges_used(passing) == ({0.5}, [])
+    assert cosim.edges_used(edge_run(preset_half=1))[1]
+    assert cosim.edges_used(edge_run(preset_high=1, preset_low=1))[1]
+
+    checks = case(("edge",), end_plant(6.0e9))
+    assert cosim.check_loop(checks, half, waves(), 9e-6) == []
+    for wrong in (edge_run(preset_high=1), edge_run(preset_low=1, preset_half=1), edge_run()):
+        assert any("edge presets" in text for text in cosim.check_loop(checks, wrong, waves(), 9e-6))
+    # a whole edge where the rule keeps VDD/2 fails, and none passes
+    near = case(("edge",), end_plant(6.35e9))
+    assert cosim.check_loop(near, edge_run(), waves(), 9e-6) == []
+    assert cosim.check_loop(near, edge_run(preset_high=1), waves(), 9e-6)

@@ -584,3 +584,19 @@ def test_startup_divider_move_that_loses_lock(monkeypatch):
     moved = plant.Plant(low0=edges["low0_hz"], low_step=edges["low_step_hz"], high0=edges["high0_hz"],
                         high_step=edges["high_step_hz"])
     assert [code for code in range(32) if moved.locks(code, 5.6e9)] == [6, 7, 8]
+
+
+def test_reference_list_and_names():
+    assert startup.reference_list("400,362.5,350,375") == (350e6, 362.5e6, 375e6, 400e6)
+    assert [startup.reference_name(fref) for fref in (350e6, 362.5e6, 387.5e6)] == ["350", "362p5", "387p5"]
+    for bad in ("", "350,375", "362.5,400", "350,4o0", "350,nan,400", "300,350,400"):
+        with pytest.raises(startup.BenchError):
+            startup.reference_list(bad)
+
+
+def test_cold_starts_alone_at_every_reference(monkeypatch):
+    monkeypatch.setattr(startup, "REFERENCES", (350e6, 362.5e6, 400e6))
+    monkeypatch.setattr(startup, "COLD_ONLY", True)
+    chosen = startup.cases(run_loop.load_parameters(), "ss")
+    assert [case.name for case in chosen] == ["cold_350", "cold_362p5", "cold_400"]
+    assert chosen[1].plant.fref == 362.5e6 and chosen[1].about == "cold start at 362.5 MHz"

@@ -4,7 +4,7 @@
 
 module elvquad_ctrl_cosim (
   input  logic [5:0]  din,
-  output logic [17:0] dout
+  output logic [18:0] dout
 );
 
   logic [3:0] reg_addr = '0;
@@ -12,15 +12,17 @@ module elvquad_ctrl_cosim (
   logic reg_we = 1'b0;
   logic [2:0] band;
   logic [4:0] trim;
-  logic preset, preset_high, preset_low, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
+  logic preset, preset_high, preset_low, preset_half, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
 
   elvquad_ctrl dut (
     .ref_clk(din[2]), .rst_n(din[3]), .fb(din[1]), .pre(din[0]), .ring(din[4]), .ring90(din[5]),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(),
     .band(band), .trim(trim), .preset(preset), .preset_high(preset_high), .preset_low(preset_low),
-    .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en), .pre_en(pre_en), .lock(lock), .lost(lost), .cal_fail(cal_fail));
+    .preset_half(preset_half), .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en), .pre_en(pre_en), .lock(lock),
+    .lost(lost), .cal_fail(cal_fail));
 
-  assign dout = {band, trim, preset, preset_high, preset_low, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail};
+  assign dout = {band, trim, preset, preset_high, preset_low, preset_half, cp_en, reg_en, inj_en, pre_en, lock, lost,
+                 cal_fail};
 
   // Register writes from the run's arguments: +reg<address>=<value> for addresses 1 to 8 and then CTRL
   // (+reg0, else its reset value), a few cycles after the first reset. RECAL goes with the CTRL write
@@ -55,8 +57,8 @@ module elvquad_ctrl_cosim (
 
   // One line whenever an output or the sequencer's state moves
   always @(dout or dut.state or din[3] or dut.wander)
-    $display("event %0t rst_n=%0d state=%0d band=%0d trim=%0d preset=%0d preset_high=%0d preset_low=%0d cp_en=%0d reg_en=%0d inj_en=%0d pre_en=%0d lock=%0d lost=%0d cal_fail=%0d cause=%0d low=%0d high=%0d wander=%0d",
-             $time, din[3], dut.state, band, trim, preset, preset_high, preset_low, cp_en, reg_en, inj_en, pre_en, lock,
-             lost, cal_fail, dut.cause, dut.window_low, dut.window_high, dut.wander);
+    $display("event %0t rst_n=%0d state=%0d band=%0d trim=%0d preset=%0d preset_high=%0d preset_low=%0d preset_half=%0d cp_en=%0d reg_en=%0d inj_en=%0d pre_en=%0d lock=%0d lost=%0d cal_fail=%0d cause=%0d low=%0d high=%0d wander=%0d",
+             $time, din[3], dut.state, band, trim, preset, preset_high, preset_low, preset_half, cp_en, reg_en, inj_en,
+             pre_en, lock, lost, cal_fail, dut.cause, dut.window_low, dut.window_high, dut.wander);
 
 endmodule

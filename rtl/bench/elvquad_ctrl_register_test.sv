@@ -65,13 +65,14 @@ module elvquad_ctrl_register_test;
   logic reg_we = 1'b0;
   logic [2:0] band;
   logic [4:0] trim;
-  logic preset, preset_high, preset_low, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
+  logic preset, preset_high, preset_low, preset_half, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
 
   elvquad_ctrl dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .pre(pre), .ring(ring), .ring90(ring90),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .band(band), .trim(trim), .preset(preset), .preset_high(preset_high), .preset_low(preset_low),
-    .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en), .pre_en(pre_en), .lock(lock), .lost(lost), .cal_fail(cal_fail));
+    .preset_half(preset_half), .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en), .pre_en(pre_en), .lock(lock),
+    .lost(lost), .cal_fail(cal_fail));
 
   // ref at 400 MHz. fb and pre run at exactly ref's rate when enabled, as in lock, 600 and 1200 ps
   // behind its rising edge, so that no capture on ref's falling edge meets one of their edges.
@@ -149,15 +150,15 @@ module elvquad_ctrl_register_test;
     check(label, STATUS, 16'hffff, want);
   endtask
 
-  // The loop's controls as {preset, preset_high, preset_low, cp_en, inj_en, pre_en}
-  task automatic check_controls(input string label, input logic [5:0] want);
-    logic [5:0] value;
+  // The loop's controls as {preset, preset_high, preset_low, preset_half, cp_en, inj_en, pre_en}
+  task automatic check_controls(input string label, input logic [6:0] want);
+    logic [6:0] value;
     @(negedge ref_clk);
-    value = {preset, preset_high, preset_low, cp_en, inj_en, pre_en};
+    value = {preset, preset_high, preset_low, preset_half, cp_en, inj_en, pre_en};
     checks++;
     if (value !== want) begin
       misses++;
-      $display("register_miss %s: controls read %06b, expected %06b", label, value, want);
+      $display("register_miss %s: controls read %07b, expected %07b", label, value, want);
     end
   endtask
 
@@ -262,7 +263,7 @@ module elvquad_ctrl_register_test;
     check("codes in lock", RESULT, 16'hffff, codes(3'd5, 5'd9));
     pre_running = 1'b0;
     wait_status("loss of lock without AUTO_RECAL", 16'hffff, status(HOLD, 3'd0, 1'b0, 1'b1, 1'b0));
-    check_controls("HOLD parks the loop with vctrl preset", 6'b100010);
+    check_controls("HOLD parks the loop with vctrl preset", 7'b1000010);
     check("HOLD keeps the codes", RESULT, 16'hffff, codes(3'd5, 5'd9));
 
     // LOST ignores a write of 0 to its bit, and the other STATUS bits ignore writes of 1

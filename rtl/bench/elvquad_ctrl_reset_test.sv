@@ -11,15 +11,16 @@ module elvquad_ctrl_reset_test;
   logic [15:0] reg_rdata;
   logic [2:0] band;
   logic [4:0] trim;
-  logic preset, preset_high, preset_low, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
+  logic preset, preset_high, preset_low, preset_half, cp_en, reg_en, inj_en, pre_en, lock, lost, cal_fail;
 
   elvquad_ctrl dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .pre(pre), .ring(ring), .ring90(ring90),
     .reg_addr(reg_addr), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata(reg_rdata),
     .band(band), .trim(trim), .preset(preset), .preset_high(preset_high), .preset_low(preset_low),
-    .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en), .pre_en(pre_en), .lock(lock), .lost(lost), .cal_fail(cal_fail));
+    .preset_half(preset_half), .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en), .pre_en(pre_en), .lock(lock),
+    .lost(lost), .cal_fail(cal_fail));
 
-  wire [33:0] outputs = {reg_rdata, band, trim, preset, preset_high, preset_low, cp_en, reg_en, inj_en, pre_en, lock,
+  wire [34:0] outputs = {reg_rdata, band, trim, preset, preset_high, preset_low, preset_half, cp_en, reg_en, inj_en, pre_en, lock,
                          lost, cal_fail};
 
   // Clocks: ref at 400 MHz, fb and pre a little off it and from each other, and the ring's taps
@@ -30,11 +31,11 @@ module elvquad_ctrl_reset_test;
   always #1907 ring = ~ring;
   always #2213 ring90 = ~ring90;
 
-  logic [33:0] unknown = '0;
+  logic [34:0] unknown = '0;
   int samples = 0;
 
   task automatic sample();
-    for (int index = 0; index < 34; index++)
+    for (int index = 0; index < 35; index++)
       if ($isunknown(outputs[index])) unknown[index] = 1'b1;
     samples++;
   endtask
