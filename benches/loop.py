@@ -129,7 +129,7 @@ def stimulus(vdd, band, code, ref_start, pump_on, ref_hz=REF_HZ):
         lines.append(f"cload_{phase} {phase} 0 20f")
         lines.append(f"cspine_{phase} spine_{phase} 0 1f")
     lines.append("xdut ref iref fb pre clk0 clk90 clk180 clk270 b0 b1 b2 t0 t1 t2 t3 t4 "
-                 "preset 0 0 cp_en reg_en inj_en pre_en ring_tap ring_tap90 vdd 0 elvquad")
+                 "preset 0 0 0 cp_en reg_en inj_en pre_en ring_tap ring_tap90 vdd 0 elvquad")
     lines.append("cpre pre 0 1f")
     lines.append("cring_tap ring_tap 0 1f")
     lines.append("cring_tap90 ring_tap90 0 1f")

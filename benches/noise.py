@@ -232,7 +232,7 @@ def pump_noise(header, netlist, folder, vdd, vctrl, state):
 def filter_noise(header, netlist, folder, vdd, vctrl):
     """vctrl's open-loop density from the filter, preset off, held at the lock voltage by a noiseless 100 kohm."""
     lines = ["filter noise", header, netlist, SPARSE, "vsupply vdd 0 {vdd}", "vpreset preset 0 0",
-             "xlpf vctrl preset 0 0 vdd 0 lpf", f"vlock lock 0 {vctrl:.6f} ac 1", "ghold vctrl lock vctrl lock 1e-5",
+             "xlpf vctrl preset 0 0 0 vdd 0 lpf", f"vlock lock 0 {vctrl:.6f} ac 1", "ghold vctrl lock vctrl lock 1e-5",
              ".control"] + noise_commands([("vctrl", "vlock", "filter.dat")]) + [".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, "filter", ["filter.dat"])
     return read_spectrum(Path(folder) / "filter.dat")

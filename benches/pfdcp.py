@@ -121,7 +121,7 @@ def preset(header, netlist, folder, vdd):
     body += ["ipreset vdd iref_preset 10u",
              "xbias_preset iref_preset icp_preset vdd vdd vdd 0 bias",
              "xcp_preset 0 vdd 0 vdd vctrl en icp_preset vdd 0 cp",
-             "xlpf vctrl preset 0 0 vdd 0 lpf",
+             "xlpf vctrl preset 0 0 0 vdd 0 lpf",
              ".ic v(vctrl)=0 v(xlpf.nz)=0"]
     spice.run(pump.deck("preset", header, netlist, body, PRESET_STOP, PRESET_STEP, ["v(vctrl)"]),
               folder, "preset", ["preset.dat"])

@@ -25,7 +25,7 @@ def pump(tag, ref, fb, vctrl, preset=None):
     if vctrl is not None:
         lines.append(f"v{tag} vctrl_{tag} 0 {vctrl}")
     if preset:
-        lines.append(f"xlpf_{tag} vctrl_{tag} {preset} 0 0 vdd 0 lpf")
+        lines.append(f"xlpf_{tag} vctrl_{tag} {preset} 0 0 0 vdd 0 lpf")
     return lines
 
 

@@ -1,6 +1,6 @@
 * elvquad top level
 .subckt elvquad ref iref fb pre clk0 clk90 clk180 clk270 b0 b1 b2 t0 t1 t2 t3 t4
-+ preset preset_high preset_low cp_en reg_en inj_en pre_en ring_tap ring_tap90 vdd vss
++ preset preset_high preset_low preset_half cp_en reg_en inj_en pre_en ring_tap ring_tap90 vdd vss
 
 * bias
 xbias iref icp ireg idac vdd vss bias
@@ -8,7 +8,7 @@ xbias iref icp ireg idac vdd vss bias
 * detector, pump and filter
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl cp_en icp vdd vss cp
-xlpf vctrl preset preset_high preset_low vdd vss lpf
+xlpf vctrl preset preset_high preset_low preset_half vdd vss lpf
 
 * regulated ring and its buffer
 xreg vctrl vreg reg_en ireg vdd vss reg

@@ -1,5 +1,5 @@
-* second-order loop filter with preset to VDD/2 or to either edge of the control window
-.subckt lpf vctrl preset preset_high preset_low vdd vss
+* second-order loop filter with preset to VDD/2, or to either edge of the control window or halfway to it
+.subckt lpf vctrl preset preset_high preset_low preset_half vdd vss
 
 * filter
 R1 vctrl nz {1k*rscale}
@@ -34,8 +34,24 @@ Rbot vctrl bot {2k*rscale}
 * no leakage into vctrl. A 24-fin nmos switch in a leg from bot leaked 0.03 nA out of
 * vctrl at tt, half as much again as the preset's own stacks. No leg can act unless
 * the preset's own pmos stack is on.
-Mphinv highb preset_high vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
-Mnhinv highb preset_high vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
+
+* preset_half turns the whole-edge legs into half-edge ones: the upper leg gives way to one of about
+* twice its resistance, and with preset_low a third leg gives back about half of the middle leg. The
+* half levels land at +12.5 and -12.4 mV at tt.
+Mpfinv halfb preset_half vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
+Mnfinv halfb preset_half vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static inverter, delay.csv row lvt 20 2 0.70
+Mphnand1 highb preset_high vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static NAND, delay.csv row lvt 20 2 0.70
+Mphnand2 highb halfb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Mphnand1
+Mnhnand1 highb preset_high highn vss nmos_lvt l=20n nfin=2 $ 2 fins: static NAND, its series pair slower but never timed
+Mnhnand2 highn halfb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as Mnhnand1
+Mpuhnand1 uhalfb preset_high vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static NAND, delay.csv row lvt 20 2 0.70
+Mpuhnand2 uhalfb preset_half vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Mpuhnand1
+Mnuhnand1 uhalfb preset_high uhalfn vss nmos_lvt l=20n nfin=2 $ 2 fins: static NAND, its series pair slower but never timed
+Mnuhnand2 uhalfn preset_half vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as Mnuhnand1
+Mplhnand1 lhalfb preset_low vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static NAND, delay.csv row lvt 20 2 0.70
+Mplhnand2 lhalfb preset_half vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as Mplhnand1
+Mnlhnand1 lhalfb preset_low lhalfn vss nmos_lvt l=20n nfin=2 $ 2 fins: static NAND, its series pair slower but never timed
+Mnlhnand2 lhalfn preset_half vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as Mnlhnand1
 
 * The middle leg's switch is on only while the preset is on and preset_low is off. An
 * on pmos with its channel at vctrl leaked 6 pA out of vctrl through its gate at tt,
@@ -50,6 +66,10 @@ Mpmid xmid midb top vdd pmos_rvt l=20n nfin=32 $ 32 fins: about 0.25 kOhm, 2 % o
 Rmid xmid vctrl {13.95k*rscale}
 Mphigh xhigh highb top vdd pmos_rvt l=20n nfin=32 $ 32 fins: as Mpmid
 Rhigh xhigh vctrl {11.8k*rscale}
+Mpuhalf xuhalf uhalfb top vdd pmos_rvt l=20n nfin=16 $ 16 fins: about 0.5 kOhm, 2 % of its leg, gmid_rvt_l20.csv row pmos 0.700 0.35
+Ruhalf xuhalf vctrl {24.8k*rscale}
+Mplhalf xlhalf lhalfb top vdd pmos_rvt l=20n nfin=16 $ 16 fins: as Mpuhalf
+Rlhalf xlhalf vctrl {29.2k*rscale}
 
 * wire loads
 Cw_nz nz vss {cwire}
@@ -65,4 +85,12 @@ Cw_midb midb vss {cwire}
 Cw_midn midn vss {cwire}
 Cw_xmid xmid vss {cwire}
 Cw_xhigh xhigh vss {cwire}
+Cw_halfb halfb vss {cwire}
+Cw_highn highn vss {cwire}
+Cw_uhalfb uhalfb vss {cwire}
+Cw_uhalfn uhalfn vss {cwire}
+Cw_lhalfb lhalfb vss {cwire}
+Cw_lhalfn lhalfn vss {cwire}
+Cw_xuhalf xuhalf vss {cwire}
+Cw_xlhalf xlhalf vss {cwire}
 .ends lpf

@@ -1,4 +1,4 @@
-"""The filter's three preset levels and its leakage into vctrl with every preset off, at each condition."""
+"""The filter's five preset levels and its leakage into vctrl with every preset off, at each condition."""
 
 import argparse
 import re
@@ -14,8 +14,9 @@ NOMINAL_VDD = 0.7
 CONDITIONS = {"tt": ("tt", None), "ss": ("ss", None), "ff": ("ff", None), "ss at 0 C": ("ss", 0),
               "ff at 105 C": ("ff", 105)}
 
-# preset, preset_high and preset_low for each level
-LEVELS = {"centre": (1, 0, 0), "high": (1, 1, 0), "low": (1, 0, 1)}
+# preset, preset_high, preset_low and preset_half for each level
+LEVELS = {"centre": (1, 0, 0, 0), "high": (1, 1, 0, 0), "low": (1, 0, 1, 0), "half_high": (1, 1, 0, 1),
+          "half_low": (1, 0, 1, 1)}
 
 # vctrl held at VDD/2 and the window's edges with every preset off, where the pump would see the leakage
 HELD = {"leak_centre": 0.0, "leak_high": EDGE_V, "leak_low": -EDGE_V}
@@ -35,7 +36,7 @@ def header(corner, temperature=None):
 
 
 def deck(corner, temperature=None):
-    """Three filters preset to each level and left to settle, and three with the preset off and vctrl held."""
+    """Five filters preset to each level and left to settle, and three with the preset off and vctrl held."""
     vdd = kit.corners()[corner]["vdd"]
     lines = ["elvquad filter preset levels", header(corner, temperature), kit.cell_netlist(["lpf"]),
              "vsupply vdd 0 {vdd}", "vhigh on 0 {vdd}"]
@@ -43,7 +44,7 @@ def deck(corner, temperature=None):
         ports = " ".join("on" if bit else "0" for bit in bits)
         lines.append(f"x{name} v_{name} {ports} vdd 0 lpf")
     for name, offset in HELD.items():
-        lines += [f"x{name} v_{name} 0 0 0 vdd 0 lpf", f"vm_{name} h_{name} v_{name} 0",
+        lines += [f"x{name} v_{name} 0 0 0 0 vdd 0 lpf", f"vm_{name} h_{name} v_{name} 0",
                   f"vh_{name} h_{name} 0 {vdd / 2 + offset:.6f}"]
     prints = [f"v(v_{name})" for name in LEVELS] + [f"i(vm_{name})" for name in HELD]
     lines += [".control", "op", f"print {' '.join(prints)}", ".endc", ".end"]
@@ -64,7 +65,7 @@ def read(log, vdd):
         if len(found) != 1:
             raise LevelError(f"{len(found)} values of i(vm_{name}) in the log")
         values[name] = -float(found[0])
-    if not values["low"] < values["centre"] < values["high"]:
+    if not values["low"] < values["half_low"] < values["centre"] < values["half_high"] < values["high"]:
         raise LevelError(f"levels out of order: {values}")
     return values
 
@@ -85,14 +86,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, default=FOLDER)
     arguments = parser.parse_args(argv)
-    print("condition    vdd_v  centre_mv  high_mv  low_mv  edge_target_mv  leak_na (vctrl at -25, 0, +25 mV)")
+    print("condition    vdd_v  centre_mv  high_mv  low_mv  half_high_mv  half_low_mv  edge_target_mv  "
+          "leak_na (vctrl at -25, 0, +25 mV)")
     for condition, (corner, _) in CONDITIONS.items():
         vdd = kit.corners()[corner]["vdd"]
         values = measure(condition, arguments.folder)
         target = EDGE_V * vdd / NOMINAL_VDD
         leaks = " ".join(f"{values[name] * 1e9:+.3f}" for name in ("leak_low", "leak_centre", "leak_high"))
         print(f"{condition:12s} {vdd:.3f}  {values['centre'] * 1e3:+8.3f}  {values['high'] * 1e3:+7.3f}  "
-              f"{values['low'] * 1e3:+7.3f}  {target * 1e3:14.3f}  {leaks}")
+              f"{values['low'] * 1e3:+7.3f}  {values['half_high'] * 1e3:+12.3f}  {values['half_low'] * 1e3:+11.3f}  "
+              f"{target * 1e3:14.3f}  {leaks}")
     return 0
 
 
