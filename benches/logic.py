@@ -70,10 +70,11 @@ EDGE_BETWEEN = dict(low0=3.37e9, parked_ratio=1.17)
 EDGES_BETWEEN = dict(low0=6.01e9, low_step=0.02e9, parked_ratio=1.03)
 
 # Target beyond an end band, with the end bands' gains on vctrl (vco bench, commit e447f28). At ff at
-# 105 C band 7 runs at 5.935 GHz and moves 0.633 GHz down in 25 mV, and at 350 MHz it counts 136 of 128.
-# At 5.67 GHz it counts 130 and at 6.3 GHz 144. At ss at 0 C band 0 runs at 5.959 GHz and moves 1.026 GHz
-# up, and at 400 MHz it counts 119. At ss it runs at 6.331 GHz (127) and moves 0.783 GHz, and at 5.3 GHz
-# it would count 106.
+# 105 C band 7 runs at 5.935 GHz and moves 0.633 GHz down in 25 mV, and at 350 MHz it counts 136 of 128,
+# 8 above, which takes half the edge. At 5.67 GHz it counts 130, near enough to keep VDD/2, and at 6.3 GHz
+# 144, beyond its reach. At ss at 0 C band 0 runs at 5.959 GHz and moves 1.026 GHz up, and at 400 MHz it
+# counts 119, on the boundary between half and the whole edge. At ss it runs at 6.331 GHz (127) and moves
+# 0.783 GHz; at 5.85 GHz it would count 117 and take the whole edge, and at 5.3 GHz 106.
 SLOW_END_GAIN = 0.633e9 / 0.025
 FAST_END_GAIN = 1.026e9 / 0.025
 FAST_END_GAIN_SS = 0.783e9 / 0.025
@@ -156,20 +157,23 @@ def cases():
         Case("acquire_slip_twice", "anchors 24 to 20 all slip as the loop pulls in, so acquire slips twice",
              model.Plant(fref=400e6, **EDGES_BETWEEN), 7.5e-6,
              ("failed", "acquire_failed", "clean")),
-        Case("end_slow_within", "band 7 counts 136 of 128 at 350 MHz, like ff at 105 C, preset at the lower edge",
+        Case("end_slow_within", "band 7 counts 136 of 128 at 350 MHz, like ff at 105 C, preset halfway to the lower edge",
              model.Plant(fref=350e6, bands=end_ring(7, 5.935e9), kvco=SLOW_END_GAIN), 10.5e-6,
              ("lock", "lock_time", "band", "edge", "window", "no_slip")),
-        Case("end_slow_near", "band 7 counts 130 of 128 at 350 MHz, preset at the lower edge 0.56 GHz below 5.6 GHz",
+        Case("end_slow_near", "band 7 counts 130 of 128 at 350 MHz, anchored at VDD/2 without an edge preset",
              model.Plant(fref=350e6, bands=end_ring(7, 5.67e9), kvco=SLOW_END_GAIN), 10.5e-6,
              ("lock", "lock_time", "band", "edge", "window", "no_slip")),
         Case("end_slow_beyond", "band 7 counts 144 of 128 at 350 MHz, beyond its reach",
              model.Plant(fref=350e6, bands=end_ring(7, 6.3e9), kvco=SLOW_END_GAIN), 5e-6,
              ("failed", "band_failed", "edge")),
-        Case("end_fast_within", "band 0 counts 119 of 128 at 400 MHz, like ss at 0 C, preset at the upper edge",
+        Case("end_fast_within", "band 0 counts 119 of 128 at 400 MHz, like ss at 0 C, preset halfway to the upper edge or at it",
              model.Plant(fref=400e6, bands=end_ring(0, 5.959e9), kvco=FAST_END_GAIN), 9.5e-6,
              ("lock", "lock_time", "band", "edge", "window", "no_slip")),
-        Case("end_fast_near", "band 0 counts 127 of 128 at 400 MHz, like ss, preset at the upper edge 0.7 GHz above 6.4 GHz",
+        Case("end_fast_near", "band 0 counts 127 of 128 at 400 MHz, like ss, anchored at VDD/2 without an edge preset",
              model.Plant(fref=400e6, bands=end_ring(0, 6.331e9), kvco=FAST_END_GAIN_SS), 9.5e-6,
+             ("lock", "lock_time", "band", "edge", "window", "no_slip")),
+        Case("end_fast_whole", "band 0 counts 117 of 128 at 400 MHz with the gain at ss, preset at the upper edge",
+             model.Plant(fref=400e6, bands=end_ring(0, 5.85e9), kvco=FAST_END_GAIN_SS), 9.5e-6,
              ("lock", "lock_time", "band", "edge", "window", "no_slip")),
         Case("end_fast_beyond", "band 0 counts 106 of 128 at 400 MHz, beyond its reach",
              model.Plant(fref=400e6, bands=end_ring(0, 5.3e9), kvco=FAST_END_GAIN), 5e-6,
