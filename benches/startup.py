@@ -1,6 +1,6 @@
-"""startup bench: elvquad_ctrl through d_cosim from a cold start on the behavioural loop at 350 and 400 MHz
-and at the worst reference of the recorded sweep, with the reference spur of the locked loop, a divider 3 %
-off at ss, and the divider's move to the other end of 0 to 105 C while locked.
+"""startup bench: elvquad_ctrl through d_cosim from a cold start on the behavioural loop at 350, 387.5 and
+400 MHz, with the reference spur of the locked loop, a divider 3 % off at ss, and the divider's move to
+the other end of 0 to 105 C while locked.
 
 ELVQUAD_STARTUP_DEBUG=1 runs the 400 MHz cold start alone and fits no move, ELVQUAD_STARTUP_CASE=name
 runs that case alone at the corner, and ELVQUAD_STARTUP_REFERENCES lists the cold starts' references in
@@ -29,7 +29,8 @@ from model import run_loop
 ROOT = Path(__file__).resolve().parent.parent
 PROCESSES = int(os.environ.get("ELVQUAD_STARTUP_PROCESSES") or 2)
 
-REFERENCES = (350e6, 400e6)
+# 387.5 MHz took longest to lock of the five references that make startup-sweep runs (8.944 us at ss at 0 C)
+REFERENCES = (350e6, 387.5e6, 400e6)
 
 # The spur is taken over the last microsecond, and the flag must have held for half a microsecond before
 # it, so a run lasts long enough for a spur after a lock at the lock-time limit

@@ -201,7 +201,7 @@ def test_edges_moved_by_temperature():
 def test_cases_by_corner():
     parameters = run_loop.load_parameters()
     names = [case.name for case in startup.cases(parameters, "tt")]
-    assert names == ["cold_350", "cold_400", "move"]
+    assert names == ["cold_350", "cold_387p5", "cold_400", "move"]
     chosen = {case.name: case for case in startup.cases(parameters, "ss")}
     assert chosen["divider_3"].plant.parked_ratio == pytest.approx(1.65 / 1.03)
     assert "flag_late" in chosen["divider_3"].checks and "band" not in chosen["divider_3"].checks
