@@ -74,6 +74,10 @@ from the control logic on the reference clock, and every bench drives it through
      - in
      - ref
      - with preset, hold vctrl at VDD/2 + 25 mV or VDD/2 - 25 mV (at 0.7 V, in proportion to VDD)
+   * - preset_half
+     - in
+     - ref
+     - with preset_high or preset_low, move vctrl half as far from VDD/2
    * - cp_en
      - in
      - ref
@@ -123,9 +127,9 @@ supply from vreg.
      - analog
      - 23.2 uA steering pump with a replica amplifier on the dump
    * - lpf
-     - vctrl inout; preset, preset_high, preset_low in
+     - vctrl inout; preset, preset_high, preset_low, preset_half in
      - analog
-     - 1 kOhm, 200 pF, 5 pF, and the preset to VDD/2 or either edge of the calibration window
+     - 1 kOhm, 200 pF, 5 pF, and the preset to VDD/2, either edge of the calibration window or halfway to it
    * - reg
      - vctrl, en, ibias in; vreg out
      - analog
@@ -290,9 +294,12 @@ are of the prescaler over 128 reference cycles, 128 at the target.
 
 Band 0 lies below 6.4 GHz at ss and at ss at 0 °C, where it moves up by 31.3 GHz/V at the least, and
 band 7 lies above 5.6 GHz at ff and at ff at 105 °C, where it moves down by 25.3 GHz/V at the least.
-That sets the reaches at 14 counts for band 0 (counted at 6.4 GHz) and 13 for band 7 (at 5.6 GHz),
-the REACH register's reset values of 62 and 57 in 512ths. Band 0 counts 119.2 at 400 MHz at ss at
-0 °C and band 7 135.7 at 350 MHz at ff at 105 °C, so each keeps more than 5 counts to spare. Band 7 tunes
+The reach is what the edge preset itself moves the band at that worst condition. The preset lands at
++21.8 mV at ss and at -25.5 mV at ff at 105 °C (``make preset-levels`` on commit 4852b3a, schematic),
+so band 0 moves 0.681 GHz and band 7 0.647 GHz. That sets the REACH register's reset values at 54 and
+59 in 512ths, 12 counts below the window for band 0 (counted at 6.4 GHz) and 13 above it for band 7
+(at 5.6 GHz). Band 0 counts 119.2 at 400 MHz at ss at 0 °C and band 7 135.7 at 350 MHz at ff at
+105 °C, so band 0 keeps 3.2 counts to spare and band 7 5.3. Band 7 tunes
 least at ss (12.4 GHz/V near 2.3 GHz), where it is never an end band, so its reach is not taken there.
 ``doc/plots/bands_conditions.png`` shows every band at the five conditions.
 
@@ -407,7 +414,11 @@ switches' gates, which holds almost no charge. The pump's window mismatch is 1.0
 and the static phase error 11.3, 9.6 and 14.3 ps (sign-off run of commit 14037cd, schematic). The
 preset lands vctrl 0.11, 1.32 and 0.88 mV from VDD/2, and the edge presets at +25.1 and -24.8 mV at
 tt (+21.8 and -24.4 mV at ss, +27.5 and -25.6 mV at ff) with the preset's leakage into vctrl at
-0.04 to 0.12 nA when off (``make preset-levels`` on commit fb5409f, schematic).
+0.04 to 0.12 nA when off (``make preset-levels`` on commit fb5409f, schematic). With preset_half the
+edge presets land at +12.5 and -12.4 mV at tt (+10.2 and -12.9 mV at ss, +14.1 and -12.4 mV at ff,
++11.3 and -12.2 mV at ss at 0 °C, +13.7 and -12.5 mV at ff at 105 °C), and the whole-edge levels and
+the leakage are unchanged within 0.01 mV and 0.005 nA (``make preset-levels`` on commit c51da83,
+schematic).
 The logic still brings the pump back at one cycle in eight for 256 cycles after the fine trim, which
 the logic bench's cases were run with.
 
@@ -850,18 +861,64 @@ the placed code that was tested there.
      - 0
      - 4.55 (3.54)
 
-Every cold start locks from 0 V, and the case with the divider 3 % high at ss and ss at 0 °C (DR-1)
-calibrates without an early flag. The slowest is ff at 350 MHz, 9.50 us, because the coarse code
-(7) lands two codes above the 5.6 GHz window and the anchor search, from the edge preset, tries
-several codes before one locks. Where an end band is taken beyond its end (band 0 at 400 MHz at ss
-and ss at 0 °C, band 7 at 350 MHz at ff and ff at 105 °C), the logic presets vctrl at the window's
-edge and waits SETTLE_WAIT before its anchor search, which adds about 1 us. The edge preset moves
-the ring a whole 25 mV whatever its distance from the target, so it can leave the ring beyond the
-target on the other side (pending row edge-preset-overshoot). At every condition the placed code
+In that run every cold start at 350 and 400 MHz locked from 0 V, and the case with the divider 3 %
+high at ss and ss at 0 °C (DR-1) calibrated without an early flag. The slowest was ff at 350 MHz,
+9.50 us, because the coarse code (7) lands one code above the 5.6 GHz window (2 to 6) and the anchor
+search, from the whole edge preset, tried several codes before one locked. That run predates the graded
+edge preset described under Control logic, and the sweep below replaces its figures at ss at 0 °C,
+ff and ff at 105 °C. At every condition the placed code
 still locks at the other end of 0 to 105 °C on the transistors, so the divider's temperature move
 (design review DR-8) keeps the loop locked, and the model's move case, which runs only where that
 lock test fails, was not needed. The startup bench costs 4.6 to 6.3 CPU-minutes a run, most of it in
 the divider's lock tests.
+
+The end-band rule matters most between the ends of the reference range, where the target can sit
+just beyond an end band. ``make startup-sweep`` runs the cold starts alone at 350, 362.5, 375, 387.5
+and 400 MHz at ss at 0 °C, ff at 0 °C and ff at 105 °C, with the model fitted at each condition. The
+table gives the lock time of each cold start from the sweep on commit d65f310 (model fitted to the
+schematic), and the edge preset that the logic took (none, half or whole). The sweep cost 11.1
+CPU-minutes (3.59, 4.26 and 3.26) in 11.1 minutes of wall time, with two ngspice runs side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - 350 MHz (us)
+     - 362.5 MHz (us)
+     - 375 MHz (us)
+     - 387.5 MHz (us)
+     - 400 MHz (us)
+   * - ss at 0 °C
+     - 8.641
+     - 8.605
+     - 8.571 (listed miss)
+     - 8.944 (half)
+     - 8.886 (whole)
+   * - ff at 0 °C
+     - 8.664 (half)
+     - 7.750
+     - 7.451
+     - 6.753
+     - 6.776
+   * - ff at 105 °C
+     - 7.990 (half)
+     - 7.763 (half)
+     - 6.976
+     - 6.312
+     - 6.331
+
+All 15 cold starts of the sweep lock within 9 us. Fourteen pass every check, and the one at ss at 0 °C and 375 MHz
+is a listed miss (pending row startup-sweep-375). It locked, but the logic's window was codes 6 to 16
+against the model's 7 to 16. The fitted divider puts code 6's upper lock edge at 6.000 GHz, 0.7 MHz
+below the ring held at 6.0007 GHz, and the logic's lock test passed code 6. At ss at 0 °C and 400 MHz
+band 0 read 118 of 128 with vctrl still about 1 mV short of VDD/2, one count short of the half edge,
+so it took the whole edge and searched its anchor at about 6.93 GHz (pending row
+edge-preset-overshoot). The longest lock, 8.944 us at 387.5 MHz, makes 387.5 MHz the third reference
+of the startup bench in the sign-off. With it the bench at ss at 0 °C took 4.05 CPU-minutes, 3.07 of
+them in the fits, and 3.8 minutes of wall time, and locked at 8.944 us (startup bench on commit
+faa5e1b, model). From that run each cold start costs about 0.25 CPU-minutes after the fits, so the
+new case adds about that at each condition. The divider fit's coarse-code search at 387.5 MHz adds
+more, which was not measured apart.
 
 The filter fault (Cz typed as 20 pF) and the band fault (the band's largest capacitor at twice its
 value) are planted as patches on a copy, and the sign-off catches them on the peaking and vco_overlap
@@ -877,10 +934,15 @@ free-running output sits at TRIM_TARGET (211/128) times f_ref, and picks the rin
 pre with vctrl held at VDD/2 (a higher band code gives a slower ring). It takes the nearer of the two
 bands that bracket the target. Where even band 7 counts more than COUNT_WINDOW, or band 0 less, that
 end band is taken only while the count lies within that end's reach (the REACH register, in 512ths of
-COUNT_WINDOW), and vctrl is then preset at the window's edge on the target's side (preset_high or
-preset_low) for SETTLE_WAIT cycles, so the anchor is found near the target's frequency. A count beyond
-the reach sets CAL_FAIL with cause 1. With the reset values and a 128-cycle window band 0 may count
-down to 114 and band 7 up to 141. elvquad/band.py applies the same rule in the benches and reads the
+COUNT_WINDOW), and vctrl is then preset toward the window's edge on the target's side (preset_high or
+preset_low) for SETTLE_WAIT cycles, so the anchor is found near the target's frequency. How far it is
+preset follows the count's distance beyond the window. Below a quarter of the reach (in counts,
+rounded down) vctrl stays at VDD/2 and the anchor search starts at once. Up to three quarters of the
+reach preset_half is raised as well and vctrl moves half the edge, and beyond that it moves the whole
+edge. With the reset values and a 128-cycle window band 0's reach is 13 counts, so 1 to 2 counts
+short keep VDD/2, 3 to 9 take half the edge and 10 to 12 the whole edge. Band 7's reach is 14
+counts, so 1 to 2 counts above keep VDD/2, 3 to 10 take half and 11 to 13 the whole edge. A count
+beyond the reach sets CAL_FAIL with cause 1, so band 0 may count down to 116 and band 7 up to 141. elvquad/band.py applies the same rule in the benches and reads the
 reaches from the RTL. With the pump still off and
 vctrl still preset, it then looks for an anchor: it tests the coarse code, then the codes next to it
 on alternate sides (coarse + 1, coarse - 1, coarse + 2, ...) until one locks. Codes beyond the window
@@ -977,6 +1039,10 @@ two-flop synchronisers.
      - out
      - ref
      - with preset, hold vctrl at the window's upper or lower edge for an end band (reset 0)
+   * - preset_half
+     - out
+     - ref
+     - with preset_high or preset_low, hold vctrl halfway to that edge (reset 0)
    * - cp_en
      - out
      - ref
@@ -1096,12 +1162,12 @@ The registers are 16 bits wide.
    * - 8 REACH
      - FAST_REACH
      - 7:0
-     - 62
+     - 54
      - band 0's reach below the target, in 512ths of COUNT_WINDOW
    * - 8 REACH
      - SLOW_REACH
      - 15:8
-     - 57
+     - 59
      - band 7's reach above the target, in 512ths of COUNT_WINDOW
 
 Addresses 0 to 8 are registers, and bits that the table does not list read 0. The coarse-trim and
@@ -1110,7 +1176,9 @@ count over a COUNT_WINDOW (up to 1023), so no writable setting wraps a count. A 
 calibration with cause 1. Addresses 9 to 15 read
 0 and ignore writes. A count lies within a reach when its distance from COUNT_WINDOW is less than
 COUNT_WINDOW times the field over 512, rounded down, which leaves one count for the count's own
-resolution. Writes
+resolution. The reach reset values are the measured edge presets' pull at each end's worst condition,
+band 0 at ss and band 7 at ff at 105 °C (vco bench on commit e447f28 and ``make preset-levels`` on
+commit 4852b3a, schematic). Writes
 are ignored in reset and for two reference cycles after its release. A write to COUNT_WINDOW,
 SETTLE_WAIT, TRIM or the overrides takes effect at the next step that reads the field, so these are
 written while the sequencer is in FAIL or HOLD, or just before RECAL. The same holds for REACH. STATE

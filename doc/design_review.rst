@@ -591,5 +591,44 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        that move vctrl by 25 mV at 0.7 V (+25.1 and -24.8 mV at tt, ``make preset-levels`` on commit
        fb5409f, schematic), with its leakage as low as before. The end-band cases lock without a slip.
        The edge preset moves the ring a whole 25 mV whatever its distance from the target, so it can
-       overshoot the target on the other side; every cold start still locks, and the wait adds about
-       1 us (pending row edge-preset-overshoot).
+       overshoot the target on the other side. The cold starts at 350 and 400 MHz locked, and the wait
+       adds about 1 us. The references between were not run until DR-40, which also grades the preset
+       (pending row edge-preset-overshoot).
+   * - DR-40 The cold start is judged at the two ends of the reference range only
+     - Between 350 and 400 MHz the target can sit just beyond an end band, where the whole edge preset
+       leaves the ring far beyond it on the other side. At ss at 0 °C and 375 MHz band 0 makes 5.96 GHz
+       for 6.0 GHz, and the edge preset puts the anchor search at about 6.99 GHz. A startup run of
+       commit 4852b3a there (model) found the window 7 to 16 against the model's 6 to 16.
+     - A cold start that slips or misses 10 us inside the reference range, with nothing run there
+     - The edge preset follows the count's distance from the target, and the startup runs at five
+       references at the three temperature-range conditions as a recorded sweep, with the worst
+       reference kept in the sign-off.
+     - The recorded reference sweep, and the sign-off's startup case at the worst reference.
+     - Fixed in commits d65f310 (logic), c51da83 (filter) and faa5e1b (startup bench). The logic keeps
+       VDD/2 for a count within a quarter of the reach, raises preset_half with the edge preset up to
+       three quarters and takes the whole edge beyond, and the filter's half legs land at +12.5 and
+       -12.4 mV at tt (``make preset-levels`` on commit c51da83, schematic). ``make startup-sweep`` on
+       commit d65f310 (model) ran 15 cold starts at 350, 362.5, 375, 387.5 and 400 MHz at ss at 0 °C, ff
+       at 0 °C and ff at 105 °C. All lock within 8.944 us, and ff at 350 MHz now locks at 8.664 us
+       against 9.499 us in the sign-off run of commit 3e21ef6. The 375 MHz case at ss at 0 °C locks at 8.571 us but stays a listed miss for its
+       window (pending row startup-sweep-375), and at ss at 0 °C and 400 MHz band 0 still takes the
+       whole edge (pending row edge-preset-overshoot). The startup bench now also runs 387.5 MHz, the
+       longest lock, which gave 8.944 us at ss at 0 °C (startup bench on commit faa5e1b, model, 4.05
+       CPU-minutes). The logic bench on commit 131a375 passed its end-band cases, among them
+       end_fast_whole, with 44 cases, no failures and its three listed misses.
+   * - DR-41 b, c The records say every cold start locks, and the reaches rest on 25 mV
+     - (b) The pending row edge-preset-overshoot and DR-37 say every cold start still locks, from two
+       references. (c) The edge presets measure +21.8 mV at ss and +27.5 mV at ff, while the REACH
+       register's reset values were derived from 25 mV.
+     - Figures that a user of the IP would take from the datasheet and that the logic's reset values
+       rest on are not the circuit's
+     - Each statement is corrected from a named run, and the REACH reset values are derived from the
+       measured preset levels at each end's worst condition.
+     - The datasheet, the register table and the pending list, each naming its run.
+     - Fixed in commit d65f310 and the documents that follow it. (b) The pending row and the
+       datasheet's cold-start section now quote the sweep, including its listed miss, and the datasheet
+       puts ff's coarse code one code above the window (2 to 6), not two. (c) elvquad/band.py scales
+       each condition's pull by its measured edge level (``make preset-levels`` on commit 4852b3a,
+       schematic), so band 0 at ss moves 0.681 GHz (+21.8 mV) and band 7 at ff at 105 °C 0.647 GHz
+       (-25.5 mV), and the reset values became 54 and 59. The register table and the ring section
+       say so.

@@ -712,7 +712,7 @@ End band refused that the loop could reach
   rule (``elvquad/band.py``). Run: the startup bench at ff on commit eeca52a (model), and the logic
   bench's cases end_slow_within and end_fast_within on commit 2c1cdf6.
 
-Edge preset beyond the target (open)
+Edge preset beyond the target
   The edge preset moves the ring by what 25 mV moves it at that condition, whatever the band's
   distance from the target, so the ring can end as far beyond the target on the other side. At ff at
   0 C band 7 moves 1.03 GHz (41.7 GHz/V) against the 0.81 GHz of its reach, so the anchor search ran
@@ -721,9 +721,25 @@ Edge preset beyond the target (open)
   logic bench band 7 two counts beyond the target locks at 9.06 us, against 8.50 us twelve counts
   beyond. With the redesigned ring band 7 at ff at 105 C presets to 5.30 GHz, 0.30 GHz below 5.6 GHz,
   and at ss band 0 one count below 6.4 GHz presets to 7.11 GHz, and both cold starts lock (8.48 and
-  8.65 us). Open: a preset nearer the target (half the window, or the edge only beyond half the
-  reach). Run: the startup bench at ff on commit fb5409f and at ff at 105 C and ss on commit 22f97ac
-  (model), and the logic bench's case end_slow_near on commit 2c1cdf6.
+  8.65 us). Run: the startup bench at ff on commit fb5409f and at ff at 105 C and ss on commit 22f97ac
+  (model), and the logic bench's case end_slow_near on commit 2c1cdf6. Between the ends of the
+  reference range it was worse: at ss at 0 C and 375 MHz band 0 (5.96 GHz for 6.0 GHz) took the
+  whole edge and searched its anchor near 6.99 GHz (startup run of commit 4852b3a, model). Fix: the
+  logic keeps VDD/2 within a quarter of the reach, moves half the edge (preset_half, a second pair
+  of filter legs) up to three quarters and the whole edge beyond. Run: make startup-sweep on commit
+  d65f310 (model), 15 cold starts at five references, all locked within 8.944 us. Still open: the
+  thresholds come from the least pull, so at ss at 0 C and 400 MHz band 0, read one count short with
+  vctrl still settling, took the whole edge and searched near 6.93 GHz (pending row
+  edge-preset-overshoot).
+
+Window end on a code whose edge meets the target (open)
+  At ss at 0 C and 375 MHz the fitted divider puts code 6's upper lock edge at 6.000 GHz, exactly the
+  target, and the ring held at 6.0007 GHz during the fine trim. The logic's lock test passed code 6
+  and found the window 6 to 16, where the model's is 7 to 16, so the cold start (locked at 8.571 us)
+  misses the bench's window check. The earlier run of commit 4852b3a missed the same case the other
+  way (7 to 16 against 6 to 16). Run: make startup-sweep on commit d65f310 (model). Open: a window
+  check that allows a code whose edge lies within the lock test's resolution of the held ring
+  (pending row startup-sweep-375).
 
 HOLD left the pump running
   With AUTO_RECAL clear a loss of lock cleared pre_en only. With the divider 25 % fast after lock the

@@ -103,7 +103,7 @@ With the preset exact, the loop pulls the 150 ps step in within about 45 ns, ove
 
 ## Plant for the control logic
 
-model/plant.py writes the loop that the logic bench closes around elvquad_ctrl. It uses the same regulator, ring and phase dividers, with two changes. The divider is `trimmed_divider`, whose lock edges at the input move linearly with the 5-bit trim code and whose parked frequency is `parked_ratio` times a quarter of the switched centre, or where the plant has a table of parked frequencies, the table's value at the code. The controls (band, trim, preset, preset_high, preset_low, cp_en, reg_en, inj_en) come from the SystemVerilog through d_cosim and dac_bridge, and ref, fb and pre go back through adc_bridge.
+model/plant.py writes the loop that the logic bench closes around elvquad_ctrl. It uses the same regulator, ring and phase dividers, with two changes. The divider is `trimmed_divider`, whose lock edges at the input move linearly with the 5-bit trim code and whose parked frequency is `parked_ratio` times a quarter of the switched centre, or where the plant has a table of parked frequencies, the table's value at the code. The controls (band, trim, preset, preset_high, preset_low, preset_half, cp_en, reg_en, inj_en) come from the SystemVerilog through d_cosim and dac_bridge, and ref, fb and pre go back through adc_bridge.
 
 Every run starts cold. vctrl, the filter's Cz node and vreg start at 0 V, and the regulator's target is 0 V while reg_en is low, as the transistor regulator parks its pass device off then. The logic raises reg_en one reference cycle after reset, and the preset then charges the filter towards VDD/2 with a time constant of about 0.5 µs, so vctrl is still a few millivolts low at the first band compare.
 
@@ -119,7 +119,7 @@ Every run starts cold. vctrl, the filter's Cz node and vreg start at 0 V, and th
 | held_step | 0 | vctrl step while the pump is disabled |
 | current, r, cz, cp | 23.2 µA, 1 kΩ, 200 pF, 5 pF | pump and filter |
 
-The default edges put the trim window at codes 10 to 19 at 6.4 GHz and 9 to 14 at 5.6 GHz, with the lower edge moving a third as far per code as the upper, as the first divider did. The parked table is a B source in the deck, a piecewise-linear function of the code that the trim bits give, because OpenVAF takes no array parameters. The preset pulls vctrl through 1.5 kΩ to VDD/2, or with preset_high or preset_low to 25 mV above or below it at 0.7 V, in proportion to VDD as the filter's divider does.
+The default edges put the trim window at codes 10 to 19 at 6.4 GHz and 9 to 14 at 5.6 GHz, with the lower edge moving a third as far per code as the upper, as the first divider did. The parked table is a B source in the deck, a piecewise-linear function of the code that the trim bits give, because OpenVAF takes no array parameters. The preset pulls vctrl through 1.5 kΩ to VDD/2, or with preset_high or preset_low to 25 mV above or below it at 0.7 V, in proportion to VDD as the filter's divider does, and half as far with preset_half.
 
 The logic's band rule is kept in elvquad/band.py, which every bench that picks a band uses. The logic counts pre over COUNT_WINDOW reference cycles for each band that its three-bit search tries, and the count equals the window when the ring runs at 16·f_ref. It takes the nearer of the two bands that bracket the target, the faster one on a tie. Where even band 7 counts more than the window, or band 0 less, that end band is taken if the count lies within that end's reach, and vctrl is then preset at the window's edge on the target's side. Otherwise calibration fails with cause 1. The reaches are the REACH register's reset values, which the module reads from rtl/elvquad_ctrl.sv. Each is what 25 mV moves that end band at its lowest measured Kvco, in 512ths of the target at that band's own end of the range (6.4 GHz for band 0, 5.6 GHz for band 7), and the logic scales it by COUNT_WINDOW. The lowest Kvco is taken over the conditions at which that band lies beyond its end of the range (band 0 below 6.4 GHz at ss and at ss at 0 °C, band 7 above 5.6 GHz at ff and at ff at 105 °C), because elsewhere the logic never consults that reach. Band 7 tunes least at ss (12.4 GHz/V, near 2.3 GHz), and a reach taken there would refuse band 7 at ff at 105 °C, 7.7 counts above the target. Counts closer than the scaled reach are within it, which leaves one count for the count's own resolution. For example, with the reset values (62 and 57) and a 128-cycle window, band 0 may count down to 114 and band 7 up to 141. The ring's figures that set them are in the module, and `python3 -m elvquad.band` checks them against the RTL. The run's maximum step is 50 ps, which is fine for the logic because the phases are integrated exactly and only edge timing is quantised.
 
