@@ -151,8 +151,9 @@ startup-debug:
 	ELVQUAD_STARTUP_DEBUG=1 signoff sim signoff/elvquad.toml startup --corner tt --at temp=25 --out build/signoff/startup-debug
 
 # Cold starts alone at five references from 350 to 400 MHz at ss at 0 C, ff at 0 C and ff at 105 C, one
-# condition at a time with two ngspice runs side by side (outside CI). Each condition's fitted.toml is kept
-# in $(SWEEP)/fitted, and SWEEP_SHORT=1 reuses it and skips the fits.
+# condition at a time with two ngspice runs side by side (outside CI), about 11 CPU-minutes. Each
+# condition's fitted.toml is kept in $(SWEEP)/fitted, and SWEEP_SHORT=1 reuses it and skips the fits,
+# about 1.2 CPU-minutes a condition. The target exits 1 when a condition misses a row or a case.
 SWEEP := build/startup-sweep
 SWEEP_REFERENCES ?= 350,362.5,375,387.5,400
 SWEEP_CONDITIONS ?= ss:0 ff:0 ff:105

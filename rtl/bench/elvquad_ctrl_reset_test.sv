@@ -20,8 +20,8 @@ module elvquad_ctrl_reset_test;
     .preset_half(preset_half), .cp_en(cp_en), .reg_en(reg_en), .inj_en(inj_en), .pre_en(pre_en), .lock(lock),
     .lost(lost), .cal_fail(cal_fail));
 
-  wire [34:0] outputs = {reg_rdata, band, trim, preset, preset_high, preset_low, preset_half, cp_en, reg_en, inj_en, pre_en, lock,
-                         lost, cal_fail};
+  wire [34:0] outputs = {reg_rdata, band, trim, preset, preset_high, preset_low, preset_half, cp_en, reg_en, inj_en,
+                         pre_en, lock, lost, cal_fail};
 
   // Clocks: ref at 400 MHz, fb and pre a little off it and from each other, and the ring's taps
   // moving against fb
