@@ -93,6 +93,9 @@ TAP_JITTER = 0.01
 TAP_ON_FIRST = -TT_400.lock_phase(TAP_CODE, TT_400.target())
 TAP_ON_SECOND = TAP_ON_FIRST + model.TAP_DELAY
 
+# The reference stopped for 2 us while locked, 0.3 us after the flag rises in cold_400
+REFERENCE_AWAY = ((7.8e-6, 9.8e-6),)
+
 # Slip-test times on held clocks: the request reaches fb's domain about 5 ns after reset, the settle
 # cycles run to about 60 ns and the counted cycles to about 220 ns
 SETTLE_TIME = 30e-9
@@ -189,6 +192,12 @@ def cases():
         Case("tap90_edge_jitter", "the second ring tap's transition at fb's edge on code 15, with 1.6 ps of jitter",
              model.Plant(fref=400e6, tap_phase=TAP_ON_SECOND, tap_jitter=TAP_JITTER), 8.5e-6,
              ("lock", "window", "clean", "no_slip")),
+        Case("ref_stop_recal", "reference stopped for 2 us while locked, AUTO_RECAL set, so calibration runs again",
+             model.Plant(fref=400e6, ref_stops=REFERENCE_AWAY), 17.8e-6,
+             ("lock", "reference", "relocked")),
+        Case("ref_stop_hold", "reference stopped for 2 us while locked, AUTO_RECAL clear, so the loop parks",
+             model.Plant(fref=400e6, registers=((0, 0),), ref_stops=REFERENCE_AWAY), 12.5e-6,
+             ("reference", "hold")),
         Case("held_quarter_locked", "4 MHz held, pre a quarter period from fb, locked code",
              pre_ratio=1.0, pre_phase=0.25, expect_locked=True),
         Case("held_quarter_behind", "4 MHz held, pre a quarter period from fb, one count slow in 64",
@@ -346,7 +355,8 @@ def verdicts(done):
         elif case.failures:
             verdict = "miss"
             failures += 1
-        lines.append(f"{verdict} {case.name}: {case.about}" + "".join(f"\n    {text}" for text in case.failures))
+        lines.append(f"{verdict} {case.name}: {case.about}" + "".join(f"\n    {text}" for text in case.failures)
+                     + "".join(f"\n    note: {text}" for text in case.notes))
     return lines, failures, listed
 
 

@@ -1,6 +1,7 @@
 """The control logic through d_cosim around the behavioural loop: building its images, reading its event
 log and judging one loop case."""
 
+import math
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -37,6 +38,15 @@ HOLD_OUTPUTS = {"preset": 1, "preset_high": 0, "preset_low": 0, "cp_en": 0, "pre
 HOLD_KEPT = ("band", "trim", "inj_en")
 RESET_OUTPUTS = {"band": 4, "trim": 16, "preset": 1, "preset_high": 0, "preset_low": 0, "cp_en": 0, "inj_en": 0,
                  "lock": 0, "cal_fail": 0}
+# With the reference stopped in lock, the flag, pump and LOST must move within this many reference periods
+# of its last rising edge. The watchdog acts on fb's ninth rising edge after it (half a cycle to the
+# falling edge that its count follows, two synchroniser flops and six idle cycles), and fb slows by up
+# to a tenth meanwhile because dn holds the pump on.
+REFERENCE_FALL_PERIODS = (7.0, 11.0)
+AWAY_OUTPUTS = {"cp_en": 0, "lock": 0, "lost": 1}
+# vctrl may move this much while the reference is away, which the detector's dn pulse gives before the
+# pump turns off; a pump left on moves it about 0.11 V/us
+AWAY_VCTRL = 10e-3
 
 
 class BenchError(RuntimeError):
@@ -62,6 +72,8 @@ class Case:
     expect_wander: bool = False
     registers: bool = False
     failures: list = field(default_factory=list)
+    # measured figures printed under the verdict
+    notes: list = field(default_factory=list)
 
 
 
@@ -277,6 +289,10 @@ def check_loop(case, events, waves, stop):
                  f"on the model")
     if "hold" in case.checks:
         failures += check_hold(case.plant, events, waves, stop)
+    if "reference" in case.checks:
+        found, notes = check_reference(case.plant, events, waves, stop)
+        failures += found
+        case.notes += notes
     if "reset_values" in case.checks:
         for start, end in case.plant.resets:
             inside = [event for event in events if start < event["time"] <= end + 1e-12 and event.get("rst_n") == 0]
@@ -340,3 +356,67 @@ def check_hold(plant, events, waves, stop):
     if abs(worst) > HOLD_VCTRL:
         return [f"vctrl {worst * 1e3:+.1f} mV from the preset in hold"]
     return []
+
+
+def auto_recal(plant):
+    """AUTO_RECAL after the plant's register writes: CTRL bit 0, set at reset."""
+    return bool(dict(plant.registers).get(0, 1) & 1)
+
+
+def check_reference(plant, events, waves, stop):
+    """The reference stopped while locked: the flag and the pump fall and LOST rises within
+    REFERENCE_FALL_PERIODS of its last rising edge and stay so until it returns, with vctrl held, and then
+    the sequencer calibrates again and locks (AUTO_RECAL set) or parks in HOLD (clear). Returns the
+    failures and notes of the measured times."""
+    if len(plant.ref_stops) != 1:
+        return [f"{len(plant.ref_stops)} reference stops, expected one"], []
+    period = 1 / plant.fref
+    away, back = (model.reference_quiet(time, period) for time in plant.ref_stops[0])
+    # the pulse's rising edges cross half the supply at half a period plus half an edge after each period
+    last_rise = (math.floor((away - period / 2) / period) + 0.5) * period + model.REF_EDGE / 2
+    before = [event for event in events if event["time"] <= away]
+    if not before or before[-1].get("lock") != 1:
+        return [f"not locked when the reference stopped at {away * 1e6:.3f} us"], []
+    # Outputs that move on one edge can log one line each at the same time, so the last line of each time is judged
+    settled = [event for event, following in zip(events, events[1:] + [None])
+               if following is None or following["time"] != event["time"]]
+    falls = [event for event in settled if away < event["time"] and event.get("lock") == 0]
+    if not falls or falls[0]["time"] >= back:
+        return [f"the flag did not fall while the reference was away ({away * 1e6:.3f} to {back * 1e6:.3f} us)"], []
+    fall = falls[0]
+    delay = fall["time"] - last_rise
+    notes = [f"flag, pump and LOST moved {delay * 1e9:.2f} ns ({delay / period:.2f} reference periods) after the "
+             "reference's last rising edge"]
+    failures = []
+    low, high = REFERENCE_FALL_PERIODS
+    if not low <= delay / period <= high:
+        failures.append(f"the flag fell {delay / period:.2f} reference periods after the reference's last edge, "
+                        f"not {low:g} to {high:g}")
+    for event in [event for event in settled if fall["time"] <= event["time"] < back]:
+        wrong = {key: event.get(key) for key, value in AWAY_OUTPUTS.items() if event.get(key) != value}
+        if wrong:
+            failures.append(f"with the reference away at {event['time'] * 1e6:.3f} us: {wrong}")
+            break
+    moved = held_value(waves, "vctrl", back - HELD_SPAN, back) - held_value(waves, "vctrl", away - HELD_SPAN, away)
+    notes.append(f"vctrl moved {moved * 1e3:+.2f} mV while the reference was away")
+    if abs(moved) > AWAY_VCTRL:
+        failures.append(f"vctrl moved {moved * 1e3:+.1f} mV while the reference was away")
+
+    after = [event for event in settled if event["time"] >= back]
+    if auto_recal(plant):
+        restarts = [event for event in after if state_of(event) == "coarse"]
+        relocks = [event for event in after if event.get("lock") == 1]
+        if not restarts:
+            failures.append("no calibration after the reference returned")
+        elif not relocks:
+            failures.append("no lock after the reference returned")
+        else:
+            notes.append(f"calibration again {(restarts[0]['time'] - back) * 1e9:.1f} ns and the flag "
+                         f"{(relocks[0]['time'] - back) * 1e6:.2f} us after the reference returned")
+    else:
+        holds = [event for event in after if state_of(event) == "hold"]
+        if not holds:
+            failures.append("no hold after the reference returned")
+        else:
+            notes.append(f"hold {(holds[0]['time'] - back) * 1e9:.1f} ns after the reference returned")
+    return failures, notes

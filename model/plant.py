@@ -25,6 +25,8 @@ RING_PHASE = 0.25
 # The second tap lags the first by a quarter ring cycle. Jitter between fb and the ring is Gaussian, drawn
 # anew every JITTER_STEP, so fb's edges 2.5 ns apart see unrelated draws.
 TAP_DELAY = 0.25
+# Peak-to-peak swing of a pattern code's output phase in ring cycles, the divider model's own default
+PATTERN_DEPTH = 0.84
 JITTER_STEP = 1e-9
 JITTER_SEED = 1
 
@@ -85,6 +87,13 @@ class Plant:
     tap_phase: float = RING_PHASE
     tap_delay: float = TAP_DELAY
     tap_jitter: float = 0.0
+    # share of a ring cycle from each tap's rising transition to its falling one, 0.5 for equal edges
+    tap_duty: float = 0.5
+    tap90_duty: float = 0.5
+    # a pattern code's swing, in ring cycles peak to peak
+    pattern_depth: float = PATTERN_DEPTH
+    # the reference held low over each (start, stop) pair
+    ref_stops: tuple = ()
     # register writes after reset, (address, value) pairs, with RECAL when any but CTRL is written
     registers: tuple = ()
 
@@ -193,6 +202,10 @@ def code_sets(plant):
             raise ValueError(f"{name} codes {codes} are not a range of trim codes")
         first, last = codes or (-1, -1)
         parameters.append(f"{name}_first={first} {name}_last={last}")
+    if plant.pattern_depth != PATTERN_DEPTH:
+        if not 0 < plant.pattern_depth < 2:
+            raise ValueError(f"a pattern depth of {plant.pattern_depth} ring cycles")
+        parameters.append(f"pattern_depth={plant.pattern_depth:.6g}")
     return " ".join(parameters)
 
 
@@ -242,9 +255,47 @@ def tap_lines(plant):
         lines += [f".option seed={JITTER_SEED}",
                   f"Vjitter jitter 0 trrandom(2 {JITTER_STEP:.6g} 0 {plant.tap_jitter:.6g} 0)"]
         jitter = "+v(jitter)"
-    for name, phase in (("ringtap", plant.tap_phase), ("ringtap90", plant.tap_phase - plant.tap_delay)):
-        lines.append(f"B{name} {name} 0 V={half}*(1+sin({2 * math.pi:.10f}*(v(slip)+{phase:.6g}{jitter})))")
+    for name, phase, duty in (("ringtap", plant.tap_phase, plant.tap_duty),
+                              ("ringtap90", plant.tap_phase - plant.tap_delay, plant.tap90_duty)):
+        lines.append(f"B{name} {name} 0 V={half}*(1+{tap_level(phase, duty, jitter)})")
     return "\n".join(lines)
+
+
+def tap_level(phase, duty, jitter=""):
+    """A tap's level about zero, which rises where the ring's phase at fb plus phase is a whole cycle and falls
+    duty of a cycle later. A sine above cos(pi duty) is high for duty of its cycle, centred on its peak."""
+    if not 0 < duty < 1:
+        raise ValueError(f"a tap duty of {duty} ring cycles")
+    if duty == 0.5:
+        return f"sin({2 * math.pi:.10f}*(v(slip)+{phase:.6g}{jitter}))"
+    shift = phase + 0.25 - duty / 2
+    return f"(sin({2 * math.pi:.10f}*(v(slip)+{shift:.6g}{jitter})){-math.cos(math.pi * duty):+.6g})"
+
+
+def reference_source(plant):
+    """The reference: a pulse train with 50 % duty, held low from each start to each stop of ref_stops. Both
+    moves of the gate are put in the middle of a low half-cycle, so that no edge is cut short."""
+    period = 1 / plant.fref
+    pulse = (f"PULSE(0 {plant.vdd} {period / 2:.6g} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE:.6g} "
+             f"{period:.6g})")
+    if not plant.ref_stops:
+        return f"Vref ref 0 {pulse}"
+    points, last = [(0.0, 1.0)], 0.0
+    for start, stop in plant.ref_stops:
+        start, stop = (reference_quiet(time, period) for time in (start, stop))
+        if not last < start < stop:
+            raise ValueError(f"reference stops {plant.ref_stops} are not ordered intervals after 0")
+        points += [(start, 1.0), (start + BRIDGE_EDGE, 0.0), (stop, 0.0), (stop + BRIDGE_EDGE, 1.0)]
+        last = stop
+    gate = " ".join(f"{time:.9g} {value:g}" for time, value in points)
+    return (f"Vrefpulse refpulse 0 {pulse}\nVrefgate refgate 0 PWL({gate})\n"
+            "Bref ref 0 V=v(refpulse)*v(refgate)")
+
+
+def reference_quiet(time, period):
+    """The middle of the reference's low half-cycle nearest time: its falling edge ends REF_EDGE after a
+    whole period and it rises again half a period after that."""
+    return (round((time - period / 4) / period) + 0.25) * period + REF_EDGE / 2
 
 
 def reset_source(plant, stop):
@@ -263,7 +314,6 @@ def deck(plant, osdi, vvp, stop, max_step=50e-12, sample=1e-9, output="plant.txt
     """
     vdd, half = plant.vdd, plant.vdd / 2
     fnom = RATIO * FEEDBACK * plant.fref
-    period = 1 / plant.fref
     ring_values = " ".join(f"freq{band}={plant.bands[band]:.6g} kvco{band}={plant.gain(band):.6g}" for band in range(8))
     reset_gate = plant.reset_delay - FLOP_DELAY
     up = f"(1+{plant.mismatch:.6g}/2)*v(upa)/{vdd}*(1-exp(-({vdd}-v(vctrl))/{plant.knee:.6g}))"
@@ -275,7 +325,7 @@ def deck(plant, osdi, vvp, stop, max_step=50e-12, sample=1e-9, output="plant.txt
 
     return f"""elvquad control logic around the behavioural loop
 * reference and reset
-Vref ref 0 PULSE(0 {vdd} {period / 2:.6g} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE:.6g} {period:.6g})
+{reference_source(plant)}
 Vrst rst 0 PWL({reset_source(plant, stop)})
 
 * control logic, with the ring's level at fb's edges as its taps

@@ -7,7 +7,8 @@
 // anchor to the window's ends and places the code in it. A slip's sign never picks a side, because codes
 // above the window can lock in another ratio and count behind. The lock flag needs fb to agree with ref
 // and pre with fb. A later miss drops it and reruns calibration under AUTO_RECAL, or else holds the loop
-// parked with the pump off and vctrl preset.
+// parked with the pump off and vctrl preset. A watchdog on fb drops the flag and the pump when the
+// reference stops, and once it is back the sequencer recalibrates, or parks without AUTO_RECAL.
 
 `timescale 1ps/1ps
 
@@ -169,6 +170,78 @@ module elvquad_ctrl (
       slip_echo_meta <= slip_echo;
       slip_echo_sync <= slip_echo_meta;
     end
+
+  // Reference watchdog on fb's clock. A Gray count of ref's falling edges, which in lock sit half a
+  // cycle from fb's rising edge, crosses into fb's domain, and fb cycles in which it holds still are
+  // counted. We count edges rather than toggle one bit because a toggle sampled by an fb near half of
+  // ref's rate can hold still. The count moves on every fb cycle while fb runs faster than a fifteenth
+  // of ref, and holds for at most ceil(fb/ref) + 1 cycles while fb runs faster than ref, so only a
+  // stopped reference reaches REF_IDLE_CYCLES.
+  localparam int REF_BITS = 4;
+  localparam int REF_IDLE_CYCLES = 6;
+
+  logic [REF_BITS-1:0] ref_edges, ref_gray, ref_gray_meta, ref_gray_sync, ref_gray_last;
+  logic [2:0] ref_idle;
+  logic ref_missing, ref_missing_meta, ref_missing_seen, ref_missing_ack, ack_meta, ack_sync;
+
+  wire [REF_BITS-1:0] ref_next = ref_edges + 1'b1;
+
+  always_ff @(negedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      ref_edges <= '0;
+      ref_gray <= '0;
+    end else begin
+      ref_edges <= ref_next;
+      ref_gray <= ref_next ^ (ref_next >> 1);
+    end
+
+  wire ref_moved = ref_gray_sync != ref_gray_last;
+
+  // ref_missing is cleared only once the sequencer has answered it with the flag and pump low and
+  // the reference is moving again, so the gates below never see both inputs change at once
+  always_ff @(posedge fb or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      ref_gray_meta <= '0;
+      ref_gray_sync <= '0;
+      ref_gray_last <= '0;
+      ref_idle <= '0;
+      ref_missing <= 1'b0;
+      ack_meta <= 1'b0;
+      ack_sync <= 1'b0;
+    end else begin
+      ref_gray_meta <= ref_gray;
+      ref_gray_sync <= ref_gray_meta;
+      ref_gray_last <= ref_gray_sync;
+      ack_meta <= ref_missing_ack;
+      ack_sync <= ack_meta;
+      if (ref_moved)
+        ref_idle <= '0;
+      else if (ref_idle != 3'(REF_IDLE_CYCLES))
+        ref_idle <= ref_idle + 1'b1;
+      if (!ref_moved && ref_idle == 3'(REF_IDLE_CYCLES - 1))
+        ref_missing <= 1'b1;
+      else if (ref_moved && ack_sync)
+        ref_missing <= 1'b0;
+    end
+
+  // Back in ref's domain, the acknowledge rises on the edge where the sequencer acts on the loss
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      ref_missing_meta <= 1'b0;
+      ref_missing_seen <= 1'b0;
+      ref_missing_ack <= 1'b0;
+    end else begin
+      ref_missing_meta <= ref_missing;
+      ref_missing_seen <= ref_missing_meta;
+      ref_missing_ack <= ref_missing_seen;
+    end
+
+  // The flag and the pump fall, and LOST rises, as soon as fb's domain sees the reference stop
+  logic sequencer_lock, sequencer_lost, sequencer_cp_en;
+
+  assign lock = sequencer_lock && !ref_missing;
+  assign lost = sequencer_lost || ref_missing;
+  assign cp_en = sequencer_cp_en && !ref_missing;
 
   // Registers
   logic auto_recal, band_override, trim_override, recal, clear_lost;
@@ -366,12 +439,12 @@ module elvquad_ctrl (
       preset <= 1'b1;
       preset_high <= 1'b0;
       preset_low <= 1'b0;
-      cp_en <= 1'b0;
+      sequencer_cp_en <= 1'b0;
       reg_en <= 1'b0;
       inj_en <= 1'b0;
       pre_en <= 1'b1;
-      lock <= 1'b0;
-      lost <= 1'b0;
+      sequencer_lock <= 1'b0;
+      sequencer_lost <= 1'b0;
       cal_fail <= 1'b0;
       cause <= CAUSE_NONE;
       code <= '0;
@@ -400,7 +473,7 @@ module elvquad_ctrl (
     end else begin
       measure_start <= 1'b0;
       reg_en <= 1'b1;
-      if (clear_lost) lost <= 1'b0;
+      if (clear_lost) sequencer_lost <= 1'b0;
       if (slip_waiting && timer != 0) timer <= timer - 1'b1;
       if (slip_ready) slip_waiting <= 1'b0;
       if (slip_done) wander <= slip_wander;
@@ -408,10 +481,12 @@ module elvquad_ctrl (
       if (recal) begin
         restart();
         pre_en <= 1'b1;
-        lock <= 1'b0;
+        sequencer_lock <= 1'b0;
         cal_fail <= 1'b0;
         cause <= CAUSE_NONE;
-      end else
+      end else if (ref_missing_seen)
+        reference_lost();
+      else
         case (state)
           // Coarse trim: the highest code whose parked fb count stays at or below the target, then
           // the nearer of it and the next code up, which is always the last code that failed
@@ -542,11 +617,11 @@ module elvquad_ctrl (
           // Acquire: the loop runs until two windows in a row in which fb agrees with ref and the running
           // difference of pre and fb moves by at most one. A slip holds the pump off and anchors again.
           S_ACQUIRE:
-            if (!cp_en) begin
+            if (!sequencer_cp_en) begin
               preset <= 1'b0;
               preset_high <= 1'b0;
               preset_low <= 1'b0;
-              cp_en <= 1'b1;
+              sequencer_cp_en <= 1'b1;
               tries <= '0;
               good_windows <= '0;
               baseline <= running;
@@ -592,7 +667,7 @@ module elvquad_ctrl (
             else if (trim_override)
               state <= S_PLACE;
             else begin
-              cp_en <= 1'b0;
+              sequencer_cp_en <= 1'b0;
               if (anchor == 0) begin
                 window_low <= '0;
                 fail(CAUSE_CODE_END);
@@ -644,7 +719,7 @@ module elvquad_ctrl (
           S_LOCK: begin
             if (ramp != 0) begin
               ramp <= ramp - 1'b1;
-              cp_en <= ramp[2:0] == 3'd1;
+              sequencer_cp_en <= ramp[2:0] == 3'd1;
             end
             if (!drift_small) window_bad <= 1'b1;
             if (measure_done) begin
@@ -653,7 +728,7 @@ module elvquad_ctrl (
               if (window_good) begin
                 if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
                   state <= S_LOCKED;
-                  lock <= 1'b1;
+                  sequencer_lock <= 1'b1;
                 end else
                   good_windows <= good_windows + 1'b1;
               end else if (tries == 5'(LOCK_TRIES - 1))
@@ -674,8 +749,8 @@ module elvquad_ctrl (
               if (window_good)
                 measure_start <= 1'b1;
               else begin
-                lock <= 1'b0;
-                lost <= 1'b1;
+                sequencer_lock <= 1'b0;
+                sequencer_lost <= 1'b1;
                 if (auto_recal)
                   restart();
                 else
@@ -696,7 +771,7 @@ module elvquad_ctrl (
     preset <= 1'b1;
     preset_high <= 1'b0;
     preset_low <= 1'b0;
-    cp_en <= 1'b0;
+    sequencer_cp_en <= 1'b0;
     inj_en <= 1'b0;
     code <= '0;
     bit_index <= 3'd4;
@@ -706,12 +781,25 @@ module elvquad_ctrl (
     measure_length <= count_window;
   endtask
 
+  // While the reference is away the sequencer restarts, or parks without AUTO_RECAL, on every cycle
+  // it gets, so it resumes from there once the watchdog lets go. A failure is kept for the host.
+  task automatic reference_lost();
+    sequencer_lock <= 1'b0;
+    sequencer_lost <= 1'b1;
+    if (state != S_FAIL && state != S_HOLD) begin
+      if (auto_recal)
+        restart();
+      else
+        hold();
+    end
+  endtask
+
   // Pump off, vctrl preset, prescaler off
   task automatic park();
     preset <= 1'b1;
     preset_high <= 1'b0;
     preset_low <= 1'b0;
-    cp_en <= 1'b0;
+    sequencer_cp_en <= 1'b0;
     pre_en <= 1'b0;
   endtask
 
@@ -726,7 +814,7 @@ module elvquad_ctrl (
     state <= S_FAIL;
     cause <= reason;
     cal_fail <= 1'b1;
-    lock <= 1'b0;
+    sequencer_lock <= 1'b0;
     park();
   endtask
 
@@ -758,7 +846,7 @@ module elvquad_ctrl (
   // That code is not tested again, because a code near its lock edge slips on the pump's first pulses
   // while vctrl, held, stays near the preset, where the code would lock and be chosen again.
   task automatic acquire_slip();
-    cp_en <= 1'b0;
+    sequencer_cp_en <= 1'b0;
     if (acquire_slipped)
       fail(CAUSE_ACQUIRE);
     else begin
@@ -779,7 +867,7 @@ module elvquad_ctrl (
   // divider's lock edge.
   task automatic start_lock();
     state <= S_LOCK;
-    cp_en <= 1'b1;
+    sequencer_cp_en <= 1'b1;
     ramp <= 9'(RAMP_CYCLES - 1);
     tries <= '0;
     good_windows <= '0;

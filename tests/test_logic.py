@@ -443,3 +443,133 @@ def test_verdicts_count_listed_misses_apart():
     # a listed case that passes is a pass, and an unlisted miss always counts
     lines, failures, count = logic.verdicts([verdict_case(listed, []), verdict_case("c", ["x"]), verdict_case("d", ["y"])])
     assert (failures, count) == (2, 0) and lines[0].startswith(f"pass {listed}")
+
+
+# The reference stopped while locked
+
+AWAY = ((7.8e-6, 9.8e-6),)
+# the snapped stop and return, and the reference's last rising edge before the stop
+STOPPED, BACK, LAST_RISE = 7.800635e-6, 9.800635e-6, 7.79876e-6
+
+
+def test_reference_source_steady_and_stopped():
+    steady = plant.reference_source(plant.Plant(fref=400e6))
+    assert steady == "Vref ref 0 PULSE(0 0.7 1.25e-09 2e-11 2e-11 1.23e-09 2.5e-09)"
+    lines = plant.reference_source(plant.Plant(fref=400e6, ref_stops=AWAY)).splitlines()
+    assert lines[0] == "Vrefpulse refpulse 0 PULSE(0 0.7 1.25e-09 2e-11 2e-11 1.23e-09 2.5e-09)"
+    assert lines[1] == f"Vrefgate refgate 0 PWL(0 1 {STOPPED:.9g} 1 7.800645e-06 0 {BACK:.9g} 0 9.800645e-06 1)"
+    assert lines[2] == "Bref ref 0 V=v(refpulse)*v(refgate)"
+    # the gate moves in the middle of a low half-cycle: a quarter period after a falling edge
+    period = 2.5e-9
+    for time in (STOPPED, BACK):
+        assert (time - plant.REF_EDGE / 2) % period == pytest.approx(period / 4, abs=1e-15)
+    assert "Bref ref 0" in plant.deck(plant.Plant(fref=400e6, ref_stops=AWAY), "a.osdi", "b.vvp", 12e-6)
+
+
+def test_reference_stops_out_of_order_fail():
+    for stops in (((9.8e-6, 7.8e-6),), ((7.8e-6, 9.8e-6), (9e-6, 11e-6)), ((-1e-6, 1e-6),)):
+        with pytest.raises(ValueError):
+            plant.reference_source(plant.Plant(fref=400e6, ref_stops=stops))
+
+
+def away_run(fall_after=22.5e-9, recal=True, **away):
+    """Locked at 7 us, the flag, pump and LOST moving fall_after the last reference edge, with changes to
+    that event, and then a new calibration that locks at 17 us or a hold."""
+    events = locking_run(None, 10, 19, 12, 2)
+    locked = events[-1]
+    fall = dict(locked, time=LAST_RISE + fall_after, lock=0, cp_en=0, lost=1)
+    # a line at the same time with the flag low but LOST not yet high, as the log can hold
+    events.append(dict(fall, lost=0))
+    events.append(dict(fall, **away))
+    if recal:
+        events += [dict(fall, time=BACK + 5.6e-9, state=0, preset=1, inj_en=0),
+                   dict(locked, time=17e-6, lost=1)]
+    else:
+        events.append(dict(fall, time=BACK + 5.6e-9, state=HOLD, preset=1, pre_en=0))
+    return events
+
+
+def away_waves(step=-2.4e-3, stop=18e-6):
+    time = np.linspace(0, stop, 18001)
+    return {"time": time, "vctrl": 0.35 + np.where(time > STOPPED + 10e-9, step, 0.0), "slip": np.zeros_like(time),
+            "lock": np.zeros_like(time)}
+
+
+def away_case(recal=True):
+    registers = () if recal else ((0, 0),)
+    return case(("reference",), plant.Plant(fref=400e6, ref_stops=AWAY, registers=registers))
+
+
+def test_reference_stop_passes_with_notes():
+    known = away_case()
+    assert cosim.check_loop(known, away_run(), away_waves(), 18e-6) == []
+    assert "22.50 ns (9.00 reference periods)" in known.notes[0]
+    assert "-2.40 mV" in known.notes[1]
+    assert "calibration again 5.6 ns" in known.notes[2] and "7.20 us" in known.notes[2]
+    held = away_case(recal=False)
+    assert cosim.check_loop(held, away_run(recal=False), away_waves(), 18e-6) == []
+    assert "hold 5.6 ns" in held.notes[-1]
+
+
+def test_reference_flag_late_early_or_left_fails():
+    for fall_after in (45e-9, 11e-9):
+        failures = cosim.check_loop(away_case(), away_run(fall_after), away_waves(), 18e-6)
+        assert failures and "reference periods" in failures[0], fall_after
+    for away in ({"cp_en": 1}, {"lost": 0}):
+        failures = cosim.check_loop(away_case(), away_run(**away), away_waves(), 18e-6)
+        assert any("with the reference away" in text for text in failures), away
+    # the flag held high until the reference returns
+    events = [entry for entry in away_run() if entry["time"] < BACK or entry["state"] != LOCKED]
+    events = [dict(entry, lock=1) if STOPPED < entry["time"] < BACK else entry for entry in events]
+    assert "did not fall" in cosim.check_loop(away_case(), events, away_waves(), 18e-6)[0]
+
+
+def test_reference_vctrl_moved_either_way_fails():
+    for step in (20e-3, -20e-3):
+        failures = cosim.check_loop(away_case(), away_run(), away_waves(step), 18e-6)
+        assert failures and f"{step * 1e3:+.1f} mV" in failures[0]
+
+
+def test_reference_recovery_missing_fails():
+    events = away_run()[:-1]
+    assert "no lock after" in cosim.check_loop(away_case(), events, away_waves(), 18e-6)[0]
+    events = away_run()[:-2]
+    assert "no calibration after" in cosim.check_loop(away_case(), events, away_waves(), 18e-6)[0]
+    # AUTO_RECAL clear but the sequencer calibrates again
+    assert "no hold after" in cosim.check_loop(away_case(recal=False), away_run(), away_waves(), 18e-6)[0]
+
+
+def test_reference_not_locked_or_no_stop_fails():
+    events = [entry for entry in away_run() if entry.get("lock") != 1]
+    assert "not locked" in cosim.check_loop(away_case(), events, away_waves(), 18e-6)[0]
+    assert "0 reference stops" in cosim.check_loop(case(("reference",)), away_run(), away_waves(), 18e-6)[0]
+
+
+def test_verdicts_print_notes():
+    done = [cosim.Case("a", "about", notes=["measured 9"])]
+    assert logic.verdicts(done)[0] == ["pass a: about\n    note: measured 9"]
+
+
+# Taps of unequal duty
+
+def tap_high(line, phases):
+    """Whether a tap's level line is above half the supply at each slip phase."""
+    expression = line.split("V=0.35*(1+", 1)[1][:-1].replace("v(slip)", "slip")
+    return np.array([eval(expression, {"sin": np.sin, "slip": phase}) > 0 for phase in phases])
+
+
+def test_tap_duty_moves_the_falling_transition_only():
+    phases = np.arange(0.0025, 1, 0.005)
+    lines = plant.tap_lines(plant.Plant(tap_phase=0.1, tap_delay=0.2, tap_duty=0.45, tap90_duty=0.55)).splitlines()
+    first, second = (tap_high(line, phases) for line in lines)
+    # the first tap rises where slip + 0.1 is a whole cycle and falls 0.45 later
+    assert np.array_equal(first, ((phases + 0.1) % 1) < 0.45)
+    assert np.array_equal(second, ((phases + 0.1 - 0.2) % 1) < 0.55)
+    with pytest.raises(ValueError):
+        plant.tap_lines(plant.Plant(tap_duty=1.2))
+
+
+def test_pattern_depth_in_the_code_sets():
+    assert plant.code_sets(plant.Plant(patterns=(20, 20), pattern_depth=0.6)).endswith(" pattern_depth=0.6")
+    with pytest.raises(ValueError):
+        plant.code_sets(plant.Plant(pattern_depth=-0.1))
