@@ -919,8 +919,26 @@ calibration that finds no band, no locked code, or a window that reaches code 0 
 with its cause and never raises the lock flag. Under TRIM_OVERRIDE the anchor search and the fine trim
 are skipped.
 
-Every output is a register on ref_clk, and fb and pre cross into that domain through Gray counters and
-two-flop synchronisers.
+Every output but lock, lost and cp_en is a register on ref_clk, and fb and pre cross into that domain
+through Gray counters and two-flop synchronisers. Those three are gated by the reference watchdog,
+which runs on fb because a stopped reference clocks nothing. It counts ref's falling edges in Gray
+code, brings the count into fb's domain through two flops, and counts the fb cycles in which it holds
+still. After six such cycles it asserts ref_missing, which pulls lock and cp_en low and lost high at
+once, without waiting for a ref edge. A running reference holds the count still for at most
+ceil(f_fb/f_ref) + 1 fb cycles, which stays below six while fb runs slower than four times ref, so
+only a stopped reference reaches six. The PHY sees the flag fall about nine fb cycles after the
+reference's last rising edge, with the pump off, so vctrl stays where the last comparison left it and
+the clocks keep running near their frequency. With the reference stopped for 2 us while locked at
+400 MHz, the flag, the pump and LOST moved 24.0 ns (9.6 reference periods) after its last rising edge
+and vctrl moved -2.4 mV while it was away. Once it returned, calibration started again within 5.6 ns
+and the flag rose 7.45 us later (AUTO_RECAL set), or the loop entered HOLD within 5.6 ns (AUTO_RECAL
+clear). These figures come from the logic cases ref_stop_recal and ref_stop_hold on commit 8d73a59
+(model and RTL). When the reference returns, the
+sequencer has already been sent back to the start of calibration (AUTO_RECAL set) or parked in HOLD
+(AUTO_RECAL clear), and it acts on the first ref edges. The watchdog releases ref_missing only after
+ref's domain has acknowledged it and ref is moving again, so the gates never see both of their inputs
+change together. LOST stays set until the host clears it, and a calibration failure already reported
+is kept.
 
 .. list-table::
    :header-rows: 1
@@ -979,8 +997,8 @@ two-flop synchronisers.
      - with preset, hold vctrl at the window's upper or lower edge for an end band (reset 0)
    * - cp_en
      - out
-     - ref
-     - pump enable (reset 0), low in HOLD and FAIL
+     - ref, fb
+     - pump enable (reset 0), low in HOLD and FAIL and while the reference is missing
    * - reg_en
      - out
      - ref
@@ -995,12 +1013,12 @@ two-flop synchronisers.
      - prescaler enable (reset 1), low in HOLD and FAIL
    * - lock
      - out
-     - ref
-     - lock flag
+     - ref, fb
+     - lock flag, low while the reference is missing
    * - lost
      - out
-     - ref
-     - sticky loss of lock
+     - ref, fb
+     - sticky loss of lock, also set when the reference stops
    * - cal_fail
      - out
      - ref

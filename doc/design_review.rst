@@ -15,7 +15,9 @@ the first nine. DR-21, DR-22 and DR-25 belong to the divider core's redesign. Th
 read from its netlists and benches, with single runs at ss at 0 °C and ff at 105 °C, the two ends of
 the temperature range that the corners do not run, which found DR-26 to DR-35, and a reading of the
 revised plan found DR-36 and DR-37. DR-26 to DR-28, DR-36 and DR-37 belong to the ring and pump over
-the whole temperature range, and DR-29 to DR-35 to the cold start and the logic's repairs that follow.
+the whole temperature range, and DR-29 to DR-35 to the cold start and the logic's repairs that follow. A
+reading of the control logic, the ring's taps, the benches and the records at commit 4852b3a found
+DR-38 to DR-42, each checked against the RTL, the netlists or the recorded tables.
 
 .. list-table::
    :header-rows: 1
@@ -593,3 +595,19 @@ the whole temperature range, and DR-29 to DR-35 to the cold start and the logic'
        The edge preset moves the ring a whole 25 mV whatever its distance from the target, so it can
        overshoot the target on the other side; every cold start still locks, and the wait adds about
        1 us (pending row edge-preset-overshoot).
+   * - DR-38 A reference that stops leaves the lock flag high
+     - Every register of the sequencer and the lock detector runs on ref_clk, so a reference that
+       stops while locked ends no window. lock stays 1, the detector's dn stays high, the pump sinks
+       its 23 uA and vctrl falls about 0.11 V/us while the flag still reads locked.
+     - The PHY samples on clocks that run off while the flag says they are locked
+     - A watchdog clocked by fb counts fb cycles without a ref edge and after about eight clears the
+       flag, turns the pump off and sets LOST. When the reference returns the sequencer calibrates
+       again (AUTO_RECAL set) or parks as HOLD does (AUTO_RECAL clear).
+     - Logic-bench cases that stop the reference for 2 us while locked, with AUTO_RECAL set and clear.
+     - Fixed in commit 8d73a59. The watchdog counts ref's falling edges in Gray code on fb and asserts
+       ref_missing after six still fb cycles, which gates lock, cp_en and lost directly. In
+       ref_stop_recal and ref_stop_hold (logic bench cases on commit 8d73a59, model and RTL) the flag,
+       the pump and LOST moved 24.0 ns (9.6 reference periods) after the reference's last rising edge,
+       vctrl moved -2.4 mV while it was away, and once it returned calibration restarted and the flag
+       rose again after 7.45 us, or the loop entered HOLD. The whole logic bench on that commit did not
+       finish within its 10 minutes under signoff (DR-42), so its other cases were not judged there.
