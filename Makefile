@@ -96,7 +96,7 @@ sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 	$(PYTHON) sizing/ring_spread.py
-	$(PYTHON) sizing/tap_delay.py
+	$(PYTHON) sizing/tap_spacing.py
 
 # the divider's edges with the trim held and the temperature moved to the range's far end, at every
 # corner (the stretch rows ilfd_drift_low and ilfd_drift_high, outside CI)

@@ -37,7 +37,7 @@ def deck(header, netlist, vdd, band, code, vctrl, stop, output, step=trim.MAX_ST
 
     # regulator, ring, buffer with the prescaler's first gate, divider and converters
     lines += ["xreg vctrl vreg reg_en ireg vdd 0 reg",
-              "xvco vreg b0 b1 b2 ring 0 vco",
+              "xvco vreg b0 b1 b2 ring ring1 ring2 0 vco",
               "xinjbuf ring inj inj_en vdd 0 injbuf",
               "xload 0 vdd inj prescaler_in INVx2_ASAP7_75t_R",
               "xtrimdac t0 t1 t2 t3 t4 vb idac vdiv 0 trimdac",

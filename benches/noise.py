@@ -44,13 +44,12 @@ def subcircuit(netlist, name):
     return found.group(1).split(), found.group(2)
 
 
-def kicked_ring(netlist):
-    """The ring's subcircuit with its inner nodes brought out as ports, so that kicks can reach them."""
-    ports, body = subcircuit(netlist, "vco")
-    missing = [node for node in ("out", "vreg") + RING_NODES[1:] if node not in ports + body.split()]
+def check_ring_ports(netlist):
+    """The ring must bring out every node that a kick reaches, and its supply; a missing port raises."""
+    ports, _ = subcircuit(netlist, "vco")
+    missing = [node for node in ("vreg",) + RING_NODES if node not in ports]
     if missing:
-        raise spice.SimulationError(f"the ring has no node {', '.join(missing)}")
-    return f".subckt vco_kicked {' '.join(ports)} ring1 ring2\n{body}\n.ends vco_kicked\n"
+        raise spice.SimulationError(f"the ring has no port {', '.join(missing)}")
 
 
 def ring_devices(netlist):
@@ -88,14 +87,15 @@ def kick_source(node, moments, charge=KICK_CHARGE, width=KICK_WIDTH):
 
 
 def ring_deck(header, netlist, vdd, band, vctrl, period, times, nodes, stop, output):
-    lines = ["elvquad ring kicks", header, netlist, kicked_ring(netlist)]
+    check_ring_ports(netlist)
+    lines = ["elvquad ring kicks", header, netlist]
     lines += ["vsupply vdd 0 {vdd}", "iiref vdd iref 10u", f"vvctrl vctrl 0 {vctrl:.6f}"]
     levels = {"reg_en": 1, "inj_en": 1} | {f"b{bit}": (band >> bit) & 1 for bit in range(3)}
     lines += kit.driven_levels(levels, vdd)
     lines += ["xbias iref vdd ireg vdd vdd 0 bias",
               "xreg vctrl vreg reg_en ireg vdd 0 reg",
               "vring vreg vring 0",
-              "xvco vring b0 b1 b2 out 0 ring1 ring2 vco_kicked",
+              "xvco vring b0 b1 b2 out ring1 ring2 0 vco",
               "xinjbuf out inj inj_en vdd 0 injbuf",
               "xload 0 vdd inj prescaler_in INVx2_ASAP7_75t_R", "cload inj 0 5f"]
     for node in RING_NODES:

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from elvquad import measure, ring, spice
+from elvquad import measure, ring, spice, taps
 
 BANDS = range(8)
 DEBUG_BANDS = (0, 7)
@@ -12,6 +12,9 @@ DEBUG_BANDS = (0, 7)
 # A band's window points lie within this factor of its centre, and the next band's centre is at most
 # this factor slower
 SPAN = 1.35
+
+# The taps' spacing is measured at both ends of the ring's range
+TAP_TARGETS_HZ = (5.6e9, 6.4e9)
 
 
 def overlap_percent(first, second):
@@ -36,6 +39,18 @@ def sweep(header, netlist, folder, bands, points):
         found[row] = [low, centre, high]
         estimate = (centre[0], centre[0] / SPAN)
     return found
+
+
+def tap_spacing(header, netlist, folder, bands, points, table, target):
+    """The taps' spacing (elvquad.taps.spacing) with the ring at target on the band table, and the tapped ring's
+    band, vctrl and frequency. The tap's own load slows the ring by about 1 %, which is left as it is."""
+    vdd = ring.supply(header)
+    band, vctrl = taps.operating_point(bands, points, table, target)
+    name = f"taps_{target / 1e9:.1f}ghz"
+    frequency, data, _ = ring.ring_run(header, netlist, folder, band, vctrl, name, (SPAN * target, target / SPAN),
+                                       tap=True)
+    found = taps.spacing(data["time"], data["ring_tap"], data["ring_tap90"], vdd / 2, start=ring.SETTLE_NS * 1e-9)
+    return found | {"band": band, "vctrl": vctrl, "ring_ghz": frequency / 1e9}
 
 
 def main():
@@ -83,6 +98,19 @@ def main():
     print(f"vreg_v = {np.mean(vreg[:, 1]):.4f}")
     print(f"reg_gain = {np.mean((vreg[:, 2] - vreg[:, 0]) / (points[2] - points[0])):.4f}")
     print(f"ring_ma = {1e3 * np.max(found[:, 1, 2]):.4f}")
+
+    # taps at both ends, in ring cycles
+    if debug:
+        print("note: ELVQUAD_VCO_DEBUG leaves out the taps' spacing")
+    else:
+        spaced = [tap_spacing(header, netlist, folder, bands, points, table, target) for target in TAP_TARGETS_HZ]
+        for target, tapped in zip(TAP_TARGETS_HZ, spaced):
+            print(f"note: taps at {target / 1e9:.1f} GHz: band {tapped['band']}, vctrl {tapped['vctrl']:.4f} V, "
+                  f"ring {tapped['ring_ghz']:.3f} GHz, mean gaps "
+                  f"{', '.join(f'{gap:.3f}' for gap in tapped['gaps'])}, widest {tapped['widest']:.3f} cycles")
+        print(f"tap_gap_min_cycles = {min(tapped['least'] for tapped in spaced):.4f}")
+        print(f"tap_gap_max_cycles = {max(tapped['greatest'] for tapped in spaced):.4f}")
+        print(f"tap_widest_cycles = {max(tapped['widest'] for tapped in spaced):.4f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 

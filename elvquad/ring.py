@@ -25,16 +25,21 @@ MAX_STEP_PS = 2.5
 FASTER_WITH_CODE = False
 
 # Ring nodes held apart at the operating point so that the ring starts at once
-START_KICK = f"v(xdut.ring)=0 v(xdut.xvco.ring1)=0 v(xdut.xvco.ring2)={KICK_LEVEL_V}"
-BENCH_KICK = f"v(ring)=0 v(xvco.ring1)=0 v(xvco.ring2)={KICK_LEVEL_V}"
+START_KICK = f"v(xdut.ring)=0 v(xdut.ring1)=0 v(xdut.ring2)={KICK_LEVEL_V}"
+BENCH_KICK = f"v(ring)=0 v(ring1)=0 v(ring2)={KICK_LEVEL_V}"
+
+# Each tap output drives the logic's synchroniser input, taken as 1 fF as in the loop bench
+TAP_LOAD = "1f"
+TAP_VECTORS = ("ring_tap", "ring_tap90")
 
 
 def supply(header):
     return spice.header_parameter(header, "vdd")
 
 
-def deck(header, netlist, vdd, band, vctrl, stop_ns, output, meter=False, step_ps=FINE_STEP_PS):
-    """The regulated ring and its buffer. With meter, a 0 V source carries the ring's supply current."""
+def deck(header, netlist, vdd, band, vctrl, stop_ns, output, meter=False, step_ps=FINE_STEP_PS, tap=False):
+    """The regulated ring and its buffer. With meter, a 0 V source carries the ring's supply current, and
+    with tap the ring's taps (ringtap) load ring1 and ring2 and their outputs are written too."""
     lines = ["elvquad regulated ring", header, netlist]
 
     # supplies and bias
@@ -48,17 +53,21 @@ def deck(header, netlist, vdd, band, vctrl, stop_ns, output, meter=False, step_p
     ring_supply = "vreg_ring" if meter else "vreg"
     lines += ["xbias iref vdd ireg vdd vdd 0 bias",
               "xreg vctrl vreg reg_en ireg vdd 0 reg",
-              f"xvco {ring_supply} b0 b1 b2 ring 0 vco",
+              f"xvco {ring_supply} b0 b1 b2 ring ring1 ring2 0 vco",
               "xinjbuf ring inj inj_en vdd 0 injbuf"]
     if meter:
         lines.append("vring vreg vreg_ring 0")
 
     # buffer load: the prescaler's first gate and the divider's tail source
     lines += ["xload 0 vdd inj prescaler_in INVx2_ASAP7_75t_R", "cload inj 0 5f"]
+    if tap:
+        lines += ["xtap ring1 ring2 ring_tap ring_tap90 vdd 0 ringtap"]
+        lines += [f"cload_{name} {name} 0 {TAP_LOAD}" for name in TAP_VECTORS]
 
+    vectors = " v(inj) v(vreg)" + (" i(vring)" if meter else "") + "".join(f" v({name})" for name in TAP_VECTORS if tap)
     lines += [f".ic {BENCH_KICK}",
               f".tran {step_ps:.4g}p {stop_ns:.3f}n 0 {step_ps:.4g}p",
-              ".control", "run", f"wrdata {output} v(inj) v(vreg){' i(vring)' if meter else ''}", ".endc", ".end"]
+              ".control", "run", f"wrdata {output}{vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -73,21 +82,25 @@ def run_plan(estimate=None):
     return round(step, 3), round(SETTLE_NS + max(MEASURE_NS, 1e9 * MIN_CYCLES / slowest), 3)
 
 
-def ring_run(header, netlist, folder, band, vctrl, name, estimate=None, meter=False):
+def ring_run(header, netlist, folder, band, vctrl, name, estimate=None, meter=False, tap=False):
     """Settled frequency in Hz at the buffer's output, and the run's data. A run with too few cycles is
-    made once more, as long as the first one showed, so any failure raises."""
+    made once more, as long as the first one showed, so any failure raises. With tap the ring carries its
+    taps, whose outputs are in the data too."""
     vdd = supply(header)
     output = f"{name}.dat"
     names = ["inj", "vreg", "iring"] if meter else ["inj", "vreg"]
+    names += list(TAP_VECTORS) if tap else []
     for attempt in range(2):
         step_ps, stop_ns = run_plan(estimate)
         try:
-            spice.run(deck(header, netlist, vdd, band, vctrl, stop_ns, output, meter, step_ps), folder, name, [output])
+            spice.run(deck(header, netlist, vdd, band, vctrl, stop_ns, output, meter, step_ps, tap), folder, name,
+                      [output])
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or step_ps <= FINE_STEP_PS:
                 raise
             step_ps = FINE_STEP_PS
-            spice.run(deck(header, netlist, vdd, band, vctrl, stop_ns, output, meter, step_ps), folder, name, [output])
+            spice.run(deck(header, netlist, vdd, band, vctrl, stop_ns, output, meter, step_ps, tap), folder, name,
+                      [output])
         data = spice.read_wrdata(Path(folder) / output, names)
         edges = measure.crossings(data["time"], data["inj"], vdd / 2, True, start=SETTLE_NS * 1e-9)
         if len(edges) > MIN_CYCLES or attempt:

@@ -1,5 +1,5 @@
 * elvquad regulated three-stage ring with a 3-bit capacitor band
-.subckt vco vreg b0 b1 b2 out vss
+.subckt vco vreg b0 b1 b2 out ring1 ring2 vss
 
 * ring
 Mn_out out ring2 vss vss nmos_slvt l=40n nfin=192 $ 192 fins: 1.1 mA of ring current at vreg 0.42 V (tt) for the ring's jitter share, 5.6 uA/fin, ring_spread.csv row tt 0.42 0.5

@@ -33,13 +33,11 @@ def test_ring_devices_fail_when_one_is_missing(netlist):
         noise.ring_devices(kit.cell_netlist(["reg"]))
 
 
-def test_kicked_ring_brings_out_the_inner_nodes(netlist):
-    text = noise.kicked_ring(netlist)
-    header = text.splitlines()[0].split()
-    assert header[:2] == [".subckt", "vco_kicked"]
-    assert header[-2:] == ["ring1", "ring2"]
-    assert text.rstrip().endswith(".ends vco_kicked")
-    assert text.count("NMn_out") == 1
+def test_ring_ports_reach_every_kicked_node(netlist):
+    noise.check_ring_ports(netlist)
+    closed = netlist.replace(".subckt vco vreg b0 b1 b2 out ring1 ring2 vss", ".subckt vco vreg b0 b1 b2 out vss")
+    with pytest.raises(spice.SimulationError):
+        noise.check_ring_ports(closed)
 
 
 def test_kick_schedule_spreads_each_node_over_the_cycle():

@@ -24,11 +24,19 @@ def test_supply_from_header():
 
 def test_meter_carries_the_ring_supply_only_when_asked():
     plain = ring.deck("", "", 0.7, 2, 0.35, 8.0, "out.dat")
-    assert "xvco vreg b0 b1 b2 ring 0 vco" in plain and "vring" not in plain
+    assert "xvco vreg b0 b1 b2 ring ring1 ring2 0 vco" in plain and "vring" not in plain
     metered = ring.deck("", "", 0.7, 2, 0.35, 8.0, "out.dat", meter=True)
-    assert "xvco vreg_ring b0 b1 b2 ring 0 vco" in metered
+    assert "xvco vreg_ring b0 b1 b2 ring ring1 ring2 0 vco" in metered
     assert "vring vreg vreg_ring 0" in metered
     assert "wrdata out.dat v(inj) v(vreg) i(vring)" in metered
+
+
+def test_taps_only_when_asked():
+    assert "ringtap" not in ring.deck("", "", 0.7, 2, 0.35, 8.0, "out.dat")
+    tapped = ring.deck("", "", 0.7, 2, 0.35, 8.0, "out.dat", tap=True)
+    assert "xtap ring1 ring2 ring_tap ring_tap90 vdd 0 ringtap" in tapped
+    assert "cload_ring_tap ring_tap 0 1f" in tapped and "cload_ring_tap90 ring_tap90 0 1f" in tapped
+    assert "wrdata out.dat v(inj) v(vreg) v(ring_tap) v(ring_tap90)" in tapped
 
 
 def test_plan_without_an_estimate_is_the_fine_step():
