@@ -93,6 +93,12 @@ TAP_JITTER = 0.01
 TAP_ON_FIRST = -TT_400.lock_phase(TAP_CODE, TT_400.target())
 TAP_ON_SECOND = TAP_ON_FIRST + model.TAP_DELAY
 
+# The taps as the vco bench measured them at ss and 6.4 GHz on commit 701185a (schematic), from the first
+# tap's rising transition: the second rises, the first falls and the second falls these ring cycles on
+SS_TAP_GAPS = (0.251, 0.265, 0.234)
+SS_TAPS = dict(tap_delay=SS_TAP_GAPS[0], tap_duty=SS_TAP_GAPS[0] + SS_TAP_GAPS[1],
+               tap90_duty=SS_TAP_GAPS[1] + SS_TAP_GAPS[2])
+
 # The reference stopped for 2 us while locked, 0.3 us after the flag rises in cold_400
 REFERENCE_AWAY = ((7.8e-6, 9.8e-6),)
 
@@ -149,6 +155,9 @@ def cases():
              ("lock", "window", "clean", "no_slip")),
         Case("pattern_next", "code 20, next to the window, runs a pattern locked on the count",
              model.Plant(fref=400e6, patterns=(20, 20)), 8.5e-6,
+             ("lock", "window", "clean", "no_slip")),
+        Case("pattern_ss_taps", "code 20 runs a pattern of 0.55 ring cycles, with the taps spaced as at ss",
+             model.Plant(fref=400e6, patterns=(20, 20), pattern_depth=0.55, **SS_TAPS), 8.5e-6,
              ("lock", "window", "clean", "no_slip")),
         Case("pattern_coarse", "the coarse code 12 runs a pattern locked on the count",
              model.Plant(fref=400e6, patterns=(12, 12)), 8.5e-6,
