@@ -9,9 +9,11 @@
 // A count cannot see a divider that runs a pattern of unequal periods averaging a quarter of its input,
 // so two taps of the ring, a quarter ring period apart, are also sampled on fb's rising edge. In a
 // clean divide-by-4 fb's edges sit at one phase of the ring and the samples hold, while a pattern moves
-// them by more than half a ring period, across a transition of each tap. A code is wandering when both
-// samples change within the counted cycles. A clean code whose fb edge sits on one tap's transition
-// toggles that sample with jitter, but it is then a quarter period from the other tap's transitions.
+// them. A code is wandering when both samples change within the counted cycles. The taps' transitions
+// lie 0.23 to 0.27 ring cycles apart, and at most 0.52 cycles separate two transitions of one tap, so a
+// pattern that moves fb's sampled phase by more than 0.52 ring cycles is caught wherever it sits, and
+// one under 0.23 cycles never is. A clean code whose fb edge sits on one tap's transition toggles that
+// sample with jitter, but it is then about a quarter period from the other tap's transitions.
 
 `timescale 1ps/1ps
 
