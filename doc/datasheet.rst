@@ -93,12 +93,12 @@ from the control logic on the reference clock, and every bench drives it through
    * - ring_tap
      - out
      - ring
-     - the ring buffer's output through two kit inverters, which the logic samples on fb
+     - the first ring tap (ringtap), which the logic samples on fb
    * - ring_tap90
      - out
      - ring
-     - the ring buffer's output through three kit inverters and 5 fF, inverted and about a quarter ring
-       period after ring_tap (34 to 38 ps at tt), which the logic samples on fb
+     - the second ring tap, a quarter ring cycle after ring_tap (0.233 to 0.265 cycles between
+       transitions), which the logic samples on fb
    * - vdd, vss
      - supply
      - 
@@ -131,9 +131,13 @@ supply from vreg.
      - analog
      - regulator with a gain of 1.2 (a 100 and 500 Ohm divider), the ring's supply
    * - vco
-     - vreg, b0 to b2 in; out
+     - vreg, b0 to b2 in; out, ring1, ring2 out
      - ring
      - three-stage ring with its band capacitors
+   * - ringtap
+     - ring1, ring2 in; tap, tap90 out
+     - ring
+     - two capacitive sums of ring1 and ring2 with level restore, a quarter ring cycle apart
    * - injbuf
      - in, inj_en in; inj out
      - ring
@@ -295,6 +299,60 @@ the REACH register's reset values of 62 and 57 in 512ths. Band 0 counts 119.2 at
 0 °C and band 7 135.7 at 350 MHz at ff at 105 °C, so each keeps more than 5 counts to spare. Band 7 tunes
 least at ss (12.4 GHz/V near 2.3 GHz), where it is never an end band, so its reach is not taken there.
 ``doc/plots/bands_conditions.png`` shows every band at the five conditions.
+
+Ring taps
+---------
+
+The logic's wander detector samples two taps of the ring on fb, and they must sit a quarter ring cycle
+apart at every corner, on both edges. A delay stage at VDD cannot do that, because its delay is fixed
+while the ring's period moves with the corner and the band. We therefore take both taps from the ring
+itself. ring1 and ring2 sit a third of a cycle apart, and each tap sums them through a pair of
+capacitors (1.45 fF from one node and 0.55 fF from the other), mirrored between the two taps. The two
+sums then lie a quarter cycle apart in phase whatever the period. Each sum is restored to full swing
+by a self-biased inverter (200 kOhm feedback, as in the ring's buffer) and two more inverters, the same
+for both taps, so their delay drops out of the spacing. The capacitors put 2 fF on ring1 and ring2,
+as the buffer's coupling capacitor does on out, so the three ring nodes stay equally loaded. The
+ratio and fins come from ``sizing/tables/tap_spacing.csv`` (``python3 sizing/tap_spacing.py``).
+
+The vco bench runs the ring with its taps at the band and vctrl that its band table gives for 5.6
+and 6.4 GHz and measures every gap from a transition of one tap to the next transition of the other,
+each against its own ring cycle. The table gives the least and greatest gap and the widest stretch
+between two transitions of one tap over both frequencies (vco bench on commit 701185a, schematic).
+The band table above is measured without the taps. Their 2 fF slows the ring by 0.4 to 1.1 %, so the
+runs aimed at 6.4 GHz run at 6.33 to 6.37 GHz. Both taps draw 39 to 111 uA from VDD, mostly in the
+self-biased first stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Least gap (cycles)
+     - Greatest gap (cycles)
+     - Widest stretch (cycles)
+   * - tt, 25 °C
+     - 0.242
+     - 0.258
+     - 0.512
+   * - ss, 105 °C
+     - 0.233
+     - 0.265
+     - 0.516
+   * - ff, 0 °C
+     - 0.244
+     - 0.259
+     - 0.511
+   * - ss at 0 °C
+     - 0.240
+     - 0.262
+     - 0.513
+   * - ff at 105 °C
+     - 0.234
+     - 0.265
+     - 0.514
+
+The earlier tap, a chain of kit inverters on the buffer's output with 5 fF on one node, delayed its
+rising and falling edges differently (57.5 and 42.2 ps at ss), and its transitions came as close as
+0.13 cycles (design review DR-39).
 
 Closed loop
 -----------
@@ -905,12 +963,15 @@ open loop holds, and pre's count is taken on both edges of fb so that pre edges 
 fb's rising edge are still judged. The taps catch a divider that runs a pattern of unequal output
 periods averaging exactly a quarter of the ring (642, 493, 729, 557 and 704 ps at tt next to the
 window), which passes every count. In a clean divide-by-4 fb's edges sit at one phase of the ring,
-while such a pattern moves them by more than half a ring period. Across the window a clean code's fb
-edge moves by nearly a quarter of the ring either way, so with one tap some clean code put fb's sample
-on a tap transition, where jitter toggled it and cut the window short. The second tap lags the first
-by about a quarter ring period (0.19 to 0.24 ring cycles at tt, and at least 0.13 cycles between any
-two transitions over the five conditions, ``sizing/tables/tap_delay.csv``), so a clean code can sit on
-one tap's transition but never on both, and a code wanders only when both samples move. The lock flag
+while such a pattern moves them. Across the window a clean code's fb edge moves by nearly a quarter of
+the ring either way, so with one tap some clean code put fb's sample on a tap transition, where jitter
+toggled it and cut the window short. The second tap lags the first by a quarter ring cycle, so a clean
+code can sit on one tap's transition but never on both, and a code wanders only when both samples
+move. The taps' transitions lie 0.233 to 0.265 ring cycles apart, and two transitions of one tap at
+most 0.516 cycles apart, over the five conditions at 5.6 and 6.4 GHz (see Ring taps). A pattern that
+moves fb's sampled phase by more than 0.52 ring cycles therefore crosses a transition of each tap
+wherever it sits and is always caught. One of less than 0.23 cycles crosses at most one tap's
+transitions and is never caught, and one in between is caught or not depending on where it sits. The lock flag
 needs fb to agree with ref and pre with fb over four windows in a row. A later miss drops it and sets
 LOST. With AUTO_RECAL set the calibration runs again. Without it the sequencer enters HOLD, which
 disables the pump, presets vctrl and turns the prescaler off, as a calibration failure does, and keeps

@@ -611,3 +611,21 @@ DR-38 to DR-42, each checked against the RTL, the netlists or the recorded table
        vctrl moved -2.4 mV while it was away, and once it returned calibration restarted and the flag
        rose again after 7.45 us, or the loop entered HOLD. The whole logic bench on that commit did not
        finish within its 10 minutes under signoff (DR-42), so its other cases were not judged there.
+   * - DR-39 The quarter-period tap is a quarter period from one edge only
+     - The second tap's delay differed between its edges, 57.5 ps rising and 42.2 ps falling at ss
+       at 6.4 GHz (sizing/tables/tap_delay.csv at commit 4852b3a), so the taps split the ring cycle
+       0.40 and 0.60. A pattern that moves fb's edge by less than 0.60 ring cycles inside the long
+       arc crosses one tap only and passes as locked.
+     - A code running a pattern can be placed as the trim, with quadrature errors of tens of degrees
+     - The taps delay both edges alike and sit 0.25 +- 0.05 ring cycles apart at every corner and at
+       both ends of the ring's range, printed by a bench, and the documents state the pattern size
+       the detector catches from those figures.
+     - A logic-bench case with a pattern of about 0.55 ring cycles at the ss tap timing, and the
+       taps' spacing printed at every corner.
+     - Fixed in commit 701185a. Each tap sums ring1 and ring2 through a mirrored pair of capacitors
+       (ringtap), so both taps follow the ring's own period, and identical restore stages keep the
+       edges alike. The vco bench prints the spacing at 5.6 and 6.4 GHz: 0.233 to 0.265 cycles between
+       transitions and at most 0.516 cycles between two transitions of one tap over tt, ss, ff, ss at
+       0 °C and ff at 105 °C (vco bench on commit 701185a, schematic). The detector therefore catches
+       every pattern that moves fb's sampled phase by more than 0.52 ring cycles, which the datasheet
+       and the slip test's header state. PATTERN_RESULT

@@ -118,6 +118,17 @@ Second ring tap's slow edge lopsided at ss
   Fix: 5 fF, which sets the gaps at ff at 5.6 GHz and at ss at 6.4 GHz equal at 0.13 cycles. Run:
   ``python3 sizing/tap_delay.py`` on commit 49f0b66 and its candidates.
 
+Inverter-chain tap unequal on its two edges
+  The second tap's lag came from one slow edge into 5 fF, so its rising and falling transitions
+  lagged the first tap's by 57.5 and 42.2 ps at ss, and the two taps split the ring cycle 0.40 and
+  0.60 at 6.4 GHz. A pattern moving fb's phase by less than 0.60 ring cycles could then cross one
+  tap only and pass as clean. A delay at VDD cannot follow the ring's period, which moves with the
+  corner and band on the regulated supply. Fix: each tap sums ring1 and ring2 through a mirrored
+  capacitor pair and is restored by identical stages (ringtap), which gives 0.233 to 0.265 cycles
+  between transitions at every condition and both ends. Run: sizing/tables/tap_delay.csv as it stood at commit
+  4852b3a for the old tap, and ``python3 sizing/tap_spacing.py`` and the vco bench at the five
+  conditions on commit 701185a.
+
 Detector, pump and filter (pfd, cp, lpf)
 ----------------------------------------
 
@@ -749,6 +760,13 @@ One ring tap calling a clean code wandering
   with its own synchroniser, and a code wanders only when both samples move. Run: the cases
   tap_edge_jitter and tap90_edge_jitter on the RTL of commit 44224d0 (windows 10 to 14 and 11 to 19),
   which pass from commit 61f65c2 with pattern_next and pattern_coarse still rejecting their patterns.
+
+Lock flag held high without a reference
+  Every register of the sequencer ran on ref_clk, so a reference that stopped while locked ended no
+  window and left lock at 1 while the detector's dn held the pump on and vctrl ran down. Fix: a
+  watchdog on fb counts fb cycles in which ref's Gray edge count holds still and, after six, pulls
+  lock and cp_en low and lost high without a ref edge. The sequencer restarts or parks meanwhile.
+  Run: the logic cases ref_stop_recal and ref_stop_hold on commit 8d73a59 (model and RTL).
 
 Second anchor slipping on the phase transient (open)
   In the case acquire_slip_once the second anchor, code 18, sits 0.19 GHz above its lower lock edge.

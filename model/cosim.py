@@ -331,9 +331,17 @@ def coarse_code(plant):
     return code
 
 
+def settled_events(events):
+    """The last line of each time. Outputs that move on one edge can log one line each at that time, and
+    the gated outputs (lock, lost, cp_en) move a delta after the registers they gate."""
+    return [event for event, following in zip(events, events[1:] + [None])
+            if following is None or following["time"] != event["time"]]
+
+
 def check_hold(plant, events, waves, stop):
     """A loss of lock without AUTO_RECAL: one entry to hold from locked, the loop parked from then on with
     band, trim and inj_en as they were in lock, and vctrl at the preset once it has settled."""
+    events = settled_events(events)
     entries = [index for index in range(1, len(events))
                if state_of(events[index - 1]) == "locked" and state_of(events[index]) == "hold"]
     if len(entries) != 1:
@@ -377,9 +385,7 @@ def check_reference(plant, events, waves, stop):
     before = [event for event in events if event["time"] <= away]
     if not before or before[-1].get("lock") != 1:
         return [f"not locked when the reference stopped at {away * 1e6:.3f} us"], []
-    # Outputs that move on one edge can log one line each at the same time, so the last line of each time is judged
-    settled = [event for event, following in zip(events, events[1:] + [None])
-               if following is None or following["time"] != event["time"]]
+    settled = settled_events(events)
     falls = [event for event in settled if away < event["time"] and event.get("lock") == 0]
     if not falls or falls[0]["time"] >= back:
         return [f"the flag did not fall while the reference was away ({away * 1e6:.3f} to {back * 1e6:.3f} us)"], []

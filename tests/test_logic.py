@@ -386,6 +386,18 @@ def test_hold_with_the_loop_running_fails():
     assert failures and "in hold" in failures[0]
 
 
+def test_hold_judges_the_last_line_of_each_time():
+    # the gated pump enable logs its fall a delta after the state that drops it
+    events = holding_run()
+    events.insert(-1, dict(events[-1], cp_en=1))
+    assert cosim.check_loop(case(("hold",)), events, hold_waves(1e-3), 12e-6) == []
+    # the other order leaves the pump on, which must fail
+    events = holding_run()
+    events.append(dict(events[-1], cp_en=1))
+    failures = cosim.check_loop(case(("hold",)), events, hold_waves(1e-3), 12e-6)
+    assert failures and "cp_en" in failures[0]
+
+
 def test_hold_vctrl_off_the_preset_fails_either_way():
     for offset in (3e-3, -3e-3):
         failures = cosim.check_loop(case(("hold",)), holding_run(), hold_waves(offset), 12e-6)
