@@ -28,7 +28,7 @@ def test_the_plant_presets_through_the_filters_resistance():
     found = startup.plant_from(parameters, 400e6)
     assert found.preset_r == 1150.0
     text = plant.deck(found, "elvquad.osdi", "ctrl.vvp", 1e-6)
-    assert "(v(presethigh)-v(presetlow)))/1150" in text
+    assert "(1-v(presethalf)/1.4))/1150\n" in text
     assert "/1000\n" in plant.deck(plant.Plant(), "elvquad.osdi", "ctrl.vvp", 1e-6)
     del parameters["filter"]["preset_r_ohm"]
     with pytest.raises(startup.BenchError):
