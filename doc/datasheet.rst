@@ -977,9 +977,13 @@ the divider's lock tests.
 The end-band rule matters most between the ends of the reference range, where the target can sit
 just beyond an end band. ``make startup-sweep`` runs the cold starts alone at 350, 362.5, 375, 387.5
 and 400 MHz at ss at 0 °C, ff at 0 °C and ff at 105 °C, with the model fitted at each condition. The
-table gives the lock time of each cold start from the sweep on commit d65f310 (model fitted to the
-schematic), and the edge preset that the logic took (none, half or whole). The sweep cost 11.1
-CPU-minutes (3.59, 4.26 and 3.26) in 11.1 minutes of wall time, with two ngspice runs side by side.
+table gives the lock time of each cold start from the sweep on commit af78306 (model fitted to the
+schematic, with the plant's preset through the filter's own 1 kOhm), and the edge preset that the
+logic took (none, half or whole). The sweep cost 18.90 CPU-minutes (6.56, 7.03 and 5.31, of which
+the fits took 4.43, 5.34 and 3.32) in 21.0 minutes of wall time, with two ngspice runs side by side
+and the whole logic bench running beside it for its first 14 minutes. The earlier sweep on commit
+d65f310, with the plant's preset still through 1.5 kOhm, took the same presets and gave lock times
+within 0.20 us of these.
 
 .. list-table::
    :header-rows: 1
@@ -992,30 +996,32 @@ CPU-minutes (3.59, 4.26 and 3.26) in 11.1 minutes of wall time, with two ngspice
      - 400 MHz (us)
    * - ss at 0 °C
      - 8.641
-     - 8.605
-     - 8.571 (listed miss)
-     - 8.944 (half)
-     - 8.886 (whole)
+     - 8.602
+     - 8.568 (listed miss)
+     - 8.941 (half)
+     - 8.884 (whole)
    * - ff at 0 °C
      - 8.664 (half)
-     - 7.750
-     - 7.451
-     - 6.753
+     - 7.733
+     - 7.453
+     - 6.756
      - 6.776
    * - ff at 105 °C
-     - 7.990 (half)
-     - 7.763 (half)
-     - 6.976
-     - 6.312
-     - 6.331
+     - 8.010 (half)
+     - 7.766 (half)
+     - 6.779
+     - 6.330
+     - 6.346
 
 All 15 cold starts of the sweep lock within 9 us. Fourteen pass every check, and the one at ss at 0 °C and 375 MHz
-is a listed miss (pending row startup-sweep-375). It locked, but the logic's window was codes 6 to 16
-against the model's 7 to 16. The fitted divider puts code 6's upper lock edge at 6.000 GHz, 0.7 MHz
-below the ring held at 6.0007 GHz, and the logic's lock test passed code 6. At ss at 0 °C and 400 MHz
-band 0 read 118 of 128 with vctrl still about 1 mV short of VDD/2, one count short of the half edge,
-so it took the whole edge and searched its anchor at about 6.93 GHz (pending row
-edge-preset-overshoot). The longest lock, 8.944 us at 387.5 MHz, makes 387.5 MHz the third reference
+is a listed miss (pending row startup-sweep-375). It locked at 8.568 us, but the logic's window was
+codes 6 to 16 against the model's 7 to 16. The fitted divider puts code 6's upper lock edge at
+6.000 GHz, 0.4 MHz below the ring held at 6.0004 GHz (0.7 MHz in the sweep on commit d65f310), and
+the logic's lock test passed code 6. At ss at 0 °C and 400 MHz band 0 read 118 of 128 with vctrl
+still about 1 mV short of VDD/2, one count short of the half edge, so it took the whole edge and
+searched its anchor at about 6.93 GHz (sweep on commit d65f310; on commit af78306 it took the whole
+edge again; pending row edge-preset-overshoot). The longest lock, 8.941 us at 387.5 MHz (8.944 us on
+commit d65f310), makes 387.5 MHz the third reference
 of the startup bench in the sign-off. With it the bench at ss at 0 °C took 4.05 CPU-minutes, 3.07 of
 them in the fits, and 3.8 minutes of wall time, and locked at 8.944 us (startup bench on commit
 faa5e1b, model). From that run each cold start costs about 0.25 CPU-minutes after the fits, so the
@@ -1100,7 +1106,7 @@ the clocks keep running near their frequency. With the reference stopped for 2 u
 and vctrl moved -2.4 mV while it was away. Once it returned, calibration started again within 5.6 ns
 and the flag rose 7.45 us later (AUTO_RECAL set), or the loop entered HOLD within 5.6 ns (AUTO_RECAL
 clear). These figures come from the logic cases ref_stop_recal and ref_stop_hold on commit 8d73a59
-(model and RTL). When the reference returns, the
+(model and RTL), and the whole logic bench on commit af78306 gave the same. When the reference returns, the
 sequencer has already been sent back to the start of calibration (AUTO_RECAL set) or parked in HOLD
 (AUTO_RECAL clear), and it acts on the first ref edges. The watchdog releases ref_missing only after
 ref's domain has acknowledged it and ref is moving again, so the gates never see both of their inputs
@@ -1344,7 +1350,9 @@ pump comes back (pending row logic-acquire-phase), and cold_350 and trim_target_
 where the plant's rule gives band 6, because from 0 V the plant's preset, then 1.5 kOhm, left vctrl
 about 1.3 mV low at band 6's compare. With the filter's own 1 kOhm it is 0.30 mV low there, and all 43
 cases pass in the logic bench on commit b878408 (model and RTL), so those two are no longer listed.
-acquire_slip_once passed in that run too, and stays listed because it slips in some runs. No output is
+acquire_slip_once passed in that run too, and stays listed because it slips in some runs. The whole
+logic bench on commit af78306 (model and RTL), with the reference-stop cases and pattern_ss_taps,
+passed all 47 cases with no listed miss in 11.30 CPU-minutes. No output is
 unknown after reset, and Yosys maps the logic to 4,760 cells. pattern_next and pattern_coarse pass
 because the taps reject their patterns. The fault one-tap-wander, which lets either tap call a code
 wandering, is planted as a patch on a copy and caught on the logic bench's failure count.

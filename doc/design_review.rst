@@ -615,6 +615,8 @@ DR-38 to DR-42, each checked against the RTL, the netlists or the recorded table
        vctrl moved -2.4 mV while it was away, and once it returned calibration restarted and the flag
        rose again after 7.45 us, or the loop entered HOLD. The whole logic bench on that commit did not
        finish within its 10 minutes under signoff (DR-42), so its other cases were not judged there.
+       The whole logic bench on commit af78306 (model and RTL) ran its 47 cases with no failure and no
+       listed miss, the two reference-stop cases giving the same figures, in 11.30 CPU-minutes.
    * - DR-39 The quarter-period tap is a quarter period from one edge only
      - The second tap's delay differed between its edges, 57.5 ps rising and 42.2 ps falling at ss
        at 6.4 GHz (sizing/tables/tap_delay.csv at commit 4852b3a), so the taps split the ring cycle
@@ -632,7 +634,9 @@ DR-38 to DR-42, each checked against the RTL, the netlists or the recorded table
        transitions and at most 0.516 cycles between two transitions of one tap over tt, ss, ff, ss at
        0 °C and ff at 105 °C (vco bench on commit 701185a, schematic). The detector therefore catches
        every pattern that moves fb's sampled phase by more than 0.52 ring cycles, which the datasheet
-       and the slip test's header state. PATTERN_RESULT
+       and the slip test's header state. The logic bench's case pattern_ss_taps, a pattern of 0.55 ring
+       cycles on code 20 with the taps spaced as at ss, is called wandering and passes (logic bench on
+       commit af78306, model and RTL).
    * - DR-40 The cold start is judged at the two ends of the reference range only
      - Between 350 and 400 MHz the target can sit just beyond an end band, where the whole edge preset
        leaves the ring far beyond it on the other side. At ss at 0 °C and 375 MHz band 0 makes 5.96 GHz
@@ -651,7 +655,9 @@ DR-38 to DR-42, each checked against the RTL, the netlists or the recorded table
        at 0 °C and ff at 105 °C. All lock within 8.944 us, and ff at 350 MHz now locks at 8.664 us
        against 9.499 us in the sign-off run of commit 3e21ef6. The 375 MHz case at ss at 0 °C locks at 8.571 us but stays a listed miss for its
        window (pending row startup-sweep-375), and at ss at 0 °C and 400 MHz band 0 still takes the
-       whole edge (pending row edge-preset-overshoot). The startup bench now also runs 387.5 MHz, the
+       whole edge (pending row edge-preset-overshoot). The sweep again on commit af78306 (model, the
+       plant's preset through the filter's 1 kOhm) took the same presets, locked all 15 within 8.941 us
+       (387.5 MHz at ss at 0 °C, still the longest) and kept the same listed miss. The startup bench now also runs 387.5 MHz, the
        longest lock, which gave 8.944 us at ss at 0 °C (startup bench on commit faa5e1b, model, 4.05
        CPU-minutes). The logic bench on commit 131a375 passed its end-band cases, among them
        end_fast_whole, with 44 cases, no failures and its three listed misses.

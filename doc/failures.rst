@@ -758,7 +758,8 @@ Edge preset beyond the target
   whole edge and searched its anchor near 6.99 GHz (startup run of commit 4852b3a, model). Fix: the
   logic keeps VDD/2 within a quarter of the reach, moves half the edge (preset_half, a second pair
   of filter legs) up to three quarters and the whole edge beyond. Run: make startup-sweep on commit
-  d65f310 (model), 15 cold starts at five references, all locked within 8.944 us. Still open: the
+  d65f310 (model), 15 cold starts at five references, all locked within 8.944 us, and again on
+  commit af78306 (model), all within 8.941 us. Still open: the
   thresholds come from the least pull, so at ss at 0 C and 400 MHz band 0, read one count short with
   vctrl still settling, took the whole edge and searched near 6.93 GHz (pending row
   edge-preset-overshoot).
@@ -768,7 +769,8 @@ Window end on a code whose edge meets the target (open)
   target, and the ring held at 6.0007 GHz during the fine trim. The logic's lock test passed code 6
   and found the window 6 to 16, where the model's is 7 to 16, so the cold start (locked at 8.571 us)
   misses the bench's window check. The earlier run of commit 4852b3a missed the same case the other
-  way (7 to 16 against 6 to 16). Run: make startup-sweep on commit d65f310 (model). Open: a window
+  way (7 to 16 against 6 to 16). Run: make startup-sweep on commit d65f310 (model), and again on
+  commit af78306 (model), held ring at 6.0004 GHz, the same window. Open: a window
   check that allows a code whose edge lies within the lock test's resolution of the held ring
   (pending row startup-sweep-375).
 
@@ -802,7 +804,8 @@ Lock flag held high without a reference
   window and left lock at 1 while the detector's dn held the pump on and vctrl ran down. Fix: a
   watchdog on fb counts fb cycles in which ref's Gray edge count holds still and, after six, pulls
   lock and cp_en low and lost high without a ref edge. The sequencer restarts or parks meanwhile.
-  Run: the logic cases ref_stop_recal and ref_stop_hold on commit 8d73a59 (model and RTL).
+  Run: the logic cases ref_stop_recal and ref_stop_hold on commit 8d73a59 (model and RTL), which
+  pass with the same figures in the whole logic bench on commit af78306.
 
 Second anchor slipping on the phase transient (open)
   In the case acquire_slip_once the second anchor, code 18, sits 0.19 GHz above its lower lock edge.
