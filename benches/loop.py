@@ -57,24 +57,28 @@ def band_search(header, netlist, folder, vdd):
     tried = {}
 
     def frequency_of(code):
-        tried[code] = ring.ring_frequency(header, netlist, folder, code, vdd / 2, f"band{code}")
+        tried[code] = ring.ring_frequency(header, netlist, folder, code, vdd / 2, f"band{code}", tap=True)
         return tried[code]
 
     return band_rule.search_ring(DIVIDE * REF_HZ, frequency_of).band, tried
 
 
 def lock_voltage(header, netlist, folder, band, vdd):
-    """vctrl at which the regulated ring makes 16 times the reference, by secant steps with the pump off."""
+    """vctrl at which the regulated ring makes 16 times the reference, by secant steps with the pump off.
+
+    The ring carries its taps, whose load slows it by about 1 %, as it does in the whole deck."""
     target = DIVIDE * REF_HZ
     points = []
     for vctrl in (vdd / 2 - 0.01, vdd / 2 + 0.01):
-        points.append((vctrl, ring.ring_frequency(header, netlist, folder, band, vctrl, f"lock{len(points)}")))
+        points.append((vctrl, ring.ring_frequency(header, netlist, folder, band, vctrl, f"lock{len(points)}",
+                                                  tap=True)))
     for step in range(8):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0:
             raise spice.SimulationError("the ring does not tune with vctrl")
         vnext = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-        points.append((vnext, ring.ring_frequency(header, netlist, folder, band, vnext, f"lock{len(points)}")))
+        points.append((vnext, ring.ring_frequency(header, netlist, folder, band, vnext, f"lock{len(points)}",
+                                                  tap=True)))
         if abs(points[-1][0] - points[-2][0]) < LOCK_TOLERANCE_V:
             return points[-1][0], lock_gain(points, points[-1][0]), points
     raise spice.SimulationError(f"no lock voltage within {LOCK_TOLERANCE_V * 1e3} mV after {len(points)} runs")

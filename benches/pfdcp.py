@@ -56,7 +56,7 @@ def window(header, netlist, folder, vdd):
             tag = f"{direction}{index}"
             tags.append(tag)
             body += pump.pump(tag, ref, fb, f"{level:.4f}")
-    spice.run(pump.deck("window", header, netlist, body, WINDOW_STOP, pump.STEP, [f"i(v{tag})" for tag in tags]),
+    pump.run(pump.deck("window", header, netlist, body, WINDOW_STOP, pump.STEP, [f"i(v{tag})" for tag in tags]),
               folder, "window", ["window.dat"])
     data = spice.read_wrdata(folder / "window.dat", tags)
 
@@ -92,7 +92,7 @@ def static_error(header, netlist, folder, vdd):
             body += pump.pump(tag, f"ref_{tag}", f"fb_{tag}", f"{voltage:.4f}", "preset")
     stop = FIRST_EDGE + (SETTLE_CYCLES + AVERAGE_CYCLES + 0.5) * PERIOD
     vectors = [f"i(v{tag})" for _, _, tag in tags]
-    spice.run(pump.deck("static", header, netlist, body, stop, pump.STEP, vectors), folder, "static", ["static.dat"])
+    pump.run(pump.deck("static", header, netlist, body, stop, pump.STEP, vectors), folder, "static", ["static.dat"])
     data = spice.read_wrdata(folder / "static.dat", [tag for _, _, tag in tags])
 
     begin = FIRST_EDGE + (SETTLE_CYCLES - 0.5) * PERIOD
@@ -123,7 +123,7 @@ def preset(header, netlist, folder, vdd):
              "xcp_preset 0 vdd 0 vdd vctrl en icp_preset vdd 0 cp",
              "xlpf vctrl preset 0 0 0 vdd 0 lpf",
              ".ic v(vctrl)=0 v(xlpf.nz)=0"]
-    spice.run(pump.deck("preset", header, netlist, body, PRESET_STOP, PRESET_STEP, ["v(vctrl)"]),
+    pump.run(pump.deck("preset", header, netlist, body, PRESET_STOP, PRESET_STEP, ["v(vctrl)"]),
               folder, "preset", ["preset.dat"])
     data = spice.read_wrdata(folder / "preset.dat", ["vctrl"])
     return abs(data["vctrl"][-1] - vdd / 2)
@@ -202,7 +202,7 @@ def enable(header, netlist, folder, vdd):
     body += pump.pump("hold", "still", "still", None, "preset")
     body.append(f".ic v(vctrl_hold)={vdd / 2:.4f} v(xlpf_hold.nz)={vdd / 2:.4f}")
     vectors = ["v(vctrl_hold)", "v(xlpf_hold.nz)", "v(up_hold)", "v(dn_hold)"]
-    spice.run(pump.deck("enable", header, netlist, body, stop, HOLD_STEP, vectors), folder, "enable", ["enable.dat"])
+    pump.run(pump.deck("enable", header, netlist, body, stop, HOLD_STEP, vectors), folder, "enable", ["enable.dat"])
     data = spice.read_wrdata(folder / "enable.dat", ["vctrl", "nz", "up", "dn"])
     if max(np.max(data["up"]), np.max(data["dn"])) > 0.1 * vdd:
         raise measure.MeasureError("enable: the detector did not stay idle")

@@ -53,6 +53,28 @@ def tap_spacing(header, netlist, folder, bands, points, table, target):
     return found | {"band": band, "vctrl": vctrl, "ring_ghz": frequency / 1e9}
 
 
+def tap_lines(spacing, targets=TAP_TARGETS_HZ):
+    """The taps' notes and figures from spacing(target) at each target. Where no band spans a target (a ring
+    whose bands miss the range), a note says so and no tap figure is printed, so the tap rows have no value
+    and fail while the bench's other figures still stand."""
+    lines, spaced = [], []
+    for target in targets:
+        try:
+            tapped = spacing(target)
+        except taps.NoSpan as error:
+            lines.append(f"note: taps at {target / 1e9:.1f} GHz not measured: {error}")
+            continue
+        spaced.append(tapped)
+        lines.append(f"note: taps at {target / 1e9:.1f} GHz: band {tapped['band']}, vctrl {tapped['vctrl']:.4f} V, "
+                     f"ring {tapped['ring_ghz']:.3f} GHz, mean gaps "
+                     f"{', '.join(f'{gap:.3f}' for gap in tapped['gaps'])}, widest {tapped['widest']:.3f} cycles")
+    if len(spaced) == len(targets):
+        lines.append(f"tap_gap_min_cycles = {min(tapped['least'] for tapped in spaced):.4f}")
+        lines.append(f"tap_gap_max_cycles = {max(tapped['greatest'] for tapped in spaced):.4f}")
+        lines.append(f"tap_widest_cycles = {max(tapped['widest'] for tapped in spaced):.4f}")
+    return lines
+
+
 def main():
     header, netlist, folder = spice.bench_context()
     vdd = ring.supply(header)
@@ -103,14 +125,8 @@ def main():
     if debug:
         print("note: ELVQUAD_VCO_DEBUG leaves out the taps' spacing")
     else:
-        spaced = [tap_spacing(header, netlist, folder, bands, points, table, target) for target in TAP_TARGETS_HZ]
-        for target, tapped in zip(TAP_TARGETS_HZ, spaced):
-            print(f"note: taps at {target / 1e9:.1f} GHz: band {tapped['band']}, vctrl {tapped['vctrl']:.4f} V, "
-                  f"ring {tapped['ring_ghz']:.3f} GHz, mean gaps "
-                  f"{', '.join(f'{gap:.3f}' for gap in tapped['gaps'])}, widest {tapped['widest']:.3f} cycles")
-        print(f"tap_gap_min_cycles = {min(tapped['least'] for tapped in spaced):.4f}")
-        print(f"tap_gap_max_cycles = {max(tapped['greatest'] for tapped in spaced):.4f}")
-        print(f"tap_widest_cycles = {max(tapped['widest'] for tapped in spaced):.4f}")
+        for line in tap_lines(lambda target: tap_spacing(header, netlist, folder, bands, points, table, target)):
+            print(line)
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 

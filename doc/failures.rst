@@ -53,6 +53,15 @@ Coarse step in the vco bench
   Fix: the step stops at 2.5 ps, and a run that still aborts so is made once more at 1 ps. Run: the
   vco bench at tt on the ring of commit 0c06513.
 
+Tap spacing stopped the vco bench on a ring with a gap
+  The vco bench measures the taps' spacing at 5.6 and 6.4 GHz on the band that spans each. Under the
+  band-msb fault the bands at ff leave a gap at 6.4 GHz, so the bench stopped with "no band spans
+  6.400 GHz" before it printed its other figures, the overlap row had no value at ff, and the fault
+  check, which asks for a row to go from pass to fail, failed CI. Fix: where no band spans a tap
+  target the bench notes it and prints no tap figure, so the tap rows fail and the others stand
+  (``vco.tap_lines``). Run: the band-msb fault in the sign-off run of commit c6a4f5c (fresh clone),
+  whose planted copy gave an overlap of -26.4 and -31.8 % at tt and ss.
+
 Regulator and bias (reg, bias)
 ------------------------------
 
@@ -195,6 +204,16 @@ Edge preset legs
   top, each switch off whenever the preset is off (0.055 nA at tt and 0.103 nA at ff at 105 C, as
   before the edges). Run: ``make preset-levels`` on variants of the cell of commit fb5409f.
 
+Enable deck stopped at tt after the half-edge legs
+  With the filter's half-edge legs (commit c51da83) the enable deck at tt found its operating point
+  only by source stepping, with the first Newton step skipped as every pump deck does, and its
+  transient then stopped at 3.5 ns with a time step too small at the kit inverter that drives en,
+  while nothing switched; ss and ff ran through. The same deck with the first Newton step ran through
+  at once. Fix: a pump deck that stops so runs once more with the first Newton step, and says so in
+  a note (``pump.run``); any other failure, or a second stop, still fails the bench. Runs: the pfdcp
+  bench in the sign-off run of commit c6a4f5c (fresh clone), where it failed the pump_window row, and
+  the pfdcp bench at tt on the fix, which printed its every figure.
+
 Closed loop (loop)
 ------------------
 
@@ -243,6 +262,17 @@ Kvco from points microvolts apart
   -0.96 GHz/V and the bench stopped. Fix: the gain is the slope at the lock of a parabola through
   every point of the search (37.3 GHz/V at tt from the same points). The loop's own transient does
   not use it. Runs: the loop bench at tt and ff on commit a703ec5.
+
+Subdeck without the ring's taps
+  The ring's taps moved from the buffer's output onto ring1 and ring2 (commit 26322c4), which slows
+  the ring by 0.5 to 1.1 %, but the loop bench still found its band and lock voltage on the untapped
+  ring. The whole deck then ran 7742, 11266 and 4781 ppm slow at tt, ss and ff against the 3000 ppm
+  that its deck check allows, and the bench stopped before its main run at every corner. Fix: the
+  band search and the lock-voltage search run the ring with its taps and their 1 fF loads, as the
+  whole deck has them. Runs: the loop bench in the sign-off run of commit c6a4f5c (fresh clone), and
+  the loop bench at tt on the fix, whose probe ran 680 ppm slow (the coarser step's share, 350 to
+  800 ppm before the taps moved) and which gave every row, model_agreement 3.26 %. The other
+  benches' ring fits still leave the taps out (pending, ring-fits-untapped).
 
 Kvco from coincident points
   An exactly linear ring made the lock-voltage search divide by zero. Fix: the gain comes from the last

@@ -112,9 +112,10 @@ def ring_run(header, netlist, folder, band, vctrl, name, estimate=None, meter=Fa
     return measure.settled_frequency(edges), data, stop_ns
 
 
-def ring_frequency(header, netlist, folder, band, vctrl, name, estimate=None):
-    """Frequency in Hz at the buffer's output for one band and one vctrl. Any failure raises."""
-    return ring_run(header, netlist, folder, band, vctrl, name, estimate)[0]
+def ring_frequency(header, netlist, folder, band, vctrl, name, estimate=None, tap=False):
+    """Frequency in Hz at the buffer's output for one band and one vctrl, with the taps' load when tap is
+    set. Any failure raises."""
+    return ring_run(header, netlist, folder, band, vctrl, name, estimate, tap=tap)[0]
 
 
 def ring_point(header, netlist, folder, band, vctrl, name, estimate=None):

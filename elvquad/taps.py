@@ -51,6 +51,10 @@ def spacing(time, first, second, level, start=None, cycles=MIN_CYCLES):
             "gaps": [float(value) for value in means]}
 
 
+class NoSpan(measure.MeasureError):
+    """No band of a band table spans the target."""
+
+
 def operating_point(bands, points, table, target):
     """A band and vctrl that put the ring at target on a band table (a row of frequencies at points for each
     band): of the bands whose window spans target, the one whose centre lies nearest, and vctrl on its row
@@ -62,6 +66,6 @@ def operating_point(bands, points, table, target):
         raise measure.MeasureError("a band does not rise with vctrl")
     spanning = [row for row in range(len(bands)) if table[row, 0] <= target <= table[row, -1]]
     if not spanning:
-        raise measure.MeasureError(f"no band spans {target / 1e9:.3f} GHz")
+        raise NoSpan(f"no band spans {target / 1e9:.3f} GHz")
     row = min(spanning, key=lambda index: abs(table[index, len(points) // 2] - target))
     return bands[row], float(np.interp(target, table[row], points))

@@ -9,7 +9,9 @@ def fake_ring(bands, kvco=40e9):
     """A ring whose band k makes bands[k] at 0.35 V and tunes linearly with vctrl."""
     calls = []
 
-    def ring_frequency(header, netlist, folder, band, vctrl, name):
+    def ring_frequency(header, netlist, folder, band, vctrl, name, tap=False):
+        if not tap:
+            raise AssertionError("the loop bench's subdeck must carry the ring's taps, as the whole deck does")
         calls.append((band, vctrl))
         return bands[band] + kvco * (vctrl - 0.35)
 
@@ -126,7 +128,7 @@ def test_stimulus_runs_ref_at_its_own_frequency():
 
 def test_lock_gain_is_the_slope_at_the_lock_on_a_curved_ring(monkeypatch):
     # f = 6.6 GHz + 40 GHz/V x + 400 GHz/V^2 x^2 about 0.35 V; the lock lies near x = -5 mV
-    def ring_frequency(header, netlist, folder, band, vctrl, name):
+    def ring_frequency(header, netlist, folder, band, vctrl, name, tap=False):
         offset = vctrl - 0.35
         return 6.6e9 + 40e9 * offset + 400e9 * offset ** 2
 

@@ -134,3 +134,49 @@ def test_enable_source_fails_on_moments_that_overlap():
         pfdcp.enable_source((ENABLE, DISABLE, DISABLE - 1e-9))
     with pytest.raises(MeasureError):
         pfdcp.enable_source((ENABLE, float("nan"), REENABLE))
+
+
+def _recording_run(failures):
+    """A spice.run that raises the given errors in turn, then succeeds, recording each deck it was given."""
+    decks = []
+
+    def run(text, folder, name, outputs):
+        decks.append(text)
+        if len(decks) <= len(failures):
+            raise pump.spice.SimulationError(failures[len(decks) - 1])
+        return "log"
+
+    return run, decks
+
+
+def test_pump_run_retries_a_stopped_deck_with_the_first_newton_step(monkeypatch):
+    run, decks = _recording_run(["enable.sp: doAnalyses: TRAN:  Timestep too small; time = 3.528e-09"])
+    monkeypatch.setattr(pump.spice, "run", run)
+    text = pump.deck("enable", "* header", "", ["r1 vdd 0 1k"], 1e-9, 1e-12, ["v(vdd)"])
+    assert pump.run(text, "folder", "enable", ["enable.dat"]) == "log"
+    assert len(decks) == 2
+    assert ".option rshunt=1e12 noopiter\n" in decks[0]
+    assert ".option rshunt=1e12\n" in decks[1] and "noopiter" not in decks[1]
+
+
+def test_pump_run_raises_other_errors_and_a_second_stop(monkeypatch):
+    text = pump.deck("enable", "* header", "", ["r1 vdd 0 1k"], 1e-9, 1e-12, ["v(vdd)"])
+    run, decks = _recording_run(["enable.sp: singular matrix"])
+    monkeypatch.setattr(pump.spice, "run", run)
+    with pytest.raises(pump.spice.SimulationError, match="singular"):
+        pump.run(text, "folder", "enable", ["enable.dat"])
+    assert len(decks) == 1
+    run, decks = _recording_run(["Timestep too small; time = 1e-9"] * 2)
+    monkeypatch.setattr(pump.spice, "run", run)
+    with pytest.raises(pump.spice.SimulationError, match="too small"):
+        pump.run(text, "folder", "enable", ["enable.dat"])
+    assert len(decks) == 2
+
+
+def test_pump_run_notes_the_second_run_without_ngspice_words(monkeypatch, capsys):
+    run, _ = _recording_run(["enable.sp: doAnalyses: TRAN:  Timestep too small; time = 3.528e-09"])
+    monkeypatch.setattr(pump.spice, "run", run)
+    text = pump.deck("enable", "* header", "", ["r1 vdd 0 1k"], 1e-9, 1e-12, ["v(vdd)"])
+    pump.run(text, "folder", "enable", ["enable.dat"])
+    out = capsys.readouterr().out
+    assert out.startswith("note: the enable deck") and "=" not in out and "too small" not in out.lower()

@@ -108,9 +108,12 @@ def test_point_on_the_band_with_the_nearest_centre():
 
 
 def test_point_beyond_every_band_fails():
-    with pytest.raises(measure.MeasureError, match="no band"):
+    with pytest.raises(taps.NoSpan, match="no band"):
         taps.operating_point(BANDS, POINTS, TABLE, 7.1e9)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(taps.NoSpan, match="no band"):
+        taps.operating_point(BANDS, POINTS, TABLE, 4.5e9)
+    with pytest.raises(measure.MeasureError) as shape:
         taps.operating_point(BANDS, POINTS, TABLE[:2], 6.1e9)
+    assert not isinstance(shape.value, taps.NoSpan)
     with pytest.raises(measure.MeasureError):
         taps.operating_point(BANDS, POINTS, (TABLE[0], TABLE[1][::-1], TABLE[2]), 6.1e9)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import vco
-from elvquad import ring
+from elvquad import measure, ring, taps
 
 
 def test_overlap_of_known_spans():
@@ -159,3 +159,37 @@ def test_other_failures_are_not_run_again(monkeypatch):
     with pytest.raises(vco.spice.SimulationError):
         ring.ring_frequency(".param vdd=0.7\n", "", "", 5, 0.35, "broken", (3.3e9, 2.7e9))
     assert len(simulated.plans) == 1
+
+
+def _tapped(least, greatest, widest):
+    return {"band": 2, "vctrl": 0.35, "ring_ghz": 6.0, "gaps": (least, greatest), "least": least,
+            "greatest": greatest, "widest": widest}
+
+
+def test_tap_lines_take_the_worst_of_both_ends_in_either_order():
+    low, high = _tapped(0.21, 0.27, 0.52), _tapped(0.24, 0.29, 0.51)
+    for first, second in ((low, high), (high, low)):
+        found = iter((first, second))
+        lines = vco.tap_lines(lambda target: next(found))
+        assert "tap_gap_min_cycles = 0.2100" in lines
+        assert "tap_gap_max_cycles = 0.2900" in lines
+        assert "tap_widest_cycles = 0.5200" in lines
+
+
+def test_tap_lines_without_a_spanning_band_print_no_tap_figure():
+    def spacing(target):
+        if target > 6e9:
+            raise taps.NoSpan("no band spans 6.400 GHz")
+        return _tapped(0.24, 0.26, 0.51)
+
+    lines = vco.tap_lines(spacing)
+    assert "note: taps at 6.4 GHz not measured: no band spans 6.400 GHz" in lines
+    assert not any("=" in line for line in lines)
+
+
+def test_tap_lines_pass_other_errors_on():
+    def spacing(target):
+        raise measure.MeasureError("a still tap")
+
+    with pytest.raises(measure.MeasureError, match="still tap"):
+        vco.tap_lines(spacing)
