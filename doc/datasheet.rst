@@ -324,7 +324,8 @@ ratio and fins come from ``sizing/tables/tap_spacing.csv`` (``python3 sizing/tap
 The vco bench runs the ring with its taps at the band and vctrl that its band table gives for 5.6
 and 6.4 GHz and measures every gap from a transition of one tap to the next transition of the other,
 each against its own ring cycle. The table gives the least and greatest gap and the widest stretch
-between two transitions of one tap over both frequencies (vco bench on commit 701185a, schematic).
+between two transitions of one tap over both frequencies (vco bench on commit 701185a, schematic;
+the sign-off run of commit f0cdb3a printed the same figures to within 0.0005 cycles).
 The band table above is measured without the taps. Their 2 fF slows the ring by 0.4 to 1.1 %, so the
 runs aimed at 6.4 GHz run at 6.33 to 6.37 GHz. Both taps draw 39 to 111 uA from VDD, mostly in the
 self-biased first stages.
@@ -494,6 +495,14 @@ The model follows the linear loop within about 1 ps of undershoot, so its gap to
 the transistors' own extra undershoot at tt and ff, and their later first zero at ss, both well inside
 the 20 % of the row. The model's part cost 0.13 to 0.18 CPU-minutes a corner, and the loop bench took
 9.54, 9.16 and 11.87 CPU-minutes at tt, ss and ff in these runs.
+
+Since then the ring's taps hang on ring1 and ring2 and slow it by 0.5 to 1.1 %, so the loop bench
+finds its band and lock voltage on the ring with its taps (design failures, Closed loop). In the
+sign-off run of commit f0cdb3a (fresh clone, schematic and model) agreement_pct was 3.26, 3.92 and
+5.07 % at tt, ss and ff, at 32.5, 35.0 and 137.6 ns. The transistors undershot 15.9, 12.3 and 24.9 ps
+against the model's 12.6, 11.8 and 17.9 ps, and the whole deck's probe ran 680, 745 and 520 ppm slow,
+the coarser step's share. The loop bench took 25.02, 23.94 and 30.41 CPU-minutes there, on a slower
+machine (Bench run time).
 
 The pump is one fixed current, 23.2 uA (a 65-fin source over a 28-fin diode, a 35-fin sink, replicas
 at a fifth). On this ring Kvco at the lock voltage runs from 25.4 GHz/V (band 7, ff at 105 °C) to
@@ -1362,9 +1371,11 @@ Bench run time
 
 Each bench is priced before it is written, so that the whole of CI stays under 200 CPU-minutes and
 lands within CI's 120 minutes on a two-core machine, with 5 CPU-minutes kept for the logic's flow,
-which is not built yet. The measured figures are the CPU time that each bench prints (cpu_min) in
-the sign-off run of commit 3e21ef6 (``.ci/run`` in a fresh clone with an empty HOME, eight cores), one
-ngspice thread a run (schematic).
+which is not built yet. The measured figures are the CPU time that each bench prints (cpu_min, user
+time of the bench and its ngspice runs) and its wall time, in the sign-off run of commit f0cdb3a
+(``.ci/run`` in a fresh clone with an empty HOME, eight cores, one ngspice thread a run, schematic).
+The wall time of a run is from the first file of its run folder to the last line of its log. The
+time-out is the bench's ``minutes`` in ``signoff/elvquad.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -1372,81 +1383,105 @@ ngspice thread a run (schematic).
    * - Bench
      - Price (CPU-min)
      - Measured (CPU-min)
+     - Longest wall time a run, and time-out (min)
      - What dominates
    * - vco
      - 2 a run, five runs
-     - 2.24 tt, 1.93 ss, 3.03 ff, 2.05 ss at 0 °C, 3.04 ff at 105 °C
-     - 24 runs of 6 ns, each at a time step of 80 steps a cycle of its own band (1 to 2.5 ps)
+     - 4.17 tt, 4.20 ss, 5.66 ff, 4.19 ss at 0 °C, 5.46 ff at 105 °C
+     - 5.7 of 30
+     - 24 runs of 6 ns, each at a time step of 80 steps a cycle of its own band (1 to 2.5 ps), and the two tap runs
    * - pfdcp
      - 4 a corner
-     - 5.54 tt, 5.94 ss, 5.68 ff
-     - the window's pumps, the static-error sweep and the 2.4 us enable deck
+     - 9.28 tt, 9.07 ss, 8.52 ff
+     - 9.3 of 30
+     - the window's pumps, the static-error sweep and the 2.4 us enable deck (run twice at tt)
    * - ilfd
      - 8 a corner
-     - 9.67 tt, 7.02 ss, 9.95 ff
+     - 16.67 tt, 12.32 ss, 18.19 ff
+     - 12.6 of 45
      - the anchored trim and the edges, each lock test watched as it runs and judged once its counted window is covered
    * - phases
      - 4 a corner
-     - 4.40 tt, 3.74 ss, 4.52 ff
+     - 7.86 tt, 7.31 ss, 8.05 ff
+     - 8.0 of 30
      - the anchored trim at 6.4 GHz, then a settled run at 1 ps
    * - loop
      - 12 a corner
-     - 14.55 tt, 13.35 ss, 18.59 ff
-     - the main run of 117 to 164 ns, the divider's trim, one probe and the lock search
+     - 25.02 tt, 23.94 ss, 30.41 ff
+     - 30.4 of 75
+     - the main run of 117 to 164 ns, the divider's trim, one probe and the lock search on the tapped ring
    * - mismatch
      - 40
-     - 51.71
+     - 81.45
+     - 25.4 of 120
      - the nominal trim, then about five lock tests and one phases run a seed, on half the cores
    * - logic
      - 5, and 1 for each of its two faults
-     - 9.08
-     - Icarus through d_cosim, 43 cases on two processes
+     - 15.57
+     - 10.4 of 30
+     - Icarus through d_cosim, 47 cases on two processes
    * - model
      - 1 a run, five runs, and 3 for the filter fault
-     - 1.14 tt, 1.27 ss, 1.22 ff, 0.95 ss at 0 °C, 1.09 ff at 105 °C
+     - 1.70 tt, 2.38 ss, 2.16 ff, 1.39 ss at 0 °C, 1.61 ff at 105 °C
+     - 2.4 of 30
      - the block fits (ring bands, regulator, pump) and the linear loop
    * - noise
      - 2 a corner
-     - 2.36 tt, 2.66 ss, 2.46 ff
+     - 3.60 tt, 3.66 ss, 4.03 ff
+     - 4.1 of 30
      - .noise at the cycle's bias points and the impulse sensitivity run
    * - startup
      - 4 a run, five runs
-     - 5.57 tt, 5.42 ss, 6.34 ff, 5.59 ss at 0 °C, 4.55 ff at 105 °C
-     - the divider's fit (3.5 to 5.8 a run, mostly lock tests), the other block fits and the cold starts
+     - 8.93 tt, 8.86 ss, 10.35 ff, 9.01 ss at 0 °C, 6.69 ff at 105 °C
+     - 8.3 of 30
+     - the divider's fit (mostly lock tests), the other block fits and the cold starts at 350, 387.5 and 400 MHz
    * - faults
      - 23
-     - band-msb 2.08, 2.68 and 2.29 (vco at each corner), filter-cz 1.03, 1.05 and 1.12 (model), band-search 10.81 and one-tap-wander 9.16 (logic)
-     - band-msb and filter-cz rerun their row's bench at every corner, and the two logic faults now run their own cases
+     - band-msb 2.91, 3.36 and 3.08 (vco at tt, ss and ff), filter-cz 1.71, 1.47 and 1.40 (model), band-search 1.31 clean and 0.60 planted, one-tap-wander 1.06 clean and 0.98 planted (logic cases)
+     - 9.4 for the whole fault step
+     - band-msb and filter-cz rerun their row's bench at every corner, and the two logic faults run their own cases
    * - flow (not built)
      - 5
-     - 
+     -
+     -
      - the logic through the stock OpenROAD flow
 
-The whole of CI took 56.4 minutes of wall time and 262.1 CPU-minutes (247.7 user and 14.4 system) and
-ended in SIGNOFF OPEN, over the 200 CPU-minute budget (pending row ci-cost). The benches printed 216.8
-of it and the faults 30.2. Two things added to it. Scaled to the speed of the run of commit 14037cd,
-the new work costs about 20 CPU-minutes more: the startup bench's divider fit about 10, and the logic
-bench's new cases with the one-tap fault about 10. The rest is the machine. Benches whose code and
-decks did not change cost 1.4 to 1.7 times their figures in the run of commit 14037cd (vco 12.3 against
-8.8, pfdcp 17.2 against 10.0, mismatch 51.7 against 33.6), and the pfdcp bench at tt, run alone on the
-otherwise idle machine right after this run, took 4.19 CPU-minutes against 3.37 in the sign-off run of
-commit 14037cd. At that run's speed this run would have cost about 175 CPU-minutes, an estimate and not
-a measurement. A second run of the whole of CI, in a fresh clone of commit 7835e7a (the same design,
-with only the documents changed), gave the same figures in 44.9 minutes of wall time and 211.6
-CPU-minutes (198.7 user and 12.9 system), with the benches at 171.9 (startup 23.8, mismatch 39.4,
-loop 36.7) and the faults at 26.1, still over 200. A third run, in a fresh clone of commit 500ee0f
-(the startup fit's lower window searched from two codes below the upper one's high end), took 46.0
-minutes of wall time and 216.3 CPU-minutes (203.1 user and 13.1 system), still over 200. Beside that
-sign-off, the vco bench at tt (signoff sim on commit 6d54ad1, schematic) cost 1.84, 1.87 and 1.93
-CPU-minutes with none, three and seven other lock tests running, so running fewer processes side by
-side would save little. The sign-off runs on half the cores (two at least), and the mismatch bench's
-seeds on half of them, because with more processes than cores every bench costs more CPU time.
+The whole of CI took 88.8 minutes of wall time and 390.0 CPU-minutes (381.0 user and 9.0 system)
+and ended in SIGNOFF OPEN, with five spec rows open, all on the pending list (quad_error and the four
+flow rows), and the four faults caught. The benches printed 361.7 CPU-minutes and the faults 17.9,
+and the fault step took 9.4 minutes of wall time. Every bench's longest run took less than half its
+time-out. The run is still over the 200 CPU-minute budget (pending row ci-cost), and on a two-core
+machine of this speed it would take about three hours, over CI's 120 minutes.
+
+Much of the excess is the machine. The run was made on an eight-core virtual machine with an older
+processor (AMD EPYC, family 23) than the earlier whole runs, where the mismatch, pfdcp and noise
+benches cost 1.5 to 1.6 times their figures in the run of commit 3e21ef6 (mismatch 81.5 against
+51.7, pfdcp 26.9 against 17.2, noise 11.3 against 7.5). At that ratio the run would have cost about
+250 CPU-minutes on the earlier machine, an estimate and not a measurement, still over 200 and above
+the 211.6 and 216.3 of the two later runs there, because the benches grew since: the startup bench's
+387.5 MHz case, the logic bench's four new cases, the vco bench's two tap runs, and the loop bench's
+model step and its tapped lock search. The logic faults now cost 3.9 CPU-minutes for their clean and
+planted copies together, against 19.97 in the run of commit 3e21ef6.
+
+An earlier whole run on the same machine, in a fresh clone of commit c6a4f5c, took 80.3 minutes of
+wall time and 377.3 CPU-minutes (366.1 user and 11.2 system) and ended in SIGNOFF FAIL: the loop
+bench stopped at every corner because its subdeck left out the ring's taps, the pfdcp bench's enable
+deck stopped at tt, and the band-msb fault gave no value at ff (design failures, Oscillator, Detector
+and Closed loop). Commit f0cdb3a mends the three. The earlier whole runs, all on a faster machine,
+took 262.1 CPU-minutes and 56.4 minutes of wall time (commit 3e21ef6), 211.6 and 44.9 (commit
+7835e7a, the same design) and 216.3 and 46.0 (commit 500ee0f), and a fresh clone of commit 4852b3a
+ended in SIGNOFF FAIL after 188.2 CPU-minutes when the band-search fault outlasted the logic bench's
+10-minute time-out (design review DR-42). Beside a sign-off, the vco bench at tt (signoff sim on
+commit 6d54ad1, schematic) cost 1.84, 1.87 and 1.93 CPU-minutes with none, three and seven other lock
+tests running, so running fewer processes side by side would save little. The sign-off runs on half
+the cores (two at least), and the mismatch bench's seeds on half of them, because with more
+processes than cores every bench costs more CPU time.
 
 The band-search fault outlasted the logic bench's 10-minute time-out in a fresh clone of commit
-4852b3a (design review DR-42), so we changed three things. First, each logic fault now runs only the
+4852b3a (design review DR-42), so each logic fault now runs only the
 cases that its patch must fail (``python3 -m benches.logic --cases``), and a loop case ends as soon
 as the sequencer is in FAIL out of reset with the case's register writes made, because only a reset
-or RECAL leaves FAIL. The bench's own cases end the same way. Each command was run by hand on commit
+or RECAL leaves FAIL. The bench's own cases end the same way. Each command was run alone on commit
 bdb3740, on a clean copy and on a copy with its patch applied. The CPU column is user and system time
 of the whole command, about twice the ``cpu_min`` it prints, because d_cosim spends as much time in
 the system as in user code.
@@ -1467,21 +1502,11 @@ the system as in user code.
      - 4 pass, 43.8 s, 1.00 CPU-min
      - 4 misses, two of them "read wandering, expected still", 46.9 s, 1.01 CPU-min
 
-Second, every bench's time-out is at least twice its CPU time a run in the run of commit 3e21ef6, the
-slowest of the three whole runs, and a bench's wall time stays below its CPU time as long as one of
-its processes is always running. The logic bench's time-out went from 10 to 30 minutes, for its 9.08
-CPU-minutes and the cases still to come. The others already held: the loop bench's 45 minutes against
-18.59 at ff, the mismatch bench's 120 against 51.71, the ilfd bench's 45 against 9.95, and the default
-30 against 6.34 or less for the rest. The logic bench alone (signoff sim on commit bdb3740, model and
-RTL) took 8.5 minutes of wall time and printed 5.74 CPU-minutes (12.8 with system time) for its 43
-cases, with the listed miss acquire_slip_once ended at its FAIL. Third, lock tests on a smaller deck
-(the conducting cells, which keep only the bias and DAC branches that carry current at the code under
-test) were tried and not taken, because they turned the top code of both trim windows at ff (design
-failures, Divider bench and trim). The lock tests stay on the whole cells, so the ilfd, phases,
-mismatch, loop and startup benches are unchanged. No whole run of CI has been made since. The two
-logic faults cost 19.97 CPU-minutes in the run of commit 3e21ef6, and their commands 3.9 on a clean and
-a planted copy together, so the next whole run should come out about 16 CPU-minutes lower. At the
-speed of the run of commit 500ee0f that is still about 200, an estimate and not a measurement.
+The logic bench's time-out went from 10 to 30 minutes and the loop bench's from 45 to 75, each at
+least twice the bench's longest wall time a run in the two whole runs on the slower machine. Lock
+tests on a smaller deck (the conducting cells, which keep only the bias and DAC branches that carry
+current at the code under test) were tried and not taken, because they turned the top code of both
+trim windows at ff (design failures, Divider bench and trim). The lock tests stay on the whole cells.
 
 Plots
 -----

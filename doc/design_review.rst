@@ -710,7 +710,15 @@ DR-38 to DR-42, each checked against the RTL, the netlists or the recorded table
        bench's wall time against its time-out.
      - Fixed in commits 914b7a1 and ba923f9. band-search runs the logic bench's cases cold_400,
        end_slow_within and end_fast_within, and one-tap-wander its four cases with a ring tap on fb's
-       edge or moving. Run by hand on commit bdb3740, each command passes on a clean copy and fails
+       edge or moving. Run alone on commit bdb3740, each command passes on a clean copy and fails
        with its ``says`` text on a copy with its patch applied, in at most 86 s and 1.31 CPU-minutes
-       (datasheet, Bench run time). The logic bench's time-out is 30 minutes. The whole run of CI is
-       still to come, so each bench's wall time against its time-out is not yet recorded.
+       (datasheet, Bench run time). The logic bench's time-out is 30 minutes. A whole run of CI in a
+       fresh clone of commit c6a4f5c ended in SIGNOFF FAIL for three other causes (the loop bench's
+       untapped subdeck, the pfdcp enable deck at tt, and the band-msb fault's missing value at ff;
+       design failures), mended in commit f0cdb3a, whose whole run in a fresh clone with an empty
+       HOME ended in SIGNOFF OPEN with all four faults caught: 88.8 minutes of wall time, 390.0
+       CPU-minutes, and a fault step of 9.4 minutes in which the two logic faults took 0.5 and 0.7
+       minutes. Every bench's longest run took less than half its time-out (the loop bench's 30.4 of
+       75 minutes, the mismatch bench's 25.4 of 120, the ilfd bench's 12.6 of 45, the logic bench's
+       10.4 of 30, the others at most 9.3 of 30). The run is over the 200 CPU-minute budget on that
+       slower machine (pending row ci-cost).
