@@ -109,7 +109,9 @@ def test_watched_run_matches_one_batch_run(tmp_path, monkeypatch):
     spice.run_watched(RC + ".save v(b) v(a)\n.end\n", tmp_path, "watched", {"b": "v(b)", "a": "V(a)"}, watch)
     whole = spice.read_wrdata(tmp_path / "batch.txt", ["b", "a"])
     assert looks[-1] == (len(whole["time"]), True)
-    assert all(later[0] > earlier[0] for earlier, later in zip(looks, looks[1:]))
+    # Each look before the end has new points; the closing look may find none left to read
+    assert all(later[0] > earlier[0] for earlier, later in zip(looks, looks[1:-1]))
+    assert len(looks) < 2 or looks[-1][0] >= looks[-2][0]
     data = {}
 
     def keep(found, finished):
