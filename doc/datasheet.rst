@@ -4,8 +4,110 @@ elvquad datasheet
 elvquad is a supply-regulated ring PLL that gives four quadrature clocks at 1.4 to 1.6 GHz from a
 350 to 400 MHz reference, on the ASAP7 FinFET models at 0.7 V ±5 % from 0 to 105 °C. This is a
 pre-layout design: every figure here comes from the schematic netlists in ngspice, or from the
-behavioural model where it says so, and names the run that made it. The results table of the
-sign-off is in the README.
+behavioural model where it says so, and names the run that made it. Results gives every row of the
+specification at each condition, with its margin.
+
+Operating conditions
+--------------------
+
+Every row is judged at the three corners below. The ss corner is hot and the ff corner cold, the
+worst cases for the divider and the logic. The ring runs near threshold, where it is faster hot than
+cold, so its rows, the bandwidth, the peaking and the cold start are also judged at its own slowest
+and fastest conditions, ss at 0 °C and ff at 105 °C. Resistors and capacitors are ideal and scale with
+the corner, and every local net carries a wire capacitor, doubled under Doubled wire loads in place
+of layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Process
+     - VDD (V)
+     - Temperature (°C)
+     - R and C
+     - Wire load a net (fF)
+   * - tt
+     - typical
+     - 0.700
+     - 25
+     - nominal
+     - 0.15
+   * - ss
+     - slow
+     - 0.665
+     - 105
+     - +15 %
+     - 0.15
+   * - ff
+     - fast
+     - 0.735
+     - 0
+     - -15 %
+     - 0.15
+   * - ss at 0 °C
+     - slow
+     - 0.665
+     - 0
+     - +15 %
+     - 0.15
+   * - ff at 105 °C
+     - fast
+     - 0.735
+     - 105
+     - -15 %
+     - 0.15
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Condition
+   * - Supply (VDD)
+     - 0.665
+     - 0.700
+     - 0.735
+     - V
+     - one supply for the analog core and the logic
+   * - Temperature
+     - 0
+     -
+     - 105
+     - °C
+     -
+   * - Reference (ref)
+     - 350
+     -
+     - 400
+     - MHz
+     - square wave from an INVx2_ASAP7_75t_R
+   * - Ring
+     - 5.6
+     -
+     - 6.4
+     - GHz
+     - 16 times the reference
+   * - Outputs (clk0 to clk270)
+     - 1.4
+     -
+     - 1.6
+     - GHz
+     - four phases, each into an INVx8_ASAP7_75t_R and 20 fF of clock spine
+   * - Bias current (iref)
+     -
+     - 10
+     -
+     - uA
+     - into the chip's bias mirror
+   * - Threshold mismatch
+     -
+     - 20
+     -
+     - mV
+     - sigma of a one-fin device, over the square root of the fins, 30 fixed seeds at tt
 
 Operation
 ---------
@@ -171,6 +273,225 @@ supply from vreg.
      - analog
      - 10 uA mirror for the pump, regulator and DAC
 
+Control logic interface
+-----------------------
+
+The control logic, elvquad_ctrl (rtl/elvquad_ctrl.sv), runs on the reference clock and drives every
+control input of the analog top level. Its ports and registers are below, and its operation is
+described under Control logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Meaning
+   * - ref_clk
+     - in
+     - ref
+     - reference clock, 350 to 400 MHz
+   * - rst_n
+     - in
+     - asynchronous
+     - active-low reset, released through two flops in each clock domain
+   * - fb
+     - in
+     - fb
+     - loop divider output, clocks its Gray counter and the slip test
+   * - pre
+     - in
+     - pre
+     - prescaler output (ring/16), clocks its Gray counter
+   * - ring
+     - in
+     - ring
+     - the first ring tap (ring_tap), sampled on fb's rising edge through two flops
+   * - ring90
+     - in
+     - ring
+     - the second ring tap (ring_tap90), sampled on fb's rising edge through its own two flops
+   * - reg_addr[3:0], reg_wdata[15:0], reg_we
+     - in
+     - ref
+     - register write port
+   * - reg_rdata[15:0]
+     - out
+     - ref
+     - read data, combinational from reg_addr
+   * - band[2:0]
+     - out
+     - ref
+     - ring band, a higher code is slower (reset 4)
+   * - trim[4:0]
+     - out
+     - ref
+     - divider tail trim (reset 16)
+   * - preset
+     - out
+     - ref
+     - holds vctrl at VDD/2 (reset 1), also in HOLD and FAIL
+   * - preset_high, preset_low
+     - out
+     - ref
+     - with preset, hold vctrl at the window's upper or lower edge for an end band (reset 0)
+   * - preset_half
+     - out
+     - ref
+     - with preset_high or preset_low, hold vctrl halfway to that edge (reset 0)
+   * - cp_en
+     - out
+     - ref, fb
+     - pump enable (reset 0), low in HOLD and FAIL and while the reference is missing
+   * - reg_en
+     - out
+     - ref
+     - regulator enable (0 in reset)
+   * - inj_en
+     - out
+     - ref
+     - injection enable, low parks the divider (reset 0)
+   * - pre_en
+     - out
+     - ref
+     - prescaler enable (reset 1), low in HOLD and FAIL
+   * - lock
+     - out
+     - ref, fb
+     - lock flag, low while the reference is missing
+   * - lost
+     - out
+     - ref, fb
+     - sticky loss of lock, also set when the reference stops
+   * - cal_fail
+     - out
+     - ref
+     - calibration failure, held until reset or RECAL
+
+The registers are 16 bits wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Field
+     - Bits
+     - Reset
+     - Meaning
+   * - 0 CTRL
+     - AUTO_RECAL
+     - 0
+     - 1
+     - rerun calibration after a loss of lock
+   * - 0 CTRL
+     - BAND_OVERRIDE
+     - 1
+     - 0
+     - skip the band search and use OVERRIDE.band
+   * - 0 CTRL
+     - TRIM_OVERRIDE
+     - 2
+     - 0
+     - skip the coarse and fine trim and use OVERRIDE.trim
+   * - 0 CTRL
+     - RECAL
+     - 3
+     - 0
+     - write 1 to restart calibration, reads 0
+   * - 1 OVERRIDE
+     - band, trim
+     - 2:0, 12:8
+     - 4, 16
+     - codes used under the overrides
+   * - 2 STATUS
+     - LOCK, LOST, CAL_FAIL
+     - 0, 1, 2
+     - 0
+     - LOST is cleared by writing 1 to bit 1
+   * - 2 STATUS
+     - WANDER
+     - 3
+     - 0
+     - the last lock test saw both ring taps move, cleared by RECAL
+   * - 2 STATUS
+     - CAUSE
+     - 6:4
+     - 0
+     - 1 no band brackets the target or lies within reach of it, 2 no agreement in acquire or a second slip there, 3 no
+       locked code in the anchor search or at a window end, 4 window at a code end, 5 no lock after
+       the fine trim
+   * - 2 STATUS
+     - STATE
+     - 11:8
+     - 0
+     - sequencer state
+   * - 3 RESULT
+     - band, trim
+     - 2:0, 12:8
+     - 4, 16
+     - codes in use
+   * - 4 WINDOW
+     - low, high
+     - 4:0, 12:8
+     - 0
+     - the fine trim's lock window
+   * - 5 COUNT_WINDOW
+     - length
+     - 9:0
+     - 128
+     - reference cycles in each coarse-trim and band window
+   * - 6 SETTLE_WAIT
+     - length
+     - 11:0
+     - 352
+     - reference cycles of wait before the fine trim
+   * - 7 TRIM
+     - TRIM_TARGET
+     - 11:0
+     - 211
+     - fb edges in a COUNT_WINDOW (211/128)
+   * - 7 TRIM
+     - PLACE_SIXTEENTHS
+     - 15:12
+     - 4
+     - placement fraction in sixteenths of the window
+   * - 8 REACH
+     - FAST_REACH
+     - 7:0
+     - 54
+     - band 0's reach below the target, in 512ths of COUNT_WINDOW
+   * - 8 REACH
+     - SLOW_REACH
+     - 15:8
+     - 59
+     - band 7's reach above the target, in 512ths of COUNT_WINDOW
+
+Addresses 0 to 8 are registers, and bits that the table does not list read 0. The coarse-trim and
+band counts are kept in 13 bits that saturate at 8191, above any TRIM_TARGET (up to 4095) and any
+count over a COUNT_WINDOW (up to 1023), so no writable setting wraps a count. A COUNT_WINDOW of 0 ends
+calibration with cause 1. Addresses 9 to 15 read
+0 and ignore writes. A count lies within a reach when its distance from COUNT_WINDOW is less than
+COUNT_WINDOW times the field over 512, rounded down, which leaves one count for the count's own
+resolution. The reach reset values are the measured edge presets' pull at each end's worst condition,
+band 0 at ss and band 7 at ff at 105 °C (vco bench on commit e447f28 and ``make preset-levels`` on
+commit 4852b3a, schematic). Writes
+are ignored in reset and for two reference cycles after its release. A write to COUNT_WINDOW,
+SETTLE_WAIT, TRIM or the overrides takes effect at the next step that reads the field, so these are
+written while the sequencer is in FAIL or HOLD, or just before RECAL. The same holds for REACH. STATE
+reads 0 coarse, 1 coarse zero, 2 band, 3 band zero, 4 anchor, 5 acquire, 6 settle, 7 fine low, 8 fine
+high, 9 place, 10 lock, 11 locked, 12 hold, 13 fail and 14 edge.
+
+Results
+-------
+
+The table below gives every row of the specification at each condition where the sign-off judges
+it, with its margin. Rows marked stretch are printed and gate nothing. A row missed or not yet
+measured stays on the pending list (signoff/pending) with its reason, and the sections that follow
+give the figures behind each block's rows. The table is written by ``tools/corner_table.py`` from the
+sign-off's values (``make datasheet``).
+
+.. include:: results.rst
+
 What changed from the 1.2 V original
 ------------------------------------
 
@@ -217,6 +538,165 @@ Tail gate's ripple on the trim
   so the lock edges. A 1 pF bypass in place of 500 fF raises the smaller spare by 0.05 to 0.08 GHz, but
   2 pF leaves only 0.25 GHz of upper spare at ff and 5 pF stalls the ff divider's downward chirp, so
   the bypass stays at 500 fF (``make ilfd-bypass``, doc/failures.rst).
+
+Divider
+-------
+
+The divider's locking range is reported, as in the paper, as a percentage of its centre input
+frequency, and its figure of merit is that range in GHz over the divider's own power in mW (divider
+and trim DAC, locked at 6.05 GHz). The core has 208-fin pairs and 104-fin loads at 40 nm, a 384-fin
+tail and 56 fF on each output, and the injection buffer's later stages are three times the size they
+had with the earlier 16-fin core, while its first stage, which loads the ring, stayed. The core was
+sized from the contribution table below. The loads are smaller than the pairs would suggest, because
+160-fin loads held the parked latch at ff below code 6. With 104 fins the parked divider runs from
+code 3 at ff and holds still at codes 0 to 2, where the trim never parks it (its ff search visits
+codes 16, 8, 4, 6 and 7). The DAC holds 500 fF on vb, because each
+injection edge kicked the tail's gate by about 0.13 V through its gate capacitance and left the ff
+divider without a steady pattern at some codes. Its three low bits switch binary sources of one, two
+and four steps, and its two high bits switch three equal units of eight steps, one more at each
+carry, so every step adds current under mismatch. The sources are rvt devices in weak inversion at
+128 fins a step, and a 4 uA step into a 16-fin replica (a twenty-fourth of the tail) gives the tail 96 uA
+a code over a 192 uA floor, within 1.3 % of the binary DAC that it replaced at every code and corner
+(``make dac-steps`` on commit 0cc9d60). The DAC draws 52 uA at code 8 and 143 uA at code 31 at tt. A
+5-fin device pulls ibias down for about 0.3 ns after a supply step, because the sources' 160 fF of
+gate would otherwise hold it near vdd for 3 ns and delay the divider's start. The bench trims at 6.05 GHz by the logic's anchored rule: the coarse code from parked
+runs, the nearest code that locks as the anchor, the window stepped outward from it, and the code
+placed at the window's low end plus 4/16 of its width. A code locks only with zero count difference
+over 64 output cycles after 20 settle cycles and with every counted output edge within a quarter
+input period of the edges' mean phase. Each lock edge is then bracketed at 4 ps from a chirp's slip
+and finished at 2 ps to 20 MHz. The table is from ``signoff sim signoff/elvquad.toml ilfd --corner <c>``
+on commit e0aee84 (schematic). The sign-off run of commit 14037cd gave the same edges, windows and
+codes in 6.74, 4.87 and 7.09 CPU-minutes at tt, ss and ff, because its lock tests are watched as they
+run (Mismatch).
+The codes beyond the window are the first failing code on each side, a visible slip or a pattern
+that counts zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock (GHz)
+     - Range (%)
+     - FoM (GHz/mW)
+     - Coarse, anchor, window, code
+     - Spare below 5.3 and above 6.8 GHz (GHz)
+     - Slope ratio, centring fraction
+     - Codes beyond the window, low and high (count)
+     - Parked to switched
+     - CPU-min
+   * - tt
+     - 4.427 to 7.451
+     - 50.9
+     - 12.8
+     - 9, 9, 4 to 11, 6
+     - +0.873, +0.651
+     - 0.53, 0.35
+     - slip (64), pattern (0)
+     - 1.35
+     - 12.4
+   * - ss
+     - 4.743 to 7.193
+     - 41.0
+     - 9.3
+     - 9, 9, 6 to 12, 8
+     - +0.557, +0.393
+     - 0.64, 0.39
+     - slip (68), slip (-26)
+     - 1.59
+     - 6.9
+   * - ff
+     - 4.297 to 7.475
+     - 54.0
+     - 15.7
+     - 8, 7, 3 to 7, 4
+     - +1.003, +0.675
+     - 0.53, 0.35
+     - slip (15), slip (83)
+     - 1.16
+     - 12.6
+
+Both rows are met at every corner, and half a code's move of either edge plus 20 MHz fits inside
+the spare at each end (at ss 0.165 GHz against 0.557 GHz at the low end and 0.249 GHz against 0.393 GHz
+at the high end, design review DR-22). The wider ss range came from fixed output capacitance against
+the core's own device capacitance, at the price of power: the FoM fell from 44.4 to 12.8 GHz/mW at tt
+(sign-off run of commit c5032b1 on the 16-fin core), and the divider with its DAC now takes 0.24, 0.26
+and 0.20 mW at tt, ss and ff, within its 0.5 mW budget. The parked-to-switched ratio moves from 1.16 at
+ff to 1.59 at ss, and TRIM_TARGET 1.65 leaves the coarse code inside the window at tt and ss and one
+code above it at ff. At ff the codes above the window count behind, which the anchored search steps
+back from. At tt the code above the window (code 12) runs a pattern that counts zero, with 0.615
+input periods of wander, which the edge-phase test rejects.
+
+The trim's lock tests run at a 4 ps step. On the codes next to each window end and on held
+frequencies next to each edge of the placed code, we compared the first trim deck (bare converter
+outputs, kit inverters on the trim bits, 2 ps) with today's at 4 ps (core of commit 62390d1,
+schematic, tt runs reusing the ilfd bench's decks and ss decks written by ``trim.deck``). A count is
+the input edges over the 64 counted output cycles less 256, so a positive count falls behind and zero
+is locked. Every trim decision is the same, but near the upper edge 4 ps slips where 2 ps locks, so
+the bench finishes its held edges at 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Test
+     - Old deck, 2 ps
+     - New deck, 4 ps
+     - New deck, 2 ps
+   * - tt
+     - codes 4, 5, 6, 9, 10 at 6.05 GHz (window 5 to 9, placed 6)
+     - +78, 0, 0, 0, -12
+     - +73, 0, 0, 0, -4
+     -
+   * - tt
+     - codes 8, 12, 16 at 6.05 GHz
+     - 0, -63, -79
+     - 0, -62, -78
+     -
+   * - ss
+     - codes 6, 7, 8, 11, 12 at 6.05 GHz (window 7 to 11, placed 8)
+     - +51, 0, 0, 0, -29
+     - +45, 0, 0, 0, -20
+     -
+   * - tt
+     - code 6 at 6.759 and 6.766 GHz (upper edge)
+     - 0, +11
+     - +17, +37
+     -
+   * - tt
+     - code 6 at 4.596 and 4.587 GHz (lower edge)
+     - 0, -1
+     - -5, 0
+     -
+   * - tt, 105 C
+     - code 6 at 6.722 and 6.747 GHz
+     - 0, +17
+     - 0, +22
+     -
+   * - tt, 105 C
+     - code 6 at 5.300 and 5.260 GHz
+     - 0, -15
+     - 0, 0
+     -
+   * - ss
+     - code 8 at 6.521 and 6.531 GHz (upper edge)
+     - 0, 0
+     - +2, +6
+     - 0
+   * - ss
+     - code 8 at 5.262 and 5.252 GHz (lower edge)
+     - 0, -14
+     - 0, 0
+     - -17
+
+Held at its trim and moved to the far end of the temperature range, the divider keeps lock from
+5.07 to 7.15 GHz at tt (to 105 °C), from 4.43 to 6.92 GHz at ss (to 0 °C) and from 5.02 to 7.02 GHz
+at ff (to 105 °C), edges found to 80 MHz (sign-off run of commit 546b7f8). These edges cost about a
+quarter of the bench and feed stretch rows only, so they now run outside CI (``make ilfd-drift``).
+
+Driven from the regulated ring itself near both edges (``make ilfd-real-ring``, tt, code 6, on the
+core of commit 62390d1 before the bypass), the divider locked down to 4.588 GHz and up to 6.834 GHz,
+0.18 % below and 1.10 % above the edges with the sine stand-in. That run was not repeated on the
+bypassed core.
 
 Oscillator over temperature
 ---------------------------
@@ -532,165 +1012,6 @@ the leakage are unchanged within 0.01 mV and 0.005 nA (``make preset-levels`` on
 schematic).
 The logic still brings the pump back at one cycle in eight for 256 cycles after the fine trim, which
 the logic bench's cases were run with.
-
-Divider
--------
-
-The divider's locking range is reported, as in the paper, as a percentage of its centre input
-frequency, and its figure of merit is that range in GHz over the divider's own power in mW (divider
-and trim DAC, locked at 6.05 GHz). The core has 208-fin pairs and 104-fin loads at 40 nm, a 384-fin
-tail and 56 fF on each output, and the injection buffer's later stages are three times the size they
-had with the earlier 16-fin core, while its first stage, which loads the ring, stayed. The core was
-sized from the contribution table below. The loads are smaller than the pairs would suggest, because
-160-fin loads held the parked latch at ff below code 6. With 104 fins the parked divider runs from
-code 3 at ff and holds still at codes 0 to 2, where the trim never parks it (its ff search visits
-codes 16, 8, 4, 6 and 7). The DAC holds 500 fF on vb, because each
-injection edge kicked the tail's gate by about 0.13 V through its gate capacitance and left the ff
-divider without a steady pattern at some codes. Its three low bits switch binary sources of one, two
-and four steps, and its two high bits switch three equal units of eight steps, one more at each
-carry, so every step adds current under mismatch. The sources are rvt devices in weak inversion at
-128 fins a step, and a 4 uA step into a 16-fin replica (a twenty-fourth of the tail) gives the tail 96 uA
-a code over a 192 uA floor, within 1.3 % of the binary DAC that it replaced at every code and corner
-(``make dac-steps`` on commit 0cc9d60). The DAC draws 52 uA at code 8 and 143 uA at code 31 at tt. A
-5-fin device pulls ibias down for about 0.3 ns after a supply step, because the sources' 160 fF of
-gate would otherwise hold it near vdd for 3 ns and delay the divider's start. The bench trims at 6.05 GHz by the logic's anchored rule: the coarse code from parked
-runs, the nearest code that locks as the anchor, the window stepped outward from it, and the code
-placed at the window's low end plus 4/16 of its width. A code locks only with zero count difference
-over 64 output cycles after 20 settle cycles and with every counted output edge within a quarter
-input period of the edges' mean phase. Each lock edge is then bracketed at 4 ps from a chirp's slip
-and finished at 2 ps to 20 MHz. The table is from ``signoff sim signoff/elvquad.toml ilfd --corner <c>``
-on commit e0aee84 (schematic). The sign-off run of commit 14037cd gave the same edges, windows and
-codes in 6.74, 4.87 and 7.09 CPU-minutes at tt, ss and ff, because its lock tests are watched as they
-run (Mismatch).
-The codes beyond the window are the first failing code on each side, a visible slip or a pattern
-that counts zero.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Lock (GHz)
-     - Range (%)
-     - FoM (GHz/mW)
-     - Coarse, anchor, window, code
-     - Spare below 5.3 and above 6.8 GHz (GHz)
-     - Slope ratio, centring fraction
-     - Codes beyond the window, low and high (count)
-     - Parked to switched
-     - CPU-min
-   * - tt
-     - 4.427 to 7.451
-     - 50.9
-     - 12.8
-     - 9, 9, 4 to 11, 6
-     - +0.873, +0.651
-     - 0.53, 0.35
-     - slip (64), pattern (0)
-     - 1.35
-     - 12.4
-   * - ss
-     - 4.743 to 7.193
-     - 41.0
-     - 9.3
-     - 9, 9, 6 to 12, 8
-     - +0.557, +0.393
-     - 0.64, 0.39
-     - slip (68), slip (-26)
-     - 1.59
-     - 6.9
-   * - ff
-     - 4.297 to 7.475
-     - 54.0
-     - 15.7
-     - 8, 7, 3 to 7, 4
-     - +1.003, +0.675
-     - 0.53, 0.35
-     - slip (15), slip (83)
-     - 1.16
-     - 12.6
-
-Both rows are met at every corner, and half a code's move of either edge plus 20 MHz fits inside
-the spare at each end (at ss 0.165 GHz against 0.557 GHz at the low end and 0.249 GHz against 0.393 GHz
-at the high end, design review DR-22). The wider ss range came from fixed output capacitance against
-the core's own device capacitance, at the price of power: the FoM fell from 44.4 to 12.8 GHz/mW at tt
-(sign-off run of commit c5032b1 on the 16-fin core), and the divider with its DAC now takes 0.24, 0.26
-and 0.20 mW at tt, ss and ff, within its 0.5 mW budget. The parked-to-switched ratio moves from 1.16 at
-ff to 1.59 at ss, and TRIM_TARGET 1.65 leaves the coarse code inside the window at tt and ss and one
-code above it at ff. At ff the codes above the window count behind, which the anchored search steps
-back from. At tt the code above the window (code 12) runs a pattern that counts zero, with 0.615
-input periods of wander, which the edge-phase test rejects.
-
-The trim's lock tests run at a 4 ps step. On the codes next to each window end and on held
-frequencies next to each edge of the placed code, we compared the first trim deck (bare converter
-outputs, kit inverters on the trim bits, 2 ps) with today's at 4 ps (core of commit 62390d1,
-schematic, tt runs reusing the ilfd bench's decks and ss decks written by ``trim.deck``). A count is
-the input edges over the 64 counted output cycles less 256, so a positive count falls behind and zero
-is locked. Every trim decision is the same, but near the upper edge 4 ps slips where 2 ps locks, so
-the bench finishes its held edges at 2 ps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Test
-     - Old deck, 2 ps
-     - New deck, 4 ps
-     - New deck, 2 ps
-   * - tt
-     - codes 4, 5, 6, 9, 10 at 6.05 GHz (window 5 to 9, placed 6)
-     - +78, 0, 0, 0, -12
-     - +73, 0, 0, 0, -4
-     -
-   * - tt
-     - codes 8, 12, 16 at 6.05 GHz
-     - 0, -63, -79
-     - 0, -62, -78
-     -
-   * - ss
-     - codes 6, 7, 8, 11, 12 at 6.05 GHz (window 7 to 11, placed 8)
-     - +51, 0, 0, 0, -29
-     - +45, 0, 0, 0, -20
-     -
-   * - tt
-     - code 6 at 6.759 and 6.766 GHz (upper edge)
-     - 0, +11
-     - +17, +37
-     -
-   * - tt
-     - code 6 at 4.596 and 4.587 GHz (lower edge)
-     - 0, -1
-     - -5, 0
-     -
-   * - tt, 105 C
-     - code 6 at 6.722 and 6.747 GHz
-     - 0, +17
-     - 0, +22
-     -
-   * - tt, 105 C
-     - code 6 at 5.300 and 5.260 GHz
-     - 0, -15
-     - 0, 0
-     -
-   * - ss
-     - code 8 at 6.521 and 6.531 GHz (upper edge)
-     - 0, 0
-     - +2, +6
-     - 0
-   * - ss
-     - code 8 at 5.262 and 5.252 GHz (lower edge)
-     - 0, -14
-     - 0, 0
-     - -17
-
-Held at its trim and moved to the far end of the temperature range, the divider keeps lock from
-5.07 to 7.15 GHz at tt (to 105 °C), from 4.43 to 6.92 GHz at ss (to 0 °C) and from 5.02 to 7.02 GHz
-at ff (to 105 °C), edges found to 80 MHz (sign-off run of commit 546b7f8). These edges cost about a
-quarter of the bench and feed stretch rows only, so they now run outside CI (``make ilfd-drift``).
-
-Driven from the regulated ring itself near both edges (``make ilfd-real-ring``, tt, code 6, on the
-core of commit 62390d1 before the bypass), the divider locked down to 4.588 GHz and up to 6.834 GHz,
-0.18 % below and 1.10 % above the edges with the sine stand-in. That run was not repeated on the
-bypassed core.
 
 Mismatch
 --------
@@ -1121,207 +1442,6 @@ sequencer has already been sent back to the start of calibration (AUTO_RECAL set
 ref's domain has acknowledged it and ref is moving again, so the gates never see both of their inputs
 change together. LOST stays set until the host clears it, and a calibration failure already reported
 is kept.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Domain
-     - Meaning
-   * - ref_clk
-     - in
-     - ref
-     - reference clock, 350 to 400 MHz
-   * - rst_n
-     - in
-     - asynchronous
-     - active-low reset, released through two flops in each clock domain
-   * - fb
-     - in
-     - fb
-     - loop divider output, clocks its Gray counter and the slip test
-   * - pre
-     - in
-     - pre
-     - prescaler output (ring/16), clocks its Gray counter
-   * - ring
-     - in
-     - ring
-     - the first ring tap (ring_tap), sampled on fb's rising edge through two flops
-   * - ring90
-     - in
-     - ring
-     - the second ring tap (ring_tap90), sampled on fb's rising edge through its own two flops
-   * - reg_addr[3:0], reg_wdata[15:0], reg_we
-     - in
-     - ref
-     - register write port
-   * - reg_rdata[15:0]
-     - out
-     - ref
-     - read data, combinational from reg_addr
-   * - band[2:0]
-     - out
-     - ref
-     - ring band, a higher code is slower (reset 4)
-   * - trim[4:0]
-     - out
-     - ref
-     - divider tail trim (reset 16)
-   * - preset
-     - out
-     - ref
-     - holds vctrl at VDD/2 (reset 1), also in HOLD and FAIL
-   * - preset_high, preset_low
-     - out
-     - ref
-     - with preset, hold vctrl at the window's upper or lower edge for an end band (reset 0)
-   * - preset_half
-     - out
-     - ref
-     - with preset_high or preset_low, hold vctrl halfway to that edge (reset 0)
-   * - cp_en
-     - out
-     - ref, fb
-     - pump enable (reset 0), low in HOLD and FAIL and while the reference is missing
-   * - reg_en
-     - out
-     - ref
-     - regulator enable (0 in reset)
-   * - inj_en
-     - out
-     - ref
-     - injection enable, low parks the divider (reset 0)
-   * - pre_en
-     - out
-     - ref
-     - prescaler enable (reset 1), low in HOLD and FAIL
-   * - lock
-     - out
-     - ref, fb
-     - lock flag, low while the reference is missing
-   * - lost
-     - out
-     - ref, fb
-     - sticky loss of lock, also set when the reference stops
-   * - cal_fail
-     - out
-     - ref
-     - calibration failure, held until reset or RECAL
-
-The registers are 16 bits wide.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Address
-     - Field
-     - Bits
-     - Reset
-     - Meaning
-   * - 0 CTRL
-     - AUTO_RECAL
-     - 0
-     - 1
-     - rerun calibration after a loss of lock
-   * - 0 CTRL
-     - BAND_OVERRIDE
-     - 1
-     - 0
-     - skip the band search and use OVERRIDE.band
-   * - 0 CTRL
-     - TRIM_OVERRIDE
-     - 2
-     - 0
-     - skip the coarse and fine trim and use OVERRIDE.trim
-   * - 0 CTRL
-     - RECAL
-     - 3
-     - 0
-     - write 1 to restart calibration, reads 0
-   * - 1 OVERRIDE
-     - band, trim
-     - 2:0, 12:8
-     - 4, 16
-     - codes used under the overrides
-   * - 2 STATUS
-     - LOCK, LOST, CAL_FAIL
-     - 0, 1, 2
-     - 0
-     - LOST is cleared by writing 1 to bit 1
-   * - 2 STATUS
-     - WANDER
-     - 3
-     - 0
-     - the last lock test saw both ring taps move, cleared by RECAL
-   * - 2 STATUS
-     - CAUSE
-     - 6:4
-     - 0
-     - 1 no band brackets the target or lies within reach of it, 2 no agreement in acquire or a second slip there, 3 no
-       locked code in the anchor search or at a window end, 4 window at a code end, 5 no lock after
-       the fine trim
-   * - 2 STATUS
-     - STATE
-     - 11:8
-     - 0
-     - sequencer state
-   * - 3 RESULT
-     - band, trim
-     - 2:0, 12:8
-     - 4, 16
-     - codes in use
-   * - 4 WINDOW
-     - low, high
-     - 4:0, 12:8
-     - 0
-     - the fine trim's lock window
-   * - 5 COUNT_WINDOW
-     - length
-     - 9:0
-     - 128
-     - reference cycles in each coarse-trim and band window
-   * - 6 SETTLE_WAIT
-     - length
-     - 11:0
-     - 352
-     - reference cycles of wait before the fine trim
-   * - 7 TRIM
-     - TRIM_TARGET
-     - 11:0
-     - 211
-     - fb edges in a COUNT_WINDOW (211/128)
-   * - 7 TRIM
-     - PLACE_SIXTEENTHS
-     - 15:12
-     - 4
-     - placement fraction in sixteenths of the window
-   * - 8 REACH
-     - FAST_REACH
-     - 7:0
-     - 54
-     - band 0's reach below the target, in 512ths of COUNT_WINDOW
-   * - 8 REACH
-     - SLOW_REACH
-     - 15:8
-     - 59
-     - band 7's reach above the target, in 512ths of COUNT_WINDOW
-
-Addresses 0 to 8 are registers, and bits that the table does not list read 0. The coarse-trim and
-band counts are kept in 13 bits that saturate at 8191, above any TRIM_TARGET (up to 4095) and any
-count over a COUNT_WINDOW (up to 1023), so no writable setting wraps a count. A COUNT_WINDOW of 0 ends
-calibration with cause 1. Addresses 9 to 15 read
-0 and ignore writes. A count lies within a reach when its distance from COUNT_WINDOW is less than
-COUNT_WINDOW times the field over 512, rounded down, which leaves one count for the count's own
-resolution. The reach reset values are the measured edge presets' pull at each end's worst condition,
-band 0 at ss and band 7 at ff at 105 °C (vco bench on commit e447f28 and ``make preset-levels`` on
-commit 4852b3a, schematic). Writes
-are ignored in reset and for two reference cycles after its release. A write to COUNT_WINDOW,
-SETTLE_WAIT, TRIM or the overrides takes effect at the next step that reads the field, so these are
-written while the sequencer is in FAIL or HOLD, or just before RECAL. The same holds for REACH. STATE
-reads 0 coarse, 1 coarse zero, 2 band, 3 band zero, 4 anchor, 5 acquire, 6 settle, 7 fine low, 8 fine
-high, 9 place, 10 lock, 11 locked, 12 hold, 13 fail and 14 edge.
 
 The logic bench (``signoff sim signoff/elvquad.toml logic``) closes the loop around the behavioural
 plant (model/plant.py with the trimmed_divider module of model/elvquad.va) in ngspice, with the
