@@ -9,7 +9,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-bypass ilfd-whole-converters lock-cells contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug startup-sweep preset-levels
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-bypass ilfd-whole-converters lock-cells contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug startup-sweep preset-levels flow flow-debug
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -180,3 +180,13 @@ startup-sweep:
 # at every corner and at both crossings (operating points, about 2 CPU-seconds)
 preset-levels:
 	$(PYTHON) tools/preset_levels.py
+
+# the control logic through the OpenROAD flow and its timing, the flow bench alone
+flow:
+	signoff sim signoff/elvquad.toml flow --out build/signoff/flow
+
+# the same flow stopped after placement and timed with estimated wires, for debugging (outside CI); it
+# prints no route violations, so signoff sim reports that row unmeasured and exits 1
+flow-debug:
+	ELVQUAD_FLOW_DEBUG=1 signoff sim signoff/elvquad.toml flow --out build/signoff/flow-debug
+

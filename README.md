@@ -158,6 +158,7 @@ the sign-off's and lives outside `signoff/`, so CI never runs it.
 | `make model-loop`, `make model-loop-preset-off` | the behavioural loop at typical, from its preset and 2 mV off it |
 | `make loop-preset-off` | the transistor loop with its preset 2 mV off |
 | `make sizing` | rebuilds the sizing tables |
+| `make flow`, `make flow-debug` | the flow bench alone, and the same flow stopped after placement (`ELVQUAD_FLOW_DEBUG=1`), which prints no route violations |
 
 One bench at one corner runs with `signoff sim signoff/elvquad.toml loop --corner tt`. The vco,
 model and startup benches have rows at 0 and 105 °C, so `signoff sim` runs them at the corner's own
@@ -180,7 +181,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, which CI 
 |---|---|
 | `ip/` | one subcircuit per block, and the top level `elvquad.sp` |
 | `rtl/` | the control logic in SystemVerilog, and in `rtl/bench/` its d_cosim wrappers and reset test |
-| `benches/` | the command benches that signoff runs in CI: `vco`, `ilfd`, `phases`, `mismatch`, `pfdcp`, `loop`, `model`, `noise`, `startup` and `logic` |
+| `flow/` | the control logic's SDC, its OpenROAD flow settings and the timing script of the flow bench |
+| `benches/` | the command benches that signoff runs in CI: `vco`, `ilfd`, `phases`, `mismatch`, `pfdcp`, `loop`, `model`, `noise`, `startup`, `logic` and `flow` |
 | `elvquad/` | the ngspice runner, the measurements, the divider's trim search, the band rule, the block fits and the loop and jitter calculations |
 | `model/` | the behavioural loop in Verilog-A and its driver |
 | `sizing/` | the gm/ID, inverter delay and ring spread table generators, and the tables they wrote |
