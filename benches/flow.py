@@ -21,7 +21,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 TIMING = ROOT / "flow" / "timing.tcl"
 DESIGN = "elvquad_ctrl"
 STAGES = ("synth", "floorplan", "place", "cts", "route")
-# One thread: the design routes in minutes, and CI's budget is in CPU time
+# One thread, because CI is budgeted in CPU time and more threads only add to it
 THREADS = 1
 
 
