@@ -853,7 +853,7 @@ Band-search fault past the bench's time-out
   its full stop time, 10.81 CPU-minutes in the sign-off run of commit 3e21ef6. In a fresh clone of
   commit 4852b3a it had not finished after the bench's 10 minutes, and CI failed. Fix: each logic fault
   runs only the cases its patch must fail, a loop case ends once the sequencer is in FAIL for good, and
-  the bench's time-out is 30 minutes. Run: both faults' commands by hand on commit bdb3740, on a clean
+  the bench's time-out is 30 minutes. Run: both faults' commands run alone on commit bdb3740, on a clean
   and a planted copy (model and RTL).
 
 Control logic flow (elvquad_ctrl, flow)
@@ -864,11 +864,11 @@ These were seen in the flow bench (the stock OpenROAD flow for asap7, one thread
 Dense first floorplan
   At 50 % core utilization and a placement density of 0.65, the first iteration of detailed routing
   took 10.6 CPU-minutes and left 1257 violations, so we stopped the run. Fix: 40 % and 0.5, which
-  left 1043 after the first iteration and none at the end (``flow/config.mk``). Runs: the flow by
-  hand on the RTL of commit a5b8ee1, and the flow bench on the files of commit 58fb3cd.
+  left 1043 after the first iteration and none at the end (``flow/config.mk``). Runs: the flow run
+  alone on the RTL of commit a5b8ee1, and the flow bench on the files of commit 58fb3cd.
 
 Timing step without its reports
-  The bench's timing script called the flow's helpers without loading them, and then redirected
+  The bench's timing script called the flow's utility procedures without loading them, and then redirected
   report_units, which takes no redirection (STA-0564), so no report was written. Fix: the script
   sources the flow's util.tcl and wraps each report in sta::redirect_file_begin and
   redirect_file_end. Run: the flow bench's short mode (``--placed-setup``) before commit 58fb3cd.
