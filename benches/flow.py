@@ -2,8 +2,8 @@
 
 ELVQUAD_FLOW_DEBUG=1 stops after placement and times the placed design with estimated wires, for
 debugging outside CI. It prints no route violations, so signoff reports that row unmeasured.
---placed-setup does the same and exits 1 when the placed design misses setup; the planted SDC fault's
-own command uses it.
+--floorplan-setup stops after the floorplan, times the design without wires and exits 1 when it misses
+setup; the planted SDC fault's own command uses it.
 """
 
 import os
@@ -21,6 +21,9 @@ CONFIG = ROOT / "flow" / "config.mk"
 TIMING = ROOT / "flow" / "timing.tcl"
 DESIGN = "elvquad_ctrl"
 STAGES = ("synth", "floorplan", "place", "cts", "route")
+# The design each timed stage leaves, and the wires it is timed with
+DATABASES = {"floorplan": "2_floorplan.odb", "place": "3_place.odb", "route": "5_route.odb"}
+WIRES = {"floorplan": "none", "place": "estimated", "route": "extracted"}
 # One thread, because CI is budgeted in CPU time and more threads only add to it
 THREADS = 1
 
@@ -69,22 +72,22 @@ def figures(work, routed):
     return result
 
 
-def main(routed, folder="flow"):
-    """Prints the figures and returns them."""
+def main(routed, folder="flow", stages=STAGES[:3]):
+    """Prints the figures and returns them; a design not routed runs stages and is timed after the last."""
     # The flow's folder starts empty, because its make would take stale results as done
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / folder).resolve() / "orfs"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     start = time.monotonic()
 
-    for stage in STAGES if routed else STAGES[:3]:
+    stages = STAGES if routed else stages
+    for stage in stages:
         make(stage, work, f"make_{stage}.log")
 
     timing = work / "timing"
     timing.mkdir()
-    odb = "5_route.odb" if routed else "3_place.odb"
     make("run", work, "make_timing.log", f"RUN_SCRIPT={TIMING}", "RUN_LOG_NAME_STEM=6_timing",
-         f"ELVQUAD_ODB={odb}", f"ELVQUAD_TIMING_DIR={timing}", f"ELVQUAD_ROUTED={int(routed)}")
+         f"ELVQUAD_ODB={DATABASES[stages[-1]]}", f"ELVQUAD_TIMING_DIR={timing}", f"ELVQUAD_WIRES={WIRES[stages[-1]]}")
 
     result = figures(work, routed)
     for name, value in result.items():
@@ -97,13 +100,13 @@ def main(routed, folder="flow"):
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] == ["--placed-setup"]:
-            slack = main(routed=False, folder="flow-placed")["setup_slack_ns"]
+        if sys.argv[1:] == ["--floorplan-setup"]:
+            slack = main(routed=False, folder="flow-floorplan", stages=STAGES[:2])["setup_slack_ns"]
             if slack < 0:
-                print(f"placed setup slack below zero: {slack:.4f} ns")
+                print(f"setup slack without wires below zero: {slack:.4f} ns")
                 sys.exit(1)
         elif sys.argv[1:]:
-            raise FlowError(f"arguments {sys.argv[1:]}: the bench takes none, or --placed-setup")
+            raise FlowError(f"arguments {sys.argv[1:]}: the bench takes none, or --floorplan-setup")
         else:
             main(routed=os.environ.get("ELVQUAD_FLOW_DEBUG") != "1")
     except (FlowError, flow.ReportError) as error:

@@ -8,14 +8,22 @@ read_sdc $::env(SDC_FILE)
 set_propagated_clock [all_clocks]
 source $::env(SET_RC_TCL)
 
-# Parasitics extracted from the routing, or estimated from placement in the short mode
-if { $::env(ELVQUAD_ROUTED) } {
-  define_process_corner -ext_model_index 0 X
-  extract_parasitics -ext_model_file $::env(RCX_RULES)
-  write_spef $::env(ELVQUAD_TIMING_DIR)/routed.spef
-  read_spef $::env(ELVQUAD_TIMING_DIR)/routed.spef
-} else {
-  estimate_parasitics -placement
+# Parasitics extracted from the routing, estimated from placement in the short mode, and none on the
+# floorplan, where the cells are not placed yet
+switch $::env(ELVQUAD_WIRES) {
+  extracted {
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file $::env(RCX_RULES)
+    write_spef $::env(ELVQUAD_TIMING_DIR)/routed.spef
+    read_spef $::env(ELVQUAD_TIMING_DIR)/routed.spef
+  }
+  estimated {
+    estimate_parasitics -placement
+  }
+  none {}
+  default {
+    error "ELVQUAD_WIRES is $::env(ELVQUAD_WIRES), not extracted, estimated or none"
+  }
 }
 
 # One report a corner and check, each headed by its units
