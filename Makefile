@@ -9,7 +9,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 VA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA))
 
-.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-bypass ilfd-whole-converters lock-cells contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug startup-sweep preset-levels
+.PHONY: setup build test check signoff datasheet sizing model-loop model-loop-preset-off loop-preset-off ilfd-real-ring mismatch mismatch-converters loop-debug model-debug model-divider ilfd-drift ilfd-bypass ilfd-whole-converters lock-cells contributions contributions-short dac-steps gm-ratio noise-debug noise-plot vco-debug startup-spur startup-debug startup-sweep preset-levels wire-loads crossings layout-sweeps wire-table crossings-table
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -180,3 +180,67 @@ startup-sweep:
 # at every corner and at both crossings (operating points, about 2 CPU-seconds)
 preset-levels:
 	$(PYTHON) tools/preset_levels.py
+
+# Wire loads doubled (cwire 0.3 fF against the corners' 0.15 fF, standing in for layout), and the
+# crossings of the specification's ranges that the locked corners leave out, both outside CI. Each run
+# is one signoff sim of one bench at one condition into its own folder, JOBS of them side by side. The
+# benches' own parallel runs are held to one ngspice process each, so JOBS counts ngspice processes.
+# Every condition names its temperature, because a row's own at = {temp = ...} would otherwise add a
+# second run at that corner. A run that fails leaves its exit code in NAME.done and no figure.
+WIRE := build/signoff/wire
+CROSSINGS := build/signoff/crossings
+AT_tt := --corner tt --at temp=25
+AT_ss := --corner ss --at temp=105
+AT_ff := --corner ff --at temp=0
+AT_ss-cold := --corner ss --at temp=0
+AT_ff-hot := --corner ff --at temp=105
+AT_ff-hot-low := --corner ff --at temp=105 --at vdd=0.665
+AT_ss-passives-low := --corner ss --at temp=105 --at rscale=0.85 --at cscale=0.85
+AT_ff-passives-high := --corner ff --at temp=0 --at rscale=1.15 --at cscale=1.15
+SERIAL := ELVQUAD_WORKERS=1 ELVQUAD_STARTUP_PROCESSES=1 ELVQUAD_JOBS=1
+
+# block benches and the loop first, then the model benches, the mismatch run last
+WIRE_BLOCK_RUNS := $(foreach corner,tt ss ff,loop-$(corner) ilfd-$(corner) pfdcp-$(corner) phases-$(corner)) \
+	$(foreach corner,tt ss ff ss-cold ff-hot,vco-$(corner))
+WIRE_MODEL_RUNS := $(foreach bench,startup model,$(foreach corner,tt ss ff ss-cold ff-hot,$(bench)-$(corner))) \
+	$(foreach corner,tt ss ff,noise-$(corner))
+WIRE_RUNS := $(WIRE_BLOCK_RUNS) $(WIRE_MODEL_RUNS) mismatch-tt
+# vco at ss at 0 C runs in CI, and the loop joins at the crossing worst for it when CROSSINGS_LOOP is set
+CROSSING_RUNS := $(foreach bench,ilfd pfdcp phases,$(foreach condition,ss-cold ff-hot-low ss-passives-low ff-passives-high,$(bench)-$(condition))) \
+	$(foreach condition,ff-hot-low ss-passives-low ff-passives-high,vco-$(condition)) $(CROSSINGS_LOOP)
+WIRE_REFERENCE ?=
+WIRE_REFERENCE_NAME ?= the sign-off run of commit f0cdb3a
+COMMIT = $(shell git rev-parse --short HEAD)
+
+run_bench = $(firstword $(subst -, ,$(1)))
+run_condition = $(patsubst $(call run_bench,$(1))-%,%,$(1))
+
+$(WIRE)/%.done:
+	@mkdir -p $(WIRE)
+	@start=$$(date +%s); $(SERIAL) signoff sim signoff/elvquad.toml $(call run_bench,$*) -j 1 \
+	  $(AT_$(call run_condition,$*)) --at cwire=0.3e-15 --out $(WIRE)/$* > $(WIRE)/$*.log 2>&1; \
+	  status=$$?; echo "exit $$status, $$(( $$(date +%s) - start )) s of wall time" > $@; echo "$*: $$(cat $@)"
+
+$(CROSSINGS)/%.done:
+	@mkdir -p $(CROSSINGS)
+	@start=$$(date +%s); $(SERIAL) signoff sim signoff/elvquad.toml $(call run_bench,$*) -j 1 \
+	  $(AT_$(call run_condition,$*)) --out $(CROSSINGS)/$* > $(CROSSINGS)/$*.log 2>&1; \
+	  status=$$?; echo "exit $$status, $$(( $$(date +%s) - start )) s of wall time" > $@; echo "$*: $$(cat $@)"
+
+# every run again, then the table when WIRE_REFERENCE names the 0.15 fF values.csv
+wire-loads:
+	rm -f $(WIRE)/*.done
+	$(MAKE) -j $(JOBS) $(WIRE_RUNS:%=$(WIRE)/%.done)
+	@if [ -n "$(WIRE_REFERENCE)" ]; then $(MAKE) wire-table; fi
+
+crossings:
+	rm -f $(CROSSINGS)/*.done
+	$(MAKE) -j $(JOBS) $(CROSSING_RUNS:%=$(CROSSINGS)/%.done)
+	@if [ -n "$(WIRE_REFERENCE)" ]; then $(MAKE) crossings-table; fi
+
+# both sweeps in one pool, the block benches first and the mismatch run last
+layout-sweeps:
+	rm -f $(WIRE)/*.done $(CROSSINGS)/*.done
+	$(MAKE) -j $(JOBS) $(WIRE_BLOCK_RUNS:%=$(WIRE)/%.done) $(CROSSING_RUNS:%=$(CROSSINGS)/%.done) \
+	  $(WIRE_MODEL_RUNS:%=$(WIRE)/%.done) $(WIRE)/mismatch-tt.done
+	@if [ -n "$(WIRE_REFERENCE)" ]; then $(MAKE) wire-table crossings-table; fi
