@@ -210,7 +210,6 @@ CROSSING_RUNS := $(foreach bench,ilfd pfdcp phases,$(foreach condition,ss-cold f
 	$(foreach condition,ff-hot-low ss-passives-low ff-passives-high,vco-$(condition)) $(CROSSINGS_LOOP)
 WIRE_REFERENCE ?=
 WIRE_REFERENCE_NAME ?= the sign-off run of commit f0cdb3a
-COMMIT = $(shell git rev-parse --short HEAD)
 
 run_bench = $(firstword $(subst -, ,$(1)))
 run_condition = $(patsubst $(call run_bench,$(1))-%,%,$(1))
@@ -230,17 +229,36 @@ $(CROSSINGS)/%.done:
 # every run again, then the table when WIRE_REFERENCE names the 0.15 fF values.csv
 wire-loads:
 	rm -f $(WIRE)/*.done
+	mkdir -p $(WIRE) && git rev-parse --short HEAD > $(WIRE)/commit
 	$(MAKE) -j $(JOBS) $(WIRE_RUNS:%=$(WIRE)/%.done)
 	@if [ -n "$(WIRE_REFERENCE)" ]; then $(MAKE) wire-table; fi
 
 crossings:
 	rm -f $(CROSSINGS)/*.done
+	mkdir -p $(CROSSINGS) && git rev-parse --short HEAD > $(CROSSINGS)/commit
 	$(MAKE) -j $(JOBS) $(CROSSING_RUNS:%=$(CROSSINGS)/%.done)
 	@if [ -n "$(WIRE_REFERENCE)" ]; then $(MAKE) crossings-table; fi
 
 # both sweeps in one pool, the block benches first and the mismatch run last
 layout-sweeps:
 	rm -f $(WIRE)/*.done $(CROSSINGS)/*.done
+	mkdir -p $(WIRE) $(CROSSINGS) && git rev-parse --short HEAD | tee $(WIRE)/commit > $(CROSSINGS)/commit
 	$(MAKE) -j $(JOBS) $(WIRE_BLOCK_RUNS:%=$(WIRE)/%.done) $(CROSSING_RUNS:%=$(CROSSINGS)/%.done) \
 	  $(WIRE_MODEL_RUNS:%=$(WIRE)/%.done) $(WIRE)/mismatch-tt.done
 	@if [ -n "$(WIRE_REFERENCE)" ]; then $(MAKE) wire-table crossings-table; fi
+
+# The tables, from the runs that are there. WIRE_REFERENCE is the values.csv of a sign-off run at the
+# locked corners, named by WIRE_REFERENCE_NAME; it is not kept in the repository.
+CROSSING_ARGUMENTS = $(foreach run,$(CROSSING_RUNS),$(call run_bench,$(run)):$(call run_condition,$(run))=$(wildcard $(CROSSINGS)/$(run)/spec/values.csv))
+TABLE_NAMES = --reference $(WIRE_REFERENCE) --reference-name "$(WIRE_REFERENCE_NAME)" \
+	--command "make $@ WIRE_REFERENCE=values.csv of $(WIRE_REFERENCE_NAME)"
+
+wire-table:
+	@test -n "$(WIRE_REFERENCE)" || { echo "set WIRE_REFERENCE to the values.csv at 0.15 fF"; exit 1; }
+	$(PYTHON) tools/wire_table.py wire $(wildcard $(WIRE)/*/spec/values.csv) $(TABLE_NAMES) \
+	  --run-name "make wire-loads on commit $(shell cat $(WIRE)/commit), schematic" --output doc/wire_loads.rst
+
+crossings-table:
+	@test -n "$(WIRE_REFERENCE)" || { echo "set WIRE_REFERENCE to the values.csv at the locked corners"; exit 1; }
+	$(PYTHON) tools/wire_table.py crossings $(CROSSING_ARGUMENTS) --reuse vco:ss-cold $(TABLE_NAMES) \
+	  --run-name "make crossings on commit $(shell cat $(CROSSINGS)/commit), schematic" --output doc/crossings.rst
