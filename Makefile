@@ -256,9 +256,9 @@ TABLE_NAMES = --reference $(WIRE_REFERENCE) --reference-name "$(WIRE_REFERENCE_N
 wire-table:
 	@test -n "$(WIRE_REFERENCE)" || { echo "set WIRE_REFERENCE to the values.csv at 0.15 fF"; exit 1; }
 	$(PYTHON) tools/wire_table.py wire $(wildcard $(WIRE)/*/spec/values.csv) $(TABLE_NAMES) \
-	  --run-name "make wire-loads on commit $(shell cat $(WIRE)/commit), schematic" --output doc/wire_loads.rst
+	  --run-name "make wire-loads on commit $(shell cat $(WIRE)/commit) (schematic)" --output doc/wire_loads.rst
 
 crossings-table:
 	@test -n "$(WIRE_REFERENCE)" || { echo "set WIRE_REFERENCE to the values.csv at the locked corners"; exit 1; }
 	$(PYTHON) tools/wire_table.py crossings $(CROSSING_ARGUMENTS) --reuse vco:ss-cold $(TABLE_NAMES) \
-	  --run-name "make crossings on commit $(shell cat $(CROSSINGS)/commit), schematic" --output doc/crossings.rst
+	  --run-name "make crossings on commit $(shell cat $(CROSSINGS)/commit) (schematic)" --output doc/crossings.rst

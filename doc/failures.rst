@@ -969,3 +969,27 @@ Loop model's detector flops at 1 ns
   late detector sat nearer the transistors' own larger undershoot, but the circuit has no such delay.
   Fix: 1 ps of rise and fall delay with clk_delay at 4 ps, so clock-to-output stays 5 ps (commit
   3bb015b). Run: the same script with the 1 ns default (model).
+
+Doubled wire loads and range crossings (make wire-loads, make crossings)
+------------------------------------------------------------------------
+
+These runs stand in for layout and for the corners' untried crossings, so their failures are recorded
+and left open, and no block was changed for them. The tables are in ``doc/wire_loads.rst`` and
+``doc/crossings.rst``.
+
+Phases bench at ff with doubled wire loads
+  With cwire at 0.3 fF the phases bench's trim at 6.4 GHz placed code 5 (lock tests at codes 2 to
+  10), but in the settled run at that code, which carries the whole converters, the clock spine and
+  the four feedback dividers, clk0 ran at 1.5847 GHz against 1.6 GHz. The divider was not locked, so
+  the bench stopped with "clk0 runs at 1.5847 GHz, not a quarter of 6.4 GHz" and printed no figure,
+  and quad_nominal, duty_nominal_low and duty_nominal_high have no value at ff. Open (pending row
+  wire-loads-phases-ff). Run: make wire-loads on commit 2e356f1 at ff (schematic).
+
+Phases bench at ff with R and C at 1.15
+  At the crossing of fast transistors with slow passives the trim placed code 7 (lock tests at codes
+  4 to 14). The settled run locked, but its quadrature error was 0.366 deg in the first half of the
+  counted window and 0.003 deg in the second, so the halves differed by more than the bench's 0.3
+  deg and it stopped with "not settled after 5.0 ns" before printing a figure. The start-up transient
+  outlasts the bench's 5 ns of settling at this crossing. Which node settles slower with the
+  passives 15 % up was not traced. Open (pending row crossing-phases-ff-passives-high). Run: make
+  crossings on commit 2e356f1 (schematic).

@@ -238,12 +238,18 @@ def wire_lines(limits, reference, loaded):
 
 
 def crossing_lines(limits, runs, reference, reused):
-    """Table lines for the block rows at each crossing; reused names crossings read from the reference."""
+    """Table lines for the block rows at each crossing; reused names crossings read from the reference.
+
+    Each crossing is set against the row's worst figure at the locked corners in the reference.
+    """
     lines, flagged = [], []
     benches = {bench for bench, _ in runs} | {bench for bench, _ in reused}
     for row in limits.rows:
         if row.bench not in benches or row.corners or row.at:
             continue
+        cornered = row.worst([value for condition in limits.conditions(row)
+                              for value in reference.get((row.name, condition), [])])
+        least = row.margin(cornered) if cornered is not None else None
         for key, (corner, changes, label) in CROSSINGS.items():
             condition = limits.condition(corner, changes)
             if (row.bench, key) in reused:
@@ -252,22 +258,26 @@ def crossing_lines(limits, runs, reference, reused):
                 source, run = runs[(row.bench, key)], "run"
             else:
                 continue
+            start = [f"``{row.name}``", label, f"{row.limits} {row.unit}".strip(), number(cornered), number(least)]
             if source is None:
-                lines.append([f"``{row.name}``", label, f"{row.limits} {row.unit}".strip(), "", "", "not run", ""])
-                flagged.append((row, condition, None, None, "not run"))
+                lines.append([*start, "", "", "not run", ""])
+                flagged.append((row, condition, cornered, None, "not run"))
                 continue
             # the reference judges some figures only under a crossing row's own name
             values = [value for (name, where), found in source.items() if where == condition
                       and any(other.name == name and other.figure == row.figure for other in limits.rows)
                       for value in found]
             value = row.worst(values)
+            margin = row.margin(value) if value is not None else None
             status = verdict(row, value)
             if value is None and run == "reference":
                 status = "not a row in that run"
-            lines.append([f"``{row.name}``", label, f"{row.limits} {row.unit}".strip(), number(value),
-                          number(row.margin(value)) if value is not None else "", status, run])
-            if failed(row, status):
-                flagged.append((row, condition, None, value, status))
+            lost = least is not None and margin is not None and least > 0 and 0 <= margin < (1 - LOST_SHARE) * least
+            if lost:
+                status += f", {100 * (least - margin) / least:.0f} % below the corners' least margin"
+            lines.append([*start, number(value), number(margin), status, run])
+            if failed(row, status) or lost:
+                flagged.append((row, condition, cornered, value, status))
     return lines, flagged
 
 
@@ -283,6 +293,8 @@ def write_wire(arguments, limits):
     lines, flagged = wire_lines(limits, reference, loaded)
     wire = ", ".join(f"{value * 1e15:g} fF" for value in sorted(wires)) or "the corners' own wire load"
     missed = sum(failed(entry[0], entry[4]) for entry in flagged)
+    unmeasured = sorted({line[0] for line in lines if line[3] == line[5] == "" and "stretch" in line[8]})
+    unmeasured = f" The stretch rows {' and '.join(unmeasured)} have no figure in either run." if unmeasured else ""
     text = [
         header_line(arguments.command), "", "Doubled wire loads", "==================", "",
         paragraph("Nothing analog is drawn on ASAP7, so the wire load on every local net (cwire, 0.15 fF at the "
@@ -292,7 +304,7 @@ def write_wire(arguments, limits):
         "margin is marked, and a row that no run measured counts as a failure."), "",
         paragraph(f"The 0.15 fF columns are from {arguments.reference_name}. The {wire} columns are from "
         f"{arguments.run_name}. Of {len(lines)} row conditions, {missed} missed or gave no figure at "
-        f"{wire}, and {len(flagged) - missed} met with more than a third of their margin lost."), "",
+        f"{wire}, and {len(flagged) - missed} met with more than a third of their margin lost." + unmeasured), "",
         list_table(["Row", "Condition", "Limit", "0.15 fF", "Margin", wire, "Margin", "Change", "Status"], lines), ""]
     Path(arguments.output).write_text("\n".join(text))
     return flagged
@@ -304,8 +316,12 @@ def write_crossings(arguments, limits):
         label, _, path = item.partition("=")
         runs[crossing_key(label)] = merge([path], limits)[0] if path else None
     reused = {crossing_key(item) for item in arguments.reuse}
-    reference = merge([arguments.reference], limits)[0] if reused else {}
+    reference = merge([arguments.reference], limits)[0]
     lines, flagged = crossing_lines(limits, runs, reference, reused)
+    loop_note = ""
+    if not any(bench == "loop" and found is not None for (bench, _), found in runs.items()):
+        loop_note = (" The loop bench ran at no crossing, so the prescaler is not judged at any of them, "
+                     "and the feedback divider only as the phases bench's load.")
     text = [
         header_line(arguments.command), "", "Range crossings", "===============", "",
         paragraph("The locked corners join slow process to low supply and high temperature, and fast process to "
@@ -316,8 +332,10 @@ def write_crossings(arguments, limits):
         "at the corners' 0.15 fF."), "",
         paragraph(f"A figure marked run is from {arguments.run_name}, and one marked reference is from "
         f"{arguments.reference_name}, which judges the vco bench's own rows at ss at 0 °C. A crossing "
-        "marked not run has no figure yet and counts as open."), "",
-        list_table(["Row", "Crossing", "Limit", "Figure", "Margin", "Status", "Run"], lines), ""]
+        "marked not run has no figure yet and counts as open. The corners' worst is the row's figure "
+        f"with the least margin at the locked corners in {arguments.reference_name}, and a crossing that "
+        "leaves less than two thirds of that margin is marked." + loop_note), "",
+        list_table(["Row", "Crossing", "Limit", "Corners' worst", "Margin", "Figure", "Margin", "Status", "Run"], lines), ""]
     Path(arguments.output).write_text("\n".join(text))
     return flagged
 
