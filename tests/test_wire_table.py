@@ -82,13 +82,16 @@ def test_crossing_judged_and_not_run(tmp_path, capsys):
     status, output = run(tmp_path, "crossings", [f"pfdcp:ss-cold={CASES / 'crossing_pfdcp.csv'}", "pfdcp:ff-hot-low="])
     assert status == 0
     text = output.read_text()
-    assert cells(text, "pump_window", "ss at 0 °C")[3:] == ["11.5", "-1.5", "missed", "run"]
-    assert cells(text, "pump_window", "ff at 105 °C and 0.665 V")[3:] == ["", "", "not run", ""]
+    assert cells(text, "pump_window", "ss at 0 °C")[3:] == ["2", "8", "11.5", "-1.5", "missed", "run"]
+    assert cells(text, "pump_window", "ff at 105 °C and 0.665 V")[3:] == ["2", "8", "", "", "not run", ""]
     printed = capsys.readouterr().out
-    assert "pump_window at ss, 0 °C:  -> 11.5 % (at most 10), missed" in printed
+    assert "pump_window at ss, 0 °C: 2 -> 11.5 % (at most 10), missed" in printed
 
 
 def test_crossing_reads_the_reference_by_figure(tmp_path):
     status, output = run(tmp_path, "crossings", ["--reuse", "vco:ss-cold"])
     assert status == 0
-    assert cells(output.read_text(), "vco_high", "ss at 0 °C")[3:] == ["7", "0.6", "met", "reference"]
+    # the corners' worst is 7.4 GHz at ss, and 7.0 GHz keeps 60 % of its margin
+    assert cells(output.read_text(), "vco_high", "ss at 0 °C")[3:] == ["7.4", "1", "7", "0.6",
+                                                                      "met, 40 % below the corners' least margin",
+                                                                      "reference"]
