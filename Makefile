@@ -197,7 +197,9 @@ AT_ff-hot := --corner ff --at temp=105
 AT_ff-hot-low := --corner ff --at temp=105 --at vdd=0.665
 AT_ss-passives-low := --corner ss --at temp=105 --at rscale=0.85 --at cscale=0.85
 AT_ff-passives-high := --corner ff --at temp=0 --at rscale=1.15 --at cscale=1.15
-SERIAL := ELVQUAD_WORKERS=1 ELVQUAD_STARTUP_PROCESSES=1 ELVQUAD_JOBS=1
+# The mismatch run alone takes MISMATCH_JOBS seeds side by side, for a rerun with the pool free
+MISMATCH_JOBS ?= 1
+SERIAL := ELVQUAD_WORKERS=1 ELVQUAD_STARTUP_PROCESSES=1 ELVQUAD_JOBS=$(MISMATCH_JOBS)
 
 # block benches and the loop first, then the model benches, the mismatch run last
 WIRE_BLOCK_RUNS := $(foreach corner,tt ss ff,loop-$(corner) ilfd-$(corner) pfdcp-$(corner) phases-$(corner)) \
