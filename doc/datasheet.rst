@@ -1486,6 +1486,68 @@ unknown after reset, and Yosys maps the logic to 4,760 cells. pattern_next and p
 because the taps reject their patterns. The fault one-tap-wander, which lets either tap call a code
 wandering, is planted as a patch on a copy and caught on the logic bench's failure count.
 
+Control logic flow
+------------------
+
+The flow bench takes elvquad_ctrl through the stock OpenROAD flow for asap7 (``flow/config.mk``) in
+one thread. Yosys reads the SystemVerilog through slang and maps it at the slow corner to 4,756 cells
+(595 um2). The floorplan is placed at 40 % utilisation and a placement density of 0.5, and the flow
+repairs timing at the slow and fast corners with a 20 ps hold margin. Each of ref_clk, fb and pre is
+constrained at 2.5 ns, its fastest (400 MHz), and the three are asynchronous groups, because every
+crossing between them is a Gray count or a two-flop synchroniser (``flow/elvquad_ctrl.sdc``). After
+detailed routing the bench extracts the wires and times the design at the slow and the fast Liberty
+corners with a 5 % derate (``set_timing_derate -early 0.95`` and ``-late 1.05``), and prints the worst
+slack of the two corners, the violations left by the router and the derate read back from the
+constraints that the timing applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Setup slack, worst of slow and fast
+     - 0.1979 ns (slow corner, a path from the fb edge count into the trim register, both on ref_clk)
+     - at least 0
+   * - Hold slack, worst of slow and fast
+     - 0.0228 ns (fast corner)
+     - at least 0
+   * - Violations after detailed routing
+     - 0
+     - 0
+   * - Derate
+     - 5 %
+     - at least 5 %
+
+These figures come from ``signoff sim signoff/elvquad.toml flow`` on the files of commit 58fb3cd
+(42.7 minutes of wall time and 42.6 CPU-minutes). Most of the time is detailed routing, whose first
+iteration alone took 9.3 CPU-minutes and left 1043 violations, and pin access, which the global and
+the detailed router each compute (about 3.4 CPU-minutes each). The router reached zero violations
+after its sixth iteration.
+
+The planted fault sdc-units writes each clock period in ns (2.5) where the platform reads ps, so
+every clock runs a thousand times too fast. Its own command synthesises and floorplans the logic and
+times it without wires (``python3 -m benches.flow --floorplan-setup``). Run alone on the files of
+commit 4a46358, the clean copy gave a setup slack of 0.368 ns in 1.58 CPU-minutes and the planted copy
+-2.026 ns in 2.67 CPU-minutes, which fails the command.
+
+.. include:: wire_loads.rst
+
+Only two rows lose more than a third of their margin. ilfd_high at tt keeps 0.057 GHz of its
+0.651 GHz, because the trim placed code 5 instead of 6, and lock_time_ss_cold keeps 0.234 us of its
+1.059 us. The mismatch run's worst quadrature error rises from 3.158 to 3.256 degrees (seed 27), and
+the phases bench at ff gives no figure: its trim places code 5 at 6.4 GHz, but in the phases deck
+that code does not hold lock and clk0 runs at 1.5847 GHz. Both are on the pending list
+(wire-loads-quad-error, wire-loads-phases-ff), with no design change made for them yet.
+
+.. include:: crossings.rst
+
+The phases bench at ff with R and C 15 % high gives no figure: its placed code 7 locks, but the
+quadrature error of its settled run is 0.366 degrees in the first half of the window and 0.003 in the
+second, outside the bench's settling check (pending row crossing-phases-ff-passives-high).
+ilfd_high at ss at 0 °C is 6.999 GHz against at least 6.8, about half of the margin it has at ss.
+Every other block row is met at every crossing. The loop bench was not run at any crossing.
+
 Bench run time
 --------------
 

@@ -867,6 +867,12 @@ Dense first floorplan
   left 1043 after the first iteration and none at the end (``flow/config.mk``). Runs: the flow run
   alone on the RTL of commit a5b8ee1, and the flow bench on the files of commit 58fb3cd.
 
+Sparser floorplan no cheaper
+  To cut the flow's cost, 25 % utilisation and a placement density of 0.35 were tried. The first
+  iteration of detailed routing still took 9.6 CPU-minutes and left 1092 violations, against 9.3 and
+  1043 at 40 % and 0.5, so the run was stopped and 40 % and 0.5 stay. Run: the flow bench's script
+  run alone on the files of commit a7ac4d8 with those two settings changed.
+
 Timing step without its reports
   The bench's timing script called the flow's utility procedures without loading them, and then redirected
   report_units, which takes no redirection (STA-0564), so no report was written. Fix: the script

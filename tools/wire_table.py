@@ -296,7 +296,7 @@ def write_wire(arguments, limits):
     unmeasured = sorted({line[0] for line in lines if line[3] == line[5] == "" and "stretch" in line[8]})
     unmeasured = f" The stretch rows {' and '.join(unmeasured)} have no figure in either run." if unmeasured else ""
     text = [
-        header_line(arguments.command), "", "Doubled wire loads", "==================", "",
+        header_line(arguments.command), "", "Doubled wire loads", "------------------", "",
         paragraph("Nothing analog is drawn on ASAP7, so the wire load on every local net (cwire, 0.15 fF at the "
         f"locked corners) is doubled to stand in for layout. Each row is judged at its own conditions with "
         f"cwire at 0.15 fF and at {wire}. The margin is the distance inside the nearer limit, negative "
@@ -323,7 +323,7 @@ def write_crossings(arguments, limits):
         loop_note = (" The loop bench ran at no crossing, so the prescaler is not judged at any of them, "
                      "and the feedback divider only as the phases bench's load.")
     text = [
-        header_line(arguments.command), "", "Range crossings", "===============", "",
+        header_line(arguments.command), "", "Crossings", "---------", "",
         paragraph("The locked corners join slow process to low supply and high temperature, and fast process to "
         "high supply and low temperature, with the passives moving with the process. The block benches "
         "also run at the crossings of those ranges that the corners leave out. The ring runs near "
