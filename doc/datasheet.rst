@@ -1482,7 +1482,7 @@ cases pass in the logic bench on commit b878408 (model and RTL), so those two ar
 acquire_slip_once passed in that run too, and stays listed because it slips in some runs. The whole
 logic bench on commit af78306 (model and RTL), with the reference-stop cases and pattern_ss_taps,
 passed all 47 cases with no listed miss in 11.30 CPU-minutes. No output is
-unknown after reset, and Yosys maps the logic to 4,760 cells. pattern_next and pattern_coarse pass
+unknown after reset, and Yosys maps the logic to 4,756 cells at the slow corner (Control logic flow). pattern_next and pattern_coarse pass
 because the taps reject their patterns. The fault one-tap-wander, which lets either tap call a code
 wandering, is planted as a patch on a copy and caught on the logic bench's failure count.
 
@@ -1519,17 +1519,17 @@ constraints that the timing applied.
      - 5 %
      - at least 5 %
 
-These figures come from ``signoff sim signoff/elvquad.toml flow`` on the files of commit 58fb3cd
-(42.7 minutes of wall time and 42.6 CPU-minutes). Most of the time is detailed routing, whose first
-iteration alone took 9.3 CPU-minutes and left 1043 violations, and pin access, which the global and
-the detailed router each compute (about 3.4 CPU-minutes each). The router reached zero violations
-after its sixth iteration.
+These figures come from the sign-off run of commit 71a04c5 (30.7 minutes of wall time and 30.71
+CPU-minutes), and ``signoff sim signoff/elvquad.toml flow`` on the files of commit 58fb3cd gave the
+same four (42.6 CPU-minutes beside other benches). Most of the time is detailed routing, whose first
+iteration left 1043 violations in both runs, and pin access, which the global and the detailed router
+each compute. The router reached zero violations after its sixth iteration.
 
 The planted fault sdc-units writes each clock period in ns (2.5) where the platform reads ps, so
 every clock runs a thousand times too fast. Its own command synthesises and floorplans the logic and
-times it without wires (``python3 -m benches.flow --floorplan-setup``). Run alone on the files of
-commit 4a46358, the clean copy gave a setup slack of 0.368 ns in 1.58 CPU-minutes and the planted copy
--2.026 ns in 2.67 CPU-minutes, which fails the command.
+times it without wires (``python3 -m benches.flow --floorplan-setup``). In the sign-off run of commit
+71a04c5 the clean copy gave a setup slack of 0.368 ns in 1.15 CPU-minutes and the planted copy
+-2.026 ns in 1.69 CPU-minutes, which fails the command, so the fault is caught.
 
 .. include:: wire_loads.rst
 
@@ -1552,12 +1552,11 @@ Bench run time
 --------------
 
 Each bench is priced before it is written, so that the whole of CI stays under 200 CPU-minutes and
-lands within CI's 120 minutes on a two-core machine, with 5 CPU-minutes kept for the logic's flow,
-which is not built yet. The measured figures are the CPU time that each bench prints (cpu_min, user
-time of the bench and its ngspice runs) and its wall time, in the sign-off run of commit f0cdb3a
-(``.ci/run`` in a fresh clone with an empty HOME, eight cores, one ngspice thread a run, schematic).
-The wall time of a run is from the first file of its run folder to the last line of its log. The
-time-out is the bench's ``minutes`` in ``signoff/elvquad.toml``.
+lands within CI's 120 minutes on a two-core machine. The measured figures are the CPU time that each
+bench prints (cpu_min, user time of the bench and its ngspice or OpenROAD runs) and its wall time, in
+the sign-off run of commit 71a04c5 (``.ci/run`` in a fresh clone with an empty HOME, eight cores, one
+ngspice thread a run, schematic). The wall time of a run is from the first file of its run folder to
+the last line of its log. The time-out is the bench's ``minutes`` in ``signoff/elvquad.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -1569,81 +1568,87 @@ time-out is the bench's ``minutes`` in ``signoff/elvquad.toml``.
      - What dominates
    * - vco
      - 2 a run, five runs
-     - 4.17 tt, 4.20 ss, 5.66 ff, 4.19 ss at 0 °C, 5.46 ff at 105 °C
-     - 5.7 of 30
+     - 4.11 tt, 3.62 ss, 5.06 ff, 3.96 ss at 0 °C, 5.27 ff at 105 °C
+     - 5.3 of 30
      - 24 runs of 6 ns, each at a time step of 80 steps a cycle of its own band (1 to 2.5 ps), and the two tap runs
    * - pfdcp
      - 4 a corner
-     - 9.28 tt, 9.07 ss, 8.52 ff
-     - 9.3 of 30
-     - the window's pumps, the static-error sweep and the 2.4 us enable deck (run twice at tt)
+     - 9.01 tt, 9.53 ss, 9.27 ff
+     - 9.6 of 30
+     - the window's pumps, the static-error sweep and the 2.4 us enable deck
    * - ilfd
      - 8 a corner
-     - 16.67 tt, 12.32 ss, 18.19 ff
-     - 12.6 of 45
+     - 15.84 tt, 11.63 ss, 16.65 ff
+     - 11.9 of 45
      - the anchored trim and the edges, each lock test watched as it runs and judged once its counted window is covered
    * - phases
      - 4 a corner
-     - 7.86 tt, 7.31 ss, 8.05 ff
-     - 8.0 of 30
+     - 7.15 tt, 6.62 ss, 7.68 ff
+     - 7.6 of 30
      - the anchored trim at 6.4 GHz, then a settled run at 1 ps
    * - loop
      - 12 a corner
-     - 25.02 tt, 23.94 ss, 30.41 ff
-     - 30.4 of 75
+     - 24.26 tt, 22.55 ss, 28.36 ff
+     - 28.4 of 75
      - the main run of 117 to 164 ns, the divider's trim, one probe and the lock search on the tapped ring
    * - mismatch
      - 40
-     - 81.45
-     - 25.4 of 120
+     - 88.16
+     - 26.9 of 120
      - the nominal trim, then about five lock tests and one phases run a seed, on half the cores
    * - logic
      - 5, and 1 for each of its two faults
-     - 15.57
-     - 10.4 of 30
+     - 15.17
+     - 10.0 of 30
      - Icarus through d_cosim, 47 cases on two processes
    * - model
      - 1 a run, five runs, and 3 for the filter fault
-     - 1.70 tt, 2.38 ss, 2.16 ff, 1.39 ss at 0 °C, 1.61 ff at 105 °C
-     - 2.4 of 30
+     - 2.13 tt, 2.19 ss, 2.47 ff, 1.43 ss at 0 °C, 1.55 ff at 105 °C
+     - 2.7 of 30
      - the block fits (ring bands, regulator, pump) and the linear loop
    * - noise
      - 2 a corner
-     - 3.60 tt, 3.66 ss, 4.03 ff
-     - 4.1 of 30
+     - 4.27 tt, 4.20 ss, 4.33 ff
+     - 4.4 of 30
      - .noise at the cycle's bias points and the impulse sensitivity run
    * - startup
      - 4 a run, five runs
-     - 8.93 tt, 8.86 ss, 10.35 ff, 9.01 ss at 0 °C, 6.69 ff at 105 °C
-     - 8.3 of 30
+     - 9.89 tt, 10.21 ss, 11.40 ff, 9.05 ss at 0 °C, 6.91 ff at 105 °C
+     - 9.0 of 30
      - the divider's fit (mostly lock tests), the other block fits and the cold starts at 350, 387.5 and 400 MHz
+   * - flow
+     - 5
+     - 30.71
+     - 30.7 of 90
+     - detailed routing and the pin access that the global and the detailed router each compute
    * - faults
      - 23
-     - band-msb 2.91, 3.36 and 3.08 (vco at tt, ss and ff), filter-cz 1.71, 1.47 and 1.40 (model), band-search 1.31 clean and 0.60 planted, one-tap-wander 1.06 clean and 0.98 planted (logic cases)
-     - 9.4 for the whole fault step
-     - band-msb and filter-cz rerun their row's bench at every corner, and the two logic faults run their own cases
-   * - flow (not built)
-     - 5
-     -
-     -
-     - the logic through the stock OpenROAD flow
+     - band-msb 2.66, 2.87 and 2.87 (vco at tt, ss and ff), filter-cz 1.12, 1.45 and 1.28 (model), band-search 1.05 clean and 0.48 planted, one-tap-wander 0.85 clean and 0.82 planted (logic cases), sdc-units 1.15 clean and 1.69 planted (floorplanned flow)
+     - 8.5 for the whole fault step
+     - band-msb and filter-cz rerun their row's bench at every corner, and the logic and flow faults run their own commands
 
-The whole of CI took 88.8 minutes of wall time and 390.0 CPU-minutes (381.0 user and 9.0 system)
-and ended in SIGNOFF OPEN, with five spec rows open, all on the pending list (quad_error and the four
-flow rows), and the four faults caught. The benches printed 361.7 CPU-minutes and the faults 17.9,
-and the fault step took 9.4 minutes of wall time. Every bench's longest run took less than half its
-time-out. The run is still over the 200 CPU-minute budget (pending row ci-cost), and on a two-core
-machine of this speed it would take about three hours, over CI's 120 minutes.
+The whole of CI took 99.5 minutes of wall time and 423.1 CPU-minutes (413.4 user and 9.7 system)
+and ended in SIGNOFF OPEN, with one spec row open (quad_error, on the pending list) and the five
+faults caught. The benches printed 394.6 CPU-minutes and the faults 18.3. Every bench's longest run
+took less than half its time-out. The run is over the 200 CPU-minute budget (pending row ci-cost).
+The flow bench was priced at 5 CPU-minutes and costs 30.7, and because it comes last in the
+configuration it started about 60 minutes into the run and set its wall time. The previous whole run
+on the same machine, of commit f0cdb3a before the flow, took 88.8 minutes and 390.0 CPU-minutes, with
+the loop bench's longest run 30.4 of 75 minutes and the mismatch bench's 25.4 of 120.
 
-Much of the excess is the machine. The run was made on an eight-core virtual machine with an older
-processor (AMD EPYC, family 23) than the earlier whole runs, where the mismatch, pfdcp and noise
-benches cost 1.5 to 1.6 times their figures in the run of commit 3e21ef6 (mismatch 81.5 against
-51.7, pfdcp 26.9 against 17.2, noise 11.3 against 7.5). At that ratio the run would have cost about
-250 CPU-minutes on the earlier machine, an estimate and not a measurement, still over 200 and above
+Part of the excess is the machine. Both runs were made on an eight-core virtual machine with an older
+processor (AMD EPYC, family 23) than the earlier whole runs, where in the run of commit f0cdb3a the
+mismatch, pfdcp and noise benches cost 1.5 to 1.6 times their figures in the run of commit 3e21ef6
+(mismatch 81.5 against 51.7, pfdcp 26.9 against 17.2, noise 11.3 against 7.5). At that ratio the run
+of commit f0cdb3a would have cost about 250 CPU-minutes on the earlier machine, an estimate and not a
+measurement, still over 200 and above
 the 211.6 and 216.3 of the two later runs there, because the benches grew since: the startup bench's
 387.5 MHz case, the logic bench's four new cases, the vco bench's two tap runs, and the loop bench's
 model step and its tapped lock search. The logic faults now cost 3.9 CPU-minutes for their clean and
-planted copies together, against 19.97 in the run of commit 3e21ef6.
+planted copies together, against 19.97 in the run of commit 3e21ef6. Alone on the machine at the end
+of the run of commit 71a04c5, the flow's first routing iteration took 6.8 CPU-minutes, against 9.3 in
+an earlier run of the flow bench beside other benches on the files of commit 58fb3cd (42.6 CPU-minutes
+in all), so the flow's cost depends on the load too.
 
 An earlier whole run on the same machine, in a fresh clone of commit c6a4f5c, took 80.3 minutes of
 wall time and 377.3 CPU-minutes (366.1 user and 11.2 system) and ended in SIGNOFF FAIL: the loop

@@ -721,4 +721,6 @@ DR-38 to DR-42, each checked against the RTL, the netlists or the recorded table
        minutes. Every bench's longest run took less than half its time-out (the loop bench's 30.4 of
        75 minutes, the mismatch bench's 25.4 of 120, the ilfd bench's 12.6 of 45, the logic bench's
        10.4 of 30, the others at most 9.3 of 30). The run is over the 200 CPU-minute budget on that
-       slower machine (pending row ci-cost).
+       slower machine (pending row ci-cost). The whole run of commit 71a04c5, with the flow bench and
+       the sdc-units fault added, ended in SIGNOFF OPEN with all five faults caught in a fault step of
+       8.5 minutes, and the flow bench took 30.7 of its 90 minutes.
