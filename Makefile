@@ -261,7 +261,8 @@ layout-sweeps:
 	@if [ -n "$(WIRE_REFERENCE)" ]; then $(MAKE) wire-table crossings-table; fi
 
 # The tables, from the runs that are there. WIRE_REFERENCE is the values.csv of a sign-off run at the
-# locked corners, named by WIRE_REFERENCE_NAME; it is not kept in the repository.
+# locked corners, named by WIRE_REFERENCE_NAME; it is not kept in the repository. A table is written
+# even when a row misses or has no figure, and the target then fails.
 CROSSING_ARGUMENTS = $(foreach run,$(CROSSING_RUNS),$(call run_bench,$(run)):$(call run_condition,$(run))=$(wildcard $(CROSSINGS)/$(run)/spec/values.csv))
 TABLE_NAMES = --reference $(WIRE_REFERENCE) --reference-name "$(WIRE_REFERENCE_NAME)" \
 	--command "make $@ WIRE_REFERENCE=values.csv of $(WIRE_REFERENCE_NAME)"

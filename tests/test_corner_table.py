@@ -33,15 +33,15 @@ def test_known_table():
 
 
 def test_margin_signs():
-    assert corner_table.margin({"name": "r", "min": 6.4}, 6.0) == pytest.approx(-0.4)
-    assert corner_table.margin({"name": "r", "max": 5.6}, 6.0) == pytest.approx(-0.4)
-    assert corner_table.margin({"name": "r", "min": 6, "max": 18}, 17) == pytest.approx(1)
-    assert corner_table.margin({"name": "r", "min": 6, "max": 18}, 7) == pytest.approx(1)
+    assert corner_table.margin({"name": "r", "figure": "bench.r", "min": 6.4}, 6.0) == pytest.approx(-0.4)
+    assert corner_table.margin({"name": "r", "figure": "bench.r", "max": 5.6}, 6.0) == pytest.approx(-0.4)
+    assert corner_table.margin({"name": "r", "figure": "bench.r", "min": 6, "max": 18}, 17) == pytest.approx(1)
+    assert corner_table.margin({"name": "r", "figure": "bench.r", "min": 6, "max": 18}, 7) == pytest.approx(1)
 
 
 @pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
 def test_least_in_both_orders(order):
-    spec = {"name": "r", "min": 6.4}
+    spec = {"name": "r", "figure": "bench.r", "min": 6.4}
     figures = dict(zip(order, [7.0, 6.5] if order[0] == "tt" else [6.5, 7.0]))
     assert corner_table.least(spec, figures) == (pytest.approx(0.1), "ss")
 

@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from wire_table import Row
+
 CONDITIONS = ["tt", "ss", "ff", "ss temp=0", "ff temp=105"]
 HEADINGS = ["tt", "ss", "ff", "ss at 0 °C", "ff at 105 °C"]
 FIELDS = ["row", "where", "value", "unit", "netlist"]
@@ -58,15 +60,11 @@ def values(path, known):
 
 
 def margin(spec, value):
-    """Distance inside the limit, negative outside: value - min for a min row, max - value for a max row, the nearer for both."""
-    distances = []
-    if "min" in spec:
-        distances.append(value - spec["min"])
-    if "max" in spec:
-        distances.append(spec["max"] - value)
-    if not distances:
+    """Distance inside the limit, negative outside, as the wire-load table reckons it."""
+    distance = Row(spec).margin(value)
+    if distance is None:
         raise TableError(f"row {spec['name']} has no limit")
-    return min(distances)
+    return distance
 
 
 def least(spec, figures):
@@ -77,12 +75,8 @@ def least(spec, figures):
 
 
 def limit_text(spec):
-    bounds = []
-    if "min" in spec:
-        bounds.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        bounds.append(f"at most {spec['max']:g}")
-    return " and ".join(bounds) if bounds else "stretch, no limit"
+    row = Row(spec)
+    return row.limits if row.limited else "stretch, no limit"
 
 
 def source(spec):

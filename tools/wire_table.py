@@ -369,7 +369,9 @@ def main(argv=None):
     for row, condition, before, after, status in flagged:
         print(f"{row.name} at {describe(condition)}: {number(before)} -> {number(after)} {row.unit} "
               f"({row.limits}), {status}")
-    return 0
+
+    # The table stays written, and a row missed or left without a figure fails the sweep
+    return 1 if any(failed(row, status) for row, _, _, _, status in flagged) else 0
 
 
 if __name__ == "__main__":
