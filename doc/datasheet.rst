@@ -615,8 +615,10 @@ that counts zero.
      - 1.16
      - 12.6
 
-Both rows are met at every corner, and half a code's move of either edge plus 20 MHz fits inside
-the spare at each end (at ss 0.165 GHz against 0.557 GHz at the low end and 0.249 GHz against 0.393 GHz
+Both rows are met at every corner with the trim made at 6.05 GHz. With a 350 MHz reference the trim is
+made at 5.6 GHz, and the code that it places at ff fails ilfd_high. With the trim at 6.05 GHz half a
+code's move of either edge plus 20 MHz fits inside the spare at each end (at ss 0.165 GHz against
+0.557 GHz at the low end and 0.249 GHz against 0.393 GHz
 at the high end, design review DR-22). The wider ss range came from fixed output capacitance against
 the core's own device capacitance, at the price of power: the FoM fell from 44.4 to 12.8 GHz/mW at tt
 (sign-off run of commit c5032b1 on the 16-fin core), and the divider with its DAC now takes 0.24, 0.26
@@ -1429,7 +1431,10 @@ code, brings the count into fb's domain through two flops, and counts the fb cyc
 still. After six such cycles it asserts ref_missing, which pulls lock and cp_en low and lost high at
 once, without waiting for a ref edge. A running reference holds the count still for at most
 ceil(f_fb/f_ref) + 1 fb cycles, which stays below six while fb runs slower than four times ref, so
-only a stopped reference reaches six. The PHY sees the flag fall about nine fb cycles after the
+only a stopped reference reaches six. This holds once the count has moved after reset. As the logic
+leaves reset at the fast corner, where the parked divider's reset code runs fb fastest, the watchdog
+fires with the reference running, so LOST reads 1 after a cold start there and is cleared by writing 1
+to bit 1 of STATUS. The PHY sees the flag fall about nine fb cycles after the
 reference's last rising edge, with the pump off, so vctrl stays where the last comparison left it and
 the clocks keep running near their frequency. With the reference stopped for 2 us while locked at
 400 MHz, the flag, the pump and LOST moved 24.0 ns (9.6 reference periods) after its last rising edge
