@@ -12,7 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from elvquad import spice
+from elvquad import fits, spice
 from model import cosim
 from model.cosim import BenchError, Case
 from model import plant as model
@@ -52,6 +52,17 @@ def equal_slopes():
 
 TT_400 = model.Plant(fref=400e6)
 TT_350 = model.Plant(fref=350e6)
+
+# ff at 105 C as the startup bench fits it (signoff sim of startup at ff and 105 C with ELVQUAD_STARTUP_COLD
+# on commit e0f3935, schematic). The reset code 16 parks the divider at 4.81 GHz, so fb runs at three
+# times a 400 MHz reference as the logic leaves reset.
+FF_HOT_PARKED = {2: 1.932e9, 3: 2.229e9, 4: 2.501e9, 5: 2.753e9, 6: 2.988e9, 8: 3.421e9, 16: 4.807e9}
+FF_HOT = model.Plant(
+    fref=400e6, vdd=0.735, bands=(10.92e9, 9.202e9, 7.899e9, 6.877e9, 6.062e9, 5.375e9, 4.789e9, 4.442e9),
+    kvco=22.66e9, gains=(22.66e9,) * 7 + (21.15e9,), regulator_gain=1.192, regulator_pole=1.956e9,
+    reset_delay=38.9e-12, low0=3.4e9, low_step=0.4e9, high0=4.4e9, high_step=0.8e9,
+    parked=tuple(fits.fill_parked(FF_HOT_PARKED)), current=24.11e-6, mismatch=-0.00628, leakage=-20.5e-9,
+    r=850, cz=170e-12, cp=4.25e-12, preset_r=847.7)
 SS_BANDS = tuple(0.95 * frequency for frequency in model.BAND_FREQUENCIES)
 
 # Like the divider at ff: codes 4 to 11 lock, 12 to 15 lock in another ratio and count behind, 16 runs a
@@ -114,6 +125,8 @@ def cases():
              ("lock", "lock_time", "band", "edge", "window", "no_slip")),
         Case("cold_400", "cold start at 400 MHz", TT_400, 7.8e-6,
              ("lock", "lock_time", "band", "edge", "window", "no_slip")),
+        Case("cold_ff_hot", "cold start at ff at 105 C and 400 MHz, fb at three times ref out of reset",
+             FF_HOT, 7.5e-6, ("lock", "lock_time", "band", "edge", "window", "no_slip", "not_lost")),
         Case("ring_25_divider_3", "ring 25 % slow at band 4, divider 3 % high after coarse trim",
              model.Plant(fref=400e6, bands=slow_ring(0.25), parked_ratio=1.65 / 1.03), 7.8e-6,
              ("lock", "band", "window", "flag_late")),

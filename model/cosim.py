@@ -391,6 +391,12 @@ def check_loop(case, events, waves, stop):
                      - held_value(waves, "slip", enables[-1] - HELD_SPAN, enables[-1]))
             if abs(moved) > 0.5:
                 fail(f"the divider slipped {moved:+.1f} ring cycles after the fine trim")
+    if "not_lost" in case.checks:
+        rises = [event for event in settled_events(events) if event.get("lock") == 1]
+        if not rises:
+            fail("no lock flag at which to read LOST")
+        elif rises[0].get("lost") != 0:
+            fail(f"LOST {rises[0].get('lost')} as the lock flag rose at {rises[0]['time'] * 1e6:.3f} us")
     if "failed" in case.checks:
         if final.get("cal_fail") != 1 or locks:
             fail(f"cal_fail {final.get('cal_fail')}, lock flag {'seen' if locks else 'never'}")

@@ -292,6 +292,28 @@ def test_late_lock_and_no_lock():
     assert cosim.check_loop(case(("lock",)), events, waves(), 11e-6)
 
 
+def test_lost_when_the_flag_rises():
+    events = locking_run(None, 10, 19, 12, 2)
+    assert cosim.check_loop(case(("not_lost",)), events, waves(), 9e-6) == []
+
+    # LOST set as the logic leaves reset and kept through the cold start
+    for entry in events[1:]:
+        entry["lost"] = 1
+    failures = cosim.check_loop(case(("not_lost",)), events, waves(), 9e-6)
+    assert len(failures) == 1 and "LOST 1" in failures[0] and "7.000 us" in failures[0]
+
+    # LOST rising after the flag is for the other checks
+    events = locking_run(None, 10, 19, 12, 2) + [event(8e-6, state=LOCKED, lock=0, lost=1)]
+    assert cosim.check_loop(case(("not_lost",)), events, waves(), 9e-6) == []
+
+    # no flag, or LOST unknown, cannot pass
+    events = locking_run(None, 10, 19, 12, 2)
+    events[-1]["lock"] = 0
+    assert cosim.check_loop(case(("not_lost",)), events, waves(), 9e-6)
+    events[-1].update(lock=1, lost=None)
+    assert cosim.check_loop(case(("not_lost",)), events, waves(), 9e-6)
+
+
 def test_failed_calibration_case():
     events = [event(0.0), event(5e-6, state=13, cal_fail=1, cause=3)]
     assert cosim.check_loop(case(("failed",)), events, waves(), 9e-6) == []
