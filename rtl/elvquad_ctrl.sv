@@ -178,14 +178,17 @@ module elvquad_ctrl (
   // cycle from fb's rising edge, crosses into fb's domain, and fb cycles in which it holds still are
   // counted. We count edges rather than toggle one bit because a toggle sampled by an fb near half of
   // ref's rate can hold still. The count moves on every fb cycle while fb runs faster than a fifteenth
-  // of ref, and holds for at most ceil(fb/ref) + 1 cycles while fb runs faster than ref, so only a
-  // stopped reference reaches REF_IDLE_CYCLES.
+  // of ref, and a running count holds for at most ceil(fb/ref) + 1 cycles while fb runs faster than ref,
+  // so only a stopped reference reaches REF_IDLE_CYCLES. Before its first move it holds far longer,
+  // because ref's domain leaves reset two ref edges after rst_n and fb's after two fb edges, and at ff
+  // the parked divider's reset code runs fb at three times ref. The idle count therefore starts only
+  // once the count has moved after reset.
   localparam int REF_BITS = 4;
   localparam int REF_IDLE_CYCLES = 6;
 
   logic [REF_BITS-1:0] ref_edges, ref_gray, ref_gray_meta, ref_gray_sync, ref_gray_last;
   logic [2:0] ref_idle;
-  logic ref_missing, ref_missing_meta, ref_missing_seen, ref_missing_ack, ack_meta, ack_sync;
+  logic ref_started, ref_missing, ref_missing_meta, ref_missing_seen, ref_missing_ack, ack_meta, ack_sync;
 
   wire [REF_BITS-1:0] ref_next = ref_edges + 1'b1;
 
@@ -208,6 +211,7 @@ module elvquad_ctrl (
       ref_gray_sync <= '0;
       ref_gray_last <= '0;
       ref_idle <= '0;
+      ref_started <= 1'b0;
       ref_missing <= 1'b0;
       ack_meta <= 1'b0;
       ack_sync <= 1'b0;
@@ -218,6 +222,8 @@ module elvquad_ctrl (
       ack_meta <= ref_missing_ack;
       ack_sync <= ack_meta;
       if (ref_moved)
+        ref_started <= 1'b1;
+      if (ref_moved || !ref_started)
         ref_idle <= '0;
       else if (ref_idle != 3'(REF_IDLE_CYCLES))
         ref_idle <= ref_idle + 1'b1;
