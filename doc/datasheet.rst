@@ -1431,10 +1431,12 @@ code, brings the count into fb's domain through two flops, and counts the fb cyc
 still. After six such cycles it asserts ref_missing, which pulls lock and cp_en low and lost high at
 once, without waiting for a ref edge. A running reference holds the count still for at most
 ceil(f_fb/f_ref) + 1 fb cycles, which stays below six while fb runs slower than four times ref, so
-only a stopped reference reaches six. This holds once the count has moved after reset. As the logic
-leaves reset at the fast corner, where the parked divider's reset code runs fb fastest, the watchdog
-fires with the reference running, so LOST reads 1 after a cold start there and is cleared by writing 1
-to bit 1 of STATUS. The PHY sees the flag fall about nine fb cycles after the
+only a stopped reference reaches six. Before its first move after reset the count holds still for
+longer, because ref's domain leaves reset two ref edges after rst_n and fb's after two fb edges, and
+at ff at 105 °C the parked divider's reset code 16 runs fb at three times a 400 MHz reference. The
+idle count therefore starts only once the count has moved. In a cold start there with the reference
+running (logic case cold_ff_hot, plant fitted at that condition) LOST still reads 0 when the flag
+rises at 6.351 us (signoff sim of the logic bench on commit 2a28b0e, model and RTL). The PHY sees the flag fall about nine fb cycles after the
 reference's last rising edge, with the pump off, so vctrl stays where the last comparison left it and
 the clocks keep running near their frequency. With the reference stopped for 2 us while locked at
 400 MHz, the flag, the pump and LOST moved 24.0 ns (9.6 reference periods) after its last rising edge
@@ -1455,17 +1457,18 @@ the regulator off until reg_en. Its divider can hold codes that lock in another 
 10 % below a quarter of the injection and count behind) and codes that run a pattern (locked on the
 count, with the output's phase swinging 0.84 ring cycles at a fifth of the output rate), and it forms
 both ring taps from the phases, so no 6.4 GHz edge is simulated. The bench checks the calibration in
-43 cases: cold starts at 350 and 400 MHz, the ring 25 and 30 % slow with the divider 3 and 4 % high,
-TRIM_TARGET 10 % off, a divider that locks at no code, a divider that drifts after lock and relocks
+48 cases: cold starts at 350 and 400 MHz, one at ff at 105 °C in which LOST must still read 0 when
+the flag rises, the ring 25 and 30 % slow with the divider 3 and 4 % high, TRIM_TARGET 10 % off, a divider that locks at no code, a divider that drifts after lock and relocks
 through AUTO_RECAL, the same drift with AUTO_RECAL clear, which must park the loop in HOLD with vctrl
 at the preset, a reset in the middle of the fine trim, a model whose two lock edges have equal
 slopes, the fine trim at ss and 350 MHz, an ff-like divider (window 4 to 11, codes 12 to 15 in other
 ratios, 16 a pattern) with the coarse code on 12 and on 13, an anchor at each end of the window, a
-pattern next to the window and one at the coarse code, one and two slips in acquire, six end-band
-cases (band 7 counting 136 and 130 and band 0 counting 119 and 127, which must lock through the edge
-preset, and band 7 at 144 and band 0 at 106, beyond reach, which must fail with cause 1 and the flag
+pattern next to the window, one with the taps spaced as at ss and one at the coarse code, one and two
+slips in acquire, seven end-band cases (band 7 counting 136 and 130 and band 0 counting 119, 127 and,
+with the gain at ss, 117, which must lock through the edge preset, and band 7 at 144 and band 0 at 106, beyond reach, which must fail with cause 1 and the flag
 low), COUNT_WINDOW at 1023 with TRIM_TARGET 1686 and at 620 with TRIM_TARGET 1023, each tap's
-transition on fb's edge at code 15 with 1.6 ps of jitter, and thirteen slip-test cases on held
+transition on fb's edge at code 15 with 1.6 ps of jitter, the reference stopped for 2 us in lock
+with AUTO_RECAL set and clear, and thirteen slip-test cases on held
 clocks (4 MHz of held error, pre a quarter period from fb, on fb's edges and 1.25 ps ahead of them,
 and taps moving, still, coincident, and one moving while the other stays). Every loop case checks the
 found window, the anchor and the placed code against the rule applied to the plant's own lock edges,

@@ -17,7 +17,8 @@ the temperature range that the corners do not run, which found DR-26 to DR-35, a
 revised plan found DR-36 and DR-37. DR-26 to DR-28, DR-36 and DR-37 belong to the ring and pump over
 the whole temperature range, and DR-29 to DR-35 to the cold start and the logic's repairs that follow. A
 reading of the control logic, the ring's taps, the benches and the records at commit 4852b3a found
-DR-38 to DR-42, each checked against the RTL, the netlists or the recorded tables.
+DR-38 to DR-42, each checked against the RTL, the netlists or the recorded tables. Later readings of
+the landed design found DR-43 onwards.
 
 .. list-table::
    :header-rows: 1
@@ -724,3 +725,9 @@ DR-38 to DR-42, each checked against the RTL, the netlists or the recorded table
        slower machine (pending row ci-cost). The whole run of commit 71a04c5, with the flow bench and
        the sdc-units fault added, ended in SIGNOFF OPEN with all five faults caught in a fault step of
        8.5 minutes, and the flow bench took 30.7 of its 90 minutes.
+   * - DR-43 The watchdog fires at a cold start at ff
+     - ff, 105 °C: fb at three times ref out of reset sets LOST.
+     - False LOST
+     - Idle count starts at ref's first move.
+     - Logic case cold_ff_hot.
+     - Fixed, commit 2a28b0e (model and RTL).

@@ -856,6 +856,14 @@ Band-search fault past the bench's time-out
   the bench's time-out is 30 minutes. Run: both faults' commands run alone on commit bdb3740, on a clean
   and a planted copy (model and RTL).
 
+Watchdog firing at a cold start with the reference running
+  At ff at 105 °C the parked divider's reset code 16 runs fb at 1.2 GHz, three times a 400 MHz
+  reference. fb's domain left reset after two fb edges, but ref's Gray count first moved only after two
+  ref edges and a falling one, so the watchdog counted six idle fb cycles first, set ref_missing and
+  LOST, and restarted the sequencer. The flag rose at 6.366 us with LOST still set. Fix: the idle count
+  starts once the count has moved after reset. Run: the logic case cold_ff_hot on commits e0f3935
+  (miss) and 2a28b0e (pass, flag at 6.351 us), model and RTL.
+
 Control logic flow (elvquad_ctrl, flow)
 ---------------------------------------
 
