@@ -35,19 +35,21 @@ def far_temperature(header):
     return 0.0 if spice.run_temperature(header) > 50 else 105.0
 
 
-def slopes(lock_min, lock_max, code, low, high):
-    """Lower and upper lock edges' rise per code, from the edges at code and the window at F_IN.
+def slopes(lock_min, lock_max, code, low, high, f_in=None):
+    """Lower and upper lock edges' rise per code, from the edges at code and the window at f_in (F_IN unless given).
 
-    Both edges rise with code, so the upper edge meets F_IN at the window's low end and the lower
+    Both edges rise with code, so the upper edge meets f_in at the window's low end and the lower
     edge at its high end, each somewhere within a code, taken as half a code.
     """
-    if not low <= code <= high or not lock_min < F_IN < lock_max:
+    f_in = F_IN if f_in is None else f_in
+    if not low <= code <= high or not lock_min < f_in < lock_max:
         raise measure.MeasureError(f"no slopes from {lock_min} to {lock_max} at code {code} in {low} to {high}")
-    return (F_IN - lock_min) / (high - code + 0.5), (lock_max - F_IN) / (code - low + 0.5)
+    return (f_in - lock_min) / (high - code + 0.5), (lock_max - f_in) / (code - low + 0.5)
 
 
 class Edges:
-    """Lock edges of one trim code at one temperature, from held frequencies.
+    """Lock edges of one trim code at one temperature, from held frequencies, searched outward from f_in
+    (F_IN unless given), where the code must lock.
 
     The held tests run at step to resolution, and then, where finish_step is set, again at finish_step
     from that bracket widened by FINISH_MARGIN on each side. They run on the whole cells unless cells
@@ -55,11 +57,12 @@ class Edges:
     """
 
     def __init__(self, header, netlist, folder, code, temperature=None, resolution=RESOLUTION, step=SEARCH_STEP,
-                 finish_step=EDGE_STEP, search_resolution=SEARCH_RESOLUTION, cells="whole"):
+                 finish_step=EDGE_STEP, search_resolution=SEARCH_RESOLUTION, cells="whole", f_in=None):
         self.header, self.netlist, self.folder = header, netlist, folder
+        self.f_in = F_IN if f_in is None else f_in
         self.code, self.temperature, self.resolution, self.step = code, temperature, resolution, step
         self.finish_step, self.search_resolution, self.cells = finish_step, search_resolution, cells
-        self.start = trim.Divider(header, netlist, folder, F_IN, temperature, step=step, cells=cells)
+        self.start = trim.Divider(header, netlist, folder, self.f_in, temperature, step=step, cells=cells)
         self.start_lock = threading.Lock()
         self.slips = {}
 
@@ -72,30 +75,30 @@ class Edges:
         """Outermost held input frequency at which the code still locks."""
         with self.start_lock:
             if not self.start.locked(self.code):
-                raise measure.MeasureError(f"code {self.code} does not lock at {F_IN / 1e9:.3f} GHz"
+                raise measure.MeasureError(f"code {self.code} does not lock at {self.f_in / 1e9:.3f} GHz"
                                            f" ({self.temperature if self.temperature is not None else 'corner'} C)")
         sign = 1 if upward else -1
         reach = REACH_UP if upward else REACH_DOWN
-        limit = F_IN + sign * reach
+        limit = self.f_in + sign * reach
 
         def clamp(frequency):
-            return F_IN + sign * min(max(sign * (frequency - F_IN), 0.0), reach)
+            return self.f_in + sign * min(max(sign * (frequency - self.f_in), 0.0), reach)
 
         # Chirp for a first bracket, then bisection
         slip = self.start.chirp(self.code, sign * CHIRP_RATE, reach)
         self.slips[upward] = slip
         if slip is None:
-            inside, outside = F_IN + sign * reach / 2, limit
+            inside, outside = self.f_in + sign * reach / 2, limit
         else:
             inside, outside = (slip * fraction for fraction in GUESSES[upward])
             inside = clamp(inside)
-            outside = F_IN + sign * min(max(sign * (outside - F_IN), 2 * self.resolution), reach)
+            outside = self.f_in + sign * min(max(sign * (outside - self.f_in), 2 * self.resolution), reach)
             if sign * (outside - inside) <= 0:
-                inside = F_IN
+                inside = self.f_in
         if self.finish_step is None:
-            return trim.edge_between(self.locked, F_IN, inside, outside, self.resolution, limit)[0]
+            return trim.edge_between(self.locked, self.f_in, inside, outside, self.resolution, limit)[0]
 
-        inside, outside = trim.edge_between(self.locked, F_IN, inside, outside, self.search_resolution, limit)
+        inside, outside = trim.edge_between(self.locked, self.f_in, inside, outside, self.search_resolution, limit)
         inside, outside = clamp(inside - sign * FINISH_MARGIN), clamp(outside + sign * FINISH_MARGIN)
-        return trim.edge_between(lambda frequency: self.locked(frequency, self.finish_step), F_IN, inside, outside,
+        return trim.edge_between(lambda frequency: self.locked(frequency, self.finish_step), self.f_in, inside, outside,
                                  self.resolution, limit)[0]
