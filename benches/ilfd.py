@@ -1,5 +1,5 @@
-"""ilfd bench: trims at 6.05, 5.6 and 6.4 GHz as the logic does, then each placed code's lock edges by bisection
-on held frequencies."""
+"""ilfd bench: trims at 5.6 and 6.4 GHz as the logic and its host do, then each placed code's lock edges by
+bisection on held frequencies."""
 
 import os
 import sys
@@ -31,11 +31,12 @@ def row_limit(name, bound):
 
 
 def trimmed(header, netlist, folder, f_in):
-    """The logic's trim at f_in: the divider's runs there, the window and the placed code, which must lock."""
+    """The logic's trim at f_in: the divider's runs there, the window and the code placed as the host sets
+    PLACE_SIXTEENTHS for that reference, which must lock."""
     # The codes beyond the window print their counts, so this divider's lock tests all run to their count
     divider = trim.Divider(header, netlist, folder, f_in, exact_counts=True)
     low, high = divider.window()
-    code = trim.place(low, high)
+    code = trim.place(low, high, trim.sixteenths(f_in))
     with open(folder / "trim.log", "a") as log:
         log.write(f"{f_in / 1e9:.3f} GHz: coarse {divider.coarse_code}, anchor {divider.anchor_code}, "
                   f"lock window {low} to {high}, placed {code}\n")
@@ -56,80 +57,78 @@ def main():
     if bypass:
         netlist = trim.with_bypass(netlist, float(bypass) * 1e-15)
 
-    # Coarse trim, anchor, window and placement at 6.05 GHz and at both ends of the reference range
-    frequencies = [lock_edges.F_IN] + list(REFERENCE_ENDS.values())
+    # Coarse trim, anchor, window and placement at both ends of the reference range, side by side
+    ends = list(REFERENCE_ENDS.items())
     with ThreadPoolExecutor(max_workers=lock_edges.WORKERS) as pool:
-        trims = dict(zip(frequencies, pool.map(lambda f_in: trimmed(header, netlist, folder, f_in), frequencies)))
-    divider, low, high, code = trims[lock_edges.F_IN]
-    power = divider.power[code]
+        trims = dict(zip(REFERENCE_ENDS, pool.map(lambda end: trimmed(header, netlist, folder, end[1]), ends)))
 
-    # The window search already tested the first failing code on each side
-    beyond = {"low": divider.pattern(low - 1), "high": divider.pattern(high + 1)}
-
-    # Lock edges of each placed code, searched from the first trim frequency that placed it, and with
-    # the 6.05 GHz code at the far temperature. The short debug run takes the edges to 50 MHz at the
-    # trim's step alone.
+    # Lock edges of each placed code once, searched from a frequency where it was placed, and with the
+    # code held at the far temperature. The short debug run takes the edges to 50 MHz at the trim's
+    # step alone.
     codes = {}
-    for f_in in frequencies:
-        placed = trims[f_in][3]
-        if placed not in codes:
-            codes[placed] = lock_edges.Edges(header, netlist, folder, placed, resolution=resolution,
-                                             finish_step=None if debug else lock_edges.EDGE_STEP, f_in=f_in)
-            codes[placed].start = trims[f_in][0]
+    for name, f_in in ends:
+        divider, _, _, code = trims[name]
+        if code not in codes:
+            codes[code] = lock_edges.Edges(header, netlist, folder, code, resolution=resolution,
+                                           finish_step=None if debug else lock_edges.EDGE_STEP, f_in=f_in)
+            codes[code].start = divider
     searches = [(edges, upward) for edges in codes.values() for upward in (True, False)]
     if drift:
-        far = lock_edges.Edges(header, netlist, folder, code, lock_edges.far_temperature(header), DRIFT_RESOLUTION,
-                               DRIFT_STEP, None)
-        searches += [(far, True), (far, False)]
+        searches += [(lock_edges.Edges(header, netlist, folder, code, lock_edges.far_temperature(header),
+                                       DRIFT_RESOLUTION, DRIFT_STEP, None, f_in=edges.f_in), upward)
+                     for code, edges in codes.items() for upward in (True, False)]
     with ThreadPoolExecutor(max_workers=lock_edges.WORKERS) as pool:
         found = list(pool.map(lambda search: search[0].edge(search[1]), searches))
     edges = {(search[0].code, search[0].temperature, search[1]): frequency for search, frequency in zip(searches, found)}
-    lock_max, lock_min = edges[code, None, True], edges[code, None, False]
-    nominal = codes[code]
-    span = lock_max - lock_min
-    centre = 0.5 * (lock_max + lock_min)
-    parked_ratio = divider.free_running(code) / (centre / trim.RATIO)
 
-    lower_slope, upper_slope = lock_edges.slopes(lock_min, lock_max, code, low, high)
+    # The placed code at each end
+    figures = {}
+    for name, f_in in ends:
+        divider, low, high, code = trims[name]
+        lock_max, lock_min = edges[code, None, True], edges[code, None, False]
+        span, centre = lock_max - lock_min, 0.5 * (lock_max + lock_min)
+        lower_slope, upper_slope = lock_edges.slopes(lock_min, lock_max, code, low, high, f_in)
+        figures[name] = {"lock_min": lock_min, "lock_max": lock_max, "range": 100 * span / centre,
+                         "fom": (span / 1e9) / (divider.power[code] * 1e3)}
+        print(f"lock_min_{name}_ghz = {lock_min / 1e9:.4f}")
+        print(f"lock_max_{name}_ghz = {lock_max / 1e9:.4f}")
+        print(f"trim_code_{name} = {code}")
+        print(f"window_low_{name} = {low}")
+        print(f"window_high_{name} = {high}")
+        print(f"range_{name}_pct = {figures[name]['range']:.2f}")
+        print(f"fom_{name}_ghz_per_mw = {figures[name]['fom']:.2f}")
+        print(f"vb_ripple_{name}_mv = {divider.ripple[code] * 1e3:.2f}")
+        print(f"parked_ratio_{name} = {divider.free_running(code) / (centre / trim.RATIO):.4f}")
+        print(f"lower_slope_{name}_ghz = {lower_slope / 1e9:.4f}")
+        print(f"upper_slope_{name}_ghz = {upper_slope / 1e9:.4f}")
+        print(f"centring_fraction_{name} = {lower_slope / (lower_slope + upper_slope):.4f}")
+        # The window search already tested the first failing code on each side
+        for side, beyond in (("low", low - 1), ("high", high + 1)):
+            print(f"beyond_{side}_{name}_pattern = {int(divider.pattern(beyond))}")
+            print(f"beyond_{side}_{name}_count = {divider.counts[beyond]}")
+        for side, upward in (("min", False), ("max", True)):
+            slip = codes[code].slips.get(upward)
+            if slip is not None:
+                print(f"chirp_slip_{side}_{name}_ghz = {slip / 1e9:.4f}")
 
+    # The rows after trim hold at both ends, so each takes the worse of the two
+    lock_min = max(figure["lock_min"] for figure in figures.values())
+    lock_max = min(figure["lock_max"] for figure in figures.values())
     print(f"lock_min_ghz = {lock_min / 1e9:.4f}")
     print(f"lock_max_ghz = {lock_max / 1e9:.4f}")
-    print(f"range_pct = {100 * span / centre:.2f}")
-    print(f"fom_ghz_per_mw = {(span / 1e9) / (power * 1e3):.2f}")
-    print(f"vb_ripple_mv = {divider.ripple[code] * 1e3:.2f}")
-    print(f"parked_ratio = {parked_ratio:.4f}")
+    print(f"range_pct = {min(figure['range'] for figure in figures.values()):.2f}")
+    print(f"fom_ghz_per_mw = {min(figure['fom'] for figure in figures.values()):.2f}")
     print(f"spare_low_ghz = {(row_limit('ilfd_low', 'max') - lock_min) / 1e9:.4f}")
     print(f"spare_high_ghz = {(lock_max - row_limit('ilfd_high', 'min')) / 1e9:.4f}")
-    print(f"trim_code = {code}")
-    print(f"window_low = {low}")
-    print(f"window_high = {high}")
-    print(f"lower_slope_ghz = {lower_slope / 1e9:.4f}")
-    print(f"upper_slope_ghz = {upper_slope / 1e9:.4f}")
-    print(f"slope_ratio = {lower_slope / upper_slope:.4f}")
-    print(f"centring_fraction = {lower_slope / (lower_slope + upper_slope):.4f}")
-    for side, end in (("low", low - 1), ("high", high + 1)):
-        print(f"beyond_{side}_pattern = {int(beyond[side])}")
-        print(f"beyond_{side}_count = {divider.counts[end]}")
-    for name, slip in (("chirp_slip_min_ghz", nominal.slips[False]), ("chirp_slip_max_ghz", nominal.slips[True])):
-        if slip is not None:
-            print(f"{name} = {slip / 1e9:.4f}")
-
-    # The placed code at each end of the reference range
-    for name, f_in in REFERENCE_ENDS.items():
-        _, end_low, end_high, end_code = trims[f_in]
-        print(f"lock_min_{name}_ghz = {edges[end_code, None, False] / 1e9:.4f}")
-        print(f"lock_max_{name}_ghz = {edges[end_code, None, True] / 1e9:.4f}")
-        print(f"trim_code_{name} = {end_code}")
-        print(f"window_low_{name} = {end_low}")
-        print(f"window_high_{name} = {end_high}")
 
     if bypass:
         print(f"vb_bypass_ff = {float(bypass):g}")
     if debug:
         print("debug run: drift edges left out, edges to 50 MHz at the trim's step", file=sys.stderr)
     if drift:
-        print(f"drift_lock_min_ghz = {edges[code, far.temperature, False] / 1e9:.4f}")
-        print(f"drift_lock_max_ghz = {edges[code, far.temperature, True] / 1e9:.4f}")
+        far = lock_edges.far_temperature(header)
+        print(f"drift_lock_min_ghz = {max(edges[code, far, False] for code in codes) / 1e9:.4f}")
+        print(f"drift_lock_max_ghz = {min(edges[code, far, True] for code in codes) / 1e9:.4f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 

@@ -266,7 +266,8 @@ def corner_parameters(header, netlist, folder, corner, debug=False):
 
 
 def plant_from(parameters, fref, **changes):
-    """The logic bench's plant from a parameter file of the first cut's form; a missing value raises.
+    """The logic bench's plant from a parameter file of the first cut's form, with the host's register writes
+    at fref; a missing value raises.
 
     The divider parks by its table of parked frequencies where [trim] gives one, else by its parked ratio.
     """
@@ -291,7 +292,7 @@ def plant_from(parameters, fref, **changes):
             high_step=trim["high_step_hz"],
             current=pump["current_a"], mismatch=pump["mismatch"], leakage=pump["leakage_a"], knee=pump["knee_v"],
             r=loop_filter["r_ohm"], cz=loop_filter["cz_f"], cp=loop_filter["cp_f"],
-            preset_r=loop_filter["preset_r_ohm"]) | parking
+            preset_r=loop_filter["preset_r_ohm"], registers=model.host_registers(fref)) | parking
     except KeyError as error:
         raise BenchError(f"the parameters lack {error}") from None
     return model.Plant(**(values | changes))

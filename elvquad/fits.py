@@ -569,7 +569,7 @@ def startup_divider(header, netlist, folder, references=REFERENCES, searches=(),
     if move is not None:
         fref, temperature = move
         f_in = DIVIDE * fref
-        placed = trim.place(*windows[f_in])
+        placed = trim.place(*windows[f_in], trim.sixteenths(f_in))
         far = runs(f_in, temperature)
         moved = found["move"] = {"temperature": temperature, "fref": fref, "placed": placed,
                                  "holds": far.locked(placed)}

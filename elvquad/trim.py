@@ -20,6 +20,13 @@ RING_RESISTANCE = 300
 TRIM_TARGET = 1.65
 PLACE_SIXTEENTHS = 4
 
+# The window is found at 16 f_ref and moves two to three codes over 350 to 400 MHz, while the codes
+# that lock from 5.3 to 6.8 GHz stay where they are, so no one fraction of the window finds them at
+# both ends at ss. The logic cannot tell its reference, so the host writes PLACE_SIXTEENTHS:
+# the reset value from 375 MHz up, and the window's middle below it, where the ring runs below 6 GHz.
+LOW_REFERENCE_RING = 16 * 375e6
+LOW_REFERENCE_SIXTEENTHS = 8
+
 # Spare output cycles: the first output edge comes about six input cycles late, and a slightly
 # slow divider must still end its window
 SPARE_CYCLES = 6
@@ -365,6 +372,13 @@ def window_near(locked, low, high, bits=BITS, follow=False):
     if low == 0 or high == top:
         raise TrimError(f"lock window {low} to {high} reaches the end of the code range")
     return low, high
+
+
+def sixteenths(f_in):
+    """PLACE_SIXTEENTHS as the host sets it for a trim at f_in, which is sixteen times the reference."""
+    if not f_in > 0:
+        raise TrimError(f"no placement for a trim at {f_in} Hz")
+    return LOW_REFERENCE_SIXTEENTHS if f_in < LOW_REFERENCE_RING else PLACE_SIXTEENTHS
 
 
 def place(low, high, sixteenths=PLACE_SIXTEENTHS):
@@ -935,13 +949,25 @@ class Divider:
         return abs(self.counts[code]) <= PATTERN_COUNT
 
     def chirp(self, code, rate, reach):
-        """Input frequency at which code leaves lock on a chirp from f_in at rate (Hz/s), or None within reach."""
+        """Input frequency at which code leaves lock on a chirp from f_in at rate (Hz/s), or None within reach.
+
+        A divider that starts late can make fewer than its settle cycles before the chirp begins, so
+        such a chirp runs once more with twice the hold.
+        """
         hold = (SETTLE_CYCLES + HOLD_SPARE_CYCLES) * RATIO / self.f_in
-        stop = hold + reach / abs(rate) + 2 * RATIO / self.f_in
         name = f"chirp_{'up' if rate > 0 else 'down'}_{self.tag}_{code}"
-        waves = simulate(self.header, self.netlist, self.folder, name, self.f_in, code, True, stop, step=self.step,
-                         rate=rate, hold=hold, temperature=self.temperature, converters=self.converters,
-                         cells="whole")
+        for attempt in range(2):
+            stop = hold + reach / abs(rate) + 2 * RATIO / self.f_in
+            waves = simulate(self.header, self.netlist, self.folder, name, self.f_in, code, True, stop,
+                             step=self.step, rate=rate, hold=hold, temperature=self.temperature,
+                             converters=self.converters, cells="whole")
+            held = np.count_nonzero(output_edges(waves) <= hold)
+            if held > SETTLE_CYCLES or attempt:
+                break
+            _note(self.folder, f"chirp {self.tag} code {code} at {rate / 1e18:+g} GHz/ns: {held} output edges "
+                               f"before the chirp, run again with a hold of {2 * hold * 1e9:.2f} ns")
+            hold *= 2
+            name += "_longer"
         slip = chirp_slip(input_edges(waves), output_edges(waves), self.f_in, rate, hold)
         _note(self.folder, f"chirp {self.tag} code {code} at {rate / 1e18:+g} GHz/ns: "
                            + ("no slip" if slip is None else f"slip at {slip / 1e9:.4f} GHz"))
@@ -965,7 +991,7 @@ def trim(header, netlist, folder, f_in, **options):
     """The logic's trim code at f_in: coarse trim, anchor, window and placement, each logged."""
     divider = Divider(header, netlist, folder, f_in, **options)
     low, high = divider.window()
-    code = place(low, high)
+    code = place(low, high, sixteenths(f_in))
     _note(folder, f"coarse {divider.coarse_code}, anchor {divider.anchor_code}, lock window {low} to {high}, "
                   f"placed {code}")
     return code

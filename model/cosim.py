@@ -363,8 +363,9 @@ def check_loop(case, events, waves, stop):
         if target_window is None or found != target_window:
             at = f" at the held {held / 1e9:.4f} GHz" if held is not None else ""
             fail(f"window {found}, the model's {target_window}{at}")
-        elif final.get("trim") != trim.place(*target_window):
-            fail(f"placed code {final.get('trim')}, the rule's {trim.place(*target_window)}")
+        elif final.get("trim") != trim.place(*target_window, place_sixteenths(case.plant)):
+            fail(f"placed code {final.get('trim')}, the rule's "
+                 f"{trim.place(*target_window, place_sixteenths(case.plant))}")
     if "clean" in case.checks:
         if "failed" not in case.checks and not anchors:
             fail("no anchor found")
@@ -431,11 +432,17 @@ def check_loop(case, events, waves, stop):
     return failures
 
 
+def place_sixteenths(plant):
+    """PLACE_SIXTEENTHS after the plant's register writes (TRIM's top four bits), its reset value without them."""
+    written = dict(plant.registers)
+    return written[model.ADDRESS_TRIM] >> 12 & 0xf if model.ADDRESS_TRIM in written else trim.PLACE_SIXTEENTHS
+
+
 def trim_ratio(plant):
     """TRIM_TARGET over COUNT_WINDOW after the plant's register writes, 211/128 without them."""
     written = dict(plant.registers)
     window = written.get(5, 128) & 0x3ff
-    target = written.get(7, 211) & 0xfff
+    target = written.get(model.ADDRESS_TRIM, model.TRIM_TARGET_RESET) & 0xfff
     if window == 0:
         raise BenchError("COUNT_WINDOW 0 gives no coarse trim to judge")
     return target / window

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from elvquad import band as band_rule
+from elvquad import trim
 
 BAND_FREQUENCIES = (7.00e9, 6.75e9, 6.50e9, 6.25e9, 6.00e9, 5.75e9, 5.50e9, 5.25e9)
 RATIO = 4
@@ -32,8 +33,21 @@ JITTER_SEED = 1
 
 CODES = 32
 
+# TRIM holds TRIM_TARGET in its low 12 bits and PLACE_SIXTEENTHS in its top four
+ADDRESS_TRIM = 7
+TRIM_TARGET_RESET = 211
+
 CONTROLS = ["b2", "b1", "b0", "t4", "t3", "t2", "t1", "t0", "preset", "presethigh", "presetlow", "presethalf",
             "cpen", "regen", "injen", "preen", "lock", "lost", "calfail"]
+
+
+def host_registers(fref):
+    """The writes that the datasheet asks of the host at fref: PLACE_SIXTEENTHS below 375 MHz, with
+    TRIM_TARGET kept at its reset value, and none from 375 MHz up."""
+    sixteenths = trim.sixteenths(RATIO * FEEDBACK * fref)
+    if sixteenths == trim.PLACE_SIXTEENTHS:
+        return ()
+    return ((ADDRESS_TRIM, sixteenths << 12 | TRIM_TARGET_RESET),)
 
 
 @dataclass(frozen=True)

@@ -278,6 +278,7 @@ module elvquad_ctrl (
       count_window <= RESET_COUNT_WINDOW;
       settle_wait <= 12'd352;
       trim_target <= 12'd211;
+      // The reset placement serves references from 375 to 400 MHz, and below 375 MHz the host writes 8
       place_sixteenths <= 4'd4;
       fast_reach <= RESET_FAST_REACH;
       slow_reach <= RESET_SLOW_REACH;

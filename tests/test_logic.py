@@ -195,6 +195,20 @@ def test_good_run_passes():
     assert cosim.check_loop(case(checks), events, waves(), 9e-6) == []
 
 
+def test_host_registers_and_the_placement_they_set():
+    assert plant.host_registers(350e6) == ((7, 8 << 12 | 211),)
+    assert plant.host_registers(400e6) == plant.host_registers(375e6) == ()
+    written = plant.Plant(fref=400e6, registers=plant.host_registers(350e6))
+    assert cosim.place_sixteenths(written) == 8 and cosim.trim_ratio(written) == pytest.approx(211 / 128)
+    assert cosim.place_sixteenths(plant.Plant(fref=400e6)) == cosim.place_sixteenths(
+        plant.Plant(fref=400e6, registers=((5, 620),))) == trim.PLACE_SIXTEENTHS
+
+    # The window 10 to 19 places code 15 at its middle, and the reset value's code 12 then fails
+    assert cosim.check_loop(case(("window",), written), locking_run(written, 10, 19, 15, 2), waves(), 9e-6) == []
+    failures = cosim.check_loop(case(("window",), written), locking_run(written, 10, 19, 12, 2), waves(), 9e-6)
+    assert any("placed code 12, the rule's 15" in text for text in failures)
+
+
 def test_window_from_the_last_anchor_search():
     model = plant.Plant(fref=400e6, patterns=(12, 12))
     # the pattern at 12 moves the anchor to 13, so the window is 13 to 19, placed at 15

@@ -576,8 +576,10 @@ def test_startup_divider_move_that_loses_lock(monkeypatch):
     monkeypatch.setattr(fits.trim, "Divider", FakeDivider)
     found = fits.startup_divider("", "", "unused", (350e6, 400e6), (), (350e6, 105.0))
     move = found["move"]
-    # 1.5 GHz higher at 105 C the window at 5.6 GHz moves down to 6 to 8, without the placed code 9
-    assert move["placed"] == 9 and not move["holds"]
+    # The window 8 to 12 at 5.6 GHz places code 10 at its middle, as the host sets PLACE_SIXTEENTHS below
+    # 375 MHz. 1.5 GHz higher at 105 C the window at 5.6 GHz moves down to 6 to 8, without it.
+    assert found["windows"][5.6e9] == (8, 12)
+    assert move["placed"] == 10 and not move["holds"]
     assert move["window"] == (6, 8)
     assert move["edges"]["low_step_hz"] == pytest.approx(0.4e9) and move["coarse"] == 8
     edges = move["edges"]

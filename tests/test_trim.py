@@ -257,6 +257,19 @@ def test_place_against_hand_computed_codes(low, high, sixteenths, code):
     assert trim.place(low, high, sixteenths) == code
 
 
+def test_host_sixteenths_at_each_reference():
+    # 350 and 370 MHz take the window's middle, 375 and 400 MHz the reset value
+    assert trim.sixteenths(16 * 350e6) == trim.sixteenths(16 * 370e6) == 8
+    assert trim.sixteenths(16 * 375e6) == trim.sixteenths(16 * 400e6) == trim.PLACE_SIXTEENTHS == 4
+    # the windows of the ss divider at 5.6 and 6.4 GHz (ilfd bench on commit cd04827) both place a code
+    # that holds 5.3 to 6.8 GHz there, 8 or 9
+    assert trim.place(5, 11, trim.sixteenths(5.6e9)) == 8
+    assert trim.place(7, 14, trim.sixteenths(6.4e9)) == 9
+    for bad in (0.0, -6.4e9, float("nan")):
+        with pytest.raises(trim.TrimError):
+            trim.sixteenths(bad)
+
+
 def test_place_default_and_bad_input():
     assert trim.place(8, 24) == 8 + ((16 * trim.PLACE_SIXTEENTHS + 8) >> 4)
     with pytest.raises(trim.TrimError):
@@ -663,6 +676,31 @@ def test_chirp_slip_lands_just_past_a_known_edge(f_free, half_range, sign):
     slip = trim.chirp_slip(*adler(f_free, half_range, 6.05e9, rate, hold, cycles), 6.05e9, rate, hold)
     # Past the edge on the chirp's side, by less than the bench's margin of 2 %
     assert 0 < sign * (slip - edge) / edge < 0.02
+
+
+@pytest.mark.parametrize("late", [True, False])
+def test_chirp_runs_again_after_a_late_start(monkeypatch, tmp_path, late):
+    runs = []
+
+    def fake(header, netlist, folder, name, f_in, code, switched, stop, step=None, rate=0.0, hold=0.0, **options):
+        runs.append((name, hold))
+        inputs, outputs = adler(1.55e9, 0.2e9, f_in, rate, hold, int(stop * f_in / 4) + 5)
+        if late and len(runs) == 1:
+            # the divider's first output edge comes only as the hold ends
+            outputs = outputs[outputs > 0.9 * hold]
+        return {"inputs": inputs, "outputs": outputs}
+
+    monkeypatch.setattr(trim, "simulate", fake)
+    monkeypatch.setattr(trim, "input_edges", lambda waves: waves["inputs"])
+    monkeypatch.setattr(trim, "output_edges", lambda waves: waves["outputs"])
+    slip = trim.Divider("", "", tmp_path, 6.05e9).chirp(8, 1e17, 1.5e9)
+    if late:
+        assert [name for name, _ in runs] == ["chirp_up_6050_8", "chirp_up_6050_8_longer"]
+        assert runs[1][1] == pytest.approx(2 * runs[0][1])
+    else:
+        assert [name for name, _ in runs] == ["chirp_up_6050_8"]
+    # just past the known upper edge, 4 (1.55 + 0.2) GHz
+    assert 0 < (slip - 7.0e9) / 7.0e9 < 0.02
 
 
 def test_chirp_slip_none_when_it_stays_locked():
