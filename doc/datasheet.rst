@@ -83,7 +83,7 @@ of layout.
      -
      - 400
      - MHz
-     - square wave from an INVx2_ASAP7_75t_R
+     - square wave from an INVx2_ASAP7_75t_R, PLACE_SIXTEENTHS written to 8 below 375 MHz
    * - Ring
      - 5.6
      -
@@ -454,7 +454,7 @@ The registers are 16 bits wide.
      - PLACE_SIXTEENTHS
      - 15:12
      - 4
-     - placement fraction in sixteenths of the window
+     - placement fraction in sixteenths of the window, 4 for references from 375 MHz and 8 below
    * - 8 REACH
      - FAST_REACH
      - 7:0
@@ -544,7 +544,7 @@ Divider
 
 The divider's locking range is reported, as in the paper, as a percentage of its centre input
 frequency, and its figure of merit is that range in GHz over the divider's own power in mW (divider
-and trim DAC, locked at 6.05 GHz). The core has 208-fin pairs and 104-fin loads at 40 nm, a 384-fin
+and trim DAC, locked at its trim frequency). The core has 208-fin pairs and 104-fin loads at 40 nm, a 384-fin
 tail and 56 fF on each output, and the injection buffer's later stages are three times the size they
 had with the earlier 16-fin core, while its first stage, which loads the ring, stayed. The core was
 sized from the contribution table below. The loads are smaller than the pairs would suggest, because
@@ -559,74 +559,114 @@ carry, so every step adds current under mismatch. The sources are rvt devices in
 a code over a 192 uA floor, within 1.3 % of the binary DAC that it replaced at every code and corner
 (``make dac-steps`` on commit 0cc9d60). The DAC draws 52 uA at code 8 and 143 uA at code 31 at tt. A
 5-fin device pulls ibias down for about 0.3 ns after a supply step, because the sources' 160 fF of
-gate would otherwise hold it near vdd for 3 ns and delay the divider's start. The bench trims at 6.05 GHz by the logic's anchored rule: the coarse code from parked
-runs, the nearest code that locks as the anchor, the window stepped outward from it, and the code
-placed at the window's low end plus 4/16 of its width. A code locks only with zero count difference
-over 64 output cycles after 20 settle cycles and with every counted output edge within a quarter
-input period of the edges' mean phase. Each lock edge is then bracketed at 4 ps from a chirp's slip
-and finished at 2 ps to 20 MHz. The table is from ``signoff sim signoff/elvquad.toml ilfd --corner <c>``
-on commit e0aee84 (schematic). The sign-off run of commit 14037cd gave the same edges, windows and
-codes in 6.74, 4.87 and 7.09 CPU-minutes at tt, ss and ff, because its lock tests are watched as they
-run (Mismatch).
-The codes beyond the window are the first failing code on each side, a visible slip or a pattern
-that counts zero.
+gate would otherwise hold it near vdd for 3 ns and delay the divider's start.
+
+The bench trims at 5.6 and 6.4 GHz, where the ring runs at the two ends of the reference range, by
+the logic's anchored rule: the coarse code from parked runs, the nearest code that locks as the anchor,
+the window stepped outward from it, and the code placed at the window's low end plus
+PLACE_SIXTEENTHS/16 of its width, 8/16 at 5.6 GHz and 4/16 at 6.4 GHz as the host sets it (Control
+logic). A code locks only with zero count difference over 64 output cycles after 20 settle cycles and
+with every counted output edge within a quarter input period of the edges' mean phase. Each placed
+code's lock edges are then bracketed at 4 ps from a chirp's slip and finished at 2 ps to 20 MHz, and
+the rows ilfd_low and ilfd_high take the worse edge of the two codes. The table is from ``signoff sim
+signoff/elvquad.toml ilfd --corner <c>`` on the files of commit eb37368 (schematic), at 11.5, 11.4 and
+23.2 CPU-minutes at tt, ss and ff. The tt and ss runs were made before the chirp's rerun after a late
+start was added, and every chirp there made 22 or more output edges before its hold ended, so none
+would have rerun. The codes beyond the window are the first failing code on each side, a visible
+slip or a pattern that counts zero.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Reference, MHz (ring, GHz)
+     - Coarse, anchor, window, code
      - Lock (GHz)
      - Range (%)
      - FoM (GHz/mW)
-     - Coarse, anchor, window, code
      - Spare below 5.3 and above 6.8 GHz (GHz)
      - Slope ratio, centring fraction
      - Codes beyond the window, low and high (count)
      - Parked to switched
-     - CPU-min
    * - tt
-     - 4.427 to 7.451
-     - 50.9
-     - 12.8
-     - 9, 9, 4 to 11, 6
-     - +0.873, +0.651
-     - 0.53, 0.35
-     - slip (64), pattern (0)
+     - 350 (5.6)
+     - 8, 8, 4 to 8, 6
+     - 4.426 to 7.462
+     - 51.1
+     - 12.9
+     - +0.874, +0.662
+     - 0.63, 0.39
+     - slip (92), slip (63)
      - 1.35
-     - 12.4
-   * - ss
-     - 4.743 to 7.193
-     - 41.0
-     - 9.3
-     - 9, 9, 6 to 12, 8
-     - +0.557, +0.393
-     - 0.64, 0.39
-     - slip (68), slip (-26)
-     - 1.59
-     - 6.9
-   * - ff
-     - 4.297 to 7.475
-     - 54.0
-     - 15.7
-     - 8, 7, 3 to 7, 4
-     - +1.003, +0.675
-     - 0.53, 0.35
-     - slip (15), slip (83)
-     - 1.16
+   * - tt
+     - 400 (6.4)
+     - 10, 10, 5 to 12, 7
+     - 4.771 to 8.038
+     - 51.0
      - 12.6
+     - +0.529, +1.238
+     - 0.45, 0.31
+     - slip (86), pattern (-1)
+     - 1.36
+   * - ss
+     - 350 (5.6)
+     - 8, 8, 5 to 11, 8
+     - 4.735 to 7.190
+     - 41.2
+     - 9.3
+     - +0.565, +0.390
+     - 0.54, 0.35
+     - slip (69), slip (-46)
+     - 1.59
+   * - ss
+     - 400 (6.4)
+     - 10, 10, 7 to 14, 9
+     - 5.029 to 7.666
+     - 41.5
+     - 9.3
+     - +0.271, +0.866
+     - 0.49, 0.33
+     - slip (54), slip (-40)
+     - 1.58
+   * - ff
+     - 350 (5.6)
+     - 7, 6, 2 to 6, 4
+     - 4.290 to 7.475
+     - 54.2
+     - 15.6
+     - +1.010, +0.675
+     - 0.70, 0.41
+     - slip (21), slip (138)
+     - 1.16
+   * - ff
+     - 400 (6.4)
+     - 9, 9, 3 to 9, 5
+     - 4.751 to 8.261
+     - 53.9
+     - 15.3
+     - +0.549, +1.461
+     - 0.49, 0.33
+     - slip (14), slip (84)
+     - 1.18
 
-Both rows are met at every corner with the trim made at 6.05 GHz. With a 350 MHz reference the trim is
-made at 5.6 GHz, and the code that it places at ff fails ilfd_high. With the trim at 6.05 GHz half a
-code's move of either edge plus 20 MHz fits inside the spare at each end (at ss 0.165 GHz against
-0.557 GHz at the low end and 0.249 GHz against 0.393 GHz
-at the high end, design review DR-22). The wider ss range came from fixed output capacitance against
-the core's own device capacitance, at the price of power: the FoM fell from 44.4 to 12.8 GHz/mW at tt
-(sign-off run of commit c5032b1 on the 16-fin core), and the divider with its DAC now takes 0.24, 0.26
-and 0.20 mW at tt, ss and ff, within its 0.5 mW budget. The parked-to-switched ratio moves from 1.16 at
-ff to 1.59 at ss, and TRIM_TARGET 1.65 leaves the coarse code inside the window at tt and ss and one
-code above it at ff. At ff the codes above the window count behind, which the anchored search steps
-back from. At tt the code above the window (code 12) runs a pattern that counts zero, with 0.615
-input periods of wander, which the edge-phase test rejects.
+Every divider row is met at both ends of the reference range at every corner, and half a code's move
+of either edge plus 20 MHz fits inside the spare at each end (at ss 0.145 GHz against 0.271 GHz at
+the low end with a 400 MHz reference and 0.247 GHz against 0.390 GHz at the high end with 350 MHz,
+design review DR-22). The window follows 16 f_ref and moves two to three codes over the reference
+range, while the codes that lock from 5.3 to 6.8 GHz stay where they are (8 and 9 alone at ss), so the
+placement follows the reference: with PLACE_SIXTEENTHS at 4 the 5.6 GHz windows place codes 5, 7 and
+3, which hold lock only up to 6.843, 6.703 and 6.633 GHz (the bench on the files of commit cd04827),
+and no one fraction finds 8 or 9 in both ss windows. The wider ss range came from fixed output
+capacitance against the core's own device capacitance, at the price of power: the FoM fell from 44.4
+to 12.8 GHz/mW at tt (sign-off run of commit c5032b1 on the 16-fin core), and the divider with its DAC
+takes 0.24, 0.26 and 0.20 mW at tt, ss and ff, within its 0.5 mW budget. The parked-to-switched ratio
+moves from 1.16 at ff to 1.59 at ss, and TRIM_TARGET 1.65 leaves the coarse code inside the window at
+tt and ss and at ff with a 400 MHz reference, and one code above it at ff with 350 MHz. At ff the codes
+above the window count behind, which the anchored search steps back from. At tt and 6.4 GHz the code
+above the window (code 13) runs a pattern that counts -1, which the count rejects. At ff and 5.6 GHz
+the 4 ps lock test reads code 4 with a three-cycle pattern of 0.123 input periods, which lock tests of
+the same deck at 2 and 1 ps do not show (0.0008 and 0.00004 input periods, standalone runs of
+``trim.Divider``), so its downward chirp reads a slip at once and only seeds the held search.
 
 The trim's lock tests run at a 4 ps step. On the codes next to each window end and on held
 frequencies next to each edge of the placed code, we compared the first trim deck (bare converter
@@ -1397,7 +1437,10 @@ anchor_high and acquire_slip_once). A second slip sets CAL_FAIL. After the wait 
 and the window is found by stepping outward from the anchor one code at a time until a code fails on
 each side, so the window is the run of locked codes that holds the anchor. The code is placed at the
 window's low end plus PLACE_SIXTEENTHS/16 of its width, the rule that elvquad/trim.py applies in the
-benches. The pump comes back at one cycle in eight for 256 cycles, so that the walk of fb while it
+benches. The window follows 16 f_ref and moves two to three codes over 350 to 400 MHz, while the
+codes that lock from 5.3 to 6.8 GHz stay where they are, and the logic cannot tell its reference. The
+host therefore sets the fraction: the reset value 4 serves references from 375 MHz up, and below
+375 MHz the host writes 8, the window's middle, before the fine trim ends (Divider). The pump comes back at one cycle in eight for 256 cycles, so that the walk of fb while it
 was off does not kick the ring past the divider's lock range.
 
 A code counts as locked only when each of 64 fb cycles, after 20 settle cycles, holds exactly one pre

@@ -731,3 +731,9 @@ the landed design found DR-43 onwards.
      - Idle count starts at ref's first move.
      - Logic case cold_ff_hot.
      - Fixed, commit 2a28b0e (model and RTL).
+   * - DR-44 A fixed placement fraction misses ilfd_high at 350 MHz
+     - ss, ff, 5.6 GHz: codes 7 and 3 lock to 6.70 and 6.63 GHz.
+     - Misses ilfd_high
+     - Host writes PLACE_SIXTEENTHS 8 below 375 MHz.
+     - ilfd rows at 350 and 400 MHz.
+     - Fixed, commit eb37368 (schematic).

@@ -553,6 +553,23 @@ Conducting cells at a lock edge and at ff (not taken)
   runs the conducting ones. Runs: the lock_cells bench at tt on commit 1db80c6 and at ff on commit
   083c549.
 
+Trim at a 350 MHz reference placed too low
+  The bench trimmed at 6.05 GHz alone. Trimmed at 5.6 GHz, where the ring runs with a 350 MHz
+  reference, the windows sat lower (4 to 8, 5 to 11 and 2 to 6 at tt, ss and ff), and 4/16 of them
+  placed codes 5, 7 and 3, which held lock only up to 6.843, 6.703 and 6.633 GHz, so ilfd_high missed
+  at ss and ff. At ss the codes that hold 5.3 to 6.8 GHz are 8 and 9 alone, which the windows at 5.6
+  and 6.4 GHz reach from 7/16 to 11/16 and from 2/16 to 5/16 of their widths, so no one fraction
+  serves both ends. Fix: the host writes PLACE_SIXTEENTHS = 8 below 375 MHz and the reset value 4
+  stays above, and the bench trims at both ends. Run: the ilfd bench at every corner on the files of
+  commits cd04827 (miss) and eb37368 (met).
+
+Chirp after a late start
+  At ff the divider at code 4 and 5.6 GHz first toggled at 7.3 ns and locked from 15 ns, so the
+  downward chirp, which holds the input for 24 output cycles from the start, had 5 output edges
+  before it began and 17 in all, and its reading stopped the bench. Fix: a chirp with no more than its
+  20 settle cycles before it runs once more with twice the hold. Run: the ilfd bench at ff while
+  commit eb37368 was made, before and after the rerun.
+
 Divider against the mismatch bench (ilfd, trimdac, injbuf, mismatch)
 --------------------------------------------------------------------
 
