@@ -49,8 +49,8 @@ def main():
     header, netlist, folder = spice.bench_context()
     debug = bool(os.environ.get("ELVQUAD_DEBUG"))
     resolution = DEBUG_RESOLUTION if debug else lock_edges.RESOLUTION
-    # The drift edges feed stretch rows only and cost about a quarter of the bench, so the sign-off
-    # leaves them out and make ilfd-drift runs them (ELVQUAD_DRIFT)
+    # The drift edges feed stretch rows only, so the sign-off leaves them out and make ilfd-drift runs
+    # them (ELVQUAD_DRIFT)
     drift = bool(os.environ.get("ELVQUAD_DRIFT")) and not debug
     # ELVQUAD_VB_BYPASS_FF puts another bypass on vb, to see what its ripple does to the edges (make ilfd-bypass)
     bypass = os.environ.get("ELVQUAD_VB_BYPASS_FF")
