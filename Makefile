@@ -34,7 +34,7 @@ signoff: setup build
 
 datasheet: signoff
 	$(PYTHON) tools/results_table.py build/signoff/elvquad/spec/table.md README.md
-	$(PYTHON) tools/corner_table.py signoff/elvquad.limits.toml build/signoff/elvquad/spec/values.csv \
+	$(PYTHON) tools/corner_table.py signoff/elvquad.toml build/signoff/elvquad/spec/values.csv \
 		"the sign-off run of commit $$(git rev-parse --short HEAD)" doc/results.rst
 	$(PYTHON) tools/plots.py
 

@@ -64,3 +64,32 @@ def test_missing_inputs_fail(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value\nhigh,tt,7\n")
     with pytest.raises(corner_table.TableError):
         corner_table.table(LIMITS, tmp_path / "values.csv", "run")
+
+
+def test_rows_of_a_configuration_and_its_include(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('include = "tests/cases/corner_table/limits.toml"\n\n[[spec]]\nname = "high_350"\n'
+                      'figure = "bench.high_350"\nmin = 6.8\nunit = "GHz"\nabout = "Upper edge (transistors)"\n')
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES.read_text() + "high_350,ss,6.7,GHz,schematic\nhigh_350,tt,7.2,GHz,schematic\n")
+    table = rows(corner_table.table(config, values, "run B"))
+    # the included rows first, then the configuration's own, judged alike
+    assert list(table)[-1] == "high_350" and table["high"] == rows(corner_table.table(LIMITS, VALUES, "A"))["high"]
+    assert table["high_350"] == ["schematic", "at least 6.8", "GHz", "7.2", "6.7", "", "", "", "-0.1 (ss)", "missed"]
+
+
+@pytest.mark.parametrize("text", ['include = "tests/cases/corner_table/none.toml"\n',
+                                  'include = "tests/cases/corner_table/limits.toml"\n\n[[spec]]\nname = "high"\n'
+                                  'figure = "bench.other"\nmin = 1\n'])
+def test_configuration_with_a_missing_include_or_a_row_twice_fails(tmp_path, text):
+    config = tmp_path / "config.toml"
+    config.write_text(text)
+    with pytest.raises(corner_table.TableError):
+        corner_table.table(config, VALUES, "run")
+
+
+
+def test_the_sign_off_configuration_holds_the_locked_rows_and_its_own():
+    found = corner_table.limits(Path(__file__).parent.parent / "signoff" / "elvquad.toml")
+    assert {"ilfd_low", "ilfd_high", "ilfd_low_350", "ilfd_high_350", "ilfd_low_400", "ilfd_high_400"} <= set(found)
+    assert list(found).index("ilfd_high") < list(found).index("ilfd_low_350")

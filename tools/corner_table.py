@@ -3,26 +3,20 @@
 import csv
 import math
 import sys
-import tomllib
 from pathlib import Path
 
-from wire_table import Row
+from wire_table import Row, TableError, specification
 
 CONDITIONS = ["tt", "ss", "ff", "ss temp=0", "ff temp=105"]
 HEADINGS = ["tt", "ss", "ff", "ss at 0 °C", "ff at 105 °C"]
 FIELDS = ["row", "where", "value", "unit", "netlist"]
 
 
-class TableError(Exception):
-    pass
-
-
 def limits(path):
-    """{row: spec table} of a limits file, in its order."""
-    try:
-        specs = tomllib.loads(Path(path).read_text())["spec"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise TableError(f"{path}: no [[spec]] rows ({error})") from None
+    """{row: spec table} of a configuration and the files it includes, in their order."""
+    specs = specification(path)[1]
+    if not specs:
+        raise TableError(f"{path}: no [[spec]] rows")
     rows = {}
     for spec in specs:
         if "name" not in spec or ("min" not in spec and "max" not in spec and not spec.get("stretch")):
@@ -114,7 +108,7 @@ def table(limits_path, values_path, run):
 
 def main(arguments):
     if len(arguments) != 4:
-        raise SystemExit("usage: corner_table.py LIMITS_TOML VALUES_CSV RUN_NAME OUTPUT_RST")
+        raise SystemExit("usage: corner_table.py CONFIGURATION_TOML VALUES_CSV RUN_NAME OUTPUT_RST")
     limits_path, values_path, run, output = arguments
     try:
         text = table(limits_path, values_path, run)

@@ -22,8 +22,40 @@ CROSSINGS = {
 }
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
 class TableError(Exception):
     pass
+
+
+def specification(path, seen=()):
+    """(corners, spec entries) of a configuration and of every file it includes, the included ones first.
+
+    An include is a path from the project's root, as signoff reads it. A file read twice, or a row or
+    corner named twice, raises.
+    """
+    path = Path(path)
+    if path.resolve() in seen:
+        raise TableError(f"{path} includes itself")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    included = data.get("include", [])
+    corners, specs = [], []
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_specs = specification(ROOT / name, (*seen, path.resolve()))
+        corners += more_corners
+        specs += more_specs
+    corners += data.get("corner", [])
+    specs += data.get("spec", [])
+    for kind, entries in (("corner", corners), ("row", specs)):
+        names = [entry.get("name") for entry in entries]
+        twice = sorted({name for name in names if names.count(name) > 1}, key=str)
+        if twice:
+            raise TableError(f"{path}: {kind} {', '.join(map(str, twice))} named twice")
+    return corners, specs
 
 
 class Row:
@@ -74,12 +106,9 @@ class Row:
 
 class Limits:
     def __init__(self, path):
-        try:
-            data = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise TableError(f"{path}: {error}") from None
-        self.corners = {corner["name"]: corner for corner in data.get("corner", [])}
-        self.rows = [Row(entry) for entry in data.get("spec", [])]
+        corners, specs = specification(path)
+        self.corners = {corner["name"]: corner for corner in corners}
+        self.rows = [Row(entry) for entry in specs]
         if not self.corners or not self.rows:
             raise TableError(f"{path}: no corners or no spec rows")
 
@@ -356,7 +385,8 @@ def main(argv=None):
     parser.add_argument("--reference-name", required=True)
     parser.add_argument("--run-name", required=True)
     parser.add_argument("--reuse", action="append", default=[], help="BENCH:CROSSING read from the reference")
-    parser.add_argument("--limits", default="signoff/elvquad.limits.toml")
+    parser.add_argument("--limits", default="signoff/elvquad.toml",
+                        help="the configuration, whose rows and those of the files it includes are judged")
     parser.add_argument("--command", required=True, help="the command that regenerates the output, for its first line")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
