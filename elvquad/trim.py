@@ -955,8 +955,8 @@ class Divider:
         such a chirp runs once more with twice the hold.
         """
         hold = (SETTLE_CYCLES + HOLD_SPARE_CYCLES) * RATIO / self.f_in
-        name = f"chirp_{'up' if rate > 0 else 'down'}_{self.tag}_{code}"
         for attempt in range(2):
+            name = f"chirp_{'up' if rate > 0 else 'down'}{'_longer' if attempt else ''}_{self.tag}_{code}"
             stop = hold + reach / abs(rate) + 2 * RATIO / self.f_in
             waves = simulate(self.header, self.netlist, self.folder, name, self.f_in, code, True, stop,
                              step=self.step, rate=rate, hold=hold, temperature=self.temperature,
@@ -967,7 +967,6 @@ class Divider:
             _note(self.folder, f"chirp {self.tag} code {code} at {rate / 1e18:+g} GHz/ns: {held} output edges "
                                f"before the chirp, run again with a hold of {2 * hold * 1e9:.2f} ns")
             hold *= 2
-            name += "_longer"
         slip = chirp_slip(input_edges(waves), output_edges(waves), self.f_in, rate, hold)
         _note(self.folder, f"chirp {self.tag} code {code} at {rate / 1e18:+g} GHz/ns: "
                            + ("no slip" if slip is None else f"slip at {slip / 1e9:.4f} GHz"))

@@ -14,6 +14,7 @@ def test_run_kinds_by_name():
     assert cpu_runs.classify("parked_6050_16", trim_mhz) == "parked run"
     assert cpu_runs.classify("parked_longer_6050_2", trim_mhz) == "parked run"
     assert cpu_runs.classify("chirp_up_6050_6", trim_mhz) == "chirp"
+    assert cpu_runs.classify("chirp_down_longer_5600_4", trim_mhz) == "chirp"
     assert cpu_runs.classify("phases_longer", trim_mhz) == "phases run"
     assert cpu_runs.classify("dac_steps2", trim_mhz) == "DAC steps (operating points)"
     assert cpu_runs.classify("held", trim_mhz) == "DAC start (operating point)"

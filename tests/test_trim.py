@@ -695,7 +695,7 @@ def test_chirp_runs_again_after_a_late_start(monkeypatch, tmp_path, late):
     monkeypatch.setattr(trim, "output_edges", lambda waves: waves["outputs"])
     slip = trim.Divider("", "", tmp_path, 6.05e9).chirp(8, 1e17, 1.5e9)
     if late:
-        assert [name for name, _ in runs] == ["chirp_up_6050_8", "chirp_up_6050_8_longer"]
+        assert [name for name, _ in runs] == ["chirp_up_6050_8", "chirp_up_longer_6050_8"]
         assert runs[1][1] == pytest.approx(2 * runs[0][1])
     else:
         assert [name for name, _ in runs] == ["chirp_up_6050_8"]
