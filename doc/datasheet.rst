@@ -1533,7 +1533,7 @@ cases pass in the logic bench on commit b878408 (model and RTL), so those two ar
 acquire_slip_once passed in that run too, and stays listed because it slips in some runs. The whole
 logic bench on commit af78306 (model and RTL), with the reference-stop cases and pattern_ss_taps,
 passed all 47 cases with no listed miss in 11.30 CPU-minutes. No output is
-unknown after reset, and Yosys maps the logic to 4,756 cells at the slow corner (Control logic flow). pattern_next and pattern_coarse pass
+unknown after reset, and Yosys maps the logic to 4,716 cells at the slow corner (Control logic flow). pattern_next and pattern_coarse pass
 because the taps reject their patterns. The fault one-tap-wander, which lets either tap call a code
 wandering, is planted as a patch on a copy and caught on the logic bench's failure count.
 
@@ -1541,8 +1541,8 @@ Control logic flow
 ------------------
 
 The flow bench takes elvquad_ctrl through the stock OpenROAD flow for asap7 (``flow/config.mk``) in
-one thread. Yosys reads the SystemVerilog through slang and maps it at the slow corner to 4,756 cells
-(595 um2). The floorplan is placed at 40 % utilisation and a placement density of 0.5, and the flow
+one thread. Yosys reads the SystemVerilog through slang and maps it at the slow corner to 4,716 cells
+(594 um2). The floorplan is placed at 40 % utilisation and a placement density of 0.5, and the flow
 repairs timing at the slow and fast corners with a 20 ps hold margin. Each of ref_clk, fb and pre is
 constrained at 2.5 ns, its fastest (400 MHz), and the three are asynchronous groups, because every
 crossing between them is a Gray count or a two-flop synchroniser (``flow/elvquad_ctrl.sdc``). After
@@ -1558,10 +1558,10 @@ constraints that the timing applied.
      - Value
      - Limit
    * - Setup slack, worst of slow and fast
-     - 0.1979 ns (slow corner, a path from the fb edge count into the trim register, both on ref_clk)
+     - 0.2130 ns (slow corner, a path from the sequencer's state into its timer, both on ref_clk)
      - at least 0
    * - Hold slack, worst of slow and fast
-     - 0.0228 ns (fast corner)
+     - 0.0218 ns (fast corner, between the two flops of the slip test's echo synchroniser)
      - at least 0
    * - Violations after detailed routing
      - 0
@@ -1570,17 +1570,16 @@ constraints that the timing applied.
      - 5 %
      - at least 5 %
 
-These figures come from the sign-off run of commit 71a04c5 (30.7 minutes of wall time and 30.71
-CPU-minutes), and ``signoff sim signoff/elvquad.toml flow`` on the files of commit 58fb3cd gave the
-same four (42.6 CPU-minutes beside other benches). Most of the time is detailed routing, whose first
-iteration left 1043 violations in both runs, and pin access, which the global and the detailed router
-each compute. The router reached zero violations after its sixth iteration.
+These figures come from the sign-off run of commit c84179c (17.6 minutes of wall time and 17.64
+CPU-minutes), after the watchdog gained its start flag. The sign-off run of commit 71a04c5, before
+it, gave 0.1979 and 0.0228 ns in 30.71 CPU-minutes on a slower machine. Most of the time is detailed
+routing and pin access, which the global and the detailed router each compute.
 
 The planted fault sdc-units writes each clock period in ns (2.5) where the platform reads ps, so
 every clock runs a thousand times too fast. Its own command synthesises and floorplans the logic and
 times it without wires (``python3 -m benches.flow --floorplan-setup``). In the sign-off run of commit
-71a04c5 the clean copy gave a setup slack of 0.368 ns in 1.15 CPU-minutes and the planted copy
--2.026 ns in 1.69 CPU-minutes, which fails the command, so the fault is caught.
+c84179c the clean copy gave a setup slack of 0.368 ns in 0.85 CPU-minutes and the planted copy gave
+-2.023 ns in 1.23 CPU-minutes, which fails the command, so the fault is caught.
 
 .. include:: wire_loads.rst
 
@@ -1605,7 +1604,7 @@ Bench run time
 Each bench is priced before it is written, so that the whole of CI stays under 200 CPU-minutes and
 lands within CI's 120 minutes on a two-core machine. The measured figures are the CPU time that each
 bench prints (cpu_min, user time of the bench and its ngspice or OpenROAD runs) and its wall time, in
-the sign-off run of commit 71a04c5 (``.ci/run`` in a fresh clone with an empty HOME, eight cores, one
+the sign-off run of commit c84179c (``.ci/run`` in a fresh clone with an empty HOME, eight cores, one
 ngspice thread a run, schematic). The wall time of a run is from the first file of its run folder to
 the last line of its log. The time-out is the bench's ``minutes`` in ``signoff/elvquad.toml``.
 
@@ -1619,67 +1618,74 @@ the last line of its log. The time-out is the bench's ``minutes`` in ``signoff/e
      - What dominates
    * - vco
      - 2 a run, five runs
-     - 4.11 tt, 3.62 ss, 5.06 ff, 3.96 ss at 0 °C, 5.27 ff at 105 °C
-     - 5.3 of 30
+     - 2.17 tt, 1.94 ss, 2.74 ff, 2.04 ss at 0 °C, 2.61 ff at 105 °C
+     - 2.8 of 30
      - 24 runs of 6 ns, each at a time step of 80 steps a cycle of its own band (1 to 2.5 ps), and the two tap runs
    * - pfdcp
      - 4 a corner
-     - 9.01 tt, 9.53 ss, 9.27 ff
-     - 9.6 of 30
+     - 5.05 tt, 5.01 ss, 5.11 ff
+     - 5.1 of 30
      - the window's pumps, the static-error sweep and the 2.4 us enable deck
    * - ilfd
      - 8 a corner
-     - 15.84 tt, 11.63 ss, 16.65 ff
-     - 11.9 of 45
-     - the anchored trim and the edges, each lock test watched as it runs and judged once its counted window is covered
+     - 12.09 tt, 12.27 ss, 25.06 ff
+     - 12.9 of 60
+     - the anchored trims at 5.6 and 6.4 GHz and the edges of both placed codes, each lock test watched as it runs and judged once its counted window is covered; at ff two chirps run again after a late start
    * - phases
      - 4 a corner
-     - 7.15 tt, 6.62 ss, 7.68 ff
-     - 7.6 of 30
+     - 3.50 tt, 3.61 ss, 3.88 ff
+     - 3.9 of 30
      - the anchored trim at 6.4 GHz, then a settled run at 1 ps
    * - loop
      - 12 a corner
-     - 24.26 tt, 22.55 ss, 28.36 ff
-     - 28.4 of 75
+     - 14.46 tt, 13.82 ss, 17.18 ff
+     - 17.4 of 75
      - the main run of 117 to 164 ns, the divider's trim, one probe and the lock search on the tapped ring
    * - mismatch
      - 40
-     - 88.16
-     - 26.9 of 120
+     - 39.95
+     - 12.5 of 120
      - the nominal trim, then about five lock tests and one phases run a seed, on half the cores
    * - logic
      - 5, and 1 for each of its two faults
-     - 15.17
-     - 10.0 of 30
-     - Icarus through d_cosim, 47 cases on two processes
+     - 10.02
+     - 12.5 of 30
+     - Icarus through d_cosim, 48 cases on two processes
    * - model
      - 1 a run, five runs, and 3 for the filter fault
-     - 2.13 tt, 2.19 ss, 2.47 ff, 1.43 ss at 0 °C, 1.55 ff at 105 °C
-     - 2.7 of 30
+     - 0.91 tt, 0.92 ss, 0.91 ff, 0.77 ss at 0 °C, 0.96 ff at 105 °C
+     - 1.0 of 30
      - the block fits (ring bands, regulator, pump) and the linear loop
    * - noise
      - 2 a corner
-     - 4.27 tt, 4.20 ss, 4.33 ff
-     - 4.4 of 30
+     - 1.79 tt, 1.87 ss, 1.81 ff
+     - 1.9 of 30
      - .noise at the cycle's bias points and the impulse sensitivity run
    * - startup
      - 4 a run, five runs
-     - 9.89 tt, 10.21 ss, 11.40 ff, 9.05 ss at 0 °C, 6.91 ff at 105 °C
-     - 9.0 of 30
+     - 4.41 tt, 4.63 ss, 5.31 ff, 4.95 ss at 0 °C, 4.25 ff at 105 °C
+     - 5.2 of 30
      - the divider's fit (mostly lock tests), the other block fits and the cold starts at 350, 387.5 and 400 MHz
    * - flow
      - 5
-     - 30.71
-     - 30.7 of 90
+     - 17.64
+     - 17.6 of 90
      - detailed routing and the pin access that the global and the detailed router each compute
    * - faults
      - 23
-     - band-msb 2.66, 2.87 and 2.87 (vco at tt, ss and ff), filter-cz 1.12, 1.45 and 1.28 (model), band-search 1.05 clean and 0.48 planted, one-tap-wander 0.85 clean and 0.82 planted (logic cases), sdc-units 1.15 clean and 1.69 planted (floorplanned flow)
-     - 8.5 for the whole fault step
+     - band-msb 2.00, 2.00 and 1.97 (vco at tt, ss and ff), filter-cz 0.85, 1.00 and 0.94 (model), band-search 0.73 clean and 0.34 planted, one-tap-wander 0.61 clean and 0.59 planted (logic cases), sdc-units 0.85 clean and 1.23 planted (floorplanned flow)
+     - 6.1 for the whole fault step
      - band-msb and filter-cz rerun their row's bench at every corner, and the logic and flow faults run their own commands
 
-The whole of CI took 99.5 minutes of wall time and 423.1 CPU-minutes (413.4 user and 9.7 system)
-and ended in SIGNOFF OPEN, with one spec row open (quad_error, on the pending list) and the five
+The whole of CI on commit c84179c took 64.5 minutes of wall time and 263.1 CPU-minutes (246.6 user
+and 16.6 system) and ended in SIGNOFF OPEN, with one spec row open (quad_error, on the pending list)
+and the five faults caught in a fault step of 6.1 minutes. The benches printed 233.6 CPU-minutes.
+Every bench's longest run took less than half its time-out. The run is over the 200 CPU-minute budget
+(pending row ci-cost). The machine was faster than the one of the run below: the unchanged mismatch,
+pfdcp and noise benches cost 0.45, 0.55 and 0.43 times their figures there.
+
+The run before it, of commit 71a04c5 on an older processor, took 99.5 minutes of wall time and
+423.1 CPU-minutes (413.4 user and 9.7 system) and ended in SIGNOFF OPEN, with one spec row open (quad_error, on the pending list) and the five
 faults caught. The benches printed 394.6 CPU-minutes and the faults 18.3. Every bench's longest run
 took less than half its time-out. The run is over the 200 CPU-minute budget (pending row ci-cost).
 The flow bench was priced at 5 CPU-minutes and costs 30.7, and because it comes last in the
