@@ -239,7 +239,7 @@ def main():
 
     # Nominal placed code by the anchored trim, and vb's start at each held code
     low, high = trim.Divider(header, netlist, folder / NOMINAL, phases.RING_HZ).window()
-    placed = trim.place(low, high)
+    placed = trim.place(low, high, trim.sixteenths(phases.RING_HZ))
     codes = held_codes(placed, steps)
     vb = {code: trim.dac_start(header, netlist, vdd, code, folder / NOMINAL, f"bias_{code:02d}") for code in codes}
 

@@ -152,7 +152,7 @@ def main():
     if os.environ.get("ELVQUAD_RING_CODE"):
         code = int(os.environ["ELVQUAD_RING_CODE"])
     else:
-        code = trim.place(*divider.window())
+        code = trim.place(*divider.window(), trim.sixteenths(lock_edges.F_IN))
     if not divider.locked(code):
         raise measure.MeasureError(f"code {code} does not lock at {lock_edges.F_IN / 1e9:.3f} GHz")
 

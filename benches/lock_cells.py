@@ -49,7 +49,7 @@ def row(part, frequency, step, code, whole, conducting):
 def compare_seed(header, netlist, folder, vdd, seed, window, nominal_currents):
     """Rows and windows of one mismatch seed's trim, as the mismatch bench makes it, on both cells."""
     varied = phases.offset_netlist(netlist, phases.seed_offsets(netlist, seed, (*phases.CORE_CELLS, "qbuf")))
-    held = trim.dac_start(header, varied, vdd, trim.place(*window), folder, f"held{seed}")
+    held = trim.dac_start(header, varied, vdd, trim.place(*window, trim.sixteenths(phases.RING_HZ)), folder, f"held{seed}")
     guess = phases.guessed_window(phases.held_currents(header, varied, vdd, held, folder / f"seed{seed}"),
                                     nominal_currents, window)
     dividers = [trim.Divider(header, varied, folder / f"seed{seed}" / cells, phases.RING_HZ, exact_counts=True,
@@ -97,7 +97,7 @@ def main():
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         window = windows[f"trim {phases.RING_HZ / 1e9:.2f}"]["whole"]
         nominal = folder / "nominal"
-        held = trim.dac_start(header, netlist, vdd, trim.place(*window), nominal, "held")
+        held = trim.dac_start(header, netlist, vdd, trim.place(*window, trim.sixteenths(phases.RING_HZ)), nominal, "held")
         currents = phases.held_currents(header, netlist, vdd, held, nominal)
         with ThreadPoolExecutor(max_workers=2) as pool:
             done = list(pool.map(lambda seed: compare_seed(header, netlist, folder / "seeds", vdd, seed, window,

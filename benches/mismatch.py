@@ -47,7 +47,7 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window, nominal_currents
     varied = phases.offset_netlist(netlist, offsets)
 
     # DAC current at every code, its output held at vb of the nominal placed code
-    held = trim.dac_start(header, varied, vdd, trim.place(*window), folder, "held")
+    held = trim.dac_start(header, varied, vdd, trim.place(*window, trim.sixteenths(phases.RING_HZ)), folder, "held")
     currents = phases.held_currents(header, varied, vdd, held, folder)
     step, step_code = phases.smallest_step(currents)
 
@@ -62,7 +62,7 @@ def run_seed(header, netlist, folder, vdd, seed, cells, window, nominal_currents
         # The core's offsets move both ends together, so the upper scan starts as far from its guess
         # as the lower end came from its own
         low, high = divider.window_near(*guess, follow=True)
-    code = trim.place(low, high)
+    code = trim.place(low, high, trim.sixteenths(phases.RING_HZ))
 
     vb = trim.dac_start(header, varied, vdd, code, folder, "bias")
     figures, settle_ns = phases.settled_phases(header, varied, folder, vdd, code, vb)
@@ -103,7 +103,7 @@ def main():
 
     # Nominal window by the anchored trim
     window = trim.Divider(header, netlist, folder / "nominal", phases.RING_HZ).window()
-    held = trim.dac_start(header, netlist, vdd, trim.place(*window), folder / "nominal", "held")
+    held = trim.dac_start(header, netlist, vdd, trim.place(*window, trim.sixteenths(phases.RING_HZ)), folder / "nominal", "held")
     nominal_currents = phases.held_currents(header, netlist, vdd, held, folder / "nominal")
 
     with ProcessPoolExecutor(max_workers=min(phases.jobs(), count)) as pool:

@@ -404,7 +404,7 @@ def divider(header, netlist, folder, resolution=DIVIDER_RESOLUTION):
     """
     runs = trim.Divider(header, netlist, folder, lock_edges.F_IN)
     low, high = runs.window()
-    code = trim.place(low, high)
+    code = trim.place(low, high, trim.sixteenths(lock_edges.F_IN))
     if not runs.locked(code):
         raise FitError(f"placed code {code} does not lock at {lock_edges.F_IN / 1e9:.3f} GHz")
     edges = lock_edges.Edges(header, netlist, folder, code, resolution=resolution, finish_step=None)

@@ -363,9 +363,8 @@ def check_loop(case, events, waves, stop):
         if target_window is None or found != target_window:
             at = f" at the held {held / 1e9:.4f} GHz" if held is not None else ""
             fail(f"window {found}, the model's {target_window}{at}")
-        elif final.get("trim") != trim.place(*target_window, place_sixteenths(case.plant)):
-            fail(f"placed code {final.get('trim')}, the rule's "
-                 f"{trim.place(*target_window, place_sixteenths(case.plant))}")
+        elif final.get("trim") != (placed_code := trim.place(*target_window, place_sixteenths(case.plant))):
+            fail(f"placed code {final.get('trim')}, the rule's {placed_code}")
     if "clean" in case.checks:
         if "failed" not in case.checks and not anchors:
             fail("no anchor found")
