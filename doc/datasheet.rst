@@ -656,7 +656,10 @@ design review DR-22). The window follows 16 f_ref and moves two to three codes o
 range, while the codes that lock from 5.3 to 6.8 GHz stay where they are (8 and 9 alone at ss), so the
 placement follows the reference: with PLACE_SIXTEENTHS at 4 the 5.6 GHz windows place codes 5, 7 and
 3, which hold lock only up to 6.843, 6.703 and 6.633 GHz (the bench on the files of commit cd04827),
-and no one fraction finds 8 or 9 in both ss windows. The wider ss range came from fixed output
+and no one fraction finds 8 or 9 in both ss windows. The bench trims at the two ends only. Between
+them the switch at 375 MHz rests on the windows of the earlier 6.05 GHz trim (a 378 MHz reference),
+which placed codes 6, 8 and 4 with the reset value (ilfd bench on commit e0aee84), and no transistor
+run trims just below 375 MHz with 8/16. The wider ss range came from fixed output
 capacitance against the core's own device capacitance, at the price of power: the FoM fell from 44.4
 to 12.8 GHz/mW at tt (sign-off run of commit c5032b1 on the 16-fin core), and the divider with its DAC
 takes 0.24, 0.26 and 0.20 mW at tt, ss and ff, within its 0.5 mW budget. The parked-to-switched ratio

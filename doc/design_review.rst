@@ -726,14 +726,14 @@ the landed design found DR-43 onwards.
        the sdc-units fault added, ended in SIGNOFF OPEN with all five faults caught in a fault step of
        8.5 minutes, and the flow bench took 30.7 of its 90 minutes.
    * - DR-43 The watchdog fires at a cold start at ff
-     - ff, 105 °C: fb at three times ref out of reset sets LOST.
+     - ff, 105 °C: fb at three times ref sets LOST.
      - False LOST
      - Idle count starts at ref's first move.
      - Logic case cold_ff_hot.
-     - Fixed, commit 2a28b0e (model and RTL).
-   * - DR-44 A fixed placement fraction misses ilfd_high at 350 MHz
-     - ss, ff, 5.6 GHz: codes 7 and 3 lock to 6.70 and 6.63 GHz.
+     - Fixed; logic bench on commit 2a28b0e (model, RTL).
+   * - DR-44 Fixed placement misses ilfd_high at 350 MHz
+     - ss, ff at 5.6 GHz: codes 7, 3 lock to 6.70, 6.63 GHz.
      - Misses ilfd_high
      - Host writes PLACE_SIXTEENTHS 8 below 375 MHz.
-     - ilfd rows at 350 and 400 MHz.
-     - Fixed, commit eb37368 (schematic).
+     - ilfd rows, both references.
+     - Fixed; ilfd bench, commit eb37368 (schematic).
